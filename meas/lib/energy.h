@@ -1,0 +1,20 @@
+// Energy drawn from a supply source over a window. ngspice gives a voltage source's current i(vsrc) as
+// the current into its + terminal, so it is negative while the source delivers power:
+//   E = ∫_{t1}^{t2} vdd · (−i(t)) dt,  trapezoids on the samples, the window's ends interpolated.
+#pragma once
+#include "wave.h"
+
+namespace meas {
+
+// Joules delivered by the source in [t1, t2]. Throws Error when t2 <= t1, when the window is not inside
+// the waveform, when vdd <= 0, or when the net energy is not positive (the source absorbs power).
+double supply_energy(const Wave& i_src, double vdd, double t1, double t2);
+
+struct EnergyPerBit {
+    double pj_per_bit;  // E / bits, pJ
+    double mw;          // E / (t2 − t1), mW
+};
+
+EnergyPerBit energy_per_bit(const Wave& i_src, double vdd, double t1, double t2, long bits);
+
+}  // namespace meas

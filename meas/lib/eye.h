@@ -1,0 +1,33 @@
+// PAM4 sub-eyes from samples taken at one phase, each sample labelled with its sent level (0..3).
+// Sub-eye i lies between levels i and i+1 (0 = lowest). Its height is the lowest sample of the levels
+// above it (i+1..3) less the highest sample of the levels below it (0..i): a slicer at that boundary sees
+// every level, not only the two next to it. Its margin at a threshold is the smaller of (lowest upper −
+// threshold) and (threshold − highest lower): positive where every upper sample is above and every lower
+// sample below.
+#pragma once
+#include <array>
+#include <cstddef>
+#include <vector>
+
+namespace meas {
+
+struct LevelStats {
+    std::array<size_t, 4> n{};
+    std::array<double, 4> sum{}, lo{}, hi{};
+    void add(int level, double y);
+    double mean(int level) const;  // throws Error when the level has no sample
+};
+
+// Statistics of samples y[k] labelled lv[k] (0..3; any other label throws).
+LevelStats level_stats(const std::vector<double>& y, const std::vector<int>& lv);
+
+// Heights of the three sub-eyes (V); throws Error when a level has no sample.
+std::array<double, 3> subeye_heights(const LevelStats& s);
+
+// Thresholds midway between adjacent level means.
+std::array<double, 3> midway_thresholds(const LevelStats& s);
+
+// Margin of sub-eye i at threshold thr (V): > 0 when open.
+double subeye_margin(const LevelStats& s, int i, double thr);
+
+}  // namespace meas

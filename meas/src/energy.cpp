@@ -1,0 +1,28 @@
+// energy: energy per bit from an ngspice wrdata of the IP's supply source current i(vsrc).
+//   energy --wave FILE --vdd V --t1 T1 --t2 T2 --bits N [--column C]
+// E = ∫_{t1}^{t2} vdd·(−i) dt (energy.h); prints `energy_pj = X` (pJ/bit, E/N) and `power_mw = X`
+// (E/(t2−t1)). --column picks the vector of a multi-vector wrdata (1 the first, 3 the second, ...).
+#include <cstdio>
+#include <string>
+
+#include "energy.h"
+#include "tool_args.h"
+
+int main(int argc, char** argv) {
+    try {
+        meas::Args a(argc, argv, {"wave", "vdd", "t1", "t2", "bits", "column"});
+        double vdd = a.num("vdd"), t1 = a.num("t1"), t2 = a.num("t2");
+        long bits = a.integer("bits"), col = a.integer("column", 1);
+        if (col < 1) throw meas::Error("--column must be 1 or more");
+        meas::Wave w = meas::read_wave(a.str("wave"), size_t(col));
+        meas::EnergyPerBit e = meas::energy_per_bit(w, vdd, t1, t2, bits);
+        std::printf("energy_pj = %.5f\n", e.pj_per_bit);
+        std::printf("power_mw = %.5f\n", e.mw);
+        return 0;
+    } catch (const std::exception& e) {
+        std::string m = e.what();
+        if (m.rfind("energy: ", 0) == 0) m.erase(0, 8);
+        std::fprintf(stderr, "energy: error: %s\n", m.c_str());
+        return 1;
+    }
+}

@@ -1,0 +1,35 @@
+# energy at the command line: 2 mA from 0.7 V over 1..9 ns is 11.2 pJ, over 32 bits 0.35 pJ/bit and
+# 1.4 mW; a missing or garbled file, a window outside the data, a source that absorbs power and bad
+# options each exit non-zero with a message.
+set(C ${ROOT}/tests/cases)
+function(expect_fail why)
+  execute_process(COMMAND ${BIN}/energy ${ARGN} RESULT_VARIABLE rc OUTPUT_VARIABLE out ERROR_VARIABLE err)
+  if(rc EQUAL 0)
+    message(SEND_ERROR "energy should fail (${why}) but exited 0:\n${out}")
+  elseif(NOT err MATCHES "energy: error: ")
+    message(SEND_ERROR "energy failed (${why}) without a message: ${err}")
+  else()
+    string(STRIP "${err}" err)
+    message(STATUS "fails as it should (${why}): ${err}")
+  endif()
+endfunction()
+
+execute_process(COMMAND ${BIN}/energy --wave ${C}/meas_energy_i.txt --vdd 0.7 --t1 1e-9 --t2 9e-9 --bits 32
+                RESULT_VARIABLE rc OUTPUT_VARIABLE out ERROR_VARIABLE err)
+if(NOT rc EQUAL 0)
+  message(FATAL_ERROR "energy failed on a known current: ${err}")
+endif()
+message(STATUS "energy on a known current:\n${out}")
+if(NOT out STREQUAL "energy_pj = 0.35000\npower_mw = 1.40000\n")
+  message(SEND_ERROR "expected energy_pj = 0.35000 and power_mw = 1.40000, got:\n${out}")
+endif()
+
+expect_fail("missing file" --wave ${C}/meas_no_such_file.txt --vdd 0.7 --t1 1e-9 --t2 9e-9 --bits 32)
+expect_fail("garbled file" --wave ${C}/meas_garbled_wave.txt --vdd 0.7 --t1 0 --t2 2e-12 --bits 32)
+expect_fail("window past the data" --wave ${C}/meas_energy_i.txt --vdd 0.7 --t1 1e-9 --t2 11e-9 --bits 32)
+expect_fail("window before the data" --wave ${C}/meas_energy_i.txt --vdd 0.7 --t1 -1e-9 --t2 9e-9 --bits 32)
+expect_fail("source absorbing power" --wave ${C}/meas_energy_absorb.txt --vdd 0.7 --t1 1e-9 --t2 9e-9 --bits 32)
+expect_fail("no bits" --wave ${C}/meas_energy_i.txt --vdd 0.7 --t1 1e-9 --t2 9e-9 --bits 0)
+expect_fail("garbled --vdd" --wave ${C}/meas_energy_i.txt --vdd 0.7V --t1 1e-9 --t2 9e-9 --bits 32)
+expect_fail("no --bits" --wave ${C}/meas_energy_i.txt --vdd 0.7 --t1 1e-9 --t2 9e-9)
+expect_fail("no such column" --wave ${C}/meas_energy_i.txt --vdd 0.7 --t1 1e-9 --t2 9e-9 --bits 32 --column 3)

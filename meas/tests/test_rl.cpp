@@ -1,0 +1,91 @@
+// rl: 100 ohm ∥ 100 fF differential (the two 200 fF pads in series, matched otherwise) has
+// |Γ| = x/√(4 + x²), x = ωRC, worst at the band's top: 12.261 dB at 8 GHz, not the 10 GHz beyond it;
+// a resistive mismatch that fades with frequency is worst at the band's bottom, not the 1 MHz below it.
+// Zout from two static points, with its sign. Sweeps that miss the band, go backwards or lack a column fail.
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+
+#include "rl.h"
+
+static int fails = 0;
+#define CHECK(c) do { if (!(c)) { std::printf("FAIL %s:%d %s\n", __FILE__, __LINE__, #c); ++fails; } } while (0)
+#define NEAR(a, b, tol) do { double a_ = (a), b_ = (b); if (!(std::fabs(a_ - b_) <= (tol))) { \
+    std::printf("FAIL %s:%d %s = %.9g, expected %.9g ± %.3g\n", __FILE__, __LINE__, #a, a_, b_, double(tol)); ++fails; } } while (0)
+
+template <class F> static bool throws(F f) {
+    try { f(); } catch (const meas::Error& e) { std::printf("  (fails as it should: %s)\n", e.what()); return true; }
+    return false;
+}
+
+static meas::Table sweep(double (*re)(double), double (*im)(double)) {
+    meas::Table t;
+    t.path = "synthetic";
+    t.col.resize(3);
+    for (int k = 0; k <= 1000; ++k) {  // 0 .. 10 GHz in 10 MHz steps, plus 1 MHz
+        double f = k == 0 ? 1e6 : double(k) * 1e7;
+        t.col[0].push_back(f);
+        t.col[1].push_back(re(f));
+        t.col[2].push_back(im(f));
+    }
+    return t;
+}
+
+static std::complex<double> rc(double f) {
+    const double R = 100, C = 100e-15;
+    return R / std::complex<double>(1, 2 * M_PI * f * R * C);
+}
+
+int main() {
+    const double pi = M_PI;
+    // Γ of a pure resistance: 50 ohm against 100 gives |Γ| = 1/3, 9.542 dB; 200 ohm the same.
+    NEAR(meas::return_loss_db(50, 100), 20 * std::log10(3.0), 1e-12);
+    NEAR(meas::return_loss_db(200, 100), 20 * std::log10(3.0), 1e-12);
+    CHECK(meas::return_loss_db(100, 100) == meas::kRlPerfectDb);
+
+    std::printf("100 ohm ∥ 100 fF: worst at 8 GHz\n");
+    auto t = sweep([](double f) { return rc(f).real(); }, [](double f) { return rc(f).imag(); });
+    double x = 2 * pi * 8e9 * 100 * 100e-15;
+    double want = -20 * std::log10(x / std::sqrt(4 + x * x));
+    NEAR(want, 12.261, 0.001);
+    meas::RlWorst w = meas::worst_return_loss(t);
+    NEAR(w.db, want, 1e-9);
+    NEAR(w.f, 8e9, 1);
+    // The same sweep with the sign of Im Z flipped (an inductive port) gives the same |Γ|.
+    auto ti = t;
+    for (double& v : ti.col[2]) v = -v;
+    NEAR(meas::worst_return_loss(ti).db, want, 1e-9);
+
+    std::printf("a mismatch fading with frequency: worst at 10 MHz\n");
+    auto tf = sweep([](double f) { return 100 * (1 + 0.3 * std::exp(-f / 1e9)); }, [](double) { return 0.0; });
+    double g = 0.3 * std::exp(-0.01) / (2 + 0.3 * std::exp(-0.01));
+    NEAR(meas::worst_return_loss(tf).db, -20 * std::log10(g), 1e-9);
+    NEAR(meas::worst_return_loss(tf).f, 10e6, 1);
+    // A band edge between sweep points is interpolated: 10 MHz..5.005 GHz ends between 5.00 and 5.01 GHz.
+    NEAR(meas::worst_return_loss(t, 100, 10e6, 5.005e9).f, 5.005e9, 1);
+
+    std::printf("Zout per side\n");
+    // 0.35 V open, 0.30 V drawing 1 mA: 50 ohm, the points in either order; a reversed current sign
+    // gives -50 ohm, and a wrong one by a factor of 2 would read 25 or 100.
+    NEAR(meas::zout_per_side(0.35, 0, 0.30, 1e-3), 50, 1e-9);
+    NEAR(meas::zout_per_side(0.30, 1e-3, 0.35, 0), 50, 1e-9);
+    NEAR(meas::zout_per_side(0.35, 0, 0.30, -1e-3), -50, 1e-9);
+    NEAR(meas::zout_per_side(0.40, -1e-3, 0.34, 0.2e-3), 50, 1e-9);
+
+    std::printf("inputs that must fail\n");
+    CHECK(throws([&] { meas::zout_per_side(0.35, 1e-3, 0.30, 1e-3); }));
+    CHECK(throws([&] { meas::worst_return_loss(t, 100, 10e6, 12e9); }));
+    CHECK(throws([&] { meas::worst_return_loss(t, 100, 0.5e6, 8e9); }));
+    auto tb = t;
+    std::swap(tb.col[0][10], tb.col[0][11]);
+    CHECK(throws([&] { meas::worst_return_loss(tb); }));
+    meas::Table t2 = t;
+    t2.col.resize(2);
+    CHECK(throws([&] { meas::worst_return_loss(t2); }));
+    std::ofstream("/tmp/brafi_test_rl_two") << "1e6 100\n1e10 100\n";
+    CHECK(throws([&] { meas::worst_return_loss("/tmp/brafi_test_rl_two"); }));
+    CHECK(throws([&] { meas::worst_return_loss("/tmp/brafi_test_rl_missing"); }));
+
+    std::printf("%s\n", fails ? "test_rl: FAILED" : "test_rl: ok");
+    return fails ? 1 : 0;
+}

@@ -1,0 +1,202 @@
+// rx: sub-eyes of known height and width, given in both orders, so that the smallest height and the
+// smallest width are each picked right and independently (the review's case: heights 40/37/41 mV, widths
+// 0.28/0.36/0.31 UI give 37 mV and 0.28 UI); a latency found; a closed eye and a swapped polarity reported
+// as closed, not as errors; a window outside the waveform, too few symbols, a reference that is not the
+// one sent and garbled reference files each fail.
+// With `--write-cases DIR` it writes the command-line test's waveform and reference instead; without it,
+// it also checks that the committed cases are still what it would write.
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <sstream>
+
+#include "rx.h"
+#include "rx_synth.h"
+
+static int fails = 0;
+#define CHECK(c) do { if (!(c)) { std::printf("FAIL %s:%d %s\n", __FILE__, __LINE__, #c); ++fails; } } while (0)
+#define NEAR(a, b, tol) do { double a_ = (a), b_ = (b); if (!(std::fabs(a_ - b_) <= (tol))) { \
+    std::printf("FAIL %s:%d %s = %.6g, expected %.6g ± %.3g\n", __FILE__, __LINE__, #a, a_, b_, double(tol)); ++fails; } } while (0)
+
+template <class F> static bool throws(F f) {
+    try { f(); } catch (const meas::Error& e) { std::printf("  (fails as it should: %s)\n", e.what()); return true; }
+    return false;
+}
+
+static const double UI = 62.5e-12;
+
+struct Case {
+    meas::Wave w;
+    std::vector<int> ref;
+    meas::RxParams p;
+};
+
+// N symbols of PRBS7 levels from the window's start; the reference lags by `lat` (ref[j] = symbol j + lat).
+static Case make_case(const double H[3], const double W[3], long N, long lat) {
+    Case c;
+    auto lv = synth::prbs7_levels(size_t(N));
+    c.w = synth::pwl(synth::eye_syms(lv, H, W, UI), UI, 100e-12);
+    c.ref.assign(lv.begin() + lat, lv.end());
+    c.p.ui = UI;
+    c.p.t0 = 100e-12;
+    c.p.n = N;
+    return c;
+}
+
+static void check_eye(const char* name, const double H[3], const double W[3], int worst_h, int worst_w) {
+    std::printf("%s\n", name);
+    Case c = make_case(H, W, 100, 0);
+    meas::RxResult r = meas::bench_receiver(c.w, c.ref, c.p);
+    for (int i = 0; i < 3; ++i) {
+        NEAR(r.subeye_v[size_t(i)], H[i], 1e-6);
+        NEAR(r.subeye_ui[size_t(i)], W[i], 0.008);
+    }
+    NEAR(r.eye_v, H[worst_h], 1e-6);
+    NEAR(r.eye_ui, W[worst_w], 0.008);
+    NEAR(r.phase_s, UI / 2, 0.5e-12);
+    CHECK(r.latency == 0);
+    CHECK(r.symbol_errors == 0);
+    CHECK(!r.width_truncated);
+    // Level means: -150, -50, 50, 150 mV moved by the variants' spreads, far less than 20 mV.
+    NEAR(r.level_v[0], -0.150, 0.02);
+    NEAR(r.level_v[3], 0.150, 0.02);
+}
+
+int main(int argc, char** argv) {
+    // The review's case and its mirror: least height in the middle, least width at one end.
+    const double Hr[3] = {0.040, 0.037, 0.041}, Wr[3] = {0.28, 0.36, 0.31};
+    const double Hm[3] = {0.041, 0.037, 0.040}, Wm[3] = {0.31, 0.36, 0.28};
+
+    if (argc == 3 && std::string(argv[1]) == "--write-cases") {
+        Case c = make_case(Hr, Wr, 64, 3);
+        std::ofstream(std::string(argv[2]) + "/meas_rx_review_wave.txt")
+            << synth::wave_text(c.w, "* rx review case: heights 40/37/41 mV, widths 0.28/0.36/0.31 UI, UI 62.5 ps, "
+                                     "t0 100 ps, 64 symbols (test_rx --write-cases)\n");
+        std::ofstream f(std::string(argv[2]) + "/meas_rx_review_ref.txt");
+        f << "# PRBS7 levels of the review case, latency 3 symbols (test_rx --write-cases)\n";
+        for (int L : c.ref) f << L << "\n";
+        return 0;
+    }
+
+    check_eye("review case: 37 mV, 0.28 UI", Hr, Wr, 1, 0);
+    check_eye("review case mirrored: 37 mV, 0.28 UI", Hm, Wm, 1, 2);
+    const double Ha[3] = {0.030, 0.045, 0.050}, Wa[3] = {0.50, 0.40, 0.30};
+    const double Hb[3] = {0.050, 0.045, 0.030}, Wb[3] = {0.30, 0.40, 0.50};
+    check_eye("least height low, least width high", Ha, Wa, 0, 2);
+    check_eye("least height high, least width low", Hb, Wb, 2, 0);
+
+    std::printf("windows off centre: each width measured on both of its sides\n");
+    {
+        // Sub-eye windows [0.30, 0.58], [0.20, 0.56], [0.25, 0.56] UI: all open on [0.30, 0.56], whose middle
+        // (0.43 UI) is the phase. Around it sub-eye 1 spans 0.23 UI to the left and 0.13 to the right:
+        // twice either side (0.46 or 0.26) would be wrong.
+        const double H[3] = {0.040, 0.037, 0.041}, W[3] = {0.28, 0.36, 0.31}, C[3] = {0.44, 0.38, 0.405};
+        auto lv = synth::prbs7_levels(100);
+        meas::Wave w = synth::pwl(synth::eye_syms(lv, H, W, UI, C), UI, 100e-12);
+        meas::RxParams p;
+        p.ui = UI;
+        p.t0 = 100e-12;
+        p.n = 100;
+        meas::RxResult r = meas::bench_receiver(w, lv, p);
+        NEAR(r.phase_s, 0.43 * UI, 0.5e-12);
+        for (int i = 0; i < 3; ++i) NEAR(r.subeye_ui[size_t(i)], W[i], 0.008);
+        NEAR(r.eye_ui, 0.28, 0.008);
+        NEAR(r.eye_v, 0.037, 1e-6);
+    }
+
+    std::printf("latency 5\n");
+    {
+        Case c = make_case(Hr, Wr, 100, 5);
+        meas::RxResult r = meas::bench_receiver(c.w, c.ref, c.p);
+        CHECK(r.latency == 5);
+        CHECK(r.aligned == 95);
+        CHECK(r.symbol_errors == 0);
+        NEAR(r.eye_v, 0.037, 1e-6);
+        NEAR(r.eye_ui, 0.28, 0.008);
+        CHECK(r.decisions.size() == 100);
+        bool same = true;
+        for (size_t k = 5; k < 100; ++k) same = same && r.decisions[k] == c.ref[k - 5];
+        CHECK(same);
+    }
+
+    std::printf("closed eye: a height of -10 mV and no width, not an error\n");
+    {
+        // No dips here (W = 1): a dip of level 1 would open sub-eye 1 at the edges of the UI.
+        const double H[3] = {0.040, -0.010, 0.041}, W[3] = {1, 1, 1};
+        Case c = make_case(H, W, 100, 0);
+        meas::RxResult r = meas::bench_receiver(c.w, c.ref, c.p);
+        NEAR(r.eye_v, -0.010, 1e-6);
+        NEAR(r.subeye_v[1], -0.010, 1e-6);
+        NEAR(r.subeye_ui[1], 0.0, 1e-12);
+        NEAR(r.eye_ui, 0.0, 1e-12);
+    }
+
+    std::printf("swapped polarity: every sub-eye closed, not an error\n");
+    {
+        Case c = make_case(Hr, Wr, 100, 0);
+        for (double& v : c.w.v) v = -v;
+        meas::RxResult r = meas::bench_receiver(c.w, c.ref, c.p);
+        CHECK(r.eye_v < -0.1);
+        NEAR(r.eye_ui, 0.0, 1e-12);
+        CHECK(r.level_v[0] > r.level_v[3]);
+    }
+
+    std::printf("inputs that must fail\n");
+    {
+        Case c = make_case(Hr, Wr, 100, 0);
+        meas::RxParams p = c.p;
+        p.t0 = 90e-12;  // before the waveform's start (95 ps)
+        CHECK(throws([&] { meas::bench_receiver(c.w, c.ref, p); }));
+        p = c.p;
+        p.n = 101;  // past its end
+        CHECK(throws([&] { meas::bench_receiver(c.w, c.ref, p); }));
+        p = c.p;
+        p.n = 3;  // cannot hold four levels
+        CHECK(throws([&] { meas::bench_receiver(c.w, c.ref, p); }));
+        // A reference that is not the one sent: the levels of a different sequence.
+        std::vector<int> other;
+        unsigned x = 12345;
+        for (int k = 0; k < 100; ++k) { x = x * 1103515245u + 12345u; other.push_back(int((x >> 16) & 3u)); }
+        CHECK(throws([&] { meas::bench_receiver(c.w, other, c.p); }));
+        // The sent sequence beyond lat-max: no usable alignment.
+        p = c.p;
+        p.lat_max = 4;
+        std::vector<int> shifted(30, 0);
+        shifted.insert(shifted.end(), c.ref.begin(), c.ref.end());  // latency 30, searched only to 4
+        CHECK(throws([&] { meas::bench_receiver(c.w, shifted, p); }));
+        // PRBS7 in PAM4 sends its LSB stream again as its MSB stream 64 symbols on: a reference at latency
+        // -7 (the period's last 7 levels first) is outside 0..64, and its echo at 57 must not pass as one.
+        auto period = synth::prbs7_levels(127);
+        std::vector<int> early(period.begin() + 120, period.end());
+        early.insert(early.end(), c.ref.begin(), c.ref.end());
+        CHECK(throws([&] { meas::bench_receiver(c.w, early, c.p); }));
+        // ... while the same levels from 7 symbols on are latency 0 shortened: found, with 93 aligned.
+        meas::RxResult r7 = meas::bench_receiver(c.w, std::vector<int>(c.ref.begin(), c.ref.end() - 7), c.p);
+        CHECK(r7.latency == 0 && r7.aligned == 93);
+        CHECK(throws([&] { meas::read_levels("/tmp/brafi_test_rx_missing_levels"); }));
+        std::ofstream("/tmp/brafi_test_rx_bad1") << "0\n1\n4\n";
+        CHECK(throws([&] { meas::read_levels("/tmp/brafi_test_rx_bad1"); }));
+        std::ofstream("/tmp/brafi_test_rx_bad2") << "0\n1 2\n";
+        CHECK(throws([&] { meas::read_levels("/tmp/brafi_test_rx_bad2"); }));
+        std::ofstream("/tmp/brafi_test_rx_bad3") << "# nothing\n\n";
+        CHECK(throws([&] { meas::read_levels("/tmp/brafi_test_rx_bad3"); }));
+        std::ofstream("/tmp/brafi_test_rx_ok") << "# levels\n3\n 0  # a comment\n\n2\n";
+        auto lv = meas::read_levels("/tmp/brafi_test_rx_ok");
+        CHECK(lv.size() == 3 && lv[0] == 3 && lv[1] == 0 && lv[2] == 2);
+    }
+
+    std::printf("the committed command-line cases are what this test writes\n");
+    {
+        Case c = make_case(Hr, Wr, 64, 3);
+        std::string want = synth::wave_text(c.w, "* rx review case: heights 40/37/41 mV, widths 0.28/0.36/0.31 UI, "
+                                                  "UI 62.5 ps, t0 100 ps, 64 symbols (test_rx --write-cases)\n");
+        std::ifstream f("tests/cases/meas_rx_review_wave.txt");
+        std::stringstream got;
+        got << f.rdbuf();
+        CHECK(f.good() || got.str().size() > 0);
+        CHECK(got.str() == want);
+    }
+
+    std::printf("%s\n", fails ? "test_rx: FAILED" : "test_rx: ok");
+    return fails ? 1 : 0;
+}
