@@ -1,0 +1,151 @@
+// chk: self-synchronising PRBS7 / PRBS31 checker, 32 received bits a CK1 cycle, bit 0 oldest (DR-9), at
+// any latency and any bit offset of the received stream.
+//
+// Hunt: each received bit is compared with the XOR of the two received bits the recurrence names
+// (PRBS7: r[n] = r[n-7] ^ r[n-6]; PRBS31: r[n] = r[n-31] ^ r[n-28]), over this word and the one before.
+// The recurrence holds at every bit position, so no word alignment is needed. LOCK_WORDS such words in a
+// row without a single difference, none of them all zero (no 32-bit stretch of either sequence is all zero,
+// while a dead or reset line is), give lock. The first word after reset has no word before it: for PRBS7
+// its bits 7..31 (25 bits) are tested alone; for PRBS31 it cannot lock.
+// Locked: the last received word of the hunt seeds a local copy of the sequence, which runs on by itself,
+// and every received bit is compared with it, so that one wrong bit counts once (a self-synchronising
+// compare would count it three times). LOSS_WORDS words in a row with more than LOSS_ERRS wrong bits
+// each (a slip, or the wrong sequence) drop the lock and the hunt starts again.
+// Counters (saturating): err_cnt_o counts wrong bits, bit_cnt_o bits compared, both from the first word
+// after lock only. They run on across a loss of lock; a reset clears them.
+module chk #(
+  parameter int unsigned LOCK_WORDS = 1,   // error-free words in a row to lock (each tests >= 25 bits)
+  parameter int unsigned LOSS_WORDS = 4,   // bad words in a row to drop lock
+  parameter int unsigned LOSS_ERRS  = 8,   // a word with more wrong bits than this is bad
+  parameter int unsigned CNT_W      = 32   // counter width
+) (
+  input  logic             clk_i,    // CK1
+  input  logic             rst_i,    // synchronous, active high
+  input  logic             sel31_i,  // 1: PRBS31, 0: PRBS7
+  input  logic             vld_i,    // word_i holds 32 new bits this cycle
+  input  logic [31:0]      word_i,   // received bits, bit 0 oldest
+  output logic             lock_o,
+  output logic [CNT_W-1:0] err_cnt_o,
+  output logic [CNT_W-1:0] bit_cnt_o
+);
+
+  // The 32 bits that follow the word `prev` (prev[0] oldest); the same recurrence as prbs (locked).
+  function automatic logic [31:0] next_word(input logic [31:0] prev, input logic sel31);
+    logic [63:0] s;
+    s = {32'b0, prev};
+    for (int i = 0; i < 32; i++) begin
+      if (sel31) s[32 + i] = s[i + 1] ^ s[i + 4];    // s[n-31] ^ s[n-28], n = 32 + i
+      else       s[32 + i] = s[i + 25] ^ s[i + 26];  // s[n-7]  ^ s[n-6]
+    end
+    return s[63:32];
+  endfunction
+
+  // Self-synchronising prediction of each bit of `cur` from received bits only (hunt).
+  function automatic logic [31:0] self_sync(input logic [31:0] cur, input logic [31:0] prev,
+                                            input logic sel31);
+    logic [63:0] r;
+    logic [31:0] p;
+    r = {cur, prev};
+    for (int i = 0; i < 32; i++) begin
+      if (sel31) p[i] = r[i + 1] ^ r[i + 4];      // r[n-31] ^ r[n-28], n = 32 + i
+      else       p[i] = r[i + 25] ^ r[i + 26];    // r[n-7]  ^ r[n-6]
+    end
+    return p;
+  endfunction
+
+  localparam int unsigned RunW = $clog2(LOCK_WORDS + LOSS_WORDS + 1);
+  localparam logic [CNT_W-1:0] CntMax = '1;
+
+  logic [31:0]      rx_q, ref_q, ref_d;     // last received word; last expected word (locked)
+  logic             hist_q;                 // rx_q holds a received word
+  logic             lock_q, lock_d;
+  logic [RunW-1:0]  run_q, run_d;           // good words in a row (hunt), bad words in a row (locked)
+  logic [CNT_W-1:0] err_q, err_d, bit_q, bit_d;
+
+  logic [31:0] expect_w, diff, mask;
+  logic [5:0]  nerr;
+
+  assign expect_w = lock_q ? next_word(ref_q, sel31_i) : self_sync(word_i, rx_q, sel31_i);
+  // bits that the hunt may test: all, once a word was received; else those that need no earlier word
+  assign mask     = (lock_q || hist_q) ? 32'hFFFF_FFFF : (sel31_i ? 32'h0 : 32'hFFFF_FF80);
+  assign diff     = (word_i ^ expect_w) & mask;
+
+  always_comb begin
+    nerr = '0;
+    for (int i = 0; i < 32; i++) nerr = nerr + {5'b0, diff[i]};
+  end
+
+  always_comb begin
+    lock_d = lock_q;
+    run_d  = run_q;
+    ref_d  = ref_q;
+    err_d  = err_q;
+    bit_d  = bit_q;
+    if (vld_i) begin
+      if (!lock_q) begin
+        if (nerr == 6'd0 && mask != 32'b0 && word_i != 32'b0) begin
+          if (32'(run_q) + 1 >= LOCK_WORDS) begin
+            lock_d = 1'b1;
+            run_d  = '0;
+            ref_d  = word_i;                // seed of the local sequence
+          end else begin
+            run_d = run_q + 1'b1;
+          end
+        end else begin
+          run_d = '0;
+        end
+      end else begin
+        ref_d = expect_w;
+        err_d = (err_q > CntMax - CNT_W'(nerr)) ? CntMax : err_q + CNT_W'(nerr);
+        bit_d = (bit_q > CntMax - CNT_W'(32))   ? CntMax : bit_q + CNT_W'(32);
+        if (32'(nerr) > LOSS_ERRS) begin
+          if (32'(run_q) + 1 >= LOSS_WORDS) begin
+            lock_d = 1'b0;
+            run_d  = '0;
+          end else begin
+            run_d = run_q + 1'b1;
+          end
+        end else begin
+          run_d = '0;
+        end
+      end
+    end
+  end
+
+  always_ff @(posedge clk_i) begin
+    if (rst_i) begin
+      lock_q <= 1'b0;
+      run_q  <= '0;
+      ref_q  <= '0;
+    end else begin
+      lock_q <= lock_d;
+      run_q  <= run_d;
+      ref_q  <= ref_d;
+    end
+  end
+
+  always_ff @(posedge clk_i) begin
+    if (rst_i) begin
+      rx_q   <= '0;
+      hist_q <= 1'b0;
+    end else if (vld_i) begin
+      rx_q   <= word_i;
+      hist_q <= 1'b1;
+    end
+  end
+
+  always_ff @(posedge clk_i) begin
+    if (rst_i) begin
+      err_q <= '0;
+      bit_q <= '0;
+    end else begin
+      err_q <= err_d;
+      bit_q <= bit_d;
+    end
+  end
+
+  assign lock_o    = lock_q;
+  assign err_cnt_o = err_q;
+  assign bit_cnt_o = bit_q;
+
+endmodule
