@@ -1,0 +1,11 @@
+* Bench sources shared by the cal decks (bench side, not IP): the supply, IREF into icgm (100 uA behind
+* 100 kohm || 1 pF, architecture.md "Benches"), and the R_REF code zt<4:0> as static logic levels for code zc.
+Vdd   vdd 0 {vdd}
+Iicgm 0 icgm 100u
+Ricgm icgm 0 100k
+Cicgm icgm 0 1p
+Vzt0  zt0 0 {vdd*(floor(zc/1)-2*floor(zc/2))}
+Vzt1  zt1 0 {vdd*(floor(zc/2)-2*floor(zc/4))}
+Vzt2  zt2 0 {vdd*(floor(zc/4)-2*floor(zc/8))}
+Vzt3  zt3 0 {vdd*(floor(zc/8)-2*floor(zc/16))}
+Vzt4  zt4 0 {vdd*(floor(zc/16)-2*floor(zc/32))}

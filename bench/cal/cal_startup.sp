@@ -1,0 +1,41 @@
+* cal_startup: tx_cal starting from zero (DR-11). Every node starts at 0 V (uic); the supply and IREF ramp
+* up in 100 ns; both afb sides on VDRV. Prints VDRV at the end, the time after which VDRV stays within 2 mV
+* of it, the peak of VDRV, and the peak of cgm's start-up node st. The run must reach its stop time.
+.include header.spice
+.include cells.spice
+.include levels.spice
+.param zc=13
+Vdd   vdd 0 PWL(0 0 100n {vdd})
+Iicgm 0 icgm PWL(0 0 100n 100u)
+Ricgm icgm 0 100k
+Cicgm icgm 0 1p
+Vzt0  zt0 0 PWL(0 0 100n {vdd*(floor(zc/1)-2*floor(zc/2))})
+Vzt1  zt1 0 PWL(0 0 100n {vdd*(floor(zc/2)-2*floor(zc/4))})
+Vzt2  zt2 0 PWL(0 0 100n {vdd*(floor(zc/4)-2*floor(zc/8))})
+Vzt3  zt3 0 PWL(0 0 100n {vdd*(floor(zc/8)-2*floor(zc/16))})
+Vzt4  zt4 0 PWL(0 0 100n {vdd*(floor(zc/16)-2*floor(zc/32))})
+X1 vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vdrv vgn vgp tx_cal
+Xp vdrv 0 vgn vgp inp padp afb
+Xn vdrv 0 vgn vgp inn padn afb
+.option method=gear maxord=1
+.control
+* as the lane bench: KLU, and 1 Tohm from every node (at most 0.7 pA), with which the operating point
+* converges at every corner
+option klu
+option rshunt=1e12
+tran 1n 10u 0 0.5n uic
+let tstop = time[length(time)-1]
+echo "fig tstop_s $&tstop"
+meas tran vend find v(vdrv) at=9.99u
+let dev = abs(v(vdrv)-vend)
+meas tran tset when dev=2m cross=last
+meas tran vpk max v(vdrv)
+meas tran stpk max v(x1.xcgm.st)
+meas tran vgnend find v(vgn) at=9.99u
+echo "fig vdrv_end_v $&vend"
+echo "fig t_settle_s $&tset"
+echo "fig vdrv_peak_v $&vpk"
+echo "fig st_peak_v $&stpk"
+echo "fig vgn_end_v $&vgnend"
+.endc
+.end

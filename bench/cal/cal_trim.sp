@@ -1,0 +1,27 @@
+* cal_trim: R_REF(code) of cgm in place, every code 0..31, with the loop locked and both afb on VDRV.
+* R_REF = v(rref) / I(R2n), the current of the KX replica's NMOS source resistor, which is all that flows into
+* rref. Prints one line "rref CODE OHM" a code. The nominal code (x1.000) is 13 (spice/cgm.sp).
+.include header.spice
+.include cells.spice
+.include levels.spice
+.param zc=13
+.include cal_src.inc
+X1 vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vdrv vgn vgp tx_cal
+Xp vdrv 0 vgn vgp inp padp afb
+Xn vdrv 0 vgn vgp inn padn afb
+.control
+* as the lane bench: KLU, and 1 Tohm from every node (at most 0.7 pA), with which the operating point
+* converges at every corner
+option klu
+option rshunt=1e12
+let code = 0
+while code < 32
+  alterparam zc = $&code
+  reset
+  op
+  let r = v(rref)/@r.x1.xcgm.r2n[i]
+  echo "rref $&code $&r"
+  let code = code + 1
+end
+.endc
+.end

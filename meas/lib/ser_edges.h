@@ -1,0 +1,27 @@
+// Edges of rail-to-rail logic waveforms: every full transition between lo and hi (e.g. 20 % and 80 % of
+// vdd) and its duration, for the mux4q 20-80 % edge row (architecture.md, "Blocks").
+// A transition is a crossing of one threshold followed by a crossing of the other in the same direction
+// with no crossing back in between; a glitch that turns back is not an edge (it is counted as a runt).
+#pragma once
+#include <vector>
+
+#include "wave.h"
+
+namespace meas {
+
+struct Edge {
+    double t_start, t_end;   // crossing of the first and of the second threshold
+    bool rising;
+    double duration() const { return t_end - t_start; }
+};
+
+struct EdgeStats {
+    std::vector<Edge> edges;
+    int runts = 0;            // crossings of one threshold that turned back before the other
+    double max_rise = 0, max_fall = 0;
+};
+
+// Edges of w between t0 and t1 with thresholds lo < hi. Throws Error when lo >= hi or the span is empty.
+EdgeStats edge_stats(const Wave& w, double lo, double hi, double t0, double t1);
+
+}  // namespace meas

@@ -1,0 +1,69 @@
+// ser_margin: required window of a cell input from a sweep of copies, and the margins of an arrival in it
+// (ser_margin.h; bench/ser/timing.py).
+//   ser_margin --wave FILE --shifts FILE --ref K --vdd V --t0 T --t1 T [--limit S] [--arrival A]
+//              [--goal G]
+// FILE: wrdata of the copies' outputs, one vector a copy, in the order of the shifts file (one shift in
+// seconds a line, data edge minus clock edge at the cell's pins); a comma-separated list of files when the
+// copies ran in several decks, their vectors taken in turn. K: the reference copy (0-based).
+// Prints window_lo_ps and window_hi_ps (">=" / "<=" marks an end the sweep did not reach); with --arrival,
+// margin_lo_ps = A - lo and margin_hi_ps = hi - A (at least that much where the end is open); with --goal
+// as well, each margin is marked ok or MISS against G (the table's 0.15 UI).
+#include <cstdio>
+#include <fstream>
+#include <string>
+
+#include "ser_margin.h"
+#include "tool_args.h"
+
+int main(int argc, char** argv) {
+    try {
+        meas::Args a(argc, argv, {"wave", "shifts", "ref", "vdd", "t0", "t1", "limit", "arrival", "goal"});
+        std::vector<double> shifts;
+        {
+            meas::Table t = meas::read_table(a.str("shifts"), 1);
+            shifts = t.col[0];
+        }
+        std::vector<meas::Wave> outs;
+        std::string files = a.str("wave");
+        for (size_t p = 0; p <= files.size();) {
+            size_t q = files.find(',', p);
+            if (q == std::string::npos) q = files.size();
+            std::string f = files.substr(p, q - p);
+            if (f.empty()) throw meas::Error("--wave: an empty file name in the list");
+            meas::Table t = meas::read_table(f);
+            if (t.col.size() % 2) throw meas::Error(f + ": not pairs of time and value columns");
+            for (size_t c = 1; c < t.col.size(); c += 2) outs.push_back(meas::read_wave(f, c));
+            p = q + 1;
+        }
+        // the files must hold exactly as many vectors as there are shifts
+        if (outs.size() != shifts.size())
+            throw meas::Error(files + ": " + std::to_string(outs.size()) + " vectors for " +
+                              std::to_string(shifts.size()) + " shifts");
+        long ref = a.integer("ref");
+        if (ref < 0) throw meas::Error("--ref must be 0 or more");
+        auto w = meas::sweep_window(shifts, outs, size_t(ref), a.num("vdd"), a.num("t0"), a.num("t1"),
+                                    a.num("limit", 3.125e-12));
+        std::printf("window_lo_ps = %s%.2f\n", w.lo_open ? "<=" : "", w.lo * 1e12);
+        std::printf("window_hi_ps = %s%.2f\n", w.hi_open ? ">=" : "", w.hi * 1e12);
+        if (a.has("arrival")) {
+            double arr = a.num("arrival");
+            double ml = arr - w.lo, mh = w.hi - arr;
+            const char* ok_l = "";
+            const char* ok_h = "";
+            if (a.has("goal")) {
+                double g = a.num("goal");
+                ok_l = ml >= g ? " ok" : " MISS";
+                ok_h = mh >= g ? " ok" : " MISS";
+            }
+            std::printf("margin_lo_ps = %s%.2f%s\n", w.lo_open ? ">=" : "", ml * 1e12, ok_l);
+            std::printf("margin_hi_ps = %s%.2f%s\n", w.hi_open ? ">=" : "", mh * 1e12, ok_h);
+        }
+        return 0;
+    } catch (const std::exception& e) {
+        std::string m = e.what();
+        for (const char* p : {"sweep_window: ", "crossings: "})
+            if (m.rfind(p, 0) == 0) m.erase(0, std::string(p).size());
+        std::fprintf(stderr, "ser_margin: error: %s\n", m.c_str());
+        return 1;
+    }
+}

@@ -1,0 +1,31 @@
+# Serialiser and clocks (tx_ser): delay tables, the tx_ser test, timing sweeps. Run folders under $(B)/work/ser.
+SER_W := $(B)/work/ser
+
+# Delay table of LVT stages at the four corners (the cells' sizes cite its rows).
+tables-delay:
+	python3 bench/tables/delay.py $(SER_W)/tables doc/tables/delay_lvt.csv
+.PHONY: tables-delay test-ser ser-timing ser-timing-corners
+
+# tx_ser at tt, lines from flip-flop-like sources (PWL behind a two-inverter buffer): main/pre/post equal to
+# symbol n, n+1, n-1 in every UI of four CK2 cycles, checked by meas/src/ser_check.cpp.
+test-ser: meas
+	python3 bench/ser/run_ser.py $(B)/meas tt $(SER_W)/test --cycles 4 --src pwl --launch 30 --edge-limit 21.875
+TESTS += test-ser
+
+# Timing table (DR-10) at tt: required windows swept at each cell input, arrivals from tx_ser, the launch window;
+# the table goes to $(SER_W)/timing_tt.txt and is quoted in doc/timing.md.
+ser-timing: meas
+	python3 bench/ser/timing.py $(B)/meas tt $(SER_W)/timing_tt $(SER_W)/timing_tt.txt
+# The same at the other corners (recorded, failures too).
+ser-timing-corners: meas
+	for c in ss_hot ss_cold ff_cold; do python3 bench/ser/timing.py $(B)/meas $$c $(SER_W)/timing_$$c \
+	  $(SER_W)/timing_$$c.txt || echo "ser-timing at $$c: FAILED (recorded)"; done
+SWEEPS += ser-timing ser-timing-corners
+
+# tx_ser at the slow and fast corners (recorded, failures too): every UI right and the mux4q 20-80 % edge
+# <= 0.35 UI (21.9 ps), the architecture's row at ss.
+ser-corners: meas
+	for c in ss_hot ss_cold ff_cold; do python3 bench/ser/run_ser.py $(B)/meas $$c $(SER_W)/test_$$c --cycles 4 \
+	  --src pwl --launch 30 --edge-limit 21.875 --delay 45 || echo "tx_ser at $$c: FAILED (recorded)"; done
+SWEEPS += ser-corners
+.PHONY: ser-corners

@@ -1,0 +1,63 @@
+# Brafi: a 32 Gb/s PAM4 transmitter on ASAP7
+
+Brafi is a 16 GBd (32 Gb/s) PAM4 transmitter IP for a data-centre host or accelerator link chip, on ASAP7
+low-threshold FinFETs at 0.7 V (±5 %, −20 to 105 °C). Its driver is a current-driven active-feedback (AFB)
+inverter with the FFE summed as currents at the driver's input, carried over from a 28 nm design ("A Study on
+Low-Power, High-Speed PAM-4 Transmitter with Current-Driven Feedback Driver", doctoral dissertation, Seoul
+National University, 2019, ch. 3.3.2 and 4.3): the pad sees one driver and no tap slices. This is a
+pre-layout design on predictive models: every figure below is from schematics (or from the model, where it
+says so), never from an extracted layout.
+
+```
+ word[31:0] @1G ─► LOGIC (SV, CK1) ─ PRBS7/31, Gray ─► ser32 32:16 (CK2 2 GHz)
+                                                          │ 16 lines @2G (kit flip-flops in the lane)
+   CK2 ─► ckbuf_h ─► rt2 ×8 (2:1 retime onto CK4 phases) + rtb ×2 (boundary) ◄──┘
+                       │ MSB d0..d3, LSB d0..d3 @4G (rotated copies per tap)
+ CK4<0:3> ─► ckbuf_q ×4 ─► mux4q ×6 = {MSB,LSB}×{pre,main,post} ─► ptap ×6 (64 units a slice, DFC)
+                                                                    │ currents summed at drvin_p/n
+ IREF ─► pbias (unit currents, level trim) ─────────────────────────┘
+ icgm ─► cgm (constant-Gm replica, R_REF, start-up, TG gate bias) ─► vreg ─► VDRV ─► afb ×2 ─► pad_p/n
+                                                      ─► channel (8 dB at 8 GHz) ─► pads ─► 50 Ω/side ─► RX
+```
+
+## Results
+
+RESULTS_TABLE
+
+Runs: `make lane` is `signoff sim signoff/brafi.toml lane --corner tt`; `make check` runs the tests and
+`signoff run signoff/brafi.toml` (every bench at tt, ss_hot, ss_cold and ff_cold). What is not met or not
+built yet is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints.
+
+## Using it
+
+Two commands do all the set-up on a fresh machine of this project's kind (ngspice 45, Verilator, Icarus,
+Yosys, OpenROAD and the ASAP7 kit under $PDK_ROOT are on it):
+
+    make lane      # the whole transistor lane at tt: PRBS7 through pads and channel, its eye, errors and energy
+    make check     # build everything, the project's tests, then `signoff run signoff/brafi.toml`
+
+`.ci/run` installs the packages it uses, then calls `make check`.
+
+### Sign-off
+
+The project needs the `signoff` command (installed on this machine at /usr/local/bin/signoff; `signoff help`).
+It is the project's sign-off: it runs the project's benches at every corner and holds each figure to the
+specification's limits, which are in `signoff/brafi.limits.toml` (a byte copy of the locked limits). Its last
+line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed
+is on the pending list.
+
+## Layout of the repository
+
+| Folder | What |
+|---|---|
+| `spice/` | the IP's cells, one subcircuit a file, and the levels tx_ser, tx_drv, tx_cal, tx_lane |
+| `bench/` | decks and bench scripts: the lane, the channel, block benches, behavioural stand-ins (bench/standins) |
+| `rtl/`, `tb/` | the logic (SystemVerilog) and its benches; `lane_io`, the lane's stimulus and checker program |
+| `meas/` | measurement code (C++) with its tests: receiver, eye, energy, return loss, channel loss and pulse |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes, the timing table, the review tables, failures, attempts, plots, gm/ID and delay tables |
+| `tests/` | test inputs written by the project (cases) and planted faults (faults) |
+
+Documents: [doc/levels.md](doc/levels.md) (levels and conventions), [doc/review.md](doc/review.md) (the design
+review's findings and their tests), [doc/design_review.rst](doc/design_review.rst) (cases of a second review),
+[doc/failures.md](doc/failures.md) (design failures, with cause and fix), block notes in doc/*.md.

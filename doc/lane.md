@@ -1,0 +1,47 @@
+# The lane bench
+
+`bench/lane.py` is the `lane` command bench of signoff/brafi.toml: the whole transmitter lane at one corner,
+PRBS7 from the logic through every IP cell, the pads and the channel to the bench receiver. It prints
+`bit_errors`, `bits_compared`, `eye_mv`, `eye_ui`, `energy_pj` (the limits file's lane rows) and `power_mw`,
+`vdrv`, `vdrv_drop`, `latency_sym`, `lock_bit`, `sim_s`, `lane_s`. `model_error_pct` is not produced yet: the
+model comes in the next work.
+
+## What it runs
+1. Corner: under `signoff` the corner's header and cells ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) in $SIGNOFF_DIR;
+   standalone `python3 bench/lane.py --corner C --dir D` writes them with bench/corner.py.
+2. Stimulus: `build/logic/lane_io gen --prbs 7 --gray 1` for warm-up (6 CK2 cycles, 3 ns: VDRV and the
+   bias loops settle), the compared window (152 symbols, 19 CK2 cycles) and 4 CK2 cycles of latency margin:
+   29 cycles, 464 bits sent, 14.5 ns simulated (tstop also covers 2 more CK2 cycles).
+3. Deck (written into the run folder as lane.sp): the header and cells; spice/tx_ser.sp, tx_drv.sp,
+   tx_cal.sp and tx_lane.sp; bench/pad.sp (200 fF, near end with the corner's cfac, far end fixed),
+   bench/channel_model.sp and bench/rx_term.sp (50 ohm a side to a centre node with 10 pF).
+   - Supplies: Vdd_ip feeds the IP's cells only; Vdd_b (same voltage) the bench's flops and the code levels.
+   - Clocks: CK2 and CK4<0:3> (0/90/180/270 deg), rail-to-rail PWL with 10 ps 10-90 % edges behind 150 ohm;
+     CK2's rising edges on CK4<0>'s, the first at 281.25 ps so that no edge falls at t = 0. CK1 is not needed
+     by the transistors. `--ck2-shift X` moves CK2 and its flops by X UI (DR-10 sweep).
+   - The 16 CK2 lines: kit flops DFFHQNx1_ASAP7_75t_L (run-time copy by bench/kitcells.py, devices M->N,
+     extracted wire resistors shorted, all capacitance kept) clocked by the bench CK2; D = the inverse of the
+     stimulus bit (QN inverts), changing half a CK2 cycle before its edge; each line with 2.0 fF.
+   - IREF 100 uA behind 100 kohm || 1 pF into tx_drv's iref. REXT 1.000 kohm to vss hangs on its own node
+     for the later ztrim path; rref is left to R_REF alone.
+   - Codes: FFE pre 0, post 12, main 52 by hand (the model chooses them in the next work); zt at cgm's nominal
+     code (13, R_REF x1.000), lt at pbias's 0 % code (44), both read from the cells' headers.
+   - Transient: largest step 1 ps, KLU; saved and written (wrdata): the far-end differential, i(Vdd_ip),
+     v(vdrv).
+4. After ngspice: the run must reach its stop time (last time point, and both waveform files); build/meas/rx
+   over the compared window (reference from the symbol sent at the window's start, so its latency is the
+   lane's delay in symbols); `lane_io check` on its decisions; build/meas/energy over the same window and
+   bits (2 a symbol); VDRV is ngspice's average over the window. Any failed step exits non-zero.
+
+Stand-ins (bench/standins/tx_ser.sp, tx_drv.sp, tx_cal.sp: behavioural, with the levels' ports) are
+selected only by `--standin tx_ser,tx_drv,tx_cal`, never by default; the sign-off bench uses spice/ alone.
+
+## Runs
+| Run | Levels | Corner | bit_errors / bits | eye_mv / eye_ui | energy_pj | vdrv | CPU |
+|---|---|---|---|---|---|---|---|
+| stand-ins, post 8 | all stand-ins | tt | 0 / 256 | 3.5 / 0.07 | (stand-in) | 0.545 | 102 s |
+| stand-ins, post 12 | all stand-ins | tt | 0 / 256 | 24.9 / 0.31 | (stand-in) | 0.545 | 105 s |
+| stand-ins, pre 2 post 10 | all stand-ins | tt | 0 / 256 | 21.8 / 0.26 | (stand-in) | 0.545 | 120 s |
+
+Make targets (mk/lane.mk): `make lane` (signoff, tt), `lane-standin`, `lane-tt`, `lane-ss_hot`,
+`sweep-lane-ck2`.

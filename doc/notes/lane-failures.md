@@ -1,0 +1,41 @@
+# The lane bench: design failures
+
+## 1. No operating point with a bench clock edge at t = 0
+- Seen: the first stand-in lane stopped at its operating point ("Timestep too small; initial timepoint:
+  trouble with node ck2"), the flops' outputs NaN after gmin and source stepping.
+- Cause: the first CK2 edge was placed at 250 ps, so a CK2 falling edge (and CK4 edges) sat at t = 0: the
+  operating point had CK2 at mid-rail, every flop's master and slave half open, a metastable network.
+- Fix: the bench clocks are low from t = 0 until their first rising edge (CK4<0> and CK2 at 281.25 ps, the
+  other phases after it), so the operating point sees every clock at a rail, with any CK2 shift of the DR-10
+  sweep as well.
+
+## 2. The kit flops' extraction made the lane five times slower
+- Seen: 16 flops alone took 60 s of CPU for 1.5 ns; the stand-in lane 10 min for 7.5 ns, most of it theirs.
+- Cause: the kit's cell netlist is extracted: 386 wire resistors and 400 capacitors a flop, about 200 nodes,
+  all solved at every time step.
+- Fix: bench/kitcells.py --reduce shorts the wire resistors (0.5-40 ohm: RC below 0.01 ps) and keeps every
+  device and every capacitance on the merged nets; the flop's clock-to-QN moves from 44.1 to 43.8 ps at tt,
+  and the 16 flops take 11 s for 1.5 ns. KLU is used as the solver.
+
+## 3. No operating point once tx_drv was transistors
+- Seen: with the real tx_drv (stand-in or real tx_cal) the operating point failed after gmin and source
+  stepping ("Transient op failed, timestep too small"), with "singular matrix" warnings on internal nodes
+  (#di, #t) of devices in the pre and post ptap.
+- Cause: ptap's unused code groups are instantiated with m = 0 (pre has 3 code bits, post 5); an m = 0 BSIM-CMG
+  device stamps nothing, so its own internal nodes and the nets between such devices float.
+- Fix (bench): `option rshunt=1e12` (1 Tohm from every node to ground, 0.7 pA at most) in the lane deck; the
+  operating point then converges by source stepping. The cell is unchanged (not the lane's file); removing the
+  m = 0 devices from the pre/post instances would remove the need.
+
+## 4. ss_hot: rt2 #0 retimes a stale db (the DR-10 race), found by the lane
+- Seen: the lane with transistor tx_ser (stand-in tx_drv and tx_cal) at ss_hot: 304 bit errors, checker never
+  locked, eye closed; at tt the same lane is error-free. Probing tx_ser: the MSB taps err at symbols 4 (and 0)
+  only, i.e. line 0 (rt2 #0, retimed on CK4<2>), which shows the previous value 1.5 UI too long.
+- Cause: at ss_hot the CK2 spine c2 (after ckbuf_h) rises 1.44 UI and falls 1.6 UI after c4_0 (ckbuf_h is
+  slower than ckbuf_q at the slow corner, and its duty is 52 %): the CK2 falling edge that selects the held db
+  comes 25 ps (0.4 UI, at the 50 % points) before the CK4<2> edge that retimes it, too little for rt2's c2b
+  inverter, select and master at ss_hot. The same lane with CK2 (and its flops) 0.3 UI earlier at the bench
+  (--ck2-shift -0.3) is error-free at ss_hot (64 bits, 21.4 mV).
+- Fix: not in the lane's files. The bench keeps CK2 on CK4<0> as the architecture states; the tx_ser cells
+  (ckbuf_h delay, or rt2's select timing) must keep the CK2 select edge >= 0.3 UI plus rt2's own select delay
+  from the CK4<2> edge at ss_hot. Reported to the tx_ser level.

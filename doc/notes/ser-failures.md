@@ -1,0 +1,23 @@
+# Serialiser and clocks (tx_ser): design failures
+
+- **Delay table: a .meas found no edge.** Seen: `make tables-delay` stopped at tt on the 1-fin inverter into
+  20 fF, and at ss_hot on the 3-high stack into 20 fF. Cause: such a stage needs more than the 250 ps half
+  period to reach 80 % of vdd (~35 uA a fin into 20 fF), so the edge never completes. Fix: the 20 fF load is
+  tabled for inverters of 4 fins and more only.
+- **Delay table: transient aborted at a PWL corner.** Seen: "timestep too small" at 600 ps with Gear
+  integration and no step limit. Fix: trapezoidal integration with a 0.5 ps maximum step.
+- **tx_ser bench: trapezoidal integration stalls; kit flip-flops are slow.** Seen: with trap the transient
+  advanced ~4 ps a minute; with Gear and 16 kit flip-flops (extracted netlists) ~7 minutes a nanosecond. Fix:
+  Gear with a 1 ps maximum step (edges are ~8 ps), and the test's lines come from flip-flop-like sources (PWL
+  behind a two-inverter buffer), 2 minutes for four CK2 cycles.
+- **CK2 too late at the rt2.** Seen: with 1.5 fF delay capacitors in ckbuf_h, CK2 reached the rt2 1.27 UI after
+  CK4<0> (tt). The rt2 need their select edges 0.3-1.7 UI after CK4<0> (DR-10); 1.27 UI leaves 0.43 UI to the
+  top of that window, and the slow corners stretch it. Fix: 1.0 fF, for ~1 UI at tt.
+- **ser_check rejected a right output.** Seen: every tap of the first tx_ser run was right, yet the check
+  failed: the open window's centre lay 67 ps after the nominal UI start, past the one-UI bound. Cause: the
+  bound ignored the circuit's own delay (ckbuf_q ~15 ps + mux4q ~22 ps + the swing to the threshold). Fix:
+  the expected delay is an input (35 ps at tt) and the centre must lie within a UI after it; a whole UI
+  early or late still fails (test_ser_check).
+- **ser_check skipped its span check.** Seen: a waveform too short for the last samples passed unnoticed
+  because the phase scan stopped at the first wrong UI before sampling past the end. Fix: the span is checked
+  before the scan.
