@@ -29,7 +29,7 @@ UI = 62.5e-12            # 16 GBd
 T2 = 8 * UI              # CK2 period, 500 ps
 T4 = 4 * UI              # CK4 period, 250 ps
 EDGE = 12.5e-12          # 0-100 % ramp of a bench clock or data edge: 10 ps 10-90 %
-T_FIRST = 281.25e-12     # first CK4<0> (and CK2) rising edge; the clocks are low before their first edge
+T_FIRST = 281.25e-12     # a CK4<0> (and CK2) rising edge; no bench edge at t = 0 (clean operating point)
 FLOP = "DFFHQNx1_ASAP7_75t_L"
 
 
@@ -91,20 +91,28 @@ def header_code(path, patterns):
 
 
 def clock_pwl(t_rise, period, tstop, vhi):
-    """Rail-to-rail square wave, 50 % duty, low from t = 0 until its first rising edge (50 % crossing at
-    t_rise > 0), then rising at t_rise + n*period."""
-    if t_rise <= EDGE:
-        fail("a bench clock's first edge must come after t = 0")
-    pts = [(0.0, 0.0)]
-    n = 0
+    """Rail-to-rail square wave, 50 % duty, rising (50 % crossing) at t_rise + n*period for every n, so that
+    at t = 0 the four CK4 phases and CK2 are in a state that they have in operation (the operating point of
+    the latches and muxes needs one). An edge that would straddle t = 0 is taken as done before it: every
+    clock is at a rail at t = 0."""
+    edges = []
+    n = -int(t_rise // period) - 2
     while True:
         tr = t_rise + n * period
-        for tc, v0, v1 in ((tr, 0.0, vhi), (tr + period / 2, vhi, 0.0)):
-            pts.append((tc - EDGE / 2, v0))
-            pts.append((tc + EDGE / 2, v1))
-        if tr > tstop:
+        if tr - period > tstop:
             break
+        edges += [(tr, 0.0, vhi), (tr + period / 2, vhi, 0.0)]
         n += 1
+    level = None
+    pts = []
+    for tc, v0, v1 in edges:
+        if tc - EDGE / 2 < 0:
+            level = v1
+            continue
+        if not pts:
+            pts.append((0.0, level if level is not None else v0))
+        pts.append((tc - EDGE / 2, v0))
+        pts.append((tc + EDGE / 2, v1))
     return pts
 
 
@@ -145,7 +153,7 @@ def eye_png(wave, t1, n, phase, title, path):
     import numpy as np
     d = np.loadtxt(wave)
     t, v = d[:, 0], d[:, 1]
-    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=80)
     for k in range(1, n - 1):
         tc = t1 + k * UI + phase
         m = (t >= tc - UI) & (t <= tc + UI)
@@ -167,7 +175,7 @@ def main():
     ap.add_argument("--dir", help="standalone: the run folder")
     ap.add_argument("--standin", default="", help="levels to replace by bench/standins/ (tx_ser,tx_drv,tx_cal)")
     ap.add_argument("--pre", type=int, default=0, help="FFE pre-tap code 0..7")
-    ap.add_argument("--post", type=int, default=12, help="FFE post-tap code 0..31")
+    ap.add_argument("--post", type=int, default=16, help="FFE post-tap code 0..31")
     ap.add_argument("--zt", type=int, help="R_REF trim code (default: cgm's nominal code)")
     ap.add_argument("--lt", type=int, help="level trim code (default: pbias's 0 %% code)")
     ap.add_argument("--warmup", type=int, default=6, help="CK2 cycles before the compared window")
@@ -206,8 +214,8 @@ def main():
         if s not in LEVELS:
             fail(f"--standin {s}: not one of {', '.join(LEVELS)}")
     lane_io = os.path.join(ROOT, "build", "logic", "lane_io")
-    rx = os.environ.get("TMP_RX") or os.path.join(ROOT, "build", "meas", "rx")
-    energy = os.environ.get("TMP_ENERGY") or os.path.join(ROOT, "build", "meas", "energy")
+    rx = os.path.join(ROOT, "build", "meas", "rx")
+    energy = os.path.join(ROOT, "build", "meas", "energy")
     for tool in (lane_io, rx, energy):
         if not os.access(tool, os.X_OK):
             fail(f"{tool} is missing: build it first (make logic meas)")
@@ -318,10 +326,11 @@ def main():
     L.append("")
     L.append(f".tran 0.5p {tstop * 1e12:.3f}p 0 {a.step * 1e12:.3f}p")
     L.append(".control")
-    L.append("* KLU; rshunt 1 Tohm on every node (at most 0.7 pA) lets the operating point converge with the")
-    L.append("* unused (m = 0) groups of the pre and post ptap, whose nets are otherwise left floating")
+    L.append("* KLU; rshunt 10 Gohm on every node (at most 74 pA) lets the operating point converge: the latches'")
+    L.append("* and muxes' clocked nodes that float in the state at t = 0 (cold: little leakage) and ptap's unused")
+    L.append("* devices' internal nodes otherwise leave Newton a near-singular matrix")
     L.append("option klu")
-    L.append("option rshunt=1e12")
+    L.append("option rshunt=1e10")
     probes = [p for p in a.probe.split(",") if p]
     L.append("save v(farp) v(farn) v(vdrv) i(vdd_ip)" + "".join(f" v({p})" for p in probes))
     L.append("run")
@@ -329,6 +338,7 @@ def main():
     L.append("let idd = i(vdd_ip)")
     L.append(f"wrdata {wave_far} vfar")
     L.append(f"wrdata {wave_idd} idd")
+    L.append("wrdata vdrv.txt v(vdrv)")
     if probes:
         L.append("wrdata probe.txt " + " ".join(f"v({p})" for p in probes))
     t1, t2 = t_win, t_win + a.symbols * UI
@@ -342,7 +352,7 @@ def main():
     run([sys.executable, os.path.join(ROOT, "bench", "kitcells.py"), "--reduce", os.path.join(d, "kitcells.sp"),
          FLOP], ROOT,
         os.path.join(d, "kitcells.log"))
-    for w in (wave_far, wave_idd):
+    for w in (wave_far, wave_idd, "vdrv.txt", "probe.txt", "decisions.txt", "figures.txt"):
         if os.path.exists(os.path.join(d, w)):
             os.remove(os.path.join(d, w))
 
@@ -355,7 +365,7 @@ def main():
         fail(f"the transient stopped before {tstop * 1e12:.1f} ps (log {log_ng})")
     if not m_vd:
         fail(f"no vdrv measured (log {log_ng})")
-    for w in (wave_far, wave_idd):
+    for w in (wave_far, wave_idd, "vdrv.txt"):
         p = os.path.join(d, w)
         if not os.path.isfile(p) or os.path.getsize(p) == 0:
             fail(f"ngspice wrote no {p}")

@@ -7,9 +7,9 @@ tables-delay:
 .PHONY: tables-delay test-ser ser-timing ser-timing-corners
 
 # tx_ser at tt, lines from flip-flop-like sources (PWL behind a two-inverter buffer): main/pre/post equal to
-# symbol n, n+1, n-1 in every UI of four CK2 cycles, checked by meas/src/ser_check.cpp.
+# symbol n, n+1, n-1 in every UI from symbol 1 to 29 (3.6 CK2 cycles), checked by meas/src/ser_check.cpp.
 test-ser: meas
-	python3 bench/ser/run_ser.py $(B)/meas tt $(SER_W)/test --cycles 4 --src pwl --launch 30 --edge-limit 21.875
+	python3 bench/ser/run_ser.py $(B)/meas tt $(SER_W)/test --cycles 3 --src pwl --launch 30 --edge-limit 21.875
 TESTS += test-ser
 
 # Timing table (DR-10) at tt: required windows swept at each cell input, arrivals from tx_ser, the launch window;

@@ -9,7 +9,7 @@
 *   icgm: 100 uA sourced into tx_cal's icgm pin (which sinks it in an NMOS diode)
 * Mirror ratios are fin counts of one device type at one current density, so the 2:1 and the trim steps
 * hold over corners; each reference has the unit's own cascode, so it sees the unit's source voltage.
-* Budget 0.3 mW at tt (0.25 mW here: 355 uA from vdd; IREF's own 100 uA comes from the bench).
+* Budget 0.3 mW at tt (about 0.2 mW here: ~290 uA from vdd; IREF's own 100 uA comes from the bench).
 * Ports: vdd vss iref lt0..lt5 (trim code, bit 0 LSB), bpm bnm bpl bnl vcp, icgm.
 .subckt pbias vdd vss iref lt0 lt1 lt2 lt3 lt4 lt5 bpm bnm bpl bnl vcp icgm
 * IREF diode: 64 fins, 1.56 uA/fin (nmos_lvt tt vds 0.300 vgs ~0.275, gm/ID 23: weak-moderate inversion;

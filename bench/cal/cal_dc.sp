@@ -19,8 +19,9 @@ Xn vdrv 0 vgn vgp inn padn afb
 * AC probe current (1 A, read as ohm), moved between the pads by alter
 Izp 0 padp dc 0 ac 0
 Izn 0 padn dc 0 ac 0
-* input current of the outer level: +Iin into inp, -Iin out of inn
-Iin inn inp dc 0
+* input current: 0 for the operating point and the AC reads, then a ramp of 1.5 mA in 10 us for the outer level
+* (+Iin into inp, -Iin out of inn)
+Iin inn inp PWL(0 0 1u 0 11u 1.5m 12u 1.5m)
 * far end: 50 ohm per side to a decoupled centre node
 Rfp padp cm 50
 Rfn padn cm 50
@@ -30,7 +31,8 @@ Ccm cm 0 100u
 * converges at every corner
 option klu
 option rshunt=1e12
-* ---- zero input current, no far-end load
+save all @n.xr.npass[ids]
+* ---- zero input current
 op
 let ipass = @n.xr.npass[ids]
 let pcgm = -i(vdd)*v(vdd)
@@ -60,23 +62,25 @@ let zm = mag(v(padn))
 let zn = 50*zm/(50-zm)
 echo "fig zout_n_ohm $&zn"
 alter izn ac = 0
-* ---- full load: the outer level, |v(padp) - v(padn)| = 0.2 V into the far-end loads
-dc iin 0 4m 20u
+* ---- full load: the input current ramps from 0 to 1.5 mA in 10 us (slow next to both loops: each point is
+* a settled one), continuing from the operating point; the outer level is where |v(padp) - v(padn)| = 0.2 V
+tran 2n 12u 0 2n
 let vd = abs(v(padp)-v(padn))
-meas dc ifl when vd=0.2 cross=1
-set iflv = "$&ifl"
-alter iin dc = $iflv
-op
-let ipass = @n.xr.npass[ids]
-let err = v(vfb)-v(vdrv)
-let head = v(vdd)-v(vdrv)
-let vd = v(padp)-v(padn)
-echo "fig iin_outer_a $iflv"
+meas tran tfl when vd=0.2 cross=1
+let ifl = 1.5m*(tfl-1u)/10u
+meas tran vdrvfl find v(vdrv) at=tfl
+meas tran vfbfl find v(vfb) at=tfl
+meas tran vdfl find v(padp) at=tfl
+meas tran vdfl2 find v(padn) at=tfl
+meas tran ipfl find @n.xr.npass[ids] at=tfl
+let vd = vdfl - vdfl2
+let err = 1000*(vfbfl-vdrvfl)
+let head = v(vdd)[0]-vdrvfl
+echo "fig iin_outer_a $&ifl"
 echo "fig vdiff_outer_v $&vd"
-echo "fig vdrv_fl_v $&v(vdrv)"
-let err = 1000*err
+echo "fig vdrv_fl_v $&vdrvfl"
 echo "fig vreg_error_fl_mv $&err"
 echo "fig vreg_headroom_fl_v $&head"
-echo "fig i_afb_fl_a $&ipass"
+echo "fig i_afb_fl_a $&ipfl"
 .endc
 .end

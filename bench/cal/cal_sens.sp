@@ -1,12 +1,12 @@
 * cal_sens: Zout's sensitivity to a threshold offset on each device of cgm and vreg, and on the afb itself
 * (DR-1), at zero input current with both afb sides on VDRV and the trimmed code. sens_open.spice (written by
-* cal.py) holds test copies of cgm, vreg and afb in which each studied device's gate is fed through a DC
-* source vdv_<device>: sweeping it from 0 to 10 mV makes that device 10 mV weaker (NMOS gate lower, PMOS gate
-* higher), the same as +10 mV of threshold, reached by continuation from the operating point. Zout of the
-* p-side afb is read at each step from +-10 uA into its unloaded pad. Prints the change in percent for each
-* device, and sigma of Zout from all of them together, each device's sigma being 30 mV / sqrt(fins)
-* (architecture.md, "Benches"), fins read from the instance (nfin x nf). DR-1's case is the KX ("2X")
-* replica's NMOS: "fig dz_xc.n2n _pct".
+* cal.py) holds test copies of cgm, vreg and afb in which each studied device takes its gate through a DC
+* source vdv_<device>: at 10 mV the device is 10 mV weaker (NMOS gate lower, PMOS gate higher), the same as
+* +10 mV of threshold. Each source is swept 0 to 10 mV in 1 mV steps (continuation from the operating
+* point), and at each step Zout of the p-side afb is read from +-10 uA into its unloaded pad. Prints the
+* change in percent at 10 mV for each device, and sigma of Zout from all of them, each device's sigma being
+* 30 mV / sqrt(fins) (architecture.md, "Benches"), fins read from the instance (nfin x nf). DR-1's case is
+* the KX ("2X") replica's NMOS: "fig dz_xc.n2n _pct".
 .include header.spice
 .include cells.spice
 .include sens_open.spice
@@ -20,8 +20,7 @@ Xp vdrv 0 vgn vgp inp padp afb_sens
 Xn vdrv 0 vgn vgp inn padn afb
 Izp 0 padp dc 0
 .control
-* as the lane bench: KLU, and 1 Tohm from every node (at most 0.7 pA), with which the operating point
-* converges at every corner
+* as the lane bench: KLU, and 1 Tohm from every node (at most 0.7 pA)
 option klu
 option rshunt=1e12
 setplot const
@@ -30,9 +29,9 @@ let var = 0
 set inst = xc
 foreach nm n1n n1p n2n n2p nps1 nps2 na1 na2 npa1 npa2 npb
   set src = "v.{$inst}.vdv_{$nm}"
-  dc izp -10u 10u 20u $src 0 10m 10m
+  dc izp -10u 10u 20u $src 0 10m 1m
   let z0 = (v(padp)[1]-v(padp)[0])/20u
-  let z1 = (v(padp)[3]-v(padp)[2])/20u
+  let z1 = (v(padp)[21]-v(padp)[20])/20u
   let dz = 100*(z1/z0 - 1)
   set dzs = "$&dz"
   set z0s = "$&z0"
@@ -46,12 +45,11 @@ end
 set inst = xr
 foreach nm nv1 nv2 npl1 npl2 npb
   set src = "v.{$inst}.vdv_{$nm}"
-  dc izp -10u 10u 20u $src 0 10m 10m
+  dc izp -10u 10u 20u $src 0 10m 1m
   let z0 = (v(padp)[1]-v(padp)[0])/20u
-  let z1 = (v(padp)[3]-v(padp)[2])/20u
+  let z1 = (v(padp)[21]-v(padp)[20])/20u
   let dz = 100*(z1/z0 - 1)
   set dzs = "$&dz"
-  set z0s = "$&z0"
   let fins = @n.{$inst}.{$nm}[nfin]*@n.{$inst}.{$nm}[nf]
   set fins = "$&fins"
   setplot const
@@ -62,12 +60,11 @@ end
 set inst = xp
 foreach nm nmn nmp
   set src = "v.{$inst}.vdv_{$nm}"
-  dc izp -10u 10u 20u $src 0 10m 10m
+  dc izp -10u 10u 20u $src 0 10m 1m
   let z0 = (v(padp)[1]-v(padp)[0])/20u
-  let z1 = (v(padp)[3]-v(padp)[2])/20u
+  let z1 = (v(padp)[21]-v(padp)[20])/20u
   let dz = 100*(z1/z0 - 1)
   set dzs = "$&dz"
-  set z0s = "$&z0"
   let fins = @n.{$inst}.{$nm}[nfin]*@n.{$inst}.{$nm}[nf]
   set fins = "$&fins"
   setplot const

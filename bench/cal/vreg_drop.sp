@@ -1,23 +1,28 @@
-* vreg_drop: the regulator's drop at full load (architecture.md, "Blocks": <= 50 mV at ss). vreg alone, its
-* reference from a bench source swept up towards vdd, its load a 7 mA sink (a bench stand-in for both afb
-* sides at their 3.5 mW budget, with margin). The drop is vdd less the highest reference that VDRV still
-* follows within 2 mV.
+* vreg_drop: the regulator's drop at full load (architecture.md, "Blocks": <= 50 mV at ss; DR-6: the ceiling
+* of VDRV at 0.665 V). vreg alone, its reference from a bench source ramped from 0.40 V to vdd + 0.1 V in 30 us
+* (slow next to the loop), its load a 7 mA sink (a bench stand-in for both afb sides at their 3.5 mW budget,
+* with margin). The drop is vdd less the highest VDRV reached (the pass device fully on); also printed, the
+* highest reference that VDRV follows within 2 mV.
 .include header.spice
 .include cells.spice
 Vdd  vdd 0 {vdd}
-Vref vref 0 0.45
+Vref vref 0 PWL(0 0.40 1u 0.40 31u {vdd+0.1})
 Xr vdd 0 vref vdrv vreg
 Iload vdrv 0 7m
 .control
-* as the lane bench: KLU, and 1 Tohm from every node (at most 0.7 pA), with which the operating point
-* converges at every corner
+* as the lane bench: KLU, and 1 Tohm from every node (at most 0.7 pA)
 option klu
 option rshunt=1e12
-dc vref 0.40 0.70 0.5m
+tran 5n 31u 0 5n
+let tstop = time[length(time)-1]
+echo "fig tstop_s $&tstop"
+meas tran vdmax max v(vdrv) from=1u to=31u
+let drop = v(vdd)[0] - vdmax
 let err = v(vref)-v(vdrv)
-meas dc vrmax when err=2m cross=1
-let drop = v(vdd)[0] - vrmax
-echo "fig vref_max_v $&vrmax"
+meas tran t2mv when err=2m cross=1
+meas tran vr2mv find v(vref) at=t2mv
+echo "fig vdrv_max_v $&vdmax"
 echo "fig drop_7ma_v $&drop"
+echo "fig vref_2mv_v $&vr2mv"
 .endc
 .end

@@ -1,7 +1,7 @@
 * vreg_loop: the regulator's loop gain and phase margin, with cgm as its reference and both afb sides as its
 * load, quiescent and at the outer level (0.2 V differential into 50 ohm per side). The loop is opened at the
-* amplifier's sense input in vreg_open.spice, a copy of spice/vreg.sp that cal.py writes with that one gate
-* moved to a pin vsen: a 1 H inductor closes it at DC, a 1 F capacitor injects the AC test signal there.
+* amplifier's sense divider in vreg_open.spice, a copy of spice/vreg.sp that cal.py writes with the divider's
+* top moved to a pin vsen: a 1 H inductor closes it at DC, a 1 F capacitor injects the AC test signal there.
 * T = -v(vdrv)/v(vsen); prints the crossover and the phase margin for each load.
 .include header.spice
 .include cells.spice

@@ -1,4 +1,5 @@
-* The bench of rl.sp: common.spice with the far end behind 1 mH and a 1 A differential AC drive.
+* The bench of rl.sp: common.spice with the far end behind 1 mH and a 1 A differential AC drive (keep the
+* two files alike: only the far end and the drive differ).
 .include vdrv.spice
 Vdd vdd 0 {vdd}
 Vdrv vdrvs 0 {vdrv_b}

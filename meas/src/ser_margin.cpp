@@ -30,9 +30,17 @@ int main(int argc, char** argv) {
             if (q == std::string::npos) q = files.size();
             std::string f = files.substr(p, q - p);
             if (f.empty()) throw meas::Error("--wave: an empty file name in the list");
-            meas::Table t = meas::read_table(f);
+            meas::Table t = meas::read_table(f);     // read once: the file holds every copy's vector
             if (t.col.size() % 2) throw meas::Error(f + ": not pairs of time and value columns");
-            for (size_t c = 1; c < t.col.size(); c += 2) outs.push_back(meas::read_wave(f, c));
+            for (size_t c = 1; c < t.col.size(); c += 2) {
+                meas::Wave w;
+                w.t = t.col[c - 1];
+                w.v = t.col[c];
+                for (size_t i = 1; i < w.t.size(); ++i)
+                    if (w.t[i] < w.t[i - 1])
+                        throw meas::Error(f + ": time goes backwards at data row " + std::to_string(i + 1));
+                outs.push_back(w);
+            }
             p = q + 1;
         }
         // the files must hold exactly as many vectors as there are shifts

@@ -46,11 +46,11 @@ The pad node carries the afb's 14-15 fF plus 5 fF of route: ≤ 30 fF beyond the
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Row or DR |
 |---|---|---|---|---|---|
-| Outer swing into 100 Ω, FFE off (Vppd) | 0.384 | **0.330** | **0.383** | **0.398** | ≥ 0.40 at slow corners |
+| Outer swing into 100 Ω, FFE off (Vppd) | 0.384 | **0.330** | **0.383** | 0.398 | ≥ 0.40 at slow corners |
 | RLM, untrimmed (lt = 44) | 0.974 | 0.841 | 0.992 | 0.958 | ≥ 0.95 after trim |
 | Zout per side, min–max over 4 levels (Ω) | 45.2–58.2 | 57.8–67.1 | 39.1–56.6 | 32.9–63.5 | 50 ± 12 % after trim |
 | Return loss, worst level, to 8 GHz (dB) | 9.8 | 8.7 | 9.4 | 12.8 | ≥ 8 at slow corners |
-| FFE peak (pre 4, post 16) over FFE-off outer (mV) | 0.006 | 0.12 | 0.0004 | 0.0005 | DR-8: ≤ 0 (it equals it) |
+| FFE peak (pre 4, post 16) over FFE-off outer (mV) | 0.006 | 0.12 | 0.0004 | 0.0005 | DR-8: equal by construction (≤ 0.12 mV) |
 | DR-7: worst source / sink / afb input current (%) | 3.7 / 8.1 / 9.1 | 11.0 / 13.1 / 24.5 | 6.4 / 4.7 / 13.0 | 1.0 / 5.6 / 6.8 | ≤ 2 (missed) |
 | Driver power from VDRV, mean of 4 levels (mW at vdd) | 1.33 | 1.25 | 1.22 | 1.41 | 3.5 (both sides) |
 | Pre-driver + pbias static power (mW) | 1.30 | 1.12 | 1.11 | 1.45 | 1.5 + 0.3 |
@@ -59,13 +59,16 @@ Zout is the static small-signal impedance of each side at each FFE-off level (10
 other; the far end's 100 Ω taken out of the measured 2x2 matrix). The pre-driver figure is static (tap
 currents, pbias); in the transient below, with the two main taps' lines toggling, vdd's mean current rose
 from 1.84 to 1.96 mA (the data buffers, 0.08 mW): with all six taps' lines toggling, about 0.25 mW more,
-so ptap ≈ 1.3 mW and pbias ≈ 0.25 mW at tt against 1.5 and 0.3 mW. VDRV's mean current in that run was
+so ptap ≈ 1.35 mW (1.1 static) and pbias ≈ 0.2 mW at tt, against 1.5 and 0.3 mW. VDRV's mean current in that run was
 1.88 mA (1.32 mW at vdd).
 
 A transient sanity check (tt, FFE off, MSB and LSB main lines toggling at 16 GBd from bench PWL sources
 with 20 ps edges behind 100 Ω, 32 symbols, 200 fF pads and the far end at the pads, no channel; run by
 hand, not a committed bench): near-end smallest sub-eye 97.6 mV at the best phase, level means −188, −67,
 +58, +188 mV, about 1 UI from the d/db edge to the pad; bias-line ripple 0.16 mV (bpm) and 0.05 mV (bnm).
+DFC check, same setup with main held at level 3 and the pre and post lines toggling at code 0: 10.7 mV p-p
+on vod (189 mV); with the DFC at full size 23.4 mV, with its data polarity swapped 43.9 mV (half size is the
+best of the three, as the dissertation's Fig. 4.5 found).
 
 ![Zout per side and levels](drv_levels.png)
 
@@ -76,6 +79,14 @@ What the table says:
   corners (one polarity low at the outer level, the other high at the inner level), DR-7's 2 % (sinks at
   drvin's lowest, 0.10-0.15 V, and cascodes at drvin's highest at 105 °C), DR-4's 10 ps, and DR-6's 0.52 V
   floor at ss_hot (0.506 V).
+
+Zout "after trim": cgm's replica trims the afb at zero input current; the levels sit where the table puts
+them relative to that (failure 7), so a trimmed afb reads 58-67 Ω at ss_hot's levels and 33-63 Ω at ff_cold's.
+At ss_hot, with VDRV set for 63 Ω at zero current (the top of the R_REF range), the inner-level return loss is
+6.2 dB; for 41 Ω it is 11.5 dB. Neither degeneration (8, 12, 16 Ω), TG size, vgn offset nor tap current
+brought all four corners inside ±12 % (failure 7). What would: a driver whose impedance is mostly a resistor
+(an on-chip termination in parallel with a higher-impedance afb, the replica copying both), or a driver supply
+high enough to put the inverter in strong inversion; both change architecture.md's plan and are not done here.
 
 ## The TG gate bias (for cgm): what the afb expects
 

@@ -37,11 +37,24 @@ Stand-ins (bench/standins/tx_ser.sp, tx_drv.sp, tx_cal.sp: behavioural, with the
 selected only by `--standin tx_ser,tx_drv,tx_cal`, never by default; the sign-off bench uses spice/ alone.
 
 ## Runs
-| Run | Levels | Corner | bit_errors / bits | eye_mv / eye_ui | energy_pj | vdrv | CPU |
-|---|---|---|---|---|---|---|---|
-| stand-ins, post 8 | all stand-ins | tt | 0 / 256 | 3.5 / 0.07 | (stand-in) | 0.545 | 102 s |
-| stand-ins, post 12 | all stand-ins | tt | 0 / 256 | 24.9 / 0.31 | (stand-in) | 0.545 | 105 s |
-| stand-ins, pre 2 post 10 | all stand-ins | tt | 0 / 256 | 21.8 / 0.26 | (stand-in) | 0.545 | 120 s |
+Standalone runs (`python3 bench/lane.py --corner C --dir D [...]`) and the sign-off run, one ngspice thread
+each; CPU is ngspice's wall time on one core. The cells changed between runs as their levels were closed.
+
+| Run | Levels | Corner | FFE pre/main/post | errors / bits | eye mV / UI | energy pJ/bit | VDRV V | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| stand-ins | all stand-ins | tt | 0/56/8 | 0 / 256 | 3.5 / 0.07 | (stand-in) | (stand-in) | 102 |
+| stand-ins | all stand-ins | tt | 0/52/12 | 0 / 256 | 24.9 / 0.31 | (stand-in) | (stand-in) | 105 |
+| stand-ins | all stand-ins | tt | 2/52/10 | 0 / 256 | 21.8 / 0.26 | (stand-in) | (stand-in) | 120 |
+| stand-ins | all stand-ins | tt | 0/48/16 | 0 / 256 | 45.2 / 0.38 | (stand-in) | (stand-in) | 122 |
+| stand-ins | all stand-ins | ss_hot | 0/56/8 | 0 / 256 | 24.3 / 0.31 | (stand-in) | (stand-in) | 102 |
+| tx_ser real | tx_drv, tx_cal stand-ins | tt | 0/52/12 | 0 / 256 | 25.1 / 0.28 | (stand-in) | (stand-in) | 573 |
+| tx_ser, tx_cal real | tx_drv stand-in | tt | 0/52/12 | 0 / 256 | 25.1 / 0.28 | (stand-in) | 0.518 | 548 |
+| all transistors | - | tt | 0/52/12 | 0 / 256 | 18.4 / 0.23 | 0.098 | 0.508 | 794 |
+| tx_ser real | tx_drv, tx_cal stand-ins | ss_hot | 0/52/12 | 304 / 0 (no lock) | closed | - | - | 466 |
+| same, CK2 -0.3 UI | tx_drv, tx_cal stand-ins | ss_hot | 0/52/12 | 0 / 64 (short run) | 21.4 / 0.17 | - | - | 173 |
+| **signoff sim lane --corner tt** | all transistors | tt | 0/52/12 | **0 / 256** | 17.5 / 0.23 | **0.098** | 0.508 | 841 |
+
+The ss_hot failure of the transistor tx_ser is the DR-10 race at rt2 #0 (doc/notes/lane-failures.md, 4).
 
 Make targets (mk/lane.mk): `make lane` (signoff, tt), `lane-standin`, `lane-tt`, `lane-ss_hot`,
 `sweep-lane-ck2`.

@@ -5,9 +5,9 @@
   trouble with node ck2"), the flops' outputs NaN after gmin and source stepping.
 - Cause: the first CK2 edge was placed at 250 ps, so a CK2 falling edge (and CK4 edges) sat at t = 0: the
   operating point had CK2 at mid-rail, every flop's master and slave half open, a metastable network.
-- Fix: the bench clocks are low from t = 0 until their first rising edge (CK4<0> and CK2 at 281.25 ps, the
-  other phases after it), so the operating point sees every clock at a rail, with any CK2 shift of the DR-10
-  sweep as well.
+- Fix: the first CK4<0> / CK2 rising edge is at 281.25 ps, so every bench edge is 31.25 ps off a multiple of
+  62.5 ps; with a CK2 shift (DR-10 sweep) an edge that would straddle t = 0 is taken as done before it. Every
+  clock is at a rail at t = 0, in a state it has in operation.
 
 ## 2. The kit flops' extraction made the lane five times slower
 - Seen: 16 flops alone took 60 s of CPU for 1.5 ns; the stand-in lane 10 min for 7.5 ns, most of it theirs.
@@ -17,15 +17,18 @@
   device and every capacitance on the merged nets; the flop's clock-to-QN moves from 44.1 to 43.8 ps at tt,
   and the 16 flops take 11 s for 1.5 ns. KLU is used as the solver.
 
-## 3. No operating point once tx_drv was transistors
-- Seen: with the real tx_drv (stand-in or real tx_cal) the operating point failed after gmin and source
-  stepping ("Transient op failed, timestep too small"), with "singular matrix" warnings on internal nodes
-  (#di, #t) of devices in the pre and post ptap.
-- Cause: ptap's unused code groups are instantiated with m = 0 (pre has 3 code bits, post 5); an m = 0 BSIM-CMG
-  device stamps nothing, so its own internal nodes and the nets between such devices float.
-- Fix (bench): `option rshunt=1e12` (1 Tohm from every node to ground, 0.7 pA at most) in the lane deck; the
-  operating point then converges by source stepping. The cell is unchanged (not the lane's file); removing the
-  m = 0 devices from the pre/post instances would remove the need.
+## 3. No operating point once the levels were transistors
+- Seen: with the real tx_drv the operating point failed at tt after gmin and source stepping ("Transient op
+  failed, timestep too small"), with "singular matrix" warnings on internal nodes (#di, #t) of ptap devices;
+  with `option rshunt=1e12` tt converged, but ss_cold still failed, and so did ss_cold with the real tx_ser
+  alone (stand-in tx_drv and tx_cal), while the stand-in tx_ser converged in 12 s.
+- Cause: nodes that nothing but a gate or an off device holds: clocked (C2MOS, tri-state) nodes of rt2, rtb
+  and mux4q in the clock state at t = 0, whose leakage at -20 C is far below a picoamp, and the internal nodes
+  of ptap's unused (m = 0 / single-finger DFC) devices. Newton sees a near-singular matrix.
+- Fix (bench): `option rshunt=1e10`, 10 Gohm from every node to ground (74 pA at most, 0.04 % of pbias's
+  smallest trim step); the operating point then converges by gmin stepping at tt, ss_hot, ss_cold and ff_cold.
+  The clocks also start in a state they have in operation (periodic from before t = 0, every clock at a rail
+  at t = 0) rather than all low, which is no state of the quarter-rate muxes.
 
 ## 4. ss_hot: rt2 #0 retimes a stale db (the DR-10 race), found by the lane
 - Seen: the lane with transistor tx_ser (stand-in tx_drv and tx_cal) at ss_hot: 304 bit errors, checker never

@@ -21,3 +21,14 @@
 - **ser_check skipped its span check.** Seen: a waveform too short for the last samples passed unnoticed
   because the phase scan stopped at the first wrong UI before sampling past the end. Fix: the span is checked
   before the scan.
+- **Launch delay measured on the wrong edge.** Seen: with the lines launched 300 ps before the CK2 edge the
+  bench reported a launch delay of +215 ps. Cause: the .meas looked for the line's first edge after the CK2
+  edge, which is then the next cycle's. Fix: the search starts half a CK2 cycle before the edge, so delays
+  from −250 to +250 ps are found, and the launch-window search stays within −240..+200 ps.
+- **A sweep deck too large to finish.** Seen: the mux4q sweep as one deck of 86 copies ran over 10 minutes
+  without finishing, where six copies take 15 s. Cause: the solver's cost grows faster than the circuit.
+  Fix: decks of six mux4q (one set of spines, as in tx_ser) or eight rt2 (one ckbuf_h), two at a time.
+- **mux4q sweep did not reach the failures.** Seen: every copy of the first mux4q sweep was right, from 2.5 ps
+  before the close to 5 ps after the next opening. Cause: the mux's hold and setup times are negative (the
+  clocked stack and output inverter delay the clock more than the data). Fix: sweep 30 ps before the close to
+  30 ps after the opening; both ends are now found.
