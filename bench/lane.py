@@ -168,6 +168,45 @@ def eye_png(wave, t1, n, phase, title, path):
     plt.close(fig)
 
 
+def write_ic(raw, out):
+    """.ic lines from an ASCII raw file of an operating point: every node voltage that a deck can name (device-
+    internal nodes, with '#', are left to the devices)."""
+    if not os.path.isfile(raw):
+        fail(f"the initial operating point wrote no {raw}")
+    with open(raw) as f:
+        lines = f.read().splitlines()
+    try:
+        nv = int(next(ln for ln in lines if ln.startswith("No. Variables:")).split(":")[1])
+        iv = lines.index("Variables:")
+        ival = lines.index("Values:")
+    except (StopIteration, ValueError):
+        fail(f"{raw}: not an ASCII raw file of one point")
+    names = []
+    for ln in lines[iv + 1:iv + 1 + nv]:
+        tok = ln.split()
+        names.append((tok[1], tok[2]))
+    vals = []
+    for ln in lines[ival + 1:]:
+        tok = ln.split()
+        if tok:
+            vals.append(float(tok[-1]))
+    if len(vals) != nv:
+        fail(f"{raw}: {nv} variables, {len(vals)} values")
+    n = 0
+    with open(out, "w") as f:
+        f.write("* initial node voltages: the operating point of lane_init.sp\n")
+        for (name, kind), v in zip(names, vals):
+            if kind != "voltage" or "#" in name:
+                continue
+            node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+            if node in ("0", "gnd"):
+                continue
+            f.write(f".ic v({node})={v:.6g}\n")
+            n += 1
+    if n == 0:
+        fail(f"{raw}: no node voltages")
+
+
 def main():
     t_start = time.time()
     ap = argparse.ArgumentParser(description="the lane command bench")
@@ -324,11 +363,28 @@ def main():
     L.append("Xfpn farn pad cs=1")
     L.append("Xrx farp farn rx_term")
     L.append("")
-    L.append(f".tran 0.5p {tstop * 1e12:.3f}p 0 {a.step * 1e12:.3f}p")
+    # the initial state: the operating point of this very deck with tx_ser's 12 outputs held at rails by
+    # 100 ohm ties instead of tx_ser (its latches and muxes make Newton fail at some corners); the transient
+    # then starts from it (uic) with tx_ser's own nodes at 0 V, which its running clocks resolve within the
+    # warm-up. Every other node of the IP, the flops, pads and channel starts at its operating point.
+    inc_ser = f".include {files['tx_ser']}"
+    init = [ln for ln in L if ln != inc_ser]
+    outs = ["mpre", "mpreb", "mmain", "mmainb", "mpost", "mpostb", "lpre", "lpreb", "lmain", "lmainb", "lpost",
+            "lpostb"]
+    init += ["* initial state only: tx_ser's outputs tied to the rails (true high, complement low)",
+             ".subckt tx_ser vdd vss ck2 ck4_0 ck4_1 ck4_2 ck4_3 m0 m1 m2 m3 m4 m5 m6 m7 l0 l1 l2 l3 l4 l5 l6 l7",
+             "+ " + " ".join(outs)]
+    init += [f"Rt_{o} {o} {'vss' if o.endswith('b') else 'vdd'} 100" for o in outs]
+    init += [".ends tx_ser", "", ".control", "option klu", "option rshunt=1e10", "op",
+             "set filetype=ascii", "write init_op.raw", ".endc", ".end"]
+    init_deck = os.path.join(d, "lane_init.sp")
+    with open(init_deck, "w") as f:
+        f.write("\n".join(init) + "\n")
+    L.append(".include init_ic.spice")
+    L.append(f".tran 0.5p {tstop * 1e12:.3f}p 0 {a.step * 1e12:.3f}p uic")
     L.append(".control")
-    L.append("* KLU; rshunt 10 Gohm on every node (at most 74 pA) lets the operating point converge: the latches'")
-    L.append("* and muxes' clocked nodes that float in the state at t = 0 (cold: little leakage) and ptap's unused")
-    L.append("* devices' internal nodes otherwise leave Newton a near-singular matrix")
+    L.append("* KLU; rshunt 10 Gohm on every node (at most 74 pA): the latches' and muxes' clocked nodes that")
+    L.append("* float in some clock states (cold: little leakage) otherwise leave Newton a near-singular matrix")
     L.append("option klu")
     L.append("option rshunt=1e10")
     probes = [p for p in a.probe.split(",") if p]
@@ -357,6 +413,11 @@ def main():
             os.remove(os.path.join(d, w))
 
     t_sim = time.time()
+    for w in ("init_op.raw", "init_ic.spice"):
+        if os.path.exists(os.path.join(d, w)):
+            os.remove(os.path.join(d, w))
+    run(["ngspice", "-b", init_deck], d, os.path.join(d, "ngspice_init.log"))
+    write_ic(os.path.join(d, "init_op.raw"), os.path.join(d, "init_ic.spice"))
     out = run(["ngspice", "-b", deck], d, log_ng)
     sim_s = time.time() - t_sim
     m_end = re.search(r"^tend_run\s*=\s*([-+0-9.eE]+)", out, re.M)

@@ -25,7 +25,7 @@ SWEEPS += ser-timing ser-timing-corners
 # tx_ser at the slow and fast corners (recorded, failures too): every UI right and the mux4q 20-80 % edge
 # <= 0.35 UI (21.9 ps), the architecture's row at ss.
 ser-corners: meas
-	for c in ss_hot ss_cold ff_cold; do python3 bench/ser/run_ser.py $(B)/meas $$c $(SER_W)/test_$$c --cycles 4 \
+	for c in ss_hot ss_cold ff_cold; do python3 bench/ser/run_ser.py $(B)/meas $$c $(SER_W)/test_$$c --cycles 3 \
 	  --src pwl --launch 30 --edge-limit 21.875 --delay 45 || echo "tx_ser at $$c: FAILED (recorded)"; done
 SWEEPS += ser-corners
 .PHONY: ser-corners

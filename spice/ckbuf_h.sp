@@ -1,21 +1,23 @@
 * ckbuf_h: CK2 buffer to the 8 rt2 (architecture.md, "Blocks": 0.1 mW at tt). It also places CK2 at the rt2
-* about 1 UI (62.5 ps) later than ckbuf_q places CK4: the rt2 retime on CK4 edges at 0, 2 and 3 UI (mod 4)
+* about 0.7 UI (44 ps) later than ckbuf_q places CK4: the rt2 retime on CK4 edges at 0, 2 and 3 UI (mod 4)
 * after CK4<0>, and their da/db select edges must keep >= 0.3 UI from those (DR-10), so the CK2 edges belong
-* between 0.3 and 1.7 UI after CK4<0> at the rt2 (doc/ser.md); 1 UI sits in the middle, and the window allows
-* the ratio of the two buffers' delays to move by -70 % to +70 % over corners. Four inverters, non-inverting.
+* between 0.3 and 1.7 UI after CK4<0> at the rt2 (doc/ser.md). The select must also reach rt2 #0's flop
+* before CK4<2> samples it, 2 UI after CK4<0>: at ss_hot that path takes ~0.7 UI, so CK2 must come before
+* ~1.3 UI there. The lead grows with the corner's delays (0.43 UI at ff_cold, 0.66 at tt, 1.13 at ss_hot,
+* falling edges), so 0.7 UI at tt keeps both ends. Four inverters, non-inverting.
 * Sizes: doc/tables/delay_lvt.csv (rows cited as "row n", tt), gates 0.06 fF a fin (doc/tables/gmid_lvt.csv).
 .subckt ckbuf_h vdd vss a y
-* delay stages: 1-fin inverters, each into 1.0 fF (plus wire and the next gate): ~19 ps each
+* delay stages: 1-fin inverters, each into 0.6 fF (plus wire and the next gate): ~14 ps each
 * (row 5, inv 1/1 into 2 fF: 20.6 ps); the capacitors spread with cfac, as the wires do
 Nd1n n1 a vss vss nmos_lvt l=20n nfin=1
 Nd1p n1 a vdd vdd pmos_lvt l=20n nfin=1
-Cd1 n1 vss {1.0f*cfac}
+Cd1 n1 vss {0.6f*cfac}
 Nd2n n2 n1 vss vss nmos_lvt l=20n nfin=1
 Nd2p n2 n1 vdd vdd pmos_lvt l=20n nfin=1
-Cd2 n2 vss {1.0f*cfac}
+Cd2 n2 vss {0.6f*cfac}
 Nd3n n3 n2 vss vss nmos_lvt l=20n nfin=1
 Nd3p n3 n2 vdd vdd pmos_lvt l=20n nfin=1
-Cd3 n3 vss {1.0f*cfac}
+Cd3 n3 vss {0.6f*cfac}
 * output stage: 8 rt2 ck2 pins (6 gate fins each, 2.9 fF) + the 2 fF route, ~5 fF
 * (row 30, inv 4/5 into 5 fF: 12.4 ps, 15.5 ps edge)
 Non y n3 vss vss nmos_lvt l=20n nfin=4

@@ -7,9 +7,9 @@
 * Sizes: doc/tables/delay_lvt.csv (rows cited as "row n", tt), loads in fins x 0.06 fF
 * (doc/tables/gmid_lvt.csv, cgg at vgs = vdd).
 .subckt rt2 vdd vss da db ck2 ck4 q
-* local clock complements: each drives ~6 gate fins + 0.15 fF, an FO2 load for 1 fin (row 2: 3.7 ps)
-Nc2n c2b ck2 vss vss nmos_lvt l=20n nfin=1
-Nc2p c2b ck2 vdd vdd pmos_lvt l=20n nfin=1
+* local clock complements: c2b drives ~9 gate fins + 0.15 fF (2 fins), c4b ~6 (1 fin): FO2-3 (rows 2, 8: 3.6 ps)
+Nc2n c2b ck2 vss vss nmos_lvt l=20n nfin=2
+Nc2p c2b ck2 vdd vdd pmos_lvt l=20n nfin=2
 Nc4n c4b ck4 vss vss nmos_lvt l=20n nfin=1
 Nc4p c4b ck4 vdd vdd pmos_lvt l=20n nfin=1
 * db latch, transparent while ck2 is high: lb = !db; 1-fin tri-states (row 40, ts2 2/2 into FO2: 6.8 ps), the
@@ -25,16 +25,17 @@ Nt2n lb c2b t2x vss nmos_lvt l=20n nfin=1
 Nt2nd t2x lk vss vss nmos_lvt l=20n nfin=1
 Nt2p lb ck2 t2w vdd pmos_lvt l=20n nfin=1
 Nt2pd t2w lk vdd vdd pmos_lvt l=20n nfin=1
-* 2:1 select onto y = !(da or held db): ck2 high takes da, ck2 low takes lk; 1 fin, y settles within
-* ~8 ps of a select edge, which is >= 0.3 UI from any retiming edge
-Nt3n y ck2 t3x vss nmos_lvt l=20n nfin=1
-Nt3nd t3x da vss vss nmos_lvt l=20n nfin=1
-Nt3p y c2b t3w vdd pmos_lvt l=20n nfin=1
-Nt3pd t3w da vdd vdd pmos_lvt l=20n nfin=1
-Nt4n y c2b t4x vss nmos_lvt l=20n nfin=1
-Nt4nd t4x lk vss vss nmos_lvt l=20n nfin=1
-Nt4p y ck2 t4w vdd pmos_lvt l=20n nfin=1
-Nt4pd t4w lk vdd vdd pmos_lvt l=20n nfin=1
+* 2:1 select onto y = !(da or held db): ck2 high takes da, ck2 low takes lk; 2/3 fins (row 46, ts2 2/3 into
+* FO2: 6.9 ps): y must settle and pass the master within the 1 UI from a ck2 edge to rt2 #0's CK4<2> sample,
+* ~0.9 UI at ss_hot (1 fin missed it there, doc/notes/ser-failures.md)
+Nt3n y ck2 t3x vss nmos_lvt l=20n nfin=2
+Nt3nd t3x da vss vss nmos_lvt l=20n nfin=2
+Nt3p y c2b t3w vdd pmos_lvt l=20n nfin=3
+Nt3pd t3w da vdd vdd pmos_lvt l=20n nfin=3
+Nt4n y c2b t4x vss nmos_lvt l=20n nfin=2
+Nt4nd t4x lk vss vss nmos_lvt l=20n nfin=2
+Nt4p y ck2 t4w vdd pmos_lvt l=20n nfin=3
+Nt4pd t4w lk vdd vdd pmos_lvt l=20n nfin=3
 * master, transparent while ck4 is low: m = !y; 2-fin stage into the slave and keeper (row 46, ts2 2/3 into FO2: 6.9 ps)
 Nt5n m c4b t5x vss nmos_lvt l=20n nfin=2
 Nt5nd t5x y vss vss nmos_lvt l=20n nfin=2

@@ -20,8 +20,8 @@ Xp vdrv 0 vgn vgp inp padp afb_sens
 Xn vdrv 0 vgn vgp inn padn afb
 Izp 0 padp dc 0
 .control
-* as the lane bench: KLU, and 1 Tohm from every node (at most 0.7 pA)
-option klu
+* 1 Tohm from every node (at most 0.7 pA); the Sparse solver, with which these sweeps converge where KLU
+* loses them
 option rshunt=1e12
 setplot const
 let var = 0

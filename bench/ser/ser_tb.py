@@ -132,7 +132,10 @@ def main():
         L.append(f"Nld_{o}p ld_{o} {o} vdd_b vdd_b pmos_lvt l=20n nfin=3")
         L.append(f"Cld_{o} {o} 0 {{0.15f*cfac*wfac}}")
     L.append(".option method=gear")
-    L.append(f".tran 0.25p {tstop:.5e} 0 1p")   # edges of ~8 ps: a 1 ps step keeps the windows within 0.25 ps of 0.5 ps steps
+    # edges of ~8 ps: a 1 ps step keeps the windows within 0.25 ps of 0.5 ps steps; uic: at ss_cold the first
+    # time step after the operating point fails, so the run starts from zero and settles in the 531 ps before
+    # the first CK2 edge (the checks start 5 UI after it)
+    L.append(f".tran 0.25p {tstop:.5e} 0 1p uic")
     t_meas0 = T0 + 8 * UI
     L.append(f".meas tran q_vdd integ i(Vdd) from={t_meas0:.5e} to={t_meas0 + (ncyc - 1) * 8 * UI:.5e}")
     L.append(f".meas tran p_ser param='-q_vdd*vdd/{(ncyc - 1) * 8 * UI:.5e}'")

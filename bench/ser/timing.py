@@ -147,7 +147,7 @@ def sweep(d, tag, copies, header, tstop):
             L += header(k, len(ch), grp)
             L += lines
             meas += ms
-        L += [".option method=gear", f".tran 0.25p {tstop:.5e} 0 1p"] + meas
+        L += [".option method=gear", f".tran 0.25p {tstop:.5e} 0 1p uic"] + meas   # uic: see ser_tb.py
         L.append(f".meas tran t_end find time at={tstop:.5e}")
         wf = f"{tag}_{ci}.txt"
         L += [".control", "run", f"wrdata {wf} " + " ".join(f"v({c[4]})" for c in ch), ".endc", ".end"]

@@ -32,3 +32,14 @@
   before the close to 5 ps after the next opening. Cause: the mux's hold and setup times are negative (the
   clocked stack and output inverter delay the clock more than the data). Fix: sweep 30 ps before the close to
   30 ps after the opening; both ends are now found.
+- **rt2 #0 took the wrong half at ss_hot.** Seen: at ss_hot every tap carried symbol 0 where symbol 4 was due
+  and 4 where 8 was due: line 0 ran one sample late. Cause: ckbuf_h's lead over CK4<0> grows with the
+  corner's delays (0.94 UI at tt, 1.46 UI at ss_hot with 1.0 fF), leaving ~0.55 UI from the ck2 select edge
+  to rt2 #0's CK4<2> sample, less than the 1-fin select and the master latch need there. DR-10's 0.3 UI
+  keeps the select edge off the retiming edge but does not cover this path. Fix: ckbuf_h's delay capacitors
+  0.6 fF (lead 0.66 UI at tt, 0.43 at ff_cold, 1.02-1.13 at ss_hot, from a standalone run of the two
+  buffers), and the select tri-states 2/3 fins with a 2-fin ck2 complement.
+- **ss_cold: the transient failed at its first time step.** Seen: "Timestep too small; initial timepoint"
+  on the bench's clock and data buffer nodes, with or without gmin and source stepping. Fix: the serialiser's
+  decks start from zero (uic) and settle in the 531 ps before the first CK2 edge; the checks start 5 UI after
+  it.
