@@ -29,10 +29,14 @@ TESTS += test-meas
 
 build: $(BUILD)
 
-# The project's own tests; each prints its time, for the CI budget (DR-13).
+# The project's own tests, every one run even after a failure; each prints its time, for the CI budget
+# (DR-13). A test case that fails and stays in as a listed miss prints 'listed miss' and fails nothing.
 test: build
-	@for t in $(TESTS); do s=$$(date +%s); $(MAKE) --no-print-directory $$t || exit 1; \
-	  echo "time: $$t $$(( $$(date +%s) - s )) s"; done
+	@failed=""; for t in $(TESTS); do s=$$(date +%s); \
+	  if $(MAKE) --no-print-directory $$t; then r=passed; else r=FAILED; failed="$$failed $$t"; fi; \
+	  echo "time: $$t $$(( $$(date +%s) - s )) s ($$r)"; done; \
+	  n=$(words $(TESTS)); f=$$(echo $$failed | wc -w); \
+	  echo "tests: $$(( n - f )) passed, $$f failed$${failed:+ (}$${failed# }$${failed:+)}"; [ -z "$$failed" ]
 
 # The main job: the whole transistor lane at the typical corner, its errors, eye and energy.
 lane: build
@@ -42,7 +46,9 @@ lane: build
 signoff: build
 	@s=$$(date +%s); signoff run signoff/brafi.toml -v; echo "time: signoff run $$(( $$(date +%s) - s )) s"
 
-check: build test signoff
+# CI: the tests, then the sign-off whatever the tests gave; fails if either failed.
+check: build
+	@rc=0; $(MAKE) --no-print-directory test || rc=1; $(MAKE) --no-print-directory signoff || rc=1; exit $$rc
 
 sweeps: $(SWEEPS)
 

@@ -168,9 +168,9 @@ def eye_png(wave, t1, n, phase, title, path):
     plt.close(fig)
 
 
-def write_ic(raw, out):
-    """.ic lines from an ASCII raw file of an operating point: every node voltage that a deck can name (device-
-    internal nodes, with '#', are left to the devices)."""
+def write_nodeset(raw, out):
+    """.nodeset lines from an ASCII raw file of an operating point: every node voltage that a deck can name
+    (device-internal nodes, with '#', are left to the devices)."""
     if not os.path.isfile(raw):
         fail(f"the initial operating point wrote no {raw}")
     with open(raw) as f:
@@ -194,14 +194,14 @@ def write_ic(raw, out):
         fail(f"{raw}: {nv} variables, {len(vals)} values")
     n = 0
     with open(out, "w") as f:
-        f.write("* initial node voltages: the operating point of lane_init.sp\n")
+        f.write("* starting guess of the lane's operating point: the operating point of lane_init.sp\n")
         for (name, kind), v in zip(names, vals):
             if kind != "voltage" or "#" in name:
                 continue
             node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
             if node in ("0", "gnd"):
                 continue
-            f.write(f".ic v({node})={v:.6g}\n")
+            f.write(f".nodeset v({node})={v:.6g}\n")
             n += 1
     if n == 0:
         fail(f"{raw}: no node voltages")
@@ -363,10 +363,9 @@ def main():
     L.append("Xfpn farn pad cs=1")
     L.append("Xrx farp farn rx_term")
     L.append("")
-    # the initial state: the operating point of this very deck with tx_ser's 12 outputs held at rails by
-    # 100 ohm ties instead of tx_ser (its latches and muxes make Newton fail at some corners); the transient
-    # then starts from it (uic) with tx_ser's own nodes at 0 V, which its running clocks resolve within the
-    # warm-up. Every other node of the IP, the flops, pads and channel starts at its operating point.
+    # the operating point in two steps: first this very deck with tx_ser's 12 outputs held at the rails by
+    # 100 ohm ties in place of tx_ser (whose latches and muxes make Newton fail from zero at some corners);
+    # its node voltages are then the .nodeset (Newton's starting guess) of the whole lane's operating point.
     inc_ser = f".include {files['tx_ser']}"
     init = [ln for ln in L if ln != inc_ser]
     outs = ["mpre", "mpreb", "mmain", "mmainb", "mpost", "mpostb", "lpre", "lpreb", "lmain", "lmainb", "lpost",
@@ -380,8 +379,8 @@ def main():
     init_deck = os.path.join(d, "lane_init.sp")
     with open(init_deck, "w") as f:
         f.write("\n".join(init) + "\n")
-    L.append(".include init_ic.spice")
-    L.append(f".tran 0.5p {tstop * 1e12:.3f}p 0 {a.step * 1e12:.3f}p uic")
+    L.append(".include init_nodeset.spice")
+    L.append(f".tran 0.5p {tstop * 1e12:.3f}p 0 {a.step * 1e12:.3f}p")
     L.append(".control")
     L.append("* KLU; rshunt 10 Gohm on every node (at most 74 pA): the latches' and muxes' clocked nodes that")
     L.append("* float in some clock states (cold: little leakage) otherwise leave Newton a near-singular matrix")
@@ -413,11 +412,11 @@ def main():
             os.remove(os.path.join(d, w))
 
     t_sim = time.time()
-    for w in ("init_op.raw", "init_ic.spice"):
+    for w in ("init_op.raw", "init_nodeset.spice"):
         if os.path.exists(os.path.join(d, w)):
             os.remove(os.path.join(d, w))
     run(["ngspice", "-b", init_deck], d, os.path.join(d, "ngspice_init.log"))
-    write_ic(os.path.join(d, "init_op.raw"), os.path.join(d, "init_ic.spice"))
+    write_nodeset(os.path.join(d, "init_op.raw"), os.path.join(d, "init_nodeset.spice"))
     out = run(["ngspice", "-b", deck], d, log_ng)
     sim_s = time.time() - t_sim
     m_end = re.search(r"^tend_run\s*=\s*([-+0-9.eE]+)", out, re.M)
@@ -465,9 +464,9 @@ def main():
             f.write(f"{k} = {v}\n")
     if a.eye_png:
         eye_png(os.path.join(d, wave_far), t1, a.symbols, fr["phase_ps"] * 1e-12,
-                f"lane at {corner}, {'stand-ins ' + a.standin if standin else 'transistors'}: FFE pre {a.pre} "
-                f"main {main_code} post {a.post}; eye {fr['eye_mv']:.1f} mV, {fr['eye_ui']:.2f} UI, "
-                f"{int(fc['bits_compared'])} bits", a.eye_png)
+                f"lane at {corner}, {'stand-ins ' + a.standin if standin else 'transistors'}, FFE pre {a.pre} "
+                f"main {main_code} post {a.post}\nsmallest sub-eye {fr['eye_mv']:.1f} mV, {fr['eye_ui']:.2f} UI; "
+                f"{int(fc['bit_errors'])} errors in {int(fc['bits_compared'])} bits", a.eye_png)
     for k, v in res:
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     sys.stdout.flush()

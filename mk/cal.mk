@@ -15,3 +15,15 @@ sweep-cal:
 
 TESTS += test-cal
 SWEEPS += sweep-cal
+
+# Zout's sensitivity to a 10 mV threshold step on each device of cgm, vreg and the afb (DR-1), tt; a DC
+# sweep a device from the operating point (about 1 min). Not in TESTS or SWEEPS: an analysis whose figures
+# doc/cal.md records.
+.PHONY: sens-cal
+sens-cal:
+	python3 bench/cal/cal.py sens $(B)/cal/sens
+
+# doc/cal_startup.png: tx_cal from zero at every corner, from the sweep's start-up runs
+.PHONY: plot-cal
+plot-cal:
+	python3 bench/cal/plot_startup.py $(B)/cal/sweep doc/cal_startup.png

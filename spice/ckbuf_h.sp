@@ -7,8 +7,9 @@
 * falling edges), so 0.7 UI at tt keeps both ends. Four inverters, non-inverting.
 * Sizes: doc/tables/delay_lvt.csv (rows cited as "row n", tt), gates 0.06 fF a fin (doc/tables/gmid_lvt.csv).
 .subckt ckbuf_h vdd vss a y
-* delay stages: 1-fin inverters, each into 0.6 fF (plus wire and the next gate): ~14 ps each
-* (row 5, inv 1/1 into 2 fF: 20.6 ps); the capacitors spread with cfac, as the wires do
+* delay stages: 1-fin inverters, each into 0.6 fF (plus 0.15 fF wire and the next gate, ~0.9 fF): ~10 ps
+* each (rows 4 and 5, inv 1/1 into 0.5 fF: 6.7 ps, into 2 fF: 20.6 ps); the capacitors spread with cfac, as
+* the wires do
 Nd1n n1 a vss vss nmos_lvt l=20n nfin=1
 Nd1p n1 a vdd vdd pmos_lvt l=20n nfin=1
 Cd1 n1 vss {0.6f*cfac}
@@ -18,7 +19,7 @@ Cd2 n2 vss {0.6f*cfac}
 Nd3n n3 n2 vss vss nmos_lvt l=20n nfin=1
 Nd3p n3 n2 vdd vdd pmos_lvt l=20n nfin=1
 Cd3 n3 vss {0.6f*cfac}
-* output stage: 8 rt2 ck2 pins (6 gate fins each, 2.9 fF) + the 2 fF route, ~5 fF
+* output stage: 8 rt2 ck2 pins (11 gate fins each, 5.3 fF) + the 2 fF route, ~7.5 fF
 * (row 30, inv 4/5 into 5 fF: 12.4 ps, 15.5 ps edge)
 Non y n3 vss vss nmos_lvt l=20n nfin=4
 Nop y n3 vdd vdd pmos_lvt l=20n nfin=5

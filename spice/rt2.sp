@@ -1,13 +1,14 @@
 * rt2: 2:1 retimer, two 2 GHz lines -> one 4 GHz line (architecture.md, "Blocks": 8 x 0.05 mW at tt;
 * timing in "Clocks, bit order and timing", DR-10). While ck2 is high, da is selected and a latch follows db;
 * ck2 falling closes the latch and selects the held db. A positive-edge C2MOS flop on ck4 retimes the
-* selection onto q, so q carries da, then db, for 4 UI each. In tx_ser ck2 reaches the rt2 about 1 UI after
-* CK4<0> (which retimes rt2 #2 and #3), 1 UI before CK4<2> (rt2 #0) and 2 UI before CK4<3> (rt2 #1): no ck2
-* edge comes within 0.3 UI of a retiming edge (DR-10, doc/ser.md), and db is held until after its sample.
+* selection onto q, so q carries da, then db, for 4 UI each. In tx_ser ck2 reaches the rt2 0.7 UI after
+* CK4<0> (which retimes rt2 #2 and #3) at tt, 1.3 UI before CK4<2> (rt2 #0) and 2.3 UI before CK4<3> (rt2 #1):
+* no ck2 edge comes within 0.3 UI of a retiming edge at any corner (DR-10, doc/ser.md), and db is held until
+* after its sample.
 * Sizes: doc/tables/delay_lvt.csv (rows cited as "row n", tt), loads in fins x 0.06 fF
 * (doc/tables/gmid_lvt.csv, cgg at vgs = vdd).
 .subckt rt2 vdd vss da db ck2 ck4 q
-* local clock complements: c2b drives ~9 gate fins + 0.15 fF (2 fins), c4b ~6 (1 fin): FO2-3 (rows 2, 8: 3.6 ps)
+* local clock complements: c2b drives ~8 gate fins + 0.15 fF (2 fins), c4b ~6 (1 fin): FO2-3 (rows 2, 8: 3.6 ps)
 Nc2n c2b ck2 vss vss nmos_lvt l=20n nfin=2
 Nc2p c2b ck2 vdd vdd pmos_lvt l=20n nfin=2
 Nc4n c4b ck4 vss vss nmos_lvt l=20n nfin=1

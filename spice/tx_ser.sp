@@ -6,13 +6,16 @@
 * edge that closes its last read: line 0 on CK4<2> (at 2 and 6 UI), line 1 on CK4<3> (3, 7), line 2 on CK4<0>
 * (4, 8). Line 3 changes on CK4<0> (4, 8) as well, one UI before post has read it; rtb takes it on CK4<2>
 * (6, 10) and holds it for the post mux (3-). So the retiming edges use CK4<0>, <2> and <3> only, ckbuf_h
-* places CK2 about 1 UI after CK4<0> at the rt2, and no select edge comes within 0.3 UI of a retiming edge.
+* places CK2 0.7 UI after CK4<0> at the rt2 (0.5 to 1.2 UI over the corners), and no select edge comes within
+* 0.3 UI of a retiming edge (DR-10).
 * Muxes (input i in UI i): main (0,1,2,3); post (3- from rtb, 0, 1, 2); pre (1, 2, 3, 0+).
 * Latency: symbol j (0..7) of the cycle launched at t = 0 is on main in UI 4 + j, i.e. from 4 UI (250 ps)
-* plus the CK4 buffer and mux delay (~25 ps at tt, doc/timing.md) after the launching CK2 edge; pre shows it
-* one UI earlier and post one UI later. The 16 lines must hold a cycle's value from 2 UI after the launching
-* edge (the first da sample, line 0 on CK4<2>, less its setup) to ~5 UI after it (the db latch closes on CK2
-* falling at the rt2); the launch-delay window measured at tt is in doc/timing.md.
+* after the launching CK2 edge plus ckbuf_q and mux4q (its output is open from 41 ps into that UI at tt,
+* doc/ser.md); pre shows it one UI earlier and post one UI later. The 16 lines must carry a cycle's value
+* from its first sample (rt2 #0's da on CK4<2>, 2 UI after the edge, less rt2's setup: the new value must be
+* on the lines by ~+115 ps) until the db latches close (CK2 falling at the rt2, ~4 UI + 64 ps: the old value
+* must stay until ~+310 ps); so their launch delay may lie from -197 to +118 ps of the CK2 edge at the
+* bench (measured at tt: doc/timing.md).
 * Wire loads of the routes between the cells are on the cells (rt2/rtb q 1.0 fF, ckbuf spines 2.0 fF, mux4q
 * outputs 0.5 fF); the logic -> rt2 lines (2.0 fF) are on the logic's side.
 .subckt tx_ser vdd vss ck2 ck4_0 ck4_1 ck4_2 ck4_3 m0 m1 m2 m3 m4 m5 m6 m7 l0 l1 l2 l3 l4 l5 l6 l7

@@ -16,24 +16,12 @@ Nb   nb  nb  vss vss nmos_lvt l=20n nfin=4
 Nt   tl  nb  vss vss nmos_lvt l=20n nfin=4 nf=5
 Nsk  pg  nb  vss vss nmos_lvt l=20n nfin=4 nf=5
 
-* ---- stage 1: NMOS pair in weak inversion on 3/4 of the inputs, vref on the mirror's diode side:
-* o1 = A1 (vref - vdrv) x 3/4, A1 ~ 20. Its offset is VDRV's error against the replica: 1 mV moves Zout by ~0.8 %
+* ---- stage 1: NMOS pair (inputs 0.47-0.60 V) in weak inversion, vref on the mirror's diode side:
+* o1 = A1 (vref - vdrv), A1 ~ 20. Its offset is VDRV's error against the replica: 1 mV moves Zout by ~0.8 %
 * (bench/cal/cal_sens.sp), and pair and load share one weak-inversion gm/ID, so both count fully:
 * 2048 fins a pair device (0.66 mV sigma), 512 a load device (1.3 mV)
-Nv1  o1d vrd  tl  vss nmos_lvt l=20n nfin=8 nf=256
-Nv2  o1  vdd3 tl  vss nmos_lvt l=20n nfin=8 nf=256
-* input dividers, 3/4 of vref and of vdrv: with vdrv up to 0.60 V at vdd 0.665 V the pair's drains would sit
-* only ~0.1 V above its tail (no gain left at ss_hot); at 3/4 they keep ~0.2 V. Ideal resistors of one spread
-* divide both inputs alike (no offset); 4 Mohm draws 0.14 uA from vfb (0.1 % of the replica's current);
-* the capacitors (3:1, as the resistors 1:3) keep the ratio flat, so the divider adds no pole
-Rdt1 vref vrd  {1Meg*rfac}
-Rdb1 vrd  vss  {3Meg*rfac}
-Cdt1 vref vrd  {1.5p*cfac}
-Cdb1 vrd  vss  {0.5p*cfac}
-Rdt2 vdrv vdd3 {1Meg*rfac}
-Rdb2 vdd3 vss  {3Meg*rfac}
-Cdt2 vdrv vdd3 {1.5p*cfac}
-Cdb2 vdd3 vss  {0.5p*cfac}
+Nv1  o1d vref tl  vss nmos_lvt l=20n nfin=8 nf=256
+Nv2  o1  vdrv tl  vss nmos_lvt l=20n nfin=8 nf=256
 * PMOS mirror load, 20 uA a side in weak inversion (the input common mode leaves it ~0.15 V at ss: no room
 * for source resistors)
 Npl1 o1d o1d vdd vdd pmos_lvt l=20n nfin=8 nf=64
@@ -66,6 +54,4 @@ Cw4 cz   vss {0.15f*cfac*wfac}
 Cw5 pg   vss {0.15f*cfac*wfac}
 Cw6 vref vss {0.15f*cfac*wfac}
 Cw7 vdrv vss {0.15f*cfac*wfac}
-Cw9 vrd  vss {0.15f*cfac*wfac}
-Cw10 vdd3 vss {0.15f*cfac*wfac}
 .ends vreg

@@ -2,7 +2,7 @@
 * fixed-seed random symbol sequence (ripple_src.spice, written by cal.py: the floating input current source
 * steps between -Iouter, -Iouter/3, +Iouter/3 and +Iouter with 10 ps edges, a bench stand-in for the ptap
 * currents), pads of 200 fF and 50 ohm per side to a decoupled centre node. Prints VDRV's peak-to-peak and
-* mean over the symbols after a 2 ns start, and the run's stop time.
+* mean over the 256 symbols that follow 2 ns of a DC level at the data's mean load, and the stop time.
 .include header.spice
 .include cells.spice
 .include levels.spice
@@ -11,10 +11,9 @@
 X1 vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vdrv vgn vgp tx_cal
 Xp vdrv 0 vgn vgp inp padp afb
 Xn vdrv 0 vgn vgp inn padn afb
+* the outer level's input current (cal.py sets it from cal_dc.sp)
 .param iout=1m
 .include ripple_src.spice
-* DC source for finding the outer level's current (0 in the transient)
-Isw inn inp dc 0
 Cpp padp 0 {200f*cfac}
 Cpn padn 0 {200f*cfac}
 Rfp padp cm 50
@@ -25,13 +24,6 @@ Ccm cm 0 1u
 * converges at every corner
 option klu
 option rshunt=1e12
-dc isw 0 4m 20u
-let vd = abs(v(padp)-v(padn))
-meas dc ifl when vd=0.2 cross=1
-set iflv = "$&ifl"
-echo "fig iin_outer_a $iflv"
-alterparam iout = $iflv
-reset
 tran 1p 18n 0 2p
 let tstop = time[length(time)-1]
 echo "fig tstop_s $&tstop"

@@ -34,6 +34,10 @@ foreach nm n1n n1p n2n n2p nps1 nps2 na1 na2 npa1 npa2 npb
   let z1 = (v(padp)[21]-v(padp)[20])/20u
   let dz = 100*(z1/z0 - 1)
   set dzs = "$&dz"
+  * a sweep that stopped short leaves fewer than 22 points: no figure then (the run fails)
+  if length(v(padp)) < 22
+    set dzs = ""
+  end
   set z0s = "$&z0"
   let fins = @n.{$inst}.{$nm}[nfin]*@n.{$inst}.{$nm}[nf]
   set fins = "$&fins"
@@ -50,6 +54,10 @@ foreach nm nv1 nv2 npl1 npl2 npb
   let z1 = (v(padp)[21]-v(padp)[20])/20u
   let dz = 100*(z1/z0 - 1)
   set dzs = "$&dz"
+  * a sweep that stopped short leaves fewer than 22 points: no figure then (the run fails)
+  if length(v(padp)) < 22
+    set dzs = ""
+  end
   let fins = @n.{$inst}.{$nm}[nfin]*@n.{$inst}.{$nm}[nf]
   set fins = "$&fins"
   setplot const
@@ -65,6 +73,10 @@ foreach nm nmn nmp
   let z1 = (v(padp)[21]-v(padp)[20])/20u
   let dz = 100*(z1/z0 - 1)
   set dzs = "$&dz"
+  * a sweep that stopped short leaves fewer than 22 points: no figure then (the run fails)
+  if length(v(padp)) < 22
+    set dzs = ""
+  end
   let fins = @n.{$inst}.{$nm}[nfin]*@n.{$inst}.{$nm}[nf]
   set fins = "$&fins"
   setplot const

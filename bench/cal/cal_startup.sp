@@ -1,6 +1,7 @@
 * cal_startup: tx_cal starting from zero (DR-11). Every node starts at 0 V (uic); the supply and IREF ramp
 * up in 100 ns; both afb sides on VDRV. Prints VDRV at the end, the time after which VDRV stays within 2 mV
 * of it, the peak of VDRV, and the peak of cgm's start-up node st. The run must reach its stop time.
+* Writes VDRV, vfb and vgn to cal_startup_wave.txt (for bench/cal/plot_startup.py).
 .include header.spice
 .include cells.spice
 .include levels.spice
@@ -24,6 +25,7 @@ Xn vdrv 0 vgn vgp inn padn afb
 option klu
 option rshunt=1e12
 tran 1n 10u 0 0.5n uic
+wrdata cal_startup_wave.txt v(vdrv) v(x1.vfb) v(vgn)
 let tstop = time[length(time)-1]
 echo "fig tstop_s $&tstop"
 meas tran vend find v(vdrv) at=9.99u

@@ -10,8 +10,7 @@ Vref vref 0 PWL(0 0.40 1u 0.40 31u {vdd+0.1})
 Xr vdd 0 vref vdrv vreg
 Iload vdrv 0 7m
 .control
-* as the lane bench: KLU, and 1 Tohm from every node (at most 0.7 pA)
-option klu
+* 1 Tohm from every node (at most 0.7 pA); the Sparse solver (KLU loses this operating point at ff_cold)
 option rshunt=1e12
 tran 5n 31u 0 5n
 let tstop = time[length(time)-1]

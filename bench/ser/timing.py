@@ -46,7 +46,7 @@ RT2_EDGE = {0: 2, 1: 3, 2: 4, 3: 4}       # its sampling edge for da, UI after t
 MUX_LINES = {"main": ["ln0", "ln1", "ln2", "ln3"], "post": ["lb3", "ln0", "ln1", "ln2"],
              "pre": ["ln1", "ln2", "ln3", "ln0"]}
 MUX_SPINE_LOAD = 6 * 28 * 0.06            # fF of mux4q clock gates on a spine (6 muxes x 28 fins)
-RT2_CK2_LOAD = 6 * 0.06                   # fF of gates on ck2 per rt2 (6 fins)
+RT2_CK2_LOAD = 11 * 0.06                  # fF of gates on ck2 per rt2 (11 fins)
 
 
 def die(msg):
@@ -207,12 +207,15 @@ def sweep_flops(d):
     the earliest copy (new value taken) and the latest (old value kept)."""
     tstop = T0 + 20 * UI
     t1 = T0 + 8 * UI                        # the CK2 edge of the cycle swept
-    kinds = {"da": t1 + 2 * UI + 15e-12, "db": t1 + 4 * UI + 80e-12, "rtb": t1 + 2 * UI + 15e-12}
-    offs = offsets(-25e-12, 20e-12, 5e-12)
+    # nominal clock edges at the pins: CK4<2> after ckbuf_q (~15 ps at tt); ck2 falling after ckbuf_h (~0.7 UI
+    # after CK4<0> at tt, up to 1.2 UI at ss_hot): db's range is wider to hold both ends at every corner
+    kinds = {"da": t1 + 2 * UI + 15e-12, "db": t1 + 4 * UI + 75e-12, "rtb": t1 + 2 * UI + 15e-12}
+    offs_k = {"da": offsets(-25e-12, 20e-12, 5e-12), "db": offsets(-60e-12, 40e-12, 5e-12),
+              "rtb": offsets(-25e-12, 20e-12, 5e-12)}
     copies = []
     for kind, t_edge in kinds.items():
         for pol, (a, b) in (("r", (0, 1)), ("f", (1, 0))):
-            for i, off in enumerate(offs):
+            for i, off in enumerate(offs_k[kind]):
                 name = f"{kind}{pol}{i}"
                 lines = data_src(f"d_{name}", a, b, t_edge + off - 8e-12)
                 if kind == "da":
@@ -447,6 +450,10 @@ def main():
                     die(f"arrival .meas {key} failed")
             su = margin(measbin, sw, 0, k, vals[f"asu_{k}"])              # earliest copy: new value taken
             ho = margin(measbin, sw, sw["n"] - 1, k, vals[f"aho_{k}"])    # latest copy: old value kept
+            if su["window_hi_ps"].startswith(">=") or ho["window_lo_ps"].startswith("<="):
+                # the earliest and the latest copy behave alike: the sweep missed the clock edge
+                die(f"{r['cell']} {r['inp']} ({pol}): the sweep does not span the flop's window "
+                    f"({su['window_hi_ps']}, {ho['window_lo_ps']}); move its range")
             against = {"da": "its CK4 sampling edge", "db": "ck2 falling (latch closes)",
                        "rtb": "its CK4 sampling edge"}[kind]
             win = f"{ho['window_lo_ps']} | {su['window_hi_ps']}"

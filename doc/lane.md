@@ -10,22 +10,27 @@ model comes in the next work.
 1. Corner: under `signoff` the corner's header and cells ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) in $SIGNOFF_DIR;
    standalone `python3 bench/lane.py --corner C --dir D` writes them with bench/corner.py.
 2. Stimulus: `build/logic/lane_io gen --prbs 7 --gray 1` for warm-up (6 CK2 cycles, 3 ns: VDRV and the
-   bias loops settle), the compared window (152 symbols, 19 CK2 cycles) and 4 CK2 cycles of latency margin:
-   29 cycles, 464 bits sent, 14.5 ns simulated (tstop also covers 2 more CK2 cycles).
+   pipeline fills and the supply current settles) and the compared window (152 symbols, 19 CK2 cycles: the
+   checker locks within its first 32 bits and compares 256, at least 254): 27 CK2 cycles sent, 432 bits,
+   13.0 ns simulated (the run stops 4 UI after the window at the far end).
 3. Deck (written into the run folder as lane.sp): the header and cells; spice/tx_ser.sp, tx_drv.sp,
    tx_cal.sp and tx_lane.sp; bench/pad.sp (200 fF, near end with the corner's cfac, far end fixed),
    bench/channel_model.sp and bench/rx_term.sp (50 ohm a side to a centre node with 10 pF).
    - Supplies: Vdd_ip feeds the IP's cells only; Vdd_b (same voltage) the bench's flops and the code levels.
    - Clocks: CK2 and CK4<0:3> (0/90/180/270 deg), rail-to-rail PWL with 10 ps 10-90 % edges behind 150 ohm;
-     CK2's rising edges on CK4<0>'s, the first at 281.25 ps so that no edge falls at t = 0. CK1 is not needed
-     by the transistors. `--ck2-shift X` moves CK2 and its flops by X UI (DR-10 sweep).
+     CK2's rising edges on CK4<0>'s, one at 281.25 ps so that no edge falls at t = 0 (the clocks run from
+     before t = 0, every one at a rail there). CK1 is not needed by the transistors. `--ck2-shift X` moves
+     CK2 and its flops by X UI (DR-10 sweep).
    - The 16 CK2 lines: kit flops DFFHQNx1_ASAP7_75t_L (run-time copy by bench/kitcells.py, devices M->N,
      extracted wire resistors shorted, all capacitance kept) clocked by the bench CK2; D = the inverse of the
      stimulus bit (QN inverts), changing half a CK2 cycle before its edge; each line with 2.0 fF.
    - IREF 100 uA behind 100 kohm || 1 pF into tx_drv's iref. REXT 1.000 kohm to vss hangs on its own node
      for the later ztrim path; rref is left to R_REF alone.
-   - Codes: FFE pre 0, post 12, main 52 by hand (the model chooses them in the next work); zt at cgm's nominal
-     code (13, R_REF x1.000), lt at pbias's 0 % code (44), both read from the cells' headers.
+   - Codes: FFE pre 0, post 16, main 48 by hand (the model chooses them in the next work; at tt post 16 gave
+     the largest smallest sub-eye of post 12, 16, 20 and pre 2 / post 16); zt at cgm's nominal code (13,
+     R_REF x1.000), lt at pbias's 0 % code (44), both read from the cells' headers.
+   - Operating point in two steps (doc/notes/lane-failures.md, 3): lane_init.sp, the same deck with tx_ser's
+     outputs tied to the rails, gives the .nodeset of the whole lane's operating point; `rshunt` 10 Gohm.
    - Transient: largest step 1 ps, KLU; saved and written (wrdata): the far-end differential, i(Vdd_ip),
      v(vdrv).
 4. After ngspice: the run must reach its stop time (last time point, and both waveform files); build/meas/rx
@@ -53,8 +58,19 @@ each; CPU is ngspice's wall time on one core. The cells changed between runs as 
 | tx_ser real | tx_drv, tx_cal stand-ins | ss_hot | 0/52/12 | 304 / 0 (no lock) | closed | - | - | 466 |
 | same, CK2 -0.3 UI | tx_drv, tx_cal stand-ins | ss_hot | 0/52/12 | 0 / 64 (short run) | 21.4 / 0.17 | - | - | 173 |
 | **signoff sim lane --corner tt** | all transistors | tt | 0/52/12 | **0 / 256** | 17.5 / 0.23 | **0.098** | 0.508 | 841 |
+| all transistors, post 20 | - | tt | 0/44/20 | 0 / 256 | 26.2 / 0.35 | 0.095 | 0.508 | 624 |
+| all transistors, post 16 | - | tt | 0/48/16 | 0 / 256 | 31.8 / 0.36 | 0.097 | 0.508 | 702 |
+| all transistors, pre 2 post 16 | - | tt | 2/46/16 | 0 / 256 | 31.3 / 0.39 | 0.097 | 0.510 | 620 |
+| all transistors (op from the whole deck) | - | ss_cold | 0/48/16 | 3 / 96 (lock at bit 192) | closed | 0.090 | 0.581 | 602 |
 
-The ss_hot failure of the transistor tx_ser is the DR-10 race at rt2 #0 (doc/notes/lane-failures.md, 4).
+With the two-step operating point and the reworked ckbuf_h and rt2 (21:54), every corner, the default codes:
 
-Make targets (mk/lane.mk): `make lane` (signoff, tt), `lane-standin`, `lane-tt`, `lane-ss_hot`,
-`sweep-lane-ck2`.
+| Corner | errors / bits | eye mV / UI | energy pJ/bit | VDRV V | vdrv_drop V | CPU s |
+|---|---|---|---|---|---|---|
+| tt | 0 / 256 | 32.1 / 0.356 | 0.098 | 0.510 | 0.190 | 568 |
+| ss_hot | 0 / 256 | 11.9 / 0.204 | 0.087 | 0.472 | 0.193 | 501 |
+| ss_cold | 0 / 256 | 28.8 / 0.343 | 0.090 | 0.581 | 0.084 | 572 |
+| ff_cold | 0 / 256 | 37.1 / 0.390 | 0.111 | 0.531 | 0.204 | 531 |
+
+The eye rows (35 mVppd, 0.30 UI at ss_hot and ss_cold) are for the model-chosen codes, which come in the next
+work; at ss_hot the middle sub-eye is small and VDRV is below its window (doc/notes/lane-failures.md, 5).

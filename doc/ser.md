@@ -15,7 +15,7 @@ doc/levels.md; timing table: doc/timing.md. Sizes cite doc/tables/delay_lvt.csv 
                                     └─► mux pre   d<j-1>     (pre d3 = line 0's next symbol)
 ```
 
-- **rt2** (60 devices): while ck2 is high, da is selected and a static latch follows db; ck2 falling closes the
+- **rt2** (42 devices): while ck2 is high, da is selected and a static latch follows db; ck2 falling closes the
   latch and selects the held db. A positive-edge C2MOS flop (clocked feedback, so no fight) retimes the
   selection on its CK4 phase. The latch holds db past the CK2 edge that launches the next cycle, so the 16
   lines need to be valid only from ~2 UI to ~5 UI after their launch: the window of launch delay is wide.
@@ -24,14 +24,15 @@ doc/levels.md; timing table: doc/timing.md. Sizes cite doc/tables/delay_lvt.csv 
   CK4<0> too, one UI before post has read it, and **rtb** (the same flop behind an input inverter) takes it
   on CK4<2> and holds it for post's input 0. So the retiming edges use CK4<0>, <2> and <3> only, and the ck2
   select edges can sit between CK4<0> and CK4<2> (DR-10 asks for ≥ 0.3 UI to the retiming edge: the window is
-  0.3 to 1.7 UI after CK4<0>; **ckbuf_h** places ck2 ~0.93 UI after CK4<0> at tt, the middle of it).
+  0.3 to 1.7 UI after CK4<0>; **ckbuf_h** places ck2 0.71 UI after CK4<0> at tt, 0.48 at ff_cold and
+  1.08-1.19 at ss_hot, early enough for the select to reach rt2 #0's flop before CK4<2> samples it).
 - **mux4q** (60 devices): input i is selected while ck<i> and ck<i+3> (= !ck<i+1>) are both high: each branch
   is a tri-state inverter with two clocked devices in series on each side (NMOS ck<i>, ck<i+3>; PMOS
   ck<i+2>, ck<i+1>). The edge that opens branch i is the one that closes branch i-1, so branches hand over
   without a gap. Two identical banks (data, and local complements of the data) drive q and qb through equal
   inverters, so q and qb switch on the same clock edges (no single-to-differential skew).
 - **ckbuf_q**: two inverters 4/5 → 20/25 fins, p/n = 5/4 where rise and fall delays match, into ~13 fF
-  (six mux4q, rt2/rtb clock pins, 2 fF spine). **ckbuf_h**: three 1-fin inverters each loaded with 1.0 fF
+  (six mux4q, rt2/rtb clock pins, 2 fF spine). **ckbuf_h**: three 1-fin inverters each loaded with 0.6 fF
   (delay), then 4/5 fins into the eight rt2 and the 2 fF spine.
 
 What changed from the 28 nm original ("A Study on Low-Power, High-Speed PAM-4 Transmitter with
@@ -41,16 +42,30 @@ taps are rotated copies of four 4 GHz lines and only one extra retimer a slice (
 tri-state-inverter flip-flops are kept (C2MOS here); the pre-charge/discharge devices of its last-stage mux
 are not: the quarter-rate mux's outputs drive only ptap's input inverters (~0.3 fF + 0.5 fF route).
 
-## Figures (tt unless stated; runs in doc/timing.md)
+## Figures (runs in doc/timing.md)
 
-See doc/timing.md for the timing table, the launch window and the corner runs. Summary of `make test-ser`
-(tx_ser alone, 0.7 V, 25 °C, lines from flip-flop-like sources, 4 CK2 cycles):
+`make test-ser` at tt and `make ser-corners` (bench/ser/run_ser.py: tx_ser alone, lines from flip-flop-like
+sources launched 43 ps after the CK2 edge, 3 CK2 cycles, outputs into ptap-sized input inverters; every UI of
+symbols 1..29 checked by ser_check, edges by ser_edges, clocks by .meas). All rows pass at every corner.
 
-| Figure | Value | Budget / row |
-|---|---|---|
-| every UI of main/pre/post = symbol n / n+1 / n−1, true and complement | symbols 1..37 right | test-ser |
-| open window of the outputs (q − qb ≥ 0.35 V) | ≥ 48.8 ps of 62.5 ps | — |
-| tx_ser supply power (clock buffers, retimers, muxes) | 0.25 mW | 2.0 mW (0.9 + 0.5 + 0.6) |
-| ckbuf_q phase error, duty | see doc/timing.md | ≤ 2 ps, 50 ± 2 % |
-| ck2 at the rt2 after CK4<0> (DR-10) | ~0.93 UI; nearest retiming edge ≥ 0.9 UI away | ≥ 0.3 UI |
-| latency, CK2 launch edge → symbol 0 on main | 4 UI + ~41 ps (ckbuf_q + mux4q) | — |
+| Figure | tt | ss_hot | ss_cold | ff_cold | Budget / row |
+|---|---|---|---|---|---|
+| main/pre/post = symbol n / n+1 / n−1 in every UI, q and qb | right | right | right | right | test-ser |
+| narrowest open window of an output (q − qb ≥ 0.35 V), ps | 48.8 | 41.0 | 46.0 | 52.5 | — |
+| slowest mux4q output edge 20-80 %, ps | 7.7 | 11.5 | 8.9 | 5.6 | ≤ 21.9 (0.35 UI) at ss |
+| ckbuf_q phase error (spread of the four delays), ps | 0.66 | 0.84 | 0.70 | 0.56 | ≤ 2 |
+| ckbuf_q duty, % | 50.08-50.11 | 50.31-50.38 | 50.08-50.12 | 49.99-50.02 | 50 ± 2 |
+| ck2 at the rt2 after CK4<0>, rising / falling, UI | 0.71 / 0.77 | 1.08 / 1.19 | 0.97 / 1.05 | 0.48 / 0.52 | 0.3..1.7 (DR-10) |
+| nearest retiming edge from a ck2 select edge, UI | 0.71 | 0.81 | 0.95 | 0.48 | ≥ 0.3 (DR-10) |
+| tx_ser supply power, mW | 0.25 | 0.22 | 0.20 | 0.30 | 2.0 (clocks 0.9, retimers 0.5, muxes 0.6) |
+
+Latency: symbol j of the cycle launched on a CK2 edge is on main in UI 4 + j after that edge; the output's
+open window starts 41 ps after the nominal UI start at tt (ckbuf_q 15 ps, mux4q clock to output ~22 ps, and
+the swing to 0.35 V differential), 56 ps at ss_hot, 33 ps at ff_cold.
+
+Device count and fins: ckbuf_q 4 devices (54 fins), ckbuf_h 8 (15 fins) and three 0.6 fF capacitors, rt2 42
+(71 fins), rtb 24 (39), mux4q 60 (194). tx_ser: 4 ckbuf_q, 1 ckbuf_h, 8 rt2, 2 rtb, 6 mux4q.
+
+Not done yet: the tt timing table is the only one with the launch window; the slow and fast corners have
+margins only (doc/timing.md). The lane runs tx_ser from kit flip-flops; this test uses flip-flop-like sources
+(the kit flip-flops make the run about ten times slower), and a run with kit flip-flops was not completed.

@@ -67,16 +67,15 @@ slices, pattern `alt`, 3 CK2 cycles; bench/ser/timing.py, `launch_window`):
 
 | end | still right | first wrong |
 |---|---|---|
-| minimum launch delay | **−180.8 ps** | −185.1 ps |
-| maximum launch delay | **+114.4 ps** | +117.1 ps |
+| minimum launch delay | **−197.2 ps** | −201.4 ps |
+| maximum launch delay | **+117.6 ps** | +120.3 ps |
 
-So the logic's 16 output flops must launch between −180 ps and +114 ps of the CK2 edge at the bench (a later
-flow can constrain their outputs with it: a hold-like limit 180 ps before the edge, a setup-like limit 114
+So the logic's 16 output flops must launch between −197 ps and +118 ps of the CK2 edge at the bench (a later
+flow can constrain their outputs with it: a hold-like limit 197 ps before the edge, a setup-like limit 118
 ps after it). The ends are where the design puts them: the maximum is the first da sample (rt2 #0 on CK4<2>,
-2 UI after the CK2 edge, plus ckbuf_q's 15 ps) less rt2's setup (26 ps); the minimum is the closing of the
-db latch (ck2 falling at the rt2, 4 UI + 78 ps after the bench CK2 edge) less 8 UI and the latch's
-negative hold time (data may change 7 ps before it closes). The flip-flop-like
-sources of the test launch at 42.7 ps: 72 ps from the maximum and 223 ps from the minimum.
+2 UI after the CK2 edge, plus ckbuf_q's 15 ps) less rt2's setup (21 ps); the minimum is the closing of the
+db latch (ck2 falling at the rt2, 4 UI + 63 ps after the bench CK2 edge) less 8 UI. The flip-flop-like
+sources of the test launch at 43.3 ps: 74 ps from the maximum and 240 ps from the minimum.
 
 ### Full table at tt (ps)
 

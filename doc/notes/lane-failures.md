@@ -26,9 +26,14 @@
   and mux4q in the clock state at t = 0, whose leakage at -20 C is far below a picoamp, and the internal nodes
   of ptap's unused (m = 0 / single-finger DFC) devices. Newton sees a near-singular matrix.
 - Fix (bench): `option rshunt=1e10`, 10 Gohm from every node to ground (74 pA at most, 0.04 % of pbias's
-  smallest trim step); the operating point then converges by gmin stepping at tt, ss_hot, ss_cold and ff_cold.
-  The clocks also start in a state they have in operation (periodic from before t = 0, every clock at a rail
-  at t = 0) rather than all low, which is no state of the quarter-rate muxes.
+  smallest trim step), and the operating point in two steps: first the same deck with tx_ser's 12 outputs tied
+  to the rails (100 ohm) in place of tx_ser, whose operating point converges by gmin stepping at every corner;
+  its node voltages are then the .nodeset of the whole lane's operating point (9 s at ss_cold). A start from
+  those voltages with `uic` instead was tried and dropped: the devices' internal nodes cannot be given initial
+  values, start at 0 V, and the inrush (tens of amperes for femtoseconds) left the slow bias loops in another
+  state (2.3 mA from Vdd_ip instead of 4.3 mA at ss_cold, VDRV drifting). The clocks start in a state they
+  have in operation (periodic from before t = 0, every clock at a rail at t = 0) rather than all low, which is
+  no state of the quarter-rate muxes.
 
 ## 4. ss_hot: rt2 #0 retimes a stale db (the DR-10 race), found by the lane
 - Seen: the lane with transistor tx_ser (stand-in tx_drv and tx_cal) at ss_hot: 304 bit errors, checker never
@@ -39,6 +44,16 @@
   comes 25 ps (0.4 UI, at the 50 % points) before the CK4<2> edge that retimes it, too little for rt2's c2b
   inverter, select and master at ss_hot. The same lane with CK2 (and its flops) 0.3 UI earlier at the bench
   (--ck2-shift -0.3) is error-free at ss_hot (64 bits, 21.4 mV).
-- Fix: not in the lane's files. The bench keeps CK2 on CK4<0> as the architecture states; the tx_ser cells
-  (ckbuf_h delay, or rt2's select timing) must keep the CK2 select edge >= 0.3 UI plus rt2's own select delay
-  from the CK4<2> edge at ss_hot. Reported to the tx_ser level.
+- Fix: not in the lane's files: the bench keeps CK2 on CK4<0> as the architecture states. The same errors,
+  rarer, were seen at ss_cold with every level as transistors (3 bit errors, late lock; every wrong symbol at
+  position 4 of its CK2 cycle). The tx_ser level then moved CK2 at the rt2 earlier (ckbuf_h: 0.7 UI after
+  CK4 at tt) and reworked rt2; with those cells the transistor lane is error-free at tt, ss_hot, ss_cold and
+  ff_cold (256 bits each).
+
+## 5. ss_hot: VDRV below its window and a compressed middle eye (seen, not the lane's cells)
+- Seen: the transistor lane at ss_hot, FFE 0/48/16: error-free, but VDRV 0.472 V (architecture.md's window at
+  ss is 0.52-0.60 V, DR-6), outer levels +-72 mV at the far end against +-90 mV at tt, and the middle sub-eye
+  12 mV against 27-37 mV for the outer two (level means -73.6, -15.4, 17.6, 70.3 mV).
+- Cause: for the tx_cal and tx_drv levels (the regulator's headroom at 105 C and the level spacing at the
+  nominal level-trim code); the lane uses the nominal zt and lt codes until the trims run on the model.
+- Fix: none in the lane; reported to those levels.
