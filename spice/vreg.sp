@@ -2,9 +2,10 @@
 * vfb (vref) and supplies both afb sides. Budget: architecture.md, "Blocks" (vreg: drop <= 50 mV at full
 * load at ss) and "Driver, impedance and levels" (DR-6: VDRV 0.52-0.60 V at both slow corners).
 *
-* Loop: a two-stage Miller amplifier with its dominant pole inside (high DC gain: vref - vdrv ~1 mV), the
-* bypass capacitor as the second pole (~60 deg of margin from no load to full load); data-dependent load
-* steps, far above the ~1.5 MHz crossover, are carried by Cbyp.
+* Loop: a two-stage Miller amplifier (DC loop gain 55-65 dB: vref - vdrv <= 1.8 mV at full load), the
+* nulling resistor's zero set against the bypass capacitor's pole; crossover 35-210 MHz with 63-87 deg of
+* margin from zero input to the outer level at every corner (bench/cal/vreg_loop.sp). Data-dependent load
+* steps are carried by Cbyp.
 .subckt vreg vdd vss vref vdrv
 
 * ---- bias (no bias pin): nb from a resistor into an NMOS diode, ~8 uA at tt (vdd - vgs ~0.42 V over
@@ -31,8 +32,9 @@ Npl2 o1  o1d vdd vdd pmos_lvt l=20n nfin=8 nf=64
 * offset at balance); A2 ~ 20, so the pass gate's whole 0-0.6 V range costs ~1.5 mV at vdrv. vdrv up -> o1
 * down -> pg up -> pass off: negative feedback. pg reaches ~0.02 V, the pass device's full-on gate at ss.
 Npb  pg  o1  vdd vdd pmos_lvt l=20n nfin=8 nf=128
-* Miller compensation with a nulling resistor: dominant pole at o1, crossover ~1.5 MHz, below the output
-* pole 1/(2 pi Rout Cbyp) >= 3 MHz (Rout <= 50 ohm with the afb load); the pg pole (~200 MHz) stays far out
+* Miller compensation: Cc puts the dominant pole at o1; Rz (> 1/gm of Npb) makes a left-half-plane zero
+* near 0.2 MHz that flattens the amplifier's gain where the output pole 1/(2 pi Rout Cbyp) turns it down, so
+* the loop crosses with one pole's slope; pg, held low-impedance by Cc at high frequency, stays above it
 Cc   o1 cz {50p*cfac}
 Rz   cz pg {20k*rfac}
 

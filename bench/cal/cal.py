@@ -374,10 +374,10 @@ def write_table(rows, path):
             ("pm_q_deg", "PM q (deg)", "{:.0f}"), ("pm_fl_deg", "PM full (deg)", "{:.0f}"),
             ("ugb_fl_hz", "crossover full (Hz)", "{:.3g}"),
             ("cgm_pm_deg", "cgm loop PM (deg)", "{:.0f}"), ("cgm_gm_db", "cgm loop GM (dB)", "{:.1f}"),
-            ("tg_pm_deg", "TG loop PM (deg)", "{:.0f}"), ("tg_gm_db", "TG loop GM (dB)", "{:.1f}"), ("vdrv_pp_v", "VDRV ripple pp (V)", "{:.4f}"),
-            ("zout_sigma_pct", "Zout sigma, cgm+vreg+afb mismatch (%)", "{:.2f}"),
-            ("dz_xc.n2n_pct", "Zout change, +10 mV on KX NMOS (%)", "{:.2f}"),
-            ("ramp_t_settle_s", "start-up, ramp (s)", "{:.3g}"), ("zero_t_settle_s", "start-up, zero state (s)", "{:.3g}")]
+            ("tg_pm_deg", "TG loop PM (deg)", "{:.0f}"), ("tg_gm_db", "TG loop GM (dB)", "{:.1f}"),
+            ("vdrv_pp_v", "VDRV ripple pp (V)", "{:.4f}"),
+            ("ramp_t_settle_s", "start-up, ramp (s)", "{:.3g}"),
+            ("zero_t_settle_s", "start-up, zero state (s)", "{:.3g}")]
     with open(path, "w") as f:
         f.write("| figure | " + " | ".join(r["corner"] for r in rows) + " |\n")
         f.write("|---|" + "---|" * len(rows) + "\n")

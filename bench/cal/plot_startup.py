@@ -35,7 +35,7 @@ def main():
         sys.exit(f"plot_startup.py: no cal_startup_wave.txt under {rundir}")
     ax.set_xlabel("time (us)")
     ax.set_ylabel("V")
-    ax.set_xlim(0, 3)
+    ax.set_xlim(0, 1)
     ax.set_title("tx_cal from zero: VDRV (solid), vgn (dashed); supply ramp 100 ns")
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7, loc="lower right")

@@ -173,7 +173,10 @@ def sweep_mux(d):
     """mux4q d0 swept across its 3-UI gap, both polarities; reference: the copy whose edge is mid-gap."""
     tstop = T0 + 16 * UI
     t_close = T0 + 9 * UI + 15e-12        # ck1 rising at the spine closing d0's window [8, 9) UI (+ buffer)
-    offs = offsets(-30e-12, 5e-12, 2.5e-12) + offsets(3 * UI - 5e-12, 3 * UI + 30e-12, 2.5e-12) + [1.5 * UI]
+    # 17 + 17 edges around the close and the next opening, and two mid-gap copies (the reference is the
+    # last): 36 copies, six full chunks, so every copy sees the same spines (no capacitor stands in)
+    offs = offsets(-32.5e-12, 7.5e-12, 2.5e-12) + offsets(3 * UI - 10e-12, 3 * UI + 30e-12, 2.5e-12) + \
+        [1.25 * UI, 1.5 * UI]
     copies = []
     for pol, (a, b, other) in (("r", (0, 1, 1)), ("f", (1, 0, 0))):
         lvl = "vdd" if other else "0"
@@ -210,8 +213,9 @@ def sweep_flops(d):
     # nominal clock edges at the pins: CK4<2> after ckbuf_q (~15 ps at tt); ck2 falling after ckbuf_h (~0.7 UI
     # after CK4<0> at tt, up to 1.2 UI at ss_hot): db's range is wider to hold both ends at every corner
     kinds = {"da": t1 + 2 * UI + 15e-12, "db": t1 + 4 * UI + 75e-12, "rtb": t1 + 2 * UI + 15e-12}
-    offs_k = {"da": offsets(-25e-12, 20e-12, 5e-12), "db": offsets(-60e-12, 40e-12, 5e-12),
-              "rtb": offsets(-25e-12, 20e-12, 5e-12)}
+    # 16, 24 and 16 copies: full chunks of eight, so every copy sees the same ckbuf_h and ckbuf_q loads
+    offs_k = {"da": offsets(-25e-12, 12.5e-12, 2.5e-12), "db": offsets(-60e-12, 55e-12, 5e-12),
+              "rtb": offsets(-25e-12, 12.5e-12, 2.5e-12)}
     copies = []
     for kind, t_edge in kinds.items():
         for pol, (a, b) in (("r", (0, 1)), ("f", (1, 0))):

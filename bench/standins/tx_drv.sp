@@ -20,7 +20,7 @@ Bpost cpost vss V=u(v(post0)-v(vdd)/2)+2*u(v(post1)-v(vdd)/2)+4*u(v(post2)-v(vdd
 + +16*u(v(post4)-v(vdd)/2)
 * summed input current in units of the FFE-off outer level (-1..1); data sign (true - complement)/vdd
 Bsum x vss V=(2*(v(cmain)*(v(mmain)-v(mmainb)) - v(cpre)*(v(mpre)-v(mpreb)) - v(cpost)*(v(mpost)-v(mpostb)))
-+ + (v(cmain)*(v(lmain)-v(lmainb)) - v(cpre)*(v(lpre)-v(lpreb)) - v(cpost)*(v(lpost)-v(lpostb))))/(192*v(vdd))
++ + (v(cmain)*(v(lmain)-v(lmainb)) - v(cpre)*(v(lpre)-v(lpreb)) - v(cpost)*(v(lpost)-v(lpostb))))/(192*max(v(vdd),0.1))
 Rx x xf 1k
 Cx xf vss 10f
 * the two sides, 50 ohm each, centred on VDRV/2

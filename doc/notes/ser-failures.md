@@ -43,3 +43,12 @@
   on the bench's clock and data buffer nodes, with or without gmin and source stepping. Fix: the serialiser's
   decks start from zero (uic) and settle in the 531 ps before the first CK2 edge; the checks start 5 UI after
   it.
+- **A capacitor standing for mux4q clock loads moved the reference.** Seen: at ss_hot every mux4q copy failed
+  against the reference, whose output came 5 ps later than its neighbours' (2.8 ps at tt, inside the 3.1 ps
+  push-out limit, so the tt windows were too strict). Cause: the reference sat alone in its deck with
+  capacitors for the five missing muxes (28 fins x 0.06 fF each), more than the muxes' real clock load.
+  Fix: whole chunks only (six muxes, eight flops a deck), so every copy sees the same real loads.
+- **The db sweep missed the latch after ckbuf_h changed.** Seen: both ends of rt2 db's window open (every
+  copy kept the old value). Cause: the sweep was centred on the old ck2 timing (80 ps after CK4<0>); with
+  0.6 fF the latch closes ~15 ps earlier. Fix: a wider range (-60..+55 ps), and the bench now stops when the
+  earliest and latest copies behave alike instead of printing open ends as margins.
