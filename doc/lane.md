@@ -63,7 +63,9 @@ each; CPU is ngspice's wall time on one core. The cells changed between runs as 
 | all transistors, pre 2 post 16 | - | tt | 2/46/16 | 0 / 256 | 31.3 / 0.39 | 0.097 | 0.510 | 620 |
 | all transistors (op from the whole deck) | - | ss_cold | 0/48/16 | 3 / 96 (lock at bit 192) | closed | 0.090 | 0.581 | 602 |
 
-With the two-step operating point and the reworked ckbuf_h and rt2 (21:54), every corner, the default codes:
+The ss_hot failure of the transistor tx_ser above is the DR-10 race at rt2 #0 (doc/notes/lane-failures.md, 4),
+and the ss_cold one the same race, rarer. With the two-step operating point and the reworked ckbuf_h and rt2,
+every corner, the default codes (standalone runs):
 
 | Corner | errors / bits | eye mV / UI | energy pJ/bit | VDRV V | vdrv_drop V | CPU s |
 |---|---|---|---|---|---|---|
@@ -74,3 +76,19 @@ With the two-step operating point and the reworked ckbuf_h and rt2 (21:54), ever
 
 The eye rows (35 mVppd, 0.30 UI at ss_hot and ss_cold) are for the model-chosen codes, which come in the next
 work; at ss_hot the middle sub-eye is small and VDRV is below its window (doc/notes/lane-failures.md, 5).
+
+`make lane` (`signoff sim signoff/brafi.toml lane --corner tt`), all transistors, FFE 0/48/16: bit_errors 0,
+bits_compared 256, eye_mv 32.04, eye_ui 0.356, energy_pj 0.098 (3.14 mW from Vdd_ip), vdrv 0.510, 504 s of
+ngspice (one thread). `make lane` exits non-zero because `signoff sim` prints every lane row at the corner
+asked for: eye_height at tt (a row of the slow corners) and model_agreement (no model_error_pct yet). The eye:
+
+![far-end eye at tt](lane_eye_tt.png)
+
+DR-10 sweep (`make sweep-lane-ck2`, tt, CK2 and its flops shifted at the bench): -0.5 UI: 0 errors in 256
+bits, 32.05 mV, 0.356 UI (536 s); +0.5 UI: 0 errors in 256 bits, 32.03 mV, 0.356 UI (564 s).
+
+Run time: about 9 min of one core a corner with every level as transistors (about 1 980 device instances, the 16 flops' 384
+included; 432 bits, 13.0 ns), against DR-13's 8 CPU-min; the stand-in lane takes about 1 min.
+
+Make targets (mk/lane.mk): `make lane` (signoff, tt), `lane-standin`, `lane-tt`, `lane-ss_hot`,
+`sweep-lane-ck2`.

@@ -15,11 +15,14 @@ each margin: ≥ 0.15 UI = 9.4 ps (architecture.md, "Clocks, bit order and timin
   copy's does, each crossing within 0.05 UI (3.1 ps): a pushed-out edge, a lost edge or a glitch through 20 %
   or 80 % is a failure (meas/src/ser_margin.cpp).
   - mux4q input d0 (d1..d3 are its rotations: same devices, phases rotated), both data polarities, data edge
-    swept from 30 ps before to 5 ps after the close of the input's window (ck<i+1> rising) and from 3 UI − 5
-    ps to 3 UI + 30 ps (around the next opening), 2.5 ps steps; reference: the copy whose edge is mid-gap.
+    swept from 32.5 ps before to 7.5 ps after the close of the input's window (ck<i+1> rising) and from 3 UI
+    − 10 ps to 3 UI + 30 ps (around the next opening), 2.5 ps steps; reference: a copy whose edge is mid-gap.
+    Six muxes a deck on their own four ckbuf_q, as on tx_ser's spines.
   - rt2 da against its CK4 sampling edge, rt2 db against ck2 falling (the latch closes), rtb d against its
-    CK4 edge; both polarities; −25 to +20 ps in 5 ps steps. The earliest copy (new value taken) gives the
-    setup limit, the latest (old value kept) the hold limit.
+    CK4 edge; both polarities; da and rtb −25 to +12.5 ps in 2.5 ps steps, db −60 to +55 ps (nominal) in 5
+    ps steps. Eight cells a deck on their own ckbuf_h and ckbuf_q (the six mux4q's clock gates on the CK4
+    spine are a capacitor there). The earliest copy (new value taken) gives the setup limit, the latest
+    (old value kept) the hold limit; a sweep whose earliest and latest copies behave alike stops the bench.
 - **Arrivals** from tx_ser (bench/ser/ser_tb.py, lines from flip-flop-like sources, pattern `alt` in which
   every line toggles every CK2 cycle): each input's data edge against the clock edge it is timed against, by
   .meas, for a rising and a falling edge.
@@ -27,37 +30,38 @@ each margin: ≥ 0.15 UI = 9.4 ps (architecture.md, "Clocks, bit order and timin
 
 ## Results at tt (0.70 V, 25 °C)
 
-Run: `python3 bench/ser/timing.py build/meas tt build/work/ser/timing_tt build/work/ser/timing_tt.txt`
-(the table below is that file's rows). **No margin is below the goal at tt.**
+Runs: margins `python3 bench/ser/timing.py build/meas tt build/work/ser/timing_tt OUT --skip-launch`, launch
+window the same without `--skip-launch` (`make ser-timing` does both); the full table below is the margin
+run's rows. **No margin is below the goal at tt.**
 
 Least margins by input (of the rows below):
 
 | input | least hold margin (ps) | least setup margin (ps) |
 |---|---|---|
-| rt2 da (line j of the 2 GHz lines) | 295.1 | 69.8 (rt2 #0: sampled 2 UI after launch) |
-| rt2 db (line j+4, into the latch) | 223.5 | 264.7 |
-| rtb d (line 3) | 158.3 | 83.0 |
-| mux4q main d0..d2 | 85.0 | 108.5 |
-| mux4q main d3 (line 3, retimed on the edge that closes its read) | **21.7** | 172.9 |
-| mux4q post d0 (rtb) | 82.9 | 112.1 |
-| mux4q post d1..d3 (lines 0..2, retimed on the edge that closes post's read) | **22.7** | 171.5 |
-| mux4q pre d0, d1, d3 (read one UI after the line changes) | 147.8 | **46.3** |
-| mux4q pre d2 | 84.5 | 110.1 |
+| rt2 da (line j of the 2 GHz lines) | 292.8 | 76.3 (rt2 #0: sampled 2 UI after the launch) |
+| rt2 db (line j+4, into the latch) | 238.1 | 250.0 |
+| rtb d (line 3) | 158.2 | 82.9 |
+| mux4q main d0..d2 | 87.5 | 108.5 |
+| mux4q main d3 (line 3, retimed on the edge that closes its read) | **24.2** | 172.9 |
+| mux4q post d0 (rtb) | 85.4 | 112.1 |
+| mux4q post d1..d3 (lines 0..2, retimed on the edge that closes post's read) | **25.2** | 171.5 |
+| mux4q pre d0, d1, d3 (read one UI after the line changes) | 150.3 | **46.3** |
+| mux4q pre d2 | 87.0 | 110.1 |
 
 The tight spots are where the design puts them: a line changes on the same CK4 edge that closes its last
 read, so its hold margin is rt2's clock-to-q (17 ps rising, 26 ps falling, at the mux pin) plus the mux's
-negative hold time (it keeps its output for data changing up to 5 ps before the close); and pre reads the
-new value one UI after that edge (setup 46 ps). Both are ≥ 2.3× the goal.
+negative hold time (it keeps its output for data changing up to 7.5 ps before the close); and pre reads the
+new value one UI after that edge (setup 46 ps). Both are ≥ 2.5× the goal.
 
 Clock and DR-10 figures of the same run (.meas in the deck):
 
 | figure | tt | limit |
 |---|---|---|
-| ck2 at the rt2 after CK4<0>, rising / falling edge | 58.0 / 62.2 ps (0.93 / 1.00 UI) | 0.3..1.7 UI |
-| distance of a ck2 select edge to the nearest CK4 retiming edge of the rt2 | 0.928 UI | ≥ 0.3 UI |
+| ck2 at the rt2 after CK4<0>, rising / falling edge | 44.7 / 47.8 ps (0.71 / 0.77 UI) | 0.3..1.7 UI |
+| distance of a ck2 select edge to the nearest CK4 retiming edge of the rt2 | 0.715 UI | ≥ 0.3 UI |
 | ckbuf_q phase error (spread of the four delays, bench edge to spine) | 0.61 ps | ≤ 2 ps |
 | ckbuf_q duty, four spines | 50.09 to 50.12 % | 50 ± 2 % |
-| launch delay in this run (m0: bench CK2 edge to the line at vdd/2) | 42.7 ps | — |
+| launch delay in this run (m0: bench CK2 edge to the line at vdd/2) | 43.3 ps | — |
 
 ### Launch window of the 16 CK2 lines (tt)
 
@@ -88,87 +92,87 @@ rows: 16 rt2 inputs, 2 rtb, 24 mux4q inputs, two edges each).
 
 | cell | input | line | edge | timed against | hold limit | setup limit | arrival (next) | hold margin | setup margin |
 |---|---|---|---|---|---|---|---|---|---|
-| rt2 m0 | da | m0 | rise | its CK4 sampling edge | -21.49 | -26.50 | -97.77 (402.23) | 423.72 ok | 71.27 ok |
-| rt2 m0 | da | m0 | fall | its CK4 sampling edge | -16.07 | -26.09 | -95.91 (404.09) | 420.16 ok | 69.83 ok |
-| rt2 m0 | db | m4 | rise | ck2 falling (latch closes) | -15.28 | -20.28 | -285.01 (214.99) | 230.27 ok | 264.74 ok |
-| rt2 m0 | db | m4 | fall | ck2 falling (latch closes) | -6.67 | -11.66 | -283.16 (216.84) | 223.51 ok | 271.50 ok |
-| rt2 m1 | da | m1 | rise | its CK4 sampling edge | -21.49 | -26.50 | -160.02 (339.98) | 361.47 ok | 133.52 ok |
-| rt2 m1 | da | m1 | fall | its CK4 sampling edge | -16.07 | -26.09 | -158.17 (341.83) | 357.90 ok | 132.08 ok |
-| rt2 m1 | db | m5 | rise | ck2 falling (latch closes) | -15.28 | -20.28 | -285.01 (214.99) | 230.27 ok | 264.74 ok |
-| rt2 m1 | db | m5 | fall | ck2 falling (latch closes) | -6.67 | -11.66 | -283.16 (216.84) | 223.51 ok | 271.50 ok |
-| rt2 m2 | da | m2 | rise | its CK4 sampling edge | -21.49 | -26.50 | -222.83 (277.17) | 298.66 ok | 196.33 ok |
-| rt2 m2 | da | m2 | fall | its CK4 sampling edge | -16.07 | -26.09 | -220.97 (279.03) | 295.10 ok | 194.89 ok |
-| rt2 m2 | db | m6 | rise | ck2 falling (latch closes) | -15.28 | -20.28 | -285.01 (214.99) | 230.27 ok | 264.74 ok |
-| rt2 m2 | db | m6 | fall | ck2 falling (latch closes) | -6.67 | -11.66 | -283.16 (216.84) | 223.51 ok | 271.50 ok |
-| rt2 m3 | da | m3 | rise | its CK4 sampling edge | -21.49 | -26.50 | -222.83 (277.17) | 298.66 ok | 196.33 ok |
-| rt2 m3 | da | m3 | fall | its CK4 sampling edge | -16.07 | -26.09 | -220.97 (279.03) | 295.10 ok | 194.89 ok |
-| rt2 m3 | db | m7 | rise | ck2 falling (latch closes) | -15.28 | -20.28 | -285.01 (214.99) | 230.27 ok | 264.74 ok |
-| rt2 m3 | db | m7 | fall | ck2 falling (latch closes) | -6.67 | -11.66 | -283.16 (216.84) | 223.51 ok | 271.50 ok |
-| rtb m | d | mln3 | rise | its CK4 sampling edge | -16.49 | -21.50 | -108.24 (141.79) | 158.28 ok | 86.74 ok |
-| rtb m | d | mln3 | fall | its CK4 sampling edge | -11.11 | -16.11 | -99.11 (150.92) | 162.03 ok | 83.00 ok |
-| mux4q mmain | d0 | mln0 | rise | close of its last window (ck<i+1> rising) | -4.99 | 200.10 | 80.94 | 85.93 ok | 119.17 ok |
-| mux4q mmain | d0 | mln0 | fall | close of its last window (ck<i+1> rising) | -3.73 | 198.74 | 90.24 | 93.97 ok | 108.49 ok |
-| mux4q mmain | d1 | mln1 | rise | close of its last window (ck<i+1> rising) | -4.99 | 200.10 | 79.97 | 84.96 ok | 120.13 ok |
-| mux4q mmain | d1 | mln1 | fall | close of its last window (ck<i+1> rising) | -3.73 | 198.74 | 89.29 | 93.02 ok | 109.45 ok |
-| mux4q mmain | d2 | mln2 | rise | close of its last window (ck<i+1> rising) | -4.99 | 200.10 | 80.71 | 85.71 ok | 119.39 ok |
-| mux4q mmain | d2 | mln2 | fall | close of its last window (ck<i+1> rising) | -3.73 | 198.74 | 90.05 | 93.78 ok | 108.68 ok |
-| mux4q mmain | d3 | mln3 | rise | close of its last window (ck<i+1> rising) | -4.99 | 200.10 | 16.73 | 21.72 ok | 183.38 ok |
-| mux4q mmain | d3 | mln3 | fall | close of its last window (ck<i+1> rising) | -3.73 | 198.74 | 25.86 | 29.59 ok | 172.87 ok |
-| mux4q mpost | d0 | mlb3 | rise | close of its last window (ck<i+1> rising) | -4.99 | 200.10 | 77.85 | 82.85 ok | 122.25 ok |
-| mux4q mpost | d0 | mlb3 | fall | close of its last window (ck<i+1> rising) | -3.73 | 198.74 | 86.66 | 90.38 ok | 112.08 ok |
-| mux4q mpost | d1 | mln0 | rise | close of its last window (ck<i+1> rising) | -4.99 | 200.10 | 17.83 | 22.83 ok | 182.27 ok |
-| mux4q mpost | d1 | mln0 | fall | close of its last window (ck<i+1> rising) | -3.73 | 198.74 | 27.14 | 30.87 ok | 171.60 ok |
-| mux4q mpost | d2 | mln1 | rise | close of its last window (ck<i+1> rising) | -4.99 | 200.10 | 17.72 | 22.71 ok | 182.39 ok |
-| mux4q mpost | d2 | mln1 | fall | close of its last window (ck<i+1> rising) | -3.73 | 198.74 | 27.04 | 30.76 ok | 171.70 ok |
-| mux4q mpost | d3 | mln2 | rise | close of its last window (ck<i+1> rising) | -4.99 | 200.10 | 17.91 | 22.90 ok | 182.19 ok |
-| mux4q mpost | d3 | mln2 | fall | close of its last window (ck<i+1> rising) | -3.73 | 198.74 | 27.25 | 30.97 ok | 171.49 ok |
-| mux4q mpre | d0 | mln1 | rise | close of its last window (ck<i+1> rising) | -4.99 | 200.10 | 143.07 | 148.07 ok | 57.03 ok |
-| mux4q mpre | d0 | mln1 | fall | close of its last window (ck<i+1> rising) | -3.73 | 198.74 | 152.39 | 156.12 ok | 46.35 ok |
-| mux4q mpre | d1 | mln2 | rise | close of its last window (ck<i+1> rising) | -4.99 | 200.10 | 142.97 | 147.96 ok | 57.14 ok |
-| mux4q mpre | d1 | mln2 | fall | close of its last window (ck<i+1> rising) | -3.73 | 198.74 | 152.31 | 156.03 ok | 46.43 ok |
-| mux4q mpre | d2 | mln3 | rise | close of its last window (ck<i+1> rising) | -4.99 | 200.10 | 79.53 | 84.53 ok | 120.57 ok |
-| mux4q mpre | d2 | mln3 | fall | close of its last window (ck<i+1> rising) | -3.73 | 198.74 | 88.67 | 92.40 ok | 110.07 ok |
-| mux4q mpre | d3 | mln0 | rise | close of its last window (ck<i+1> rising) | -4.99 | 200.10 | 142.84 | 147.83 ok | 57.27 ok |
-| mux4q mpre | d3 | mln0 | fall | close of its last window (ck<i+1> rising) | -3.73 | 198.74 | 152.14 | 155.86 ok | 46.60 ok |
-| rt2 l0 | da | l0 | rise | its CK4 sampling edge | -21.49 | -26.50 | -97.77 (402.23) | 423.72 ok | 71.27 ok |
-| rt2 l0 | da | l0 | fall | its CK4 sampling edge | -16.07 | -26.09 | -95.91 (404.09) | 420.15 ok | 69.83 ok |
-| rt2 l0 | db | l4 | rise | ck2 falling (latch closes) | -15.28 | -20.28 | -285.01 (214.99) | 230.27 ok | 264.74 ok |
-| rt2 l0 | db | l4 | fall | ck2 falling (latch closes) | -6.67 | -11.66 | -283.16 (216.84) | 223.51 ok | 271.50 ok |
-| rt2 l1 | da | l1 | rise | its CK4 sampling edge | -21.49 | -26.50 | -160.02 (339.98) | 361.47 ok | 133.52 ok |
-| rt2 l1 | da | l1 | fall | its CK4 sampling edge | -16.07 | -26.09 | -158.17 (341.83) | 357.90 ok | 132.08 ok |
-| rt2 l1 | db | l5 | rise | ck2 falling (latch closes) | -15.28 | -20.28 | -285.01 (214.99) | 230.27 ok | 264.74 ok |
-| rt2 l1 | db | l5 | fall | ck2 falling (latch closes) | -6.67 | -11.66 | -283.16 (216.84) | 223.51 ok | 271.50 ok |
-| rt2 l2 | da | l2 | rise | its CK4 sampling edge | -21.49 | -26.50 | -222.83 (277.17) | 298.66 ok | 196.33 ok |
-| rt2 l2 | da | l2 | fall | its CK4 sampling edge | -16.07 | -26.09 | -220.97 (279.03) | 295.09 ok | 194.89 ok |
-| rt2 l2 | db | l6 | rise | ck2 falling (latch closes) | -15.28 | -20.28 | -285.01 (214.99) | 230.27 ok | 264.74 ok |
-| rt2 l2 | db | l6 | fall | ck2 falling (latch closes) | -6.67 | -11.66 | -283.16 (216.84) | 223.51 ok | 271.50 ok |
-| rt2 l3 | da | l3 | rise | its CK4 sampling edge | -21.49 | -26.50 | -222.83 (277.17) | 298.66 ok | 196.33 ok |
-| rt2 l3 | da | l3 | fall | its CK4 sampling edge | -16.07 | -26.09 | -220.97 (279.03) | 295.09 ok | 194.89 ok |
-| rt2 l3 | db | l7 | rise | ck2 falling (latch closes) | -15.28 | -20.28 | -285.01 (214.99) | 230.27 ok | 264.74 ok |
-| rt2 l3 | db | l7 | fall | ck2 falling (latch closes) | -6.67 | -11.66 | -283.16 (216.84) | 223.51 ok | 271.50 ok |
-| rtb l | d | lln3 | rise | its CK4 sampling edge | -16.49 | -21.50 | -108.24 (141.78) | 158.28 ok | 86.74 ok |
-| rtb l | d | lln3 | fall | its CK4 sampling edge | -11.11 | -16.11 | -99.10 (150.93) | 162.04 ok | 82.99 ok |
-| mux4q lmain | d0 | lln0 | rise | close of its last window (ck<i+1> rising) | -4.99 | 200.10 | 80.93 | 85.92 ok | 119.17 ok |
-| mux4q lmain | d0 | lln0 | fall | close of its last window (ck<i+1> rising) | -3.73 | 198.74 | 90.25 | 93.98 ok | 108.48 ok |
-| mux4q lmain | d1 | lln1 | rise | close of its last window (ck<i+1> rising) | -4.99 | 200.10 | 79.97 | 84.96 ok | 120.14 ok |
-| mux4q lmain | d1 | lln1 | fall | close of its last window (ck<i+1> rising) | -3.73 | 198.74 | 89.30 | 93.02 ok | 109.44 ok |
-| mux4q lmain | d2 | lln2 | rise | close of its last window (ck<i+1> rising) | -4.99 | 200.10 | 80.71 | 85.71 ok | 119.39 ok |
-| mux4q lmain | d2 | lln2 | fall | close of its last window (ck<i+1> rising) | -3.73 | 198.74 | 90.06 | 93.79 ok | 108.67 ok |
-| mux4q lmain | d3 | lln3 | rise | close of its last window (ck<i+1> rising) | -4.99 | 200.10 | 16.73 | 21.72 ok | 183.38 ok |
-| mux4q lmain | d3 | lln3 | fall | close of its last window (ck<i+1> rising) | -3.73 | 198.74 | 25.87 | 29.59 ok | 172.87 ok |
-| mux4q lpost | d0 | llb3 | rise | close of its last window (ck<i+1> rising) | -4.99 | 200.10 | 77.85 | 82.85 ok | 122.25 ok |
-| mux4q lpost | d0 | llb3 | fall | close of its last window (ck<i+1> rising) | -3.73 | 198.74 | 86.66 | 90.39 ok | 112.08 ok |
-| mux4q lpost | d1 | lln0 | rise | close of its last window (ck<i+1> rising) | -4.99 | 200.10 | 17.83 | 22.82 ok | 182.27 ok |
-| mux4q lpost | d1 | lln0 | fall | close of its last window (ck<i+1> rising) | -3.73 | 198.74 | 27.15 | 30.87 ok | 171.59 ok |
-| mux4q lpost | d2 | lln1 | rise | close of its last window (ck<i+1> rising) | -4.99 | 200.10 | 17.71 | 22.71 ok | 182.39 ok |
-| mux4q lpost | d2 | lln1 | fall | close of its last window (ck<i+1> rising) | -3.73 | 198.74 | 27.05 | 30.77 ok | 171.69 ok |
-| mux4q lpost | d3 | lln2 | rise | close of its last window (ck<i+1> rising) | -4.99 | 200.10 | 17.90 | 22.90 ok | 182.20 ok |
-| mux4q lpost | d3 | lln2 | fall | close of its last window (ck<i+1> rising) | -3.73 | 198.74 | 27.26 | 30.98 ok | 171.48 ok |
-| mux4q lpre | d0 | lln1 | rise | close of its last window (ck<i+1> rising) | -4.99 | 200.10 | 143.07 | 148.06 ok | 57.04 ok |
-| mux4q lpre | d0 | lln1 | fall | close of its last window (ck<i+1> rising) | -3.73 | 198.74 | 152.40 | 156.13 ok | 46.33 ok |
-| mux4q lpre | d1 | lln2 | rise | close of its last window (ck<i+1> rising) | -4.99 | 200.10 | 142.96 | 147.96 ok | 57.14 ok |
-| mux4q lpre | d1 | lln2 | fall | close of its last window (ck<i+1> rising) | -3.73 | 198.74 | 152.32 | 156.04 ok | 46.42 ok |
-| mux4q lpre | d2 | lln3 | rise | close of its last window (ck<i+1> rising) | -4.99 | 200.10 | 79.53 | 84.53 ok | 120.57 ok |
-| mux4q lpre | d2 | lln3 | fall | close of its last window (ck<i+1> rising) | -3.73 | 198.74 | 88.68 | 92.40 ok | 110.06 ok |
-| mux4q lpre | d3 | lln0 | rise | close of its last window (ck<i+1> rising) | -4.99 | 200.10 | 142.82 | 147.82 ok | 57.28 ok |
-| mux4q lpre | d3 | lln0 | fall | close of its last window (ck<i+1> rising) | -3.73 | 198.74 | 152.15 | 155.88 ok | 46.58 ok |
+| rt2 m0 | da | m0 | rise | its CK4 sampling edge | -18.43 | -20.91 | -97.24 (402.76) | 421.19 ok | 76.33 ok |
+| rt2 m0 | da | m0 | fall | its CK4 sampling edge | -13.18 | -15.69 | -95.36 (404.64) | 417.82 ok | 79.67 ok |
+| rt2 m0 | db | m4 | rise | ck2 falling (latch closes) | -15.70 | -20.70 | -270.66 (229.34) | 245.04 ok | 249.96 ok |
+| rt2 m0 | db | m4 | fall | ck2 falling (latch closes) | -6.85 | -13.52 | -268.81 (231.19) | 238.05 ok | 255.29 ok |
+| rt2 m1 | da | m1 | rise | its CK4 sampling edge | -18.43 | -20.91 | -159.49 (340.51) | 358.94 ok | 138.58 ok |
+| rt2 m1 | da | m1 | fall | its CK4 sampling edge | -13.18 | -15.69 | -157.61 (342.39) | 355.57 ok | 141.93 ok |
+| rt2 m1 | db | m5 | rise | ck2 falling (latch closes) | -15.70 | -20.70 | -270.66 (229.34) | 245.04 ok | 249.96 ok |
+| rt2 m1 | db | m5 | fall | ck2 falling (latch closes) | -6.85 | -13.52 | -268.81 (231.19) | 238.05 ok | 255.29 ok |
+| rt2 m2 | da | m2 | rise | its CK4 sampling edge | -18.43 | -20.91 | -222.30 (277.70) | 296.13 ok | 201.39 ok |
+| rt2 m2 | da | m2 | fall | its CK4 sampling edge | -13.18 | -15.69 | -220.42 (279.58) | 292.76 ok | 204.73 ok |
+| rt2 m2 | db | m6 | rise | ck2 falling (latch closes) | -15.70 | -20.70 | -270.66 (229.34) | 245.04 ok | 249.96 ok |
+| rt2 m2 | db | m6 | fall | ck2 falling (latch closes) | -6.85 | -13.52 | -268.81 (231.19) | 238.05 ok | 255.29 ok |
+| rt2 m3 | da | m3 | rise | its CK4 sampling edge | -18.43 | -20.91 | -222.30 (277.70) | 296.13 ok | 201.39 ok |
+| rt2 m3 | da | m3 | fall | its CK4 sampling edge | -13.18 | -15.69 | -220.42 (279.58) | 292.76 ok | 204.73 ok |
+| rt2 m3 | db | m7 | rise | ck2 falling (latch closes) | -15.70 | -20.70 | -270.66 (229.34) | 245.04 ok | 249.96 ok |
+| rt2 m3 | db | m7 | fall | ck2 falling (latch closes) | -6.85 | -13.52 | -268.81 (231.19) | 238.05 ok | 255.29 ok |
+| rtb m | d | mln3 | rise | its CK4 sampling edge | -16.43 | -18.97 | -108.24 (141.79) | 158.22 ok | 89.27 ok |
+| rtb m | d | mln3 | fall | its CK4 sampling edge | -13.74 | -16.24 | -99.11 (150.92) | 164.66 ok | 82.86 ok |
+| mux4q mmain | d0 | mln0 | rise | close of its last window (ck<i+1> rising) | -7.52 | 200.10 | 80.93 | 88.45 ok | 119.17 ok |
+| mux4q mmain | d0 | mln0 | fall | close of its last window (ck<i+1> rising) | -8.71 | 198.74 | 90.25 | 98.96 ok | 108.49 ok |
+| mux4q mmain | d1 | mln1 | rise | close of its last window (ck<i+1> rising) | -7.52 | 200.10 | 79.98 | 87.50 ok | 120.12 ok |
+| mux4q mmain | d1 | mln1 | fall | close of its last window (ck<i+1> rising) | -8.71 | 198.74 | 89.29 | 98.01 ok | 109.44 ok |
+| mux4q mmain | d2 | mln2 | rise | close of its last window (ck<i+1> rising) | -7.52 | 200.10 | 80.72 | 88.24 ok | 119.39 ok |
+| mux4q mmain | d2 | mln2 | fall | close of its last window (ck<i+1> rising) | -8.71 | 198.74 | 90.05 | 98.77 ok | 108.68 ok |
+| mux4q mmain | d3 | mln3 | rise | close of its last window (ck<i+1> rising) | -7.52 | 200.10 | 16.73 | 24.25 ok | 183.37 ok |
+| mux4q mmain | d3 | mln3 | fall | close of its last window (ck<i+1> rising) | -8.71 | 198.74 | 25.86 | 34.58 ok | 172.87 ok |
+| mux4q mpost | d0 | mlb3 | rise | close of its last window (ck<i+1> rising) | -7.52 | 200.10 | 77.85 | 85.37 ok | 122.25 ok |
+| mux4q mpost | d0 | mlb3 | fall | close of its last window (ck<i+1> rising) | -8.71 | 198.74 | 86.66 | 95.37 ok | 112.08 ok |
+| mux4q mpost | d1 | mln0 | rise | close of its last window (ck<i+1> rising) | -7.52 | 200.10 | 17.82 | 25.35 ok | 182.28 ok |
+| mux4q mpost | d1 | mln0 | fall | close of its last window (ck<i+1> rising) | -8.71 | 198.74 | 27.15 | 35.86 ok | 171.59 ok |
+| mux4q mpost | d2 | mln1 | rise | close of its last window (ck<i+1> rising) | -7.52 | 200.10 | 17.72 | 25.25 ok | 182.38 ok |
+| mux4q mpost | d2 | mln1 | fall | close of its last window (ck<i+1> rising) | -8.71 | 198.74 | 27.04 | 35.75 ok | 171.70 ok |
+| mux4q mpost | d3 | mln2 | rise | close of its last window (ck<i+1> rising) | -7.52 | 200.10 | 17.91 | 25.43 ok | 182.19 ok |
+| mux4q mpost | d3 | mln2 | fall | close of its last window (ck<i+1> rising) | -8.71 | 198.74 | 27.25 | 35.96 ok | 171.49 ok |
+| mux4q mpre | d0 | mln1 | rise | close of its last window (ck<i+1> rising) | -7.52 | 200.10 | 143.08 | 150.60 ok | 57.02 ok |
+| mux4q mpre | d0 | mln1 | fall | close of its last window (ck<i+1> rising) | -8.71 | 198.74 | 152.39 | 161.11 ok | 46.34 ok |
+| mux4q mpre | d1 | mln2 | rise | close of its last window (ck<i+1> rising) | -7.52 | 200.10 | 142.97 | 150.49 ok | 57.13 ok |
+| mux4q mpre | d1 | mln2 | fall | close of its last window (ck<i+1> rising) | -8.71 | 198.74 | 152.31 | 161.02 ok | 46.43 ok |
+| mux4q mpre | d2 | mln3 | rise | close of its last window (ck<i+1> rising) | -7.52 | 200.10 | 79.53 | 87.06 ok | 120.57 ok |
+| mux4q mpre | d2 | mln3 | fall | close of its last window (ck<i+1> rising) | -8.71 | 198.74 | 88.67 | 97.39 ok | 110.06 ok |
+| mux4q mpre | d3 | mln0 | rise | close of its last window (ck<i+1> rising) | -7.52 | 200.10 | 142.83 | 150.35 ok | 57.27 ok |
+| mux4q mpre | d3 | mln0 | fall | close of its last window (ck<i+1> rising) | -8.71 | 198.74 | 152.14 | 160.85 ok | 46.60 ok |
+| rt2 l0 | da | l0 | rise | its CK4 sampling edge | -18.43 | -20.91 | -97.24 (402.76) | 421.19 ok | 76.33 ok |
+| rt2 l0 | da | l0 | fall | its CK4 sampling edge | -13.18 | -15.69 | -95.36 (404.64) | 417.82 ok | 79.67 ok |
+| rt2 l0 | db | l4 | rise | ck2 falling (latch closes) | -15.70 | -20.70 | -270.66 (229.34) | 245.04 ok | 249.96 ok |
+| rt2 l0 | db | l4 | fall | ck2 falling (latch closes) | -6.85 | -13.52 | -268.81 (231.19) | 238.05 ok | 255.29 ok |
+| rt2 l1 | da | l1 | rise | its CK4 sampling edge | -18.43 | -20.91 | -159.49 (340.51) | 358.94 ok | 138.58 ok |
+| rt2 l1 | da | l1 | fall | its CK4 sampling edge | -13.18 | -15.69 | -157.61 (342.39) | 355.57 ok | 141.93 ok |
+| rt2 l1 | db | l5 | rise | ck2 falling (latch closes) | -15.70 | -20.70 | -270.66 (229.34) | 245.04 ok | 249.96 ok |
+| rt2 l1 | db | l5 | fall | ck2 falling (latch closes) | -6.85 | -13.52 | -268.81 (231.19) | 238.05 ok | 255.29 ok |
+| rt2 l2 | da | l2 | rise | its CK4 sampling edge | -18.43 | -20.91 | -222.30 (277.70) | 296.13 ok | 201.39 ok |
+| rt2 l2 | da | l2 | fall | its CK4 sampling edge | -13.18 | -15.69 | -220.42 (279.58) | 292.76 ok | 204.73 ok |
+| rt2 l2 | db | l6 | rise | ck2 falling (latch closes) | -15.70 | -20.70 | -270.66 (229.34) | 245.04 ok | 249.96 ok |
+| rt2 l2 | db | l6 | fall | ck2 falling (latch closes) | -6.85 | -13.52 | -268.81 (231.19) | 238.05 ok | 255.29 ok |
+| rt2 l3 | da | l3 | rise | its CK4 sampling edge | -18.43 | -20.91 | -222.30 (277.70) | 296.13 ok | 201.39 ok |
+| rt2 l3 | da | l3 | fall | its CK4 sampling edge | -13.18 | -15.69 | -220.42 (279.58) | 292.76 ok | 204.73 ok |
+| rt2 l3 | db | l7 | rise | ck2 falling (latch closes) | -15.70 | -20.70 | -270.66 (229.34) | 245.04 ok | 249.96 ok |
+| rt2 l3 | db | l7 | fall | ck2 falling (latch closes) | -6.85 | -13.52 | -268.81 (231.19) | 238.05 ok | 255.29 ok |
+| rtb l | d | lln3 | rise | its CK4 sampling edge | -16.43 | -18.97 | -108.24 (141.79) | 158.22 ok | 89.28 ok |
+| rtb l | d | lln3 | fall | its CK4 sampling edge | -13.74 | -16.24 | -99.10 (150.93) | 164.67 ok | 82.86 ok |
+| mux4q lmain | d0 | lln0 | rise | close of its last window (ck<i+1> rising) | -7.52 | 200.10 | 80.92 | 88.44 ok | 119.18 ok |
+| mux4q lmain | d0 | lln0 | fall | close of its last window (ck<i+1> rising) | -8.71 | 198.74 | 90.26 | 98.97 ok | 108.48 ok |
+| mux4q lmain | d1 | lln1 | rise | close of its last window (ck<i+1> rising) | -7.52 | 200.10 | 79.97 | 87.50 ok | 120.13 ok |
+| mux4q lmain | d1 | lln1 | fall | close of its last window (ck<i+1> rising) | -8.71 | 198.74 | 89.30 | 98.02 ok | 109.43 ok |
+| mux4q lmain | d2 | lln2 | rise | close of its last window (ck<i+1> rising) | -7.52 | 200.10 | 80.71 | 88.23 ok | 119.39 ok |
+| mux4q lmain | d2 | lln2 | fall | close of its last window (ck<i+1> rising) | -8.71 | 198.74 | 90.06 | 98.78 ok | 108.67 ok |
+| mux4q lmain | d3 | lln3 | rise | close of its last window (ck<i+1> rising) | -7.52 | 200.10 | 16.73 | 24.25 ok | 183.37 ok |
+| mux4q lmain | d3 | lln3 | fall | close of its last window (ck<i+1> rising) | -8.71 | 198.74 | 25.87 | 34.58 ok | 172.87 ok |
+| mux4q lpost | d0 | llb3 | rise | close of its last window (ck<i+1> rising) | -7.52 | 200.10 | 77.85 | 85.37 ok | 122.25 ok |
+| mux4q lpost | d0 | llb3 | fall | close of its last window (ck<i+1> rising) | -8.71 | 198.74 | 86.66 | 95.38 ok | 112.07 ok |
+| mux4q lpost | d1 | lln0 | rise | close of its last window (ck<i+1> rising) | -7.52 | 200.10 | 17.82 | 25.34 ok | 182.28 ok |
+| mux4q lpost | d1 | lln0 | fall | close of its last window (ck<i+1> rising) | -8.71 | 198.74 | 27.15 | 35.87 ok | 171.58 ok |
+| mux4q lpost | d2 | lln1 | rise | close of its last window (ck<i+1> rising) | -7.52 | 200.10 | 17.72 | 25.24 ok | 182.38 ok |
+| mux4q lpost | d2 | lln1 | fall | close of its last window (ck<i+1> rising) | -8.71 | 198.74 | 27.05 | 35.76 ok | 171.69 ok |
+| mux4q lpost | d3 | lln2 | rise | close of its last window (ck<i+1> rising) | -7.52 | 200.10 | 17.90 | 25.43 ok | 182.20 ok |
+| mux4q lpost | d3 | lln2 | fall | close of its last window (ck<i+1> rising) | -8.71 | 198.74 | 27.26 | 35.97 ok | 171.48 ok |
+| mux4q lpre | d0 | lln1 | rise | close of its last window (ck<i+1> rising) | -7.52 | 200.10 | 143.07 | 150.59 ok | 57.03 ok |
+| mux4q lpre | d0 | lln1 | fall | close of its last window (ck<i+1> rising) | -8.71 | 198.74 | 152.41 | 161.12 ok | 46.33 ok |
+| mux4q lpre | d1 | lln2 | rise | close of its last window (ck<i+1> rising) | -7.52 | 200.10 | 142.97 | 150.49 ok | 57.14 ok |
+| mux4q lpre | d1 | lln2 | fall | close of its last window (ck<i+1> rising) | -8.71 | 198.74 | 152.32 | 161.03 ok | 46.42 ok |
+| mux4q lpre | d2 | lln3 | rise | close of its last window (ck<i+1> rising) | -7.52 | 200.10 | 79.53 | 87.05 ok | 120.57 ok |
+| mux4q lpre | d2 | lln3 | fall | close of its last window (ck<i+1> rising) | -8.71 | 198.74 | 88.68 | 97.39 ok | 110.06 ok |
+| mux4q lpre | d3 | lln0 | rise | close of its last window (ck<i+1> rising) | -7.52 | 200.10 | 142.81 | 150.34 ok | 57.29 ok |
+| mux4q lpre | d3 | lln0 | fall | close of its last window (ck<i+1> rising) | -8.71 | 198.74 | 152.16 | 160.87 ok | 46.58 ok |

@@ -57,3 +57,12 @@
 - Cause: for the tx_cal and tx_drv levels (the regulator's headroom at 105 C and the level spacing at the
   nominal level-trim code); the lane uses the nominal zt and lt codes until the trims run on the model.
 - Fix: none in the lane; reported to those levels.
+
+## 6. The stand-in lane lost its operating point
+- Seen: after the two-step operating point, `make lane-standin` failed in lane_init.sp (flops NaN, the
+  stand-in regulator at its 20 mA clamp); with either stand-in tx_drv or stand-in tx_cal replaced by its
+  transistors the same deck converged by gmin stepping.
+- Cause: the stand-in regulator's pass current was clamped with max/min: in its clamp it has no derivative,
+  and with the stand-in driver's resistive load VDRV then has two DC solutions for Newton to wander between.
+- Fix: the stand-in pass device is linear (1 S, no clamp); the stand-in driver also divides by max(vdd, 0.1 V)
+  so that source stepping never divides by zero. The stand-in lane is error-free again (66 s at tt).
