@@ -7,7 +7,8 @@ drive the channel into the far-end pads and 50 ohm per side. ngspice writes the 
 the IP's supply current and VDRV; the bench receiver (build/meas/rx) slices the compared window, the logic's
 checker (lane_io check) counts the bit errors, build/meas/energy integrates the IP's supply over the same
 window. Printed figures (one 'name = value' a line, nothing else on stdout with '='):
-    bit_errors bits_compared eye_mv eye_ui energy_pj power_mw vdrv vdrv_drop latency_sym lock_bit sim_s lane_s
+    bit_errors bits_compared eye_mv eye_ui energy_pj power_mw vdrv vdrv_drop latency_sym lock_bit rshunt_ohm
+    sim_s lane_s
 
 Under `signoff sim/run` the corner comes from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR. Standalone:
     python3 bench/lane.py --corner tt --dir build/work/lane/tt [--standin tx_ser,tx_drv,tx_cal]
@@ -38,12 +39,16 @@ def fail(msg):
     sys.exit(1)
 
 
-def run(cmd, cwd, log):
-    """Run a step; its output goes to a log in the run folder and is returned. Non-zero exit fails the bench."""
+OP_FAILED = "operating point could not be simulated"
+
+
+def run(cmd, cwd, log, check=True):
+    """Run a step; its output goes to a log in the run folder and is returned. A non-zero exit fails the bench
+    (with check=False the caller judges the output: ngspice exits 1 when its operating point fails)."""
     with open(log, "w") as f:
         p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         f.write(p.stdout)
-    if p.returncode != 0:
+    if check and p.returncode != 0:
         fail(f"{' '.join(cmd)} exited with {p.returncode} (log {log}):\n{p.stdout[-2000:]}")
     return p.stdout
 
@@ -374,18 +379,17 @@ def main():
              ".subckt tx_ser vdd vss ck2 ck4_0 ck4_1 ck4_2 ck4_3 m0 m1 m2 m3 m4 m5 m6 m7 l0 l1 l2 l3 l4 l5 l6 l7",
              "+ " + " ".join(outs)]
     init += [f"Rt_{o} {o} {'vss' if o.endswith('b') else 'vdd'} 100" for o in outs]
-    init += [".ends tx_ser", "", ".control", "option klu", "option rshunt=1e10", "op",
+    init += [".ends tx_ser", "", ".control", "option klu", "option rshunt=RSHUNT", "op",
              "set filetype=ascii", "write init_op.raw", ".endc", ".end"]
     init_deck = os.path.join(d, "lane_init.sp")
-    with open(init_deck, "w") as f:
-        f.write("\n".join(init) + "\n")
     L.append(".include init_nodeset.spice")
     L.append(f".tran 0.5p {tstop * 1e12:.3f}p 0 {a.step * 1e12:.3f}p")
     L.append(".control")
-    L.append("* KLU; rshunt 10 Gohm on every node (at most 74 pA): the latches' and muxes' clocked nodes that")
-    L.append("* float in some clock states (cold: little leakage) otherwise leave Newton a near-singular matrix")
+    L.append("* KLU; rshunt on every node (1 Gohm: 0.74 nA at most; 100 Mohm only if the operating point fails with")
+    L.append("* 1 Gohm): the latches' and muxes' clocked nodes that float in some clock states (cold: little")
+    L.append("* leakage) otherwise leave Newton a near-singular matrix")
     L.append("option klu")
-    L.append("option rshunt=1e10")
+    L.append("option rshunt=RSHUNT")
     probes = [p for p in a.probe.split(",") if p]
     L.append("save v(farp) v(farn) v(vdrv) i(vdd_ip)" + "".join(f" v({p})" for p in probes))
     L.append("run")
@@ -402,8 +406,7 @@ def main():
     L.append("print tend_run")
     L.append(".endc")
     L.append(".end")
-    with open(deck, "w") as f:
-        f.write("\n".join(L) + "\n")
+
     run([sys.executable, os.path.join(ROOT, "bench", "kitcells.py"), "--reduce", os.path.join(d, "kitcells.sp"),
          FLOP], ROOT,
         os.path.join(d, "kitcells.log"))
@@ -415,9 +418,23 @@ def main():
     for w in ("init_op.raw", "init_nodeset.spice"):
         if os.path.exists(os.path.join(d, w)):
             os.remove(os.path.join(d, w))
-    run(["ngspice", "-b", init_deck], d, os.path.join(d, "ngspice_init.log"))
-    write_nodeset(os.path.join(d, "init_op.raw"), os.path.join(d, "init_nodeset.spice"))
-    out = run(["ngspice", "-b", deck], d, log_ng)
+    # both steps with rshunt 1 Gohm; if either operating point fails, once more with 100 Mohm
+    for rshunt in ("1e9", "1e8"):
+        with open(init_deck, "w") as f:
+            f.write("\n".join(init).replace("RSHUNT", rshunt) + "\n")
+        with open(deck, "w") as f:
+            f.write("\n".join(L).replace("RSHUNT", rshunt) + "\n")
+        out = run(["ngspice", "-b", init_deck], d, os.path.join(d, "ngspice_init.log"), check=False)
+        if OP_FAILED in out:
+            continue
+        write_nodeset(os.path.join(d, "init_op.raw"), os.path.join(d, "init_nodeset.spice"))
+        out = run(["ngspice", "-b", deck], d, log_ng, check=False)
+        if OP_FAILED not in out:
+            break
+    if OP_FAILED in out:
+        fail(f"no operating point with rshunt 1 Gohm or 100 Mohm (logs {d}/ngspice_init.log, {log_ng})")
+    if "\nError" in out and not re.search(r"^tend_run", out, re.M):
+        fail(f"ngspice failed (log {log_ng})")
     sim_s = time.time() - t_sim
     m_end = re.search(r"^tend_run\s*=\s*([-+0-9.eE]+)", out, re.M)
     m_vd = re.search(r"^vdrv_avg\s*=\s*([-+0-9.eE]+)", out, re.M)
@@ -458,7 +475,8 @@ def main():
            ("eye_mv", fr["eye_mv"]), ("eye_ui", fr["eye_ui"]), ("energy_pj", fe["energy_pj"]),
            ("power_mw", fe["power_mw"]), ("vdrv", vdrv), ("vdrv_drop", vdd - vdrv),
            ("latency_sym", fr["latency_sym"]), ("lock_bit", int(fc["lock_bit"])),
-           ("sim_s", round(sim_s, 1)), ("lane_s", round(time.time() - t_start, 1))]
+           ("rshunt_ohm", float(rshunt)), ("sim_s", round(sim_s, 1)),
+           ("lane_s", round(time.time() - t_start, 1))]
     with open(os.path.join(d, "figures.txt"), "w") as f:
         for k, v in res:
             f.write(f"{k} = {v}\n")

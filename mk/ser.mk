@@ -16,9 +16,9 @@ TESTS += test-ser
 # the table goes to $(SER_W)/timing_tt.txt and is quoted in doc/timing.md.
 ser-timing: meas
 	python3 bench/ser/timing.py $(B)/meas tt $(SER_W)/timing_tt $(SER_W)/timing_tt.txt
-# The same at the other corners (recorded, failures too).
+# The margins at the other corners (recorded, failures too); the launch window is swept at tt only.
 ser-timing-corners: meas
-	for c in ss_hot ss_cold ff_cold; do python3 bench/ser/timing.py $(B)/meas $$c $(SER_W)/timing_$$c \
+	for c in ss_hot ss_cold ff_cold; do python3 bench/ser/timing.py $(B)/meas $$c $(SER_W)/timing_$$c --skip-launch \
 	  $(SER_W)/timing_$$c.txt || echo "ser-timing at $$c: FAILED (recorded)"; done
 SWEEPS += ser-timing ser-timing-corners
 
@@ -29,3 +29,16 @@ ser-corners: meas
 	  --src pwl --launch 30 --edge-limit 21.875 --delay 45 || echo "tx_ser at $$c: FAILED (recorded)"; done
 SWEEPS += ser-corners
 .PHONY: ser-corners
+
+# The margins of the four corners' tables drawn (doc/ser_timing.png), after ser-timing and ser-timing-corners.
+ser-timing-plot:
+	python3 bench/ser/plot_timing.py doc/ser_timing.png $(SER_W)/timing_tt.txt $(SER_W)/timing_ss_hot.txt \
+	  $(SER_W)/timing_ss_cold.txt $(SER_W)/timing_ff_cold.txt
+.PHONY: ser-timing-plot
+
+# Wire-load study: the tt margins with every wire load doubled (recorded).
+ser-timing-wfac2: meas
+	python3 bench/ser/timing.py $(B)/meas tt $(SER_W)/timing_tt_w2 $(SER_W)/timing_tt_w2.txt --skip-launch --wfac 2 \
+	  || echo "ser-timing at tt, wfac 2: FAILED (recorded)"
+SWEEPS += ser-timing-wfac2
+.PHONY: ser-timing-wfac2

@@ -21,7 +21,11 @@ Launch window: the same tx_ser bench with the launch delay of all 16 lines moved
 ser_check (every UI of main/pre/post right); the delay is measured at the line (vdd/2) from the bench's
 CK2 edge.
 
-    python3 bench/ser/timing.py MEASBIN CORNER DIR OUT.txt [--skip-launch | --launch-only]
+    python3 bench/ser/timing.py MEASBIN CORNER DIR OUT.txt [--skip-launch | --launch-only] [--wfac X]
+                                [--jobs N]
+
+--wfac 2 runs the wire-load study (every wire load doubled, bench/corner.py --wfac); --jobs sets how many
+decks run at once (2).
 
 The margins are written to OUT.txt first; the launch window is then appended to it.
 """
@@ -110,7 +114,7 @@ def run_decks(d, decks):
     procs, vals = [], {}
     pending = list(decks)
     while pending or procs:
-        while pending and len(procs) < 2:
+        while pending and len(procs) < JOBS:
             name, text, tstop = pending.pop(0)
             with open(os.path.join(d, name), "w") as f:
                 f.write(text)
@@ -399,6 +403,7 @@ def launch_side(measbin, corner, d, side, gb):
 
 
 VDD = "0.7"
+JOBS = 2
 
 
 def main():
@@ -407,12 +412,23 @@ def main():
     skip_launch = "--skip-launch" in a
     launch_only = "--launch-only" in a
     a = [x for x in a if x not in ("--skip-launch", "--launch-only")]
+    wfac = None
+    global JOBS
+    for opt in ("--wfac", "--jobs"):
+        if opt in a:
+            i = a.index(opt)
+            if opt == "--wfac":
+                wfac = a[i + 1]
+            else:
+                JOBS = int(a[i + 1])
+            del a[i:i + 2]
     if len(a) != 4:
         sys.exit(__doc__)
     measbin, corner, d, out = a
     d = os.path.abspath(d)
     os.makedirs(d, exist_ok=True)
-    if subprocess.run([sys.executable, os.path.join(ROOT, "bench", "corner.py"), corner, d]).returncode:
+    if subprocess.run([sys.executable, os.path.join(ROOT, "bench", "corner.py"), corner, d] +
+                      (["--wfac", wfac] if wfac else [])).returncode:
         die("corner.py failed")
     VDD = re.search(r"\.param vdd=([0-9.]+)", open(os.path.join(d, "header.spice")).read()).group(1)
     if launch_only:

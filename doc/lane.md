@@ -3,7 +3,7 @@
 `bench/lane.py` is the `lane` command bench of signoff/brafi.toml: the whole transmitter lane at one corner,
 PRBS7 from the logic through every IP cell, the pads and the channel to the bench receiver. It prints
 `bit_errors`, `bits_compared`, `eye_mv`, `eye_ui`, `energy_pj` (the limits file's lane rows) and `power_mw`,
-`vdrv`, `vdrv_drop`, `latency_sym`, `lock_bit`, `sim_s`, `lane_s`. `model_error_pct` is not produced yet: the
+`vdrv`, `vdrv_drop`, `latency_sym`, `lock_bit`, `rshunt_ohm`, `sim_s`, `lane_s`. `model_error_pct` is not produced yet: the
 model comes in the next work.
 
 ## What it runs
@@ -30,7 +30,9 @@ model comes in the next work.
      the largest smallest sub-eye of post 12, 16, 20 and pre 2 / post 16); zt at cgm's nominal code (13,
      R_REF x1.000), lt at pbias's 0 % code (44), both read from the cells' headers.
    - Operating point in two steps (doc/notes/lane-failures.md, 3): lane_init.sp, the same deck with tx_ser's
-     outputs tied to the rails, gives the .nodeset of the whole lane's operating point; `rshunt` 10 Gohm.
+     outputs tied to the rails, gives the .nodeset of the whole lane's operating point; `rshunt` 1 Gohm on
+     every node (0.74 nA at most), and only if an operating point still fails, both steps once more with
+     100 Mohm; the value used is printed as `rshunt_ohm`.
    - Transient: largest step 1 ps, KLU; saved and written (wrdata): the far-end differential, i(Vdd_ip),
      v(vdrv).
 4. After ngspice: the run must reach its stop time (last time point, and both waveform files); build/meas/rx

@@ -66,6 +66,9 @@ the swing to 0.35 V differential), 56 ps at ss_hot, 33 ps at ff_cold.
 Device count and fins: ckbuf_q 4 devices (54 fins), ckbuf_h 8 (15 fins) and three 0.6 fF capacitors, rt2 42
 (71 fins), rtb 24 (39), mux4q 60 (194). tx_ser: 4 ckbuf_q, 1 ckbuf_h, 8 rt2, 2 rtb, 6 mux4q.
 
-Not done yet: the tt timing table is the only one with the launch window; the slow and fast corners have
-margins only (doc/timing.md). The lane runs tx_ser from kit flip-flops; this test uses flip-flop-like sources
-(the kit flip-flops make the run about ten times slower), and a run with kit flip-flops was not completed.
+Timing: every rt2, rtb and mux4q input meets 0.15 UI at all four corners (least: 20.3 ps hold at ff_cold,
+41.6 ps setup at ss_hot); the lines may launch from −197 to +118 ps of the CK2 edge at tt (doc/timing.md).
+
+Not done yet: the launch window is swept at tt only; the wire-load study (wfac 2) was not run. The lane runs
+tx_ser from kit flip-flops; this test uses flip-flop-like sources (the kit flip-flops make the run about ten
+times slower), and a run with kit flip-flops was not completed here.

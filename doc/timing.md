@@ -81,6 +81,40 @@ ps after it). The ends are where the design puts them: the maximum is the first 
 db latch (ck2 falling at the rt2, 4 UI + 63 ps after the bench CK2 edge) less 8 UI. The flip-flop-like
 sources of the test launch at 43.3 ps: 74 ps from the maximum and 240 ps from the minimum.
 
+## Margins at the slow and fast corners
+
+Runs: `python3 bench/ser/timing.py build/meas CORNER build/work/ser/timing_CORNER OUT --skip-launch` for
+ss_hot (0.665 V, 105 °C), ss_cold (0.665 V, −20 °C) and ff_cold (0.735 V, −20 °C), as `make
+ser-timing-corners` does; the same benches as at tt, each at its corner (models, temperature, supply, rfac,
+cfac). **No margin is below the goal at any corner.** The launch window was swept at tt only.
+
+Least hold / setup margin by input, ps (of 84 rows a corner; drawn in doc/ser_timing.png by
+bench/ser/plot_timing.py, `make ser-timing-plot`):
+
+| input | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| rt2 da | 292.8 / 76.3 | 297.2 / 67.2 | 295.8 / 68.7 | 287.4 / 81.2 |
+| rt2 db | 238.1 / 250.0 | 216.4 / 267.9 | 225.2 / 263.5 | 247.5 / 241.0 |
+| rtb d | 158.2 / 82.9 | 172.0 / 68.2 | 168.5 / 73.5 | 150.4 / 92.8 |
+| mux4q main d0..d2 | 87.5 / 108.5 | 96.6 / 103.7 | 93.7 / 105.7 | 83.4 / 111.9 |
+| mux4q main d3 | **24.2** / 172.9 | 33.1 / 168.6 | 30.5 / 170.1 | **20.3** / 176.1 |
+| mux4q post d0 | 85.4 / 112.1 | 93.8 / 108.3 | 91.5 / 109.4 | 81.6 / 115.0 |
+| mux4q post d1..d3 | 25.2 / 171.5 | 34.4 / 166.8 | 31.5 / 168.7 | 21.1 / 174.8 |
+| mux4q pre d0, d1, d3 | 150.3 / **46.3** | 159.6 / **41.6** | 156.6 / 43.6 | 146.2 / 49.7 |
+| mux4q pre d2 | 87.0 / 110.1 | 96.0 / 105.7 | 93.3 / 107.3 | 83.0 / 113.3 |
+
+| figure (same runs) | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| ck2 at the rt2 after CK4<0>, rising / falling, ps | 44.7 / 47.8 | 67.5 / 73.6 | 61.0 / 65.5 | 30.2 / 32.2 | 19..106 (0.3..1.7 UI) |
+| nearest retiming edge from a ck2 select edge, UI | 0.715 | 0.822 | 0.952 | 0.484 | ≥ 0.3 |
+| ckbuf_q phase error, ps | 0.61 | 0.77 | 0.64 | 0.52 | ≤ 2 |
+| ckbuf_q duty, % | 50.09-50.12 | 50.33-50.37 | 50.09-50.12 | 50.00-50.03 | 50 ± 2 |
+| launch delay of the test's sources, ps | 43.3 | 48.8 | 46.7 | 39.8 | — |
+
+The least hold margin moves with the corner's speed (rt2's clock-to-q shrinks at ff_cold: 20.3 ps, 2.2× the
+goal); the least setup margin (pre, one UI after the line changes) with its slowness (41.6 ps at ss_hot).
+Wire loads doubled (`--wfac 2`) were not run.
+
 ### Full table at tt (ps)
 
 Flops (rt2, rtb): hold limit = the earliest data edge that still leaves the old value taken, setup limit = the

@@ -25,8 +25,10 @@
 - Cause: nodes that nothing but a gate or an off device holds: clocked (C2MOS, tri-state) nodes of rt2, rtb
   and mux4q in the clock state at t = 0, whose leakage at -20 C is far below a picoamp, and the internal nodes
   of ptap's unused (m = 0 / single-finger DFC) devices. Newton sees a near-singular matrix.
-- Fix (bench): `option rshunt=1e10`, 10 Gohm from every node to ground (74 pA at most, 0.04 % of pbias's
-  smallest trim step), and the operating point in two steps: first the same deck with tx_ser's 12 outputs tied
+- Fix (bench): `option rshunt`, first 10 Gohm from every node to ground, then 1 Gohm (0.74 nA at most, 0.4 %
+  of pbias's smallest trim step, 0.01 % of a ptap unit) when the later cells failed again at ss_cold under
+  signoff; if an operating point still fails, both steps are run once more with 100 Mohm (printed as
+  rshunt_ohm). And the operating point in two steps: first the same deck with tx_ser's 12 outputs tied
   to the rails (100 ohm) in place of tx_ser, whose operating point converges by gmin stepping at every corner;
   its node voltages are then the .nodeset of the whole lane's operating point (9 s at ss_cold). A start from
   those voltages with `uic` instead was tried and dropped: the devices' internal nodes cannot be given initial
