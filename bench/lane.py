@@ -408,18 +408,17 @@ def main():
     L.append(".end")
 
     run([sys.executable, os.path.join(ROOT, "bench", "kitcells.py"), "--reduce", os.path.join(d, "kitcells.sp"),
-         FLOP], ROOT,
-        os.path.join(d, "kitcells.log"))
+         FLOP], ROOT, os.path.join(d, "kitcells.log"))
     for w in (wave_far, wave_idd, "vdrv.txt", "probe.txt", "decisions.txt", "figures.txt"):
         if os.path.exists(os.path.join(d, w)):
             os.remove(os.path.join(d, w))
 
     t_sim = time.time()
-    for w in ("init_op.raw", "init_nodeset.spice"):
-        if os.path.exists(os.path.join(d, w)):
-            os.remove(os.path.join(d, w))
     # both steps with rshunt 1 Gohm; if either operating point fails, once more with 100 Mohm
     for rshunt in ("1e9", "1e8"):
+        for w in ("init_op.raw", "init_nodeset.spice"):
+            if os.path.exists(os.path.join(d, w)):
+                os.remove(os.path.join(d, w))
         with open(init_deck, "w") as f:
             f.write("\n".join(init).replace("RSHUNT", rshunt) + "\n")
         with open(deck, "w") as f:

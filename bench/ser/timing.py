@@ -217,9 +217,10 @@ def sweep_flops(d):
     # nominal clock edges at the pins: CK4<2> after ckbuf_q (~15 ps at tt); ck2 falling after ckbuf_h (~0.7 UI
     # after CK4<0> at tt, up to 1.2 UI at ss_hot): db's range is wider to hold both ends at every corner
     kinds = {"da": t1 + 2 * UI + 15e-12, "db": t1 + 4 * UI + 75e-12, "rtb": t1 + 2 * UI + 15e-12}
-    # 16, 24 and 16 copies: full chunks of eight, so every copy sees the same ckbuf_h and ckbuf_q loads
-    offs_k = {"da": offsets(-25e-12, 12.5e-12, 2.5e-12), "db": offsets(-60e-12, 55e-12, 5e-12),
-              "rtb": offsets(-25e-12, 12.5e-12, 2.5e-12)}
+    # 24 copies each: full chunks of eight, so every copy sees the same ckbuf_h and ckbuf_q loads; da and rtb
+    # from 45 ps before the edge (doubled wire loads push rt2's setup past 25 ps)
+    offs_k = {"da": offsets(-45e-12, 12.5e-12, 2.5e-12), "db": offsets(-60e-12, 55e-12, 5e-12),
+              "rtb": offsets(-45e-12, 12.5e-12, 2.5e-12)}
     copies = []
     for kind, t_edge in kinds.items():
         for pol, (a, b) in (("r", (0, 1)), ("f", (1, 0))):

@@ -66,31 +66,32 @@ each; CPU is ngspice's wall time on one core. The cells changed between runs as 
 | all transistors (op from the whole deck) | - | ss_cold | 0/48/16 | 3 / 96 (lock at bit 192) | closed | 0.090 | 0.581 | 602 |
 
 The ss_hot failure of the transistor tx_ser above is the DR-10 race at rt2 #0 (doc/notes/lane-failures.md, 4),
-and the ss_cold one the same race, rarer. With the two-step operating point and the reworked ckbuf_h and rt2,
-every corner, the default codes (standalone runs):
+and the ss_cold one the same race, rarer. With the reworked ckbuf_h and rt2 and the two-step operating point,
+`signoff sim -j 2 signoff/brafi.toml lane --corner tt,ss_hot,ss_cold,ff_cold`, every level as transistors,
+FFE 0/48/16, zt 13, lt 44 (18 min on two cores):
 
-| Corner | errors / bits | eye mV / UI | energy pJ/bit | VDRV V | vdrv_drop V | CPU s |
-|---|---|---|---|---|---|---|
-| tt | 0 / 256 | 32.1 / 0.356 | 0.098 | 0.510 | 0.190 | 568 |
-| ss_hot | 0 / 256 | 11.9 / 0.204 | 0.087 | 0.472 | 0.193 | 501 |
-| ss_cold | 0 / 256 | 28.8 / 0.343 | 0.090 | 0.581 | 0.084 | 572 |
-| ff_cold | 0 / 256 | 37.1 / 0.390 | 0.111 | 0.531 | 0.204 | 531 |
+| Corner | errors / bits | eye mV / UI | energy pJ/bit | power mW | VDRV V | vdrv_drop V | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 0 / 256 | 32.0 / 0.355 | 0.098 | 3.14 | 0.510 | 0.190 | 515 |
+| ss_hot | 0 / 256 | 11.9 / 0.204 | 0.086 | 2.76 | 0.472 | 0.193 | 484 |
+| ss_cold | 0 / 256 | 28.7 / 0.342 | 0.090 | 2.87 | 0.581 | 0.084 | 484 |
+| ff_cold | 0 / 256 | 37.1 / 0.389 | 0.111 | 3.55 | 0.531 | 0.204 | 504 |
 
-The eye rows (35 mVppd, 0.30 UI at ss_hot and ss_cold) are for the model-chosen codes, which come in the next
-work; at ss_hot the middle sub-eye is small and VDRV is below its window (doc/notes/lane-failures.md, 5).
-
-`make lane` (`signoff sim signoff/brafi.toml lane --corner tt`), all transistors, FFE 0/48/16: bit_errors 0,
-bits_compared 256, eye_mv 32.04, eye_ui 0.356, energy_pj 0.098 (3.14 mW from Vdd_ip), vdrv 0.510, 504 s of
-ngspice (one thread). `make lane` exits non-zero because `signoff sim` prints every lane row at the corner
-asked for: eye_height at tt (a row of the slow corners) and model_agreement (no model_error_pct yet). The eye:
+Rows: prbs_tt, prbs, prbs_bits, energy and energy_stretch met at every corner run; eye_height and eye_width
+missed (11.9 mV and 0.20 UI at ss_hot, 28.7 mV at ss_cold): those rows are for the model-chosen codes, which
+come in the next work, and at ss_hot the middle sub-eye is small and VDRV is below its window
+(doc/notes/lane-failures.md, 5); model_agreement is not measured (no model yet). An earlier `make lane` (tt alone,
+before the last cell changes) gave 0 / 256, 32.04 mV, 0.356 UI, 0.098 pJ/bit, 504 s; it exits non-zero
+because `signoff sim` prints every lane row at the corner asked for, eye_height at tt and model_agreement
+included. The eye at tt:
 
 ![far-end eye at tt](lane_eye_tt.png)
 
 DR-10 sweep (`make sweep-lane-ck2`, tt, CK2 and its flops shifted at the bench): -0.5 UI: 0 errors in 256
 bits, 32.05 mV, 0.356 UI (536 s); +0.5 UI: 0 errors in 256 bits, 32.03 mV, 0.356 UI (564 s).
 
-Run time: about 9 min of one core a corner with every level as transistors (about 1 980 device instances, the 16 flops' 384
-included; 432 bits, 13.0 ns), against DR-13's 8 CPU-min; the stand-in lane takes about 1 min.
+Run time: about 8-9 min of one core a corner with every level as transistors (about 1 980 device instances,
+the 16 flops' 384 included; 432 bits sent, 13.0 ns), against DR-13's 8 CPU-min; the stand-in lane about 1 min.
 
 Make targets (mk/lane.mk): `make lane` (signoff, tt), `lane-standin`, `lane-tt`, `lane-ss_hot`,
 `sweep-lane-ck2`.

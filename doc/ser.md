@@ -67,8 +67,13 @@ Device count and fins: ckbuf_q 4 devices (54 fins), ckbuf_h 8 (15 fins) and thre
 (71 fins), rtb 24 (39), mux4q 60 (194). tx_ser: 4 ckbuf_q, 1 ckbuf_h, 8 rt2, 2 rtb, 6 mux4q.
 
 Timing: every rt2, rtb and mux4q input meets 0.15 UI at all four corners (least: 20.3 ps hold at ff_cold,
-41.6 ps setup at ss_hot); the lines may launch from −197 to +118 ps of the CK2 edge at tt (doc/timing.md).
+41.6 ps setup at ss_hot) and at tt with every wire load doubled (least 30.6 ps hold, 43.1 ps setup); the
+lines may launch from −197 to +118 ps of the CK2 edge at tt (doc/timing.md, doc/ser_timing.png).
 
-Not done yet: the launch window is swept at tt only; the wire-load study (wfac 2) was not run. The lane runs
-tx_ser from kit flip-flops; this test uses flip-flop-like sources (the kit flip-flops make the run about ten
-times slower), and a run with kit flip-flops was not completed here.
+With the lines from kit flip-flops (DFFHQNx1, run-time copy by bench/kitcells.py, clocked by the bench's
+CK2 behind 150 Ω, 2.0 fF routes), as the lane drives them: `python3 bench/ser/run_ser.py build/meas tt DIR
+--cycles 3 --src kit` passes at tt (symbols 1..29 right, narrowest window 48.8 ps); the flip-flops launch
+48.4 ps after the CK2 edge, inside the window −197..+118 ps. It takes about ten times the test's time, so the
+test uses flip-flop-like sources.
+
+Not done yet: the launch window is swept at tt only; the kit flip-flop run is at tt only.

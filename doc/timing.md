@@ -19,8 +19,9 @@ each margin: ≥ 0.15 UI = 9.4 ps (architecture.md, "Clocks, bit order and timin
     − 10 ps to 3 UI + 30 ps (around the next opening), 2.5 ps steps; reference: a copy whose edge is mid-gap.
     Six muxes a deck on their own four ckbuf_q, as on tx_ser's spines.
   - rt2 da against its CK4 sampling edge, rt2 db against ck2 falling (the latch closes), rtb d against its
-    CK4 edge; both polarities; da and rtb −25 to +12.5 ps in 2.5 ps steps, db −60 to +55 ps (nominal) in 5
-    ps steps. Eight cells a deck on their own ckbuf_h and ckbuf_q (the six mux4q's clock gates on the CK4
+    CK4 edge; both polarities; da and rtb −45 to +12.5 ps in 2.5 ps steps (the tables at wfac 1 below were
+    made with −25 to +12.5 ps, which spans their windows; the wire-load study needed more), db −60 to +55 ps
+    (nominal) in 5 ps steps. Eight cells a deck on their own ckbuf_h and ckbuf_q (the six mux4q's clock gates on the CK4
     spine are a capacitor there). The earliest copy (new value taken) gives the setup limit, the latest
     (old value kept) the hold limit; a sweep whose earliest and latest copies behave alike stops the bench.
 - **Arrivals** from tx_ser (bench/ser/ser_tb.py, lines from flip-flop-like sources, pattern `alt` in which
@@ -79,7 +80,9 @@ flow can constrain their outputs with it: a hold-like limit 197 ps before the ed
 ps after it). The ends are where the design puts them: the maximum is the first da sample (rt2 #0 on CK4<2>,
 2 UI after the CK2 edge, plus ckbuf_q's 15 ps) less rt2's setup (21 ps); the minimum is the closing of the
 db latch (ck2 falling at the rt2, 4 UI + 63 ps after the bench CK2 edge) less 8 UI. The flip-flop-like
-sources of the test launch at 43.3 ps: 74 ps from the maximum and 240 ps from the minimum.
+sources of the test launch at 43.3 ps: 74 ps from the maximum and 240 ps from the minimum; the kit
+flip-flops (DFFHQNx1 behind the bench's CK2, 2.0 fF routes) launch at 48.4 ps, and tx_ser is right with them
+(bench/ser/run_ser.py --src kit, tt).
 
 ## Margins at the slow and fast corners
 
@@ -113,7 +116,25 @@ bench/ser/plot_timing.py, `make ser-timing-plot`):
 
 The least hold margin moves with the corner's speed (rt2's clock-to-q shrinks at ff_cold: 20.3 ps, 2.2× the
 goal); the least setup margin (pre, one UI after the line changes) with its slowness (41.6 ps at ss_hot).
-Wire loads doubled (`--wfac 2`) were not run.
+
+### Wire loads doubled (tt)
+
+Run: `python3 bench/ser/timing.py build/meas tt build/work/ser/timing_tt_w2 OUT --skip-launch --wfac 2`
+(`make ser-timing-wfac2`): every wire load of the cells and benches doubled. **No margin is below the goal.**
+Least hold / setup margins, ps, and how they move from wfac 1:
+
+| input | wfac 1 | wfac 2 | change (hold / setup) |
+|---|---|---|---|
+| rt2 da | 292.8 / 76.3 | 301.9 / 65.4 | +9.1 / −10.9 |
+| rt2 db | 238.1 / 250.0 | 237.4 / 251.7 | −0.7 / +1.7 |
+| rtb d | 158.2 / 82.9 | 169.5 / 69.8 | +11.3 / −13.1 |
+| mux4q main d3 | 24.2 / 172.9 | 30.6 / 169.6 | +6.4 / −3.3 |
+| mux4q post d1..d3 | 25.2 / 171.5 | 31.6 / 168.3 | +6.4 / −3.2 |
+| mux4q pre d0, d1, d3 | 150.3 / 46.3 | 156.7 / 43.1 | +6.4 / −3.2 |
+
+Doubled wires slow rt2's clock-to-q (more hold at the muxes) and the flops' input paths (less setup at rt2
+and rtb); ck2 moves to 0.87 UI after CK4<0> (DR-10 distance 0.866 UI), the phase error is 0.58 ps and the
+duty 50.11-50.13 %.
 
 ### Full table at tt (ps)
 

@@ -52,3 +52,7 @@
   copy kept the old value). Cause: the sweep was centred on the old ck2 timing (80 ps after CK4<0>); with
   0.6 fF the latch closes ~15 ps earlier. Fix: a wider range (-60..+55 ps), and the bench now stops when the
   earliest and latest copies behave alike instead of printing open ends as margins.
+- **The wire-load study's rt2 sweep missed the flop's window.** Seen: with every wire load doubled the bench
+  stopped: rt2 da's earliest copy (25 ps before the edge) no longer took the new value. Cause: the doubled
+  loads lengthen the select and master path past the sweep's range. Fix: da and rtb swept from 45 ps
+  before the edge.
