@@ -38,9 +38,10 @@ test: build
 	  n=$(words $(TESTS)); f=$$(echo $$failed | wc -w); \
 	  echo "tests: $$(( n - f )) passed, $$f failed$${failed:+ (}$${failed# }$${failed:+)}"; [ -z "$$failed" ]
 
-# The main job: the whole transistor lane at the typical corner, its errors, eye and energy.
+# The main job: the whole transistor lane at the typical corner, its errors, eye and energy: the sign-off's
+# lane bench, run standalone into build/lane/tt (about 9 min of one core). Its rows are judged by `make check`.
 lane: build
-	signoff sim signoff/brafi.toml lane --corner tt
+	python3 bench/lane.py --corner tt --dir $(B)/lane/tt
 
 # The project's sign-off: every bench at every corner, judged against signoff/brafi.limits.toml.
 signoff: build

@@ -1,6 +1,6 @@
 # The lane: the whole transmitter lane, PRBS7 from the logic through tx_lane (spice/), pads and channel to the
 # bench receiver (bench/lane.py, the `lane` command bench; doc/lane.md). `make lane` (top Makefile) runs it
-# under signoff at tt. The targets here run it standalone into $(B)/work/lane/...:
+# standalone at tt into $(B)/lane/tt; `make check` runs it under signoff at every corner. The targets here run it standalone into $(B)/work/lane/...:
 #   make lane-standin   tt, all three levels as the behavioural stand-ins of bench/standins/ (about 1 min)
 #   make lane-tt        tt, transistors (as the sign-off bench; about 9 min of one core)
 #   make lane-ss_hot    ss_hot, transistors

@@ -28,7 +28,7 @@ Nt2p lb ck2 t2w vdd pmos_lvt l=20n nfin=1
 Nt2pd t2w lk vdd vdd pmos_lvt l=20n nfin=1
 * 2:1 select onto y = !(da or held db): ck2 high takes da, ck2 low takes lk; 2/3 fins (row 46, ts2 2/3 into
 * FO2: 6.9 ps): y must settle and pass the master within the 1 UI from a ck2 edge to rt2 #0's CK4<2> sample,
-* ~0.9 UI at ss_hot (1 fin missed it there, doc/notes/ser-failures.md)
+* ~0.9 UI at ss_hot (1 fin missed it there, doc/failures.md)
 Nt3n y ck2 t3x vss nmos_lvt l=20n nfin=2
 Nt3nd t3x da vss vss nmos_lvt l=20n nfin=2
 Nt3p y c2b t3w vdd pmos_lvt l=20n nfin=3

@@ -22,7 +22,36 @@ says so), never from an extracted layout.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (ngspice, ASAP7 LVT model cards), none from the model (not built yet)
+nor from a layout. Lane: `signoff sim -j 2 signoff/brafi.toml lane --corner tt,ss_hot,ss_cold,ff_cold`
+(the sign-off's lane bench, bench/lane.py: PRBS7 from the logic through every IP cell as transistors, pads,
+the channel and 50 Ω a side, FFE pre/main/post 0/48/16 set by hand, zt and lt at their nominal codes).
+A short run proves no low error rate: 256 bits compared a corner, about 9 CPU-minutes each.
+
+| Figure (row) | tt | ss_hot | ss_cold | ff_cold | Limit | Source, run |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors (prbs_tt, prbs) | **0** | **0** | **0** | **0** | 0 | schematic, lane |
+| Bits compared (prbs_bits) | 256 | 256 | 256 | 256 | ≥ 254 | schematic, lane |
+| Smallest far-end sub-eye height (eye_height) | 32.0 mV | 11.9 mV | 28.7 mV | 37.1 mV | ≥ 35 mVppd at ss_hot, ss_cold (model-chosen FFE) | schematic, lane; **unmet**, codes by hand |
+| Smallest far-end sub-eye width (eye_width) | 0.355 UI | 0.204 UI | 0.342 UI | 0.389 UI | ≥ 0.30 UI at ss_hot, ss_cold | schematic, lane; **unmet** at ss_hot |
+| Energy per bit, IP supply (energy) | 0.098 pJ | 0.086 pJ | 0.090 pJ | 0.111 pJ | ≤ 0.6 (stretch 0.4) at tt | schematic, lane; logic's power not yet added |
+| VDRV (DR-6 window 0.52-0.60 V at ss) | 0.510 V | 0.472 V | 0.581 V | 0.531 V | | schematic, lane; **ss_hot below the window** |
+| Channel loss at 8 GHz (channel_loss) | 8.00 dB | | | | 7.8-8.2 dB | schematic, `signoff sim ... channel --corner tt` |
+| Channel pulse against FFT of S21 (channel_pulse) | 0.10 % | | | | ≤ 5 % | schematic, same run |
+
+Block figures (schematic, the blocks' own benches; the trimmed rows wait for the blocks bench):
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Run |
+|---|---|---|---|---|---|
+| Outer swing into 100 Ω, FFE off, untrimmed | 0.384 Vppd | 0.330 Vppd | 0.383 Vppd | 0.398 Vppd | `make test-drv`, `make sweep-drv` |
+| Zout per side over the 4 levels, untrimmed | 45-58 Ω | 58-67 Ω | 39-57 Ω | 33-64 Ω | same |
+| RLM, untrimmed (lt at 0 %) | 0.974 | 0.841 | 0.992 | 0.958 | same |
+| Zout at zero input, set by tx_cal (R_REF nominal) | 50.1 Ω | 52.6 Ω | 50.9 Ω | 48.1 Ω | `make sweep-cal` |
+| Least hold / setup margin, rt2 rtb mux4q inputs (goal 9.4 ps) | 24.2 / 46.3 ps | 33.1 / 41.6 ps | 30.5 / 43.6 ps | 20.3 / 49.7 ps | `make ser-timing-corners` (doc/timing.md) |
+
+The per-block notes (doc/ser.md, doc/drv.md, doc/cal.md, doc/channel.md, doc/lane.md) give each figure's run
+in full. What changed from the 28 nm original, and why, is in doc/drv.md and doc/cal.md (a datasheet that
+gathers it comes with the model and the corners).
 
 Runs: `make lane` is `signoff sim signoff/brafi.toml lane --corner tt`; `make check` runs the tests and
 `signoff run signoff/brafi.toml` (every bench at tt, ss_hot, ss_cold and ff_cold). What is not met or not

@@ -85,7 +85,7 @@ The start-up from zero at ss_cold (DR-11) is in doc/cal_startup.png (`make plot-
   afb's own devices +8.8 %; sigma ≈ 5.2 %. The replica-to-afb term (~3.5 %) is set
   by the replica's size and the afb's weak source degeneration (the inverter's current is exponential in
   its threshold). Listed miss: the sweep, a DC sweep a device, still loses single sweeps to the kit model's
-  Newton run-away (doc/notes/cal-failures.md), so the target can fail without a design cause.
+  Newton run-away (doc/failures.md, "tx_cal"), so the target can fail without a design cause.
 - **DR-2** (Zout per side and per level at ss_hot and ss_cold) is the blocks bench's figure with the real
   ptap; the TG loop here holds the replica's balance, its effect on Zout per level is not measured here.
 - **ztrim (DR-3)**: the loop's own KX current (~0.17 mA at lock) flows in R_REF too, so V(rref) =

@@ -34,7 +34,7 @@ The project's own model of a package plus a short board trace, and the 200 fF pa
 | T | 50 ohm, 140 ps, rel=10 | the delay the ladder does not carry, lossless (LTRA stalls; TXL and CPL have no valid ac) |
 
 The two constants ks and kd set the loss; each alone gives 4.35 dB (skin) and 3.63 dB (dielectric) at 8 GHz,
-the DC resistance 0.09 dB. Why 60 ps in the ladder and not less: see doc/notes/channel-failures.md.
+the DC resistance 0.09 dB. Why 60 ps in the ladder and not less: see doc/failures.md ("Channel", 1).
 
 ## Figures (tt, schematic, ngspice; `make plot-channel`)
 

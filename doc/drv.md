@@ -5,7 +5,7 @@ PAM-4 Transmitter with Current-Driven Feedback Driver" (ch. 3.3.2, 4.3.1), carri
 Ports and budgets: architecture.md ("Blocks", "Driver, impedance and levels"); the level: doc/levels.md.
 All figures here are schematic (transistor) figures from the block benches in bench/drv/, one corner each,
 with VDRV and the TG gates from a bench supply standing for tx_cal (below). Design failures and what changed
-because of them: doc/notes/drv-failures.md.
+because of them: doc/failures.md ("Driver").
 
 ## What is where
 

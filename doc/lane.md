@@ -29,7 +29,7 @@ model comes in the next work.
    - Codes: FFE pre 0, post 16, main 48 by hand (the model chooses them in the next work; at tt post 16 gave
      the largest smallest sub-eye of post 12, 16, 20 and pre 2 / post 16); zt at cgm's nominal code (13,
      R_REF x1.000), lt at pbias's 0 % code (44), both read from the cells' headers.
-   - Operating point in two steps (doc/notes/lane-failures.md, 3): lane_init.sp, the same deck with tx_ser's
+   - Operating point in two steps (doc/failures.md, "The lane bench" 3): lane_init.sp, the same deck with tx_ser's
      outputs tied to the rails, gives the .nodeset of the whole lane's operating point; `rshunt` 1 Gohm on
      every node (0.74 nA at most), and only if an operating point still fails, both steps once more with
      100 Mohm; the value used is printed as `rshunt_ohm`.
@@ -65,7 +65,7 @@ each; CPU is ngspice's wall time on one core. The cells changed between runs as 
 | all transistors, pre 2 post 16 | - | tt | 2/46/16 | 0 / 256 | 31.3 / 0.39 | 0.097 | 0.510 | 620 |
 | all transistors (op from the whole deck) | - | ss_cold | 0/48/16 | 3 / 96 (lock at bit 192) | closed | 0.090 | 0.581 | 602 |
 
-The ss_hot failure of the transistor tx_ser above is the DR-10 race at rt2 #0 (doc/notes/lane-failures.md, 4),
+The ss_hot failure of the transistor tx_ser above is the DR-10 race at rt2 #0 (doc/failures.md, "The lane bench" 4),
 and the ss_cold one the same race, rarer. With the reworked ckbuf_h and rt2 and the two-step operating point,
 `signoff sim -j 2 signoff/brafi.toml lane --corner tt,ss_hot,ss_cold,ff_cold`, every level as transistors,
 FFE 0/48/16, zt 13, lt 44 (18 min on two cores):
@@ -80,7 +80,7 @@ FFE 0/48/16, zt 13, lt 44 (18 min on two cores):
 Rows: prbs_tt, prbs, prbs_bits, energy and energy_stretch met at every corner run; eye_height and eye_width
 missed (11.9 mV and 0.20 UI at ss_hot, 28.7 mV at ss_cold): those rows are for the model-chosen codes, which
 come in the next work, and at ss_hot the middle sub-eye is small and VDRV is below its window
-(doc/notes/lane-failures.md, 5); model_agreement is not measured (no model yet). An earlier `make lane` (tt alone,
+(doc/failures.md, "The lane bench" 5); model_agreement is not measured (no model yet). An earlier `make lane` (tt alone,
 before the last cell changes) gave 0 / 256, 32.04 mV, 0.356 UI, 0.098 pJ/bit, 504 s; it exits non-zero
 because `signoff sim` prints every lane row at the corner asked for, eye_height at tt and model_agreement
 included. The eye at tt:

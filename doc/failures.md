@@ -1,0 +1,314 @@
+# Design failures
+
+One short note a failure met while designing Brafi: what was seen, its cause and the fix. Grouped by block;
+the runs named are the block's own benches (see each block's note in doc/).
+
+## The lane bench: design failures
+
+### 1. No operating point with a bench clock edge at t = 0
+- Seen: the first stand-in lane stopped at its operating point ("Timestep too small; initial timepoint:
+  trouble with node ck2"), the flops' outputs NaN after gmin and source stepping.
+- Cause: the first CK2 edge was placed at 250 ps, so a CK2 falling edge (and CK4 edges) sat at t = 0: the
+  operating point had CK2 at mid-rail, every flop's master and slave half open, a metastable network.
+- Fix: the first CK4<0> / CK2 rising edge is at 281.25 ps, so every bench edge is 31.25 ps off a multiple of
+  62.5 ps; with a CK2 shift (DR-10 sweep) an edge that would straddle t = 0 is taken as done before it. Every
+  clock is at a rail at t = 0, in a state it has in operation.
+
+### 2. The kit flops' extraction made the lane five times slower
+- Seen: 16 flops alone took 60 s of CPU for 1.5 ns; the stand-in lane 10 min for 7.5 ns, most of it theirs.
+- Cause: the kit's cell netlist is extracted: 386 wire resistors and 400 capacitors a flop, about 200 nodes,
+  all solved at every time step.
+- Fix: bench/kitcells.py --reduce shorts the wire resistors (0.5-40 ohm: RC below 0.01 ps) and keeps every
+  device and every capacitance on the merged nets; the flop's clock-to-QN moves from 44.1 to 43.8 ps at tt,
+  and the 16 flops take 11 s for 1.5 ns. KLU is used as the solver.
+
+### 3. No operating point once the levels were transistors
+- Seen: with the real tx_drv the operating point failed at tt after gmin and source stepping ("Transient op
+  failed, timestep too small"), with "singular matrix" warnings on internal nodes (#di, #t) of ptap devices;
+  with `option rshunt=1e12` tt converged, but ss_cold still failed, and so did ss_cold with the real tx_ser
+  alone (stand-in tx_drv and tx_cal), while the stand-in tx_ser converged in 12 s.
+- Cause: nodes that nothing but a gate or an off device holds: clocked (C2MOS, tri-state) nodes of rt2, rtb
+  and mux4q in the clock state at t = 0, whose leakage at -20 C is far below a picoamp, and the internal nodes
+  of ptap's unused (m = 0 / single-finger DFC) devices. Newton sees a near-singular matrix.
+- Fix (bench): `option rshunt`, first 10 Gohm from every node to ground, then 1 Gohm (0.74 nA at most, 0.4 %
+  of pbias's smallest trim step, 0.01 % of a ptap unit) when the later cells failed again at ss_cold under
+  signoff; if an operating point still fails, both steps are run once more with 100 Mohm (printed as
+  rshunt_ohm). And the operating point in two steps: first the same deck with tx_ser's 12 outputs tied
+  to the rails (100 ohm) in place of tx_ser, whose operating point converges by gmin stepping at every corner;
+  its node voltages are then the .nodeset of the whole lane's operating point (9 s at ss_cold). A start from
+  those voltages with `uic` instead was tried and dropped: the devices' internal nodes cannot be given initial
+  values, start at 0 V, and the inrush (tens of amperes for femtoseconds) left the slow bias loops in another
+  state (2.3 mA from Vdd_ip instead of 4.3 mA at ss_cold, VDRV drifting). The clocks start in a state they
+  have in operation (periodic from before t = 0, every clock at a rail at t = 0) rather than all low, which is
+  no state of the quarter-rate muxes.
+
+### 4. ss_hot: rt2 #0 retimes a stale db (the DR-10 race), found by the lane
+- Seen: the lane with transistor tx_ser (stand-in tx_drv and tx_cal) at ss_hot: 304 bit errors, checker never
+  locked, eye closed; at tt the same lane is error-free. Probing tx_ser: the MSB taps err at symbols 4 (and 0)
+  only, i.e. line 0 (rt2 #0, retimed on CK4<2>), which shows the previous value 1.5 UI too long.
+- Cause: at ss_hot the CK2 spine c2 (after ckbuf_h) rises 1.44 UI and falls 1.6 UI after c4_0 (ckbuf_h is
+  slower than ckbuf_q at the slow corner, and its duty is 52 %): the CK2 falling edge that selects the held db
+  comes 25 ps (0.4 UI, at the 50 % points) before the CK4<2> edge that retimes it, too little for rt2's c2b
+  inverter, select and master at ss_hot. The same lane with CK2 (and its flops) 0.3 UI earlier at the bench
+  (--ck2-shift -0.3) is error-free at ss_hot (64 bits, 21.4 mV).
+- Fix: not in the lane's files: the bench keeps CK2 on CK4<0> as the architecture states. The same errors,
+  rarer, were seen at ss_cold with every level as transistors (3 bit errors, late lock; every wrong symbol at
+  position 4 of its CK2 cycle). The tx_ser level then moved CK2 at the rt2 earlier (ckbuf_h: 0.7 UI after
+  CK4 at tt) and reworked rt2; with those cells the transistor lane is error-free at tt, ss_hot, ss_cold and
+  ff_cold (256 bits each).
+
+### 5. ss_hot: VDRV below its window and a compressed middle eye (seen, not the lane's cells)
+- Seen: the transistor lane at ss_hot, FFE 0/48/16: error-free, but VDRV 0.472 V (architecture.md's window at
+  ss is 0.52-0.60 V, DR-6), outer levels +-72 mV at the far end against +-90 mV at tt, and the middle sub-eye
+  12 mV against 27-37 mV for the outer two (level means -73.6, -15.4, 17.6, 70.3 mV).
+- Cause: for the tx_cal and tx_drv levels (the regulator's headroom at 105 C and the level spacing at the
+  nominal level-trim code); the lane uses the nominal zt and lt codes until the trims run on the model.
+- Fix: none in the lane; reported to those levels.
+
+### 6. The stand-in lane lost its operating point
+- Seen: after the two-step operating point, `make lane-standin` failed in lane_init.sp (flops NaN, the
+  stand-in regulator at its 20 mA clamp); with either stand-in tx_drv or stand-in tx_cal replaced by its
+  transistors the same deck converged by gmin stepping.
+- Cause: the stand-in regulator's pass current was clamped with max/min: in its clamp it has no derivative,
+  and with the stand-in driver's resistive load VDRV then has two DC solutions for Newton to wander between.
+- Fix: the stand-in pass device is linear (1 S, no clamp); the stand-in driver also divides by max(vdd, 0.1 V)
+  so that source stepping never divides by zero. The stand-in lane is error-free again (66 s at tt).
+
+## Serialiser and clocks (tx_ser): design failures
+
+- **Delay table: a .meas found no edge.** Seen: `make tables-delay` stopped at tt on the 1-fin inverter into
+  20 fF, and at ss_hot on the 3-high stack into 20 fF. Cause: such a stage needs more than the 250 ps half
+  period to reach 80 % of vdd (~35 uA a fin into 20 fF), so the edge never completes. Fix: the 20 fF load is
+  tabled for inverters of 4 fins and more only.
+- **Delay table: transient aborted at a PWL corner.** Seen: "timestep too small" at 600 ps with Gear
+  integration and no step limit. Fix: trapezoidal integration with a 0.5 ps maximum step.
+- **tx_ser bench: trapezoidal integration stalls; kit flip-flops are slow.** Seen: with trap the transient
+  advanced ~4 ps a minute; with Gear and 16 kit flip-flops (extracted netlists) ~7 minutes a nanosecond. Fix:
+  Gear with a 1 ps maximum step (edges are ~8 ps), and the test's lines come from flip-flop-like sources (PWL
+  behind a two-inverter buffer), 2 minutes for four CK2 cycles.
+- **CK2 too late at the rt2.** Seen: with 1.5 fF delay capacitors in ckbuf_h, CK2 reached the rt2 1.27 UI after
+  CK4<0> (tt). The rt2 need their select edges 0.3-1.7 UI after CK4<0> (DR-10); 1.27 UI leaves 0.43 UI to the
+  top of that window, and the slow corners stretch it. Fix: 1.0 fF, for ~1 UI at tt.
+- **ser_check rejected a right output.** Seen: every tap of the first tx_ser run was right, yet the check
+  failed: the open window's centre lay 67 ps after the nominal UI start, past the one-UI bound. Cause: the
+  bound ignored the circuit's own delay (ckbuf_q ~15 ps + mux4q ~22 ps + the swing to the threshold). Fix:
+  the expected delay is an input (35 ps at tt) and the centre must lie within a UI after it; a whole UI
+  early or late still fails (test_ser_check).
+- **ser_check skipped its span check.** Seen: a waveform too short for the last samples passed unnoticed
+  because the phase scan stopped at the first wrong UI before sampling past the end. Fix: the span is checked
+  before the scan.
+- **Launch delay measured on the wrong edge.** Seen: with the lines launched 300 ps before the CK2 edge the
+  bench reported a launch delay of +215 ps. Cause: the .meas looked for the line's first edge after the CK2
+  edge, which is then the next cycle's. Fix: the search starts half a CK2 cycle before the edge, so delays
+  from −250 to +250 ps are found, and the launch-window search stays within −240..+200 ps.
+- **A sweep deck too large to finish.** Seen: the mux4q sweep as one deck of 86 copies ran over 10 minutes
+  without finishing, where six copies take 15 s. Cause: the solver's cost grows faster than the circuit.
+  Fix: decks of six mux4q (one set of spines, as in tx_ser) or eight rt2 (one ckbuf_h), two at a time.
+- **mux4q sweep did not reach the failures.** Seen: every copy of the first mux4q sweep was right, from 2.5 ps
+  before the close to 5 ps after the next opening. Cause: the mux's hold and setup times are negative (the
+  clocked stack and output inverter delay the clock more than the data). Fix: sweep 30 ps before the close to
+  30 ps after the opening; both ends are now found.
+- **rt2 #0 took the wrong half at ss_hot.** Seen: at ss_hot every tap carried symbol 0 where symbol 4 was due
+  and 4 where 8 was due: line 0 ran one sample late. Cause: ckbuf_h's lead over CK4<0> grows with the
+  corner's delays (0.94 UI at tt, 1.46 UI at ss_hot with 1.0 fF), leaving ~0.55 UI from the ck2 select edge
+  to rt2 #0's CK4<2> sample, less than the 1-fin select and the master latch need there. DR-10's 0.3 UI
+  keeps the select edge off the retiming edge but does not cover this path. Fix: ckbuf_h's delay capacitors
+  0.6 fF (lead 0.66 UI at tt, 0.43 at ff_cold, 1.02-1.13 at ss_hot, from a standalone run of the two
+  buffers), and the select tri-states 2/3 fins with a 2-fin ck2 complement.
+- **ss_cold: the transient failed at its first time step.** Seen: "Timestep too small; initial timepoint"
+  on the bench's clock and data buffer nodes, with or without gmin and source stepping. Fix: the serialiser's
+  decks start from zero (uic) and settle in the 531 ps before the first CK2 edge; the checks start 5 UI after
+  it.
+- **A capacitor standing for mux4q clock loads moved the reference.** Seen: at ss_hot every mux4q copy failed
+  against the reference, whose output came 5 ps later than its neighbours' (2.8 ps at tt, inside the 3.1 ps
+  push-out limit, so the tt windows were too strict). Cause: the reference sat alone in its deck with
+  capacitors for the five missing muxes (28 fins x 0.06 fF each), more than the muxes' real clock load.
+  Fix: whole chunks only (six muxes, eight flops a deck), so every copy sees the same real loads.
+- **The db sweep missed the latch after ckbuf_h changed.** Seen: both ends of rt2 db's window open (every
+  copy kept the old value). Cause: the sweep was centred on the old ck2 timing (80 ps after CK4<0>); with
+  0.6 fF the latch closes ~15 ps earlier. Fix: a wider range (-60..+55 ps), and the bench now stops when the
+  earliest and latest copies behave alike instead of printing open ends as margins.
+- **The wire-load study's rt2 sweep missed the flop's window.** Seen: with every wire load doubled the bench
+  stopped: rt2 da's earliest copy (25 ps before the edge) no longer took the new value. Cause: the doubled
+  loads lengthen the select and master path past the sweep's range. Fix: da and rtb swept from 45 ps
+  before the edge.
+
+## Driver (afb, ptap, pbias, tx_drv): design failures
+
+### 1. The AFB's Zout fell from 50 to 30 ohm at the outer levels
+- Seen: first cut (inverter 400 + 500 fins, no degeneration, TG at vgn = vdd): one afb into 50 ohm at tt,
+  Zout 50.7 ohm at zero input current, 40 ohm at the inner level and 30 ohm at the outer level
+  (static, ±10 uA at the pad).
+- Cause: at VDRV ≈ 0.51 V the inverter sits at |vgs| ≈ VDRV/2 ≈ Vth, in weak inversion, where a class-AB
+  pair's gm grows with the load current (gm ∝ I_n + I_p with I_n·I_p held): the 2 mA an outer level puts into
+  50 ohm doubles gm. The 28 nm original ran its inverter in strong inversion.
+- Fix: 8 ohm (x rfac) source degeneration on both inverter devices (caps each device's gm near 1/Rs), the
+  inverter grown to 480 + 600 fins to keep 50 ohm at the same VDRV, and the TG gates at vgn = VDRV, vgp = 0
+  (the original's choice) so that the TG saturates at large input current and its K = g'mn/g'mp < 1 lifts
+  Zout there (eq. 3.12/3.16). tt: 45.2 to 58.2 ohm over the four levels and both sides. Still open at
+  ss_cold (39 to 57 ohm, one polarity low; the TG gate bias moves it, doc/drv.md).
+
+### 2. The VDRV window of DR-6 cannot hold both slow corners
+- Seen: VDRV for a 50 ohm afb at zero input current: ss_cold 0.561 V, ss_hot 0.506 V, tt 0.508 V, ff_cold
+  0.509 V (bench/drv/vdrv.sp). DR-6 asks ≤ 0.57 V (met at ss_cold) and ≥ 0.52 V (missed by 14 mV at ss_hot).
+- Cause: at |vgs| ≈ 0.25-0.28 V, below the zero-temperature-coefficient point, the hot device is stronger (Vth
+  falls faster than mobility): hot needs 55-60 mV less VDRV than cold for the same gm. No n:p ratio changes
+  this (4:5, 1:1 and 1:2 all gave 60 mV). The window is 50 mV once ≤ 0.57 V holds at ss_cold.
+- Fix: none inside the window; ss_cold kept at 0.561 V (≤ 0.57 V) and the swing at ss_hot checked at its
+  VDRV instead (0.33 Vppd, RLM 0.84 untrimmed: item 5).
+
+### 3. DR-7: the tap sinks and sources lost 15-20 % at the outer levels
+- Seen: first ptap (plain PMOS sources, NMOS sinks in every tap): tap currents at the outer level 13-20 %
+  below their value with drvin held at its common mode (bench/drv/taps.sp), tt.
+- Cause: drvin moves ±0.13 V around VDRV/2 (0.11 to 0.38 V); l = 20 nm devices have gds/ID ≈ 0.4-0.8 /V,
+  and the net tap current is the difference of a source and a sink, which doubles the relative error. The
+  sinks cannot be cascoded at 0.11 V.
+- Fix: cascoded PMOS sources (vcp from pbias, 0.12 V across the source); the sinks taken out of pre and post
+  (pre + main + post = 64, so each slice's half-current is constant) and put in the main taps only as NMOS
+  2-stacks at 1.3 uA/fin. tt now: sources 3.7 %, sinks 8.1 %, afb input current 9.1 % at the outer levels.
+  The 2 % of DR-7 is not met: `make test-drv` fails on it and stays in as a listed miss.
+
+### 4. One ptap size for all six taps doubled the capacitance at drvin
+- Seen: with 64 units of switches and DFC in every tap (192 a slice), return loss at the inner levels was
+  7.8 dB at tt (bench/drv/rl.sp), the drvin node carrying about as much ptap capacitance as afb gate.
+- Cause: pre uses 7 units and post 31, but their switches and DFC devices all hang on drvin.
+- Fix: ptap parameters ng (groups present: pre 3, post 5, main 7) and sk (sinks present); a group left out
+  keeps one unit, disabled. Inner-level return loss 9.8 dB at tt.
+
+### 5. Return loss and swing trade through the TG's dynamic resistance
+- Seen: at tt, TG sizes 16/28, 12/20, 24/40 (x4 fins) trade inner-level RL 11.3 / 9.8 / 13.2 dB against
+  swing 0.30 / 0.38 / 0.21 Vppd at equal current; doubling the unit current gave 1.5x the swing and 2 dB less
+  RL. Adopted: 48/80 fins (RL 8.7 dB ss_hot, 9.4 dB ss_cold; swing 0.33 / 0.38 Vppd): the swing row is
+  missed at the slow corners.
+- Cause: the inner-level return loss is set by R_F x C at drvin, with R_F the TG's dynamic resistance at the
+  inner level's input current; the swing per unit of current is set by the same R_F. R_F0 x C_afb = 17 ps
+  at tt (DR-4 asks ≤ 10 ps).
+- Fix: open. Options recorded in doc/drv.md (higher TG gate drive with more tap current; fewer inverter
+  fins with a higher VDRV, which DR-6's ceiling forbids).
+
+### 6. Parameters that removed devices (m = 0) stopped the operating point
+- Seen: ptap with m = 0 on the switches of absent groups and on the sinks of pre/post: gmin and source
+  stepping failed at every corner.
+- Cause: nodes left with only m = 0 devices (the sink stack's middle, an absent group's cascode drain) float.
+- Fix: absent groups keep one unit (nf = 1) and the unused sinks one half-unit held off by se; no m = 0.
+
+### 7. The levels' Zout is not the quiescent Zout that the replica trims
+- Seen: with VDRV set for 50 ohm at zero input current (what cgm's self-biased replica holds), the static
+  Zout at the four levels was 45-58 ohm at tt, 58-67 ohm at ss_hot, 39-57 ohm at ss_cold, 33-63 ohm at
+  ff_cold. At ss_hot with VDRV set for 63 ohm (the top of the trim range) the inner-level return loss fell
+  to 6.2 dB; for 41 ohm it was 11.5 dB and the levels sat at 47-58 ohm.
+- Cause: two level-dependent effects of opposite sign whose balance moves with temperature: the saturated
+  TG's K < 1 raises Zout with input current (strongest hot), the weak-inversion inverter's gm rises with load
+  current (strongest cold). A replica at zero input current sees neither.
+- Fix: open. Tried at all four corners (bench/drv/run.py decks): degeneration 12 and 16 ohm, TG sizes
+  x1/2 to x2, vgn from VDRV − 0.05 V to VDRV + 0.10 V, unit current x1.5; none brought every corner inside
+  ±12 % (best spreads: 12 ohm 1.21/1.22/1.43/1.86, max/min at tt/ss_hot/ss_cold/ff_cold).
+
+## tx_cal (cgm, vreg): design failures
+
+Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, sweep-cal, sens-cal).
+
+- **R_REF spread read as the trim's job.** First lock searches put Zout at ±17 % over corners. Cause: the
+  deck gave R_REF the corner's rfac as if untrimmed; ztrim sets R_REF·rfac = REXT = 1 kΩ at every corner.
+  Fix: the benches take the code whose R_REF is nearest 1 kΩ (what ztrim lands on) from an in-place read of
+  all 32 codes (cal_trim.sp); with it the constant-Gm lock holds Zout within a few % over corners.
+- **Series R_REF DAC with plain switches.** A 14.8 Ω LSB cannot be shorted by a switch of a few Ω without
+  bending the steps. Fix: switch k has Ron = 2^k·r (fins halve from the LSB up), so every bit weighs
+  2^k·(Rs − r) exactly; the fixed 31·r comes out of the base resistor. Steps 1.41-1.49 % of nominal at
+  every corner, monotonic.
+- **TG bias loop nearly unstable (PM 8-13°).** The transient start-up stalled at ~100 ns ("timestep too
+  small"). Cause: a two-stage loop amplifier with no compensation, its second pole inside the crossover.
+  Fix: Miller capacitor with a nulling resistor and more second-stage current; PM 93-113° at every corner
+  (cgm_loop.sp).
+- **Main cgm loop: gain margin 2.5-6 dB.** Cause: the Miller path (Cc, Rz) flattened the loop gain above its
+  zero; later the larger replica sources and pair moved the poles in. Fix: Rz = 1/gm of the second stage, Cc
+  8 pF, 1 pF on vc; PM > 100°, GM > 15 dB.
+- **Mismatch: Zout sigma ~16 % (first sizes).** cal_sens.sp showed the replica's PMOS current sources (weak
+  inversion, 256 fins) move Zout by 22-39 % per 10 mV, the vreg mirror (8 fins) by 7.5 %, and the 1X replica
+  by 15 % (the inverter's current is exponential in its threshold). Fix: sources 4096 fins, amplifier pairs
+  2048 and loads 512 fins, 1X replica afb/2.5 (K = 13.5 to keep 50 Ω). Sigma ~5 % at tt from cal_sens.sp;
+  the replica-to-afb term (~3.5 %) stays, set by the replica's size and the driver's weak degeneration.
+- **vreg lost gain at ss_hot.** Weak-inversion PMOS with tens of nA a fin meet a 2.4 nA/fin leakage at 105 °C
+  and the NMOS pair had ~0.1 V over its tail with inputs at 0.6 V of 0.665 V. Seen: 21-27 mV of regulation
+  error at ss_hot. Fix: every PMOS ≥ 40 nA a fin (more bias current and fewer load fins). Tried and taken
+  out again: sensing 3/4 of vref and vdrv through matched ideal dividers for more headroom; the pair's gate
+  capacitance spoils the dividers' compensation, and the pole-zero pair left a 7 µs tail in start-up.
+- **Operating point and DC sweeps do not converge reliably.** Newton runs away to 1e100 V (the kit's OSDI
+  BSIM-CMG has no voltage limiting; "singular matrix" at the devices' internal #t nodes), more so after
+  alter and in DC sweeps. Fixes: .nodeset near lock in cgm; KLU and rshunt = 1 TΩ as the lane bench;
+  transients (from the operating point, or from zero with backward Euler) in place of DC sweeps for the full
+  load and the drop. Listed miss: cal_sens.sp (a DC sweep per device) still loses single sweeps; it is an
+  analysis target (sens-cal), not a test.
+- **Start-up from the held zero state failed numerically** (uic with many .ic nodes: a diode node pushed above
+  vdd, then "timestep too small"). Fix: .ic on the four nodes that define the zero state (vc at vdd, v1, vfb
+  and VDRV at 0), operating point solved with them held, then released; backward Euler.
+- **Drop read as a 2 mV tracking limit.** Seen: 95-126 mV "drop" at ss_hot. Cause: the criterion measured the
+  loop's tracking near dropout (the pass device in triode has little gain), not the ceiling of VDRV. Fix:
+  drop = vdd − the highest VDRV reached at 7 mA with the reference above vdd (DR-6's ceiling): 25-32 mV at
+  ss; the 2 mV tracking limit is printed beside it.
+
+## Channel: design failures
+
+### 1. The loss squeezed into a 20 ps ladder mismatched it
+- Seen: a first ladder of 4 to 8 sections carrying 20 ps (the rest of the delay in the T line), with skin and
+  dielectric branches from 0.125 GHz up, needed a negative L0 and C0 to hold 50 ohm at 8 GHz (4 sections), or
+  branches whose low-frequency L and C were 3 to 10 times the section's own; the skin and dielectric losses
+  alone summed to 6.4 dB where together they gave 8.1 dB, and S11 reached −14.5 dB.
+- Cause: loss per unit of delay sets how far L and C must move with frequency (a causal loss of G/(ωC) ≈ 0.6
+  moves C by a factor of several over the band). 8 dB in 20 ps is far from any real line's ratio.
+- Fix: the ladder carries 60 ps in 10 sections of 6 ps (140 ps stays in the T line), the branches start at
+  0.5 GHz (skin) and 1 GHz (dielectric), and L0, C0 are what is left of a 50 ohm section at 8 GHz after the
+  branches' own L and C there. Return loss ≥ 22 dB to 8 GHz; the parts now add up (4.35 + 3.63 + 0.09 dB
+  against 8.00 dB).
+
+### 2. A 0 ohm resistor reads a wrong loss in .ac
+- Seen: the DC resistance set to 0 to split the loss gave 8.09 dB, more than with it (8.00 dB); ngspice warned
+  "Value of resistor ... is too small, set to 1e-12".
+- Cause: a 1e-12 ohm resistor in series with the ladder's inductors makes the matrix ill-conditioned.
+- Fix: split studies set the value to 1e-6 ohm (7.92 dB without the DC resistance); the model keeps 0.1 ohm.
+
+### 3. The stop time given to chan_pulse with a SPICE suffix
+- Seen: `chan_pulse chan_ac.txt chan_tran.txt 4n` stopped with "not a stop time: '4n'".
+- Cause: the tool reads plain numbers only.
+- Fix: kept so (a number with a suffix is refused, not guessed, and cli_chan tests that it is); the post script
+  reads the stop time from the deck that ran and converts its suffix.
+
+## Measurement code: design failures
+
+### 1. rx aligned a PRBS7 reference at a wrong latency
+- Seen: on an ngspice run of PRBS7 PAM4 through an RC low-pass, with a reference whose true latency (−7
+  symbols) lay outside the search 0..64, rx reported latency 57, a fit of 0.80 and every sub-eye closed,
+  instead of failing.
+- Cause: the latency was chosen by the share of variance that free per-level means explain. In PRBS7 sent two
+  bits a symbol, the MSB stream 64 symbols on is the LSB stream (b[2n + 128] = b[2n + 1], period 127), so
+  a reference shifted by 64 symbols still groups the samples well.
+- Fix: the latency is chosen by the correlation of the samples with the level index (signed r²): the true
+  alignment fits 0.997, the echo 0.17 to 0.29, unrelated levels below 0.2. test_rx holds a reference at
+  latency −7 that must fail.
+
+### 2. The usable-alignment floor sat near chance
+- Seen: unrelated reference levels reached a fit of 0.20 at 100 symbols (best of 65 latencies × 250 phases)
+  against a floor of 0.30.
+- Cause: the floor was set without measuring the best fit that chance gives over the whole search.
+- Fix: floor 0.5, the fit of an eye whose ISI power equals its main cursor's; chance now reaches 0.11 (test_rx).
+
+### 3. A closed-eye test case that rx opened
+- Seen: the synthetic eye with sub-eye 1 at −10 mV measured +20 mV at an edge phase.
+- Cause: the test case, not rx: its edge dips (made to set the sub-eye widths) took level 1 far below the
+  level-2 samples near the UI's edges, so a phase there did open the smallest sub-eye more, as the rule asks.
+- Fix: the closed-eye case has no dips; the width cases keep them, with every eye open.
+
+### 4. A short pulse does not show DR-12's gap
+- Seen: residual ISI of 0.14 h_0 on four cursors gave a PRBS7 eye (254 symbols) of 62 mV against the
+  peak-distortion eye's 58 mV, 6.5 % apart, where DR-12 states 18 to 24 %.
+- Cause: PRBS7 meets nearly every worst pattern of four cursors in 127 symbols; the gap grows with the number
+  of cursors that carry the ISI.
+- Fix: test_pd puts the same 0.14 h_0 on eight cursors (16.5 %) and records both figures.
+
+## Logic data path: failures
+
+- **Icarus reported unknown outputs after reset that were known.** Seen: tb/lane_path_tb.sv flagged an
+  unknown output after reset in three of four cases while every value it printed was 0 or 1. Cause: Icarus
+  13.0 returns 1 for `$isunknown` of a concatenation of known variables (`$isunknown({a, b})` with a = 3,
+  b = 0 gives 1; a single operand gives 0). Fix: test the XOR reduction against x, `(^{...}) !== 1'bx`;
+  checked by a copy of ser32 without the reset of its output flops, which the bench then flags.
