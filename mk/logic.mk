@@ -1,7 +1,7 @@
 # The logic's data path (prbs, gray, ser32, chk) and the lane's stimulus and checker program, lane_io.
 # `make logic` builds $(B)/logic/lane_io; `make test-logic` runs its tests (a few seconds, plus one
 # Verilator build of the DR-9 planted-bug copy).
-LOGIC_SV  := rtl/prbs.sv rtl/gray.sv rtl/ser32.sv rtl/chk.sv rtl/lane_path.sv
+LOGIC_SV  := rtl/prbs_pkg.sv rtl/prbs.sv rtl/gray.sv rtl/ser32.sv rtl/chk.sv rtl/lane_path.sv
 LOGIC_TB  := tb/lane_io.cpp
 LOGIC_DR9 := $(B)/logic/dr9
 

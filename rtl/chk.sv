@@ -29,16 +29,7 @@ module chk #(
   output logic [CNT_W-1:0] bit_cnt_o
 );
 
-  // The 32 bits that follow the word `prev` (prev[0] oldest); the same recurrence as prbs (locked).
-  function automatic logic [31:0] next_word(input logic [31:0] prev, input logic sel31);
-    logic [63:0] s;
-    s = {32'b0, prev};
-    for (int i = 0; i < 32; i++) begin
-      if (sel31) s[32 + i] = s[i + 1] ^ s[i + 4];    // s[n-31] ^ s[n-28], n = 32 + i
-      else       s[32 + i] = s[i + 25] ^ s[i + 26];  // s[n-7]  ^ s[n-6]
-    end
-    return s[63:32];
-  endfunction
+  import prbs_pkg::next_word;  // the recurrence of prbs: the 32 bits that follow a word
 
   // Self-synchronising prediction of each bit of `cur` from received bits only (hunt).
   function automatic logic [31:0] self_sync(input logic [31:0] cur, input logic [31:0] prev,

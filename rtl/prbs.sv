@@ -15,16 +15,7 @@ module prbs #(
   output logic [31:0] word_o    // bit 0 oldest
 );
 
-  // The 32 bits that follow the word `prev` (prev[0] oldest) in the chosen sequence.
-  function automatic logic [31:0] next_word(input logic [31:0] prev, input logic sel31);
-    logic [63:0] s;
-    s = {32'b0, prev};
-    for (int i = 0; i < 32; i++) begin
-      if (sel31) s[32 + i] = s[i + 1] ^ s[i + 4];    // s[n-31] ^ s[n-28], n = 32 + i
-      else       s[32 + i] = s[i + 25] ^ s[i + 26];  // s[n-7]  ^ s[n-6]
-    end
-    return s[63:32];
-  endfunction
+  import prbs_pkg::next_word;  // the 32 bits that follow a word in the chosen sequence
 
   localparam logic [31:0] Init7  = next_word(SEED, 1'b0);
   localparam logic [31:0] Init31 = next_word(SEED, 1'b1);

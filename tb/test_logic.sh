@@ -161,7 +161,7 @@ for args in "gen --cycles 4 --prbs 5 --stim $W/x --levels $W/y" "gen --cycles 0 
 done
 
 # ---- (l) the sources in the three tools, and the Icarus checker bench ----
-SV="$ROOT/rtl/prbs.sv $ROOT/rtl/gray.sv $ROOT/rtl/ser32.sv $ROOT/rtl/chk.sv $ROOT/rtl/lane_path.sv"
+SV="$ROOT/rtl/prbs_pkg.sv $ROOT/rtl/prbs.sv $ROOT/rtl/gray.sv $ROOT/rtl/ser32.sv $ROOT/rtl/chk.sv $ROOT/rtl/lane_path.sv"
 if verilator --lint-only -Wall --top-module lane_path $SV > "$W/lint.log" 2>&1; then ok "verilator -Wall lint clean"
 else bad "verilator -Wall lint: $(grep -m3 '%' "$W/lint.log")"; fi
 if yosys -p "read_slang $SV --top lane_path; synth -top lane_path; check -assert; select -assert-none t:\$dlatch t:\$_DLATCH*" \
