@@ -55,7 +55,7 @@ gathers it comes with the model and the corners).
 
 Runs: `make lane` is `signoff sim signoff/brafi.toml lane --corner tt`; `make check` runs the tests and
 `signoff run signoff/brafi.toml` (every bench at tt, ss_hot, ss_cold and ff_cold). What is not met or not
-built yet is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints. The last whole
+built yet is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints. A whole
 CI run (`bash .ci/run` on a clean clone, 8 cores) took 1035 s: the project's tests 5 minutes, `signoff run`
 723 s (the lane's four corners side by side), and ended SIGNOFF OPEN: prbs_tt, prbs, prbs_bits, energy,
 channel_loss and channel_pulse met, every other row on the pending list.

@@ -19,4 +19,4 @@ gone, or the pending row that says it is not built yet. The cases of a second re
 | 10 | CK2 selection races a CK4 retime in rt2 | `make test-ser` and the timing table in doc/timing.md (setup and hold at every rt2, rtb and mux4q input, tt) | met at every corner: least setup margin 41.6 ps (ss_hot), least hold 20.3 ps (ff_cold), both ≥ 0.15 UI = 9.4 ps; CK2's select edges ≥ 0.48 UI from any CK4 retiming edge (`make ser-timing-corners`, doc/timing.md); the tt lane with CK2 shifted by ±0.5 UI is error-free (`make sweep-lane-ck2`, doc/lane.md) |
 | 11 | Bring-up cannot tell failure from success | cgm started from zero at ss_cold (`make test-cal`); logic bench with REXT open, shorted, 2 kΩ | cgm part met: tx_cal starts from the held zero state at ss_cold and settles in 2.6 µs, from a supply ramp in 0.39 µs (`make test-cal`, doc/cal.md); logic part pending: `logic-control` |
 | 12 | Model eye and transistor eye are different figures | meas/tests/test_pd.cpp: a synthetic pulse whose peak-distortion and PRBS eyes are known | measurement test met; lane model_error_pct pending: `brafi:spec:model_agreement` |
-| 13 | CI time | .ci/run prints each test's time and signoff's; the lane runs its corners side by side | met in part: the lane takes about 9 CPU-min a corner (against 8 planned) and signoff runs its four corners side by side; .ci/run prints each test's time and signoff's (the last whole CI run took 1035 s on 8 cores, 723 s of it signoff) |
+| 13 | CI time | .ci/run prints each test's time and signoff's; the lane runs its corners side by side | met in part: the lane takes about 9 CPU-min a corner (against 8 planned) and signoff runs its four corners side by side; .ci/run prints each test's time and signoff's (a whole CI run took 1035 s on 8 cores, 723 s of it signoff) |
