@@ -6,15 +6,7 @@
 
 #include "energy.h"
 
-static int fails = 0;
-#define CHECK(c) do { if (!(c)) { std::printf("FAIL %s:%d %s\n", __FILE__, __LINE__, #c); ++fails; } } while (0)
-#define NEAR(a, b, tol) do { double a_ = (a), b_ = (b); if (!(std::fabs(a_ - b_) <= (tol))) { \
-    std::printf("FAIL %s:%d %s = %.9g, expected %.9g\n", __FILE__, __LINE__, #a, a_, b_); ++fails; } } while (0)
-
-template <class F> static bool throws(F f) {
-    try { f(); } catch (const meas::Error& e) { std::printf("  (fails as it should: %s)\n", e.what()); return true; }
-    return false;
-}
+#include "check.h"
 
 int main() {
     // The source delivers 1 mA (i = -1 mA, ngspice's sign) for 0..4 ns, then 3 mA, the step taking

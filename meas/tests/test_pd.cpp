@@ -16,15 +16,7 @@
 #include "rx.h"
 #include "rx_synth.h"
 
-static int fails = 0;
-#define CHECK(c) do { if (!(c)) { std::printf("FAIL %s:%d %s\n", __FILE__, __LINE__, #c); ++fails; } } while (0)
-#define NEAR(a, b, tol) do { double a_ = (a), b_ = (b); if (!(std::fabs(a_ - b_) <= (tol))) { \
-    std::printf("FAIL %s:%d %s = %.9g, expected %.9g ± %.3g\n", __FILE__, __LINE__, #a, a_, b_, double(tol)); ++fails; } } while (0)
-
-template <class F> static bool throws(F f) {
-    try { f(); } catch (const meas::Error& e) { std::printf("  (fails as it should: %s)\n", e.what()); return true; }
-    return false;
-}
+#include "check.h"
 
 int main() {
     const std::vector<double> h = {0.01, 0.03, 1.0, 0.04, -0.02, 0.015, 0.01, -0.01, 0.005};  // h_-2 .. h_6
