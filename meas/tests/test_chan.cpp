@@ -1,13 +1,4 @@
-// chan: known answers for the channel bench's measurements.
-//  - loss: an ideal 8 dB attenuator with 100 ps of delay reads 8.000 dB; a single pole at 5 GHz reads
-//    10 log10(1 + (8/5)^2) = 5.514 dB at 8 GHz (a factor of 2 in the dB would read 11.03 or 2.76).
-//  - fft: an impulse, a cosine on a bin and a round trip.
-//  - pulse: the same pole with 100 ps of delay, driven by a trapezoid (10 ps edges, 62.5 ps at 50 %), whose
-//    response is known in closed form; the exact response compares within 0.5 %, and a doubled response,
-//    a response one UI late, a conjugated S21 (the sign of the phase), swapped re/im columns and swapped
-//    input and output each read far off. Two error bumps of unequal size, in both orders, read the larger.
-//  - a missing file, a garbled number, falling frequencies, a sweep too coarse for the delay or too short
-//    for the grid, and an input that does not come to rest each throw.
+// Channel loss and pulse tests
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -15,20 +6,14 @@
 
 #include "chan_sparam.h"
 
-static int fails = 0;
-#define CHECK(c) do { if (!(c)) { std::printf("FAIL %s:%d %s\n", __FILE__, __LINE__, #c); ++fails; } } while (0)
-#define NEAR(a, b, tol) do { double a_ = (a), b_ = (b); if (!(std::fabs(a_ - b_) <= (tol))) { \
-    std::printf("FAIL %s:%d %s = %.6g, expected %.6g +- %.3g\n", __FILE__, __LINE__, #a, a_, b_, double(tol)); ++fails; } } while (0)
+#include "check.h"
+
 
 static const double PI = 3.14159265358979323846;
 using meas::cplx;
 
-template <class F> static bool throws(F f) {
-    try { f(); } catch (const meas::Error&) { return true; }
-    return false;
-}
-
-static std::string path(const char* name) { return std::string("/tmp/brafi_test_chan_") + name; }
+static TempDir* dir = nullptr;
+static std::string path(const char* name) { return dir->file(name); }
 
 // S21 sweep written as ngspice wrdata does for a complex vector: f Re Im.
 static std::string write_s21(const char* name, std::function<cplx(double)> h, double f0, double f1, size_t n,
@@ -79,6 +64,8 @@ static double bump(double t, double t0, double h) {
 }
 
 int main() {
+    TempDir temp("test_chan");
+    dir = &temp;
     const double fc = 5e9, tau = 1 / (2 * PI * fc), T = 100e-12;
     auto att = [](double f) { return std::pow(10.0, -8.0 / 20) * std::polar(1.0, -2 * PI * f * 100e-12); };
     auto pole = [&](double f) { return std::polar(1.0, -2 * PI * f * T) / cplx(1.0, f / fc); };
@@ -92,8 +79,8 @@ int main() {
     NEAR(meas::loss_db_at(rc, 1e9), 10 * std::log10(1 + 0.04), 1e-3);
     // Off the grid: 8.01 GHz lies between two points.
     NEAR(meas::loss_db_at(rc, 8.0123e9), 10 * std::log10(1 + std::pow(8.0123 / 5, 2)), 1e-3);
-    CHECK(throws([&] { meas::loss_db_at(rc, 1e6); }));
-    CHECK(throws([&] { meas::loss_db_at(rc, 300e9); }));
+    CHECK(fails_with("1e+06 Hz lies outside the sweep", [&] { meas::loss_db_at(rc, 1e6); }));
+    CHECK(fails_with("3e+11 Hz lies outside the sweep", [&] { meas::loss_db_at(rc, 300e9); }));
 
     // ---- fft ----
     std::vector<cplx> x(16, 0.0);
@@ -110,7 +97,7 @@ int main() {
     meas::fft(y, true);
     for (size_t n = 0; n < 16; ++n) NEAR(std::abs(y[n] - x[n]), 0, 1e-12);
     std::vector<cplx> odd(12, 0.0);
-    CHECK(throws([&] { meas::fft(odd, false); }));
+    CHECK(fails_with("length 12 is not a power of two", [&] { meas::fft(odd, false); }));
 
     // ---- pulse ----
     Trap p;
@@ -141,8 +128,11 @@ int main() {
     CHECK(meas::compare_pulse(conj, wave(good, 1), wave(good, 3)).error_pct > 20);
     // Re and Im swapped in the sweep: the phase is wrong even though |S21| is right.
     meas::Sparam reim = meas::read_s21(write_s21("reim", pole, 25e6, 200e9, 8000, true));
-    CHECK(throws([&] { meas::compare_pulse(reim, wave(good, 1), wave(good, 3)); }) ||
-          meas::compare_pulse(reim, wave(good, 1), wave(good, 3)).error_pct > 20);
+    try {
+        CHECK(meas::compare_pulse(reim, wave(good, 1), wave(good, 3)).error_pct > 20);
+    } catch (const meas::Error& e) {
+        std::printf("  swapped re/im refused: %s\n", e.what());
+    }
 
     // Two bumps of 2 % and -4 % of the peak, then the other way round: both read 4 %, at the larger one.
     const double t1 = 600e-12, t2 = 1500e-12;
@@ -156,27 +146,31 @@ int main() {
     NEAR(r2.t_worst, t1, 12e-12);
 
     // ---- inputs that must fail ----
-    CHECK(throws([&] { meas::read_s21(path("missing_file")); }));
+    std::printf("inputs that must fail, each one change from an input that passes\n");
+    CHECK(fails_with("missing_file: cannot open", [&] { meas::read_s21(path("missing_file")); }));
     {
-        std::ofstream(path("garbled")) << "1e9 0.5 0.1\n2e9 0.4x 0.1\n";
-        CHECK(throws([&] { meas::read_s21(path("garbled")); }));
-        std::ofstream(path("falling")) << "2e9 0.5 0.1\n1e9 0.4 0.1\n";
-        CHECK(throws([&] { meas::read_s21(path("falling")); }));
-        std::ofstream(path("twocol")) << "1e9 0.5\n2e9 0.4\n";
-        CHECK(throws([&] { meas::read_s21(path("twocol")); }));
+        std::ofstream(path("valid")) << "1e9 0.5 0.1\n2e9 0.4 0.1\n3e9 0.3 0.1\n";
+        CHECK(runs([&] { meas::read_s21(path("valid")); }));
+        std::ofstream(path("garbled")) << "1e9 0.5 0.1\n2e9 0.4x 0.1\n3e9 0.3 0.1\n";
+        CHECK(fails_with("garbled:2: not a number: '0.4x'", [&] { meas::read_s21(path("garbled")); }));
+        std::ofstream(path("falling")) << "1e9 0.5 0.1\n2e9 0.4 0.1\n1.5e9 0.3 0.1\n";
+        CHECK(fails_with("falling: frequency does not rise at data row 3", [&] { meas::read_s21(path("falling")); }));
+        std::ofstream(path("twocol")) << "1e9 0.5\n2e9 0.4\n3e9 0.3\n";
+        CHECK(fails_with("twocol:1: 2 columns, expected 3", [&] { meas::read_s21(path("twocol")); }));
         std::ofstream(path("one")) << "1e9 0.5 0.1\n";
-        CHECK(throws([&] { meas::read_s21(path("one")); }));
+        CHECK(fails_with("one: fewer than two frequencies", [&] { meas::read_s21(path("one")); }));
     }
     // 1 ns of delay on 0.5 GHz steps turns 180 degrees a step.
     meas::Sparam coarse = meas::read_s21(write_s21("coarse", [](double f) { return std::polar(0.5, -2 * PI * f * 1e-9); }, 0.1e9, 200e9, 400));
-    CHECK(throws([&] { meas::compare_pulse(coarse, wave(good, 1), wave(good, 3)); }));
+    CHECK(fails_with("the sweep is too coarse for the delay", [&] { meas::compare_pulse(coarse, wave(good, 1), wave(good, 3)); }));
     // A sweep to 50 GHz cannot serve a 2.5 ps grid (Nyquist 200 GHz); it can serve a 10 ps one.
     meas::Sparam shortsweep = meas::read_s21(write_s21("short", pole, 25e6, 50e9, 2000));
-    CHECK(throws([&] { meas::compare_pulse(shortsweep, wave(good, 1), wave(good, 3), 2.5e-12); }));
-    CHECK(!throws([&] { meas::compare_pulse(shortsweep, wave(good, 1), wave(good, 3)); }));
+    CHECK(runs([&] { meas::compare_pulse(shortsweep, wave(good, 1), wave(good, 3)); }));
+    CHECK(fails_with("below the Nyquist frequency of a 2.5e-12 s grid",
+                     [&] { meas::compare_pulse(shortsweep, wave(good, 1), wave(good, 3), 2.5e-12); }));
     // A step is no pulse.
     std::string step = write_tran("step", [](double t) { return t > 100e-12 ? 0.5 : 0.0; }, exact);
-    CHECK(throws([&] { meas::compare_pulse(rc, wave(step, 1), wave(step, 3)); }));
+    CHECK(fails_with("does not start and end at rest", [&] { meas::compare_pulse(rc, wave(step, 1), wave(step, 3)); }));
 
     std::printf("%s\n", fails ? "test_chan: FAILED" : "test_chan: ok");
     return fails ? 1 : 0;

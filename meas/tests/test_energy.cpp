@@ -1,6 +1,4 @@
-// energy: a known current gives a known energy per bit (a factor of 2, a lost sign or a wrong window edge
-// would each show); a window outside the data, a source that absorbs power, no bits and a reversed window
-// each fail.
+// Energy per bit tests
 #include <cmath>
 #include <cstdio>
 
@@ -24,14 +22,17 @@ int main() {
     // Window ends exactly on samples: 0..10 ns = 1 × 4 + 2 × 0.1 + 3 × 5.9 = 21.9 pC.
     NEAR(meas::supply_energy(w, 0.7, 0, 10e-9), 0.7 * 21.9e-12, 1e-20);
 
-    CHECK(throws([&] { meas::supply_energy(w, 0.7, -1e-9, 9e-9); }));
-    CHECK(throws([&] { meas::supply_energy(w, 0.7, 1e-9, 11e-9); }));
-    CHECK(throws([&] { meas::supply_energy(w, 0.7, 9e-9, 1e-9); }));
-    CHECK(throws([&] { meas::supply_energy(w, 0.0, 1e-9, 9e-9); }));
-    CHECK(throws([&] { meas::energy_per_bit(w, 0.7, 1e-9, 9e-9, 0); }));
+    std::printf("inputs that must fail, each one change from the case above\n");
+    CHECK(fails_with("lies outside the data", [&] { meas::supply_energy(w, 0.7, -1e-9, 9e-9); }));
+    CHECK(fails_with("lies outside the data", [&] { meas::supply_energy(w, 0.7, 1e-9, 11e-9); }));
+    CHECK(fails_with("must follow its start", [&] { meas::supply_energy(w, 0.7, 9e-9, 1e-9); }));
+    CHECK(fails_with("vdd must be positive", [&] { meas::supply_energy(w, 0.0, 1e-9, 9e-9); }));
+    CHECK(fails_with("bit count must be at least 1", [&] { meas::energy_per_bit(w, 0.7, 1e-9, 9e-9, 0); }));
+
+    // Flip the current's sign, as a swapped probe would.
     meas::Wave absorbing = w;
-    for (double& v : absorbing.v) v = -v;  // the source absorbs power: the sign of a swapped probe
-    CHECK(throws([&] { meas::supply_energy(absorbing, 0.7, 1e-9, 9e-9); }));
+    for (double& v : absorbing.v) v = -v;
+    CHECK(fails_with("the source absorbs", [&] { meas::supply_energy(absorbing, 0.7, 1e-9, 9e-9); }));
     std::printf("%s\n", fails ? "test_energy: FAILED" : "test_energy: ok");
     return fails ? 1 : 0;
 }

@@ -43,9 +43,9 @@ int main() {
     // An inverted pulse closes every sub-eye: the lowest upper sample is level 3's −150 mV, the highest
     // lower level 0's +150 mV, less 42 mV: −342 mV.
     NEAR(meas::pd_eye_height({-0.01, -0.03, -1.0, -0.04, 0.02, -0.015, -0.01, 0.01, -0.005}, 2, A), -0.342, 1e-12);
-    CHECK(throws([&] { meas::pd_eye_height(h, 9, A); }));
-    CHECK(throws([&] { meas::pd_eye_height(h, main_k, {0.15, 0.05, -0.05, -0.15}); }));
-    CHECK(throws([&] { meas::pd_eye_height(h, main_k, {-0.15, 0.05, 0.15}); }));
+    CHECK(fails_with("main cursor lies outside", [&] { meas::pd_eye_height(h, 9, A); }));
+    CHECK(fails_with("must increase", [&] { meas::pd_eye_height(h, main_k, {0.15, 0.05, -0.05, -0.15}); }));
+    CHECK(fails_with("four level amplitudes", [&] { meas::pd_eye_height(h, main_k, {-0.15, 0.05, 0.15}); }));
 
     std::printf("PRBS7 levels: period 127 symbols\n");
     const size_t P = 127, lead = 12, N = 2 * P, total = lead + N + 12;

@@ -1,7 +1,4 @@
-// rl: 100 ohm ∥ 100 fF differential (the two 200 fF pads in series, matched otherwise) has
-// |Γ| = x/√(4 + x²), x = ωRC, worst at the band's top: 12.261 dB at 8 GHz, not the 10 GHz beyond it;
-// a resistive mismatch that fades with frequency is worst at the band's bottom, not the 1 MHz below it.
-// Zout from two static points, with its sign. Sweeps that miss the band, go backwards or lack a column fail.
+// Return loss and Zout tests
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -64,19 +61,22 @@ int main() {
     NEAR(meas::zout_per_side(0.35, 0, 0.30, -1e-3), -50, 1e-9);
     NEAR(meas::zout_per_side(0.40, -1e-3, 0.34, 0.2e-3), 50, 1e-9);
 
-    std::printf("inputs that must fail\n");
-    CHECK(throws([&] { meas::zout_per_side(0.35, 1e-3, 0.30, 1e-3); }));
-    CHECK(throws([&] { meas::worst_return_loss(t, 100, 10e6, 12e9); }));
-    CHECK(throws([&] { meas::worst_return_loss(t, 100, 0.5e6, 8e9); }));
+    std::printf("inputs that must fail, each one change from the sweep above\n");
+    CHECK(fails_with("draw the same current", [&] { meas::zout_per_side(0.35, 1e-3, 0.30, 1e-3); }));
+    CHECK(fails_with("does not cover", [&] { meas::worst_return_loss(t, 100, 10e6, 12e9); }));
+    CHECK(fails_with("does not cover", [&] { meas::worst_return_loss(t, 100, 0.5e6, 8e9); }));
     auto tb = t;
     std::swap(tb.col[0][10], tb.col[0][11]);
-    CHECK(throws([&] { meas::worst_return_loss(tb); }));
+    CHECK(fails_with("frequency does not increase at data row 12", [&] { meas::worst_return_loss(tb); }));
     meas::Table t2 = t;
     t2.col.resize(2);
-    CHECK(throws([&] { meas::worst_return_loss(t2); }));
-    std::ofstream("/tmp/brafi_test_rl_two") << "1e6 100\n1e10 100\n";
-    CHECK(throws([&] { meas::worst_return_loss("/tmp/brafi_test_rl_two"); }));
-    CHECK(throws([&] { meas::worst_return_loss("/tmp/brafi_test_rl_missing"); }));
+    CHECK(fails_with("a sweep needs three columns", [&] { meas::worst_return_loss(t2); }));
+    TempDir dir("test_rl");
+    CHECK(runs([&] { meas::worst_return_loss(dir.write("three", "1e6 100 0\n1e10 100 0\n")); }));
+    CHECK(fails_with("two:1: 2 columns, expected 3", [&] {
+        meas::worst_return_loss(dir.write("two", "1e6 100\n1e10 100\n"));
+    }));
+    CHECK(fails_with("missing: cannot open", [&] { meas::worst_return_loss(dir.file("missing")); }));
 
     std::printf("%s\n", fails ? "test_rl: FAILED" : "test_rl: ok");
     return fails ? 1 : 0;

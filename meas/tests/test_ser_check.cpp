@@ -1,19 +1,12 @@
-// ser_check: synthetic outputs with a known delay and edge give a known open window; a swapped pre/post, a
-// swapped q/qb, one wrong UI, a latency a whole UI late, a narrow tap in either order, and missing or garbled
-// inputs each behave as they must.
+// Serialiser output check tests
 #include <cmath>
 #include <cstdio>
 #include <fstream>
 
 #include "ser_check.h"
 
-static int fails = 0;
-#define CHECK(c) do { if (!(c)) { std::printf("FAIL %s:%d %s\n", __FILE__, __LINE__, #c); ++fails; } } while (0)
+#include "check.h"
 
-template <class F> static bool throws(F f) {
-    try { f(); } catch (const meas::Error&) { return true; }
-    return false;
-}
 
 static const double UI = 62.5e-12, T1 = 1e-9, VDD = 0.7;
 
@@ -130,23 +123,28 @@ int main() {
         auto r2 = meas::ser_check(t2, s, T1, UI, 20e-12, first, last, 0.35, 0.5 * UI, step);
         CHECK(r2.worst == 0);
     }
-    // 8. bad input: pattern without neighbours, garbled pattern, missing file, wave too short
+    // 8. bad input, each one change from case 1
     {
+        std::printf("inputs that must fail, each one change from case 1\n");
         auto t = taps_for(s, 20e-12, 4e-12);
-        CHECK(throws([&] { meas::ser_check(t, s, T1, UI, 20e-12, 0, last, 0.35, 0.5 * UI, step); }));
-        CHECK(throws([&] { meas::ser_check(t, s, T1, UI, 20e-12, first, 23, 0.35, 0.5 * UI, step); }));
-        CHECK(throws([&] { meas::ser_check({}, s, T1, UI, 20e-12, first, last, 0.35, 0.5 * UI, step); }));
-        CHECK(throws([&] { meas::ser_check(t, s, T1 + 10 * UI, UI, 20e-12, first, last, 0.35, 0.5 * UI, step); }));
-        std::ofstream("/tmp/brafi_test_ser_pat_bad") << "0 1\n1 2\n";
-        CHECK(throws([&] { meas::read_symbols("/tmp/brafi_test_ser_pat_bad"); }));
-        std::ofstream("/tmp/brafi_test_ser_pat_short") << "0 1\n1\n";
-        CHECK(throws([&] { meas::read_symbols("/tmp/brafi_test_ser_pat_short"); }));
-        std::ofstream("/tmp/brafi_test_ser_pat_empty") << "# nothing\n";
-        CHECK(throws([&] { meas::read_symbols("/tmp/brafi_test_ser_pat_empty"); }));
-        CHECK(throws([&] { meas::read_symbols("/tmp/brafi_test_ser_no_such_file"); }));
-        std::ofstream("/tmp/brafi_test_ser_pat_ok") << "# two\n0 1\n1 0\n";
-        auto p = meas::read_symbols("/tmp/brafi_test_ser_pat_ok");
+        CHECK(runs([&] { meas::ser_check(t, s, T1, UI, 20e-12, first, last, 0.35, 0.5 * UI, step); }));
+        CHECK(fails_with("symbols 0..21 need neighbours",
+                         [&] { meas::ser_check(t, s, T1, UI, 20e-12, 0, last, 0.35, 0.5 * UI, step); }));
+        CHECK(fails_with("symbols 1..23 need neighbours",
+                         [&] { meas::ser_check(t, s, T1, UI, 20e-12, first, 23, 0.35, 0.5 * UI, step); }));
+        CHECK(fails_with("no taps", [&] { meas::ser_check({}, s, T1, UI, 20e-12, first, last, 0.35, 0.5 * UI, step); }));
+        CHECK(fails_with("the waveform does not span the samples",
+                         [&] { meas::ser_check(t, s, T1 + 10 * UI, UI, 20e-12, first, last, 0.35, 0.5 * UI, step); }));
+
+        TempDir dir("test_ser_check");
+        auto p = meas::read_symbols(dir.write("ok", "# two\n0 1\n1 0\n"));
         CHECK(p.size() == 2 && p[0].first == 0 && p[0].second == 1 && p[1].first == 1 && p[1].second == 0);
+        CHECK(fails_with("bad:3: expected a symbol 'msb lsb' of 0s and 1s, got '1 2'",
+                         [&] { meas::read_symbols(dir.write("bad", "# two\n0 1\n1 2\n")); }));
+        CHECK(fails_with("short:3: expected a symbol",
+                         [&] { meas::read_symbols(dir.write("short", "# two\n0 1\n1\n")); }));
+        CHECK(fails_with("empty: no symbols", [&] { meas::read_symbols(dir.write("empty", "# two\n")); }));
+        CHECK(fails_with("no_such_file: cannot open", [&] { meas::read_symbols(dir.file("no_such_file")); }));
     }
     std::printf("%s\n", fails ? "test_ser_check: FAILED" : "test_ser_check: ok");
     return fails ? 1 : 0;

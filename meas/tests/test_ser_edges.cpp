@@ -1,17 +1,11 @@
-// ser_edges: a trapezoid with known 20-80 % times (rise 10 ps, fall 20 ps of 0-100 % ramp give 6 and 12 ps),
-// the slower of two in both orders, a runt that turns back, a step, and bad arguments.
+// Edge time tests
 #include <cmath>
 #include <cstdio>
 
 #include "ser_edges.h"
 
-static int fails = 0;
-#define CHECK(c) do { if (!(c)) { std::printf("FAIL %s:%d %s\n", __FILE__, __LINE__, #c); ++fails; } } while (0)
+#include "check.h"
 
-template <class F> static bool throws(F f) {
-    try { f(); } catch (const meas::Error&) { return true; }
-    return false;
-}
 
 static meas::Wave wave(std::initializer_list<std::pair<double, double>> pts) {
     meas::Wave w;
@@ -49,10 +43,12 @@ int main() {
     // an edge that started before t0 is not counted
     auto s5 = meas::edge_stats(w, lo, hi, 105 * ps, 400 * ps);
     CHECK(s5.edges.size() == 2 && !s5.edges[0].rising);
-    // bad arguments
-    CHECK(throws([&] { meas::edge_stats(w, hi, lo, 0, 400 * ps); }));
-    CHECK(throws([&] { meas::edge_stats(w, lo, hi, 0, 500 * ps); }));
-    CHECK(throws([&] { meas::edge_stats(w, lo, hi, 300 * ps, 200 * ps); }));
+    // bad arguments, each one change from the first case
+    std::printf("inputs that must fail, each one change from the first case\n");
+    CHECK(fails_with("the low threshold must be below the high one", [&] { meas::edge_stats(w, hi, lo, 0, 400 * ps); }));
+    CHECK(fails_with("the span is empty or outside the waveform", [&] { meas::edge_stats(w, lo, hi, 0, 500 * ps); }));
+    CHECK(fails_with("the span is empty or outside the waveform",
+                     [&] { meas::edge_stats(w, lo, hi, 300 * ps, 200 * ps); }));
     std::printf("%s\n", fails ? "test_ser_edges: FAILED" : "test_ser_edges: ok");
     return fails ? 1 : 0;
 }

@@ -1,18 +1,11 @@
-// ser_margin: copies of a known cell model (output pulse that pushes out when the data edge comes within
-// 10 ps of the clock, and breaks into a glitch inside 5 ps) give the known window; the window in both sweep
-// orders; open ends; bad inputs.
+// Timing window sweep tests
 #include <cmath>
 #include <cstdio>
 
 #include "ser_margin.h"
 
-static int fails = 0;
-#define CHECK(c) do { if (!(c)) { std::printf("FAIL %s:%d %s\n", __FILE__, __LINE__, #c); ++fails; } } while (0)
+#include "check.h"
 
-template <class F> static bool throws(F f) {
-    try { f(); } catch (const meas::Error&) { return true; }
-    return false;
-}
 
 static const double ps = 1e-12, V = 0.7;
 
@@ -56,13 +49,17 @@ int main() {
     auto c = meas::crossings(model(65 * ps), 0.35, 0, 400 * ps);
     CHECK(c.size() == 2 && c[0].rising && !c[1].rising && std::fabs(c[0].t - 100 * ps) < 1e-15 &&
           std::fabs(c[1].t - 162.5 * ps) < 1e-15);
-    // bad inputs
-    CHECK(throws([&] { meas::sweep_window(sh, std::vector<meas::Wave>(out.begin(), out.end() - 1), 3, V, 0,
-                                          400 * ps, 3.125 * ps); }));
-    CHECK(throws([&] { meas::sweep_window(sh, out, 200, V, 0, 400 * ps, 3.125 * ps); }));
-    CHECK(throws([&] { meas::sweep_window(sh, out, ref, V, 0, 500 * ps, 3.125 * ps); }));
-    std::vector<double> dup = sh; dup[1] = dup[0];
-    CHECK(throws([&] { meas::sweep_window(dup, out, ref, V, 0, 400 * ps, 3.125 * ps); }));
+    // bad inputs, each one change from the first sweep
+    std::printf("inputs that must fail, each one change from the first sweep\n");
+    CHECK(fails_with("80 shifts for 81", [&] {
+        meas::sweep_window(std::vector<double>(sh.begin(), sh.end() - 1), out, ref, V, 0, 400 * ps, 3.125 * ps);
+    }));
+    CHECK(fails_with("no reference copy 200", [&] { meas::sweep_window(sh, out, 200, V, 0, 400 * ps, 3.125 * ps); }));
+    CHECK(fails_with("the span is empty or outside the waveform",
+                     [&] { meas::sweep_window(sh, out, ref, V, 0, 500 * ps, 3.125 * ps); }));
+    std::vector<double> dup = sh;
+    dup[1] = dup[0];
+    CHECK(fails_with("repeated shift", [&] { meas::sweep_window(dup, out, ref, V, 0, 400 * ps, 3.125 * ps); }));
     std::printf("%s\n", fails ? "test_ser_margin: FAILED" : "test_ser_margin: ok");
     return fails ? 1 : 0;
 }
