@@ -19,13 +19,24 @@ include $(sort $(wildcard mk/*.mk))
 # Measurement code (C++): a library, its command-line tools and their tests under ctest.
 meas: $(B)/meas/.built
 $(B)/meas/.built: $(wildcard meas/*.txt meas/lib/* meas/src/* meas/tests/*)
-	cmake -S meas -B $(B)/meas -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake -S meas -B $(B)/meas -DCMAKE_BUILD_TYPE=Release -DLANE_IO=$(B)/logic/lane_io > /dev/null
 	cmake --build $(B)/meas -j $(JOBS)
 	touch $@
-test-meas: meas
+# The chain test runs the bench receiver into the logic's checker, so the tests need lane_io too.
+test-meas: meas logic
 	cd $(B)/meas && ctest --output-on-failure -j $(JOBS)
 BUILD += meas
 TESTS += test-meas
+
+# Run one plot generator on a small sweep that CI writes, into build/, so that a missing Python module fails.
+.PHONY: test-plots
+test-plots:
+	@rm -rf $(B)/plots && mkdir -p $(B)/plots
+	awk 'BEGIN { for (k = 1; k <= 250; k++) { f = k * 1e8; x = f / 3e9; \
+	  printf "%g %.9g %.9g\n", f, 1 / (1 + x * x), -x / (1 + x * x) } }' > $(B)/plots/s21.txt
+	python3 tools/plot_channel.py $(B)/plots/s21.txt $(B)/plots/channel_loss.png
+	test -s $(B)/plots/channel_loss.png
+TESTS += test-plots
 
 build: $(BUILD)
 

@@ -2,18 +2,25 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <string>
 
 namespace meas {
+
+// Print a time or an energy in %g; std::to_string would print 1e-9 as 0.000000.
+static std::string num(double x) {
+    char b[32];
+    std::snprintf(b, sizeof b, "%g", x);
+    return b;
+}
 
 double supply_energy(const Wave& w, double vdd, double t1, double t2) {
     if (!(vdd > 0)) throw Error("energy: vdd must be positive");
     if (!(t2 > t1)) throw Error("energy: the window's end must follow its start");
     if (w.t.size() < 2) throw Error("energy: the current has fewer than two points");
     if (t1 < w.t.front() || t2 > w.t.back())
-        throw Error("energy: window " + std::to_string(t1) + " .. " + std::to_string(t2) +
-                    " s lies outside the data's " + std::to_string(w.t.front()) + " .. " +
-                    std::to_string(w.t.back()) + " s");
+        throw Error("energy: window " + num(t1) + " .. " + num(t2) + " s lies outside the data's " +
+                    num(w.t.front()) + " .. " + num(w.t.back()) + " s");
     // Charge delivered, ∫ −i dt: the interpolated ends, then every sample strictly inside.
     double q = 0, ta = t1, ia = w.at(t1);
     auto it = std::upper_bound(w.t.begin(), w.t.end(), t1);
@@ -25,7 +32,7 @@ double supply_energy(const Wave& w, double vdd, double t1, double t2) {
     q += -0.5 * (ia + w.at(t2)) * (t2 - ta);
     double e = vdd * q;
     if (!(e > 0))
-        throw Error("energy: net energy " + std::to_string(e) + " J is not positive: the source absorbs "
+        throw Error("energy: net energy " + num(e) + " J is not positive: the source absorbs "
                     "power (is the current's sign the ngspice one, negative when delivering?)");
     return e;
 }

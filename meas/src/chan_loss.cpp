@@ -9,7 +9,7 @@
 
 int main(int argc, char** argv) {
     if (argc < 2 || argc > 3) {
-        std::fprintf(stderr, "usage: chan_loss AC_FILE [FREQ_HZ]\n");
+        std::fprintf(stderr, "chan_loss: error: usage: chan_loss AC_FILE [FREQ_HZ]\n");
         return 2;
     }
     try {
@@ -23,7 +23,7 @@ int main(int argc, char** argv) {
         meas::Sparam sp = meas::read_s21(argv[1]);
         std::printf("loss_db = %.4f\n", meas::loss_db_at(sp, f));
     } catch (const meas::Error& e) {
-        std::fprintf(stderr, "chan_loss: %s\n", e.what());
+        std::fprintf(stderr, "chan_loss: error: %s\n", e.what());
         return 1;
     }
     return 0;

@@ -26,7 +26,7 @@ static double number(const char* s, const char* what) {
 
 int main(int argc, char** argv) {
     if (argc < 4 || argc > 5) {
-        std::fprintf(stderr, "usage: chan_pulse AC_FILE TRAN_FILE TSTOP [DT]\n");
+        std::fprintf(stderr, "chan_pulse: error: usage: chan_pulse AC_FILE TRAN_FILE TSTOP [DT]\n");
         return 2;
     }
     try {
@@ -42,7 +42,7 @@ int main(int argc, char** argv) {
                     r.dt, r.peak, r.t_peak, r.t_worst);
         std::printf("pulse_error_pct = %.4f\n", r.error_pct);
     } catch (const meas::Error& e) {
-        std::fprintf(stderr, "chan_pulse: %s\n", e.what());
+        std::fprintf(stderr, "chan_pulse: error: %s\n", e.what());
         return 1;
     }
     return 0;

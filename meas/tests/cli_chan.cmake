@@ -1,49 +1,34 @@
-# chan_loss and chan_pulse from the command line: a known answer, then a missing file, a garbled number,
-# a bad argument and a transient that stopped short, each of which must exit non-zero with a message.
-# Run as: cmake -DBIN=<build dir> -DROOT=<repo> -P cli_chan.cmake
-set(D ${BIN}/cli_chan)
-file(MAKE_DIRECTORY ${D})
-# An ideal 8 dB attenuator: |S21| = 10^(-8/20) = 0.3981072, no delay.
+# chan_loss and chan_pulse at the command line
+# Run as: cmake -DBIN=<build dir> -DROOT=<repository> -P cli_chan.cmake
+include(${CMAKE_CURRENT_LIST_DIR}/common.cmake)
+fresh_dir(cli_chan)
+
+# Write an ideal 8 dB attenuator, |S21| = 10^(-8/20) = 0.3981072 with no delay
 file(WRITE ${D}/ac.txt "1e6 0.3981072 0\n1e11 0.3981072 0\n2e11 0.3981072 0\n")
-file(WRITE ${D}/garbled.txt "1e6 0.3981072 0\n1e11 0.39x 0\n")
-# A 0.5 V trapezoid and the attenuator's answer to it, t vin t vout, to 100 ps.
+
+# Write a 0.5 V trapezoid and the attenuator's answer to it (t vin t vout, to 100 ps)
 file(WRITE ${D}/tran.txt "0 0 0 0\n1e-11 0 1e-11 0\n2e-11 0.5 2e-11 0.1990536\n4e-11 0.5 4e-11 0.1990536\n"
                          "5e-11 0 5e-11 0\n1e-10 0 1e-10 0\n")
 
-function(expect_ok out_var)
-  execute_process(COMMAND ${ARGN} RESULT_VARIABLE rc OUTPUT_VARIABLE out ERROR_VARIABLE err)
-  if(NOT rc EQUAL 0)
-    message(FATAL_ERROR "expected success: ${ARGN}\n${out}${err}")
-  endif()
-  set(${out_var} "${out}" PARENT_SCOPE)
-endfunction()
-
-function(expect_fail pattern)
-  execute_process(COMMAND ${ARGN} RESULT_VARIABLE rc OUTPUT_VARIABLE out ERROR_VARIABLE err)
-  if(rc EQUAL 0)
-    message(FATAL_ERROR "expected a failure: ${ARGN}\n${out}")
-  endif()
-  if(NOT err MATCHES "${pattern}")
-    message(FATAL_ERROR "expected a message matching '${pattern}': ${ARGN}\n${err}")
-  endif()
-endfunction()
-
-expect_ok(out ${BIN}/chan_loss ${D}/ac.txt 8e9)
+message(STATUS "known answers")
+expect_ok(chan_loss out ${D}/ac.txt 8e9)
 if(NOT out MATCHES "loss_db = 8\\.000[0-9]")
-  message(FATAL_ERROR "chan_loss on an 8 dB attenuator printed: ${out}")
+  message(SEND_ERROR "chan_loss on an 8 dB attenuator printed: ${out}")
 endif()
-expect_ok(out ${BIN}/chan_pulse ${D}/ac.txt ${D}/tran.txt 1e-10)
+expect_ok(chan_pulse out ${D}/ac.txt ${D}/tran.txt 1e-10)
 if(NOT out MATCHES "pulse_error_pct = 0\\.0[0-9]*\n")
-  message(FATAL_ERROR "chan_pulse on an exact attenuator printed: ${out}")
+  message(SEND_ERROR "chan_pulse on an exact attenuator printed: ${out}")
 endif()
 
-expect_fail("cannot open" ${BIN}/chan_loss ${D}/no_such_file.txt)
-expect_fail("not a number" ${BIN}/chan_loss ${D}/garbled.txt)
-expect_fail("not a frequency" ${BIN}/chan_loss ${D}/ac.txt 8GHz)
-expect_fail("outside the sweep" ${BIN}/chan_loss ${D}/ac.txt 3e11)
-expect_fail("usage" ${BIN}/chan_loss)
-expect_fail("cannot open" ${BIN}/chan_pulse ${D}/ac.txt ${D}/no_such_file.txt 1e-10)
-expect_fail("not a number" ${BIN}/chan_pulse ${D}/garbled.txt ${D}/tran.txt 1e-10)
-expect_fail("short of its stop time" ${BIN}/chan_pulse ${D}/ac.txt ${D}/tran.txt 2e-10)
-expect_fail("not a stop time" ${BIN}/chan_pulse ${D}/ac.txt ${D}/tran.txt 4n)
-expect_fail("usage" ${BIN}/chan_pulse ${D}/ac.txt)
+message(STATUS "inputs that must fail, each one change from the known answers")
+plant(${D}/ac.txt ${D}/garbled.txt "1e11 0.3981072" "1e11 0.39x")
+expect_fail(chan_loss "${D}/no_such_file.txt: cannot open" "missing file" ${D}/no_such_file.txt)
+expect_fail(chan_loss "garbled.txt:2: not a number: '0.39x'" "garbled number" ${D}/garbled.txt)
+expect_fail(chan_loss "not a frequency: '8GHz'" "frequency with a unit" ${D}/ac.txt 8GHz)
+expect_fail(chan_loss "3e+11 Hz lies outside the sweep" "frequency beyond the sweep" ${D}/ac.txt 3e11)
+expect_fail(chan_loss "usage: chan_loss" "no arguments")
+expect_fail(chan_pulse "${D}/no_such_file.txt: cannot open" "missing transient" ${D}/ac.txt ${D}/no_such_file.txt 1e-10)
+expect_fail(chan_pulse "garbled.txt:2: not a number: '0.39x'" "garbled sweep" ${D}/garbled.txt ${D}/tran.txt 1e-10)
+expect_fail(chan_pulse "short of its stop time" "transient stopped short" ${D}/ac.txt ${D}/tran.txt 2e-10)
+expect_fail(chan_pulse "not a stop time: '4n'" "stop time with a SPICE suffix" ${D}/ac.txt ${D}/tran.txt 4n)
+expect_fail(chan_pulse "usage: chan_pulse" "missing arguments" ${D}/ac.txt)

@@ -1,35 +1,16 @@
-# rx at the command line: the review case (heights 40/37/41 mV, widths 0.28/0.36/0.31 UI, latency 3) gives
-# 37 mV and 0.28 UI with exactly the figures promised on stdout; missing, garbled and impossible inputs
-# each exit non-zero with a message.
+# rx at the command line
+include(${CMAKE_CURRENT_LIST_DIR}/common.cmake)
+fresh_dir(cli_rx)
 set(C ${ROOT}/tests/cases)
-set(OUT ${BIN}/cli_rx_decisions.txt)
-set(GOOD --wave ${C}/meas_rx_review_wave.txt --ui 62.5e-12 --t0 100e-12 --n 64 --ref ${C}/meas_rx_review_ref.txt)
-set(errors 0)
+set(WAVE ${C}/meas_rx_review_wave.txt)
+set(REF ${C}/meas_rx_review_ref.txt)
+need_file(${WAVE})
+need_file(${REF})
+set(OUT ${D}/decisions.txt)
+set(GOOD --wave ${WAVE} --ui 62.5e-12 --t0 100e-12 --n 64 --ref ${REF})
 
-function(expect_fail why)
-  execute_process(COMMAND ${BIN}/rx ${ARGN} RESULT_VARIABLE rc OUTPUT_VARIABLE out ERROR_VARIABLE err)
-  if(rc EQUAL 0)
-    message(SEND_ERROR "rx should fail (${why}) but exited 0:\n${out}")
-  elseif(NOT err MATCHES "rx: error: ")
-    message(SEND_ERROR "rx failed (${why}) without a message: ${err}")
-  else()
-    string(STRIP "${err}" err)
-    message(STATUS "fails as it should (${why}): ${err}")
-  endif()
-endfunction()
-
-function(figure out name var)
-  if(NOT out MATCHES "(^|\n)${name} = ([-0-9.eE+]+)\n")
-    message(SEND_ERROR "rx printed no ${name}")
-    set(${var} "nan" PARENT_SCOPE)
-  else()
-    set(${var} ${CMAKE_MATCH_2} PARENT_SCOPE)
-  endif()
-endfunction()
-
+# Compare decimals as integers scaled by 1e4, since cmake's math is integer only
 function(near name got want tol)
-  math(EXPR dummy "0")  # cmake math is integer; compare through scaled strings below
-  # |got - want| <= tol, with got, want and tol as decimals: scale by 1e4 and compare integers.
   foreach(v got want tol)
     string(REGEX MATCH "^(-?)([0-9]*)\\.?([0-9]*)" _ "${${v}}")
     set(sign ${CMAKE_MATCH_1})
@@ -50,11 +31,10 @@ function(near name got want tol)
   endif()
 endfunction()
 
-execute_process(COMMAND ${BIN}/rx ${GOOD} --out ${OUT} RESULT_VARIABLE rc OUTPUT_VARIABLE out ERROR_VARIABLE err)
-if(NOT rc EQUAL 0)
-  message(FATAL_ERROR "rx failed on the review case: ${err}")
-endif()
-message(STATUS "rx on the review case:\n${out}")
+# Check the review case: heights 40/37/41 mV, widths 0.28/0.36/0.31 UI, latency 3
+message(STATUS "the review case")
+expect_ok(rx out ${GOOD} --out ${OUT})
+message(STATUS "${out}")
 figure("${out}" eye_mv eye_mv)
 figure("${out}" eye_ui eye_ui)
 figure("${out}" latency_sym lat)
@@ -69,7 +49,8 @@ near(eye_ui_1 ${w1} 0.36 0.008)
 if(NOT lat STREQUAL "3")
   message(SEND_ERROR "latency_sym = ${lat}, expected 3")
 endif()
-# Exactly these figures, each once, and no other line with '='.
+
+# Check that these figures alone are printed, each once
 string(REGEX MATCHALL "[^\n]*=[^\n]*" lines "${out}")
 set(names "")
 foreach(l ${lines})
@@ -81,7 +62,8 @@ set(want eye_mv eye_ui phase_ps latency_sym eye_mv_0 eye_mv_1 eye_mv_2 eye_ui_0 
 if(NOT "${names}" STREQUAL "${want}")
   message(SEND_ERROR "rx's '=' lines are ${names}, expected ${want}")
 endif()
-# Decisions: 64 levels; from symbol 3 on they are the reference.
+
+# Check the decisions: 64 levels, from symbol 3 on the reference
 file(STRINGS ${OUT} all_lines)
 file(STRINGS ${OUT} dec REGEX "^[0-3]$")
 list(LENGTH dec ndec)
@@ -89,33 +71,37 @@ list(LENGTH all_lines nlines)
 if(NOT ndec EQUAL 64 OR NOT nlines EQUAL 64)
   message(SEND_ERROR "${ndec} decisions in ${nlines} lines, expected 64 and nothing else")
 endif()
-file(STRINGS ${C}/meas_rx_review_ref.txt ref REGEX "^[0-3]$")
+file(STRINGS ${REF} ref REGEX "^[0-3]$")
 list(SUBLIST dec 3 61 dec_aligned)
 list(SUBLIST ref 0 61 ref_head)
 if(NOT "${dec_aligned}" STREQUAL "${ref_head}")
   message(SEND_ERROR "decisions 3..63 differ from the reference")
 endif()
 
-expect_fail("missing waveform" --wave ${C}/meas_no_such_file.txt --ui 62.5e-12 --t0 100e-12 --n 64
-            --ref ${C}/meas_rx_review_ref.txt --out ${OUT})
-expect_fail("garbled waveform" --wave ${C}/meas_garbled_wave.txt --ui 62.5e-12 --t0 0 --n 1
-            --ref ${C}/meas_rx_review_ref.txt --out ${OUT})
-expect_fail("missing reference" --wave ${C}/meas_rx_review_wave.txt --ui 62.5e-12 --t0 100e-12 --n 64
-            --ref ${C}/meas_no_such_file.txt --out ${OUT})
-expect_fail("garbled reference" --wave ${C}/meas_rx_review_wave.txt --ui 62.5e-12 --t0 100e-12 --n 64
-            --ref ${C}/meas_rx_bad_ref.txt --out ${OUT})
-expect_fail("the reference given as the waveform" --wave ${C}/meas_rx_review_ref.txt --ui 62.5e-12 --t0 100e-12
-            --n 64 --ref ${C}/meas_rx_review_ref.txt --out ${OUT})
-expect_fail("no --ref" --wave ${C}/meas_rx_review_wave.txt --ui 62.5e-12 --t0 100e-12 --n 64 --out ${OUT})
-expect_fail("no --out" ${GOOD})
-expect_fail("garbled --step" ${GOOD} --out ${OUT} --step 0.25e-12x)
-expect_fail("garbled --n" --wave ${C}/meas_rx_review_wave.txt --ui 62.5e-12 --t0 100e-12 --n 6.4e1
-            --ref ${C}/meas_rx_review_ref.txt --out ${OUT})
-expect_fail("unknown option" ${GOOD} --out ${OUT} --phase 3)
-expect_fail("window before the waveform" --wave ${C}/meas_rx_review_wave.txt --ui 62.5e-12 --t0 0 --n 64
-            --ref ${C}/meas_rx_review_ref.txt --out ${OUT})
-expect_fail("window past the waveform" --wave ${C}/meas_rx_review_wave.txt --ui 62.5e-12 --t0 100e-12 --n 65
-            --ref ${C}/meas_rx_review_ref.txt --out ${OUT})
-expect_fail("N too small for four levels" --wave ${C}/meas_rx_review_wave.txt --ui 62.5e-12 --t0 100e-12 --n 3
-            --ref ${C}/meas_rx_review_ref.txt --out ${OUT})
-expect_fail("unwritable decisions" ${GOOD} --out /nonexistent_dir/decisions.txt)
+message(STATUS "inputs that must fail, each one change from the review case")
+plant(${WAVE} ${D}/garbled_wave.txt " 1.62490000e-10  -1.75000000e-01" " 1.62490000e-10  -1.7500000Oe-01")
+plant(${REF} ${D}/garbled_ref.txt "--write-cases)\n3\n" "--write-cases)\n5\n")
+expect_fail(rx "${D}/no_such_file.txt: cannot open" "missing waveform"
+            --wave ${D}/no_such_file.txt --ui 62.5e-12 --t0 100e-12 --n 64 --ref ${REF} --out ${OUT})
+expect_fail(rx "garbled_wave.txt:4: not a number: '-1.7500000Oe-01'" "garbled waveform"
+            --wave ${D}/garbled_wave.txt --ui 62.5e-12 --t0 100e-12 --n 64 --ref ${REF} --out ${OUT})
+expect_fail(rx "${D}/no_such_file.txt: cannot open" "missing reference"
+            --wave ${WAVE} --ui 62.5e-12 --t0 100e-12 --n 64 --ref ${D}/no_such_file.txt --out ${OUT})
+expect_fail(rx "garbled_ref.txt:2: not a level 0..3: '5'" "garbled reference"
+            --wave ${WAVE} --ui 62.5e-12 --t0 100e-12 --n 64 --ref ${D}/garbled_ref.txt --out ${OUT})
+expect_fail(rx "no column 1 (it has 1)" "the reference given as the waveform"
+            --wave ${REF} --ui 62.5e-12 --t0 100e-12 --n 64 --ref ${REF} --out ${OUT})
+expect_fail(rx "missing option --ref" "no --ref" --wave ${WAVE} --ui 62.5e-12 --t0 100e-12 --n 64 --out ${OUT})
+expect_fail(rx "missing option --out" "no --out" ${GOOD})
+expect_fail(rx "--step: not a number: '0.25e-12x'" "garbled --step" ${GOOD} --out ${OUT} --step 0.25e-12x)
+expect_fail(rx "--n: not an integer: '6.4e1'" "garbled --n"
+            --wave ${WAVE} --ui 62.5e-12 --t0 100e-12 --n 6.4e1 --ref ${REF} --out ${OUT})
+expect_fail(rx "unknown option '--phase'" "unknown option" ${GOOD} --out ${OUT} --phase 3)
+expect_fail(rx "lies outside the waveform" "window before the waveform"
+            --wave ${WAVE} --ui 62.5e-12 --t0 0 --n 64 --ref ${REF} --out ${OUT})
+expect_fail(rx "lies outside the waveform" "window past the waveform"
+            --wave ${WAVE} --ui 62.5e-12 --t0 100e-12 --n 65 --ref ${REF} --out ${OUT})
+expect_fail(rx "holds all four levels" "N too small for four levels"
+            --wave ${WAVE} --ui 62.5e-12 --t0 100e-12 --n 3 --ref ${REF} --out ${OUT})
+expect_fail(rx "/nonexistent_dir/decisions.txt: cannot write" "unwritable decisions"
+            ${GOOD} --out /nonexistent_dir/decisions.txt)

@@ -2,6 +2,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <string>
 
 #include "ser_check.h"
 
@@ -48,13 +49,35 @@ static std::vector<meas::SerTap> taps_for(const std::vector<std::pair<int, int>>
     return t;
 }
 
-int main() {
+// Write the command-line test's pattern and the twelve outputs of case 1 as ngspice wrdata (t v a vector).
+static int write_cases(const std::string& dir, const std::vector<std::pair<int, int>>& s) {
+    std::ofstream pattern(dir + "/pattern.txt");
+    pattern << "# 24 symbols, msb lsb (test_ser_check --write-cases)\n";
+    for (auto& x : s) pattern << x.first << " " << x.second << "\n";
+    auto t = taps_for(s, 20e-12, 4e-12);
+    std::ofstream wave(dir + "/wave.txt");
+    wave << "* mpre mpreb mmain mmainb mpost mpostb lpre lpreb lmain lmainb lpost lpostb, delay 20 ps, "
+            "4 ps edges (test_ser_check --write-cases)\n";
+    char buf[64];
+    for (size_t i = 0; i < t[0].q.t.size(); ++i) {
+        for (auto& tap : t)
+            for (const meas::Wave* w : {&tap.q, &tap.qb}) {
+                std::snprintf(buf, sizeof buf, " %.9e %.6f", w->t[i], w->v[i]);
+                wave << buf;
+            }
+        wave << "\n";
+    }
+    return pattern && wave ? 0 : 1;
+}
+
+int main(int argc, char** argv) {
     // a fixed pattern with every transition: 24 symbols
     std::vector<std::pair<int, int>> s;
     unsigned x = 0x5a;
     for (int i = 0; i < 24; ++i) { x = (x * 1103515245u + 12345u) & 0x7fffffffu; s.emplace_back((x >> 16) & 1, (x >> 17) & 1); }
     const int first = 1, last = 21;
     const double step = 0.25e-12;
+    if (argc == 3 && std::string(argv[1]) == "--write-cases") return write_cases(argv[2], s);
 
     // 1. delay 20 ps, 4 ps edges: differential |q - qb| >= 0.35 V holds from 20 + 1 ps to 20 + 62.5 - 1 ps
     //    (the edge crosses +-0.35 V at a quarter of its 4 ps from its middle): window 60.5 ps at 21 ps.
