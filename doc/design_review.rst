@@ -1,47 +1,168 @@
-Second review of the plan: cases
-================================
+Design review
+=============
 
-Three cases from a second review of the plan, found by reading the plan and the specification (nothing was
-simulated by the review). Each is entered here in the project's words, with what the project did about it.
-The first design review's findings (DR-1 to DR-13) and their tests are in ``doc/review.md``.
+Brafi's plan was reviewed before any circuit was drawn, and again after the first transistor lane. This
+table gives you every finding that stands: DR-1 to DR-13 from the first review, DR-14 to DR-23 from the
+review of the first lane and of Revision 1, and C1 to C3, the cases of a second review of the plan. Each
+entry gives the failing case, its severity, the fix and the test or run that covers it. Where that test or
+run does not exist yet, the entry names the row of ``signoff/pending`` that keeps it open. Severity is
+*high* when a binding row fails or the lane cannot be brought up, *medium* when a figure or a test can pass
+while the design misses a row, and *low* for CI time.
 
-1. Launch delay of the logic's outputs
---------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 25 36
 
-The 16 CK2 lines are sampled by rt2 well after the CK2 edge that launches them; the eight samples of a CK2
-cycle span 6 of its 8 UI, leaving about 125 ps for launch delay, setup, hold and margins. The lane launches
-the lines from bare kit flip-flops, with no clock-tree insertion delay, so a routed logic whose flops sit
-behind a 100 ps tree could take the previous cycle's symbol while the lane and the flow's slack rows pass.
-
-Rule for the parts not built yet: the flow constrains the logic's 16 outputs with minimum and maximum output
-delays derived from rt2's acceptance window at each corner, clock tree included, and the lane adds the routed
-insertion delay to its launch flops. The window of launch delay over which tx_ser delivers every symbol is
-measured at tt and recorded in ``doc/timing.md``.
-
-Status: not built yet (the flow does not exist); listed in ``signoff/pending`` as ``launch-delay-window``.
-
-2. Settling of the analog steps during trimming
------------------------------------------------
-
-The trim loops could be proven only on a model that answers from static maps, so logic with no waits would
-pass every bench while, on the chip, VDRV, pbias, ldac and the sampling capacitor are still moving when
-LTRIM ranks codes.
-
-Rule for the parts not built yet: each analog step gets a settling time measured in block simulations at
-every corner; the logic waits that long; the model returns unsettled values before then, and the reported
-trim time includes the waits.
-
-Status: not built yet (seq, ztrim, ltrim and the model come next); listed in ``signoff/pending`` as
-``trim-settling``.
-
-3. Eye width of the narrowest sub-eye
--------------------------------------
-
-The plan took the eye height as the smallest over the three sub-eyes and the width of *that* sub-eye, while
-the row asks for the smallest width. A sub-eye that is taller but narrower than the least-high one would then
-pass unseen.
-
-Status: fixed in the bench receiver (``meas/``, tool ``rx``): the width of each of the three sub-eyes is
-measured at its own threshold and the smallest is printed as ``eye_ui``, independently of which sub-eye has the
-least height. Its test gives heights 40, 37 and 41 mV with widths 0.28, 0.36 and 0.31 UI and expects 37 mV and
-0.28 UI.
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its state today
+   * - DR-1
+     - tt mismatch: an afb/20 replica of 6-10 fins gives σ(gm) of 30-60 % against the ±12 % window
+     - high
+     - Replica of at least afb/4, and the ±12 % split into budget lines
+     - Mismatch bench with Zout per seed, not built: pending ``brafi:spec:mismatch_zout``
+   * - DR-2
+     - ss_hot trimmed to 50 Ω: the TG's n/p ratio gives 44.4 Ω at one level sign and 56.3 Ω at the other
+     - high
+     - vgn and vgp from a replica loop in cgm that holds g'mp = g'mn
+     - Blocks bench with Zout per side and level, not built: pending ``brafi:spec:zout_low``, ``zout_high``
+   * - DR-3
+     - A comparator offset of 10 mV and 10 % between current copies leave ztrim anywhere in ±10 % of R
+     - high
+     - One current through R_REF, then REXT, with the first voltage sampled by cmux
+     - Logic bench with ±15 mV of offset at rfac 0.8 and 1.2, not built: pending ``ccomp``, ``cmux``,
+       ``logic-control``
+   * - DR-4
+     - ss_hot at R_REF ×1.30 and rfac 1.2: Zout near 78 Ω, return loss 8.0 dB with 32 fF more at the pad
+     - high
+     - Trim range ×0.82 to ×1.27, pad node at most 30 fF beyond the pad, R_F·C at drvin at most 10 ps
+     - ``make test-drv`` prints the return loss at tt only; every code at both slow corners waits for the
+       blocks bench: pending ``brafi:spec:return_loss``, and ``dr4-rf-c`` (16-19 ps)
+   * - DR-5
+     - A ±10 % level trim leaves RLM near 0.76, and 0.44 mV code steps stop a hill-climb early
+     - high
+     - −35 % to +15 % of the LSB in 6 bits, every code tried, differential levels, averaged reads
+     - Logic bench with MSB:LSB errors of ±8 % and −29 %, not built: pending ``brafi:spec:rlm``, ``ldac``,
+       ``logic-control``
+   * - DR-6
+     - ss at 0.665 V: the regulator tops out at 0.605 V while FFE peaks need about 0.55 V
+     - high
+     - VDRV 0.52-0.60 V at ss, afb sized for its gm at 0.57 V or less
+     - ``make sweep-cal``: drop 23-33 mV at 7 mA at every corner; VDRV at ss_hot 0.472 V in the lane, below
+       the window: pending ``dr6-vdrv-window``
+   * - DR-7
+     - tt at VDRV 0.5 V: drvin falls 0.12-0.16 V at outer levels, leaving the tap sinks 0.07-0.09 V
+     - high
+     - ptap's compliance stated at every corner, PMOS unit currents steered
+     - ``make test-drv`` (tt) and ``make sweep-drv``: a listed miss, 9.1 % at tt and 24.5 % at ss_hot against
+       2 %: pending ``dr7-tap-currents``
+   * - DR-8
+     - Main fixed with pre and post added: FFE peaks 1.34-1.56 times the FFE-off swing
+     - high
+     - 64 units a slice, main = 64 − pre − post
+     - ``make test-drv``: the FFE peak is within 0.12 mV of the FFE-off outer level; the de-emphasis rows wait
+       for the blocks bench: pending ``brafi:spec:deemph_range``, ``deemph_step``
+   * - DR-9
+     - The oldest bit at word[31]: every received word straddles two sent words and the checker never locks
+     - high
+     - Word bit 0 first, symbol n from bits 2n and 2n+1, a checker that locks at any latency
+     - ``make test-logic``: error-free at latencies of 0 to 15 symbols, and tests/faults/bit_reversal.patch
+       on a copy fails it; met (RTL)
+   * - DR-10
+     - CK2 aligned to CK4<0>: the da/db select switches on the edge that retimes line 2
+     - high
+     - No CK2 select edge within 0.3 UI of the retiming CK4 edge
+     - ``make test-ser``, ``make ser-timing-corners`` (doc/timing.md) and ``make sweep-lane-ck2``
+       (doc/lane.md): met at every corner
+   * - DR-11
+     - REXT open: the search ends at code 31 with no time-out, and the mid-code fallback is not ×1.00
+     - high
+     - Start-up circuit, VDRV window check, end codes as failures, nominal-code fallback, sticky status
+     - ``make test-cal`` starts cgm from zero at ss_cold (met); the logic's cases wait for the logic bench:
+       pending ``logic-control``
+   * - DR-12
+     - Peak-distortion eye against a 127-symbol run: 18-24 % apart with a perfect model
+     - medium
+     - The model replays the lane's bits under the bench receiver's rules
+     - ``test_pd`` (meas): 58.0 mV PD against 69.5 mV PRBS7 on a known pulse, met; the lane's
+       model_error_pct: pending ``brafi:spec:model_agreement``
+   * - DR-13
+     - The lane costs about 8 CPU-minutes a corner, and faults on lane rows rerun four lanes
+     - low
+     - Mismatch seeds side by side, faults aimed at blocks or logic rows
+     - ``make test`` prints each test's wall time and ``make signoff`` its own; CPU time a bench is not
+       printed yet
+   * - DR-14
+     - ss_hot: drvin's top pinned near vdd − 0.29 V and its bottom at 0.08 V, swing 0.30-0.33 Vppd
+     - high
+     - Revision 1: drvin budget on paper at both slow corners, ptap in saturation over it
+     - ``make test-drv`` runs the levels at ss_hot and ss_cold: 0.330 Vppd at ss_hot against 0.42, not met:
+       pending ``brafi:spec:swing``
+   * - DR-15
+     - Taps in triode load drvin with 0.5-1.8 kΩ, so the levels read 58-78 Ω while the replica trims 50 Ω
+     - high
+     - Replica with the same tap loading, biased at the outer-level current, ±12 % split again
+     - Blocks bench with Zout per side and level, not built: pending ``brafi:spec:zout_low``, ``zout_high``
+   * - DR-16
+     - 100 pF on VDRV gives −23° of phase margin and 24 mV p-p of ripple over a 31-symbol run
+     - high
+     - At most 500 pF a lane, no compensation capacitor above 10 pF, a dummy load keyed by the level
+     - AC impedance and 31-symbol transient at both slow corners, not built: pending ``dr16-vdrv-ripple``
+   * - DR-17
+     - ZTRIM at rfac 1.2 moves VDRV by 36 mV after BIAS_WAIT chose, and ldac tops out at 0.512 V
+     - high
+     - ZTRIM first, fixed afb sizing for about 0.58 V at ss_cold, VDRV/2 read against an absolute reference
+     - Blocks bench and the logic bench's VDRV-window cases, not built: pending ``brafi:spec:logic_bench``,
+       ``dr6-vdrv-window``
+   * - DR-18
+     - VDRV stuck at 0: LTRIM reads eyes of 0-1 ldac step and RLM comes out 1.0 or 0/0
+     - high
+     - A mean-eye floor of 30 mV, and LTRIM skipped after a BIAS_WAIT failure
+     - Logic bench with VDRV stuck at 0, not built: pending ``brafi:spec:logic_bench``
+   * - DR-19
+     - drvin carries 7 × 0.15 fF, and rt2, rtb and R_REF's switch nodes none
+     - medium
+     - 5 fF on each drvin route, 0.15 fF on every other net
+     - Return loss at ss_hot with the loads and the wire-load study, not run: pending
+       ``brafi:spec:return_loss``, ``wire-load-study``
+   * - DR-20
+     - Every lane starts from a solved operating point, and the one start from nothing ended elsewhere
+     - high
+     - Power-up from a supply ramp with nothing pre-set, no .nodeset in cells
+     - ``make test-cal`` ramps tx_cal alone; tx_cal and tx_drv with pads and channel at both slow corners,
+       not built, and cgm still holds a .nodeset: pending ``dr20-power-up``
+   * - DR-21
+     - A receiver that copies the reference into its decisions passes every measurement test
+     - medium
+     - Closed-eye and planted-symbol cases, and a chain from rx into the checker
+     - ``test_rx`` (a closed sub-eye and four planted symbols give errors at exactly those symbols) and
+       ``cli_chain`` (rx into ``lane_io check``: 0 bit errors open, 3 planted, errors closed); met
+   * - DR-22
+     - With tests/cases missing, every negative case still passes
+     - medium
+     - Each negative case checks its message, on a copy of a valid input with one planted defect
+     - Every ``test_*`` and ``cli_*`` test of meas; without tests/cases five of them fail; met
+   * - DR-23
+     - The lane runs on hand-set FFE codes and nominal trims read from comments in the cells
+     - medium
+     - Codes from the logic on the model, kept in a file or a .param until then
+     - Not fixed: bench/lane.py still reads zt_nom and lt_zero from comments: pending ``dr23-lane-codes``,
+       and the eye rows' pending lines name the hand-set FFE
+   * - C1
+     - A routed logic behind a 100 ps clock tree launches the previous symbol while the lane passes
+     - high
+     - The flow constrains the 16 outputs from rt2's window, and the lane adds the routed insertion delay
+     - Window measured at tt only (doc/timing.md); flow not built: pending ``launch-delay-window``
+   * - C2
+     - Logic with no waits passes every bench while VDRV, pbias, ldac and the sampling capacitor still move
+     - high
+     - Settling times measured at every corner, waited for by the logic, modelled as unsettled values
+     - Not built: pending ``trim-settling``
+   * - C3
+     - A sub-eye taller but narrower than the least-high one passes unseen
+     - medium
+     - Each sub-eye's width measured at its own threshold, the smallest printed as eye_ui
+     - ``test_rx`` and ``cli_rx``: heights 40, 37, 41 mV and widths 0.28, 0.36, 0.31 UI give 37 mV and
+       0.28 UI; met
