@@ -305,6 +305,29 @@ Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, 
   of cursors that carry the ISI.
 - Fix: test_pd puts the same 0.14 h_0 on eight cursors (16.5 %) and records both figures.
 
+### 5. A receiver that copied the reference passed every test (DR-21)
+- Seen: no measurement test compared a decision with the waveform where the two could differ. The closed-eye
+  case checked heights only, and every other case had an open eye, where the decisions equal the reference.
+- Cause: the tests were written for the eye's figures, and the decisions were checked only on clean eyes.
+- Fix: test_rx closes a sub-eye, plants four symbols at a neighbouring level and gives a reference that differs
+  from the waveform, each with the wrong decisions expected at exactly known symbols. cli_chain runs rx into
+  `lane_io check`. A copy of rx that put the reference into its decisions was built and fails both tests.
+
+### 6. Negative cases passed on a missing input (DR-22)
+- Seen: with tests/cases removed, every "must fail" case of the command-line tests still passed, and a
+  garbled-pattern case of ser_check failed on a missing column instead.
+- Cause: each case accepted any non-zero exit, and several committed bad inputs differed from the good ones in
+  more than their defect.
+- Fix: each case now copies an input that the same test has just run cleanly, plants one defect in the copy
+  and checks the exit status and the expected message. A missing input in tests/cases stops the test, and the
+  committed bad inputs were removed. chan_loss and chan_pulse now print `TOOL: error:` like the other tools.
+
+### 7. The energy tool printed its window as zeros
+- Seen: "window 0.000000 .. 0.000000 s lies outside the data's 0.000000 .. 0.000000 s", found when the
+  message checks were added.
+- Cause: std::to_string prints a nanosecond as 0.000000.
+- Fix: the messages print times and energies in %g.
+
 ## Logic data path: failures
 
 - **Icarus reported unknown outputs after reset that were known.** Seen: tb/lane_path_tb.sv flagged an
