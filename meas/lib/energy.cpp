@@ -1,3 +1,4 @@
+// Energy per bit from a supply current
 #include "energy.h"
 
 #include <algorithm>

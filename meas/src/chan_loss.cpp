@@ -1,6 +1,4 @@
-// chan_loss: the channel's differential insertion loss at one frequency, from its S21 sweep.
-//   chan_loss AC_FILE [FREQ_HZ]        AC_FILE: wrdata of the complex S21 (f, Re, Im); FREQ_HZ: 8e9
-// Prints `loss_db = X` (-20 log10 |S21|, dB interpolated between sweep points). Any error exits 1.
+// Channel insertion loss
 #include <cstdio>
 #include <cstdlib>
 #include <string>

@@ -1,10 +1,4 @@
-// chan_pulse: the channel's transient pulse response against the inverse FFT of its S21 times the input
-// pulse's spectrum.
-//   chan_pulse AC_FILE TRAN_FILE TSTOP [DT]
-// AC_FILE: wrdata of the complex S21 (f, Re, Im). TRAN_FILE: wrdata of two vectors, the incident wave at the
-// near end and the far-end voltage (t, vin, t, vout). TSTOP: the transient's stop time; a run that ended
-// sooner (ngspice can abort with exit code 0) is an error. DT: the compared grid (default 1/(2 f_max)).
-// Prints `pulse_error_pct = Y`, the largest error over the window as a percent of the pulse peak.
+// Channel pulse response check
 #include <cstdio>
 #include <cstdlib>
 #include <string>

@@ -1,11 +1,4 @@
 // Synthetic far-end PAM4 waveform for the chain test
-//
-//   pam4_wave --levels FILE --out FILE [--subeye-mv H0,H1,H2] [--plant K,K,...]
-//
-// Symbol k of FILE occupies [100 ps + k UI, 100 ps + (k + 1) UI) with UI = 62.5 ps. The levels sit at -150,
-// -50, 50 and 150 mV, each symbol at a low or a high variant so that sub-eye i is H_i high (40 mV each
-// by default, negative for a closed sub-eye). A planted symbol is sent at the voltage of a neighbouring
-// level (one up, or one down from level 3), so that exactly it is decided wrong.
 #include <cstdio>
 #include <fstream>
 #include <sstream>
@@ -28,9 +21,11 @@ int main(int argc, char** argv) {
     try {
         meas::Args a(argc, argv, {"levels", "out", "subeye-mv", "plant"});
         const double ui = 62.5e-12, t0 = 100e-12;
+
+        // Read the levels sent
         std::vector<int> levels = meas::read_levels(a.str("levels"));
 
-        // Set the sub-eye heights
+        // Set the sub-eye heights (40 mV each unless given), around levels at -150, -50, 50 and 150 mV
         double height[3] = {0.040, 0.040, 0.040};
         if (a.has("subeye-mv")) {
             auto h = items(a.str("subeye-mv"));
@@ -40,7 +35,7 @@ int main(int argc, char** argv) {
         const double width[3] = {1, 1, 1};
         auto symbols = synth::eye_syms(levels, height, width, ui);
 
-        // Plant the wrong symbols
+        // Plant each wrong symbol at a neighbouring level's voltage, one up or one down from level 3
         const double nominal[4] = {-0.150, -0.050, 0.050, 0.150};
         if (a.has("plant"))
             for (const std::string& item : items(a.str("plant"))) {

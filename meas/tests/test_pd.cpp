@@ -1,12 +1,4 @@
-// DR-12: the peak-distortion eye and the PRBS eye are different figures, and each is measured right.
-// A PAM4 pulse with h_-2..h_6 = 0.01, 0.03, [1], 0.04, -0.02, 0.015, 0.01, -0.01, 0.005 (residual ISI
-// Σ|h_k| = 0.14 h_0, spread over eight cursors) at level amplitudes -150, -50, 50, 150 mV:
-//   PD sub-eye height = 100 mV·1 − 300 mV·0.14 = 100 − 42 = 58 mV, every sub-eye.
-// The PRBS eye: rx on a waveform synthesised from that pulse and PRBS7 levels (254 symbols, two periods),
-// against the same sequence enumerated here symbol by symbol. The pulse is linear between its cursors and
-// zero at every symbol boundary, so the sample at a fraction β of the half-UI from the centre is (1−β)·y:
-// the eye is widest at the centre (phase UI/2) and its widths are known: sub-eye i open while
-// (1−β)·U_i > thr_i > (1−β)·D_i, U_i the lowest upper and D_i the highest lower sample.
+// Peak-distortion and PRBS eye tests (DR-12)
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -19,6 +11,14 @@
 #include "check.h"
 
 int main() {
+    // A PAM4 pulse with h_-2..h_6 = 0.01, 0.03, [1], 0.04, -0.02, 0.015, 0.01, -0.01, 0.005 (residual ISI
+    // Σ|h_k| = 0.14 h_0, spread over eight cursors) at level amplitudes -150, -50, 50, 150 mV:
+    //   PD sub-eye height = 100 mV·1 − 300 mV·0.14 = 100 − 42 = 58 mV, every sub-eye.
+    // The PRBS eye: rx on a waveform synthesised from that pulse and PRBS7 levels (254 symbols, two periods),
+    // against the same sequence enumerated here symbol by symbol. The pulse is linear between its cursors and
+    // zero at every symbol boundary, so the sample at a fraction β of the half-UI from the centre is (1−β)·y:
+    // the eye is widest at the centre (phase UI/2) and its widths are known: sub-eye i open while
+    // (1−β)·U_i > thr_i > (1−β)·D_i, U_i the lowest upper and D_i the highest lower sample.
     const std::vector<double> h = {0.01, 0.03, 1.0, 0.04, -0.02, 0.015, 0.01, -0.01, 0.005};  // h_-2 .. h_6
     const size_t main_k = 2;
     const std::vector<double> A = {-0.150, -0.050, 0.050, 0.150};
