@@ -1,6 +1,4 @@
 // Bench receiver tests
-//
-// Run with `--write-cases DIR` to write the command-line test's waveform and reference instead of testing.
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -55,6 +53,7 @@ int main(int argc, char** argv) {
     const double Hr[3] = {0.040, 0.037, 0.041}, Wr[3] = {0.28, 0.36, 0.31};
     const double Hm[3] = {0.041, 0.037, 0.040}, Wm[3] = {0.31, 0.36, 0.28};
 
+    // Write the command-line test's waveform and reference instead of testing, when asked
     if (argc == 3 && std::string(argv[1]) == "--write-cases") {
         Case c = make_case(Hr, Wr, 64, 3);
         std::ofstream(std::string(argv[2]) + "/meas_rx_review_wave.txt")
