@@ -1,0 +1,395 @@
+// ltrim: level trim by RLM over every code
+module ltrim #(
+  parameter int unsigned LT_WIDTH = 6,
+  parameter int unsigned LDAC_WIDTH = 11,
+  parameter int unsigned SETTLE_WIDTH = 16,
+  parameter int unsigned READ_AVG = 4,
+  parameter int unsigned LINE_LATENCY = 2
+) (
+  input  logic                    clk_i,
+  input  logic                    rst_i,
+  input  logic                    start_i,
+  input  logic                    abort_i,
+  input  logic [SETTLE_WIDTH-1:0] settle_lt_i,
+  input  logic [SETTLE_WIDTH-1:0] settle_level_i,
+  input  logic [SETTLE_WIDTH-1:0] settle_sample_i,
+  input  logic [SETTLE_WIDTH-1:0] settle_ldac_i,
+  input  logic [15:0]             eye_floor_i,
+  input  logic [15:0]             rlm_min_i,
+  input  logic                    cmp_i,
+  output logic [LT_WIDTH-1:0]     code_o,
+  output logic [1:0]              level_o,
+  output logic [2:0]              cal_sel_o,
+  output logic [1:0]              cal_ph_o,
+  output logic                    cmp_ck_o,
+  output logic [LDAC_WIDTH-1:0]   ldac_o,
+  output logic                    done_o,
+  output logic                    fail_end_o,
+  output logic                    fail_rlm_o,
+  output logic                    fail_eye_o,
+  output logic [15:0]             best_rlm_o,
+  output logic [3:0][15:0]        best_level_o
+);
+
+  typedef enum logic [3:0] {
+    Idle,
+    SetCode,
+    SetLevel,
+    Select,
+    SetBit,
+    Strobe,
+    Decide,
+    Ratio,
+    Divide,
+    Rank,
+    Finish
+  } state_e;
+
+  localparam int unsigned AvgWidth = (READ_AVG > 1) ? $clog2(READ_AVG) : 1;
+  localparam int unsigned SumWidth = LDAC_WIDTH + AvgWidth + 1;
+  localparam logic [LT_WIDTH-1:0] CodeMax = '1;
+
+  state_e                  state_q, state_d;
+  logic [LT_WIDTH-1:0]     code_q, code_d;
+  logic [1:0]              level_q, level_d;
+  logic                    pad_q, pad_d;
+  logic [AvgWidth-1:0]     avg_q, avg_d;
+  logic [LDAC_WIDTH-1:0]   bit_q, bit_d;
+  logic [LDAC_WIDTH-1:0]   sar_q, sar_d;
+  logic [SumWidth-1:0]     acc_q, acc_d;
+  logic [SumWidth-1:0]     padp_q, padp_d;
+  logic [SETTLE_WIDTH-1:0] wait_q, wait_d;
+  logic [2:0]              sel_q, sel_d;
+  logic [1:0]              ph_q, ph_d;
+  logic                    ck_q, ck_d;
+  logic [3:0][15:0]        diff_q, diff_d;
+  logic [31:0]             num_q, num_d;
+  logic [17:0]             den_q, den_d;
+  logic [17:0]             rem_q, rem_d;
+  logic [5:0]              step_q, step_d;
+  logic [17:0]             sum_q, sum_d;
+  logic [LT_WIDTH-1:0]     best_code_q, best_code_d;
+  logic [15:0]             best_rlm_q, best_rlm_d;
+  logic [17:0]             best_sum_q, best_sum_d;
+  logic [3:0][15:0]        best_diff_q, best_diff_d;
+  logic                    done_q, done_d;
+  logic                    fail_end_q, fail_end_d;
+  logic                    fail_rlm_q, fail_rlm_d;
+  logic                    fail_eye_q, fail_eye_d;
+
+  logic                    waited;
+  logic [LDAC_WIDTH-1:0]   sar_final;
+  logic [SumWidth-1:0]     acc_next;
+  logic signed [16:0]      eye_a, eye_b, eye_c, eye_min, eye_sum;
+  logic [17:0]             rem_shift;
+  logic [19:0]             floor_sum;
+
+  assign waited   = wait_q <= SETTLE_WIDTH'(1);
+  assign sar_final = cmp_i ? sar_q : (sar_q & ~bit_q);
+  assign acc_next  = acc_q + SumWidth'(sar_final);
+
+  // form the three eyes of this code
+  always_comb begin
+    eye_a   = 17'(signed'(diff_q[1])) - 17'(signed'(diff_q[0]));
+    eye_b   = 17'(signed'(diff_q[2])) - 17'(signed'(diff_q[1]));
+    eye_c   = 17'(signed'(diff_q[3])) - 17'(signed'(diff_q[2]));
+    eye_min = eye_a;
+    if (eye_b < eye_min) eye_min = eye_b;
+    if (eye_c < eye_min) eye_min = eye_c;
+    eye_sum = eye_a + eye_b + eye_c;
+  end
+
+  assign rem_shift = {rem_q[16:0], num_q[31]};
+  assign floor_sum = 20'(3 * READ_AVG) * 20'(eye_floor_i);
+
+  always_comb begin
+    state_d     = state_q;
+    code_d      = code_q;
+    level_d     = level_q;
+    pad_d       = pad_q;
+    avg_d       = avg_q;
+    bit_d       = bit_q;
+    sar_d       = sar_q;
+    acc_d       = acc_q;
+    padp_d      = padp_q;
+    wait_d      = (wait_q != '0) ? wait_q - 1'b1 : wait_q;
+    sel_d       = sel_q;
+    ph_d        = ph_q;
+    ck_d        = 1'b0;
+    diff_d      = diff_q;
+    num_d       = num_q;
+    den_d       = den_q;
+    rem_d       = rem_q;
+    step_d      = step_q;
+    sum_d       = sum_q;
+    best_code_d = best_code_q;
+    best_rlm_d  = best_rlm_q;
+    best_sum_d  = best_sum_q;
+    best_diff_d = best_diff_q;
+    done_d      = 1'b0;
+    fail_end_d  = fail_end_q;
+    fail_rlm_d  = fail_rlm_q;
+    fail_eye_d  = fail_eye_q;
+
+    unique case (state_q)
+      Idle: begin
+        if (start_i) begin
+          code_d      = '0;
+          level_d     = 2'd0;
+          sar_d       = '0;
+          sel_d       = 3'd0;
+          ph_d        = 2'd0;
+          best_code_d = '0;
+          best_rlm_d  = '0;
+          best_sum_d  = '0;
+          best_diff_d = '0;
+          wait_d      = settle_lt_i;
+          state_d     = SetCode;
+        end
+      end
+
+      // wait for the unit currents at the new code
+      SetCode: begin
+        if (waited) begin
+          level_d = 2'd0;
+          wait_d  = settle_level_i + SETTLE_WIDTH'(LINE_LATENCY);
+          state_d = SetLevel;
+        end
+      end
+
+      // wait for the pads at the static level
+      SetLevel: begin
+        if (waited) begin
+          pad_d   = 1'b0;
+          sel_d   = 3'd3;
+          ph_d    = 2'd3;
+          wait_d  = settle_sample_i;
+          state_d = Select;
+        end
+      end
+
+      // wait for the selected pad at the comparator, then start the reads
+      Select: begin
+        if (waited) begin
+          avg_d   = '0;
+          acc_d   = '0;
+          bit_d   = {1'b1, {(LDAC_WIDTH-1){1'b0}}};
+          sar_d   = {1'b1, {(LDAC_WIDTH-1){1'b0}}};
+          wait_d  = settle_ldac_i;
+          state_d = SetBit;
+        end
+      end
+
+      // wait for ldac at the trial code
+      SetBit: begin
+        if (waited) begin
+          ck_d    = 1'b1;
+          state_d = Strobe;
+        end
+      end
+
+      Strobe: state_d = Decide;
+
+      // keep the bit while the pad is above ldac; step through bits, reads, pads and levels
+      Decide: begin
+        sar_d = sar_final;
+        if (bit_q != LDAC_WIDTH'(1)) begin
+          bit_d   = bit_q >> 1;
+          sar_d   = sar_d | (bit_q >> 1);
+          wait_d  = settle_ldac_i;
+          state_d = SetBit;
+        end else if (32'(avg_q) != READ_AVG - 1) begin
+          avg_d   = avg_q + 1'b1;
+          acc_d   = acc_next;
+          bit_d   = {1'b1, {(LDAC_WIDTH-1){1'b0}}};
+          sar_d   = {1'b1, {(LDAC_WIDTH-1){1'b0}}};
+          wait_d  = settle_ldac_i;
+          state_d = SetBit;
+        end else if (!pad_q) begin
+          padp_d  = acc_next;
+          pad_d   = 1'b1;
+          sel_d   = 3'd4;
+          wait_d  = settle_sample_i;
+          state_d = Select;
+        end else begin
+          diff_d[level_q] = 16'(padp_q) - 16'(acc_next);
+          if (level_q != 2'd3) begin
+            level_d = level_q + 1'b1;
+            wait_d  = settle_level_i + SETTLE_WIDTH'(LINE_LATENCY);
+            state_d = SetLevel;
+          end else begin
+            sel_d   = 3'd0;
+            ph_d    = 2'd0;
+            state_d = Ratio;
+          end
+        end
+      end
+
+      // set up RLM = 3 min / sum as a Q1.15 quotient
+      Ratio: begin
+        sar_d  = '0;
+        sum_d  = (eye_sum > 0) ? 18'(eye_sum) : '0;
+        step_d = 6'd32;
+        rem_d  = '0;
+        den_d  = 18'(eye_sum);
+        num_d  = 32'(eye_min) * 32'd3 << 15;
+        if (eye_min <= 0 || eye_sum <= 0) begin
+          num_d  = '0;
+          den_d  = 18'd1;
+        end
+        state_d = Divide;
+      end
+
+      // divide by restoring, one quotient bit a cycle
+      Divide: begin
+        if (rem_shift >= den_q) begin
+          rem_d = rem_shift - den_q;
+          num_d = {num_q[30:0], 1'b1};
+        end else begin
+          rem_d = rem_shift;
+          num_d = {num_q[30:0], 1'b0};
+        end
+        step_d = step_q - 1'b1;
+        if (step_q == 6'd1) state_d = Rank;
+      end
+
+      // keep the best code, the first one on a tie
+      Rank: begin
+        if (code_q == '0 || num_q[15:0] > best_rlm_q) begin
+          best_code_d = code_q;
+          best_rlm_d  = (num_q[31:16] != '0) ? 16'hFFFF : num_q[15:0];
+          best_sum_d  = sum_q;
+          best_diff_d = diff_q;
+        end
+        if (code_q != CodeMax) begin
+          code_d  = code_q + 1'b1;
+          wait_d  = settle_lt_i;
+          state_d = SetCode;
+        end else begin
+          state_d = Finish;
+        end
+      end
+
+      // return to the best code and judge it
+      Finish: begin
+        code_d     = best_code_q;
+        level_d    = 2'd0;
+        fail_end_d = (best_code_q == '0) || (best_code_q == CodeMax);
+        fail_rlm_d = best_rlm_q < rlm_min_i;
+        fail_eye_d = 20'(best_sum_q) < floor_sum;
+        done_d     = 1'b1;
+        state_d    = Idle;
+      end
+
+      default: state_d = Idle;
+    endcase
+
+    if (abort_i) begin
+      level_d = 2'd0;
+      sar_d   = '0;
+      sel_d   = 3'd0;
+      ph_d    = 2'd0;
+      ck_d    = 1'b0;
+      done_d  = 1'b0;
+      state_d = Idle;
+    end
+  end
+
+  always_ff @(posedge clk_i) begin
+    if (rst_i) begin
+      state_q <= Idle;
+      wait_q  <= '0;
+      done_q  <= 1'b0;
+    end else begin
+      state_q <= state_d;
+      wait_q  <= wait_d;
+      done_q  <= done_d;
+    end
+  end
+
+  always_ff @(posedge clk_i) begin
+    if (rst_i) begin
+      code_q  <= '0;
+      level_q <= 2'd0;
+      pad_q   <= 1'b0;
+      avg_q   <= '0;
+      bit_q   <= '0;
+      sar_q   <= '0;
+      acc_q   <= '0;
+      padp_q  <= '0;
+      diff_q  <= '0;
+    end else begin
+      code_q  <= code_d;
+      level_q <= level_d;
+      pad_q   <= pad_d;
+      avg_q   <= avg_d;
+      bit_q   <= bit_d;
+      sar_q   <= sar_d;
+      acc_q   <= acc_d;
+      padp_q  <= padp_d;
+      diff_q  <= diff_d;
+    end
+  end
+
+  always_ff @(posedge clk_i) begin
+    if (rst_i) begin
+      num_q  <= '0;
+      den_q  <= '0;
+      rem_q  <= '0;
+      step_q <= '0;
+      sum_q  <= '0;
+    end else begin
+      num_q  <= num_d;
+      den_q  <= den_d;
+      rem_q  <= rem_d;
+      step_q <= step_d;
+      sum_q  <= sum_d;
+    end
+  end
+
+  always_ff @(posedge clk_i) begin
+    if (rst_i) begin
+      best_code_q <= '0;
+      best_rlm_q  <= '0;
+      best_sum_q  <= '0;
+      best_diff_q <= '0;
+      fail_end_q  <= 1'b0;
+      fail_rlm_q  <= 1'b0;
+      fail_eye_q  <= 1'b0;
+    end else begin
+      best_code_q <= best_code_d;
+      best_rlm_q  <= best_rlm_d;
+      best_sum_q  <= best_sum_d;
+      best_diff_q <= best_diff_d;
+      fail_end_q  <= fail_end_d;
+      fail_rlm_q  <= fail_rlm_d;
+      fail_eye_q  <= fail_eye_d;
+    end
+  end
+
+  always_ff @(posedge clk_i) begin
+    if (rst_i) begin
+      sel_q <= 3'd0;
+      ph_q  <= 2'd0;
+      ck_q  <= 1'b0;
+    end else begin
+      sel_q <= sel_d;
+      ph_q  <= ph_d;
+      ck_q  <= ck_d;
+    end
+  end
+
+  assign code_o       = code_q;
+  assign level_o      = level_q;
+  assign cal_sel_o    = sel_q;
+  assign cal_ph_o     = ph_q;
+  assign cmp_ck_o     = ck_q;
+  assign ldac_o       = sar_q;
+  assign done_o       = done_q;
+  assign fail_end_o   = fail_end_q;
+  assign fail_rlm_o   = fail_rlm_q;
+  assign fail_eye_o   = fail_eye_q;
+  assign best_rlm_o   = best_rlm_q;
+  assign best_level_o = best_diff_q;
+
+endmodule
