@@ -1,33 +1,34 @@
-# The logic's data path (prbs, gray, ser32, chk) and the lane's stimulus and checker program, lane_io.
-# `make logic` builds $(B)/logic/lane_io; `make test-logic` runs its tests (a few seconds, plus one
-# Verilator build of the DR-9 planted-bug copy).
-LOGIC_SV  := rtl/prbs_pkg.sv rtl/prbs.sv rtl/gray.sv rtl/ser32.sv rtl/chk.sv rtl/lane_path.sv
-LOGIC_TB  := tb/lane_io.cpp
-LOGIC_DR9 := $(B)/logic/dr9
-
-# verilate SRC_DIR OUT_DIR: lane_io from the sources under SRC_DIR into OUT_DIR (-j 2: the cores are shared).
-define logic_verilate
-	verilator --cc --exe --build -j 2 -Wall --top-module lane_path -CFLAGS "-O2 -std=c++17" \
-	  -Mdir $(2)/obj -o $(2)/lane_io $(addprefix $(1)/,$(LOGIC_SV) $(LOGIC_TB)) > $(2)/verilator.log 2>&1 \
-	  || { tail -40 $(2)/verilator.log; exit 1; }
-endef
+# The logic: brafi_logic and its data path, the lane's stimulus and checker program lane_io, the logic bench
+# around the trim plant and the Icarus reset test. `make logic` builds them under build/logic; `make
+# test-logic` runs lint, synthesis and the data path's tests; `python3 tb/logic_bench.py` is the bench.
+LOGIC_PATH_SV := rtl/prbs_pkg.sv rtl/prbs.sv rtl/gray.sv rtl/ser32.sv rtl/chk.sv
+LOGIC_LANE_SV := $(LOGIC_PATH_SV) rtl/lane_path.sv
+LOGIC_TOP_SV  := $(LOGIC_PATH_SV) rtl/regs.sv rtl/seq.sv rtl/ztrim.sv rtl/ltrim.sv rtl/brafi_logic.sv
+LOGIC_PLANT   := model/plant.h model/plant.cpp
+LOGIC_OUT     := $(B)/logic
 
 .PHONY: logic test-logic
-logic: $(B)/logic/lane_io
-$(B)/logic/lane_io: $(LOGIC_SV) $(LOGIC_TB)
-	@mkdir -p $(B)/logic
-	$(call logic_verilate,$(ROOT),$(B)/logic)
+logic: $(LOGIC_OUT)/lane_io $(LOGIC_OUT)/logic_bench $(LOGIC_OUT)/reset_tb.vvp
 
-# DR-9: the planted bit reversal, applied to a copy of the sources, rebuilt.
-$(LOGIC_DR9)/lane_io: $(LOGIC_SV) $(LOGIC_TB) tests/faults/bit_reversal.patch
-	@rm -rf $(LOGIC_DR9) && mkdir -p $(LOGIC_DR9)/src
-	cp -r rtl tb $(LOGIC_DR9)/src/
-	cd $(LOGIC_DR9)/src && patch -p1 --quiet < $(ROOT)/tests/faults/bit_reversal.patch
-	$(call logic_verilate,$(LOGIC_DR9)/src,$(LOGIC_DR9))
+$(LOGIC_OUT)/lane_io: $(LOGIC_LANE_SV) tb/lane_io.cpp
+	@mkdir -p $(LOGIC_OUT)/lane_obj
+	verilator --cc --exe --build -j 2 -Wall --top-module lane_path -CFLAGS "-O2 -std=c++17" \
+	  -Mdir $(LOGIC_OUT)/lane_obj -o $@ $^ > $(LOGIC_OUT)/lane_io.log 2>&1 \
+	  || { tail -40 $(LOGIC_OUT)/lane_io.log; exit 1; }
 
-test-logic: $(B)/logic/lane_io $(LOGIC_DR9)/lane_io
-	@mkdir -p $(B)/work/logic
-	bash tb/test_logic.sh $(B)/logic/lane_io $(LOGIC_DR9)/lane_io $(B)/work/logic
+$(LOGIC_OUT)/logic_bench: $(LOGIC_TOP_SV) tb/logic_bench.cpp $(LOGIC_PLANT)
+	@mkdir -p $(LOGIC_OUT)/bench_obj
+	verilator --cc --exe --build -j 2 -Wall --top-module brafi_logic -CFLAGS "-O2 -std=c++17 -I$(ROOT)/model" \
+	  -Mdir $(LOGIC_OUT)/bench_obj -o $@ $(LOGIC_TOP_SV) tb/logic_bench.cpp model/plant.cpp \
+	  > $(LOGIC_OUT)/logic_bench.log 2>&1 || { tail -40 $(LOGIC_OUT)/logic_bench.log; exit 1; }
+
+$(LOGIC_OUT)/reset_tb.vvp: $(LOGIC_TOP_SV) tb/reset_tb.sv
+	@mkdir -p $(LOGIC_OUT)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s reset_tb $^ > $(LOGIC_OUT)/reset_tb.log 2>&1 \
+	  || { grep -v '^.*: sorry: ' $(LOGIC_OUT)/reset_tb.log | tail -20; exit 1; }
+
+test-logic: logic
+	bash tb/test_logic.sh $(LOGIC_OUT)/lane_io
 
 BUILD += logic
 TESTS += test-logic

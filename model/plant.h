@@ -32,6 +32,7 @@ struct PlantParams {
 
   // cases a bench sets after reading the file
   Rext rext = Rext::value;
+  double rext_open_v = 0.7;        // the trim current source at its supply with REXT open
   bool vdrv_stuck = false;         // VDRV held at vdrv_stuck_v whatever the loop does
   double vdrv_stuck_v = 0;
   double cmp_offset_raw_v = 0;     // offset before auto-zero, seen in full against ldac
@@ -105,27 +106,32 @@ class Plant {
   int best_lt() const;
 
  private:
-  // First-order node: value(t) = target + (start - target) exp(-(t - t_change) / tau)
+  // First-order step: value(t) = target + (start - target) exp(-5 (t - t_change) / settle)
   struct Node {
-    double start = 0, target = 0, t_change = -1e9, settle = 0;
+    double start = 0, target = 0, t_change = -1, settle = 0;
     double at(double t) const;
-    bool settled(double t) const { return t - t_change >= settle * (1 - 1e-9); }
+    bool settled(double t) const;
     void move(double t, double new_target, double settle_s);
   };
 
-  double static_pad(bool p_side, uint16_t q, const LogicOutputs& out) const;
-  double interpolate(const std::vector<double>& y, double x) const;
-  double selected(double t) const;
+  double pad_target(bool p_side, const LogicOutputs& out) const;
+  double source(int sel, double t) const;
+  bool source_settled(int sel, double t) const;
+  double input(double t) const;
+  bool input_settled(double t) const;
+  double tracked(double t) const;
+  void strobe(double t, const LogicOutputs& out);
 
   PlantParams p_;
   PlantCounters counters_;
   LogicOutputs last_;
-  bool first_ = true;
+  bool started_ = false;
   bool cmp_out_ = false, cmp_next_ = false;
-  Node rref_, vdrv_, ldac_, padp_, padn_, input_;
-  double stored_ = 0;
-  bool stored_early_ = false, tracking_ = false;
-  double track_start_ = 0, track_from_ = 0;
+  Node rref_, vdrv_, ldac_, padp_, padn_;
+  int input_sel_ = 0;
+  double input_error_ = 0, input_t_ = -1;
+  double stored_ = 0, track_error_ = 0, track_t_ = -1;
+  bool stored_early_ = false;
 };
 
 }  // namespace model

@@ -189,6 +189,7 @@ module brafi_logic #(
 
   ztrim #(
     .ZT_WIDTH     (5),
+    .ZT_NOMINAL   (ZtNominal),
     .SETTLE_WIDTH (SettleWidth)
   ) u_ztrim (
     .clk_i           (clk1_i),

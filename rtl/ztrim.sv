@@ -1,6 +1,7 @@
 // ztrim: R_REF trim against REXT
 module ztrim #(
   parameter int unsigned ZT_WIDTH = 5,
+  parameter logic [ZT_WIDTH-1:0] ZT_NOMINAL = 5'd13,
   parameter int unsigned SETTLE_WIDTH = 16
 ) (
   input  logic                    clk_i,
@@ -141,7 +142,7 @@ module ztrim #(
 
   always_ff @(posedge clk_i) begin
     if (rst_i) begin
-      code_q <= '0;
+      code_q <= ZT_NOMINAL;
       end_q  <= 1'b0;
     end else begin
       code_q <= code_d;
