@@ -306,7 +306,7 @@ void judge(const std::string& name, Bench& bench, const Expect& expect) {
   const int locked = bench.read(kStatus) & kLock;
   const uint32_t errors = bench.read32(kErrorsLow, kErrorsHigh), bits = bench.read32(kBitsLow, kBitsHigh);
   check(locked && errors == 0 && bits >= 250 * 32,
-        name + format(": loop-back locks with %u errors in %u bits", errors, bits));
+        name + format(": loop-back %s with %u errors in %u bits", locked ? "locked" : "not locked", errors, bits));
   bench.flip_next(17);
   for (int i = 0; i < 20; ++i) bench.cycle();
   const uint32_t errors_after = bench.read32(kErrorsLow, kErrorsHigh);

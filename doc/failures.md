@@ -312,3 +312,32 @@ Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, 
   13.0 returns 1 for `$isunknown` of a concatenation of known variables (`$isunknown({a, b})` with a = 3,
   b = 0 gives 1; a single operand gives 0). Fix: test the XOR reduction against x, `(^{...}) !== 1'bx`;
   checked by a copy of ser32 without the reset of its output flops, which the bench then flags.
+
+## Logic control (seq, regs, ztrim, ltrim) and its bench: design failures
+
+### 1. zt jumped to code 0 as ZTRIM began
+- Seen: the reset test printed zt 0 one cycle after reset fell, so R_REF would have gone to its lowest
+  code for one cycle before the first trial code.
+- Cause: zt_o switches to ztrim's code register as ZTRIM starts, one cycle before ztrim loads its first
+  trial, and that register reset to 0.
+- Fix: ztrim's code register resets to the nominal code 13.
+
+### 2. The DR-9 patch did not build in Icarus
+- Seen: the bit-reversal patch, written with the streaming operator `{<<{...}}`, built in Verilator but
+  stopped `make logic` at the Icarus reset test, so the fault's copy would have crashed instead of failing.
+- Cause: Icarus 13.0 does not take the streaming operator.
+- Fix: the patch reverses the word with a for loop; its copy builds and fails the logic bench's loop-back.
+
+### 3. An aborted ZTRIM counted as an early sample
+- Seen: the ZTRIM time-out case reported one early hold and no early strobe.
+- Cause: the time-out cut a sample phase short, and the plant counted the hold although no strobe used it.
+- Fix: the settle check counts early strobes, and a strobe that compares with an early sample is early; the
+  hold count stays as a diagnostic.
+
+### 4. ss_hot: the best level-trim code is the end code (listed miss)
+- Seen: with the ss_hot block figures (RLM 0.841 at lt 44), the plant's best lt is 63 (RLM 0.951), so
+  LTRIM fails on the end code and falls back to lt 44.
+- Cause: the driver's ss_hot levels need more than the trim's +15.3 % of LSB, with the driver's static map
+  taken as a compressive tanh fitted to the block figures.
+- Fix: none in the logic, which fails and falls back as it must. The driver's Revision 1 work is to bring
+  the untrimmed RLM inside the trim range.

@@ -1,77 +1,254 @@
-# The logic's data path: prbs, gray, ser32, chk, and lane_io
+# The logic: brafi_logic
 
-The send side of the logic (rtl/prbs.sv → rtl/gray.sv → rtl/ser32.sv) and its checker (rtl/chk.sv), wired
-in rtl/lane_path.sv for the lane's stimulus and checker program tb/lane_io.cpp. Bit order, Gray coding and
-the 16 CK2 lines are those of "Levels, ports and the signals between them"; the clocks those of "Brafi
-architecture", section "Clocks, bit order and timing". The RTL passes Verilator 5.046 `-Wall`, Icarus
-`-g2012` and Yosys `read_slang` with `synth` (no latch).
+brafi_logic is the lane's digital part. After reset it trims the driver on its own: it finds the R_REF code
+against REXT (ZTRIM), checks that VDRV came up inside its window (BIAS_WAIT), finds the level-trim code with
+the best RLM (LTRIM), loads the FFE codes (FFE_LOAD), and then sends PRBS on the 16 CK2 lines (DATA). A
+failure of any step sets a sticky status bit, falls back to the nominal code (zt 13, lt 44) and lets the
+sequence go on, so DATA is always reached. You talk to it through a 16-bit register port on CK1.
 
-## Blocks
-- **prbs** (CK1): PRBS7 `s[n] = s[n-7] ^ s[n-6]` (x^7 + x^6 + 1) and PRBS31 `s[n] = s[n-31] ^ s[n-28]`
-  (x^31 + x^28 + 1), 32 bits a cycle, word bit 0 oldest (DR-9). Both sequences run side by side so the
-  select can change at any time. No output inversion. Reset: the first word after an all-ones state
-  (PRBS7: bits 00000010000011000010100011110010, first bit leftmost).
-- **gray** (combinational): per symbol n, bits 2n (MSB) and 2n+1 (LSB) → lines m = b_msb,
-  l = b_msb ^ b_lsb (on) or l = b_lsb (off). Levels L = 2m + l: bits 00 01 11 10 → 0 1 2 3.
-- **ser32** (CK1 → CK2, 32:16): q[j] = m, q[8+j] = l of symbol j; symbols 0..7, then 8..15. The crossing is
-  a synchronous 2:1 relation, not a synchroniser: a CK1 toggle copied at every CK2 edge marks the CK2 edge
-  halfway through the CK1 cycle, which loads the word (500 ps after it was launched, and 500 ps before it
-  changes); the second half goes out at the next CK2 edge. Latency: a word launched at CK1 edge k leaves from
-  CK2 edges 2k+1 and 2k+2. `sym0_o` marks the cycles of symbols 0..7. The 16 outputs are registered on CK2
-  and reset to 0.
+The modules are one a file in rtl/: `brafi_logic` (top), `seq` (sequencer and BIAS_WAIT), `regs` (register
+file), `ztrim`, `ltrim`, and the data path `prbs`, `prbs_pkg`, `gray`, `ser32` and `chk`. `lane_path` wraps
+the data path for the lane's stimulus program lane_io. Every register has a synchronous reset, every output
+is known after reset, and there is no latch.
+
+## Ports
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| clk1_i | in | 1 | CK1, 1 GHz |
+| clk2_i | in | 1 | CK2, 2 GHz, rising edges on CK1's |
+| rst_i | in | 1 | synchronous, active high, CK1 domain; the sequence starts when it falls |
+| reg_wr_i, reg_addr_i, reg_wdata_i | in | 1, 8, 16 | register write, CK1 |
+| reg_rdata_o | out | 16 | the register at reg_addr_i, valid the cycle after the address |
+| zt_o | out | 5 | R_REF code, R_REF rises with the code |
+| lt_o | out | 6 | level trim code, 44 is 0 % |
+| pre_o, main_o, post_o | out | 3, 7, 5 | FFE codes, main = 64 − pre − post |
+| ztm_o | out | 1 | ZTRIM mode: cgm's own current leaves R_REF |
+| cal_sel_o | out | 3 | 0 none, 1 trim current into R_REF and V(rref), 2 into REXT and V(rext), 3 padp, 4 padn, 5 VDRV/2 |
+| cal_ph_o | out | 2 | 0 idle, 1 sample, 2 compare with the sample, 3 compare with ldac |
+| cmp_ck_o | out | 1 | comparator strobe, one CK1 cycle |
+| ldac_o | out | 11 | ldac code, 0.25 mV a step nominal |
+| cmp_i | in | 1 | 1 when the selected voltage is above the reference, valid the cycle after the strobe |
+| q_o | out | 16 | the CK2 lines, q[j] = m and q[8 + j] = l of symbol j |
+| rx_vld_i, rx_word_i | in | 1, 32 | received bits for the checker, one word a CK1 cycle, bit 0 oldest |
+| state_o | out | 3 | 0 RESET, 1 ZTRIM, 2 BIAS_WAIT, 3 LTRIM, 4 FFE_LOAD, 5 DATA |
+| done_o | out | 1 | high in DATA |
+
+## The start-up sequence
+
+Every analog step is followed by a wait of its settle count in CK1 cycles before the comparator is
+strobed, and the counts are exact: a change made at one edge is strobed no earlier than the count's number
+of cycles later. Each trim state has a time-out counted from its entry.
+
+**ZTRIM.** ztm_o is high for the whole state. The binary search sets each bit of zt from the MSB down. For
+every trial code the trim current flows in R_REF (cal_sel 1) for SETTLE_ZT cycles, or SETTLE_SAMPLE if that
+is longer, and the cmux then samples V(rref) for SETTLE_SAMPLE cycles (cal_ph 1). The same current is then
+steered into REXT and V(rext) is compared with the sample (cal_sel 2, cal_ph 2) after SETTLE_SAMPLE more
+cycles. cmp_i = 1 means REXT is above R_REF at the trial code, and the bit is kept. Because one current and
+one comparator input serve both resistors, the comparator's offset is stored with the sample and cancels
+(DR-3). The search keeps the largest code whose R_REF is below REXT, which is within one code of the
+nearest. An end code (0 or 31) is a failure.
+
+**BIAS_WAIT.** ztm_o falls, VDRV/2 is selected against ldac (cal_sel 5, cal_ph 3), and the logic waits
+SETTLE_BIAS cycles for the constant-Gm loop and the regulator to recover. It then compares VDRV/2 with
+VDRV_LOW and VDRV_HIGH, each after SETTLE_LDAC cycles, and repeats the pair until VDRV/2 lies between them.
+If it never does before the time-out, the status tells whether the last reading was low or high, and LTRIM
+is skipped (DR-17, DR-18).
+
+**LTRIM.** FFE is off (pre 0, post 0, main 64). For every lt code from 0 to 63 the logic waits SETTLE_LT
+cycles, then holds each level L = 0..3 static on every line (m = L >> 1, l = L & 1) for SETTLE_LEVEL + 2
+cycles (the 2 cover ser32's pipeline). It reads padp, then padn, each by an 11-bit SAR on ldac after
+SETTLE_SAMPLE cycles for the selection and SETTLE_LDAC cycles for every ldac code, and sums READ_AVG = 4
+reads of each. The level is D_L = padp − padn. From A = D1 − D0, B = D2 − D1 and C = D3 − D2 it forms
+RLM = min(A, B, C)/((A + B + C)/3) as a Q1.15 number, and keeps the code of the highest RLM (the lowest code
+on a tie). It then returns to that code and fails if the code is an end code (0 or 63), if its RLM is below
+RLM_MIN, or if its mean eye (A + B + C)/3 is below EYE_FLOOR.
+
+**FFE_LOAD.** pre_o and post_o follow the FFE register from here on. The logic waits SETTLE_LT cycles for
+the taps and the final lt code, then enters DATA.
+
+**DATA.** prbs starts from its seed, Gray coding is on unless CONTROL says otherwise, and ser32 sends the
+word on the CK2 lines. The checker counts errors on rx_word_i from the first word after it locks. Outside
+DATA the generator and checker are held in reset.
+
+## Settle counts and time-outs
+
+The settle counts are parameters of brafi_logic and the reset values of their registers, so you can change
+them at run time. The plant's settling times in the table are the figures that the logic bench uses today
+(assumed, apart from VDRV's start-up), until the trim path's block runs measure them.
+
+| Count | Register | Default (cycles) | Waits for | Plant today |
+|---|---|---|---|---|
+| SETTLE_ZT | 0x18 | 32 | R_REF after a code change | 10 ns |
+| SETTLE_SAMPLE | 0x19 | 32 | the cmux input after a selection change, and the sample capacitor | 10 ns |
+| SETTLE_LDAC | 0x1A | 32 | ldac after a code change | 10 ns |
+| SETTLE_BIAS | 0x1B | 8192 | VDRV after ZTRIM | 2.0-4.1 µs |
+| SETTLE_LT | 0x1C | 512 | the unit currents after an lt or FFE change | 100 ns |
+| SETTLE_LEVEL | 0x1D | 256 | the pads after a static level change | 50 ns |
+
+| Time-out (parameter) | Cycles | On expiry |
+|---|---|---|
+| TIMEOUT_ZTRIM | 65536 | zt_timeout, zt 13 |
+| TIMEOUT_BIAS | 65536 | bias_low or bias_high, lt_skip, lt 44 |
+| TIMEOUT_LTRIM | 4194304 | lt_timeout, lt 44 |
+| TIMEOUT_FFE | 262144 | ffe_timeout |
+
+With the default counts a trim takes 0.89 ms (LTRIM is about 13,900 cycles a code). The time-outs are sized for
+those counts. If you raise the settle counts, keep the trim inside its time-out: ZTRIM takes about
+5 × (max(SETTLE_ZT, SETTLE_SAMPLE) + 2 × SETTLE_SAMPLE + 2) cycles, and LTRIM about 64 × (SETTLE_LT + 4 ×
+(SETTLE_LEVEL + 2 + 2 × (SETTLE_SAMPLE + 44 × (SETTLE_LDAC + 2)))) cycles.
+
+## Registers
+
+Addresses not listed read 0. Writes to read-only registers are ignored.
+
+| Addr | Name | Bits | Reset | Access | Meaning |
+|---|---|---|---|---|---|
+| 0x00 | CONTROL | 0 | 0 | rw | PRBS31 (1) or PRBS7 (0), generator and checker |
+| | | 1 | 1 | rw | Gray coding on |
+| | | 2 | 0 | rw | ZT override: ZTRIM is skipped and zt_o = ZT_VALUE |
+| | | 3 | 0 | rw | LT override: LTRIM is skipped and lt_o = LT_VALUE |
+| | | 4 | 0 | w1 | restart the sequence from RESET |
+| | | 5 | 0 | w1 | clear the checker and its counters |
+| 0x01 | FFE | 2:0, 12:8 | 0, 0 | rw | pre, post; used from FFE_LOAD on |
+| 0x02 | ZT_VALUE | 4:0 | 13 | rw | zt under override |
+| 0x03 | LT_VALUE | 5:0 | 44 | rw | lt under override |
+| 0x04 | STATUS | 9:0 | 0 | r, w1c | sticky failure bits (table below) |
+| | | 13 | 0 | r | checker locked |
+| | | 15 | 0 | r | done (DATA) |
+| 0x05 | STATE | 2:0 | 0 | r | state, as state_o |
+| 0x06 | ZT | 4:0, 12:8 | 13, 13 | r | code the search ended at, zt_o in use |
+| 0x07 | LT | 5:0, 13:8 | 0, 44 | r | code LTRIM kept, lt_o in use |
+| 0x08 | RLM | 15:0 | 0 | r | RLM at the kept code, Q1.15 (32768 = 1.0) |
+| 0x09-0x0C | LEVEL0-3 | 15:0 | 0 | r | D0..D3 at the kept code, signed, ldac steps/4 (0.0625 mV nominal) |
+| 0x10 | VDRV_LOW | 10:0 | 900 | rw | window's low edge for VDRV/2, ldac code (0.225 V) |
+| 0x11 | VDRV_HIGH | 10:0 | 1300 | rw | window's high edge, ldac code (0.325 V) |
+| 0x12 | EYE_FLOOR | 15:0 | 120 | rw | mean-eye floor, ldac steps (30 mV) |
+| 0x13 | RLM_MIN | 15:0 | 29491 | rw | RLM floor, Q1.15 (0.90) |
+| 0x18-0x1D | SETTLE_* | 15:0 | see above | rw | settle counts |
+| 0x20, 0x21 | ERRORS | 15:0 | 0 | r | checker's bit errors, low and high half |
+| 0x22, 0x23 | BITS | 15:0 | 0 | r | bits compared, low and high half |
+
+The VDRV window (0.45-0.65 V) catches a dead or runaway regulator. The supply's own limits are judged on
+the transistors by the blocks bench.
+
+| STATUS bit | Name | Set when |
+|---|---|---|
+| 0 | zt_end | ZTRIM ended at code 0 or 31 |
+| 1 | zt_timeout | ZTRIM ran out of time |
+| 2 | bias_low | BIAS_WAIT timed out with VDRV/2 below VDRV_LOW |
+| 3 | bias_high | BIAS_WAIT timed out with VDRV/2 above VDRV_HIGH |
+| 4 | lt_skip | LTRIM skipped after a BIAS_WAIT failure |
+| 5 | lt_end | LTRIM's best code was 0 or 63 |
+| 6 | lt_rlm | its RLM was below RLM_MIN |
+| 7 | lt_eye | its mean eye was below EYE_FLOOR |
+| 8 | lt_timeout | LTRIM ran out of time |
+| 9 | ffe_timeout | FFE_LOAD ran out of time |
+
+## Using it from a host
+
+1. Run both clocks, hold rst_i for a few CK1 cycles and release it. The sequence starts by itself.
+2. Poll STATE or done_o until DATA, then read STATUS. Bits 9:0 all zero mean every trim passed. A set bit
+   tells you which step fell back to its nominal code.
+3. Write the FFE codes at any time. They reach the driver from FFE_LOAD on.
+4. To trim again with other settle counts, limits or overrides, write those registers first and then
+   CONTROL with bit 4 set. Note that CONTROL is written whole, so repeat its other bits.
+5. Read a counter's low half first: the high half is latched in every cycle that the low half's address is on
+   reg_addr_i, so the pair is consistent.
+6. Clear failure bits by writing ones to them. A failure in the same cycle wins over the clear.
+
+The link model reads the trained codes at 0x06 and 0x07, the status at 0x04, the RLM at 0x08 and the levels at
+0x09-0x0C, and writes its FFE choice to 0x01.
+
+## The data path
+
+- **prbs** (CK1): PRBS7 `s[n] = s[n-7] ^ s[n-6]` and PRBS31 `s[n] = s[n-31] ^ s[n-28]`, 32 bits a cycle,
+  word bit 0 oldest (DR-9). Both run side by side, so the select may change at any time. No output
+  inversion. After reset the first PRBS7 word is 00000010000011000010100011110010 (first bit leftmost).
+- **gray** (combinational): symbol n carries bits 2n (MSB) and 2n+1 (LSB), sent as m = b_msb and
+  l = b_msb ^ b_lsb (Gray on) or l = b_lsb (off). Levels L = 2m + l, bits 00 01 11 10 give 0 1 2 3.
+- **ser32** (CK1 to CK2, 32:16): q[j] = m and q[8 + j] = l of symbol j, symbols 0..7 then 8..15. The
+  crossing is a synchronous 2:1 relation: a CK1 toggle copied at every CK2 edge marks the CK2 edge halfway
+  through the CK1 cycle, which loads the word 500 ps after it was launched and 500 ps before it changes. A
+  word launched at CK1 edge k leaves from CK2 edges 2k+1 and 2k+2. The outputs are CK2 flops reset to 0.
 - **chk** (CK1): hunts with the self-synchronising test (each received bit against the XOR of the two
-  received bits that the recurrence names, over this word and the one before; the recurrence holds at every
-  bit position, so any latency and any bit offset lock). LOCK_WORDS = 1 error-free, non-zero word locks it
-  (32 bits tested; a dead line, all zero, never locks). The first word after reset has no word before it:
-  for PRBS7 its bits 7..31 (25) are tested alone, for PRBS31 it cannot lock. Locked, the hunted word seeds
-  a local sequence that runs on by itself, so one wrong bit counts once. LOSS_WORDS = 4 words in a row with
-  more than LOSS_ERRS = 8 wrong bits drop the lock (slip or wrong sequence). Counters (32 bits, saturating)
-  count from the first word after lock.
+  received bits that the recurrence names), so any latency and any bit offset lock. One error-free, non-zero
+  word locks it; a dead line never locks. Locked, the hunted word seeds a local sequence, so one wrong bit
+  counts once. Four words in a row with more than 8 wrong bits drop the lock. The 32-bit counters saturate.
 
 ## lane_io
-Built by `make logic` as build/logic/lane_io.
-- `lane_io gen --cycles N [--prbs 7|31] [--gray 1|0] --stim FILE --levels FILE`: resets the path, then
-  writes N CK2 cycles from the first cycle that carries data (the one pipeline-fill cycle after reset is
-  left out, and the stim file's header says how many were). Stim: one line a CK2 cycle, 16 characters,
-  q[0] first (m0..m7, l0..l7). Levels: one L = 2m + l a line, symbol j of cycle c on line 8c + j (comment
-  lines, '#', not counted). Default PRBS7, Gray on.
-- `lane_io check --levels FILE [--prbs 7|31] [--gray 1|0]`: decodes (Gray: b_msb = L >> 1,
-  b_lsb = (L >> 1) ^ (L & 1)), packs 32 bits a word (bit 0 oldest; a trailing part-word is not fed, and
-  stderr says so) and runs chk one word a CK1 cycle. Stdout is exactly `bit_errors = N`,
-  `bits_compared = N`, `lock_bit = N` (the index of the first compared bit, counted from the first bit of
-  the file). Never locked: stderr says so, `bits_compared = 0`, `bit_errors` = every bit received,
-  `lock_bit = -1`, exit 0. A level that is not 0..3 (blank lines included), an empty file or one of comments
-  only, or a missing file: exit 1, naming file and line.
-- `lane_io selftest`: the known answers of prbs, gray and ser32.
 
-Warm-up for the lane (DR-13): with d symbols of junk before the data, lock comes on the first word whose
-preceding a bits (a = 7 for PRBS7, 31 for PRBS31) are data, so `lock_bit` ≤ 32·(⌈(2d + a)/32⌉ + 1), and
-with d = 0 PRBS7 locks on the first word: `lock_bit` = 32. In the round-trip test, d = 0..15: PRBS7 32, 64
-or 96; PRBS31 64 or 96. Bits are compared in whole words, so 254 compared bits are 256: with PRBS7 the
-decisions must hold at least (lock_bit + 256)/2 symbols, 144 at d = 0 and at most d + 163 in general.
+`make logic` builds build/logic/lane_io, which the lane bench runs.
 
-## Tests (`make test-logic`, about 15 s with the rebuild of the planted-bug copy)
-tb/test_logic.sh, ending `N passed, M failed`:
-- selftest: the PRBS7 and PRBS31 first words typed in, the serial recurrence over 64 (PRBS7) and 4096
-  (PRBS31) words, PRBS7 period 127 with 64 ones, the Gray table, Gray off passing the bits, ser32's order and
-  latency cycle by cycle (CK2 edges 2k+1 and 2k+2 for the word of CK1 edge k) and sym0;
-- round trip gen → check at latencies 0..15 symbols of junk, PRBS7 and PRBS31, Gray on and off (64 cases):
-  0 errors, lock_bit within the bound above (32 at d = 0 for PRBS7), bits_compared = bits fed − lock_bit;
-- planted symbol errors after lock, counted exactly (Gray on: L^2 costs 2 bits, L^1 and L^3 one; Gray off:
-  L^3 costs 2, L^1 and L^2 one): 3 × L^2 → 6, 3 × L^1 → 3, L^1 L^2 L^3 → 4 (on) and 4 (off), 3 × L^3 off
-  → 6, PRBS31 3 × L^2 → 6, three neighbouring L^2 → 6; one in the first word → 0 errors and lock one
-  word later (32 bits fewer compared);
-- no lock (PRBS31 checked as PRBS7, a dead line, random levels): bits_compared 0, bit_errors all bits;
-- DR-9: tests/faults/bit_reversal.patch (a deliberate test bug: prbs's oldest bit at word[31]) applied to a
-  copy under build/logic/dr9 and rebuilt: the make target fails unless the round trip fails (64 of 64 fail);
-- garbled, empty, comment-only and missing level files, bad options: non-zero exit, file and line named;
-- Verilator -Wall lint, Yosys read_slang, Icarus benches tb/chk_tb.sv (every bit offset 0..31, one planted
-  bit counted once, a one-bit slip drops and regains lock, reset clears) and tb/lane_path_tb.sv (two clock
-  processes with coinciding edges; no unknown output after reset; lines read back, decoded and checked by
-  chk with no error).
+- `lane_io gen --cycles N [--prbs 7|31] [--gray 1|0] --stim FILE --levels FILE` resets the path and writes
+  N CK2 cycles from the first that carries data. The stim file has one line a CK2 cycle, 16 characters,
+  q[0] first. The levels file has one L = 2m + l a line, symbol j of cycle c on line 8c + j.
+- `lane_io check --levels FILE [--prbs 7|31] [--gray 1|0]` decodes the levels, packs 32 bits a word and runs
+  chk one word a CK1 cycle. Stdout is exactly `bit_errors = N`, `bits_compared = N` and `lock_bit = N`. A
+  file that never locks reports every bit as an error, 0 compared and lock_bit −1, with exit 0. A level
+  outside 0..3, an empty file or a missing file exits 1, naming the file and line.
+- `lane_io selftest` runs the known answers of prbs, gray and ser32.
 
-Mutation runs (copies under build/, run once and not kept as tests): ser32's halves swapped, its m and l
-lines swapped, a wrong Gray term, chk without its non-zero guard (caught by the dead-line case, which then
-locked with 0 errors in 1952 bits) and chk testing all 32 bits of the first word after reset (caught by the
-PRBS7 latency-0 round trips and the before-lock case) each failed test-logic; ser32 without the reset of its
-output flops failed lane_path_tb's unknown-output check.
+With d symbols of junk before the data, PRBS7 locks on the first word whose 7 preceding bits are data, so
+`lock_bit` ≤ 32·(⌈(2d + 7)/32⌉ + 1), and 32 at d = 0. Bits are compared in whole words.
+
+## The trim plant
+
+model/plant.h and model/plant.cpp answer as the analog does to the calibration outputs, one CK1 cycle at a
+time (`Plant::cycle`). The logic bench and the link model's training both use it. It models R_REF(zt) from
+its table, REXT (a value, open at the current source's 0.7 V, or shorted), the trim current, the cmux sample
+(it leaks nothing), the comparator with an offset before auto-zero (`cmp_offset_raw_v`, which cancels in
+a compare with the sample but not against ldac) and after it (`cmp_offset_v`), ldac, VDRV (0 while ztm is
+high, and a stuck-at case), and the pad voltages of the 16 symbols on the lines. The driver's input current
+for a static level is
+
+I_in = (main − pre − post)·((2m − 1)·I_msb + (2l − 1)·I_lsb(lt)),
+
+positive for level 3, and the pads are read from drv_vp_v and drv_vn_v at I_in (linear between points, held
+beyond the ends). A parameter file's static map must use this I_in.
+
+Every analog step moves from its old value to its new one as a first-order step whose settling time is
+five time constants, and a strobe made before every step in its path has settled counts as early. The
+plant also counts strobes by selection, holds of the sample made too early, strobes with nothing to
+compare, R_REF samples taken with ztm low, and pad reads with FFE on.
+
+The plant reads its keys from a parameter file in the model's format (corner, rref_ohm, rext_ohm, itrim_a,
+unit_msb_a, unit_lsb_a, drv_iin_a, drv_vp_v, drv_vn_v, vdrv_v, cmp_offset_v, ldac_step_v, ldac_offset_v and
+the six settle_*_s keys) and ignores the others. A missing key, a wrong count, a number that does not parse,
+a falling drv_iin_a or a repeated key stops the reader with the file and line. The model's own reader may
+replace this one later. tests/cases/plant_tt.txt and its three siblings are typed from the calibration and
+driver block figures by tb/plant_cases.py. The driver's static map in them is an assumed tanh shape fitted
+to each corner's swing and untrimmed RLM, and the model's extraction will replace them.
+
+## Tests
+
+`make test-logic` (about 15 s) runs tb/test_logic.sh: lane_io's selftest, the gen/check round trip at
+latencies of 0 to 15 symbols for PRBS7 and PRBS31 with Gray on and off, planted symbol errors counted
+exactly, no-lock cases, garbled and missing input, Verilator -Wall lint, Yosys read_slang synthesis with no
+latch and an Icarus -g2012 compile of lane_path and brafi_logic, and the Icarus benches tb/chk_tb.sv and
+tb/lane_path_tb.sv. It ends with `test-logic: N passed, M failed`.
+
+`python3 tb/logic_bench.py` is the logic bench of the sign-off. It builds nothing (run `make logic` first),
+runs the Icarus reset test build/logic/reset_tb.vvp and then build/logic/logic_bench on tests/cases, and
+prints `failures`, `checks` and `reset_unknown` last. It exits non-zero only if something could not run.
+The reset test counts unknown output bits with reset held and a cycle after it falls, and stops with an
+error if it sees no unknown bit before the first edge. The bench (about 20 CPU-s) runs these cases:
+
+| Group | Cases | Expected |
+|---|---|---|
+| plant | known answers of the plant | signs, drive current, a step at one time constant, early strobes counted |
+| reader | missing key, wrong count, garbled number, unequal map, missing file | error naming file and line |
+| normal | tt, ss_hot, ss_cold, ff_cold | zt and lt within one of the plant's ideal and best, no failure bit, levels and RLM as the plant's, no early strobe, loop-back locked with 0 errors and one planted error counted, FFE following its register |
+| bring-up | REXT open, shorted, 2 kohm; VDRV stuck at 0; VDRV 0.70 V | zt_end and zt 13; bias_low or bias_high, lt_skip and lt 44; DATA reached |
+| offset | ±15 mV before auto-zero at rfac 0.8 and 1.2 | zt within one of ideal (DR-3) |
+| mismatch | MSB unit +8 %, −8 %, −29 % | lt within one of the plant's best (DR-5) |
+| settling | plant settling at 1.0 and 1.5 times the logic's counts, settle registers at 1 | no early strobe at 1.0, the plant counts early strobes otherwise |
+| time-out | SETTLE_ZT 65535; both overrides | zt_timeout and zt 13; ZTRIM and LTRIM skipped, override codes |
+
+At ss_hot the plant's best lt is the end code 63 (RLM 0.951 there, 0.843 at lt 44), because the driver's
+levels at ss_hot need more than the trim's +15.3 %. The bench prints this as a listed miss and checks that
+LTRIM fails on the end code and falls back to lt 44.
+
+Two planted bugs are [[fault]] entries of the sign-off, each a patch in tests/faults applied to a copy
+and rebuilt with `make logic`: bit_reversal.patch (DR-9, 18 failures in the logic bench, as the loop-back
+never locks) and ztrim_compare_sense.patch (23 failures).
