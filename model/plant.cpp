@@ -34,7 +34,7 @@ double number(const std::string& path, int line, const std::string& key, const s
 
 }  // namespace
 
-// Read the plant's keys; other keys of the model's file are left to the model
+// read the plant's keys and leave the others to the model
 PlantParams read_plant_params(const std::string& path) {
   std::ifstream in(path);
   if (!in) throw std::runtime_error(path + ": cannot open the parameter file");
@@ -176,7 +176,7 @@ double interpolate(const std::vector<double>& x, const std::vector<double>& y, d
 
 }  // namespace
 
-// A stuck VDRV leaves the afb without supply: both pads sit at VDRV/2
+// A stuck VDRV leaves the afb without supply, so both pads sit at VDRV/2.
 double Plant::pad_p(int level, int lt, int pre, int main, int post) const {
   if (p_.vdrv_stuck) return p_.vdrv_stuck_v / 2;
   return interpolate(p_.drv_iin_a, p_.drv_vp_v, drive_current(level, lt, pre, main, post));
@@ -342,14 +342,14 @@ void Plant::strobe(double t, const LogicOutputs& out) {
   }
   if ((out.cal_sel == 3 || out.cal_sel == 4) && (out.pre != 0 || out.post != 0)) ++counters_.ffe_on_reads;
 
-  // compare with the sample: the offset before auto-zero is in both and cancels
+  // compare with the sample, where the offset before auto-zero cancels
   if (out.cal_sel != 0 && out.cal_ph == 2) {
     if (!input_settled(t) || stored_early_) ++counters_.early_strobes;
     cmp_next_ = input(t) - stored_ + p_.cmp_offset_v > 0;
     return;
   }
 
-  // compare with ldac: the whole offset stays
+  // compare with ldac, offset and all
   if (out.cal_sel != 0 && out.cal_ph == 3) {
     if (!input_settled(t) || !ldac_.settled(t)) ++counters_.early_strobes;
     cmp_next_ = input(t) - ldac_.at(t) + p_.cmp_offset_raw_v + p_.cmp_offset_v > 0;

@@ -238,7 +238,8 @@ module brafi_logic #(
     .best_level_o    (best_level)
   );
 
-  // merge the calibration path; every idle owner holds zero
+  // merge the calibration path
+  // Every idle owner holds its outputs at zero, so an OR merges them without a glitch.
   assign cal_sel_o = zt_sel | bias_sel | lt_sel;
   assign cal_ph_o  = zt_ph | bias_ph | lt_ph;
   assign cmp_ck_o  = zt_ck | bias_ck | lt_ck;

@@ -190,7 +190,7 @@ module ltrim #(
 
       Strobe: state_d = Decide;
 
-      // keep the bit while the pad is above ldac; step through bits, reads, pads and levels
+      // keep the bit while the pad is above ldac, then step on
       Decide: begin
         sar_d = sar_final;
         if (bit_q != LDAC_WIDTH'(1)) begin

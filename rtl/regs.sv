@@ -173,7 +173,8 @@ module regs #(
     end
   end
 
-  // sticky status, cleared by writing ones; a new failure wins over the clear
+  // hold failures until written with ones
+  // A failure in the same cycle as the clear wins, so none is lost.
   always_comb begin
     status_d = status_q;
     if (wr_i && addr_i == AddrStatus) status_d = status_q & ~wdata_i[9:0];

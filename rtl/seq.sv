@@ -143,7 +143,7 @@ module seq #(
         end
       end
 
-      // binary search of zt in ztrim; an end code or a time-out falls back to the nominal code
+      // run the binary search of zt
       Ztrim: begin
         if (zt_done_i) begin
           ztm_d = 1'b0;
@@ -227,7 +227,7 @@ module seq #(
         end
       end
 
-      // every lt code in ltrim; a failure falls back to the nominal code
+      // run LTRIM over every lt code
       Ltrim: begin
         if (lt_done_i) begin
           set_d[LtEnd] = lt_fail_end_i;

@@ -83,7 +83,7 @@ class Bench {
   const std::vector<int>& states() const { return states_; }
   long data_cycle() const { return data_cycle_; }
 
-  // One CK1 cycle: the edge, CK2's edge halfway, then the plant and the loop-back for the next edge
+  // run one CK1 cycle, CK2's mid-cycle edge, then the plant and the loop-back
   void cycle() {
     top_->clk1_i = 1;
     top_->clk2_i = 1;
@@ -334,7 +334,7 @@ void normal_trims(const std::string& folder) {
     Expect expect;
     expect.data = true;
 
-    // An end code as the plant's best is the driver's miss, not the logic's: expect the fallback.
+    // expect the fallback where the plant's best lt is an end code, the driver's miss
     const int best = bench.plant().best_lt();
     if (best == 0 || best == 63) {
       std::printf("listed miss: %s normal: the plant's best lt is the end code %d (RLM %.3f there, %.3f at lt 44), "
@@ -506,7 +506,7 @@ void plant_known_answers(const std::string& folder) {
             std::fabs(plant.drive_current(3, 44, 2, 52, 10) - outer * 40 / 64) < 1e-9,
         format("plant: level 3 drives %.4f mA, and (main - pre - post)/64 of it with FFE", outer * 1e3));
 
-  // settle a 1 V ldac step: 63.2 % at one time constant, and early before five
+  // strobe 10 ns and 50 ns after a 50 ns ldac step
   model::LogicOutputs out;
   out.cal_sel = 5;
   out.cal_ph = 3;
@@ -524,7 +524,7 @@ void plant_known_answers(const std::string& folder) {
   plant.cycle(out);
   check(plant.counters().early_strobes == 1, "plant: a strobe 50 ns after the step does not");
 
-  // compare VDRV/2 with a moving ldac: above at one time constant, below when settled
+  // compare VDRV/2 with a rising ldac at one time constant and settled
   params.ldac_step_v = 1e-3;
   params.ldac_offset_v = 0;
   params.settle_ldac_s = 50e-9;
