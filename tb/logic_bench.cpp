@@ -25,7 +25,8 @@ namespace {
 
 // register addresses
 constexpr int kCtrl = 0x00, kFfe = 0x01, kZtOverride = 0x02, kLtOverride = 0x03, kStatus = 0x04,
-              kState = 0x05, kZt = 0x06, kLt = 0x07, kRlm = 0x08, kLevel0 = 0x09, kSettleZt = 0x18,
+              kState = 0x05, kZt = 0x06, kLt = 0x07, kRlm = 0x08, kLevel0 = 0x09, kEyeFloor = 0x12,
+              kRlmMin = 0x13, kSettleZt = 0x18,
               kErrorsLow = 0x20, kErrorsHigh = 0x21, kBitsLow = 0x22, kBitsHigh = 0x23;
 
 // status bits
@@ -312,6 +313,21 @@ void judge(const std::string& name, Bench& bench, const Expect& expect) {
   const uint32_t errors_after = bench.read32(kErrorsLow, kErrorsHigh);
   check(errors_after == 1, name + format(": one flipped bit counts %u error", errors_after));
 
+  // clear the counters, then run PRBS31 and clear again once the old sequence has left the loop
+  bench.write(kCtrl, 0x22);
+  for (int i = 0; i < 4; ++i) bench.cycle();
+  const uint32_t cleared = bench.read32(kErrorsLow, kErrorsHigh);
+  bench.write(kCtrl, 0x03);
+  for (int i = 0; i < 20; ++i) bench.cycle();
+  bench.write(kCtrl, 0x23);
+  for (int i = 0; i < 300; ++i) bench.cycle();
+  const int locked31 = bench.read(kStatus) & kLock;
+  const uint32_t errors31 = bench.read32(kErrorsLow, kErrorsHigh), bits31 = bench.read32(kBitsLow, kBitsHigh);
+  check(cleared == 0 && locked31 && errors31 == 0 && bits31 >= 200 * 32,
+        name + format(": counters cleared to %u, PRBS31 loop-back %s with %u errors in %u bits", cleared,
+                      locked31 ? "locked" : "not locked", errors31, bits31));
+  bench.write(kCtrl, 0x02);
+
   // write the FFE codes in DATA
   bench.write(kFfe, (10 << 8) | 2);
   bench.cycle();
@@ -366,6 +382,11 @@ void bring_up_failures(const std::string& folder) {
     expect.zt_found = c.found;
     expect.data = true;
     judge(c.name, bench, expect);
+
+    // clear the sticky bit by writing it
+    bench.write(kStatus, kZtEnd);
+    const int status = bench.read(kStatus);
+    check((status & kFailures) == 0, std::string(c.name) + format(": zt_end cleared by writing 1 (status %04x)", status));
   }
 
   auto params = load(folder, "tt");
@@ -389,6 +410,43 @@ void bring_up_failures(const std::string& folder) {
   expect.failures = kBiasHigh | kLtSkip;
   expect.data = false;
   judge("VDRV at 0.70 V", high, expect);
+}
+
+// LTRIM's own failures on a live driver: a weak one, and limits the host raised
+void level_trim_failures(const std::string& folder) {
+  {
+    auto params = load(folder, "tt");
+    const double middle = params.vdrv_v / 2;
+    for (double& v : params.drv_vp_v) v = middle + (v - middle) / 10;
+    for (double& v : params.drv_vn_v) v = middle + (v - middle) / 10;
+    Bench bench(params);
+    bench.reset();
+    Expect expect;
+    expect.failures = kLtEye;
+    expect.lt = kNominalLt;
+    std::printf("logic_bench: weak driver: mean eye %.1f mV at the best lt\n", bench.plant().mean_eye(bench.plant().best_lt()) * 1e3);
+    judge("driver swing / 10", bench, expect);
+  }
+  {
+    Bench bench(load(folder, "tt"));
+    bench.reset();
+    bench.write(kRlmMin, 32767);
+    bench.restart(0x02);
+    Expect expect;
+    expect.failures = kLtRlm;
+    expect.lt = kNominalLt;
+    judge("RLM floor 0.99997", bench, expect);
+  }
+  {
+    Bench bench(load(folder, "tt"));
+    bench.reset();
+    bench.write(kEyeFloor, 600);
+    bench.restart(0x02);
+    Expect expect;
+    expect.failures = kLtEye;
+    expect.lt = kNominalLt;
+    judge("eye floor 150 mV", bench, expect);
+  }
 }
 
 void comparator_offset(const std::string& folder) {
@@ -470,6 +528,18 @@ void time_out_and_override(const std::string& folder) {
     expect.zt = kNominalZt;
     expect.data = true;
     judge("ZTRIM time-out", bench, expect);
+  }
+
+  // write FFE codes before a restart: the trims still read with FFE off
+  {
+    Bench bench(load(folder, "tt"));
+    bench.reset();
+    bench.write(kFfe, (10 << 8) | 2);
+    bench.restart(0x02);
+    Expect expect;
+    judge("FFE written before a restart", bench, expect);
+    check(bench.top().pre_o == 2 && bench.top().post_o == 10 && bench.top().main_o == 52,
+          "FFE written before a restart: FFE codes in use in DATA");
   }
 
   // hold both codes by override
@@ -641,7 +711,8 @@ int main(int argc, char** argv) {
   try {
     const std::vector<std::pair<std::string, std::function<void(const std::string&)>>> all = {
         {"plant", plant_known_answers}, {"reader", reader_errors},       {"normal", normal_trims},
-        {"bring-up", bring_up_failures}, {"offset", comparator_offset}, {"mismatch", level_mismatch},
+        {"bring-up", bring_up_failures}, {"ltrim", level_trim_failures},  {"offset", comparator_offset},
+        {"mismatch", level_mismatch},
         {"settling", settling},          {"time-out", time_out_and_override}};
     for (const auto& [group, run] : all) {
       if (!wanted(group)) continue;
