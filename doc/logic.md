@@ -156,6 +156,8 @@ the transistors by the blocks bench.
 5. Read a counter's low half first: the high half is latched in every cycle that the low half's address is on
    reg_addr_i, so the pair is consistent.
 6. Clear failure bits by writing ones to them. A failure in the same cycle wins over the clear.
+7. After a change of the PRBS select, wait a few cycles and clear the counters (CONTROL bit 5). The
+   checker counts the old sequence's words as errors until it loses lock and hunts again.
 
 The link model reads the trained codes at 0x06 and 0x07, the status at 0x04, the RLM at 0x08 and the levels at
 0x09-0x0C, and writes its FFE choice to 0x01.
@@ -232,23 +234,32 @@ tb/lane_path_tb.sv. It ends with `test-logic: N passed, M failed`.
 runs the Icarus reset test build/logic/reset_tb.vvp and then build/logic/logic_bench on tests/cases, and
 prints `failures`, `checks` and `reset_unknown` last. It exits non-zero only if something could not run.
 The reset test counts unknown output bits with reset held and a cycle after it falls, and stops with an
-error if it sees no unknown bit before the first edge. The bench (about 20 CPU-s) runs these cases:
+error if it sees no unknown bit before the first edge. The bench (about 23 CPU-s) runs these cases:
 
 | Group | Cases | Expected |
 |---|---|---|
 | plant | known answers of the plant | signs, drive current, a step at one time constant, early strobes counted |
 | reader | missing key, wrong count, garbled number, unequal map, missing file | error naming file and line |
-| normal | tt, ss_hot, ss_cold, ff_cold | zt and lt within one of the plant's ideal and best, no failure bit, levels and RLM as the plant's, no early strobe, loop-back locked with 0 errors and one planted error counted, FFE following its register |
-| bring-up | REXT open, shorted, 2 kohm; VDRV stuck at 0; VDRV 0.70 V | zt_end and zt 13; bias_low or bias_high, lt_skip and lt 44; DATA reached |
+| normal | tt, ss_hot, ss_cold, ff_cold | zt and lt within one of the plant's ideal and best, no failure bit, levels and RLM as the plant's, no early strobe, loop-back locked with 0 errors (PRBS7 and PRBS31) and one planted error counted, counters cleared, FFE following its register |
+| bring-up | REXT open, shorted, 2 kohm; VDRV stuck at 0; VDRV 0.70 V | zt_end and zt 13, cleared by writing 1; bias_low or bias_high, lt_skip and lt 44; DATA reached |
+| ltrim | driver swing divided by 10; RLM_MIN 32767; EYE_FLOOR 600 | lt_eye, lt_rlm, lt_eye, each with lt 44 |
 | offset | ±15 mV before auto-zero at rfac 0.8 and 1.2 | zt within one of ideal (DR-3) |
 | mismatch | MSB unit +8 %, −8 %, −29 % | lt within one of the plant's best (DR-5) |
 | settling | plant settling at 1.0 and 1.5 times the logic's counts, settle registers at 1 | no early strobe at 1.0, the plant counts early strobes otherwise |
-| time-out | SETTLE_ZT 65535; both overrides | zt_timeout and zt 13; ZTRIM and LTRIM skipped, override codes |
+| time-out | SETTLE_ZT 65535; FFE written before a restart; both overrides | zt_timeout and zt 13; trims read with FFE off; ZTRIM and LTRIM skipped, override codes |
 
 At ss_hot the plant's best lt is the end code 63 (RLM 0.951 there, 0.843 at lt 44), because the driver's
 levels at ss_hot need more than the trim's +15.3 %. The bench prints this as a listed miss and checks that
 LTRIM fails on the end code and falls back to lt 44.
 
 Two planted bugs are [[fault]] entries of the sign-off, each a patch in tests/faults applied to a copy
-and rebuilt with `make logic`: bit_reversal.patch (DR-9, 18 failures in the logic bench, as the loop-back
-never locks) and ztrim_compare_sense.patch (23 failures).
+and rebuilt with `make logic`: bit_reversal.patch (DR-9, 27 failures in the logic bench, as the loop-back
+never locks) and ztrim_compare_sense.patch (27 failures).
+
+Mutation runs on copies under build/ (run once, not kept as tests) each raised the bench's failures: ltrim
+keeping the worst RLM, reading padn first, or never failing on an end code or the eye floor; ztrim reading
+cmp_i in the strobe cycle, never failing on an end code, or holding the sample after 2 cycles; seq passing
+the VDRV window on either edge, skipping the SETTLE_BIAS wait, running LTRIM after a BIAS_WAIT failure or
+not falling back after an LTRIM failure; FFE not held off before FFE_LOAD; STATUS not cleared by writing
+ones. ltrim without the 2 cycles of line latency passed, because the selection and ldac waits after a level
+change already cover ser32's pipeline.
