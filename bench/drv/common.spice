@@ -16,9 +16,10 @@ Iref 0 iref 100u
 Riref iref 0 100k
 Ciref iref 0 1p
 Nicgm icgm icgm 0 0 nmos_lvt l=20n nfin=4 nf=16
+Nitrim itrim itrim 0 0 nmos_lvt l=20n nfin=4 nf=16
 Xdrv vdd 0 vdrv vgn vgp iref icgm mpre mpreb mmain mmainb mpost mpostb lpre lpreb lmain lmainb lpost lpostb
 + pre0 pre1 pre2 main0 main1 main2 main3 main4 main5 main6 post0 post1 post2 post3 post4
-+ lt0 lt1 lt2 lt3 lt4 lt5 padp padn tx_drv
++ lt0 lt1 lt2 lt3 lt4 lt5 padp padn itrim tx_drv
 Xpadp padp pad
 Xpadn padn pad
 Rtp padp ctr 50
