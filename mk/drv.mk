@@ -1,26 +1,42 @@
-# The driver: afb, ptap, pbias (spice/), the level tx_drv, the gm/ID tables and the driver's block benches.
-#   make tables-gmid   doc/tables/gmid_lvt.csv from ngspice sweeps of nmos_lvt/pmos_lvt at the four corners
-#   make test-drv      the block benches at tt (bench/drv/run.py): VDRV, levels, Zout, DR-7 tap currents, DR-8
-#                      FFE peak, return loss; then the levels (swing, Zout) at ss_hot and ss_cold. Fails on a
-#                      failed analysis, a missing figure or a failed DR test; DR-7 2 % is printed as a listed miss and does not fail it
-#   make sweep-drv     the same at ss_hot, ss_cold and ff_cold (results in $(B)/work/drv/<corner>/figures.txt)
-.PHONY: tables-gmid test-drv sweep-drv
+# Driver: afb, ptap, pbias, cgm (spice/), the level tx_drv, gm/ID tables and block benches
+
+.PHONY: tables-gmid test-drv sweep-drv sweep-cross-drv
 DRV_RUN := $(B)/work/drv
+PDK_ROOT ?= /opt/pdk
 
 tables-gmid:
 	@mkdir -p $(DRV_RUN)/tables
 	python3 bench/tables/gmid.py $(DRV_RUN)/tables doc/tables/gmid_lvt.csv
 
+# Run tt in full and the trimmed levels at both slow corners.
 test-drv: meas
 	@mkdir -p $(DRV_RUN)/test $(DRV_RUN)/test_ss_hot $(DRV_RUN)/test_ss_cold
-	python3 bench/drv/run.py ss_hot $(DRV_RUN)/test_ss_hot levels | tee $(DRV_RUN)/test_ss_hot/figures.txt
-	python3 bench/drv/run.py ss_cold $(DRV_RUN)/test_ss_cold levels | tee $(DRV_RUN)/test_ss_cold/figures.txt
+	python3 bench/drv/run.py ss_hot $(DRV_RUN)/test_ss_hot trim | tee $(DRV_RUN)/test_ss_hot/figures.txt
+	python3 bench/drv/run.py ss_cold $(DRV_RUN)/test_ss_cold trim | tee $(DRV_RUN)/test_ss_cold/figures.txt
 	python3 bench/drv/run.py tt $(DRV_RUN)/test | tee $(DRV_RUN)/test/figures.txt
 
+# Run every deck at the four corners, return loss at every code at the slow ones.
 sweep-drv: meas
-	@for c in ss_hot ss_cold ff_cold; do mkdir -p $(DRV_RUN)/$$c; \
+	@for c in tt ss_hot ss_cold ff_cold; do mkdir -p $(DRV_RUN)/$$c; \
 	  if python3 bench/drv/run.py $$c $(DRV_RUN)/$$c > $(DRV_RUN)/$$c/figures.txt 2>&1; then rc=0; else rc=$$?; fi; \
 	  echo "sweep-drv $$c: exit $$rc ($(DRV_RUN)/$$c/figures.txt)"; done
+
+# Run the trimmed levels at the four crossed corners, each from a hand-written header.
+CROSS := ss_735_cold ff_665_hot ss_hot_r08c09 ff_cold_r12c11
+cross_ss_735_cold    := SS -20 0.735 0.8 1.1
+cross_ff_665_hot     := FF 105 0.665 0.8 0.9
+cross_ss_hot_r08c09  := SS 105 0.665 0.8 0.9
+cross_ff_cold_r12c11 := FF -20 0.735 1.2 1.1
+
+sweep-cross-drv: meas
+	@for x in $(CROSS); do mkdir -p $(DRV_RUN)/cross/$$x; done
+	@$(foreach x,$(CROSS),set -- $(cross_$(x)); \
+	  printf '* %s\n.include %s/asap7/models/ngspice/7nm_%s.pm\n.option seed=1\n.temp %s\n.param vdd=%s\n.param rfac=%s\n.param cfac=%s\n.param wfac=1.0\n' \
+	    $(x) $(PDK_ROOT) $$1 $$2 $$3 $$4 $$5 > $(DRV_RUN)/cross/$(x)/cross_header.spice;)
+	@for x in $(CROSS); do \
+	  if python3 bench/drv/run.py $$x $(DRV_RUN)/cross/$$x --header $(DRV_RUN)/cross/$$x/cross_header.spice trim \
+	    > $(DRV_RUN)/cross/$$x/figures.txt 2>&1; then rc=0; else rc=$$?; fi; \
+	  echo "sweep-cross-drv $$x: exit $$rc ($(DRV_RUN)/cross/$$x/figures.txt)"; done
 
 TESTS += test-drv
 SWEEPS += sweep-drv

@@ -21,6 +21,4 @@ Cw_in  in  vss {5f*cfac*wfac}
 Cw_sn  sn  vss {0.15f*cfac*wfac}
 Cw_sp  sp  vss {0.15f*cfac*wfac}
 Cw_out out vss {5f*cfac*wfac}
-Cw_vgn vgn vss {0.15f*cfac*wfac}
-Cw_vgp vgp vss {0.15f*cfac*wfac}
 .ends afb

@@ -1,14 +1,11 @@
 #!/usr/bin/env python3
-"""Run the driver's block benches (bench/drv/*.sp) at one corner and print their figures.
+"""Driver block benches at one corner
 
-    python3 bench/drv/run.py CORNER DIR [vdrv|levels|taps|rl ...]      (default: all four)
+    python3 bench/drv/run.py CORNER DIR [--header FILE] [vdrv|levels|taps|rl|trim|rlcodes ...]
 
-DIR gets the corner header, the cells and .spiceinit (bench/corner.py), spice/tx_drv.sp, bench/pad.sp and the
-decks. vdrv.sp runs first: it writes vdrv.spice, the bench supply standing for tx_cal. Each deck prints
-'name = value' lines; every figure a deck owes must be there and be a number, and a deck that reports a
-failed analysis point or a failed DR test (a figure named *_fail equal to 1) fails the run. rl.sp writes one
-impedance sweep a level, measured by meas's `rl` tool (build/meas/rl). Exit status 0 only if all ran and
-passed; the figures are printed either way. Orchestration only: every figure comes from ngspice or from rl.
+With no deck named, every deck runs, rlcodes only at the slow corners. --header replaces the corner's
+header with a hand-written one of the same form (crossed corners). A missing figure, a failed analysis point
+or a crashed deck fails the run; a missed goal prints as a listed miss and fails nothing.
 """
 import os
 import re
@@ -25,9 +22,25 @@ OWED = {
                "failed_points"],
     "taps": ["dr7_src_worst_pct", "dr7_sink_worst_pct", "dr7_in_worst_pct", "dr7_worst_pct", "dr7_fail"],
     "rl": ["rl_sweeps"],
+    "trim": ["zt_trim", "rref_trim_ohm", "vdrv_trim", "vgn_trim", "swing_trim_vppd", "zout_trim_min_ohm",
+             "zout_trim_max_ohm", "lt_best", "rlm_trim", "ztrim_failed_points"],
+    "rlcodes": ["rl_codes"],
 }
-# Test cases that fail and stay in as listed misses: printed, never failing the run (signoff/pending lists
-# each with its figure).
+SLOW = ("ss_hot", "ss_cold")
+
+# Goals of the driver, checked on the figures: (figure, test, limit, text). A miss is printed, never fatal.
+GOALS = [
+    ("dr7_worst_pct", "max", 2.0, "DR-7, tap currents within 2 % of their held value"),
+    ("swing_trim_vppd", "min", 0.42, "outer swing at least 0.42 Vppd FFE off after trim (slow corners)"),
+    ("zout_trim_min_ohm", "min", 44.0, "Zout of every level and side at least 44 ohm after trim"),
+    ("zout_trim_max_ohm", "max", 56.0, "Zout of every level and side at most 56 ohm after trim"),
+    ("rlm_trim", "min", 0.95, "RLM at least 0.95 at the best level-trim code"),
+    ("rl_db_codes", "min", 8.0, "return loss at least 8 dB at every R_REF code (slow corners)"),
+    ("vdrv_trim", "min", 0.52, "VDRV at least 0.52 V after trim (ss)"),
+    ("vdrv_trim", "max", 0.60, "VDRV at most 0.60 V after trim (ss)"),
+    ("rf_c_afb_s", "max", 10e-12, "DR-4, R_F x C of the afb at drvin at most 10 ps"),
+]
+SLOW_ONLY = {"swing_trim_vppd", "rl_db_codes", "vdrv_trim"}
 LISTED_MISSES = {"dr7_fail": "DR-7, tap currents within 2 % at the four levels and the FFE peak (pending: dr7-tap-currents)"}
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -66,18 +79,35 @@ def run_deck(name, d):
     return out
 
 
+def rl_of(tool, sweep):
+    p = subprocess.run([tool, "--sweep", sweep], capture_output=True, text=True)
+    g = figures(p.stdout).get("rl_db")
+    if p.returncode or g is None:
+        fail(f"rl on {sweep} failed: {p.stderr.strip()}")
+    return float(g)
+
+
 def main():
-    if len(sys.argv) < 3:
-        fail("usage: run.py CORNER DIR [vdrv|levels|taps|rl ...]")
-    corner, d = sys.argv[1], os.path.abspath(sys.argv[2])
-    benches = sys.argv[3:] or ["vdrv", "levels", "taps", "rl"]
+    args = sys.argv[1:]
+    header = None
+    if "--header" in args:
+        i = args.index("--header")
+        header = os.path.abspath(args[i + 1])
+        del args[i:i + 2]
+    if len(args) < 2:
+        fail("usage: run.py CORNER DIR [--header FILE] [vdrv|levels|taps|rl|trim|rlcodes ...]")
+    corner, d = args[0], os.path.abspath(args[1])
+    benches = args[2:] or ["vdrv", "levels", "taps", "rl", "trim"] + (["rlcodes"] if corner in SLOW else [])
     for b in benches:
         if b not in OWED:
             fail(f"no bench '{b}' (vdrv, levels, taps, rl)")
     os.makedirs(d, exist_ok=True)
-    r = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "corner.py"), corner, d])
+    # A crossed corner takes tt's cells and .spiceinit, then its own header.
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "corner.py"), "tt" if header else corner, d])
     if r.returncode:
         fail(f"corner.py failed for corner {corner}")
+    if header:
+        shutil.copy(header, os.path.join(d, "header.spice"))
     shutil.copy(os.path.join(ROOT, "spice", "tx_drv.sp"), d)
     shutil.copy(os.path.join(ROOT, "bench", "pad.sp"), d)
     for f in os.listdir(HERE):
@@ -87,25 +117,26 @@ def main():
     figs = {}
     if "vdrv" not in benches or benches[0] != "vdrv":
         benches = ["vdrv"] + [b for b in benches if b != "vdrv"]
+    rl_tool = os.path.join(ROOT, "build", "meas", "rl")
     for b in benches:
+        print(f"run.py: {corner}: {b}.sp", flush=True)
         f = run_deck(b, d)
         figs.update(f)
+        if b in ("rl", "rlcodes") and not os.access(rl_tool, os.X_OK):
+            fail(f"{rl_tool} is not built (make meas)")
         if b == "rl":
-            rl_tool = os.path.join(ROOT, "build", "meas", "rl")
-            if not os.access(rl_tool, os.X_OK):
-                fail(f"{rl_tool} is not built (make meas)")
-            worst = None
             for k in range(int(f["rl_sweeps"])):
-                sweep = os.path.join(d, f"rl_L{k}")
-                p = subprocess.run([rl_tool, "--sweep", sweep], capture_output=True, text=True)
-                g = figures(p.stdout).get("rl_db")
-                if p.returncode or g is None:
-                    fail(f"rl on {sweep} failed: {p.stderr.strip()}")
-                figs[f"rl_db_L{k}"] = float(g)
-                worst = float(g) if worst is None else min(worst, float(g))
-            figs["rl_db"] = worst
+                figs[f"rl_db_L{k}"] = rl_of(rl_tool, os.path.join(d, f"rl_L{k}"))
+            figs["rl_db"] = min(figs[f"rl_db_L{k}"] for k in range(int(f["rl_sweeps"])))
+        if b == "rlcodes":
+            for k in range(int(f["rl_codes"])):
+                outer = rl_of(rl_tool, os.path.join(d, f"rl_outer{k}"))
+                inner = rl_of(rl_tool, os.path.join(d, f"rl_inner{k}"))
+                figs[f"rl_db_code{k}"] = min(outer, inner)
+                print(f"  rlcodes: code {k}: outer {outer:.2f} dB, inner {inner:.2f} dB")
+            figs["rl_db_codes"] = min(figs[f"rl_db_code{k}"] for k in range(int(f["rl_codes"])))
         for k, v in f.items():
-            if (k.endswith("_fail") or k == "failed_points") and v != 0:
+            if (k.endswith("_fail") or k.endswith("failed_points")) and v != 0:
                 if k in LISTED_MISSES:
                     sys.stderr.write(f"listed miss: {LISTED_MISSES[k]}: {k} = {v:g}\n")
                 else:
@@ -113,6 +144,12 @@ def main():
     print(f"corner = {corner}")
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
+    for name, test, limit, text in GOALS:
+        if name not in figs or (name in SLOW_ONLY and corner not in SLOW):
+            continue
+        v = figs[name]
+        if (test == "min" and v < limit) or (test == "max" and v > limit):
+            print(f"listed miss: {text}: {name} = {v:.4g} at {corner}")
     if bad:
         fail("failed: " + "; ".join(bad))
 

@@ -1,0 +1,285 @@
+* Driver after trim: tx_drv with cgm and vreg, ztrim by the itrim path, then levels, Zout and return loss
+.include header.spice
+.include cells.spice
+.include tx_drv.sp
+.include pad.sp
+
+.include trimbench.spice
+
+.options klu
+.control
+option rshunt=1e12
+compose cm values 0 0 1 1
+compose cl values 0 1 0 1
+compose rz values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose vdz values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose vod values 0 0 0 0
+compose zp values 0 0 0 0
+compose zn values 0 0 0 0
+compose zt values 0 0 0 0
+compose sc values 0 0 0 0 0 0 0
+compose vv values 0 0
+* every scalar the loops fill lives in the constant plot, made before the first analysis
+let k = 0
+let j = 0
+let nfail = 0
+let zbest = 0
+let a = 0
+let b = 0
+let b0 = 0
+let b1 = 0
+let b2 = 0
+let b3 = 0
+let b4 = 0
+let b5 = 0
+let t1 = 0
+let t2 = 0
+let t3 = 0
+let det = 0
+let lo = 0
+let hi = 31
+let rtrim = 0
+let lc = 0
+let lbest = 44
+let rlm_best = 0
+let rlm_at = 0
+let ea = 0
+let eb = 0
+let ec = 0
+let l44 = 0
+let lslope = 0
+compose lv values 0 0 0 0
+compose lta values 24 60
+compose gap values 0 0 0 0 0 0
+let vdrv_trim = 0
+let vgn_trim = 0
+let swing_trim_vppd = 0
+let zout_trim_min_ohm = 0
+let zout_trim_max_ohm = 0
+let zs = vector(8)
+op
+let vv[0] = v(vdd)
+
+* ztrim with ztm high and the trim current in rref: binary search for the last code at or below 1 kohm
+* (REXT), then the nearer of it and the next code
+let lo = 0
+let hi = 31
+let k = 0
+while k < 7
+  if k < 5
+    let lc = floor((lo + hi + 1)/2)
+  end
+  if k = 5
+    let lc = lo
+  end
+  if k = 6
+    let lc = lo + 1
+  end
+  if lc > 31
+    let lc = 31
+  end
+  let b0 = vv[0]*(lc - 2*floor(lc/2))
+  let b1 = vv[0]*(floor(lc/2) - 2*floor(lc/4))
+  let b2 = vv[0]*(floor(lc/4) - 2*floor(lc/8))
+  let b3 = vv[0]*(floor(lc/8) - 2*floor(lc/16))
+  let b4 = vv[0]*(floor(lc/16) - 2*floor(lc/32))
+  alter vzt0 dc = $&b0
+  alter vzt1 dc = $&b1
+  alter vzt2 dc = $&b2
+  alter vzt3 dc = $&b3
+  alter vzt4 dc = $&b4
+  op
+  if length(v(rref)) < 1
+    let nfail = nfail + 1
+  end
+  let rz[lc] = v(rref)/i(vtr)
+  if k < 5
+    if rz[lc] > 1000
+      let hi = lc - 1
+    else
+      let lo = lc
+    end
+  end
+  let k = k + 1
+end
+let zbest = lo
+if lo < 31
+  if abs(rz[lo + 1] - 1000) < abs(rz[lo] - 1000)
+    let zbest = lo + 1
+  end
+end
+let rtrim = rz[zbest]
+echo "rref: trimmed code $&zbest at $&rtrim ohm"
+
+* close the loop
+alter vztm dc = 0
+alter rtr r = 1e12
+alter rtd r = 1m
+let k = zbest
+let b0 = vv[0]*(k - 2*floor(k/2))
+let b1 = vv[0]*(floor(k/2) - 2*floor(k/4))
+let b2 = vv[0]*(floor(k/4) - 2*floor(k/8))
+let b3 = vv[0]*(floor(k/8) - 2*floor(k/16))
+let b4 = vv[0]*(floor(k/16) - 2*floor(k/32))
+alter vzt0 dc = $&b0
+alter vzt1 dc = $&b1
+alter vzt2 dc = $&b2
+alter vzt3 dc = $&b3
+alter vzt4 dc = $&b4
+op
+let vdrv_trim = v(vdrv)
+let vgn_trim = v(vgn)
+
+* levels and Zout per side at the trimmed code
+let j = 0
+while j < 4
+  let a = cm[j]*vv[0]
+  let b = vv[0] - a
+  alter vmmain dc = $&a
+  alter vmmainb dc = $&b
+  let a = cl[j]*vv[0]
+  let b = vv[0] - a
+  alter vlmain dc = $&a
+  alter vlmainb dc = $&b
+  alter izn dc = 0
+  dc izp 0 10u 10u
+  if length(v(padp)) < 2
+    let nfail = nfail + 1
+  end
+  let zt[0] = (v(padp)[1]-v(padp)[0])/10u
+  let zt[1] = (v(padn)[1]-v(padn)[0])/10u
+  let vod[j] = v(padp)[0]-v(padn)[0]
+  alter izp dc = 0
+  dc izn 0 10u 10u
+  if length(v(padp)) < 2
+    let nfail = nfail + 1
+  end
+  let zt[2] = (v(padp)[1]-v(padp)[0])/10u
+  let zt[3] = (v(padn)[1]-v(padn)[0])/10u
+  let det = zt[0]*zt[3] - zt[2]*zt[1]
+  let zp[j] = 1/(zt[3]/det - 0.01)
+  let zn[j] = 1/(zt[0]/det - 0.01)
+  let t1 = vod[j]
+  let t2 = zp[j]
+  let t3 = zn[j]
+  echo "level $&j: vod $&t1 V, zout_p $&t2 ohm, zout_n $&t3 ohm"
+  let j = j + 1
+end
+let swing_trim_vppd = vod[3] - vod[0]
+let j = 0
+while j < 4
+  let zs[j] = zp[j]
+  let zs[j+4] = zn[j]
+  let j = j + 1
+end
+let zout_trim_min_ohm = vecmin(zs)
+let zout_trim_max_ohm = vecmax(zs)
+
+* level trim: the inner eye against the outer ones at two codes, then the best code near the crossing
+let j = 0
+while j < 2
+  let lc = lta[j]
+  let b0 = vv[0]*(lc - 2*floor(lc/2))
+  let b1 = vv[0]*(floor(lc/2) - 2*floor(lc/4))
+  let b2 = vv[0]*(floor(lc/4) - 2*floor(lc/8))
+  let b3 = vv[0]*(floor(lc/8) - 2*floor(lc/16))
+  let b4 = vv[0]*(floor(lc/16) - 2*floor(lc/32))
+  let b5 = vv[0]*(floor(lc/32) - 2*floor(lc/64))
+  alter vlt0 dc = $&b0
+  alter vlt1 dc = $&b1
+  alter vlt2 dc = $&b2
+  alter vlt3 dc = $&b3
+  alter vlt4 dc = $&b4
+  alter vlt5 dc = $&b5
+  let k = 0
+  while k < 4
+    let a = cm[k]*vv[0]
+    let b = vv[0] - a
+    alter vmmain dc = $&a
+    alter vmmainb dc = $&b
+    let a = cl[k]*vv[0]
+    let b = vv[0] - a
+    alter vlmain dc = $&a
+    alter vlmainb dc = $&b
+    op
+    if length(v(padp)) < 1
+      let nfail = nfail + 1
+    end
+    let lv[k] = v(padp) - v(padn)
+    let k = k + 1
+  end
+  let ea = lv[1] - lv[0]
+  let eb = lv[2] - lv[1]
+  let ec = lv[3] - lv[2]
+  let gap[j] = eb - (ea + ec)/2
+  let j = j + 1
+end
+let lslope = (gap[1] - gap[0])/(lta[1] - lta[0])
+let l44 = floor(lta[0] - gap[0]/lslope + 0.5)
+if l44 < 2
+  let l44 = 2
+end
+if l44 > 61
+  let l44 = 61
+end
+let lc = l44 - 2
+while lc < l44 + 3
+  let b0 = vv[0]*(lc - 2*floor(lc/2))
+  let b1 = vv[0]*(floor(lc/2) - 2*floor(lc/4))
+  let b2 = vv[0]*(floor(lc/4) - 2*floor(lc/8))
+  let b3 = vv[0]*(floor(lc/8) - 2*floor(lc/16))
+  let b4 = vv[0]*(floor(lc/16) - 2*floor(lc/32))
+  let b5 = vv[0]*(floor(lc/32) - 2*floor(lc/64))
+  alter vlt0 dc = $&b0
+  alter vlt1 dc = $&b1
+  alter vlt2 dc = $&b2
+  alter vlt3 dc = $&b3
+  alter vlt4 dc = $&b4
+  alter vlt5 dc = $&b5
+  let k = 0
+  while k < 4
+    let a = cm[k]*vv[0]
+    let b = vv[0] - a
+    alter vmmain dc = $&a
+    alter vmmainb dc = $&b
+    let a = cl[k]*vv[0]
+    let b = vv[0] - a
+    alter vlmain dc = $&a
+    alter vlmainb dc = $&b
+    op
+    if length(v(padp)) < 1
+      let nfail = nfail + 1
+    end
+    let lv[k] = v(padp) - v(padn)
+    let k = k + 1
+  end
+  let ea = lv[1] - lv[0]
+  let eb = lv[2] - lv[1]
+  let ec = lv[3] - lv[2]
+  let rlm_at = ea
+  if eb < rlm_at
+    let rlm_at = eb
+  end
+  if ec < rlm_at
+    let rlm_at = ec
+  end
+  let rlm_at = rlm_at/((ea + eb + ec)/3)
+  echo "lt $&lc: rlm $&rlm_at"
+  if rlm_at > rlm_best
+    let rlm_best = rlm_at
+    let lbest = lc
+  end
+  let lc = lc + 1
+end
+echo "lt_best = $&lbest"
+echo "rlm_trim = $&rlm_best"
+echo "zt_trim = $&zbest"
+echo "rref_trim_ohm = $&rtrim"
+echo "vdrv_trim = $&vdrv_trim"
+echo "vgn_trim = $&vgn_trim"
+echo "swing_trim_vppd = $&swing_trim_vppd"
+echo "zout_trim_min_ohm = $&zout_trim_min_ohm"
+echo "zout_trim_max_ohm = $&zout_trim_max_ohm"
+echo "ztrim_failed_points = $&nfail"
+.endc
+.end
