@@ -2,12 +2,10 @@
 .subckt ptap vdd vss d db c0 c1 c2 c3 c4 c5 c6 se bp vcp bn bcn op on ng=7 sk=1
 
 * unit sizes in fins
-* nsrc: PMOS source, gate always at bp; 1 uA a fin at the MSB unit at ss (weak inversion), so it stays in
-*   saturation with about 0.1 V across it
-* ncas: PMOS cascode at 4x the density, switched between vcp (enabled) and vdd (disabled); a disabled unit keeps its source on
-*   in triode at zero current, so no node of it is left to leakage
-* nsw: PMOS switch; ndfc: DFC, half the switch
-* nsk, nskc: NMOS half-unit sink (1.2 uA a fin at the MSB half-unit) and its cascode (gate bcn)
+* The MSB source runs at 1.2 uA a fin (weak inversion), so 0.1 V keeps it saturated, and its cascode at
+* 4x that density to hold the capacitance that steered units hang on drvin. A disabled unit turns off its
+* cascode (gate to vdd) and keeps its source on in triode at zero current, so no node is left to leakage.
+* The sinks (source nsk, cascode nskc) run at the same densities for the MSB half-unit.
 .param nsrc=16 ncas=4 nsw=3 ndfc=1 nsk=8 nskc=4
 
 * data buffers

@@ -3,6 +3,7 @@
 .include cells.spice
 .include tx_drv.sp
 .include pad.sp
+.include ztcode.spice
 .include trimbench.spice
 
 * the 1 A differential drive of the sweep

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Driver block benches at one corner
 
-    python3 bench/drv/run.py CORNER DIR [--header FILE] [vdrv|levels|taps|rl|trim|rlcodes ...]
+    python3 bench/drv/run.py CORNER DIR [--header FILE] [vdrv|levels|taps|rl|ztrim|trim|rlcodes ...]
 
 With no deck named, every deck runs, rlcodes only at the slow corners. --header replaces the corner's
 header with a hand-written one of the same form (crossed corners). A missing figure, a failed analysis point
@@ -22,7 +22,8 @@ OWED = {
                "failed_points"],
     "taps": ["dr7_src_worst_pct", "dr7_sink_worst_pct", "dr7_in_worst_pct", "dr7_worst_pct", "dr7_fail"],
     "rl": ["rl_sweeps"],
-    "trim": ["zt_trim", "rref_trim_ohm", "vdrv_trim", "vgn_trim", "swing_trim_vppd", "zout_trim_min_ohm",
+    "ztrim": ["zt_trim", "rref_trim_ohm"],
+    "trim": ["vdrv_trim", "vgn_trim", "swing_trim_vppd", "zout_trim_min_ohm",
              "zout_trim_max_ohm", "lt_best", "rlm_trim", "ztrim_failed_points"],
     "rlcodes": ["rl_codes"],
 }
@@ -95,9 +96,9 @@ def main():
         header = os.path.abspath(args[i + 1])
         del args[i:i + 2]
     if len(args) < 2:
-        fail("usage: run.py CORNER DIR [--header FILE] [vdrv|levels|taps|rl|trim|rlcodes ...]")
+        fail("usage: run.py CORNER DIR [--header FILE] [vdrv|levels|taps|rl|ztrim|trim|rlcodes ...]")
     corner, d = args[0], os.path.abspath(args[1])
-    benches = args[2:] or ["vdrv", "levels", "taps", "rl", "trim"] + (["rlcodes"] if corner in SLOW else [])
+    benches = args[2:] or ["vdrv", "levels", "taps", "rl", "ztrim", "trim"] + (["rlcodes"] if corner in SLOW else [])
     for b in benches:
         if b not in OWED:
             fail(f"no bench '{b}' (vdrv, levels, taps, rl)")
@@ -117,6 +118,9 @@ def main():
     figs = {}
     if "vdrv" not in benches or benches[0] != "vdrv":
         benches = ["vdrv"] + [b for b in benches if b != "vdrv"]
+    # trim and rlcodes start from the code that ztrim writes (ztcode.spice)
+    if ("trim" in benches or "rlcodes" in benches) and "ztrim" not in benches:
+        benches.insert(1, "ztrim")
     rl_tool = os.path.join(ROOT, "build", "meas", "rl")
     for b in benches:
         print(f"run.py: {corner}: {b}.sp", flush=True)

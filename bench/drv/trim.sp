@@ -4,6 +4,7 @@
 .include tx_drv.sp
 .include pad.sp
 
+.include ztcode.spice
 .include trimbench.spice
 
 .options klu
@@ -60,72 +61,7 @@ let zs = vector(8)
 op
 let vv[0] = v(vdd)
 
-* ztrim with ztm high and the trim current in rref: binary search for the last code at or below 1 kohm
-* (REXT), then the nearer of it and the next code
-let lo = 0
-let hi = 31
-let k = 0
-while k < 7
-  if k < 5
-    let lc = floor((lo + hi + 1)/2)
-  end
-  if k = 5
-    let lc = lo
-  end
-  if k = 6
-    let lc = lo + 1
-  end
-  if lc > 31
-    let lc = 31
-  end
-  let b0 = vv[0]*(lc - 2*floor(lc/2))
-  let b1 = vv[0]*(floor(lc/2) - 2*floor(lc/4))
-  let b2 = vv[0]*(floor(lc/4) - 2*floor(lc/8))
-  let b3 = vv[0]*(floor(lc/8) - 2*floor(lc/16))
-  let b4 = vv[0]*(floor(lc/16) - 2*floor(lc/32))
-  alter vzt0 dc = $&b0
-  alter vzt1 dc = $&b1
-  alter vzt2 dc = $&b2
-  alter vzt3 dc = $&b3
-  alter vzt4 dc = $&b4
-  op
-  if length(v(rref)) < 1
-    let nfail = nfail + 1
-  end
-  let rz[lc] = v(rref)/i(vtr)
-  if k < 5
-    if rz[lc] > 1000
-      let hi = lc - 1
-    else
-      let lo = lc
-    end
-  end
-  let k = k + 1
-end
-let zbest = lo
-if lo < 31
-  if abs(rz[lo + 1] - 1000) < abs(rz[lo] - 1000)
-    let zbest = lo + 1
-  end
-end
-let rtrim = rz[zbest]
-echo "rref: trimmed code $&zbest at $&rtrim ohm"
-
-* close the loop
-alter vztm dc = 0
-alter rtr r = 1e12
-alter rtd r = 1m
-let k = zbest
-let b0 = vv[0]*(k - 2*floor(k/2))
-let b1 = vv[0]*(floor(k/2) - 2*floor(k/4))
-let b2 = vv[0]*(floor(k/4) - 2*floor(k/8))
-let b3 = vv[0]*(floor(k/8) - 2*floor(k/16))
-let b4 = vv[0]*(floor(k/16) - 2*floor(k/32))
-alter vzt0 dc = $&b0
-alter vzt1 dc = $&b1
-alter vzt2 dc = $&b2
-alter vzt3 dc = $&b3
-alter vzt4 dc = $&b4
+* close the loop at the code that ztrim found
 op
 let vdrv_trim = v(vdrv)
 let vgn_trim = v(vgn)
@@ -273,8 +209,6 @@ while lc < l44 + 3
 end
 echo "lt_best = $&lbest"
 echo "rlm_trim = $&rlm_best"
-echo "zt_trim = $&zbest"
-echo "rref_trim_ohm = $&rtrim"
 echo "vdrv_trim = $&vdrv_trim"
 echo "vgn_trim = $&vgn_trim"
 echo "swing_trim_vppd = $&swing_trim_vppd"

@@ -12,18 +12,18 @@ Xdrv vdd 0 vdrv vgn vgp iref icgm mpre mpreb mmain mmainb mpost mpostb lpre lpre
 Xcgm vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vfb vgn vgp ztm cgm
 Xvreg vdd 0 vfb vdrv vreg
 
-* trim current path
-* Rtr steers itrim into rref while ztm is high, Rtd into a diode load afterwards (bench switches).
+* trim current path, off
+* Rtr can steer itrim into rref (ztm high), Rtd holds it in a diode load while the loop runs.
 Vtr itrim trm 0
-Rtr trm rref 1m
-Rtd trm tdl 1e12
+Rtr trm rref 1e12
+Rtd trm tdl 1m
 Ntdl tdl tdl 0 0 nmos_lvt l=20n nfin=4 nf=16
-Vztm ztm 0 {vdd}
-Vzt0 zt0 0 0
-Vzt1 zt1 0 0
-Vzt2 zt2 0 0
-Vzt3 zt3 0 0
-Vzt4 zt4 0 0
+Vztm ztm 0 0
+Vzt0 zt0 0 {vdd*(floor(zt_code/1)-2*floor(zt_code/2))}
+Vzt1 zt1 0 {vdd*(floor(zt_code/2)-2*floor(zt_code/4))}
+Vzt2 zt2 0 {vdd*(floor(zt_code/4)-2*floor(zt_code/8))}
+Vzt3 zt3 0 {vdd*(floor(zt_code/8)-2*floor(zt_code/16))}
+Vzt4 zt4 0 {vdd*(floor(zt_code/16)-2*floor(zt_code/32))}
 
 * pads and far end
 * The far end hangs on 1 mH, so it loads the pads at DC and not in the return-loss sweep.
