@@ -154,8 +154,9 @@ the runs named are the block's own benches (see each block's note in doc/).
 - Cause: at |vgs| ≈ 0.25-0.28 V, below the zero-temperature-coefficient point, the hot device is stronger (Vth
   falls faster than mobility): hot needs 55-60 mV less VDRV than cold for the same gm. No n:p ratio changes
   this (4:5, 1:1 and 1:2 all gave 60 mV). The window is 50 mV once ≤ 0.57 V holds at ss_cold.
-- Fix: none inside the window; ss_cold kept at 0.561 V (≤ 0.57 V) and the swing at ss_hot checked at its
-  VDRV instead (0.33 Vppd, RLM 0.84 untrimmed: item 5).
+- Fix: the inverter was cut to 408 + 510 fins, which moves both corners up by about 20 mV: 0.538 V at ss_hot
+  and 0.580 V at ss_cold for 50 ohm at zero current (bench/drv/vdrv.sp). After trim by cgm and vreg, ss_hot
+  sits at 0.518 V, because cgm's lock gives the afb about 45 ohm there; that part is cgm's constant-Gm line.
 
 ### 3. DR-7: the tap sinks and sources lost 15-20 % at the outer levels
 - Seen: first ptap (plain PMOS sources, NMOS sinks in every tap): tap currents at the outer level 13-20 %
@@ -202,7 +203,33 @@ the runs named are the block's own benches (see each block's note in doc/).
   current (strongest cold). A replica at zero input current sees neither.
 - Fix: open. Tried at all four corners (bench/drv/run.py decks): degeneration 12 and 16 ohm, TG sizes
   x1/2 to x2, vgn from VDRV − 0.05 V to VDRV + 0.10 V, unit current x1.5; none brought every corner inside
-  ±12 % (best spreads: 12 ohm 1.21/1.22/1.43/1.86, max/min at tt/ss_hot/ss_cold/ff_cold).
+  ±12 % (best spreads: 12 ohm 1.21/1.22/1.43/1.86, max/min at tt/ss_hot/ss_cold/ff_cold). With the
+  redesigned taps the levels read 69.6-73.3 ohm after trim at ss_hot and 48.7-60.9 ohm at tt
+  (doc/attempts/zout_high.1.md to 3).
+
+### 8. The drvin budget does not close at ss_hot
+- Seen: after the ptap redesign (cascoded sources and sinks at low density), drvin still spans 0.09 to
+  0.41 V at ss_hot for 0.36 Vppd, and the sinks and the afb input current stay 24-27 % off their held values
+  (bench/drv/taps.sp). ss_cold spans 0.12 to 0.43 V with 7-15 %.
+- Cause: a cascoded NMOS sink needs about six thermal voltages (0.2 V at 105 °C), the cascoded PMOS source and
+  its switch about 0.23 V, and drvin must move ±0.14 V for 0.42 Vppd. That adds to 0.70 V against 0.665 V.
+  The class-AB inverter's large-signal transconductance at the outer level is also below its small-signal gm.
+- Fix: open. The span shrinks only if the inverter supplies less of the load current (a copy of the tap
+  current at the pad) or the driver supply rises; both are listed in doc/drv.md.
+
+### 9. A trim deck started from the lock point failed quietly at ss_cold
+- Seen: with ztm high (cgm's loop off) the first operating points at ss_cold returned NaN, the binary search
+  picked code 31 and every level read 0 V, with no failed point counted.
+- Cause: the bench's .nodeset near lock is a poor start for a cgm whose sources are held off, and a NaN
+  passes a length check.
+- Fix: ztrim runs in its own deck (bench/drv/ztrim.sp, pbias and cgm only, no .nodeset) and writes the code
+  for the closed-loop decks; run.py refuses any figure that is not a number.
+
+### 10. The DFC devices give singular-matrix warnings in DC sweeps
+- Seen: "singular matrix: check node ...ndfn5#di" during the Zout sweeps of trim.sp, which still converge.
+- Cause: a DFC device has its drain and source on the same net, so its internal drain node hangs between
+  two equal potentials through the channel.
+- Fix: open; the figures are unaffected. A DFC drawn as a gate capacitor to the output would remove it.
 
 ## tx_cal (cgm, vreg): design failures
 
