@@ -8,12 +8,12 @@ tables-gmid:
 	@mkdir -p $(DRV_RUN)/tables
 	python3 bench/tables/gmid.py $(DRV_RUN)/tables doc/tables/gmid_lvt.csv
 
-# Run tt in full and the trimmed levels at both slow corners.
+# Run tt without the return-loss sweeps, and the trimmed levels at both slow corners.
 test-drv: meas
 	@mkdir -p $(DRV_RUN)/test $(DRV_RUN)/test_ss_hot $(DRV_RUN)/test_ss_cold
 	python3 bench/drv/run.py ss_hot $(DRV_RUN)/test_ss_hot trim | tee $(DRV_RUN)/test_ss_hot/figures.txt
 	python3 bench/drv/run.py ss_cold $(DRV_RUN)/test_ss_cold trim | tee $(DRV_RUN)/test_ss_cold/figures.txt
-	python3 bench/drv/run.py tt $(DRV_RUN)/test | tee $(DRV_RUN)/test/figures.txt
+	python3 bench/drv/run.py tt $(DRV_RUN)/test vdrv levels taps ztrim trim | tee $(DRV_RUN)/test/figures.txt
 
 # Run every deck at the four corners, return loss at every code at the slow ones.
 sweep-drv: meas

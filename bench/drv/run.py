@@ -9,6 +9,7 @@ or a crashed deck fails the run; a missed goal prints as a listed miss and fails
 """
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -124,7 +125,10 @@ def main():
     rl_tool = os.path.join(ROOT, "build", "meas", "rl")
     for b in benches:
         print(f"run.py: {corner}: {b}.sp", flush=True)
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         f = run_deck(b, d)
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu
+        print(f"run.py: {corner}: {b}.sp took {cpu:.0f} CPU-s", flush=True)
         figs.update(f)
         if b in ("rl", "rlcodes") and not os.access(rl_tool, os.X_OK):
             fail(f"{rl_tool} is not built (make meas)")
