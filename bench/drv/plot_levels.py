@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Plot the driver's static Zout per side against the FFE-off level, one line a corner, from levels.log files
-that bench/drv/run.py left in its run folders.
+"""Trimmed driver levels and Zout per side, one line a corner
 
     python3 bench/drv/plot_levels.py OUT.png CORNER=DIR [CORNER=DIR ...]
+
+Each DIR is a run folder of bench/drv/run.py that holds trim.log.
 """
 import re
 import sys
@@ -14,12 +15,12 @@ import matplotlib.pyplot as plt
 
 def read(d):
     rows = {}
-    for ln in open(f"{d}/levels.log"):
-        m = re.match(r"case (\d): vod (\S+) V, zout_p (\S+) ohm, zout_n (\S+) ohm", ln)
-        if m and int(m.group(1)) < 4:
+    for ln in open(f"{d}/trim.log"):
+        m = re.match(r"level (\d): vod (\S+) V, zout_p (\S+) ohm, zout_n (\S+) ohm", ln)
+        if m:
             rows[int(m.group(1))] = tuple(float(x) for x in m.groups()[1:])
     if sorted(rows) != [0, 1, 2, 3]:
-        sys.exit(f"plot_levels.py: {d}/levels.log lacks the four FFE-off cases")
+        sys.exit(f"plot_levels.py: {d}/trim.log lacks the four levels")
     return rows
 
 
@@ -29,6 +30,7 @@ def main():
     fig, (a1, a2) = plt.subplots(1, 2, figsize=(8, 3.2))
     for arg in sys.argv[2:]:
         name, d = arg.split("=", 1)
+        print(f"plot_levels.py: reading {d}/trim.log")
         r = read(d)
         lv = [0, 1, 2, 3]
         l1, = a1.plot(lv, [r[k][1] for k in lv], "o-", label=f"{name} p")
@@ -36,7 +38,7 @@ def main():
         a2.plot(lv, [1000 * r[k][0] for k in lv], "o-", label=name)
     a1.axhspan(44, 56, color="0.9", zorder=0)
     a1.set_xlabel("level L = 2m + l (FFE off)")
-    a1.set_ylabel("static Zout per side (ohm)")
+    a1.set_ylabel("static Zout per side after trim (ohm)")
     a1.set_xticks([0, 1, 2, 3])
     a1.legend(fontsize=6, ncol=2)
     a2.set_xlabel("level L")
@@ -44,7 +46,7 @@ def main():
     a2.set_xticks([0, 1, 2, 3])
     a2.grid(True, alpha=0.3)
     a2.legend(fontsize=7)
-    fig.suptitle("tx_drv static levels (schematic; bench VDRV; bench/drv/levels.sp)", fontsize=8, y=0.995)
+    fig.suptitle("tx_drv after ztrim, FFE off, lt = 44 (schematic, bench/drv/trim.sp)", fontsize=8, y=0.995)
     fig.tight_layout()
     fig.savefig(sys.argv[1], dpi=90)
 

@@ -231,6 +231,14 @@ the runs named are the block's own benches (see each block's note in doc/).
   two equal potentials through the channel.
 - Fix: open; the figures are unaffected. A DFC drawn as a gate capacitor to the output would remove it.
 
+### 11. ztrim ended on code 31 at ff and 105 °C
+- Seen: at the crossing ff, 0.665 V, 105 °C, rfac 0.8, ztrim.sp read R_REF at code 31 as 999 ohm and stopped
+  on the end code, where about 1048 ohm was due; ss_cold (rfac 0.8) stopped on code 30 at 1000 ohm.
+- Cause: the open ztm switch (1024 fins, vgs = 0, 0.1 V across it) leaked about 5 uA of the 100 uA trim
+  current out of rref into the dumped KX branch.
+- Fix: the switch is split in two and its middle is pulled to vdd while open, so the half next to rref sees
+  a negative vgs.
+
 ## tx_cal (cgm, vreg): design failures
 
 Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, sweep-cal, sens-cal).
