@@ -1,18 +1,20 @@
 * pbias: unit-current bias of the pre-driver
-.subckt pbias vdd vss iref lt0 lt1 lt2 lt3 lt4 lt5 bpm bnm bpl bnl vcp bcn icgm itrim
+.subckt pbias vdd vss iref lt0 lt1 lt2 lt3 lt4 lt5 bpm bnm bpl bnl bcn icgm itrim
 
 * IREF diode, 1.56 uA a fin; every NMOS mirror below runs at this density
 Nref iref iref vss vss nmos_lvt l=20n nfin=4 nf=16
 
-* MSB reference: 48.4 uA into 2.5 ptap units (source 40 fins, cascode 10), 19.4 uA a unit
+* MSB reference: 48.4 uA into 2.5 ptap units, 19.4 uA a unit
+* Each reference copies a unit with its switch, gate at vss, as the cascode, so its source sees the
+* unit's own drain voltage.
 Nmm  bpm iref vss vss nmos_lvt l=20n nfin=1 nf=31
 Ndm  sm  bpm vdd vdd pmos_lvt l=20n nfin=8 nf=5
-Ncdm bpm vcp sm  vdd pmos_lvt l=20n nfin=2 nf=5
+Ncdm bpm vss sm  vdd pmos_lvt l=20n nfin=4 nf=2
 
 * LSB reference: 15.6 uA base plus the trim DAC, 9.69 uA a unit at lt = 44
 Nml  bpl iref vss vss nmos_lvt l=20n nfin=2 nf=5
 Ndl  sl  bpl vdd vdd pmos_lvt l=20n nfin=8 nf=5
-Ncdl bpl vcp sl  vdd pmos_lvt l=20n nfin=2 nf=5
+Ncdl bpl vss sl  vdd pmos_lvt l=20n nfin=4 nf=2
 
 * trim sub-reference, 3.125 uA into a 32-fin NMOS diode (0.098 uA a fin)
 Nms  ps  iref vss vss nmos_lvt l=20n nfin=2
@@ -34,26 +36,19 @@ Ns4  bpl lt4 x4 vss nmos_lvt l=20n nfin=4 nf=4
 Nt5  x5  nt vss vss nmos_lvt l=20n nfin=4 nf=16
 Ns5  bpl lt5 x5 vss nmos_lvt l=20n nfin=4 nf=8
 
-* PMOS cascode gate: one MSB unit's current (18.8 uA) through Rv and a cascode-sized diode
-* Rv sets each unit source's drop to about 0.11 V (0.09-0.14 V over rfac); the source stays saturated at
-* every corner and drvin keeps the rest of the headroom.
-Nmv  vcp iref vss vss nmos_lvt l=20n nfin=4 nf=3
-Ndv  vcp vcp rv vdd pmos_lvt l=20n nfin=4
-Rv   vdd rv {6k*rfac}
-
 * NMOS cascode gate: half an MSB unit through a sink-cascode diode over Rc, which puts 0.08 V on each sink
 Nqm  sq  bpm vdd vdd pmos_lvt l=20n nfin=8
-Nqc  bcn vcp sq  vdd pmos_lvt l=20n nfin=2
+Nqc  bcn vss sq  vdd pmos_lvt l=20n nfin=2
 Ndq  bcn bcn rq  vss nmos_lvt l=20n nfin=4
 Rq   rq  vss {8.2k*rfac}
 
 * sink references, three units into six half-unit sinks each
 Ncm  scm bpm vdd vdd pmos_lvt l=20n nfin=8 nf=6
-Nccm bnm vcp scm vdd pmos_lvt l=20n nfin=2 nf=6
+Nccm bnm vss scm vdd pmos_lvt l=20n nfin=3 nf=3
 Nsm  bnm bcn km  vss nmos_lvt l=20n nfin=4 nf=6
 Nsbm km  bnm vss vss nmos_lvt l=20n nfin=8 nf=6
 Ncl  scl bpl vdd vdd pmos_lvt l=20n nfin=8 nf=6
-Nccl bnl vcp scl vdd pmos_lvt l=20n nfin=2 nf=6
+Nccl bnl vss scl vdd pmos_lvt l=20n nfin=3 nf=3
 Nsl  bnl bcn kl  vss nmos_lvt l=20n nfin=4 nf=6
 Nsbl kl  bnl vss vss nmos_lvt l=20n nfin=8 nf=6
 
@@ -67,7 +62,6 @@ Not  itrim pc vdd vdd pmos_lvt l=20n nfin=4 nf=4
 * 1 pF holds each line against the data edges coupled through the gate-drain capacitance of 6 x 64 units.
 Cbpm bpm vdd {1p*cfac}
 Cbpl bpl vdd {1p*cfac}
-Cvcp vcp vss {1p*cfac}
 Cbnm bnm vss {1p*cfac}
 Cbnl bnl vss {1p*cfac}
 Cbcn bcn vss {1p*cfac}
@@ -78,7 +72,6 @@ Cw_sm sm vss {0.15f*cfac*wfac}
 Cw_sl sl vss {0.15f*cfac*wfac}
 Cw_ps ps vss {0.15f*cfac*wfac}
 Cw_nt nt vss {0.15f*cfac*wfac}
-Cw_rv rv vss {0.15f*cfac*wfac}
 Cw_sq sq vss {0.15f*cfac*wfac}
 Cw_rq rq vss {0.15f*cfac*wfac}
 Cw_scm scm vss {0.15f*cfac*wfac}
@@ -94,7 +87,6 @@ Cw_x4 x4 vss {0.15f*cfac*wfac}
 Cw_x5 x5 vss {0.15f*cfac*wfac}
 Cw_bpm bpm vss {0.15f*cfac*wfac}
 Cw_bpl bpl vss {0.15f*cfac*wfac}
-Cw_vcp vcp vss {0.15f*cfac*wfac}
 Cw_bcn bcn vss {0.15f*cfac*wfac}
 Cw_bnm bnm vss {0.15f*cfac*wfac}
 Cw_bnl bnl vss {0.15f*cfac*wfac}

@@ -22,13 +22,13 @@ Riref iref 0 100k
 Ciref iref 0 1p
 Nicgm icgm icgm 0 0 nmos_lvt l=20n nfin=4 nf=16
 Nitrim itrim itrim 0 0 nmos_lvt l=20n nfin=4 nf=16
-Xbias vdd 0 iref lt0 lt1 lt2 lt3 lt4 lt5 bpm bnm bpl bnl vcp bcn icgm itrim pbias
-Xmpre  vdd 0 mpre  mpreb  pre0 pre1 pre2 0 0 0 0 0 bpm vcp bnm bcn a1 a2 ptap ng=3 sk=0
-Xmmain vdd 0 mmain mmainb main0 main1 main2 main3 main4 main5 main6 vdd bpm vcp bnm bcn a3 a4 ptap ng=7 sk=1
-Xmpost vdd 0 mpost mpostb post0 post1 post2 post3 post4 0 0 0 bpm vcp bnm bcn a5 a6 ptap ng=5 sk=0
-Xlpre  vdd 0 lpre  lpreb  pre0 pre1 pre2 0 0 0 0 0 bpl vcp bnl bcn a7 a8 ptap ng=3 sk=0
-Xlmain vdd 0 lmain lmainb main0 main1 main2 main3 main4 main5 main6 vdd bpl vcp bnl bcn a9 a10 ptap ng=7 sk=1
-Xlpost vdd 0 lpost lpostb post0 post1 post2 post3 post4 0 0 0 bpl vcp bnl bcn a11 a12 ptap ng=5 sk=0
+Xbias vdd 0 iref lt0 lt1 lt2 lt3 lt4 lt5 bpm bnm bpl bnl bcn icgm itrim pbias
+Xmpre  vdd 0 mpre  mpreb  pre0 pre1 pre2 0 0 0 0 0 bpm bnm bcn a1 a2 ptap ng=3 sk=0
+Xmmain vdd 0 mmain mmainb main0 main1 main2 main3 main4 main5 main6 vdd bpm bnm bcn a3 a4 ptap ng=7 sk=1
+Xmpost vdd 0 mpost mpostb post0 post1 post2 post3 post4 0 0 0 bpm bnm bcn a5 a6 ptap ng=5 sk=0
+Xlpre  vdd 0 lpre  lpreb  pre0 pre1 pre2 0 0 0 0 0 bpl bnl bcn a7 a8 ptap ng=3 sk=0
+Xlmain vdd 0 lmain lmainb main0 main1 main2 main3 main4 main5 main6 vdd bpl bnl bcn a9 a10 ptap ng=7 sk=1
+Xlpost vdd 0 lpost lpostb post0 post1 post2 post3 post4 0 0 0 bpl bnl bcn a11 a12 ptap ng=5 sk=0
 * ammeters: current into drvp/drvn from each tap output (main op -> drvn, pre/post op -> drvp)
 Va1  a1  drvp 0
 Va2  a2  drvn 0

@@ -9,7 +9,7 @@ Riref iref 0 100k
 Ciref iref 0 1p
 
 * pbias for icgm and itrim, cgm in ZTRIM mode
-Xbias vdd 0 iref 0 0 vdd vdd 0 vdd bpm bnm bpl bnl vcp bcn icgm itrim pbias
+Xbias vdd 0 iref 0 0 vdd vdd 0 vdd bpm bnm bpl bnl bcn icgm itrim pbias
 Xcgm vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vfb vgn vgp ztm cgm
 Vtr itrim rref 0
 Vztm ztm 0 {vdd}
