@@ -2,10 +2,11 @@
 .subckt afb vdrv vss vgn vgp in out
 
 * inverter
-* 408 + 510 fins reach 50 ohm at VDRV 0.54 V (ss_hot) and 0.58 V (ss_cold), inside the 0.52-0.60 V window.
+* 376 + 550 fins reach 50 ohm at VDRV 0.54 V (ss_hot) and 0.58 V (ss_cold), inside the 0.52-0.60 V window.
+* The p-heavy ratio lifts the trip point, and with it drvin, about 10 mV above VDRV/2 for the tap sinks.
 * The weak-inversion pair's gm rises with load current, and the source resistors cap that rise.
-Nmn out in sn vss nmos_lvt l=20n nfin=8 nf=51
-Nmp out in sp vdrv pmos_lvt l=20n nfin=10 nf=51
+Nmn out in sn vss nmos_lvt l=20n nfin=8 nf=47
+Nmp out in sp vdrv pmos_lvt l=20n nfin=10 nf=55
 Rsn sn vss {9.4*rfac}
 Rsp vdrv sp {9.4*rfac}
 

@@ -11,23 +11,24 @@ R_REF. All figures below are schematic (transistor) figures from ngspice on the 
 
 | Cell | Ports, in order | Parameters |
 |---|---|---|
-| ptap | vdd vss d db c0 c1 c2 c3 c4 c5 c6 se bp vcp bn bcn op on | ng (code groups present), sk (sinks present) |
-| pbias | vdd vss iref lt0 lt1 lt2 lt3 lt4 lt5 bpm bnm bpl bnl vcp bcn icgm itrim | |
+| ptap | vdd vss d db c0 c1 c2 c3 c4 c5 c6 se bp bn bcn op on | ng (code groups present), sk (sinks present) |
+| pbias | vdd vss iref lt0 lt1 lt2 lt3 lt4 lt5 bpm bnm bpl bnl bcn icgm itrim | |
 | afb | vdrv vss vgn vgp in out | |
 | cgm | vdd vss iref zt0 zt1 zt2 zt3 zt4 rref vfb vgn vgp ztm | |
 | tx_drv | vdd vss vdrv vgn vgp iref icgm (12 data lines) pre0-2 main0-6 post0-4 lt0-5 padp padn itrim | |
 
 | Cell | Sizes (fins, l = 20 nm) |
 |---|---|
-| afb | inverter 408 n + 510 p with 9.4 ohm source resistors, feedback gate 44 n (vgn) + 72 p (vgp) |
-| ptap unit | source 16, cascode 4, switches 3 + 3, DFC 1 + 1; sink half-unit 8 with a 4-fin cascode |
-| pbias | MSB unit 19.4 uA, LSB unit 9.69 uA at lt = 44, vcp for 0.11 V across each source, bcn for 0.08 V across each sink |
-| cgm | 1X replica 164 n + 204 p (afb/2.5), KX 13.5 x 1X, R_REF 1 kohm at code 13 |
+| afb | inverter 376 n + 550 p with 9.4 ohm source resistors, feedback gate 44 n (vgn) + 72 p (vgp) |
+| ptap unit | source 16, switches 3 + 3 (gate at vss when on, so each is also the unit's cascode), DFC 1 + 1; sink half-unit 8 with a 4-fin cascode |
+| pbias | MSB unit 19.4 uA, LSB unit 9.69 uA at lt = 44, bcn for 0.08 V across each sink |
+| cgm | 1X replica 142 n + 208 p (afb/2.65), KX 13.5 x 1X, R_REF 1 kohm at code 13 |
 
 A main tap with d high steers its units into drvn, so level 3 gives the most positive v(padp) − v(padn),
 and pre and post steer the other way. Only the main taps carry sinks (se high), because pre + main + post
-= 64 units keeps each slice's half-current constant. A disabled unit turns its cascode off and leaves its
-source on at zero current, so no node of ptap is defined by leakage alone.
+= 64 units keeps each slice's half-current constant. Each code group has its own pair of switch-gate
+NANDs, so a disabled group holds both switches off and its source pulls its own drain to vdd at zero
+current. No node of ptap is then defined by leakage alone.
 
 ## Normal operation
 

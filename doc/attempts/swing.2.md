@@ -1,9 +1,10 @@
-# swing, attempt 2: a weaker feedback gate
+# swing, attempt 2: the switch as the unit's cascode
 
-What was changed: on top of attempt 1 with 4-fin switches, the afb's feedback gate was cut to 40 + 68 fins,
-which raises R_F at zero current from 327 to 388 ohm and the swing a unit of tap current with it.
+What was changed: ptap's separate PMOS cascode was removed. Each unit's switch, gate at vss when on, now
+serves as its cascode, and a code group is disabled by holding both its switch gates high through its own
+NAND pair. This frees about 0.1 V above drvin. The afb inverter went to 376 + 550 fins to lift drvin's rest
+point, and cgm's replica to afb/2.65.
 
-Run: `bench/drv/run.py ss_hot DIR vdrv levels taps rl` on a copy of the cells (schematic, ss_hot).
+Run: `python3 bench/drv/run.py ss_hot DIR` (schematic), trim.sp after ztrim.sp.
 
-Figure: 0.376 Vppd, with the inner-level return loss down to 7.05 dB (from 7.93 dB with the 48 + 80 gate).
-Not adopted, because the return-loss row fails first.
+Figure: 0.381 Vppd after trim at ss_hot (VDRV 0.528 V), 0.442 Vppd at ss_cold. Adopted.
