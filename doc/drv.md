@@ -39,6 +39,21 @@ Trim runs in this order:
 3. The level trim code is chosen for the best RLM with FFE off.
 
 You must keep itrim out of rref while ztm is low, because cgm then carries its own loop current there.
+While ztm is high the replica sources are held off and VDRV falls, so the loop starts again from its
+start-up circuit when ztm is released. In ZTRIM mode the open ztm switch lets less than 1 % of itrim leak
+out of rref at every corner and crossing run (ff_cold included).
+
+The levels above tx_drv connect these pins:
+
+| Pin | Connects to | Note |
+|---|---|---|
+| tx_drv itrim | tx_trim itrim (cmux) | 100 uA sourced out of pbias |
+| tx_drv icgm | tx_cal icgm (cgm's iref) | 100 uA sourced out of pbias |
+| tx_cal ztm (new, passed to cgm's last port) | brafi_logic ztm_o | logic level |
+| tx_cal rref | tx_trim rref | top of R_REF |
+
+cgm carries no .nodeset, so a bench that solves the loop's operating point directly gives Newton its own
+starting point (bench/drv/trimbench.spice has one).
 
 ## drvin budget at the slow corners
 
@@ -49,51 +64,61 @@ plus the tap current that flows through R_F. With gm = 20 mS (50 ohm) and the tr
 | Term | ss_hot | ss_cold |
 |---|---|---|
 | VDRV (50 ohm at zero current) | 0.538 V | 0.580 V |
-| drvin at rest, VDRV/2 | 0.269 V | 0.290 V |
-| R_F at zero current | 361 ohm | 408 ohm |
+| drvin at rest, the inverter's trip point | 0.279 V | 0.291 V |
+| R_F at zero current | 361 ohm | 407 ohm |
 | tap current for 0.105 V | 0.68 mA | 0.59 mA |
 | gate swing for the load current, 2.1 mA/gm | 0.105 V | 0.105 V |
 | tap current over gm | 0.034 V | 0.030 V |
-| drvin highest | 0.408 V | 0.425 V |
-| drvin lowest | 0.130 V | 0.155 V |
-| room above drvin (vdd − highest) | 0.257 V | 0.240 V |
-| needed by a cascoded PMOS source and its switch | 0.23 V | 0.23 V |
+| drvin highest | 0.418 V | 0.426 V |
+| drvin lowest | 0.140 V | 0.156 V |
+| room above drvin (vdd − highest) | 0.247 V | 0.239 V |
+| needed by a PMOS unit, source saturated and switch in triode | 0.20 V | 0.18 V |
 | needed by a cascoded NMOS sink (6 kT/q) | 0.196 V | 0.131 V |
 
-FFE peaks stay within these figures, because the peak current never exceeds the FFE-off outer level. The
-budget closes at ss_cold with 24 mV to spare and fails at ss_hot by 66 mV at the sinks. The block bench is
-worse than the paper, because the inverter's large-signal transconductance at the outer level is 16-18 mS
-and taps that leave saturation lose current: drvin spans 0.09-0.41 V at ss_hot and 0.12-0.43 V at ss_cold.
+FFE peaks stay within these figures, because the peak current never exceeds the FFE-off outer level. On
+paper the budget closes at ss_cold with 25 mV to spare at the sinks and fails at ss_hot by 56 mV there;
+even with drvin's rest point moved to the middle, ss_hot would lack 9 mV. Note
+that a unit's switch, gate at vss, acts as its cascode only while drvin stays below about |Vth| (0.3 V),
+so above that the unit's current rests on its bare source. The block bench is worse than the paper,
+because the inverter's large-signal transconductance at the outer level is 16-18 mS and taps that leave
+saturation lose current: drvin spans 0.090-0.445 V at ss_hot (0.39 Vppd) and 0.126-0.443 V at ss_cold
+(0.44 Vppd), bench/drv/levels.sp.
 
 ## Results
 
 Block bench, `python3 bench/drv/run.py CORNER DIR` (`make sweep-drv`), schematic. "After trim" is tx_drv
-with cgm and vreg at the R_REF code that ztrim.sp finds against 1 kohm (REXT).
+with cgm and vreg at the R_REF code that ztrim.sp finds against 1 kohm (REXT), FFE off. Levels, swing and
+Zout are read at lt = 44, RLM at the best lt code.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| R_REF code after ztrim | 13 | 2 | 30 | TRIM_FF_CODE |
-| VDRV after trim (V) | 0.525 | 0.518 | SSC_VDRV | TRIM_FF_VDRV |
-| Outer swing after trim, FFE off (Vppd) | 0.412 | 0.351 | SSC_SWING | TRIM_FF_SWING |
-| RLM at the best lt code (code) | 0.997 (57) | 0.998 (49) | SSC_RLM | TRIM_FF_RLM |
-| Zout, min-max over 4 levels and 2 sides, after trim (ohm) | 48.7-60.9 | 69.6-73.3 | SSC_Z | TRIM_FF_Z |
-| Return loss, worst of every R_REF code (dB) | | RLC_HOT | RLC_COLD | |
-| DR-7 worst source / sink / afb input current (%) | 4.9 / 14.9 / 13.2 | 14.7 / 24.4 / 27.3 | 8.9 / 7.2 / 15.2 | 1.4 / 7.5 / 6.5 |
-| R_F x C of the afb alone at drvin (ps) | 13.9 | 12.6 | 13.8 | 15.1 |
-| VDRV for 50 ohm at zero current, bench supply (V) | 0.528 | 0.538 | 0.580 | 0.523 |
-| Return loss at that VDRV, worst level (dB) | 9.4 | 8.2 | 8.8 | 12.3 |
-| Driver power from VDRV, mean of 4 levels (mW) | 1.50 | 1.40 | 1.42 | 1.62 |
-| Pre-driver and pbias static power (mW) | 1.69 | 1.50 | 1.44 | 1.87 |
+| R_REF code after ztrim (ohm) | 13 (999.7) | 1 (994.5) | 30 (1000.5) | 30 (1000.0) |
+| VDRV after trim (V) | 0.531 | 0.528 | 0.580 | 0.530 |
+| Outer swing after trim (Vppd) | 0.419 | **0.381** | 0.442 | 0.442 |
+| Zout, min-max over 4 levels and 2 sides (ohm) | 47.5-**57.2** | **65.8-67.4** | **40.4-59.5** | **33.4**-54.6 |
+| RLM at the best lt code (code) | 0.999 (56) | 1.000 (61) | 1.000 (**63**) | 0.996 (52) |
+| Return loss at the trimmed code, worse of outer and inner level (dB) | | 8.27 | 10.0 | |
+| Return loss, worst of the 32 R_REF codes (dB) | | **5.84** | 9.91 | |
+| DR-7 worst source / sink / afb input current (%) | 7.2 / 14.8 / 14.2 | 12.2 / 25.3 / 23.6 | 7.0 / 6.8 / 15.1 | 6.9 / 7.9 / 13.0 |
+| R_F x C of the afb alone at drvin (ps) | 14.0 | 12.8 | 13.9 | 15.2 |
+| VDRV for 50 ohm at zero current, bench supply (V) | 0.529 | 0.538 | 0.580 | 0.523 |
+| Return loss at that VDRV, worst level (dB) | 10.5 | 9.06 | 10.2 | 13.4 |
+| Driver power from VDRV, mean of 4 levels (mW) | 1.52 | 1.44 | 1.46 | 1.65 |
+| Pre-driver and pbias static power (mW) | 1.76 | 1.63 | 1.49 | 1.96 |
 
-Levels, Zout and RLM are static (10 uA into each pad in turn, the far end's 100 ohm taken out). The return
-loss of every code is the worse of the outer and inner level, from bench/drv/rlcodes.sp and meas's `rl`.
+Bold figures miss their goal. Levels, Zout and RLM are static (10 uA into each pad in turn, the far end's
+100 ohm taken out). The return loss of a code is the worse of the outer and inner level, from
+bench/drv/rlcodes.sp and meas's `rl`; at ss_hot it falls below 8 dB from code 3 (R_REF 1.03 kohm) upward.
+
+![Zout per side and level after trim](drv_levels.png)
 
 What the table says:
-- Met on the block bench: VDRV inside 0.52-0.60 V at ss_cold, RLM after level trim at every corner run,
-  swing at ss_cold and ff_cold.
-- Missed: the swing at ss_hot (0.351 Vppd), Zout after trim at ss_hot (all levels near 70 ohm) and at tt and
-  ss_cold (one polarity of the outer level high), DR-7's 2 %, DR-4's 10 ps, VDRV after trim at ss_hot
-  (0.518 V, 2 mV under the floor). doc/attempts/ holds the attempts for the swing and Zout rows.
+- Met on the block bench: VDRV after trim inside 0.52-0.60 V at both slow corners, the swing at ss_cold,
+  RLM at the best lt code at every corner, and return loss at every code at ss_cold.
+- Missed: the swing at ss_hot, Zout after trim at every corner (ss_hot's levels all sit near 66 ohm, and at
+  the cold corners one side's outer level falls to 33-40 ohm), return loss above code 2 at ss_hot, DR-7's
+  2 %, DR-4's 10 ps. At ss_cold the best lt code is the end code 63, which ltrim treats as a failure.
+- The pre-driver's static power is 1.76 mW at tt against 1.5 mW for the taps and 0.3 mW for pbias.
 
 ## Splitting the ±12 % of Zout
 
@@ -107,8 +132,15 @@ What the table says:
 | Replica-to-afb mismatch, 3 sigma, with the other random terms in quadrature | random | 3.5 % |
 
 The fixed terms add to 11.75 % and leave 0.25 % for the random one, so the split closes only if the level
-spread and the constant-Gm factor shrink together. Today the level spread alone is 8 % at tt and 25 % at
-ss_hot, and the replica, which is biased at zero current and sees no tap loading, cannot take it out.
+spread and the constant-Gm factor shrink together. Today the levels spread by ±9 % around their mean at tt
+and ±29 % at ff_cold, and ss_hot's mean sits 33 % high, because the replica at zero current sees neither
+the tap loading at drvin (1.3 kohm at ss_hot) nor the class-AB gm rise. cgm's replica is set to afb/2.65,
+6 % above afb/2.5, which centres tt's four levels.
+
+At ss_cold the two sides of the outer level part (59.2 and 40.4 ohm) because cgm's TG loop holds vgn at
+VDRV there. With vgn 30 mV above VDRV (a bench supply, levels.sp) RLM at lt = 44 rises from 0.888 to 0.973
+and the swing falls from 0.438 to 0.401 Vppd, so a TG bias that tracks the levels rather than the
+quiescent node would also bring the best lt code back inside its range.
 
 ## Crossed corners
 
@@ -116,9 +148,18 @@ ss_hot, and the replica, which is biased at zero current and sees no tap loading
 folder. Passive spreads where the crossing leaves them open: ss at 0.735 V takes ss_cold's rfac 0.8 and
 cfac 1.1, ff at 0.665 V takes ff_cold's 0.8 and 0.9.
 
-| Crossing | R_REF code | VDRV (V) | Swing (Vppd) | Zout after trim (ohm) | RLM |
+| Crossing | R_REF code (ohm) | VDRV (V) | Swing (Vppd) | Zout after trim (ohm) | RLM (lt) |
 |---|---|---|---|---|---|
-CROSS_ROWS
+| ss, 0.735 V, -20 °C | 30 (1000.4) | 0.580 | 0.455 | 41.0-56.8 | 0.999 (57) |
+| ff, 0.665 V, 105 °C | 30 (1000.6) | **0.450** | 0.378 | 43.3-60.2 | 0.994 (51) |
+| ss, 0.665 V, 105 °C, rfac 0.8, cfac 0.9 | 30 (1001.1) | 0.520 | 0.399 | 60.4-66.5 | 0.999 (60) |
+| ff, 0.735 V, -20 °C, rfac 1.2, cfac 1.1 | 3 (1005.1) | 0.533 | 0.411 | 38.8-58.6 | 0.995 (53) |
+
+Every crossing trims and converges, and none ends ztrim or ltrim on an end code. The ff die at 0.665 V and
+105 °C runs its afb at VDRV 0.450 V, because a fast hot inverter reaches 50 ohm at a low supply; the VDRV
+window applies to ss only, but the swing there is 0.378 Vppd. Zout after trim misses at every crossing, as
+at the locked corners. A first run of this target, before the ztm switch was split, ended ztrim at code 31
+at the ff crossing (failure 11).
 
 ## Benches
 
@@ -132,15 +173,23 @@ CROSS_ROWS
 | bench/drv/trim.sp | tx_drv with cgm and vreg at that code: levels, Zout, swing, best lt code and RLM |
 | bench/drv/rlcodes.sp | the loop closed at every R_REF code, impedance at the outer and inner level |
 
-`make test-drv` runs tt in full and ztrim plus trim at both slow corners. It fails only on a bench that
-cannot run; every missed goal prints as a listed miss. `make sweep-drv` runs every deck at the four corners.
+`make test-drv` runs tt without the return-loss decks, and ztrim plus trim at both slow corners (about
+4 CPU-minutes). It fails only on a bench that cannot run, and every missed goal prints as a listed miss.
+`make sweep-drv` runs every deck at the four corners (about 9 CPU-minutes), `make sweep-cross-drv` the
+crossed corners. `python3 bench/drv/plot_levels.py doc/drv_levels.png tt=DIR ...` draws the plot above
+from the trim.log files of those runs. Each run prints the CPU time of every deck.
+
+## Planted fault
+
+tests/faults/msb_reference.patch doubles the fins of pbias's MSB reference, so the MSB unit current halves.
+On a patched copy at tt, trim.sp gives RLM 0.749 at the best lt code (code 0), against 0.999 unpatched.
 
 ## What changed from the 28 nm original, and why
 
 - The inverter runs at |vgs| ≈ VDRV/2 ≈ Vth, in weak inversion, where a class-AB pair's gm rises with the
   load current. Source resistors limit that rise, and the original's separate strong-inversion supply is
   not available here.
-- The pre-driver has no higher supply, so its sources are cascoded PMOS at low current density, steered
-  between the two sides, with one cascoded NMOS half-current sink a side in the main taps.
+- The pre-driver has no higher supply, so its sources are PMOS at low current density whose steering
+  switch doubles as the cascode, with one cascoded NMOS half-current sink a side in the main taps.
 - FFE shares 64 units a slice among the three taps, so the peak never exceeds the FFE-off outer level.
 - R_REF can be taken out of the loop (ztm), so that ztrim compares R_REF with REXT at one current.
