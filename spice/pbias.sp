@@ -36,20 +36,20 @@ Ns4  bpl lt4 x4 vss nmos_lvt l=20n nfin=4 nf=4
 Nt5  x5  nt vss vss nmos_lvt l=20n nfin=4 nf=16
 Ns5  bpl lt5 x5 vss nmos_lvt l=20n nfin=4 nf=8
 
-* NMOS cascode gate: half an MSB unit through a sink-cascode diode over Rc, which puts 0.08 V on each sink
+* NMOS cascode gate: half an MSB unit through a sink-cascode diode over Rq, which puts 0.06 V on each sink
 Nqm  sq  bpm vdd vdd pmos_lvt l=20n nfin=8
 Nqc  bcn vss sq  vdd pmos_lvt l=20n nfin=2
-Ndq  bcn bcn rq  vss nmos_lvt l=20n nfin=4
-Rq   rq  vss {8.2k*rfac}
+Ndq  bcn bcn rq  vss nmos_lvt l=20n nfin=8
+Rq   rq  vss {6.2k*rfac}
 
 * sink references, three units into six half-unit sinks each
 Ncm  scm bpm vdd vdd pmos_lvt l=20n nfin=8 nf=6
 Nccm bnm vss scm vdd pmos_lvt l=20n nfin=3 nf=3
-Nsm  bnm bcn km  vss nmos_lvt l=20n nfin=4 nf=6
+Nsm  bnm bcn km  vss nmos_lvt l=20n nfin=8 nf=6
 Nsbm km  bnm vss vss nmos_lvt l=20n nfin=8 nf=6
 Ncl  scl bpl vdd vdd pmos_lvt l=20n nfin=8 nf=6
 Nccl bnl vss scl vdd pmos_lvt l=20n nfin=3 nf=3
-Nsl  bnl bcn kl  vss nmos_lvt l=20n nfin=4 nf=6
+Nsl  bnl bcn kl  vss nmos_lvt l=20n nfin=8 nf=6
 Nsbl kl  bnl vss vss nmos_lvt l=20n nfin=8 nf=6
 
 * icgm and itrim: 100 uA each, sourced out of the cell

@@ -5,8 +5,10 @@
 * The PMOS source runs at 1.2 uA a fin (MSB unit) with its gate always at bp. The switch that carries its
 * current, gate at vss, also serves as its cascode: its vsg (about 0.4 V) holds the source's drain still
 * while drvin moves, and a group is disabled by holding both its switches off, so the source pulls its own
-* drain to vdd at zero current. The sinks (source nsk, cascode nskc) run at the MSB half-unit.
-.param nsrc=16 nsw=3 ndfc=1 nsk=8 nskc=4
+* drain to vdd at zero current. The sinks (source nsk, cascode nskc) run in weak inversion, 1.2 uA a fin
+* at the MSB half-unit, so 0.06 V across the source and about 4 kT/q across the cascode keep them in
+* saturation down to drvin of about 0.15 V.
+.param nsrc=16 nsw=3 ndfc=1 nsk=8 nskc=8
 
 * data buffers, shared by the groups
 Nbd1n dm d vss vss nmos_lvt l=20n nfin=2

@@ -40,8 +40,8 @@ Trim runs in this order:
 
 You must keep itrim out of rref while ztm is low, because cgm then carries its own loop current there.
 While ztm is high the replica sources are held off and VDRV falls, so the loop starts again from its
-start-up circuit when ztm is released. In ZTRIM mode the open ztm switch lets less than 1 % of itrim leak
-out of rref at every corner and crossing run (ff_cold included).
+start-up circuit when ztm is released. R_REF at code 30 reads 1000.6 ohm at ff, 0.665 V, 105 °C and
+1000.5 ohm at ss_cold (both rfac 0.8), so the open ztm switch leaks well under 0.1 % of itrim even hot.
 
 The levels above tx_drv connect these pins:
 
