@@ -239,6 +239,15 @@ the runs named are the block's own benches (see each block's note in doc/).
 - Fix: the switch is split in two and its middle is pulled to vdd while open, so the half next to rref sees
   a negative vgs.
 
+### 12. The best level-trim code reached the end of its range at ss_cold
+- Seen: with the switch-cascode ptap, trim.sp found RLM still rising at lt = 63 at ss_cold (0.9996), an end
+  code that ltrim treats as a failure; the earlier cascoded ptap needed lt = 58 there.
+- Cause: the outer levels are compressed more than the inner ones (B/A = 1.42 at lt = 44), because the
+  sinks on the low side of drvin leave saturation at the outer level, and the level trim reaches only +15 %
+  of the LSB unit.
+- Fix: the sinks run in weak inversion (cascode 8 fins a half-unit) with 0.06 V across the source, and the
+  best code at ss_cold came back to 62, one code inside the range.
+
 ## tx_cal (cgm, vreg): design failures
 
 Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, sweep-cal, sens-cal).
