@@ -20,8 +20,8 @@ R_REF. All figures below are schematic (transistor) figures from ngspice on the 
 | Cell | Sizes (fins, l = 20 nm) |
 |---|---|
 | afb | inverter 376 n + 550 p with 9.4 ohm source resistors, feedback gate 44 n (vgn) + 72 p (vgp) |
-| ptap unit | source 16, switches 3 + 3 (gate at vss when on, so each is also the unit's cascode), DFC 1 + 1; sink half-unit 8 with a 4-fin cascode |
-| pbias | MSB unit 19.4 uA, LSB unit 9.69 uA at lt = 44, bcn for 0.08 V across each sink |
+| ptap unit | source 16, switches 3 + 3 (gate at vss when on, so each is also the unit's cascode), DFC 1 + 1; sink half-unit 8 with an 8-fin cascode |
+| pbias | MSB unit 19.4 uA, LSB unit 9.69 uA at lt = 44, bcn for 0.06 V across each sink |
 | cgm | 1X replica 142 n + 208 p (afb/2.65), KX 13.5 x 1X, R_REF 1 kohm at code 13 |
 
 A main tap with d high steers its units into drvn, so level 3 gives the most positive v(padp) − v(padn),
@@ -81,7 +81,7 @@ even with drvin's rest point moved to the middle, ss_hot would lack 9 mV. Note
 that a unit's switch, gate at vss, acts as its cascode only while drvin stays below about |Vth| (0.3 V),
 so above that the unit's current rests on its bare source. The block bench is worse than the paper,
 because the inverter's large-signal transconductance at the outer level is 16-18 mS and taps that leave
-saturation lose current: drvin spans 0.090-0.445 V at ss_hot (0.39 Vppd) and 0.126-0.443 V at ss_cold
+saturation lose current: drvin spans 0.084-0.445 V at ss_hot (0.39 Vppd) and 0.125-0.443 V at ss_cold
 (0.44 Vppd), bench/drv/levels.sp.
 
 ## Results
@@ -92,32 +92,34 @@ Zout are read at lt = 44, RLM at the best lt code.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| R_REF code after ztrim (ohm) | 13 (999.7) | 1 (994.5) | 30 (1000.5) | 30 (1000.0) |
-| VDRV after trim (V) | 0.531 | 0.528 | 0.580 | 0.530 |
-| Outer swing after trim (Vppd) | 0.419 | **0.381** | 0.442 | 0.442 |
-| Zout, min-max over 4 levels and 2 sides (ohm) | 47.5-**57.2** | **65.8-67.4** | **40.4-59.5** | **33.4**-54.6 |
-| RLM at the best lt code (code) | 0.999 (56) | 1.000 (61) | 1.000 (**63**) | 0.996 (52) |
-| Return loss at the trimmed code, worse of outer and inner level (dB) | | 8.27 | 10.0 | |
-| Return loss, worst of the 32 R_REF codes (dB) | | **5.84** | 9.91 | |
-| DR-7 worst source / sink / afb input current (%) | 7.2 / 14.8 / 14.2 | 12.2 / 25.3 / 23.6 | 7.0 / 6.8 / 15.1 | 6.9 / 7.9 / 13.0 |
-| R_F x C of the afb alone at drvin (ps) | 14.0 | 12.8 | 13.9 | 15.2 |
-| VDRV for 50 ohm at zero current, bench supply (V) | 0.529 | 0.538 | 0.580 | 0.523 |
-| Return loss at that VDRV, worst level (dB) | 10.5 | 9.06 | 10.2 | 13.4 |
-| Driver power from VDRV, mean of 4 levels (mW) | 1.52 | 1.44 | 1.46 | 1.65 |
-| Pre-driver and pbias static power (mW) | 1.76 | 1.63 | 1.49 | 1.96 |
+| R_REF code after ztrim (ohm) | 13 (999.7) | 1 (994.5) | 30 (1000.5) | FF_CODE |
+| VDRV after trim (V) | 0.531 | 0.528 | 0.580 | FF_VDRV |
+| Outer swing after trim (Vppd) | 0.422 | **0.384** | 0.443 | FF_SWING |
+| Zout, min-max over 4 levels and 2 sides (ohm) | 45.5-**56.8** | **63.9-67.0** | **38.3-59.8** | FF_Z |
+| RLM at the best lt code (code) | 0.996 (55) | 0.998 (61) | 0.997 (62) | FF_RLM |
+| Return loss at the trimmed code, worse of outer and inner level (dB) | | **7.92** | 9.36 | |
+| Return loss, worst of the 32 R_REF codes (dB) | | **5.62** | 9.29 | |
+| DR-7 worst source / sink / afb input current (%) | 7.3 / 11.6 / 14.6 | 12.4 / 21.9 / 23.9 | 7.1 / 5.4 / 15.5 | FF_DR7 |
+| R_F x C of the afb alone at drvin (ps) | 14.0 | 12.8 | 13.9 | FF_RFC |
+| VDRV for 50 ohm at zero current, bench supply (V) | 0.529 | 0.538 | 0.580 | FF_VB |
+| Return loss at that VDRV, worst level (dB) | 9.99 | 8.72 | 9.69 | FF_RL |
+| Driver power from VDRV, mean of 4 levels (mW) | 1.53 | 1.46 | 1.46 | FF_PD |
+| Pre-driver and pbias static power (mW) | 1.76 | 1.63 | 1.49 | FF_PP |
 
 Bold figures miss their goal. Levels, Zout and RLM are static (10 uA into each pad in turn, the far end's
 100 ohm taken out). The return loss of a code is the worse of the outer and inner level, from
-bench/drv/rlcodes.sp and meas's `rl`; at ss_hot it falls below 8 dB from code 3 (R_REF 1.03 kohm) upward.
+bench/drv/rlcodes.sp and meas's `rl`; at ss_hot it is 8.07 dB at code 0 and falls below 8 dB from code 1
+upward, always at the inner level.
 
 ![Zout per side and level after trim](drv_levels.png)
 
 What the table says:
-- Met on the block bench: VDRV after trim inside 0.52-0.60 V at both slow corners, the swing at ss_cold,
-  RLM at the best lt code at every corner, and return loss at every code at ss_cold.
-- Missed: the swing at ss_hot, Zout after trim at every corner (ss_hot's levels all sit near 66 ohm, and at
-  the cold corners one side's outer level falls to 33-40 ohm), return loss above code 2 at ss_hot, DR-7's
-  2 %, DR-4's 10 ps. At ss_cold the best lt code is the end code 63, which ltrim treats as a failure.
+- Met on the block bench: VDRV after trim inside 0.52-0.60 V at both slow corners, the swing at ss_cold
+  and tt, RLM at the best lt code at every corner with that code inside 1-62, and return loss at every
+  code at ss_cold.
+- Missed: the swing at ss_hot, Zout after trim at every corner (ss_hot's levels all sit near 65 ohm, and at
+  the cold corners one side's outer level falls below 44 ohm), return loss at ss_hot, DR-7's 2 %, DR-4's
+  10 ps. At ss_cold the best lt code (62) is one code short of the range's end.
 - The pre-driver's static power is 1.76 mW at tt against 1.5 mW for the taps and 0.3 mW for pbias.
 
 ## Splitting the ±12 % of Zout
@@ -132,12 +134,12 @@ What the table says:
 | Replica-to-afb mismatch, 3 sigma, with the other random terms in quadrature | random | 3.5 % |
 
 The fixed terms add to 11.75 % and leave 0.25 % for the random one, so the split closes only if the level
-spread and the constant-Gm factor shrink together. Today the levels spread by ±9 % around their mean at tt
-and ±29 % at ff_cold, and ss_hot's mean sits 33 % high, because the replica at zero current sees neither
+spread and the constant-Gm factor shrink together. Today the levels spread by ±11 % around their mean at
+tt and ±22 % at ss_cold, and ss_hot's mean sits 31 % high, because the replica at zero current sees neither
 the tap loading at drvin (1.3 kohm at ss_hot) nor the class-AB gm rise. cgm's replica is set to afb/2.65,
 6 % above afb/2.5, which centres tt's four levels.
 
-At ss_cold the two sides of the outer level part (59.2 and 40.4 ohm) because cgm's TG loop holds vgn at
+At ss_cold the two sides of the outer level part (59.4 and 38.3 ohm) because cgm's TG loop holds vgn at
 VDRV there. With vgn 30 mV above VDRV (a bench supply, levels.sp) RLM at lt = 44 rises from 0.888 to 0.973
 and the swing falls from 0.438 to 0.401 Vppd, so a TG bias that tracks the levels rather than the
 quiescent node would also bring the best lt code back inside its range.
