@@ -92,19 +92,19 @@ Zout are read at lt = 44, RLM at the best lt code.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| R_REF code after ztrim (ohm) | 13 (999.7) | 1 (994.5) | 30 (1000.5) | FF_CODE |
-| VDRV after trim (V) | 0.531 | 0.528 | 0.580 | FF_VDRV |
-| Outer swing after trim (Vppd) | 0.422 | **0.384** | 0.443 | FF_SWING |
-| Zout, min-max over 4 levels and 2 sides (ohm) | 45.5-**56.8** | **63.9-67.0** | **38.3-59.8** | FF_Z |
-| RLM at the best lt code (code) | 0.996 (55) | 0.998 (61) | 0.997 (62) | FF_RLM |
+| R_REF code after ztrim (ohm) | 13 (999.7) | 1 (994.5) | 30 (1000.5) | 30 (1000.0) |
+| VDRV after trim (V) | 0.531 | 0.528 | 0.580 | 0.530 |
+| Outer swing after trim (Vppd) | 0.422 | **0.384** | 0.443 | 0.443 |
+| Zout, min-max over 4 levels and 2 sides (ohm) | 45.5-**56.8** | **63.9-67.0** | **38.3-59.8** | **31.8**-54.8 |
+| RLM at the best lt code (code) | 0.996 (55) | 0.998 (61) | 0.997 (62) | 0.998 (51) |
 | Return loss at the trimmed code, worse of outer and inner level (dB) | | **7.92** | 9.36 | |
 | Return loss, worst of the 32 R_REF codes (dB) | | **5.62** | 9.29 | |
-| DR-7 worst source / sink / afb input current (%) | 7.3 / 11.6 / 14.6 | 12.4 / 21.9 / 23.9 | 7.1 / 5.4 / 15.5 | FF_DR7 |
-| R_F x C of the afb alone at drvin (ps) | 14.0 | 12.8 | 13.9 | FF_RFC |
-| VDRV for 50 ohm at zero current, bench supply (V) | 0.529 | 0.538 | 0.580 | FF_VB |
-| Return loss at that VDRV, worst level (dB) | 9.99 | 8.72 | 9.69 | FF_RL |
-| Driver power from VDRV, mean of 4 levels (mW) | 1.53 | 1.46 | 1.46 | FF_PD |
-| Pre-driver and pbias static power (mW) | 1.76 | 1.63 | 1.49 | FF_PP |
+| DR-7 worst source / sink / afb input current (%) | 7.3 / 11.6 / 14.6 | 12.4 / 21.9 / 23.9 | 7.1 / 5.4 / 15.5 | 7.0 / 6.0 / 13.4 |
+| R_F x C of the afb alone at drvin (ps) | 14.0 | 12.8 | 13.9 | 15.2 |
+| VDRV for 50 ohm at zero current, bench supply (V) | 0.529 | 0.538 | 0.580 | 0.523 |
+| Return loss at that VDRV, worst level (dB) | 9.99 | 8.72 | 9.69 | 12.6 |
+| Driver power from VDRV, mean of 4 levels (mW) | 1.53 | 1.46 | 1.46 | 1.66 |
+| Pre-driver and pbias static power (mW) | 1.76 | 1.63 | 1.49 | 1.96 |
 
 Bold figures miss their goal. Levels, Zout and RLM are static (10 uA into each pad in turn, the far end's
 100 ohm taken out). The return loss of a code is the worse of the outer and inner level, from
@@ -135,7 +135,7 @@ What the table says:
 
 The fixed terms add to 11.75 % and leave 0.25 % for the random one, so the split closes only if the level
 spread and the constant-Gm factor shrink together. Today the levels spread by ±11 % around their mean at
-tt and ±22 % at ss_cold, and ss_hot's mean sits 31 % high, because the replica at zero current sees neither
+tt, ±22 % at ss_cold and ±27 % at ff_cold, and ss_hot's mean sits 31 % high, because the replica at zero current sees neither
 the tap loading at drvin (1.3 kohm at ss_hot) nor the class-AB gm rise. cgm's replica is set to afb/2.65,
 6 % above afb/2.5, which centres tt's four levels.
 
