@@ -8,3 +8,7 @@ Run: `python3 bench/drv/run.py ss_hot DIR` (schematic), rlcodes.sp.
 
 Figure: 8.42 dB at code 0, 8.27 dB at the trimmed code 1, below 8 dB from code 3 and 5.84 dB at code 31
 (inner level). ss_cold keeps 9.91 dB at its worst code. Adopted.
+
+With the weak-inversion sinks adopted afterwards (doc/failures.md, driver 12), whose cascodes add
+capacitance at drvin, the same run gives 8.07 dB at code 0, 7.92 dB at the trimmed code 1 and 5.62 dB at
+code 31.

@@ -8,3 +8,6 @@ point, and cgm's replica to afb/2.65.
 Run: `python3 bench/drv/run.py ss_hot DIR` (schematic), trim.sp after ztrim.sp.
 
 Figure: 0.381 Vppd after trim at ss_hot (VDRV 0.528 V), 0.442 Vppd at ss_cold. Adopted.
+
+With the weak-inversion sinks adopted afterwards (doc/failures.md, driver 12) the same run gives 0.384 Vppd
+at ss_hot and 0.443 Vppd at ss_cold.
