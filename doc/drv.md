@@ -124,20 +124,20 @@ What the table says:
 
 ## Splitting the ±12 % of Zout
 
-| Term | Kind | Share |
-|---|---|---|
-| Trim step (1.5 % a code, half a step) | fixed | 0.75 % |
-| Constant-Gm factor over corners (cgm at zero current) | fixed | 4 % |
-| Level spread (outer against inner level) | fixed | 5 % |
-| Tap loading (taps within 2 % in saturation) | fixed | 1 % |
-| TG ratio, held by cgm's TG loop | fixed | 1 % |
-| Replica-to-afb mismatch, 3 sigma, with the other random terms in quadrature | random | 3.5 % |
+| Term | Kind | Share | Today (block bench) |
+|---|---|---|---|
+| Trim step, half of a 1.5 % code | fixed | 0.75 % | 0.75 % |
+| Constant-Gm factor over corners, cgm at zero current | fixed | 2.5 % | about 8 % at ss_hot, whose VDRV after trim sits 12 mV lower against its 50-ohm point than tt's |
+| Level spread, outer against inner level and side against side | fixed | 4 % | ±11 % at tt, ±22 % at ss_cold, ±27 % at ff_cold |
+| Tap loading at drvin | fixed | 1 % | about 25 % at ss_hot (1.3 kohm at drvin) |
+| TG ratio, held by cgm's TG loop | fixed | 1 % | part of the level spread at -20 °C |
+| Replica-to-afb mismatch, 3 sigma | random | 2.5 % | not run here (the mismatch bench) |
+| Loop and regulator offsets, 3 sigma | random | 1.1 % | not run here |
 
-The fixed terms add to 11.75 % and leave 0.25 % for the random one, so the split closes only if the level
-spread and the constant-Gm factor shrink together. Today the levels spread by ±11 % around their mean at
-tt, ±22 % at ss_cold and ±27 % at ff_cold, and ss_hot's mean sits 31 % high, because the replica at zero current sees neither
-the tap loading at drvin (1.3 kohm at ss_hot) nor the class-AB gm rise. cgm's replica is set to afb/2.65,
-6 % above afb/2.5, which centres tt's four levels.
+The fixed terms add to 9.25 %, and the two random ones in quadrature to 2.73 %, which closes at 12 %. The
+level spread and the tap loading are the terms that the design misses by far: the replica at zero current
+sees neither the tap loading at drvin nor the class-AB gm rise at the outer levels. cgm's replica is set to
+afb/2.65, 6 % above afb/2.5, which centres tt's four levels.
 
 At ss_cold the two sides of the outer level part (59.4 and 38.3 ohm) because cgm's TG loop holds vgn at
 VDRV there. With vgn 30 mV above VDRV (a bench supply, levels.sp) RLM at lt = 44 rises from 0.888 to 0.973
