@@ -184,7 +184,7 @@ from the trim.log files of those runs. Each run prints the CPU time of every dec
 ## Planted fault
 
 tests/faults/msb_reference.patch doubles the fins of pbias's MSB reference, so the MSB unit current halves.
-On a patched copy at tt, trim.sp gives RLM 0.711 at the best lt code (code 0), against 0.999 unpatched
+On a patched copy at tt, trim.sp gives RLM 0.709 at the best lt code (code 0), against 0.996 unpatched
 (`python3 bench/drv/run.py tt DIR ztrim trim` in the copy).
 
 ## What changed from the 28 nm original, and why
