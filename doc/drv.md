@@ -181,6 +181,13 @@ at the ff crossing (failure 11).
 crossed corners. `python3 bench/drv/plot_levels.py doc/drv_levels.png tt=DIR ...` draws the plot above
 from the trim.log files of those runs. Each run prints the CPU time of every deck.
 
+## Data path
+
+Each ptap re-squares d and db with two inverters and then one NAND a code group, which drives that group's
+switch gates. A transient at tt with the main lines toggling at 16 GBd (15 ps edges behind 100 ohm, pads
+and far end, no channel; tr.sp, run by hand and not committed) gave 42 ps from the d edge to the pad's zero
+crossing and a 22 ps 20-80 % edge, against 36 ps and 22 ps for the first-cut ptap in the same deck.
+
 ## Planted fault
 
 tests/faults/msb_reference.patch doubles the fins of pbias's MSB reference, so the MSB unit current halves.
