@@ -49,6 +49,10 @@ let eb = 0
 let ec = 0
 let l44 = 0
 let lslope = 0
+let dir = 1
+let moved = 0
+let going = 1
+let nstep = 0
 compose lv values 0 0 0 0
 compose lta values 24 60
 compose gap values 0 0 0 0 0 0
@@ -152,14 +156,19 @@ while j < 2
 end
 let lslope = (gap[1] - gap[0])/(lta[1] - lta[0])
 let l44 = floor(lta[0] - gap[0]/lslope + 0.5)
-if l44 < 2
-  let l44 = 2
+if l44 < 0
+  let l44 = 0
 end
-if l44 > 61
-  let l44 = 61
+if l44 > 63
+  let l44 = 63
 end
-let lc = l44 - 2
-while lc < l44 + 3
+* climb from the predicted code, up first and then down, until RLM stops rising
+let lc = l44
+let dir = 1
+let moved = 0
+let going = 1
+let nstep = 0
+while going > 0
   let b0 = vv[0]*(lc - 2*floor(lc/2))
   let b1 = vv[0]*(floor(lc/2) - 2*floor(lc/4))
   let b2 = vv[0]*(floor(lc/4) - 2*floor(lc/8))
@@ -201,11 +210,35 @@ while lc < l44 + 3
   end
   let rlm_at = rlm_at/((ea + eb + ec)/3)
   echo "lt $&lc: rlm $&rlm_at"
+  let nstep = nstep + 1
   if rlm_at > rlm_best
     let rlm_best = rlm_at
     let lbest = lc
+    if nstep > 1
+      let moved = 1
+    end
+    let lc = lc + dir
+  else
+    if dir > 0
+      let dir = -1
+      let lc = lbest - 1
+      if moved > 0
+        let going = 0
+      end
+    else
+      let going = 0
+    end
   end
-  let lc = lc + 1
+  if lc < 0
+    let going = 0
+  end
+  if lc > 63
+    let dir = -1
+    let lc = lbest - 1
+    if moved > 0
+      let going = 0
+    end
+  end
 end
 echo "lt_best = $&lbest"
 echo "rlm_trim = $&rlm_best"

@@ -177,7 +177,7 @@ at the ff crossing (failure 11).
 
 `make test-drv` runs tt without the return-loss decks, and ztrim plus trim at both slow corners (about
 4 CPU-minutes). It fails only on a bench that cannot run, and every missed goal prints as a listed miss.
-`make sweep-drv` runs every deck at the four corners (about 9 CPU-minutes), `make sweep-cross-drv` the
+`make sweep-drv` runs every deck at the four corners (about 12 CPU-minutes), `make sweep-cross-drv` the
 crossed corners. `python3 bench/drv/plot_levels.py doc/drv_levels.png tt=DIR ...` draws the plot above
 from the trim.log files of those runs. Each run prints the CPU time of every deck.
 
