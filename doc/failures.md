@@ -248,6 +248,13 @@ the runs named are the block's own benches (see each block's note in doc/).
 - Fix: the sinks run in weak inversion (cascode 8 fins a half-unit) with 0.06 V across the source, and the
   best code at ss_cold came back to 62, one code inside the range.
 
+### 13. The level-trim search of trim.sp stopped far from the best code
+- Seen: at the crossing ff, 0.735 V, -20 °C, rfac 1.2, trim.sp reported RLM 0.911 at lt = 59, while a
+  climb from there found 0.998 at lt = 53.
+- Cause: the search predicted the code from two samples by a straight line and then looked only two codes
+  either side; the inner-against-outer gap is not linear in the code there.
+- Fix: the search climbs from the predicted code, up and then down, until RLM stops rising.
+
 ## tx_cal (cgm, vreg): design failures
 
 Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, sweep-cal, sens-cal).
