@@ -100,6 +100,7 @@ Zout are read at lt = 44, RLM at the best lt code.
 | Return loss at the trimmed code, worse of outer and inner level (dB) | | **7.92** | 9.36 | |
 | Return loss, worst of the 32 R_REF codes (dB) | | **5.62** | 9.29 | |
 | DR-7 worst source / sink / afb input current (%) | 7.3 / 11.6 / 14.6 | 12.4 / 21.9 / 23.9 | 7.1 / 5.4 / 15.5 | 7.0 / 6.0 / 13.4 |
+| FFE peak (pre 4, post 16) above the FFE-off outer level, DR-8 (mV) | 0.000 | 0.000 | 0.000 | 0.000 |
 | R_F x C of the afb alone at drvin (ps) | 14.0 | 12.8 | 13.9 | 15.2 |
 | VDRV for 50 ohm at zero current, bench supply (V) | 0.529 | 0.538 | 0.580 | 0.523 |
 | Return loss at that VDRV, worst level (dB) | 9.99 | 8.72 | 9.69 | 12.6 |
