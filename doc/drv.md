@@ -153,16 +153,20 @@ cfac 1.1, ff at 0.665 V takes ff_cold's 0.8 and 0.9.
 
 | Crossing | R_REF code (ohm) | VDRV (V) | Swing (Vppd) | Zout after trim (ohm) | RLM (lt) |
 |---|---|---|---|---|---|
-| ss, 0.735 V, -20 °C | 30 (1000.4) | 0.580 | 0.455 | 41.0-56.8 | 0.999 (57) |
-| ff, 0.665 V, 105 °C | 30 (1000.6) | **0.450** | 0.378 | 43.3-60.2 | 0.994 (51) |
-| ss, 0.665 V, 105 °C, rfac 0.8, cfac 0.9 | 30 (1001.1) | 0.520 | 0.399 | 60.4-66.5 | 0.999 (60) |
-| ff, 0.735 V, -20 °C, rfac 1.2, cfac 1.1 | 3 (1005.1) | 0.533 | 0.411 | 38.8-58.6 | 0.995 (53) |
+| ss, 0.735 V, -20 °C | 30 (1000.4) | 0.580 | 0.457 | **38.6**-**57.1** | 0.997 (56) |
+| ff, 0.665 V, 105 °C | 30 (1000.6) | 0.450 | **0.381** | **43.4**-**58.4** | 0.995 (51) |
+| ss, 0.665 V, 105 °C, rfac 0.8, cfac 0.9 | 30 (1001.1) | 0.520 | 0.402 | **59.5-64.9** | 0.997 (60) |
+| ff, 0.735 V, -20 °C, rfac 1.2, cfac 1.1 | 3 (1005.1) | 0.534 | 0.413 | **22.7**-**58.1** | 0.998 (53) |
 
-Every crossing trims and converges, and none ends ztrim or ltrim on an end code. The ff die at 0.665 V and
+Every crossing trims and converges, and none ends ztrim or ltrim on an end code. The ss pair at rfac 0.8
+(ss_cold and the third crossing) trims to the same code 30 and holds VDRV at 0.580 and 0.520 V, so one code
+keeps VDRV inside 0.52-0.60 V from -20 to 105 °C, with no margin at the hot end. The ff die at 0.665 V and
 105 °C runs its afb at VDRV 0.450 V, because a fast hot inverter reaches 50 ohm at a low supply; the VDRV
-window applies to ss only, but the swing there is 0.378 Vppd. Zout after trim misses at every crossing, as
-at the locked corners. A first run of this target, before the ztm switch was split, ended ztrim at code 31
-at the ff crossing (failure 11).
+window applies to ss only, but its swing is 0.381 Vppd. At ff, 0.735 V, -20 °C, one side's outer level
+falls to 22.7 ohm, the widest level spread seen. Zout after trim misses at every crossing, as at the
+locked corners. A first run of this target, before the ztm switch was split, ended ztrim at code 31 at the
+ff crossing (failure 11), and one before the level-trim search was mended reported RLM 0.911 at the last
+crossing (failure 13).
 
 ## Benches
 
