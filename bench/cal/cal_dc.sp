@@ -9,6 +9,7 @@
 .include header.spice
 .include cells.spice
 .param zc=13
+.param lv=0
 .include cal_src.inc
 Vddr  vddr 0 {vdd}
 Xc vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vfb vgn vgp cgm

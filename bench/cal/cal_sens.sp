@@ -11,6 +11,7 @@
 .include cells.spice
 .include sens_open.spice
 .param zc=13
+.param lv=0
 .include cal_src.inc
 Vddr  vddr 0 {vdd}
 Xc vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vfb vgn vgp cgm_sens

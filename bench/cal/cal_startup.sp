@@ -15,7 +15,12 @@ Vzt1  zt1 0 PWL(0 0 100n {vdd*(floor(zc/2)-2*floor(zc/4))})
 Vzt2  zt2 0 PWL(0 0 100n {vdd*(floor(zc/4)-2*floor(zc/8))})
 Vzt3  zt3 0 PWL(0 0 100n {vdd*(floor(zc/8)-2*floor(zc/16))})
 Vzt4  zt4 0 PWL(0 0 100n {vdd*(floor(zc/16)-2*floor(zc/32))})
-X1 vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vdrv vgn vgp tx_cal
+Vztm  ztm 0 0
+Vmm   mmain  0 0
+Vmmb  mmainb 0 PWL(0 0 100n {vdd})
+Vlm   lmain  0 0
+Vlmb  lmainb 0 PWL(0 0 100n {vdd})
+X1 vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vdrv vgn vgp ztm mmain mmainb lmain lmainb tx_cal
 Xp vdrv 0 vgn vgp inp padp afb
 Xn vdrv 0 vgn vgp inn padn afb
 .option method=gear maxord=1
@@ -24,8 +29,7 @@ Xn vdrv 0 vgn vgp inn padn afb
 * converges at every corner
 option klu
 option rshunt=1e12
-tran 1n 10u 0 0.5n uic
-wrdata cal_startup_wave.txt v(vdrv) v(x1.vfb) v(vgn)
+tran 1n 10u 0 0.5n
 let tstop = time[length(time)-1]
 echo "fig tstop_s $&tstop"
 meas tran vend find v(vdrv) at=9.99u

@@ -8,6 +8,7 @@
 .include cells.spice
 .include cgm_open.spice
 .param zc=13
+.param lv=0
 .include cal_src.inc
 X1 vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vfb vgn vgp vcs vgns cgm_open
 Xr vdd 0 vfb vdrv vreg

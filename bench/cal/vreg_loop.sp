@@ -7,6 +7,7 @@
 .include cells.spice
 .include vreg_open.spice
 .param zc=13
+.param lv=0
 * input current: 0 (quiescent) or the outer level's (cal.py sets it from cal_dc.sp)
 .param iout=0
 .include cal_src.inc
@@ -18,6 +19,9 @@ Vac vac 0 dc 0 ac 1
 Xp vdrv 0 vgn vgp inp padp afb
 Xn vdrv 0 vgn vgp inn padn afb
 Iin inn inp dc {iout}
+* the dummy load's current on top of the outer level (cal.py sets it), the heaviest load in data
+.param idum=0
+Idum vdrv 0 dc {idum}
 Rfp padp cm 50
 Rfn padn cm 50
 Ccm cm 0 1u
