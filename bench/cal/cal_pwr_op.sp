@@ -5,7 +5,7 @@
 .include drv_cells.spice
 .include drv_bench.spice
 .include static_src.spice
-.include nodeset.spice
+.include ns_xcal.spice
 
 * supply the levels and IREF (100 uA behind 100 kohm || 1 pF)
 Vddc vddc 0 {vdd}

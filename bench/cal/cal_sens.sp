@@ -13,8 +13,9 @@
 .param zc=13
 .param lv=0
 .include cal_src.inc
+.include ns_xc.spice
 Vddr  vddr 0 {vdd}
-Xc vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vfb vgn vgp cgm_sens
+Xc vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vfb vgn vgp ztm cgm_sens
 Cw_vfb vfb 0 {0.15f*cfac*wfac}
 Xr vddr 0 vfb vdrv vreg_sens
 Xp vdrv 0 vgn vgp inp padp afb_sens

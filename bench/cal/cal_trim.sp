@@ -7,6 +7,7 @@
 .param zc=13
 .param lv=0
 .include cal_src.inc
+.include ns_x1.spice
 X1 vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vdrv vgn vgp ztm mmain mmainb lmain lmainb tx_cal
 Xp vdrv 0 vgn vgp inp padp afb
 Xn vdrv 0 vgn vgp inn padn afb

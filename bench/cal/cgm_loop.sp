@@ -10,7 +10,8 @@
 .param zc=13
 .param lv=0
 .include cal_src.inc
-X1 vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vfb vgn vgp vcs vgns cgm_open
+.include ns_x1open.spice
+X1 vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vfb vgn vgp ztm vcs vgns cgm_open
 Xr vdd 0 vfb vdrv vreg
 Xp vdrv 0 vgn vgp inp padp afb
 Xn vdrv 0 vgn vgp inn padn afb

@@ -11,7 +11,8 @@
 * input current: 0 (quiescent) or the outer level's (cal.py sets it from cal_dc.sp)
 .param iout=0
 .include cal_src.inc
-Xc vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vfb vgn vgp cgm
+.include ns_xc.spice
+Xc vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vfb vgn vgp ztm cgm
 Xr vdd 0 vfb vdrv vsen vreg_open
 Lb vdrv vsen 1
 Cb vsen vac 1
