@@ -1,23 +1,24 @@
 * dload: VDRV dummy load keyed by |level|
 .subckt dload vdd vss vdrv ib m mb l lb
 
-* decode the level: xo high on the outer levels (m = l), xi high on the inner ones
-Nao1 xo m  ao1 vss nmos_lvt l=20n nfin=2
-Nao2 ao1 lb vss vss nmos_lvt l=20n nfin=2
-Nao3 xo mb ao2 vss nmos_lvt l=20n nfin=2
-Nao4 ao2 l vss vss nmos_lvt l=20n nfin=2
-Nao5 xo m  ao3 vdd pmos_lvt l=20n nfin=2
-Nao6 xo lb ao3 vdd pmos_lvt l=20n nfin=2
-Nao7 ao3 mb vdd vdd pmos_lvt l=20n nfin=2
-Nao8 ao3 l  vdd vdd pmos_lvt l=20n nfin=2
-Nai1 xi m  ai1 vss nmos_lvt l=20n nfin=2
-Nai2 ai1 l vss vss nmos_lvt l=20n nfin=2
-Nai3 xi mb ai2 vss nmos_lvt l=20n nfin=2
-Nai4 ai2 lb vss vss nmos_lvt l=20n nfin=2
-Nai5 xi m  ai3 vdd pmos_lvt l=20n nfin=2
-Nai6 xi l  ai3 vdd pmos_lvt l=20n nfin=2
-Nai7 ai3 mb vdd vdd pmos_lvt l=20n nfin=2
-Nai8 ai3 lb vdd vdd pmos_lvt l=20n nfin=2
+* decode the level, one fin a device to keep the mux4q lines light: xo high on the outer levels (m = l),
+* xi high on the inner ones
+Nao1 xo m  ao1 vss nmos_lvt l=20n nfin=1
+Nao2 ao1 lb vss vss nmos_lvt l=20n nfin=1
+Nao3 xo mb ao2 vss nmos_lvt l=20n nfin=1
+Nao4 ao2 l vss vss nmos_lvt l=20n nfin=1
+Nao5 xo m  ao3 vdd pmos_lvt l=20n nfin=1
+Nao6 xo lb ao3 vdd pmos_lvt l=20n nfin=1
+Nao7 ao3 mb vdd vdd pmos_lvt l=20n nfin=1
+Nao8 ao3 l  vdd vdd pmos_lvt l=20n nfin=1
+Nai1 xi m  ai1 vss nmos_lvt l=20n nfin=1
+Nai2 ai1 l vss vss nmos_lvt l=20n nfin=1
+Nai3 xi mb ai2 vss nmos_lvt l=20n nfin=1
+Nai4 ai2 lb vss vss nmos_lvt l=20n nfin=1
+Nai5 xi m  ai3 vdd pmos_lvt l=20n nfin=1
+Nai6 xi l  ai3 vdd pmos_lvt l=20n nfin=1
+Nai7 ai3 mb vdd vdd pmos_lvt l=20n nfin=1
+Nai8 ai3 lb vdd vdd pmos_lvt l=20n nfin=1
 
 * buffer each to its switch gate; two stages, so the steering edge lands near ptap's own
 Nbo1n yo xo vss vss nmos_lvt l=20n nfin=2
@@ -34,8 +35,8 @@ Nbi2p gi yi vdd vdd pmos_lvt l=20n nfin=12
 Nsi  vdrv gi tl vss nmos_lvt l=20n nfin=8 nf=24
 Nso  vdd  go tl vss nmos_lvt l=20n nfin=8 nf=24
 
-* copy the outer-inner difference of VDRV's current from ib (cgm's 100 uA diode, 5 uA a fin): 260 fins
-Nt   tl  ib  vss vss nmos_lvt l=20n nfin=4 nf=65
+* copy the outer-inner difference of VDRV's current, about 1.5 mA, from ib (cgm's 100 uA diode, 5 uA a fin)
+Nt   tl  ib  vss vss nmos_lvt l=20n nfin=4 nf=80
 
 * add wire loads
 Cw1  xo  vss {0.15f*cfac*wfac}

@@ -1,18 +1,13 @@
 #!/usr/bin/env python3
-"""Benches of the calibration level tx_cal (spice/cgm.sp, spice/vreg.sp, spice/tx_cal.sp): orchestration only.
+"""Calibration benches: tx_cal's decks at the corners
 
-Every figure is computed by ngspice in the decks of bench/cal/ (.meas and control-language arithmetic) and
-printed as `fig NAME VALUE`; this script prepares a run folder per corner (bench/corner.py: header, cells,
-.spiceinit), runs the decks, collects the figures, checks them and prints them. A deck that does not run,
-a transient that stops short, or a figure that is missing or not a number fails the run.
-
-    python3 bench/cal/cal.py test  RUNDIR     short test at tt, start-up from zero at ss_cold (make test-cal)
-    python3 bench/cal/cal.py sweep RUNDIR     every corner, every deck; a results table (make sweep-cal)
-    python3 bench/cal/cal.py corner RUNDIR CORNER PART...   chosen parts (dc loop drop ripple sens startup)
-    python3 bench/cal/cal.py sens  RUNDIR     Zout's sensitivity to each device's threshold at tt (make sens-cal)
-
-The trim step stands in for ztrim (not yet built): it reads R_REF at every code in place and takes the code
-nearest 1.000 kohm, which is what the binary search against REXT lands on.
+    python3 bench/cal/cal.py test    RUNDIR      tt and ss_cold, short (make test-cal)
+    python3 bench/cal/cal.py sweep   RUNDIR      every corner, every deck, a results table (make sweep-cal)
+    python3 bench/cal/cal.py powerup RUNDIR      power-up from a 1 us ramp at ss_cold and ss_hot
+    python3 bench/cal/cal.py temp    RUNDIR      VDRV from -20 to 105 C at a fixed R_REF code, ss
+    python3 bench/cal/cal.py cross   RUNDIR      the crossed corners
+    python3 bench/cal/cal.py sens    RUNDIR      Zout's sensitivity to each device's threshold, tt
+    python3 bench/cal/cal.py corner  RUNDIR CORNER PART...   parts: dc zv loop drop startup run31 powerup sens
 """
 import math
 import os
@@ -28,7 +23,7 @@ HERE = os.path.join(ROOT, "bench", "cal")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 NOMINAL_CODE = 13          # spice/cgm.sp: R_REF x1.000
 LT_ZERO = 44               # pbias: level trim 0 %
-DUMMY_NOMINAL = 1.3e-3     # spice/dload.sp: the dummy load's current at tt
+DUMMY_NOMINAL = 1.5e-3     # spice/dload.sp: the dummy load's current at tt
 REXT = 1000.0              # architecture.md: REXT = 1.000 kohm; ztrim trims R_REF onto it
 SEED = 7                   # the run31 deck's symbol sequence
 UI = 62.5e-12
@@ -254,12 +249,22 @@ def write_run31_src(d, dummy_lines_follow=True):
         f.write("\n".join(L) + "\n")
 
 
+# retries of a deck whose operating point fails (the kit's model has no voltage limiting, and Newton can run
+# away from one starting point and not from another): 1 Gohm in place of 1 Tohm from every node, the other
+# linear solver, no cgm starting guess, 100 Mohm
+RETRIES = (("rshunt 1 Gohm", [(r"^option rshunt=1e12$", "option rshunt=1e9")]),
+           ("the other solver", [(r"^option klu\n", ""), (r"^option rshunt=1e12$", "option rshunt=1e12\noption klu")]),
+           ("no starting guess", [(r"^\.include ns_\w+\.spice$", "")]),
+           ("rshunt 100 Mohm", [(r"^option rshunt=1e12$", "option rshunt=1e8")]))
+
+
 def run_deck(d, deck, expect, code=None, params=None, tag=""):
     """Run one deck in its folder; return its figures. Missing or garbled figures are an error. code sets the
-    deck's `.param zc=`, params other `.param NAME=` lines (each must be there)."""
+    deck's `.param zc=`, params other `.param NAME=` or `let NAME =` lines (each must be there). A deck that
+    gives no figures is run again with each of RETRIES until one does."""
     path = os.path.join(d, deck)
-    if code is not None or params:
-        s = open(path).read()
+    s = open(path).read()
+    if code is not None or params or tag:
         sets = dict(params or {})
         if code is not None:
             sets["zc"] = code
@@ -271,6 +276,27 @@ def run_deck(d, deck, expect, code=None, params=None, tag=""):
                 raise BenchError(f"{deck}: no '.param {k}=' or 'let {k} =' line to set")
         path = os.path.join(d, deck.replace(".sp", f"_z{code}{tag}.sp" if code is not None else f"_run{tag}.sp"))
         open(path, "w").write(s)
+    figs, err = run_once(d, deck, path, expect)
+    for name, subs in RETRIES:
+        if not err:
+            break
+        alt = s
+        for pat, rep in subs:
+            alt, n = re.subn(pat, rep, alt, flags=re.M)
+            if n and pat.startswith("^option klu"):
+                break
+        if alt == s:
+            continue
+        print(f"cal.py: {deck}: {err.split(';')[0]}; again with {name}", flush=True)
+        path = path.replace(".sp", "_retry.sp")
+        open(path, "w").write(alt)
+        figs, err = run_once(d, deck, path, expect)
+    if err:
+        raise BenchError(err)
+    return figs
+
+
+def run_once(d, deck, path, expect):
     r = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=d, capture_output=True, text=True)
     log = path.replace(".sp", ".log")
     open(log, "w").write(r.stdout + r.stderr)
@@ -282,20 +308,20 @@ def run_deck(d, deck, expect, code=None, params=None, tag=""):
             try:
                 figs[name] = float(m.group(3))
             except ValueError:
-                raise BenchError(f"{deck}: figure {name} is not a number ({m.group(3)!r}); see {log}")
+                return figs, f"{deck}: figure {name} is not a number ({m.group(3)!r}); see {log}"
     for line in r.stdout.splitlines():
         m = re.match(r"^rref (\d+) (\S+)\s*$", line)
         if m:
             figs[f"rref_{int(m.group(1))}"] = float(m.group(2))
     missing = [e for e in expect if e not in figs or not math.isfinite(figs[e])]
     if r.returncode or missing:
-        raise BenchError(f"{deck}: ngspice exit {r.returncode}, missing figures {missing}; see {log}")
+        return figs, f"{deck}: ngspice exit {r.returncode}, missing figures {missing}; see {log}"
     if "tstop_s" in figs and "tstop_s" in expect:
         want = {"cal_powerup.sp": 3e-6, "cal_run31.sp": 7.5e-9, "cal_startup.sp": 10e-6, "cal_zero.sp": 10e-6,
                 "vreg_drop.sp": 31e-6}[deck]
         if figs["tstop_s"] < want * (1 - 1e-6):
-            raise BenchError(f"{deck}: the transient stopped at {figs['tstop_s']:.4g} s, short of {want:.4g} s")
-    return figs
+            return figs, f"{deck}: the transient stopped at {figs['tstop_s']:.4g} s, short of {want:.4g} s"
+    return figs, None
 
 
 def trim(d):
@@ -347,7 +373,8 @@ def corner_run(rundir, corner, parts, custom=None):
             f = run_deck(d, "cal_zvdrv.sp", ZV_FIGS, code, {"iin": f"{frac * res['iin_outer_a']:.6g}", "lv": lv},
                          f"_{tag}")
             res.update({f"zv_{tag}_{k}": v for k, v in f.items()})
-        zmax = max(res[f"zv_{t}_zmax_ohm"] for t in ("q", "in", "out"))
+        # data holds VDRV's load at the inner or outer level's; zero input is printed apart
+        zmax = max(res[f"zv_{t}_zmax_ohm"] for t in ("in", "out"))
         res["zv_zmax_ohm"] = zmax
         res["zv_di_afb_a"] = res["zv_out_i_afb_a"] - res["zv_in_i_afb_a"]
         res["zv_di_vdrv_a"] = res["zv_out_i_pass_a"] - res["zv_in_i_pass_a"]
@@ -375,6 +402,9 @@ def corner_run(rundir, corner, parts, custom=None):
             os.replace(os.path.join(d, "run31_wave.txt"), os.path.join(d, f"run31_wave_{tag}.txt"))
     if "powerup" in parts:
         res.update(powerup(d, code))
+    if "zv_zmax_ohm" in res and "run31_on_di_vdrv_a" in res:
+        res["zv_ripple_run31_v"] = res["zv_zmax_ohm"] * abs(res["run31_on_di_vdrv_a"])
+        res["zv_ripple_run31_nodummy_v"] = res["zv_zmax_ohm"] * abs(res["run31_off_di_vdrv_a"])
     if "sens" in parts:
         res.update(run_deck(d, "cal_sens.sp", SENS_FIGS, code))
     if "startup" in parts:
@@ -472,9 +502,14 @@ def check_corner(c, r):
           min(r["pm_q_deg"], r["pm_fl_deg"], r["pm_fd_deg"]) >= 45,
           f"{r['pm_q_deg']:.0f} / {r['pm_fl_deg']:.0f} / {r['pm_fd_deg']:.0f} deg")
     if "zv_ripple_v" in r:
-        c(f"{n}: |Z_VDRV|max x (outer - inner VDRV current) <= 5 mV", r["zv_ripple_v"] <= 5e-3,
+        c(f"{n}: |Z_VDRV|max at the data loads x (outer - inner VDRV current) <= 5 mV", r["zv_ripple_v"] <= 5e-3,
           f"{r['zv_zmax_ohm']:.2f} ohm x {1e3 * r['zv_di_vdrv_a']:.3f} mA = {1e3 * r['zv_ripple_v']:.2f} mV "
           f"(without the dummy load {1e3 * r['zv_ripple_nodummy_v']:.2f} mV)")
+    if "zv_ripple_run31_v" in r:
+        c(f"{n}: |Z_VDRV|max at the data loads x (VDRV's step in the 31-symbol run) <= 5 mV",
+          r["zv_ripple_run31_v"] <= 5e-3,
+          f"{r['zv_zmax_ohm']:.2f} ohm x {1e3 * r['run31_on_di_vdrv_a']:.3f} mA = {1e3 * r['zv_ripple_run31_v']:.2f} mV "
+          f"(without the dummy load {1e3 * r['zv_ripple_run31_nodummy_v']:.2f} mV)")
     if "run31_on_vdrv_pp_v" in r:
         c(f"{n}: VDRV ripple under the 31-symbol outer run <= 5 mV p-p", r["run31_on_vdrv_pp_v"] <= 5e-3,
           f"{1e3 * r['run31_on_vdrv_pp_v']:.2f} mV (dummy load held off {1e3 * r['run31_off_vdrv_pp_v']:.2f} mV)")
@@ -649,24 +684,42 @@ def main():
 
 def write_table(rows, path):
     cols = [("code", "R_REF code", "{:.0f}"), ("rref_code_ohm", "R_REF (ohm)", "{:.1f}"),
-            ("vdrv_v", "VDRV q (V)", "{:.4f}"), ("vdrv_fl_v", "VDRV full (V)", "{:.4f}"),
-            ("vreg_error_mv", "vfb-VDRV q (mV)", "{:.2f}"), ("vreg_error_fl_mv", "vfb-VDRV full (mV)", "{:.2f}"),
-            ("vreg_headroom_fl_v", "vdd-VDRV full (V)", "{:.3f}"), ("drop_7ma_v", "drop at 7 mA (V)", "{:.3f}"),
-            ("i_afb_fl_a", "afb current full (A)", "{:.4g}"), ("zout_p_ohm", "Zout p (ohm)", "{:.2f}"),
-            ("zout_n_ohm", "Zout n (ohm)", "{:.2f}"), ("vgn_v", "vgn (V)", "{:.4f}"),
-            ("p_cgm_w", "P cgm (W)", "{:.3g}"), ("p_vreg_w", "P vreg own (W)", "{:.3g}"),
-            ("pm_q_deg", "PM q (deg)", "{:.0f}"), ("pm_fl_deg", "PM full (deg)", "{:.0f}"),
-            ("ugb_fl_hz", "crossover full (Hz)", "{:.3g}"),
-            ("cgm_pm_deg", "cgm loop PM (deg)", "{:.0f}"), ("cgm_gm_db", "cgm loop GM (dB)", "{:.1f}"),
-            ("tg_pm_deg", "TG loop PM (deg)", "{:.0f}"), ("tg_gm_db", "TG loop GM (dB)", "{:.1f}"),
-            ("vdrv_pp_v", "VDRV ripple pp (V)", "{:.4f}"),
-            ("ramp_t_settle_s", "start-up, ramp (s)", "{:.3g}"),
-            ("zero_t_settle_s", "start-up, zero state (s)", "{:.3g}")]
+            ("vdrv_v", "VDRV, zero input (V)", "{:.4f}"), ("vdrv_fl_v", "VDRV, outer level (V)", "{:.4f}"),
+            ("vreg_error_mv", "vfb - VDRV, zero input (mV)", "{:.2f}"),
+            ("vreg_error_fl_mv", "vfb - VDRV, outer level (mV)", "{:.2f}"),
+            ("drop_7ma_v", "drop at 7 mA (mV)", "{:.1f}", 1e3),
+            ("zout_p_ohm", "Zout at zero input (ohm)", "{:.2f}"),
+            ("p_vreg_w", "vreg's own power (uW)", "{:.0f}", 1e6),
+            ("pm_q_deg", "PM, zero input (deg)", "{:.0f}"), ("pm_fl_deg", "PM, outer level (deg)", "{:.0f}"),
+            ("pm_fd_deg", "PM, outer level and dummy (deg)", "{:.0f}"),
+            ("ugb_q_hz", "crossover, zero input (MHz)", "{:.0f}", 1e-6),
+            ("ugb_fd_hz", "crossover, outer level and dummy (MHz)", "{:.0f}", 1e-6),
+            ("cgm_pm_deg", "cgm loop PM (deg)", "{:.0f}"), ("tg_pm_deg", "TG loop PM (deg)", "{:.0f}"),
+            ("zv_q_zmax_ohm", "peak of VDRV impedance, zero input (ohm)", "{:.2f}"),
+            ("zv_zmax_ohm", "peak of VDRV impedance, inner and outer level (ohm)", "{:.2f}"),
+            ("zv_in_i_dummy_a", "dummy load current (mA)", "{:.3f}", 1e3),
+            ("zv_di_afb_a", "afb outer - inner (mA)", "{:.3f}", 1e3),
+            ("zv_di_vdrv_a", "VDRV outer - inner with dummy (mA)", "{:.3f}", 1e3),
+            ("zv_ripple_nodummy_v", "peak Z x step, no dummy (mV)", "{:.2f}", 1e3),
+            ("zv_ripple_v", "peak Z x step, dummy (mV)", "{:.2f}", 1e3),
+            ("run31_on_di_afb_a", "31-symbol run: afb outer - inner (mA)", "{:.3f}", 1e3),
+            ("run31_on_di_vdrv_a", "31-symbol run: VDRV outer - inner (mA)", "{:.3f}", 1e3),
+            ("zv_ripple_run31_nodummy_v", "31-symbol run: peak Z x step, no dummy (mV)", "{:.2f}", 1e3),
+            ("zv_ripple_run31_v", "31-symbol run: peak Z x step, dummy (mV)", "{:.2f}", 1e3),
+            ("run31_on_vdrv_pp_v", "31-symbol run: VDRV p-p, dummy (mV)", "{:.2f}", 1e3),
+            ("run31_off_vdrv_pp_v", "31-symbol run: VDRV p-p, dummy held off (mV)", "{:.2f}", 1e3),
+            ("pwr_worst_pct", "power-up: worst error at 3 us (%)", "{:.3f}"),
+            ("pwr_end_t_settle_s", "power-up: VDRV within 1 % (us)", "{:.2f}", 1e6),
+            ("ramp_t_settle_s", "tx_cal alone from a 100 ns ramp (us)", "{:.2f}", 1e6),
+            ("zero_t_settle_s", "tx_cal alone from the zero state (us)", "{:.2f}", 1e6)]
     with open(path, "w") as f:
         f.write("| figure | " + " | ".join(r["corner"] for r in rows) + " |\n")
         f.write("|---|" + "---|" * len(rows) + "\n")
-        for key, name, fmt in cols:
-            f.write(f"| {name} | " + " | ".join(fmt.format(r[key]) if key in r else "-" for r in rows) + " |\n")
+        for col in cols:
+            key, name, fmt = col[:3]
+            scale = col[3] if len(col) > 3 else 1.0
+            f.write(f"| {name} | " + " | ".join(fmt.format(scale * r[key]) if key in r else "-" for r in rows)
+                    + " |\n")
     print(f"table: {path}")
 
 

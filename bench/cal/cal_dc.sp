@@ -1,11 +1,4 @@
-* cal_dc: tx_cal's operating point with both afb sides on VDRV (DR-6): VDRV, vfb, the regulator's error and
-* headroom, vgn/vgp, the power of cgm and of vreg's own circuits; Zout of each replica-set afb at zero input
-* current, then the full load: both sides at the outer level, 0.2 V differential into 50 ohm per side to a
-* centre node decoupled by 100 uF. Zout is read at 1 MHz from an AC current into each pad in turn, the
-* far-end loads in place: the pad sees Zout || 50 ohm, so Zout = 50 Zm / (50 - Zm). One circuit throughout
-* (no alter between operating points). The afb inputs are driven by a floating DC current source, a bench
-* stand-in for the ptap currents. cgm and vreg are wired as in spice/tx_cal.sp, each on its own supply
-* source so that their power is read apart.
+* tx_cal operating point, Zout at zero input and the outer level
 .include header.spice
 .include cells.spice
 .param zc=13

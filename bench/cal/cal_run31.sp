@@ -18,7 +18,7 @@ Ciref iref 0 1p
 .control
 option klu
 option rshunt=1e12
-save all @n.xcal.xvreg.npass[ids]
+save all @n.xcal.xdld.nsi[ids]
 tran 1p 7.5n 0 2p
 let tstop = time[length(time)-1]
 echo "fig tstop_s $&tstop"
@@ -29,15 +29,16 @@ meas tran vmin min v(vdrv) from=1.2n to=7.4n
 meas tran vavg avg v(vdrv) from=1.2n to=7.4n
 meas tran iout avg i(vsd) from=2.7n to=4.4n
 meas tran iinn avg i(vsd) from=4.6n to=6.3n
-meas tran ipout avg @n.xcal.xvreg.npass[ids] from=2.7n to=4.4n
-meas tran ipinn avg @n.xcal.xvreg.npass[ids] from=4.6n to=6.3n
+let iload = i(vsd) + @n.xcal.xdld.nsi[ids]
+meas tran ilout avg iload from=2.7n to=4.4n
+meas tran ilinn avg iload from=4.6n to=6.3n
 let vpp = vmax - vmin
 let dia = iout - iinn
-let dip = ipinn - ipout
+let dil = ilout - ilinn
 echo "fig vdrv_pp_v $&vpp"
 echo "fig vdrv_avg_v $&vavg"
 echo "fig di_afb_a $&dia"
-echo "fig di_vdrv_a $&dip"
+echo "fig di_vdrv_a $&dil"
 wrdata run31_wave.txt v(vdrv)
 .endc
 .end

@@ -1,12 +1,4 @@
-* cal_sens: Zout's sensitivity to a threshold offset on each device of cgm and vreg, and on the afb itself
-* (DR-1), at zero input current with both afb sides on VDRV and the trimmed code. sens_open.spice (written by
-* cal.py) holds test copies of cgm, vreg and afb in which each studied device takes its gate through a DC
-* source vdv_<device>: at 10 mV the device is 10 mV weaker (NMOS gate lower, PMOS gate higher), the same as
-* +10 mV of threshold. Each source is swept 0 to 10 mV in 1 mV steps (continuation from the operating
-* point), and at each step Zout of the p-side afb is read from +-10 uA into its unloaded pad. Prints the
-* change in percent at 10 mV for each device, and sigma of Zout from all of them, each device's sigma being
-* 30 mV / sqrt(fins) (architecture.md, "Benches"), fins read from the instance (nfin x nf). DR-1's case is
-* the KX ("2X") replica's NMOS: "fig dz_xc.n2n _pct".
+* Zout sensitivity to a 10 mV threshold step on each device
 .include header.spice
 .include cells.spice
 .include sens_open.spice

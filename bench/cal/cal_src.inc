@@ -1,5 +1,4 @@
-* Bench sources shared by the cal decks (bench side, not IP): the supply, IREF into icgm (100 uA behind
-* 100 kohm || 1 pF, architecture.md "Benches"), and the R_REF code zt<4:0> as static logic levels for code zc.
+* bench sources of the cal decks: supply, IREF, codes, ztm and the main tap's lines
 Vdd   vdd 0 {vdd}
 Iicgm 0 icgm 100u
 Ricgm icgm 0 100k

@@ -1,7 +1,4 @@
-* cal_startup: tx_cal starting from zero (DR-11). Every node starts at 0 V (uic); the supply and IREF ramp
-* up in 100 ns; both afb sides on VDRV. Prints VDRV at the end, the time after which VDRV stays within 2 mV
-* of it, the peak of VDRV, and the peak of cgm's start-up node st. The run must reach its stop time.
-* Writes VDRV, vfb and vgn to cal_startup_wave.txt (for bench/cal/plot_startup.py).
+* tx_cal start-up from a 100 ns supply ramp
 .include header.spice
 .include cells.spice
 .include levels.spice

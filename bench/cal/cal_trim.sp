@@ -1,6 +1,4 @@
-* cal_trim: R_REF(code) of cgm in place, every code 0..31, with the loop locked and both afb on VDRV.
-* R_REF = v(rref) / I(R2n), the current of the KX replica's NMOS source resistor, which is all that flows into
-* rref. Prints one line "rref CODE OHM" a code. The nominal code (x1.000) is 13 (spice/cgm.sp).
+* R_REF at every code, read in place with the loop locked
 .include header.spice
 .include cells.spice
 .include levels.spice

@@ -1,6 +1,4 @@
-* cal_zero: tx_cal released from the loop's zero state at full supply (DR-11): the operating point is solved
-* with the replica sources off (vc held at vdd) and the replica supplies v1, vfb and VDRV held at 0 V (.ic),
-* then released at t = 0; the start-up must pull the loop out. Prints as cal_startup.
+* tx_cal released from the loop's zero state at full supply
 .include header.spice
 .include cells.spice
 .include levels.spice

@@ -1,9 +1,4 @@
-* cgm_loop: loop gain and phase margin of cgm's two loops, with vreg and both afb sides on VDRV. The loops
-* are opened in cgm_open.spice, a copy of spice/cgm.sp that cal.py writes with the replica sources' gates
-* (Nps1-3) on a pin vcs and the TG replica NMOS's gate (Ntn) on a pin vgns: a 1 GH inductor closes each at
-* DC, a 1 kF capacitor injects the AC test signal (the opened nodes drive gates only, so the inductor's
-* impedance stays far above theirs down to 10 Hz). Main loop T = -v(vc)/v(vcs), TG loop T = -v(vgn)/v(vgns).
-* Prints the crossover, the phase margin and the gain margin (|T| where the phase reaches -180 deg).
+* cgm loop gain and phase margin, main and TG loops
 .include header.spice
 .include cells.spice
 .include cgm_open.spice

@@ -1,8 +1,4 @@
-* vreg_drop: the regulator's drop at full load (architecture.md, "Blocks": <= 50 mV at ss; DR-6: the ceiling
-* of VDRV at 0.665 V). vreg alone, its reference from a bench source ramped from 0.40 V to vdd + 0.1 V in 30 us
-* (slow next to the loop), its load a 7 mA sink (a bench stand-in for both afb sides at their 3.5 mW budget,
-* with margin). The drop is vdd less the highest VDRV reached (the pass device fully on); also printed, the
-* highest reference that VDRV follows within 2 mV.
+* vreg drop at 7 mA
 .include header.spice
 .include cells.spice
 Vdd  vdd 0 {vdd}

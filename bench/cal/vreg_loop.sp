@@ -1,8 +1,4 @@
-* vreg_loop: the regulator's loop gain and phase margin, with cgm as its reference and both afb sides as its
-* load at the input current iout: 0 (quiescent) or the outer level's (0.2 V differential into 50 ohm a side).
-* The loop is opened at the amplifier's sense input in vreg_open.spice, a copy of spice/vreg.sp that cal.py
-* writes with that one gate moved to a pin vsen: a 1 H inductor closes it at DC, a 1 F capacitor injects
-* the AC test signal there. T = -v(vdrv)/v(vsen); prints the crossover, the phase margin and |T| at 1 kHz.
+* vreg loop gain and phase margin at one load
 .include header.spice
 .include cells.spice
 .include vreg_open.spice

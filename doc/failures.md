@@ -204,7 +204,7 @@ the runs named are the block's own benches (see each block's note in doc/).
   x1/2 to x2, vgn from VDRV − 0.05 V to VDRV + 0.10 V, unit current x1.5; none brought every corner inside
   ±12 % (best spreads: 12 ohm 1.21/1.22/1.43/1.86, max/min at tt/ss_hot/ss_cold/ff_cold).
 
-## tx_cal (cgm, vreg): design failures
+## tx_cal (cgm, vreg, dload): design failures
 
 Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, sweep-cal, sens-cal).
 
@@ -246,6 +246,27 @@ Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, 
   loop's tracking near dropout (the pass device in triode has little gain), not the ceiling of VDRV. Fix:
   drop = vdd − the highest VDRV reached at 7 mA with the reference above vdd (DR-6's ceiling): 25-32 mV at
   ss; the 2 mV tracking limit is printed beside it.
+
+- **The bypass and Miller capacitors broke the capacitor budget (DR-16).** vreg carried 1 nF of bypass and a
+  50 pF Miller capacitor, against 500 pF for a lane and 10 pF for any compensation capacitor. Fix: 400 pF of
+  bypass and an 8 pF Miller capacitor. The nulling resistor then has to set the mid-band gain alone.
+- **vreg rang at ff_cold once the bypass shrank.** The first cut kept the 20 kohm nulling resistor. Seen:
+  crossover 460 MHz and 28 deg of phase margin at ff_cold with the afb at the outer level (vreg_loop.sp).
+  Cause: the loop crosses at gm1·Rz·gm_pass/(2π·Cbyp), so 2.5 times less bypass moved it 2.5 times up, past
+  the pass gate's pole. Fix: Rz = 10 kohm. PM is now 67-90 deg at every load and corner.
+- **Without a dummy load the 31-symbol run breaks the 5 mV ripple goal.** With 400 pF, |Z_VDRV| peaks at
+  5-10 ohm near 10 MHz (the loop's crossover sets it, not the capacitor), and the outer-inner step of the
+  afb current is 1.1-1.6 mA, so |Z|·ΔI reads 7-16 mV. Fix: dload, which draws the outer-inner difference
+  from VDRV on the inner levels, keyed by the main tap's MSB and LSB lines.
+- **A temperature stepped inside one deck lost the operating point.** `option temp` in a control loop gave
+  a NaN solution at the first point. Fix: one header a temperature (cal.py writes it) and a fresh
+  operating point each.
+- **A measurement named like a node hid the node.** In the power-up deck, `meas tran vdrv ...` created a
+  vector named vdrv, so every later v(vdrv) read that one number and the settle time came out empty. Fix:
+  measurement names that no node uses (end_vdrv ...).
+- **The cgm guess that suited the old afb stopped the new operating point.** With cgm's .nodeset moved into
+  the benches, a guess raised to the new VDRV (0.55 V) failed at ss_cold in cal_dc.sp while no guess at all
+  and the old one (0.53 V) converged. Fix: the benches keep the old guess (cal.py writes it per instance).
 
 ## Channel: design failures
 
