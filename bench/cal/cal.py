@@ -635,7 +635,7 @@ def main():
               f"{r['dz_xc.n2n_pct']:.2f} %")
         elif mode == "test":
             tt, sc = parallel([(rundir, "tt", ("dc", "zv", "loop"), None),
-                               (rundir, "ss_cold", ("dc", "zv", "startup"), None)])
+                               (rundir, "ss_cold", ("dc", "zv", "startup", "powerup"), None)])
             for r in (tt, sc):
                 show(r)
                 check_corner(c, r)
