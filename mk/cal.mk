@@ -1,31 +1,31 @@
-# Calibration level tx_cal: cgm, vreg and dload (spice/), benches in bench/cal/ run by cal.py.
-#   make test-cal         tt and ss_cold: trim, operating point, VDRV impedance, vreg loop, start-up
-#   make sweep-cal        every corner; the slow corners add the 31-symbol run and the power-up run
-#   make powerup-cal      the power-up run from a 1 us supply ramp at ss_cold and ss_hot
-#   make temp-cal         VDRV from -20 to 105 C at ss at a fixed R_REF code
-#   make sweep-cross-cal  the crossed corners
-#   make sens-cal         Zout's sensitivity to each device's threshold at tt
-#   make plot-cal         doc/cal_ripple.png from the sweep's 31-symbol runs
+# Calibration level benches
 .PHONY: test-cal sweep-cal powerup-cal temp-cal sweep-cross-cal sens-cal plot-cal
 
+# check tt and ss_cold, power-up at ss_cold included
 test-cal:
 	python3 bench/cal/cal.py test $(B)/cal/test
 
+# run every deck at every corner, with the 31-symbol and power-up runs at the slow corners
 sweep-cal:
 	python3 bench/cal/cal.py sweep $(B)/cal/sweep
 
+# start tx_cal and tx_drv from a 1 us supply ramp at ss_cold and ss_hot
 powerup-cal:
 	python3 bench/cal/cal.py powerup $(B)/cal/powerup
 
+# move the temperature at a fixed R_REF code, ss
 temp-cal:
 	python3 bench/cal/cal.py temp $(B)/cal/temp
 
+# run the crossed corners
 sweep-cross-cal:
 	python3 bench/cal/cal.py cross $(B)/cal/cross
 
+# read Zout's sensitivity to each device's threshold, tt
 sens-cal:
 	python3 bench/cal/cal.py sens $(B)/cal/sens
 
+# plot the sweep's 31-symbol runs into doc/cal_ripple.png
 plot-cal:
 	python3 bench/cal/plot_ripple.py $(B)/cal/sweep doc/cal_ripple.png
 

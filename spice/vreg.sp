@@ -23,8 +23,9 @@ Npl2 o1  o1d vdd vdd pmos_lvt l=20n nfin=8 nf=64
 * offset); pg reaches about 0.02 V, the pass device's full-on gate at ss
 Npb  pg  o1  vdd vdd pmos_lvt l=20n nfin=8 nf=128
 
-* compensate with 8 pF and a nulling resistor: the zero near 1 MHz flattens the amplifier's gain at
-* gm1 x Rz ~ 5 above it, so the loop crosses at gm1 Rz gm_pass / (2 pi Cbyp) on the output pole's slope
+* compensate with 8 pF and a nulling resistor: the zero near 2 MHz flattens the amplifier's gain at
+* gm1 x Rz ~ 5 above it, so the loop crosses at gm1 Rz gm_pass / (2 pi Cbyp) on the output pole's slope;
+* a larger Rz cost 40 deg of margin at ff_cold
 Cc   o1 cz {8p*cfac}
 Rz   cz pg {10k*rfac}
 

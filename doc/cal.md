@@ -26,8 +26,8 @@ dload (`vdd vss vdrv ib m mb l lb`), where dload's `ib` is the icgm net.
 
 ## Normal operation
 
-After power-up the cgm loop locks within about 1 µs of the supply reaching its final value, and VDRV
-follows vfb to within 0.4 mV at every corner. ZTRIM is run with ztm high, then ztm is returned low for
+After power-up the cgm loop locks as the supply reaches its final value, and VDRV follows vfb to within
+1 mV at every corner and load. ZTRIM is run with ztm high, then ztm is returned low for
 the rest of the sequence. During data, dload draws the difference between the outer-level and the
 inner-level afb current from VDRV whenever the main tap sends an inner level (MSB ≠ LSB), and draws the
 same current from vdd on the outer levels. VDRV therefore sees nearly the same load on every symbol, and

@@ -253,7 +253,7 @@ Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, 
 - **vreg rang at ff_cold once the bypass shrank.** The first cut kept the 20 kohm nulling resistor. Seen:
   crossover 460 MHz and 28 deg of phase margin at ff_cold with the afb at the outer level (vreg_loop.sp).
   Cause: the loop crosses at gm1·Rz·gm_pass/(2π·Cbyp), so 2.5 times less bypass moved it 2.5 times up, past
-  the pass gate's pole. Fix: Rz = 10 kohm. PM is now 67-90 deg at every load and corner.
+  the pass gate's pole. Fix: Rz = 10 kohm. PM is now 58-90 deg at every load and corner (make sweep-cal).
 - **Without a dummy load the 31-symbol run breaks the 5 mV ripple goal.** With 400 pF, |Z_VDRV| peaks at
   5-10 ohm near 10 MHz (the loop's crossover sets it, not the capacitor), and the outer-inner step of the
   afb current is 1.1-1.6 mA, so |Z|·ΔI reads 7-16 mV. Fix: dload, which draws the outer-inner difference
