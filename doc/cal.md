@@ -104,23 +104,28 @@ of it, which is the heaviest load in data.
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | R_REF code | 13 | 1 | 30 | 30 |
-| VDRV, zero input (V) | 0.5088 | 0.4964 | 0.5602 | 0.5130 |
-| VDRV, outer level (V) | 0.5086 | 0.4960 | 0.5600 | 0.5129 |
-| vfb − VDRV, outer level (mV) | 0.26 | 0.86 | 0.33 | 0.15 |
+| VDRV, zero input (V) | 0.5246 | 0.5191 | 0.5743 | 0.5250 |
+| VDRV, outer level (V) | 0.5244 | 0.5186 | 0.5741 | 0.5249 |
+| vfb − VDRV, outer level (mV) | 0.28 | 0.98 | 0.43 | 0.16 |
+| Zout a side at zero input, replica-set afb (Ω) | 51.77 | 55.04 | 52.73 | 49.36 |
 | vreg drop at 7 mA (mV) | 23.0 | 33.0 | 25.8 | 23.8 |
-| vreg phase margin, zero input / outer / outer and dummy (deg) | 87 / 73 / 67 | 90 / 81 / 79 | 89 / 80 / 78 | 86 / 67 / 58 |
-| vreg crossover, zero input / outer and dummy (MHz) | 55 / 201 | 34 / 92 | 46 / 151 | 77 / 354 |
+| vreg phase margin, zero input / outer / outer and dummy (deg) | 86 / 74 / 68 | 90 / 82 / 80 | 89 / 82 / 80 | 85 / 67 / 58 |
+| vreg crossover, zero input / outer and dummy (MHz) | 63 / 199 | 38 / 86 | 51 / 139 | 90 / 353 |
 | vreg's own power, pass current excluded (µW) | 67 | 51 | 65 | 94 |
-| Peak of \|Z_VDRV\|, zero input (Ω) | 6.83 | 9.75 | 7.33 | 5.45 |
-| Peak of \|Z_VDRV\|, inner and outer level (Ω) | 2.55 | 4.67 | 2.86 | 1.65 |
-| dload current (mA) | 1.535 | 1.494 | 1.480 | 1.576 |
-| afb current, outer − inner, bench source (mA) | 1.596 | 1.532 | 1.575 | 1.628 |
-| VDRV current, outer − inner, with dload (mA) | 0.061 | 0.039 | 0.095 | 0.052 |
-| \|Z\|·ΔI without dload (mV) | 4.07 | 7.16 | 4.50 | 2.69 |
-| \|Z\|·ΔI with dload (mV) | 0.16 | 0.18 | 0.27 | 0.09 |
-| cgm main / TG loop phase margin (deg) | 114 / 113 | 107 / 105 | 102 / 94 | 108 / 111 |
-| tx_cal alone, settled within 2 mV after a 100 ns ramp (µs) | 0.14 | 0.10 | 0.17 | 0.14 |
-| tx_cal alone, settled from the held zero state (µs) | 0.29 | 0.41 | 0.27 | 0.20 |
+| Peak of \|Z_VDRV\|, zero input (Ω) | 5.87 | 8.58 | 6.56 | 4.67 |
+| Peak of \|Z_VDRV\|, inner and outer level (Ω) | 2.54 | 4.86 | 2.98 | 1.64 |
+| dload current (mA) | 1.536 | 1.495 | 1.480 | 1.577 |
+| afb current, outer − inner, bench source (mA) | 1.530 | 1.411 | 1.524 | 1.578 |
+| VDRV current, outer − inner, with dload (mA) | −0.006 | −0.084 | 0.043 | 0.001 |
+| \|Z\|·ΔI without dload (mV) | 3.89 | 6.85 | 4.54 | 2.59 |
+| \|Z\|·ΔI with dload (mV) | 0.02 | 0.41 | 0.13 | 0.00 |
+| cgm main / TG loop phase margin (deg) | 113 / 112 | 106 / 103 | 100 / 93 | 105 / 111 |
+| tx_cal alone, settled within 2 mV after a 100 ns ramp (µs) | 0.13 | 0.10 | 0.18 | 0.13 |
+| tx_cal alone, settled from the held zero state (µs) | 0.29 | 0.41 | 0.28 | 0.20 |
+
+The \|Z\|·ΔI rows multiply the larger impedance peak of the inner and outer level, the loads that VDRV
+sees during data, by the step of VDRV's current between the two levels. The zero-input peak applies only
+before data starts.
 
 ### Ripple under a 31-symbol outer run
 
@@ -133,15 +138,15 @@ settling from the held first level. doc/cal_ripple.png shows both runs at both s
 
 | Figure | ss_hot | ss_cold |
 |---|---|---|
-| afb current, outer − inner, built driver (mA) | 0.735 | 1.537 |
-| VDRV current, outer − inner, with dload (mA) | −0.716 | 0.154 |
-| VDRV p-p with dload (mV) | 2.05 | 0.54 |
-| VDRV p-p, dload held off (mV) | 4.34 | 4.80 |
-| Peak \|Z\| at the data loads × VDRV's step in this run (mV) | 3.35 | 0.44 |
-| The same without dload (mV) | 3.33 | 4.31 |
+| afb current, outer − inner, built driver (mA) | 0.751 | 1.536 |
+| VDRV current, outer − inner, with dload (mA) | −0.702 | 0.153 |
+| VDRV p-p with dload (mV) | 2.04 | 0.52 |
+| VDRV p-p, dload held off (mV) | 4.24 | 4.88 |
+| Peak \|Z\| at the data loads × VDRV's step in this run (mV) | 3.41 | 0.46 |
+| The same without dload (mV) | 3.54 | 4.51 |
 
-At ss_hot the built driver's swing is smaller than specified, so its outer-inner step is 0.74 mA and
-dload (1.49 mA) overcompensates by 0.72 mA. The ripple still stays within 5 mV p-p, and it will shrink
+At ss_hot the built driver's swing is smaller than specified, so its outer-inner step is 0.75 mA and
+dload (1.50 mA) overcompensates by 0.70 mA. The ripple still stays within 5 mV p-p, and it will shrink
 when the driver reaches its swing.
 
 ## Power-up
@@ -156,9 +161,9 @@ the icgm current, and the supply currents of tx_cal and tx_drv.
 
 | Figure | ss_cold | ss_hot |
 |---|---|---|
-| VDRV at the operating point (V) | 0.5601 | 0.4961 |
-| Largest difference of the seven figures at 3 µs (%) | 0.010 | 0.005 |
-| VDRV within 1 % of its operating point after (µs) | 0.99 | 0.99 |
+| VDRV at the operating point (V) | 0.5742 | 0.5187 |
+| Largest difference of the seven figures at 3 µs (%) | 0.005 | 0.001 |
+| VDRV within 1 % of its operating point after (µs) | 1.00 | 1.00 |
 
 Both come from `make sweep-cal` (schematic); `make powerup-cal` runs the two corners alone. VDRV tracks
 the ramp and is within 1 % as the supply reaches its final value.
@@ -172,18 +177,18 @@ at which it was trimmed.
 
 | rfac | Trimmed at | Code | VDRV at −20 °C (V) | VDRV at 105 °C (V) |
 |---|---|---|---|---|
-| 0.8 | −20 °C | 30 | 0.5602 | 0.4902 |
-| 0.8 | 105 °C | 30 | 0.5602 | 0.4902 |
-| 1.0 | −20 °C | 13 | 0.5617 | 0.4916 |
-| 1.0 | 105 °C | 12 | 0.5631 | 0.4935 |
-| 1.2 | −20 °C | 2 | 0.5637 | 0.4939 |
-| 1.2 | 105 °C | 1 | 0.5653 | 0.4964 |
+| 0.8 | −20 °C | 30 | 0.5743 | 0.5115 |
+| 0.8 | 105 °C | 30 | 0.5743 | 0.5115 |
+| 1.0 | −20 °C | 13 | 0.5762 | 0.5133 |
+| 1.0 | 105 °C | 12 | 0.5776 | 0.5155 |
+| 1.2 | −20 °C | 2 | 0.5786 | 0.5163 |
+| 1.2 | 105 °C | 1 | 0.5804 | 0.5191 |
 
-VDRV falls by about 0.56 mV/°C, 70 mV over the range, and misses the 0.52 V floor above about 55 °C. VDRV
-is set by cgm's replica, which is still sized for the previous afb (1X = 192 + 240 fins). A test copy of
-cgm with the 1X and KX replicas scaled to the resized afb (×0.83 in fins, source resistors ×1.2, run by
-hand in build/, not committed) gave 0.579 V at −20 °C and 0.518 V at 105 °C at rfac 1.0: the span shrinks
-to 61 mV. The window therefore needs the replica sized so that VDRV is about 0.59 V at ss, −20 °C.
+VDRV falls by about 0.5 mV/°C, 62-63 mV over the range, so it misses the 0.52 V floor above about
+95-100 °C whichever code is kept. VDRV is set by cgm's replica, not by vreg (vreg follows vfb to within
+1 mV). To hold the window at a fixed code, the replica and the afb must be sized so that VDRV is at least
+0.585 V at ss and −20 °C (about 10 mV above today's), which keeps 0.60 V as the ceiling with 15 mV to
+spare.
 
 ## Crossed corners
 
@@ -193,29 +198,29 @@ crossed corner (schematic). Supply and temperature go with the transistors as na
 | Figure | ss, 0.735 V, −20 °C | ff, 0.665 V, 105 °C | ss_hot, rfac 0.8, cfac 0.9 | ff_cold, rfac 1.2, cfac 1.1 |
 |---|---|---|---|---|
 | R_REF code | 13 | 13 | 30 | 3 |
-| VDRV, zero input (V) | 0.5621 | 0.4276 | 0.4902 | 0.5159 |
-| vfb − VDRV, outer level (mV) | 0.18 | 0.82 | 0.60 | 0.20 |
-| vreg phase margin, zero input / outer / outer and dummy (deg) | 86 / 72 / 66 | 90 / 76 / 71 | 90 / 83 / 81 | 85 / 60 / 49 |
-| cgm main / TG loop phase margin (deg) | 111 / 112 | 94 / 104 | 70 / 83 | 82 / 108 |
-| Peak of \|Z_VDRV\|, inner and outer level (Ω) | 2.10 | 3.44 | 5.02 | 1.56 |
-| \|Z\|·ΔI with dload (mV) | 0.18 | 0.42 | 0.02 | 0.15 |
+| VDRV, zero input (V) | 0.5767 | 0.4461 | 0.5115 | 0.5286 |
+| vfb − VDRV, outer level (mV) | 0.20 | 0.85 | 0.68 | 0.21 |
+| Zout a side at zero input (Ω) | 53.21 | 51.10 | 53.75 | 50.94 |
+| vreg phase margin, zero input / outer / outer and dummy (deg) | 85 / 72 / 66 | 89 / 77 / 72 | 90 / 84 / 82 | 83 / 60 / 49 |
+| cgm main / TG loop phase margin (deg) | 111 / 114 | 93 / 103 | 70 / 84 | 88 / 110 |
+| Peak of \|Z_VDRV\|, inner and outer level (Ω) | 2.09 | 3.53 | 5.17 | 1.55 |
+| \|Z\|·ΔI with dload (mV) | 0.07 | 0.00 | 0.58 | 0.07 |
 
-Two goals are missed at the crossings. At ss_hot's transistors with rfac 0.8, VDRV is 0.490 V, below the
+Two goals are missed at the crossings. At ss_hot's transistors with rfac 0.8, VDRV is 0.512 V, below the
 0.52 V floor (the same cause as in the temperature table). At ff_cold's transistors with rfac 1.2, the
 largest R_REF step is 1.54 % of the code-13 value, above 1.5 %, because the switches' share does not scale
-with rfac. At ff, 0.665 V and 105 °C, VDRV is 0.428 V, which is no goal of tx_cal but leaves the afb
+with rfac. At ff, 0.665 V and 105 °C, VDRV is 0.446 V, which is no goal of tx_cal but leaves the afb
 little headroom. vreg keeps 49 deg of phase margin at ff_cold's transistors with rfac 1.2, its worst case.
 
 ## Open items
 
-- **VDRV below 0.52 V at ss when hot.** 0.496 V at ss_hot, and 0.490-0.496 V at 105 °C at any fixed code
-  (`make sweep-cal`, `make temp-cal`). The fix is in cgm's replica sizing (see the temperature section).
-- **Zout at zero input is 56-62 Ω** at the four corners (`make sweep-cal`), because afb was resized and
-  cgm's replica was not. tx_cal's own test lists it as a miss at tt (58.75 Ω).
-- **R_REF step 1.54 %** at ff_cold's transistors with rfac 1.2 (crossed corners).
-- **dload's current is fixed at 1.5 mA** while the afb's step follows the built swing (0.74 mA at ss_hot
-  today). The ripple goal holds at both slow corners with today's driver, and the match improves as the
-  swing reaches 0.42 Vppd.
+- **VDRV below 0.52 V at ss when hot.** 0.519 V at ss_hot (`make sweep-cal`), 0.512-0.519 V at 105 °C at
+  any fixed code (`make temp-cal`), 0.512 V at ss_hot's transistors with rfac 0.8. The fix is in cgm's
+  replica and afb sizing (see the temperature section).
+- **R_REF step 1.54 %** at ff_cold's transistors with rfac 1.2 (crossed corners), against 1.5 %.
+- **dload's current is fixed at 1.5 mA**, while the afb's step follows the built swing (0.75 mA at ss_hot
+  today, 1.5 mA at ss_cold). The ripple goal holds at both slow corners with today's driver, and the
+  match improves as the swing at ss_hot reaches 0.42 Vppd.
 
 ## What changed from the 28 nm original, and why
 
@@ -231,13 +236,13 @@ little headroom. vreg keeps 49 deg of phase margin at ff_cold's transistors with
 
 ## Benches
 
-| Command | Runs | CPU time |
+| Command | Runs | CPU time (last run) |
 |---|---|---|
-| `make test-cal` | tt and ss_cold: R_REF at every code, operating point, VDRV impedance, vreg and cgm loops (tt), start-up of tx_cal alone (ss_cold) | TESTCPU |
-| `make sweep-cal` | every corner; the slow corners add the 31-symbol run and the power-up run; writes `build/cal/sweep/cal_sweep.md` | SWEEPCPU |
-| `make powerup-cal` | the power-up run at ss_cold and ss_hot | PWRCPU |
-| `make temp-cal` | VDRV at ss from -20 to 105 °C at a fixed code | TEMPCPU |
-| `make sweep-cross-cal` | the crossed corners | CROSSCPU |
+| `make test-cal` | tt and ss_cold: R_REF at every code, operating point, VDRV impedance, vreg and cgm loops (tt), start-up of tx_cal alone and the power-up run (ss_cold) | 130 s |
+| `make sweep-cal` | every corner; the slow corners add the 31-symbol run and the power-up run; writes `build/cal/sweep/cal_sweep.md` | 510 s |
+| `make powerup-cal` | the power-up run at ss_cold and ss_hot | 111 s |
+| `make temp-cal` | VDRV at ss from -20 to 105 °C at a fixed code | 264 s |
+| `make sweep-cross-cal` | the crossed corners | 79 s |
 | `make sens-cal` | Zout's sensitivity to a 10 mV threshold step on each device, tt | |
 | `make plot-cal` | doc/cal_ripple.png from the sweep's 31-symbol runs | |
 

@@ -281,7 +281,6 @@ Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, 
   loop's tracking near dropout (the pass device in triode has little gain), not the ceiling of VDRV. Fix:
   drop = vdd − the highest VDRV reached at 7 mA with the reference above vdd (DR-6's ceiling): 25-32 mV at
   ss; the 2 mV tracking limit is printed beside it.
-
 - **The bypass and Miller capacitors broke the capacitor budget (DR-16).** vreg carried 1 nF of bypass and a
   50 pF Miller capacitor, against 500 pF for a lane and 10 pF for any compensation capacitor. Fix: 400 pF of
   bypass and an 8 pF Miller capacitor. The nulling resistor then has to set the mid-band gain alone.
@@ -289,10 +288,11 @@ Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, 
   crossover 460 MHz and 28 deg of phase margin at ff_cold with the afb at the outer level (vreg_loop.sp).
   Cause: the loop crosses at gm1·Rz·gm_pass/(2π·Cbyp), so 2.5 times less bypass moved it 2.5 times up, past
   the pass gate's pole. Fix: Rz = 10 kohm. PM is now 58-90 deg at every load and corner (make sweep-cal).
-- **Without a dummy load the 31-symbol run breaks the 5 mV ripple goal.** With 400 pF, |Z_VDRV| peaks at
-  5-10 ohm near 10 MHz (the loop's crossover sets it, not the capacitor), and the outer-inner step of the
-  afb current is 1.1-1.6 mA, so |Z|·ΔI reads 7-16 mV. Fix: dload, which draws the outer-inner difference
-  from VDRV on the inner levels, keyed by the main tap's MSB and LSB lines.
+- **Without a dummy load the ripple goal has no margin.** With 400 pF, |Z_VDRV| peaks at 1.6-4.9 ohm at
+  the data loads near 10-30 MHz, about 1/(2π·f_c·C_byp). At the specified swing the
+  afb's outer-inner step is 1.4-1.6 mA, so |Z|·ΔI reads up to 6.9 mV at ss_hot, and the 31-symbol run
+  reaches 4.9 mV p-p at ss_cold (make sweep-cal). Fix: dload, which draws the outer-inner difference from
+  VDRV on the inner levels, keyed by the main tap's MSB and LSB lines: 0.5-2.0 mV p-p in the same runs.
 - **A temperature stepped inside one deck lost the operating point.** `option temp` in a control loop gave
   a NaN solution at the first point. Fix: one header a temperature (cal.py writes it) and a fresh
   operating point each.
@@ -302,6 +302,11 @@ Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, 
 - **The cgm guess that suited the old afb stopped the new operating point.** With cgm's .nodeset moved into
   the benches, a guess raised to the new VDRV (0.55 V) failed at ss_cold in cal_dc.sp while no guess at all
   and the old one (0.53 V) converged. Fix: the benches keep the old guess (cal.py writes it per instance).
+- **Single operating points still fail at one corner or another.** With dload in tx_cal, cal_zvdrv.sp lost
+  its operating point at ss_hot (code 1), and vreg_drop.sp lost it at ff_cold with the Sparse solver, each
+  converging with another setting. Fix: cal.py runs a deck that gives no figures again with 1 Gohm in place
+  of 1 Tohm from every node, then with the other solver, without cgm's guess, and with 100 Mohm, and prints
+  which one it used. A deck that fails all of them fails the run.
 
 ## Channel: design failures
 
