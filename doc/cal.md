@@ -52,23 +52,23 @@ a device) and its PMOS mirror (512 fins a device) are large because their offset
 the replica. Compensation is 8 pF with a 10 kΩ nulling resistor. Above the resistor's zero (about 2 MHz)
 the amplifier's gain is flat at gm1·Rz, so the loop crosses over on the slope of the output pole that the
 400 pF bypass capacitor makes with the load. The crossover therefore grows with the pass device's gm, from
-about 35 MHz at zero input at ss_hot to about 260 MHz at the outer level at ff_cold.
+38 MHz at zero input at ss_hot to 353 MHz at the heaviest load at ff_cold.
 
-The closed-loop impedance of VDRV is about 1/(2π·f_c·C_byp) below the crossover. It peaks at 3-10 Ω
-between 5 and 30 MHz, depending on load and corner.
+The closed-loop impedance of VDRV is about 1/(2π·f_c·C_byp) below the crossover. Its peak is 4.7-8.6 Ω
+at zero input and 1.6-4.9 Ω at the inner and outer levels, over the four corners.
 
 ## dload
 
 dload decodes |level| from the main tap's four lines in two AOI22 gates (outer: m = l, inner: m ≠ l), so
-that its steering is complementary and glitch-free on the inner-to-inner and outer-to-outer transitions.
+that its two steering signals are complementary.
 Each gate output is buffered by two inverters, the same depth as ptap's data buffers, onto one switch of a
 current-steering pair. The tail is a 320-fin NMOS mirror of cgm's 100 µA iref diode (20 fins), so the
-dummy current is 1.5 mA at every corner, set by IREF like the tap currents. With 192 fins a switch, the
+dummy current is 1.48-1.58 mA over the corners, set by IREF like the tap currents. With 192 fins a switch, the
 tail node stays near 0.27 V whichever switch conducts, so the tail current does not step when the data
 does.
 
 The dummy current is fixed, while the afb's outer-inner current difference follows the swing. It is matched
-to the difference at the specified outer swing (0.42 Vppd). Where the built driver's swing differs, the
+to the difference at the outer level of the bench source in cal_dc.sp (0.2 V differential). Where the built driver's swing differs, the
 residual step is the difference between the two.
 
 ## Capacitors
@@ -228,9 +228,8 @@ little headroom. vreg keeps 49 deg of phase margin at ff_cold's transistors with
   LVT replicas run in weak to moderate inversion, where gm·R_REF at lock grows only as about 4·ln K. R_REF
   is pinned at 1 kΩ (ZTRIM compares it with REXT), and the replica must stay large for matching, so
   gm·R_REF must be about 8.
-- **A regulator with a small bypass and a dummy load.** The original drove its output stage from a plain
-  supply. Here VDRV is regulated, and at 0.665 V the regulator cannot follow a 1.9 ns load step with a
-  capacitor that fits in 500 pF. The dummy load takes the data out of VDRV's current instead.
+- **A dummy load on VDRV.** At 0.665 V the regulator cannot hold VDRV within 5 mV under a 1.9 ns load
+  step with the 400 pF that fit the capacitor budget, so dload takes the data out of VDRV's current.
 - **TG gates from a replica loop** (the original fixed them at the driver's rails), a start-up circuit, and
   two-stage amplifiers, because at 0.665 V a single stage has neither the gain nor the output range.
 
