@@ -52,9 +52,9 @@ a device) and its PMOS mirror (512 fins a device) are large because their offset
 the replica. Compensation is 8 pF with a 10 kΩ nulling resistor. Above the resistor's zero (about 2 MHz)
 the amplifier's gain is flat at gm1·Rz, so the loop crosses over on the slope of the output pole that the
 400 pF bypass capacitor makes with the load. The crossover therefore grows with the pass device's gm, from
-38 MHz at zero input at ss_hot to 353 MHz at the heaviest load at ff_cold.
+40 MHz at zero input at ss_hot to 354 MHz at the heaviest load at ff_cold.
 
-The closed-loop impedance of VDRV is about 1/(2π·f_c·C_byp) below the crossover. Its peak is 4.7-8.6 Ω
+The closed-loop impedance of VDRV is about 1/(2π·f_c·C_byp) below the crossover. Its peak is 4.4-8.2 Ω
 at zero input and 1.6-4.9 Ω at the inner and outer levels, over the four corners.
 
 ## dload
@@ -104,23 +104,23 @@ of it, which is the heaviest load in data.
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | R_REF code | 13 | 1 | 30 | 30 |
-| VDRV, zero input (V) | 0.5246 | 0.5191 | 0.5743 | 0.5250 |
-| VDRV, outer level (V) | 0.5244 | 0.5186 | 0.5741 | 0.5249 |
-| vfb − VDRV, outer level (mV) | 0.28 | 0.98 | 0.43 | 0.16 |
-| Zout a side at zero input, replica-set afb (Ω) | 51.77 | 55.04 | 52.73 | 49.36 |
+| VDRV, zero input (V) | 0.5308 | 0.5280 | 0.5800 | 0.5297 |
+| VDRV, outer level (V) | 0.5306 | 0.5275 | 0.5797 | 0.5296 |
+| vfb − VDRV, outer level (mV) | 0.30 | 1.05 | 0.49 | 0.17 |
+| Zout a side at zero input, replica-set afb (Ω) | 49.49 | 52.79 | 50.45 | 47.09 |
 | vreg drop at 7 mA (mV) | 23.0 | 33.0 | 25.8 | 23.8 |
-| vreg phase margin, zero input / outer / outer and dummy (deg) | 86 / 74 / 68 | 90 / 82 / 80 | 89 / 82 / 80 | 85 / 67 / 58 |
-| vreg crossover, zero input / outer and dummy (MHz) | 63 / 199 | 38 / 86 | 51 / 139 | 90 / 353 |
+| vreg phase margin, zero input / outer / outer and dummy (deg) | 86 / 74 / 68 | 90 / 83 / 81 | 89 / 82 / 81 | 85 / 67 / 58 |
+| vreg crossover, zero input / outer and dummy (MHz) | 67 / 198 | 40 / 84 | 53 / 132 | 95 / 354 |
 | vreg's own power, pass current excluded (µW) | 67 | 51 | 65 | 94 |
-| Peak of \|Z_VDRV\|, zero input (Ω) | 5.87 | 8.58 | 6.56 | 4.67 |
-| Peak of \|Z_VDRV\|, inner and outer level (Ω) | 2.54 | 4.86 | 2.98 | 1.64 |
+| Peak of \|Z_VDRV\|, zero input (Ω) | 5.56 | 8.20 | 6.33 | 4.40 |
+| Peak of \|Z_VDRV\|, inner and outer level (Ω) | 2.54 | 4.92 | 3.06 | 1.64 |
 | dload current (mA) | 1.536 | 1.495 | 1.480 | 1.577 |
-| afb current, outer − inner, bench source (mA) | 1.530 | 1.411 | 1.524 | 1.578 |
-| VDRV current, outer − inner, with dload (mA) | −0.006 | −0.084 | 0.043 | 0.001 |
-| \|Z\|·ΔI without dload (mV) | 3.89 | 6.85 | 4.54 | 2.59 |
-| \|Z\|·ΔI with dload (mV) | 0.02 | 0.41 | 0.13 | 0.00 |
-| cgm main / TG loop phase margin (deg) | 113 / 112 | 106 / 103 | 100 / 93 | 105 / 111 |
-| tx_cal alone, settled within 2 mV after a 100 ns ramp (µs) | 0.13 | 0.10 | 0.18 | 0.13 |
+| afb current, outer − inner, bench source (mA) | 1.517 | 1.376 | 1.512 | 1.573 |
+| VDRV current, outer − inner, with dload (mA) | −0.020 | −0.120 | 0.032 | −0.004 |
+| \|Z\|·ΔI without dload (mV) | 3.86 | 6.77 | 4.63 | 2.57 |
+| \|Z\|·ΔI with dload (mV) | 0.05 | 0.59 | 0.10 | 0.01 |
+| cgm main / TG loop phase margin (deg) | 112 / 111 | 105 / 101 | 100 / 92 | 105 / 111 |
+| tx_cal alone, settled within 2 mV after a 100 ns ramp (µs) | 0.13 | 0.16 | 0.18 | 0.13 |
 | tx_cal alone, settled from the held zero state (µs) | 0.29 | 0.41 | 0.28 | 0.20 |
 
 The \|Z\|·ΔI rows multiply the larger impedance peak of the inner and outer level, the loads that VDRV
@@ -138,16 +138,17 @@ settling from the held first level. doc/cal_ripple.png shows both runs at both s
 
 | Figure | ss_hot | ss_cold |
 |---|---|---|
-| afb current, outer − inner, built driver (mA) | 0.751 | 1.536 |
-| VDRV current, outer − inner, with dload (mA) | −0.702 | 0.153 |
-| VDRV p-p with dload (mV) | 2.04 | 0.52 |
-| VDRV p-p, dload held off (mV) | 4.24 | 4.88 |
-| Peak \|Z\| at the data loads × VDRV's step in this run (mV) | 3.41 | 0.46 |
-| The same without dload (mV) | 3.54 | 4.51 |
+| afb current, outer − inner, built driver (mA) | 1.015 | 1.709 |
+| VDRV current, outer − inner, with dload (mA) | −0.438 | 0.326 |
+| VDRV p-p with dload (mV) | 1.56 | 0.80 |
+| VDRV p-p, dload held off (mV) | 4.72 | 5.10 |
+| Peak \|Z\| at the data loads × VDRV's step in this run (mV) | 2.15 | 1.00 |
+| The same without dload (mV) | 4.89 | 5.16 |
 
-At ss_hot the built driver's swing is smaller than specified, so its outer-inner step is 0.75 mA and
-dload (1.50 mA) overcompensates by 0.70 mA. The ripple still stays within 5 mV p-p, and it will shrink
-when the driver reaches its swing.
+Without dload the ripple misses at ss_cold (5.10 mV p-p, 5.16 mV from the impedance). With it, both slow
+corners keep at least 3 mV of margin. At ss_hot the built driver's outer-inner step (1.02 mA) is smaller
+than dload's 1.50 mA, so dload overcompensates by 0.44 mA there. The match improves as the driver's swing
+at ss_hot reaches its goal.
 
 ## Power-up
 
@@ -161,12 +162,12 @@ the icgm current, and the supply currents of tx_cal and tx_drv.
 
 | Figure | ss_cold | ss_hot |
 |---|---|---|
-| VDRV at the operating point (V) | 0.5742 | 0.5187 |
-| Largest difference of the seven figures at 3 µs (%) | 0.005 | 0.001 |
-| VDRV within 1 % of its operating point after (µs) | 1.00 | 1.00 |
+| VDRV at the operating point (V) | 0.5797 | 0.5277 |
+| Largest difference of the seven figures at 3 µs (%) | 0.000 | 0.012 |
+| VDRV within 1 % of its operating point after (µs) | 1.02 | 1.02 |
 
 Both come from `make sweep-cal` (schematic); `make powerup-cal` runs the two corners alone. VDRV tracks
-the ramp and is within 1 % as the supply reaches its final value.
+the ramp and is within 1 % 20 ns after the supply reaches its final value.
 
 ## VDRV over temperature at a fixed code
 
@@ -198,18 +199,18 @@ crossed corner (schematic). Supply and temperature go with the transistors as na
 | Figure | ss, 0.735 V, −20 °C | ff, 0.665 V, 105 °C | ss_hot, rfac 0.8, cfac 0.9 | ff_cold, rfac 1.2, cfac 1.1 |
 |---|---|---|---|---|
 | R_REF code | 13 | 13 | 30 | 3 |
-| VDRV, zero input (V) | 0.5767 | 0.4461 | 0.5115 | 0.5286 |
-| vfb − VDRV, outer level (mV) | 0.20 | 0.85 | 0.68 | 0.21 |
-| Zout a side at zero input (Ω) | 53.21 | 51.10 | 53.75 | 50.94 |
-| vreg phase margin, zero input / outer / outer and dummy (deg) | 85 / 72 / 66 | 89 / 77 / 72 | 90 / 84 / 82 | 83 / 60 / 49 |
-| cgm main / TG loop phase margin (deg) | 111 / 114 | 93 / 103 | 70 / 84 | 88 / 110 |
-| Peak of \|Z_VDRV\|, inner and outer level (Ω) | 2.09 | 3.53 | 5.17 | 1.55 |
-| \|Z\|·ΔI with dload (mV) | 0.07 | 0.00 | 0.58 | 0.07 |
+| VDRV, zero input (V) | 0.5826 | 0.4533 | 0.5198 | 0.5336 |
+| vfb − VDRV, outer level (mV) | 0.20 | 0.88 | 0.73 | 0.22 |
+| Zout a side at zero input (Ω) | 50.90 | 48.81 | 51.49 | 48.64 |
+| vreg phase margin, zero input / outer / outer and dummy (deg) | 85 / 72 / 66 | 89 / 77 / 72 | 90 / 84 / 83 | 83 / 60 / 49 |
+| cgm main / TG loop phase margin (deg) | 112 / 114 | 93 / 101 | 70 / 84 | 88 / 113 |
+| Peak of \|Z_VDRV\|, inner and outer level (Ω) | 2.09 | 3.54 | 5.21 | 1.55 |
+| \|Z\|·ΔI with dload (mV) | 0.04 | 0.06 | 0.76 | 0.06 |
 
-Two goals are missed at the crossings. At ss_hot's transistors with rfac 0.8, VDRV is 0.512 V, below the
+Two goals are missed at the crossings. At ss_hot's transistors with rfac 0.8, VDRV is 0.520 V (0.5198 V), just below the
 0.52 V floor (the same cause as in the temperature table). At ff_cold's transistors with rfac 1.2, the
 largest R_REF step is 1.54 % of the code-13 value, above 1.5 %, because the switches' share does not scale
-with rfac. At ff, 0.665 V and 105 °C, VDRV is 0.446 V, which is no goal of tx_cal but leaves the afb
+with rfac. At ff, 0.665 V and 105 °C, VDRV is 0.453 V, which is no goal of tx_cal but leaves the afb
 little headroom. vreg keeps 49 deg of phase margin at ff_cold's transistors with rfac 1.2, its worst case.
 
 ## Open items
