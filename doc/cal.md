@@ -27,7 +27,7 @@ dload (`vdd vss vdrv ib m mb l lb`), where dload's `ib` is the icgm net.
 ## Normal operation
 
 After power-up the cgm loop locks as the supply reaches its final value, and VDRV follows vfb to within
-1 mV at every corner and load. ZTRIM is run with ztm high, then ztm is returned low for
+1.1 mV at every corner and load. ZTRIM is run with ztm high, then ztm is returned low for
 the rest of the sequence. During data, dload draws the difference between the outer-level and the
 inner-level afb current from VDRV whenever the main tap sends an inner level (MSB ≠ LSB), and draws the
 same current from vdd on the outer levels. VDRV therefore sees nearly the same load on every symbol, and
@@ -178,18 +178,18 @@ at which it was trimmed.
 
 | rfac | Trimmed at | Code | VDRV at −20 °C (V) | VDRV at 105 °C (V) |
 |---|---|---|---|---|
-| 0.8 | −20 °C | 30 | 0.5743 | 0.5115 |
-| 0.8 | 105 °C | 30 | 0.5743 | 0.5115 |
-| 1.0 | −20 °C | 13 | 0.5762 | 0.5133 |
-| 1.0 | 105 °C | 12 | 0.5776 | 0.5155 |
-| 1.2 | −20 °C | 2 | 0.5786 | 0.5163 |
-| 1.2 | 105 °C | 1 | 0.5804 | 0.5191 |
+| 0.8 | −20 °C | 30 | 0.5800 | 0.5198 |
+| 0.8 | 105 °C | 30 | 0.5800 | 0.5198 |
+| 1.0 | −20 °C | 13 | 0.5820 | 0.5219 |
+| 1.0 | 105 °C | 12 | 0.5835 | 0.5242 |
+| 1.2 | −20 °C | 2 | 0.5845 | 0.5252 |
+| 1.2 | 105 °C | 1 | 0.5864 | 0.5280 |
 
-VDRV falls by about 0.5 mV/°C, 62-63 mV over the range, so it misses the 0.52 V floor above about
-95-100 °C whichever code is kept. VDRV is set by cgm's replica, not by vreg (vreg follows vfb to within
-1 mV). To hold the window at a fixed code, the replica and the afb must be sized so that VDRV is at least
-0.585 V at ss and −20 °C (about 10 mV above today's), which keeps 0.60 V as the ceiling with 15 mV to
-spare.
+VDRV falls by about 0.48 mV/°C, 59-60 mV over the range. The window holds at rfac 1.0 and 1.2, and misses
+the 0.52 V floor by 0.2 mV at rfac 0.8 at 105 °C. VDRV is set by cgm's replica, not by vreg (vreg follows
+vfb to within 1.1 mV). To hold the window with margin at a fixed code, the replica and the afb must be
+sized so that VDRV is about 0.59 V at ss and −20 °C (10 mV above today's), which leaves 10 mV to the
+0.60 V ceiling and 10 mV above the floor at 105 °C.
 
 ## Crossed corners
 
@@ -215,13 +215,14 @@ little headroom. vreg keeps 49 deg of phase margin at ff_cold's transistors with
 
 ## Open items
 
-- **VDRV below 0.52 V at ss when hot.** 0.519 V at ss_hot (`make sweep-cal`), 0.512-0.519 V at 105 °C at
-  any fixed code (`make temp-cal`), 0.512 V at ss_hot's transistors with rfac 0.8. The fix is in cgm's
-  replica and afb sizing (see the temperature section).
+- **VDRV at the 0.52 V floor at ss when hot.** 0.5198 V at 105 °C at rfac 0.8 with its fixed code
+  (`make temp-cal`), and 0.5198 V at ss_hot's transistors with rfac 0.8 (`make sweep-cross-cal`). ss_hot
+  itself gives 0.5280 V (`make sweep-cal`). The fix is in cgm's replica and afb sizing (see the temperature
+  section).
 - **R_REF step 1.54 %** at ff_cold's transistors with rfac 1.2 (crossed corners), against 1.5 %.
-- **dload's current is fixed at 1.5 mA**, while the afb's step follows the built swing (0.75 mA at ss_hot
-  today, 1.5 mA at ss_cold). The ripple goal holds at both slow corners with today's driver, and the
-  match improves as the swing at ss_hot reaches 0.42 Vppd.
+- **dload's current is fixed at 1.5 mA**, while the afb's step follows the built swing (1.02 mA at ss_hot
+  today, 1.71 mA at ss_cold in the 31-symbol run). The ripple goal holds at both slow corners with today's
+  driver.
 
 ## What changed from the 28 nm original, and why
 
@@ -238,11 +239,11 @@ little headroom. vreg keeps 49 deg of phase margin at ff_cold's transistors with
 
 | Command | Runs | CPU time (last run) |
 |---|---|---|
-| `make test-cal` | tt and ss_cold: R_REF at every code, operating point, VDRV impedance, vreg and cgm loops (tt), start-up of tx_cal alone and the power-up run (ss_cold) | 130 s |
-| `make sweep-cal` | every corner; the slow corners add the 31-symbol run and the power-up run; writes `build/cal/sweep/cal_sweep.md` | 510 s |
+| `make test-cal` | tt and ss_cold: R_REF at every code, operating point, VDRV impedance, vreg and cgm loops (tt), start-up of tx_cal alone and the power-up run (ss_cold) | 138 s |
+| `make sweep-cal` | every corner; the slow corners add the 31-symbol run and the power-up run; writes `build/cal/sweep/cal_sweep.md` | 589 s |
 | `make powerup-cal` | the power-up run at ss_cold and ss_hot | 111 s |
-| `make temp-cal` | VDRV at ss from -20 to 105 °C at a fixed code | 264 s |
-| `make sweep-cross-cal` | the crossed corners | 79 s |
+| `make temp-cal` | VDRV at ss from -20 to 105 °C at a fixed code | 205 s |
+| `make sweep-cross-cal` | the crossed corners | 128 s |
 | `make sens-cal` | Zout's sensitivity to a 10 mV threshold step on each device, tt | |
 | `make plot-cal` | doc/cal_ripple.png from the sweep's 31-symbol runs | |
 
