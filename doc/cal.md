@@ -67,6 +67,9 @@ dummy current is 1.48-1.58 mA over the corners, set by IREF like the tap current
 tail node stays near 0.27 V whichever switch conducts, so the tail current does not step when the data
 does.
 
+Because the tail current is steered and never switched off, dload draws its 1.5 mA from vdd on every
+symbol, about 1.05 mW at tt. The energy figure of the lane counts it with the other IP cells.
+
 The dummy current is fixed, while the afb's outer-inner current difference follows the swing. It is matched
 to the difference at the outer level of the bench source in cal_dc.sp (0.2 V differential). Where the built driver's swing differs, the
 residual step is the difference between the two.
