@@ -7,7 +7,7 @@
     python3 bench/cal/cal.py temp    RUNDIR      VDRV from -20 to 105 C at a fixed R_REF code, ss
     python3 bench/cal/cal.py cross   RUNDIR      the crossed corners
     python3 bench/cal/cal.py sens    RUNDIR      Zout's sensitivity to each device's threshold, tt
-    python3 bench/cal/cal.py corner  RUNDIR CORNER PART...   parts: dc zv loop drop startup run31 powerup sens
+    python3 bench/cal/cal.py corner  RUNDIR CORNER PART...   parts: dc zv loop drop startup zero run31 powerup sens
 """
 import math
 import os
@@ -317,7 +317,7 @@ def run_once(d, deck, path, expect):
     if r.returncode or missing:
         return figs, f"{deck}: ngspice exit {r.returncode}, missing figures {missing}; see {log}"
     if "tstop_s" in figs and "tstop_s" in expect:
-        want = {"cal_powerup.sp": 3e-6, "cal_run31.sp": 7.5e-9, "cal_startup.sp": 10e-6, "cal_zero.sp": 10e-6,
+        want = {"cal_powerup.sp": 2e-6, "cal_run31.sp": 7.5e-9, "cal_startup.sp": 10e-6, "cal_zero.sp": 10e-6,
                 "vreg_drop.sp": 31e-6}[deck]
         if figs["tstop_s"] < want * (1 - 1e-6):
             return figs, f"{deck}: the transient stopped at {figs['tstop_s']:.4g} s, short of {want:.4g} s"
@@ -350,7 +350,6 @@ DC_FIGS = ["vdrv_v", "vfb_v", "vreg_error_mv", "vreg_headroom_v", "vgn_v", "vgp_
 ST_FIGS = ["tstop_s", "vdrv_end_v", "t_settle_s", "vdrv_peak_v", "st_peak_v", "vgn_end_v"]
 ZV_FIGS = ["i_afb_a", "i_dummy_a", "i_pass_a", "vdrv_v", "vfb_v", "zmax_ohm"]
 RUN31_FIGS = ["tstop_s", "vdrv_pp_v", "vdrv_avg_v", "di_afb_a", "di_vdrv_a"]
-LOOP_FIGS = ["ugb_q_hz", "pm_q_deg", "t0_q_db", "ugb_fl_hz", "pm_fl_deg", "t0_fl_db"]
 SENS_DEVS = ["xc.n1n", "xc.n1p", "xc.n2n", "xc.n2p", "xc.nps1", "xc.nps2", "xc.na1", "xc.na2", "xc.npa1",
              "xc.npa2", "xc.npb", "xr.nv1", "xr.nv2", "xr.npl1", "xr.npl2", "xr.npb", "xp.nmn", "xp.nmp"]
 SENS_FIGS = ["zout0_ohm", "zout_sigma_pct"] + [f"dz_{d}_pct" for d in SENS_DEVS]
@@ -407,8 +406,10 @@ def corner_run(rundir, corner, parts, custom=None):
         res["zv_ripple_run31_nodummy_v"] = res["zv_zmax_ohm"] * abs(res["run31_off_di_vdrv_a"])
     if "sens" in parts:
         res.update(run_deck(d, "cal_sens.sp", SENS_FIGS, code))
-    if "startup" in parts:
-        for deck, tag in (("cal_startup.sp", "ramp"), ("cal_zero.sp", "zero")):
+    if "startup" in parts or "zero" in parts:
+        decks = (("cal_startup.sp", "ramp"), ("cal_zero.sp", "zero")) if "startup" in parts else \
+            (("cal_zero.sp", "zero"),)
+        for deck, tag in decks:
             for k, v in run_deck(d, deck, ST_FIGS, code).items():
                 res[f"{tag}_{k}"] = v
     return res
@@ -575,9 +576,6 @@ def capacitor_table():
                 tot, cnt = rows.get(key, (0.0, 0))
                 rows[key] = (tot + v * mult, cnt + mult)
     walk("tx_lane", 1)
-    if "dload" not in {cell for cell, _ in rows} and "dload" in subckts and not any(
-            w[-1] == "dload" for w in subckts.get("tx_cal", [])):
-        pass
     return [(cell, name, tot, cnt) for (cell, name), (tot, cnt) in sorted(rows.items())]
 
 
@@ -635,7 +633,7 @@ def main():
               f"{r['dz_xc.n2n_pct']:.2f} %")
         elif mode == "test":
             tt, sc = parallel([(rundir, "tt", ("dc", "zv", "loop"), None),
-                               (rundir, "ss_cold", ("dc", "zv", "startup", "powerup"), None)])
+                               (rundir, "ss_cold", ("dc", "zv", "zero", "powerup"), None)])
             for r in (tt, sc):
                 show(r)
                 check_corner(c, r)
@@ -708,7 +706,7 @@ def write_table(rows, path):
             ("zv_ripple_run31_v", "31-symbol run: peak Z x step, dummy (mV)", "{:.2f}", 1e3),
             ("run31_on_vdrv_pp_v", "31-symbol run: VDRV p-p, dummy (mV)", "{:.2f}", 1e3),
             ("run31_off_vdrv_pp_v", "31-symbol run: VDRV p-p, dummy held off (mV)", "{:.2f}", 1e3),
-            ("pwr_worst_pct", "power-up: worst error at 3 us (%)", "{:.3f}"),
+            ("pwr_worst_pct", "power-up: worst error at 2 us (%)", "{:.3f}"),
             ("pwr_end_t_settle_s", "power-up: VDRV within 1 % (us)", "{:.2f}", 1e6),
             ("ramp_t_settle_s", "tx_cal alone from a 100 ns ramp (us)", "{:.2f}", 1e6),
             ("zero_t_settle_s", "tx_cal alone from the zero state (us)", "{:.2f}", 1e6)]

@@ -20,18 +20,18 @@ Ciref iref 0 1p
 .control
 option klu
 option rshunt=1e12
-tran 2n 3u 0 5n
+tran 2n 2u 0 5n
 let tstop = time[length(time)-1]
 echo "fig tstop_s $&tstop"
 
 * average the last 0.2 us
-meas tran end_vdrv avg v(vdrv) from=2.8u to=3u
-meas tran end_vgn avg v(vgn) from=2.8u to=3u
-meas tran end_rref avg v(rref) from=2.8u to=3u
-meas tran end_idrv avg i(vsd) from=2.8u to=3u
-meas tran end_icgm avg i(vsi) from=2.8u to=3u
-meas tran end_ical avg i(vddc) from=2.8u to=3u
-meas tran end_idd avg i(vddd) from=2.8u to=3u
+meas tran end_vdrv avg v(vdrv) from=1.8u to=2u
+meas tran end_vgn avg v(vgn) from=1.8u to=2u
+meas tran end_rref avg v(rref) from=1.8u to=2u
+meas tran end_idrv avg i(vsd) from=1.8u to=2u
+meas tran end_icgm avg i(vsi) from=1.8u to=2u
+meas tran end_ical avg i(vddc) from=1.8u to=2u
+meas tran end_idd avg i(vddd) from=1.8u to=2u
 let end_ical = -end_ical
 let end_idd = -end_idd
 echo "fig vdrv_v $&end_vdrv"

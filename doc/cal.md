@@ -141,24 +141,24 @@ settling from the held first level. doc/cal_ripple.png shows both runs at both s
 
 | Figure | ss_hot | ss_cold |
 |---|---|---|
-| afb current, outer − inner, built driver (mA) | 1.015 | 1.709 |
-| VDRV current, outer − inner, with dload (mA) | −0.438 | 0.326 |
-| VDRV p-p with dload (mV) | 1.56 | 0.80 |
-| VDRV p-p, dload held off (mV) | 4.72 | 5.10 |
-| Peak \|Z\| at the data loads × VDRV's step in this run (mV) | 2.15 | 1.00 |
-| The same without dload (mV) | 4.89 | 5.16 |
+| afb current, outer − inner, built driver (mA) | 1.051 | 1.725 |
+| VDRV current, outer − inner, with dload (mA) | −0.402 | 0.342 |
+| VDRV p-p with dload (mV) | 1.46 | 0.84 |
+| VDRV p-p, dload held off (mV) | 4.83 | 5.12 |
+| Peak \|Z\| at the data loads × VDRV's step in this run (mV) | 1.98 | 1.05 |
+| The same without dload (mV) | 5.06 | 5.21 |
 
-Without dload the ripple misses at ss_cold (5.10 mV p-p, 5.16 mV from the impedance). With it, both slow
-corners keep at least 3 mV of margin. At ss_hot the built driver's outer-inner step (1.02 mA) is smaller
-than dload's 1.50 mA, so dload overcompensates by 0.44 mA there. The match improves as the driver's swing
-at ss_hot reaches its goal.
+Without dload the ripple misses at ss_cold (5.12 mV p-p, 5.21 mV from the impedance) and the impedance
+figure misses at ss_hot (5.06 mV). With dload, both slow corners keep at least 3 mV of margin. At ss_hot
+the built driver's outer-inner step (1.05 mA) is smaller than dload's 1.50 mA, so dload overcompensates
+by 0.40 mA there.
 
 ## Power-up
 
 The power-up run (cal_powerup.sp) holds tx_cal and tx_drv with pads, channel and far end, the main tap
 at an inner level (so dload draws from VDRV), FFE off and the level trim at its 0 % code. vdd, the logic
 level of the codes and IREF ramp together from 0 in 1 µs. The transient starts from the operating point
-with every source at zero, so no node is pre-set: there is no .nodeset, .ic or uic in the deck. After 3 µs
+with every source at zero, so no node is pre-set: there is no .nodeset, .ic or uic in the deck. After 2 µs
 it is compared with the DC operating point of the same circuit (cal_pwr_op.sp, which may use cgm's
 starting guess). The figures are VDRV, vgn, V(rref) (cgm's replica current), the afb current from VDRV,
 the icgm current, and the supply currents of tx_cal and tx_drv.
@@ -166,10 +166,11 @@ the icgm current, and the supply currents of tx_cal and tx_drv.
 | Figure | ss_cold | ss_hot |
 |---|---|---|
 | VDRV at the operating point (V) | 0.5797 | 0.5277 |
-| Largest difference of the seven figures at 3 µs (%) | 0.000 | 0.012 |
+| Largest difference of the seven figures at 2 µs (%) | 0.011 | 0.016 |
 | VDRV within 1 % of its operating point after (µs) | 1.02 | 1.02 |
 
-Both come from `make sweep-cal` (schematic); `make powerup-cal` runs the two corners alone. VDRV tracks
+Both come from `make powerup-cal` (schematic); `make sweep-cal` and `make test-cal` (ss_cold) run the
+same decks. VDRV tracks
 the ramp and is within 1 % 20 ns after the supply reaches its final value.
 
 ## VDRV over temperature at a fixed code
@@ -223,8 +224,8 @@ little headroom. vreg keeps 49 deg of phase margin at ff_cold's transistors with
   itself gives 0.5280 V (`make sweep-cal`). The fix is in cgm's replica and afb sizing (see the temperature
   section).
 - **R_REF step 1.54 %** at ff_cold's transistors with rfac 1.2 (crossed corners), against 1.5 %.
-- **dload's current is fixed at 1.5 mA**, while the afb's step follows the built swing (1.02 mA at ss_hot
-  today, 1.71 mA at ss_cold in the 31-symbol run). The ripple goal holds at both slow corners with today's
+- **dload's current is fixed at 1.5 mA**, while the afb's step follows the built swing (1.05 mA at ss_hot
+  today, 1.73 mA at ss_cold in the 31-symbol run). The ripple goal holds at both slow corners with today's
   driver.
 
 ## What changed from the 28 nm original, and why
@@ -242,9 +243,9 @@ little headroom. vreg keeps 49 deg of phase margin at ff_cold's transistors with
 
 | Command | Runs | CPU time (last run) |
 |---|---|---|
-| `make test-cal` | tt and ss_cold: R_REF at every code, operating point, VDRV impedance, vreg and cgm loops (tt), start-up of tx_cal alone and the power-up run (ss_cold) | 138 s |
-| `make sweep-cal` | every corner; the slow corners add the 31-symbol run and the power-up run; writes `build/cal/sweep/cal_sweep.md` | 589 s |
-| `make powerup-cal` | the power-up run at ss_cold and ss_hot | 111 s |
+| `make test-cal` | tt and ss_cold: R_REF at every code, operating point, VDRV impedance, vreg and cgm loops (tt), tx_cal released from the zero state and the power-up run (ss_cold) | 139 s |
+| `make sweep-cal` | every corner; the slow corners add the 31-symbol run and the power-up run; writes `build/cal/sweep/cal_sweep.md` | 681 s |
+| `make powerup-cal` | the power-up run at ss_cold and ss_hot | 136 s |
 | `make temp-cal` | VDRV at ss from -20 to 105 °C at a fixed code | 205 s |
 | `make sweep-cross-cal` | the crossed corners | 128 s |
 | `make sens-cal` | Zout's sensitivity to a 10 mV threshold step on each device, tt | |

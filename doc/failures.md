@@ -301,7 +301,7 @@ Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, 
   the data loads near 10-30 MHz, about 1/(2π·f_c·C_byp). At the specified swing the
   afb's outer-inner step is 1.4-1.6 mA, so |Z|·ΔI reads up to 6.8 mV at ss_hot, and the 31-symbol run
   reaches 5.1 mV p-p at ss_cold (make sweep-cal). Fix: dload, which draws the outer-inner difference from
-  VDRV on the inner levels, keyed by the main tap's MSB and LSB lines: 0.8-1.6 mV p-p in the same runs.
+  VDRV on the inner levels, keyed by the main tap's MSB and LSB lines: 0.8-1.5 mV p-p in the same runs.
 - **A temperature stepped inside one deck lost the operating point.** `option temp` in a control loop gave
   a NaN solution at the first point. Fix: one header a temperature (cal.py writes it) and a fresh
   operating point each.
