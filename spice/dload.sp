@@ -20,7 +20,7 @@ Nai6 xi l  ai3 vdd pmos_lvt l=20n nfin=1
 Nai7 ai3 mb vdd vdd pmos_lvt l=20n nfin=1
 Nai8 ai3 lb vdd vdd pmos_lvt l=20n nfin=1
 
-* buffer each to its switch gate; two stages, so the steering edge lands near ptap's own
+* buffer each to its switch gate in two stages, the depth of ptap's data buffers
 Nbo1n yo xo vss vss nmos_lvt l=20n nfin=2
 Nbo1p yo xo vdd vdd pmos_lvt l=20n nfin=3
 Nbo2n go yo vss vss nmos_lvt l=20n nfin=8
