@@ -1,5 +1,4 @@
-* Bench sources shared by the cal decks (bench side, not IP): the supply, IREF into icgm (100 uA behind
-* 100 kohm || 1 pF, architecture.md "Benches"), and the R_REF code zt<4:0> as static logic levels for code zc.
+* bench sources of the cal decks: supply, IREF, codes, ztm and the main tap's lines
 Vdd   vdd 0 {vdd}
 Iicgm 0 icgm 100u
 Ricgm icgm 0 100k
@@ -9,3 +8,9 @@ Vzt1  zt1 0 {vdd*(floor(zc/2)-2*floor(zc/4))}
 Vzt2  zt2 0 {vdd*(floor(zc/4)-2*floor(zc/8))}
 Vzt3  zt3 0 {vdd*(floor(zc/8)-2*floor(zc/16))}
 Vzt4  zt4 0 {vdd*(floor(zc/16)-2*floor(zc/32))}
+* ztm low (the loop runs); the main tap's lines at static level lv (m = lv >> 1, l = lv & 1)
+Vztm  ztm 0 0
+Vmm   mmain  0 {vdd*floor(lv/2)}
+Vmmb  mmainb 0 {vdd*(1-floor(lv/2))}
+Vlm   lmain  0 {vdd*(lv-2*floor(lv/2))}
+Vlmb  lmainb 0 {vdd*(1-lv+2*floor(lv/2))}

@@ -1,12 +1,12 @@
-* cal_trim: R_REF(code) of cgm in place, every code 0..31, with the loop locked and both afb on VDRV.
-* R_REF = v(rref) / I(R2n), the current of the KX replica's NMOS source resistor, which is all that flows into
-* rref. Prints one line "rref CODE OHM" a code. The nominal code (x1.000) is 13 (spice/cgm.sp).
+* R_REF at every code, read in place with the loop locked
 .include header.spice
 .include cells.spice
 .include levels.spice
 .param zc=13
+.param lv=0
 .include cal_src.inc
-X1 vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vdrv vgn vgp tx_cal
+.include ns_x1.spice
+X1 vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vdrv vgn vgp ztm mmain mmainb lmain lmainb tx_cal
 Xp vdrv 0 vgn vgp inp padp afb
 Xn vdrv 0 vgn vgp inn padn afb
 .control

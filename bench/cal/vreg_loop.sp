@@ -1,16 +1,14 @@
-* vreg_loop: the regulator's loop gain and phase margin, with cgm as its reference and both afb sides as its
-* load at the input current iout: 0 (quiescent) or the outer level's (0.2 V differential into 50 ohm a side).
-* The loop is opened at the amplifier's sense input in vreg_open.spice, a copy of spice/vreg.sp that cal.py
-* writes with that one gate moved to a pin vsen: a 1 H inductor closes it at DC, a 1 F capacitor injects
-* the AC test signal there. T = -v(vdrv)/v(vsen); prints the crossover, the phase margin and |T| at 1 kHz.
+* vreg loop gain and phase margin at one load
 .include header.spice
 .include cells.spice
 .include vreg_open.spice
 .param zc=13
+.param lv=0
 * input current: 0 (quiescent) or the outer level's (cal.py sets it from cal_dc.sp)
 .param iout=0
 .include cal_src.inc
-Xc vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vfb vgn vgp cgm
+.include ns_xc.spice
+Xc vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vfb vgn vgp ztm cgm
 Xr vdd 0 vfb vdrv vsen vreg_open
 Lb vdrv vsen 1
 Cb vsen vac 1
@@ -18,6 +16,9 @@ Vac vac 0 dc 0 ac 1
 Xp vdrv 0 vgn vgp inp padp afb
 Xn vdrv 0 vgn vgp inn padn afb
 Iin inn inp dc {iout}
+* the dummy load's current on top of the outer level (cal.py sets it), the heaviest load in data
+.param idum=0
+Idum vdrv 0 dc {idum}
 Rfp padp cm 50
 Rfn padn cm 50
 Ccm cm 0 1u
