@@ -1,0 +1,453 @@
+#!/usr/bin/env python3
+"""Model parameter extraction: block decks at one corner, written into D/model.params.
+
+    python3 bench/model/extract.py --dir D [--corner C]
+
+Under signoff ($SIGNOFF_DIR set) the corner comes from $SIGNOFF_HEADER and $SIGNOFF_NETLIST; standalone,
+--corner C writes its own header and cells with bench/corner.py. The trim path's keys come from
+bench/trim/extract.py (D/trim.params) and are merged in; without it the extraction fails.
+"""
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+UI = 62.5e-12
+EDGE = 12.5e-12          # 0-100 % ramp of a bench data edge: 10 ps 10-90 %
+ZT_EXTRACT = 13          # R_REF x1.00
+LT_EXTRACT = 44          # level trim 0 %
+ITEST = 100e-6           # the trim current's nominal value
+STEP_DT = 0.5e-12
+STEP_MAX = 1e-12         # largest transient step, as the lane runs
+STEP_SPAN = 1.0e-9       # settling span of each step response
+STEP_LEAD = 0.25e-9      # quiet time before the first edge
+# every transition L -> M once: an Eulerian circuit of the four levels
+LEVEL_SEQUENCE = [0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0]
+MAP_CODES = [(0, q) for q in range(0, 32, 4)] + [(1, 31)]
+TRIM_KEYS = ["itrim_a", "cmp_offset_v", "ldac_step_v", "ldac_offset_v", "settle_zt_s", "settle_lt_s",
+             "settle_ldac_s", "settle_sample_s", "settle_bias_s", "settle_level_s"]
+
+
+def fail(message):
+    sys.stderr.write(f"extract.py: {message}\n")
+    sys.exit(1)
+
+
+def say(message):
+    print(f"extract: {message}", flush=True)
+
+
+def param_of(header, name):
+    with open(header) as f:
+        for line in f:
+            m = re.match(rf"^\.param\s+{name}\s*=\s*([-+0-9.eE]+)", line.strip(), re.I)
+            if m:
+                return float(m.group(1))
+    fail(f"no .param {name} in the corner header {header}")
+
+
+def subckt_ports(netlist, files, cell):
+    """The port names of a cell, from its .subckt line in the netlist or the level files."""
+    for path in [netlist] + files:
+        with open(path) as f:
+            text = f.read().replace("\n+", " ")
+        m = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)", text, re.M | re.I)
+        if m:
+            return [w for w in m.group(1).split() if "=" not in w]
+    fail(f"no .subckt {cell} in {netlist} or {', '.join(files)}")
+
+
+def instance(name, cell, ports, nets):
+    """An instance line that wires each port by name; a port the deck does not know stops the extraction."""
+    unknown = [p for p in ports if p not in nets]
+    if unknown:
+        fail(f"{cell} has port(s) {' '.join(unknown)} that the extraction does not know how to wire")
+    words = [name] + [nets[p] for p in ports] + [cell]
+    out, line = [], ""
+    for w in words:
+        if line and len(line) + len(w) > 100:
+            out.append(line)
+            line = "+"
+        line = f"{line} {w}" if line else w
+    out.append(line)
+    return "\n".join(out)
+
+
+def code_levels(value, width, vdd):
+    return [vdd if (value >> i) & 1 else 0.0 for i in range(width)]
+
+
+def run_deck(folder, name, text):
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as f:
+        f.write(text)
+    log = os.path.join(folder, name + ".log")
+    p = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                       text=True)
+    with open(log, "w") as f:
+        f.write(p.stdout)
+    # gmin stepping warnings are normal on the way to an operating point; a point that never converged
+    # leaves its echo line out, which points() catches
+    if p.returncode != 0 or "\nError" in p.stdout or "could not be simulated" in p.stdout:
+        fail(f"{name}.sp: ngspice failed (exit {p.returncode}, log {log})")
+    return p.stdout
+
+
+def points(out, tag, count, deck):
+    """Lines 'tag index value ...' that a deck's control block echoed; every index must be there."""
+    rows = {}
+    for line in out.splitlines():
+        w = line.split()
+        if len(w) >= 3 and w[0] == tag:
+            try:
+                rows[int(w[1])] = [float(x) for x in w[2:]]
+            except ValueError:
+                fail(f"{deck}: unparsed line '{line}'")
+    missing = [i for i in range(count) if i not in rows]
+    if missing:
+        fail(f"{deck}: no '{tag}' result for point(s) {missing[:8]}")
+    return [rows[i] for i in range(count)]
+
+
+class Setup:
+    def __init__(self, folder, header, netlist):
+        self.folder, self.header, self.netlist = folder, header, netlist
+        self.vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else param_of(header, "vdd")
+        self.levels = {k: os.path.join(ROOT, "spice", k + ".sp") for k in ("tx_drv", "tx_cal")}
+        self.bench = {k: os.path.join(ROOT, "bench", k + ".sp") for k in ("pad", "channel_model", "rx_term")}
+        for path in list(self.levels.values()) + list(self.bench.values()):
+            if not os.path.isfile(path):
+                fail(f"{path} is missing")
+        self.files = list(self.levels.values()) + [os.path.join(ROOT, "spice", c + ".sp")
+                                                   for c in ("cgm", "pbias", "ptap")]
+
+    def ports(self, cell):
+        return subckt_ports(self.netlist, self.files, cell)
+
+    def head(self, title, with_levels):
+        lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}"]
+        if with_levels:
+            lines += [f".include {p}" for p in self.levels.values()]
+            lines += [f".include {p}" for p in self.bench.values()]
+        return lines
+
+
+def deck_rref(s):
+    """R_REF at every code: the trim current into rref with cgm's own current out of it."""
+    ports = s.ports("cgm")
+    nets = {p: p for p in ports}
+    nets.update({"vss": "0", "vdd": "vdd"})
+    for k in range(5):
+        nets[f"zt{k}"] = f"zt{k}"
+    lines = s.head("R_REF at every zt code, cgm alone, the trim current into rref", False)
+    lines += [f"Vdd vdd 0 {s.vdd}"]
+    if "ztm" in ports:
+        lines += ["* ZTRIM mode: cgm's own current leaves R_REF", f"Vztm ztm 0 {s.vdd}",
+                  "Iref 0 iref 100u", "Riref iref 0 100k"]
+    else:
+        lines += ["* turn the loop off without ztm: no IREF, vfb held at vdd so the start-up stays off",
+                  "Riref iref 0 100k", f"Vfb vfb 0 {s.vdd}"]
+    lines += [f"Vzt{k} zt{k} 0 0" for k in range(5)]
+    lines += ["Itest 0 rref 0", instance("Xcgm", "cgm", ports, nets), ".control", "option klu"]
+    for code in range(32):
+        for k, v in enumerate(code_levels(code, 5, s.vdd)):
+            lines.append(f"alter vzt{k} dc = {v}")
+        lines += ["alter itest dc = 0", "op", "let v0 = v(rref)", f"echo rref0 {code} $&v0", "destroy all",
+                  f"alter itest dc = {ITEST}", "op", "let v1 = v(rref)", f"echo rref1 {code} $&v1", "destroy all"]
+    lines += [".endc", ".end"]
+    out = run_deck(s.folder, "rref", "\n".join(lines) + "\n")
+    open_v = [r[0] for r in points(out, "rref0", 32, "rref.sp")]
+    loaded_v = [r[0] for r in points(out, "rref1", 32, "rref.sp")]
+    return [(v1 - v0) / ITEST for v0, v1 in zip(open_v, loaded_v)], max(abs(v) for v in open_v)
+
+
+def driver_nets(s):
+    """Wiring of tx_cal and tx_drv as tx_lane wires them, with every code and data line on a bench source."""
+    nets = {"vdd": "vdd", "vss": "0", "vdrv": "vdrv", "vgn": "vgn", "vgp": "vgp", "iref": "iref",
+            "icgm": "icgm", "rref": "rref", "padp": "padp", "padn": "padn", "ztm": "0", "itrim": "itrim"}
+    for name in ("mpre", "mmain", "mpost", "lpre", "lmain", "lpost"):
+        nets[name], nets[name + "b"] = name, name + "b"
+    for prefix, width in (("pre", 3), ("main", 7), ("post", 5), ("lt", 6), ("zt", 5)):
+        for k in range(width):
+            nets[f"{prefix}{k}"] = f"{prefix}{k}"
+    return nets
+
+
+def driver_bench(s, title, data_sources):
+    nets = driver_nets(s)
+    lines = s.head(title, True)
+    lines += [f"Vdd vdd 0 {s.vdd}", "* IREF: 100 uA behind 100 kohm || 1 pF",
+              "Iiref 0 iref 100u", "Riref iref 0 100k", "Ciref iref 0 1p",
+              "* the trim current, where pbias has it, sinks into a bench node", "Vitrim itrim 0 0.3"]
+    lines += ["* static codes from bench levels"]
+    for prefix, width, value in (("pre", 3, 0), ("main", 7, 64), ("post", 5, 0), ("lt", 6, LT_EXTRACT),
+                                 ("zt", 5, ZT_EXTRACT)):
+        for k, v in enumerate(code_levels(value, width, s.vdd)):
+            lines.append(f"V{prefix}{k} {prefix}{k} 0 {v}")
+    lines += data_sources
+    lines += ["* the driver and its bias", instance("Xdrv", "tx_drv", s.ports("tx_drv"), nets),
+              instance("Xcal", "tx_cal", s.ports("tx_cal"), nets),
+              "* pads, channel, far-end pads and termination", "Xpadp padp pad", "Xpadn padn pad",
+              "Xch padp padn farp farn channel", "Xfpp farp pad cs=1", "Xfpn farn pad cs=1",
+              "Xrx farp farn rx_term"]
+    return lines
+
+
+def deck_units(s):
+    """Unit currents: one MSB and one LSB ptap at code 64 into drvin held at VDRV/2, every lt code."""
+    bias_ports = s.ports("pbias")
+    nets = {p: p for p in bias_ports}
+    nets.update({"vdd": "vdd", "vss": "0", "icgm": "icgm", "itrim": "itrim"})
+    cal_nets = driver_nets(s)
+    tap_ports = s.ports("ptap")
+
+    def tap_nets(slice_name):
+        wiring = {"vdd": "vdd", "vss": "0", "d": "d", "db": "db", "se": "0", "vcp": "vcp",
+                  "bp": f"bp{slice_name}", "bn": f"bn{slice_name}", "op": f"op{slice_name}", "on": f"on{slice_name}"}
+        wiring.update({f"c{k}": "c" for k in range(7)})
+        return wiring
+
+    lines = s.head("unit currents at every lt code: pbias and one ptap a slice at code 64", True)
+    lines += [f"Vdd vdd 0 {s.vdd}", "Iiref 0 iref 100u", "Riref iref 0 100k", "Ciref iref 0 1p",
+              "Vitrim itrim 0 0.3"]
+    lines += [f"Vlt{k} lt{k} 0 0" for k in range(6)]
+    lines += [f"Vzt{k} zt{k} 0 {v}" for k, v in enumerate(code_levels(ZT_EXTRACT, 5, s.vdd))]
+    lines += [instance("Xbias", "pbias", bias_ports, nets), instance("Xcal", "tx_cal", s.ports("tx_cal"), cal_nets),
+              "* hold the tap outputs at VDRV/2, near drvin's rest", "Ehalf half 0 vdrv 0 0.5",
+              "Vopm opm half 0", "Vonm onm half 0", "Vopl opl half 0", "Vonl onl half 0",
+              f"Vd d 0 {s.vdd}", "Vdb db 0 0", f"Vc c 0 {s.vdd}",
+              instance("Xtm", "ptap", tap_ports, tap_nets("m")) + " ng=7 sk=0",
+              instance("Xtl", "ptap", tap_ports, tap_nets("l")) + " ng=7 sk=0",
+              ".control", "option klu"]
+    for code in range(64):
+        for k, v in enumerate(code_levels(code, 6, s.vdd)):
+            lines.append(f"alter vlt{k} dc = {v}")
+        lines += ["op", "let im = -i(vopm)/64", "let il = -i(vopl)/64", "let vd = v(vdrv)",
+                  f"echo unit {code} $&im $&il $&vd", "destroy all"]
+    lines += [".endc", ".end"]
+    out = run_deck(s.folder, "units", "\n".join(lines) + "\n")
+    rows = points(out, "unit", 64, "units.sp")
+    return [r[0] for r in rows], [r[1] for r in rows]
+
+
+def data_sources_static():
+    lines = ["* data lines from bench levels behind 150 ohm"]
+    for name in ("mpre", "mmain", "mpost", "lpre", "lmain", "lpost"):
+        lines += [f"Vs_{name} s_{name} 0 0", f"R_{name} s_{name} {name} 150",
+                  f"Vs_{name}b s_{name}b 0 0", f"R_{name}b s_{name}b {name}b 150"]
+    return lines
+
+
+def deck_map(s, unit_msb, unit_lsb):
+    """Static map: every level held, pre and post codes stepped, pad voltages against the summed current."""
+    lines = driver_bench(s, "driver static map: held levels at several FFE codes, pads, channel and far end",
+                         data_sources_static())
+    lines += [".control", "option klu"]
+    cases = []
+    for pre, post in MAP_CODES:
+        for level in range(4):
+            index = len(cases)
+            cases.append((pre, post, level))
+            main = 64 - pre - post
+            for prefix, width, value in (("pre", 3, pre), ("main", 7, main), ("post", 5, post)):
+                for k, v in enumerate(code_levels(value, width, s.vdd)):
+                    lines.append(f"alter v{prefix}{k} dc = {v}")
+            m, l = level >> 1, level & 1
+            for name, bit in (("mpre", m), ("mmain", m), ("mpost", m), ("lpre", l), ("lmain", l), ("lpost", l)):
+                lines += [f"alter vs_{name} dc = {s.vdd * bit}", f"alter vs_{name}b dc = {s.vdd * (1 - bit)}"]
+            lines += ["op", "let vp = v(padp)", "let vn = v(padn)", "let vd = v(vdrv)",
+                      f"echo map {index} $&vp $&vn $&vd", "destroy all"]
+    lines += [".endc", ".end"]
+    out = run_deck(s.folder, "map", "\n".join(lines) + "\n")
+    rows = points(out, "map", len(cases), "map.sp")
+
+    # I_in = (64 - 2 pre - 2 post)(I_msb d_m + I_lsb d_l)
+    samples = []
+    for (pre, post, level), (vp, vn, _) in zip(cases, rows):
+        dm, dl = 2 * (level >> 1) - 1, 2 * (level & 1) - 1
+        iin = (64 - 2 * pre - 2 * post) * (unit_msb * dm + unit_lsb * dl)
+        samples.append((iin, vp, vn))
+    samples.sort()
+
+    # merge currents closer than 0.1 uA
+    merged = []
+    for iin, vp, vn in samples:
+        if merged and iin - merged[-1][0][-1] < 1e-7:
+            merged[-1][0].append(iin)
+            merged[-1][1].append(vp)
+            merged[-1][2].append(vn)
+        else:
+            merged.append(([iin], [vp], [vn]))
+    table = [tuple(sum(x) / len(x) for x in group) for group in merged]
+    vdrv_off = [r[2] for (pre, post, _), r in zip(cases, rows) if pre == 0 and post == 0]
+    return table, sum(vdrv_off) / len(vdrv_off)
+
+
+def deck_steps(s):
+    """The 12 step responses: one transient through every transition once, FFE off."""
+    t_edges = [STEP_LEAD + k * STEP_SPAN for k in range(len(LEVEL_SEQUENCE) - 1)]
+    tstop = t_edges[-1] + STEP_SPAN
+    sources = ["* data lines: PWL with 10 ps 10-90 % edges behind 150 ohm, main taps only; pre and post held"]
+    for name in ("mpre", "mpost", "lpre", "lpost"):
+        sources += [f"Vs_{name} s_{name} 0 0", f"R_{name} s_{name} {name} 150",
+                    f"Vs_{name}b s_{name}b 0 {s.vdd}", f"R_{name}b s_{name}b {name}b 150"]
+    for name, shift in (("mmain", 1), ("lmain", 0)):
+        bits = [(level >> shift) & 1 for level in LEVEL_SEQUENCE]
+        for suffix, invert in (("", 0), ("b", 1)):
+            value = [b ^ invert for b in bits]
+            pts = [(0.0, value[0])]
+            for k, t in enumerate(t_edges):
+                if value[k + 1] != value[k]:
+                    pts += [(t - EDGE / 2, value[k]), (t + EDGE / 2, value[k + 1])]
+            pwl = " ".join(f"{t * 1e12:.3f}p {v * s.vdd:.4g}" for t, v in pts)
+            sources += [f"Vs_{name}{suffix} s_{name}{suffix} 0 PWL({pwl})",
+                        f"R_{name}{suffix} s_{name}{suffix} {name}{suffix} 150"]
+    lines = driver_bench(s, "driver step responses: every level transition once, FFE off, far end", sources)
+    lines += [f".tran {STEP_DT * 1e12:.3f}p {tstop * 1e12:.3f}p 0 {STEP_MAX * 1e12:.3f}p", ".control",
+              "option klu", "save v(farp) v(farn)", "run", "let vfar = v(farp) - v(farn)",
+              "linearize vfar", "wrdata steps.txt vfar", "let tend = time[length(time)-1]", "echo tend $&tend",
+              ".endc", ".end"]
+    out = run_deck(s.folder, "steps", "\n".join(lines) + "\n")
+    m = re.search(r"^tend\s+([-+0-9.eE]+)", out, re.M)
+    if not m or float(m.group(1)) < tstop * (1 - 1e-6):
+        fail(f"steps.sp: the transient stopped before {tstop * 1e12:.0f} ps (log {s.folder}/steps.log)")
+    time_axis, vfar = [], []
+    with open(os.path.join(s.folder, "steps.txt")) as f:
+        for line in f:
+            w = line.split()
+            if len(w) >= 2:
+                time_axis.append(float(w[0]))
+                vfar.append(float(w[1]))
+
+    def at(t):
+        lo, hi = 0, len(time_axis) - 1
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            if time_axis[mid] <= t:
+                lo = mid
+            else:
+                hi = mid
+        a = (t - time_axis[lo]) / (time_axis[hi] - time_axis[lo])
+        return vfar[lo] + a * (vfar[hi] - vfar[lo])
+
+    # cut each span at its edge, less the level it leaves
+    count = int(round(STEP_SPAN / STEP_DT))
+    steps = {}
+    for k, t in enumerate(t_edges):
+        start = at(t)
+        steps[(LEVEL_SEQUENCE[k], LEVEL_SEQUENCE[k + 1])] = [at(t + i * STEP_DT) - start for i in range(count)]
+    return steps
+
+
+def read_trim(path):
+    values = {}
+    with open(path) as f:
+        for number, line in enumerate(f, 1):
+            text = line.split("#")[0].split()
+            if not text:
+                continue
+            if text[0] in TRIM_KEYS:
+                if len(text) != 2:
+                    fail(f"{path}:{number}: {text[0]} takes 1 value")
+                try:
+                    values[text[0]] = float(text[1])
+                except ValueError:
+                    fail(f"{path}:{number}: {text[0]}: '{text[1]}' is not a number")
+    missing = [k for k in TRIM_KEYS if k not in values]
+    if missing:
+        fail(f"{path}: no {' '.join(missing)}")
+    return values
+
+
+def main():
+    start = time.time()
+    parser = argparse.ArgumentParser(description="model parameter extraction at one corner")
+    parser.add_argument("--dir", required=True, help="run folder; model.params is written here")
+    parser.add_argument("--corner", help="standalone: a corner of signoff/brafi.limits.toml")
+    parser.add_argument("--blocks-only", action="store_true",
+                        help="run this script's own decks into D/model_blocks.txt and stop, without the trim keys")
+    args = parser.parse_args()
+    folder = os.path.abspath(args.dir)
+    os.makedirs(folder, exist_ok=True)
+
+    # set up the corner
+    if os.environ.get("SIGNOFF_DIR"):
+        header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist or not os.path.isfile(header) or not os.path.isfile(netlist):
+            fail("under signoff, $SIGNOFF_HEADER and $SIGNOFF_NETLIST must name files")
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        mode = ["--spiceinit", folder]
+    else:
+        if not args.corner:
+            fail("standalone runs need --corner C (under signoff, $SIGNOFF_DIR is set)")
+        corner = args.corner
+        header, netlist = os.path.join(folder, "header.spice"), os.path.join(folder, "cells.spice")
+        mode = [corner, folder]
+    if not corner:
+        fail("no corner name ($SIGNOFF_CORNER is empty)")
+    subprocess.run([sys.executable, os.path.join(ROOT, "bench", "corner.py")] + mode, check=True)
+    s = Setup(folder, header, netlist)
+
+    # look for the trim path's extraction first, so a missing one fails fast
+    trim_script = os.path.join(ROOT, "bench", "trim", "extract.py")
+    if not os.path.isfile(trim_script) and not args.blocks_only:
+        fail("bench/trim/extract.py is missing: itrim_a, cmp_offset_v, ldac_step_v, ldac_offset_v and the "
+             "settle_*_s keys have no source")
+
+    say(f"{corner}: R_REF at 32 codes")
+    rref, leak = deck_rref(s)
+    say(f"{corner}: unit currents at 64 lt codes")
+    unit_msb, unit_lsb = deck_units(s)
+    say(f"{corner}: static map, {len(MAP_CODES) * 4} operating points")
+    table, vdrv = deck_map(s, unit_msb[LT_EXTRACT], unit_lsb[LT_EXTRACT])
+    say(f"{corner}: step responses, {len(LEVEL_SEQUENCE) - 1} transitions")
+    steps = deck_steps(s)
+
+    # write this script's keys
+    def row(key, values):
+        return key + " " + " ".join(f"{v:.9g}" for v in values)
+
+    blocks = [row("rref_ohm", rref), row("rext_ohm", [1000.0]), row("unit_msb_a", [unit_msb[LT_EXTRACT]]),
+              row("unit_lsb_a", unit_lsb), row("drv_iin_a", [r[0] for r in table]),
+              row("drv_vp_v", [r[1] for r in table]), row("drv_vn_v", [r[2] for r in table]),
+              row("vdrv_v", [vdrv]), row("step_dt_s", [STEP_DT])]
+    for (a, b), values in sorted(steps.items()):
+        blocks.append(f"step_{a}_{b}_v " + " ".join(f"{v:.6g}" for v in values))
+    blocks += [f"extract_zt {ZT_EXTRACT}", f"extract_lt {LT_EXTRACT}"]
+    title = f"# model parameters at {corner}, written by bench/model/extract.py from block simulations"
+    if args.blocks_only:
+        target = os.path.join(folder, "model_blocks.txt")
+        with open(target, "w") as f:
+            f.write(title + " (block keys only, no trim keys)\n" + "\n".join(blocks) + "\n")
+    else:
+        # merge the trim path's keys
+        say(f"{corner}: trim path (bench/trim/extract.py)")
+        trim_args = [] if os.environ.get("SIGNOFF_DIR") else ["--corner", corner]
+        p = subprocess.run([sys.executable, trim_script, "--dir", folder] + trim_args,
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        with open(os.path.join(folder, "trim_extract.log"), "w") as f:
+            f.write(p.stdout)
+        if p.returncode != 0:
+            fail(f"bench/trim/extract.py exited with {p.returncode} (log {folder}/trim_extract.log)")
+        trim = read_trim(os.path.join(folder, "trim.params"))
+        target = os.path.join(folder, "model.params")
+        with open(target, "w") as f:
+            f.write(title + f"\ncorner {corner}\n" + "\n".join(blocks) + "\n")
+            f.write("\n".join(row(k, [trim[k]]) for k in TRIM_KEYS) + "\n")
+    say(f"{corner}: wrote {target}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+    print(f"extract_rref_open_v = {leak:.4g}")
+    print(f"extract_vdrv_v = {vdrv:.4g}")
+    print(f"extract_cpu_s = {cpu:.1f}")
+    print(f"extract_wall_s = {time.time() - start:.1f}")
+
+
+if __name__ == "__main__":
+    main()

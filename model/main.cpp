@@ -1,0 +1,251 @@
+// Brafi link model
+#include <cstdio>
+#include <cstdlib>
+#include <ctime>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "channel.h"
+#include "codes.h"
+#include "ffe.h"
+#include "params.h"
+#include "receiver.h"
+#include "statistics.h"
+#include "steps.h"
+#include "train.h"
+
+using namespace model;
+
+namespace {
+
+const char* kUsage =
+    "usage: brafi_model train  --params P --codes-out C [--trace T] [--data-cycles N]\n"
+    "       brafi_model search --params P [--zt Z] [--lt L]\n"
+    "       brafi_model replay --params P --codes C --levels L --start S --symbols N\n";
+
+struct Arguments {
+    std::string mode;
+    std::map<std::string, std::string> option;
+
+    const std::string& need(const std::string& name) const {
+        auto found = option.find(name);
+        if (found == option.end()) throw std::runtime_error(mode + " needs --" + name);
+        return found->second;
+    }
+    long number(const std::string& name, long fallback) const {
+        auto found = option.find(name);
+        if (found == option.end()) return fallback;
+        size_t used = 0;
+        long value = std::stol(found->second, &used);
+        if (used != found->second.size()) throw std::runtime_error("--" + name + ": not an integer");
+        return value;
+    }
+};
+
+Arguments parse(int argc, char** argv) {
+    Arguments arguments;
+    if (argc < 2) throw std::runtime_error(kUsage);
+    arguments.mode = argv[1];
+    for (int i = 2; i < argc; i += 2) {
+        std::string name = argv[i];
+        if (name.rfind("--", 0) != 0 || i + 1 >= argc) throw std::runtime_error(kUsage);
+        arguments.option[name.substr(2)] = argv[i + 1];
+    }
+    return arguments;
+}
+
+double cpu_seconds() { return double(std::clock()) / CLOCKS_PER_SEC; }
+
+void figure(const std::string& name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
+void figure(const std::string& name, long value) { std::printf("%s = %ld\n", name.c_str(), value); }
+
+// PRBS7 levels, two bits a symbol, Gray-coded onto the lines
+std::vector<int> prbs7_levels(long symbols) {
+    std::vector<int> levels(symbols);
+    unsigned state = 0x7f;
+    auto bit = [&state]() {
+        unsigned next = ((state >> 6) ^ (state >> 5)) & 1u;
+        state = ((state << 1) | next) & 0x7fu;
+        return int(next);
+    };
+    for (long n = 0; n < symbols; ++n) {
+        int msb = bit(), lsb = bit();
+        levels[n] = 2 * msb + (msb ^ lsb);
+    }
+    return levels;
+}
+
+// The link at one phase: samples, thresholds midway between level means, decisions
+std::vector<int> decide(const Params& params, const StepSet& steps, const Codes& codes, double phase,
+                        const std::vector<int>& levels) {
+    auto samples = far_end_samples(steps, driver_levels(params, codes, levels), phase);
+    std::array<double, kLevels> sum{}, count{};
+    for (size_t n = 0; n < levels.size(); ++n) {
+        sum[levels[n]] += samples[n];
+        count[levels[n]] += 1;
+    }
+    std::array<double, 3> threshold{};
+    for (int i = 0; i < 3; ++i) {
+        double lower = count[i] ? sum[i] / count[i] : 0, upper = count[i + 1] ? sum[i + 1] / count[i + 1] : 0;
+        threshold[i] = (lower + upper) / 2;
+    }
+    std::vector<int> decided(levels.size());
+    for (size_t n = 0; n < levels.size(); ++n)
+        decided[n] = int(samples[n] > threshold[0]) + int(samples[n] > threshold[1]) + int(samples[n] > threshold[2]);
+    return decided;
+}
+
+void print_assumptions(const NoiseAssumptions& noise) {
+    std::printf("model: 1e-12 estimate assumes %.2f ps rms random jitter at the TX, %.1f mV rms noise at the "
+                "receiver input, Q = %.2f, on the peak-distortion eye\n",
+                noise.jitter_rms_s * 1e12, noise.noise_rms_v * 1e3, noise.q);
+}
+
+// FFE search, eye and margin at trained trim codes
+struct Choice {
+    FfeChoice ffe;
+    Margin margin;
+};
+
+Choice choose(const Params& params, const StepSet& steps, const Codes& trained) {
+    Choice choice;
+    std::printf("model: %s: FFE search over 8 x 32 codes at zt %d, lt %d\n", params.corner.c_str(), trained.zt,
+                trained.lt);
+    std::fflush(stdout);
+    choice.ffe = search_ffe(params, steps, trained);
+    choice.margin = error_rate_margin(choice.ffe.eye.height, choice.ffe.eye.slope);
+    return choice;
+}
+
+void print_choice(const Choice& choice, const NoiseAssumptions& noise) {
+    print_assumptions(noise);
+    figure("model_margin_mv", choice.margin.margin_v * 1e3);
+    figure("model_eye_mv", choice.ffe.eye.height * 1e3);
+    figure("model_sigma_mv", choice.margin.sigma_v * 1e3);
+    figure("model_slope_mv_per_ps", choice.ffe.eye.slope * 1e-9);
+}
+
+int run_search(const Arguments& arguments) {
+    Params params = read_params(arguments.need("params"));
+    StepSet steps = step_set(params);
+    Codes trained;
+    trained.zt = int(arguments.number("zt", params.extract_zt));
+    trained.lt = int(arguments.number("lt", params.extract_lt));
+    Choice choice = choose(params, steps, trained);
+
+    // time a PRBS7 run on the link at the chosen codes
+    Codes chosen = trained;
+    chosen.pre = choice.ffe.pre;
+    chosen.post = choice.ffe.post;
+    const long symbols = 1 << 16;
+    double start = cpu_seconds();
+    auto decided = decide(params, steps, chosen, choice.ffe.eye.phase, prbs7_levels(symbols));
+    double cpu = cpu_seconds() - start;
+
+    figure("pre", long(chosen.pre));
+    figure("post", long(chosen.post));
+    figure("main", long(chosen.main()));
+    print_choice(choice, NoiseAssumptions{});
+    figure("model_bits_per_cpu_s", 2.0 * double(symbols) / std::max(cpu, 1e-6));
+    (void)decided;
+    return 0;
+}
+
+int run_replay(const Arguments& arguments) {
+    Params params = read_params(arguments.need("params"));
+    Codes codes = read_codes(arguments.need("codes"));
+    std::vector<int> sent = meas::read_levels(arguments.need("levels"));
+    long start = arguments.number("start", -1), symbols = arguments.number("symbols", -1);
+    if (start < 0 || symbols <= 0) throw std::runtime_error("replay needs --start S >= 0 and --symbols N > 0");
+    if (start + symbols > long(sent.size()))
+        throw std::runtime_error(arguments.need("levels") + ": " + std::to_string(sent.size()) +
+                                 " levels, the window needs " + std::to_string(start + symbols));
+    StepSet steps = step_set(params);
+
+    // v(t) from every level sent, symbol 0's edge at t = 0
+    std::printf("model: %s: replay of %zu levels at zt %d lt %d pre %d post %d\n", params.corner.c_str(),
+                sent.size(), codes.zt, codes.lt, codes.pre, codes.post);
+    std::fflush(stdout);
+    double cpu_start = cpu_seconds();
+    auto wave = far_end_wave(steps, driver_levels(params, codes, sent));
+    std::vector<int> reference(sent.begin() + start, sent.end());
+    auto rx = replay_receiver(wave, steps.dt, reference, double(start) * kUi, symbols);
+    double cpu = cpu_seconds() - cpu_start;
+
+    figure("model_eye_mv", rx.eye_v * 1e3);
+    figure("model_eye_ui", rx.eye_ui);
+    figure("model_phase_ps", rx.phase_s * 1e12);
+    figure("model_latency_sym", rx.latency);
+    figure("model_symbol_errors", rx.symbol_errors);
+    figure("model_replay_cpu_s", cpu);
+    return 0;
+}
+
+int run_train(const Arguments& arguments) {
+    const std::string params_path = arguments.need("params");
+    const std::string codes_path = arguments.need("codes-out");
+    Params params = read_params(params_path);
+    StepSet steps = step_set(params);
+    if (!have_logic()) throw std::runtime_error("this build has no rtl/brafi_logic.sv, so it cannot train");
+
+    // train the trims on the plant
+    std::printf("model: %s: training brafi_logic on the trim plant\n", params.corner.c_str());
+    std::fflush(stdout);
+    LogicBench bench(params_path);
+    Training training = bench.train(arguments.number("max-cycles", 2000000));
+    std::printf("model: %s: trims done after %ld cycles, zt %d, lt %d, status 0x%x\n", params.corner.c_str(),
+                training.trim_cycles, training.codes.zt, training.codes.lt, training.status);
+    if (arguments.option.count("trace")) {
+        std::ofstream trace(arguments.option.at("trace"));
+        trace << "# training trace at " << params.corner << ", written by the model: cycle state zt lt\n";
+        for (const auto& point : training.trace)
+            trace << point.cycle << ' ' << point.state << ' ' << point.zt << ' ' << point.lt << '\n';
+    }
+
+    // choose the FFE codes and write them into the logic
+    Choice choice = choose(params, steps, training.codes);
+    bench.write_ffe(choice.ffe.pre, choice.ffe.post);
+
+    // run DATA with the model's link closing the loop
+    const long data_cycles = arguments.number("data-cycles", 4096);
+    std::printf("model: %s: DATA for %ld cycles at pre %d post %d\n", params.corner.c_str(), data_cycles,
+                choice.ffe.pre, choice.ffe.post);
+    std::fflush(stdout);
+    const double phase = choice.ffe.eye.phase;
+    DataRun data = bench.run_data(data_cycles, [&](const Codes& codes, const std::vector<int>& levels) {
+        return decide(params, steps, codes, phase, levels);
+    });
+
+    write_codes(data.codes, params.corner, codes_path);
+    std::printf("model: %s: wrote %s\n", params.corner.c_str(), codes_path.c_str());
+    figure("model_trim_us", double(training.trim_cycles) * 1e-9 * 1e6);
+    figure("zt", long(data.codes.zt));
+    figure("lt", long(data.codes.lt));
+    figure("pre", long(data.codes.pre));
+    figure("post", long(data.codes.post));
+    figure("main", long(data.codes.main()));
+    figure("model_status", long(training.status));
+    print_choice(choice, NoiseAssumptions{});
+    figure("model_bit_errors", data.bit_errors);
+    figure("model_bits_checked", data.bits_checked);
+    figure("model_bits_per_cpu_s", 2.0 * double(data.symbols) / std::max(data.cpu_s, 1e-6));
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        Arguments arguments = parse(argc, argv);
+        if (arguments.mode == "train") return run_train(arguments);
+        if (arguments.mode == "search") return run_search(arguments);
+        if (arguments.mode == "replay") return run_replay(arguments);
+        throw std::runtime_error(kUsage);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "brafi_model: %s\n", error.what());
+        return 1;
+    }
+}

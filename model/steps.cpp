@@ -1,0 +1,149 @@
+// Step responses
+#include "steps.h"
+
+#include <cmath>
+#include <limits>
+#include <string>
+
+#include "driver.h"
+
+namespace model {
+
+StepSet step_set(const Params& params) {
+    StepSet steps;
+    steps.dt = params.step_dt_s;
+    steps.length = params.step_v[0][1].size();
+
+    // V_L = f(I_L) at the extraction codes, FFE off
+    Codes extraction;
+    extraction.lt = params.extract_lt;
+    for (int level = 0; level < kLevels; ++level)
+        steps.near_level[level] = driver_voltage(params, held_current(params, extraction, level));
+
+    // k_LM = s_LM(end) / (V_M - V_L), g_LM = s_LM / s_LM(end)
+    const size_t tail = std::max<size_t>(1, steps.length / 50);
+    steps.mean_shape.assign(steps.length, 0.0);
+    int count = 0;
+    for (int from = 0; from < kLevels; ++from)
+        for (int to = 0; to < kLevels; ++to) {
+            if (from == to) continue;
+            const auto& response = params.step_v[from][to];
+            double final_value = 0;
+            for (size_t i = steps.length - tail; i < steps.length; ++i) final_value += response[i];
+            final_value /= double(tail);
+            double near_change = steps.near_level[to] - steps.near_level[from];
+            if (std::fabs(final_value) < 1e-6 || std::fabs(near_change) < 1e-6)
+                throw ParamError(params.path + ": step_" + std::to_string(from) + "_" + std::to_string(to) +
+                                 "_v settles to no level change");
+            steps.gain[from][to] = final_value / near_change;
+            steps.far_gain += steps.gain[from][to] / 12.0;
+            auto& shape = steps.shape[from][to];
+            shape.resize(steps.length);
+            for (size_t i = 0; i < steps.length; ++i) {
+                shape[i] = response[i] / final_value;
+                steps.mean_shape[i] += shape[i] / 12.0;
+            }
+            ++count;
+        }
+    return steps;
+}
+
+std::vector<double> driver_levels(const Params& params, const Codes& codes, const std::vector<int>& levels) {
+    std::vector<double> current = input_current(params, codes, levels);
+    std::vector<double> driver(current.size());
+
+    // V[n] = f(I_in[n])
+    for (size_t n = 0; n < current.size(); ++n) driver[n] = driver_voltage(params, current[n]);
+    return driver;
+}
+
+std::pair<int, int> nearest_transition(const StepSet& steps, double from, double to) {
+    std::pair<int, int> best{0, 1};
+    double best_distance = std::numeric_limits<double>::max();
+    for (int a = 0; a < kLevels; ++a)
+        for (int b = 0; b < kLevels; ++b) {
+            if (a == b) continue;
+            double distance = std::pow(steps.near_level[a] - from, 2) + std::pow(steps.near_level[b] - to, 2);
+            if (distance < best_distance) {
+                best_distance = distance;
+                best = {a, b};
+            }
+        }
+    return best;
+}
+
+namespace {
+
+// Shape value at a time after the edge, linear between samples, 1 beyond the last
+double shape_at(const std::vector<double>& shape, double dt, double time) {
+    if (time <= 0) return 0.0;
+    double position = time / dt;
+    size_t index = size_t(position);
+    if (index + 1 >= shape.size()) return shape.back();
+    double fraction = position - double(index);
+    return shape[index] + fraction * (shape[index + 1] - shape[index]);
+}
+
+}  // namespace
+
+std::vector<double> far_end_wave(const StepSet& steps, const std::vector<double>& driver, double ui) {
+    const size_t count = driver.size();
+    const size_t samples = size_t(std::ceil(double(count) * ui / steps.dt)) + 1;
+    std::vector<double> wave(samples, driver.empty() ? 0.0 : steps.far_gain * driver[0]);
+
+    for (size_t n = 1; n < count; ++n) {
+        double change = driver[n] - driver[n - 1];
+        if (change == 0) continue;
+        auto [from, to] = nearest_transition(steps, driver[n - 1], driver[n]);
+        const auto& shape = steps.shape[from][to];
+        double amplitude = steps.gain[from][to] * change;
+        double edge = double(n) * ui;
+
+        // v(t) += k_n (V[n] - V[n-1]) g_n(t - n T)
+        size_t first = size_t(std::ceil(edge / steps.dt));
+        for (size_t i = first; i < samples; ++i) {
+            double time = double(i) * steps.dt - edge;
+            double value = time >= double(steps.length - 1) * steps.dt ? shape.back()
+                                                                         : shape_at(shape, steps.dt, time);
+            wave[i] += amplitude * value;
+        }
+    }
+    return wave;
+}
+
+std::vector<double> far_end_samples(const StepSet& steps, const std::vector<double>& driver, double phase,
+                                    double ui) {
+    const long count = long(driver.size());
+    const double span = double(steps.length - 1) * steps.dt;
+    const long reach = long(std::ceil(span / ui)) + 1;
+    std::vector<double> samples(count, 0.0);
+    if (count == 0) return samples;
+
+    // the settled part of every earlier transition is its full change
+    double settled = steps.far_gain * driver[0];
+    std::vector<double> amplitude(count, 0.0);
+    std::vector<std::pair<int, int>> transition(count, {0, 1});
+    for (long n = 1; n < count; ++n) {
+        double change = driver[n] - driver[n - 1];
+        if (change == 0) continue;
+        transition[n] = nearest_transition(steps, driver[n - 1], driver[n]);
+        amplitude[n] = steps.gain[transition[n].first][transition[n].second] * change;
+    }
+
+    // v(n T + phase) = settled + sum over the transitions still moving
+    for (long n = 0; n < count; ++n) {
+        double time = double(n) * ui + phase;
+        long oldest_moving = std::max(1L, n - reach);
+        long done = oldest_moving - 1;
+        if (done >= 1) settled += amplitude[done] * steps.shape[transition[done].first][transition[done].second].back();
+        double value = settled;
+        for (long m = oldest_moving; m < count && double(m) * ui < time; ++m) {
+            const auto& shape = steps.shape[transition[m].first][transition[m].second];
+            value += amplitude[m] * shape_at(shape, steps.dt, time - double(m) * ui);
+        }
+        samples[n] = value;
+    }
+    return samples;
+}
+
+}  // namespace model

@@ -1,0 +1,28 @@
+// Tap currents
+#pragma once
+#include <vector>
+
+#include "params.h"
+
+namespace model {
+
+constexpr int kUnits = 64;
+
+struct Codes {
+    int zt = 13;
+    int lt = 44;
+    int pre = 0;
+    int post = 0;
+    int main() const { return kUnits - pre - post; }
+};
+
+// Differential current of one level at one tap, per code unit: I_msb d_m + I_lsb(lt) d_l
+double unit_current(const Params& params, int lt, int level);
+
+// Summed tap current of every symbol: I_in[n] = sum_k s_k c_k (I_msb d_m[n-k] + I_lsb d_l[n-k])
+std::vector<double> input_current(const Params& params, const Codes& codes, const std::vector<int>& levels);
+
+// Current of a level held on every tap
+double held_current(const Params& params, const Codes& codes, int level);
+
+}  // namespace model
