@@ -1,12 +1,13 @@
 # The link model: brafi_model (model/, C++) around the Verilated brafi_logic, its parameter extraction
 # (bench/model/extract.py) and its tests.
-#   make model          $(B)/model/brafi_model; with rtl/brafi_logic.sv present, Verilated in and able to train
+#   make model          $(B)/model/brafi_model; with rtl/brafi_logic.sv and model/plant.cpp, Verilated in and able
+#                       to train
 #   make test-model     the model's tests (synthetic links, parameter files), each in its own temporary folder
 #   make model-tt       extraction and training at tt into $(B)/work/model/tt (about 3 CPU-min)
 #   make model-trace    doc/model_trace.png from the tt run's training trace
 .PHONY: model test-model model-tt model-trace
 MODEL_DIR   := $(B)/model
-MODEL_LOGIC := $(wildcard rtl/brafi_logic.sv)
+MODEL_LOGIC := $(and $(wildcard rtl/brafi_logic.sv),$(wildcard model/plant.cpp))
 MODEL_RTL   := $(sort $(wildcard rtl/*.sv))
 VERILATOR_INCLUDE := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)/include
 

@@ -129,7 +129,7 @@ void print_choice(const Choice& choice, const NoiseAssumptions& noise) {
 }
 
 int run_search(const Arguments& arguments) {
-    Params params = read_params(arguments.need("params"));
+    Params params = read_params(arguments.need("params"), KeySet::link);
     StepSet steps = step_set(params);
     Codes trained;
     trained.zt = int(arguments.number("zt", params.extract_zt));
@@ -155,7 +155,7 @@ int run_search(const Arguments& arguments) {
 }
 
 int run_replay(const Arguments& arguments) {
-    Params params = read_params(arguments.need("params"));
+    Params params = read_params(arguments.need("params"), KeySet::link);
     Codes codes = read_codes(arguments.need("codes"));
     std::vector<int> sent = meas::read_levels(arguments.need("levels"));
     long start = arguments.number("start", -1), symbols = arguments.number("symbols", -1);
@@ -228,6 +228,7 @@ int run_train(const Arguments& arguments) {
     figure("post", long(data.codes.post));
     figure("main", long(data.codes.main()));
     figure("model_status", long(training.status));
+    figure("model_early_strobes", training.early_strobes);
     print_choice(choice, NoiseAssumptions{});
     figure("model_bit_errors", data.bit_errors);
     figure("model_bits_checked", data.bits_checked);

@@ -73,9 +73,14 @@ std::map<std::string, KeySpec> key_table() {
     return keys;
 }
 
+bool is_trim_key(const std::string& key) {
+    return key == "itrim_a" || key == "cmp_offset_v" || key == "ldac_step_v" || key == "ldac_offset_v" ||
+           key.rfind("settle_", 0) == 0;
+}
+
 }  // namespace
 
-Params read_params(const std::string& path) {
+Params read_params(const std::string& path, KeySet needed) {
     std::ifstream in(path);
     if (!in) throw ParamError(path + ":0: cannot open the parameter file");
 
@@ -139,7 +144,8 @@ Params read_params(const std::string& path) {
     // check every key is there
     if (!have_corner) fail(path, line, "no key corner in the file");
     for (const auto& [key, spec] : keys)
-        if (!seen.count(key)) fail(path, line, "no key " + key + " in the file");
+        if (!seen.count(key) && !(needed == KeySet::link && is_trim_key(key)))
+            fail(path, line, "no key " + key + " in the file");
 
     // check the map's and the steps' shapes
     long map_line = seen["drv_vp_v"];

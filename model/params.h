@@ -49,9 +49,13 @@ struct Params {
     int extract_lt = 0;
 };
 
+// Which keys a reader needs: every key, or the link's own without the trim path's (itrim_a, cmp_offset_v,
+// ldac_step_v, ldac_offset_v, settle_*), which the FFE search and the replay never read
+enum class KeySet { all, link };
+
 // Reads a parameter file. A missing file, an unknown or repeated key, a wrong count of values, an
 // unparsed number or a missing key throws ParamError with "FILE:LINE: ..." at its start.
-Params read_params(const std::string& path);
+Params read_params(const std::string& path, KeySet needed = KeySet::all);
 
 // Writes one in the same format, for tests and for the extraction's merge.
 void write_params(const Params& p, const std::string& path);

@@ -23,11 +23,11 @@ LT_EXTRACT = 44          # level trim 0 %
 ITEST = 100e-6           # the trim current's nominal value
 STEP_DT = 0.5e-12
 STEP_MAX = 1e-12         # largest transient step, as the lane runs
-STEP_SPAN = 1.0e-9       # settling span of each step response
-STEP_LEAD = 0.25e-9      # quiet time before the first edge
+STEP_SPAN = 0.9e-9       # settling span of each step response
+STEP_LEAD = 0.15e-9      # quiet time before the first edge
 # every transition L -> M once: an Eulerian circuit of the four levels
 LEVEL_SEQUENCE = [0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0]
-MAP_CODES = [(0, q) for q in range(0, 32, 4)] + [(1, 31)]
+MAP_CODES = [(0, 0), (0, 8), (0, 16), (0, 24), (1, 31)]
 TRIM_KEYS = ["itrim_a", "cmp_offset_v", "ldac_step_v", "ldac_offset_v", "settle_zt_s", "settle_lt_s",
              "settle_ldac_s", "settle_sample_s", "settle_bias_s", "settle_level_s"]
 
@@ -37,8 +37,11 @@ def fail(message):
     sys.exit(1)
 
 
+START = time.time()
+
+
 def say(message):
-    print(f"extract: {message}", flush=True)
+    print(f"extract: {message} ({time.time() - START:.0f} s)", flush=True)
 
 
 def param_of(header, name):
@@ -79,6 +82,18 @@ def instance(name, cell, ports, nets):
 
 def code_levels(value, width, vdd):
     return [vdd if (value >> i) & 1 else 0.0 for i in range(width)]
+
+
+def stepped_source(name, node, values, load=None):
+    """A bench source whose value follows the DC sweep index idx: values[i] at idx = i."""
+    pts = []
+    for i, v in enumerate(values):
+        pts += [f"{i - 0.45:g}", f"{v:.6g}", f"{i + 0.45:g}", f"{v:.6g}"]
+    target = f"s_{node}" if load else node
+    lines = [f"B{name} {target} 0 V = pwl(V(idx), {', '.join(pts)})"]
+    if load:
+        lines.append(f"R{name} s_{node} {node} {load}")
+    return lines
 
 
 def run_deck(folder, name, text):
@@ -177,17 +192,22 @@ def driver_nets(s):
     return nets
 
 
-def driver_bench(s, title, data_sources):
+def driver_bench(s, title, data_sources, swept=None):
     nets = driver_nets(s)
     lines = s.head(title, True)
     lines += [f"Vdd vdd 0 {s.vdd}", "* IREF: 100 uA behind 100 kohm || 1 pF",
               "Iiref 0 iref 100u", "Riref iref 0 100k", "Ciref iref 0 1p",
               "* the trim current, where pbias has it, sinks into a bench node", "Vitrim itrim 0 0.3"]
-    lines += ["* static codes from bench levels"]
+    lines += ["* static codes from bench levels behind 100 ohm; a source straight on a gate stalls the transient"]
     for prefix, width, value in (("pre", 3, 0), ("main", 7, 64), ("post", 5, 0), ("lt", 6, LT_EXTRACT),
                                  ("zt", 5, ZT_EXTRACT)):
         for k, v in enumerate(code_levels(value, width, s.vdd)):
-            lines.append(f"V{prefix}{k} {prefix}{k} 0 {v}")
+            if swept and prefix in ("pre", "main", "post"):
+                column = {"pre": 0, "post": 1}.get(prefix)
+                codes = [64 - c[0] - c[1] if column is None else c[column] for c in swept]
+                lines += stepped_source(f"{prefix}{k}", f"{prefix}{k}", [code_levels(c, width, s.vdd)[k] for c in codes])
+            else:
+                lines += [f"V{prefix}{k} s_{prefix}{k} 0 {v}", f"R{prefix}{k} s_{prefix}{k} {prefix}{k} 100"]
     lines += data_sources
     lines += ["* the driver and its bias", instance("Xdrv", "tx_drv", s.ports("tx_drv"), nets),
               instance("Xcal", "tx_cal", s.ports("tx_cal"), nets),
@@ -197,74 +217,76 @@ def driver_bench(s, title, data_sources):
     return lines
 
 
-def deck_units(s):
-    """Unit currents: one MSB and one LSB ptap at code 64 into drvin held at VDRV/2, every lt code."""
+def deck_units(s, drvin_v):
+    """Unit currents: one MSB and one LSB ptap at code 64 into drvin held at its rest voltage, every lt code."""
     bias_ports = s.ports("pbias")
+    tap_ports = s.ports("ptap")
     nets = {p: p for p in bias_ports}
     nets.update({"vdd": "vdd", "vss": "0", "icgm": "icgm", "itrim": "itrim"})
-    cal_nets = driver_nets(s)
-    tap_ports = s.ports("ptap")
 
     def tap_nets(slice_name):
-        wiring = {"vdd": "vdd", "vss": "0", "d": "d", "db": "db", "se": "0", "vcp": "vcp",
+        wiring = {"vdd": "vdd", "vss": "0", "d": "d", "db": "db", "se": "0", "vcp": "vcp", "bcn": "bcn",
                   "bp": f"bp{slice_name}", "bn": f"bn{slice_name}", "op": f"op{slice_name}", "on": f"on{slice_name}"}
         wiring.update({f"c{k}": "c" for k in range(7)})
         return wiring
 
-    lines = s.head("unit currents at every lt code: pbias and one ptap a slice at code 64", True)
+    lines = s.head("unit currents at every lt code: pbias and one ptap a slice at code 64", False)
     lines += [f"Vdd vdd 0 {s.vdd}", "Iiref 0 iref 100u", "Riref iref 0 100k", "Ciref iref 0 1p",
+              "* stand for tx_cal's icgm pin and a trim-current sink", "Nicgm icgm icgm 0 0 nmos_lvt l=20n nfin=4 nf=16",
               "Vitrim itrim 0 0.3"]
-    lines += [f"Vlt{k} lt{k} 0 0" for k in range(6)]
-    lines += [f"Vzt{k} zt{k} 0 {v}" for k, v in enumerate(code_levels(ZT_EXTRACT, 5, s.vdd))]
-    lines += [instance("Xbias", "pbias", bias_ports, nets), instance("Xcal", "tx_cal", s.ports("tx_cal"), cal_nets),
-              "* hold the tap outputs at VDRV/2, near drvin's rest", "Ehalf half 0 vdrv 0 0.5",
-              "Vopm opm half 0", "Vonm onm half 0", "Vopl opl half 0", "Vonl onl half 0",
+    lines += ["* lt code, swept", "Vidx idx 0 0", "Ridx idx 0 1meg"]
+    for k in range(6):
+        lines += stepped_source(f"lt{k}", f"lt{k}", [code_levels(c, 6, s.vdd)[k] for c in range(64)])
+    lines += [instance("Xbias", "pbias", bias_ports, nets),
+              f"* hold the tap outputs at drvin's rest, VDRV/2 of the map deck ({drvin_v:.4g} V)",
+              f"Vopm opm 0 {drvin_v}", f"Vonm onm 0 {drvin_v}", f"Vopl opl 0 {drvin_v}", f"Vonl onl 0 {drvin_v}",
               f"Vd d 0 {s.vdd}", "Vdb db 0 0", f"Vc c 0 {s.vdd}",
               instance("Xtm", "ptap", tap_ports, tap_nets("m")) + " ng=7 sk=0",
               instance("Xtl", "ptap", tap_ports, tap_nets("l")) + " ng=7 sk=0",
-              ".control", "option klu"]
-    for code in range(64):
-        for k, v in enumerate(code_levels(code, 6, s.vdd)):
-            lines.append(f"alter vlt{k} dc = {v}")
-        lines += ["op", "let im = -i(vopm)/64", "let il = -i(vopl)/64", "let vd = v(vdrv)",
-                  f"echo unit {code} $&im $&il $&vd", "destroy all"]
-    lines += [".endc", ".end"]
-    out = run_deck(s.folder, "units", "\n".join(lines) + "\n")
-    rows = points(out, "unit", 64, "units.sp")
+              ".dc Vidx 0 63 1", ".control", "option klu", "run", "let im = i(vopm)/64", "let il = i(vopl)/64",
+              "wrdata units.txt im il", ".endc", ".end"]
+    run_deck(s.folder, "units", "\n".join(lines) + "\n")
+    rows = []
+    with open(os.path.join(s.folder, "units.txt")) as f:
+        for line in f:
+            w = line.split()
+            if len(w) >= 4:
+                rows.append((float(w[1]), float(w[3])))
+    if len(rows) != 64:
+        fail(f"units.sp: {len(rows)} sweep points, expected 64 (log {s.folder}/units.log)")
     return [r[0] for r in rows], [r[1] for r in rows]
 
 
-def data_sources_static():
-    lines = ["* data lines from bench levels behind 150 ohm"]
-    for name in ("mpre", "mmain", "mpost", "lpre", "lmain", "lpost"):
-        lines += [f"Vs_{name} s_{name} 0 0", f"R_{name} s_{name} {name} 150",
-                  f"Vs_{name}b s_{name}b 0 0", f"R_{name}b s_{name}b {name}b 150"]
-    return lines
-
-
-def deck_map(s, unit_msb, unit_lsb):
-    """Static map: every level held, pre and post codes stepped, pad voltages against the summed current."""
+def deck_map(s):
+    """Static map: every level held, pre and post codes stepped, the pads' voltages; one DC sweep over the
+    cases, so that each starts from the one before."""
+    cases = [(pre, post, level) for pre, post in MAP_CODES for level in range(4)]
+    sources = ["* case index, swept; every code and data line follows it"]
+    sources += ["Vidx idx 0 0", "Ridx idx 0 1meg"]
+    for name, shift in (("m", 1), ("l", 0)):
+        for tap in ("pre", "main", "post"):
+            bits = [(level >> shift) & 1 for _, _, level in cases]
+            sources += stepped_source(f"{name}{tap}", f"{name}{tap}", [s.vdd * b for b in bits], 150)
+            sources += stepped_source(f"{name}{tap}b", f"{name}{tap}b", [s.vdd * (1 - b) for b in bits], 150)
     lines = driver_bench(s, "driver static map: held levels at several FFE codes, pads, channel and far end",
-                         data_sources_static())
-    lines += [".control", "option klu"]
-    cases = []
-    for pre, post in MAP_CODES:
-        for level in range(4):
-            index = len(cases)
-            cases.append((pre, post, level))
-            main = 64 - pre - post
-            for prefix, width, value in (("pre", 3, pre), ("main", 7, main), ("post", 5, post)):
-                for k, v in enumerate(code_levels(value, width, s.vdd)):
-                    lines.append(f"alter v{prefix}{k} dc = {v}")
-            m, l = level >> 1, level & 1
-            for name, bit in (("mpre", m), ("mmain", m), ("mpost", m), ("lpre", l), ("lmain", l), ("lpost", l)):
-                lines += [f"alter vs_{name} dc = {s.vdd * bit}", f"alter vs_{name}b dc = {s.vdd * (1 - bit)}"]
-            lines += ["op", "let vp = v(padp)", "let vn = v(padn)", "let vd = v(vdrv)",
-                      f"echo map {index} $&vp $&vn $&vd", "destroy all"]
-    lines += [".endc", ".end"]
-    out = run_deck(s.folder, "map", "\n".join(lines) + "\n")
-    rows = points(out, "map", len(cases), "map.sp")
+                         sources, swept=cases)
+    lines += [f".dc Vidx 0 {len(cases) - 1} 1", ".control", "option klu", "run",
+              "wrdata map.txt v(padp) v(padn) v(vdrv)", ".endc", ".end"]
+    run_deck(s.folder, "map", "\n".join(lines) + "\n")
+    rows = []
+    with open(os.path.join(s.folder, "map.txt")) as f:
+        for line in f:
+            w = line.split()
+            if len(w) >= 6:
+                rows.append((float(w[1]), float(w[3]), float(w[5])))
+    if len(rows) != len(cases):
+        fail(f"map.sp: {len(rows)} sweep points, expected {len(cases)} (log {s.folder}/map.log)")
+    vdrv_off = [r[2] for (pre, post, _), r in zip(cases, rows) if pre == 0 and post == 0]
+    return cases, rows, sum(vdrv_off) / len(vdrv_off)
 
+
+def map_table(cases, rows, unit_msb, unit_lsb):
+    """The map against the summed current, points closer than 0.1 uA merged."""
     # I_in = (64 - 2 pre - 2 post)(I_msb d_m + I_lsb d_l)
     samples = []
     for (pre, post, level), (vp, vn, _) in zip(cases, rows):
@@ -282,9 +304,7 @@ def deck_map(s, unit_msb, unit_lsb):
             merged[-1][2].append(vn)
         else:
             merged.append(([iin], [vp], [vn]))
-    table = [tuple(sum(x) / len(x) for x in group) for group in merged]
-    vdrv_off = [r[2] for (pre, post, _), r in zip(cases, rows) if pre == 0 and post == 0]
-    return table, sum(vdrv_off) / len(vdrv_off)
+    return [tuple(sum(x) / len(x) for x in group) for group in merged]
 
 
 def deck_steps(s):
@@ -308,7 +328,7 @@ def deck_steps(s):
                         f"R_{name}{suffix} s_{name}{suffix} {name}{suffix} 150"]
     lines = driver_bench(s, "driver step responses: every level transition once, FFE off, far end", sources)
     lines += [f".tran {STEP_DT * 1e12:.3f}p {tstop * 1e12:.3f}p 0 {STEP_MAX * 1e12:.3f}p", ".control",
-              "option klu", "save v(farp) v(farn)", "run", "let vfar = v(farp) - v(farn)",
+              "option klu", "option rshunt=1e9", "save v(farp) v(farn)", "run", "let vfar = v(farp) - v(farn)",
               "linearize vfar", "wrdata steps.txt vfar", "let tend = time[length(time)-1]", "echo tend $&tend",
               ".endc", ".end"]
     out = run_deck(s.folder, "steps", "\n".join(lines) + "\n")
@@ -400,10 +420,11 @@ def main():
 
     say(f"{corner}: R_REF at 32 codes")
     rref, leak = deck_rref(s)
-    say(f"{corner}: unit currents at 64 lt codes")
-    unit_msb, unit_lsb = deck_units(s)
     say(f"{corner}: static map, {len(MAP_CODES) * 4} operating points")
-    table, vdrv = deck_map(s, unit_msb[LT_EXTRACT], unit_lsb[LT_EXTRACT])
+    cases, rows, vdrv = deck_map(s)
+    say(f"{corner}: unit currents at 64 lt codes")
+    unit_msb, unit_lsb = deck_units(s, vdrv / 2)
+    table = map_table(cases, rows, unit_msb[LT_EXTRACT], unit_lsb[LT_EXTRACT])
     say(f"{corner}: step responses, {len(LEVEL_SEQUENCE) - 1} transitions")
     steps = deck_steps(s)
 
@@ -422,7 +443,7 @@ def main():
     if args.blocks_only:
         target = os.path.join(folder, "model_blocks.txt")
         with open(target, "w") as f:
-            f.write(title + " (block keys only, no trim keys)\n" + "\n".join(blocks) + "\n")
+            f.write(title + " (the link's keys only, no trim keys)\n" + f"corner {corner}\n" + "\n".join(blocks) + "\n")
     else:
         # merge the trim path's keys
         say(f"{corner}: trim path (bench/trim/extract.py)")

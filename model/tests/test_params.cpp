@@ -84,6 +84,17 @@ int main() {
     expect(error_of(read, folder + "/missing.params"),
            folder + "/missing.params:" + std::to_string(missing.size()) + ": no key settle_lt_s", "missing key");
 
+    // the link's keys alone serve the search and the replay, never the training
+    auto link_only = lines;
+    for (const char* key : {"itrim_a", "cmp_offset_v", "ldac_step_v", "ldac_offset_v", "settle_zt_s", "settle_lt_s",
+                            "settle_ldac_s", "settle_sample_s", "settle_bias_s", "settle_level_s"})
+        link_only.erase(link_only.begin() + line_of(link_only, key));
+    write_lines(folder + "/link.params", link_only);
+    auto read_link = [](const std::string& path) { return read_params(path, KeySet::link); };
+    synth::check(error_of(read_link, folder + "/link.params").empty(), "the link's keys read for the search");
+    expect(error_of(read, folder + "/link.params"),
+           folder + "/link.params:" + std::to_string(link_only.size()) + ": no key cmp_offset_v", "trim keys needed to train");
+
     // a step of another length
     auto step = lines;
     at = line_of(step, "step_2_3_v");

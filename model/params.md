@@ -10,7 +10,9 @@ The file is plain text with one key a line: `key value [value ...]`. Numbers are
 comment, and the first line must be a title comment that names the corner and the generator. Every key below
 must be present exactly once. A missing key, an unknown or repeated key, a wrong count of values or an
 unparsed number stops the reader (`model::read_params` in model/params.h) with a message of the form
-`FILE:LINE: what is wrong`. For a missing key, LINE is the file's last line.
+`FILE:LINE: what is wrong`. For a missing key, LINE is the file's last line. The FFE search and the replay
+read only the link's keys, so they also run on a file without the trim path's keys (itrim_a, cmp_offset_v,
+ldac_step_v, ldac_offset_v and the settle_ keys). Training needs every key.
 
 ## Keys
 
