@@ -312,3 +312,23 @@ Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, 
   13.0 returns 1 for `$isunknown` of a concatenation of known variables (`$isunknown({a, b})` with a = 3,
   b = 0 gives 1; a single operand gives 0). Fix: test the XOR reduction against x, `(^{...}) !== 1'bx`;
   checked by a copy of ser32 without the reset of its output flops, which the bench then flags.
+
+## Link model (model/, bench/model/): design failures
+
+### 1. The step-response transient stalled at a data edge
+- Seen: the extraction's step deck (tx_cal, tx_drv, pads, channel and far end, FFE off) stopped at the start
+  of the 2 -> 0 data edge at tt ("Timestep too small ... trouble with node vzt4#branch"), with the trapezoidal
+  and the Gear method alike and with the edge moved by 0.37 ps. A 0.5 ps step limit passed it, at twice the
+  CPU time.
+- Cause: the static code lines were ideal voltage sources straight on the cells' gates. Their branch currents
+  are only gate charge, and Newton failed to converge on them at the breakpoint.
+- Fix: every static code line is a bench level behind 100 ohm, as the driver's benches have them, and the
+  deck runs with rshunt 1 Gohm. The transient then runs at a 1 ps step limit.
+
+### 2. One operating point a code was too slow for a corner's budget
+- Seen: the static map (36 held levels) and the unit currents (64 lt codes), each run as a loop of `op` in
+  the control block, took over 2 CPU-min before the step responses started.
+- Cause: every `op` found the bias loops' operating point from nothing, through gmin stepping.
+- Fix: each deck is one DC sweep of a bench index, with every code and data line a bench source stepped by
+  that index, so each point starts from the one before. The map was cut to 20 held levels, and the unit
+  currents take pbias and two ptaps only, with the taps' outputs held at VDRV/2 from the map deck.

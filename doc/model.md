@@ -1,0 +1,123 @@
+# Link model
+
+Brafi's link model is a bit-by-bit C++ simulator of the lane from the tap currents to the far-end pads, built
+around the Verilated brafi_logic. You use it to train the trims and choose the FFE codes at a corner, to
+estimate the margin at an error rate of 1e-12, and to compare its eye with the transistor lane's. Every
+parameter comes from block simulations of the same corner, made by `bench/model/extract.py` in the same run.
+
+## Equations
+
+The model follows the link one part a file in model/.
+
+| Part | File | Equation |
+|---|---|---|
+| Tap currents | taps.cpp | I_in[n] = c_main u(L[n]) - c_pre u(L[n+1]) - c_post u(L[n-1]), u(L) = I_msb d_m + I_lsb(lt) d_l |
+| Driver map | driver.cpp | V[n] = f(I_in[n]), the static pad voltages, linear between the extracted points |
+| Step responses | steps.cpp | v(t) = k V[0] + sum_n k_n (V[n] - V[n-1]) g_n(t - nT) |
+| Channel pulse | channel.cpp | h(t) = (c_main p(t) - c_pre p(t+T) - c_post p(t-T)) / 64, p(t) = g(t) - g(t-T) |
+| Receiver | receiver.cpp | PD sub-eye i = (a_(i+1) - a_i) h_0 - (a_3 - a_0) sum_(k != 0) abs(h_k) |
+| Statistics | statistics.cpp | margin = H/2 - Q sigma, sigma = sqrt(sigma_n^2 + (slope sigma_j)^2) |
+| FFE search | ffe.cpp | every pre 0..7 x post 0..31, the largest smallest PD sub-eye kept |
+| Training | train.cpp | brafi_logic on the trim plant, trim time = CK1 cycles x 1 ns |
+
+Each of the 12 measured step responses is split into a far-end gain k_LM and a unit shape g_LM that settles
+to 1. A transition between two driver values V[n-1] and V[n] takes the shape of the measured transition
+whose two levels lie nearest, scaled by its gain and by V[n] - V[n-1]. With FFE off every transition is one
+of the 12, so the model then reproduces the extracted responses exactly. The static map carries the driver's
+compression, and the step shapes carry its level-dependent speed (DR-12).
+
+The peak-distortion eye linearises the link about its FFE-off levels. It uses the mean of the 12 unit shapes
+as g(t), the far-end levels a_L = k f(I_L) at the trained lt code as the level amplitudes, and it scans the
+main cursor over one UI around the pulse's peak at the step grid (0.5 ps). The slope that converts jitter
+is that of the smallest sub-eye's worst upper and lower trajectories at the chosen phase, each with its
+pattern held, and the larger of the two is used.
+
+The 1e-12 estimate assumes the following, and the model prints them beside the figure:
+
+| Assumption | Value |
+|---|---|
+| Random jitter at the TX | 0.25 ps rms |
+| Noise at the receiver input | 1.0 mV rms |
+| Q at 1e-12 | 7.03 |
+| Eye | the PD eye at the chosen codes |
+
+## Parameters
+
+The parameter file's keys and conventions are in model/params.md. `bench/model/extract.py` writes them with
+these block decks, each in the run folder:
+
+| Deck | Cells | Gives |
+|---|---|---|
+| rref.sp | cgm alone, ztm high (or the loop held off where cgm has no ztm), 100 uA into rref | rref_ohm at 32 codes |
+| map.sp | tx_cal, tx_drv, pads, channel, far-end pads and termination; one DC sweep over 20 held levels at pre/post codes (0, 0), (0, 8), (0, 16), (0, 24), (1, 31) | drv_iin_a, drv_vp_v, drv_vn_v, vdrv_v |
+| units.sp | pbias and one MSB and one LSB ptap at code 64, outputs at VDRV/2; one DC sweep over lt | unit_msb_a, unit_lsb_a |
+| steps.sp | as map.sp, with the main taps' d and db driven by PWL sources (10 ps 10-90 %, 150 ohm) through every transition once (0 1 0 2 0 3 1 2 1 3 2 3 0), 0.9 ns apart, 1 ps step limit | step_L_M_v at 0.5 ps |
+
+The map and the steps are taken at zt 13 and lt 44 (extract_zt, extract_lt), FFE off for the steps. The
+trim path's keys (itrim_a, cmp_offset_v, ldac_step_v, ldac_offset_v and the settle_ keys) come from
+`bench/trim/extract.py`, which the script calls and whose D/trim.params it merges. Without that script the
+extraction stops and names the missing keys. The decks wire the cells by their port names only.
+
+## How you run it
+
+Build the model with `make model`. With rtl/brafi_logic.sv and model/plant.cpp in the tree, the build
+Verilates the logic and links it in, and only then can the model train. `make test-model` runs its tests.
+
+Extract the parameters at a corner:
+
+    python3 bench/model/extract.py --corner tt --dir build/work/model/tt
+
+Under signoff ($SIGNOFF_DIR set) the script reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and takes no
+--corner. It prints its progress and then extract_cpu_s, extract_wall_s, extract_vdrv_v and
+extract_rref_open_v (the open voltage at rref with the trim current off, which the R_REF figures subtract).
+
+Train, search and write the codes:
+
+    build/model/brafi_model train --params D/model.params --codes-out D/codes.txt --trace D/trace.txt
+
+The logic runs through ZTRIM, BIAS_WAIT and LTRIM on the trim plant. The model then searches the FFE codes at
+the trained zt and lt, writes them into the logic's FFE register (address 0x01), and runs DATA for 4096 CK1
+cycles with its own link and receiver feeding rx_word_i. It prints one `name = value` a line:
+
+| Figure | Meaning |
+|---|---|
+| model_trim_us | CK1 cycles from reset release to the end of LTRIM, x 1 ns |
+| zt, lt, pre, post, main | the codes, read from the logic's outputs in DATA |
+| model_status | the logic's status register after training |
+| model_early_strobes | strobes that the plant saw before a step had settled |
+| model_margin_mv | the 1e-12 margin of the PD eye |
+| model_eye_mv | the PD eye at the chosen codes |
+| model_sigma_mv, model_slope_mv_per_ps | the estimate's sigma and slope |
+| model_bit_errors, model_bits_checked | the logic's checker counters after DATA |
+| model_bits_per_cpu_s | bits of the DATA run per CPU second, logic included |
+
+The codes file has a title comment and one code a line:
+
+    # codes at tt, written by the model from the logic's registers
+    zt 13
+    lt 44
+    pre 1
+    post 15
+    main 48
+
+Compare the model with the transistor lane on the lane's own levels:
+
+    build/model/brafi_model replay --params D/model.params --codes D/codes.txt \
+        --levels LANE/sent_levels.txt --start 48 --symbols 152
+
+The start is the first symbol of the lane's compared window (warm-up CK2 cycles x 8). The model builds v(t)
+from every level sent and applies the bench receiver's phase and threshold rules to the window. It prints
+model_eye_mv, model_eye_ui, model_phase_ps, model_latency_sym, model_symbol_errors and model_replay_cpu_s.
+The bench script forms model_error_pct = |model_eye_mv - eye_mv| / eye_mv.
+
+Without the logic, `brafi_model search --params P [--zt Z --lt L]` runs the FFE search and the estimate
+alone, and prints model_bits_per_cpu_s for a PRBS7 run of 65536 symbols on the link.
+
+## Figures
+
+## Limits of the model
+
+The static map and the step responses are taken at zt 13 and lt 44. A trained zt away from 13 changes the
+driver's gain, which the model does not follow, and a trained lt enters through the unit currents only.
+Each step response is cut at 0.9 ns and normalised to its value there, so a tail still settling at that time
+is folded into the earlier samples.
