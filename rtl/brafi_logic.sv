@@ -189,6 +189,7 @@ module brafi_logic #(
 
   ztrim #(
     .ZT_WIDTH     (5),
+    .ZT_NOMINAL   (ZtNominal),
     .SETTLE_WIDTH (SettleWidth)
   ) u_ztrim (
     .clk_i           (clk1_i),
@@ -237,7 +238,8 @@ module brafi_logic #(
     .best_level_o    (best_level)
   );
 
-  // merge the calibration path; every idle owner holds zero
+  // merge the calibration path
+  // Every idle owner holds its outputs at zero, so an OR merges them without a glitch.
   assign cal_sel_o = zt_sel | bias_sel | lt_sel;
   assign cal_ph_o  = zt_ph | bias_ph | lt_ph;
   assign cmp_ck_o  = zt_ck | bias_ck | lt_ck;
