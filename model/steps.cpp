@@ -20,10 +20,10 @@ StepSet step_set(const Params& params) {
     for (int level = 0; level < kLevels; ++level)
         steps.near_level[level] = driver_voltage(params, held_current(params, extraction, level));
 
-    // k_LM = s_LM(end) / (V_M - V_L), g_LM = s_LM / s_LM(end)
+    // g_LM = s_LM / s_LM(end)
     const size_t tail = std::max<size_t>(1, steps.length / 50);
     steps.mean_shape.assign(steps.length, 0.0);
-    int count = 0;
+    double product = 0, square = 0;
     for (int from = 0; from < kLevels; ++from)
         for (int to = 0; to < kLevels; ++to) {
             if (from == to) continue;
@@ -35,16 +35,19 @@ StepSet step_set(const Params& params) {
             if (std::fabs(final_value) < 1e-6 || std::fabs(near_change) < 1e-6)
                 throw ParamError(params.path + ": step_" + std::to_string(from) + "_" + std::to_string(to) +
                                  "_v settles to no level change");
-            steps.gain[from][to] = final_value / near_change;
-            steps.far_gain += steps.gain[from][to] / 12.0;
+            product += final_value * near_change;
+            square += near_change * near_change;
             auto& shape = steps.shape[from][to];
             shape.resize(steps.length);
             for (size_t i = 0; i < steps.length; ++i) {
                 shape[i] = response[i] / final_value;
                 steps.mean_shape[i] += shape[i] / 12.0;
             }
-            ++count;
         }
+
+    // One gain for every transition keeps the settled far-end level a function of V alone:
+    // k = sum s_LM(end) (V_M - V_L) / sum (V_M - V_L)^2
+    steps.far_gain = product / square;
     return steps;
 }
 
@@ -96,10 +99,10 @@ std::vector<double> far_end_wave(const StepSet& steps, const std::vector<double>
         if (change == 0) continue;
         auto [from, to] = nearest_transition(steps, driver[n - 1], driver[n]);
         const auto& shape = steps.shape[from][to];
-        double amplitude = steps.gain[from][to] * change;
+        double amplitude = steps.far_gain * change;
         double edge = double(n) * ui;
 
-        // v(t) += k_n (V[n] - V[n-1]) g_n(t - n T)
+        // v(t) += k (V[n] - V[n-1]) g_n(t - n T)
         size_t first = size_t(std::ceil(edge / steps.dt));
         for (size_t i = first; i < samples; ++i) {
             double time = double(i) * steps.dt - edge;
@@ -127,7 +130,7 @@ std::vector<double> far_end_samples(const StepSet& steps, const std::vector<doub
         double change = driver[n] - driver[n - 1];
         if (change == 0) continue;
         transition[n] = nearest_transition(steps, driver[n - 1], driver[n]);
-        amplitude[n] = steps.gain[transition[n].first][transition[n].second] * change;
+        amplitude[n] = steps.far_gain * change;
     }
 
     // v(n T + phase) = settled + sum over the transitions still moving

@@ -10,15 +10,14 @@ namespace model {
 
 constexpr double kUi = 62.5e-12;
 
-// The 12 measured transitions, each split into a far-end gain and a unit shape:
-// s_LM(t) = k_LM (V_M - V_L) g_LM(t), with V the near-end static levels of the extraction codes
+// The 12 measured transitions, each a unit shape g_LM = s_LM / s_LM(end), and one far-end gain k for all:
+// s_LM(t) ~ k (V_M - V_L) g_LM(t), with V the near-end static levels of the extraction codes
 struct StepSet {
     double dt = 0;
     size_t length = 0;
     std::array<double, kLevels> near_level{};
-    std::array<std::array<double, kLevels>, kLevels> gain{};
     std::array<std::array<std::vector<double>, kLevels>, kLevels> shape;
-    double far_gain = 0;       // mean k_LM, the far-end to near-end static ratio
+    double far_gain = 0;
     std::vector<double> mean_shape;
 };
 
@@ -31,7 +30,7 @@ std::vector<double> driver_levels(const Params& params, const Codes& codes, cons
 std::pair<int, int> nearest_transition(const StepSet& steps, double from, double to);
 
 // Far-end wave on the step grid, symbol n's edge at n T:
-// v(t) = k V[0] + sum_n k_n (V[n] - V[n-1]) g_n(t - n T)
+// v(t) = k V[0] + sum_n k (V[n] - V[n-1]) g_n(t - n T)
 std::vector<double> far_end_wave(const StepSet& steps, const std::vector<double>& driver, double ui = kUi);
 
 // The same wave at one instant a symbol, t = n T + phase, for long runs

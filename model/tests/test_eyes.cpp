@@ -90,5 +90,15 @@ int main() {
     StepSet bad_steps = step_set(bad);
     PdEye bad_pd = peak_distortion_eye(pulse_response(bad_steps, off), far_levels(bad, bad_steps, off));
     synth::check(bad_pd.height < 0, "closed PD eye is negative");
+    // unequal step ends must not let the far-end level wander over a long run
+    std::printf("test_eyes: 20000 symbols with one step ending 5 %% high\n");
+    Params uneven = synth::pulse_params(cursors);
+    for (double& value : uneven.step_v[0][1]) value *= 1.05;
+    StepSet uneven_steps = step_set(uneven);
+    auto long_run = prbs7_levels(20000);
+    auto samples = far_end_samples(uneven_steps, driver_levels(uneven, off, long_run), 1.5 * kUi);
+    double largest = 0;
+    for (double value : samples) largest = std::max(largest, std::fabs(value));
+    synth::check(largest < 1.2 * 3 * synth::kLevelStep, "far-end level stays within 1.2 x the outer level");
     return synth::finish("test_eyes");
 }

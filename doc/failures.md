@@ -361,3 +361,14 @@ Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, 
 - Fix: each deck is one DC sweep of a bench index, with every code and data line a bench source stepped by
   that index, so each point starts from the one before. The map was cut to 20 held levels, and the unit
   currents take pbias and two ptaps only, with the taps' outputs held at VDRV/2 from the map deck.
+
+### 3. The far-end level wandered over a long run
+- Seen: the first DATA run of the model on the Verilated logic at tt gave 1134 bit errors in 9088 checked
+  bits, and 70 % of the model's decisions were wrong, while its PD eye was 39.8 mV. The far-end samples had
+  drifted to about 1 V.
+- Cause: each transition carried its own far-end gain, s_LM(end) / (V_M - V_L), and these differ by a few
+  percent because the steps are still settling when they are cut. A sum of transitions with unequal gains
+  does not telescope to the last level, so the settled level walked with the data.
+- Fix: one far-end gain, fitted over the 12 transitions by least squares, scales every transition, and each
+  step keeps only its unit shape. The DATA run then checked 131040 bits with no error. test_eyes runs 20000
+  symbols with one step 5 % high and checks that the level stays bounded.
