@@ -205,6 +205,10 @@ int run_train(const Arguments& arguments) {
             trace << point.cycle << ' ' << point.state << ' ' << point.zt << ' ' << point.lt << '\n';
     }
 
+    if (std::abs(training.codes.zt - params.extract_zt) > 1)
+        std::printf("model: %s: trained zt %d is more than one code from the extraction's zt %d, whose map and "
+                    "steps the model uses\n", params.corner.c_str(), training.codes.zt, params.extract_zt);
+
     // choose the FFE codes and write them into the logic
     Choice choice = choose(params, steps, training.codes);
     bench.write_ffe(choice.ffe.pre, choice.ffe.post);

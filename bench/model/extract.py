@@ -18,7 +18,7 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 UI = 62.5e-12
 EDGE = 12.5e-12          # 0-100 % ramp of a bench data edge: 10 ps 10-90 %
-ZT_EXTRACT = 13          # R_REF x1.00
+REXT = 1000.0
 LT_EXTRACT = 44          # level trim 0 %
 ITEST = 100e-6           # the trim current's nominal value
 STEP_DT = 0.5e-12
@@ -137,6 +137,7 @@ class Setup:
         for path in list(self.levels.values()) + list(self.bench.values()):
             if not os.path.isfile(path):
                 fail(f"{path} is missing")
+        self.zt = None
         self.files = list(self.levels.values()) + [os.path.join(ROOT, "spice", c + ".sp")
                                                    for c in ("cgm", "pbias", "ptap")]
 
@@ -200,7 +201,7 @@ def driver_bench(s, title, data_sources, swept=None):
               "* the trim current, where pbias has it, sinks into a bench node", "Vitrim itrim 0 0.3"]
     lines += ["* static codes from bench levels behind 100 ohm; a source straight on a gate stalls the transient"]
     for prefix, width, value in (("pre", 3, 0), ("main", 7, 64), ("post", 5, 0), ("lt", 6, LT_EXTRACT),
-                                 ("zt", 5, ZT_EXTRACT)):
+                                 ("zt", 5, s.zt)):
         for k, v in enumerate(code_levels(value, width, s.vdd)):
             if swept and prefix in ("pre", "main", "post"):
                 column = {"pre": 0, "post": 1}.get(prefix)
@@ -420,6 +421,10 @@ def main():
 
     say(f"{corner}: R_REF at 32 codes")
     rref, leak = deck_rref(s)
+
+    # take the map and the steps at the code where ZTRIM lands, R_REF nearest REXT
+    s.zt = min(range(32), key=lambda code: abs(rref[code] - REXT))
+    say(f"{corner}: zt {s.zt} (R_REF {rref[s.zt]:.1f} ohm) for the map and the steps")
     say(f"{corner}: static map, {len(MAP_CODES) * 4} operating points")
     cases, rows, vdrv = deck_map(s)
     say(f"{corner}: unit currents at 64 lt codes")
@@ -432,13 +437,13 @@ def main():
     def row(key, values):
         return key + " " + " ".join(f"{v:.9g}" for v in values)
 
-    blocks = [row("rref_ohm", rref), row("rext_ohm", [1000.0]), row("unit_msb_a", [unit_msb[LT_EXTRACT]]),
+    blocks = [row("rref_ohm", rref), row("rext_ohm", [REXT]), row("unit_msb_a", [unit_msb[LT_EXTRACT]]),
               row("unit_lsb_a", unit_lsb), row("drv_iin_a", [r[0] for r in table]),
               row("drv_vp_v", [r[1] for r in table]), row("drv_vn_v", [r[2] for r in table]),
               row("vdrv_v", [vdrv]), row("step_dt_s", [STEP_DT])]
     for (a, b), values in sorted(steps.items()):
         blocks.append(f"step_{a}_{b}_v " + " ".join(f"{v:.6g}" for v in values))
-    blocks += [f"extract_zt {ZT_EXTRACT}", f"extract_lt {LT_EXTRACT}"]
+    blocks += [f"extract_zt {s.zt}", f"extract_lt {LT_EXTRACT}"]
     title = f"# model parameters at {corner}, written by bench/model/extract.py from block simulations"
     if args.blocks_only:
         target = os.path.join(folder, "model_blocks.txt")
