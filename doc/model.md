@@ -13,18 +13,18 @@ The model follows the link one part a file in model/.
 |---|---|---|
 | Tap currents | taps.cpp | I_in[n] = c_main u(L[n]) - c_pre u(L[n+1]) - c_post u(L[n-1]), u(L) = I_msb d_m + I_lsb(lt) d_l |
 | Driver map | driver.cpp | V[n] = f(I_in[n]), the static pad voltages, linear between the extracted points |
-| Step responses | steps.cpp | v(t) = k V[0] + sum_n k_n (V[n] - V[n-1]) g_n(t - nT) |
+| Step responses | steps.cpp | v(t) = k V[0] + sum_n k (V[n] - V[n-1]) g_n(t - nT) |
 | Channel pulse | channel.cpp | h(t) = (c_main p(t) - c_pre p(t+T) - c_post p(t-T)) / 64, p(t) = g(t) - g(t-T) |
 | Receiver | receiver.cpp | PD sub-eye i = (a_(i+1) - a_i) h_0 - (a_3 - a_0) sum_(k != 0) abs(h_k) |
 | Statistics | statistics.cpp | margin = H/2 - Q sigma, sigma = sqrt(sigma_n^2 + (slope sigma_j)^2) |
 | FFE search | ffe.cpp | every pre 0..7 x post 0..31, the largest smallest PD sub-eye kept |
 | Training | train.cpp | brafi_logic on the trim plant, trim time = CK1 cycles x 1 ns |
 
-Each of the 12 measured step responses is split into a far-end gain k_LM and a unit shape g_LM that settles
-to 1. A transition between two driver values V[n-1] and V[n] takes the shape of the measured transition
-whose two levels lie nearest, scaled by its gain and by V[n] - V[n-1]. With FFE off every transition is one
-of the 12, so the model then reproduces the extracted responses exactly. The static map carries the driver's
-compression, and the step shapes carry its level-dependent speed (DR-12).
+Each of the 12 measured step responses gives a unit shape g_LM that settles to 1. A transition between two
+driver values V[n-1] and V[n] takes the shape of the measured transition whose two levels lie nearest,
+scaled by k (V[n] - V[n-1]). One far-end gain k, fitted over the 12 transitions by least squares, serves
+them all, so that the settled far-end level is a function of V alone and cannot wander with the data. The
+static map carries the driver's compression, and the step shapes carry its level-dependent speed (DR-12).
 
 The peak-distortion eye linearises the link about its FFE-off levels. It uses the mean of the 12 unit shapes
 as g(t), the far-end levels a_L = k f(I_L) at the trained lt code as the level amplitudes, and it scans the
@@ -53,7 +53,8 @@ these block decks, each in the run folder:
 | units.sp | pbias and one MSB and one LSB ptap at code 64, outputs at VDRV/2; one DC sweep over lt | unit_msb_a, unit_lsb_a |
 | steps.sp | as map.sp, with the main taps' d and db driven by PWL sources (10 ps 10-90 %, 150 ohm) through every transition once (0 1 0 2 0 3 1 2 1 3 2 3 0), 0.9 ns apart, 1 ps step limit | step_L_M_v at 0.5 ps |
 
-The map and the steps are taken at zt 13 and lt 44 (extract_zt, extract_lt), FFE off for the steps. The
+The map and the steps are taken at the zt code whose R_REF lies nearest REXT, where ZTRIM lands, and at lt 44
+(extract_zt, extract_lt), FFE off for the steps. The
 trim path's keys (itrim_a, cmp_offset_v, ldac_step_v, ldac_offset_v and the settle_ keys) come from
 `bench/trim/extract.py`, which the script calls and whose D/trim.params it merges. Without that script the
 extraction stops and names the missing keys. The decks wire the cells by their port names only.
@@ -117,7 +118,8 @@ alone, and prints model_bits_per_cpu_s for a PRBS7 run of 65536 symbols on the l
 
 ## Limits of the model
 
-The static map and the step responses are taken at zt 13 and lt 44. A trained zt away from 13 changes the
-driver's gain, which the model does not follow, and a trained lt enters through the unit currents only.
+The static map and the step responses are taken at one zt code and at lt 44. A trained zt more than one code
+away changes the driver's gain, which the model does not follow, so the model prints a line when that
+happens. A trained lt enters through the unit currents only.
 Each step response is cut at 0.9 ns and normalised to its value there, so a tail still settling at that time
 is folded into the earlier samples.
