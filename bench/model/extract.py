@@ -21,6 +21,8 @@ EDGE = 12.5e-12          # 0-100 % ramp of a bench data edge: 10 ps 10-90 %
 REXT = 1000.0
 LT_EXTRACT = 44          # level trim 0 %
 ITEST = 100e-6           # the trim current's nominal value
+RREF_POINT = 1e-9        # time a point of the R_REF deck is held
+RREF_RAMP = 20e-12
 STEP_DT = 0.5e-12
 STEP_MAX = 1e-12         # largest transient step, as the lane runs
 STEP_SPAN = 0.9e-9       # settling span of each step response
@@ -112,22 +114,6 @@ def run_deck(folder, name, text):
     return p.stdout
 
 
-def points(out, tag, count, deck):
-    """Lines 'tag index value ...' that a deck's control block echoed; every index must be there."""
-    rows = {}
-    for line in out.splitlines():
-        w = line.split()
-        if len(w) >= 3 and w[0] == tag:
-            try:
-                rows[int(w[1])] = [float(x) for x in w[2:]]
-            except ValueError:
-                fail(f"{deck}: unparsed line '{line}'")
-    missing = [i for i in range(count) if i not in rows]
-    if missing:
-        fail(f"{deck}: no '{tag}' result for point(s) {missing[:8]}")
-    return [rows[i] for i in range(count)]
-
-
 class Setup:
     def __init__(self, folder, header, netlist):
         self.folder, self.header, self.netlist = folder, header, netlist
@@ -153,12 +139,11 @@ class Setup:
 
 
 def deck_rref(s):
-    """R_REF at every code: the trim current into rref with cgm's own current out of it."""
+    """R_REF at every code: the trim current into rref with cgm's own current out of it. One slow transient
+    steps through the codes, each with the test current off and then on, and reads the end of each point."""
     ports = s.ports("cgm")
     nets = {p: p for p in ports}
     nets.update({"vss": "0", "vdd": "vdd"})
-    for k in range(5):
-        nets[f"zt{k}"] = f"zt{k}"
     lines = s.head("R_REF at every zt code, cgm alone, the trim current into rref", False)
     lines += [f"Vdd vdd 0 {s.vdd}"]
     if "ztm" in ports:
@@ -167,17 +152,40 @@ def deck_rref(s):
     else:
         lines += ["* turn the loop off without ztm: no IREF, vfb held at vdd so the start-up stays off",
                   "Riref iref 0 100k", f"Vfb vfb 0 {s.vdd}"]
-    lines += [f"Vzt{k} zt{k} 0 0" for k in range(5)]
-    lines += ["Itest 0 rref 0", instance("Xcgm", "cgm", ports, nets), ".control", "option klu"]
-    for code in range(32):
-        for k, v in enumerate(code_levels(code, 5, s.vdd)):
-            lines.append(f"alter vzt{k} dc = {v}")
-        lines += ["alter itest dc = 0", "op", "let v0 = v(rref)", f"echo rref0 {code} $&v0", "destroy all",
-                  f"alter itest dc = {ITEST}", "op", "let v1 = v(rref)", f"echo rref1 {code} $&v1", "destroy all"]
-    lines += [".endc", ".end"]
-    out = run_deck(s.folder, "rref", "\n".join(lines) + "\n")
-    open_v = [r[0] for r in points(out, "rref0", 32, "rref.sp")]
-    loaded_v = [r[0] for r in points(out, "rref1", 32, "rref.sp")]
+
+    # point p = 2 code + (0 without, 1 with the test current), RREF_POINT apart
+    def pwl(values):
+        pts = [f"0 {values[0]:g}"]
+        for p in range(1, len(values)):
+            t = p * RREF_POINT
+            pts += [f"{(t - RREF_RAMP) * 1e9:.4f}n {values[p - 1]:g}", f"{t * 1e9:.4f}n {values[p]:g}"]
+        return "PWL(" + " ".join(pts) + ")"
+
+    lines += ["* codes and test current stepped every point, 20 ps ramps, codes behind 100 ohm"]
+    for k in range(5):
+        lines += [f"Vzt{k} s_zt{k} 0 {pwl([code_levels(p // 2, 5, s.vdd)[k] for p in range(64)])}",
+                  f"Rzt{k} s_zt{k} zt{k} 100"]
+    lines += [f"Itest 0 rref {pwl([ITEST * (p % 2) for p in range(64)])}", instance("Xcgm", "cgm", ports, nets)]
+    tstop = 64 * RREF_POINT
+    lines += [f".tran 10p {tstop * 1e9:.3f}n 0 50p", ".control", "option klu", "run", "linearize v(rref)",
+              "wrdata rref.txt v(rref)", ".endc", ".end"]
+    run_deck(s.folder, "rref", "\n".join(lines) + "\n")
+    time_axis, volts = [], []
+    with open(os.path.join(s.folder, "rref.txt")) as f:
+        for line in f:
+            w = line.split()
+            if len(w) >= 2:
+                time_axis.append(float(w[0]))
+                volts.append(float(w[1]))
+    if not time_axis or time_axis[-1] < tstop * (1 - 1e-6):
+        fail(f"rref.sp: the transient stopped before {tstop * 1e9:.0f} ns (log {s.folder}/rref.log)")
+
+    # read each point just before the next one starts
+    values = []
+    for p in range(64):
+        t = (p + 1) * RREF_POINT - 2 * RREF_RAMP
+        values.append(volts[min(range(len(time_axis)), key=lambda i: abs(time_axis[i] - t))])
+    open_v, loaded_v = values[0::2], values[1::2]
     return [(v1 - v0) / ITEST for v0, v1 in zip(open_v, loaded_v)], max(abs(v) for v in open_v)
 
 

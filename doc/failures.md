@@ -372,3 +372,14 @@ Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, 
 - Fix: one far-end gain, fitted over the 12 transitions by least squares, scales every transition, and each
   step keeps only its unit shape. The DATA run then checked 131040 bits with no error. test_eyes runs 20000
   symbols with one step 5 % high and checks that the level stays bounded.
+
+### 4. R_REF operating points failed with the ZTRIM-mode cgm
+- Seen: with the redesigned cgm (ztm high, 100 uA into rref) 5 of the 64 operating points of the R_REF deck
+  failed at tt ("trouble with node iref"), and a DC sweep of the codes stopped at the first code where
+  several bits flip at once.
+- Cause: in ZTRIM mode cgm holds its sources off, and the bias nodes behind them have little to define them
+  at a jump of several code bits. Each operating point, or a sweep step across such a jump, starts Newton
+  far from the answer.
+- Fix: the deck is a slow transient that steps the codes and the test current every 1 ns, with 20 ps ramps
+  and the codes behind 100 ohm, and reads each point at its end. It runs in about 1 CPU-s with the old and
+  the new cgm alike.
