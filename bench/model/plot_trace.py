@@ -50,23 +50,30 @@ def main():
         fail(f"{trace}: no trace points")
     print(f"plot_trace: {len(cycles)} points at {corner}")
 
-    # step plots of both codes against time in us
-    time_us = [c * 1e-3 for c in cycles]
-    fig, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 3.6), dpi=80)
-    top.step(time_us, zt, where="post", color="tab:blue")
+    # zt over ZTRIM in ns, lt over the whole trim in us
+    ltrim_start = next((c for c, st in zip(cycles, states) if st == 3), cycles[-1])
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 3.8), dpi=80)
+    early = [k for k in range(len(cycles)) if cycles[k] <= ltrim_start]
+    top.step([cycles[k] for k in early], [zt[k] for k in early], where="post", color="tab:blue")
     top.set_ylabel("zt code")
-    bottom.step(time_us, lt, where="post", color="tab:orange")
+    top.set_xlabel("trim time (ns)")
+    bottom.step([c * 1e-3 for c in cycles], lt, where="post", color="tab:orange")
     bottom.set_ylabel("lt code")
-    bottom.set_xlabel("trim time (us, 1 ns a cycle)")
+    bottom.set_xlabel("trim time (us, 1 ns a CK1 cycle)")
 
     # mark where each state begins
     for k in range(len(states)):
         if k == 0 or states[k] != states[k - 1]:
-            for axis in (top, bottom):
-                axis.axvline(time_us[k], color="0.6", lw=0.6, ls=":")
-            top.text(time_us[k], max(zt) + 0.5, STATES.get(states[k], str(states[k])), fontsize=6, rotation=90,
-                     va="bottom")
-    top.set_ylim(min(zt) - 1, max(zt) + 6)
+            name = STATES.get(states[k], str(states[k]))
+            if cycles[k] <= ltrim_start:
+                top.axvline(cycles[k], color="0.6", lw=0.6, ls=":")
+                top.text(cycles[k], max(zt) + 0.5, " " + name, fontsize=6, va="bottom")
+            bottom.axvline(cycles[k] * 1e-3, color="0.6", lw=0.6, ls=":")
+    bottom.text(ltrim_start * 1e-3, max(lt) + 1, " LTRIM", fontsize=6, va="bottom")
+    bottom.text(cycles[-1] * 1e-3, max(lt) + 1, " " + STATES.get(states[-1], ""), fontsize=6, va="bottom",
+                ha="right")
+    top.set_ylim(min(zt) - 1, max(zt) + 4)
+    bottom.set_ylim(min(lt) - 2, max(lt) + 8)
     top.set_title(f"brafi_logic training on the model at {corner}", fontsize=9)
     fig.tight_layout()
     fig.savefig(png)
