@@ -195,7 +195,7 @@ int run_train(const Arguments& arguments) {
     std::printf("model: %s: training brafi_logic on the trim plant\n", params.corner.c_str());
     std::fflush(stdout);
     LogicBench bench(params_path);
-    Training training = bench.train(arguments.number("max-cycles", 2000000));
+    Training training = bench.train(arguments.number("max-cycles", 6000000));
     std::printf("model: %s: trims done after %ld cycles, zt %d, lt %d, status 0x%x\n", params.corner.c_str(),
                 training.trim_cycles, training.codes.zt, training.codes.lt, training.status);
     if (arguments.option.count("trace")) {
