@@ -22,7 +22,7 @@ using namespace model;
 namespace {
 
 const char* kUsage =
-    "usage: brafi_model train  --params P --codes-out C [--trace T] [--data-cycles N]\n"
+    "usage: brafi_model train  --params P --codes-out C [--trace T] [--data-cycles N] [--max-cycles N]\n"
     "       brafi_model search --params P [--zt Z] [--lt L]\n"
     "       brafi_model replay --params P --codes C --levels L --start S --symbols N\n";
 
