@@ -167,8 +167,8 @@ def deck_rref(s):
                   f"Rzt{k} s_zt{k} zt{k} 100"]
     lines += [f"Itest 0 rref {pwl([ITEST * (p % 2) for p in range(64)])}", instance("Xcgm", "cgm", ports, nets)]
     tstop = 64 * RREF_POINT
-    lines += [f".tran 10p {tstop * 1e9:.3f}n 0 50p", ".control", "option klu", "run", "linearize v(rref)",
-              "wrdata rref.txt v(rref)", ".endc", ".end"]
+    lines += [f".tran 10p {tstop * 1e9:.3f}n 0 50p", ".control", "option klu", "option rshunt=1e9", "run",
+              "linearize v(rref)", "wrdata rref.txt v(rref)", ".endc", ".end"]
     run_deck(s.folder, "rref", "\n".join(lines) + "\n")
     time_axis, volts = [], []
     with open(os.path.join(s.folder, "rref.txt")) as f:
@@ -252,8 +252,8 @@ def deck_units(s, drvin_v):
               f"Vd d 0 {s.vdd}", "Vdb db 0 0", f"Vc c 0 {s.vdd}",
               instance("Xtm", "ptap", tap_ports, tap_nets("m")) + " ng=7 sk=0",
               instance("Xtl", "ptap", tap_ports, tap_nets("l")) + " ng=7 sk=0",
-              ".dc Vidx 0 63 1", ".control", "option klu", "run", "let im = i(vopm)/64", "let il = i(vopl)/64",
-              "wrdata units.txt im il", ".endc", ".end"]
+              ".dc Vidx 0 63 1", ".control", "option klu", "option rshunt=1e9", "run", "let im = i(vopm)/64",
+              "let il = i(vopl)/64", "wrdata units.txt im il", ".endc", ".end"]
     run_deck(s.folder, "units", "\n".join(lines) + "\n")
     rows = []
     with open(os.path.join(s.folder, "units.txt")) as f:
@@ -279,7 +279,7 @@ def deck_map(s):
             sources += stepped_source(f"{name}{tap}b", f"{name}{tap}b", [s.vdd * (1 - b) for b in bits], 150)
     lines = driver_bench(s, "driver static map: held levels at several FFE codes, pads, channel and far end",
                          sources, swept=cases)
-    lines += [f".dc Vidx 0 {len(cases) - 1} 1", ".control", "option klu", "run",
+    lines += [f".dc Vidx 0 {len(cases) - 1} 1", ".control", "option klu", "option rshunt=1e9", "run",
               "wrdata map.txt v(padp) v(padn) v(vdrv)", ".endc", ".end"]
     run_deck(s.folder, "map", "\n".join(lines) + "\n")
     rows = []

@@ -383,3 +383,10 @@ Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, 
 - Fix: the deck is a slow transient that steps the codes and the test current every 1 ns, with 20 ps ramps
   and the codes behind 100 ohm, and reads each point at its end. It runs in about 1 CPU-s with the old and
   the new cgm alike.
+
+### 5. No operating point for the DC decks at the cold corners
+- Seen: at ss_cold the unit-current deck, and at ff_cold the static-map deck, stopped at their first point
+  ("trouble with node iref").
+- Cause: at -20 °C the devices leak too little to define the nodes that only a gate or an off device holds,
+  as the lane bench found for its own operating point.
+- Fix: every deck of the extraction runs with rshunt 1 Gohm, which the lane bench also uses.
