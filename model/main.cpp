@@ -177,6 +177,8 @@ int run_replay(const Arguments& arguments) {
 
     figure("model_eye_mv", rx.eye_v * 1e3);
     figure("model_eye_ui", rx.eye_ui);
+    for (int i = 0; i < 3; ++i) figure("model_eye_mv_" + std::to_string(i), rx.subeye_v[i] * 1e3);
+    for (int i = 0; i < 4; ++i) figure("model_level_mv_" + std::to_string(i), rx.level_v[i] * 1e3);
     figure("model_phase_ps", rx.phase_s * 1e12);
     figure("model_latency_sym", rx.latency);
     figure("model_symbol_errors", rx.symbol_errors);

@@ -63,6 +63,7 @@ std::map<std::string, KeySpec> key_table() {
     keys["settle_bias_s"] = scalar(&Params::settle_bias_s);
     keys["settle_level_s"] = scalar(&Params::settle_level_s);
     keys["step_dt_s"] = scalar(&Params::step_dt_s);
+    keys["step_tail_v"] = vector(&Params::step_tail_v, 0);
     keys["extract_zt"] = KeySpec{1, [](Params& p, const std::vector<double>& v) { p.extract_zt = int(v[0]); }};
     keys["extract_lt"] = KeySpec{1, [](Params& p, const std::vector<double>& v) { p.extract_lt = int(v[0]); }};
     for (int from = 0; from < kLevels; ++from)
@@ -170,6 +171,9 @@ Params read_params(const std::string& path, KeySet needed) {
                                           std::to_string(count_of[first]));
         }
     if (count_of[first] < 2) fail(path, seen[first], first + " needs at least 2 values");
+    if (count_of["step_tail_v"] < count_of[first])
+        fail(path, seen["step_tail_v"], "step_tail_v has " + std::to_string(count_of["step_tail_v"]) +
+                                            " values, fewer than the steps' " + std::to_string(count_of[first]));
     if (!(p.step_dt_s > 0)) fail(path, seen["step_dt_s"], "step_dt_s must be above 0");
     if (p.extract_zt < 0 || p.extract_zt >= kZtCodes) fail(path, seen["extract_zt"], "extract_zt out of 0..31");
     if (p.extract_lt < 0 || p.extract_lt >= kLtCodes) fail(path, seen["extract_lt"], "extract_lt out of 0..63");
@@ -209,6 +213,7 @@ void write_params(const Params& p, const std::string& path) {
     for (int from = 0; from < kLevels; ++from)
         for (int to = 0; to < kLevels; ++to)
             if (from != to) row(step_key(from, to), p.step_v[from][to]);
+    row("step_tail_v", p.step_tail_v);
     row("extract_zt", {double(p.extract_zt)});
     row("extract_lt", {double(p.extract_lt)});
 }

@@ -40,9 +40,10 @@ struct Params {
     double settle_zt_s = 0, settle_lt_s = 0, settle_ldac_s = 0;
     double settle_sample_s = 0, settle_bias_s = 0, settle_level_s = 0;
 
-    // far-end step responses, step_v[L][M] for L != M
+    // far-end step responses, step_v[L][M] for L != M, and a longer 0 -> 3 step for their slow tail
     double step_dt_s = 0;
     std::array<std::array<std::vector<double>, kLevels>, kLevels> step_v;
+    std::vector<double> step_tail_v;
 
     // codes at which the map and the steps were taken
     int extract_zt = 0;

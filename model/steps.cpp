@@ -12,7 +12,6 @@ namespace model {
 StepSet step_set(const Params& params) {
     StepSet steps;
     steps.dt = params.step_dt_s;
-    steps.length = params.step_v[0][1].size();
 
     // V_L = f(I_L) at the extraction codes, FFE off
     Codes extraction;
@@ -20,27 +19,39 @@ StepSet step_set(const Params& params) {
     for (int level = 0; level < kLevels; ++level)
         steps.near_level[level] = driver_voltage(params, held_current(params, extraction, level));
 
-    // g_LM = s_LM / s_LM(end)
-    const size_t tail = std::max<size_t>(1, steps.length / 50);
+    // g_tail = s_tail / s_tail(end), the slow tail that every step shares
+    const auto& tail_step = params.step_tail_v;
+    const size_t short_length = params.step_v[0][1].size();
+    const size_t window = std::max<size_t>(1, short_length / 50);
+    auto mean_over = [](const std::vector<double>& values, size_t first, size_t count) {
+        double sum = 0;
+        for (size_t i = first; i < first + count; ++i) sum += values[i];
+        return sum / double(count);
+    };
+    const double tail_final = mean_over(tail_step, tail_step.size() - window, window);
+    if (std::fabs(tail_final) < 1e-6) throw ParamError(params.path + ": step_tail_v settles to no level change");
+    const double tail_at_cut = mean_over(tail_step, short_length - window, window) / tail_final;
+    steps.length = tail_step.size();
+
+    // g_LM = s_LM / s_LM(cut) x g_tail(cut) up to the cut, g_tail after it
     steps.mean_shape.assign(steps.length, 0.0);
     double product = 0, square = 0;
     for (int from = 0; from < kLevels; ++from)
         for (int to = 0; to < kLevels; ++to) {
             if (from == to) continue;
             const auto& response = params.step_v[from][to];
-            double final_value = 0;
-            for (size_t i = steps.length - tail; i < steps.length; ++i) final_value += response[i];
-            final_value /= double(tail);
+            double at_cut = mean_over(response, short_length - window, window);
             double near_change = steps.near_level[to] - steps.near_level[from];
-            if (std::fabs(final_value) < 1e-6 || std::fabs(near_change) < 1e-6)
+            if (std::fabs(at_cut) < 1e-6 || std::fabs(near_change) < 1e-6)
                 throw ParamError(params.path + ": step_" + std::to_string(from) + "_" + std::to_string(to) +
                                  "_v settles to no level change");
+            double final_value = at_cut / tail_at_cut;
             product += final_value * near_change;
             square += near_change * near_change;
             auto& shape = steps.shape[from][to];
             shape.resize(steps.length);
             for (size_t i = 0; i < steps.length; ++i) {
-                shape[i] = response[i] / final_value;
+                shape[i] = i < short_length ? response[i] / final_value : tail_step[i] / tail_final;
                 steps.mean_shape[i] += shape[i] / 12.0;
             }
         }

@@ -25,10 +25,11 @@ RREF_POINT = 1e-9        # time a point of the R_REF deck is held
 RREF_RAMP = 20e-12
 STEP_DT = 0.5e-12
 STEP_MAX = 1e-12         # largest transient step, as the lane runs
-STEP_SPAN = 0.9e-9       # settling span of each step response
+STEP_SPAN = 0.8e-9       # span of each of the 12 step responses
+TAIL_SPAN = 3.0e-9       # span of the last 0 -> 3 step, which gives every step its slow tail
 STEP_LEAD = 0.15e-9      # quiet time before the first edge
-# every transition L -> M once: an Eulerian circuit of the four levels
-LEVEL_SEQUENCE = [0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0]
+# every transition L -> M once (an Eulerian circuit of the four levels), then 0 -> 3 again for the tail
+LEVEL_SEQUENCE = [0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0, 3]
 MAP_CODES = [(0, 0), (0, 8), (0, 16), (0, 24), (1, 31)]
 TRIM_KEYS = ["itrim_a", "cmp_offset_v", "ldac_step_v", "ldac_offset_v", "settle_zt_s", "settle_lt_s",
              "settle_ldac_s", "settle_sample_s", "settle_bias_s", "settle_level_s"]
@@ -319,7 +320,7 @@ def map_table(cases, rows, unit_msb, unit_lsb):
 def deck_steps(s):
     """The 12 step responses: one transient through every transition once, FFE off."""
     t_edges = [STEP_LEAD + k * STEP_SPAN for k in range(len(LEVEL_SEQUENCE) - 1)]
-    tstop = t_edges[-1] + STEP_SPAN
+    tstop = t_edges[-1] + TAIL_SPAN
     sources = ["* data lines: PWL with 10 ps 10-90 % edges behind 150 ohm, main taps only; pre and post held"]
     for name in ("mpre", "mpost", "lpre", "lpost"):
         sources += [f"Vs_{name} s_{name} 0 0", f"R_{name} s_{name} {name} 150",
@@ -335,7 +336,8 @@ def deck_steps(s):
             pwl = " ".join(f"{t * 1e12:.3f}p {v * s.vdd:.4g}" for t, v in pts)
             sources += [f"Vs_{name}{suffix} s_{name}{suffix} 0 PWL({pwl})",
                         f"R_{name}{suffix} s_{name}{suffix} {name}{suffix} 150"]
-    lines = driver_bench(s, "driver step responses: every level transition once, FFE off, far end", sources)
+    lines = driver_bench(s, "driver step responses: every level transition once and a long 0 -> 3, FFE off, far end",
+                         sources)
     lines += [f".tran {STEP_DT * 1e12:.3f}p {tstop * 1e12:.3f}p 0 {STEP_MAX * 1e12:.3f}p", ".control",
               "option klu", "option rshunt=1e9", "save v(farp) v(farn)", "run", "let vfar = v(farp) - v(farn)",
               "linearize vfar", "wrdata steps.txt vfar", "let tend = time[length(time)-1]", "echo tend $&tend",
@@ -363,13 +365,15 @@ def deck_steps(s):
         a = (t - time_axis[lo]) / (time_axis[hi] - time_axis[lo])
         return vfar[lo] + a * (vfar[hi] - vfar[lo])
 
-    # cut each span at its edge, less the level it leaves
+    # cut each span at its edge, less the level it leaves; the last edge gives the tail
     count = int(round(STEP_SPAN / STEP_DT))
     steps = {}
-    for k, t in enumerate(t_edges):
+    for k, t in enumerate(t_edges[:-1]):
         start = at(t)
         steps[(LEVEL_SEQUENCE[k], LEVEL_SEQUENCE[k + 1])] = [at(t + i * STEP_DT) - start for i in range(count)]
-    return steps
+    start = at(t_edges[-1])
+    tail = [at(t_edges[-1] + i * STEP_DT) - start for i in range(int(round(TAIL_SPAN / STEP_DT)))]
+    return steps, tail
 
 
 def read_trim(path):
@@ -438,8 +442,8 @@ def main():
     say(f"{corner}: unit currents at 64 lt codes")
     unit_msb, unit_lsb = deck_units(s, vdrv / 2)
     table = map_table(cases, rows, unit_msb[LT_EXTRACT], unit_lsb[LT_EXTRACT])
-    say(f"{corner}: step responses, {len(LEVEL_SEQUENCE) - 1} transitions")
-    steps = deck_steps(s)
+    say(f"{corner}: step responses, {len(LEVEL_SEQUENCE) - 2} transitions and a long one")
+    steps, tail = deck_steps(s)
 
     # write this script's keys
     def row(key, values):
@@ -451,6 +455,7 @@ def main():
               row("vdrv_v", [vdrv]), row("step_dt_s", [STEP_DT])]
     for (a, b), values in sorted(steps.items()):
         blocks.append(f"step_{a}_{b}_v " + " ".join(f"{v:.6g}" for v in values))
+    blocks.append("step_tail_v " + " ".join(f"{v:.6g}" for v in tail))
     blocks += [f"extract_zt {s.zt}", f"extract_lt {LT_EXTRACT}"]
     title = f"# model parameters at {corner}, written by bench/model/extract.py from block simulations"
     if args.blocks_only:

@@ -1,5 +1,6 @@
 // Synthetic links for the model's tests
 #pragma once
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -76,6 +77,8 @@ inline model::Params pulse_params(const std::vector<double>& cursors, double far
         for (size_t k = 0; k <= ui && k < cursors.size(); ++k) sum += cursors[k];
         unit_step[i] = sum;
     }
+    p.step_tail_v.resize(2 * length);
+    for (size_t i = 0; i < 2 * length; ++i) p.step_tail_v[i] = 6 * kLevelStep * unit_step[std::min(i, length - 1)];
     for (int from = 0; from < 4; ++from)
         for (int to = 0; to < 4; ++to) {
             if (from == to) continue;

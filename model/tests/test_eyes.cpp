@@ -100,5 +100,23 @@ int main() {
     double largest = 0;
     for (double value : samples) largest = std::max(largest, std::fabs(value));
     synth::check(largest < 1.2 * 3 * synth::kLevelStep, "far-end level stays within 1.2 x the outer level");
+    // a tail that still rises after the short steps end is carried by the long step
+    std::printf("test_eyes: a slow tail after the short steps\n");
+    Params slow = synth::pulse_params({0.8, 0.2});
+    const size_t cut = slow.step_v[0][1].size();
+    for (int from = 0; from < 4; ++from)
+        for (int to = 0; to < 4; ++to)
+            for (double& value : slow.step_v[from][to]) value *= 0.98;
+    for (size_t i = 0; i < slow.step_tail_v.size(); ++i) {
+        double rise = i < cut ? 0.98 : 0.98 + 0.02 * std::min(1.0, double(i - cut) / double(cut / 2));
+        slow.step_tail_v[i] = 6 * synth::kLevelStep * rise * (i < cut ? slow.step_v[0][3][i] / (0.98 * 6 * synth::kLevelStep) : 1.0);
+    }
+    StepSet slow_steps = step_set(slow);
+    std::vector<int> hold(64, 3);
+    hold[0] = 0;
+    auto held = far_end_wave(slow_steps, driver_levels(slow, off, hold));
+    double at_cut = held[size_t(kUi / slow_steps.dt) + cut - 1] - held.front();
+    synth::check_near(at_cut / (6 * synth::kLevelStep), 0.98, 0.002, "level at the cut, of the full change");
+    synth::check_near(held.back() - held.front(), 6 * synth::kLevelStep, 1e-6, "level after the tail, V");
     return synth::finish("test_eyes");
 }
