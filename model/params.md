@@ -39,11 +39,12 @@ ldac_step_v, ldac_offset_v and the settle_ keys). Training needs every key.
 | settle_level_s | 1 | settling time after a static level change |
 | step_dt_s | 1 | sample spacing of the step responses |
 | step_L_M_v | K each | the 12 far-end step responses, L -> M for L != M in 0..3 (step_0_1_v ... step_3_2_v) |
+| step_tail_v | at least K | a longer far-end 0 -> 3 step response, whose slow tail every step takes after its K samples |
 | extract_zt | 1 integer | the R_REF code at which the map and the steps were taken |
 | extract_lt | 1 integer | the level trim code at which the map and the steps were taken |
 
-The last two keys are the model's own additions to the interface. All 12 step responses must have the same
-count K, and the three drv_ keys the same count N.
+The keys step_tail_v, extract_zt and extract_lt are the model's own additions to the interface. All 12
+step responses must have the same count K, and the three drv_ keys the same count N.
 
 ## Conventions
 
@@ -63,3 +64,5 @@ A step response is the far-end v(farp) - v(farn) after one data edge at ptap's d
 M, with FFE off. Sample 0 is at the 50 % crossing of the edge at d, and each sample is the change from the
 settled far-end level L, so the response starts near 0 and ends near the far-end difference of the two levels.
 It contains the data buffers, the driver, the pads, the channel's delay and loss and the far-end load.
+step_tail_v is taken the same way, from a 0 -> 3 edge held longer (3 ns), so that the channel's and the
+bias's slow settling reaches the model.
