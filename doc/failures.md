@@ -380,9 +380,11 @@ Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, 
 - Cause: in ZTRIM mode cgm holds its sources off, and the bias nodes behind them have little to define them
   at a jump of several code bits. Each operating point, or a sweep step across such a jump, starts Newton
   far from the answer.
-- Fix: the deck is a slow transient that steps the codes and the test current every 1 ns, with 20 ps ramps
-  and the codes behind 100 ohm, and reads each point at its end. It runs in about 1 CPU-s with the old and
-  the new cgm alike.
+- Fix: the deck is a slow transient that steps the codes and the test current every 5 ns, with 20 ps ramps
+  and the codes behind 100 ohm, and reads each point at its end. With the new cgm it runs in about 4 CPU-s
+  and gives R_REF within 0.1 % of a 20 ns step. The old cgm, whose loop is only held off, leaves up to 20 mV
+  at rref with no test current at ss_hot and moves by up to 3 % between 5 and 20 ns points, so its figures
+  are rough.
 
 ### 5. No operating point for the DC decks at the cold corners
 - Seen: at ss_cold the unit-current deck, and at ff_cold the static-map deck, stopped at their first point
