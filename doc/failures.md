@@ -381,8 +381,8 @@ Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, 
   at a jump of several code bits. Each operating point, or a sweep step across such a jump, starts Newton
   far from the answer.
 - Fix: the deck is a slow transient that steps the codes and the test current every 5 ns, with 20 ps ramps
-  and the codes behind 100 ohm, and reads each point at its end. With the new cgm it runs in about 4 CPU-s
-  and gives R_REF within 0.1 % of a 20 ns step. The old cgm, whose loop is only held off, leaves up to 20 mV
+  and the codes behind 100 ohm, and reads each point at its end. With the new cgm it runs in about 4 CPU-s,
+  and R_REF at zt 13 moved by 0.4 % at tt and 0.2 % at ss_hot between 1 ns and 5 ns points. The old cgm, whose loop is only held off, leaves up to 20 mV
   at rref with no test current at ss_hot and moves by up to 3 % between 5 and 20 ns points, so its figures
   are rough.
 
