@@ -401,6 +401,7 @@ def main():
     parser = argparse.ArgumentParser(description="model parameter extraction at one corner")
     parser.add_argument("--dir", required=True, help="run folder; model.params is written here")
     parser.add_argument("--corner", help="standalone: a corner of signoff/brafi.limits.toml")
+    parser.add_argument("--zt", type=int, help="take the map and the steps at this zt code, not where ZTRIM lands")
     parser.add_argument("--blocks-only", action="store_true",
                         help="run this script's own decks into D/model_blocks.txt and stop, without the trim keys")
     args = parser.parse_args()
@@ -435,7 +436,9 @@ def main():
     rref, leak = deck_rref(s)
 
     # take the map and the steps at the code where ZTRIM lands, R_REF nearest REXT
-    s.zt = min(range(32), key=lambda code: abs(rref[code] - REXT))
+    s.zt = min(range(32), key=lambda code: abs(rref[code] - REXT)) if args.zt is None else args.zt
+    if not 0 <= s.zt <= 31:
+        fail(f"--zt {s.zt}: not a code of 0..31")
     say(f"{corner}: zt {s.zt} (R_REF {rref[s.zt]:.1f} ohm) for the map and the steps")
     say(f"{corner}: static map, {len(MAP_CODES) * 4} operating points")
     cases, rows, vdrv = deck_map(s)

@@ -20,7 +20,9 @@ The model follows the link one part a file in model/.
 | FFE search | ffe.cpp | every pre 0..7 x post 0..31, the largest smallest PD sub-eye kept |
 | Training | train.cpp | brafi_logic on the trim plant, trim time = CK1 cycles x 1 ns |
 
-Each of the 12 measured step responses gives a unit shape g_LM that settles to 1. A transition between two
+Each of the 12 measured step responses gives a unit shape g_LM that settles to 1. The 12 are cut at 0.8 ns,
+where they still rise by about 1.6 % at tt, so each takes the slow tail of one longer 0 -> 3 step after its
+cut, scaled to meet it there. A transition between two
 driver values V[n-1] and V[n] takes the shape of the measured transition whose two levels lie nearest,
 scaled by k (V[n] - V[n-1]). One far-end gain k, fitted over the 12 transitions by least squares, serves
 them all, so that the settled far-end level is a function of V alone and cannot wander with the data. The
@@ -51,7 +53,7 @@ these block decks, each in the run folder:
 | rref.sp | cgm alone, ztm high (or the loop held off where cgm has no ztm); a transient steps the codes and 0 or 100 uA into rref every 5 ns | rref_ohm at 32 codes |
 | map.sp | tx_cal, tx_drv, pads, channel, far-end pads and termination; one DC sweep over 20 held levels at pre/post codes (0, 0), (0, 8), (0, 16), (0, 24), (1, 31) | drv_iin_a, drv_vp_v, drv_vn_v, vdrv_v |
 | units.sp | pbias and one MSB and one LSB ptap at code 64, outputs at VDRV/2; one DC sweep over lt | unit_msb_a, unit_lsb_a |
-| steps.sp | as map.sp, with the main taps' d and db driven by PWL sources (10 ps 10-90 %, 150 ohm) through every transition once (0 1 0 2 0 3 1 2 1 3 2 3 0), 0.9 ns apart, 1 ps step limit | step_L_M_v at 0.5 ps |
+| steps.sp | as map.sp, with the main taps' d and db driven by PWL sources (10 ps 10-90 %, 150 ohm) through every transition once (0 1 0 2 0 3 1 2 1 3 2 3 0), 0.8 ns apart, then 0 -> 3 held 3 ns, 1 ps step limit | step_L_M_v and step_tail_v at 0.5 ps |
 
 The map and the steps are taken at the zt code whose R_REF lies nearest REXT, where ZTRIM lands, and at lt 44
 (extract_zt, extract_lt), FFE off for the steps. The
@@ -69,7 +71,7 @@ Extract the parameters at a corner:
     python3 bench/model/extract.py --corner tt --dir build/work/model/tt
 
 Under signoff ($SIGNOFF_DIR set) the script reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and takes no
---corner. It prints its progress and then extract_cpu_s, extract_wall_s, extract_vdrv_v and
+--corner. `--zt N` takes the map and the steps at code N, for instance to match a lane run at that code. It prints its progress and then extract_cpu_s, extract_wall_s, extract_vdrv_v and
 extract_rref_open_v (the open voltage at rref with the trim current off, which the R_REF figures subtract).
 
 Train, search and write the codes:
@@ -121,5 +123,4 @@ alone, and prints model_bits_per_cpu_s for a PRBS7 run of 65536 symbols on the l
 The static map and the step responses are taken at one zt code and at lt 44. A trained zt more than one code
 away changes the driver's gain, which the model does not follow, so the model prints a line when that
 happens. A trained lt enters through the unit currents only.
-Each step response is cut at 0.9 ns and normalised to its value there, so a tail still settling at that time
-is folded into the earlier samples.
+The tail after 0.8 ns is the same for every transition, taken from the outer step.
