@@ -21,12 +21,12 @@ The model follows the link one part a file in model/.
 | Training | train.cpp | brafi_logic on the trim plant, trim time = CK1 cycles x 1 ns |
 
 Each of the 12 measured step responses gives a unit shape g_LM that settles to 1. The 12 are cut at 0.8 ns,
-where they still rise by about 1.6 % at tt, so each takes the slow tail of one longer 0 -> 3 step after its
-cut, scaled to meet it there. A transition between two
-driver values V[n-1] and V[n] takes the shape of the measured transition whose two levels lie nearest,
-scaled by k (V[n] - V[n-1]). One far-end gain k, fitted over the 12 transitions by least squares, serves
-them all, so that the settled far-end level is a function of V alone and cannot wander with the data. The
-static map carries the driver's compression, and the step shapes carry its level-dependent speed (DR-12).
+where the outer step at tt still has about 2 % of its change to go, so each takes the slow tail of one
+longer 0 -> 3 step after its cut, scaled to meet it there. A transition between two driver values V[n-1]
+and V[n] takes the shape of the measured transition whose two levels lie nearest, scaled by
+k (V[n] - V[n-1]). One far-end gain k, fitted over the 12 transitions by least squares, serves them all, so
+that the settled far-end level is a function of V alone and cannot wander with the data. The static map
+carries the driver's compression, and the step shapes carry its level-dependent speed (DR-12).
 
 The peak-distortion eye linearises the link about its FFE-off levels. It uses the mean of the 12 unit shapes
 as g(t), the far-end levels a_L = k f(I_L) at the trained lt code as the level amplitudes, and it scans the
