@@ -1,22 +1,13 @@
 * cmux: trim current steering, input select and sampling
 .subckt cmux vdd vss sel0 sel1 sel2 ph0 ph1 itrim rref rext padp padn vdrv vdac inp inn
 
-* delay the select lines by about 0.2 ns, so that a sample ends before its source changes when sel and ph
-* change on the same clock edge
-Rq0  sel0 sd0  {20k*rfac}
-Rq1  sel1 sd1  {20k*rfac}
-Rq2  sel2 sd2  {20k*rfac}
-Cq0  sd0  vss  {10f*cfac}
-Cq1  sd1  vss  {10f*cfac}
-Cq2  sd2  vss  {10f*cfac}
-
 * invert the select and phase bits
-Ni0n s0b  sd0  vss  vss nmos_lvt l=20n nfin=1
-Ni0p s0b  sd0  vdd  vdd pmos_lvt l=20n nfin=1
-Ni1n s1b  sd1  vss  vss nmos_lvt l=20n nfin=1
-Ni1p s1b  sd1  vdd  vdd pmos_lvt l=20n nfin=1
-Ni2n s2b  sd2  vss  vss nmos_lvt l=20n nfin=1
-Ni2p s2b  sd2  vdd  vdd pmos_lvt l=20n nfin=1
+Ni0n s0b  sel0 vss  vss nmos_lvt l=20n nfin=1
+Ni0p s0b  sel0 vdd  vdd pmos_lvt l=20n nfin=1
+Ni1n s1b  sel1 vss  vss nmos_lvt l=20n nfin=1
+Ni1p s1b  sel1 vdd  vdd pmos_lvt l=20n nfin=1
+Ni2n s2b  sel2 vss  vss nmos_lvt l=20n nfin=1
+Ni2p s2b  sel2 vdd  vdd pmos_lvt l=20n nfin=1
 Ni3n s0   s0b  vss  vss nmos_lvt l=20n nfin=1
 Ni3p s0   s0b  vdd  vdd pmos_lvt l=20n nfin=1
 Ni4n s1   s1b  vss  vss nmos_lvt l=20n nfin=1
@@ -104,31 +95,33 @@ Nc2  itrim d2   rext vss nmos_lvt l=20n nfin=4 nf=2
 Nc3  itrim dm   dmp  vss nmos_lvt l=20n nfin=4 nf=2
 Rdm  dmp   vss  {1k*rfac}
 
+* hold the trim current's node while the switches hand over, so that the source never leaves saturation
+Cit  itrim vss  {50f*cfac}
+
 * divide VDRV by two; 1 pF keeps the comparator's kick off the divider
 Rh1  vdrv  vh   {20k*rfac}
 Rh2  vh    vss  {20k*rfac}
 Ch   vh    vss  {1p*cfac}
 
 * select onto inp; the sense taps are apart from the current path, so no switch drop enters
-Nt1n inp   d1   rref vss nmos_lvt l=20n nfin=2
-Nt1p inp   d1b  rref vdd pmos_lvt l=20n nfin=2
-Nt2n inp   d2   rext vss nmos_lvt l=20n nfin=2
-Nt2p inp   d2b  rext vdd pmos_lvt l=20n nfin=2
-Nt3n inp   d3   padp vss nmos_lvt l=20n nfin=2
-Nt3p inp   d3b  padp vdd pmos_lvt l=20n nfin=2
-Nt4n inp   d4   padn vss nmos_lvt l=20n nfin=2
-Nt4p inp   d4b  padn vdd pmos_lvt l=20n nfin=2
-Nt5n inp   d5   vh   vss nmos_lvt l=20n nfin=2
-Nt5p inp   d5b  vh   vdd pmos_lvt l=20n nfin=2
+Nt1n inp   d1   rref vss nmos_lvt l=20n nfin=4
+Nt1p inp   d1b  rref vdd pmos_lvt l=20n nfin=4
+Nt2n inp   d2   rext vss nmos_lvt l=20n nfin=4
+Nt2p inp   d2b  rext vdd pmos_lvt l=20n nfin=4
+Nt3n inp   d3   padp vss nmos_lvt l=20n nfin=4
+Nt3p inp   d3b  padp vdd pmos_lvt l=20n nfin=4
+Nt4n inp   d4   padn vss nmos_lvt l=20n nfin=4
+Nt4p inp   d4b  padn vdd pmos_lvt l=20n nfin=4
+Nt5n inp   d5   vh   vss nmos_lvt l=20n nfin=4
+Nt5p inp   d5b  vh   vdd pmos_lvt l=20n nfin=4
 
-* sample inp onto inn in phase 1
-Nsan inn   sp   inp  vss nmos_lvt l=20n nfin=4
-Nsap inn   spb  inp  vdd pmos_lvt l=20n nfin=4
+* sample inp onto inn in phase 1; the sampled voltages sit below 0.3 V, so an NMOS switch is enough
+Nsa  inn   sp   inp  vss nmos_lvt l=20n nfin=4
 
-* hold the sample on 2 pF, taken off inn in phase 3 so that ldac drives only the comparator
-Nhn  inn   dab  hold vss nmos_lvt l=20n nfin=4
-Nhp  inn   da   hold vdd pmos_lvt l=20n nfin=4
-Cs   hold  vss  {2p*cfac}
+* hold the sample on 1 pF, taken off inn in phase 3 so that ldac drives only the comparator
+Nhn  inn   dab  hold vss nmos_lvt l=20n nfin=4 nf=2
+Nhp  inn   da   hold vdd pmos_lvt l=20n nfin=4 nf=2
+Cs   hold  vss  {1p*cfac}
 
 * connect ldac in phase 3 through two switches in series, which cut the leakage into a held sample
 Nd1n inn   da   dx   vss nmos_lvt l=20n nfin=2
@@ -137,9 +130,6 @@ Nd2n dx    da   vdac vss nmos_lvt l=20n nfin=2
 Nd2p dx    dab  vdac vdd pmos_lvt l=20n nfin=2
 
 * add wire loads
-Cw1   sd0   vss {0.15f*cfac*wfac}
-Cw2   sd1   vss {0.15f*cfac*wfac}
-Cw3   sd2   vss {0.15f*cfac*wfac}
 Cw4   s0b   vss {0.15f*cfac*wfac}
 Cw5   s1b   vss {0.15f*cfac*wfac}
 Cw6   s2b   vss {0.15f*cfac*wfac}

@@ -1,0 +1,397 @@
+#!/usr/bin/env python3
+"""Trim path benches."""
+import argparse
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+HERE = os.path.join(ROOT, "bench", "trim")
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CELLS = ("ccomp", "cmux", "ldac", "cgm", "vreg", "pbias", "afb", "ptap")
+NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+EDGE = 10e-12
+TOL_V = 1e-4
+NOMINAL_LT = 44
+REXT = 1000.0
+
+# crossed corners: process, vdd, temperature, rfac, cfac
+CROSS = {
+    "ss_fast_supply_cold": ("ss", 0.735, -20, 1.0, 1.0),
+    "ff_slow_supply_hot": ("ff", 0.665, 105, 1.0, 1.0),
+    "ss_hot_r08_c09": ("ss", 0.665, 105, 0.8, 0.9),
+    "ff_cold_r12_c11": ("ff", 0.735, -20, 1.2, 1.1),
+}
+
+
+class BenchError(Exception):
+    pass
+
+
+def say(msg):
+    print(f"trim: {msg}", flush=True)
+
+
+# ---- run folders ----
+
+def spiceinit(d):
+    osdi = os.path.join(PDK, "asap7", "models", "osdi", "bsimcmg.osdi")
+    if not os.path.isfile(osdi):
+        raise BenchError(f"the kit's OSDI model {osdi} is missing")
+    with open(os.path.join(d, ".spiceinit"), "w") as f:
+        f.write(f"set num_threads=1\nset ngbehavior=hsa\nosdi {osdi}\n")
+
+
+def limits_corner(name):
+    with open(os.path.join(ROOT, "signoff", "brafi.limits.toml"), "rb") as f:
+        lim = tomllib.load(f)
+    for c in lim["corner"]:
+        if c["name"] == name:
+            p = c["params"]
+            return c["process"], c["vdd"], c["temp"], p["rfac"], p["cfac"], p.get("wfac", 1.0)
+    raise BenchError(f"no corner named {name} in signoff/brafi.limits.toml")
+
+
+def write_header(d, name, process, vdd, temp, rfac, cfac, wfac=1.0):
+    pm = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}[process]
+    path = os.path.join(d, "header.spice")
+    with open(path, "w") as f:
+        f.write(f"* {name}: {process}, {vdd} V, {temp} C, rfac {rfac}, cfac {cfac}\n")
+        f.write(f".include {PDK}/asap7/models/ngspice/{pm}\n.option seed=1\n.temp {temp}\n")
+        f.write(f".param vdd={vdd}\n.param rfac={rfac}\n.param cfac={cfac}\n.param wfac={wfac}\n")
+    return path
+
+
+def subckt(text, name):
+    m = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n?", text, flags=re.M | re.S | re.I)
+    if not m:
+        raise BenchError(f"the netlist has no subcircuit {name}")
+    return m.group(0)
+
+
+def ports(block):
+    head = []
+    for ln in block.splitlines():
+        if head and not ln.startswith("+"):
+            break
+        head.append(ln.lstrip("+"))
+    return " ".join(head).split()[2:]
+
+
+def standins(netlist_text):
+    """pbias_trim and cgm_trim: the cells themselves once they carry itrim and ztm, else bench stand-ins."""
+    out, notes = [], []
+    pb = subckt(netlist_text, "pbias")
+    want = "vdd vss iref lt0 lt1 lt2 lt3 lt4 lt5 bpm bnm bpl bnl vcp icgm itrim".split()
+    if "itrim" in ports(pb):
+        out.append(".subckt pbias_trim " + " ".join(want) + "\nX1 " + " ".join(ports(pb)) + " pbias\n.ends\n")
+    else:
+        m = re.search(r"^(N\w+)\s+icgm\s+(\S+)\s+vdd\s+vdd\s+(pmos_lvt.*)$", pb, flags=re.M)
+        if not m:
+            raise BenchError("pbias: no PMOS output device on icgm to copy for the itrim stand-in")
+        body = re.sub(r"^\.subckt\s+pbias\s+(.*?)icgm", ".subckt pbias_trim \\1icgm itrim", pb, count=1,
+                      flags=re.M | re.S)
+        body = re.sub(r"^\.ends.*$", f"Nitrim itrim {m.group(2)} vdd vdd {m.group(3)}\n"
+                      "Cw_itrim itrim vss {0.15f*cfac*wfac}\n.ends pbias_trim", body, flags=re.M)
+        out.append("* bench stand-in for pbias's itrim output: a copy of the icgm output device\n" + body)
+        notes.append("pbias has no itrim yet: a bench copy adds it as a copy of icgm's output device")
+    cg = subckt(netlist_text, "cgm")
+    want = "vdd vss iref zt0 zt1 zt2 zt3 zt4 rref vfb vgn vgp ztm".split()
+    if "ztm" in ports(cg):
+        out.append(".subckt cgm_trim " + " ".join(want) + "\nX1 " + " ".join(ports(cg)) + " cgm\n.ends\n")
+    else:
+        m = re.search(r"^(R\w+)\s+(\S+)\s+rref\s+(.*)$", cg, flags=re.M)
+        if not m:
+            raise BenchError("cgm: no resistor from the KX replica into rref for the ztm stand-in")
+        body = cg.replace(m.group(0), f"{m.group(1)} {m.group(2)} kx {m.group(3)}")
+        body = re.sub(r"^\.subckt\s+cgm\s+(.*?vgp)", ".subckt cgm_trim \\1 ztm", body, count=1,
+                      flags=re.M | re.S)
+        body = re.sub(r"^\.ends.*$", "\n".join([
+            "* ztm stand-in: the KX current goes to R_REF, or with ztm high to a 1 kohm dummy",
+            "Nzmn ztmb ztm vss vss nmos_lvt l=20n nfin=1",
+            "Nzmp ztmb ztm vdd vdd pmos_lvt l=20n nfin=1",
+            "Nzr  kx ztmb rref vss nmos_lvt l=20n nfin=4 nf=128",
+            "Nzd  kx ztm  kd   vss nmos_lvt l=20n nfin=4 nf=128",
+            "Rzd  kd vss {1k*rfac}",
+            "Cw_kx kx vss {0.15f*cfac*wfac}",
+            "Cw_kd kd vss {0.15f*cfac*wfac}",
+            "Cw_ztmb ztmb vss {0.15f*cfac*wfac}",
+            ".ends cgm_trim"]), body, flags=re.M)
+        out.append("* bench stand-in for cgm's ztm input: the KX current switched between R_REF and a dummy\n"
+                   + body)
+        notes.append("cgm has no ztm yet: a bench copy switches the KX current between R_REF and a 1 kohm dummy")
+    return "\n".join(out), notes
+
+
+def prepare(d, corner=None, cross=None):
+    """Header, cells and stand-ins in run folder d; under signoff the corner's own header and netlist."""
+    os.makedirs(d, exist_ok=True)
+    spiceinit(d)
+    if os.environ.get("SIGNOFF_DIR") and corner is None and cross is None:
+        header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist or not os.path.isfile(header) or not os.path.isfile(netlist):
+            raise BenchError("under signoff, $SIGNOFF_HEADER and $SIGNOFF_NETLIST must name files")
+        shutil.copy(header, os.path.join(d, "header.spice")) if os.path.abspath(header) != \
+            os.path.join(d, "header.spice") else None
+        text = open(netlist).read()
+        for c in CELLS:
+            subckt(text, c)
+        cells = text
+    else:
+        if cross:
+            write_header(d, cross, *CROSS[cross])
+        else:
+            write_header(d, corner, *limits_corner(corner))
+        parts = []
+        for c in CELLS:
+            p = os.path.join(ROOT, "spice", c + ".sp")
+            if not os.path.isfile(p):
+                raise BenchError(f"spice/{c}.sp is missing")
+            parts.append(open(p).read())
+        cells = "\n".join(parts)
+    with open(os.path.join(d, "trim_cells.spice"), "w") as f:
+        f.write("* cells of the trim benches, written by bench/trim/trim.py\n" + cells + "\n")
+        for lv in ("tx_trim", "tx_cal", "tx_drv"):
+            f.write(open(os.path.join(ROOT, "spice", lv + ".sp")).read() + "\n")
+    text, notes = standins(cells)
+    with open(os.path.join(d, "standins.spice"), "w") as f:
+        f.write("* written by bench/trim/trim.py\n" + text)
+    for name in os.listdir(HERE):
+        if name.endswith((".sp", ".inc")):
+            shutil.copy(os.path.join(HERE, name), d)
+    shutil.copy(os.path.join(ROOT, "bench", "pad.sp"), d)
+    return notes
+
+
+# ---- running decks ----
+
+def run_deck(d, deck, owed=()):
+    t0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    p = subprocess.run(["ngspice", "-b", deck], cwd=d, capture_output=True, text=True)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - t0
+    with open(os.path.join(d, deck.replace(".sp", ".log")), "w") as f:
+        f.write(p.stdout + p.stderr)
+    if p.returncode != 0:
+        raise BenchError(f"{deck}: ngspice exited with {p.returncode}")
+    got = {}
+    for ln in p.stdout.splitlines():
+        m = re.match(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", ln)
+        if m and re.fullmatch(NUM, m.group(2)):
+            got[m.group(1)] = float(m.group(2))
+    for k in owed:
+        if k not in got:
+            raise BenchError(f"{deck}: no figure {k} (log {os.path.join(d, deck.replace('.sp', '.log'))})")
+    return got, p.stdout, cpu
+
+
+def tstop_check(got, deck, tstop):
+    if got.get("tstop_s", 0.0) < tstop * (1 - 1e-6):
+        raise BenchError(f"{deck}: the transient stopped at {got.get('tstop_s')} s, short of {tstop} s")
+
+
+# ---- logic stimulus and measurements ----
+
+class Schedule:
+    """Logic lines that change at given times: PWL sources with 10 ps edges behind 150 ohm, 2 fF a route."""
+
+    def __init__(self, vdd, **initial):
+        self.vdd, self.events, self.initial = vdd, [], dict(initial)
+        self.measures, self.tstop, self.tmax = [], 0.0, 20e-12
+
+    def bits(self, name, width, value):
+        return {f"{name}{k}": (value >> k) & 1 for k in range(width)}
+
+    def at(self, t, **values):
+        self.events.append((t, values))
+
+    def lines(self):
+        state = dict(self.initial)
+        pts = {k: [(0.0, v)] for k, v in state.items()}
+        for t, values in sorted(self.events, key=lambda e: e[0]):
+            for k, v in values.items():
+                if state[k] != v:
+                    pts[k].append((t, state[k]))
+                    pts[k].append((t + EDGE, v))
+                    state[k] = v
+                    # hold the step short while the cells switch: a corner every 4 ps, 0.2 ns after a line
+                    # and 0.8 ns after the strobe (the kit's devices lose Newton on longer steps there)
+                    n = 200 if k == "ck" else 50
+                    pts[k] += [(t + EDGE + j * 4e-12, v) for j in range(1, n + 1)]
+        out = []
+        for k, p in pts.items():
+            if len(p) == 1:
+                out.append(f"V{k} s{k} 0 {p[0][1] * self.vdd}")
+            else:
+                out.append(f"V{k} s{k} 0 PWL(" + " ".join(f"{t:.12g} {v * self.vdd}" for t, v in p) + ")")
+            out.append(f"R{k} s{k} {k} 150")
+            out.append(f"C{k} {k} 0 {{2f*cfac*wfac}}")
+        out.append(f".tran 10p {self.tstop:.12g} 0 {self.tmax:.12g}")
+        return out
+
+    def settle(self, name, expr, t0, t1):
+        self.measures.append(("settle", name, expr, t0, t1))
+
+    def find(self, name, expr, t):
+        self.measures.append(("find", name, expr, t, None))
+
+    def control(self):
+        c = [".control"]
+        for kind, name, expr, t0, t1 in self.measures:
+            if kind == "find":
+                c += [f"meas tran {name} find {expr} at={t0:.12g}", f'echo "{name} = $&{name}"']
+                continue
+            tail = t1 - 0.2 * (t1 - t0)
+            c += [f"let x_{name} = {expr}",
+                  f"meas tran fin_{name} find x_{name} at={t1:.12g}",
+                  f"meas tran tail_{name} find x_{name} at={tail:.12g}",
+                  f"let err_{name} = abs(x_{name} - fin_{name})",
+                  f"meas tran emax_{name} max err_{name} from={t0:.12g} to={t1:.12g}",
+                  f"let drift_{name} = abs(fin_{name} - tail_{name})",
+                  f"let settle_{name} = 0",
+                  f"if emax_{name} > {TOL_V}",
+                  f"  meas tran ts_{name} when err_{name}={TOL_V} fall=last from={t0:.12g} to={t1:.12g}",
+                  f"  let settle_{name} = ts_{name} - {t0:.12g}",
+                  "end",
+                  f'echo "settle_{name} = $&settle_{name}"',
+                  f'echo "drift_{name} = $&drift_{name}"',
+                  f'echo "final_{name} = $&fin_{name}"']
+        c.append(".endc")
+        return c
+
+    def write(self, d):
+        with open(os.path.join(d, "sched.spice"), "w") as f:
+            f.write("* logic lines, written by bench/trim/trim.py\n" + "\n".join(self.lines()) + "\n")
+        with open(os.path.join(d, "measure.spice"), "w") as f:
+            f.write("* measurements, written by bench/trim/trim.py\n" + "\n".join(self.control()) + "\n")
+
+
+def logic_lines(vdd, zt=13, ztm=1, sel=0, ph=0, code=0, lt=NOMINAL_LT):
+    s = Schedule(vdd, ck=0, ztm=ztm)
+    for name, width, value in (("zt", 5, zt), ("sel", 3, sel), ("ph", 2, ph), ("code", 11, code),
+                               ("lt", 6, lt)):
+        s.initial.update(s.bits(name, width, value))
+    return s
+
+
+def settled(got, names, deck):
+    """Settling times of the named windows; a window whose end still drifts fails the run."""
+    out = {}
+    for n in names:
+        for k in (f"settle_{n}", f"drift_{n}"):
+            if k not in got:
+                raise BenchError(f"{deck}: no figure {k}")
+        if got[f"drift_{n}"] > TOL_V / 2:
+            raise BenchError(f"{deck}: {n} still moves {got[f'drift_{n}']:.3g} V at the end of its window")
+        out[n] = got[f"settle_{n}"]
+    return out
+
+
+# ---- ztrim path ----
+
+def rref_codes(d, vdd, codes):
+    """R_REF at the given codes with the trim current alone, and the trim current."""
+    s = logic_lines(vdd, zt=0, ztm=1, sel=1, ph=0)
+    s.tstop = 1e-9
+    s.write(d)
+    with open(os.path.join(d, "codes.spice"), "w") as f:
+        f.write("* codes to read, written by bench/trim/trim.py\n.control\ncompose codes values "
+                + " ".join(str(c) for c in codes) + "\n.endc\n")
+    got, text, cpu = run_deck(d, "rref_codes.sp")
+    r, i = {}, None
+    for m in re.finditer(rf"^rref (\d+) ({NUM}) ({NUM})\s*$", text, flags=re.M):
+        r[int(m.group(1))] = float(m.group(2))
+        i = float(m.group(3))
+    if sorted(r) != sorted(codes):
+        raise BenchError(f"rref_codes.sp: R_REF read at {sorted(r)}, asked for {sorted(codes)}")
+    return r, i, cpu
+
+
+def flip_search(d, vdd):
+    """R_REF at the end codes, then around the code where it crosses REXT."""
+    r, i, cpu = rref_codes(d, vdd, [0, 31])
+    guess = int((REXT - r[0]) / ((r[31] - r[0]) / 31))
+    near = sorted({min(max(c, 0), 31) for c in range(guess - 2, guess + 3)})
+    r2, i, cpu2 = rref_codes(d, vdd, near)
+    r.update(r2)
+    return r, i, cpu + cpu2
+
+
+def ztrim_run(d, vdd, rref, codes, ldac=True):
+    """Comparator decisions at the given codes, sampled through R_REF then compared through REXT, with the
+    settling of each step; then ldac steps in phase 3 against VDRV/2."""
+    first = codes[0] ^ 31
+    s = logic_lines(vdd, zt=first, ztm=1, sel=3, ph=1)
+    ns = 1e-9
+    s.at(40 * ns, **s.bits("sel", 3, 1), **s.bits("ph", 2, 0))
+    t = 60 * ns
+    tz, tsm, tc = 40 * ns, 80 * ns, 40 * ns
+    for i, c in enumerate(codes):
+        s.at(t, **s.bits("zt", 5, c), **s.bits("sel", 3, 1), **s.bits("ph", 2, 0))
+        s.settle(f"zt{i}", "v(rref)", t, t + tz - 1 * ns)
+        s.at(t + tz, **s.bits("ph", 2, 1))
+        s.settle(f"sample{i}", "v(xt.inn)", t + tz, t + tz + tsm - 1 * ns)
+        s.find(f"vrref{i}", "v(rref)", t + tz + tsm - 1 * ns)
+        s.at(t + tz + tsm, **s.bits("ph", 2, 2))
+        s.at(t + tz + tsm + 1 * ns, **s.bits("sel", 3, 2))
+        ts = t + tz + tsm + 1 * ns + tc
+        s.settle(f"select{i}", "v(xt.inp)", t + tz + tsm + 1 * ns, ts - 0.1 * ns)
+        s.find(f"vrext{i}", "v(rext)", ts)
+        s.find(f"vhold{i}", "v(xt.inn)", ts)
+        s.find(f"itrim{i}", "i(vix)", ts)
+        s.at(ts, ck=1)
+        s.at(ts + 1 * ns, ck=0)
+        s.find(f"dec{i}", "v(out)", ts + 2 * ns)
+        t = ts + 3 * ns
+    if ldac:
+        s.at(t, **s.bits("sel", 3, 5), **s.bits("ph", 2, 3), **s.bits("code", 11, 0))
+        s.at(t + 60 * ns, **s.bits("code", 11, 2047))
+        s.settle("ldac_fs", "v(xt.inn)", t + 60 * ns, t + 119 * ns)
+        s.at(t + 120 * ns, ck=1)
+        s.at(t + 121 * ns, ck=0)
+        s.find("dec_top", "v(out)", t + 122 * ns)
+        s.find("vhalf", "v(xt.xmux.vh)", t + 119 * ns)
+        s.find("vdac_top", "v(xt.inn)", t + 119 * ns)
+        s.at(t + 125 * ns, **s.bits("code", 11, 1023))
+        s.at(t + 185 * ns, **s.bits("code", 11, 1024))
+        s.settle("ldac_msb", "v(xt.inn)", t + 185 * ns, t + 244 * ns)
+        s.at(t + 245 * ns, **s.bits("code", 11, 0))
+        s.at(t + 305 * ns, ck=1)
+        s.at(t + 306 * ns, ck=0)
+        s.find("dec_bottom", "v(out)", t + 307 * ns)
+        t += 310 * ns
+    s.tstop = t
+    s.tmax = 100e-12
+    s.write(d)
+    got, text, cpu = run_deck(d, "trim_sys.sp")
+    tstop_check(got, "trim_sys.sp", s.tstop)
+    res = {"cpu": cpu, "blocks": []}
+    names = []
+    for i, c in enumerate(codes):
+        names += [f"zt{i}", f"sample{i}", f"select{i}"]
+        b = {k: got.get(f"{k}{i}") for k in ("vrref", "vrext", "vhold", "itrim", "dec")}
+        if None in b.values():
+            raise BenchError(f"trim_sys.sp: block {i} lacks a figure")
+        b["code"] = c
+        b["expect"] = 1 if rref[c] < REXT else 0
+        b["got"] = 1 if b["dec"] > vdd / 2 else 0
+        res["blocks"].append(b)
+    if ldac:
+        names += ["ldac_fs", "ldac_msb"]
+        for k in ("dec_top", "dec_bottom", "vhalf", "vdac_top"):
+            if k not in got:
+                raise BenchError(f"trim_sys.sp: no figure {k}")
+            res[k] = got[k]
+    res["settle"] = settled(got, names, "trim_sys.sp")
+    return res
+
+
+def flip_code(rref):
+    """The largest code whose R_REF is below REXT: the search's decisions flip between it and the next."""
+    below = [c for c in sorted(rref) if rref[c] < REXT]
+    return max(below) if below else None
