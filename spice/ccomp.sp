@@ -18,8 +18,8 @@ Nf1n fb   ckr  fx   vss nmos_lvt l=20n nfin=2
 Nf2n fx   ckd  vss  vss nmos_lvt l=20n nfin=2
 Nf1p fb   ckr  vdd  vdd pmos_lvt l=20n nfin=1
 Nf2p fb   ckd  vdd  vdd pmos_lvt l=20n nfin=1
-Nf3n fire fb   vss  vss nmos_lvt l=20n nfin=4
-Nf3p fire fb   vdd  vdd pmos_lvt l=20n nfin=4
+Nf3n fire fb   vss  vss nmos_lvt l=20n nfin=4 nf=2
+Nf3p fire fb   vdd  vdd pmos_lvt l=20n nfin=4 nf=2
 
 * bias the preamplifier, about 7 uA a side at tt
 Rb   vdd  nb   {60k*rfac}
@@ -53,18 +53,19 @@ Ns3p a2   ckp  inn  vdd pmos_lvt l=20n nfin=2
 Ns4n a2   ckp  inn  vss nmos_lvt l=20n nfin=2
 Ns4p a2   ckpb inn  vdd pmos_lvt l=20n nfin=2
 
-* latch, StrongARM with NMOS inputs at the preamplifier outputs (0.4-0.5 V)
-Nt   tl   fire vss  vss nmos_lvt l=20n nfin=4 nf=2
-Nin1 d1   o1   tl   vss nmos_lvt l=20n nfin=8 nf=2
-Nin2 d2   o2   tl   vss nmos_lvt l=20n nfin=8 nf=2
-Nx1n x1   x2   d1   vss nmos_lvt l=20n nfin=4
-Nx2n x2   x1   d2   vss nmos_lvt l=20n nfin=4
-Nx1p x1   x2   vdd  vdd pmos_lvt l=20n nfin=4
-Nx2p x2   x1   vdd  vdd pmos_lvt l=20n nfin=4
-Nr1  x1   fire vdd  vdd pmos_lvt l=20n nfin=2
-Nr2  x2   fire vdd  vdd pmos_lvt l=20n nfin=2
-Nr3  d1   fire vdd  vdd pmos_lvt l=20n nfin=1
-Nr4  d2   fire vdd  vdd pmos_lvt l=20n nfin=1
+* latch, StrongARM with NMOS inputs at the preamplifier outputs (0.4-0.5 V); 64-fin inputs and 16-fin
+* cross-coupled NMOS keep its own offset, divided by the preamplifier gain, near 0.3 mV sigma
+Nt   tl   fire vss  vss nmos_lvt l=20n nfin=4 nf=8
+Nin1 d1   o1   tl   vss nmos_lvt l=20n nfin=8 nf=8
+Nin2 d2   o2   tl   vss nmos_lvt l=20n nfin=8 nf=8
+Nx1n x1   x2   d1   vss nmos_lvt l=20n nfin=4 nf=4
+Nx2n x2   x1   d2   vss nmos_lvt l=20n nfin=4 nf=4
+Nx1p x1   x2   vdd  vdd pmos_lvt l=20n nfin=4 nf=2
+Nx2p x2   x1   vdd  vdd pmos_lvt l=20n nfin=4 nf=2
+Nr1  x1   fire vdd  vdd pmos_lvt l=20n nfin=4
+Nr2  x2   fire vdd  vdd pmos_lvt l=20n nfin=4
+Nr3  d1   fire vdd  vdd pmos_lvt l=20n nfin=2
+Nr4  d2   fire vdd  vdd pmos_lvt l=20n nfin=2
 
 * buffer both latch nodes alike, so that the hold latch loads them equally whatever its state
 Ny1n y1   x1   vss  vss nmos_lvt l=20n nfin=1

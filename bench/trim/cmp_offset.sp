@@ -1,9 +1,9 @@
 * ccomp: input offset after auto-zero and decision time, by bisection on the input difference
 .include header.spice
 .include trim_cells.spice
+.include vcm.spice
 
 * drive the strobe from a logic-like source: 10 ps edges behind 150 ohm, 1.5 ns of auto-zero before the first strobe, 1 ns high
-.param vcm=0.25
 Vdd  vdd 0 {vdd}
 Vck  cks 0 PULSE(0 {vdd} 1.5n 10p 10p 1n 4.5n)
 Rck  cks ck 150

@@ -244,7 +244,8 @@ class Schedule:
         c = [".control"]
         for kind, name, expr, t0, t1 in self.measures:
             if kind == "find":
-                c += [f"meas tran {name} find {expr} at={t0:.12g}", f'echo "{name} = $&{name}"']
+                c += [f"let y_{name} = {expr}", f"meas tran {name} find y_{name} at={t0:.12g}",
+                      f'echo "{name} = $&{name}"']
                 continue
             tail = t1 - 0.2 * (t1 - t0)
             c += [f"let x_{name} = {expr}",
@@ -395,3 +396,114 @@ def flip_code(rref):
     """The largest code whose R_REF is below REXT: the search's decisions flip between it and the next."""
     below = [c for c in sorted(rref) if rref[c] < REXT]
     return max(below) if below else None
+
+
+def bias_run(d, vdd, zt, window):
+    """VDRV and VDRV/2 after ztm falls, with the trim path reading VDRV/2 in phase 3."""
+    ns = 1e-9
+    s = logic_lines(vdd, zt=zt, ztm=1, sel=5, ph=3, code=1024)
+    s.at(20 * ns, ztm=0)
+    s.settle("bias_vdrv", "v(vdrv)", 20 * ns, 20 * ns + window)
+    s.settle("bias_half", "v(xt.xmux.vh)", 20 * ns, 20 * ns + window)
+    s.find("vdrv_final", "v(vdrv)", 20 * ns + window)
+    s.tstop = 20 * ns + window
+    s.tmax = 1 * ns
+    s.write(d)
+    got, text, cpu = run_deck(d, "bias_settle.sp", ["vdrv_final"])
+    tstop_check(got, "bias_settle.sp", s.tstop)
+    return {"cpu": cpu, "vdrv": got["vdrv_final"], "settle": settled(got, ["bias_vdrv", "bias_half"], "bias_settle.sp")}
+
+
+def level_lines(vdd, level, lt):
+    """Data and code lines of tx_drv for a static level, FFE off (main 64)."""
+    s = Schedule(vdd, ck=0)
+    s.initial.update(level_bits(level))
+    for name, width, value in (("pre", 3, 0), ("main", 7, 64), ("post", 5, 0), ("lt", 6, lt), ("zt", 5, 13)):
+        s.initial.update(s.bits(name, width, value))
+    return s
+
+
+def level_bits(level):
+    m, l = level >> 1, level & 1
+    out = {}
+    for tap in ("pre", "main", "post"):
+        out[f"m{tap}"], out[f"m{tap}b"] = m, 1 - m
+        out[f"l{tap}"], out[f"l{tap}b"] = l, 1 - l
+    return out
+
+
+def level_run(d, vdd, window):
+    """Pad voltages after lt steps from its 0 % code to code 0, then after a symbol change from an outer level to
+    an inner one, which steps VDRV's load."""
+    ns = 1e-9
+    s = level_lines(vdd, 3, NOMINAL_LT)
+    t1 = 10 * ns
+    s.at(t1, **s.bits("lt", 6, 0))
+    t2 = t1 + window
+    s.at(t2, **level_bits(1))
+    for pad in ("padp", "padn"):
+        s.settle(f"lt_{pad}", f"v({pad})", t1, t2 - 0.1 * ns)
+        s.settle(f"level_{pad}", f"v({pad})", t2, t2 + window)
+    s.find("vod_lt", "v(padp)-v(padn)", t2 - 0.1 * ns)
+    s.find("vod_level", "v(padp)-v(padn)", t2 + window)
+    s.tstop = t2 + window
+    s.tmax = 100e-12
+    s.write(d)
+    got, text, cpu = run_deck(d, "level_settle.sp", ["vod_lt", "vod_level"])
+    tstop_check(got, "level_settle.sp", s.tstop)
+    st = settled(got, ["lt_padp", "lt_padn", "level_padp", "level_padn"], "level_settle.sp")
+    return {"cpu": cpu, "vod_lt": got["vod_lt"], "vod_level": got["vod_level"],
+            "settle": {"lt": max(st["lt_padp"], st["lt_padn"]), "level": max(st["level_padp"], st["level_padn"])}}
+
+
+# ---- comparator and ldac ----
+
+def cmp_run(d, vcm=0.25):
+    with open(os.path.join(d, "vcm.spice"), "w") as f:
+        f.write(f"* written by bench/trim/trim.py\n.param vcm={vcm}\n")
+    got, text, cpu = run_deck(d, "cmp_offset.sp", ["cmp_offset_v", "cmp_decision_s"])
+    return {"cpu": cpu, "offset": got["cmp_offset_v"], "decision": got["cmp_decision_s"]}
+
+
+def ldac_run(d):
+    got, text, cpu = run_deck(d, "ldac_dc.sp", ["ldac_step_v", "ldac_offset_v", "ldac_top_v", "ldac_dnl_lsb",
+                                               "ldac_inl_lsb"])
+    got["cpu"] = cpu
+    return got
+
+
+def sens_run(d):
+    """Offset per mV of threshold on each device of one half, with auto-zero and without (raw)."""
+    write_sens_copy(d)
+    got, text, cpu = run_deck(d, "cmp_sens.sp", ["cmp_sigma_az_v", "cmp_sigma_raw_v"])
+    out = {}
+    for m in re.finditer(rf"^sens (\d+) ({NUM}) ({NUM})\s*$", text, flags=re.M):
+        out[SENS_DEVICES[int(m.group(1))]] = {"az": float(m.group(2)), "raw": float(m.group(3))}
+    if sorted(out) != sorted(SENS_DEVICES):
+        raise BenchError(f"cmp_sens.sp: sensitivities for {sorted(out)}, owed {sorted(SENS_DEVICES)}")
+    return {"cpu": cpu, "devices": out, "sigma_az": got["cmp_sigma_az_v"], "sigma_raw": got["cmp_sigma_raw_v"]}
+
+
+SENS_DEVICES = ("np1", "nl1", "nin1", "nx1n", "nx1p")
+
+
+def write_sens_copy(d):
+    """A test copy of ccomp whose studied devices take their gate through a source vdv<i> (0 V in place)."""
+    src = open(os.path.join(ROOT, "spice", "ccomp.sp")).read()
+    lines, fins = [], {}
+    for ln in src.splitlines():
+        m = re.match(r"^(N\w+)(\s+\S+\s+)(\S+)(\s+.*?)(nmos_lvt|pmos_lvt)(.*)$", ln)
+        if m and m.group(1).lower() in SENS_DEVICES:
+            i, gate = SENS_DEVICES.index(m.group(1).lower()), m.group(3)
+            nfin, nf = re.search(r"nfin=(\d+)", ln), re.search(r"\bnf=(\d+)", ln)
+            fins[i] = int(nfin.group(1)) * (int(nf.group(1)) if nf else 1)
+            lines.append(f"Vdv{i} {gate}_dv{i} {gate} dc 0 pulse(0 0 0 1p 1p 1 2)")
+            ln = f"{m.group(1)}{m.group(2)}{gate}_dv{i}{m.group(4)}{m.group(5)}{m.group(6)}"
+        lines.append(ln)
+    body = "\n".join(lines).replace(".subckt ccomp ", ".subckt ccomp_sens ").replace(".ends ccomp", ".ends ccomp_sens")
+    with open(os.path.join(d, "sens_copy.spice"), "w") as f:
+        f.write("* written by bench/trim/trim.py from spice/ccomp.sp: a test copy whose studied devices take their\n"
+                "* gate through a source; not a cell\n" + body + "\n")
+    with open(os.path.join(d, "fins.spice"), "w") as f:
+        f.write("* fins of the studied devices, written by bench/trim/trim.py\n.control\ncompose fins values "
+                + " ".join(str(fins[i]) for i in range(len(SENS_DEVICES))) + "\n.endc\n")
