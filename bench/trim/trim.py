@@ -20,6 +20,7 @@ EDGE = 10e-12
 TOL_V = 1e-4
 NOMINAL_LT = 44
 REXT = 1000.0
+GUARD_V = 0.15e-3
 
 # crossed corners: process, vdd, temperature, rfac, cfac
 CROSS = {
@@ -507,3 +508,161 @@ def write_sens_copy(d):
     with open(os.path.join(d, "fins.spice"), "w") as f:
         f.write("* fins of the studied devices, written by bench/trim/trim.py\n.control\ncompose fins values "
                 + " ".join(str(fins[i]) for i in range(len(SENS_DEVICES))) + "\n.endc\n")
+
+
+# ---- checks, corner runs and the command line ----
+
+class Checks:
+    """Functions that must hold fail the run; goals that the design misses print as listed misses."""
+
+    def __init__(self):
+        self.failed, self.missed, self.count = [], [], 0
+
+    def must(self, ok, what):
+        self.count += 1
+        say(f"{'ok  ' if ok else 'FAIL'} {what}")
+        if not ok:
+            self.failed.append(what)
+
+    def goal(self, ok, what):
+        self.count += 1
+        say(f"{'ok  ' if ok else 'listed miss:'} {what}")
+        if not ok:
+            self.missed.append(what)
+
+
+def param_of(header, name):
+    m = re.search(rf"^\.param\s+{name}\s*=\s*({NUM})", open(header).read(), flags=re.M)
+    if not m:
+        raise BenchError(f"{header}: no .param {name}")
+    return float(m.group(1))
+
+
+def corner_run(d, label, full, corner=None, cross=None):
+    """One corner: comparator, ldac and the ztrim path; with full, also the sensitivities and every settling
+    step. Returns the figures and the checks."""
+    notes = prepare(d, corner=corner, cross=cross)
+    for n in notes:
+        say(f"{label}: stand-in: {n}")
+    vdd = param_of(os.path.join(d, "header.spice"), "vdd")
+    ck, fig = Checks(), {"label": label, "notes": notes}
+
+    say(f"{label}: comparator offset and decision time")
+    for vcm in ((0.1, 0.25, 0.45) if full else (0.25,)):
+        r = cmp_run(d, vcm)
+        fig[f"cmp_offset_v@{vcm}"], fig[f"cmp_decision_s@{vcm}"] = r["offset"], r["decision"]
+        ck.goal(abs(r["offset"]) <= 0.5e-3, f"ccomp offset after auto-zero at {vcm} V: {r['offset'] * 1e3:.4f} mV "
+                "(goal 0.5 mV)")
+        ck.must(0 < r["decision"] < 1e-9, f"ccomp decision at {vcm} V: {r['decision'] * 1e12:.0f} ps (within the "
+                "strobe's 1 ns)")
+    if full:
+        say(f"{label}: comparator sensitivity to each device's threshold")
+        r = sens_run(d)
+        fig["sens"], fig["cmp_sigma_az_v"], fig["cmp_sigma_raw_v"] = r["devices"], r["sigma_az"], r["sigma_raw"]
+        ck.goal(3 * r["sigma_az"] <= 0.5e-3, f"ccomp 3-sigma offset after auto-zero: {3e3 * r['sigma_az']:.2f} mV "
+                f"(raw {3e3 * r['sigma_raw']:.1f} mV; goal 0.5 mV)")
+
+    say(f"{label}: ldac steps and range")
+    r = ldac_run(d)
+    fig.update({k: r[k] for k in ("ldac_step_v", "ldac_offset_v", "ldac_top_v", "ldac_dnl_lsb", "ldac_inl_lsb")})
+    ck.must(r["ldac_step_v"] <= 0.25e-3, f"ldac step {r['ldac_step_v'] * 1e3:.4f} mV (at most 0.25 mV)")
+    ck.must(r["ldac_top_v"] >= 0.45 and r["ldac_offset_v"] <= 0.1,
+            f"ldac range {r['ldac_offset_v'] * 1e3:.3f} mV to {r['ldac_top_v']:.4f} V (covers 0.1-0.45 V)")
+    ck.must(r["ldac_dnl_lsb"] < 0.5, f"ldac largest carry error {r['ldac_dnl_lsb']:.3f} LSB (monotonic, under 0.5)")
+
+    say(f"{label}: R_REF around REXT")
+    rref, itrim, cpu = flip_search(d, vdd)
+    c = flip_code(rref)
+    ck.must(c is not None and 0 < c < 30, f"R_REF crosses REXT inside the trim range (between codes {c} and "
+            f"{None if c is None else c + 1})")
+    if c is None or not 0 < c < 30:
+        return fig, ck
+    fig["flip_code"], fig["rref_flip_ohm"], fig["rref_next_ohm"] = c, rref[c], rref[c + 1]
+    codes = [c - 1, c, c + 1, c + 2]
+    say(f"{label}: ztrim decisions at codes {codes} on transistors")
+    z = ztrim_run(d, vdd, rref, codes)
+    for b in z["blocks"]:
+        what = (f"ztrim code {b['code']}: comparator {b['got']}, REXT {'above' if b['expect'] else 'below'} "
+                f"R_REF ({b['vrext'] * 1e3:.3f} against {b['vrref'] * 1e3:.3f} mV)")
+        # judge a decision only outside a guard band of a tenth of a code; inside it either answer is a
+        # correct trim, and the decision is printed as the path's own error
+        if abs(b["vrext"] - b["vrref"]) > GUARD_V:
+            ck.must(b["got"] == b["expect"], what)
+        else:
+            say(f"info {what}, inside the {GUARD_V * 1e3:.2f} mV guard band")
+            fig.setdefault("guard_band", []).append([b["code"], b["vrext"] - b["vrref"], b["got"]])
+        ped = b["vhold"] - b["vrref"]
+        fig.setdefault("pedestal_v", []).append(ped)
+        ck.goal(abs(ped) <= 0.3e-3, f"sample error at code {b['code']}: {ped * 1e3:.3f} mV (goal 0.3 mV, a fifth "
+                "of a code)")
+    fig["itrim_a"] = z["blocks"][0]["itrim"]
+    ck.goal(90e-6 <= fig["itrim_a"] <= 110e-6, f"trim current {fig['itrim_a'] * 1e6:.2f} uA (100 uA +-10 %)")
+    ck.must(z["dec_top"] < vdd / 2 and z["dec_bottom"] > vdd / 2,
+            f"phase 3: VDRV/2 ({z['vhalf']:.4f} V) reads below ldac's top code and above code 0")
+    fig["vhalf_v"] = z["vhalf"]
+    fig["settle"] = {"zt": max(v for k, v in z["settle"].items() if k.startswith("zt")),
+                     "sample": max(v for k, v in z["settle"].items() if k.startswith(("sample", "select"))),
+                     "ldac": max(z["settle"]["ldac_fs"], z["settle"]["ldac_msb"])}
+    if full:
+        say(f"{label}: cgm loop and VDRV after ztm falls")
+        b = bias_run(d, vdd, c, 1e-6)
+        fig["settle"]["bias"], fig["vdrv_v"] = max(b["settle"].values()), b["vdrv"]
+        say(f"{label}: pad levels after an lt change and a symbol change")
+        lv = level_run(d, vdd, 100e-9)
+        fig["settle"]["lt"], fig["settle"]["level"] = lv["settle"]["lt"], lv["settle"]["level"]
+    for k, v in fig["settle"].items():
+        say(f"{label}: settle_{k} = {v * 1e9:.2f} ns")
+    return fig, ck
+
+
+def report(label, fig, ck, cpu):
+    for k in sorted(fig):
+        if k in ("sens", "notes", "settle", "label", "pedestal_v", "guard_band"):
+            continue
+        print(f"{label}.{k.replace('@', '_at_')} = {fig[k]}")
+    for k, v in fig.get("settle", {}).items():
+        print(f"{label}.settle_{k}_s = {v:.4g}")
+    for dev, s in fig.get("sens", {}).items():
+        print(f"{label}.sens_{dev} = {s['raw']:.4f} raw, {s['az']:.4f} after auto-zero (V/V)")
+    print(f"{label}.checks = {ck.count}")
+    print(f"{label}.failures = {len(ck.failed)}")
+    print(f"{label}.listed_misses = {len(ck.missed)}")
+    print(f"{label}.cpu_s = {cpu:.1f}")
+
+
+def main():
+    ap = argparse.ArgumentParser(description="Trim path benches (ccomp, cmux, ldac, tx_trim).")
+    ap.add_argument("mode", choices=("test", "corner", "cross"))
+    ap.add_argument("--dir", required=True)
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--cross", choices=sorted(CROSS))
+    a = ap.parse_args()
+    d = os.path.abspath(a.dir)
+    t0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    try:
+        if a.mode == "test":
+            fig, ck = corner_run(d, "tt", False, corner="tt")
+            label = "tt"
+        elif a.mode == "corner":
+            fig, ck = corner_run(d, a.corner, True, corner=a.corner)
+            label = a.corner
+        else:
+            if not a.cross:
+                raise BenchError("cross needs --cross NAME")
+            fig, ck = corner_run(d, a.cross, False, cross=a.cross)
+            label = a.cross
+    except BenchError as e:
+        say(f"FAIL {e}")
+        sys.exit(1)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - t0
+    report(label, fig, ck, cpu)
+    with open(os.path.join(d, "figures.json"), "w") as f:
+        import json
+        json.dump(fig, f, indent=1)
+    for m in ck.missed:
+        say(f"listed miss: {m}")
+    sys.exit(1 if ck.failed else 0)
+
+
+if __name__ == "__main__":
+    main()
