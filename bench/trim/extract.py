@@ -44,7 +44,7 @@ def extract(d, corner):
 
     # bias after ztm falls
     trim.say("extract: cgm loop and VDRV after ztm falls")
-    out["settle_bias_s"] = max(trim.bias_run(d, vdd, NOMINAL_ZT, 300e-9)["settle"].values())
+    out["settle_bias_s"] = max(trim.bias_run(d, vdd, NOMINAL_ZT, 10e-6)["settle"].values())
 
     # pad levels after an lt change and a symbol change
     trim.say("extract: pad levels")

@@ -158,7 +158,7 @@ def prepare(d, corner=None, cross=None):
         cells = "\n".join(parts)
     with open(os.path.join(d, "trim_cells.spice"), "w") as f:
         f.write("* cells of the trim benches, written by bench/trim/trim.py\n" + cells + "\n")
-        for lv in ("tx_trim", "tx_cal", "tx_drv"):
+        for lv in ("tx_trim", "tx_drv"):
             f.write(open(os.path.join(ROOT, "spice", lv + ".sp")).read() + "\n")
     text, notes = standins(cells)
     with open(os.path.join(d, "standins.spice"), "w") as f:
@@ -408,7 +408,7 @@ def bias_run(d, vdd, zt, window):
     s.settle("bias_half", "v(xt.xmux.vh)", 20 * ns, 20 * ns + window)
     s.find("vdrv_final", "v(vdrv)", 20 * ns + window)
     s.tstop = 20 * ns + window
-    s.tmax = 1 * ns
+    s.tmax = 2 * ns
     s.write(d)
     got, text, cpu = run_deck(d, "bias_settle.sp", ["vdrv_final"])
     tstop_check(got, "bias_settle.sp", s.tstop)
@@ -417,7 +417,7 @@ def bias_run(d, vdd, zt, window):
 
 def level_lines(vdd, level, lt):
     """Data and code lines of tx_drv for a static level, FFE off (main 64)."""
-    s = Schedule(vdd, ck=0)
+    s = Schedule(vdd, ck=0, ztm=0)
     s.initial.update(level_bits(level))
     for name, width, value in (("pre", 3, 0), ("main", 7, 64), ("post", 5, 0), ("lt", 6, lt), ("zt", 5, 13)):
         s.initial.update(s.bits(name, width, value))
@@ -605,7 +605,7 @@ def corner_run(d, label, full, corner=None, cross=None):
                      "ldac": max(z["settle"]["ldac_fs"], z["settle"]["ldac_msb"])}
     if full:
         say(f"{label}: cgm loop and VDRV after ztm falls")
-        b = bias_run(d, vdd, c, 1e-6)
+        b = bias_run(d, vdd, c, 10e-6)
         fig["settle"]["bias"], fig["vdrv_v"] = max(b["settle"].values()), b["vdrv"]
         say(f"{label}: pad levels after an lt change and a symbol change")
         lv = level_run(d, vdd, 100e-9)
