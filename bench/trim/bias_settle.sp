@@ -1,7 +1,7 @@
 * cgm loop, VDRV and VDRV/2 after ztm falls, at the trimmed R_REF code
 .include header.spice
 .include trim_cells.spice
-.include standins.spice
+.include wrappers.spice
 .include sched.spice
 .include pad.sp
 .include trim_sys.inc

@@ -17,11 +17,9 @@ def extract(d, corner):
     """Run the smallest decks that give every key; returns the keys and the CPU time."""
     t0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     if os.environ.get("SIGNOFF_DIR") and corner is None:
-        notes = trim.prepare(d)
+        trim.prepare(d)
     else:
-        notes = trim.prepare(d, corner=corner)
-    for n in notes:
-        trim.say(f"extract: stand-in: {n}")
+        trim.prepare(d, corner=corner)
     vdd = trim.param_of(os.path.join(d, "header.spice"), "vdd")
     out = {}
 

@@ -1,7 +1,7 @@
-* pad levels after an lt code change and after a static symbol change, tx_drv on tx_cal
+* pad levels after an lt code change and after a static symbol change, tx_drv on cgm and vreg
 .include header.spice
 .include trim_cells.spice
-.include standins.spice
+.include wrappers.spice
 .include sched.spice
 .include pad.sp
 

@@ -1,7 +1,7 @@
 * R_REF at chosen zt codes in place, read with the trim current alone (ztm high)
 .include header.spice
 .include trim_cells.spice
-.include standins.spice
+.include wrappers.spice
 .include sched.spice
 .include pad.sp
 .include trim_sys.inc

@@ -85,61 +85,33 @@ def ports(block):
     return " ".join(head).split()[2:]
 
 
-def standins(netlist_text):
-    """pbias_trim and cgm_trim: the cells themselves once they carry itrim and ztm, else bench stand-ins."""
-    out, notes = [], []
-    pb = subckt(netlist_text, "pbias")
-    want = "vdd vss iref lt0 lt1 lt2 lt3 lt4 lt5 bpm bnm bpl bnl vcp icgm itrim".split()
-    if "itrim" in ports(pb):
-        out.append(".subckt pbias_trim " + " ".join(want) + "\nX1 " + " ".join(ports(pb)) + " pbias\n.ends\n")
-    else:
-        m = re.search(r"^(N\w+)\s+icgm\s+(\S+)\s+vdd\s+vdd\s+(pmos_lvt.*)$", pb, flags=re.M)
-        if not m:
-            raise BenchError("pbias: no PMOS output device on icgm to copy for the itrim stand-in")
-        body = re.sub(r"^\.subckt\s+pbias\s+(.*?)icgm", ".subckt pbias_trim \\1icgm itrim", pb, count=1,
-                      flags=re.M | re.S)
-        body = re.sub(r"^\.ends.*$", f"Nitrim itrim {m.group(2)} vdd vdd {m.group(3)}\n"
-                      "Cw_itrim itrim vss {0.15f*cfac*wfac}\n.ends pbias_trim", body, flags=re.M)
-        out.append("* bench stand-in for pbias's itrim output: a copy of the icgm output device\n" + body)
-        notes.append("pbias has no itrim yet: a bench copy adds it as a copy of icgm's output device")
-    cg = subckt(netlist_text, "cgm")
-    want = "vdd vss iref zt0 zt1 zt2 zt3 zt4 rref vfb vgn vgp ztm".split()
-    if "ztm" in ports(cg):
-        out.append(".subckt cgm_trim " + " ".join(want) + "\nX1 " + " ".join(ports(cg)) + " cgm\n.ends\n")
-    else:
-        m = re.search(r"^(R\w+)\s+(\S+)\s+rref\s+(.*)$", cg, flags=re.M)
-        if not m:
-            raise BenchError("cgm: no resistor from the KX replica into rref for the ztm stand-in")
-        body = cg.replace(m.group(0), f"{m.group(1)} {m.group(2)} kx {m.group(3)}")
-        body = re.sub(r"^\.subckt\s+cgm\s+(.*?vgp)", ".subckt cgm_trim \\1 ztm", body, count=1,
-                      flags=re.M | re.S)
-        body = re.sub(r"^\.ends.*$", "\n".join([
-            "* ztm stand-in: the KX current goes to R_REF, or with ztm high to a 1 kohm dummy",
-            "Nzmn ztmb ztm vss vss nmos_lvt l=20n nfin=1",
-            "Nzmp ztmb ztm vdd vdd pmos_lvt l=20n nfin=1",
-            "Nzr  kx ztmb rref vss nmos_lvt l=20n nfin=4 nf=128",
-            "Nzd  kx ztm  kd   vss nmos_lvt l=20n nfin=4 nf=128",
-            "Rzd  kd vss {1k*rfac}",
-            "Cw_kx kx vss {0.15f*cfac*wfac}",
-            "Cw_kd kd vss {0.15f*cfac*wfac}",
-            "Cw_ztmb ztmb vss {0.15f*cfac*wfac}",
-            ".ends cgm_trim"]), body, flags=re.M)
-        out.append("* bench stand-in for cgm's ztm input: the KX current switched between R_REF and a dummy\n"
-                   + body)
-        notes.append("cgm has no ztm yet: a bench copy switches the KX current between R_REF and a 1 kohm dummy")
-    return "\n".join(out), notes
+def wrappers(netlist_text):
+    """pbias_trim and cgm_trim: pbias and cgm wired by pin name, so that the benches keep one port order."""
+    out = []
+    for cell, wrap, pin, want in (
+            ("pbias", "pbias_trim", "itrim", "vdd vss iref lt0 lt1 lt2 lt3 lt4 lt5 bpm bnm bpl bnl vcp icgm itrim"),
+            ("cgm", "cgm_trim", "ztm", "vdd vss iref zt0 zt1 zt2 zt3 zt4 rref vfb vgn vgp ztm")):
+        have = ports(subckt(netlist_text, cell))
+        if pin not in have:
+            raise BenchError(f"{cell} has no {pin} pin")
+        missing = [p for p in want.split() if p not in have]
+        if missing:
+            raise BenchError(f"{cell} lacks the pins {' '.join(missing)}")
+        out.append(f".subckt {wrap} {want}\nX1 {' '.join(have)} {cell}\n.ends {wrap}\n")
+    return "\n".join(out)
 
 
 def prepare(d, corner=None, cross=None):
-    """Header, cells and stand-ins in run folder d; under signoff the corner's own header and netlist."""
+    """Header, cells and pin-name wrappers in run folder d; under signoff the corner's own header and netlist."""
     os.makedirs(d, exist_ok=True)
     spiceinit(d)
     if os.environ.get("SIGNOFF_DIR") and corner is None and cross is None:
         header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
         if not header or not netlist or not os.path.isfile(header) or not os.path.isfile(netlist):
             raise BenchError("under signoff, $SIGNOFF_HEADER and $SIGNOFF_NETLIST must name files")
-        shutil.copy(header, os.path.join(d, "header.spice")) if os.path.abspath(header) != \
-            os.path.join(d, "header.spice") else None
+        dst = os.path.join(d, "header.spice")
+        if os.path.abspath(header) != dst:
+            shutil.copy(header, dst)
         text = open(netlist).read()
         for c in CELLS:
             subckt(text, c)
@@ -160,14 +132,12 @@ def prepare(d, corner=None, cross=None):
         f.write("* cells of the trim benches, written by bench/trim/trim.py\n" + cells + "\n")
         for lv in ("tx_trim", "tx_drv"):
             f.write(open(os.path.join(ROOT, "spice", lv + ".sp")).read() + "\n")
-    text, notes = standins(cells)
-    with open(os.path.join(d, "standins.spice"), "w") as f:
-        f.write("* written by bench/trim/trim.py\n" + text)
+    with open(os.path.join(d, "wrappers.spice"), "w") as f:
+        f.write("* written by bench/trim/trim.py\n" + wrappers(cells))
     for name in os.listdir(HERE):
         if name.endswith((".sp", ".inc")):
             shutil.copy(os.path.join(HERE, name), d)
     shutil.copy(os.path.join(ROOT, "bench", "pad.sp"), d)
-    return notes
 
 
 # ---- running decks ----
@@ -541,11 +511,9 @@ def param_of(header, name):
 def corner_run(d, label, full, corner=None, cross=None):
     """One corner: comparator, ldac and the ztrim path; with full, also the sensitivities and every settling
     step. Returns the figures and the checks."""
-    notes = prepare(d, corner=corner, cross=cross)
-    for n in notes:
-        say(f"{label}: stand-in: {n}")
+    prepare(d, corner=corner, cross=cross)
     vdd = param_of(os.path.join(d, "header.spice"), "vdd")
-    ck, fig = Checks(), {"label": label, "notes": notes}
+    ck, fig = Checks(), {"label": label}
 
     say(f"{label}: comparator offset and decision time")
     for vcm in ((0.1, 0.25, 0.45) if full else (0.25,)):
@@ -617,7 +585,7 @@ def corner_run(d, label, full, corner=None, cross=None):
 
 def report(label, fig, ck, cpu):
     for k in sorted(fig):
-        if k in ("sens", "notes", "settle", "label", "pedestal_v", "guard_band"):
+        if k in ("sens", "settle", "label", "pedestal_v", "guard_band"):
             continue
         print(f"{label}.{k.replace('@', '_at_')} = {fig[k]}")
     for k, v in fig.get("settle", {}).items():

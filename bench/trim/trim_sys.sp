@@ -2,7 +2,7 @@
 * R_REF, the sample and ldac, and the trim current
 .include header.spice
 .include trim_cells.spice
-.include standins.spice
+.include wrappers.spice
 .include sched.spice
 .include pad.sp
 .include trim_sys.inc

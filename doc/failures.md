@@ -347,3 +347,60 @@ Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, 
   13.0 returns 1 for `$isunknown` of a concatenation of known variables (`$isunknown({a, b})` with a = 3,
   b = 0 gives 1; a single operand gives 0). Fix: test the XOR reduction against x, `(^{...}) !== 1'bx`;
   checked by a copy of ser32 without the reset of its output flops, which the bench then flags.
+
+## Trim path (ccomp, cmux, ldac, tx_trim): design failures
+
+Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-trim, sweep-trim).
+
+### 1. The comparator kept 1.4 mV of offset after auto-zero
+- Seen: the flip point sat 1.38 mV from zero at tt with no mismatch at all.
+- Cause: only the plus plate was switched at the strobe. Its switch charge reached the plus gate, and the
+  preamplifier's high-impedance outputs still carried it when the latch fired.
+- Fix: the minus plate is switched from inn to inn by an identical pair of gates, so both plates take the
+  same charge. The offset fell to 0.6 mV (then item 2).
+
+### 2. The comparator's offset depended on its previous decision
+- Seen: 0.6 mV of offset that moved with the order of the bisection's decisions.
+- Cause: the NAND hold latch loaded the two StrongARM nodes differently, depending on its own state.
+- Fix: both nodes are buffered by equal inverters before a NOR latch. Offset 2 uV at every corner.
+
+### 3. ldac missed its carries by one to two LSB
+- Seen: the step at the major carries fell from 1 LSB at bit 0 to below zero at bit 10.
+- Cause: every leg's switch resistance added to its 2R, so the ladder's 2:1 ratio was off at every node.
+- Fix: PMOS and NMOS switches matched in resistance (88 : 64 fins, 82 ohm at tt), each leg resistor 82 ohm
+  short of 2R, and R raised to 100 kohm. Largest carry error 0.12 LSB (ss_cold).
+
+### 4. Transients stopped with "timestep too small" whenever cmux switched
+- Seen: the ztrim deck stopped at the first select or phase change, whatever the integration method or
+  the solver.
+- Cause: the kit's BSIM-CMG loses Newton on steps of 10-50 ps while a gate switches. A slow RC delay that
+  the select lines had, crossing an inverter's threshold with no breakpoint, made it worse.
+- Fix: the select delay is taken out of cmux (the logic keeps ph out of 1 for a cycle before sel changes),
+  and the benches put a PWL corner every 4 ps for 0.2 ns after each logic edge and 0.8 ns after each strobe,
+  with Gear integration. Quiet stretches still run at 0.1-2 ns steps.
+
+### 5. The sample settled in 77 ns and was 2.9 mV off at the compare
+- Seen: inn still moved at the end of an 80 ns sample, 2.9 mV above V(rref).
+- Cause: 2 pF behind three switches of 2-4 fins (about 8 kohm with R_REF), and the capacitor's own charge
+  dumped into R_REF at the start of the sample.
+- Fix: 1 pF, 4-fin select and sample switches and an 8-fin hold switch. The sample settles in 38-55 ns from
+  0.27 V away, and the sample error is −60 to −80 uV.
+
+### 6. A dummy switch on the sample node stopped the transient
+- Seen: "timestep too small" at the first phase change with a half-size dummy (drain and source on inn).
+- Cause: a device with its drain tied to its source is not handled by the kit's model in transient.
+- Fix: the dummy is left out; without it the sample error is still below a tenth of a code.
+
+### 7. Mismatch leaves 2.3-2.5 mV (3 sigma) after auto-zero (listed miss)
+- Seen: cmp_sens.sp gives 39-40 mV of raw 3-sigma offset and 2.3-2.5 mV after auto-zero, against 0.5 mV.
+- Cause: one preamplifier stage has an effective gain near 14 when the latch fires, so the latch's own
+  offset and the preamplifier's residue remain. A larger latch (64-fin inputs) took it from 3.2 mV.
+- Fix: open. A second auto-zeroed gain stage is the way to reach 0.5 mV; the logic bench's ±15 mV case
+  covers the present figure.
+
+### 8. At tt, code 13 was judged below REXT by 35 uV
+- Seen: REXT's voltage stood 35 uV above R_REF's at code 13, and the comparator answered 0.
+- Cause: the path's own error (the sample error and the input switch's kick on the REXT pin, together
+  about 0.1 mV) is larger than that margin.
+- Fix: none in the cells; the benches judge a decision only outside a guard band of 0.15 mV (a tenth of a
+  code), where either answer is a correct trim.

@@ -1,0 +1,146 @@
+# Trim path: ccomp, cmux, ldac (tx_trim)
+
+The trim path lets the logic compare two analog voltages with one clocked comparator. You use it for the
+impedance trim (ZTRIM), for the VDRV check (BIAS_WAIT) and for the level reads of LTRIM. The logic drives
+the select lines `sel`, the phase lines `ph`, the strobe `ck` and the 11-bit ldac code, and reads one bit
+back on `out`. The level `tx_trim` (spice/tx_trim.sp) wires three leaf cells: cmux steers the trim current
+and selects and samples the input, ccomp compares, and ldac makes the reference for level reads. All
+figures below are schematic figures from ngspice on the kit's models.
+
+## Ports
+
+tx_trim, in order:
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 0.7 V ±5 % |
+| itrim | in (current) | the trim current, pbias's copy of IREF (100 uA), sourced into this pin |
+| rref | analog | the top of R_REF in cgm; with cgm's ztm high it carries only what flows in here |
+| rext | analog | the REXT pin; REXT (1.000 kΩ) is a bench resistor behind it |
+| padp, padn | analog in | the driver's pads |
+| vdrv | analog in | VDRV; a divider in cmux makes VDRV/2 |
+| sel0, sel1, sel2 | logic in | cal_sel: 0 none, 1 R_REF, 2 REXT, 3 padp, 4 padn, 5 VDRV/2 |
+| ph0, ph1 | logic in | cal_ph: 0 idle, 1 sample, 2 compare with the sample, 3 compare with ldac |
+| ck | logic in | comparator strobe (high for one CK1 cycle) |
+| code0 .. code10 | logic in | ldac code, bit 0 the LSB |
+| out | logic out | 1 when the selected voltage is above the reference |
+
+The leaf cells:
+
+| Cell | Ports, in order |
+|---|---|
+| ccomp | `vdd vss ck inp inn out` |
+| cmux | `vdd vss sel0 sel1 sel2 ph0 ph1 itrim rref rext padp padn vdrv vdac inp inn` |
+| ldac | `vdd vss vtop code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 out` |
+
+cmux has one pin beyond the plan's list: `vdac`, the ldac output, which it connects to the comparator's
+reference input in phase 3.
+
+## Select and phase
+
+cmux decodes `sel` and steers the one trim current. With sel 1 it flows into rref, with sel 2 into the REXT
+pin, and otherwise into a 1 kΩ dummy, so the pbias copy stays in saturation between trims. The selected
+voltage is connected to the comparator's plus input (inp) through a transmission gate. The sense taps on
+rref and rext are apart from the current switches, so no switch drop enters a read.
+
+| ph | inn (the comparator's reference input) |
+|---|---|
+| 0 | held on the 1 pF sample capacitor |
+| 1 | sampling: connected to inp and to the 1 pF capacitor |
+| 2 | held on the 1 pF capacitor |
+| 3 | ldac's output; the capacitor is taken off, so ldac drives only the comparator |
+
+## ZTRIM
+
+One comparison of ZTRIM runs as follows, with cgm's ztm high so that R_REF carries only the trim current:
+
+1. Set zt and sel 1 (trim current into R_REF), ph 0. Wait settle_zt.
+2. Set ph 1. inn samples V(rref). Wait settle_sample.
+3. Set ph 2, then sel 2 one CK1 cycle later. The same current now flows through REXT. Wait settle_sample.
+4. Strobe ck for one cycle. out = 1 means V(rext) > V(rref), that is REXT > R_REF, so the code must rise.
+
+The same current flows through both resistors, so a mismatch between current copies does not enter the
+code. The comparator removes its own offset on every strobe (next section), so its offset does not enter
+either. What remains is the sample error (the switch charge left on the capacitor, about −60 uV, a
+twentieth of a code) and the kick of the comparator's input switch on the REXT pin.
+
+Note that sel must not change in the cycle in which ph leaves 1. The sample switch opens on the phase
+decode, and a source change in the same cycle reaches inn before the switch has opened.
+
+## The comparator
+
+ccomp auto-zeroes itself while ck is low. Its PMOS preamplifier is then closed on itself, side by side, and
+its offset is stored on two 20 fF input capacitors. When ck rises, the feedback opens, the plus plate moves
+from inn to inp, and an RC delay fires a StrongARM latch about 0.3 ns later. A NOR latch holds the decision
+until the next strobe. The input capacitors also set the preamplifier's gates at its own level, so any
+input common mode from 0.1 to 0.45 V is accepted. ck must be low for at least 1.5 ns before each strobe
+(the auto-zero time that the benches use).
+
+The offset left after auto-zero is a few microvolts at every corner. Mismatch is not simulated at the
+corners, so its effect is computed from each device's sensitivity (bench/trim/cmp_sens.sp, 10 mV on one
+device at a time, held through auto-zero or stepped in at the strobe) and a threshold sigma of
+30 mV/√fins. The table gives the raw and the auto-zeroed 3-sigma offset.
+
+## ldac
+
+ldac is an 11-bit voltage-mode R-2R ladder (R = 100 kΩ) whose legs are switched between vtop and vss by
+inverters with matched on-resistance (PMOS 88 : NMOS 64 fins). Each leg resistor gives up that
+on-resistance (82 Ω), so that the legs stay at twice the series resistors. A load of 2.2895 R scales the
+full scale to 0.696 vtop. In tx_trim, vtop is tied to vdd, so the step is 0.226 mV at 0.665 V, 0.238 mV at
+0.7 V and 0.2498 mV at 0.735 V, and the top code reaches 0.462 V at the lowest supply. The codes are static
+lines from the logic's registers, so ldac draws only its ladder current (about 3 uA) and takes no clock.
+
+The absolute reference for level reads is V(rext) with the trim current, IREF through REXT (about 0.106 V
+at tt). To read VDRV/2 against it, read V(rext) with ldac first (sel 2, ph 3) and scale the VDRV/2 code by
+that read. ldac's own full scale follows vdd, and the trim current follows the pbias copy (table).
+
+## Settling
+
+Each time is from the logic's edge to the last moment at which the settled node is more than 0.1 mV from
+its final value. The steps are the worst that the benches apply:
+
+| Key | Step | Node |
+|---|---|---|
+| settle_zt_s | zt changes on all five bits, sel 2 to 1 at the same edge | rref |
+| settle_sample_s | ph 1 with inn starting 0.27 V away; sel 1 to 2 | inn; inp |
+| settle_ldac_s | code 0 to 2047, and 1023 to 1024 | inn in phase 3 |
+| settle_bias_s | ztm falls at the trimmed code | VDRV and VDRV/2 |
+| settle_lt_s | lt from 44 to 0 on a static level 3 | each pad |
+| settle_level_s | static level 3 to level 1 (outer to inner, a load step on VDRV) | each pad |
+
+The driver has no coarse VDRV segment code, so there is no settling time for one.
+
+SWEEP_TABLE
+
+Run: `make sweep-trim` (bench/trim/trim.py corner, every corner), table by bench/trim/table.py.
+
+## What the logic must wait
+
+Round each time up to whole CK1 cycles and add one cycle for the edge. The counts below cover the slowest
+corner of the table:
+
+WAIT_TABLE
+
+The decision is valid 0.4 to 0.6 ns after the strobe rises, so the logic reads out at the first CK1 edge
+after the strobe falls.
+
+## Crossed corners
+
+Each crossed corner was run once with `make sweep-cross-trim` (bench/trim/trim.py cross): the comparator
+offset and decision, ldac, and the ZTRIM decisions on transistors at four codes around REXT.
+
+CROSS_TABLE
+
+## Benches
+
+| Command | What it runs | CPU time |
+|---|---|---|
+| `make test-trim` | tt: comparator, ldac, ZTRIM decisions at four codes, phase 3 | TEST_CPU |
+| `make sweep-trim` | every corner: the test, plus sensitivities, bias and level settling | SWEEP_CPU a corner |
+| `make sweep-cross-trim` | the four crossed corners, as the test | CROSS_CPU a corner |
+| `python3 bench/trim/extract.py --dir D` | the model's keys into D/trim.params | EXTRACT_CPU a corner |
+
+extract.py reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST when $SIGNOFF_DIR is set; otherwise you give it
+`--corner C` and it writes its own header. A decision that a test must get right fails the run; a goal
+that the design misses prints as a listed miss. Decisions whose two voltages lie within 0.15 mV (a tenth of
+a code) of each other are printed, not judged, because either answer is a correct trim.
