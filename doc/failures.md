@@ -154,8 +154,9 @@ the runs named are the block's own benches (see each block's note in doc/).
 - Cause: at |vgs| ≈ 0.25-0.28 V, below the zero-temperature-coefficient point, the hot device is stronger (Vth
   falls faster than mobility): hot needs 55-60 mV less VDRV than cold for the same gm. No n:p ratio changes
   this (4:5, 1:1 and 1:2 all gave 60 mV). The window is 50 mV once ≤ 0.57 V holds at ss_cold.
-- Fix: none inside the window; ss_cold kept at 0.561 V (≤ 0.57 V) and the swing at ss_hot checked at its
-  VDRV instead (0.33 Vppd, RLM 0.84 untrimmed: item 5).
+- Fix: the inverter was cut to 408 + 510 fins, which moves both corners up by about 20 mV: 0.538 V at ss_hot
+  and 0.580 V at ss_cold for 50 ohm at zero current (bench/drv/vdrv.sp). After trim by cgm and vreg, ss_hot
+  sits at 0.518 V, because cgm's lock gives the afb about 45 ohm there; that part is cgm's constant-Gm line.
 
 ### 3. DR-7: the tap sinks and sources lost 15-20 % at the outer levels
 - Seen: first ptap (plain PMOS sources, NMOS sinks in every tap): tap currents at the outer level 13-20 %
@@ -202,7 +203,41 @@ the runs named are the block's own benches (see each block's note in doc/).
   current (strongest cold). A replica at zero input current sees neither.
 - Fix: open. Tried at all four corners (bench/drv/run.py decks): degeneration 12 and 16 ohm, TG sizes
   x1/2 to x2, vgn from VDRV − 0.05 V to VDRV + 0.10 V, unit current x1.5; none brought every corner inside
-  ±12 % (best spreads: 12 ohm 1.21/1.22/1.43/1.86, max/min at tt/ss_hot/ss_cold/ff_cold).
+  ±12 % (best spreads: 12 ohm 1.21/1.22/1.43/1.86, max/min at tt/ss_hot/ss_cold/ff_cold). With the
+  redesigned taps the levels read 69.6-73.3 ohm after trim at ss_hot and 48.7-60.9 ohm at tt
+  (doc/attempts/zout_high.1.md to 3).
+
+### 8. The drvin budget does not close at ss_hot
+- Seen: after the ptap redesign (cascoded sources and sinks at low density), drvin still spans 0.09 to
+  0.41 V at ss_hot for 0.36 Vppd, and the sinks and the afb input current stay 24-27 % off their held values
+  (bench/drv/taps.sp). ss_cold spans 0.12 to 0.43 V with 7-15 %.
+- Cause: a cascoded NMOS sink needs about six thermal voltages (0.2 V at 105 °C), the cascoded PMOS source and
+  its switch about 0.23 V, and drvin must move ±0.14 V for 0.42 Vppd. That adds to 0.70 V against 0.665 V.
+  The class-AB inverter's large-signal transconductance at the outer level is also below its small-signal gm.
+- Fix: open. The span shrinks only if the inverter supplies less of the load current (a copy of the tap
+  current at the pad) or the driver supply rises; both are listed in doc/drv.md.
+
+### 9. A trim deck started from the lock point failed quietly at ss_cold
+- Seen: with ztm high (cgm's loop off) the first operating points at ss_cold returned NaN, the binary search
+  picked code 31 and every level read 0 V, with no failed point counted.
+- Cause: the bench's .nodeset near lock is a poor start for a cgm whose sources are held off, and a NaN
+  passes a length check.
+- Fix: ztrim runs in its own deck (bench/drv/ztrim.sp, pbias and cgm only, no .nodeset) and writes the code
+  for the closed-loop decks; run.py refuses any figure that is not a number.
+
+### 10. The DFC devices give singular-matrix warnings in DC sweeps
+- Seen: "singular matrix: check node ...ndfn5#di" during the Zout sweeps of trim.sp, which still converge.
+- Cause: a DFC device has its drain and source on the same net, so its internal drain node hangs between
+  two equal potentials through the channel.
+- Fix: open; the figures are unaffected. A DFC drawn as a gate capacitor to the output would remove it.
+
+### 11. ztrim ended on code 31 at ff and 105 °C
+- Seen: at the crossing ff, 0.665 V, 105 °C, rfac 0.8, ztrim.sp read R_REF at code 31 as 999 ohm and stopped
+  on the end code, where about 1048 ohm was due; ss_cold (rfac 0.8) stopped on code 30 at 1000 ohm.
+- Cause: the open ztm switch (1024 fins, vgs = 0, 0.1 V across it) leaked about 5 uA of the 100 uA trim
+  current out of rref into the dumped KX branch.
+- Fix: the switch is split in two and its middle is pulled to vdd while open, so the half next to rref sees
+  a negative vgs.
 
 ## tx_cal (cgm, vreg): design failures
 
@@ -312,6 +347,63 @@ Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, 
   13.0 returns 1 for `$isunknown` of a concatenation of known variables (`$isunknown({a, b})` with a = 3,
   b = 0 gives 1; a single operand gives 0). Fix: test the XOR reduction against x, `(^{...}) !== 1'bx`;
   checked by a copy of ser32 without the reset of its output flops, which the bench then flags.
+
+## Trim path (ccomp, cmux, ldac, tx_trim): design failures
+
+Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-trim, sweep-trim).
+
+### 1. The comparator kept 1.4 mV of offset after auto-zero
+- Seen: the flip point sat 1.38 mV from zero at tt with no mismatch at all.
+- Cause: only the plus plate was switched at the strobe. Its switch charge reached the plus gate, and the
+  preamplifier's high-impedance outputs still carried it when the latch fired.
+- Fix: the minus plate is switched from inn to inn by an identical pair of gates, so both plates take the
+  same charge. The offset fell to 0.6 mV (then item 2).
+
+### 2. The comparator's offset depended on its previous decision
+- Seen: 0.6 mV of offset that moved with the order of the bisection's decisions.
+- Cause: the NAND hold latch loaded the two StrongARM nodes differently, depending on its own state.
+- Fix: both nodes are buffered by equal inverters before a NOR latch. Offset 2 uV at every corner.
+
+### 3. ldac missed its carries by one to two LSB
+- Seen: the step at the major carries fell from 1 LSB at bit 0 to below zero at bit 10.
+- Cause: every leg's switch resistance added to its 2R, so the ladder's 2:1 ratio was off at every node.
+- Fix: PMOS and NMOS switches matched in resistance (88 : 64 fins, 82 ohm at tt), each leg resistor 82 ohm
+  short of 2R, and R raised to 100 kohm. Largest carry error 0.12 LSB (ss_cold).
+
+### 4. Transients stopped with "timestep too small" whenever cmux switched
+- Seen: the ztrim deck stopped at the first select or phase change, whatever the integration method or
+  the solver.
+- Cause: the kit's BSIM-CMG loses Newton on steps of 10-50 ps while a gate switches. A slow RC delay that
+  the select lines had, crossing an inverter's threshold with no breakpoint, made it worse.
+- Fix: the select delay is taken out of cmux (the logic keeps ph out of 1 for a cycle before sel changes),
+  and the benches put a PWL corner every 4 ps for 0.2 ns after each logic edge and 0.8 ns after each strobe,
+  with Gear integration. Quiet stretches still run at 0.1-2 ns steps.
+
+### 5. The sample settled in 77 ns and was 2.9 mV off at the compare
+- Seen: inn still moved at the end of an 80 ns sample, 2.9 mV above V(rref).
+- Cause: 2 pF behind three switches of 2-4 fins (about 8 kohm with R_REF), and the capacitor's own charge
+  dumped into R_REF at the start of the sample.
+- Fix: 1 pF, 4-fin select and sample switches and an 8-fin hold switch. The sample settles in 38-55 ns from
+  0.27 V away, and the sample error is −60 to −80 uV.
+
+### 6. A dummy switch on the sample node stopped the transient
+- Seen: "timestep too small" at the first phase change with a half-size dummy (drain and source on inn).
+- Cause: a device with its drain tied to its source is not handled by the kit's model in transient.
+- Fix: the dummy is left out; without it the sample error is still below a tenth of a code.
+
+### 7. Mismatch leaves 2.3-2.5 mV (3 sigma) after auto-zero (listed miss)
+- Seen: cmp_sens.sp gives 39-40 mV of raw 3-sigma offset and 2.3-2.5 mV after auto-zero, against 0.5 mV.
+- Cause: one preamplifier stage has an effective gain near 14 when the latch fires, so the latch's own
+  offset and the preamplifier's residue remain. A larger latch (64-fin inputs) took it from 3.2 mV.
+- Fix: open. A second auto-zeroed gain stage is the way to reach 0.5 mV; the logic bench's ±15 mV case
+  covers the present figure.
+
+### 8. At tt, code 13 was judged below REXT by 35 uV
+- Seen: REXT's voltage stood 35 uV above R_REF's at code 13, and the comparator answered 0.
+- Cause: the path's own error (the sample error and the input switch's kick on the REXT pin, together
+  about 0.1 mV) is larger than that margin.
+- Fix: none in the cells; the benches judge a decision only outside a guard band of 0.15 mV (a tenth of a
+  code), where either answer is a correct trim.
 
 ## Logic control (seq, regs, ztrim, ltrim) and its bench: design failures
 
