@@ -484,3 +484,14 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
 - Cause: at -20 °C the devices leak too little to define the nodes that only a gate or an off device holds,
   as the lane bench found for its own operating point.
 - Fix: every deck of the extraction runs with rshunt 1 Gohm, which the lane bench also uses.
+
+### 6. The model's eye is larger than the transistors' at ss_hot
+- Seen: replaying the transistor lane's own levels on today's cells, the model's smallest sub-eye was 37.0 mV
+  against the lane's 34.5 mV at tt (7.5 %), but 24.4 mV against 18.1 mV at ss_hot with pre 1 and post 17
+  (35 %), and -54.2 mV against -64.1 mV at ss_hot with FFE off. The level means agree within 3 mV at both
+  corners, so the model misses ISI, not swing.
+- Cause: not found. A 19 ps data edge in the step deck, in place of 12.5 ps, moved the ss_hot figure by
+  0.01 mV. The slow tail after the step cut (failure 3's fix kept, the long 0 -> 3 step added) moved it by
+  0.9 mV. What remains is a dynamic effect that single steps from settled levels do not carry: the taps'
+  compliance at ss_hot, the bias lines, or the quarter-rate mux's hand-over between UIs.
+- Fix: none yet; model_agreement at ss_hot stays a listed miss on today's cells.
