@@ -491,7 +491,6 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
   (35 %), and -54.2 mV against -64.1 mV at ss_hot with FFE off. The level means agree within 3 mV at both
   corners, so the model misses ISI, not swing.
 - Cause: not found. A 19 ps data edge in the step deck, in place of 12.5 ps, moved the ss_hot figure by
-  0.01 mV. The slow tail after the step cut (failure 3's fix kept, the long 0 -> 3 step added) moved it by
-  0.9 mV. What remains is a dynamic effect that single steps from settled levels do not carry: the taps'
+  0.01 mV. The slow tail after the step cut, from the long 0 -> 3 step, moved it by 0.9 mV. What remains is a dynamic effect that single steps from settled levels do not carry: the taps'
   compliance at ss_hot, the bias lines, or the quarter-rate mux's hand-over between UIs.
 - Fix: none yet; model_agreement at ss_hot stays a listed miss on today's cells.
