@@ -118,6 +118,44 @@ alone, and prints model_bits_per_cpu_s for a PRBS7 run of 65536 symbols on the l
 
 ## Figures
 
+Every figure below comes from the model. Its parameters come from the block decks of the same corner,
+except where a table says otherwise, and no figure here is a transistor figure unless it says so.
+
+The training runs used the redesigned driver cells (ptap, pbias, cgm with ztm) and the trim path (ccomp,
+cmux, ldac) as merged into this branch, with every key of the parameter file extracted. Their tx_cal still
+instantiates cgm without its ztm pin, so the run folders used a copy of tx_cal with ztm tied to vss. Each
+DATA run checked 131040 bits through the logic's checker.
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| zt, lt (trained) | 13, 59 | 1, 50 |
+| pre, post, main (searched) | 1, 16, 47 | 2, 16, 46 |
+| model_trim_us | 892.1 | 892.1 |
+| model_eye_mv (PD eye) | 42.0 | 35.4 |
+| model_margin_mv (1e-12) | 13.9 | 10.7 |
+| model_bit_errors | 0 | 0 |
+| model_early_strobes | 5 | 22534 |
+| model_bits_per_cpu_s | 5.7e6 | 5.7e6 |
+| extraction CPU time, s (this script's decks and the trim path's) | 208 | 209 |
+
+Early strobes are reads that the plant saw before the measured settling time of their step. At ss_hot the
+sample and ldac steps settle in 57 ns and 40 ns, longer than the logic's default of 32 cycles.
+
+The agreement runs used today's cells (the driver before its redesign), the link's keys only, and the
+transistor lane (bench/lane.py) at the same codes, with 152 compared symbols. The model replayed the lane's
+own levels.
+
+| Corner and codes | model_eye_mv | transistor eye_mv | difference |
+|---|---|---|---|
+| tt: zt 13, lt 44, pre 1, post 15 | 37.0 | 34.5 | 7.5 % |
+| ss_hot: zt 2, lt 44, pre 1, post 17 | 24.4 | 18.1 | 35 % |
+| ss_hot: zt 2, lt 44, FFE off | -54.2 | -64.1 | 15 % |
+
+The training trace at tt is in model_trace.png, drawn by bench/model/plot_trace.py from the trace that
+`brafi_model train --trace` wrote.
+
+![Training trace at tt](model_trace.png)
+
 ## Limits of the model
 
 The static map and the step responses are taken at one zt code and at lt 44. A trained zt more than one code
