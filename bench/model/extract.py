@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Model parameter extraction: block decks at one corner, written into D/model.params.
-
-    python3 bench/model/extract.py --dir D [--corner C]
-
-Under signoff ($SIGNOFF_DIR set) the corner comes from $SIGNOFF_HEADER and $SIGNOFF_NETLIST; standalone,
---corner C writes its own header and cells with bench/corner.py. The trim path's keys come from
-bench/trim/extract.py (D/trim.params) and are merged in; without it the extraction fails.
-"""
+"""Model parameter extraction at one corner."""
 import argparse
 import os
 import re

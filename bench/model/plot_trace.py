@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Training trace: zt and lt against trim time, from a trace file that brafi_model train wrote.
-
-    python3 bench/model/plot_trace.py TRACE PNG
-"""
+"""Training trace plot."""
 import sys
 
 import matplotlib
