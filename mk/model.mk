@@ -1,10 +1,4 @@
-# The link model: brafi_model (model/, C++) around the Verilated brafi_logic, its parameter extraction
-# (bench/model/extract.py) and its tests.
-#   make model          $(B)/model/brafi_model; with rtl/brafi_logic.sv and model/plant.cpp, Verilated in and able
-#                       to train
-#   make test-model     the model's tests (synthetic links, parameter files), each in its own temporary folder
-#   make model-tt       extraction and training at tt into $(B)/work/model/tt (about 3 CPU-min)
-#   make model-trace    doc/model_trace.png from the tt run's training trace
+# Link model
 .PHONY: model test-model model-tt model-trace
 MODEL_DIR   := $(B)/model
 MODEL_LOGIC := $(and $(wildcard rtl/brafi_logic.sv),$(wildcard model/plant.cpp))
@@ -23,6 +17,7 @@ $(MODEL_LOGIC_LIB): $(MODEL_RTL)
 	  || { tail -40 $(MODEL_DIR)/logic/verilator.log; exit 1; }
 endif
 
+# build brafi_model, with the Verilated logic when rtl/brafi_logic.sv and model/plant.cpp are there
 model: $(MODEL_DIR)/.built
 $(MODEL_DIR)/.built: $(wildcard model/*.h model/*.cpp model/CMakeLists.txt model/tests/*) $(wildcard meas/lib/*) \
                      $(MODEL_LOGIC_LIB)
@@ -31,15 +26,18 @@ $(MODEL_DIR)/.built: $(wildcard model/*.h model/*.cpp model/CMakeLists.txt model
 	cp $(MODEL_DIR)/cmake/brafi_model $(MODEL_DIR)/brafi_model
 	touch $@
 
+# run the tests, each in its own temporary folder
 test-model: model
 	cd $(MODEL_DIR)/cmake && ctest --output-on-failure -j 2
 
+# extract and train at tt (about 3.5 CPU-min)
 model-tt: model
 	@mkdir -p $(B)/work/model/tt
 	python3 bench/model/extract.py --corner tt --dir $(B)/work/model/tt
 	$(MODEL_DIR)/brafi_model train --params $(B)/work/model/tt/model.params --codes-out $(B)/work/model/tt/codes.txt \
 	  --trace $(B)/work/model/tt/trace.txt
 
+# draw doc/model_trace.png from the tt training
 model-trace: model-tt
 	python3 bench/model/plot_trace.py $(B)/work/model/tt/trace.txt doc/model_trace.png
 
