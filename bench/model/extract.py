@@ -206,9 +206,7 @@ def driver_bench(s, title, data_sources, swept=None):
                                  ("zt", 5, s.zt)):
         for k, v in enumerate(code_levels(value, width, s.vdd)):
             if swept and prefix in ("pre", "main", "post"):
-                column = {"pre": 0, "post": 1}.get(prefix)
-                codes = [64 - c[0] - c[1] if column is None else c[column] for c in swept]
-                lines += stepped_source(f"{prefix}{k}", f"{prefix}{k}", [code_levels(c, width, s.vdd)[k] for c in codes])
+                lines += stepped_source(f"{prefix}{k}", f"{prefix}{k}", [s.vdd * st[f"{prefix}{k}"] for st in swept])
             else:
                 lines += [f"V{prefix}{k} s_{prefix}{k} 0 {v}", f"R{prefix}{k} s_{prefix}{k} {prefix}{k} 100"]
     lines += data_sources
@@ -260,30 +258,59 @@ def deck_units(s, drvin_v):
     return [r[0] for r in rows], [r[1] for r in rows]
 
 
+def map_path(cases):
+    """Sweep states that go from case to case one data line or code bit at a time, and each case's state."""
+    def state_of(pre, post, level):
+        state = {"m": level >> 1, "l": level & 1}
+        for prefix, width, value in (("pre", 3, pre), ("main", 7, 64 - pre - post), ("post", 5, post)):
+            state.update({f"{prefix}{k}": (value >> k) & 1 for k in range(width)})
+        return state
+
+    states, index = [], []
+    for case in cases:
+        target = state_of(*case)
+        current = dict(states[-1]) if states else dict(target)
+        changed = False
+        for key in sorted(target):
+            if current[key] != target[key]:
+                current[key] = target[key]
+                states.append(dict(current))
+                changed = True
+        if not changed:
+            states.append(dict(target))
+        index.append(len(states) - 1)
+    return states, index
+
+
 def deck_map(s):
-    """Static map: every level held, pre and post codes stepped, the pads' voltages; one DC sweep over the
-    cases, so that each starts from the one before."""
-    cases = [(pre, post, level) for pre, post in MAP_CODES for level in range(4)]
-    sources = ["* case index, swept; every code and data line follows it"]
+    """Static map: every level held, pre and post codes stepped, the pads' voltages; one DC sweep that flips
+    one line or code bit a point, so that each point starts from the one before."""
+    cases = []
+    for group, (pre, post) in enumerate(MAP_CODES):
+        order = [0, 1, 3, 2] if group % 2 == 0 else [2, 3, 1, 0]
+        cases += [(pre, post, level) for level in order]
+    states, index = map_path(cases)
+    sources = ["* sweep index; every code and data line follows it"]
     sources += ["Vidx idx 0 0", "Ridx idx 0 1meg"]
-    for name, shift in (("m", 1), ("l", 0)):
+    for name in ("m", "l"):
         for tap in ("pre", "main", "post"):
-            bits = [(level >> shift) & 1 for _, _, level in cases]
+            bits = [state[name] for state in states]
             sources += stepped_source(f"{name}{tap}", f"{name}{tap}", [s.vdd * b for b in bits], 150)
             sources += stepped_source(f"{name}{tap}b", f"{name}{tap}b", [s.vdd * (1 - b) for b in bits], 150)
     lines = driver_bench(s, "driver static map: held levels at several FFE codes, pads, channel and far end",
-                         sources, swept=cases)
-    lines += [f".dc Vidx 0 {len(cases) - 1} 1", ".control", "option klu", "option rshunt=1e9", "run",
+                         sources, swept=states)
+    lines += [f".dc Vidx 0 {len(states) - 1} 1", ".control", "option klu", "option rshunt=1e9", "run",
               "wrdata map.txt v(padp) v(padn) v(vdrv)", ".endc", ".end"]
     run_deck(s.folder, "map", "\n".join(lines) + "\n")
-    rows = []
+    points_read = []
     with open(os.path.join(s.folder, "map.txt")) as f:
         for line in f:
             w = line.split()
             if len(w) >= 6:
-                rows.append((float(w[1]), float(w[3]), float(w[5])))
-    if len(rows) != len(cases):
-        fail(f"map.sp: {len(rows)} sweep points, expected {len(cases)} (log {s.folder}/map.log)")
+                points_read.append((float(w[1]), float(w[3]), float(w[5])))
+    if len(points_read) != len(states):
+        fail(f"map.sp: {len(points_read)} sweep points, expected {len(states)} (log {s.folder}/map.log)")
+    rows = [points_read[k] for k in index]
     vdrv_off = [r[2] for (pre, post, _), r in zip(cases, rows) if pre == 0 and post == 0]
     return cases, rows, sum(vdrv_off) / len(vdrv_off)
 
@@ -396,7 +423,7 @@ def main():
     parser.add_argument("--corner", help="standalone: a corner of signoff/brafi.limits.toml")
     parser.add_argument("--zt", type=int, help="take the map and the steps at this zt code, not where ZTRIM lands")
     parser.add_argument("--blocks-only", action="store_true",
-                        help="run this script's own decks into D/model_blocks.txt and stop, without the trim keys")
+                        help="write only the link's keys (D/model_link.params), without the trim path's")
     args = parser.parse_args()
     folder = os.path.abspath(args.dir)
     os.makedirs(folder, exist_ok=True)
@@ -433,7 +460,7 @@ def main():
     if not 0 <= s.zt <= 31:
         fail(f"--zt {s.zt}: not a code of 0..31")
     say(f"{corner}: zt {s.zt} (R_REF {rref[s.zt]:.1f} ohm) for the map and the steps")
-    say(f"{corner}: static map, {len(MAP_CODES) * 4} operating points")
+    say(f"{corner}: static map, {len(MAP_CODES) * 4} held levels")
     cases, rows, vdrv = deck_map(s)
     say(f"{corner}: unit currents at 64 lt codes")
     unit_msb, unit_lsb = deck_units(s, vdrv / 2)
@@ -454,12 +481,12 @@ def main():
     blocks.append("step_tail_v " + " ".join(f"{v:.6g}" for v in tail))
     blocks += [f"extract_zt {s.zt}", f"extract_lt {LT_EXTRACT}"]
     title = f"# model parameters at {corner}, written by bench/model/extract.py from block simulations"
-    if args.blocks_only:
-        target = os.path.join(folder, "model_blocks.txt")
-        with open(target, "w") as f:
-            f.write(title + " (the link's keys only, no trim keys)\n" + f"corner {corner}\n" + "\n".join(blocks) + "\n")
-    else:
-        # merge the trim path's keys
+    # write the link's keys, which the search and the replay read, then merge the trim path's
+    link = os.path.join(folder, "model_link.params")
+    with open(link, "w") as f:
+        f.write(title + " (the link's keys, no trim keys)\n" + f"corner {corner}\n" + "\n".join(blocks) + "\n")
+    target = link
+    if not args.blocks_only:
         say(f"{corner}: trim path (bench/trim/extract.py)")
         trim_args = [] if os.environ.get("SIGNOFF_DIR") else ["--corner", corner]
         p = subprocess.run([sys.executable, trim_script, "--dir", folder] + trim_args,
@@ -467,7 +494,8 @@ def main():
         with open(os.path.join(folder, "trim_extract.log"), "w") as f:
             f.write(p.stdout)
         if p.returncode != 0:
-            fail(f"bench/trim/extract.py exited with {p.returncode} (log {folder}/trim_extract.log)")
+            fail(f"bench/trim/extract.py exited with {p.returncode} (log {folder}/trim_extract.log); "
+                 f"the link's keys are in {link}")
         trim = read_trim(os.path.join(folder, "trim.params"))
         target = os.path.join(folder, "model.params")
         with open(target, "w") as f:

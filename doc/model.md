@@ -51,7 +51,7 @@ these block decks, each in the run folder:
 | Deck | Cells | Gives |
 |---|---|---|
 | rref.sp | cgm alone, ztm high (or the loop held off where cgm has no ztm); a transient steps the codes and 0 or 100 uA into rref every 5 ns | rref_ohm at 32 codes |
-| map.sp | tx_cal, tx_drv, pads, channel, far-end pads and termination; one DC sweep over 20 held levels at pre/post codes (0, 0), (0, 8), (0, 16), (0, 24), (1, 31) | drv_iin_a, drv_vp_v, drv_vn_v, vdrv_v |
+| map.sp | tx_cal, tx_drv, pads, channel, far-end pads and termination; one DC sweep over 20 held levels at pre/post codes (0, 0), (0, 8), (0, 16), (0, 24), (1, 31), one line or code bit flipped a point | drv_iin_a, drv_vp_v, drv_vn_v, vdrv_v |
 | units.sp | pbias and one MSB and one LSB ptap at code 64, outputs at VDRV/2; one DC sweep over lt | unit_msb_a, unit_lsb_a |
 | steps.sp | as map.sp, with the main taps' d and db driven by PWL sources (10 ps 10-90 %, 150 ohm) through every transition once (0 1 0 2 0 3 1 2 1 3 2 3 0), 0.8 ns apart, then 0 -> 3 held 3 ns, 1 ps step limit | step_L_M_v and step_tail_v at 0.5 ps |
 
@@ -70,8 +70,9 @@ Extract the parameters at a corner:
 
     python3 bench/model/extract.py --corner tt --dir build/work/model/tt
 
-Under signoff ($SIGNOFF_DIR set) the script reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and takes no
---corner. `--zt N` takes the map and the steps at code N, for instance to match a lane run at that code. It prints its progress and then extract_cpu_s, extract_wall_s, extract_vdrv_v and
+The script writes the link's keys to D/model_link.params first and the whole file to D/model.params once
+the trim path's keys are in. Under signoff ($SIGNOFF_DIR set) it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST
+and takes no --corner. `--zt N` takes the map and the steps at code N, for instance to match a lane run at that code. It prints its progress and then extract_cpu_s, extract_wall_s, extract_vdrv_v and
 extract_rref_open_v (the open voltage at rref with the trim current off, which the R_REF figures subtract).
 
 Train, search and write the codes:
@@ -114,7 +115,7 @@ model_eye_mv, model_eye_ui, model_phase_ps, model_latency_sym, model_symbol_erro
 The bench script forms model_error_pct = |model_eye_mv - eye_mv| / eye_mv.
 
 Without the logic, `brafi_model search --params P [--zt Z --lt L]` runs the FFE search and the estimate
-alone, and prints model_bits_per_cpu_s for a PRBS7 run of 65536 symbols on the link.
+alone (model_link.params will do), and prints model_bits_per_cpu_s for a PRBS7 run of 65536 symbols on the link.
 
 ## Figures
 
