@@ -494,3 +494,11 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
   0.01 mV. The slow tail after the step cut, from the long 0 -> 3 step, moved it by 0.9 mV. What remains is a dynamic effect that single steps from settled levels do not carry: the taps'
   compliance at ss_hot, the bias lines, or the quarter-rate mux's hand-over between UIs.
 - Fix: none yet; model_agreement at ss_hot stays a listed miss on today's cells.
+
+### 7. The static map's sweep stopped at ff_cold on the redesigned cells
+- Seen: on the redesigned ptap and pbias (merged from the driver's branch) the map deck stopped at ff_cold
+  ("trouble with node iref") at its first change of FFE code, after 2.5 CPU-min. Ordering the sweep so
+  that one data line or code bit flips a point, and the levels in Gray order, moved the stop from point 6
+  to the first code change but did not remove it.
+- Cause: not found; the same deck runs at tt and ss_hot on those cells, and at ff_cold on today's cells.
+- Fix: none yet; the extraction at ff_cold on the redesigned cells is listed as pending.
