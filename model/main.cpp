@@ -141,16 +141,19 @@ int run_search(const Arguments& arguments) {
     chosen.pre = choice.ffe.pre;
     chosen.post = choice.ffe.post;
     const long symbols = 1 << 16;
+    const auto sent = prbs7_levels(symbols);
     double start = cpu_seconds();
-    auto decided = decide(params, steps, chosen, choice.ffe.eye.phase, prbs7_levels(symbols));
+    auto decided = decide(params, steps, chosen, choice.ffe.eye.phase, sent);
     double cpu = cpu_seconds() - start;
+    long errors = 0;
+    for (long n = 0; n < symbols; ++n) errors += decided[n] != sent[n];
 
     figure("pre", long(chosen.pre));
     figure("post", long(chosen.post));
     figure("main", long(chosen.main()));
     print_choice(choice, NoiseAssumptions{});
+    figure("model_symbol_errors", errors);
     figure("model_bits_per_cpu_s", 2.0 * double(symbols) / std::max(cpu, 1e-6));
-    (void)decided;
     return 0;
 }
 

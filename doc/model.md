@@ -115,7 +115,8 @@ model_eye_mv, model_eye_ui, model_phase_ps, model_latency_sym, model_symbol_erro
 The bench script forms model_error_pct = |model_eye_mv - eye_mv| / eye_mv.
 
 Without the logic, `brafi_model search --params P [--zt Z --lt L]` runs the FFE search and the estimate
-alone (model_link.params will do), and prints model_bits_per_cpu_s for a PRBS7 run of 65536 symbols on the link.
+alone (model_link.params will do), and prints model_symbol_errors and model_bits_per_cpu_s for a PRBS7 run
+of 65536 symbols on the link at the chosen codes.
 
 ## Figures
 
