@@ -111,7 +111,8 @@ Compare the model with the transistor lane on the lane's own levels:
 
 The start is the first symbol of the lane's compared window (warm-up CK2 cycles x 8). The model builds v(t)
 from every level sent and applies the bench receiver's phase and threshold rules to the window. It prints
-model_eye_mv, model_eye_ui, model_phase_ps, model_latency_sym, model_symbol_errors and model_replay_cpu_s.
+model_eye_mv, model_eye_ui, the sub-eyes and level means (model_eye_mv_0..2, model_level_mv_0..3),
+model_phase_ps, model_latency_sym, model_symbol_errors and model_replay_cpu_s.
 The bench script forms model_error_pct = |model_eye_mv - eye_mv| / eye_mv.
 
 Without the logic, `brafi_model search --params P [--zt Z --lt L]` runs the FFE search and the estimate
