@@ -139,7 +139,12 @@ DATA run checked 131040 bits through the logic's checker.
 | model_bit_errors | 0 | 0 |
 | model_early_strobes | 5 | 22534 |
 | model_bits_per_cpu_s | 5.7e6 | 5.7e6 |
-| extraction CPU time, s (this script's decks and the trim path's) | 208 | 209 |
+| extraction CPU time, s (this script's decks and the trim path's) | 208 to 266 | 209 |
+
+The extraction's CPU time moves with the machine's load: the two tt runs took 208 s and 266 s, of which the
+trim path's decks took 74 s and 97 s. At ss_cold the trim path's extraction stopped (its bias_settle deck),
+so the model ran the FFE search alone there, on the link's keys at zt 30 and lt 44: pre 1, post 16, a PD eye
+of 38.7 mV and a margin of 11.9 mV. At ff_cold the static map's sweep stopped (doc/failures.md).
 
 Early strobes are reads that the plant saw before the measured settling time of their step. At ss_hot the
 sample and ldac steps settle in 57 ns and 40 ns, longer than the logic's default of 32 cycles.
