@@ -45,7 +45,7 @@ The 1e-12 estimate assumes the following, and the model prints them beside the f
 
 ## Parameters
 
-The parameter file's keys and conventions are in model/params.md. `bench/model/extract.py` writes them with
+The parameter file's keys and conventions are in "Model parameter file". `bench/model/extract.py` writes them with
 these block decks, each in the run folder:
 
 | Deck | Cells | Gives |
@@ -144,7 +144,7 @@ DATA run checked 131040 bits through the logic's checker.
 The extraction's CPU time moves with the machine's load: the two tt runs took 208 s and 266 s, of which the
 trim path's decks took 74 s and 97 s. At ss_cold the trim path's extraction stopped (its bias_settle deck),
 so the model ran the FFE search alone there, on the link's keys at zt 30 and lt 44: pre 1, post 16, a PD eye
-of 38.7 mV and a margin of 11.9 mV. At ff_cold the static map's sweep stopped (doc/failures.md).
+of 38.7 mV and a margin of 11.9 mV. At ff_cold the static map's sweep stopped on the redesigned cells (see "Design failures", link model).
 
 Early strobes are reads that the plant saw before the measured settling time of their step. At ss_hot the
 sample and ldac steps settle in 57 ns and 40 ns, longer than the logic's default of 32 cycles.
