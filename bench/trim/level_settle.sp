@@ -19,6 +19,10 @@ Xcgm vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vfb vgn vgp ztm cgm_trim
 Xreg vdd 0 vfb vdrv vreg
 Cw_vfb vfb 0 {0.15f*cfac*wfac}
 
+* start Newton near lock, as the driver's benches do
+.nodeset v(xcgm.x1.vfb)=0.55 v(vdrv)=0.55 v(xcgm.x1.v1)=0.55 v(xcgm.x1.vc)=0.4 v(xcgm.x1.g1)=0.27
++ v(xcgm.x1.g2)=0.33
+
 * trim current into a dummy of R_REF's size, as cmux does between trims
 Rit itrim 0 {1k*rfac}
 
