@@ -54,7 +54,7 @@ Ns4n a2   ckp  inn  vss nmos_lvt l=20n nfin=2
 Ns4p a2   ckpb inn  vdd pmos_lvt l=20n nfin=2
 
 * latch, StrongARM with NMOS inputs at the preamplifier outputs (0.4-0.5 V); 64-fin inputs and 16-fin
-* cross-coupled NMOS keep its own offset, divided by the preamplifier gain, near 0.3 mV sigma
+* cross-coupled NMOS keep the latch's share of the offset small after the preamplifier's gain
 Nt   tl   fire vss  vss nmos_lvt l=20n nfin=4 nf=8
 Nin1 d1   o1   tl   vss nmos_lvt l=20n nfin=8 nf=8
 Nin2 d2   o2   tl   vss nmos_lvt l=20n nfin=8 nf=8

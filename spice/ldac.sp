@@ -1,9 +1,8 @@
 * ldac: level-measurement DAC, 11-bit R-2R
 .subckt ldac vdd vss vtop code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 out
 
-* buffer each code bit; the second inverter is the leg switch, run from vtop. PMOS 88 : NMOS 64 fins
-* match their on-resistance (82 ohm at tt); each leg resistor gives
-* up those 82 ohm, so that the legs stay at twice the series resistors
+* buffer each code bit; the second inverter, run from vtop, switches the leg. Its PMOS 88 and NMOS 64 fins
+* match at 82 ohm (tt), and each leg resistor gives up those 82 ohm to stay at twice the series resistor
 Nb0n  cb0  code0 vss  vss  nmos_lvt l=20n nfin=1
 Nb0p  cb0  code0 vdd  vdd  pmos_lvt l=20n nfin=1
 Nw0n  w0   cb0   vss  vss  nmos_lvt l=20n nfin=4 nf=16

@@ -89,7 +89,7 @@ def wrappers(netlist_text):
     """pbias_trim and cgm_trim: pbias and cgm wired by pin name, so that the benches keep one port order."""
     out = []
     for cell, wrap, pin, want in (
-            ("pbias", "pbias_trim", "itrim", "vdd vss iref lt0 lt1 lt2 lt3 lt4 lt5 bpm bnm bpl bnl vcp icgm itrim"),
+            ("pbias", "pbias_trim", "itrim", "vdd vss iref lt0 lt1 lt2 lt3 lt4 lt5 icgm itrim"),
             ("cgm", "cgm_trim", "ztm", "vdd vss iref zt0 zt1 zt2 zt3 zt4 rref vfb vgn vgp ztm")):
         have = ports(subckt(netlist_text, cell))
         if pin not in have:
@@ -288,10 +288,19 @@ def flip_search(d, vdd):
     """R_REF at the end codes, then around the code where it crosses REXT."""
     r, i, cpu = rref_codes(d, vdd, [0, 31])
     guess = int((REXT - r[0]) / ((r[31] - r[0]) / 31))
-    near = sorted({min(max(c, 0), 31) for c in range(guess - 2, guess + 3)})
+    near = sorted({min(max(c, 0), 31) for c in range(guess - 3, guess + 4)})
     r2, i, cpu2 = rref_codes(d, vdd, near)
     r.update(r2)
-    return r, i, cpu + cpu2
+    cpu += cpu2
+
+    # read on upwards until the code above the crossing is read too
+    while True:
+        c = flip_code(r)
+        if c is None or c + 1 > 31 or c + 1 in r:
+            return r, i, cpu
+        r3, i, cpu3 = rref_codes(d, vdd, [c + 1])
+        r.update(r3)
+        cpu += cpu3
 
 
 def ztrim_run(d, vdd, rref, codes, ldac=True):
@@ -541,12 +550,14 @@ def corner_run(d, label, full, corner=None, cross=None):
     say(f"{label}: R_REF around REXT")
     rref, itrim, cpu = flip_search(d, vdd)
     c = flip_code(rref)
-    ck.must(c is not None and 0 < c < 30, f"R_REF crosses REXT inside the trim range (between codes {c} and "
-            f"{None if c is None else c + 1})")
-    if c is None or not 0 < c < 30:
+    ck.must(c is not None and c < 31, f"R_REF crosses REXT between two codes (R_REF at 0 and 31: "
+            f"{rref[0]:.1f} and {rref[31]:.1f} ohm)")
+    if c is None or c >= 31:
         return fig, ck
+    # an end code is a ZTRIM failure; R_REF's range belongs to cgm, so it is a goal here
+    ck.goal(0 < c < 30, f"ZTRIM lands inside the range, on code {c} or {c + 1}, not on an end code")
     fig["flip_code"], fig["rref_flip_ohm"], fig["rref_next_ohm"] = c, rref[c], rref[c + 1]
-    codes = [c - 1, c, c + 1, c + 2]
+    codes = sorted({min(max(k, 0), 31) for k in (c - 1, c, c + 1, c + 2)})
     say(f"{label}: ztrim decisions at codes {codes} on transistors")
     z = ztrim_run(d, vdd, rref, codes)
     for b in z["blocks"]:

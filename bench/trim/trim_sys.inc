@@ -6,7 +6,7 @@ Riref iref 0 100k
 Ciref iref 0 1p
 
 * bias, constant-Gm loop and regulator; ZTRIM mode while ztm is high
-Xb vdd 0 iref lt0 lt1 lt2 lt3 lt4 lt5 bpm bnm bpl bnl vcp icgm itp pbias_trim
+Xb vdd 0 iref lt0 lt1 lt2 lt3 lt4 lt5 icgm itp pbias_trim
 Xg vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vfb vgn vgp ztm cgm_trim
 Xr vdd 0 vfb vdrv vreg
 Cw_vfb vfb 0 {0.15f*cfac*wfac}
