@@ -194,6 +194,9 @@ class Schedule:
                     # and 0.8 ns after the strobe (the kit's devices lose Newton on longer steps there)
                     n = 200 if k == "ck" else 50
                     pts[k] += [(t + EDGE + j * 4e-12, v) for j in range(1, n + 1)]
+                    # and 0.1 ns steps for 50 ns while cgm's sources restart after ztm falls
+                    if k == "ztm":
+                        pts[k] += [(t + EDGE + 0.2e-9 + j * 0.1e-9, v) for j in range(1, 500)]
         out = []
         for k, p in pts.items():
             if len(p) == 1:
@@ -303,7 +306,7 @@ def flip_search(d, vdd):
         cpu += cpu3
 
 
-def ztrim_run(d, vdd, rref, codes, ldac=True):
+def ztrim_run(d, vdd, rref, codes, ldac=True, tz=40e-9, tc=40e-9):
     """Comparator decisions at the given codes, sampled through R_REF then compared through REXT, with the
     settling of each step; then ldac steps in phase 3 against VDRV/2."""
     first = codes[0] ^ 31
@@ -311,7 +314,7 @@ def ztrim_run(d, vdd, rref, codes, ldac=True):
     ns = 1e-9
     s.at(40 * ns, **s.bits("sel", 3, 1), **s.bits("ph", 2, 0))
     t = 60 * ns
-    tz, tsm, tc = 40 * ns, 80 * ns, 40 * ns
+    tsm = 80 * ns
     for i, c in enumerate(codes):
         s.at(t, **s.bits("zt", 5, c), **s.bits("sel", 3, 1), **s.bits("ph", 2, 0))
         s.settle(f"zt{i}", "v(rref)", t, t + tz - 1 * ns)
@@ -387,7 +390,7 @@ def bias_run(d, vdd, zt, window):
     s.settle("bias_half", "v(xt.xmux.vh)", 20 * ns, 20 * ns + window)
     s.find("vdrv_final", "v(vdrv)", 20 * ns + window)
     s.tstop = 20 * ns + window
-    s.tmax = 2 * ns
+    s.tmax = 5 * ns
     s.write(d)
     got, text, cpu = run_deck(d, "bias_settle.sp", ["vdrv_final"])
     tstop_check(got, "bias_settle.sp", s.tstop)

@@ -404,3 +404,10 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
   about 0.1 mV) is larger than that margin.
 - Fix: none in the cells; the benches judge a decision only outside a guard band of 0.15 mV (a tenth of a
   code), where either answer is a correct trim.
+
+### 9. The trim current is 13 % above IREF at ff_cold (listed miss)
+- Seen: 105.8 uA at tt, 97.4-100.3 uA at the slow corners, 110.5-112.9 uA at the ff corners and crossings.
+- Cause: not analysed here. The copy is pbias's (a driver cell); it is read into the REXT pin at about
+  0.1 V.
+- Fix: none needed for ZTRIM, which uses the same current for both resistors. It moves V(rext), so a VDRV/2
+  read scaled by V(rext) carries the same error; the copy's drain voltage is a matter for pbias.

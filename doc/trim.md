@@ -110,7 +110,23 @@ its final value. The steps are the worst that the benches apply:
 
 The driver has no coarse VDRV segment code, so there is no settling time for one.
 
-SWEEP_TABLE
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| ccomp offset after auto-zero, 0.1 / 0.25 / 0.45 V (uV) | -2.4 / 2.4 / 2.4 | 2.4 / 2.4 / 2.4 | 2.4 / 2.4 / 2.4 | 2.4 / -2.4 / 2.4 |
+| ccomp decision after the strobe (ps) | 406 | 537 | 439 | 296 |
+| ccomp 3-sigma offset, raw / after auto-zero (mV) | 39.0 / 2.31 | 40.3 / 2.49 | 38.9 / 2.05 | 37.8 / 2.61 |
+| ldac step (mV) | 0.2379 | 0.2260 | 0.2260 | 0.2498 |
+| ldac code 0 / code 2047 (V) | 9.18e-07 / 0.4870 | 2.29e-05 / 0.4626 | 5.22e-08 / 0.4626 | 7.49e-08 / 0.5113 |
+| ldac largest carry error (LSB) | 0.006 | 0.056 | 0.118 | 0.022 |
+| trim current (uA) | 105.84 | 100.27 | 97.42 | 112.87 |
+| R_REF at the flip codes (ohm) | 13: 999.7, 14: 1014.4 | 1: 994.4, 2: 1011.9 | 29: 989.2, 30: 1000.5 | 29: 988.2, 30: 1000.0 |
+| sample error (uV) | -61 | -82 | -42 | -79 |
+| settle_zt (ns) | 1.6 | 1.9 | 1.6 | 1.4 |
+| settle_sample (ns) | 37.8 | 54.6 | 48.0 | 27.2 |
+| settle_ldac (ns) | 29.8 | 40.1 | 28.6 | 21.2 |
+| settle_bias (ns) | 4519 | 5897 | 4006 | 3043 |
+| settle_lt (ns) | 13.8 | 17.8 | 15.8 | 10.6 |
+| settle_level (ns) | 29.7 | 34.8 | 50.0 | 28.9 |
 
 Run: `make sweep-trim` (bench/trim/trim.py corner, every corner), table by bench/trim/table.py.
 
@@ -119,17 +135,45 @@ Run: `make sweep-trim` (bench/trim/trim.py corner, every corner), table by bench
 Round each time up to whole CK1 cycles and add one cycle for the edge. The counts below cover the slowest
 corner of the table:
 
-WAIT_TABLE
+| Step | Slowest (corner) | Wait, CK1 cycles |
+|---|---|---|
+| zt change (settle_zt_s) | 1.9 ns (ss_hot) | 3 |
+| sample, and the move of the trim current to REXT (settle_sample_s) | 54.6 ns (ss_hot) | 56 |
+| ldac code change (settle_ldac_s) | 40.1 ns (ss_hot) | 42 |
+| ztm falling, before the first VDRV/2 read (settle_bias_s) | 5.90 us (ss_hot) | 5900 |
+| lt code change (settle_lt_s) | 17.8 ns (ss_hot) | 19 |
+| static level change (settle_level_s) | 50.0 ns (ss_cold) | 51 |
 
-The decision is valid 0.4 to 0.6 ns after the strobe rises, so the logic reads out at the first CK1 edge
-after the strobe falls.
+The decision is valid 0.3 to 0.54 ns after the strobe rises, so the logic reads out at the first CK1 edge
+after the strobe falls. Note that settle_bias_s is set by cgm, which holds its current sources off while
+ztm is high: after ztm falls, VDRV comes back within 10 mV in about 0.1 us and then creeps the last few mV
+for several microseconds.
 
 ## Crossed corners
 
 Each crossed corner was run once with `make sweep-cross-trim` (bench/trim/trim.py cross): the comparator
 offset and decision, ldac, and the ZTRIM decisions on transistors at four codes around REXT.
 
-CROSS_TABLE
+| figure | ss_fast_supply_cold | ff_slow_supply_hot | ss_hot_r08_c09 | ff_cold_r12_c11 |
+|---|---|---|---|---|
+| ccomp offset after auto-zero, 0.1 / 0.25 / 0.45 V (uV) | 2.4 | 2.4 | 2.4 | -2.4 |
+| ccomp decision after the strobe (ps) | 419 | 390 | 358 | 465 |
+| ldac step (mV) | 0.2498 | 0.2260 | 0.2260 | 0.2498 |
+| ldac code 0 / code 2047 (V) | 5.43e-08 / 0.5113 | 2.84e-05 / 0.4626 | 2.29e-05 / 0.4626 | 7.49e-08 / 0.5113 |
+| ldac largest carry error (LSB) | 0.015 | 0.015 | 0.224 | 0.109 |
+| trim current (uA) | 103.42 | 110.50 | 100.27 | 112.87 |
+| R_REF at the flip codes (ohm) | 12: 987.1, 13: 1001.8 | 13: 999.0, 14: 1013.7 | 29: 990.0, 30: 1001.0 | 2: 986.8, 3: 1005.1 |
+| sample error (uV) | -55 | -156 | -98 | -64 |
+| settle_zt (ns) | 1.6 | 1.6 | 1.7 | 1.5 |
+| settle_sample (ns) | 39.9 | 36.7 | 44.9 | 33.1 |
+| settle_ldac (ns) | 30.3 | 29.2 | 23.9 | 37.0 |
+
+The crossed corners are: ss at 0.735 V and −20 °C (ss_fast_supply_cold), ff at 0.665 V and 105 °C
+(ff_slow_supply_hot), ss_hot's transistors with rfac 0.8 and cfac 0.9 (ss_hot_r08_c09), and ff_cold's with
+rfac 1.2 and cfac 1.1 (ff_cold_r12_c11). Every ZTRIM decision outside the guard band was right, and no
+crossing lands on an end code. The one goal missed is the trim current, 110.5 and 112.9 uA at the two ff
+crossings (the pbias copy, listed in the failures). The largest sample error, −156 uV at ff and 105 °C, is
+a tenth of a code.
 
 ## Benches
 
