@@ -291,7 +291,7 @@ def flip_search(d, vdd):
     """R_REF at the end codes, then around the code where it crosses REXT."""
     r, i, cpu = rref_codes(d, vdd, [0, 31])
     guess = int((REXT - r[0]) / ((r[31] - r[0]) / 31))
-    near = sorted({min(max(c, 0), 31) for c in range(guess - 3, guess + 4)})
+    near = sorted({min(max(c, 0), 31) for c in range(guess - 2, guess + 3)})
     r2, i, cpu2 = rref_codes(d, vdd, near)
     r.update(r2)
     cpu += cpu2
@@ -562,7 +562,7 @@ def corner_run(d, label, full, corner=None, cross=None):
     fig["flip_code"], fig["rref_flip_ohm"], fig["rref_next_ohm"] = c, rref[c], rref[c + 1]
     codes = sorted({min(max(k, 0), 31) for k in (c - 1, c, c + 1, c + 2)})
     say(f"{label}: ztrim decisions at codes {codes} on transistors")
-    z = ztrim_run(d, vdd, rref, codes)
+    z = ztrim_run(d, vdd, rref, codes) if full else ztrim_run(d, vdd, rref, codes, tz=20e-9, tc=20e-9)
     for b in z["blocks"]:
         what = (f"ztrim code {b['code']}: comparator {b['got']}, REXT {'above' if b['expect'] else 'below'} "
                 f"R_REF ({b['vrext'] * 1e3:.3f} against {b['vrref'] * 1e3:.3f} mV)")
