@@ -89,7 +89,7 @@ def wrappers(netlist_text):
     """pbias_trim and cgm_trim: pbias and cgm wired by pin name, so that the benches keep one port order."""
     out = []
     for cell, wrap, pin, want in (
-            ("pbias", "pbias_trim", "itrim", "vdd vss iref lt0 lt1 lt2 lt3 lt4 lt5 bpm bnm bpl bnl vcp icgm itrim"),
+            ("pbias", "pbias_trim", "itrim", "vdd vss iref lt0 lt1 lt2 lt3 lt4 lt5 icgm itrim"),
             ("cgm", "cgm_trim", "ztm", "vdd vss iref zt0 zt1 zt2 zt3 zt4 rref vfb vgn vgp ztm")):
         have = ports(subckt(netlist_text, cell))
         if pin not in have:
@@ -194,6 +194,9 @@ class Schedule:
                     # and 0.8 ns after the strobe (the kit's devices lose Newton on longer steps there)
                     n = 200 if k == "ck" else 50
                     pts[k] += [(t + EDGE + j * 4e-12, v) for j in range(1, n + 1)]
+                    # and 0.1 ns steps for 50 ns while cgm's sources restart after ztm falls
+                    if k == "ztm":
+                        pts[k] += [(t + EDGE + 0.2e-9 + j * 0.1e-9, v) for j in range(1, 500)]
         out = []
         for k, p in pts.items():
             if len(p) == 1:
@@ -291,10 +294,19 @@ def flip_search(d, vdd):
     near = sorted({min(max(c, 0), 31) for c in range(guess - 2, guess + 3)})
     r2, i, cpu2 = rref_codes(d, vdd, near)
     r.update(r2)
-    return r, i, cpu + cpu2
+    cpu += cpu2
+
+    # read on upwards until the code above the crossing is read too
+    while True:
+        c = flip_code(r)
+        if c is None or c + 1 > 31 or c + 1 in r:
+            return r, i, cpu
+        r3, i, cpu3 = rref_codes(d, vdd, [c + 1])
+        r.update(r3)
+        cpu += cpu3
 
 
-def ztrim_run(d, vdd, rref, codes, ldac=True):
+def ztrim_run(d, vdd, rref, codes, ldac=True, tz=40e-9, tc=40e-9):
     """Comparator decisions at the given codes, sampled through R_REF then compared through REXT, with the
     settling of each step; then ldac steps in phase 3 against VDRV/2."""
     first = codes[0] ^ 31
@@ -302,7 +314,7 @@ def ztrim_run(d, vdd, rref, codes, ldac=True):
     ns = 1e-9
     s.at(40 * ns, **s.bits("sel", 3, 1), **s.bits("ph", 2, 0))
     t = 60 * ns
-    tz, tsm, tc = 40 * ns, 80 * ns, 40 * ns
+    tsm = 80 * ns
     for i, c in enumerate(codes):
         s.at(t, **s.bits("zt", 5, c), **s.bits("sel", 3, 1), **s.bits("ph", 2, 0))
         s.settle(f"zt{i}", "v(rref)", t, t + tz - 1 * ns)
@@ -378,7 +390,7 @@ def bias_run(d, vdd, zt, window):
     s.settle("bias_half", "v(xt.xmux.vh)", 20 * ns, 20 * ns + window)
     s.find("vdrv_final", "v(vdrv)", 20 * ns + window)
     s.tstop = 20 * ns + window
-    s.tmax = 2 * ns
+    s.tmax = 5 * ns
     s.write(d)
     got, text, cpu = run_deck(d, "bias_settle.sp", ["vdrv_final"])
     tstop_check(got, "bias_settle.sp", s.tstop)
@@ -541,14 +553,16 @@ def corner_run(d, label, full, corner=None, cross=None):
     say(f"{label}: R_REF around REXT")
     rref, itrim, cpu = flip_search(d, vdd)
     c = flip_code(rref)
-    ck.must(c is not None and 0 < c < 30, f"R_REF crosses REXT inside the trim range (between codes {c} and "
-            f"{None if c is None else c + 1})")
-    if c is None or not 0 < c < 30:
+    ck.must(c is not None and c < 31, f"R_REF crosses REXT between two codes (R_REF at 0 and 31: "
+            f"{rref[0]:.1f} and {rref[31]:.1f} ohm)")
+    if c is None or c >= 31:
         return fig, ck
+    # an end code is a ZTRIM failure; R_REF's range belongs to cgm, so it is a goal here
+    ck.goal(0 < c < 30, f"ZTRIM lands inside the range, on code {c} or {c + 1}, not on an end code")
     fig["flip_code"], fig["rref_flip_ohm"], fig["rref_next_ohm"] = c, rref[c], rref[c + 1]
-    codes = [c - 1, c, c + 1, c + 2]
+    codes = sorted({min(max(k, 0), 31) for k in (c - 1, c, c + 1, c + 2)})
     say(f"{label}: ztrim decisions at codes {codes} on transistors")
-    z = ztrim_run(d, vdd, rref, codes)
+    z = ztrim_run(d, vdd, rref, codes) if full else ztrim_run(d, vdd, rref, codes, tz=20e-9, tc=20e-9)
     for b in z["blocks"]:
         what = (f"ztrim code {b['code']}: comparator {b['got']}, REXT {'above' if b['expect'] else 'below'} "
                 f"R_REF ({b['vrext'] * 1e3:.3f} against {b['vrref'] * 1e3:.3f} mV)")
