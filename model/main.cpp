@@ -194,7 +194,6 @@ int run_train(const Arguments& arguments) {
     const std::string codes_path = arguments.need("codes-out");
     Params params = read_params(params_path);
     StepSet steps = step_set(params);
-    if (!have_logic()) throw std::runtime_error("this build has no rtl/brafi_logic.sv, so it cannot train");
 
     // train the trims on the plant
     std::printf("model: %s: training brafi_logic on the trim plant\n", params.corner.c_str());

@@ -197,6 +197,4 @@ DataRun LogicBench::run_data(long cycles, const Link& link) {
     return data;
 }
 
-bool have_logic() { return true; }
-
 }  // namespace model

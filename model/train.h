@@ -56,7 +56,4 @@ private:
     std::unique_ptr<State> state_;
 };
 
-// False when the model was built without rtl/brafi_logic.sv
-bool have_logic();
-
 }  // namespace model

@@ -63,8 +63,8 @@ extraction stops and names the missing keys. The decks wire the cells by their p
 
 ## How you run it
 
-Build the model with `make model`. With rtl/brafi_logic.sv and model/plant.cpp in the tree, the build
-Verilates the logic and links it in, and only then can the model train. `make test-model` runs its tests.
+Build the model with `make model`, which Verilates brafi_logic (rtl/) and links it with the trim plant
+(model/plant.cpp) and the bench receiver's rules (meas/lib). `make test-model` runs its tests.
 
 Extract the parameters at a corner:
 
