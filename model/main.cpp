@@ -236,6 +236,7 @@ int run_train(const Arguments& arguments) {
     figure("post", long(data.codes.post));
     figure("main", long(data.codes.main()));
     figure("model_status", long(training.status));
+    figure("model_rlm", training.rlm);
     figure("model_early_strobes", training.early_strobes);
     print_choice(choice, NoiseAssumptions{});
     figure("model_bit_errors", data.bit_errors);

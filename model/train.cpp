@@ -14,6 +14,7 @@ namespace {
 
 constexpr uint8_t kAddrFfe = 0x01;
 constexpr uint8_t kAddrStatus = 0x04;
+constexpr uint8_t kAddrRlm = 0x08;
 constexpr uint8_t kAddrErrorsLow = 0x20;
 constexpr uint8_t kAddrErrorsHigh = 0x21;
 constexpr uint8_t kAddrBitsLow = 0x22;
@@ -125,6 +126,9 @@ Training LogicBench::train(long max_cycles) {
     training.codes.lt = s.logic->lt_o;
     training.state = s.logic->state_o;
     training.status = s.read(kAddrStatus);
+
+    // RLM is Q1.15
+    training.rlm = double(s.read(kAddrRlm)) / 32768.0;
     training.early_strobes = s.plant->counters().early_strobes;
     return training;
 }

@@ -21,6 +21,7 @@ struct Training {
     long trim_cycles = 0;            // from reset release to the end of LTRIM
     int state = 0;                   // state after training
     unsigned status = 0;             // status register after training
+    double rlm = 0;                  // the logic's RLM at its kept lt code
     long early_strobes = 0;          // the plant's count of strobes made before a step had settled
     std::vector<TracePoint> trace;   // every change of state, zt or lt
 };

@@ -88,6 +88,7 @@ cycles with its own link and receiver feeding rx_word_i. It prints one `name = v
 | model_trim_us | CK1 cycles from reset release to the end of LTRIM, x 1 ns |
 | zt, lt, pre, post, main | the codes, read from the logic's outputs in DATA |
 | model_status | the logic's status register after training |
+| model_rlm | the logic's RLM register at its kept lt code, as read on the plant |
 | model_early_strobes | strobes that the plant saw before a step had settled |
 | model_margin_mv | the 1e-12 margin of the PD eye |
 | model_eye_mv | the PD eye at the chosen codes |
