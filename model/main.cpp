@@ -1,4 +1,5 @@
 // Brafi link model
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <ctime>
@@ -23,6 +24,7 @@ namespace {
 
 const char* kUsage =
     "usage: brafi_model train  --params P --codes-out C [--trace T] [--data-cycles N] [--max-cycles N]\n"
+    "                         [--settle-from-params 1]\n"
     "       brafi_model search --params P [--zt Z] [--lt L]\n"
     "       brafi_model replay --params P --codes C --levels L --start S --symbols N\n";
 
@@ -199,7 +201,19 @@ int run_train(const Arguments& arguments) {
     std::printf("model: %s: training brafi_logic on the trim plant\n", params.corner.c_str());
     std::fflush(stdout);
     LogicBench bench(params_path);
-    Training training = bench.train(arguments.number("max-cycles", 6000000));
+    std::vector<std::pair<uint8_t, uint16_t>> writes;
+    if (arguments.number("settle-from-params", 0)) {
+        // settle counts = ceil(settle time / 1 ns) + 1, at 0x18..0x1D
+        const double settle[] = {params.settle_zt_s, params.settle_sample_s, params.settle_ldac_s,
+                                 params.settle_bias_s, params.settle_lt_s, params.settle_level_s};
+        for (int k = 0; k < 6; ++k) {
+            double cycles = std::ceil(settle[k] / 1e-9) + 1;
+            writes.push_back({uint8_t(0x18 + k), uint16_t(std::min(cycles, 65535.0))});
+        }
+        std::printf("model: %s: settle counts written from the parameter file before a restart\n",
+                    params.corner.c_str());
+    }
+    Training training = bench.train(arguments.number("max-cycles", 6000000), writes);
     std::printf("model: %s: trims done after %ld cycles, zt %d, lt %d, status 0x%x\n", params.corner.c_str(),
                 training.trim_cycles, training.codes.zt, training.codes.lt, training.status);
     if (arguments.option.count("trace")) {

@@ -12,6 +12,7 @@ namespace model {
 
 namespace {
 
+constexpr uint8_t kAddrControl = 0x00;
 constexpr uint8_t kAddrFfe = 0x01;
 constexpr uint8_t kAddrStatus = 0x04;
 constexpr uint8_t kAddrRlm = 0x08;
@@ -22,6 +23,7 @@ constexpr uint8_t kAddrBitsHigh = 0x23;
 constexpr int kStateLtrim = 3;
 constexpr int kStateData = 5;
 constexpr int kResetCycles = 4;
+constexpr uint16_t kControlGrayRestart = 0x12;
 
 }  // namespace
 
@@ -97,13 +99,19 @@ LogicBench::~LogicBench() {
     if (state_ && state_->logic) state_->logic->final();
 }
 
-Training LogicBench::train(long max_cycles) {
+Training LogicBench::train(long max_cycles, const std::vector<std::pair<uint8_t, uint16_t>>& writes) {
     State& s = *state_;
     Training training;
 
     // hold reset, then release it: the sequence starts
     for (int i = 0; i < kResetCycles; ++i) s.step();
     s.logic->rst_i = 0;
+
+    // write the host's registers and restart, Gray kept on
+    if (!writes.empty()) {
+        for (const auto& [address, data] : writes) s.write(address, data);
+        s.write(kAddrControl, kControlGrayRestart);
+    }
     const long released = s.cycle;
 
     // run until LTRIM ends, tracing every change

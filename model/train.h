@@ -2,7 +2,9 @@
 #pragma once
 #include <functional>
 #include <memory>
+#include <cstdint>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "taps.h"
@@ -43,8 +45,9 @@ public:
     explicit LogicBench(const std::string& params_path);
     ~LogicBench();
 
-    // Runs from reset through ZTRIM, BIAS_WAIT and LTRIM; throws std::runtime_error on a time-out
-    Training train(long max_cycles);
+    // Runs from reset through ZTRIM, BIAS_WAIT and LTRIM; throws std::runtime_error on a time-out. Register
+    // writes, when given, go in after reset and are followed by a restart, from which the trim time counts.
+    Training train(long max_cycles, const std::vector<std::pair<uint8_t, uint16_t>>& writes = {});
 
     // Writes pre and post into the logic's FFE register
     void write_ffe(int pre, int post);
