@@ -125,30 +125,37 @@ of 65536 symbols on the link at the chosen codes.
 Every figure below comes from the model. Its parameters come from the block decks of the same corner,
 except where a table says otherwise, and no figure here is a transistor figure unless it says so.
 
-The training runs used the redesigned driver cells (ptap, pbias, cgm with ztm) and the trim path (ccomp,
-cmux, ldac) as merged into this branch, with every key of the parameter file extracted. Their tx_cal still
-instantiates cgm without its ztm pin, so the run folders used a copy of tx_cal with ztm tied to vss. Each
-DATA run checked 131040 bits through the logic's checker.
+The training runs used the redesigned driver cells (ptap without vcp, pbias with bcn and itrim, cgm with
+ztm) and the trim path (ccomp, cmux, ldac) as merged into this branch, with every key of the parameter file
+extracted. Their tx_cal still instantiates cgm without its ztm pin, so the run folders used a copy of tx_cal
+with ztm tied to vss. Each DATA run checked 131040 bits through the logic's checker.
 
 | Figure | tt | ss_hot |
 |---|---|---|
-| zt, lt (trained) | 13, 59 | 1, 50 |
-| pre, post, main (searched) | 1, 16, 47 | 2, 16, 46 |
+| zt, lt (from the logic) | 13, 59 | 1, 44 (lt fell back) |
+| model_status | 0 | 0x20 (lt_end: the best lt was 63) |
+| model_rlm | 0.999 | 0.986 |
+| pre, post, main (searched) | 0, 16, 48 | 1, 16, 47 |
 | model_trim_us | 892.1 | 892.1 |
-| model_eye_mv (PD eye) | 42.0 | 35.4 |
-| model_margin_mv (1e-12) | 13.9 | 10.7 |
+| model_eye_mv (PD eye) | 43.8 | 32.9 |
+| model_margin_mv (1e-12) | 14.7 | 9.3 |
 | model_bit_errors | 0 | 0 |
 | model_early_strobes | 5 | 22534 |
-| model_bits_per_cpu_s | 5.7e6 | 5.7e6 |
-| extraction CPU time, s (this script's decks and the trim path's) | 208 to 266 | 209 |
-
-The extraction's CPU time moves with the machine's load: the two tt runs took 208 s and 266 s, of which the
-trim path's decks took 74 s and 97 s. At ss_cold the trim path's extraction stopped (its bias_settle deck),
-so the model ran the FFE search alone there, on the link's keys at zt 30 and lt 44: pre 1, post 16, a PD eye
-of 38.7 mV and a margin of 11.9 mV. At ff_cold the static map's sweep stopped on the redesigned cells (see "Design failures", link model).
+| model_bits_per_cpu_s | 3.4e6 | 5.3e6 |
+| extraction CPU time, s (this script's decks + the trim path's) | 210 + 94 | 208 + 87 |
 
 Early strobes are reads that the plant saw before the measured settling time of their step. At ss_hot the
-sample and ldac steps settle in 57 ns and 40 ns, longer than the logic's default of 32 cycles.
+sample and ldac steps settle in 57 ns and 40 ns, longer than the logic's default of 32 cycles. With
+`--settle-from-params 1` the model writes the measured settle counts (rounded up, plus one cycle) before a
+restart. The trims then take 780.2 us at tt and 1041.3 us at ss_hot with no early strobe, and ss_hot still
+ends at lt 63 (zt 2, lt_end).
+
+CPU times move with the machine's load. The figures above come from two extractions side by side on a
+shared machine. An earlier tt extraction, on the cells before ptap lost vcp, took 134 + 74 s. On those
+cells the trim path's extraction stopped at ss_cold (its bias_settle deck), so the model ran the FFE search
+alone there, on the link's keys at zt 30 and lt 44: pre 1, post 16, a PD eye of 38.7 mV and a margin of
+11.9 mV. At ff_cold the static map's sweep
+stopped on the redesigned cells (see "Design failures", link model).
 
 The agreement runs used today's cells (the driver before its redesign), the link's keys only, and the
 transistor lane (bench/lane.py) at the same codes, with 152 compared symbols. The model replayed the lane's
