@@ -195,7 +195,7 @@ def driver_nets(s):
     return nets
 
 
-def driver_bench(s, title, data_sources, swept=None):
+def driver_bench(s, title, data_sources):
     nets = driver_nets(s)
     lines = s.head(title, True)
     lines += [f"Vdd vdd 0 {s.vdd}", "* IREF: 100 uA behind 100 kohm || 1 pF",
@@ -205,10 +205,7 @@ def driver_bench(s, title, data_sources, swept=None):
     for prefix, width, value in (("pre", 3, 0), ("main", 7, 64), ("post", 5, 0), ("lt", 6, LT_EXTRACT),
                                  ("zt", 5, s.zt)):
         for k, v in enumerate(code_levels(value, width, s.vdd)):
-            if swept and prefix in ("pre", "main", "post"):
-                lines += stepped_source(f"{prefix}{k}", f"{prefix}{k}", [s.vdd * st[f"{prefix}{k}"] for st in swept])
-            else:
-                lines += [f"V{prefix}{k} s_{prefix}{k} 0 {v}", f"R{prefix}{k} s_{prefix}{k} {prefix}{k} 100"]
+            lines += [f"V{prefix}{k} s_{prefix}{k} 0 {v}", f"R{prefix}{k} s_{prefix}{k} {prefix}{k} 100"]
     lines += data_sources
     lines += ["* the driver and its bias", instance("Xdrv", "tx_drv", s.ports("tx_drv"), nets),
               instance("Xcal", "tx_cal", s.ports("tx_cal"), nets),
@@ -258,59 +255,44 @@ def deck_units(s, drvin_v):
     return [r[0] for r in rows], [r[1] for r in rows]
 
 
-def map_path(cases):
-    """Sweep states that go from case to case one data line or code bit at a time, and each case's state."""
-    def state_of(pre, post, level):
-        state = {"m": level >> 1, "l": level & 1}
-        for prefix, width, value in (("pre", 3, pre), ("main", 7, 64 - pre - post), ("post", 5, post)):
-            state.update({f"{prefix}{k}": (value >> k) & 1 for k in range(width)})
-        return state
-
-    states, index = [], []
-    for case in cases:
-        target = state_of(*case)
-        current = dict(states[-1]) if states else dict(target)
-        changed = False
-        for key in sorted(target):
-            if current[key] != target[key]:
-                current[key] = target[key]
-                states.append(dict(current))
-                changed = True
-        if not changed:
-            states.append(dict(target))
-        index.append(len(states) - 1)
-    return states, index
-
-
 def deck_map(s):
-    """Static map: every level held, pre and post codes stepped, the pads' voltages; one DC sweep that flips
-    one line or code bit a point, so that each point starts from the one before."""
-    cases = []
-    for group, (pre, post) in enumerate(MAP_CODES):
-        order = [0, 1, 3, 2] if group % 2 == 0 else [2, 3, 1, 0]
-        cases += [(pre, post, level) for level in order]
-    states, index = map_path(cases)
-    sources = ["* sweep index; every code and data line follows it"]
+    """Static map: every level held at several pre and post codes, the pads' voltages. Each code is its own
+    DC sweep over the four levels in Gray order, set by alter, so that a code change starts a fresh
+    operating point and a level change starts from the one before."""
+    order = [0, 1, 3, 2]
+    sources = ["* level index, swept; the data lines follow it"]
     sources += ["Vidx idx 0 0", "Ridx idx 0 1meg"]
-    for name in ("m", "l"):
+    for name, shift in (("m", 1), ("l", 0)):
         for tap in ("pre", "main", "post"):
-            bits = [state[name] for state in states]
+            bits = [(level >> shift) & 1 for level in order]
             sources += stepped_source(f"{name}{tap}", f"{name}{tap}", [s.vdd * b for b in bits], 150)
             sources += stepped_source(f"{name}{tap}b", f"{name}{tap}b", [s.vdd * (1 - b) for b in bits], 150)
     lines = driver_bench(s, "driver static map: held levels at several FFE codes, pads, channel and far end",
-                         sources, swept=states)
-    lines += [f".dc Vidx 0 {len(states) - 1} 1", ".control", "option klu", "option rshunt=1e9", "run",
-              "wrdata map.txt v(padp) v(padn) v(vdrv)", ".endc", ".end"]
+                         sources)
+    lines += [".control", "option klu", "option rshunt=1e9"]
+    for group, (pre, post) in enumerate(MAP_CODES):
+        for prefix, width, value in (("pre", 3, pre), ("main", 7, 64 - pre - post), ("post", 5, post)):
+            for k, v in enumerate(code_levels(value, width, s.vdd)):
+                lines.append(f"alter v{prefix}{k} dc = {v}")
+        lines += ["dc Vidx 0 3 1", f"wrdata map{group}.txt v(padp) v(padn) v(vdrv)", "destroy all"]
+    lines += [".endc", ".end"]
     run_deck(s.folder, "map", "\n".join(lines) + "\n")
-    points_read = []
-    with open(os.path.join(s.folder, "map.txt")) as f:
-        for line in f:
-            w = line.split()
-            if len(w) >= 6:
-                points_read.append((float(w[1]), float(w[3]), float(w[5])))
-    if len(points_read) != len(states):
-        fail(f"map.sp: {len(points_read)} sweep points, expected {len(states)} (log {s.folder}/map.log)")
-    rows = [points_read[k] for k in index]
+
+    # read each code's four levels
+    cases, rows = [], []
+    for group, (pre, post) in enumerate(MAP_CODES):
+        points_read = []
+        path = os.path.join(s.folder, f"map{group}.txt")
+        if os.path.isfile(path):
+            with open(path) as f:
+                for line in f:
+                    w = line.split()
+                    if len(w) >= 6:
+                        points_read.append((float(w[1]), float(w[3]), float(w[5])))
+        if len(points_read) != 4:
+            fail(f"map.sp: pre {pre} post {post}: {len(points_read)} levels, expected 4 (log {s.folder}/map.log)")
+        cases += [(pre, post, level) for level in order]
+        rows += points_read
     vdrv_off = [r[2] for (pre, post, _), r in zip(cases, rows) if pre == 0 and post == 0]
     return cases, rows, sum(vdrv_off) / len(vdrv_off)
 

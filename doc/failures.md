@@ -507,5 +507,8 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
   ("trouble with node iref") at its first change of FFE code, after 2.5 CPU-min. Ordering the sweep so
   that one data line or code bit flips a point, and the levels in Gray order, moved the stop from point 6
   to the first code change but did not remove it.
-- Cause: not found; the same deck runs at tt and ss_hot on those cells, and at ff_cold on today's cells.
-- Fix: none yet; the extraction at ff_cold on the redesigned cells is listed as pending.
+- Cause: a DC sweep crosses a code change through the B sources' ramps, with code bits at mid-rail, and
+  at ff_cold Newton found no way through from the point before. Each fresh operating point converged.
+- Fix: each FFE code is its own DC sweep over the four levels, its code set by `alter` in the control block,
+  so every code change starts a fresh operating point. The map then runs at ff_cold, in about 3 CPU-min
+  there against 40 s at tt.

@@ -51,7 +51,7 @@ these block decks, each in the run folder:
 | Deck | Cells | Gives |
 |---|---|---|
 | rref.sp | cgm alone, ztm high (or the loop held off where cgm has no ztm); a transient steps the codes and 0 or 100 uA into rref every 5 ns | rref_ohm at 32 codes |
-| map.sp | tx_cal, tx_drv, pads, channel, far-end pads and termination; one DC sweep over 20 held levels at pre/post codes (0, 0), (0, 8), (0, 16), (0, 24), (1, 31), one line or code bit flipped a point | drv_iin_a, drv_vp_v, drv_vn_v, vdrv_v |
+| map.sp | tx_cal, tx_drv, pads, channel, far-end pads and termination; at each pre/post code (0, 0), (0, 8), (0, 16), (0, 24), (1, 31) a DC sweep over the four held levels | drv_iin_a, drv_vp_v, drv_vn_v, vdrv_v |
 | units.sp | pbias and one MSB and one LSB ptap at code 64, outputs at VDRV/2; one DC sweep over lt | unit_msb_a, unit_lsb_a |
 | steps.sp | as map.sp, with the main taps' d and db driven by PWL sources (10 ps 10-90 %, 150 ohm) through every transition once (0 1 0 2 0 3 1 2 1 3 2 3 0), 0.8 ns apart, then 0 -> 3 held 3 ns, 1 ps step limit | step_L_M_v and step_tail_v at 0.5 ps |
 
@@ -154,8 +154,8 @@ CPU times move with the machine's load. The figures above come from two extracti
 shared machine. An earlier tt extraction, on the cells before ptap lost vcp, took 134 + 74 s. On those
 cells the trim path's extraction stopped at ss_cold (its bias_settle deck), so the model ran the FFE search
 alone there, on the link's keys at zt 30 and lt 44: pre 1, post 16, a PD eye of 38.7 mV and a margin of
-11.9 mV. At ff_cold the static map's sweep
-stopped on the redesigned cells (see "Design failures", link model).
+11.9 mV. At ff_cold the map's
+operating points took about 3 CPU-min, and the trim path's extraction was not run there.
 
 The agreement runs used today's cells (the driver before its redesign), the link's keys only, and the
 transistor lane (bench/lane.py) at the same codes, with 152 compared symbols. The model replayed the lane's
