@@ -154,8 +154,10 @@ CPU times move with the machine's load. The figures above come from two extracti
 shared machine. An earlier tt extraction, on the cells before ptap lost vcp, took 134 + 74 s. On those
 cells the trim path's extraction stopped at ss_cold (its bias_settle deck), so the model ran the FFE search
 alone there, on the link's keys at zt 30 and lt 44: pre 1, post 16, a PD eye of 38.7 mV and a margin of
-11.9 mV. At ff_cold the map's
-operating points took about 3 CPU-min, and the trim path's extraction was not run there.
+11.9 mV. At ff_cold, on the
+newest cells, the link's keys alone took 467 CPU-s (the map's fresh operating points 195 s, the steps
+250 s), and the search at zt 30 and lt 44 gave pre 0, post 16, a PD eye of 42.2 mV and a margin of
+13.5 mV. The trim path's extraction was not run there.
 
 The agreement runs used today's cells (the driver before its redesign), the link's keys only, and the
 transistor lane (bench/lane.py) at the same codes, with 152 compared symbols. The model replayed the lane's
