@@ -492,6 +492,320 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
   as the lane bench found for its own operating point.
 - Fix: every deck of the extraction runs with rshunt 1 Gohm, which the lane bench also uses.
 
+### 6. The model's eye is larger than the transistor lane's at ss_hot
+- Seen: replaying the transistor lane's own levels on today's cells, the model's smallest sub-eye was 37.0 mV
+  against the lane's 34.5 mV at tt (7.5 %), but 24.4 mV against 18.1 mV at ss_hot with pre 1 and post 17
+  (35 %), and -54.2 mV against -64.1 mV at ss_hot with FFE off. The level means agree within 3 mV at both
+  corners, so the model misses ISI, not swing.
+- Cause: the serialiser, which the model leaves out. The same 218 levels at ss_hot with FFE off, sent by
+  PWL sources straight into ptap's d and db on the extraction's driver bench (tx_drv, tx_cal, pads,
+  channel, far end; transistors), gave -53.9 mV, within 0.3 mV of the model. The lane's extra 10 mV of
+  closure therefore comes from the data's path through tx_ser, most likely the quarter-rate mux's
+  UI-to-UI timing (its phase offsets), which the plan lists among the model's inputs. A 19 ps data
+  edge in place of 12.5 ps moved the model by 0.01 mV, and the slow step tail by 0.9 mV.
+- Fix: none yet. The fix is a tx_ser deck in the extraction that measures the edge offset of each of the
+  four UI positions, and a model that moves each transition by its position's offset. model_agreement at
+  ss_hot stays a listed miss.
+
+### 7. The levels' Zout is not the quiescent Zout that the replica trims
+- Seen: with VDRV set for 50 ohm at zero input current (what cgm's self-biased replica holds), the static
+  Zout at the four levels was 45-58 ohm at tt, 58-67 ohm at ss_hot, 39-57 ohm at ss_cold, 33-63 ohm at
+  ff_cold. At ss_hot with VDRV set for 63 ohm (the top of the trim range) the inner-level return loss fell
+  to 6.2 dB; for 41 ohm it was 11.5 dB and the levels sat at 47-58 ohm.
+- Cause: two level-dependent effects of opposite sign whose balance moves with temperature: the saturated
+  TG's K < 1 raises Zout with input current (strongest hot), the weak-inversion inverter's gm rises with load
+  current (strongest cold). A replica at zero input current sees neither.
+- Fix: open. Tried at all four corners (bench/drv/run.py decks): degeneration 12 and 16 ohm, TG sizes
+  x1/2 to x2, vgn from VDRV − 0.05 V to VDRV + 0.10 V, unit current x1.5; none brought every corner inside
+  ±12 % (best spreads: 12 ohm 1.21/1.22/1.43/1.86, max/min at tt/ss_hot/ss_cold/ff_cold). With the
+  redesigned taps the levels read 69.6-73.3 ohm after trim at ss_hot and 48.7-60.9 ohm at tt
+  (doc/attempts/zout_high.1.md to 3).
+
+### 8. The drvin budget does not close at ss_hot
+- Seen: after the ptap redesign (cascoded sources and sinks at low density), drvin still spans 0.09 to
+  0.41 V at ss_hot for 0.36 Vppd, and the sinks and the afb input current stay 24-27 % off their held values
+  (bench/drv/taps.sp). ss_cold spans 0.12 to 0.43 V with 7-15 %.
+- Cause: a cascoded NMOS sink needs about six thermal voltages (0.2 V at 105 °C), the cascoded PMOS source and
+  its switch about 0.23 V, and drvin must move ±0.14 V for 0.42 Vppd. That adds to 0.70 V against 0.665 V.
+  The class-AB inverter's large-signal transconductance at the outer level is also below its small-signal gm.
+- Fix: open. The span shrinks only if the inverter supplies less of the load current (a copy of the tap
+  current at the pad) or the driver supply rises; both are listed in doc/drv.md.
+
+### 9. A trim deck started from the lock point failed quietly at ss_cold
+- Seen: with ztm high (cgm's loop off) the first operating points at ss_cold returned NaN, the binary search
+  picked code 31 and every level read 0 V, with no failed point counted.
+- Cause: the bench's .nodeset near lock is a poor start for a cgm whose sources are held off, and a NaN
+  passes a length check.
+- Fix: ztrim runs in its own deck (bench/drv/ztrim.sp, pbias and cgm only, no .nodeset) and writes the code
+  for the closed-loop decks; run.py refuses any figure that is not a number.
+
+### 10. The DFC devices give singular-matrix warnings in DC sweeps
+- Seen: "singular matrix: check node ...ndfn5#di" during the Zout sweeps of trim.sp, which still converge.
+- Cause: a DFC device has its drain and source on the same net, so its internal drain node hangs between
+  two equal potentials through the channel.
+- Fix: open; the figures are unaffected. A DFC drawn as a gate capacitor to the output would remove it.
+
+### 11. ztrim ended on code 31 at ff and 105 °C
+- Seen: at the crossing ff, 0.665 V, 105 °C, rfac 0.8, ztrim.sp read R_REF at code 31 as 999 ohm and stopped
+  on the end code, where about 1048 ohm was due; ss_cold (rfac 0.8) stopped on code 30 at 1000 ohm.
+- Cause: the open ztm switch (1024 fins, vgs = 0, 0.1 V across it) leaked about 5 uA of the 100 uA trim
+  current out of rref into the dumped KX branch.
+- Fix: the switch is split in two and its middle is pulled to vdd while open, so the half next to rref sees
+  a negative vgs.
+
+## tx_cal (cgm, vreg): design failures
+
+Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, sweep-cal, sens-cal).
+
+- **R_REF spread read as the trim's job.** First lock searches put Zout at ±17 % over corners. Cause: the
+  deck gave R_REF the corner's rfac as if untrimmed; ztrim sets R_REF·rfac = REXT = 1 kΩ at every corner.
+  Fix: the benches take the code whose R_REF is nearest 1 kΩ (what ztrim lands on) from an in-place read of
+  all 32 codes (cal_trim.sp); with it the constant-Gm lock holds Zout within a few % over corners.
+- **Series R_REF DAC with plain switches.** A 14.8 Ω LSB cannot be shorted by a switch of a few Ω without
+  bending the steps. Fix: switch k has Ron = 2^k·r (fins halve from the LSB up), so every bit weighs
+  2^k·(Rs − r) exactly; the fixed 31·r comes out of the base resistor. Steps 1.41-1.49 % of nominal at
+  every corner, monotonic.
+- **TG bias loop nearly unstable (PM 8-13°).** The transient start-up stalled at ~100 ns ("timestep too
+  small"). Cause: a two-stage loop amplifier with no compensation, its second pole inside the crossover.
+  Fix: Miller capacitor with a nulling resistor and more second-stage current; PM 93-113° at every corner
+  (cgm_loop.sp).
+- **Main cgm loop: gain margin 2.5-6 dB.** Cause: the Miller path (Cc, Rz) flattened the loop gain above its
+  zero; later the larger replica sources and pair moved the poles in. Fix: Rz = 1/gm of the second stage, Cc
+  8 pF, 1 pF on vc; PM > 100°, GM > 15 dB.
+- **Mismatch: Zout sigma ~16 % (first sizes).** cal_sens.sp showed the replica's PMOS current sources (weak
+  inversion, 256 fins) move Zout by 22-39 % per 10 mV, the vreg mirror (8 fins) by 7.5 %, and the 1X replica
+  by 15 % (the inverter's current is exponential in its threshold). Fix: sources 4096 fins, amplifier pairs
+  2048 and loads 512 fins, 1X replica afb/2.5 (K = 13.5 to keep 50 Ω). Sigma ~5 % at tt from cal_sens.sp;
+  the replica-to-afb term (~3.5 %) stays, set by the replica's size and the driver's weak degeneration.
+- **vreg lost gain at ss_hot.** Weak-inversion PMOS with tens of nA a fin meet a 2.4 nA/fin leakage at 105 °C
+  and the NMOS pair had ~0.1 V over its tail with inputs at 0.6 V of 0.665 V. Seen: 21-27 mV of regulation
+  error at ss_hot. Fix: every PMOS ≥ 40 nA a fin (more bias current and fewer load fins). Tried and taken
+  out again: sensing 3/4 of vref and vdrv through matched ideal dividers for more headroom; the pair's gate
+  capacitance spoils the dividers' compensation, and the pole-zero pair left a 7 µs tail in start-up.
+- **Operating point and DC sweeps do not converge reliably.** Newton runs away to 1e100 V (the kit's OSDI
+  BSIM-CMG has no voltage limiting; "singular matrix" at the devices' internal #t nodes), more so after
+  alter and in DC sweeps. Fixes: .nodeset near lock in cgm; KLU and rshunt = 1 TΩ as the lane bench;
+  transients (from the operating point, or from zero with backward Euler) in place of DC sweeps for the full
+  load and the drop. Listed miss: cal_sens.sp (a DC sweep per device) still loses single sweeps; it is an
+  analysis target (sens-cal), not a test.
+- **Start-up from the held zero state failed numerically** (uic with many .ic nodes: a diode node pushed above
+  vdd, then "timestep too small"). Fix: .ic on the four nodes that define the zero state (vc at vdd, v1, vfb
+  and VDRV at 0), operating point solved with them held, then released; backward Euler.
+- **Drop read as a 2 mV tracking limit.** Seen: 95-126 mV "drop" at ss_hot. Cause: the criterion measured the
+  loop's tracking near dropout (the pass device in triode has little gain), not the ceiling of VDRV. Fix:
+  drop = vdd − the highest VDRV reached at 7 mA with the reference above vdd (DR-6's ceiling): 25-32 mV at
+  ss; the 2 mV tracking limit is printed beside it.
+
+## Channel: design failures
+
+### 1. The loss squeezed into a 20 ps ladder mismatched it
+- Seen: a first ladder of 4 to 8 sections carrying 20 ps (the rest of the delay in the T line), with skin and
+  dielectric branches from 0.125 GHz up, needed a negative L0 and C0 to hold 50 ohm at 8 GHz (4 sections), or
+  branches whose low-frequency L and C were 3 to 10 times the section's own; the skin and dielectric losses
+  alone summed to 6.4 dB where together they gave 8.1 dB, and S11 reached −14.5 dB.
+- Cause: loss per unit of delay sets how far L and C must move with frequency (a causal loss of G/(ωC) ≈ 0.6
+  moves C by a factor of several over the band). 8 dB in 20 ps is far from any real line's ratio.
+- Fix: the ladder carries 60 ps in 10 sections of 6 ps (140 ps stays in the T line), the branches start at
+  0.5 GHz (skin) and 1 GHz (dielectric), and L0, C0 are what is left of a 50 ohm section at 8 GHz after the
+  branches' own L and C there. Return loss ≥ 22 dB to 8 GHz; the parts now add up (4.35 + 3.63 + 0.09 dB
+  against 8.00 dB).
+
+### 2. A 0 ohm resistor reads a wrong loss in .ac
+- Seen: the DC resistance set to 0 to split the loss gave 8.09 dB, more than with it (8.00 dB); ngspice warned
+  "Value of resistor ... is too small, set to 1e-12".
+- Cause: a 1e-12 ohm resistor in series with the ladder's inductors makes the matrix ill-conditioned.
+- Fix: split studies set the value to 1e-6 ohm (7.92 dB without the DC resistance); the model keeps 0.1 ohm.
+
+### 3. The stop time given to chan_pulse with a SPICE suffix
+- Seen: `chan_pulse chan_ac.txt chan_tran.txt 4n` stopped with "not a stop time: '4n'".
+- Cause: the tool reads plain numbers only.
+- Fix: kept so (a number with a suffix is refused, not guessed, and cli_chan tests that it is); the post script
+  reads the stop time from the deck that ran and converts its suffix.
+
+## Measurement code: design failures
+
+### 1. rx aligned a PRBS7 reference at a wrong latency
+- Seen: on an ngspice run of PRBS7 PAM4 through an RC low-pass, with a reference whose true latency (−7
+  symbols) lay outside the search 0..64, rx reported latency 57, a fit of 0.80 and every sub-eye closed,
+  instead of failing.
+- Cause: the latency was chosen by the share of variance that free per-level means explain. In PRBS7 sent two
+  bits a symbol, the MSB stream 64 symbols on is the LSB stream (b[2n + 128] = b[2n + 1], period 127), so
+  a reference shifted by 64 symbols still groups the samples well.
+- Fix: the latency is chosen by the correlation of the samples with the level index (signed r²): the true
+  alignment fits 0.997, the echo 0.17 to 0.29, unrelated levels below 0.2. test_rx holds a reference at
+  latency −7 that must fail.
+
+### 2. The usable-alignment floor sat near chance
+- Seen: unrelated reference levels reached a fit of 0.20 at 100 symbols (best of 65 latencies × 250 phases)
+  against a floor of 0.30.
+- Cause: the floor was set without measuring the best fit that chance gives over the whole search.
+- Fix: floor 0.5, the fit of an eye whose ISI power equals its main cursor's; chance now reaches 0.11 (test_rx).
+
+### 3. A closed-eye test case that rx opened
+- Seen: the synthetic eye with sub-eye 1 at −10 mV measured +20 mV at an edge phase.
+- Cause: the test case, not rx: its edge dips (made to set the sub-eye widths) took level 1 far below the
+  level-2 samples near the UI's edges, so a phase there did open the smallest sub-eye more, as the rule asks.
+- Fix: the closed-eye case has no dips; the width cases keep them, with every eye open.
+
+### 4. A short pulse does not show DR-12's gap
+- Seen: residual ISI of 0.14 h_0 on four cursors gave a PRBS7 eye (254 symbols) of 62 mV against the
+  peak-distortion eye's 58 mV, 6.5 % apart, where DR-12 states 18 to 24 %.
+- Cause: PRBS7 meets nearly every worst pattern of four cursors in 127 symbols; the gap grows with the number
+  of cursors that carry the ISI.
+- Fix: test_pd puts the same 0.14 h_0 on eight cursors (16.5 %) and records both figures.
+
+## Logic data path: failures
+
+- **Icarus reported unknown outputs after reset that were known.** Seen: tb/lane_path_tb.sv flagged an
+  unknown output after reset in three of four cases while every value it printed was 0 or 1. Cause: Icarus
+  13.0 returns 1 for `$isunknown` of a concatenation of known variables (`$isunknown({a, b})` with a = 3,
+  b = 0 gives 1; a single operand gives 0). Fix: test the XOR reduction against x, `(^{...}) !== 1'bx`;
+  checked by a copy of ser32 without the reset of its output flops, which the bench then flags.
+
+## Trim path (ccomp, cmux, ldac, tx_trim): design failures
+
+Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-trim, sweep-trim).
+
+### 1. The comparator kept 1.4 mV of offset after auto-zero
+- Seen: the flip point sat 1.38 mV from zero at tt with no mismatch at all.
+- Cause: only the plus plate was switched at the strobe. Its switch charge reached the plus gate, and the
+  preamplifier's high-impedance outputs still carried it when the latch fired.
+- Fix: the minus plate is switched from inn to inn by an identical pair of gates, so both plates take the
+  same charge. The offset fell to 0.6 mV (then item 2).
+
+### 2. The comparator's offset depended on its previous decision
+- Seen: 0.6 mV of offset that moved with the order of the bisection's decisions.
+- Cause: the NAND hold latch loaded the two StrongARM nodes differently, depending on its own state.
+- Fix: both nodes are buffered by equal inverters before a NOR latch. Offset 2 uV at every corner.
+
+### 3. ldac missed its carries by one to two LSB
+- Seen: the step at the major carries fell from 1 LSB at bit 0 to below zero at bit 10.
+- Cause: every leg's switch resistance added to its 2R, so the ladder's 2:1 ratio was off at every node.
+- Fix: PMOS and NMOS switches matched in resistance (88 : 64 fins, 82 ohm at tt), each leg resistor 82 ohm
+  short of 2R, and R raised to 100 kohm. Largest carry error 0.12 LSB (ss_cold).
+
+### 4. Transients stopped with "timestep too small" whenever cmux switched
+- Seen: the ztrim deck stopped at the first select or phase change, whatever the integration method or
+  the solver.
+- Cause: the kit's BSIM-CMG loses Newton on steps of 10-50 ps while a gate switches. A slow RC delay that
+  the select lines had, crossing an inverter's threshold with no breakpoint, made it worse.
+- Fix: the select delay is taken out of cmux (the logic keeps ph out of 1 for a cycle before sel changes),
+  and the benches put a PWL corner every 4 ps for 0.2 ns after each logic edge and 0.8 ns after each strobe,
+  with Gear integration. Quiet stretches still run at 0.1-2 ns steps.
+
+### 5. The sample settled in 77 ns and was 2.9 mV off at the compare
+- Seen: inn still moved at the end of an 80 ns sample, 2.9 mV above V(rref).
+- Cause: 2 pF behind three switches of 2-4 fins (about 8 kohm with R_REF), and the capacitor's own charge
+  dumped into R_REF at the start of the sample.
+- Fix: 1 pF, 4-fin select and sample switches and an 8-fin hold switch. The sample settles in 38-55 ns from
+  0.27 V away, and the sample error is −60 to −80 uV.
+
+### 6. A dummy switch on the sample node stopped the transient
+- Seen: "timestep too small" at the first phase change with a half-size dummy (drain and source on inn).
+- Cause: a device with its drain tied to its source is not handled by the kit's model in transient.
+- Fix: the dummy is left out; without it the sample error is still below a tenth of a code.
+
+### 7. Mismatch leaves 2.3-2.5 mV (3 sigma) after auto-zero (listed miss)
+- Seen: cmp_sens.sp gives 39-40 mV of raw 3-sigma offset and 2.3-2.5 mV after auto-zero, against 0.5 mV.
+- Cause: one preamplifier stage has an effective gain near 14 when the latch fires, so the latch's own
+  offset and the preamplifier's residue remain. A larger latch (64-fin inputs) took it from 3.2 mV.
+- Fix: open. A second auto-zeroed gain stage is the way to reach 0.5 mV; the logic bench's ±15 mV case
+  covers the present figure.
+
+### 8. At tt, code 13 was judged below REXT by 35 uV
+- Seen: REXT's voltage stood 35 uV above R_REF's at code 13, and the comparator answered 0.
+- Cause: the path's own error (the sample error and the input switch's kick on the REXT pin, together
+  about 0.1 mV) is larger than that margin.
+- Fix: none in the cells; the benches judge a decision only outside a guard band of 0.15 mV (a tenth of a
+  code), where either answer is a correct trim.
+
+### 9. The trim current is 13 % above IREF at ff_cold (listed miss)
+- Seen: 105.8 uA at tt, 97.4-100.3 uA at the slow corners, 110.5-112.9 uA at the ff corners and crossings.
+- Cause: not analysed here. The copy is pbias's (a driver cell); it is read into the REXT pin at about
+  0.1 V.
+- Fix: none needed for ZTRIM, which uses the same current for both resistors. It moves V(rext), so a VDRV/2
+  read scaled by V(rext) carries the same error; the copy's drain voltage is a matter for pbias.
+
+## Logic control (seq, regs, ztrim, ltrim) and its bench: design failures
+
+### 1. zt jumped to code 0 as ZTRIM began
+- Seen: the reset test printed zt 0 one cycle after reset fell, so R_REF would have gone to its lowest
+  code for one cycle before the first trial code.
+- Cause: zt_o switches to ztrim's code register as ZTRIM starts, one cycle before ztrim loads its first
+  trial, and that register reset to 0.
+- Fix: ztrim's code register resets to the nominal code 13.
+
+### 2. The DR-9 patch did not build in Icarus
+- Seen: the bit-reversal patch, written with the streaming operator `{<<{...}}`, built in Verilator but
+  stopped `make logic` at the Icarus reset test, so the fault's copy would have crashed instead of failing.
+- Cause: Icarus 13.0 does not take the streaming operator.
+- Fix: the patch reverses the word with a for loop; its copy builds and fails the logic bench's loop-back.
+
+### 3. An aborted ZTRIM counted as an early sample
+- Seen: the ZTRIM time-out case reported one early hold and no early strobe.
+- Cause: the time-out cut a sample phase short, and the plant counted the hold although no strobe used it.
+- Fix: the settle check counts early strobes, and a strobe that compares with an early sample is early; the
+  hold count stays as a diagnostic.
+
+### 4. ss_hot: the best level-trim code is the end code (listed miss)
+- Seen: with the ss_hot block figures (RLM 0.841 at lt 44), the plant's best lt is 63 (RLM 0.951), so
+  LTRIM fails on the end code and falls back to lt 44.
+- Cause: the driver's ss_hot levels need more than the trim's +15.3 % of LSB, with the driver's static map
+  taken as a compressive tanh fitted to the block figures.
+- Fix: none in the logic, which fails and falls back as it must. The driver's Revision 1 work is to bring
+  the untrimmed RLM inside the trim range.
+
+## Link model (model/, bench/model/): design failures
+
+### 1. The step-response transient stalled at a data edge
+- Seen: the extraction's step deck (tx_cal, tx_drv, pads, channel and far end, FFE off) stopped at the start
+  of the 2 -> 0 data edge at tt ("Timestep too small ... trouble with node vzt4#branch"), with the trapezoidal
+  and the Gear method alike and with the edge moved by 0.37 ps. A 0.5 ps step limit passed it, at twice the
+  CPU time.
+- Cause: the static code lines were ideal voltage sources straight on the cells' gates. Their branch currents
+  are only gate charge, and Newton failed to converge on them at the breakpoint.
+- Fix: every static code line is a bench level behind 100 ohm, as the driver's benches have them, and the
+  deck runs with rshunt 1 Gohm. The transient then runs at a 1 ps step limit.
+
+### 2. One operating point a code was too slow for a corner's budget
+- Seen: the static map (36 held levels) and the unit currents (64 lt codes), each run as a loop of `op` in
+  the control block, took over 2 CPU-min before the step responses started.
+- Cause: every `op` found the bias loops' operating point from nothing, through gmin stepping.
+- Fix: each deck is one DC sweep of a bench index, with every code and data line a bench source stepped by
+  that index, so each point starts from the one before. The map was cut to 20 held levels, and the unit
+  currents take pbias and two ptaps only, with the taps' outputs held at VDRV/2 from the map deck.
+
+### 3. The far-end level wandered over a long run
+- Seen: the first DATA run of the model on the Verilated logic at tt gave 1134 bit errors in 9088 checked
+  bits, and 70 % of the model's decisions were wrong, while its PD eye was 39.8 mV. The far-end samples had
+  drifted to about 1 V.
+- Cause: each transition carried its own far-end gain, s_LM(end) / (V_M - V_L), and these differ by a few
+  percent because the steps are still settling when they are cut. A sum of transitions with unequal gains
+  does not telescope to the last level, so the settled level walked with the data.
+- Fix: one far-end gain, fitted over the 12 transitions by least squares, scales every transition, and each
+  step keeps only its unit shape. The DATA run then checked 131040 bits with no error. test_eyes runs 20000
+  symbols with one step 5 % high and checks that the level stays bounded.
+
+### 4. R_REF operating points failed with the ZTRIM-mode cgm
+- Seen: with the redesigned cgm (ztm high, 100 uA into rref) 5 of the 64 operating points of the R_REF deck
+  failed at tt ("trouble with node iref"), and a DC sweep of the codes stopped at the first code where
+  several bits flip at once.
+- Cause: in ZTRIM mode cgm holds its sources off, and the bias nodes behind them have little to define them
+  at a jump of several code bits. Each operating point, or a sweep step across such a jump, starts Newton
+  far from the answer.
+- Fix: the deck is a slow transient that steps the codes and the test current every 5 ns, with 20 ps ramps
+  and the codes behind 100 ohm, and reads each point at its end. With the new cgm it runs in about 4 CPU-s,
+  and R_REF at zt 13 moved by 0.4 % at tt and 0.2 % at ss_hot between 1 ns and 5 ns points. The old cgm, whose loop is only held off, leaves up to 20 mV
+  at rref with no test current at ss_hot and moves by up to 3 % between 5 and 20 ns points, so its figures
+  are rough.
+
+### 5. No operating point for the DC decks at the cold corners
+- Seen: at ss_cold the unit-current deck, and at ff_cold the static-map deck, stopped at their first point
+  ("trouble with node iref").
+- Cause: at -20 °C the devices leak too little to define the nodes that only a gate or an off device holds,
+  as the lane bench found for its own operating point.
+- Fix: every deck of the extraction runs with rshunt 1 Gohm, which the lane bench also uses.
+
 ### 6. The model's eye is larger than the transistors' at ss_hot
 - Seen: replaying the transistor lane's own levels on today's cells, the model's smallest sub-eye was 37.0 mV
   against the lane's 34.5 mV at tt (7.5 %), but 24.4 mV against 18.1 mV at ss_hot with pre 1 and post 17
