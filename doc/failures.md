@@ -501,8 +501,10 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
   PWL sources straight into ptap's d and db on the extraction's driver bench (tx_drv, tx_cal, pads,
   channel, far end; transistors), gave -53.9 mV, within 0.3 mV of the model. The lane's extra 10 mV of
   closure therefore comes from the data's path through tx_ser, most likely the quarter-rate mux's
-  UI-to-UI timing (its phase offsets), which the plan lists among the model's inputs. A 19 ps data
-  edge in place of 12.5 ps moved the model by 0.01 mV, and the slow step tail by 0.9 mV.
+  UI-to-UI timing (its phase offsets), which the plan lists among the model's inputs. Moving the model's
+  edges of the four UI positions by +3, -3, +3, -3 ps (or -3, +3, -3, +3 ps) closed its ss_hot eye from
+  24.4 mV to 8.9 (16.0) mV, on either side of the lane's 18.1 mV, so offsets of a few ps are enough. A 19 ps
+  data edge in place of 12.5 ps moved the model by 0.01 mV, and the slow step tail by 0.9 mV.
 - Fix: none yet. The fix is a tx_ser deck in the extraction that measures the edge offset of each of the
   four UI positions, and a model that moves each transition by its position's offset. model_agreement at
   ss_hot stays a listed miss.
