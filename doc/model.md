@@ -180,3 +180,8 @@ The static map and the step responses are taken at one zt code and at lt 44. A t
 away changes the driver's gain, which the model does not follow, so the model prints a line when that
 happens. A trained lt enters through the unit currents only.
 The tail after 0.8 ns is the same for every transition, taken from the outer step.
+
+The model starts at ptap's d and db, so it leaves out the serialiser. Every transition sits at n T exactly,
+while the quarter-rate mux gives each of the four UI positions its own edge time. At ss_hot a few ps of such
+offsets close the eye by as much as the model's gap to the transistor lane there, so the model's eye is the
+larger one until those offsets are extracted and applied.
