@@ -178,8 +178,7 @@ The training trace at tt is in model_trace.png, drawn by bench/model/plot_trace.
 
 The static map and the step responses are taken at one zt code and at lt 44. A trained zt more than one code
 away changes the driver's gain, which the model does not follow, so the model prints a line when that
-happens. A trained lt enters through the unit currents only.
-The tail after 0.8 ns is the same for every transition, taken from the outer step.
+happens. A trained lt enters through the unit currents only. The tail after 0.8 ns is the same for every transition, taken from the outer step.
 
 The model starts at ptap's d and db, so it leaves out the serialiser. Every transition sits at n T exactly,
 while the quarter-rate mux gives each of the four UI positions its own edge time. At ss_hot a few ps of such
