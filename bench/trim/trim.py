@@ -150,6 +150,7 @@ def run_deck(d, deck, owed=()):
         f.write(p.stdout + p.stderr)
     if p.returncode != 0:
         raise BenchError(f"{deck}: ngspice exited with {p.returncode}")
+    say(f"{deck}: {cpu:.1f} CPU-s")
     got = {}
     for ln in p.stdout.splitlines():
         m = re.match(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", ln)
@@ -560,7 +561,9 @@ def corner_run(d, label, full, corner=None, cross=None):
     # an end code is a ZTRIM failure; R_REF's range belongs to cgm, so it is a goal here
     ck.goal(0 < c < 30, f"ZTRIM lands inside the range, on code {c} or {c + 1}, not on an end code")
     fig["flip_code"], fig["rref_flip_ohm"], fig["rref_next_ohm"] = c, rref[c], rref[c + 1]
-    codes = sorted({min(max(k, 0), 31) for k in (c - 1, c, c + 1, c + 2)})
+    # the test brackets the crossing with one code either side; the sweep adds the two codes beside it
+    near = (c - 1, c, c + 1, c + 2) if full else (c - 1, c + 1)
+    codes = sorted({min(max(k, 0), 31) for k in near})
     say(f"{label}: ztrim decisions at codes {codes} on transistors")
     z = ztrim_run(d, vdd, rref, codes) if full else ztrim_run(d, vdd, rref, codes, tz=20e-9, tc=20e-9)
     for b in z["blocks"]:

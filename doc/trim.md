@@ -124,7 +124,7 @@ The driver has no coarse VDRV segment code, so there is no settling time for one
 | settle_zt (ns) | 1.6 | 1.9 | 1.6 | 1.4 |
 | settle_sample (ns) | 37.8 | 54.6 | 48.0 | 27.2 |
 | settle_ldac (ns) | 29.8 | 40.1 | 28.6 | 21.2 |
-| settle_bias (ns) | 4519 | 5897 | 4006 | 3043 |
+| settle_bias (ns) | 4525 | 5895 | 4005 | 3050 |
 | settle_lt (ns) | 13.8 | 17.8 | 15.8 | 10.6 |
 | settle_level (ns) | 29.7 | 34.8 | 50.0 | 28.9 |
 
@@ -140,7 +140,7 @@ corner of the table:
 | zt change (settle_zt_s) | 1.9 ns (ss_hot) | 3 |
 | sample, and the move of the trim current to REXT (settle_sample_s) | 54.6 ns (ss_hot) | 56 |
 | ldac code change (settle_ldac_s) | 40.1 ns (ss_hot) | 42 |
-| ztm falling, before the first VDRV/2 read (settle_bias_s) | 5.90 us (ss_hot) | 5900 |
+| ztm falling, before the first VDRV/2 read (settle_bias_s) | 5.90 us (ss_hot) | 5896 |
 | lt code change (settle_lt_s) | 17.8 ns (ss_hot) | 19 |
 | static level change (settle_level_s) | 50.0 ns (ss_cold) | 51 |
 
@@ -152,7 +152,7 @@ for several microseconds.
 ## Crossed corners
 
 Each crossed corner was run once with `make sweep-cross-trim` (bench/trim/trim.py cross): the comparator
-offset and decision, ldac, and the ZTRIM decisions on transistors at four codes around REXT.
+offset and decision, ldac, and the ZTRIM decisions on transistors one code either side of REXT.
 
 | figure | ss_fast_supply_cold | ff_slow_supply_hot | ss_hot_r08_c09 | ff_cold_r12_c11 |
 |---|---|---|---|---|
@@ -163,7 +163,7 @@ offset and decision, ldac, and the ZTRIM decisions on transistors at four codes 
 | ldac largest carry error (LSB) | 0.015 | 0.015 | 0.224 | 0.109 |
 | trim current (uA) | 103.42 | 110.50 | 100.27 | 112.87 |
 | R_REF at the flip codes (ohm) | 12: 987.1, 13: 1001.8 | 13: 999.0, 14: 1013.7 | 29: 990.0, 30: 1001.0 | 2: 986.8, 3: 1005.1 |
-| sample error (uV) | -55 | -156 | -98 | -64 |
+| sample error (uV) | -55 | -118 | -80 | -64 |
 | settle_zt (ns) | 1.6 | 1.6 | 1.7 | 1.5 |
 | settle_sample (ns) | 39.9 | 36.7 | 44.9 | 33.1 |
 | settle_ldac (ns) | 30.3 | 29.2 | 23.9 | 37.0 |
@@ -172,17 +172,19 @@ The crossed corners are: ss at 0.735 V and −20 °C (ss_fast_supply_cold), ff a
 (ff_slow_supply_hot), ss_hot's transistors with rfac 0.8 and cfac 0.9 (ss_hot_r08_c09), and ff_cold's with
 rfac 1.2 and cfac 1.1 (ff_cold_r12_c11). Every ZTRIM decision outside the guard band was right, and no
 crossing lands on an end code. The one goal missed is the trim current, 110.5 and 112.9 uA at the two ff
-crossings (the pbias copy, listed in the failures). The largest sample error, −156 uV at ff and 105 °C, is
-a tenth of a code.
+crossings (the pbias copy, listed in the failures). The largest sample error, −118 uV at ff and 105 °C, is
+under a tenth of a code. It grows while the sample is held: the hold capacitor leaks about 2 uV a
+nanosecond there (a run with a 20 ns longer compare window read −156 uV), so the logic should strobe soon
+after its settle_sample_s wait.
 
 ## Benches
 
 | Command | What it runs | CPU time |
 |---|---|---|
-| `make test-trim` | tt: comparator, ldac, ZTRIM decisions at four codes, phase 3 | TEST_CPU |
-| `make sweep-trim` | every corner: the test, plus sensitivities, bias and level settling | SWEEP_CPU a corner |
-| `make sweep-cross-trim` | the four crossed corners, as the test | CROSS_CPU a corner |
-| `python3 bench/trim/extract.py --dir D` | the model's keys into D/trim.params | EXTRACT_CPU a corner |
+| `make test-trim` | tt: comparator, ldac, ZTRIM decisions one code either side of REXT, phase 3 | 98-128 s |
+| `make sweep-trim` | every corner: the test at four codes around REXT, plus sensitivities, bias and level settling | 230-250 s a corner |
+| `make sweep-cross-trim` | the four crossed corners, as the test | 105-135 s a corner |
+| `python3 bench/trim/extract.py --dir D` | the model's keys into D/trim.params | 88-93 s a corner |
 
 extract.py reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST when $SIGNOFF_DIR is set; otherwise you give it
 `--corner C` and it writes its own header. A decision that a test must get right fails the run; a goal
