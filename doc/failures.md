@@ -505,9 +505,10 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
   edges of the four UI positions by +3, -3, +3, -3 ps (or -3, +3, -3, +3 ps) closed its ss_hot eye from
   24.4 mV to 8.9 (16.0) mV, on either side of the lane's 18.1 mV, so offsets of a few ps are enough. A 19 ps
   data edge in place of 12.5 ps moved the model by 0.01 mV, and the slow step tail by 0.9 mV.
-- Fix: none yet. The fix is a tx_ser deck in the extraction that measures the edge offset of each of the
-  four UI positions, and a model that moves each transition by its position's offset. model_agreement at
-  ss_hot stays a listed miss.
+- Fix: none yet. A tx_ser run at ss_hot (clocks as the lane has them, the MSB lines toggling every UI, 24
+  crossings of mmain - mmainb) gave fixed offsets of only +0.45, -0.45, +0.45, -0.45 ps by UI position, too
+  small to close the gap, so the serialiser's part depends on the data. The next step is to take the step
+  responses from an edge at the CK2 lines through tx_ser. model_agreement at ss_hot stays a listed miss.
 
 ### 7. The levels' Zout is not the quiescent Zout that the replica trims
 - Seen: with VDRV set for 50 ohm at zero input current (what cgm's self-biased replica holds), the static

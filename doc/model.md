@@ -180,7 +180,7 @@ The static map and the step responses are taken at one zt code and at lt 44. A t
 away changes the driver's gain, which the model does not follow, so the model prints a line when that
 happens. A trained lt enters through the unit currents only. The tail after 0.8 ns is the same for every transition, taken from the outer step.
 
-The model starts at ptap's d and db, so it leaves out the serialiser. Every transition sits at n T exactly,
-while the quarter-rate mux gives each of the four UI positions its own edge time. At ss_hot a few ps of such
-offsets close the eye by as much as the model's gap to the transistor lane there, so the model's eye is the
-larger one until those offsets are extracted and applied.
+The model starts at ptap's d and db, so it leaves out the serialiser, and every transition sits at n T
+exactly. On today's cells at ss_hot the driver bench and the model agree within 0.3 mV on the lane's own
+levels, while the transistor lane's eye is smaller by 6 to 10 mV, so the model's eye is the larger one there
+until its steps are taken through tx_ser.
