@@ -1,50 +1,68 @@
 #!/usr/bin/env python3
-"""The `lane` command bench: the whole transmitter lane on transistors at one corner.
-
-PRBS7 from the logic (build/logic/lane_io gen) drives 16 kit flip-flops clocked by the bench's CK2; their
-outputs are the CK2 lines m0..m7, l0..l7 of tx_lane (spice/tx_lane.sp: tx_ser, tx_drv, tx_cal), whose pads
-drive the channel into the far-end pads and 50 ohm per side. ngspice writes the far-end differential voltage,
-the IP's supply current and VDRV; the bench receiver (build/meas/rx) slices the compared window, the logic's
-checker (lane_io check) counts the bit errors, build/meas/energy integrates the IP's supply over the same
-window. Printed figures (one 'name = value' a line, nothing else on stdout with '='):
-    bit_errors bits_compared eye_mv eye_ui energy_pj power_mw vdrv vdrv_drop latency_sym lock_bit rshunt_ohm
-    sim_s lane_s
-
-Under `signoff sim/run` the corner comes from $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR. Standalone:
-    python3 bench/lane.py --corner tt --dir build/work/lane/tt [--standin tx_ser,tx_drv,tx_cal]
-Stand-ins (bench/standins/) are for closing the bench before a level has transistors; the default, and the
-sign-off bench, uses spice/ alone. Every failed step exits non-zero.
-"""
+"""Blocks and lane benches"""
 import argparse
 import os
 import re
+import resource
+import shutil
 import subprocess
 import sys
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+BLOCKS = os.path.join(ROOT, "bench", "blocks")
+NOMINAL_CODES = os.path.join(ROOT, "bench", "codes_nominal.txt")
 LEVELS = ("tx_ser", "tx_drv", "tx_cal")
 
-UI = 62.5e-12            # 16 GBd
-T2 = 8 * UI              # CK2 period, 500 ps
-T4 = 4 * UI              # CK4 period, 250 ps
-EDGE = 12.5e-12          # 0-100 % ramp of a bench clock or data edge: 10 ps 10-90 %
-T_FIRST = 281.25e-12     # a CK4<0> (and CK2) rising edge; no bench edge at t = 0 (clean operating point)
+# model steps of the model's own scripts
+MODEL_EXTRACT = os.path.join(ROOT, "bench", "model", "extract.py")
+MODEL_BIN = os.path.join(ROOT, "build", "model", "brafi_model")
+
+UI = 62.5e-12
+T2 = 8 * UI
+T4 = 4 * UI
+EDGE = 12.5e-12
+T_FIRST = 281.25e-12
 FLOP = "DFFHQNx1_ASAP7_75t_L"
+OP_FAILED = "operating point could not be simulated"
+CODE_KEYS = (("zt", 5), ("lt", 6), ("pre", 3), ("post", 5), ("main", 7))
+SLOW_CORNERS = ("ss_hot", "ss_cold")
 
 
 def fail(msg):
     sys.stderr.write(f"lane.py: {msg}\n")
+    sys.stdout.flush()
     sys.exit(1)
 
 
-OP_FAILED = "operating point could not be simulated"
+def say(msg):
+    print(msg.replace("=", ":"))
+    sys.stdout.flush()
+
+
+class Clock:
+    """CPU time of the finished child processes and wall time, since start and for each step."""
+
+    def __init__(self):
+        self.cpu0 = self.cpu()
+        self.wall0 = time.time()
+
+    @staticmethod
+    def cpu():
+        r = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return r.ru_utime + r.ru_stime
+
+    def step(self):
+        return (self.cpu(), time.time())
+
+    def since(self, mark):
+        return self.cpu() - mark[0], time.time() - mark[1]
+
+    def total(self):
+        return self.cpu() - self.cpu0, time.time() - self.wall0
 
 
 def run(cmd, cwd, log, check=True):
-    """Run a step; its output goes to a log in the run folder and is returned. A non-zero exit fails the bench
-    (with check=False the caller judges the output: ngspice exits 1 when its operating point fails)."""
     with open(log, "w") as f:
         p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         f.write(p.stdout)
@@ -54,10 +72,9 @@ def run(cmd, cwd, log, check=True):
 
 
 def figures(text, names, step):
-    """Read 'name = number' lines of a tool's output; every name asked for must be there."""
     got = {}
     for ln in text.splitlines():
-        m = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eEinfa]+)\s*$", ln)
+        m = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|[-+]?inf|nan)\s*$", ln)
         if m:
             got[m.group(1)] = float(m.group(2))
     for n in names:
@@ -81,25 +98,40 @@ def code_bits(value, width):
     return [(value >> i) & 1 for i in range(width)]
 
 
-def header_code(path, patterns):
-    """A static code stated in a cell's header comment (cgm's nominal zt, pbias's 0 % lt): the first match of
-    one of the patterns, each with the code as its group."""
+def read_codes(path):
+    """Codes file: a title comment, then one 'key N' line for each of zt, lt, pre, post and main."""
     if not os.path.isfile(path):
-        return None
+        fail(f"codes file {path} is missing")
     with open(path) as f:
-        text = " ".join(ln[1:].strip() for ln in f if ln.startswith("*"))
-    for pat in patterns:
-        m = re.search(pat, text)
-        if m:
-            return int(m.group(1))
-    return None
+        lines = f.read().splitlines()
+    if not lines or not lines[0].startswith("#"):
+        fail(f"{path}:1: the first line must be a title comment naming who wrote the codes")
+    codes = {}
+    for n, ln in enumerate(lines, 1):
+        s = ln.split("#")[0].strip()
+        if not s:
+            continue
+        tok = s.split()
+        if len(tok) != 2 or not re.fullmatch(r"\d+", tok[1]):
+            fail(f"{path}:{n}: expected 'key N', read '{ln}'")
+        if tok[0] not in dict(CODE_KEYS):
+            fail(f"{path}:{n}: unknown code '{tok[0]}'")
+        if tok[0] in codes:
+            fail(f"{path}:{n}: code '{tok[0]}' given twice")
+        codes[tok[0]] = int(tok[1])
+    for k, width in CODE_KEYS:
+        if k not in codes:
+            fail(f"{path}: no '{k}' line")
+        if codes[k] >= (1 << width):
+            fail(f"{path}: {k} {codes[k]} does not fit {width} bits")
+    if codes["post"] > 31 or codes["pre"] > 7 or codes["main"] != 64 - codes["pre"] - codes["post"]:
+        fail(f"{path}: main must be 64 - pre - post (pre {codes['pre']}, post {codes['post']}, "
+             f"main {codes['main']})")
+    return codes, lines[0].lstrip("# ").strip()
 
 
 def clock_pwl(t_rise, period, tstop, vhi):
-    """Rail-to-rail square wave, 50 % duty, rising (50 % crossing) at t_rise + n*period for every n, so that
-    at t = 0 the four CK4 phases and CK2 are in a state that they have in operation (the operating point of
-    the latches and muxes needs one). An edge that would straddle t = 0 is taken as done before it: every
-    clock is at a rail at t = 0."""
+    """Rail-to-rail square wave rising at t_rise + n*period; every clock sits at a rail at t = 0."""
     edges = []
     n = -int(t_rise // period) - 2
     while True:
@@ -122,7 +154,6 @@ def clock_pwl(t_rise, period, tstop, vhi):
 
 
 def data_pwl(bits, tchg, vhi):
-    """A flop's D input: bit c (already inverted for QN) from tchg[c] on, 10 ps edges."""
     pts = [(0.0, vhi * bits[0])]
     for c in range(1, len(bits)):
         if bits[c] != bits[c - 1]:
@@ -138,7 +169,6 @@ def pwl_text(pts):
 
 
 def wrap(line, width=100):
-    """Split a long SPICE line into '+' continuations."""
     out, cur = [], ""
     for tok in line.split(" "):
         if cur and len(cur) + len(tok) + 1 > width:
@@ -151,7 +181,6 @@ def wrap(line, width=100):
 
 
 def eye_png(wave, t1, n, phase, title, path):
-    """The far-end eye over the compared window, 2 UI wide, centred on the receiver's sampling phase."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -174,8 +203,7 @@ def eye_png(wave, t1, n, phase, title, path):
 
 
 def write_nodeset(raw, out):
-    """.nodeset lines from an ASCII raw file of an operating point: every node voltage that a deck can name
-    (device-internal nodes, with '#', are left to the devices)."""
+    """.nodeset lines from the node voltages of an ASCII raw file of one operating point."""
     if not os.path.isfile(raw):
         fail(f"the initial operating point wrote no {raw}")
     with open(raw) as f:
@@ -212,281 +240,495 @@ def write_nodeset(raw, out):
         fail(f"{raw}: no node voltages")
 
 
+class Bench:
+    def __init__(self, a):
+        self.a = a
+        self.clock = Clock()
+        self.results = []
+        if os.environ.get("SIGNOFF_DIR"):
+            self.signoff = True
+            d = os.environ["SIGNOFF_DIR"]
+            self.header = os.environ.get("SIGNOFF_HEADER")
+            self.netlist = os.environ.get("SIGNOFF_NETLIST")
+            if not self.header or not self.netlist or not os.path.isfile(self.header) \
+                    or not os.path.isfile(self.netlist):
+                fail("under signoff, $SIGNOFF_HEADER and $SIGNOFF_NETLIST must name files")
+            run([sys.executable, os.path.join(ROOT, "bench", "corner.py"), "--spiceinit", d], ROOT,
+                os.path.join(d, "corner.log"))
+            self.corner = os.environ.get("SIGNOFF_CORNER", "?")
+        else:
+            self.signoff = False
+            if not a.corner or not a.dir:
+                fail("standalone runs need --corner C --dir D (under signoff, $SIGNOFF_DIR is set)")
+            d = os.path.abspath(a.dir)
+            os.makedirs(d, exist_ok=True)
+            run([sys.executable, os.path.join(ROOT, "bench", "corner.py"), a.corner, d], ROOT,
+                os.path.join(d, "corner.log"))
+            self.header = os.path.join(d, "header.spice")
+            self.netlist = os.path.join(d, "cells.spice")
+            self.corner = a.corner
+        self.d = os.path.abspath(d)
+        self.vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") \
+            else param_of(self.header, "vdd")
+        self.model = a.model if a.model is not None else self.signoff
+        if not self.model and a.codes is None and self.signoff:
+            fail("--no-model needs --codes FILE: the command benches take the model's codes otherwise")
+
+    def done(self, step, mark):
+        cpu, wall = self.clock.since(mark)
+        say(f"{self.a.bench}: {step} done, cpu {cpu:.1f} s, wall {wall:.1f} s")
+        return cpu, wall
+
+    def put(self, name, value):
+        self.results.append((name, value))
+
+    def ngspice(self, deck, log):
+        out = run(["ngspice", "-b", deck], self.d, log, check=False)
+        if OP_FAILED in out or re.search(r"^Error", out, re.M) or "Timestep too small" in out:
+            fail(f"{os.path.basename(deck)} failed (log {log})")
+        return out
+
+    # ---- codes and the model ----
+
+    def model_extract(self):
+        mark = self.clock.step()
+        if not os.path.isfile(MODEL_EXTRACT):
+            fail(f"step (a), the model's parameter extraction, cannot run: {MODEL_EXTRACT} is missing")
+        say(f"{self.a.bench}: model parameter extraction at {self.corner}")
+        self.params = os.path.join(self.d, "model.params")
+        if os.path.exists(self.params):
+            os.remove(self.params)
+        run([sys.executable, MODEL_EXTRACT, "--dir", self.d], ROOT, os.path.join(self.d, "extract.log"))
+        if not os.path.isfile(self.params):
+            fail(f"{MODEL_EXTRACT} wrote no {self.params}")
+        self.done("model parameter extraction", mark)
+
+    def model_train(self):
+        mark = self.clock.step()
+        if not os.access(MODEL_BIN, os.X_OK):
+            fail(f"step (b), the model's training and FFE search, cannot run: {MODEL_BIN} is missing")
+        say(f"{self.a.bench}: model training and FFE search at {self.corner}")
+        path = os.path.join(self.d, "codes_model.txt")
+        if os.path.exists(path):
+            os.remove(path)
+        out = run([MODEL_BIN, "train", "--params", self.params, "--codes-out", path, "--trace",
+                   os.path.join(self.d, "train_trace.txt")], self.d, os.path.join(self.d, "train.log"))
+        for ln in out.splitlines():
+            if ln.startswith("model:"):
+                say(f"  {ln}")
+        fm = figures(out, ["model_trim_us", "model_margin_mv", "model_status"], "brafi_model train")
+        self.put("model_trim_us", fm["model_trim_us"])
+        self.put("model_margin_mv", fm["model_margin_mv"])
+        self.put("model_status", int(fm["model_status"]))
+        if not os.path.isfile(path):
+            fail(f"brafi_model train wrote no {path}")
+        self.done("model training and FFE search", mark)
+        return path
+
+    def codes(self):
+        if self.a.codes:
+            path = os.path.abspath(self.a.codes)
+            origin = "the file given by --codes"
+        elif self.model:
+            path = self.model_train()
+            origin = "the model's training in this run"
+        else:
+            path = NOMINAL_CODES
+            origin = "the committed nominal codes"
+        codes, title = read_codes(path)
+        self.codes_path = path
+        say(f"{self.a.bench}: codes zt {codes['zt']}, lt {codes['lt']}, pre {codes['pre']}, post {codes['post']}, "
+            f"main {codes['main']} from {path} ({origin}; '{title}')")
+        for k, _ in CODE_KEYS:
+            self.put(f"code_{k}", codes[k])
+        with open(os.path.join(self.d, "codes.spice"), "w") as f:
+            f.write(f"* codes from {path}\n")
+            f.write(" ".join([".param"] + [f"{k}_code={codes[k]}" for k, _ in CODE_KEYS]) + "\n")
+        return codes
+
+    # ---- blocks on the trimmed transistors ----
+
+    def blocks(self, codes):
+        a = self.a
+        tools = {"rl": os.path.join(ROOT, "build", "meas", "rl")}
+        for t in tools.values():
+            if not os.access(t, os.X_OK):
+                fail(f"{t} is missing: build it first (make meas)")
+        files = [self.header, self.netlist] + [os.path.join(ROOT, "spice", f"{lv}.sp") for lv in ("tx_drv", "tx_cal")] \
+            + [os.path.join(ROOT, "bench", f) for f in ("pad.sp", "channel_model.sp", "rx_term.sp")]
+        for p in files:
+            if not os.path.isfile(p):
+                fail(f"{p} is missing")
+        with open(os.path.join(self.d, "setup.spice"), "w") as f:
+            f.write(f"* blocks at {self.corner}: corner, cells, levels, bench parts and codes\n")
+            for p in files:
+                f.write(f".include {p}\n")
+            f.write(".include codes.spice\n")
+        for deck in ("bench.spice", "static.sp", "rlm.sp", "rl.sp"):
+            shutil.copy(os.path.join(BLOCKS, deck), os.path.join(self.d, deck))
+
+        # levels, Zout, swing and de-emphasis into 100 ohm
+        mark = self.clock.step()
+        out = self.ngspice("static.sp", os.path.join(self.d, "static.log"))
+        for ln in out.splitlines():
+            if ln.startswith("level") or ln.startswith("post"):
+                say(f"  static: {ln}")
+        fs = figures(out, ["zout_min_ohm", "zout_max_ohm", "swing_vppd", "deemph_max_db", "deemph_step_db",
+                           "vdrv", "vdrv_min"], "static.sp")
+        self.done("static.sp (Zout, swing, de-emphasis)", mark)
+
+        # level mismatch into the channel
+        mark = self.clock.step()
+        out = self.ngspice("rlm.sp", os.path.join(self.d, "rlm.log"))
+        for ln in out.splitlines():
+            if ln.startswith("level"):
+                say(f"  rlm: {ln}")
+        fm = figures(out, ["rlm"], "rlm.sp")
+        self.done("rlm.sp (level mismatch)", mark)
+
+        # return loss over the trim codes
+        mark = self.clock.step()
+        every = self.corner in SLOW_CORNERS or a.rl_every
+        first, last = (0, 31) if every else (codes["zt"], codes["zt"])
+        with open(os.path.join(self.d, "rl_codes.spice"), "w") as f:
+            f.write(f".param rl_first={first} rl_last={last}\n")
+        for fn in os.listdir(self.d):
+            if re.fullmatch(r"rl_z\d+_l\d\.txt", fn):
+                os.remove(os.path.join(self.d, fn))
+        self.ngspice("rl.sp", os.path.join(self.d, "rl.log"))
+        worst, where = None, None
+        for z in range(first, last + 1):
+            for lv in range(4):
+                sweep = os.path.join(self.d, f"rl_z{z}_l{lv}.txt")
+                if not os.path.isfile(sweep):
+                    fail(f"rl.sp wrote no {sweep}")
+                r = figures(run([tools["rl"], "--sweep", sweep], self.d, os.path.join(self.d, "rl_tool.log")),
+                            ["rl_db"], f"rl on {sweep}")["rl_db"]
+                if worst is None or r < worst:
+                    worst, where = r, (z, lv)
+        say(f"  rl: worst {worst:.2f} dB at zt {where[0]}, level {where[1]} (zt {first}..{last}, four levels)")
+        self.done(f"rl.sp (return loss, zt {first}..{last})", mark)
+
+        self.put("zout_min_ohm", fs["zout_min_ohm"])
+        self.put("zout_max_ohm", fs["zout_max_ohm"])
+        self.put("rl_db", worst)
+        self.put("rlm", fm["rlm"])
+        self.put("swing_vppd", fs["swing_vppd"])
+        self.put("deemph_max_db", fs["deemph_max_db"])
+        self.put("deemph_step_db", fs["deemph_step_db"])
+        self.put("vdrv", fs["vdrv"])
+        self.put("vdrv_min", fs["vdrv_min"])
+
+    # ---- the whole transistor lane ----
+
+    def lane(self, codes):
+        a = self.a
+        d = self.d
+        standin = [s for s in a.standin.split(",") if s]
+        for s in standin:
+            if s not in LEVELS:
+                fail(f"--standin {s}: not one of {', '.join(LEVELS)}")
+        lane_io = os.path.join(ROOT, "build", "logic", "lane_io")
+        rx = os.path.join(ROOT, "build", "meas", "rx")
+        energy = os.path.join(ROOT, "build", "meas", "energy")
+        for tool in (lane_io, rx, energy):
+            if not os.access(tool, os.X_OK):
+                fail(f"{tool} is missing: build it first (make logic meas)")
+        files = {lv: os.path.join(ROOT, "bench", "standins", lv + ".sp") if lv in standin
+                 else os.path.join(ROOT, "spice", lv + ".sp") for lv in LEVELS}
+        files["tx_lane"] = os.path.join(ROOT, "spice", "tx_lane.sp")
+        files["pad"] = os.path.join(ROOT, "bench", "pad.sp")
+        files["channel"] = os.path.abspath(a.channel)
+        files["rx_term"] = os.path.join(ROOT, "bench", "rx_term.sp")
+        for k, p in files.items():
+            if not os.path.isfile(p):
+                fail(f"{k}: {p} is missing")
+
+        # generate the stimulus
+        # The run ends 4 UI after the compared window at the far end, for the receiver's width scan.
+        mark = self.clock.step()
+        t_win = T_FIRST + a.warmup * T2
+        tstop = t_win + (a.symbols + 4) * UI
+        ncyc = int((tstop - T_FIRST) // T2) + 1 + a.tail
+        stim, ref = os.path.join(d, "stim.txt"), os.path.join(d, "sent_levels.txt")
+        skip = a.prbs_start
+        run([lane_io, "gen", "--cycles", str(ncyc + skip), "--prbs", "7", "--gray", "1", "--stim", stim, "--levels",
+             ref], d, os.path.join(d, "gen.log"))
+        lines = [ln.strip() for ln in open(stim) if ln.strip() and not ln.startswith("#")]
+        if len(lines) < ncyc + skip or any(not re.fullmatch(r"[01]{16}", ln) for ln in lines):
+            fail(f"{stim}: expected {ncyc + skip} lines of 16 bits")
+        lines = lines[skip:skip + ncyc]
+        self.window_start = (skip + a.warmup) * 8
+
+        # write the deck
+        vdd = self.vdd
+        shift = a.ck2_shift * UI
+        t_ck2 = T_FIRST + shift
+        tchg = [t_ck2 + c * T2 - T2 / 2 for c in range(ncyc)]
+        deck = os.path.join(d, "lane.sp")
+        wave_far, wave_idd, log_ng = "far.txt", "idd.txt", os.path.join(d, "ngspice.log")
+        L = []
+        L.append(f"* Brafi lane at {self.corner}: PRBS7 through tx_lane, pads and channel")
+        L.append(f".include {self.header}")
+        L.append(f".include {self.netlist}")
+        for k in ("tx_ser", "tx_drv", "tx_cal", "tx_lane", "pad", "channel", "rx_term"):
+            L.append(f".include {files[k]}")
+        L.append(f".include {os.path.join(d, 'kitcells.sp')}")
+        L.append("")
+        L.append("* supplies")
+        L.append("* Vdd_ip feeds the IP's cells alone, so that i(Vdd_ip) is the IP's energy.")
+        L.append("Vdd_ip vdd 0 {vdd}")
+        L.append("Vdd_b vddb 0 {vdd}")
+        L.append("")
+        L.append("* bench clocks behind 150 ohm")
+        L.append(wrap(f"Vck2 ck2s 0 {pwl_text(clock_pwl(t_ck2, T2, tstop, vdd))}"))
+        L.append("Rck2 ck2s ck2 150")
+        for k in range(4):
+            L.append(wrap(f"Vck4_{k} ck4s_{k} 0 {pwl_text(clock_pwl(T_FIRST + k * UI, T4, tstop, vdd))}"))
+            L.append(f"Rck4_{k} ck4s_{k} ck4_{k} 150")
+        L.append("")
+        L.append("* CK2 lines from kit flops")
+        L.append("* D is the inverted bit (QN), set up half a CK2 cycle before the edge.")
+        names = [f"m{j}" for j in range(8)] + [f"l{j}" for j in range(8)]
+        for j, n in enumerate(names):
+            bits = [1 - int(ln[j]) for ln in lines]
+            L.append(wrap(f"Vd_{n} d_{n} 0 {pwl_text(data_pwl(bits, tchg, vdd))}"))
+            L.append(f"Xff_{n} 0 vddb ck2 d_{n} {n} {FLOP}")
+            L.append(f"Cw_{n} {n} 0 {{2.0f*cfac*wfac}}")
+        L.append("")
+        L.append("* IREF and REXT")
+        L.append("Iiref 0 iref 100u")
+        L.append("Riref iref 0 100k")
+        L.append("Ciref iref 0 1p")
+        L.append("Rext rext 0 1k")
+        L.append("")
+        cb = {k: code_bits(codes[k], w) for k, w in (("pre", 3), ("main", 7), ("post", 5), ("lt", 6), ("zt", 5))}
+        L.append(f"* static codes: pre {codes['pre']}, main {codes['main']}, post {codes['post']}, "
+                 f"lt {codes['lt']}, zt {codes['zt']}")
+        cnodes = []
+        for k in ("pre", "main", "post", "lt", "zt"):
+            cnodes += ["vddb" if b else "0" for b in cb[k]]
+        ports = (["vdd", "0", "ck2", "ck4_0", "ck4_1", "ck4_2", "ck4_3"] + names + ["iref", "rref"] + cnodes
+                 + ["padp", "padn", "vdrv"])
+        L.append(wrap("Xlane " + " ".join(ports) + " tx_lane"))
+        L.append("")
+        L.append("* pads, channel and far end")
+        L.append("Xpadp padp pad")
+        L.append("Xpadn padn pad")
+        L.append("Xch padp padn farp farn channel")
+        L.append("Xfpp farp pad cs=1")
+        L.append("Xfpn farn pad cs=1")
+        L.append("Xrx farp farn rx_term")
+        L.append("")
+
+        # The operating point is solved first with tx_ser's outputs tied to the rails, because its latches
+        # and muxes make Newton fail from zero at some corners; that solution seeds the whole lane.
+        inc_ser = f".include {files['tx_ser']}"
+        init = [ln for ln in L if ln != inc_ser]
+        outs = ["mpre", "mpreb", "mmain", "mmainb", "mpost", "mpostb", "lpre", "lpreb", "lmain", "lmainb",
+                "lpost", "lpostb"]
+        init += ["* tx_ser's outputs tied to the rails",
+                 ".subckt tx_ser vdd vss ck2 ck4_0 ck4_1 ck4_2 ck4_3 m0 m1 m2 m3 m4 m5 m6 m7 l0 l1 l2 l3 l4 l5 l6 l7",
+                 "+ " + " ".join(outs)]
+        init += [f"Rt_{o} {o} {'vss' if o.endswith('b') else 'vdd'} 100" for o in outs]
+        init += [".ends tx_ser", "", ".control", "option klu", "option rshunt=RSHUNT", "op",
+                 "set filetype=ascii", "write init_op.raw", ".endc", ".end"]
+        init_deck = os.path.join(d, "lane_init.sp")
+        L.append(".include init_nodeset.spice")
+        L.append(f".tran 0.5p {tstop * 1e12:.3f}p 0 MAXSTEP")
+        L.append(".control")
+        L.append("* Put 1 Gohm from every node to ground, 100 Mohm only if the operating point fails: the")
+        L.append("* clocked nodes that float in some clock states leave Newton a near-singular matrix.")
+        L.append("option klu")
+        L.append("option rshunt=RSHUNT")
+        if a.method != "trap":
+            L.append(f"option method={a.method}")
+        probes = [p for p in a.probe.split(",") if p]
+        L.append("save v(farp) v(farn) v(vdrv) i(vdd_ip)" + "".join(f" v({p})" for p in probes))
+        L.append("run")
+        L.append("let vfar = v(farp) - v(farn)")
+        L.append("let idd = i(vdd_ip)")
+        L.append(f"wrdata {wave_far} vfar")
+        L.append(f"wrdata {wave_idd} idd")
+        if probes:
+            L.append("wrdata probe.txt " + " ".join(f"v({p})" for p in probes))
+        t1, t2 = t_win, t_win + a.symbols * UI
+        L.append(f"meas tran vdrv_avg avg v(vdrv) from={t1 * 1e12:.4f}p to={t2 * 1e12:.4f}p")
+        L.append("let tend_run = time[length(time)-1]")
+        L.append("print tend_run")
+        L.append("rusage traniter trantime")
+        L.append(".endc")
+        L.append(".end")
+
+        run([sys.executable, os.path.join(ROOT, "bench", "kitcells.py"), "--reduce", os.path.join(d, "kitcells.sp"),
+             FLOP], ROOT, os.path.join(d, "kitcells.log"))
+        for w in (wave_far, wave_idd, "probe.txt", "decisions.txt"):
+            if os.path.exists(os.path.join(d, w)):
+                os.remove(os.path.join(d, w))
+        self.done(f"stimulus and deck ({ncyc} CK2 cycles, {2 * 8 * ncyc} bits sent, {tstop * 1e9:.3f} ns)", mark)
+
+        # run both operating points at 1 Gohm, once more at 100 Mohm if either fails
+        mark = self.clock.step()
+        say(f"lane: ngspice, largest step {a.max_step * 1e12:g} ps, {a.method}, warm-up {a.warmup} CK2 cycles, "
+            f"{a.symbols} symbols compared")
+        step = a.max_step
+        for rshunt in ("1e9", "1e8"):
+            for w in ("init_op.raw", "init_nodeset.spice"):
+                if os.path.exists(os.path.join(d, w)):
+                    os.remove(os.path.join(d, w))
+            with open(init_deck, "w") as f:
+                f.write("\n".join(init).replace("RSHUNT", rshunt) + "\n")
+            out = run(["ngspice", "-b", init_deck], d, os.path.join(d, "ngspice_init.log"), check=False)
+            if OP_FAILED in out:
+                continue
+            write_nodeset(os.path.join(d, "init_op.raw"), os.path.join(d, "init_nodeset.spice"))
+
+            # Rerun at 1 ps if the transient gives up on too small a step, as the first lane's steps.
+            while True:
+                with open(deck, "w") as f:
+                    f.write("\n".join(L).replace("RSHUNT", rshunt).replace("MAXSTEP", f"{step * 1e12:.3f}p") + "\n")
+                out = run(["ngspice", "-b", deck], d, log_ng, check=False)
+                if "Timestep too small" in out and step > 1e-12 and OP_FAILED not in out:
+                    say(f"lane: the transient stopped on too small a step at {step * 1e12:g} ps; rerun at 1 ps")
+                    step = 1e-12
+                    continue
+                break
+            if OP_FAILED not in out:
+                break
+        if OP_FAILED in out:
+            fail(f"no operating point with rshunt 1 Gohm or 100 Mohm (logs {d}/ngspice_init.log, {log_ng})")
+        if "Timestep too small" in out:
+            fail(f"the transient stopped on too small a time step (log {log_ng})")
+        m_end = re.search(r"^tend_run\s*=\s*([-+0-9.eE]+)", out, re.M)
+        m_vd = re.search(r"^vdrv_avg\s*=\s*([-+0-9.eE]+)", out, re.M)
+        if not m_end or float(m_end.group(1)) < tstop * (1 - 1e-6):
+            fail(f"the transient stopped before {tstop * 1e12:.1f} ps (log {log_ng})")
+        if not m_vd:
+            fail(f"no vdrv measured (log {log_ng})")
+        for w in (wave_far, wave_idd):
+            p = os.path.join(d, w)
+            if not os.path.isfile(p) or os.path.getsize(p) == 0:
+                fail(f"ngspice wrote no {p}")
+            with open(p, "rb") as f:
+                f.seek(max(0, os.path.getsize(p) - 200))
+                last = f.read().decode().strip().splitlines()[-1].split()
+            if float(last[0]) < tstop * (1 - 1e-6):
+                fail(f"{p} ends at {last[0]} s, before the stop time {tstop:.4g} s")
+        m_pts = re.search(r"^Transient timepoints\s*=\s*(\d+)", out, re.M)
+        sim_cpu, sim_wall = self.done("ngspice (operating points and transient)", mark)
+        vdrv = float(m_vd.group(1))
+
+        # receive, check and integrate the supply over the compared window
+        mark = self.clock.step()
+        sent = [ln.strip() for ln in open(ref) if ln.strip() and not ln.startswith("#")]
+        ref_win = os.path.join(d, "ref_window.txt")
+        with open(ref_win, "w") as f:
+            f.write("\n".join(sent[self.window_start:]) + "\n")
+        dec = os.path.join(d, "decisions.txt")
+        rx_out = run([rx, "--wave", os.path.join(d, wave_far), "--ui", "62.5e-12", "--t0", f"{t1:.6e}",
+                      "--n", str(a.symbols), "--ref", ref_win, "--out", dec], d, os.path.join(d, "rx.log"))
+        fr = figures(rx_out, ["eye_mv", "eye_ui", "latency_sym", "phase_ps"], "rx")
+        ck_out = run([lane_io, "check", "--levels", dec, "--prbs", "7", "--gray", "1"], d,
+                     os.path.join(d, "check.log"))
+        fc = figures(ck_out, ["bit_errors", "bits_compared", "lock_bit"], "lane_io check")
+        en_out = run([energy, "--wave", os.path.join(d, wave_idd), "--vdd", f"{vdd}", "--t1", f"{t1:.6e}",
+                      "--t2", f"{t2:.6e}", "--bits", str(2 * a.symbols)], d, os.path.join(d, "energy.log"))
+        fe = figures(en_out, ["energy_pj", "power_mw"], "energy")
+        say(f"lane: energy_pj holds i(Vdd_ip) of the IP's transistors ({', '.join(LEVELS)}) over the compared "
+            f"window; the logic is not in it, its power comes with its flow")
+        self.done("receiver, checker and energy", mark)
+
+        bits_sim = int(round(2 * tstop / UI))
+        self.put("bit_errors", int(fc["bit_errors"]))
+        self.put("bits_compared", int(fc["bits_compared"]))
+        self.put("eye_mv", fr["eye_mv"])
+        self.put("eye_ui", fr["eye_ui"])
+        self.put("energy_pj", fe["energy_pj"])
+        self.put("power_mw", fe["power_mw"])
+        self.put("vdrv_lane", vdrv)
+        self.put("vdrv_drop", vdd - vdrv)
+        self.put("latency_sym", fr["latency_sym"])
+        self.put("lock_bit", int(fc["lock_bit"]))
+        self.put("rshunt_ohm", float(rshunt))
+        self.put("max_step_ps", step * 1e12)
+        self.put("bits_simulated", bits_sim)
+        if m_pts:
+            self.put("time_points", int(m_pts.group(1)))
+        self.put("lane_cpu_s", round(sim_cpu, 1))
+        self.put("lane_wall_s", round(sim_wall, 1))
+        self.put("cpu_s_per_bit", round(sim_cpu / bits_sim, 3))
+        say(f"lane: {bits_sim} bits simulated ({tstop * 1e9:.3f} ns), {sim_cpu / bits_sim:.3f} CPU-s a bit")
+        if a.eye_png:
+            eye_png(os.path.join(d, wave_far), t1, a.symbols, fr["phase_ps"] * 1e-12,
+                    f"lane at {self.corner}, {'stand-ins ' + a.standin if standin else 'transistors'}, FFE pre "
+                    f"{codes['pre']} main {codes['main']} post {codes['post']}\nsmallest sub-eye "
+                    f"{fr['eye_mv']:.1f} mV, {fr['eye_ui']:.2f} UI; {int(fc['bit_errors'])} errors in "
+                    f"{int(fc['bits_compared'])} bits", a.eye_png)
+        return fr["eye_mv"]
+
+    def model_replay(self, eye_mv, codes_path):
+        mark = self.clock.step()
+        if not os.access(MODEL_BIN, os.X_OK):
+            fail(f"the model's replay of the lane's bits cannot run: {MODEL_BIN} is missing")
+        out = run([MODEL_BIN, "replay", "--params", self.params, "--codes", codes_path, "--levels",
+                   os.path.join(self.d, "sent_levels.txt"), "--start", str(self.window_start), "--symbols",
+                   str(self.a.symbols)], self.d, os.path.join(self.d, "replay.log"))
+        model_eye = figures(out, ["model_eye_mv"], "brafi_model replay")["model_eye_mv"]
+        if eye_mv <= 0:
+            fail(f"the lane's eye is {eye_mv} mV, so the model's error against it has no meaning")
+        self.put("model_eye_mv", model_eye)
+        self.put("model_error_pct", abs(model_eye - eye_mv) / eye_mv * 100)
+        self.done("model replay of the lane's bits", mark)
+
+    def report(self):
+        cpu, wall = self.clock.total()
+        self.put("bench_cpu_s", round(cpu, 1))
+        self.put("bench_wall_s", round(wall, 1))
+        with open(os.path.join(self.d, "figures.txt"), "w") as f:
+            for k, v in self.results:
+                f.write(f"{k} = {v}\n")
+        for k, v in self.results:
+            print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+        sys.stdout.flush()
+
+
 def main():
-    t_start = time.time()
-    ap = argparse.ArgumentParser(description="the lane command bench")
+    ap = argparse.ArgumentParser(description="the blocks and lane command benches")
+    ap.add_argument("bench", nargs="?", default="lane", choices=("blocks", "lane"))
     ap.add_argument("--corner", help="standalone: a corner of signoff/brafi.limits.toml")
     ap.add_argument("--dir", help="standalone: the run folder")
+    ap.add_argument("--codes", help="codes file (zt, lt, pre, post, main)")
+    ap.add_argument("--model", dest="model", action="store_true", default=None,
+                    help="run the model's steps (default under signoff)")
+    ap.add_argument("--no-model", dest="model", action="store_false",
+                    help="skip the model's steps (default standalone; needs codes from a file)")
+    ap.add_argument("--skip-blocks", action="store_true", help="lane: leave out the blocks measurements")
+    ap.add_argument("--rl-every", action="store_true", help="return loss at every zt code at any corner")
     ap.add_argument("--standin", default="", help="levels to replace by bench/standins/ (tx_ser,tx_drv,tx_cal)")
-    ap.add_argument("--pre", type=int, default=0, help="FFE pre-tap code 0..7")
-    ap.add_argument("--post", type=int, default=16, help="FFE post-tap code 0..31")
-    ap.add_argument("--zt", type=int, help="R_REF trim code (default: cgm's nominal code)")
-    ap.add_argument("--lt", type=int, help="level trim code (default: pbias's 0 %% code)")
-    ap.add_argument("--warmup", type=int, default=6, help="CK2 cycles before the compared window")
+    ap.add_argument("--warmup", type=int, default=3, help="CK2 cycles before the compared window")
+    ap.add_argument("--prbs-start", type=int, default=3, help="CK2 cycles of the logic's sequence left out")
     ap.add_argument("--symbols", type=int, default=152, help="symbols in the compared window")
     ap.add_argument("--tail", type=int, default=1, help="CK2 cycles sent after the run's end")
+    ap.add_argument("--max-step", type=float, default=3e-12, help="largest transient step, s")
+    ap.add_argument("--method", default="trap", choices=("trap", "gear"), help="integration method")
     ap.add_argument("--ck2-shift", type=float, default=0.0, help="CK2 (and the flops) later by this many UI")
-    ap.add_argument("--step", type=float, default=1e-12, help="largest transient step, s")
     ap.add_argument("--probe", default="", help="also write these nodes (comma-separated) to probe.txt")
     ap.add_argument("--eye-png", help="also plot the far-end eye of the compared window into this PNG")
     ap.add_argument("--channel", default=os.path.join(ROOT, "bench", "channel_model.sp"))
     a = ap.parse_args()
 
-    # ---- 1. run folder, corner, tools ----
-    if os.environ.get("SIGNOFF_DIR"):
-        d = os.environ["SIGNOFF_DIR"]
-        header = os.environ.get("SIGNOFF_HEADER")
-        netlist = os.environ.get("SIGNOFF_NETLIST")
-        if not header or not netlist or not os.path.isfile(header) or not os.path.isfile(netlist):
-            fail("under signoff, $SIGNOFF_HEADER and $SIGNOFF_NETLIST must name files")
-        run([sys.executable, os.path.join(ROOT, "bench", "corner.py"), "--spiceinit", d], ROOT,
-            os.path.join(d, "corner.log"))
-        corner = os.environ.get("SIGNOFF_CORNER", "?")
-    else:
-        if not a.corner or not a.dir:
-            fail("standalone runs need --corner C --dir D (under signoff, $SIGNOFF_DIR is set)")
-        d = os.path.abspath(a.dir)
-        os.makedirs(d, exist_ok=True)
-        run([sys.executable, os.path.join(ROOT, "bench", "corner.py"), a.corner, d], ROOT,
-            os.path.join(d, "corner.log"))
-        header, netlist, corner = os.path.join(d, "header.spice"), os.path.join(d, "cells.spice"), a.corner
-    d = os.path.abspath(d)
-    vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else param_of(header, "vdd")
-
-    standin = [s for s in a.standin.split(",") if s]
-    for s in standin:
-        if s not in LEVELS:
-            fail(f"--standin {s}: not one of {', '.join(LEVELS)}")
-    lane_io = os.path.join(ROOT, "build", "logic", "lane_io")
-    rx = os.path.join(ROOT, "build", "meas", "rx")
-    energy = os.path.join(ROOT, "build", "meas", "energy")
-    for tool in (lane_io, rx, energy):
-        if not os.access(tool, os.X_OK):
-            fail(f"{tool} is missing: build it first (make logic meas)")
-    files = {lv: os.path.join(ROOT, "bench", "standins", lv + ".sp") if lv in standin
-             else os.path.join(ROOT, "spice", lv + ".sp") for lv in LEVELS}
-    files["tx_lane"] = os.path.join(ROOT, "spice", "tx_lane.sp")
-    files["pad"] = os.path.join(ROOT, "bench", "pad.sp")
-    files["channel"] = os.path.abspath(a.channel)
-    files["rx_term"] = os.path.join(ROOT, "bench", "rx_term.sp")
-    for k, p in files.items():
-        if not os.path.isfile(p):
-            fail(f"{k}: {p} is missing")
-
-    # static codes: FFE by hand until the model chooses them; trims at their nominal codes
-    if not 0 <= a.pre <= 7 or not 0 <= a.post <= 31:
-        fail("pre 0..7, post 0..31")
-    main_code = 64 - a.pre - a.post
-    zt = a.zt if a.zt is not None else header_code(os.path.join(ROOT, "spice", "cgm.sp"),
-                                                          [r"\bzt_nom\s*=\s*(\d+)",
-                                                           r"\bcode (\d+)\b.{0,60}?\bis the nominal code"])
-    lt = a.lt if a.lt is not None else header_code(os.path.join(ROOT, "spice", "pbias.sp"),
-                                                          [r"\blt_zero\s*=\s*(\d+)"])
-    if zt is None:
-        if "tx_cal" not in standin:
-            fail("no nominal zt code: spice/cgm.sp states none in its header; give --zt")
-        zt = 0
-    if lt is None:
-        if "tx_drv" not in standin:
-            fail("no 0 % lt code: spice/pbias.sp states none ('lt_zero = N' in its header); give --lt")
-        lt = 0
-
-    # ---- 2. stimulus from the logic ----
-    # the run ends a few UI after the compared window at the far end (the receiver's width scan); the logic
-    # sends until then and `tail` CK2 cycles more
-    t_win = T_FIRST + a.warmup * T2
-    tstop = t_win + (a.symbols + 4) * UI
-    ncyc = int((tstop - T_FIRST) // T2) + 1 + a.tail
-    stim, ref = os.path.join(d, "stim.txt"), os.path.join(d, "sent_levels.txt")
-    run([lane_io, "gen", "--cycles", str(ncyc), "--prbs", "7", "--gray", "1", "--stim", stim, "--levels", ref],
-        d, os.path.join(d, "gen.log"))
-    lines = [ln.strip() for ln in open(stim) if ln.strip() and not ln.startswith("#")]
-    if len(lines) < ncyc or any(not re.fullmatch(r"[01]{16}", ln) for ln in lines):
-        fail(f"{stim}: expected {ncyc} lines of 16 bits")
-    lines = lines[:ncyc]
-
-    # ---- 3. the deck ----
-    shift = a.ck2_shift * UI
-    t_ck2 = T_FIRST + shift                   # rising edges of CK2 (and the flops') at t_ck2 + n*T2
-    # line c is taken by the flops at CK2 edge c; D changes half a CK2 cycle before it
-    tchg = [t_ck2 + c * T2 - T2 / 2 for c in range(ncyc)]
-    deck = os.path.join(d, "lane.sp")
-    wave_far, wave_idd, log_ng = "far.txt", "idd.txt", os.path.join(d, "ngspice.log")
-    L = []
-    L.append(f"* Brafi lane at {corner}: PRBS7 through tx_lane, pads and channel; rows prbs, prbs_bits, "
-             f"eye_height, eye_width, energy")
-    L.append(f".include {header}")
-    L.append(f".include {netlist}")
-    for k in ("tx_ser", "tx_drv", "tx_cal", "tx_lane", "pad", "channel", "rx_term"):
-        L.append(f".include {files[k]}")
-    L.append(f".include {os.path.join(d, 'kitcells.sp')}")
-    L.append("")
-    L.append("* supplies: Vdd_ip feeds the IP's cells only; the bench's flops, clocks and code levels have Vdd_b")
-    L.append("Vdd_ip vdd 0 {vdd}")
-    L.append("Vdd_b vddb 0 {vdd}")
-    L.append("")
-    L.append("* bench clocks: rail-to-rail PWL, 10 ps 10-90 % edges, behind 150 ohm; CK4<0:3> at 0/90/180/270 deg,")
-    L.append(f"* CK2's rising edges on CK4<0>'s (CK2 shifted by {a.ck2_shift} UI); CK1 is not needed by the transistors")
-    L.append(wrap(f"Vck2 ck2s 0 {pwl_text(clock_pwl(t_ck2, T2, tstop, vdd))}"))
-    L.append("Rck2 ck2s ck2 150")
-    for k in range(4):
-        L.append(wrap(f"Vck4_{k} ck4s_{k} 0 {pwl_text(clock_pwl(T_FIRST + k * UI, T4, tstop, vdd))}"))
-        L.append(f"Rck4_{k} ck4s_{k} ck4_{k} 150")
-    L.append("")
-    L.append(f"* the 16 CK2 lines: kit flops {FLOP} clocked by CK2 (QN inverts: D = not bit), D set up")
-    L.append("* half a CK2 cycle before its edge; each line with its 2.0 fF route to rt2")
-    names = [f"m{j}" for j in range(8)] + [f"l{j}" for j in range(8)]
-    for j, n in enumerate(names):
-        bits = [1 - int(ln[j]) for ln in lines]
-        L.append(wrap(f"Vd_{n} d_{n} 0 {pwl_text(data_pwl(bits, tchg, vdd))}"))
-        L.append(f"Xff_{n} 0 vddb ck2 d_{n} {n} {FLOP}")
-        L.append(f"Cw_{n} {n} 0 {{2.0f*cfac*wfac}}")
-    L.append("")
-    L.append("* IREF: 100 uA behind 100 kohm || 1 pF, into tx_drv's iref")
-    L.append("Iiref 0 iref 100u")
-    L.append("Riref iref 0 100k")
-    L.append("Ciref iref 0 1p")
-    L.append("* REXT 1.000 kohm to vss, for the later ztrim path: it hangs on its own node, rref is left to R_REF")
-    L.append("Rext rext 0 1k")
-    L.append("")
-    cb = {"pre": code_bits(a.pre, 3), "main": code_bits(main_code, 7), "post": code_bits(a.post, 5),
-          "lt": code_bits(lt, 6), "zt": code_bits(zt, 5)}
-    L.append(f"* static codes (0 V / Vdd_b): FFE pre {a.pre}, main {main_code}, post {a.post} (by hand until the "
-             f"model chooses them); zt {zt} (nominal), lt {lt} (0 %)")
-    cnodes = []
-    for k in ("pre", "main", "post", "lt", "zt"):
-        cnodes += ["vddb" if b else "0" for b in cb[k]]
-    ports = (["vdd", "0", "ck2", "ck4_0", "ck4_1", "ck4_2", "ck4_3"] + names + ["iref", "rref"] + cnodes[:15]
-             + cnodes[15:21] + cnodes[21:26] + ["padp", "padn", "vdrv"])
-    L.append(wrap("Xlane " + " ".join(ports) + " tx_lane"))
-    L.append("")
-    L.append("* near-end pads (on-chip spread), channel, far-end pads (fixed 200 fF) and termination")
-    L.append("Xpadp padp pad")
-    L.append("Xpadn padn pad")
-    L.append("Xch padp padn farp farn channel")
-    L.append("Xfpp farp pad cs=1")
-    L.append("Xfpn farn pad cs=1")
-    L.append("Xrx farp farn rx_term")
-    L.append("")
-    # the operating point in two steps: first this very deck with tx_ser's 12 outputs held at the rails by
-    # 100 ohm ties in place of tx_ser (whose latches and muxes make Newton fail from zero at some corners);
-    # its node voltages are then the .nodeset (Newton's starting guess) of the whole lane's operating point.
-    inc_ser = f".include {files['tx_ser']}"
-    init = [ln for ln in L if ln != inc_ser]
-    outs = ["mpre", "mpreb", "mmain", "mmainb", "mpost", "mpostb", "lpre", "lpreb", "lmain", "lmainb", "lpost",
-            "lpostb"]
-    init += ["* initial state only: tx_ser's outputs tied to the rails (true high, complement low)",
-             ".subckt tx_ser vdd vss ck2 ck4_0 ck4_1 ck4_2 ck4_3 m0 m1 m2 m3 m4 m5 m6 m7 l0 l1 l2 l3 l4 l5 l6 l7",
-             "+ " + " ".join(outs)]
-    init += [f"Rt_{o} {o} {'vss' if o.endswith('b') else 'vdd'} 100" for o in outs]
-    init += [".ends tx_ser", "", ".control", "option klu", "option rshunt=RSHUNT", "op",
-             "set filetype=ascii", "write init_op.raw", ".endc", ".end"]
-    init_deck = os.path.join(d, "lane_init.sp")
-    L.append(".include init_nodeset.spice")
-    L.append(f".tran 0.5p {tstop * 1e12:.3f}p 0 {a.step * 1e12:.3f}p")
-    L.append(".control")
-    L.append("* KLU; rshunt on every node (1 Gohm: 0.74 nA at most; 100 Mohm only if the operating point fails with")
-    L.append("* 1 Gohm): the latches' and muxes' clocked nodes that float in some clock states (cold: little")
-    L.append("* leakage) otherwise leave Newton a near-singular matrix")
-    L.append("option klu")
-    L.append("option rshunt=RSHUNT")
-    probes = [p for p in a.probe.split(",") if p]
-    L.append("save v(farp) v(farn) v(vdrv) i(vdd_ip)" + "".join(f" v({p})" for p in probes))
-    L.append("run")
-    L.append("let vfar = v(farp) - v(farn)")
-    L.append("let idd = i(vdd_ip)")
-    L.append(f"wrdata {wave_far} vfar")
-    L.append(f"wrdata {wave_idd} idd")
-    L.append("wrdata vdrv.txt v(vdrv)")
-    if probes:
-        L.append("wrdata probe.txt " + " ".join(f"v({p})" for p in probes))
-    t1, t2 = t_win, t_win + a.symbols * UI
-    L.append(f"meas tran vdrv_avg avg v(vdrv) from={t1 * 1e12:.4f}p to={t2 * 1e12:.4f}p")
-    L.append("let tend_run = time[length(time)-1]")
-    L.append("print tend_run")
-    L.append(".endc")
-    L.append(".end")
-
-    run([sys.executable, os.path.join(ROOT, "bench", "kitcells.py"), "--reduce", os.path.join(d, "kitcells.sp"),
-         FLOP], ROOT, os.path.join(d, "kitcells.log"))
-    for w in (wave_far, wave_idd, "vdrv.txt", "probe.txt", "decisions.txt", "figures.txt"):
-        if os.path.exists(os.path.join(d, w)):
-            os.remove(os.path.join(d, w))
-
-    t_sim = time.time()
-    # both steps with rshunt 1 Gohm; if either operating point fails, once more with 100 Mohm
-    for rshunt in ("1e9", "1e8"):
-        for w in ("init_op.raw", "init_nodeset.spice"):
-            if os.path.exists(os.path.join(d, w)):
-                os.remove(os.path.join(d, w))
-        with open(init_deck, "w") as f:
-            f.write("\n".join(init).replace("RSHUNT", rshunt) + "\n")
-        with open(deck, "w") as f:
-            f.write("\n".join(L).replace("RSHUNT", rshunt) + "\n")
-        out = run(["ngspice", "-b", init_deck], d, os.path.join(d, "ngspice_init.log"), check=False)
-        if OP_FAILED in out:
-            continue
-        write_nodeset(os.path.join(d, "init_op.raw"), os.path.join(d, "init_nodeset.spice"))
-        out = run(["ngspice", "-b", deck], d, log_ng, check=False)
-        if OP_FAILED not in out:
-            break
-    if OP_FAILED in out:
-        fail(f"no operating point with rshunt 1 Gohm or 100 Mohm (logs {d}/ngspice_init.log, {log_ng})")
-    if "\nError" in out and not re.search(r"^tend_run", out, re.M):
-        fail(f"ngspice failed (log {log_ng})")
-    sim_s = time.time() - t_sim
-    m_end = re.search(r"^tend_run\s*=\s*([-+0-9.eE]+)", out, re.M)
-    m_vd = re.search(r"^vdrv_avg\s*=\s*([-+0-9.eE]+)", out, re.M)
-    if not m_end or float(m_end.group(1)) < tstop * (1 - 1e-6):
-        fail(f"the transient stopped before {tstop * 1e12:.1f} ps (log {log_ng})")
-    if not m_vd:
-        fail(f"no vdrv measured (log {log_ng})")
-    for w in (wave_far, wave_idd, "vdrv.txt"):
-        p = os.path.join(d, w)
-        if not os.path.isfile(p) or os.path.getsize(p) == 0:
-            fail(f"ngspice wrote no {p}")
-        with open(p, "rb") as f:
-            f.seek(max(0, os.path.getsize(p) - 200))
-            last = f.read().decode().strip().splitlines()[-1].split()
-        if float(last[0]) < tstop * (1 - 1e-6):
-            fail(f"{p} ends at {last[0]} s, before the stop time {tstop:.4g} s")
-    vdrv = float(m_vd.group(1))
-
-    # ---- 4. receiver, checker, energy over the compared window ----
-    # the receiver's reference starts with the symbol sent at the window's start: its latency is then the
-    # lane's delay from the flops to the far end, in symbols (0..64)
-    sent = [ln.strip() for ln in open(ref) if ln.strip() and not ln.startswith("#")]
-    ref_win = os.path.join(d, "ref_window.txt")
-    with open(ref_win, "w") as f:
-        f.write("\n".join(sent[a.warmup * 8:]) + "\n")
-    dec = os.path.join(d, "decisions.txt")
-    rx_out = run([rx, "--wave", os.path.join(d, wave_far), "--ui", "62.5e-12", "--t0", f"{t1:.6e}",
-                  "--n", str(a.symbols), "--ref", ref_win, "--out", dec], d, os.path.join(d, "rx.log"))
-    fr = figures(rx_out, ["eye_mv", "eye_ui", "latency_sym", "phase_ps"], "rx")
-    ck_out = run([lane_io, "check", "--levels", dec, "--prbs", "7", "--gray", "1"], d, os.path.join(d, "check.log"))
-    fc = figures(ck_out, ["bit_errors", "bits_compared", "lock_bit"], "lane_io check")
-    # the receiver's window starts at t1 at the far end; the supply is integrated over the same span of bits
-    en_out = run([energy, "--wave", os.path.join(d, wave_idd), "--vdd", f"{vdd}", "--t1", f"{t1:.6e}",
-                  "--t2", f"{t2:.6e}", "--bits", str(2 * a.symbols)], d, os.path.join(d, "energy.log"))
-    fe = figures(en_out, ["energy_pj", "power_mw"], "energy")
-
-    res = [("bit_errors", int(fc["bit_errors"])), ("bits_compared", int(fc["bits_compared"])),
-           ("eye_mv", fr["eye_mv"]), ("eye_ui", fr["eye_ui"]), ("energy_pj", fe["energy_pj"]),
-           ("power_mw", fe["power_mw"]), ("vdrv", vdrv), ("vdrv_drop", vdd - vdrv),
-           ("latency_sym", fr["latency_sym"]), ("lock_bit", int(fc["lock_bit"])),
-           ("rshunt_ohm", float(rshunt)), ("sim_s", round(sim_s, 1)),
-           ("lane_s", round(time.time() - t_start, 1))]
-    with open(os.path.join(d, "figures.txt"), "w") as f:
-        for k, v in res:
-            f.write(f"{k} = {v}\n")
-    if a.eye_png:
-        eye_png(os.path.join(d, wave_far), t1, a.symbols, fr["phase_ps"] * 1e-12,
-                f"lane at {corner}, {'stand-ins ' + a.standin if standin else 'transistors'}, FFE pre {a.pre} "
-                f"main {main_code} post {a.post}\nsmallest sub-eye {fr['eye_mv']:.1f} mV, {fr['eye_ui']:.2f} UI; "
-                f"{int(fc['bit_errors'])} errors in {int(fc['bits_compared'])} bits", a.eye_png)
-    for k, v in res:
-        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
-    sys.stdout.flush()
+    b = Bench(a)
+    say(f"{a.bench}: {b.corner} in {b.d}")
+    if b.model:
+        b.model_extract()
+    codes = b.codes()
+    if a.bench == "blocks" or not a.skip_blocks:
+        b.blocks(codes)
+    if a.bench == "lane":
+        eye = b.lane(codes)
+        if b.model:
+            b.model_replay(eye, b.codes_path)
+    b.report()
 
 
 if __name__ == "__main__":

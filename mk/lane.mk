@@ -1,26 +1,36 @@
-# The lane: the whole transmitter lane, PRBS7 from the logic through tx_lane (spice/), pads and channel to the
-# bench receiver (bench/lane.py, the `lane` command bench; doc/lane.md). `make lane` (top Makefile) runs it
-# standalone at tt into $(B)/lane/tt; `make check` runs it under signoff at every corner. The targets here run it standalone into $(B)/work/lane/...:
-#   make lane-standin   tt, all three levels as the behavioural stand-ins of bench/standins/ (about 1 min)
-#   make lane-tt        tt, transistors (as the sign-off bench; about 9 min of one core)
-#   make lane-ss_hot    ss_hot, transistors
-#   make sweep-lane-ck2 DR-10: the tt lane with CK2 (and its flops) shifted by -0.5 and +0.5 UI; the figures
-#                       of each run are in $(B)/work/lane/ck2_*/figures.txt and recorded in doc/lane.md
-.PHONY: lane-standin lane-tt lane-ss_hot sweep-lane-ck2
+# Lane and blocks benches
+# bench/lane.py serves the command benches `blocks` and `lane`; run standalone it takes the nominal codes
+# (bench/codes_nominal.txt) and skips the model. Run folders go under $(B)/work/.
+.PHONY: blocks-tt blocks-ss_hot blocks-ss_cold blocks-ff_cold lane-tt lane-ss_hot lane-standin lane-tt-reference \
+	plot-lane sweep-lane-ck2
 
 LANE_PY := python3 bench/lane.py
+LANE_W := $(B)/work/lane
 
+# blocks measurements on the trimmed transistors
+blocks-tt blocks-ss_hot blocks-ss_cold blocks-ff_cold: blocks-%: meas
+	$(LANE_PY) blocks --corner $* --dir $(B)/work/blocks/$*
+
+# the whole lane, blocks first
+lane-tt lane-ss_hot: lane-%: logic meas
+	$(LANE_PY) lane --corner $* --dir $(LANE_W)/$*
+
+# the lane alone at the settings of the first lane (1 ps steps, 6 CK2 cycles of warm-up, 152 symbols)
+lane-tt-reference: logic meas
+	$(LANE_PY) lane --corner tt --dir $(LANE_W)/tt_reference --skip-blocks --max-step 1e-12 --warmup 6 \
+	  --symbols 152
+
+# all three levels as behavioural stand-ins
 lane-standin: logic meas
-	$(LANE_PY) --corner tt --dir $(B)/work/lane/standin --standin tx_ser,tx_drv,tx_cal
+	$(LANE_PY) lane --corner tt --dir $(LANE_W)/standin --skip-blocks --standin tx_ser,tx_drv,tx_cal
 
-lane-tt: logic meas
-	$(LANE_PY) --corner tt --dir $(B)/work/lane/tt
+# doc/lane_eye_tt.png
+plot-lane: logic meas
+	$(LANE_PY) lane --corner tt --dir $(LANE_W)/eye_tt --skip-blocks --eye-png doc/lane_eye_tt.png
 
-lane-ss_hot: logic meas
-	$(LANE_PY) --corner ss_hot --dir $(B)/work/lane/ss_hot
-
+# DR-10: CK2 and its flops shifted by half a UI either way
 sweep-lane-ck2: logic meas
-	$(LANE_PY) --corner tt --dir $(B)/work/lane/ck2_m0p5 --ck2-shift -0.5
-	$(LANE_PY) --corner tt --dir $(B)/work/lane/ck2_p0p5 --ck2-shift 0.5
+	$(LANE_PY) lane --corner tt --dir $(LANE_W)/ck2_m0p5 --skip-blocks --ck2-shift -0.5
+	$(LANE_PY) lane --corner tt --dir $(LANE_W)/ck2_p0p5 --skip-blocks --ck2-shift 0.5
 
 SWEEPS += sweep-lane-ck2
