@@ -398,7 +398,7 @@ class Bench:
         self.ngspice("rl.sp", os.path.join(self.d, "rl.log"))
         worst, where = None, None
         for z in range(first, last + 1):
-            for lv in range(4):
+            for lv in range(2):
                 sweep = os.path.join(self.d, f"rl_z{z}_l{lv}.txt")
                 if not os.path.isfile(sweep):
                     fail(f"rl.sp wrote no {sweep}")
@@ -406,7 +406,7 @@ class Bench:
                             ["rl_db"], f"rl on {sweep}")["rl_db"]
                 if worst is None or r < worst:
                     worst, where = r, (z, lv)
-        say(f"  rl: worst {worst:.2f} dB at zt {where[0]}, level {where[1]} (zt {first}..{last}, four levels)")
+        say(f"  rl: worst {worst:.2f} dB at zt {where[0]}, level {where[1]} (zt {first}..{last}, levels 0 and 1, which levels 3 and 2 mirror)")
         self.done(f"rl.sp (return loss, zt {first}..{last})", mark)
 
         self.put("zout_min_ohm", fs["zout_min_ohm"])
@@ -556,7 +556,7 @@ class Bench:
         L.append(f"meas tran vdrv_avg avg v(vdrv) from={t1 * 1e12:.4f}p to={t2 * 1e12:.4f}p")
         L.append("let tend_run = time[length(time)-1]")
         L.append("print tend_run")
-        L.append("rusage traniter trantime")
+        L.append("rusage tranpoints traniter")
         L.append(".endc")
         L.append(".end")
 

@@ -134,6 +134,7 @@ Vzt4 szt4 0 0
 Rzt4 szt4 zt4 100
 Cwzt4 zt4 0 {0.15f*cfac*wfac}
 
-* Put 1 Gohm from every node to ground for the clocked and unused nodes. Note that the internal nodes of
-* ptap's unused devices still leave Newton a singular matrix, so every operating point takes gmin stepping.
-.options klu rshunt=1e9
+* Put 1 Gohm from every node to ground, and step gmin by 100 a step. The internal nodes of ptap's unused
+* devices leave Newton a singular matrix, so every operating point takes gmin stepping, and steps of 10
+* double its time.
+.options klu rshunt=1e9 gminfactor=100

@@ -8,8 +8,10 @@ Rtn padn ctr 50
 Cctr ctr 0 10p
 
 * current injection for Zout
-Izp 0 padp 0
-Izn 0 padn 0
+* Drive padp with 1 A and padn with j A at 10 Hz: the impedance matrix is real there, so one sweep gives
+* all four of its terms.
+Izp 0 padp dc 0 ac 1 0
+Izn 0 padn dc 0 ac 1 90
 
 .csparam vddc = {vdd}
 .csparam zcode = {zt_code}
@@ -81,9 +83,8 @@ while p < 17
   * hold a level on every tap: all four at post 0, the outer two otherwise
   let lv = 0
   while lv < 4
-    if (p > 0) & (lv > 0) & (lv < 3)
-      let lv = lv + 1
-      continue
+    if (p > 0) & (lv = 1)
+      let lv = 3
     end
     let mv = vddc*floor(lv/2)
     let mb = vddc - mv
@@ -103,15 +104,18 @@ while p < 17
     alter vlpostb dc = $&lb
     if p = 0
 
-      * inject 10 uA into each pad in turn, the first point with none
-      dc izp 0 10u 10u izn 0 10u 10u
-      let x1 = v(padp)[0] - v(padn)[0]
+      op
+      let x1 = v(padp) - v(padn)
       let vod[lv] = x1
-      let vd[lv] = v(vdrv)[0]
-      let z11 = (v(padp)[1] - v(padp)[0])/10u
-      let z21 = (v(padn)[1] - v(padn)[0])/10u
-      let z12 = (v(padp)[2] - v(padp)[0])/10u
-      let z22 = (v(padn)[2] - v(padn)[0])/10u
+      let vd[lv] = v(vdrv)
+      destroy
+
+      * inject into both pads at once
+      ac lin 1 10 10
+      let z11 = real(v(padp))
+      let z12 = imag(v(padp))
+      let z21 = real(v(padn))
+      let z22 = imag(v(padn))
       destroy
 
       * invert and take out the far end's 100 ohm

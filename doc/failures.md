@@ -74,6 +74,36 @@ the runs named are the block's own benches (see each block's note in doc/).
 - Fix: the stand-in pass device is linear (1 S, no clamp); the stand-in driver also divides by max(vdd, 0.1 V)
   so that source stepping never divides by zero. The stand-in lane is error-free again (66 s at tt).
 
+### 7. The lane stopped at 4 ps steps
+- Seen: with the largest transient step raised from 1 ps to 4 ps, the tt lane stopped at 59.5 ps on
+  "Timestep too small ... trouble with node ck2", with the step cut to 5e-24 s; Gear integration stopped the
+  same way at 434.5 ps, and a tighter truncation tolerance (trtol 1) changed nothing. At 2 ps and 3 ps the same
+  deck ran through.
+- Cause: not isolated. The failure sits at the CK2 node of the 16 kit flops, and appears only above 3 ps.
+- Fix: the lane's largest step is 3 ps, which holds tt's eye within 0.5 mV and 0.0002 UI of the 1 ps run.
+  If ngspice still stops on too small a step, the bench reruns the lane at 1 ps and prints `max_step_ps`.
+
+### 8. Every operating point of the blocks decks took gmin stepping
+- Seen: the first static deck ran for more than 10 minutes at tt. Each operating point took about 490
+  Newton iterations (2 s), with "singular matrix" on internal nodes (#di, #t) of ptap's DFC and unused
+  devices; `rshunt` and a larger gmin did not remove the warnings, and fixed gmin steps (gminsteps 10)
+  failed over to source stepping at post codes above 0.
+- Cause: device-internal nodes that no element holds when the device is off. rshunt reaches the circuit's
+  nodes, not the OSDI model's internal ones (pending: ptap-unused-devices).
+- Fix: dynamic gmin stepping by a factor of 100 a step (about 250 iterations, 0.8 s), and fewer operating
+  points: the four terms of the impedance matrix come from one AC point at 10 Hz with 1 A into padp and j A
+  into padn, and return loss is swept at levels 0 and 1, which mirror levels 3 and 2. The blocks
+  measurements take 35-40 s at tt and 105-110 s at the slow corners.
+
+### 9. Control-language traps in the blocks decks
+- Seen: a deck read "lt" as a comparison, printed empty figures after a DC sweep, and looped without end
+  over the post codes.
+- Cause: `lt` is ngspice's less-than operator; a vector first made after an analysis lives in that analysis's
+  plot and is gone once the plot is destroyed; `continue` inside an `if` inside a `while` does not step the
+  loop.
+- Fix: the code vectors are `zcode` and `lcode`, every vector is made before the first analysis, and the
+  loops use no `continue`.
+
 ## Serialiser and clocks (tx_ser): design failures
 
 - **Delay table: a .meas found no edge.** Seen: `make tables-delay` stopped at tt on the 1-fin inverter into

@@ -1,97 +1,151 @@
-# The lane bench
+# The lane and blocks benches
 
-`bench/lane.py` is the `lane` command bench of signoff/brafi.toml: the whole transmitter lane at one corner,
-PRBS7 from the logic through every IP cell, the pads and the channel to the bench receiver. It prints
-`bit_errors`, `bits_compared`, `eye_mv`, `eye_ui`, `energy_pj` (the limits file's lane rows) and `power_mw`,
-`vdrv`, `vdrv_drop`, `latency_sym`, `lock_bit`, `rshunt_ohm`, `sim_s`, `lane_s`. `model_error_pct` is not produced yet: the
-model comes in the next work.
+`bench/lane.py` is one script behind two command benches of signoff/brafi.toml. `blocks` measures the
+trimmed driver on transistors at one corner: tx_drv and tx_cal with cgm and vreg making VDRV, at the trim
+and FFE codes that the model's training found. `lane` does all of that, then runs the corner's whole
+transistor lane (PRBS7 from the logic through tx_ser, tx_drv and tx_cal, the pads and the channel to the
+bench receiver), and compares the bits received with those sent and the eye with the model's replay of the
+same bits. Every step prints its CPU time (of the ngspice or tool process, from its resource usage) beside
+its wall time, and nothing is shared between runs or benches.
 
-## What it runs
-1. Corner: under `signoff` the corner's header and cells ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) in $SIGNOFF_DIR;
-   standalone `python3 bench/lane.py --corner C --dir D` writes them with bench/corner.py.
-2. Stimulus: `build/logic/lane_io gen --prbs 7 --gray 1` for warm-up (6 CK2 cycles, 3 ns: VDRV and the
-   pipeline fills and the supply current settles) and the compared window (152 symbols, 19 CK2 cycles: the
-   checker locks within its first 32 bits and compares 256, at least 254): 27 CK2 cycles sent, 432 bits,
-   13.0 ns simulated (the run stops 4 UI after the window at the far end).
-3. Deck (written into the run folder as lane.sp): the header and cells; spice/tx_ser.sp, tx_drv.sp,
-   tx_cal.sp and tx_lane.sp; bench/pad.sp (200 fF, near end with the corner's cfac, far end fixed),
-   bench/channel_model.sp and bench/rx_term.sp (50 ohm a side to a centre node with 10 pF).
-   - Supplies: Vdd_ip feeds the IP's cells only; Vdd_b (same voltage) the bench's flops and the code levels.
-   - Clocks: CK2 and CK4<0:3> (0/90/180/270 deg), rail-to-rail PWL with 10 ps 10-90 % edges behind 150 ohm;
-     CK2's rising edges on CK4<0>'s, one at 281.25 ps so that no edge falls at t = 0 (the clocks run from
-     before t = 0, every one at a rail there). CK1 is not needed by the transistors. `--ck2-shift X` moves
-     CK2 and its flops by X UI (DR-10 sweep).
-   - The 16 CK2 lines: kit flops DFFHQNx1_ASAP7_75t_L (run-time copy by bench/kitcells.py, devices M->N,
-     extracted wire resistors shorted, all capacitance kept) clocked by the bench CK2; D = the inverse of the
-     stimulus bit (QN inverts), changing half a CK2 cycle before its edge; each line with 2.0 fF.
-   - IREF 100 uA behind 100 kohm || 1 pF into tx_drv's iref. REXT 1.000 kohm to vss hangs on its own node
-     for the later ztrim path; rref is left to R_REF alone.
-   - Codes: FFE pre 0, post 16, main 48 by hand (the model chooses them in the next work; at tt post 16 gave
-     the largest smallest sub-eye of post 12, 16, 20 and pre 2 / post 16); zt at cgm's nominal code (13,
-     R_REF x1.000), lt at pbias's 0 % code (44), both read from the cells' headers.
-   - Operating point in two steps (doc/failures.md, "The lane bench" 3): lane_init.sp, the same deck with tx_ser's
-     outputs tied to the rails, gives the .nodeset of the whole lane's operating point; `rshunt` 1 Gohm on
-     every node (0.74 nA at most), and only if an operating point still fails, both steps once more with
-     100 Mohm; the value used is printed as `rshunt_ohm`.
-   - Transient: largest step 1 ps, KLU; saved and written (wrdata): the far-end differential, i(Vdd_ip),
-     v(vdrv).
-4. After ngspice: the run must reach its stop time (last time point, and both waveform files); build/meas/rx
-   over the compared window (reference from the symbol sent at the window's start, so its latency is the
-   lane's delay in symbols); `lane_io check` on its decisions; build/meas/energy over the same window and
-   bits (2 a symbol); VDRV is ngspice's average over the window. Any failed step exits non-zero.
+## Running it
 
-Stand-ins (bench/standins/tx_ser.sp, tx_drv.sp, tx_cal.sp: behavioural, with the levels' ports) are
-selected only by `--standin tx_ser,tx_drv,tx_cal`, never by default; the sign-off bench uses spice/ alone.
+| Command | Does |
+|---|---|
+| `signoff sim signoff/brafi.toml blocks --corner C` | the blocks bench under the sign-off |
+| `signoff sim signoff/brafi.toml lane --corner C` | the lane bench under the sign-off |
+| `make lane` | `python3 bench/lane.py --corner tt --dir build/lane/tt`: blocks measurements and the lane at tt, nominal codes |
+| `make blocks-tt` (`-ss_hot`, `-ss_cold`, `-ff_cold`) | the blocks measurements alone, nominal codes |
+| `make lane-tt`, `make lane-ss_hot` | blocks measurements and lane, nominal codes |
+| `make lane-tt-reference` | the lane at the first lane's settings (below), for comparison |
+| `make plot-lane` | the lane at tt, and `doc/lane_eye_tt.png` from its far-end wave |
+| `make sweep-lane-ck2` | DR-10: the tt lane with CK2 and its flops moved by -0.5 and +0.5 UI |
 
-## Runs
-Standalone runs (`python3 bench/lane.py --corner C --dir D [...]`) and the sign-off run, one ngspice thread
-each; CPU is ngspice's wall time on one core. The cells changed between runs as their levels were closed.
+Standalone, give `--corner C --dir D`; under `signoff` the corner and folder come from $SIGNOFF_HEADER,
+$SIGNOFF_NETLIST and $SIGNOFF_DIR. The main options are these:
 
-| Run | Levels | Corner | FFE pre/main/post | errors / bits | eye mV / UI | energy pJ/bit | VDRV V | CPU s |
-|---|---|---|---|---|---|---|---|---|
-| stand-ins | all stand-ins | tt | 0/56/8 | 0 / 256 | 3.5 / 0.07 | (stand-in) | (stand-in) | 102 |
-| stand-ins | all stand-ins | tt | 0/52/12 | 0 / 256 | 24.9 / 0.31 | (stand-in) | (stand-in) | 105 |
-| stand-ins | all stand-ins | tt | 2/52/10 | 0 / 256 | 21.8 / 0.26 | (stand-in) | (stand-in) | 120 |
-| stand-ins | all stand-ins | tt | 0/48/16 | 0 / 256 | 45.2 / 0.38 | (stand-in) | (stand-in) | 122 |
-| stand-ins | all stand-ins | ss_hot | 0/56/8 | 0 / 256 | 24.3 / 0.31 | (stand-in) | (stand-in) | 102 |
-| tx_ser real | tx_drv, tx_cal stand-ins | tt | 0/52/12 | 0 / 256 | 25.1 / 0.28 | (stand-in) | (stand-in) | 573 |
-| tx_ser, tx_cal real | tx_drv stand-in | tt | 0/52/12 | 0 / 256 | 25.1 / 0.28 | (stand-in) | 0.518 | 548 |
-| all transistors | - | tt | 0/52/12 | 0 / 256 | 18.4 / 0.23 | 0.098 | 0.508 | 794 |
-| tx_ser real | tx_drv, tx_cal stand-ins | ss_hot | 0/52/12 | 304 / 0 (no lock) | closed | - | - | 466 |
-| same, CK2 -0.3 UI | tx_drv, tx_cal stand-ins | ss_hot | 0/52/12 | 0 / 64 (short run) | 21.4 / 0.17 | - | - | 173 |
-| **signoff sim lane --corner tt** | all transistors | tt | 0/52/12 | **0 / 256** | 17.5 / 0.23 | **0.098** | 0.508 | 841 |
-| all transistors, post 20 | - | tt | 0/44/20 | 0 / 256 | 26.2 / 0.35 | 0.095 | 0.508 | 624 |
-| all transistors, post 16 | - | tt | 0/48/16 | 0 / 256 | 31.8 / 0.36 | 0.097 | 0.508 | 702 |
-| all transistors, pre 2 post 16 | - | tt | 2/46/16 | 0 / 256 | 31.3 / 0.39 | 0.097 | 0.510 | 620 |
-| all transistors (op from the whole deck) | - | ss_cold | 0/48/16 | 3 / 96 (lock at bit 192) | closed | 0.090 | 0.581 | 602 |
+| Option | Default | Meaning |
+|---|---|---|
+| `blocks` or `lane` | `lane` | which bench |
+| `--codes FILE` | the model's codes under `signoff`, `bench/codes_nominal.txt` standalone | codes file |
+| `--model`, `--no-model` | model on under `signoff`, off standalone | run the model's extraction, training and replay |
+| `--skip-blocks` | off | lane only, without the blocks measurements |
+| `--max-step S` | 3e-12 | largest transient step of the lane |
+| `--warmup N` | 3 | CK2 cycles before the compared window |
+| `--prbs-start N` | 3 | CK2 cycles of the logic's sequence left out before the first one sent |
+| `--symbols N` | 152 | symbols in the compared window |
+| `--rl-every` | off | return loss at every zt code at tt and ff_cold too |
 
-The ss_hot failure of the transistor tx_ser above is the DR-10 race at rt2 #0 (doc/failures.md, "The lane bench" 4),
-and the ss_cold one the same race, rarer. With the reworked ckbuf_h and rt2 and the two-step operating point,
-`signoff sim -j 2 signoff/brafi.toml lane --corner tt,ss_hot,ss_cold,ff_cold`, every level as transistors,
-FFE 0/48/16, zt 13, lt 44 (18 min on two cores):
+## Codes
 
-| Corner | errors / bits | eye mV / UI | energy pJ/bit | power mW | VDRV V | vdrv_drop V | CPU s |
-|---|---|---|---|---|---|---|---|
-| tt | 0 / 256 | 32.0 / 0.355 | 0.098 | 3.14 | 0.510 | 0.190 | 515 |
-| ss_hot | 0 / 256 | 11.9 / 0.204 | 0.086 | 2.76 | 0.472 | 0.193 | 484 |
-| ss_cold | 0 / 256 | 28.7 / 0.342 | 0.090 | 2.87 | 0.581 | 0.084 | 484 |
-| ff_cold | 0 / 256 | 37.1 / 0.389 | 0.111 | 3.55 | 0.531 | 0.204 | 504 |
+The lane and the blocks decks take their static codes from a codes file: a title comment naming who wrote
+it, then one line each for `zt`, `lt`, `pre`, `post` and `main` (main must be 64 - pre - post). A missing,
+repeated or unknown key, or a value out of range, stops the bench with the file and line. Under `signoff`
+the codes are those that the model's training writes in the same run (`codes_model.txt` in the run folder).
+Run standalone, the bench takes `bench/codes_nominal.txt`: zt 13 (R_REF x1.000), lt 44 (0 %), pre 0,
+post 16, main 48. Each run prints the codes it used, the file and where that file came from, and repeats
+them as `code_zt`, `code_lt`, `code_pre`, `code_post` and `code_main`.
 
-Rows: prbs_tt, prbs, prbs_bits, energy and energy_stretch met at every corner run; eye_height and eye_width
-missed (11.9 mV and 0.20 UI at ss_hot, 28.7 mV at ss_cold): those rows are for the model-chosen codes, which
-come in the next work, and at ss_hot the middle sub-eye is small and VDRV is below its window
-(doc/failures.md, "The lane bench" 5); model_agreement is not measured (no model yet). An earlier `make lane` (tt alone,
-before the last cell changes) gave 0 / 256, 32.04 mV, 0.356 UI, 0.098 pJ/bit, 504 s; it exits non-zero
-because `signoff sim` prints every lane row at the corner asked for, eye_height at tt and model_agreement
-included. The eye at tt:
+## The model's steps
 
-![far-end eye at tt](lane_eye_tt.png)
+Under `signoff` the bench first runs the model's own scripts at the corner, in its run folder:
 
-DR-10 sweep (`make sweep-lane-ck2`, tt, CK2 and its flops shifted at the bench): -0.5 UI: 0 errors in 256
-bits, 32.05 mV, 0.356 UI (536 s); +0.5 UI: 0 errors in 256 bits, 32.03 mV, 0.356 UI (564 s).
+1. `python3 bench/model/extract.py --dir D`, which simulates the blocks through $SIGNOFF_HEADER and
+   $SIGNOFF_NETLIST and writes `model.params`.
+2. `build/model/brafi_model train --params model.params --codes-out codes_model.txt`, which trains
+   brafi_logic's trims on the plant, searches every pre and post code, and prints `model_trim_us` and
+   `model_margin_mv`.
+3. In `lane` only, after the transistor lane: `brafi_model replay` of the very levels that the lane sent,
+   over the same window, which gives `model_eye_mv`, and `model_error_pct` = |model_eye_mv - eye_mv| /
+   eye_mv x 100.
 
-Run time: about 8-9 min of one core a corner with every level as transistors (about 1 980 device instances,
-the 16 flops' 384 included; 432 bits sent, 13.0 ns), against DR-13's 8 CPU-min; the stand-in lane about 1 min.
+If a script or program is missing, the bench stops with its name and exits non-zero. It never prints a
+model figure that it did not compute.
 
-Make targets (mk/lane.mk): `make lane` (signoff, tt), `lane-standin`, `lane-tt`, `lane-ss_hot`,
-`sweep-lane-ck2`.
+## The blocks measurements
+
+The decks are in `bench/blocks/`. Each instantiates tx_drv and tx_cal as tx_lane wires them, with the 200 fF
+pads, IREF of 100 uA behind 100 kohm and 1 pF, and every data and code line driven from a static level
+behind 100 ohm. The tap lines carry the 0.5 fF mux4q-to-ptap route and the code lines 0.15 fF. VDRV and the
+TG gates come from cgm and vreg, never from a bench supply.
+
+| Figure | Deck | How it is measured |
+|---|---|---|
+| `zout_min_ohm`, `zout_max_ohm` | static.sp | each of the four FFE-off levels into 50 ohm a side; 1 A into padp and j A into padn at 10 Hz give the real impedance matrix, which is inverted, and the far end's 100 ohm is taken out; lowest and highest over both sides and four levels |
+| `swing_vppd` | static.sp | v(padp) - v(padn) at level 3 less that at level 0, FFE off, into 100 ohm |
+| `deemph_max_db`, `deemph_step_db` | static.sp | pre 0, post p = 0..16, main 64 - p, every tap holding the level; outer amplitude at post p against post 0, 20 log of their ratio; the largest value, and the largest step between successive codes from 0 dB up to the first code at or past 6 dB |
+| `vdrv`, `vdrv_min` | static.sp | VDRV averaged over, and lowest of, the four FFE-off levels |
+| `rlm` | rlm.sp | the four static levels at the pads, with the channel, far-end pads and 50 ohm a side attached; min(A, B, C) / ((A + B + C)/3) |
+| `rl_db` | rl.sp | differential impedance at the pads under a 1 A AC drive, far end on 1 mH, 10 points a decade from 10 MHz to 8 GHz, read by `build/meas/rl`; worst over zt 0..31 at ss_hot and ss_cold (the trained zt alone at tt and ff_cold) and over levels 0 and 1, whose mirror images levels 3 and 2 are |
+
+Note that every operating point of these decks goes through gmin stepping, because the internal nodes of
+ptap's unused devices leave a singular matrix (doc/failures.md, "The lane bench" 8). An operating point
+costs about 0.8 s, which sets the bench's time: static.sp takes 40 of them, rlm.sp 4, and rl.sp 64 at the
+slow corners.
+
+## The lane
+
+The lane deck is written into the run folder as `lane.sp`. Its parts are these:
+
+- Stimulus: `build/logic/lane_io gen --prbs 7 --gray 1`. The first `--prbs-start` CK2 cycles of the logic's
+  sequence are left out, so that with a warm-up of 3 cycles the compared window holds the very symbols of
+  the first lane's window (warm-up 6). The window is 152 symbols; the checker locks on its first word and
+  compares the next 256 bits.
+- Supplies: Vdd_ip feeds the IP's cells alone and Vdd_b the bench's flops and code levels.
+- Clocks: CK2 and CK4<0:3> as rail-to-rail PWL with 10 ps edges behind 150 ohm, CK2 rising with CK4<0>.
+- CK2 lines: 16 kit flops (DFFHQNx1_ASAP7_75t_L), copied at run time by `bench/kitcells.py --reduce`, each
+  line with its 2.0 fF route.
+- IREF 100 uA behind 100 kohm and 1 pF; REXT 1.000 kohm on its own node.
+- Pads, channel (`bench/channel_model.sp`), far-end pads and 50 ohm a side to a centre decoupled by 10 pF.
+- Operating point in two steps: tx_ser's outputs tied to the rails first, and that solution as the
+  `.nodeset` of the whole lane; 1 Gohm from every node to ground, 100 Mohm only if an operating point fails.
+- Transient: KLU, trapezoidal, largest step 3 ps. If ngspice gives up on too small a step, the run is
+  repeated at 1 ps and `max_step_ps` says so. Only v(farp), v(farn), v(vdrv) and i(Vdd_ip) are saved.
+
+After ngspice, the run must have reached its stop time. `build/meas/rx` slices the compared window,
+`lane_io check` counts the bit errors, and `build/meas/energy` integrates i(Vdd_ip) over the same window.
+`energy_pj` holds the IP's transistors only: tx_ser, tx_drv and tx_cal, and the trim path once it is in
+tx_lane. The logic is not in it, because its power comes with its flow.
+
+| Figure | Meaning |
+|---|---|
+| `bit_errors`, `bits_compared`, `lock_bit` | from `lane_io check` on the receiver's decisions |
+| `eye_mv`, `eye_ui`, `latency_sym` | smallest sub-eye height and width at the far end, lane delay in symbols |
+| `energy_pj`, `power_mw` | IP transistors over the compared window |
+| `vdrv_lane`, `vdrv_drop` | VDRV averaged over the window, and vdd less it |
+| `bits_simulated`, `time_points`, `max_step_ps`, `rshunt_ohm` | run length and the settings that it used |
+| `lane_cpu_s`, `lane_wall_s`, `cpu_s_per_bit` | ngspice's CPU and wall time, and CPU seconds per simulated bit |
+| `bench_cpu_s`, `bench_wall_s` | the whole bench |
+| `model_eye_mv`, `model_error_pct` | the model's replay and its error against the transistors |
+
+## Lane cost
+
+The first lane ran with 1 ps steps and 6 CK2 cycles of warm-up. The time points, not the device count, set
+its cost: each costs about 0.06 CPU-s with about 2 000 devices, and 1 ps steps over 13 ns gave about
+13 000 of them. The lane now lets the step grow to 3 ps, and warms up for 3 cycles. Both runs below are
+standalone at tt on the same cells and nominal codes (`--skip-blocks`), on a machine shared with other
+runs.
+
+| Run | Largest step | Warm-up | Simulated | Errors / bits | Eye | Energy | CPU | Wall | CPU-s a bit |
+|---|---|---|---|---|---|---|---|---|---|
+| first lane's settings | 1 ps | 6 CK2 cycles | 13.03 ns, 417 bits | 0 / 256 | 31.99 mV, 0.3554 UI | 0.0981 pJ/bit | 806 s | 869 s | 1.93 |
+| now | 3 ps | 3 CK2 cycles, PRBS start 3 | 11.53 ns, 369 bits | 0 / 256 | 31.48 mV, 0.3556 UI | 0.0981 pJ/bit | 223 s | 265 s | 0.60 |
+
+The eye moves by 0.50 mV and 0.0002 UI. A largest step of 4 ps stopped the transient within 60 ps
+(doc/failures.md, "The lane bench" 7). A shorter window was not taken: with 144 symbols the checker still
+compares 256 bits, but the window's width moved by up to 0.005 UI on the same wave.
+
+## Results
+
+Schematic (transistors), nominal codes (zt 13, lt 44, pre 0, post 16), since the model's training is not in
+this tree yet. Commands: `python3 bench/lane.py blocks --corner C --dir build/work/blocks/C`, and for the
+lane `python3 bench/lane.py lane --corner tt --dir build/work/lane/fast_tt --skip-blocks`.
+
+RESULTS_TABLE
+
+## CPU budget
+
+CI runs `blocks` and `lane` at four corners each, side by side. The figures below are CPU minutes measured
+here for the parts that exist, and estimates for the model's steps.
+
+BUDGET_TABLE
