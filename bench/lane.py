@@ -98,6 +98,47 @@ def code_bits(value, width):
     return [(value >> i) & 1 for i in range(width)]
 
 
+def ports_of(path, name):
+    """Port names of subcircuit `name` in `path`, continuation lines joined."""
+    with open(path) as f:
+        text = re.sub(r"\n\+", " ", f.read())
+    for ln in text.splitlines():
+        tok = ln.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1].lower() == name:
+            return [t.lower() for t in tok[2:] if "=" not in t]
+    fail(f"no .subckt {name} in {path}")
+
+
+def instance(ref, name, path, nets):
+    """An instance line of `name` whose nets come from its port names; every port must have a net."""
+    out = []
+    for port in ports_of(path, name):
+        net = nets(port)
+        if net is None:
+            fail(f"{path}: {name} has a port '{port}' that the bench does not know")
+        out.append(net)
+    return wrap(f"{ref} {' '.join(out)} {name}")
+
+
+def code_net(port, codes, high, low="0"):
+    """The static level of a code pin (pre0, main6, lt3, zt4 ...), or None."""
+    m = re.fullmatch(r"(pre|main|post|lt|zt)(\d)", port)
+    if not m:
+        return None
+    return high if (codes[m.group(1)] >> int(m.group(2))) & 1 else low
+
+
+def trim_net(port):
+    """The idle state of the trim path's pins in these benches: ZTRIM mode off, nothing selected, no strobe."""
+    if port == "ztm" or re.fullmatch(r"(sel|cal_sel|ph|cal_ph)\d", port) or port in ("ck", "cmp_ck", "ck_cmp"):
+        return "0"
+    if re.fullmatch(r"(code|ldac)\d+", port):
+        return "0"
+    if port in ("out", "cmp", "cmp_out"):
+        return "cmp_out"
+    return None
+
+
 def read_codes(path):
     """Codes file: a title comment, then one 'key N' line for each of zt, lt, pre, post and main."""
     if not os.path.isfile(path):
@@ -298,7 +339,11 @@ class Bench:
         self.params = os.path.join(self.d, "model.params")
         if os.path.exists(self.params):
             os.remove(self.params)
-        run([sys.executable, MODEL_EXTRACT, "--dir", self.d], ROOT, os.path.join(self.d, "extract.log"))
+        corner = [] if self.signoff else ["--corner", self.corner]
+        out = run([sys.executable, MODEL_EXTRACT, "--dir", self.d] + corner, ROOT, os.path.join(self.d, "extract.log"))
+        for ln in out.splitlines():
+            if ln.startswith("extract:"):
+                say(f"  {ln}")
         if not os.path.isfile(self.params):
             fail(f"{MODEL_EXTRACT} wrote no {self.params}")
         self.done("model parameter extraction", mark)
@@ -364,6 +409,21 @@ class Bench:
             for p in files:
                 f.write(f".include {p}\n")
             f.write(".include codes.spice\n")
+        taps = ["mpre", "mpreb", "mmain", "mmainb", "mpost", "mpostb", "lpre", "lpreb", "lmain", "lmainb",
+                "lpost", "lpostb"]
+        fixed = {"vdd": "vdd", "vss": "0", "vdrv": "vdrv", "vgn": "vgn", "vgp": "vgp", "iref": "iref",
+                 "icgm": "icgm", "rref": "rref", "padp": "padp", "padn": "padn", "itrim": "itrim"}
+
+        def ip_net(port):
+            if port in fixed:
+                return fixed[port]
+            if port in taps or re.fullmatch(r"(pre|main|post|lt|zt)\d", port):
+                return port
+            return trim_net(port)
+        with open(os.path.join(self.d, "ip.spice"), "w") as f:
+            f.write(f"* tx_drv and tx_cal as tx_lane wires them, from their port lists\n")
+            f.write(instance("Xdrv", "tx_drv", files[2], ip_net) + "\n")
+            f.write(instance("Xcal", "tx_cal", files[3], ip_net) + "\n")
         for deck in ("bench.spice", "static.sp", "rlm.sp", "rl.sp"):
             shutil.copy(os.path.join(BLOCKS, deck), os.path.join(self.d, deck))
 
@@ -502,15 +562,19 @@ class Bench:
         L.append("Ciref iref 0 1p")
         L.append("Rext rext 0 1k")
         L.append("")
-        cb = {k: code_bits(codes[k], w) for k, w in (("pre", 3), ("main", 7), ("post", 5), ("lt", 6), ("zt", 5))}
         L.append(f"* static codes: pre {codes['pre']}, main {codes['main']}, post {codes['post']}, "
-                 f"lt {codes['lt']}, zt {codes['zt']}")
-        cnodes = []
-        for k in ("pre", "main", "post", "lt", "zt"):
-            cnodes += ["vddb" if b else "0" for b in cb[k]]
-        ports = (["vdd", "0", "ck2", "ck4_0", "ck4_1", "ck4_2", "ck4_3"] + names + ["iref", "rref"] + cnodes
-                 + ["padp", "padn", "vdrv"])
-        L.append(wrap("Xlane " + " ".join(ports) + " tx_lane"))
+                 f"lt {codes['lt']}, zt {codes['zt']}; trim path idle")
+        fixed = {"vdd": "vdd", "vss": "0", "ck2": "ck2", "iref": "iref", "rref": "rref", "rext": "rext",
+                 "padp": "padp", "padn": "padn", "vdrv": "vdrv"}
+        names_set = set(names) | {f"ck4_{k}" for k in range(4)}
+
+        def lane_net(port):
+            if port in fixed:
+                return fixed[port]
+            if port in names_set:
+                return port
+            return code_net(port, codes, "vddb") or trim_net(port)
+        L.append(instance("Xlane", "tx_lane", files["tx_lane"], lane_net))
         L.append("")
         L.append("* pads, channel and far end")
         L.append("Xpadp padp pad")

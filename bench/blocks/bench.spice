@@ -6,11 +6,13 @@ Iref 0 iref 100u
 Riref iref 0 100k
 Ciref iref 0 1p
 
-* the IP: driver and calibration as tx_lane wires them
-Xdrv vdd 0 vdrv vgn vgp iref icgm mpre mpreb mmain mmainb mpost mpostb lpre lpreb lmain lmainb lpost lpostb
-+ pre0 pre1 pre2 main0 main1 main2 main3 main4 main5 main6 post0 post1 post2 post3 post4
-+ lt0 lt1 lt2 lt3 lt4 lt5 padp padn tx_drv
-Xcal vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vdrv vgn vgp tx_cal
+* the IP: tx_drv and tx_cal, instances written from their port lists
+.include ip.spice
+
+* trim current into 1 kohm, as into REXT
+Ritrim itrim 0 1k
+
+* R_REF node route and pads
 Cwrref rref 0 {0.15f*cfac*wfac}
 Xpadp padp pad
 Xpadn padn pad
