@@ -1,0 +1,495 @@
+#!/usr/bin/env python3
+"""Model parameter extraction: block decks at one corner, written into D/model.params.
+
+    python3 bench/model/extract.py --dir D [--corner C]
+
+Under signoff ($SIGNOFF_DIR set) the corner comes from $SIGNOFF_HEADER and $SIGNOFF_NETLIST; standalone,
+--corner C writes its own header and cells with bench/corner.py. The trim path's keys come from
+bench/trim/extract.py (D/trim.params) and are merged in; without it the extraction fails.
+"""
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+UI = 62.5e-12
+EDGE = 12.5e-12          # 0-100 % ramp of a bench data edge: 10 ps 10-90 %
+REXT = 1000.0
+LT_EXTRACT = 44          # level trim 0 %
+ITEST = 100e-6           # the trim current's nominal value
+RREF_POINT = 5e-9        # time a point of the R_REF deck is held
+RREF_RAMP = 20e-12
+STEP_DT = 0.5e-12
+STEP_MAX = 1e-12         # largest transient step, as the lane runs
+STEP_SPAN = 0.8e-9       # span of each of the 12 step responses
+TAIL_SPAN = 3.0e-9       # span of the last 0 -> 3 step, which gives every step its slow tail
+STEP_LEAD = 0.15e-9      # quiet time before the first edge
+# every transition L -> M once (an Eulerian circuit of the four levels), then 0 -> 3 again for the tail
+LEVEL_SEQUENCE = [0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0, 3]
+MAP_CODES = [(0, 0), (0, 8), (0, 16), (0, 24), (1, 31)]
+TRIM_KEYS = ["itrim_a", "cmp_offset_v", "ldac_step_v", "ldac_offset_v", "settle_zt_s", "settle_lt_s",
+             "settle_ldac_s", "settle_sample_s", "settle_bias_s", "settle_level_s"]
+
+
+def fail(message):
+    sys.stderr.write(f"extract.py: {message}\n")
+    sys.exit(1)
+
+
+START = time.time()
+
+
+def say(message):
+    print(f"extract: {message} ({time.time() - START:.0f} s)", flush=True)
+
+
+def param_of(header, name):
+    with open(header) as f:
+        for line in f:
+            m = re.match(rf"^\.param\s+{name}\s*=\s*([-+0-9.eE]+)", line.strip(), re.I)
+            if m:
+                return float(m.group(1))
+    fail(f"no .param {name} in the corner header {header}")
+
+
+def subckt_ports(netlist, files, cell):
+    """The port names of a cell, from its .subckt line in the netlist or the level files."""
+    for path in [netlist] + files:
+        with open(path) as f:
+            text = f.read().replace("\n+", " ")
+        m = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)", text, re.M | re.I)
+        if m:
+            return [w for w in m.group(1).split() if "=" not in w]
+    fail(f"no .subckt {cell} in {netlist} or {', '.join(files)}")
+
+
+def instance(name, cell, ports, nets):
+    """An instance line that wires each port by name; a port the deck does not know stops the extraction."""
+    unknown = [p for p in ports if p not in nets]
+    if unknown:
+        fail(f"{cell} has port(s) {' '.join(unknown)} that the extraction does not know how to wire")
+    words = [name] + [nets[p] for p in ports] + [cell]
+    out, line = [], ""
+    for w in words:
+        if line and len(line) + len(w) > 100:
+            out.append(line)
+            line = "+"
+        line = f"{line} {w}" if line else w
+    out.append(line)
+    return "\n".join(out)
+
+
+def code_levels(value, width, vdd):
+    return [vdd if (value >> i) & 1 else 0.0 for i in range(width)]
+
+
+def stepped_source(name, node, values, load=None):
+    """A bench source whose value follows the DC sweep index idx: values[i] at idx = i."""
+    pts = []
+    for i, v in enumerate(values):
+        pts += [f"{i - 0.45:g}", f"{v:.6g}", f"{i + 0.45:g}", f"{v:.6g}"]
+    target = f"s_{node}" if load else node
+    lines = [f"B{name} {target} 0 V = pwl(V(idx), {', '.join(pts)})"]
+    if load:
+        lines.append(f"R{name} s_{node} {node} {load}")
+    return lines
+
+
+def run_deck(folder, name, text):
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as f:
+        f.write(text)
+    log = os.path.join(folder, name + ".log")
+    p = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                       text=True)
+    with open(log, "w") as f:
+        f.write(p.stdout)
+    # gmin stepping warnings are normal on the way to an operating point; a point that never converged
+    # leaves its echo line out, which points() catches
+    if p.returncode != 0 or "\nError" in p.stdout or "could not be simulated" in p.stdout:
+        fail(f"{name}.sp: ngspice failed (exit {p.returncode}, log {log})")
+    return p.stdout
+
+
+class Setup:
+    def __init__(self, folder, header, netlist):
+        self.folder, self.header, self.netlist = folder, header, netlist
+        self.vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") else param_of(header, "vdd")
+        self.levels = {k: os.path.join(ROOT, "spice", k + ".sp") for k in ("tx_drv", "tx_cal")}
+        self.bench = {k: os.path.join(ROOT, "bench", k + ".sp") for k in ("pad", "channel_model", "rx_term")}
+        for path in list(self.levels.values()) + list(self.bench.values()):
+            if not os.path.isfile(path):
+                fail(f"{path} is missing")
+        self.zt = None
+        self.files = list(self.levels.values()) + [os.path.join(ROOT, "spice", c + ".sp")
+                                                   for c in ("cgm", "pbias", "ptap")]
+
+    def ports(self, cell):
+        return subckt_ports(self.netlist, self.files, cell)
+
+    def head(self, title, with_levels):
+        lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}"]
+        if with_levels:
+            lines += [f".include {p}" for p in self.levels.values()]
+            lines += [f".include {p}" for p in self.bench.values()]
+        return lines
+
+
+def deck_rref(s):
+    """R_REF at every code: the trim current into rref with cgm's own current out of it. One slow transient
+    steps through the codes, each with the test current off and then on, and reads the end of each point."""
+    ports = s.ports("cgm")
+    nets = {p: p for p in ports}
+    nets.update({"vss": "0", "vdd": "vdd"})
+    lines = s.head("R_REF at every zt code, cgm alone, the trim current into rref", False)
+    lines += [f"Vdd vdd 0 {s.vdd}"]
+    if "ztm" in ports:
+        lines += ["* ZTRIM mode: cgm's own current leaves R_REF", f"Vztm ztm 0 {s.vdd}",
+                  "Iref 0 iref 100u", "Riref iref 0 100k"]
+    else:
+        lines += ["* turn the loop off without ztm: no IREF, vfb held at vdd so the start-up stays off",
+                  "Riref iref 0 100k", f"Vfb vfb 0 {s.vdd}"]
+
+    # point p = 2 code + (0 without, 1 with the test current), RREF_POINT apart
+    def pwl(values):
+        pts = [f"0 {values[0]:g}"]
+        for p in range(1, len(values)):
+            t = p * RREF_POINT
+            pts += [f"{(t - RREF_RAMP) * 1e9:.4f}n {values[p - 1]:g}", f"{t * 1e9:.4f}n {values[p]:g}"]
+        return "PWL(" + " ".join(pts) + ")"
+
+    lines += ["* codes and test current stepped every point, 20 ps ramps, codes behind 100 ohm"]
+    for k in range(5):
+        lines += [f"Vzt{k} s_zt{k} 0 {pwl([code_levels(p // 2, 5, s.vdd)[k] for p in range(64)])}",
+                  f"Rzt{k} s_zt{k} zt{k} 100"]
+    lines += [f"Itest 0 rref {pwl([ITEST * (p % 2) for p in range(64)])}", instance("Xcgm", "cgm", ports, nets)]
+    tstop = 64 * RREF_POINT
+    lines += [f".tran 10p {tstop * 1e9:.3f}n 0 50p", ".control", "option klu", "option rshunt=1e9", "run",
+              "linearize v(rref)", "wrdata rref.txt v(rref)", ".endc", ".end"]
+    run_deck(s.folder, "rref", "\n".join(lines) + "\n")
+    time_axis, volts = [], []
+    with open(os.path.join(s.folder, "rref.txt")) as f:
+        for line in f:
+            w = line.split()
+            if len(w) >= 2:
+                time_axis.append(float(w[0]))
+                volts.append(float(w[1]))
+    if not time_axis or time_axis[-1] < tstop * (1 - 1e-6):
+        fail(f"rref.sp: the transient stopped before {tstop * 1e9:.0f} ns (log {s.folder}/rref.log)")
+
+    # read each point just before the next one starts
+    values = []
+    for p in range(64):
+        t = (p + 1) * RREF_POINT - 2 * RREF_RAMP
+        values.append(volts[min(range(len(time_axis)), key=lambda i: abs(time_axis[i] - t))])
+    open_v, loaded_v = values[0::2], values[1::2]
+    return [(v1 - v0) / ITEST for v0, v1 in zip(open_v, loaded_v)], max(abs(v) for v in open_v)
+
+
+def driver_nets(s):
+    """Wiring of tx_cal and tx_drv as tx_lane wires them, with every code and data line on a bench source."""
+    nets = {"vdd": "vdd", "vss": "0", "vdrv": "vdrv", "vgn": "vgn", "vgp": "vgp", "iref": "iref",
+            "icgm": "icgm", "rref": "rref", "padp": "padp", "padn": "padn", "ztm": "0", "itrim": "itrim"}
+    for name in ("mpre", "mmain", "mpost", "lpre", "lmain", "lpost"):
+        nets[name], nets[name + "b"] = name, name + "b"
+    for prefix, width in (("pre", 3), ("main", 7), ("post", 5), ("lt", 6), ("zt", 5)):
+        for k in range(width):
+            nets[f"{prefix}{k}"] = f"{prefix}{k}"
+    return nets
+
+
+def driver_bench(s, title, data_sources, swept=None):
+    nets = driver_nets(s)
+    lines = s.head(title, True)
+    lines += [f"Vdd vdd 0 {s.vdd}", "* IREF: 100 uA behind 100 kohm || 1 pF",
+              "Iiref 0 iref 100u", "Riref iref 0 100k", "Ciref iref 0 1p",
+              "* the trim current, where pbias has it, sinks into a bench node", "Vitrim itrim 0 0.3"]
+    lines += ["* static codes from bench levels behind 100 ohm; a source straight on a gate stalls the transient"]
+    for prefix, width, value in (("pre", 3, 0), ("main", 7, 64), ("post", 5, 0), ("lt", 6, LT_EXTRACT),
+                                 ("zt", 5, s.zt)):
+        for k, v in enumerate(code_levels(value, width, s.vdd)):
+            if swept and prefix in ("pre", "main", "post"):
+                column = {"pre": 0, "post": 1}.get(prefix)
+                codes = [64 - c[0] - c[1] if column is None else c[column] for c in swept]
+                lines += stepped_source(f"{prefix}{k}", f"{prefix}{k}", [code_levels(c, width, s.vdd)[k] for c in codes])
+            else:
+                lines += [f"V{prefix}{k} s_{prefix}{k} 0 {v}", f"R{prefix}{k} s_{prefix}{k} {prefix}{k} 100"]
+    lines += data_sources
+    lines += ["* the driver and its bias", instance("Xdrv", "tx_drv", s.ports("tx_drv"), nets),
+              instance("Xcal", "tx_cal", s.ports("tx_cal"), nets),
+              "* pads, channel, far-end pads and termination", "Xpadp padp pad", "Xpadn padn pad",
+              "Xch padp padn farp farn channel", "Xfpp farp pad cs=1", "Xfpn farn pad cs=1",
+              "Xrx farp farn rx_term"]
+    return lines
+
+
+def deck_units(s, drvin_v):
+    """Unit currents: one MSB and one LSB ptap at code 64 into drvin held at its rest voltage, every lt code."""
+    bias_ports = s.ports("pbias")
+    tap_ports = s.ports("ptap")
+    nets = {p: p for p in bias_ports}
+    nets.update({"vdd": "vdd", "vss": "0", "icgm": "icgm", "itrim": "itrim"})
+
+    def tap_nets(slice_name):
+        wiring = {"vdd": "vdd", "vss": "0", "d": "d", "db": "db", "se": "0", "vcp": "vcp", "bcn": "bcn",
+                  "bp": f"bp{slice_name}", "bn": f"bn{slice_name}", "op": f"op{slice_name}", "on": f"on{slice_name}"}
+        wiring.update({f"c{k}": "c" for k in range(7)})
+        return wiring
+
+    lines = s.head("unit currents at every lt code: pbias and one ptap a slice at code 64", False)
+    lines += [f"Vdd vdd 0 {s.vdd}", "Iiref 0 iref 100u", "Riref iref 0 100k", "Ciref iref 0 1p",
+              "* stand for tx_cal's icgm pin and a trim-current sink", "Nicgm icgm icgm 0 0 nmos_lvt l=20n nfin=4 nf=16",
+              "Vitrim itrim 0 0.3"]
+    lines += ["* lt code, swept", "Vidx idx 0 0", "Ridx idx 0 1meg"]
+    for k in range(6):
+        lines += stepped_source(f"lt{k}", f"lt{k}", [code_levels(c, 6, s.vdd)[k] for c in range(64)])
+    lines += [instance("Xbias", "pbias", bias_ports, nets),
+              f"* hold the tap outputs at drvin's rest, VDRV/2 of the map deck ({drvin_v:.4g} V)",
+              f"Vopm opm 0 {drvin_v}", f"Vonm onm 0 {drvin_v}", f"Vopl opl 0 {drvin_v}", f"Vonl onl 0 {drvin_v}",
+              f"Vd d 0 {s.vdd}", "Vdb db 0 0", f"Vc c 0 {s.vdd}",
+              instance("Xtm", "ptap", tap_ports, tap_nets("m")) + " ng=7 sk=0",
+              instance("Xtl", "ptap", tap_ports, tap_nets("l")) + " ng=7 sk=0",
+              ".dc Vidx 0 63 1", ".control", "option klu", "option rshunt=1e9", "run", "let im = i(vopm)/64",
+              "let il = i(vopl)/64", "wrdata units.txt im il", ".endc", ".end"]
+    run_deck(s.folder, "units", "\n".join(lines) + "\n")
+    rows = []
+    with open(os.path.join(s.folder, "units.txt")) as f:
+        for line in f:
+            w = line.split()
+            if len(w) >= 4:
+                rows.append((float(w[1]), float(w[3])))
+    if len(rows) != 64:
+        fail(f"units.sp: {len(rows)} sweep points, expected 64 (log {s.folder}/units.log)")
+    return [r[0] for r in rows], [r[1] for r in rows]
+
+
+def deck_map(s):
+    """Static map: every level held, pre and post codes stepped, the pads' voltages; one DC sweep over the
+    cases, so that each starts from the one before."""
+    cases = [(pre, post, level) for pre, post in MAP_CODES for level in range(4)]
+    sources = ["* case index, swept; every code and data line follows it"]
+    sources += ["Vidx idx 0 0", "Ridx idx 0 1meg"]
+    for name, shift in (("m", 1), ("l", 0)):
+        for tap in ("pre", "main", "post"):
+            bits = [(level >> shift) & 1 for _, _, level in cases]
+            sources += stepped_source(f"{name}{tap}", f"{name}{tap}", [s.vdd * b for b in bits], 150)
+            sources += stepped_source(f"{name}{tap}b", f"{name}{tap}b", [s.vdd * (1 - b) for b in bits], 150)
+    lines = driver_bench(s, "driver static map: held levels at several FFE codes, pads, channel and far end",
+                         sources, swept=cases)
+    lines += [f".dc Vidx 0 {len(cases) - 1} 1", ".control", "option klu", "option rshunt=1e9", "run",
+              "wrdata map.txt v(padp) v(padn) v(vdrv)", ".endc", ".end"]
+    run_deck(s.folder, "map", "\n".join(lines) + "\n")
+    rows = []
+    with open(os.path.join(s.folder, "map.txt")) as f:
+        for line in f:
+            w = line.split()
+            if len(w) >= 6:
+                rows.append((float(w[1]), float(w[3]), float(w[5])))
+    if len(rows) != len(cases):
+        fail(f"map.sp: {len(rows)} sweep points, expected {len(cases)} (log {s.folder}/map.log)")
+    vdrv_off = [r[2] for (pre, post, _), r in zip(cases, rows) if pre == 0 and post == 0]
+    return cases, rows, sum(vdrv_off) / len(vdrv_off)
+
+
+def map_table(cases, rows, unit_msb, unit_lsb):
+    """The map against the summed current, points closer than 0.1 uA merged."""
+    # I_in = (64 - 2 pre - 2 post)(I_msb d_m + I_lsb d_l)
+    samples = []
+    for (pre, post, level), (vp, vn, _) in zip(cases, rows):
+        dm, dl = 2 * (level >> 1) - 1, 2 * (level & 1) - 1
+        iin = (64 - 2 * pre - 2 * post) * (unit_msb * dm + unit_lsb * dl)
+        samples.append((iin, vp, vn))
+    samples.sort()
+
+    # merge currents closer than 0.1 uA
+    merged = []
+    for iin, vp, vn in samples:
+        if merged and iin - merged[-1][0][-1] < 1e-7:
+            merged[-1][0].append(iin)
+            merged[-1][1].append(vp)
+            merged[-1][2].append(vn)
+        else:
+            merged.append(([iin], [vp], [vn]))
+    return [tuple(sum(x) / len(x) for x in group) for group in merged]
+
+
+def deck_steps(s):
+    """The 12 step responses: one transient through every transition once, FFE off."""
+    t_edges = [STEP_LEAD + k * STEP_SPAN for k in range(len(LEVEL_SEQUENCE) - 1)]
+    tstop = t_edges[-1] + TAIL_SPAN
+    sources = ["* data lines: PWL with 10 ps 10-90 % edges behind 150 ohm, main taps only; pre and post held"]
+    for name in ("mpre", "mpost", "lpre", "lpost"):
+        sources += [f"Vs_{name} s_{name} 0 0", f"R_{name} s_{name} {name} 150",
+                    f"Vs_{name}b s_{name}b 0 {s.vdd}", f"R_{name}b s_{name}b {name}b 150"]
+    for name, shift in (("mmain", 1), ("lmain", 0)):
+        bits = [(level >> shift) & 1 for level in LEVEL_SEQUENCE]
+        for suffix, invert in (("", 0), ("b", 1)):
+            value = [b ^ invert for b in bits]
+            pts = [(0.0, value[0])]
+            for k, t in enumerate(t_edges):
+                if value[k + 1] != value[k]:
+                    pts += [(t - EDGE / 2, value[k]), (t + EDGE / 2, value[k + 1])]
+            pwl = " ".join(f"{t * 1e12:.3f}p {v * s.vdd:.4g}" for t, v in pts)
+            sources += [f"Vs_{name}{suffix} s_{name}{suffix} 0 PWL({pwl})",
+                        f"R_{name}{suffix} s_{name}{suffix} {name}{suffix} 150"]
+    lines = driver_bench(s, "driver step responses: every level transition once and a long 0 -> 3, FFE off, far end",
+                         sources)
+    lines += [f".tran {STEP_DT * 1e12:.3f}p {tstop * 1e12:.3f}p 0 {STEP_MAX * 1e12:.3f}p", ".control",
+              "option klu", "option rshunt=1e9", "save v(farp) v(farn)", "run", "let vfar = v(farp) - v(farn)",
+              "linearize vfar", "wrdata steps.txt vfar", "let tend = time[length(time)-1]", "echo tend $&tend",
+              ".endc", ".end"]
+    out = run_deck(s.folder, "steps", "\n".join(lines) + "\n")
+    m = re.search(r"^tend\s+([-+0-9.eE]+)", out, re.M)
+    if not m or float(m.group(1)) < tstop * (1 - 1e-6):
+        fail(f"steps.sp: the transient stopped before {tstop * 1e12:.0f} ps (log {s.folder}/steps.log)")
+    time_axis, vfar = [], []
+    with open(os.path.join(s.folder, "steps.txt")) as f:
+        for line in f:
+            w = line.split()
+            if len(w) >= 2:
+                time_axis.append(float(w[0]))
+                vfar.append(float(w[1]))
+
+    def at(t):
+        lo, hi = 0, len(time_axis) - 1
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            if time_axis[mid] <= t:
+                lo = mid
+            else:
+                hi = mid
+        a = (t - time_axis[lo]) / (time_axis[hi] - time_axis[lo])
+        return vfar[lo] + a * (vfar[hi] - vfar[lo])
+
+    # cut each span at its edge, less the level it leaves; the last edge gives the tail
+    count = int(round(STEP_SPAN / STEP_DT))
+    steps = {}
+    for k, t in enumerate(t_edges[:-1]):
+        start = at(t)
+        steps[(LEVEL_SEQUENCE[k], LEVEL_SEQUENCE[k + 1])] = [at(t + i * STEP_DT) - start for i in range(count)]
+    start = at(t_edges[-1])
+    tail = [at(t_edges[-1] + i * STEP_DT) - start for i in range(int(round(TAIL_SPAN / STEP_DT)))]
+    return steps, tail
+
+
+def read_trim(path):
+    values = {}
+    with open(path) as f:
+        for number, line in enumerate(f, 1):
+            text = line.split("#")[0].split()
+            if not text:
+                continue
+            if text[0] in TRIM_KEYS:
+                if len(text) != 2:
+                    fail(f"{path}:{number}: {text[0]} takes 1 value")
+                try:
+                    values[text[0]] = float(text[1])
+                except ValueError:
+                    fail(f"{path}:{number}: {text[0]}: '{text[1]}' is not a number")
+    missing = [k for k in TRIM_KEYS if k not in values]
+    if missing:
+        fail(f"{path}: no {' '.join(missing)}")
+    return values
+
+
+def main():
+    start = time.time()
+    parser = argparse.ArgumentParser(description="model parameter extraction at one corner")
+    parser.add_argument("--dir", required=True, help="run folder; model.params is written here")
+    parser.add_argument("--corner", help="standalone: a corner of signoff/brafi.limits.toml")
+    parser.add_argument("--zt", type=int, help="take the map and the steps at this zt code, not where ZTRIM lands")
+    parser.add_argument("--blocks-only", action="store_true",
+                        help="run this script's own decks into D/model_blocks.txt and stop, without the trim keys")
+    args = parser.parse_args()
+    folder = os.path.abspath(args.dir)
+    os.makedirs(folder, exist_ok=True)
+
+    # set up the corner
+    if os.environ.get("SIGNOFF_DIR"):
+        header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist or not os.path.isfile(header) or not os.path.isfile(netlist):
+            fail("under signoff, $SIGNOFF_HEADER and $SIGNOFF_NETLIST must name files")
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        mode = ["--spiceinit", folder]
+    else:
+        if not args.corner:
+            fail("standalone runs need --corner C (under signoff, $SIGNOFF_DIR is set)")
+        corner = args.corner
+        header, netlist = os.path.join(folder, "header.spice"), os.path.join(folder, "cells.spice")
+        mode = [corner, folder]
+    if not corner:
+        fail("no corner name ($SIGNOFF_CORNER is empty)")
+    subprocess.run([sys.executable, os.path.join(ROOT, "bench", "corner.py")] + mode, check=True)
+    s = Setup(folder, header, netlist)
+
+    # look for the trim path's extraction first, so a missing one fails fast
+    trim_script = os.path.join(ROOT, "bench", "trim", "extract.py")
+    if not os.path.isfile(trim_script) and not args.blocks_only:
+        fail("bench/trim/extract.py is missing: itrim_a, cmp_offset_v, ldac_step_v, ldac_offset_v and the "
+             "settle_*_s keys have no source")
+
+    say(f"{corner}: R_REF at 32 codes")
+    rref, leak = deck_rref(s)
+
+    # take the map and the steps at the code where ZTRIM lands, R_REF nearest REXT
+    s.zt = min(range(32), key=lambda code: abs(rref[code] - REXT)) if args.zt is None else args.zt
+    if not 0 <= s.zt <= 31:
+        fail(f"--zt {s.zt}: not a code of 0..31")
+    say(f"{corner}: zt {s.zt} (R_REF {rref[s.zt]:.1f} ohm) for the map and the steps")
+    say(f"{corner}: static map, {len(MAP_CODES) * 4} operating points")
+    cases, rows, vdrv = deck_map(s)
+    say(f"{corner}: unit currents at 64 lt codes")
+    unit_msb, unit_lsb = deck_units(s, vdrv / 2)
+    table = map_table(cases, rows, unit_msb[LT_EXTRACT], unit_lsb[LT_EXTRACT])
+    say(f"{corner}: step responses, {len(LEVEL_SEQUENCE) - 2} transitions and a long one")
+    steps, tail = deck_steps(s)
+
+    # write this script's keys
+    def row(key, values):
+        return key + " " + " ".join(f"{v:.9g}" for v in values)
+
+    blocks = [row("rref_ohm", rref), row("rext_ohm", [REXT]), row("unit_msb_a", [unit_msb[LT_EXTRACT]]),
+              row("unit_lsb_a", unit_lsb), row("drv_iin_a", [r[0] for r in table]),
+              row("drv_vp_v", [r[1] for r in table]), row("drv_vn_v", [r[2] for r in table]),
+              row("vdrv_v", [vdrv]), row("step_dt_s", [STEP_DT])]
+    for (a, b), values in sorted(steps.items()):
+        blocks.append(f"step_{a}_{b}_v " + " ".join(f"{v:.6g}" for v in values))
+    blocks.append("step_tail_v " + " ".join(f"{v:.6g}" for v in tail))
+    blocks += [f"extract_zt {s.zt}", f"extract_lt {LT_EXTRACT}"]
+    title = f"# model parameters at {corner}, written by bench/model/extract.py from block simulations"
+    if args.blocks_only:
+        target = os.path.join(folder, "model_blocks.txt")
+        with open(target, "w") as f:
+            f.write(title + " (the link's keys only, no trim keys)\n" + f"corner {corner}\n" + "\n".join(blocks) + "\n")
+    else:
+        # merge the trim path's keys
+        say(f"{corner}: trim path (bench/trim/extract.py)")
+        trim_args = [] if os.environ.get("SIGNOFF_DIR") else ["--corner", corner]
+        p = subprocess.run([sys.executable, trim_script, "--dir", folder] + trim_args,
+                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        with open(os.path.join(folder, "trim_extract.log"), "w") as f:
+            f.write(p.stdout)
+        if p.returncode != 0:
+            fail(f"bench/trim/extract.py exited with {p.returncode} (log {folder}/trim_extract.log)")
+        trim = read_trim(os.path.join(folder, "trim.params"))
+        target = os.path.join(folder, "model.params")
+        with open(target, "w") as f:
+            f.write(title + f"\ncorner {corner}\n" + "\n".join(blocks) + "\n")
+            f.write("\n".join(row(k, [trim[k]]) for k in TRIM_KEYS) + "\n")
+    say(f"{corner}: wrote {target}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+    print(f"extract_rref_open_v = {leak:.4g}")
+    print(f"extract_vdrv_v = {vdrv:.4g}")
+    print(f"extract_cpu_s = {cpu:.1f}")
+    print(f"extract_wall_s = {time.time() - start:.1f}")
+
+
+if __name__ == "__main__":
+    main()
