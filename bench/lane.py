@@ -635,7 +635,6 @@ class Bench:
         mark = self.clock.step()
         say(f"lane: ngspice, largest step {a.max_step * 1e12:g} ps, {a.method}, warm-up {a.warmup} CK2 cycles, "
             f"{a.symbols} symbols compared")
-        step = a.max_step
         for rshunt in ("1e9", "1e8"):
             for w in ("init_op.raw", "init_nodeset.spice"):
                 if os.path.exists(os.path.join(d, w)):
@@ -647,16 +646,18 @@ class Bench:
                 continue
             write_nodeset(os.path.join(d, "init_op.raw"), os.path.join(d, "init_nodeset.spice"))
 
-            # Rerun at 1 ps if the transient gives up on too small a step, as the first lane's steps.
-            while True:
+            # Rerun at 2 ps, then 1 ps, if the transient gives up on too small a step (at ff_cold it does at 3 ps).
+            ladder = [a.max_step] + [x for x in (2e-12, 1e-12) if x < a.max_step - 1e-15]
+            for n, step in enumerate(ladder):
                 with open(deck, "w") as f:
                     f.write("\n".join(L).replace("RSHUNT", rshunt).replace("MAXSTEP", f"{step * 1e12:.3f}p") + "\n")
                 out = run(["ngspice", "-b", deck], d, log_ng, check=False)
-                if "Timestep too small" in out and step > 1e-12 and OP_FAILED not in out:
-                    say(f"lane: the transient stopped on too small a step at {step * 1e12:g} ps; rerun at 1 ps")
-                    step = 1e-12
-                    continue
-                break
+                if "Timestep too small" not in out or OP_FAILED in out or n == len(ladder) - 1:
+                    break
+                kept = os.path.join(d, f"ngspice_{step * 1e12:g}ps.log")
+                shutil.copy(log_ng, kept)
+                say(f"lane: the transient stopped on too small a step at {step * 1e12:g} ps (log {kept}); "
+                    f"rerun at {ladder[n + 1] * 1e12:g} ps")
             if OP_FAILED not in out:
                 break
         if OP_FAILED in out:
@@ -685,6 +686,10 @@ class Bench:
         # receive, check and integrate the supply over the compared window
         mark = self.clock.step()
         sent = [ln.strip() for ln in open(ref) if ln.strip() and not ln.startswith("#")]
+        self.sent_lane = os.path.join(d, "sent_lane.txt")
+        with open(self.sent_lane, "w") as f:
+            f.write(f"# levels that the lane sent: {ref} from CK2 cycle {a.prbs_start} on\n")
+            f.write("\n".join(sent[a.prbs_start * 8:]) + "\n")
         ref_win = os.path.join(d, "ref_window.txt")
         with open(ref_win, "w") as f:
             f.write("\n".join(sent[self.window_start:]) + "\n")
@@ -735,8 +740,8 @@ class Bench:
         if not os.access(MODEL_BIN, os.X_OK):
             fail(f"the model's replay of the lane's bits cannot run: {MODEL_BIN} is missing")
         out = run([MODEL_BIN, "replay", "--params", self.params, "--codes", codes_path, "--levels",
-                   os.path.join(self.d, "sent_levels.txt"), "--start", str(self.window_start), "--symbols",
-                   str(self.a.symbols)], self.d, os.path.join(self.d, "replay.log"))
+                   self.sent_lane, "--start", str(self.a.warmup * 8), "--symbols", str(self.a.symbols)], self.d,
+                  os.path.join(self.d, "replay.log"))
         model_eye = figures(out, ["model_eye_mv"], "brafi_model replay")["model_eye_mv"]
         if eye_mv <= 0:
             fail(f"the lane's eye is {eye_mv} mV, so the model's error against it has no meaning")

@@ -141,7 +141,34 @@ Schematic (transistors), nominal codes (zt 13, lt 44, pre 0, post 16), since the
 this tree yet. Commands: `python3 bench/lane.py blocks --corner C --dir build/work/blocks/C`, and for the
 lane `python3 bench/lane.py lane --corner tt --dir build/work/lane/fast_tt --skip-blocks`.
 
-RESULTS_TABLE
+| Figure | tt | ss_hot | ss_cold | Row |
+|---|---|---|---|---|
+| `zout_min_ohm` | 44.8 | 67.8 | 36.6 | at least 44 |
+| `zout_max_ohm` | 59.8 | 75.5 | 49.9 | at most 56 |
+| `rl_db` | 10.1 (zt 13) | 5.49 (zt 31, level 1) | 9.09 (zt 31, level 1) | at least 8 at the slow corners |
+| `rlm` | 0.998 | 0.853 | 0.987 | at least 0.95 at the slow corners |
+| `swing_vppd` | 0.370 | 0.303 | 0.384 | at least 0.40 at the slow corners |
+| `deemph_max_db` | 4.41 | 4.28 | 4.52 | at least 6 |
+| `deemph_step_db` | 0.431 | 0.439 | 0.433 | at most 1.0 |
+| `vdrv` | 0.509 | 0.471 | 0.581 | |
+| CPU / wall | 36 s / 36 s | 105 s / 125 s | 110 s / 128 s | |
+
+The tt column is from `signoff sim signoff/brafi.toml blocks --corner tt`, the slow corners from the
+standalone command. At zt 13 the trim has not run, so the slow corners show R_REF's own spread
+(rfac 1.2 and 0.8) in Zout and in return loss. The de-emphasis falls short of 6 dB at post 16 at every
+corner: the outer level at post 16 is 0.60 of that at post 0, where the tap currents alone give 0.50. Its
+cause in the driver was not examined here.
+
+The lane at tt, `signoff sim signoff/brafi.toml lane --corner tt` (blocks measurements, then the lane):
+
+| Errors / bits | Eye | Energy | Power | VDRV | Latency | Lane CPU / wall | Bench CPU / wall | CPU-s a bit |
+|---|---|---|---|---|---|---|---|---|
+| 0 / 256 | 31.48 mV, 0.3556 UI | 0.0981 pJ/bit | 3.14 mW | 0.510 V | 8 symbols | 207 s / 246 s | 242 s / 282 s | 0.56 |
+
+eye_height (35 mV) is judged at the slow corners only, and model_agreement is not measured until the
+model's steps run. The eye at tt (`make plot-lane`):
+
+![far-end eye at tt](lane_eye_tt.png)
 
 ## CPU budget
 
