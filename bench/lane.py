@@ -14,7 +14,7 @@ BLOCKS = os.path.join(ROOT, "bench", "blocks")
 NOMINAL_CODES = os.path.join(ROOT, "bench", "codes_nominal.txt")
 LEVELS = ("tx_ser", "tx_drv", "tx_cal")
 
-# model steps of the model's own scripts
+# the model's own scripts
 MODEL_EXTRACT = os.path.join(ROOT, "bench", "model", "extract.py")
 MODEL_BIN = os.path.join(ROOT, "build", "model", "brafi_model")
 

@@ -2,7 +2,7 @@
 # bench/lane.py serves the command benches `blocks` and `lane`; run standalone it takes the nominal codes
 # (bench/codes_nominal.txt) and skips the model. Run folders go under $(B)/work/.
 .PHONY: blocks-tt blocks-ss_hot blocks-ss_cold blocks-ff_cold lane-tt lane-ss_hot lane-standin lane-tt-reference \
-	plot-lane sweep-lane-ck2
+	plot-lane sweep-lane-ck2 test-lane-codes
 
 LANE_PY := python3 bench/lane.py
 LANE_W := $(B)/work/lane
@@ -17,7 +17,7 @@ lane-tt lane-ss_hot: lane-%: logic meas
 
 # the lane alone at the settings of the first lane (1 ps steps, 6 CK2 cycles of warm-up, 152 symbols)
 lane-tt-reference: logic meas
-	$(LANE_PY) lane --corner tt --dir $(LANE_W)/tt_reference --skip-blocks --max-step 1e-12 --warmup 6 \
+	$(LANE_PY) lane --corner tt --dir $(LANE_W)/tt_reference --skip-blocks --max-step 1e-12 --warmup 6 --prbs-start 0 \
 	  --symbols 152
 
 # all three levels as behavioural stand-ins
@@ -34,3 +34,9 @@ sweep-lane-ck2: logic meas
 	$(LANE_PY) lane --corner tt --dir $(LANE_W)/ck2_p0p5 --skip-blocks --ck2-shift 0.5
 
 SWEEPS += sweep-lane-ck2
+
+# the codes file reader on valid and faulty cases (tests/cases/lane_codes_*.txt)
+test-lane-codes:
+	python3 bench/test_lane_codes.py
+
+TESTS += test-lane-codes

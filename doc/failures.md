@@ -78,10 +78,13 @@ the runs named are the block's own benches (see each block's note in doc/).
 - Seen: with the largest transient step raised from 1 ps to 4 ps, the tt lane stopped at 59.5 ps on
   "Timestep too small ... trouble with node ck2", with the step cut to 5e-24 s; Gear integration stopped the
   same way at 434.5 ps, and a tighter truncation tolerance (trtol 1) changed nothing. At 2 ps and 3 ps the same
-  deck ran through.
-- Cause: not isolated. The failure sits at the CK2 node of the 16 kit flops, and appears only above 3 ps.
+  deck ran through. At ff_cold, 3 ps stopped the same way at 569 ps (with itl4 100, xmu 0.3 or Gear too,
+  at 340-570 ps), and 2 ps ran through.
+- Cause: not isolated. The failure sits at the CK2 node of the 16 kit flops, in the first CK2 cycles, and
+  only above 2 ps.
 - Fix: the lane's largest step is 3 ps, which holds tt's eye within 0.5 mV and 0.0002 UI of the 1 ps run.
-  If ngspice still stops on too small a step, the bench reruns the lane at 1 ps and prints `max_step_ps`.
+  If ngspice stops on too small a step, the bench reruns the lane at 2 ps and then at 1 ps, keeps the stopped
+  run's log and prints `max_step_ps`. At ff_cold the stopped run costs about 18 CPU-s.
 
 ### 8. Every operating point of the blocks decks took gmin stepping
 - Seen: the first static deck ran for more than 10 minutes at tt. Each operating point took about 490

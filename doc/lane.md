@@ -100,7 +100,8 @@ The lane deck is written into the run folder as `lane.sp`. Its parts are these:
 - Operating point in two steps: tx_ser's outputs tied to the rails first, and that solution as the
   `.nodeset` of the whole lane; 1 Gohm from every node to ground, 100 Mohm only if an operating point fails.
 - Transient: KLU, trapezoidal, largest step 3 ps. If ngspice gives up on too small a step, the run is
-  repeated at 1 ps and `max_step_ps` says so. Only v(farp), v(farn), v(vdrv) and i(Vdd_ip) are saved.
+  repeated at 2 ps and then at 1 ps, the stopped run's log is kept, and `max_step_ps` gives the step that
+  ran. Only v(farp), v(farn), v(vdrv) and i(Vdd_ip) are saved.
 
 After ngspice, the run must have reached its stop time. `build/meas/rx` slices the compared window,
 `lane_io check` counts the bit errors, and `build/meas/energy` integrates i(Vdd_ip) over the same window.
@@ -123,16 +124,21 @@ tx_lane. The logic is not in it, because its power comes with its flow.
 The first lane ran with 1 ps steps and 6 CK2 cycles of warm-up. The time points, not the device count, set
 its cost: each costs about 0.06 CPU-s with about 2 000 devices, and 1 ps steps over 13 ns gave about
 13 000 of them. The lane now lets the step grow to 3 ps, and warms up for 3 cycles. Both runs below are
-standalone at tt on the same cells and nominal codes (`--skip-blocks`), on a machine shared with other
-runs.
+standalone at tt on main's cells before the driver's rework was merged, with nominal codes, on a machine
+shared with other runs. The first is the first lane's script (`python3 bench/lane.py --corner tt --dir
+build/work/lane/base_tt`, which `make lane-tt-reference` repeats with today's script), the second
+`python3 bench/lane.py lane --corner tt --dir build/work/lane/fast_tt --skip-blocks`.
 
 | Run | Largest step | Warm-up | Simulated | Errors / bits | Eye | Energy | CPU | Wall | CPU-s a bit |
 |---|---|---|---|---|---|---|---|---|---|
 | first lane's settings | 1 ps | 6 CK2 cycles | 13.03 ns, 417 bits | 0 / 256 | 31.99 mV, 0.3554 UI | 0.0981 pJ/bit | 806 s | 869 s | 1.93 |
 | now | 3 ps | 3 CK2 cycles, PRBS start 3 | 11.53 ns, 369 bits | 0 / 256 | 31.48 mV, 0.3556 UI | 0.0981 pJ/bit | 223 s | 265 s | 0.60 |
 
-The eye moves by 0.50 mV and 0.0002 UI. A largest step of 4 ps stopped the transient within 60 ps
-(doc/failures.md, "The lane bench" 7). A shorter window was not taken: with 144 symbols the checker still
+The eye moves by 0.50 mV and 0.0002 UI. A largest step of 4 ps stopped the transient within 60 ps at tt,
+and 3 ps stopped it at 569 ps at ff_cold (doc/failures.md, "The lane bench" 7); 2 ps ran through at ff_cold
+(0 / 256, 37.0 mV, 0.389 UI, 297 CPU-s), which is why the bench steps down on its own. The issue that asked
+for this work quotes 1140 s for the first lane's settings on a clean clone; the reference run here took
+806 s on the same cells. A shorter window was not taken: with 144 symbols the checker still
 compares 256 bits, but the window's width moved by up to 0.005 UI on the same wave.
 
 ## Results
@@ -175,4 +181,16 @@ model's steps run. The eye at tt (`make plot-lane`):
 CI runs `blocks` and `lane` at four corners each, side by side. The figures below are CPU minutes measured
 here for the parts that exist, and estimates for the model's steps.
 
-BUDGET_TABLE
+| Step, CPU minutes a corner | tt | ss_hot | ss_cold | ff_cold | From |
+|---|---|---|---|---|---|
+| model extraction with the trim path | 3.2 | 3.2 | 3.2 | 3.2 | the model's own run at tt (191 s); the others assumed alike |
+| training and FFE search | 0.01 | 0.01 | 0.01 | 0.01 | `brafi_model train` on the model's tt parameters (0.6 s) |
+| blocks measurements | 0.6 | 1.8 | 1.8 | 0.6 | measured, ff_cold assumed as tt |
+| lane transient | 3.5 | 3.5 | 3.5 | 5.3 | measured at tt and ff_cold (3 ps stopped, 2 ps ran); the slow corners assumed as tt |
+| replay | 0.01 | 0.01 | 0.01 | 0.01 | `brafi_model replay` (0.01 s) |
+
+`blocks` then costs about 3.8 + 5.0 + 5.0 + 3.8 = 18 CPU-min over the four corners, and `lane` about
+7.3 + 8.5 + 8.5 + 9.1 = 33 CPU-min, so the two benches together take about 51 of CI's 100 CPU-min. The
+longest single run is the lane at ff_cold (about 9 CPU-min, 11 min of wall time on a loaded machine), well
+inside CI's 30 minutes on 8 cores. On the cells merged later (ptap, cgm with ztm, tx_cal with its dummy
+load) the blocks measurements took 64 s at tt instead of 36 s, because each operating point took longer.
