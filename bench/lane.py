@@ -497,6 +497,12 @@ class Bench:
         files = {lv: os.path.join(ROOT, "bench", "standins", lv + ".sp") if lv in standin
                  else os.path.join(ROOT, "spice", lv + ".sp") for lv in LEVELS}
         files["tx_lane"] = os.path.join(ROOT, "spice", "tx_lane.sp")
+        levels = list(LEVELS)
+
+        # take the trim path in once tx_lane instantiates it
+        if os.path.isfile(files["tx_lane"]) and re.search(r"\btx_trim\b", open(files["tx_lane"]).read()):
+            files["tx_trim"] = os.path.join(ROOT, "spice", "tx_trim.sp")
+            levels.append("tx_trim")
         files["pad"] = os.path.join(ROOT, "bench", "pad.sp")
         files["channel"] = os.path.abspath(a.channel)
         files["rx_term"] = os.path.join(ROOT, "bench", "rx_term.sp")
@@ -531,7 +537,7 @@ class Bench:
         L.append(f"* Brafi lane at {self.corner}: PRBS7 through tx_lane, pads and channel")
         L.append(f".include {self.header}")
         L.append(f".include {self.netlist}")
-        for k in ("tx_ser", "tx_drv", "tx_cal", "tx_lane", "pad", "channel", "rx_term"):
+        for k in levels + ["tx_lane", "pad", "channel", "rx_term"]:
             L.append(f".include {files[k]}")
         L.append(f".include {os.path.join(d, 'kitcells.sp')}")
         L.append("")
@@ -703,7 +709,7 @@ class Bench:
         en_out = run([energy, "--wave", os.path.join(d, wave_idd), "--vdd", f"{vdd}", "--t1", f"{t1:.6e}",
                       "--t2", f"{t2:.6e}", "--bits", str(2 * a.symbols)], d, os.path.join(d, "energy.log"))
         fe = figures(en_out, ["energy_pj", "power_mw"], "energy")
-        say(f"lane: energy_pj holds i(Vdd_ip) of the IP's transistors ({', '.join(LEVELS)}) over the compared "
+        say(f"lane: energy_pj holds i(Vdd_ip) of the IP's transistors ({', '.join(levels)}) over the compared "
             f"window; the logic is not in it, its power comes with its flow")
         self.done("receiver, checker and energy", mark)
 
