@@ -103,6 +103,22 @@ The lane deck is written into the run folder as `lane.sp`. Its parts are these:
   repeated at 2 ps and then at 1 ps, the stopped run's log is kept, and `max_step_ps` gives the step that
   ran. Only v(farp), v(farn), v(vdrv) and i(Vdd_ip) are saved.
 
+The instance of tx_lane, like those of tx_drv and tx_cal in the blocks decks, is written from the
+subcircuit's own port list, so the decks follow the levels as their pins change. Every pin must be one that
+the bench knows, or the bench stops and names it:
+
+| Pin | Net in the bench |
+|---|---|
+| vdd, vss | Vdd_ip, ground |
+| ck2, ck4_0 .. ck4_3, m0 .. m7, l0 .. l7 | bench clocks and flop outputs |
+| iref, rref, rext, padp, padn, vdrv | IREF, R_REF node, REXT (1.000 kohm), pads, VDRV |
+| pre0 .. pre2, main0 .. main6, post0 .. post4, lt0 .. lt5, zt0 .. zt4 | static code levels from Vdd_b |
+| ztm, sel0 .. sel2 (or cal_sel), ph0, ph1 (or cal_ph), ck (or cmp_ck), code0 .. code10 (or ldac0 ..) | ground: the trim path idle |
+| out (or cmp, cmp_out) | left open |
+
+When tx_lane instantiates tx_trim, spice/tx_trim.sp is included too. In the blocks decks the trim current
+(itrim) flows into 1 kohm to ground.
+
 After ngspice, the run must have reached its stop time. `build/meas/rx` slices the compared window,
 `lane_io check` counts the bit errors, and `build/meas/energy` integrates i(Vdd_ip) over the same window.
 `energy_pj` holds the IP's transistors only: tx_ser, tx_drv and tx_cal, and the trim path once it is in
@@ -133,8 +149,9 @@ build/work/lane/base_tt`, which `make lane-tt-reference` repeats with today's sc
 |---|---|---|---|---|---|---|---|---|---|
 | first lane's settings | 1 ps | 6 CK2 cycles | 13.03 ns, 417 bits | 0 / 256 | 31.99 mV, 0.3554 UI | 0.0981 pJ/bit | 806 s | 869 s | 1.93 |
 | now | 3 ps | 3 CK2 cycles, PRBS start 3 | 11.53 ns, 369 bits | 0 / 256 | 31.48 mV, 0.3556 UI | 0.0981 pJ/bit | 223 s | 265 s | 0.60 |
+| now, `--max-step 2e-12` | 2 ps | 3 CK2 cycles, PRBS start 3 | 11.53 ns, 369 bits | 0 / 256 | 31.81 mV, 0.3560 UI | 0.0981 pJ/bit | 299 s | 323 s | 0.81 |
 
-The eye moves by 0.50 mV and 0.0002 UI. A largest step of 4 ps stopped the transient within 60 ps at tt,
+The eye moves by 0.50 mV and 0.0002 UI at 3 ps, and by 0.18 mV and 0.0006 UI at 2 ps. A largest step of 4 ps stopped the transient within 60 ps at tt,
 and 3 ps stopped it at 569 ps at ff_cold (doc/failures.md, "The lane bench" 7); 2 ps ran through at ff_cold
 (0 / 256, 37.0 mV, 0.389 UI, 297 CPU-s), which is why the bench steps down on its own. The issue that asked
 for this work quotes 1140 s for the first lane's settings on a clean clone; the reference run here took
