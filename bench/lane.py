@@ -371,11 +371,12 @@ class Bench:
         return path
 
     def codes(self):
+        trained = self.model_train() if self.model else None
         if self.a.codes:
             path = os.path.abspath(self.a.codes)
             origin = "the file given by --codes"
-        elif self.model:
-            path = self.model_train()
+        elif trained:
+            path = trained
             origin = "the model's training in this run"
         else:
             path = NOMINAL_CODES

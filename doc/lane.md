@@ -153,7 +153,9 @@ build/work/lane/base_tt`, which `make lane-tt-reference` repeats with today's sc
 
 The eye moves by 0.50 mV and 0.0002 UI at 3 ps, and by 0.18 mV and 0.0006 UI at 2 ps. A largest step of 4 ps stopped the transient within 60 ps at tt,
 and 3 ps stopped it at 569 ps at ff_cold (doc/failures.md, "The lane bench" 7); 2 ps ran through at ff_cold
-(0 / 256, 37.0 mV, 0.389 UI, 297 CPU-s), which is why the bench steps down on its own. The issue that asked
+(0 / 256, 37.0 mV, 0.389 UI), which is why the bench steps down on its own: the ff_cold lane took
+347 CPU-s with the stopped run (`python3 bench/lane.py lane --corner ff_cold --dir build/work/lane/ff_cold
+--skip-blocks`, 0.111 pJ/bit). The issue that asked
 for this work quotes 1140 s for the first lane's settings on a clean clone; the reference run here took
 806 s on the same cells. A shorter window was not taken: with 144 symbols the checker still
 compares 256 bits, but the window's width moved by up to 0.005 UI on the same wave.
@@ -203,11 +205,11 @@ here for the parts that exist, and estimates for the model's steps.
 | model extraction with the trim path | 3.2 | 3.2 | 3.2 | 3.2 | the model's own run at tt (191 s); the others assumed alike |
 | training and FFE search | 0.01 | 0.01 | 0.01 | 0.01 | `brafi_model train` on the model's tt parameters (0.6 s) |
 | blocks measurements | 0.6 | 1.8 | 1.8 | 0.6 | measured, ff_cold assumed as tt |
-| lane transient | 3.5 | 3.5 | 3.5 | 5.3 | measured at tt and ff_cold (3 ps stopped, 2 ps ran); the slow corners assumed as tt |
+| lane transient | 3.5 | 3.5 | 3.5 | 5.8 | measured at tt and ff_cold (3 ps stopped, 2 ps ran); the slow corners assumed as tt |
 | replay | 0.01 | 0.01 | 0.01 | 0.01 | `brafi_model replay` (0.01 s) |
 
 `blocks` then costs about 3.8 + 5.0 + 5.0 + 3.8 = 18 CPU-min over the four corners, and `lane` about
-7.3 + 8.5 + 8.5 + 9.1 = 33 CPU-min, so the two benches together take about 51 of CI's 100 CPU-min. The
-longest single run is the lane at ff_cold (about 9 CPU-min, 11 min of wall time on a loaded machine), well
-inside CI's 30 minutes on 8 cores. On the cells merged later (ptap, cgm with ztm, tx_cal with its dummy
+7.3 + 8.5 + 8.5 + 9.6 = 34 CPU-min, so the two benches together take about 52 of CI's 100 CPU-min. The
+longest single run is the lane at ff_cold (about 10 CPU-min, 11-12 min of wall time on a loaded machine),
+well inside CI's 30 minutes on 8 cores. On the cells merged later (ptap, cgm with ztm, tx_cal with its dummy
 load) the blocks measurements took 64 s at tt instead of 36 s, because each operating point took longer.
