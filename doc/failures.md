@@ -107,6 +107,15 @@ the runs named are the block's own benches (see each block's note in doc/).
 - Fix: the code vectors are `zcode` and `lcode`, every vector is made before the first analysis, and the
   loops use no `continue`.
 
+### 10. The model's extraction stopped on the merged cells
+- Seen: `python3 bench/lane.py blocks --corner tt --model` on a local merge of the model's branch (with the
+  trim path) and the calibration level's branch stopped in step (a): bench/trim/extract.py reported
+  "level_settle.sp: level_padp still moves 9.2e-05 V at the end of its window".
+- Cause: not isolated. It lies in the trim path's extraction on the merged cells, not in the lane bench's
+  files.
+- Fix: none here. The bench stops with the extraction's message, as it must, and the lane's runs stay on the
+  nominal codes until the extraction passes on the merged cells.
+
 ## Serialiser and clocks (tx_ser): design failures
 
 - **Delay table: a .meas found no edge.** Seen: `make tables-delay` stopped at tt on the 1-fin inverter into

@@ -190,26 +190,46 @@ The lane at tt, `signoff sim signoff/brafi.toml lane --corner tt` (blocks measur
 |---|---|---|---|---|---|---|---|---|
 | 0 / 256 | 31.48 mV, 0.3556 UI | 0.0981 pJ/bit | 3.14 mW | 0.510 V | 8 symbols | 207 s / 246 s | 242 s / 282 s | 0.56 |
 
+The lane alone at the other corners (`python3 bench/lane.py lane --corner C --dir build/work/lane/C
+--skip-blocks`, same cells and codes):
+
+| Corner | Errors / bits | Eye | Energy | VDRV | Largest step | Lane CPU / wall |
+|---|---|---|---|---|---|---|
+| ss_hot | 0 / 256 | 11.40 mV, 0.198 UI | 0.0865 pJ/bit | 0.472 V | 3 ps | 222 s / 275 s |
+| ss_cold | SS_COLD_ROW |
+| ff_cold | 0 / 256 | 37.01 mV, 0.389 UI | 0.1109 pJ/bit | 0.531 V | 2 ps after 3 ps stopped | 347 s / 374 s |
+
 eye_height (35 mV) is judged at the slow corners only, and model_agreement is not measured until the
-model's steps run. The eye at tt (`make plot-lane`):
+model's steps run.
+
+The cells changed while this work went on (ptap, pbias and cgm with ztm and itrim, tx_cal with its dummy
+load, the trim path's tx_trim). On a local merge of those branches, with a tx_lane that wires tx_trim in
+(not committed here), `python3 bench/lane.py lane --corner tt` gave: Zout 48.7-61.4 ohm, return loss
+8.88 dB, RLM 0.899, swing 0.412 Vppd, de-emphasis 3.62 dB at post 16 (steps of 0.38 dB or less), VDRV
+0.524 V; the lane 0 errors in 256 bits, 35.2 mV, 0.293 UI, 0.150 pJ/bit with tx_trim idle; 79 CPU-s for
+the blocks measurements and 299 CPU-s for the lane. At ss_hot the blocks measurements gave Zout 71.9-86.2 ohm, return loss 4.85 dB (zt 31, level 1), RLM 0.945,
+swing 0.330 Vppd, de-emphasis 3.38 dB and VDRV 0.491 V at zt 13, and took 136 CPU-s, 92 s of it for the
+return loss.
+The model's extraction stopped in that merge (doc/failures.md, "The lane bench" 10), so no run has yet
+taken the model's codes. The eye at tt (`make plot-lane`):
 
 ![far-end eye at tt](lane_eye_tt.png)
 
 ## CPU budget
 
-CI runs `blocks` and `lane` at four corners each, side by side. The figures below are CPU minutes measured
-here for the parts that exist, and estimates for the model's steps.
+CI runs `blocks` and `lane` at four corners each, side by side. The table gives CPU minutes a corner on the
+merged cells, which cost more than main's: measured where a run is named, assumed otherwise.
 
-| Step, CPU minutes a corner | tt | ss_hot | ss_cold | ff_cold | From |
+| Step | tt | ss_hot | ss_cold | ff_cold | From |
 |---|---|---|---|---|---|
-| model extraction with the trim path | 3.2 | 3.2 | 3.2 | 3.2 | the model's own run at tt (191 s); the others assumed alike |
+| model extraction with the trim path | 3.2 | 3.2 | 3.2 | 3.2 | the model's own run at tt (191 s), assumed alike elsewhere |
 | training and FFE search | 0.01 | 0.01 | 0.01 | 0.01 | `brafi_model train` on the model's tt parameters (0.6 s) |
-| blocks measurements | 0.6 | 1.8 | 1.8 | 0.6 | measured, ff_cold assumed as tt |
-| lane transient | 3.5 | 3.5 | 3.5 | 5.8 | measured at tt and ff_cold (3 ps stopped, 2 ps ran); the slow corners assumed as tt |
+| blocks measurements | 1.3 | 2.3 | 2.3 | 1.3 | merged cells at tt and ss_hot; ss_cold as ss_hot, ff_cold as tt |
+| lane transient | 5.0 | 5.4 | 5.4 | 8.4 | merged cells at tt (299 s); main's cells at ss_hot (222 s) and ff_cold (347 s) scaled by the same 1.47 |
 | replay | 0.01 | 0.01 | 0.01 | 0.01 | `brafi_model replay` (0.01 s) |
 
-`blocks` then costs about 3.8 + 5.0 + 5.0 + 3.8 = 18 CPU-min over the four corners, and `lane` about
-7.3 + 8.5 + 8.5 + 9.6 = 34 CPU-min, so the two benches together take about 52 of CI's 100 CPU-min. The
-longest single run is the lane at ff_cold (about 10 CPU-min, 11-12 min of wall time on a loaded machine),
-well inside CI's 30 minutes on 8 cores. On the cells merged later (ptap, cgm with ztm, tx_cal with its dummy
-load) the blocks measurements took 64 s at tt instead of 36 s, because each operating point took longer.
+`blocks` then costs about 4.5 + 5.5 + 5.5 + 4.5 = 20 CPU-min over the four corners, and `lane` about
+9.5 + 10.9 + 10.9 + 12.9 = 44 CPU-min, so the two benches together take about 64 of CI's 100 CPU-min.
+The longest single run is the lane at ff_cold, about 13 CPU-min (15 min of wall time on a loaded machine),
+inside CI's 30 minutes on 8 cores. Note that the blocks measurements repeat in `lane`, because no result
+is shared between benches.
