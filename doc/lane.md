@@ -21,7 +21,7 @@ its wall time, and nothing is shared between runs or benches.
 | `make plot-lane` | the lane at tt, and `doc/lane_eye_tt.png` from its far-end wave |
 | `make sweep-lane-ck2` | DR-10: the tt lane with CK2 and its flops moved by -0.5 and +0.5 UI |
 
-Standalone, give `--corner C --dir D`; under `signoff` the corner and folder come from $SIGNOFF_HEADER,
+Standalone, give `--corner C --dir D`. Under `signoff` the corner and folder come from $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST and $SIGNOFF_DIR. The main options are these:
 
 | Option | Default | Meaning |
@@ -71,17 +71,17 @@ TG gates come from cgm and vreg, never from a bench supply.
 
 | Figure | Deck | How it is measured |
 |---|---|---|
-| `zout_min_ohm`, `zout_max_ohm` | static.sp | each of the four FFE-off levels into 50 ohm a side; 1 A into padp and j A into padn at 10 Hz give the real impedance matrix, which is inverted, and the far end's 100 ohm is taken out; lowest and highest over both sides and four levels |
+| `zout_min_ohm`, `zout_max_ohm` | static.sp | Each of the four FFE-off levels is held into 50 ohm a side. 1 A into padp and j A into padn at 10 Hz give the real impedance matrix, which is inverted before the far end's 100 ohm is taken out. The figures are the lowest and highest over both sides and four levels. |
 | `swing_vppd` | static.sp | v(padp) - v(padn) at level 3 less that at level 0, FFE off, into 100 ohm |
-| `deemph_max_db`, `deemph_step_db` | static.sp | pre 0, post p = 0..16, main 64 - p, every tap holding the level; outer amplitude at post p against post 0, 20 log of their ratio; the largest value, and the largest step between successive codes from 0 dB up to the first code at or past 6 dB |
+| `deemph_max_db`, `deemph_step_db` | static.sp | With pre 0, post p = 0..16 and main 64 - p, every tap holds level 3, then level 0. The de-emphasis is 20 log of the outer amplitude at post 0 over that at post p. The figures are its largest value, and the largest step between successive codes from 0 dB up to the first code at or past 6 dB. |
 | `vdrv`, `vdrv_min` | static.sp | VDRV averaged over, and lowest of, the four FFE-off levels |
-| `rlm` | rlm.sp | the four static levels at the pads, with the channel, far-end pads and 50 ohm a side attached; min(A, B, C) / ((A + B + C)/3) |
-| `rl_db` | rl.sp | differential impedance at the pads under a 1 A AC drive, far end on 1 mH, 10 points a decade from 10 MHz to 8 GHz, read by `build/meas/rl`; worst over zt 0..31 at ss_hot and ss_cold (the trained zt alone at tt and ff_cold) and over levels 0 and 1, whose mirror images levels 3 and 2 are |
+| `rlm` | rlm.sp | The four static levels are read at the pads, with the channel, far-end pads and 50 ohm a side attached, and RLM = min(A, B, C) / ((A + B + C)/3). |
+| `rl_db` | rl.sp | The differential impedance at the pads under a 1 A AC drive (far end on 1 mH, 10 points a decade from 10 MHz to 8 GHz) is read by `build/meas/rl`. The figure is the worst over zt 0..31 at ss_hot and ss_cold (the trained zt alone at tt and ff_cold), and over levels 0 and 1, whose mirror images levels 3 and 2 are. |
 
 Note that every operating point of these decks goes through gmin stepping, because the internal nodes of
 ptap's unused devices leave a singular matrix (doc/failures.md, "The lane bench" 8). An operating point
-costs about 0.8 s, which sets the bench's time: static.sp takes 40 of them, rlm.sp 4, and rl.sp 64 at the
-slow corners.
+costs 0.8-2 s, which sets the bench's time: static.sp takes 40 of them, rlm.sp 4, and rl.sp 64 at the slow
+corners (2 elsewhere).
 
 ## The lane
 
@@ -89,16 +89,17 @@ The lane deck is written into the run folder as `lane.sp`. Its parts are these:
 
 - Stimulus: `build/logic/lane_io gen --prbs 7 --gray 1`. The first `--prbs-start` CK2 cycles of the logic's
   sequence are left out, so that with a warm-up of 3 cycles the compared window holds the very symbols of
-  the first lane's window (warm-up 6). The window is 152 symbols; the checker locks on its first word and
+  the first lane's window (warm-up 6). The window is 152 symbols. The checker locks on its first word and
   compares the next 256 bits.
 - Supplies: Vdd_ip feeds the IP's cells alone and Vdd_b the bench's flops and code levels.
 - Clocks: CK2 and CK4<0:3> as rail-to-rail PWL with 10 ps edges behind 150 ohm, CK2 rising with CK4<0>.
 - CK2 lines: 16 kit flops (DFFHQNx1_ASAP7_75t_L), copied at run time by `bench/kitcells.py --reduce`, each
   line with its 2.0 fF route.
-- IREF 100 uA behind 100 kohm and 1 pF; REXT 1.000 kohm on its own node.
+- IREF 100 uA behind 100 kohm and 1 pF, and REXT 1.000 kohm on its own node.
 - Pads, channel (`bench/channel_model.sp`), far-end pads and 50 ohm a side to a centre decoupled by 10 pF.
 - Operating point in two steps: tx_ser's outputs tied to the rails first, and that solution as the
-  `.nodeset` of the whole lane; 1 Gohm from every node to ground, 100 Mohm only if an operating point fails.
+  `.nodeset` of the whole lane. 1 Gohm is placed from every node to ground, 100 Mohm only if an operating
+  point fails.
 - Transient: KLU, trapezoidal, largest step 3 ps. If ngspice gives up on too small a step, the run is
   repeated at 2 ps and then at 1 ps, the stopped run's log is kept, and `max_step_ps` gives the step that
   ran. Only v(farp), v(farn), v(vdrv) and i(Vdd_ip) are saved.
@@ -152,19 +153,19 @@ build/work/lane/base_tt`, which `make lane-tt-reference` repeats with today's sc
 | now, `--max-step 2e-12` | 2 ps | 3 CK2 cycles, PRBS start 3 | 11.53 ns, 369 bits | 0 / 256 | 31.81 mV, 0.3560 UI | 0.0981 pJ/bit | 299 s | 323 s | 0.81 |
 
 The eye moves by 0.50 mV and 0.0002 UI at 3 ps, and by 0.18 mV and 0.0006 UI at 2 ps. A largest step of 4 ps stopped the transient within 60 ps at tt,
-and 3 ps stopped it at 569 ps at ff_cold (doc/failures.md, "The lane bench" 7); 2 ps ran through at ff_cold
+and 3 ps stopped it at 569 ps at ff_cold (doc/failures.md, "The lane bench" 7). 2 ps ran through at ff_cold
 (0 / 256, 37.0 mV, 0.389 UI), which is why the bench steps down on its own: the ff_cold lane took
 347 CPU-s with the stopped run (`python3 bench/lane.py lane --corner ff_cold --dir build/work/lane/ff_cold
 --skip-blocks`, 0.111 pJ/bit). The issue that asked
-for this work quotes 1140 s for the first lane's settings on a clean clone; the reference run here took
+for this work quotes 1140 s for the first lane's settings on a clean clone, and the reference run here took
 806 s on the same cells. A shorter window was not taken: with 144 symbols the checker still
 compares 256 bits, but the window's width moved by up to 0.005 UI on the same wave.
 
 ## Results
 
-Schematic (transistors), nominal codes (zt 13, lt 44, pre 0, post 16), since the model's training is not in
-this tree yet. Commands: `python3 bench/lane.py blocks --corner C --dir build/work/blocks/C`, and for the
-lane `python3 bench/lane.py lane --corner tt --dir build/work/lane/fast_tt --skip-blocks`.
+Every figure here is from the schematic (transistors) on main's cells before the driver's rework was
+merged, at the nominal codes (zt 13, lt 44, pre 0, post 16), because no run has yet taken the model's codes.
+The blocks measurements were run with `python3 bench/lane.py blocks --corner C --dir build/work/blocks/C`:
 
 | Figure | tt | ss_hot | ss_cold | Row |
 |---|---|---|---|---|
@@ -200,20 +201,30 @@ The lane alone at the other corners (`python3 bench/lane.py lane --corner C --di
 | ff_cold | 0 / 256 | 37.01 mV, 0.389 UI | 0.1109 pJ/bit | 0.531 V | 2 ps after 3 ps stopped | 347 s / 374 s |
 
 eye_height (35 mV) is judged at the slow corners only, and model_agreement is not measured until the
-model's steps run.
-
-The cells changed while this work went on (ptap, pbias and cgm with ztm and itrim, tx_cal with its dummy
-load, the trim path's tx_trim). On a local merge of those branches, with a tx_lane that wires tx_trim in
-(not committed here), `python3 bench/lane.py lane --corner tt` gave: Zout 48.7-61.4 ohm, return loss
-8.88 dB, RLM 0.899, swing 0.412 Vppd, de-emphasis 3.62 dB at post 16 (steps of 0.38 dB or less), VDRV
-0.524 V; the lane 0 errors in 256 bits, 35.2 mV, 0.293 UI, 0.150 pJ/bit with tx_trim idle; 79 CPU-s for
-the blocks measurements and 299 CPU-s for the lane. At ss_hot the blocks measurements gave Zout 71.9-86.2 ohm, return loss 4.85 dB (zt 31, level 1), RLM 0.945,
-swing 0.330 Vppd, de-emphasis 3.38 dB and VDRV 0.491 V at zt 13, and took 136 CPU-s, 92 s of it for the
-return loss.
-The model's extraction stopped in that merge (doc/failures.md, "The lane bench" 10), so no run has yet
-taken the model's codes. The eye at tt (`make plot-lane`):
+model's steps run. The eye at tt on these cells (`make plot-lane`):
 
 ![far-end eye at tt](lane_eye_tt.png)
+
+## Results on the merged cells
+
+The cells changed while this work went on (ptap, pbias and cgm with ztm and itrim, tx_cal with its dummy
+load, the trim path's tx_trim). A local merge of those branches was run with a tx_lane that wires tx_trim in
+(not committed here), at nominal codes with the trim path idle:
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| `zout_min_ohm`, `zout_max_ohm` | 48.7, 61.4 | 71.9, 86.2 |
+| `rl_db` | 8.88 (zt 13) | 4.85 (zt 31, level 1) |
+| `rlm` | 0.899 | 0.945 |
+| `swing_vppd` | 0.412 | 0.330 |
+| `deemph_max_db`, `deemph_step_db` | 3.62, 0.379 | 3.38, 0.365 |
+| `vdrv` | 0.524 | 0.491 |
+| lane errors / bits, eye | 0 / 256, 35.2 mV, 0.293 UI | not run |
+| `energy_pj` | 0.150 | not run |
+| CPU: blocks measurements, lane | 79 s, 299 s | 136 s (92 s of it return loss), not run |
+
+The model's extraction stopped in that merge (doc/failures.md, "The lane bench" 10), so no run has yet
+taken the model's codes.
 
 ## CPU budget
 
@@ -224,8 +235,8 @@ merged cells, which cost more than main's: measured where a run is named, assume
 |---|---|---|---|---|---|
 | model extraction with the trim path | 3.2 | 3.2 | 3.2 | 3.2 | the model's own run at tt (191 s), assumed alike elsewhere |
 | training and FFE search | 0.01 | 0.01 | 0.01 | 0.01 | `brafi_model train` on the model's tt parameters (0.6 s) |
-| blocks measurements | 1.3 | 2.3 | 2.3 | 1.3 | merged cells at tt and ss_hot; ss_cold as ss_hot, ff_cold as tt |
-| lane transient | 5.0 | 5.4 | 5.4 | 8.4 | merged cells at tt (299 s); main's cells at ss_hot (222 s) and ff_cold (347 s) scaled by the same 1.47 |
+| blocks measurements | 1.3 | 2.3 | 2.3 | 1.3 | merged cells at tt and ss_hot, ss_cold taken as ss_hot and ff_cold as tt |
+| lane transient | 5.0 | 5.4 | 5.4 | 8.4 | merged cells at tt (299 s), and main's cells at ss_hot (222 s) and ff_cold (347 s) scaled by the same 1.47 |
 | replay | 0.01 | 0.01 | 0.01 | 0.01 | `brafi_model replay` (0.01 s) |
 
 `blocks` then costs about 4.5 + 5.5 + 5.5 + 4.5 = 20 CPU-min over the four corners, and `lane` about
