@@ -197,7 +197,7 @@ The lane alone at the other corners (`python3 bench/lane.py lane --corner C --di
 | Corner | Errors / bits | Eye | Energy | VDRV | Largest step | Lane CPU / wall |
 |---|---|---|---|---|---|---|
 | ss_hot | 0 / 256 | 11.40 mV, 0.198 UI | 0.0865 pJ/bit | 0.472 V | 3 ps | 222 s / 275 s |
-| ss_cold | SS_COLD_ROW |
+| ss_cold | 0 / 256 | 28.82 mV, 0.340 UI | 0.0897 pJ/bit | 0.581 V | 3 ps | 317 s / 320 s |
 | ff_cold | 0 / 256 | 37.01 mV, 0.389 UI | 0.1109 pJ/bit | 0.531 V | 2 ps after 3 ps stopped | 347 s / 374 s |
 
 eye_height (35 mV) is judged at the slow corners only, and model_agreement is not measured until the
@@ -236,11 +236,11 @@ merged cells, which cost more than main's: measured where a run is named, assume
 | model extraction with the trim path | 3.2 | 3.2 | 3.2 | 3.2 | the model's own run at tt (191 s), assumed alike elsewhere |
 | training and FFE search | 0.01 | 0.01 | 0.01 | 0.01 | `brafi_model train` on the model's tt parameters (0.6 s) |
 | blocks measurements | 1.3 | 2.3 | 2.3 | 1.3 | merged cells at tt and ss_hot, ss_cold taken as ss_hot and ff_cold as tt |
-| lane transient | 5.0 | 5.4 | 5.4 | 8.4 | merged cells at tt (299 s), and main's cells at ss_hot (222 s) and ff_cold (347 s) scaled by the same 1.47 |
+| lane transient | 5.0 | 5.4 | 7.8 | 8.4 | merged cells at tt (299 s), and main's cells at ss_hot (222 s), ss_cold (317 s) and ff_cold (347 s) scaled by the same 1.47 |
 | replay | 0.01 | 0.01 | 0.01 | 0.01 | `brafi_model replay` (0.01 s) |
 
 `blocks` then costs about 4.5 + 5.5 + 5.5 + 4.5 = 20 CPU-min over the four corners, and `lane` about
-9.5 + 10.9 + 10.9 + 12.9 = 44 CPU-min, so the two benches together take about 64 of CI's 100 CPU-min.
+9.5 + 10.9 + 13.3 + 12.9 = 47 CPU-min, so the two benches together take about 67 of CI's 100 CPU-min.
 The longest single run is the lane at ff_cold, about 13 CPU-min (15 min of wall time on a loaded machine),
 inside CI's 30 minutes on 8 cores. Note that the blocks measurements repeat in `lane`, because no result
 is shared between benches.
