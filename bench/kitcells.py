@@ -1,24 +1,12 @@
 #!/usr/bin/env python3
-"""Run-time copy of kit standard cells for the benches (the kit's files are never committed).
-
-Reads the kit's extracted cell netlist ($PDK_ROOT/asap7/netlist/asap7sc7p5t_28_L.sp), takes the named cells
-with every subcircuit they instantiate (the extraction's PM_... parasitic networks), and writes them to one
-file in a run folder with the device names converted from M... to N... (the OSDI BSIM-CMG model is only
-bound to N devices in ngspice) and the layout coordinates ($X= $Y=) dropped.
-
-With --reduce (the lane's default), each cell is flattened and its extracted wire resistors are shorted:
-they are 0.5-40 ohm, which with the 0.1 fF or so a node carries is an RC below 0.01 ps, nothing at a 62.5 ps
-UI, while each of them adds a node to every time step. Every device is kept, and every extracted capacitance
-is kept on the merged nets (caps between the same two nets added, caps inside one net dropped).
-
-    python3 bench/kitcells.py [--reduce] OUT.sp DFFHQNx1_ASAP7_75t_L [CELL ...]
-"""
+"""Kit cells for the benches"""
 import os
 import re
 import sys
 
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIB = os.path.join(PDK, "asap7", "netlist", "asap7sc7p5t_28_L.sp")
+USAGE = "usage: python3 bench/kitcells.py [--reduce] OUT.sp CELL [CELL ...]"
 
 
 def read_subckts(path):
@@ -121,6 +109,8 @@ def flatten(subs, name, nodes, prefix, out):
             sys.exit(f"kitcells.py: element {tok[0]} of {name} not handled")
 
 
+# Short the extracted wire resistors: 0.5-40 ohm against about 0.1 fF a node is an RC far below a
+# picosecond, and each of them adds a node to every time step of the lane.
 def reduced(subs, name):
     """One flat subckt: wire resistors shorted (union of their nets), devices and capacitances kept."""
     ports = subs[name][0].split()[2:]
@@ -174,7 +164,7 @@ def main():
     reduce_ = "--reduce" in args
     args = [x for x in args if x != "--reduce"]
     if len(args) < 2:
-        sys.exit(__doc__)
+        sys.exit(USAGE)
     out, cells = args[0], args[1:]
     if not os.path.isfile(LIB):
         sys.exit(f"kitcells.py: the kit's cell netlist {LIB} is missing")
