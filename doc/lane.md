@@ -20,6 +20,7 @@ its wall time, and nothing is shared between runs or benches.
 | `make lane-tt-reference` | the lane at the first lane's settings (below), for comparison |
 | `make plot-lane` | the lane at tt, and `doc/lane_eye_tt.png` from its far-end wave |
 | `make sweep-lane-ck2` | DR-10: the tt lane with CK2 and its flops moved by -0.5 and +0.5 UI |
+| `make test-lane-codes` | the codes file reader on a valid file and six faulty ones (tests/cases/lane_codes_*.txt) |
 
 Standalone, give `--corner C --dir D`. Under `signoff` the corner and folder come from $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST and $SIGNOFF_DIR. The main options are these:
