@@ -244,4 +244,6 @@ merged cells, which cost more than main's: measured where a run is named, assume
 9.5 + 10.9 + 13.3 + 12.9 = 47 CPU-min, so the two benches together take about 67 of CI's 100 CPU-min.
 The longest single run is the lane at ff_cold, about 13 CPU-min (15 min of wall time on a loaded machine),
 inside CI's 30 minutes on 8 cores. Note that the blocks measurements repeat in `lane`, because no result
-is shared between benches.
+is shared between benches. Note also that CPU times moved by up to a factor of 2 between runs of the same
+deck as the machine's load changed (static.sp at tt took 30 s and 77 s on the same cells), so these
+figures carry that spread.
