@@ -61,7 +61,9 @@ Under `signoff` the bench first runs the model's own scripts at the corner, in i
    eye_mv x 100.
 
 If a script or program is missing, the bench stops with its name and exits non-zero. It never prints a
-model figure that it did not compute.
+model figure that it did not compute. Standalone, `--model` runs the same steps (the extraction then gets
+`--corner C`). With `--codes FILE` the model still trains and prints its figures, but the codes come from
+the file.
 
 ## The blocks measurements
 
