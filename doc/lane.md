@@ -1,97 +1,251 @@
-# The lane bench
+# The lane and blocks benches
 
-`bench/lane.py` is the `lane` command bench of signoff/brafi.toml: the whole transmitter lane at one corner,
-PRBS7 from the logic through every IP cell, the pads and the channel to the bench receiver. It prints
-`bit_errors`, `bits_compared`, `eye_mv`, `eye_ui`, `energy_pj` (the limits file's lane rows) and `power_mw`,
-`vdrv`, `vdrv_drop`, `latency_sym`, `lock_bit`, `rshunt_ohm`, `sim_s`, `lane_s`. `model_error_pct` is not produced yet: the
-model comes in the next work.
+`bench/lane.py` is one script behind two command benches of signoff/brafi.toml. `blocks` measures the
+trimmed driver on transistors at one corner: tx_drv and tx_cal with cgm and vreg making VDRV, at the trim
+and FFE codes that the model's training found. `lane` does all of that, then runs the corner's whole
+transistor lane (PRBS7 from the logic through tx_ser, tx_drv and tx_cal, the pads and the channel to the
+bench receiver), and compares the bits received with those sent and the eye with the model's replay of the
+same bits. Every step prints its CPU time (of the ngspice or tool process, from its resource usage) beside
+its wall time, and nothing is shared between runs or benches.
 
-## What it runs
-1. Corner: under `signoff` the corner's header and cells ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) in $SIGNOFF_DIR;
-   standalone `python3 bench/lane.py --corner C --dir D` writes them with bench/corner.py.
-2. Stimulus: `build/logic/lane_io gen --prbs 7 --gray 1` for warm-up (6 CK2 cycles, 3 ns: VDRV and the
-   pipeline fills and the supply current settles) and the compared window (152 symbols, 19 CK2 cycles: the
-   checker locks within its first 32 bits and compares 256, at least 254): 27 CK2 cycles sent, 432 bits,
-   13.0 ns simulated (the run stops 4 UI after the window at the far end).
-3. Deck (written into the run folder as lane.sp): the header and cells; spice/tx_ser.sp, tx_drv.sp,
-   tx_cal.sp and tx_lane.sp; bench/pad.sp (200 fF, near end with the corner's cfac, far end fixed),
-   bench/channel_model.sp and bench/rx_term.sp (50 ohm a side to a centre node with 10 pF).
-   - Supplies: Vdd_ip feeds the IP's cells only; Vdd_b (same voltage) the bench's flops and the code levels.
-   - Clocks: CK2 and CK4<0:3> (0/90/180/270 deg), rail-to-rail PWL with 10 ps 10-90 % edges behind 150 ohm;
-     CK2's rising edges on CK4<0>'s, one at 281.25 ps so that no edge falls at t = 0 (the clocks run from
-     before t = 0, every one at a rail there). CK1 is not needed by the transistors. `--ck2-shift X` moves
-     CK2 and its flops by X UI (DR-10 sweep).
-   - The 16 CK2 lines: kit flops DFFHQNx1_ASAP7_75t_L (run-time copy by bench/kitcells.py, devices M->N,
-     extracted wire resistors shorted, all capacitance kept) clocked by the bench CK2; D = the inverse of the
-     stimulus bit (QN inverts), changing half a CK2 cycle before its edge; each line with 2.0 fF.
-   - IREF 100 uA behind 100 kohm || 1 pF into tx_drv's iref. REXT 1.000 kohm to vss hangs on its own node
-     for the later ztrim path; rref is left to R_REF alone.
-   - Codes: FFE pre 0, post 16, main 48 by hand (the model chooses them in the next work; at tt post 16 gave
-     the largest smallest sub-eye of post 12, 16, 20 and pre 2 / post 16); zt at cgm's nominal code (13,
-     R_REF x1.000), lt at pbias's 0 % code (44), both read from the cells' headers.
-   - Operating point in two steps (doc/failures.md, "The lane bench" 3): lane_init.sp, the same deck with tx_ser's
-     outputs tied to the rails, gives the .nodeset of the whole lane's operating point; `rshunt` 1 Gohm on
-     every node (0.74 nA at most), and only if an operating point still fails, both steps once more with
-     100 Mohm; the value used is printed as `rshunt_ohm`.
-   - Transient: largest step 1 ps, KLU; saved and written (wrdata): the far-end differential, i(Vdd_ip),
-     v(vdrv).
-4. After ngspice: the run must reach its stop time (last time point, and both waveform files); build/meas/rx
-   over the compared window (reference from the symbol sent at the window's start, so its latency is the
-   lane's delay in symbols); `lane_io check` on its decisions; build/meas/energy over the same window and
-   bits (2 a symbol); VDRV is ngspice's average over the window. Any failed step exits non-zero.
+## Running it
 
-Stand-ins (bench/standins/tx_ser.sp, tx_drv.sp, tx_cal.sp: behavioural, with the levels' ports) are
-selected only by `--standin tx_ser,tx_drv,tx_cal`, never by default; the sign-off bench uses spice/ alone.
+| Command | Does |
+|---|---|
+| `signoff sim signoff/brafi.toml blocks --corner C` | the blocks bench under the sign-off |
+| `signoff sim signoff/brafi.toml lane --corner C` | the lane bench under the sign-off |
+| `make lane` | `python3 bench/lane.py --corner tt --dir build/lane/tt`: blocks measurements and the lane at tt, nominal codes |
+| `make blocks-tt` (`-ss_hot`, `-ss_cold`, `-ff_cold`) | the blocks measurements alone, nominal codes |
+| `make lane-tt`, `make lane-ss_hot` | blocks measurements and lane, nominal codes |
+| `make lane-tt-reference` | the lane at the first lane's settings (below), for comparison |
+| `make plot-lane` | the lane at tt, and `doc/lane_eye_tt.png` from its far-end wave |
+| `make sweep-lane-ck2` | DR-10: the tt lane with CK2 and its flops moved by -0.5 and +0.5 UI |
+| `make test-lane-codes` | the codes file reader on a valid file and six faulty ones (tests/cases/lane_codes_*.txt) |
 
-## Runs
-Standalone runs (`python3 bench/lane.py --corner C --dir D [...]`) and the sign-off run, one ngspice thread
-each; CPU is ngspice's wall time on one core. The cells changed between runs as their levels were closed.
+Standalone, give `--corner C --dir D`. Under `signoff` the corner and folder come from $SIGNOFF_HEADER,
+$SIGNOFF_NETLIST and $SIGNOFF_DIR. The main options are these:
 
-| Run | Levels | Corner | FFE pre/main/post | errors / bits | eye mV / UI | energy pJ/bit | VDRV V | CPU s |
+| Option | Default | Meaning |
+|---|---|---|
+| `blocks` or `lane` | `lane` | which bench |
+| `--codes FILE` | the model's codes under `signoff`, `bench/codes_nominal.txt` standalone | codes file |
+| `--model`, `--no-model` | model on under `signoff`, off standalone | run the model's extraction, training and replay |
+| `--skip-blocks` | off | lane only, without the blocks measurements |
+| `--max-step S` | 3e-12 | largest transient step of the lane |
+| `--warmup N` | 3 | CK2 cycles before the compared window |
+| `--prbs-start N` | 3 | CK2 cycles of the logic's sequence left out before the first one sent |
+| `--symbols N` | 152 | symbols in the compared window |
+| `--rl-every` | off | return loss at every zt code at tt and ff_cold too |
+
+## Codes
+
+The lane and the blocks decks take their static codes from a codes file: a title comment naming who wrote
+it, then one line each for `zt`, `lt`, `pre`, `post` and `main` (main must be 64 - pre - post). A missing,
+repeated or unknown key, or a value out of range, stops the bench with the file and line. Under `signoff`
+the codes are those that the model's training writes in the same run (`codes_model.txt` in the run folder).
+Run standalone, the bench takes `bench/codes_nominal.txt`: zt 13 (R_REF x1.000), lt 44 (0 %), pre 0,
+post 16, main 48. Each run prints the codes it used, the file and where that file came from, and repeats
+them as `code_zt`, `code_lt`, `code_pre`, `code_post` and `code_main`.
+
+## The model's steps
+
+Under `signoff` the bench first runs the model's own scripts at the corner, in its run folder:
+
+1. `python3 bench/model/extract.py --dir D`, which simulates the blocks through $SIGNOFF_HEADER and
+   $SIGNOFF_NETLIST and writes `model.params`.
+2. `build/model/brafi_model train --params model.params --codes-out codes_model.txt`, which trains
+   brafi_logic's trims on the plant, searches every pre and post code, and prints `model_trim_us` and
+   `model_margin_mv`.
+3. In `lane` only, after the transistor lane: `brafi_model replay` of the very levels that the lane sent,
+   over the same window, which gives `model_eye_mv`, and `model_error_pct` = |model_eye_mv - eye_mv| /
+   eye_mv x 100.
+
+If a script or program is missing, the bench stops with its name and exits non-zero. It never prints a
+model figure that it did not compute. Standalone, `--model` runs the same steps (the extraction then gets
+`--corner C`). With `--codes FILE` the model still trains and prints its figures, but the codes come from
+the file.
+
+## The blocks measurements
+
+The decks are in `bench/blocks/`. Each instantiates tx_drv and tx_cal as tx_lane wires them, with the 200 fF
+pads, IREF of 100 uA behind 100 kohm and 1 pF, and every data and code line driven from a static level
+behind 100 ohm. The tap lines carry the 0.5 fF mux4q-to-ptap route and the code lines 0.15 fF. VDRV and the
+TG gates come from cgm and vreg, never from a bench supply.
+
+| Figure | Deck | How it is measured |
+|---|---|---|
+| `zout_min_ohm`, `zout_max_ohm` | static.sp | Each of the four FFE-off levels is held into 50 ohm a side. 1 A into padp and j A into padn at 10 Hz give the real impedance matrix, which is inverted before the far end's 100 ohm is taken out. The figures are the lowest and highest over both sides and four levels. |
+| `swing_vppd` | static.sp | v(padp) - v(padn) at level 3 less that at level 0, FFE off, into 100 ohm |
+| `deemph_max_db`, `deemph_step_db` | static.sp | With pre 0, post p = 0..16 and main 64 - p, every tap holds level 3, then level 0. The de-emphasis is 20 log of the outer amplitude at post 0 over that at post p. The figures are its largest value, and the largest step between successive codes from 0 dB up to the first code at or past 6 dB. |
+| `vdrv`, `vdrv_min` | static.sp | VDRV averaged over, and lowest of, the four FFE-off levels |
+| `rlm` | rlm.sp | The four static levels are read at the pads, with the channel, far-end pads and 50 ohm a side attached, and RLM = min(A, B, C) / ((A + B + C)/3). |
+| `rl_db` | rl.sp | The differential impedance at the pads under a 1 A AC drive (far end on 1 mH, 10 points a decade from 10 MHz to 8 GHz) is read by `build/meas/rl`. The figure is the worst over zt 0..31 at ss_hot and ss_cold (the trained zt alone at tt and ff_cold), and over levels 0 and 1, whose mirror images levels 3 and 2 are. |
+
+Note that every operating point of these decks goes through gmin stepping, because the internal nodes of
+ptap's unused devices leave a singular matrix (doc/failures.md, "The lane bench" 8). An operating point
+costs 0.8-2 s, which sets the bench's time: static.sp takes 40 of them, rlm.sp 4, and rl.sp 64 at the slow
+corners (2 elsewhere).
+
+## The lane
+
+The lane deck is written into the run folder as `lane.sp`. Its parts are these:
+
+- Stimulus: `build/logic/lane_io gen --prbs 7 --gray 1`. The first `--prbs-start` CK2 cycles of the logic's
+  sequence are left out, so that with a warm-up of 3 cycles the compared window holds the very symbols of
+  the first lane's window (warm-up 6). The window is 152 symbols. The checker locks on its first word and
+  compares the next 256 bits.
+- Supplies: Vdd_ip feeds the IP's cells alone and Vdd_b the bench's flops and code levels.
+- Clocks: CK2 and CK4<0:3> as rail-to-rail PWL with 10 ps edges behind 150 ohm, CK2 rising with CK4<0>.
+- CK2 lines: 16 kit flops (DFFHQNx1_ASAP7_75t_L), copied at run time by `bench/kitcells.py --reduce`, each
+  line with its 2.0 fF route.
+- IREF 100 uA behind 100 kohm and 1 pF, and REXT 1.000 kohm on its own node.
+- Pads, channel (`bench/channel_model.sp`), far-end pads and 50 ohm a side to a centre decoupled by 10 pF.
+- Operating point in two steps: tx_ser's outputs tied to the rails first, and that solution as the
+  `.nodeset` of the whole lane. 1 Gohm is placed from every node to ground, 100 Mohm only if an operating
+  point fails.
+- Transient: KLU, trapezoidal, largest step 3 ps. If ngspice gives up on too small a step, the run is
+  repeated at 2 ps and then at 1 ps, the stopped run's log is kept, and `max_step_ps` gives the step that
+  ran. Only v(farp), v(farn), v(vdrv) and i(Vdd_ip) are saved.
+
+The instance of tx_lane, like those of tx_drv and tx_cal in the blocks decks, is written from the
+subcircuit's own port list, so the decks follow the levels as their pins change. Every pin must be one that
+the bench knows, or the bench stops and names it:
+
+| Pin | Net in the bench |
+|---|---|
+| vdd, vss | Vdd_ip, ground |
+| ck2, ck4_0 .. ck4_3, m0 .. m7, l0 .. l7 | bench clocks and flop outputs |
+| iref, rref, rext, padp, padn, vdrv | IREF, R_REF node, REXT (1.000 kohm), pads, VDRV |
+| pre0 .. pre2, main0 .. main6, post0 .. post4, lt0 .. lt5, zt0 .. zt4 | static code levels from Vdd_b |
+| ztm, sel0 .. sel2 (or cal_sel), ph0, ph1 (or cal_ph), ck (or cmp_ck), code0 .. code10 (or ldac0 ..) | ground: the trim path idle |
+| out (or cmp, cmp_out) | left open |
+
+When tx_lane instantiates tx_trim, spice/tx_trim.sp is included too. In the blocks decks the trim current
+(itrim) flows into 1 kohm to ground.
+
+After ngspice, the run must have reached its stop time. `build/meas/rx` slices the compared window,
+`lane_io check` counts the bit errors, and `build/meas/energy` integrates i(Vdd_ip) over the same window.
+`energy_pj` holds the IP's transistors only: tx_ser, tx_drv and tx_cal, and the trim path once it is in
+tx_lane. The logic is not in it, because its power comes with its flow.
+
+| Figure | Meaning |
+|---|---|
+| `bit_errors`, `bits_compared`, `lock_bit` | from `lane_io check` on the receiver's decisions |
+| `eye_mv`, `eye_ui`, `latency_sym` | smallest sub-eye height and width at the far end, lane delay in symbols |
+| `energy_pj`, `power_mw` | IP transistors over the compared window |
+| `vdrv_lane`, `vdrv_drop` | VDRV averaged over the window, and vdd less it |
+| `bits_simulated`, `time_points`, `max_step_ps`, `rshunt_ohm` | run length and the settings that it used |
+| `lane_cpu_s`, `lane_wall_s`, `cpu_s_per_bit` | ngspice's CPU and wall time, and CPU seconds per simulated bit |
+| `bench_cpu_s`, `bench_wall_s` | the whole bench |
+| `model_eye_mv`, `model_error_pct` | the model's replay and its error against the transistors |
+
+## Lane cost
+
+The first lane ran with 1 ps steps and 6 CK2 cycles of warm-up. The time points, not the device count, set
+its cost: each costs about 0.06 CPU-s with about 2 000 devices, and 1 ps steps over 13 ns gave about
+13 000 of them. The lane now lets the step grow to 3 ps, and warms up for 3 cycles. Both runs below are
+standalone at tt on main's cells before the driver's rework was merged, with nominal codes, on a machine
+shared with other runs. The first is the first lane's script (`python3 bench/lane.py --corner tt --dir
+build/work/lane/base_tt`, which `make lane-tt-reference` repeats with today's script), the second
+`python3 bench/lane.py lane --corner tt --dir build/work/lane/fast_tt --skip-blocks`.
+
+| Run | Largest step | Warm-up | Simulated | Errors / bits | Eye | Energy | CPU | Wall | CPU-s a bit |
+|---|---|---|---|---|---|---|---|---|---|
+| first lane's settings | 1 ps | 6 CK2 cycles | 13.03 ns, 417 bits | 0 / 256 | 31.99 mV, 0.3554 UI | 0.0981 pJ/bit | 806 s | 869 s | 1.93 |
+| now | 3 ps | 3 CK2 cycles, PRBS start 3 | 11.53 ns, 369 bits | 0 / 256 | 31.48 mV, 0.3556 UI | 0.0981 pJ/bit | 223 s | 265 s | 0.60 |
+| now, `--max-step 2e-12` | 2 ps | 3 CK2 cycles, PRBS start 3 | 11.53 ns, 369 bits | 0 / 256 | 31.81 mV, 0.3560 UI | 0.0981 pJ/bit | 299 s | 323 s | 0.81 |
+
+The eye moves by 0.50 mV and 0.0002 UI at 3 ps, and by 0.18 mV and 0.0006 UI at 2 ps. A largest step of 4 ps stopped the transient within 60 ps at tt,
+and 3 ps stopped it at 569 ps at ff_cold (doc/failures.md, "The lane bench" 7). 2 ps ran through at ff_cold
+(0 / 256, 37.0 mV, 0.389 UI), which is why the bench steps down on its own: the ff_cold lane took
+347 CPU-s with the stopped run (`python3 bench/lane.py lane --corner ff_cold --dir build/work/lane/ff_cold
+--skip-blocks`, 0.111 pJ/bit). The issue that asked
+for this work quotes 1140 s for the first lane's settings on a clean clone, and the reference run here took
+806 s on the same cells. A shorter window was not taken: with 144 symbols the checker still
+compares 256 bits, but the window's width moved by up to 0.005 UI on the same wave.
+
+## Results
+
+Every figure here is from the schematic (transistors) on main's cells before the driver's rework was
+merged, at the nominal codes (zt 13, lt 44, pre 0, post 16), because no run has yet taken the model's codes.
+The blocks measurements were run with `python3 bench/lane.py blocks --corner C --dir build/work/blocks/C`:
+
+| Figure | tt | ss_hot | ss_cold | Row |
+|---|---|---|---|---|
+| `zout_min_ohm` | 44.8 | 67.8 | 36.6 | at least 44 |
+| `zout_max_ohm` | 59.8 | 75.5 | 49.9 | at most 56 |
+| `rl_db` | 10.1 (zt 13) | 5.49 (zt 31, level 1) | 9.09 (zt 31, level 1) | at least 8 at the slow corners |
+| `rlm` | 0.998 | 0.853 | 0.987 | at least 0.95 at the slow corners |
+| `swing_vppd` | 0.370 | 0.303 | 0.384 | at least 0.40 at the slow corners |
+| `deemph_max_db` | 4.41 | 4.28 | 4.52 | at least 6 |
+| `deemph_step_db` | 0.431 | 0.439 | 0.433 | at most 1.0 |
+| `vdrv` | 0.509 | 0.471 | 0.581 | |
+| CPU / wall | 36 s / 36 s | 105 s / 125 s | 110 s / 128 s | |
+
+The tt column is from `signoff sim signoff/brafi.toml blocks --corner tt`, the slow corners from the
+standalone command. At zt 13 the trim has not run, so the slow corners show R_REF's own spread
+(rfac 1.2 and 0.8) in Zout and in return loss. The de-emphasis falls short of 6 dB at post 16 at every
+corner: the outer level at post 16 is 0.60 of that at post 0, where the tap currents alone give 0.50. Its
+cause in the driver was not examined here.
+
+The lane at tt, `signoff sim signoff/brafi.toml lane --corner tt` (blocks measurements, then the lane):
+
+| Errors / bits | Eye | Energy | Power | VDRV | Latency | Lane CPU / wall | Bench CPU / wall | CPU-s a bit |
 |---|---|---|---|---|---|---|---|---|
-| stand-ins | all stand-ins | tt | 0/56/8 | 0 / 256 | 3.5 / 0.07 | (stand-in) | (stand-in) | 102 |
-| stand-ins | all stand-ins | tt | 0/52/12 | 0 / 256 | 24.9 / 0.31 | (stand-in) | (stand-in) | 105 |
-| stand-ins | all stand-ins | tt | 2/52/10 | 0 / 256 | 21.8 / 0.26 | (stand-in) | (stand-in) | 120 |
-| stand-ins | all stand-ins | tt | 0/48/16 | 0 / 256 | 45.2 / 0.38 | (stand-in) | (stand-in) | 122 |
-| stand-ins | all stand-ins | ss_hot | 0/56/8 | 0 / 256 | 24.3 / 0.31 | (stand-in) | (stand-in) | 102 |
-| tx_ser real | tx_drv, tx_cal stand-ins | tt | 0/52/12 | 0 / 256 | 25.1 / 0.28 | (stand-in) | (stand-in) | 573 |
-| tx_ser, tx_cal real | tx_drv stand-in | tt | 0/52/12 | 0 / 256 | 25.1 / 0.28 | (stand-in) | 0.518 | 548 |
-| all transistors | - | tt | 0/52/12 | 0 / 256 | 18.4 / 0.23 | 0.098 | 0.508 | 794 |
-| tx_ser real | tx_drv, tx_cal stand-ins | ss_hot | 0/52/12 | 304 / 0 (no lock) | closed | - | - | 466 |
-| same, CK2 -0.3 UI | tx_drv, tx_cal stand-ins | ss_hot | 0/52/12 | 0 / 64 (short run) | 21.4 / 0.17 | - | - | 173 |
-| **signoff sim lane --corner tt** | all transistors | tt | 0/52/12 | **0 / 256** | 17.5 / 0.23 | **0.098** | 0.508 | 841 |
-| all transistors, post 20 | - | tt | 0/44/20 | 0 / 256 | 26.2 / 0.35 | 0.095 | 0.508 | 624 |
-| all transistors, post 16 | - | tt | 0/48/16 | 0 / 256 | 31.8 / 0.36 | 0.097 | 0.508 | 702 |
-| all transistors, pre 2 post 16 | - | tt | 2/46/16 | 0 / 256 | 31.3 / 0.39 | 0.097 | 0.510 | 620 |
-| all transistors (op from the whole deck) | - | ss_cold | 0/48/16 | 3 / 96 (lock at bit 192) | closed | 0.090 | 0.581 | 602 |
+| 0 / 256 | 31.48 mV, 0.3556 UI | 0.0981 pJ/bit | 3.14 mW | 0.510 V | 8 symbols | 207 s / 246 s | 242 s / 282 s | 0.56 |
 
-The ss_hot failure of the transistor tx_ser above is the DR-10 race at rt2 #0 (doc/failures.md, "The lane bench" 4),
-and the ss_cold one the same race, rarer. With the reworked ckbuf_h and rt2 and the two-step operating point,
-`signoff sim -j 2 signoff/brafi.toml lane --corner tt,ss_hot,ss_cold,ff_cold`, every level as transistors,
-FFE 0/48/16, zt 13, lt 44 (18 min on two cores):
+The lane alone at the other corners (`python3 bench/lane.py lane --corner C --dir build/work/lane/C
+--skip-blocks`, same cells and codes):
 
-| Corner | errors / bits | eye mV / UI | energy pJ/bit | power mW | VDRV V | vdrv_drop V | CPU s |
-|---|---|---|---|---|---|---|---|
-| tt | 0 / 256 | 32.0 / 0.355 | 0.098 | 3.14 | 0.510 | 0.190 | 515 |
-| ss_hot | 0 / 256 | 11.9 / 0.204 | 0.086 | 2.76 | 0.472 | 0.193 | 484 |
-| ss_cold | 0 / 256 | 28.7 / 0.342 | 0.090 | 2.87 | 0.581 | 0.084 | 484 |
-| ff_cold | 0 / 256 | 37.1 / 0.389 | 0.111 | 3.55 | 0.531 | 0.204 | 504 |
+| Corner | Errors / bits | Eye | Energy | VDRV | Largest step | Lane CPU / wall |
+|---|---|---|---|---|---|---|
+| ss_hot | 0 / 256 | 11.40 mV, 0.198 UI | 0.0865 pJ/bit | 0.472 V | 3 ps | 222 s / 275 s |
+| ss_cold | 0 / 256 | 28.82 mV, 0.340 UI | 0.0897 pJ/bit | 0.581 V | 3 ps | 317 s / 320 s |
+| ff_cold | 0 / 256 | 37.01 mV, 0.389 UI | 0.1109 pJ/bit | 0.531 V | 2 ps after 3 ps stopped | 347 s / 374 s |
 
-Rows: prbs_tt, prbs, prbs_bits, energy and energy_stretch met at every corner run; eye_height and eye_width
-missed (11.9 mV and 0.20 UI at ss_hot, 28.7 mV at ss_cold): those rows are for the model-chosen codes, which
-come in the next work, and at ss_hot the middle sub-eye is small and VDRV is below its window
-(doc/failures.md, "The lane bench" 5); model_agreement is not measured (no model yet). An earlier `make lane` (tt alone,
-before the last cell changes) gave 0 / 256, 32.04 mV, 0.356 UI, 0.098 pJ/bit, 504 s; it exits non-zero
-because `signoff sim` prints every lane row at the corner asked for, eye_height at tt and model_agreement
-included. The eye at tt:
+eye_height (35 mV) is judged at the slow corners only, and model_agreement is not measured until the
+model's steps run. The eye at tt on these cells (`make plot-lane`):
 
 ![far-end eye at tt](lane_eye_tt.png)
 
-DR-10 sweep (`make sweep-lane-ck2`, tt, CK2 and its flops shifted at the bench): -0.5 UI: 0 errors in 256
-bits, 32.05 mV, 0.356 UI (536 s); +0.5 UI: 0 errors in 256 bits, 32.03 mV, 0.356 UI (564 s).
+## Results on the merged cells
 
-Run time: about 8-9 min of one core a corner with every level as transistors (about 1 980 device instances,
-the 16 flops' 384 included; 432 bits sent, 13.0 ns), against DR-13's 8 CPU-min; the stand-in lane about 1 min.
+The cells changed while this work went on (ptap, pbias and cgm with ztm and itrim, tx_cal with its dummy
+load, the trim path's tx_trim). A local merge of those branches was run with a tx_lane that wires tx_trim in
+(not committed here), at nominal codes with the trim path idle:
 
-Make targets (mk/lane.mk): `make lane` (signoff, tt), `lane-standin`, `lane-tt`, `lane-ss_hot`,
-`sweep-lane-ck2`.
+| Figure | tt | ss_hot |
+|---|---|---|
+| `zout_min_ohm`, `zout_max_ohm` | 48.7, 61.4 | 71.9, 86.2 |
+| `rl_db` | 8.88 (zt 13) | 4.85 (zt 31, level 1) |
+| `rlm` | 0.899 | 0.945 |
+| `swing_vppd` | 0.412 | 0.330 |
+| `deemph_max_db`, `deemph_step_db` | 3.62, 0.379 | 3.38, 0.365 |
+| `vdrv` | 0.524 | 0.491 |
+| lane errors / bits, eye | 0 / 256, 35.2 mV, 0.293 UI | not run |
+| `energy_pj` | 0.150 | not run |
+| CPU: blocks measurements, lane | 79 s, 299 s | 136 s (92 s of it return loss), not run |
+
+The model's extraction stopped in that merge (doc/failures.md, "The lane bench" 10), so no run has yet
+taken the model's codes.
+
+## CPU budget
+
+CI runs `blocks` and `lane` at four corners each, side by side. The table gives CPU minutes a corner on the
+merged cells, which cost more than main's: measured where a run is named, assumed otherwise.
+
+| Step | tt | ss_hot | ss_cold | ff_cold | From |
+|---|---|---|---|---|---|
+| model extraction with the trim path | 3.2 | 3.2 | 3.2 | 3.2 | the model's own run at tt (191 s), assumed alike elsewhere |
+| training and FFE search | 0.01 | 0.01 | 0.01 | 0.01 | `brafi_model train` on the model's tt parameters (0.6 s) |
+| blocks measurements | 1.3 | 2.3 | 2.3 | 1.3 | merged cells at tt and ss_hot, ss_cold taken as ss_hot and ff_cold as tt |
+| lane transient | 5.0 | 5.4 | 7.8 | 8.4 | merged cells at tt (299 s), and main's cells at ss_hot (222 s), ss_cold (317 s) and ff_cold (347 s) scaled by the same 1.47 |
+| replay | 0.01 | 0.01 | 0.01 | 0.01 | `brafi_model replay` (0.01 s) |
+
+`blocks` then costs about 4.5 + 5.5 + 5.5 + 4.5 = 20 CPU-min over the four corners, and `lane` about
+9.5 + 10.9 + 13.3 + 12.9 = 47 CPU-min, so the two benches together take about 67 of CI's 100 CPU-min.
+The longest single run is the lane at ff_cold, about 13 CPU-min (15 min of wall time on a loaded machine),
+inside CI's 30 minutes on 8 cores. Note that the blocks measurements repeat in `lane`, because no result
+is shared between benches. Note also that CPU times moved by up to a factor of 2 between runs of the same
+deck as the machine's load changed (static.sp at tt took 30 s and 77 s on the same cells), so these
+figures carry that spread.
