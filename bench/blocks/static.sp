@@ -22,8 +22,8 @@ Izn 0 padn dc 0 ac 1 90
 compose vod values 0 0 0 0
 compose vd values 0 0 0 0
 compose zs values 0 0 0 0 0 0 0 0
-compose outer values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-compose dbs values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose outer values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose dbs values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 compose zm values 0 0 0 0
 let i = 0
 let b = 0
@@ -44,6 +44,8 @@ let z21 = 0
 let z22 = 0
 let det = 0
 let st = 0
+let done = 0
+let pend = 0
 
 * set the trims and pre 0
 let i = 0
@@ -61,9 +63,10 @@ while i < 6
   let i = i + 1
 end
 
-* sweep post 0..16 with main 64 - post
+* sweep post up from 0 with main 64 - post, to the first code past 6 dB
 let p = 0
-while p < 17
+let done = 0
+while (p < 32) & (done = 0)
   let mc = 64 - p
   let i = 0
   while i < 7
@@ -143,8 +146,12 @@ while p < 17
   let x1 = outer[p]
   let x2 = dbs[p]
   echo "post $&p: main $&mc, outer $&x1 V, de-emphasis $&x2 dB"
+  if x2 >= 6
+    let done = 1
+  end
   let p = p + 1
 end
+let pend = p
 
 * figures
 let swing = vod[3] - vod[0]
@@ -155,7 +162,7 @@ let vdrv_min = vecmin(vd)
 let dmax = vecmax(dbs)
 let dstep = 0
 let p = 1
-while p < 17
+while p < pend
   if dbs[p - 1] < 6
     let st = dbs[p] - dbs[p - 1]
     if st > dstep

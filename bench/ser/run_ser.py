@@ -12,8 +12,13 @@ the ck2 edges at the rt2 to the nearest retiming edge, the launch delay seen at 
 20-80 % edge of the six outputs (meas/src/ser_edges.cpp); with --edge-limit PS an edge slower than that, or a
 glitch through 20 % or 80 %, fails.
 
-    python3 bench/ser/run_ser.py MEASBIN CORNER DIR [--delay PS] [--edge-limit PS] [ser_tb.py options ...]
+    python3 bench/ser/run_ser.py MEASBIN CORNER DIR [--delay PS] [--edge-limit PS] [--header FILE]
+                                 [ser_tb.py options ...]
+
+With --header FILE the corner's header is replaced by FILE (a crossed corner written by mk/drv.mk's form);
+CORNER then names only the corner whose cells.spice is written.
 """
+import shutil
 import json
 import os
 import re
@@ -27,11 +32,17 @@ def fail(msg):
     sys.exit(f"run_ser.py: FAIL: {msg}")
 
 
-def run(measbin, corner, d, delay_ps, edge_limit, extra):
+def run(measbin, corner, d, delay_ps, edge_limit, extra, header=None):
     d = os.path.abspath(d)
     os.makedirs(d, exist_ok=True)
     if subprocess.run([sys.executable, os.path.join(ROOT, "bench", "corner.py"), corner, d]).returncode:
         fail("corner.py failed")
+
+    # take a crossed corner's header in place of the named one
+    if header:
+        if not os.path.isfile(header):
+            fail(f"no header {header}")
+        shutil.copyfile(header, os.path.join(d, "header.spice"))
     if "--src" in extra and extra[extra.index("--src") + 1] == "kit":
         if subprocess.run([sys.executable, os.path.join(ROOT, "bench", "kitcells.py"),
                            os.path.join(d, "kitcells.sp"), "DFFHQNx1_ASAP7_75t_L"]).returncode:
@@ -103,7 +114,12 @@ def main():
         i = extra.index("--edge-limit")
         edge_limit = float(extra[i + 1])
         del extra[i:i + 2]
-    run(measbin, corner, d, delay, edge_limit, extra)
+    header = None
+    if "--header" in extra:
+        i = extra.index("--header")
+        header = os.path.abspath(extra[i + 1])
+        del extra[i:i + 2]
+    run(measbin, corner, d, delay, edge_limit, extra, header)
 
 
 if __name__ == "__main__":
