@@ -163,18 +163,19 @@ offset and decision, ldac, and the ZTRIM decisions on transistors one code eithe
 | ldac largest carry error (LSB) | 0.015 | 0.015 | 0.224 | 0.109 |
 | trim current (uA) | 103.42 | 110.50 | 100.27 | 112.87 |
 | R_REF at the flip codes (ohm) | 12: 987.1, 13: 1001.8 | 13: 999.0, 14: 1013.7 | 29: 990.0, 30: 1001.0 | 2: 986.8, 3: 1005.1 |
-| sample error (uV) | -55 | -118 | -80 | -64 |
-| settle_zt (ns) | 1.6 | 1.6 | 1.7 | 1.5 |
+| sample error (uV) | -55 | -117 | -79 | -64 |
+| settle_zt (ns) | 1.6 | 1.3 | 1.6 | 1.3 |
 | settle_sample (ns) | 39.9 | 36.7 | 44.9 | 33.1 |
 | settle_ldac (ns) | 30.3 | 29.2 | 23.9 | 37.0 |
 
 The crossed corners are: ss at 0.735 V and −20 °C (ss_fast_supply_cold), ff at 0.665 V and 105 °C
 (ff_slow_supply_hot), ss_hot's transistors with rfac 0.8 and cfac 0.9 (ss_hot_r08_c09), and ff_cold's with
 rfac 1.2 and cfac 1.1 (ff_cold_r12_c11). Every ZTRIM decision outside the guard band was right, and no
-crossing lands on an end code. The one goal missed is the trim current, 110.5 and 112.9 uA at the two ff
-crossings (the pbias copy, listed in the failures). The largest sample error, −118 uV at ff and 105 °C, is
+crossing lands on an end code. At ss_hot_r08_c09 the code above the crossing (30) lies inside the guard
+band, so only the code below it was judged there. The one goal missed is the trim current, 110.5 and 112.9 uA at the two ff
+crossings (the pbias copy, listed in the failures). The largest sample error, −117 uV at ff and 105 °C, is
 under a tenth of a code. It grows while the sample is held: the hold capacitor leaks about 2 uV a
-nanosecond there (a run with a 20 ns longer compare window read −156 uV), so the logic should strobe soon
+nanosecond there (a run with a 20 ns longer hold read −156 uV), so the logic should strobe soon
 after its settle_sample_s wait.
 
 ## Benches
@@ -183,7 +184,7 @@ after its settle_sample_s wait.
 |---|---|---|
 | `make test-trim` | tt: comparator, ldac, ZTRIM decisions one code either side of REXT, phase 3 | 98-128 s |
 | `make sweep-trim` | every corner: the test at four codes around REXT, plus sensitivities, bias and level settling | 230-250 s a corner |
-| `make sweep-cross-trim` | the four crossed corners, as the test | 105-135 s a corner |
+| `make sweep-cross-trim` | the four crossed corners, as the test | 90-118 s a corner |
 | `python3 bench/trim/extract.py --dir D` | the model's keys into D/trim.params | 88-93 s a corner |
 
 extract.py reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST when $SIGNOFF_DIR is set; otherwise you give it
