@@ -384,7 +384,7 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
 - Cause: 2 pF behind three switches of 2-4 fins (about 8 kohm with R_REF), and the capacitor's own charge
   dumped into R_REF at the start of the sample.
 - Fix: 1 pF, 4-fin select and sample switches and an 8-fin hold switch. The sample settles in 38-55 ns from
-  0.27 V away, and the sample error is −60 to −80 uV.
+  0.27 V away, and the sample error is −40 to −80 uV.
 
 ### 6. A dummy switch on the sample node stopped the transient
 - Seen: "timestep too small" at the first phase change with a half-size dummy (drain and source on inn).
