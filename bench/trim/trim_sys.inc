@@ -24,6 +24,9 @@ Cw_it itp 0 {0.15f*cfac*wfac}
 * read the trim current
 Vit itp itrim 0
 
+* start Newton near the ZTRIM state, cgm's sources held off (values of tt)
+.nodeset v(xg.x1.v1)=0.11 v(vfb)=0.23 v(vdrv)=0.23 v(xg.x1.vc)=0.68 v(xg.x1.g1)=0.12 v(xg.x1.g2)=0.06
+
 * trim path
 Xt vdd 0 itrim rref rext padp padn vdrv sel0 sel1 sel2 ph0 ph1 ck
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 out tx_trim
