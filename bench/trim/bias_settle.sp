@@ -9,7 +9,9 @@
 .control
 option klu
 option method=gear
-option rshunt=1e12
+
+* 1 Gohm from every node (at most 0.7 nA) gets the operating point with cgm's sources held off at ff_cold
+option rshunt=1e9
 run
 let tend = time[length(time)-1]
 echo "tstop_s = $&tend"
