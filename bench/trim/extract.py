@@ -32,9 +32,9 @@ def extract(d, corner):
     r = trim.ldac_run(d)
     out["ldac_step_v"], out["ldac_offset_v"] = r["ldac_step_v"], r["ldac_offset_v"]
 
-    # trim current and the settling of R_REF, the sample and ldac, at the nominal code
+    # trim current and the settling of R_REF, the sample and ldac, at the nominal code, without strobes
     trim.say("extract: trim current, R_REF, sample and ldac settling")
-    z = trim.ztrim_run(d, vdd, {NOMINAL_ZT: trim.REXT}, [NOMINAL_ZT], tz=20e-9, tc=20e-9)
+    z = trim.ztrim_run(d, vdd, {NOMINAL_ZT: trim.REXT}, [NOMINAL_ZT], tz=20e-9, tc=20e-9, strobe=False)
     out["itrim_a"] = z["blocks"][0]["itrim"]
     out["settle_zt_s"] = z["settle"]["zt0"]
     out["settle_sample_s"] = max(z["settle"]["sample0"], z["settle"]["select0"])
@@ -46,7 +46,7 @@ def extract(d, corner):
 
     # pad levels after an lt change and a symbol change
     trim.say("extract: pad levels")
-    lv = trim.level_run(d, vdd, 100e-9)
+    lv = trim.level_run(d, vdd, 80e-9)
     out["settle_lt_s"], out["settle_level_s"] = lv["settle"]["lt"], lv["settle"]["level"]
     return out, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - t0
 

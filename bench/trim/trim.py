@@ -307,7 +307,7 @@ def flip_search(d, vdd):
         cpu += cpu3
 
 
-def ztrim_run(d, vdd, rref, codes, ldac=True, tz=40e-9, tc=40e-9):
+def ztrim_run(d, vdd, rref, codes, ldac=True, tz=40e-9, tc=40e-9, strobe=True):
     """Comparator decisions at the given codes, sampled through R_REF then compared through REXT, with the
     settling of each step; then ldac steps in phase 3 against VDRV/2."""
     first = codes[0] ^ 31
@@ -329,16 +329,18 @@ def ztrim_run(d, vdd, rref, codes, ldac=True, tz=40e-9, tc=40e-9):
         s.find(f"vrext{i}", "v(rext)", ts)
         s.find(f"vhold{i}", "v(xt.inn)", ts)
         s.find(f"itrim{i}", "i(vix)", ts)
-        s.at(ts, ck=1)
-        s.at(ts + 1 * ns, ck=0)
+        if strobe:
+            s.at(ts, ck=1)
+            s.at(ts + 1 * ns, ck=0)
         s.find(f"dec{i}", "v(out)", ts + 2 * ns)
         t = ts + 3 * ns
     if ldac:
         s.at(t, **s.bits("sel", 3, 5), **s.bits("ph", 2, 3), **s.bits("code", 11, 0))
         s.at(t + 60 * ns, **s.bits("code", 11, 2047))
         s.settle("ldac_fs", "v(xt.inn)", t + 60 * ns, t + 119 * ns)
-        s.at(t + 120 * ns, ck=1)
-        s.at(t + 121 * ns, ck=0)
+        if strobe:
+            s.at(t + 120 * ns, ck=1)
+            s.at(t + 121 * ns, ck=0)
         s.find("dec_top", "v(out)", t + 122 * ns)
         s.find("vhalf", "v(xt.xmux.vh)", t + 119 * ns)
         s.find("vdac_top", "v(xt.inn)", t + 119 * ns)
@@ -346,8 +348,9 @@ def ztrim_run(d, vdd, rref, codes, ldac=True, tz=40e-9, tc=40e-9):
         s.at(t + 185 * ns, **s.bits("code", 11, 1024))
         s.settle("ldac_msb", "v(xt.inn)", t + 185 * ns, t + 244 * ns)
         s.at(t + 245 * ns, **s.bits("code", 11, 0))
-        s.at(t + 305 * ns, ck=1)
-        s.at(t + 306 * ns, ck=0)
+        if strobe:
+            s.at(t + 305 * ns, ck=1)
+            s.at(t + 306 * ns, ck=0)
         s.find("dec_bottom", "v(out)", t + 307 * ns)
         t += 310 * ns
     s.tstop = t
