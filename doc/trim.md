@@ -119,16 +119,18 @@ The driver has no coarse VDRV segment code, so there is no settling time for one
 | ldac code 0 / code 2047 (V) | 9.18e-07 / 0.4870 | 2.29e-05 / 0.4626 | 5.22e-08 / 0.4626 | 7.49e-08 / 0.5113 |
 | ldac largest carry error (LSB) | 0.006 | 0.056 | 0.118 | 0.022 |
 | trim current (uA) | 105.84 | 100.27 | 97.42 | 112.87 |
-| R_REF at the flip codes (ohm) | 13: 999.7, 14: 1014.4 | 1: 994.4, 2: 1011.9 | 29: 989.2, 30: 1000.5 | 29: 988.2, 30: 1000.0 |
+| R_REF at the flip codes (ohm) | 13: 999.7, 14: 1014.4 | 1: 994.4, 2: 1011.9 | 29: 989.2, 30: 1000.5 | 30: 1000.0, 31: 1011.8 |
 | sample error (uV) | -61 | -82 | -42 | -79 |
 | settle_zt (ns) | 1.6 | 1.9 | 1.6 | 1.4 |
-| settle_sample (ns) | 37.8 | 54.6 | 48.0 | 27.2 |
+| settle_sample (ns) | 37.8 | 54.6 | 48.0 | 27.3 |
 | settle_ldac (ns) | 29.8 | 40.1 | 28.6 | 21.2 |
-| settle_bias (ns) | 4525 | 5895 | 4005 | 3050 |
-| settle_lt (ns) | 13.8 | 17.8 | 15.8 | 10.6 |
-| settle_level (ns) | 29.7 | 34.8 | 50.0 | 28.9 |
+| settle_bias (ns) | 4539 | 5932 | 4014 | 3054 |
+| settle_lt (ns) | 13.9 | 17.9 | 15.9 | 10.6 |
+| settle_level (ns) | 28.8 | 29.5 | 51.4 | 25.5 |
 
-Run: `make sweep-trim` (bench/trim/trim.py corner, every corner), table by bench/trim/table.py.
+Run: `make sweep-trim` (bench/trim/trim.py corner, every corner), table by bench/trim/table.py. At
+ff_cold, R_REF at code 30 is 1000.0 ohm, so the search lands on 30 with code 31 (an end code) one LSB
+away; the sweep lists it as a miss of cgm's range, not of the trim path.
 
 ## What the logic must wait
 
@@ -140,9 +142,9 @@ corner of the table:
 | zt change (settle_zt_s) | 1.9 ns (ss_hot) | 3 |
 | sample, and the move of the trim current to REXT (settle_sample_s) | 54.6 ns (ss_hot) | 56 |
 | ldac code change (settle_ldac_s) | 40.1 ns (ss_hot) | 42 |
-| ztm falling, before the first VDRV/2 read (settle_bias_s) | 5.90 us (ss_hot) | 5896 |
-| lt code change (settle_lt_s) | 17.8 ns (ss_hot) | 19 |
-| static level change (settle_level_s) | 50.0 ns (ss_cold) | 51 |
+| ztm falling, before the first VDRV/2 read (settle_bias_s) | 5.93 us (ss_hot) | 5934 |
+| lt code change (settle_lt_s) | 17.9 ns (ss_hot) | 19 |
+| static level change (settle_level_s) | 51.4 ns (ss_cold) | 53 |
 
 The decision is valid 0.3 to 0.54 ns after the strobe rises, so the logic reads out at the first CK1 edge
 after the strobe falls. Note that settle_bias_s is set by cgm, which holds its current sources off while
@@ -182,10 +184,10 @@ after its settle_sample_s wait.
 
 | Command | What it runs | CPU time |
 |---|---|---|
-| `make test-trim` | tt: comparator, ldac, ZTRIM decisions one code either side of REXT, phase 3 | 98-128 s |
-| `make sweep-trim` | every corner: the test at four codes around REXT, plus sensitivities, bias and level settling | 230-250 s a corner |
+| `make test-trim` | tt: comparator, ldac, ZTRIM decisions one code either side of REXT, phase 3 | 79-121 s |
+| `make sweep-trim` | every corner: the test at four codes around REXT, plus sensitivities, bias and level settling | 277-350 s a corner |
 | `make sweep-cross-trim` | the four crossed corners, as the test | 90-118 s a corner |
-| `python3 bench/trim/extract.py --dir D` | the model's keys into D/trim.params | 88-93 s a corner |
+| `python3 bench/trim/extract.py --dir D` | the model's keys into D/trim.params | 99-119 s a corner |
 
 extract.py reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST when $SIGNOFF_DIR is set; otherwise you give it
 `--corner C` and it writes its own header. A decision that a test must get right fails the run; a goal
