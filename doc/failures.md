@@ -427,3 +427,11 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
   0.1 V.
 - Fix: none needed for ZTRIM, which uses the same current for both resistors. It moves V(rext), so a VDRV/2
   read scaled by V(rext) carries the same error; the copy's drain voltage is a matter for pbias.
+
+### 10. The level settling time depended on the window
+- Seen: settle_level_s read 10-32 ns with an 80 ns window and 25-51 ns with a 100 ns window.
+- Cause: the pads follow VDRV's slow tail after a load step, and a settling time measured against the
+  window's last value calls that tail settled when the window is short, although the drift check of
+  0.05 mV over the last fifth passed.
+- Fix: 100 ns windows for the level steps in the sweep and in extract.py alike; the wait counts come from
+  the sweep.
