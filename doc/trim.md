@@ -187,7 +187,7 @@ after its settle_sample_s wait.
 | `make test-trim` | tt: comparator, ldac, ZTRIM decisions one code either side of REXT, phase 3 | 79-121 s |
 | `make sweep-trim` | every corner: the test at four codes around REXT, plus sensitivities, bias and level settling | 277-350 s a corner |
 | `make sweep-cross-trim` | the four crossed corners, as the test | 90-118 s a corner |
-| `python3 bench/trim/extract.py --dir D` | the model's keys into D/trim.params | 99-119 s a corner |
+| `python3 bench/trim/extract.py --dir D` | the model's keys into D/trim.params | 96-108 s a corner |
 
 extract.py reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST when $SIGNOFF_DIR is set; otherwise you give it
 `--corner C` and it writes its own header. A decision that a test must get right fails the run; a goal
