@@ -32,9 +32,9 @@ def extract(d, corner):
     r = trim.ldac_run(d)
     out["ldac_step_v"], out["ldac_offset_v"] = r["ldac_step_v"], r["ldac_offset_v"]
 
-    # trim current and the settling of R_REF, the sample and ldac, at the nominal code
+    # trim current and the settling of R_REF, the sample and ldac, at the nominal code, without strobes
     trim.say("extract: trim current, R_REF, sample and ldac settling")
-    z = trim.ztrim_run(d, vdd, {NOMINAL_ZT: trim.REXT}, [NOMINAL_ZT], tz=20e-9, tc=20e-9)
+    z = trim.ztrim_run(d, vdd, {NOMINAL_ZT: trim.REXT}, [NOMINAL_ZT], tz=20e-9, tc=20e-9, strobe=False)
     out["itrim_a"] = z["blocks"][0]["itrim"]
     out["settle_zt_s"] = z["settle"]["zt0"]
     out["settle_sample_s"] = max(z["settle"]["sample0"], z["settle"]["select0"])

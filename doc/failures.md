@@ -808,7 +808,7 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
 - Cause: 2 pF behind three switches of 2-4 fins (about 8 kohm with R_REF), and the capacitor's own charge
   dumped into R_REF at the start of the sample.
 - Fix: 1 pF, 4-fin select and sample switches and an 8-fin hold switch. The sample settles in 38-55 ns from
-  0.27 V away, and the sample error is −60 to −80 uV.
+  0.27 V away, and the sample error is −40 to −80 uV.
 
 ### 6. A dummy switch on the sample node stopped the transient
 - Seen: "timestep too small" at the first phase change with a half-size dummy (drain and source on inn).
@@ -835,6 +835,14 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
   0.1 V.
 - Fix: none needed for ZTRIM, which uses the same current for both resistors. It moves V(rext), so a VDRV/2
   read scaled by V(rext) carries the same error; the copy's drain voltage is a matter for pbias.
+
+### 10. The level settling time depended on the window
+- Seen: settle_level_s read 10-32 ns with an 80 ns window and 25-51 ns with a 100 ns window.
+- Cause: the pads follow VDRV's slow tail after a load step, and a settling time measured against the
+  window's last value calls that tail settled when the window is short, although the drift check of
+  0.05 mV over the last fifth passed.
+- Fix: 100 ns windows for the level steps in the sweep and in extract.py alike; the wait counts come from
+  the sweep.
 
 ## Logic control (seq, regs, ztrim, ltrim) and its bench: design failures
 
