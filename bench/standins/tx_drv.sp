@@ -8,10 +8,12 @@
 * fixed 100 ohm load on VDRV (about 5 mA, the driver's budget).
 .subckt tx_drv vdd vss vdrv vgn vgp iref icgm mpre mpreb mmain mmainb mpost mpostb lpre lpreb lmain lmainb
 + lpost lpostb pre0 pre1 pre2 main0 main1 main2 main3 main4 main5 main6 post0 post1 post2 post3 post4
-+ lt0 lt1 lt2 lt3 lt4 lt5 padp padn
++ lt0 lt1 lt2 lt3 lt4 lt5 padp padn itrim
 * IREF sink (an NMOS diode at about 0.35 V), and the copy sourced into tx_cal's icgm
 Riref iref vss 3.5k
 Iicgm vdd icgm 100u
+* the trim current sourced into tx_trim's itrim
+Iitrim vdd itrim 100u
 * codes, 0 V / vdd bits, bit 0 the LSB
 Bpre cpre vss V=u(v(pre0)-v(vdd)/2)+2*u(v(pre1)-v(vdd)/2)+4*u(v(pre2)-v(vdd)/2)
 Bmain cmain vss V=u(v(main0)-v(vdd)/2)+2*u(v(main1)-v(vdd)/2)+4*u(v(main2)-v(vdd)/2)+8*u(v(main3)-v(vdd)/2)
