@@ -1,8 +1,8 @@
 // brafi_logic: Brafi lane logic top
 module brafi_logic #(
   parameter int unsigned SETTLE_ZT = 32,
-  parameter int unsigned SETTLE_SAMPLE = 32,
-  parameter int unsigned SETTLE_LDAC = 32,
+  parameter int unsigned SETTLE_SAMPLE = 64,
+  parameter int unsigned SETTLE_LDAC = 48,
   parameter int unsigned SETTLE_BIAS = 8192,
   parameter int unsigned SETTLE_LT = 512,
   parameter int unsigned SETTLE_LEVEL = 256,

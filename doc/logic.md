@@ -74,17 +74,18 @@ DATA the generator and checker are held in reset.
 ## Settle counts and time-outs
 
 The settle counts are parameters of brafi_logic and the reset values of their registers, so you can change
-them at run time. The plant's settling times in the table are the figures that the logic bench uses today
-(assumed, apart from VDRV's start-up), until the trim path's block runs measure them.
+them at run time. Each default covers the settling time that the trim path's block runs measured at the
+slowest corner (doc/trim.md, settling table), with margin. The logic bench's plant files still carry assumed
+settling times, apart from VDRV's start-up, and the logic bench checks the counts against the plant's times.
 
-| Count | Register | Default (cycles) | Waits for | Plant today |
+| Count | Register | Default (cycles) | Waits for | Measured, slowest corner |
 |---|---|---|---|---|
-| SETTLE_ZT | 0x18 | 32 | R_REF after a code change | 10 ns |
-| SETTLE_SAMPLE | 0x19 | 32 | the cmux input after a selection change, and the sample capacitor | 10 ns |
-| SETTLE_LDAC | 0x1A | 32 | ldac after a code change | 10 ns |
-| SETTLE_BIAS | 0x1B | 8192 | VDRV after ZTRIM | 2.0-4.1 µs |
-| SETTLE_LT | 0x1C | 512 | the unit currents after an lt or FFE change | 100 ns |
-| SETTLE_LEVEL | 0x1D | 256 | the pads after a static level change | 50 ns |
+| SETTLE_ZT | 0x18 | 32 | R_REF after a code change | 1.9 ns |
+| SETTLE_SAMPLE | 0x19 | 64 | the cmux input after a selection change, and the sample capacitor | 54.6 ns |
+| SETTLE_LDAC | 0x1A | 48 | ldac after a code change | 40.1 ns |
+| SETTLE_BIAS | 0x1B | 8192 | VDRV after ZTRIM | 5.93 µs |
+| SETTLE_LT | 0x1C | 512 | the unit currents after an lt or FFE change | 17.9 ns |
+| SETTLE_LEVEL | 0x1D | 256 | the pads after a static level change | 51.4 ns |
 
 | Time-out (parameter) | Cycles | On expiry |
 |---|---|---|
