@@ -40,14 +40,11 @@ TESTS += test-plots
 
 build: $(BUILD)
 
-# The project's own tests, every one run even after a failure; each prints its time, for the CI budget
-# (DR-13). A test case that fails and stays in as a listed miss prints 'listed miss' and fails nothing.
+# The project's own tests, every one run even after a failure, JOBS at a time; each prints its wall and CPU
+# time, for the CI budget (DR-13). A test case that fails and stays in as a listed miss prints 'listed miss'
+# and fails nothing.
 test: build
-	@failed=""; for t in $(TESTS); do s=$$(date +%s); \
-	  if $(MAKE) --no-print-directory $$t; then r=passed; else r=FAILED; failed="$$failed $$t"; fi; \
-	  echo "time: $$t $$(( $$(date +%s) - s )) s ($$r)"; done; \
-	  n=$(words $(TESTS)); f=$$(echo $$failed | wc -w); \
-	  echo "tests: $$(( n - f )) passed, $$f failed$${failed:+ (}$${failed# }$${failed:+)}"; [ -z "$$failed" ]
+	@bash tools/run_tests.sh $(JOBS) $(B)/tests $(sort $(TESTS))
 
 # The main job: the whole transistor lane at the typical corner, its errors, eye and energy: the sign-off's
 # lane bench, run standalone into build/lane/tt (about 9 min of one core). Its rows are judged by `make check`.

@@ -5,7 +5,7 @@ module brafi_logic #(
   parameter int unsigned SETTLE_LDAC = 48,
   parameter int unsigned SETTLE_BIAS = 8192,
   parameter int unsigned SETTLE_LT = 512,
-  parameter int unsigned SETTLE_LEVEL = 256,
+  parameter int unsigned SETTLE_LEVEL = 512,
   parameter int unsigned TIMEOUT_ZTRIM = 1 << 16,
   parameter int unsigned TIMEOUT_BIAS = 1 << 16,
   parameter int unsigned TIMEOUT_LTRIM = 1 << 22,

@@ -9,7 +9,7 @@ module regs #(
   parameter int unsigned SETTLE_LDAC = 48,
   parameter int unsigned SETTLE_BIAS = 8192,
   parameter int unsigned SETTLE_LT = 512,
-  parameter int unsigned SETTLE_LEVEL = 256,
+  parameter int unsigned SETTLE_LEVEL = 512,
   parameter int unsigned VDRV_LOW = 900,
   parameter int unsigned VDRV_HIGH = 1300,
   parameter int unsigned EYE_FLOOR = 120,

@@ -46,7 +46,7 @@ def extract(d, corner):
 
     # pad levels after an lt change and a symbol change
     trim.say("extract: pad levels")
-    lv = trim.level_run(d, vdd, 100e-9)
+    lv = trim.level_run(d, vdd, 2e-6)
     out["settle_lt_s"], out["settle_level_s"] = lv["settle"]["lt"], lv["settle"]["level"]
     return out, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - t0
 

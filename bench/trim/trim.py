@@ -434,7 +434,7 @@ def level_run(d, vdd, window):
     s.find("vod_lt", "v(padp)-v(padn)", t2 - 0.1 * ns)
     s.find("vod_level", "v(padp)-v(padn)", t2 + window)
     s.tstop = t2 + window
-    s.tmax = 100e-12
+    s.tmax = window / 1000
     s.write(d)
     got, text, cpu = run_deck(d, "level_settle.sp", ["vod_lt", "vod_level"])
     tstop_check(got, "level_settle.sp", s.tstop)

@@ -75,7 +75,8 @@ DATA the generator and checker are held in reset.
 
 The settle counts are parameters of brafi_logic and the reset values of their registers, so you can change
 them at run time. Each default covers the settling time that the trim path's block runs measured at the
-slowest corner (doc/trim.md, settling table), with margin. The logic bench's plant files still carry assumed
+slowest corner (doc/trim.md, settling table; the lt and level steps with the extraction's 2 µs window at tt
+and ss_hot), with margin. The logic bench's plant files still carry assumed
 settling times, apart from VDRV's start-up, and the logic bench checks the counts against the plant's times.
 
 | Count | Register | Default (cycles) | Waits for | Measured, slowest corner |
@@ -84,8 +85,8 @@ settling times, apart from VDRV's start-up, and the logic bench checks the count
 | SETTLE_SAMPLE | 0x19 | 64 | the cmux input after a selection change, and the sample capacitor | 54.6 ns |
 | SETTLE_LDAC | 0x1A | 48 | ldac after a code change | 40.1 ns |
 | SETTLE_BIAS | 0x1B | 8192 | VDRV after ZTRIM | 5.93 µs |
-| SETTLE_LT | 0x1C | 512 | the unit currents after an lt or FFE change | 17.9 ns |
-| SETTLE_LEVEL | 0x1D | 256 | the pads after a static level change | 51.4 ns |
+| SETTLE_LT | 0x1C | 512 | the unit currents after an lt or FFE change | 184 ns |
+| SETTLE_LEVEL | 0x1D | 512 | the pads after a static level change | 372 ns |
 
 | Time-out (parameter) | Cycles | On expiry |
 |---|---|---|

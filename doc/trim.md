@@ -143,8 +143,14 @@ corner of the table:
 | sample, and the move of the trim current to REXT (settle_sample_s) | 54.6 ns (ss_hot) | 56 |
 | ldac code change (settle_ldac_s) | 40.1 ns (ss_hot) | 42 |
 | ztm falling, before the first VDRV/2 read (settle_bias_s) | 5.93 us (ss_hot) | 5934 |
-| lt code change (settle_lt_s) | 17.9 ns (ss_hot) | 19 |
-| static level change (settle_level_s) | 51.4 ns (ss_cold) | 53 |
+| lt code change (settle_lt_s) | 184 ns (ss_hot, 2 µs window) | 185 |
+| static level change (settle_level_s) | 372 ns (ss_hot, 2 µs window) | 373 |
+
+The lt and level rows of the corner table above were read in 100 ns windows, before tx_cal's dummy load was
+in the lane. With the dummy load the pads follow VDRV's slow tail after a level step, and a 100 ns or 300 ns
+window still drifts by more than 0.05 mV at its end, so the extraction (bench/trim/extract.py) reads these two
+steps in 2 µs windows. There, at tt and ss_hot, settle_lt is 132 and 184 ns and settle_level 252 and 372 ns
+(`python3 bench/trim/extract.py --corner C --dir D`, schematic). The logic waits 512 CK1 cycles for each.
 
 The decision is valid 0.3 to 0.54 ns after the strobe rises, so the logic reads out at the first CK1 edge
 after the strobe falls. Note that settle_bias_s is set by cgm, which holds its current sources off while
