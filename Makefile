@@ -46,10 +46,11 @@ build: $(BUILD)
 test: build
 	@bash tools/run_tests.sh $(JOBS) $(B)/tests $(sort $(TESTS))
 
-# The main job: the whole transistor lane at the typical corner, its errors, eye and energy: the sign-off's
-# lane bench, run standalone into build/lane/tt (about 9 min of one core). Its rows are judged by `make check`.
+# The main job: the sign-off's lane bench at the typical corner, run standalone into build/lane/tt: the
+# model's extraction and training find the codes, the trimmed blocks are measured, then the whole transistor
+# lane carries PRBS7 through pads and channel (about 15 CPU-minutes). Its rows are judged by `make check`.
 lane: build
-	python3 bench/lane.py --corner tt --dir $(B)/lane/tt
+	python3 bench/lane.py lane --model --corner tt --dir $(B)/lane/tt
 
 # The project's sign-off: every bench at every corner, judged against signoff/brafi.limits.toml.
 signoff: build

@@ -447,9 +447,10 @@ class Bench:
         fm = figures(out, ["rlm"], "rlm.sp")
         self.done("rlm.sp (level mismatch)", mark)
 
-        # return loss over the trim codes
+        # return loss over the trim codes; the lane bench reads its trained code only, since the row is the
+        # blocks bench's and every code costs about 3.5 CPU-minutes at a slow corner
         mark = self.clock.step()
-        every = self.corner in SLOW_CORNERS or a.rl_every
+        every = (self.corner in SLOW_CORNERS and a.bench == "blocks") or a.rl_every
         first, last = (0, 31) if every else (codes["zt"], codes["zt"])
         with open(os.path.join(self.d, "rl_codes.spice"), "w") as f:
             f.write(f".param rl_first={first} rl_last={last}\n")

@@ -22,54 +22,60 @@ while the design misses a row, and *low* for CI time.
      - tt mismatch: an afb/20 replica of 6-10 fins gives σ(gm) of 30-60 % against the ±12 % window
      - high
      - Replica of at least afb/4, and the ±12 % split into budget lines
-     - Mismatch bench with Zout per seed, not built: pending ``brafi:spec:mismatch_zout``
+     - Mismatch bench with Zout per seed and the +10 mV run on cgm's KX device, not built (issue 8):
+       pending ``brafi:spec:mismatch_zout``; the replica is afb/2.65 (spice/cgm.sp)
    * - DR-2
      - ss_hot trimmed to 50 Ω: the TG's n/p ratio gives 44.4 Ω at one level sign and 56.3 Ω at the other
      - high
      - vgn and vgp from a replica loop in cgm that holds g'mp = g'mn
-     - Blocks bench with Zout per side and level, not built: pending ``brafi:spec:zout_low``, ``zout_high``
+     - Blocks bench, Zout per side and level after trim at every corner: 45.6-57.4 Ω at tt; the driver bench
+       gives 63.9-67.0 Ω at ss_hot and 38.3-59.8 Ω at ss_cold, not met: pending ``brafi:spec:zout_low``,
+       ``zout_high``
    * - DR-3
      - A comparator offset of 10 mV and 10 % between current copies leave ztrim anywhere in ±10 % of R
      - high
      - One current through R_REF, then REXT, with the first voltage sampled by cmux
-     - Logic bench with ±15 mV of offset at rfac 0.8 and 1.2, not built: pending ``ccomp``, ``cmux``,
-       ``logic-control``
+     - Logic bench, ±15 mV of offset at rfac 0.8 and 1.2: zt within one of ideal, met (RTL on the trim
+       plant); ``make test-trim`` and ``make sweep-trim`` show the transistor path's decision flip at the
+       right code at every corner; ccomp's mismatch offset after auto-zero is 2.05-2.61 mV (3σ), pending
+       ``ccomp-offset-mismatch``
    * - DR-4
      - ss_hot at R_REF ×1.30 and rfac 1.2: Zout near 78 Ω, return loss 8.0 dB with 32 fF more at the pad
      - high
      - Trim range ×0.82 to ×1.27, pad node at most 30 fF beyond the pad, R_F·C at drvin at most 10 ps
-     - ``make test-drv`` prints the return loss at tt only; every code at both slow corners waits for the
-       blocks bench: pending ``brafi:spec:return_loss``, and ``dr4-rf-c`` (16-19 ps)
+     - Blocks bench prints rl_db over every code at both slow corners; ``make sweep-drv``: 5.62 dB at ss_hot,
+       9.29 dB at ss_cold, not met: pending ``brafi:spec:return_loss``, ``dr4-rf-c`` (12.8-15.2 ps)
    * - DR-5
      - A ±10 % level trim leaves RLM near 0.76, and 0.44 mV code steps stop a hill-climb early
      - high
      - −35 % to +15 % of the LSB in 6 bits, every code tried, differential levels, averaged reads
-     - Logic bench with MSB:LSB errors of ±8 % and −29 %, not built: pending ``brafi:spec:rlm``, ``ldac``,
-       ``logic-control``
+     - Logic bench with MSB:LSB errors of +8 %, −8 % and −29 %: lt equal to the plant's best, met (RTL);
+       blocks bench rlm at the model's lt: 0.994 at tt; at ss_hot LTRIM ends on code 63: pending
+       ``brafi:spec:rlm``, ``model-ltrim-ss_hot``
    * - DR-6
      - ss at 0.665 V: the regulator tops out at 0.605 V while FFE peaks need about 0.55 V
      - high
      - VDRV 0.52-0.60 V at ss, afb sized for its gm at 0.57 V or less
-     - ``make sweep-cal``: drop 23-33 mV at 7 mA at every corner; VDRV at ss_hot 0.472 V in the lane, below
-       the window: pending ``dr6-vdrv-window``
+     - ``make sweep-cal``: VDRV 0.528 V at ss_hot and 0.580 V at ss_cold, drop 23-33 mV at 7 mA; blocks prints
+       vdrv; ``make temp-cal`` at rfac 0.8 reads 0.5198 V at 105 °C: pending ``dr6-vdrv-window``
    * - DR-7
      - tt at VDRV 0.5 V: drvin falls 0.12-0.16 V at outer levels, leaving the tap sinks 0.07-0.09 V
      - high
      - ptap's compliance stated at every corner, PMOS unit currents steered
-     - ``make test-drv`` (tt) and ``make sweep-drv``: a listed miss, 9.1 % at tt and 24.5 % at ss_hot against
-       2 %: pending ``dr7-tap-currents``
+     - ``make test-drv`` and ``make sweep-drv`` (bench/drv/taps.sp): a listed miss, 14.6 % at tt and 23.9 % at
+       ss_hot against 2 %: pending ``dr7-tap-currents``
    * - DR-8
      - Main fixed with pre and post added: FFE peaks 1.34-1.56 times the FFE-off swing
      - high
      - 64 units a slice, main = 64 − pre − post
-     - ``make test-drv``: the FFE peak is within 0.12 mV of the FFE-off outer level; the de-emphasis rows wait
-       for the blocks bench: pending ``brafi:spec:deemph_range``, ``deemph_step``
+     - ``make test-drv``: the FFE peak equals the FFE-off outer level; blocks bench de-emphasis 6.09 dB with
+       steps of at most 0.62 dB at tt (rows deemph_range, deemph_step)
    * - DR-9
      - The oldest bit at word[31]: every received word straddles two sent words and the checker never locks
      - high
      - Word bit 0 first, symbol n from bits 2n and 2n+1, a checker that locks at any latency
-     - ``make test-logic``: error-free at latencies of 0 to 15 symbols, and tests/faults/bit_reversal.patch
-       on a copy fails it; met (RTL)
+     - The [[fault]] ``logic_bit_reversal`` (tests/faults/bit_reversal.patch) on a copy fails the logic
+       bench; ``make test-logic`` round trips at latencies of 0 to 15 symbols; met (RTL)
    * - DR-10
      - CK2 aligned to CK4<0>: the da/db select switches on the edge that retimes line 2
      - high
@@ -80,59 +86,65 @@ while the design misses a row, and *low* for CI time.
      - REXT open: the search ends at code 31 with no time-out, and the mid-code fallback is not ×1.00
      - high
      - Start-up circuit, VDRV window check, end codes as failures, nominal-code fallback, sticky status
-     - ``make test-cal`` starts cgm from zero at ss_cold (met); the logic's cases wait for the logic bench:
-       pending ``logic-control``
+     - Logic bench with REXT open, shorted and 2 kΩ and VDRV stuck at 0: the sticky bit, the nominal
+       fallback and DATA reached, met (RTL); ``make test-cal`` starts cgm from zero at ss_cold, met
    * - DR-12
      - Peak-distortion eye against a 127-symbol run: 18-24 % apart with a perfect model
      - medium
      - The model replays the lane's bits under the bench receiver's rules
-     - ``test_pd`` (meas): 58.0 mV PD against 69.5 mV PRBS7 on a known pulse, met; the lane's
-       model_error_pct: pending ``brafi:spec:model_agreement``
+     - ``test_pd`` and the model's ``test_eyes``; lane model_error_pct: 7.5 % at tt, 35 % at ss_hot (the
+       serialiser's timing, which the model leaves out): pending ``brafi:spec:model_agreement``
    * - DR-13
      - The lane costs about 8 CPU-minutes a corner, and faults on lane rows rerun four lanes
      - low
      - Mismatch seeds side by side, faults aimed at blocks or logic rows
-     - ``make test`` prints each test's wall time and ``make signoff`` its own; CPU time a bench is not
-       printed yet
+     - ``make test`` prints each test's wall and CPU time and runs them side by side; blocks and lane print
+       each step's CPU time and CPU-s a bit (1.1 at tt); the benches exceed 100 CPU-minutes: pending
+       ``ci-cpu-budget``
    * - DR-14
      - ss_hot: drvin's top pinned near vdd − 0.29 V and its bottom at 0.08 V, swing 0.30-0.33 Vppd
      - high
      - Revision 1: drvin budget on paper at both slow corners, ptap in saturation over it
-     - ``make test-drv`` runs the levels at ss_hot and ss_cold: 0.330 Vppd at ss_hot against 0.42, not met:
-       pending ``brafi:spec:swing``
+     - ``make test-drv`` and ``make sweep-drv``: 0.384 Vppd at ss_hot, 0.443 at ss_cold against 0.42; the drvin
+       budget on paper fails at ss_hot by 56 mV (doc/drv.md): pending ``brafi:spec:swing``
    * - DR-15
      - Taps in triode load drvin with 0.5-1.8 kΩ, so the levels read 58-78 Ω while the replica trims 50 Ω
      - high
      - Replica with the same tap loading, biased at the outer-level current, ±12 % split again
-     - Blocks bench with Zout per side and level, not built: pending ``brafi:spec:zout_low``, ``zout_high``
+     - Blocks bench, Zout per side and level after trim: pending ``brafi:spec:zout_low``, ``zout_high``
+       (three attempts, doc/attempts/zout_*)
    * - DR-16
      - 100 pF on VDRV gives −23° of phase margin and 24 mV p-p of ripple over a 31-symbol run
      - high
      - At most 500 pF a lane, no compensation capacitor above 10 pF, a dummy load keyed by the level
-     - AC impedance and 31-symbol transient at both slow corners, not built: pending ``dr16-vdrv-ripple``
+     - ``make sweep-cal``: 430 pF a lane, Miller capacitors 8 pF, ripple 0.84-1.46 mV p-p under a 31-symbol
+       run with dload, vreg phase margin ≥ 58° at every load and corner; met
    * - DR-17
      - ZTRIM at rfac 1.2 moves VDRV by 36 mV after BIAS_WAIT chose, and ldac tops out at 0.512 V
      - high
      - ZTRIM first, fixed afb sizing for about 0.58 V at ss_cold, VDRV/2 read against an absolute reference
-     - Blocks bench and the logic bench's VDRV-window cases, not built: pending ``brafi:spec:logic_bench``,
-       ``dr6-vdrv-window``
+     - ZTRIM runs first with ztm; logic bench VDRV-window cases met (RTL); blocks prints vdrv at the
+       trimmed code; the temperature run at rfac 0.8: pending ``dr6-vdrv-window``; ldac's reference is vdd
+       scaled through V(rext): pending ``ldac-absolute-reference``
    * - DR-18
      - VDRV stuck at 0: LTRIM reads eyes of 0-1 ldac step and RLM comes out 1.0 or 0/0
      - high
      - A mean-eye floor of 30 mV, and LTRIM skipped after a BIAS_WAIT failure
-     - Logic bench with VDRV stuck at 0, not built: pending ``brafi:spec:logic_bench``
+     - Logic bench with VDRV stuck at 0: BIAS_WAIT fails, LTRIM is skipped with its status bit; met (RTL)
    * - DR-19
      - drvin carries 7 × 0.15 fF, and rt2, rtb and R_REF's switch nodes none
      - medium
      - 5 fF on each drvin route, 0.15 fF on every other net
-     - Return loss at ss_hot with the loads and the wire-load study, not run: pending
-       ``brafi:spec:return_loss``, ``wire-load-study``
+     - 5 fF on each drvin route and 0.15 fF on every other net, R_REF's switch nodes included (spice/);
+       return loss at ss_hot with the loads: pending ``brafi:spec:return_loss``; wire-load study: pending
+       ``wire-load-study``
    * - DR-20
      - Every lane starts from a solved operating point, and the one start from nothing ended elsewhere
      - high
      - Power-up from a supply ramp with nothing pre-set, no .nodeset in cells
-     - ``make test-cal`` ramps tx_cal alone; tx_cal and tx_drv with pads and channel at both slow corners,
-       not built, and cgm still holds a .nodeset: pending ``dr20-power-up``
+     - ``make powerup-cal``: tx_cal and tx_drv with pads, channel and far end from a 1 µs ramp with
+       nothing pre-set reach VDRV and the bias currents within 0.016 % at 2 µs at ss_cold and ss_hot; no
+       cell carries a .nodeset; met
    * - DR-21
      - A receiver that copies the reference into its decisions passes every measurement test
      - medium
@@ -148,8 +160,8 @@ while the design misses a row, and *low* for CI time.
      - The lane runs on hand-set FFE codes and nominal trims read from comments in the cells
      - medium
      - Codes from the logic on the model, kept in a file or a .param until then
-     - Not fixed: bench/lane.py still reads zt_nom and lt_zero from comments: pending ``dr23-lane-codes``,
-       and the eye rows' pending lines name the hand-set FFE
+     - The lane reads its codes from a file: the model's codes in the sign-off's benches, or
+       bench/codes_nominal.txt standalone, and prints them with their source (``make test-lane-codes``); met
    * - C1
      - A routed logic behind a 100 ps clock tree launches the previous symbol while the lane passes
      - high
@@ -159,7 +171,9 @@ while the design misses a row, and *low* for CI time.
      - Logic with no waits passes every bench while VDRV, pbias, ldac and the sampling capacitor still move
      - high
      - Settling times measured at every corner, waited for by the logic, modelled as unsettled values
-     - Not built: pending ``trim-settling``
+     - Settling measured at every corner (``make sweep-trim``, doc/trim.md), waited for by the logic's
+       settle counts, and returned as unsettled values by the trim plant; the model's training prints
+       model_early_strobes (0 at tt); met
    * - C3
      - A sub-eye taller but narrower than the least-high one passes unseen
      - medium

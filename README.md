@@ -4,92 +4,94 @@ Brafi is a 16 GBd (32 Gb/s) PAM4 transmitter IP for a data-centre host or accele
 low-threshold FinFETs at 0.7 V (±5 %, −20 to 105 °C). Its driver is a current-driven active-feedback (AFB)
 inverter with the FFE summed as currents at the driver's input, carried over from a 28 nm design ("A Study on
 Low-Power, High-Speed PAM-4 Transmitter with Current-Driven Feedback Driver", doctoral dissertation, Seoul
-National University, 2019, ch. 3.3.2 and 4.3): the pad sees one driver and no tap slices. This is a
-pre-layout design on predictive models: every figure below is from schematics (or from the model, where it
-says so), never from an extracted layout.
+National University, 2019, ch. 3.3.2 and 4.3): the pad sees one driver and no tap slices. The logic trains
+the lane itself at start-up (impedance trim, bias check, level-mismatch trim), and a bit-by-bit C++ model
+around the same logic chooses the FFE codes. This is a pre-layout design on predictive models: every figure
+below is from schematics or from the model, as each says, never from an extracted layout.
 
 ```
- word[31:0] @1G ─► LOGIC (SV, CK1) ─ PRBS7/31, Gray ─► ser32 32:16 (CK2 2 GHz)
-                                                          │ 16 lines @2G (kit flip-flops in the lane)
-   CK2 ─► ckbuf_h ─► rt2 ×8 (2:1 retime onto CK4 phases) + rtb ×2 (boundary) ◄──┘
+ word[31:0] @1G ─► LOGIC (SV, CK1) ─ seq, regs, ztrim, ltrim, PRBS7/31, Gray ─► ser32 32:16 (CK2 2 GHz)
+                      ▲ cmp                 │ zt, lt, FFE codes, ztm, sel/ph/ldac   │ 16 lines @2G (kit flops)
+   CK2 ─► ckbuf_h ─► rt2 ×8 (2:1 retime onto CK4 phases) + rtb ×2 (boundary) ◄──────┘
                        │ MSB d0..d3, LSB d0..d3 @4G (rotated copies per tap)
  CK4<0:3> ─► ckbuf_q ×4 ─► mux4q ×6 = {MSB,LSB}×{pre,main,post} ─► ptap ×6 (64 units a slice, DFC)
                                                                     │ currents summed at drvin_p/n
- IREF ─► pbias (unit currents, level trim) ─────────────────────────┘
- icgm ─► cgm (constant-Gm replica, R_REF, start-up, TG gate bias) ─► vreg ─► VDRV ─► afb ×2 ─► pad_p/n
-                                                      ─► channel (8 dB at 8 GHz) ─► pads ─► 50 Ω/side ─► RX
+ IREF ─► pbias (unit currents, level trim, icgm, itrim) ────────────┘
+ icgm ─► cgm (constant-Gm replica, R_REF trim, ztm, start-up, TG bias) ─► vreg ─► VDRV ─► afb ×2 ─► pad_p/n
+                                                    dload (VDRV dummy load keyed by |level|) ┘
+ itrim ─► cmux (R_REF, then REXT; pads; VDRV/2; sample) ─► ccomp ◄─ ldac        ─► channel (8 dB at 8 GHz)
+                                                                                 ─► pads ─► 50 Ω/side ─► RX
 ```
 
 ## Results
 
-Every figure is from the schematic (ngspice, ASAP7 LVT model cards), none from the model (not built yet)
-nor from a layout. Lane: `signoff sim -j 2 signoff/brafi.toml lane --corner tt,ss_hot,ss_cold,ff_cold`
-(the sign-off's lane bench, bench/lane.py: PRBS7 from the logic through every IP cell as transistors, pads,
-the channel and 50 Ω a side, FFE pre/main/post 0/48/16 set by hand, zt and lt at their nominal codes).
-A short run proves no low error rate: 256 bits compared a corner, about 9 CPU-minutes each.
+Figures are schematic (ngspice, ASAP7 LVT model cards) unless marked model. Each names its run. Sign-off
+runs are `signoff sim signoff/brafi.toml BENCH --corner C` or `make check`; block runs are make targets of
+the block notes in doc/. A short run proves no low error rate: the lane compares 256 bits a corner.
 
-| Figure (row) | tt | ss_hot | ss_cold | ff_cold | Limit | Source, run |
+| Figure (row) | tt | ss_hot | ss_cold | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors (prbs_tt, prbs) | **0** | **0** | **0** | **0** | 0 | schematic, lane |
-| Bits compared (prbs_bits) | 256 | 256 | 256 | 256 | ≥ 254 | schematic, lane |
-| Smallest far-end sub-eye height (eye_height) | 32.0 mV | 11.9 mV | 28.7 mV | 37.1 mV | ≥ 35 mVppd at ss_hot, ss_cold (model-chosen FFE) | schematic, lane; **unmet**, codes by hand |
-| Smallest far-end sub-eye width (eye_width) | 0.355 UI | 0.204 UI | 0.342 UI | 0.389 UI | ≥ 0.30 UI at ss_hot, ss_cold | schematic, lane; **unmet** at ss_hot |
-| Energy per bit, IP supply (energy) | 0.098 pJ | 0.086 pJ | 0.090 pJ | 0.111 pJ | ≤ 0.6 (stretch 0.4) at tt | schematic, lane; logic's power not yet added |
-| VDRV (DR-6 window 0.52-0.60 V at ss) | 0.510 V | 0.472 V | 0.581 V | 0.531 V | | schematic, lane; **ss_hot below the window** |
-| Channel loss at 8 GHz (channel_loss) | 8.00 dB | | | | 7.8-8.2 dB | schematic, `signoff sim ... channel --corner tt` |
-| Channel pulse against FFT of S21 (channel_pulse) | 0.10 % | | | | ≤ 5 % | schematic, same run |
+| PRBS7 bit errors in 256 bits (prbs_tt, prbs, prbs_bits) | **0** | **0** | **0** | **0** | 0 errors, ≥ 254 bits | schematic, `bench/lane.py lane` on nominal codes (zt 13, lt 44, pre 0, post 16); tt on these cells, the other corners on the cells before Revision 1 (doc/lane.md) |
+| Smallest far-end sub-eye (eye_height) | 32.0 mV | 11.4 mV | 28.8 mV | 37.0 mV | ≥ 35 mVppd at ss_hot, ss_cold | schematic, same runs; **unmet** |
+| Smallest far-end sub-eye width (eye_width) | 0.289 UI | 0.198 UI | 0.340 UI | 0.389 UI | ≥ 0.30 UI at ss_hot, ss_cold | schematic, same runs; **unmet** at ss_hot |
+| Same, on the model's codes | 34.5 mV (pre 1, post 15) | 18.1 mV (pre 1, post 17) | | | | schematic, lane at the model's codes (doc/model.md) |
+| Energy per bit, the IP's transistors (energy) | 0.155 pJ | | | | ≤ 0.6 (stretch 0.4) at tt | schematic, `bench/lane.py lane --corner tt` (tx_ser, tx_drv, tx_cal with dload, tx_trim; the logic's power comes with its flow) |
+| Model against transistors, sub-eye height (model_agreement) | 7.5 % | 35 % | | | ≤ 20 % | model replay and schematic lane, same bits (doc/model.md); **unmet** at ss_hot |
+| Zout per side, four levels, after trim (zout_low, zout_high) | 45.6-57.4 Ω | 63.9-67.0 Ω | 38.3-59.8 Ω | 31.8-54.8 Ω | 44-56 Ω | schematic; tt `signoff sim ... blocks --corner tt`, others `make sweep-drv`; **unmet** |
+| Return loss, worst of 32 R_REF codes (return_loss) | | 5.62 dB | 9.29 dB | | ≥ 8 dB at ss_hot, ss_cold | schematic, `make sweep-drv`; **unmet** at ss_hot |
+| RLM after trim (rlm) | 0.994 (lt 56) | 0.998 (lt 61) | 0.997 (lt 62) | 0.998 (lt 51) | ≥ 0.95 at ss_hot, ss_cold | schematic; tt blocks bench on the model's lt, others the driver bench's own search; at ss_hot the model's LTRIM ends on code 63 and falls back (**unmet** there) |
+| Outer swing into 100 Ω, FFE off (swing) | 0.428 Vppd | 0.384 Vppd | 0.443 Vppd | 0.443 Vppd | ≥ 0.40 at ss_hot, ss_cold | schematic; tt blocks bench, others `make sweep-drv`; **unmet** at ss_hot |
+| Largest de-emphasis, largest step to 6 dB (deemph_range, deemph_step) | 6.09 dB, 0.62 dB | | 6.04 dB, 0.57 dB | | ≥ 6 dB, ≤ 1 dB | schematic, blocks bench (tt on the model's codes; ss_cold `bench/lane.py blocks` on nominal codes) |
+| Trim time (trim_time) | 1335 µs | | | | stretch | model, blocks bench at tt |
+| Margin at 1e-12, 0.25 ps rms RJ and 1.0 mV rms noise (ber_margin) | 14.7 mV | | | | stretch | model, blocks bench at tt |
+| VDRV at the trimmed code | 0.531 V | 0.528 V | 0.580 V | 0.530 V | 0.52-0.60 V at ss (DR-6) | schematic, `make sweep-cal` |
+| Channel loss at 8 GHz, pulse against FFT of S21 (channel_loss, channel_pulse) | 8.00 dB, 0.10 % | | | | 7.8-8.2 dB, ≤ 5 % | schematic, `signoff sim ... channel --corner tt` |
+| Logic bench failures, checks, unknown bits after reset (logic_bench, logic_checks, reset_test) | 0, 335, 0 | | | | 0, ≥ 50, 0 | RTL, `python3 tb/logic_bench.py` |
 
-Block figures (schematic, the blocks' own benches; the trimmed rows wait for the blocks bench):
+The serialiser's setup and hold margins at every rt2, rtb and mux4q input are in doc/timing.md
+(`make ser-timing-corners`). The calibration level's figures (ripple under a 31-symbol run 0.84-1.46 mV p-p,
+vreg phase margin ≥ 58°, 430 pF of capacitors a lane, power-up within 0.016 % at 2 µs) are in doc/cal.md,
+the trim path's (comparator, ldac, settling at every corner) in doc/trim.md, and the model's in doc/model.md.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | Run |
-|---|---|---|---|---|---|
-| Outer swing into 100 Ω, FFE off, untrimmed | 0.384 Vppd | 0.330 Vppd | 0.383 Vppd | 0.398 Vppd | `make test-drv`, `make sweep-drv` |
-| Zout per side over the 4 levels, untrimmed | 45-58 Ω | 58-67 Ω | 39-57 Ω | 33-64 Ω | same |
-| RLM, untrimmed (lt at 0 %) | 0.974 | 0.841 | 0.992 | 0.958 | same |
-| Zout at zero input, set by tx_cal (R_REF nominal) | 50.1 Ω | 52.6 Ω | 50.9 Ω | 48.1 Ω | `make sweep-cal` |
-| Least hold / setup margin, rt2 rtb mux4q inputs (goal 9.4 ps) | 24.2 / 46.3 ps | 33.1 / 41.6 ps | 30.5 / 43.6 ps | 20.3 / 49.7 ps | `make ser-timing-corners` (doc/timing.md) |
-
-The per-block notes (doc/ser.md, doc/drv.md, doc/cal.md, doc/channel.md, doc/lane.md) give each figure's run
-in full. What changed from the 28 nm original, and why, is in doc/drv.md and doc/cal.md (a datasheet that
-gathers it comes with the model and the corners).
-
-Runs: `make lane` is `signoff sim signoff/brafi.toml lane --corner tt`; `make check` runs the tests and
-`signoff run signoff/brafi.toml` (every bench at tt, ss_hot, ss_cold and ff_cold). What is not met or not
-built yet is listed, with its reason, in [signoff/pending](signoff/pending), which CI prints. A whole
-CI run (`bash .ci/run` on a clean clone, 8 cores) took 1035 s: the project's tests 5 minutes, `signoff run`
-723 s (the lane's four corners side by side), and ended SIGNOFF OPEN: prbs_tt, prbs, prbs_bits, energy,
-channel_loss and channel_pulse met, every other row on the pending list.
+What is not met, or not built yet, is listed with its reason and best figure in
+[signoff/pending](signoff/pending), which CI prints. The driver's rows at ss_hot (Zout, swing, return loss)
+and the eye rows that follow from them are open after three recorded attempts each (doc/attempts/), and the
+flow, the mismatch bench and the wire-load study come with later work.
 
 ## Using it
 
 Two commands do all the set-up on a fresh machine of this project's kind (ngspice 45, Verilator, Icarus,
 Yosys, OpenROAD and the ASAP7 kit under $PDK_ROOT are on it):
 
-    make lane      # the whole transistor lane at tt: PRBS7 through pads and channel, its eye, errors and energy
-    make check     # build everything, the project's tests, then `signoff run signoff/brafi.toml`
+    make lane      # the sign-off's lane bench at tt: the model finds the codes, then the transistor lane's eye, errors and energy
+    make check     # build everything, run the project's tests side by side, then `signoff run signoff/brafi.toml`
 
-`.ci/run` installs the packages it uses, then calls `make check`.
+`make lane` runs `python3 bench/lane.py lane --model --corner tt --dir build/lane/tt` (about 15 CPU-minutes).
+`.ci/run` installs the packages it uses (apt-get, including python3-matplotlib for the plot generators),
+then calls `make check`, and prints signoff/pending before and after.
 
 ### Sign-off
 
-The project needs the `signoff` command (installed on this machine at /usr/local/bin/signoff; `signoff help`).
-It is the project's sign-off: it runs the project's benches at every corner and holds each figure to the
-specification's limits, which are in `signoff/brafi.limits.toml` (a byte copy of the locked limits). Its last
-line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed
-is on the pending list.
+The project needs the `signoff` command (installed on this machine at /usr/local/bin/signoff; `signoff
+help`). It is the project's sign-off: it runs the project's benches at every corner and holds each figure to
+the specification's limits, which are in `signoff/brafi.limits.toml` (a byte copy of the locked limits). Its
+last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that
+failed is on the pending list.
 
 ## Layout of the repository
 
 | Folder | What |
 |---|---|
-| `spice/` | the IP's cells, one subcircuit a file, and the levels tx_ser, tx_drv, tx_cal, tx_lane |
-| `bench/` | decks and bench scripts: the lane, the channel, block benches, behavioural stand-ins (bench/standins) |
-| `rtl/`, `tb/` | the logic (SystemVerilog) and its benches; `lane_io`, the lane's stimulus and checker program |
-| `meas/` | measurement code (C++) with its tests: receiver, eye, energy, return loss, channel loss and pulse |
+| `spice/` | the IP's cells, one subcircuit a file, and the levels tx_ser, tx_drv, tx_cal, tx_trim, tx_lane |
+| `bench/` | decks and bench scripts: the lane and blocks benches (bench/lane.py, bench/blocks/), the channel, block benches (drv, cal, trim, ser), the model's extraction (bench/model/), stand-ins |
+| `rtl/`, `tb/` | the logic (SystemVerilog) and its benches: the logic bench around the trim plant, the reset test, `lane_io` |
+| `model/` | the bit-by-bit link model (C++) around the Verilated logic, with the trim plant and its tests |
+| `meas/` | measurement code (C++) with its tests: receiver, eye, energy, return loss, channel loss and pulse, and the receiver-to-checker chain test |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes, the timing table, the review tables, failures, attempts, plots, gm/ID and delay tables |
+| `doc/` | design notes, the timing table, the review table, failures, attempts, plots, gm/ID and delay tables |
 | `tests/` | test inputs written by the project (cases) and planted faults (faults) |
 
-Documents: [doc/levels.md](doc/levels.md) (levels and conventions), [doc/review.md](doc/review.md) (the design
-review's findings and their tests), [doc/design_review.rst](doc/design_review.rst) (cases of a second review),
-[doc/failures.md](doc/failures.md) (design failures, with cause and fix), block notes in doc/*.md.
+Documents: [doc/levels.md](doc/levels.md) (levels and conventions), [doc/design_review.rst](doc/design_review.rst)
+(the design review's findings and cases, each with its test or run), [doc/failures.md](doc/failures.md)
+(design failures, with cause and fix), and the block notes: doc/drv.md, doc/cal.md, doc/trim.md, doc/ser.md,
+doc/logic.md, doc/model.md, doc/lane.md, doc/meas.md, doc/channel.md.

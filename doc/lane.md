@@ -14,7 +14,7 @@ its wall time, and nothing is shared between runs or benches.
 |---|---|
 | `signoff sim signoff/brafi.toml blocks --corner C` | the blocks bench under the sign-off |
 | `signoff sim signoff/brafi.toml lane --corner C` | the lane bench under the sign-off |
-| `make lane` | `python3 bench/lane.py --corner tt --dir build/lane/tt`: blocks measurements and the lane at tt, nominal codes |
+| `make lane` | `python3 bench/lane.py lane --model --corner tt --dir build/lane/tt`: the model's extraction and training, the blocks measurements and the lane at tt, as the sign-off's lane bench |
 | `make blocks-tt` (`-ss_hot`, `-ss_cold`, `-ff_cold`) | the blocks measurements alone, nominal codes |
 | `make lane-tt`, `make lane-ss_hot` | blocks measurements and lane, nominal codes |
 | `make lane-tt-reference` | the lane at the first lane's settings (below), for comparison |
