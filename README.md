@@ -31,22 +31,27 @@ the block notes in doc/. A short run proves no low error rate: the lane compares
 
 | Figure (row) | tt | ss_hot | ss_cold | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors in 256 bits (prbs_tt, prbs, prbs_bits) | **0** | **0** | **0** | **0** | 0 errors, ≥ 254 bits | schematic, `bench/lane.py lane` on nominal codes (zt 13, lt 44, pre 0, post 16); tt on these cells, the other corners on the cells before Revision 1 (doc/lane.md) |
-| Smallest far-end sub-eye (eye_height) | 32.0 mV | 11.4 mV | 28.8 mV | 37.0 mV | ≥ 35 mVppd at ss_hot, ss_cold | schematic, same runs; **unmet** |
-| Smallest far-end sub-eye width (eye_width) | 0.289 UI | 0.198 UI | 0.340 UI | 0.389 UI | ≥ 0.30 UI at ss_hot, ss_cold | schematic, same runs; **unmet** at ss_hot |
-| Same, on the model's codes | 34.5 mV (pre 1, post 15) | 18.1 mV (pre 1, post 17) | | | | schematic, lane at the model's codes (doc/model.md) |
-| Energy per bit, the IP's transistors (energy) | 0.155 pJ | | | | ≤ 0.6 (stretch 0.4) at tt | schematic, `bench/lane.py lane --corner tt` (tx_ser, tx_drv, tx_cal with dload, tx_trim; the logic's power comes with its flow) |
-| Model against transistors, sub-eye height (model_agreement) | 7.5 % | 35 % | | | ≤ 20 % | model replay and schematic lane, same bits (doc/model.md); **unmet** at ss_hot |
-| Zout per side, four levels, after trim (zout_low, zout_high) | 45.6-57.4 Ω | 63.9-67.0 Ω | 38.3-59.8 Ω | 31.8-54.8 Ω | 44-56 Ω | schematic; tt `signoff sim ... blocks --corner tt`, others `make sweep-drv`; **unmet** |
-| Return loss, worst of 32 R_REF codes (return_loss) | | 5.62 dB | 9.29 dB | | ≥ 8 dB at ss_hot, ss_cold | schematic, `make sweep-drv`; **unmet** at ss_hot |
-| RLM after trim (rlm) | 0.994 (lt 56) | 0.998 (lt 61) | 0.997 (lt 62) | 0.998 (lt 51) | ≥ 0.95 at ss_hot, ss_cold | schematic; tt blocks bench on the model's lt, others the driver bench's own search; at ss_hot the model's LTRIM ends on code 63 and falls back (**unmet** there) |
-| Outer swing into 100 Ω, FFE off (swing) | 0.428 Vppd | 0.384 Vppd | 0.443 Vppd | 0.443 Vppd | ≥ 0.40 at ss_hot, ss_cold | schematic; tt blocks bench, others `make sweep-drv`; **unmet** at ss_hot |
-| Largest de-emphasis, largest step to 6 dB (deemph_range, deemph_step) | 6.09 dB, 0.62 dB | | 6.04 dB, 0.57 dB | | ≥ 6 dB, ≤ 1 dB | schematic, blocks bench (tt on the model's codes; ss_cold `bench/lane.py blocks` on nominal codes) |
-| Trim time (trim_time) | 1335 µs | | | | stretch | model, blocks bench at tt |
-| Margin at 1e-12, 0.25 ps rms RJ and 1.0 mV rms noise (ber_margin) | 14.7 mV | | | | stretch | model, blocks bench at tt |
-| VDRV at the trimmed code | 0.531 V | 0.528 V | 0.580 V | 0.530 V | 0.52-0.60 V at ss (DR-6) | schematic, `make sweep-cal` |
-| Channel loss at 8 GHz, pulse against FFT of S21 (channel_loss, channel_pulse) | 8.00 dB, 0.10 % | | | | 7.8-8.2 dB, ≤ 5 % | schematic, `signoff sim ... channel --corner tt` |
-| Logic bench failures, checks, unknown bits after reset (logic_bench, logic_checks, reset_test) | 0, 335, 0 | | | | 0, ≥ 50, 0 | RTL, `python3 tb/logic_bench.py` |
+| Codes found by the logic on the model: zt, lt, pre, post | 13, 56, 1, 15 | 2, 62, 1, 16 | 29, 44 (LTRIM end code, fallback), 1, 15 | nominal 13, 44, 0, 16 (model extraction stops) | | model, blocks and lane benches (CI run) |
+| PRBS7 bit errors in 256 bits (prbs_tt, prbs, prbs_bits) | **0** | **0** | **0** | see pending | 0 errors, ≥ 254 bits | schematic, lane bench (CI run) |
+| Smallest far-end sub-eye (eye_height) | 27.4 mV | 23.4 mV | 35.8 mV | | ≥ 35 mVppd at ss_hot, ss_cold | schematic, lane bench on the model's codes (CI run); **unmet** at ss_hot |
+| Smallest far-end sub-eye width (eye_width) | 0.298 UI | 0.206 UI | 0.269 UI | | ≥ 0.30 UI at ss_hot, ss_cold | schematic, lane bench (CI run); **unmet** |
+| Energy per bit, the IP's transistors (energy) | 0.158 pJ | 0.146 pJ | 0.133 pJ | | ≤ 0.6 (stretch 0.4) at tt | schematic, lane bench (CI run): tx_ser, tx_drv, tx_cal with dload, tx_trim; the logic's power comes with its flow |
+| Model against transistors, sub-eye height (model_agreement) | 52.7 % | 25.0 % | 24.6 % | | ≤ 20 % | model replay of the lane's bits against the schematic lane (CI run); **unmet** |
+| Zout per side, four levels, after trim (zout_low, zout_high) | 45.6-57.4 Ω | 64.5-65.9 Ω | 38.1-59.4 Ω | 31.8-54.8 Ω | 44-56 Ω | schematic, blocks bench (CI run); ff_cold `make sweep-drv`; **unmet** |
+| Return loss, worst of 32 R_REF codes (return_loss) | | 5.38 dB | 9.27 dB | | ≥ 8 dB at ss_hot, ss_cold | schematic, blocks bench (CI run); **unmet** at ss_hot |
+| RLM after trim (rlm) | 0.994 | 0.987 | 0.883 | | ≥ 0.95 at ss_hot, ss_cold | schematic, blocks bench on the model's lt (CI run); **unmet** at ss_cold, where LTRIM ends on code 63 and falls back |
+| Outer swing into 100 Ω, FFE off (swing) | 0.428 Vppd | 0.387 Vppd | 0.444 Vppd | | ≥ 0.40 at ss_hot, ss_cold | schematic, blocks bench (CI run); **unmet** at ss_hot |
+| Largest de-emphasis, largest step to 6 dB (deemph_range, deemph_step) | 6.09, 0.62 dB | 6.19, 0.71 dB | 6.58, 0.62 dB | | ≥ 6 dB, ≤ 1 dB | schematic, blocks bench (CI run) |
+| Trim time (trim_time) | 1335 µs | 1335 µs | 1335 µs | | stretch | model, blocks bench (CI run) |
+| Margin at 1e-12, 0.25 ps rms RJ and 1.0 mV rms noise (ber_margin) | 14.7 mV | 13.0 mV | 11.2 mV | | stretch | model, peak-distortion eye, blocks bench (CI run) |
+| VDRV at the trimmed code | 0.531 V | 0.525 V | 0.581 V | 0.530 V | 0.52-0.60 V at ss (DR-6) | schematic, blocks bench (CI run); ff_cold `make sweep-cal` |
+| Channel loss at 8 GHz, pulse against FFT of S21 (channel_loss, channel_pulse) | 8.00 dB, 0.10 % | | | | 7.8-8.2 dB, ≤ 5 % | schematic, channel bench (CI run) |
+| Logic bench failures, checks, unknown bits after reset (logic_bench, logic_checks, reset_test) | 0, 335, 0 | | | | 0, ≥ 50, 0 | RTL, logic bench (CI run) |
+
+"CI run" is the clean-clone `.ci/run` of this work before its last change: at ff_cold the model's extraction
+(the driver's static map) found no operating point there, which stopped blocks and lane at ff_cold. The bench
+now falls back, loudly, to the nominal codes at a corner where the extraction stops (signoff/pending,
+lane-model-ff_cold), so the ff_cold column of the next run holds nominal-code figures and no model figure.
 
 The serialiser's setup and hold margins at every rt2, rtb and mux4q input are in doc/timing.md
 (`make ser-timing-corners`). The calibration level's figures (ripple under a 31-symbol run 0.84-1.46 mV p-p,
