@@ -77,3 +77,18 @@ CK2 behind 150 Ω, 2.0 fF routes), as the lane drives them: `python3 bench/ser/r
 test uses flip-flop-like sources.
 
 Not done yet: the launch window is swept at tt only; the kit flip-flop run is at tt only.
+
+## Crossed corners
+
+`make sweep-cross-ser` runs the tx_ser test once at each crossing of supply, temperature and spread that the
+specification's ranges allow, with the corner's header written by hand (the form of `make sweep-cross-drv`).
+Every crossing passes: symbols 1..29 are right on all six taps, and the mux4q edges stay far inside the
+0.35 UI limit. The run prints "tx_ser at tt" because tt names only the cells' corner; the header is the
+crossing's.
+
+| Crossing | ckbuf_q phase error (ps) | duty (%) | DR-10 distance (UI) | slowest output edge, 20-80 % (ps) |
+|---|---|---|---|---|
+| ss, 0.735 V, −20 °C, rfac 0.8, cfac 1.1 | 0.66 | 50.05-50.08 | 0.864 | 8.2 |
+| ff, 0.665 V, 105 °C, rfac 0.8, cfac 0.9 | 0.69 | 50.12-50.17 | 0.594 | 7.8 |
+| ss, 0.665 V, 105 °C, rfac 0.8, cfac 0.9 | 0.84 | 50.32-50.38 | 0.915 | 10.6 |
+| ff, 0.735 V, −20 °C, rfac 1.2, cfac 1.1 | 0.56 | 50.00-50.03 | 0.563 | 6.1 |
