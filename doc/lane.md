@@ -79,7 +79,7 @@ TG gates come from cgm and vreg, never from a bench supply.
 | `deemph_max_db`, `deemph_step_db` | static.sp | With pre 0, post p = 0..16 and main 64 - p, every tap holds level 3, then level 0. The de-emphasis is 20 log of the outer amplitude at post 0 over that at post p. The figures are its largest value, and the largest step between successive codes from 0 dB up to the first code at or past 6 dB. |
 | `vdrv`, `vdrv_min` | static.sp | VDRV averaged over, and lowest of, the four FFE-off levels |
 | `rlm` | rlm.sp | The four static levels are read at the pads, with the channel, far-end pads and 50 ohm a side attached, and RLM = min(A, B, C) / ((A + B + C)/3). |
-| `rl_db` | rl.sp | The differential impedance at the pads under a 1 A AC drive (far end on 1 mH, 10 points a decade from 10 MHz to 8 GHz) is read by `build/meas/rl`. The figure is the worst over zt 0..31 at ss_hot and ss_cold (the trained zt alone at tt and ff_cold), and over levels 0 and 1, whose mirror images levels 3 and 2 are. |
+| `rl_db` | rl.sp | The differential impedance at the pads under a 1 A AC drive (far end on 1 mH, 10 points a decade from 10 MHz to 8 GHz) is read by `build/meas/rl`. The figure is the worst over zt 0..31 at ss_hot and ss_cold in the blocks bench (the trained zt alone at tt and ff_cold, and in the lane bench at every corner, because the row is the blocks bench's and the sweep costs about 3.5 CPU-minutes at a slow corner), and over levels 0 and 1, whose mirror images levels 3 and 2 are. |
 
 Note that every operating point of these decks goes through gmin stepping, because the internal nodes of
 ptap's unused devices leave a singular matrix (doc/failures.md, "The lane bench" 8). An operating point
@@ -185,8 +185,10 @@ The blocks measurements were run with `python3 bench/lane.py blocks --corner C -
 The tt column is from `signoff sim signoff/brafi.toml blocks --corner tt`, the slow corners from the
 standalone command. At zt 13 the trim has not run, so the slow corners show R_REF's own spread
 (rfac 1.2 and 0.8) in Zout and in return loss. The de-emphasis falls short of 6 dB at post 16 at every
-corner: the outer level at post 16 is 0.60 of that at post 0, where the tap currents alone give 0.50. Its
-cause in the driver was not examined here.
+corner: the outer level at post 16 is 0.60 of that at post 0, where the tap currents alone give 0.50,
+because the driver compresses its outer levels. The blocks bench therefore sweeps post upwards until the
+de-emphasis first passes 6 dB (post 20 at ss_cold on nominal codes, 6.04 dB, largest step 0.57 dB), and the
+rows are read over that range.
 
 The lane at tt, `signoff sim signoff/brafi.toml lane --corner tt` (blocks measurements, then the lane):
 
