@@ -32,7 +32,7 @@ the block notes in doc/. A short run proves no low error rate: the lane compares
 | Figure (row) | tt | ss_hot | ss_cold | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|---|
 | Codes found by the logic on the model: zt, lt, pre, post | 13, 56, 1, 15 | 2, 62, 1, 16 | 29, 44 (LTRIM end code, fallback), 1, 15 | nominal 13, 44, 0, 16 (model extraction stops) | | model, blocks and lane benches (CI run) |
-| PRBS7 bit errors in 256 bits (prbs_tt, prbs, prbs_bits) | **0** | **0** | **0** | see pending | 0 errors, ≥ 254 bits | schematic, lane bench (CI run) |
+| PRBS7 bit errors in 256 bits (prbs_tt, prbs, prbs_bits) | **0** | **0** | **0** | no operating point (pending) | 0 errors, ≥ 254 bits | schematic, lane bench (CI run) |
 | Smallest far-end sub-eye (eye_height) | 27.4 mV | 23.4 mV | 35.8 mV | | ≥ 35 mVppd at ss_hot, ss_cold | schematic, lane bench on the model's codes (CI run); **unmet** at ss_hot |
 | Smallest far-end sub-eye width (eye_width) | 0.298 UI | 0.206 UI | 0.269 UI | | ≥ 0.30 UI at ss_hot, ss_cold | schematic, lane bench (CI run); **unmet** |
 | Energy per bit, the IP's transistors (energy) | 0.158 pJ | 0.146 pJ | 0.133 pJ | | ≤ 0.6 (stretch 0.4) at tt | schematic, lane bench (CI run): tx_ser, tx_drv, tx_cal with dload, tx_trim; the logic's power comes with its flow |
@@ -48,10 +48,11 @@ the block notes in doc/. A short run proves no low error rate: the lane compares
 | Channel loss at 8 GHz, pulse against FFT of S21 (channel_loss, channel_pulse) | 8.00 dB, 0.10 % | | | | 7.8-8.2 dB, ≤ 5 % | schematic, channel bench (CI run) |
 | Logic bench failures, checks, unknown bits after reset (logic_bench, logic_checks, reset_test) | 0, 335, 0 | | | | 0, ≥ 50, 0 | RTL, logic bench (CI run) |
 
-"CI run" is the clean-clone `.ci/run` of this work before its last change: at ff_cold the model's extraction
-(the driver's static map) found no operating point there, which stopped blocks and lane at ff_cold. The bench
-now falls back, loudly, to the nominal codes at a corner where the extraction stops (signoff/pending,
-lane-model-ff_cold), so the ff_cold column of the next run holds nominal-code figures and no model figure.
+"CI run" is the clean-clone `.ci/run` of this work. At ff_cold the model's extraction (the driver's static map)
+finds no operating point, so blocks and lane there fall back, loudly, to the nominal codes and print no model
+figure; the ff_cold blocks figures on nominal codes are Zout 28.8-43.6 Ω (untrimmed), RLM 0.946, swing
+0.452 Vppd and de-emphasis 6.25 dB with 0.59 dB steps. The ff_cold lane then finds no operating point on the
+Revision 1 cells, so its PRBS rows are on signoff/pending as a regression of this work.
 
 The serialiser's setup and hold margins at every rt2, rtb and mux4q input are in doc/timing.md
 (`make ser-timing-corners`). The calibration level's figures (ripple under a 31-symbol run 0.84-1.46 mV p-p,
