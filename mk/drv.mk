@@ -28,11 +28,15 @@ cross_ff_665_hot     := FF 105 0.665 0.8 0.9
 cross_ss_hot_r08c09  := SS 105 0.665 0.8 0.9
 cross_ff_cold_r12c11 := FF -20 0.735 1.2 1.1
 
-sweep-cross-drv: meas
-	@for x in $(CROSS); do mkdir -p $(DRV_RUN)/cross/$$x; done
-	@$(foreach x,$(CROSS),set -- $(cross_$(x)); \
+# cross_headers FOLDER: FOLDER/<crossing>/cross_header.spice for every crossing
+define cross_headers
+	@$(foreach x,$(CROSS),mkdir -p $(1)/$(x); set -- $(cross_$(x)); \
 	  printf '* %s\n.include %s/asap7/models/ngspice/7nm_%s.pm\n.option seed=1\n.temp %s\n.param vdd=%s\n.param rfac=%s\n.param cfac=%s\n.param wfac=1.0\n' \
-	    $(x) $(PDK_ROOT) $$1 $$2 $$3 $$4 $$5 > $(DRV_RUN)/cross/$(x)/cross_header.spice;)
+	    $(x) $(PDK_ROOT) $$$$1 $$$$2 $$$$3 $$$$4 $$$$5 > $(1)/$(x)/cross_header.spice;)
+endef
+
+sweep-cross-drv: meas
+	$(call cross_headers,$(DRV_RUN)/cross)
 	@for x in $(CROSS); do \
 	  if python3 bench/drv/run.py $$x $(DRV_RUN)/cross/$$x --header $(DRV_RUN)/cross/$$x/cross_header.spice trim \
 	    > $(DRV_RUN)/cross/$$x/figures.txt 2>&1; then rc=0; else rc=$$?; fi; \

@@ -46,10 +46,7 @@ SWEEPS += ser-timing-wfac2
 # Crossed corners (the four crossings of mk/drv.mk's CROSS): tx_ser's test once at each, recorded in
 # doc/ser.md, failures too.
 sweep-cross-ser: meas
-	@for x in $(CROSS); do mkdir -p $(SER_W)/cross/$$x; done
-	@$(foreach x,$(CROSS),set -- $(cross_$(x)); \
-	  printf '* %s\n.include %s/asap7/models/ngspice/7nm_%s.pm\n.option seed=1\n.temp %s\n.param vdd=%s\n.param rfac=%s\n.param cfac=%s\n.param wfac=1.0\n' \
-	    $(x) $(PDK_ROOT) $$1 $$2 $$3 $$4 $$5 > $(SER_W)/cross/$(x)/cross_header.spice;)
+	$(call cross_headers,$(SER_W)/cross)
 	@for x in $(CROSS); do \
 	  if python3 bench/ser/run_ser.py $(B)/meas tt $(SER_W)/cross/$$x/run --header $(SER_W)/cross/$$x/cross_header.spice \
 	    --cycles 3 --src pwl --launch 30 --edge-limit 21.875 --delay 45 > $(SER_W)/cross/$$x/figures.txt 2>&1; \
