@@ -32,7 +32,7 @@ cross_ff_cold_r12c11 := FF -20 0.735 1.2 1.1
 define cross_headers
 	@$(foreach x,$(CROSS),mkdir -p $(1)/$(x); set -- $(cross_$(x)); \
 	  printf '* %s\n.include %s/asap7/models/ngspice/7nm_%s.pm\n.option seed=1\n.temp %s\n.param vdd=%s\n.param rfac=%s\n.param cfac=%s\n.param wfac=1.0\n' \
-	    $(x) $(PDK_ROOT) $$$$1 $$$$2 $$$$3 $$$$4 $$$$5 > $(1)/$(x)/cross_header.spice;)
+	    $(x) $(PDK_ROOT) $$1 $$2 $$3 $$4 $$5 > $(1)/$(x)/cross_header.spice;)
 endef
 
 sweep-cross-drv: meas
