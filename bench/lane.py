@@ -243,10 +243,10 @@ def eye_png(wave, t1, n, phase, title, path):
     plt.close(fig)
 
 
-def write_nodeset(raw, out):
-    """.nodeset lines from the node voltages of an ASCII raw file of one operating point."""
+def read_op(raw):
+    """Node voltages of an ASCII raw file of one operating point, without the devices' internal nodes."""
     if not os.path.isfile(raw):
-        fail(f"the initial operating point wrote no {raw}")
+        fail(f"the operating point wrote no {raw}")
     with open(raw) as f:
         lines = f.read().splitlines()
     try:
@@ -266,19 +266,46 @@ def write_nodeset(raw, out):
             vals.append(float(tok[-1]))
     if len(vals) != nv:
         fail(f"{raw}: {nv} variables, {len(vals)} values")
-    n = 0
-    with open(out, "w") as f:
-        f.write("* starting guess of the lane's operating point: the operating point of lane_init.sp\n")
-        for (name, kind), v in zip(names, vals):
-            if kind != "voltage" or "#" in name:
-                continue
-            node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-            if node in ("0", "gnd"):
-                continue
-            f.write(f".nodeset v({node})={v:.6g}\n")
-            n += 1
-    if n == 0:
+    volts = {}
+    for (name, kind), v in zip(names, vals):
+        if kind != "voltage" or "#" in name:
+            continue
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if node not in ("0", "gnd"):
+            volts[node] = v
+    if not volts:
         fail(f"{raw}: no node voltages")
+    return volts
+
+
+def write_nodeset(raws, out):
+    """.nodeset lines from the operating points in `raws`; a node takes its value from the first that has it."""
+    volts = {}
+    for raw in raws:
+        for node, v in read_op(raw).items():
+            volts.setdefault(node, v)
+    with open(out, "w") as f:
+        f.write(f"* starting guess of the lane's operating point: {', '.join(os.path.basename(r) for r in raws)}\n")
+        for node, v in volts.items():
+            f.write(f".nodeset v({node})={v:.6g}\n")
+
+
+def instance_in(path, parent, cell):
+    """Name and nets of the instance of `cell` inside subcircuit `parent`, continuation lines joined."""
+    with open(path) as f:
+        text = re.sub(r"\n\+", " ", f.read())
+    inside = False
+    for ln in text.splitlines():
+        tok = ln.split()
+        if not tok:
+            continue
+        if tok[0].lower() == ".subckt":
+            inside = len(tok) > 1 and tok[1].lower() == parent
+        elif tok[0].lower() == ".ends":
+            inside = False
+        elif inside and tok[0][0] in "xX" and tok[-1].lower() == cell:
+            return tok[0], [t.lower() for t in tok[1:-1]]
+    fail(f"{path}: no instance of {cell} in {parent}")
 
 
 class Bench:
@@ -564,6 +591,7 @@ class Bench:
             L.append(f"Xff_{n} 0 vddb ck2 d_{n} {n} {FLOP}")
             L.append(f"Cw_{n} {n} 0 {{2.0f*cfac*wfac}}")
         L.append("")
+        bench_end = len(L)
         L.append("* IREF and REXT")
         L.append("Iiref 0 iref 100u")
         L.append("Riref iref 0 100k")
@@ -593,26 +621,39 @@ class Bench:
         L.append("Xrx farp farn rx_term")
         L.append("")
 
-        # The operating point is solved first with tx_ser's outputs tied to the rails, because its latches
-        # and muxes make Newton fail from zero at some corners; that solution seeds the whole lane.
+        # The operating point is solved in three steps, because Newton fails from zero at some corners and
+        # ngspice's gmin stepping drops a partial .nodeset: tx_ser alone behind the bench's clocks and flops,
+        # then the rest with tx_ser's outputs tied to the rails at the levels that it gave, and both
+        # solutions as the .nodeset of the whole lane, which then converges without stepping.
+        ser_ref, ser_nets = instance_in(files["tx_lane"], "tx_lane", "tx_ser")
+        lane_ports = ports_of(files["tx_lane"], "tx_lane")
+        ser_ports = [n for n in dict.fromkeys(ser_nets) if n in lane_ports]
+        outs = [n for n in ser_nets if n not in lane_ports]
+        ser = L[:bench_end] + ["* tx_ser alone, its nodes named as in tx_lane",
+                               wrap(f".subckt lane_ser {' '.join(ser_ports)}"),
+                               wrap(f"{ser_ref} {' '.join(ser_nets)} tx_ser"), ".ends lane_ser",
+                               wrap(f"Xlane {' '.join(lane_net(p) for p in ser_ports)} lane_ser"), "",
+                               ".control", "option klu", "option rshunt=RSHUNT", "option gminfactor=100",
+                               "optran 1 1 1 0 1u 0", "op", "set filetype=ascii", "write ser_op.raw", ".endc", ".end"]
+        ser_deck = os.path.join(d, "lane_ser.sp")
         inc_ser = f".include {files['tx_ser']}"
         init = [ln for ln in L if ln != inc_ser]
-        outs = ["mpre", "mpreb", "mmain", "mmainb", "mpost", "mpostb", "lpre", "lpreb", "lmain", "lmainb",
-                "lpost", "lpostb"]
-        init += ["* tx_ser's outputs tied to the rails",
-                 ".subckt tx_ser vdd vss ck2 ck4_0 ck4_1 ck4_2 ck4_3 m0 m1 m2 m3 m4 m5 m6 m7 l0 l1 l2 l3 l4 l5 l6 l7",
-                 "+ " + " ".join(outs)]
-        init += [f"Rt_{o} {o} {'vss' if o.endswith('b') else 'vdd'} 100" for o in outs]
-        init += [".ends tx_ser", "", ".control", "option klu", "option rshunt=RSHUNT", "op",
-                 "set filetype=ascii", "write init_op.raw", ".endc", ".end"]
+        init += ["* tx_ser's outputs tied to the rails at the levels of its own operating point",
+                 wrap(f".subckt tx_ser {' '.join(ports_of(files['tx_ser'], 'tx_ser'))}")]
+        init += [f"Rt_{o} {o} TIE_{o} 100" for o in outs]
+        init += [".ends tx_ser", "", ".control", "option klu", "option rshunt=RSHUNT", "option gminfactor=100",
+                 "optran 1 1 1 0 1u 0", "op", "set filetype=ascii", "write init_op.raw", ".endc", ".end"]
         init_deck = os.path.join(d, "lane_init.sp")
         L.append(".include init_nodeset.spice")
+        # Take the whole lane's operating point by Newton from the .nodeset alone: ngspice's gmin and source
+        # stepping and its transient operating point start again from zero, where the lane does not
+        # converge at ff_cold, and spend minutes before they fail.
+        op_control = [".control", "* Put 1 Gohm from every node to ground, 100 Mohm only if the operating point",
+                      "* fails: the clocked nodes that float in some clock states leave Newton a near-singular matrix.",
+                      "option klu", "option rshunt=RSHUNT", "optran 1 0 0 0 1u 0"]
+        op_only = L + op_control + ["op", "print v(vdrv)", ".endc", ".end"]
         L.append(f".tran 0.5p {tstop * 1e12:.3f}p 0 MAXSTEP")
-        L.append(".control")
-        L.append("* Put 1 Gohm from every node to ground, 100 Mohm only if the operating point fails: the")
-        L.append("* clocked nodes that float in some clock states leave Newton a near-singular matrix.")
-        L.append("option klu")
-        L.append("option rshunt=RSHUNT")
+        L += op_control
         if a.method != "trap":
             L.append(f"option method={a.method}")
         probes = [p for p in a.probe.split(",") if p]
@@ -644,15 +685,43 @@ class Bench:
         say(f"lane: ngspice, largest step {a.max_step * 1e12:g} ps, {a.method}, warm-up {a.warmup} CK2 cycles, "
             f"{a.symbols} symbols compared")
         for rshunt in ("1e9", "1e8"):
-            for w in ("init_op.raw", "init_nodeset.spice"):
+            for w in ("ser_op.raw", "init_op.raw", "init_nodeset.spice"):
                 if os.path.exists(os.path.join(d, w)):
                     os.remove(os.path.join(d, w))
+            op_mark = self.clock.step()
+            with open(ser_deck, "w") as f:
+                f.write("\n".join(ser).replace("RSHUNT", rshunt) + "\n")
+            out = run(["ngspice", "-b", ser_deck], d, os.path.join(d, "ngspice_ser.log"), check=False)
+            if OP_FAILED in out:
+                say(f"lane: no operating point of tx_ser alone at rshunt {rshunt} (log {d}/ngspice_ser.log)")
+                continue
+            levels = read_op(os.path.join(d, "ser_op.raw"))
+            if any(f"xlane.{o}" not in levels for o in outs):
+                fail(f"{d}/ser_op.raw lacks a tx_ser output of {', '.join(outs)}")
+            tie = {o: "vdd" if levels[f"xlane.{o}"] > vdd / 2 else "vss" for o in outs}
+            text = "\n".join(init).replace("RSHUNT", rshunt)
+            for o in outs:
+                text = text.replace(f" TIE_{o} ", f" {tie[o]} ")
             with open(init_deck, "w") as f:
-                f.write("\n".join(init).replace("RSHUNT", rshunt) + "\n")
+                f.write(text + "\n")
             out = run(["ngspice", "-b", init_deck], d, os.path.join(d, "ngspice_init.log"), check=False)
             if OP_FAILED in out:
+                say(f"lane: no operating point with tx_ser's outputs tied at rshunt {rshunt} "
+                    f"(log {d}/ngspice_init.log)")
                 continue
-            write_nodeset(os.path.join(d, "init_op.raw"), os.path.join(d, "init_nodeset.spice"))
+            write_nodeset([os.path.join(d, "init_op.raw"), os.path.join(d, "ser_op.raw")],
+                          os.path.join(d, "init_nodeset.spice"))
+            op_cpu, op_wall = self.clock.since(op_mark)
+            say(f"lane: tx_ser's outputs at the start, {' '.join(o for o in outs if tie[o] == 'vdd')} high; "
+                f"tx_ser and tied operating points at rshunt {rshunt}, cpu {op_cpu:.1f} s, wall {op_wall:.1f} s")
+
+            if a.op_only:
+                with open(os.path.join(d, "lane_op.sp"), "w") as f:
+                    f.write("\n".join(op_only).replace("RSHUNT", rshunt) + "\n")
+                out = run(["ngspice", "-b", "lane_op.sp"], d, log_ng, check=False)
+                if OP_FAILED not in out:
+                    break
+                continue
 
             # Rerun at 2 ps, then 1 ps, if the transient gives up on too small a step (at ff_cold it does at 3 ps).
             ladder = [a.max_step] + [x for x in (2e-12, 1e-12) if x < a.max_step - 1e-15]
@@ -669,7 +738,17 @@ class Bench:
             if OP_FAILED not in out:
                 break
         if OP_FAILED in out:
-            fail(f"no operating point with rshunt 1 Gohm or 100 Mohm (logs {d}/ngspice_init.log, {log_ng})")
+            fail(f"no operating point with rshunt 1 Gohm or 100 Mohm (logs {d}/ngspice_ser.log, "
+                 f"{d}/ngspice_init.log, {log_ng})")
+        if a.op_only:
+            m_vd = re.search(r"^v\(vdrv\)\s*=\s*([-+0-9.eE]+)", out, re.M)
+            if not m_vd:
+                fail(f"lane_op.sp printed no v(vdrv) (log {log_ng})")
+            op_cpu, op_wall = self.done(f"operating point of the whole lane at rshunt {rshunt}", mark)
+            self.put("vdrv_op", float(m_vd.group(1)))
+            self.put("rshunt_ohm", float(rshunt))
+            self.put("op_cpu_s", round(op_cpu, 1))
+            return None
         if "Timestep too small" in out:
             fail(f"the transient stopped on too small a time step (log {log_ng})")
         m_end = re.search(r"^tend_run\s*=\s*([-+0-9.eE]+)", out, re.M)
@@ -780,6 +859,7 @@ def main():
     ap.add_argument("--no-model", dest="model", action="store_false",
                     help="skip the model's steps (default standalone; needs codes from a file)")
     ap.add_argument("--skip-blocks", action="store_true", help="lane: leave out the blocks measurements")
+    ap.add_argument("--op-only", action="store_true", help="lane: stop after the whole lane's operating point")
     ap.add_argument("--rl-every", action="store_true", help="return loss at every zt code at any corner")
     ap.add_argument("--standin", default="", help="levels to replace by bench/standins/ (tx_ser,tx_drv,tx_cal)")
     ap.add_argument("--warmup", type=int, default=3, help="CK2 cycles before the compared window")
@@ -814,7 +894,7 @@ def main():
         b.blocks(codes)
     if a.bench == "lane":
         eye = b.lane(codes)
-        if b.model:
+        if b.model and eye is not None:
             b.model_replay(eye, b.codes_path)
     b.report()
 

@@ -269,7 +269,10 @@ def deck_map(s):
             sources += stepped_source(f"{name}{tap}b", f"{name}{tap}b", [s.vdd * (1 - b) for b in bits], 150)
     lines = driver_bench(s, "driver static map: held levels at several FFE codes, pads, channel and far end",
                          sources)
-    lines += [".control", "option klu", "option rshunt=1e9"]
+    # Step gmin by 100 as the blocks decks do: at ff_cold no point converges from gmin stepping's first
+    # step at 1e-3 S, and ngspice then only raises gmin until it gives up. Leave out ngspice's transient
+    # operating point, which spent minutes on every point that failed and whose end need not be a DC solution.
+    lines += [".control", "option klu", "option rshunt=1e9", "option gminfactor=100", "optran 1 1 1 0 1u 0"]
     for group, (pre, post) in enumerate(MAP_CODES):
         for prefix, width, value in (("pre", 3, pre), ("main", 7, 64 - pre - post), ("post", 5, post)):
             for k, v in enumerate(code_levels(value, width, s.vdd)):

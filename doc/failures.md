@@ -116,6 +116,24 @@ the runs named are the block's own benches (see each block's note in doc/).
 - Fix: none here. The bench stops with the extraction's message, as it must, and the lane's runs stay on the
   nominal codes until the extraction passes on the merged cells.
 
+### 11. No operating point for the lane at ff_cold on the Revision 1 cells
+- Seen: with tx_trim, dload and the switch-cascode ptap, the lane's operating point failed at ff_cold at
+  rshunt 1 Gohm and 100 Mohm, about 2 CPU-minutes each, with "singular matrix" at internal nodes of ptap's
+  DFC devices, cmux and ccomp (`python3 bench/lane.py lane --corner ff_cold --skip-blocks`, and under
+  signoff). tt, ss_hot and ss_cold still converged.
+- Cause: the operating-point procedure, not a floating node. The .nodeset from lane_init.sp gave no value to
+  tx_ser's 470 internal nodes, and its ties disagreed with the levels that tx_ser's latches hold at the
+  start (pre low, tied high). Newton failed from that guess, and ngspice's gmin and source stepping start
+  again from zero: their first step at ff_cold never converged ("Link model" 8), and the transient
+  operating point after them spent the minutes. The warnings came from Newton's runaway iterates: they named
+  inverter outputs too, and stayed with ptap's DFC devices taken out.
+- Fix: three operating points. tx_ser alone behind the bench's clocks and flops, then the rest with tx_ser's
+  outputs tied to the rails at the levels that tx_ser gave, and both solutions as the .nodeset of the whole
+  lane, which converges at its first Newton run. The two partial decks step gmin by 100 and no deck runs
+  the transient operating point, so a failure costs seconds. The whole lane is solved by Newton alone
+  (`optran 1 0 0 0 1u 0`), because stepping would drop the .nodeset. The three take 9-16 CPU-s at every
+  corner (`--op-only`, nominal codes) and give the same VDRV as the stepped solution at ff_cold (0.5490 V).
+
 ## Serialiser and clocks (tx_ser): design failures
 
 - **Delay table: a .meas found no edge.** Seen: `make tables-delay` stopped at tt on the 1-fin inverter into
@@ -627,3 +645,15 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
 - Fix: each FFE code is its own DC sweep over the four levels, its code set by `alter` in the control block,
   so every code change starts a fresh operating point. The map then runs at ff_cold, in about 3 CPU-min
   there against 40 s at tt.
+
+### 8. The static map found no operating point at ff_cold again
+- Seen: on the Revision 1 cells map.sp stopped at ff_cold after about 13 CPU-minutes. Every point went to
+  source stepping after dynamic and true gmin stepping had failed, and some points of (0, 8) and (0, 24)
+  failed outright after ngspice's transient operating point.
+- Cause: dynamic gmin stepping starts at 1 mS on every node (1e-2 S over gminfactor) and, when a step
+  fails, only moves back towards 1e-2 S. At ff_cold that first step converged at no point, with or without
+  dload in tx_cal, so the stepping never began. One such point spent 220 CPU-s in the transient operating
+  point and 6 s without it.
+- Fix: map.sp steps gmin by 100 (first step at 0.1 mS), as the blocks decks do ("The lane bench" 8), and
+  leaves out the transient operating point (`optran 1 1 1 0 1u 0`). Every one of the 20 points converges by
+  dynamic gmin stepping at tt, ss_hot, ss_cold and ff_cold, in 54-57 CPU-s a corner.

@@ -31,6 +31,7 @@ $SIGNOFF_NETLIST and $SIGNOFF_DIR. The main options are these:
 | `--codes FILE` | the model's codes under `signoff`, `bench/codes_nominal.txt` standalone | codes file |
 | `--model`, `--no-model` | model on under `signoff`, off standalone | run the model's extraction, training and replay |
 | `--skip-blocks` | off | lane only, without the blocks measurements |
+| `--op-only` | off | lane: stop after the whole lane's operating point, and print `vdrv_op` and `op_cpu_s` |
 | `--max-step S` | 3e-12 | largest transient step of the lane |
 | `--warmup N` | 3 | CK2 cycles before the compared window |
 | `--prbs-start N` | 3 | CK2 cycles of the logic's sequence left out before the first one sent |
@@ -100,9 +101,12 @@ The lane deck is written into the run folder as `lane.sp`. Its parts are these:
   line with its 2.0 fF route.
 - IREF 100 uA behind 100 kohm and 1 pF, and REXT 1.000 kohm on its own node.
 - Pads, channel (`bench/channel_model.sp`), far-end pads and 50 ohm a side to a centre decoupled by 10 pF.
-- Operating point in two steps: tx_ser's outputs tied to the rails first, and that solution as the
-  `.nodeset` of the whole lane. 1 Gohm is placed from every node to ground, 100 Mohm only if an operating
-  point fails.
+- Operating point in three steps: tx_ser alone behind the bench's clocks and flops (`lane_ser.sp`), then the
+  rest with tx_ser's outputs tied to the rails at the levels that tx_ser gave (`lane_init.sp`), and both
+  solutions as the `.nodeset` of the whole lane, which is solved by Newton alone. The first two step gmin by
+  100, and none runs ngspice's transient operating point, so a failure costs seconds. 1 Gohm is placed from
+  every node to ground, 100 Mohm only if an operating point fails. The three take 9-16 CPU-s at every
+  corner (`--op-only`, nominal codes).
 - Transient: KLU, trapezoidal, largest step 3 ps. If ngspice gives up on too small a step, the run is
   repeated at 2 ps and then at 1 ps, the stopped run's log is kept, and `max_step_ps` gives the step that
   ran. Only v(farp), v(farn), v(vdrv) and i(Vdd_ip) are saved.
