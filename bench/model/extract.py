@@ -343,8 +343,10 @@ def deck_steps(s):
                         f"R_{name}{suffix} s_{name}{suffix} {name}{suffix} 150"]
     lines = driver_bench(s, "driver step responses: every level transition once and a long 0 -> 3, FFE off, far end",
                          sources)
+    # step gmin and leave out the transient operating point as in map.sp
     lines += [f".tran {STEP_DT * 1e12:.3f}p {tstop * 1e12:.3f}p 0 {STEP_MAX * 1e12:.3f}p", ".control",
-              "option klu", "option rshunt=1e9", "save v(farp) v(farn)", "run", "let vfar = v(farp) - v(farn)",
+              "option klu", "option rshunt=1e9", "option gminfactor=100", "optran 1 1 1 0 1u 0",
+              "save v(farp) v(farn)", "run", "let vfar = v(farp) - v(farn)",
               "linearize vfar", "wrdata steps.txt vfar", "let tend = time[length(time)-1]", "echo tend $&tend",
               ".endc", ".end"]
     out = run_deck(s.folder, "steps", "\n".join(lines) + "\n")

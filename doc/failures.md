@@ -656,4 +656,6 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
   point and 6 s without it.
 - Fix: map.sp steps gmin by 100 (first step at 0.1 mS), as the blocks decks do ("The lane bench" 8), and
   leaves out the transient operating point (`optran 1 1 1 0 1u 0`). Every one of the 20 points converges by
-  dynamic gmin stepping at tt, ss_hot, ss_cold and ff_cold, in 54-57 CPU-s a corner.
+  dynamic gmin stepping at tt, ss_hot, ss_cold and ff_cold, in 54-57 CPU-s a corner. steps.sp, whose
+  operating point at ff_cold had needed source stepping, takes the same two options; its operating point
+  then converges by dynamic gmin stepping at the four corners in 2-4 CPU-s, to the same voltages.
