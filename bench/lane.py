@@ -695,10 +695,10 @@ class Bench:
             if OP_FAILED in out:
                 say(f"lane: no operating point of tx_ser alone at rshunt {rshunt} (log {d}/ngspice_ser.log)")
                 continue
-            levels = read_op(os.path.join(d, "ser_op.raw"))
-            if any(f"xlane.{o}" not in levels for o in outs):
+            ser_volts = read_op(os.path.join(d, "ser_op.raw"))
+            if any(f"xlane.{o}" not in ser_volts for o in outs):
                 fail(f"{d}/ser_op.raw lacks a tx_ser output of {', '.join(outs)}")
-            tie = {o: "vdd" if levels[f"xlane.{o}"] > vdd / 2 else "vss" for o in outs}
+            tie = {o: "vdd" if ser_volts[f"xlane.{o}"] > vdd / 2 else "vss" for o in outs}
             text = "\n".join(init).replace("RSHUNT", rshunt)
             for o in outs:
                 text = text.replace(f" TIE_{o} ", f" {tie[o]} ")
