@@ -235,6 +235,21 @@ load, the trim path's tx_trim). A local merge of those branches was run with a t
 The model's extraction stopped in that merge (doc/failures.md, "The lane bench" 10), so no run has yet
 taken the model's codes.
 
+## The lane at ff_cold on the model's codes
+
+On the Revision 1 cells the lane found no operating point at ff_cold until the bench took it in three steps
+(Design failures, "The lane bench" 11). The run below is `signoff sim signoff/brafi.toml lane --corner
+ff_cold`, in which the model's extraction and training gave zt 30, lt 52, pre 0, post 16 and main 48:
+
+| Errors / bits | Eye | Model's eye, error | Energy | VDRV | Largest step | Lane CPU | Bench CPU / wall |
+|---|---|---|---|---|---|---|---|
+| 0 / 256 | 35.00 mV, 0.327 UI | 39.73 mV, 13.5 % | 0.174 pJ/bit | 0.529 V | 2 ps after 3 ps stopped | 627 s | 1205 s / 1227 s |
+
+The bench's CPU time was spent in the extraction (422 s), training (1.1 s), static.sp (138 s), rlm.sp
+(12 s), rl.sp (5 s) and the lane's ngspice runs (627 s). Of the last, the tx_ser and tied operating points
+took 11 s, and the rest went to the whole lane's operating point, the 3 ps run that stopped at 569 ps and
+the 2 ps run.
+
 ## CPU budget
 
 CI runs `blocks` and `lane` at four corners each, side by side. The table gives CPU minutes a corner on the
