@@ -53,7 +53,10 @@ these block decks, each in the run folder:
 | rref.sp | cgm alone, ztm high (or the loop held off where cgm has no ztm); a transient steps the codes and 0 or 100 uA into rref every 5 ns | rref_ohm at 32 codes |
 | map.sp | tx_cal, tx_drv, pads, channel, far-end pads and termination; at each pre/post code (0, 0), (0, 8), (0, 16), (0, 24), (1, 31) a DC sweep over the four held levels | drv_iin_a, drv_vp_v, drv_vn_v, vdrv_v |
 | units.sp | pbias and one MSB and one LSB ptap at code 64, outputs at VDRV/2; one DC sweep over lt | unit_msb_a, unit_lsb_a |
-| steps.sp | as map.sp, with the main taps' d and db driven by PWL sources (10 ps 10-90 %, 150 ohm) through every transition once (0 1 0 2 0 3 1 2 1 3 2 3 0), 0.8 ns apart, then 0 -> 3 held 3 ns, 1 ps step limit | step_L_M_v and step_tail_v at 0.5 ps |
+| steps.sp | as map.sp, with the main taps' d and db driven by PWL sources (10 ps 10-90 %, 150 ohm) through every transition once (0 1 0 2 0 3 1 2 1 3 2 3 0), 0.8 ns apart, then 0 -> 3 held 3 ns, 2 ps step limit | step_L_M_v and step_tail_v at 0.5 ps |
+
+The step deck runs at a 2 ps step limit. At tt that takes 113 CPU-s in place of 189 CPU-s at 1 ps, and the
+replay of the tt lane's own levels moves by 0.46 mV (41.83 to 41.38 mV); at 3 ps it would move by 1.06 mV.
 
 The map and the steps are taken at the zt code whose R_REF lies nearest REXT, where ZTRIM lands, and at lt 44
 (extract_zt, extract_lt), FFE off for the steps. The
