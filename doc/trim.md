@@ -186,6 +186,16 @@ under a tenth of a code. It grows while the sample is held: the hold capacitor l
 nanosecond there (a run with a 20 ns longer hold read −156 uV), so the logic should strobe soon
 after its settle_sample_s wait.
 
+## Planted fault
+
+tests/faults/ccomp_input_pair.patch draws ccomp's second latch input with 2 fingers in place of 8. The
+auto-zero cannot remove the latch's own offset, which reaches -5.0 mV at tt. The sign-off's [[fault]] entry
+runs `make test-trim` on a patched copy, where the ZTRIM decision at code 14 goes the wrong way ("FAIL ztrim
+code 14"). The model's extraction on the same copy reads cmp_offset_v = -5.0 mV, and the logic's ZTRIM on
+the model lands on zt 9 at tt, against zt 13 unpatched, with status 0, so the fault moves the model's
+trimmed code without any flag (`python3 bench/model/extract.py --corner tt` and `brafi_model train` in the
+copy, 311 CPU-s).
+
 ## Benches
 
 | Command | What it runs | CPU time |
