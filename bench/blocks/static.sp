@@ -83,10 +83,11 @@ while (p < 32) & (done = 0)
     let i = i + 1
   end
 
-  * hold a level on every tap: all four at post 0, the outer two otherwise
+  * hold a level on every tap: all four at post 0, level 3 alone otherwise
+  * Level 0 is level 3 with the sides swapped, so past post 0 the outer amplitude is twice level 3's.
   let lv = 0
   while lv < 4
-    if (p > 0) & (lv = 1)
+    if (p > 0) & (lv = 0)
       let lv = 3
     end
     let mv = vddc*floor(lv/2)
@@ -135,6 +136,9 @@ while (p < 32) & (done = 0)
       destroy
     end
     if lv = 3
+      let outer[p] = outer[p] + x1
+    end
+    if (lv = 3) & (p > 0)
       let outer[p] = outer[p] + x1
     end
     if lv = 0
