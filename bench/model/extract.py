@@ -257,9 +257,9 @@ def deck_units(s, drvin_v):
 
 def deck_map(s):
     """Static map: every level held at several pre and post codes, the pads' voltages. Each code is its own
-    DC sweep over the four levels in Gray order, set by alter, so that a code change starts a fresh
-    operating point and a level change starts from the one before."""
-    order = [0, 1, 3, 2]
+    DC sweep over levels 0 and 1, set by alter, so that a code change starts a fresh operating point and a
+    level change starts from the one before. Levels 3 and 2 are levels 0 and 1 with the sides swapped."""
+    order = [0, 1]
     sources = ["* level index, swept; the data lines follow it"]
     sources += ["Vidx idx 0 0", "Ridx idx 0 1meg"]
     for name, shift in (("m", 1), ("l", 0)):
@@ -277,11 +277,11 @@ def deck_map(s):
         for prefix, width, value in (("pre", 3, pre), ("main", 7, 64 - pre - post), ("post", 5, post)):
             for k, v in enumerate(code_levels(value, width, s.vdd)):
                 lines.append(f"alter v{prefix}{k} dc = {v}")
-        lines += ["dc Vidx 0 3 1", f"wrdata map{group}.txt v(padp) v(padn) v(vdrv)", "destroy all"]
+        lines += ["dc Vidx 0 1 1", f"wrdata map{group}.txt v(padp) v(padn) v(vdrv)", "destroy all"]
     lines += [".endc", ".end"]
     run_deck(s.folder, "map", "\n".join(lines) + "\n")
 
-    # read each code's four levels
+    # read each code's levels 0 and 1, and mirror them into 3 and 2
     cases, rows = [], []
     for group, (pre, post) in enumerate(MAP_CODES):
         points_read = []
@@ -292,10 +292,11 @@ def deck_map(s):
                     w = line.split()
                     if len(w) >= 6:
                         points_read.append((float(w[1]), float(w[3]), float(w[5])))
-        if len(points_read) != 4:
-            fail(f"map.sp: pre {pre} post {post}: {len(points_read)} levels, expected 4 (log {s.folder}/map.log)")
-        cases += [(pre, post, level) for level in order]
-        rows += points_read
+        if len(points_read) != 2:
+            fail(f"map.sp: pre {pre} post {post}: {len(points_read)} levels, expected 2 (log {s.folder}/map.log)")
+        mirrored = [(vn, vp, vdrv) for vp, vn, vdrv in points_read]
+        cases += [(pre, post, level) for level in (0, 1, 3, 2)]
+        rows += points_read + mirrored
     vdrv_off = [r[2] for (pre, post, _), r in zip(cases, rows) if pre == 0 and post == 0]
     return cases, rows, sum(vdrv_off) / len(vdrv_off)
 

@@ -51,7 +51,7 @@ these block decks, each in the run folder:
 | Deck | Cells | Gives |
 |---|---|---|
 | rref.sp | cgm alone, ztm high (or the loop held off where cgm has no ztm); a transient steps the codes and 0 or 100 uA into rref every 5 ns | rref_ohm at 32 codes |
-| map.sp | tx_cal, tx_drv, pads, channel, far-end pads and termination; at each pre/post code (0, 0), (0, 8), (0, 16), (0, 24), (1, 31) a DC sweep over the four held levels | drv_iin_a, drv_vp_v, drv_vn_v, vdrv_v |
+| map.sp | tx_cal, tx_drv, pads, channel, far-end pads and termination; at each pre/post code (0, 0), (0, 8), (0, 16), (0, 24), (1, 31) a DC sweep over held levels 0 and 1, whose sides swapped give levels 3 and 2 | drv_iin_a, drv_vp_v, drv_vn_v, vdrv_v |
 | units.sp | pbias and one MSB and one LSB ptap at code 64, outputs at VDRV/2; one DC sweep over lt | unit_msb_a, unit_lsb_a |
 | steps.sp | as map.sp, with the main taps' d and db driven by PWL sources (10 ps 10-90 %, 150 ohm) through every transition once (0 1 0 2 0 3 1 2 1 3 2 3 0), 0.8 ns apart, then 0 -> 3 held 3 ns, 2 ps step limit | step_L_M_v and step_tail_v at 0.5 ps |
 
