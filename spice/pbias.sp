@@ -11,18 +11,27 @@ Nmm  bpm iref vss vss nmos_lvt l=20n nfin=1 nf=31
 Ndm  sm  bpm vdd vdd pmos_lvt l=20n nfin=8 nf=5
 Ncdm bpm vss sm  vdd pmos_lvt l=20n nfin=4 nf=2
 
-* LSB reference: 15.6 uA base plus the trim DAC, 9.69 uA a unit at lt = 44
-Nml  bpl iref vss vss nmos_lvt l=20n nfin=2 nf=5
+* LSB reference: 17.2 uA base (11 fins at the IREF density), an always-on 8-fin DAC leg and the trim DAC
+* lt = 32 is the nominal code (trim 0 %). The fin ratios give 9.7 uA a unit there, half the MSB unit, but
+* the mirrors' drains sit at bpm and bpl (0.42-0.45 V) against their diodes' 0.19-0.28 V, so DIBL lifts the
+* units to 21.8 and 12.7 uA at tt (2 I_lsb / I_msb = 1.16; 1.10 at ss_cold, 1.21 at ff_cold).
+Nml  bpl iref vss vss nmos_lvt l=20n nfin=1 nf=11
 Ndl  sl  bpl vdd vdd pmos_lvt l=20n nfin=8 nf=5
 Ncdl bpl vss sl  vdd pmos_lvt l=20n nfin=4 nf=2
 
-* trim sub-reference, 3.125 uA into a 32-fin NMOS diode (0.098 uA a fin)
+* trim sub-reference, 3.125 uA into a 30-fin NMOS diode (0.104 uA a fin, gm/ID 36, vgs 0.19 V at tt)
 Nms  ps  iref vss vss nmos_lvt l=20n nfin=2
 Nds  ps  ps vdd vdd pmos_lvt l=20n nfin=2
 Nms2 nt  ps vdd vdd pmos_lvt l=20n nfin=2
-Ndt  nt  nt vss vss nmos_lvt l=20n nfin=4 nf=8
+Ndt  nt  nt vss vss nmos_lvt l=20n nfin=3 nf=10
 
-* trim DAC, bit k = 0.195 uA x 2^k into the LSB reference
+* offset leg, always on: puts code 0 at -30 % and code 63 at +29 % of the nominal LSB unit (tt)
+Nte  xe  nt vss vss nmos_lvt l=20n nfin=4 nf=2
+Nse  bpl vdd xe vss nmos_lvt l=20n nfin=4
+
+* trim DAC, bit k = 0.208 uA x 2^k into the LSB reference (0.94 % of the nominal LSB unit a code at tt)
+* Each leg's drain sits at bpl, 0.25 V above its diode, which adds 18 % to the leg's current in weak
+* inversion (gm/ID table, tt) against 12 % for the base mirror, so the step is sized from simulation.
 Nt0  x0  nt vss vss nmos_lvt l=20n nfin=2
 Ns0  bpl lt0 x0 vss nmos_lvt l=20n nfin=1
 Nt1  x1  nt vss vss nmos_lvt l=20n nfin=4
@@ -85,6 +94,7 @@ Cw_x2 x2 vss {0.15f*cfac*wfac}
 Cw_x3 x3 vss {0.15f*cfac*wfac}
 Cw_x4 x4 vss {0.15f*cfac*wfac}
 Cw_x5 x5 vss {0.15f*cfac*wfac}
+Cw_xe xe vss {0.15f*cfac*wfac}
 Cw_bpm bpm vss {0.15f*cfac*wfac}
 Cw_bpl bpl vss {0.15f*cfac*wfac}
 Cw_bcn bcn vss {0.15f*cfac*wfac}

@@ -23,7 +23,7 @@ OWED = {
                "failed_points"],
     "taps": ["dr7_src_worst_pct", "dr7_sink_worst_pct", "dr7_in_worst_pct", "dr7_worst_pct", "dr7_fail"],
     "rl": ["rl_sweeps"],
-    "ztrim": ["zt_trim", "rref_trim_ohm"],
+    "ztrim": ["zt_trim", "rref_trim_ohm", "zt_search_failed_points"],
     "trim": ["vdrv_trim", "vgn_trim", "swing_trim_vppd", "zout_trim_min_ohm",
              "zout_trim_max_ohm", "lt_best", "rlm_trim", "ztrim_failed_points"],
     "rlcodes": ["rl_codes"],

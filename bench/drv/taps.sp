@@ -78,7 +78,7 @@ Rlmain  slmain  lmain  100
 Rlmainb slmainb lmainb 100
 Rlpost  slpost  lpost  100
 Rlpostb slpostb lpostb 100
-* codes: FFE off (main 64 = main6), level trim at its 0 % code (lt_zero = 44 = lt5 lt3 lt2)
+* codes: FFE off (main 64 = main6), level trim at its 0 % code (lt = 32 = lt5)
 Vpre0 pre0 0 0
 Vpre1 pre1 0 0
 Vpre2 pre2 0 0
@@ -96,8 +96,8 @@ Vpost3 post3 0 0
 Vpost4 post4 0 0
 Vlt0 lt0 0 0
 Vlt1 lt1 0 0
-Vlt2 lt2 0 {vdd}
-Vlt3 lt3 0 {vdd}
+Vlt2 lt2 0 0
+Vlt3 lt3 0 0
 Vlt4 lt4 0 0
 Vlt5 lt5 0 {vdd}
 .options klu

@@ -41,13 +41,13 @@ let lo = 0
 let hi = 31
 let rtrim = 0
 let lc = 0
-let lbest = 44
+let lbest = 32
 let rlm_best = 0
 let rlm_at = 0
 let ea = 0
 let eb = 0
 let ec = 0
-let l44 = 0
+let lpred = 0
 let lslope = 0
 let dir = 1
 let moved = 0
@@ -155,15 +155,15 @@ while j < 2
   let j = j + 1
 end
 let lslope = (gap[1] - gap[0])/(lta[1] - lta[0])
-let l44 = floor(lta[0] - gap[0]/lslope + 0.5)
-if l44 < 0
-  let l44 = 0
+let lpred = floor(lta[0] - gap[0]/lslope + 0.5)
+if lpred < 0
+  let lpred = 0
 end
-if l44 > 63
-  let l44 = 63
+if lpred > 63
+  let lpred = 63
 end
 * climb from the predicted code, up first and then down, until RLM stops rising
-let lc = l44
+let lc = lpred
 let dir = 1
 let moved = 0
 let going = 1

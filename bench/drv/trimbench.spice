@@ -80,8 +80,8 @@ Vpost3 post3 0 0
 Vpost4 post4 0 0
 Vlt0 lt0 0 0
 Vlt1 lt1 0 0
-Vlt2 lt2 0 {vdd}
-Vlt3 lt3 0 {vdd}
+Vlt2 lt2 0 0
+Vlt3 lt3 0 0
 Vlt4 lt4 0 0
 Vlt5 lt5 0 {vdd}
 

@@ -9,7 +9,7 @@ Riref iref 0 100k
 Ciref iref 0 1p
 
 * pbias for icgm and itrim, cgm in ZTRIM mode
-Xbias vdd 0 iref 0 0 vdd vdd 0 vdd bpm bnm bpl bnl bcn icgm itrim pbias
+Xbias vdd 0 iref 0 0 0 0 0 vdd bpm bnm bpl bnl bcn icgm itrim pbias
 Xcgm vdd 0 icgm zt0 zt1 zt2 zt3 zt4 rref vfb vgn vgp ztm cgm
 Vtr itrim rref 0
 Vztm ztm 0 {vdd}
@@ -34,6 +34,8 @@ let b1 = 0
 let b2 = 0
 let b3 = 0
 let b4 = 0
+let ok = 0
+let nfail = 0
 op
 let vv[0] = v(vdd)
 
@@ -69,6 +71,17 @@ while k < 7
   let rz[lc] = v(rref)/i(vtr)
   let rtrim = rz[lc]
   echo "code $&lc: R_REF $&rtrim ohm"
+
+  * count a failed operating point, which leaves R_REF at zero or not a number
+  let ok = 0
+  if rtrim > 500
+    if rtrim < 2000
+      let ok = 1
+    end
+  end
+  if ok = 0
+    let nfail = nfail + 1
+  end
   if k < 5
     if rz[lc] > 1000
       let hi = lc - 1
@@ -89,6 +102,7 @@ echo "rref: trimmed code $&zbest at $&rtrim ohm"
 
 echo "zt_trim = $&zbest"
 echo "rref_trim_ohm = $&rtrim"
+echo "zt_search_failed_points = $&nfail"
 echo ".param zt_code = $&zbest" > ztcode.spice
 .endc
 .end
