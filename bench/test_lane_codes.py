@@ -34,7 +34,7 @@ def check(ok, what):
 codes, _ = read("lane_codes_good.txt")
 check(codes == {"zt": 20, "lt": 31, "pre": 2, "post": 10, "main": 52}, "valid codes read as written")
 codes, _ = read(os.path.join("..", "..", "bench", "codes_nominal.txt"))
-check(codes == {"zt": 13, "lt": 44, "pre": 0, "post": 16, "main": 48}, "nominal codes zt 13, lt 44, pre 0, post 16")
+check(codes == {"zt": 13, "lt": 32, "pre": 0, "post": 16, "main": 48}, "nominal codes zt 13, lt 32, pre 0, post 16")
 
 # stop on each fault with its own message
 for name, message in (("lane_codes_missing.txt", "no 'lt' line"),

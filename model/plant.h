@@ -47,7 +47,7 @@ PlantParams read_plant_params(const std::string& path);
 // brafi_logic's outputs as the plant sees them in one CK1 cycle
 struct LogicOutputs {
   int zt = 13;
-  int lt = 44;
+  int lt = 32;
   int pre = 0;
   int main = 64;
   int post = 0;

@@ -10,7 +10,7 @@ constexpr int kUnits = 64;
 
 struct Codes {
     int zt = 13;
-    int lt = 44;
+    int lt = 32;
     int pre = 0;
     int post = 0;
     int main() const { return kUnits - pre - post; }

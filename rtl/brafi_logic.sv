@@ -48,7 +48,7 @@ module brafi_logic #(
 
   localparam int unsigned SettleWidth = 16;
   localparam logic [4:0]  ZtNominal = 5'd13;
-  localparam logic [5:0]  LtNominal = 6'd44;
+  localparam logic [5:0]  LtNominal = 6'd32;
 
   logic                   prbs31, gray_on, zt_override, lt_override, restart, clear;
   logic [2:0]             ffe_pre;

@@ -3,7 +3,7 @@ module regs #(
   parameter int unsigned SETTLE_WIDTH = 16,
   parameter int unsigned LDAC_WIDTH = 11,
   parameter logic [4:0]  ZT_NOMINAL = 5'd13,
-  parameter logic [5:0]  LT_NOMINAL = 6'd44,
+  parameter logic [5:0]  LT_NOMINAL = 6'd32,
   parameter int unsigned SETTLE_ZT = 32,
   parameter int unsigned SETTLE_SAMPLE = 64,
   parameter int unsigned SETTLE_LDAC = 48,

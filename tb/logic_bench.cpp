@@ -35,7 +35,7 @@ constexpr int kZtEnd = 1 << 0, kZtTimeout = 1 << 1, kBiasLow = 1 << 2, kBiasHigh
               kFailures = 0x3FF, kLock = 1 << 13, kDone = 1 << 15;
 
 constexpr int kReadAvg = 4;
-constexpr int kNominalZt = 13, kNominalLt = 44;
+constexpr int kNominalZt = 13, kNominalLt = 32;
 constexpr long kCycleBudget = 4000000;
 
 enum State { Reset, Ztrim, BiasWait, Ltrim, FfeLoad, Data };
@@ -229,6 +229,7 @@ struct Expect {
   int lt = -1;                     // or exactly this code
   bool settle_clean = true;        // no early strobe or hold
   bool levels = true;              // RLM and D0..D3 registers against the plant
+  bool rlm_read = true;            // the RLM register within 0.01 of the plant, when levels are checked
   bool data = false;               // loop-back in DATA
 };
 
@@ -264,6 +265,8 @@ void judge(const std::string& name, Bench& bench, const Expect& expect) {
     check((zt_reg & 31) == expect.zt_found, name + format(": search ended at %d, expected %d", zt_reg & 31, expect.zt_found));
 
   const int lt_found = lt_reg & 63;
+  std::printf("logic_bench: %s: zt %d, lt %d in use, LTRIM kept lt %d, plant's best lt %d\n", name.c_str(), zt, lt,
+              lt_found, plant.best_lt());
   if (expect.lt >= 0) {
     check(lt == expect.lt, name + format(": lt %d, expected %d", lt, expect.lt));
   }
@@ -276,8 +279,9 @@ void judge(const std::string& name, Bench& bench, const Expect& expect) {
 
   if (expect.levels) {
     const double rlm = bench.read(kRlm) / 32768.0;
-    check(std::fabs(rlm - plant.rlm(lt_found)) < 0.01,
-          name + format(": RLM register %.4f, plant %.4f at lt %d", rlm, plant.rlm(lt_found), lt_found));
+    if (expect.rlm_read)
+      check(std::fabs(rlm - plant.rlm(lt_found)) < 0.01,
+            name + format(": RLM register %.4f, plant %.4f at lt %d", rlm, plant.rlm(lt_found), lt_found));
     double worst = 0;
     for (int level = 0; level < 4; ++level) {
       const double read = static_cast<int16_t>(bench.read(kLevel0 + level)) * 0.25e-3 / kReadAvg;
@@ -353,8 +357,9 @@ void normal_trims(const std::string& folder) {
     // expect the fallback where the plant's best lt is an end code, the driver's miss
     const int best = bench.plant().best_lt();
     if (best == 0 || best == 63) {
-      std::printf("listed miss: %s normal: the plant's best lt is the end code %d (RLM %.3f there, %.3f at lt 44), "
-                  "so LTRIM must fail and fall back\n", corner, best, bench.plant().rlm(best), bench.plant().rlm(44));
+      std::printf("listed miss: %s normal: the plant's best lt is the end code %d (RLM %.3f there, %.3f at lt %d), "
+                  "so LTRIM must fail and fall back\n", corner, best, bench.plant().rlm(best), bench.plant().rlm(kNominalLt),
+                  kNominalLt);
       expect.failures = kLtEnd;
       expect.lt = kNominalLt;
     }
@@ -424,6 +429,10 @@ void level_trim_failures(const std::string& folder) {
     Expect expect;
     expect.failures = kLtEye;
     expect.lt = kNominalLt;
+    // Skip the kept code and the RLM read, because at a tenth of the swing an averaged ldac step is 0.5 % of
+    // an eye, so the reads resolve RLM to about 1 %, a code's worth. The case checks the failure and fallback.
+    expect.lt_best = false;
+    expect.rlm_read = false;
     std::printf("logic_bench: weak driver: mean eye %.1f mV at the best lt\n", bench.plant().mean_eye(bench.plant().best_lt()) * 1e3);
     judge("driver swing / 10", bench, expect);
   }
@@ -568,12 +577,12 @@ void plant_known_answers(const std::string& folder) {
   model::Plant plant(params);
 
   // level signs and the drive current
-  check(plant.level_diff(3, 44) > 0.15 && plant.level_diff(0, 44) < -0.15 &&
-            plant.level_diff(2, 44) > 0 && plant.level_diff(1, 44) < 0,
-        format("plant: levels 0..3 rise from %.1f to %.1f mV", plant.level_diff(0, 44) * 1e3, plant.level_diff(3, 44) * 1e3));
-  const double outer = 64 * (params.unit_msb_a + params.unit_lsb_a[44]);
-  check(std::fabs(plant.drive_current(3, 44, 0, 64, 0) - outer) < 1e-9 &&
-            std::fabs(plant.drive_current(3, 44, 2, 52, 10) - outer * 40 / 64) < 1e-9,
+  check(plant.level_diff(3, kNominalLt) > 0.15 && plant.level_diff(0, kNominalLt) < -0.15 &&
+            plant.level_diff(2, kNominalLt) > 0 && plant.level_diff(1, kNominalLt) < 0,
+        format("plant: levels 0..3 rise from %.1f to %.1f mV", plant.level_diff(0, kNominalLt) * 1e3, plant.level_diff(3, kNominalLt) * 1e3));
+  const double outer = 64 * (params.unit_msb_a + params.unit_lsb_a[kNominalLt]);
+  check(std::fabs(plant.drive_current(3, kNominalLt, 0, 64, 0) - outer) < 1e-9 &&
+            std::fabs(plant.drive_current(3, kNominalLt, 2, 52, 10) - outer * 40 / 64) < 1e-9,
         format("plant: level 3 drives %.4f mA, and (main - pre - post)/64 of it with FFE", outer * 1e3));
 
   // strobe 10 ns and 50 ns after a 50 ns ldac step

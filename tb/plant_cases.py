@@ -11,7 +11,7 @@ import math
 import os
 import sys
 
-# corner: R_REF at the code nearest 1 kohm, that code, VDRV, outer swing (Vppd), RLM at lt 44,
+# corner: R_REF at the code nearest 1 kohm, that code, VDRV, outer swing (Vppd), RLM at the nominal lt,
 # start-up of the bias from the held zero state (s)
 CORNERS = {
     "tt":      (999.9, 13, 0.5094, 0.384, 0.974, 2.96e-6),
@@ -22,10 +22,10 @@ CORNERS = {
 
 R_STEP_TT = 14.8          # ohm a code at tt, binary-weighted segments
 UNIT_MSB = 16.1e-6
-UNIT_LSB_44 = 8.07e-6
-LSB_REF_BASE = 15.63e-6   # LSB reference: base + lt x step
-LSB_REF_STEP = 0.195e-6
-LT_ZERO = 44
+UNIT_LSB_NOMINAL = 8.07e-6
+LSB_UNIT_CODE0 = 8.857e-6  # pbias's simulated LSB unit at tt: code 0 + lt x step
+LSB_UNIT_STEP = 0.1190e-6
+LT_ZERO = 32
 MAP_POINTS = 61
 MAP_SPAN = 1.6            # map covers +-1.6 x the outer-level current
 
@@ -47,9 +47,9 @@ def write(corner, folder):
     r_at, code_at, vdrv, swing, rlm, settle_bias = CORNERS[corner]
     r_step = R_STEP_TT * r_at / (1000 + (code_at - 13) * R_STEP_TT)
     rref = [r_at + (c - code_at) * r_step for c in range(32)]
-    lsb = [UNIT_LSB_44 * (LSB_REF_BASE + lt * LSB_REF_STEP) / (LSB_REF_BASE + LT_ZERO * LSB_REF_STEP)
+    lsb = [UNIT_LSB_NOMINAL * (LSB_UNIT_CODE0 + lt * LSB_UNIT_STEP) / (LSB_UNIT_CODE0 + LT_ZERO * LSB_UNIT_STEP)
            for lt in range(64)]
-    outer = 64 * (UNIT_MSB + UNIT_LSB_44)
+    outer = 64 * (UNIT_MSB + UNIT_LSB_NOMINAL)
     k = compression(rlm)
     current = [outer * MAP_SPAN * (2 * i / (MAP_POINTS - 1) - 1) for i in range(MAP_POINTS)]
     diff = [swing / 2 * math.tanh(k * i / outer) / math.tanh(k) for i in current]
@@ -61,7 +61,7 @@ def write(corner, folder):
     with open(path, "w") as f:
         f.write(f"# trim plant, {corner}: typed from the tx_cal and driver block figures by tb/plant_cases.py; "
                 "the model's extraction replaces it\n")
-        f.write(f"# static map: tanh compression k = {k:.4f} for swing {swing} Vppd and RLM {rlm} at lt 44 "
+        f.write(f"# static map: tanh compression k = {k:.4f} for swing {swing} Vppd and RLM {rlm} at lt {LT_ZERO} "
                 "(assumed shape); settling times other than settle_bias_s are assumed\n")
         f.write(f"corner {corner}\n")
         f.write(f"rref_ohm {fmt(rref)}\n")

@@ -22,7 +22,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 HERE = os.path.join(ROOT, "bench", "cal")
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 NOMINAL_CODE = 13          # spice/cgm.sp: R_REF x1.000
-LT_ZERO = 44               # pbias: level trim 0 %
+LT_ZERO = 32               # pbias: level trim 0 %
 DUMMY_NOMINAL = 1.5e-3     # spice/dload.sp: the dummy load's current at tt
 REXT = 1000.0              # architecture.md: REXT = 1.000 kohm; ztrim trims R_REF onto it
 SEED = 7                   # the run31 deck's symbol sequence

@@ -18,7 +18,7 @@ CELLS = ("ccomp", "cmux", "ldac", "cgm", "vreg", "pbias", "afb", "ptap")
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 EDGE = 10e-12
 TOL_V = 1e-4
-NOMINAL_LT = 44
+NOMINAL_LT = 32
 REXT = 1000.0
 GUARD_V = 0.15e-3
 

@@ -65,7 +65,7 @@ inline model::Params pulse_params(const std::vector<double>& cursors, double far
     p.settle_sample_s = p.settle_bias_s = p.settle_level_s = 10e-9;
     p.step_dt_s = 0.5e-12;
     p.extract_zt = 13;
-    p.extract_lt = 44;
+    p.extract_lt = 32;
 
     // g(t) = sum of the cursors up to t's UI, sampled at dt, 0 for the first half UI
     const int per_ui = 125;

@@ -3,7 +3,7 @@
 brafi_logic is the lane's digital part. After reset it trims the driver on its own: it finds the R_REF code
 against REXT (ZTRIM), checks that VDRV came up inside its window (BIAS_WAIT), finds the level-trim code with
 the best RLM (LTRIM), loads the FFE codes (FFE_LOAD), and then sends PRBS on the 16 CK2 lines (DATA). A
-failure of any step sets a sticky status bit, falls back to the nominal code (zt 13, lt 44) and lets the
+failure of any step sets a sticky status bit, falls back to the nominal code (zt 13, lt 32) and lets the
 sequence go on, so DATA is always reached. You talk to it through a 16-bit register port on CK1.
 
 The modules are one a file in rtl/: `brafi_logic` (top), `seq` (sequencer and BIAS_WAIT), `regs` (register
@@ -21,7 +21,7 @@ is known after reset, and there is no latch.
 | reg_wr_i, reg_addr_i, reg_wdata_i | in | 1, 8, 16 | register write, CK1 |
 | reg_rdata_o | out | 16 | the register at reg_addr_i, valid the cycle after the address |
 | zt_o | out | 5 | R_REF code, R_REF rises with the code |
-| lt_o | out | 6 | level trim code, 44 is 0 % |
+| lt_o | out | 6 | level trim code, 32 is 0 % |
 | pre_o, main_o, post_o | out | 3, 7, 5 | FFE codes, main = 64 − pre − post |
 | ztm_o | out | 1 | ZTRIM mode: cgm's own current leaves R_REF |
 | cal_sel_o | out | 3 | 0 none, 1 trim current into R_REF and V(rref), 2 into REXT and V(rext), 3 padp, 4 padn, 5 VDRV/2 |
@@ -91,8 +91,8 @@ settling times, apart from VDRV's start-up, and the logic bench checks the count
 | Time-out (parameter) | Cycles | On expiry |
 |---|---|---|
 | TIMEOUT_ZTRIM | 65536 | zt_timeout, zt 13 |
-| TIMEOUT_BIAS | 65536 | bias_low or bias_high, lt_skip, lt 44 |
-| TIMEOUT_LTRIM | 4194304 | lt_timeout, lt 44 |
+| TIMEOUT_BIAS | 65536 | bias_low or bias_high, lt_skip, lt 32 |
+| TIMEOUT_LTRIM | 4194304 | lt_timeout, lt 32 |
 | TIMEOUT_FFE | 262144 | ffe_timeout |
 
 With the default counts a trim takes 0.89 ms (LTRIM is about 13,900 cycles a code). The time-outs are sized for
@@ -114,13 +114,13 @@ Addresses not listed read 0. Writes to read-only registers are ignored.
 | | | 5 | 0 | w1 | clear the checker and its counters |
 | 0x01 | FFE | 2:0, 12:8 | 0, 0 | rw | pre, post; used from FFE_LOAD on |
 | 0x02 | ZT_VALUE | 4:0 | 13 | rw | zt under override |
-| 0x03 | LT_VALUE | 5:0 | 44 | rw | lt under override |
+| 0x03 | LT_VALUE | 5:0 | 32 | rw | lt under override |
 | 0x04 | STATUS | 9:0 | 0 | r, w1c | sticky failure bits (table below) |
 | | | 13 | 0 | r | checker locked |
 | | | 15 | 0 | r | done (DATA) |
 | 0x05 | STATE | 2:0 | 0 | r | state, as state_o |
 | 0x06 | ZT | 4:0, 12:8 | 13, 13 | r | code the search ended at, zt_o in use |
-| 0x07 | LT | 5:0, 13:8 | 0, 44 | r | code LTRIM kept, lt_o in use |
+| 0x07 | LT | 5:0, 13:8 | 0, 32 | r | code LTRIM kept, lt_o in use |
 | 0x08 | RLM | 15:0 | 0 | r | RLM at the kept code, Q1.15 (32768 = 1.0) |
 | 0x09-0x0C | LEVEL0-3 | 15:0 | 0 | r | D0..D3 at the kept code, signed, ldac steps/4 (0.0625 mV nominal) |
 | 0x10 | VDRV_LOW | 10:0 | 900 | rw | window's low edge for VDRV/2, ldac code (0.225 V) |
@@ -243,16 +243,19 @@ error if it sees no unknown bit before the first edge. The bench (about 23 CPU-s
 | plant | known answers of the plant | signs, drive current, a step at one time constant, early strobes counted |
 | reader | missing key, wrong count, garbled number, unequal map, missing file | error naming file and line |
 | normal | tt, ss_hot, ss_cold, ff_cold | zt and lt within one of the plant's ideal and best, no failure bit, levels and RLM as the plant's, no early strobe, loop-back locked with 0 errors (PRBS7 and PRBS31) and one planted error counted, counters cleared, FFE following its register |
-| bring-up | REXT open, shorted, 2 kohm; VDRV stuck at 0; VDRV 0.70 V | zt_end and zt 13, cleared by writing 1; bias_low or bias_high, lt_skip and lt 44; DATA reached |
-| ltrim | driver swing divided by 10; RLM_MIN 32767; EYE_FLOOR 600 | lt_eye, lt_rlm, lt_eye, each with lt 44 |
+| bring-up | REXT open, shorted, 2 kohm; VDRV stuck at 0; VDRV 0.70 V | zt_end and zt 13, cleared by writing 1; bias_low or bias_high, lt_skip and lt 32; DATA reached |
+| ltrim | driver swing divided by 10; RLM_MIN 32767; EYE_FLOOR 600 | lt_eye, lt_rlm, lt_eye, each with lt 32 |
 | offset | ±15 mV before auto-zero at rfac 0.8 and 1.2 | zt within one of ideal (DR-3) |
 | mismatch | MSB unit +8 %, −8 %, −29 % | lt within one of the plant's best (DR-5) |
 | settling | plant settling at 1.0 and 1.5 times the logic's counts, settle registers at 1 | no early strobe at 1.0, the plant counts early strobes otherwise |
 | time-out | SETTLE_ZT 65535; FFE written before a restart; both overrides | zt_timeout and zt 13; trims read with FFE off; ZTRIM and LTRIM skipped, override codes |
 
-At ss_hot the plant's best lt is the end code 63 (RLM 0.951 there, 0.843 at lt 44), because the driver's
-levels at ss_hot need more than the trim's +15.3 %. The bench prints this as a listed miss and checks that
-LTRIM fails on the end code and falls back to lt 44.
+Each case prints the codes in use, the code LTRIM kept and the plant's best. LTRIM keeps exactly the
+plant's best lt in the normal cases (36, 56, 33 and 38 at tt, ss_hot, ss_cold and ff_cold) and in the
+mismatch cases (45, 26 and 2). Where a plant's best lt is an end code, the bench prints a listed miss and
+checks that LTRIM fails and falls back to lt 32. The weak-driver case checks only the eye failure and the
+fallback, because at a tenth of the swing an averaged ldac step is 0.5 % of an eye and the reads resolve
+RLM to about a code's worth.
 
 Two planted bugs are [[fault]] entries of the sign-off, each a patch in tests/faults applied to a copy
 and rebuilt with `make logic`: bit_reversal.patch (DR-9, 27 failures in the logic bench, as the loop-back
