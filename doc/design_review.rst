@@ -48,7 +48,8 @@ while the design misses a row, and *low* for CI time.
    * - DR-5
      - A ±10 % level trim leaves RLM near 0.76, and 0.44 mV code steps stop a hill-climb early
      - high
-     - −35 % to +15 % of the LSB in 6 bits, every code tried, differential levels, averaged reads
+     - −30 % to +29 % of the LSB in 6 bits (0 % at lt 32, 0.88-0.96 % a code), every code tried, differential
+       levels, averaged reads
      - Logic bench with MSB:LSB errors of +8 %, −8 % and −29 %: lt equal to the plant's best, met (RTL);
        blocks bench rlm at the model's lt: 0.994 at tt; at ss_hot LTRIM ends on code 63: pending
        ``brafi:spec:rlm``, ``model-ltrim-ss_hot``

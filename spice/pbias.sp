@@ -25,7 +25,8 @@ Nds  ps  ps vdd vdd pmos_lvt l=20n nfin=2
 Nms2 nt  ps vdd vdd pmos_lvt l=20n nfin=2
 Ndt  nt  nt vss vss nmos_lvt l=20n nfin=3 nf=10
 
-* offset leg, always on: puts code 0 at -30 % and code 63 at +29 % of the nominal LSB unit (tt)
+* offset leg, its switch held on like a DAC leg's: puts code 0 at -30 % and code 63 at +29 % of the nominal
+* LSB unit (tt)
 Nte  xe  nt vss vss nmos_lvt l=20n nfin=4 nf=2
 Nse  bpl vdd xe vss nmos_lvt l=20n nfin=4
 

@@ -21,7 +21,7 @@ R_REF. All figures below are schematic (transistor) figures from ngspice on the 
 |---|---|
 | afb | inverter 376 n + 550 p with 9.4 ohm source resistors, feedback gate 44 n (vgn) + 72 p (vgp) |
 | ptap unit | source 16, switches 3 + 3 (gate at vss when on, so each is also the unit's cascode), DFC 1 + 1; sink half-unit 8 with an 8-fin cascode |
-| pbias | MSB unit 19.4 uA, LSB unit 9.69 uA at lt = 44, bcn for 0.06 V across each sink |
+| pbias | MSB unit 19.4 uA and LSB unit 9.7 uA at lt = 32 by fin ratio (21.8 and 12.7 uA simulated at tt), level trim −30 % to +29 % of the LSB unit in 0.94 % steps, bcn for 0.06 V across each sink |
 | cgm | 1X replica 142 n + 208 p (afb/2.65), KX 13.5 x 1X, R_REF 1 kohm at code 13 |
 
 A main tap with d high steers its units into drvn, so level 3 gives the most positive v(padp) − v(padn),
@@ -88,15 +88,15 @@ saturation lose current: drvin spans 0.084-0.445 V at ss_hot (0.39 Vppd) and 0.1
 
 Block bench, `python3 bench/drv/run.py CORNER DIR` (`make sweep-drv`), schematic. "After trim" is tx_drv
 with cgm and vreg at the R_REF code that ztrim.sp finds against 1 kohm (REXT), FFE off. Levels, swing and
-Zout are read at lt = 44, RLM at the best lt code.
+Zout are read at the nominal lt = 32, RLM at the best lt code.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | R_REF code after ztrim (ohm) | 13 (999.7) | 1 (994.5) | 30 (1000.5) | 30 (1000.0) |
 | VDRV after trim (V) | 0.531 | 0.528 | 0.580 | 0.530 |
-| Outer swing after trim (Vppd) | 0.422 | **0.384** | 0.443 | 0.443 |
+| Outer swing after trim (Vppd) | 0.422 | **0.384** | 0.444 | 0.443 |
 | Zout, min-max over 4 levels and 2 sides (ohm) | 45.5-**56.8** | **63.9-67.0** | **38.3-59.8** | **31.8**-54.8 |
-| RLM at the best lt code (code) | 0.996 (55) | 0.998 (61) | 0.997 (62) | 0.998 (51) |
+| RLM at the best lt code (code) | 0.995 (42) | 0.996 (47) | 0.998 (48) | 0.999 (39) |
 | Return loss at the trimmed code, worse of outer and inner level (dB) | | **7.92** | 9.36 | |
 | Return loss, worst of the 32 R_REF codes (dB) | | **5.62** | 9.29 | |
 | DR-7 worst source / sink / afb input current (%) | 7.3 / 11.6 / 14.6 | 12.4 / 21.9 / 23.9 | 7.1 / 5.4 / 15.5 | 7.0 / 6.0 / 13.4 |
@@ -120,8 +120,30 @@ What the table says:
   code at ss_cold.
 - Missed: the swing at ss_hot, Zout after trim at every corner (ss_hot's levels all sit near 65 ohm, and at
   the cold corners one side's outer level falls below 44 ohm), return loss at ss_hot, DR-7's 2 %, DR-4's
-  10 ps. At ss_cold the best lt code (62) is one code short of the range's end.
+  10 ps.
 - The pre-driver's static power is 1.76 mW at tt against 1.5 mW for the taps and 0.3 mW for pbias.
+
+## Level trim
+
+pbias adds the level trim to the LSB reference only, so every LSB source and sink follows it. The reference
+is an 11-fin base mirror of IREF, an always-on 8-fin leg and a 6-bit DAC, both on a 30-fin sub-reference
+diode. lt 32 is the nominal code (trim 0 %). Because the mirrors' drains sit 0.14-0.25 V above their diodes,
+DIBL makes the units differ from their fin ratios, and 2 I_lsb / I_msb at lt 32 is 1.16 at tt, 1.15 at
+ss_hot, 1.10 at ss_cold and 1.21 at ff_cold (unit copies with drvin at 0.28 V). The driver's compressed
+outer levels need 1.25-1.31 at the best code, so every corner trims upward from lt 32.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Code 0 and code 63 against the nominal LSB unit | −30.3 %, +28.7 % | −30.3 %, +29.0 % | −28.4 %, +27.2 % | −31.1 %, +29.3 % |
+| Step (% of the nominal LSB unit) | 0.94 | 0.94 | 0.88 | 0.96 |
+| Best lt on the block bench (RLM) | 42 (0.995) | 47 (0.996) | 48 (0.998) | 39 (0.999) |
+| RLM one code below and above the best | 0.987, 0.994 | 0.988, 0.992 | 0.992, 0.990 | 0.992, 0.983 |
+| Code for an MSB unit 8 % high, 8 % low, 29 % low | 51, 33, 8 | 57, 37, 12 | 58, 38, 11 | 48, 30, 7 |
+
+The last row scales the best code's LSB unit by the MSB error along the unit currents' straight line against
+the code. It was not simulated with mismatch. Every such code lies inside 1-62 with at least four codes to
+spare, and one code off the best still gives RLM 0.983 or more, which covers the model's one-code
+difference.
 
 ## Splitting the ±12 % of Zout
 
@@ -141,9 +163,9 @@ sees neither the tap loading at drvin nor the class-AB gm rise at the outer leve
 afb/2.65, 6 % above afb/2.5, which centres tt's four levels.
 
 At ss_cold the two sides of the outer level part (59.4 and 38.3 ohm) because cgm's TG loop holds vgn at
-VDRV there. With vgn 30 mV above VDRV (a bench supply, levels.sp) RLM at lt = 44 rises from 0.888 to 0.973
-and the swing falls from 0.438 to 0.401 Vppd, so a TG bias that tracks the levels rather than the
-quiescent node would also bring the best lt code back inside its range.
+VDRV there. With vgn 30 mV above VDRV (a bench supply, levels.sp) RLM at the nominal lt rises from 0.888
+to 0.973 and the swing falls from 0.438 to 0.401 Vppd, so a TG bias that tracks the levels rather than the
+quiescent node would also move the best lt code towards the nominal one.
 
 ## Crossed corners
 
@@ -196,7 +218,7 @@ crossing and a 22 ps 20-80 % edge, against 36 ps and 22 ps for the first-cut pta
 ## Planted fault
 
 tests/faults/msb_reference.patch doubles the fins of pbias's MSB reference, so the MSB unit current halves.
-On a patched copy at tt, trim.sp gives RLM 0.709 at the best lt code (code 0), against 0.996 unpatched
+On a patched copy at tt, trim.sp gives RLM 0.466 at the best lt code (code 0), against 0.995 unpatched
 (`python3 bench/drv/run.py tt DIR ztrim trim` in the copy).
 
 ## What changed from the 28 nm original, and why

@@ -297,6 +297,26 @@ the runs named are the block's own benches (see each block's note in doc/).
   either side; the inner-against-outer gap is not linear in the code there.
 - Fix: the search climbs from the predicted code, up and then down, until RLM stops rising.
 
+### 14. The level trim's range ended at the slow corners' best codes
+- Seen: trim.sp found the best lt at 55 (tt), 61 (ss_hot), 62 (ss_cold) and 51 (ff_cold), every corner
+  above the 0 % code 44, and the model put ss_cold on the end code 63, so LTRIM fell back to lt 44 and the
+  blocks bench read RLM 0.883 there.
+- Cause: the driver's outer levels are compressed, so the best code needs 2 I_lsb / I_msb of 1.25-1.31
+  (unit currents with drvin at 0.28 V), and DIBL in pbias's mirrors already puts lt 44 at 1.09-1.21. The
+  former range reached only +16.6 % of the LSB unit at tt (+15.9 % at ss_cold).
+- Fix: pbias's LSB reference has an 11-fin base, an always-on 8-fin DAC leg and a 30-fin DAC diode. lt 32
+  carries the former lt 44 current within 1 %, and the range is −30 % to +29 % of the LSB unit at tt in
+  0.94 % steps. The best codes are 42, 47, 48 and 39 (doc/attempts/rlm.1.md).
+
+### 15. ztrim took a failed operating point for an R_REF reading
+- Seen: a trim.sp run at ss_hot, with ztrim.sp's pbias pins still at the former code 44, trimmed to R_REF
+  code 5 (1064.5 ohm) instead of 1 (994.5 ohm), and run.py reported no failure.
+- Cause: the operating point at code 4 failed, left R_REF at 0 ohm, and the binary search took it as below
+  REXT. The deck did not check its operating points.
+- Fix: ztrim.sp counts a reading outside 500-2000 ohm as a failed point and prints
+  zt_search_failed_points, which fails run.py. Its pbias pins are at the nominal code 32, where the point
+  converges.
+
 ## tx_cal (cgm, vreg, dload): design failures
 
 Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, sweep-cal, sens-cal).
@@ -481,8 +501,16 @@ Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, 
   LTRIM fails on the end code and falls back to lt 44.
 - Cause: the driver's ss_hot levels need more than the trim's +15.3 % of LSB, with the driver's static map
   taken as a compressive tanh fitted to the block figures.
-- Fix: none in the logic, which fails and falls back as it must. The driver's Revision 1 work is to bring
-  the untrimmed RLM inside the trim range.
+- Fix: none in the logic, which fails and falls back as it must. The level trim was re-centred in pbias
+  (Driver, item 14), and the regenerated plant's best lt at ss_hot is 56, which LTRIM keeps.
+
+### 5. The weak-driver case checked a code that its reads cannot resolve
+- Seen: with the re-centred level trim, the case with a tenth of the swing kept lt 34 against the plant's
+  best 36, and its RLM register read 1.0000 against the plant's 0.9884.
+- Cause: an averaged ldac step is 0.5 % of that case's 12.9 mV eye, so the reads resolve RLM to about 1 %,
+  which is a code's worth. The former pass came from where the codes fell.
+- Fix: the case checks the eye failure and the fallback to the nominal code, and no longer the kept code
+  or the RLM register. Every other case keeps both checks.
 
 ## Trim path (ccomp, cmux, ldac, tx_trim): design failures
 

@@ -43,7 +43,7 @@ The lane and the blocks decks take their static codes from a codes file: a title
 it, then one line each for `zt`, `lt`, `pre`, `post` and `main` (main must be 64 - pre - post). A missing,
 repeated or unknown key, or a value out of range, stops the bench with the file and line. Under `signoff`
 the codes are those that the model's training writes in the same run (`codes_model.txt` in the run folder).
-Run standalone, the bench takes `bench/codes_nominal.txt`: zt 13 (R_REF x1.000), lt 44 (0 %), pre 0,
+Run standalone, the bench takes `bench/codes_nominal.txt`: zt 13 (R_REF x1.000), lt 32 (0 %), pre 0,
 post 16, main 48. Each run prints the codes it used, the file and where that file came from, and repeats
 them as `code_zt`, `code_lt`, `code_pre`, `code_post` and `code_main`.
 
