@@ -12,7 +12,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 UI = 62.5e-12
 EDGE = 12.5e-12          # 0-100 % ramp of a bench data edge: 10 ps 10-90 %
 REXT = 1000.0
-LT_EXTRACT = 32          # level trim 0 %
+# Take the map and the steps at lt 44, the middle of the codes that the corners trim to (39-48), rather than at
+# the nominal 32. The model follows lt through the unit currents only, and with the map at lt 32 its best code
+# at ss_cold sat two codes above the transistors' best.
+LT_EXTRACT = 44
 ITEST = 100e-6           # the trim current's nominal value
 RREF_POINT = 5e-9        # time a point of the R_REF deck is held
 RREF_RAMP = 20e-12

@@ -97,15 +97,23 @@ Zout are read at the nominal lt = 32, RLM at the best lt code.
 | Outer swing after trim (Vppd) | 0.422 | **0.384** | 0.444 | 0.443 |
 | Zout, min-max over 4 levels and 2 sides (ohm) | 45.5-**56.8** | **63.9-67.0** | **38.3-59.8** | **31.8**-54.8 |
 | RLM at the best lt code (code) | 0.995 (42) | 0.996 (47) | 0.998 (48) | 0.999 (39) |
-| Return loss at the trimmed code, worse of outer and inner level (dB) | | **7.92** | 9.36 | |
-| Return loss, worst of the 32 R_REF codes (dB) | | **5.62** | 9.29 | |
-| DR-7 worst source / sink / afb input current (%) | 7.3 / 11.6 / 14.6 | 12.4 / 21.9 / 23.9 | 7.1 / 5.4 / 15.5 | 7.0 / 6.0 / 13.4 |
+| Return loss at the trimmed code, worse of outer and inner level (dB) | | **7.92** | 9.32 | |
+| Return loss, worst of the 32 R_REF codes (dB) | | **5.61** | 9.24 | |
+| DR-7 worst source / sink / afb input current (%) | 7.3 / 11.7 / 14.6 | 12.4 / 21.9 / 24.0 | 7.1 / 5.4 / 15.6 | 7.0 / 6.0 / 13.4 |
 | FFE peak (pre 4, post 16) above the FFE-off outer level, DR-8 (mV) | 0.000 | 0.000 | 0.000 | 0.000 |
 | R_F x C of the afb alone at drvin (ps) | 14.0 | 12.8 | 13.9 | 15.2 |
 | VDRV for 50 ohm at zero current, bench supply (V) | 0.529 | 0.538 | 0.580 | 0.523 |
-| Return loss at that VDRV, worst level (dB) | 9.99 | 8.72 | 9.69 | 12.6 |
+| Return loss at that VDRV, worst level (dB) | 9.98 | 8.72 | 9.65 | 12.7 |
 | Driver power from VDRV, mean of 4 levels (mW) | 1.53 | 1.46 | 1.46 | 1.66 |
-| Pre-driver and pbias static power (mW) | 1.76 | 1.63 | 1.49 | 1.96 |
+| Pre-driver and pbias static power (mW) | 1.76 | 1.63 | 1.50 | 1.96 |
+
+The table is from `make sweep-drv` after the level trim was re-centred. The figures read at the nominal lt
+moved with its LSB unit, which lt 32 matches to within one trim step (+0.3 % at tt, +0.4 % at ss_hot,
++1.0 % at ss_cold, −0.1 % at ff_cold). Against the same decks run on the former pbias, DR-7's worst
+current went from 14.62, 23.93, 15.55 and 13.37 % to 14.62, 23.96, 15.59 and 13.37 % (tt, ss_hot, ss_cold,
+ff_cold), the swing after trim moved by at most +0.8 mV (ss_cold) and Zout after trim by at most 0.03 ohm.
+The worst return loss over the codes reads 5.61 and 9.24 dB against the 5.62 and 9.29 dB that this table
+held before.
 
 Bold figures miss their goal. Levels, Zout and RLM are static (10 uA into each pad in turn, the far end's
 100 ohm taken out). The return loss of a code is the worse of the outer and inner level, from
@@ -175,17 +183,19 @@ cfac 1.1, ff at 0.665 V takes ff_cold's 0.8 and 0.9.
 
 | Crossing | R_REF code (ohm) | VDRV (V) | Swing (Vppd) | Zout after trim (ohm) | RLM (lt) |
 |---|---|---|---|---|---|
-| ss, 0.735 V, -20 °C | 30 (1000.4) | 0.580 | 0.457 | **38.6**-**57.1** | 0.997 (56) |
-| ff, 0.665 V, 105 °C | 30 (1000.6) | 0.450 | **0.381** | **43.4**-**58.4** | 0.995 (51) |
-| ss, 0.665 V, 105 °C, rfac 0.8, cfac 0.9 | 30 (1001.1) | 0.520 | 0.402 | **59.5-64.9** | 0.997 (60) |
-| ff, 0.735 V, -20 °C, rfac 1.2, cfac 1.1 | 3 (1005.1) | 0.534 | 0.413 | **22.7**-**58.1** | 0.998 (53) |
+| ss, 0.735 V, -20 °C | 30 (1000.4) | 0.580 | 0.457 | **38.6**-**57.1** | 1.000 (43) |
+| ff, 0.665 V, 105 °C | 30 (1000.6) | 0.450 | **0.381** | **43.4**-**58.4** | 0.997 (39) |
+| ss, 0.665 V, 105 °C, rfac 0.8, cfac 0.9 | 30 (1001.1) | 0.520 | 0.402 | **59.5-64.9** | 0.996 (46) |
+| ff, 0.735 V, -20 °C, rfac 1.2, cfac 1.1 | 3 (1005.1) | 0.533 | 0.413 | **22.7**-**61.7** | 0.997 (41) |
 
 Every crossing trims and converges, and none ends ztrim or ltrim on an end code. The ss pair at rfac 0.8
 (ss_cold and the third crossing) trims to the same code 30 and holds VDRV at 0.580 and 0.520 V, so one code
 keeps VDRV inside 0.52-0.60 V from -20 to 105 °C, with no margin at the hot end. The ff die at 0.665 V and
 105 °C runs its afb at VDRV 0.450 V, because a fast hot inverter reaches 50 ohm at a low supply; the VDRV
 window applies to ss only, but its swing is 0.381 Vppd. At ff, 0.735 V, -20 °C, one side's outer level
-falls to 22.7 ohm, the widest level spread seen. Zout after trim misses at every crossing, as at the
+falls to 22.7 ohm, the widest level spread seen. That figure is ill-conditioned: the same decks on the
+former pbias, whose nominal LSB unit differs by less than a trim step, read 37.8-58.2 ohm there with mirror-image outer
+levels, while this run reads 22.7 ohm at level 3 and 61.7 ohm at level 0 for the same pad voltages. Zout after trim misses at every crossing, as at the
 locked corners. A first run of this target, before the ztm switch was split, ended ztrim at code 31 at the
 ff crossing (failure 11), and one before the level-trim search was mended reported RLM 0.911 at the last
 crossing (failure 13).

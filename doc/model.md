@@ -55,8 +55,8 @@ these block decks, each in the run folder:
 | units.sp | pbias and one MSB and one LSB ptap at code 64, outputs at VDRV/2; one DC sweep over lt | unit_msb_a, unit_lsb_a |
 | steps.sp | as map.sp, with the main taps' d and db driven by PWL sources (10 ps 10-90 %, 150 ohm) through every transition once (0 1 0 2 0 3 1 2 1 3 2 3 0), 0.8 ns apart, then 0 -> 3 held 3 ns, 1 ps step limit | step_L_M_v and step_tail_v at 0.5 ps |
 
-The map and the steps are taken at the zt code whose R_REF lies nearest REXT, where ZTRIM lands, and at the nominal lt 32
-(extract_zt, extract_lt), FFE off for the steps. The
+The map and the steps are taken at the zt code whose R_REF lies nearest REXT, where ZTRIM lands, and at lt 44
+(extract_zt, extract_lt), the middle of the codes that the corners trim to, FFE off for the steps. The
 trim path's keys (itrim_a, cmp_offset_v, ldac_step_v, ldac_offset_v and the settle_ keys) come from
 `bench/trim/extract.py`, which the script calls and whose D/trim.params it merges. Without that script the
 extraction stops and names the missing keys. The decks wire the cells by their port names only.
@@ -176,7 +176,7 @@ The training trace at tt is in model_trace.png, drawn by bench/model/plot_trace.
 
 ## Limits of the model
 
-The static map and the step responses are taken at one zt code and at the nominal lt (32). A trained zt more than one code
+The static map and the step responses are taken at one zt code and at lt 44. A trained zt more than one code
 away changes the driver's gain, which the model does not follow, so the model prints a line when that
 happens. A trained lt enters through the unit currents only. The tail after 0.8 ns is the same for every transition, taken from the outer step.
 

@@ -32,3 +32,9 @@ Figures read at the nominal code did not move beyond the code's 1 % match:
 
 Figure: RLM 0.995-0.999 at the best code on the driver's block bench at every corner, with the best code
 between 39 and 48.
+
+Blocks bench at ss_cold (`signoff sim signoff/brafi.toml blocks --corner ss_cold`, schematic, 11.7 CPU-min):
+the model trained to zt 29 and lt 50 with no failure bit, and the transistors read RLM 0.975 there, which
+meets the row (0.95) and misses the stretch (0.98). On the same bench at zt 29 the transistors read 0.989,
+0.999 and 0.975 at lt 47, 48 and 50 (rlm.sp rerun by hand in a copy of the run folder), so the model's
+code sat two codes above the transistors' best.
