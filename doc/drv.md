@@ -192,13 +192,13 @@ Every crossing trims and converges, and none ends ztrim or ltrim on an end code.
 (ss_cold and the third crossing) trims to the same code 30 and holds VDRV at 0.580 and 0.520 V, so one code
 keeps VDRV inside 0.52-0.60 V from -20 to 105 °C, with no margin at the hot end. The ff die at 0.665 V and
 105 °C runs its afb at VDRV 0.450 V, because a fast hot inverter reaches 50 ohm at a low supply; the VDRV
-window applies to ss only, but its swing is 0.381 Vppd. At ff, 0.735 V, -20 °C, one side's outer level
-falls to 22.7 ohm, the widest level spread seen. That figure is ill-conditioned: the same decks on the
-former pbias, whose nominal LSB unit differs by less than a trim step, read 37.8-58.2 ohm there with mirror-image outer
-levels, while this run reads 22.7 ohm at level 3 and 61.7 ohm at level 0 for the same pad voltages. Zout after trim misses at every crossing, as at the
-locked corners. A first run of this target, before the ztm switch was split, ended ztrim at code 31 at the
-ff crossing (failure 11), and one before the level-trim search was mended reported RLM 0.911 at the last
-crossing (failure 13).
+window applies to ss only, but its swing is 0.381 Vppd. At ff, 0.735 V, -20 °C, one side's outer level falls
+to 22.7 ohm, the widest level spread seen. That figure is ill-conditioned: the same decks on the former
+pbias, whose nominal LSB unit differs by less than a trim step, read 37.8-58.2 ohm there with mirror-image
+outer levels, while this run reads 22.7 ohm at level 3 and 61.7 ohm at level 0 for the same pad voltages.
+Zout after trim misses at every crossing, as at the locked corners. A first run of this target, before the
+ztm switch was split, ended ztrim at code 31 at the ff crossing (failure 11), and one before the level-trim
+search was mended reported RLM 0.911 at the last crossing (failure 13).
 
 ## Benches
 

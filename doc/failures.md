@@ -655,3 +655,11 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
 - Fix: each FFE code is its own DC sweep over the four levels, its code set by `alter` in the control block,
   so every code change starts a fresh operating point. The map then runs at ff_cold, in about 3 CPU-min
   there against 40 s at tt.
+
+### 8. The model's best level-trim code sat two codes above the transistors'
+- Seen: after the level trim was re-centred, the model trained to lt 50 at ss_cold while the transistors'
+  best was lt 48, so the blocks bench read RLM 0.975 on the model's code (0.999 at lt 48).
+- Cause: the map and the steps were taken at the nominal lt 32, 16 codes below the trimmed code, and the
+  model follows lt through the unit currents only, so it carried the map's shape at lt 32 to lt 50.
+- Fix: the extraction takes them at lt 44, the middle of the corners' best codes. The model then trains to
+  lt 48 at ss_cold (doc/attempts/rlm.2.md).
