@@ -51,8 +51,8 @@ while the design misses a row, and *low* for CI time.
      - −30 % to +29 % of the LSB in 6 bits (0 % at lt 32, 0.88-0.96 % a code), every code tried, differential
        levels, averaged reads
      - Logic bench with MSB:LSB errors of +8 %, −8 % and −29 %: lt equal to the plant's best, met (RTL);
-       blocks bench rlm at the model's lt: 0.994 at tt; at ss_hot LTRIM ends on code 63: pending
-       ``brafi:spec:rlm``, ``model-ltrim-ss_hot``
+       blocks bench rlm at the model's lt: 0.995 at ss_hot (lt 48) and 0.999 at ss_cold (lt 48), met
+       (doc/attempts/rlm.2.md)
    * - DR-6
      - ss at 0.665 V: the regulator tops out at 0.605 V while FFE peaks need about 0.55 V
      - high
@@ -63,7 +63,7 @@ while the design misses a row, and *low* for CI time.
      - tt at VDRV 0.5 V: drvin falls 0.12-0.16 V at outer levels, leaving the tap sinks 0.07-0.09 V
      - high
      - ptap's compliance stated at every corner, PMOS unit currents steered
-     - ``make test-drv`` and ``make sweep-drv`` (bench/drv/taps.sp): a listed miss, 14.6 % at tt and 23.9 % at
+     - ``make test-drv`` and ``make sweep-drv`` (bench/drv/taps.sp): a listed miss, 14.6 % at tt and 24.0 % at
        ss_hot against 2 %: pending ``dr7-tap-currents``
    * - DR-8
      - Main fixed with pre and post added: FFE peaks 1.34-1.56 times the FFE-off swing

@@ -13,6 +13,14 @@ Run: `signoff sim signoff/brafi.toml blocks --corner ss_cold` and then `--corner
 
 | Corner | Model's codes (zt, lt) | rlm | Transistors' best lt on the driver bench |
 |---|---|---|---|
+| ss_hot | 2, 48 | 0.9952 | 47 (zt 1) |
 | ss_cold | 29, 48 | 0.9988 | 48 (zt 30) |
 
-Figure: RLM 0.9988 at ss_cold on the model's codes, which meets the row (0.95) and the stretch (0.98).
+No failure bit was set at either corner. The other rows of the bench at ss_hot read as in the last CI run
+(Zout 64.5-66.0 ohm, return loss 5.39 dB, swing 0.387 Vppd, de-emphasis 6.19 dB with a 0.71 dB step). At
+ss_cold they moved, because the lane now runs at the trimmed lt 48 (LSB unit +14 %) where the CI run fell
+back to the nominal code: swing 0.444 to 0.455 Vppd, Zout 38.1-59.4 to 38.2-59.0 ohm, return loss 9.27 to
+8.69 dB, de-emphasis 6.58 to 6.45 dB with the step 0.62 dB.
+
+Figure: RLM 0.9952 at ss_hot and 0.9988 at ss_cold on the model's codes, which meets the row (0.95) and the
+stretch (0.98) at both slow corners.
