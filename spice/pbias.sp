@@ -12,7 +12,7 @@ Ndm  sm  bpm vdd vdd pmos_lvt l=20n nfin=8 nf=5
 Ncdm bpm vss sm  vdd pmos_lvt l=20n nfin=4 nf=2
 
 * LSB reference: 17.2 uA base (11 fins at the IREF density), an always-on 8-fin DAC leg and the trim DAC
-* lt = 32 is the nominal code (trim 0 %). The fin ratios give 9.7 uA a unit there, half the MSB unit, but
+* lt = 32 is the nominal code (trim 0 %). The fin ratios give 9.9 uA a unit there, about half the MSB unit, but
 * the mirrors' drains sit at bpm and bpl (0.42-0.45 V) against their diodes' 0.19-0.28 V, so DIBL lifts the
 * units to 21.8 and 12.7 uA at tt (2 I_lsb / I_msb = 1.16; 1.10 at ss_cold, 1.21 at ff_cold).
 Nml  bpl iref vss vss nmos_lvt l=20n nfin=1 nf=11
