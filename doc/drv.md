@@ -21,7 +21,7 @@ R_REF. All figures below are schematic (transistor) figures from ngspice on the 
 |---|---|
 | afb | inverter 376 n + 550 p with 9.4 ohm source resistors, feedback gate 44 n (vgn) + 72 p (vgp) |
 | ptap unit | source 16, switches 3 + 3 (gate at vss when on, so each is also the unit's cascode), DFC 1 + 1; sink half-unit 8 with an 8-fin cascode |
-| pbias | MSB unit 19.4 uA and LSB unit 9.7 uA at lt = 32 by fin ratio (21.8 and 12.7 uA simulated at tt), level trim −30 % to +29 % of the LSB unit in 0.94 % steps, bcn for 0.06 V across each sink |
+| pbias | MSB unit 19.4 uA and LSB unit 9.9 uA at lt = 32 by fin ratio (21.8 and 12.7 uA simulated at tt), level trim −30 % to +29 % of the LSB unit in 0.94 % steps, bcn for 0.06 V across each sink |
 | cgm | 1X replica 142 n + 208 p (afb/2.65), KX 13.5 x 1X, R_REF 1 kohm at code 13 |
 
 A main tap with d high steers its units into drvn, so level 3 gives the most positive v(padp) − v(padn),
