@@ -59,7 +59,7 @@ The step deck runs at a 2 ps step limit. At tt that takes 113 CPU-s in place of 
 replay of the tt lane's own levels moves by 0.46 mV (41.83 to 41.38 mV); at 3 ps it would move by 1.06 mV.
 
 The map and the steps are taken at the zt code whose R_REF lies nearest REXT, where ZTRIM lands, and at lt 44
-(extract_zt, extract_lt), FFE off for the steps. The
+(extract_zt, extract_lt), the middle of the codes that the corners trim to, FFE off for the steps. The
 trim path's keys (itrim_a, cmp_offset_v, ldac_step_v, ldac_offset_v and the settle_ keys) come from
 `bench/trim/extract.py`, which the script calls and whose D/trim.params it merges. Without that script the
 extraction stops and names the missing keys. The decks wire the cells by their port names only.
