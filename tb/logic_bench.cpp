@@ -41,12 +41,20 @@ constexpr long kCycleBudget = 4000000;
 enum State { Reset, Ztrim, BiasWait, Ltrim, FfeLoad, Data };
 const char* const kStateName[] = {"RESET", "ZTRIM", "BIAS_WAIT", "LTRIM", "FFE_LOAD", "DATA", "6", "7"};
 
-int g_checks = 0, g_failures = 0;
+int g_checks = 0, g_failures = 0, g_listed = 0;
 
 void check(bool ok, const std::string& what) {
   ++g_checks;
   if (!ok) ++g_failures;
   std::printf("%s %s\n", ok ? "PASS" : "FAIL", what.c_str());
+  std::fflush(stdout);
+}
+
+// Check a case that is a listed miss: a failure is printed and counted, and fails no run
+void check_listed(bool ok, const std::string& what) {
+  ++g_checks;
+  if (!ok) ++g_listed;
+  std::printf("%s %s\n", ok ? "PASS" : "listed miss:", what.c_str());
   std::fflush(stdout);
 }
 
@@ -229,7 +237,7 @@ struct Expect {
   int lt = -1;                     // or exactly this code
   bool settle_clean = true;        // no early strobe or hold
   bool levels = true;              // RLM and D0..D3 registers against the plant
-  bool rlm_read = true;            // the RLM register within 0.01 of the plant, when levels are checked
+  bool lt_listed = false;          // the kept code and the RLM register are a listed miss
   bool data = false;               // loop-back in DATA
 };
 
@@ -272,16 +280,17 @@ void judge(const std::string& name, Bench& bench, const Expect& expect) {
   }
   if (expect.lt_best) {
     const int best = plant.best_lt();
-    check(std::abs(lt_found - best) <= 1, name + format(": LTRIM kept lt %d, plant's best %d (RLM %.4f there, %.4f at "
-                                                        "the best)", lt_found, best, plant.rlm(lt_found), plant.rlm(best)));
+    (expect.lt_listed ? check_listed : check)(
+        std::abs(lt_found - best) <= 1, name + format(": LTRIM kept lt %d, plant's best %d (RLM %.4f there, %.4f at "
+                                                      "the best)", lt_found, best, plant.rlm(lt_found), plant.rlm(best)));
     if (expect.lt < 0) check(lt == lt_found, name + format(": lt %d in use is the code LTRIM kept", lt));
   }
 
   if (expect.levels) {
     const double rlm = bench.read(kRlm) / 32768.0;
-    if (expect.rlm_read)
-      check(std::fabs(rlm - plant.rlm(lt_found)) < 0.01,
-            name + format(": RLM register %.4f, plant %.4f at lt %d", rlm, plant.rlm(lt_found), lt_found));
+    (expect.lt_listed ? check_listed : check)(
+        std::fabs(rlm - plant.rlm(lt_found)) < 0.01,
+        name + format(": RLM register %.4f, plant %.4f at lt %d", rlm, plant.rlm(lt_found), lt_found));
     double worst = 0;
     for (int level = 0; level < 4; ++level) {
       const double read = static_cast<int16_t>(bench.read(kLevel0 + level)) * 0.25e-3 / kReadAvg;
@@ -429,10 +438,9 @@ void level_trim_failures(const std::string& folder) {
     Expect expect;
     expect.failures = kLtEye;
     expect.lt = kNominalLt;
-    // Skip the kept code and the RLM read, because at a tenth of the swing an averaged ldac step is 0.5 % of
-    // an eye, so the reads resolve RLM to about 1 %, a code's worth. The case checks the failure and fallback.
-    expect.lt_best = false;
-    expect.rlm_read = false;
+    // List the kept code and the RLM read as misses: at a tenth of the swing an averaged ldac step is 0.5 %
+    // of an eye, so the reads resolve RLM to about 1 %, a code's worth.
+    expect.lt_listed = true;
     std::printf("logic_bench: weak driver: mean eye %.1f mV at the best lt\n", bench.plant().mean_eye(bench.plant().best_lt()) * 1e3);
     judge("driver swing / 10", bench, expect);
   }
@@ -734,6 +742,7 @@ int main(int argc, char** argv) {
     return 2;
   }
   std::printf("logic_bench: %.1f CPU-s\n", static_cast<double>(std::clock() - start) / CLOCKS_PER_SEC);
+  std::printf("listed misses: %d\n", g_listed);
   std::printf("failures = %d\nchecks = %d\n", g_failures, g_checks);
   return 0;
 }

@@ -527,8 +527,8 @@ Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, 
   best 36, and its RLM register read 1.0000 against the plant's 0.9884.
 - Cause: an averaged ldac step is 0.5 % of that case's 12.9 mV eye, so the reads resolve RLM to about 1 %,
   which is a code's worth. The former pass came from where the codes fell.
-- Fix: the case checks the eye failure and the fallback to the nominal code, and no longer the kept code
-  or the RLM register. Every other case keeps both checks.
+- Fix: none in the logic. The case still checks the kept code and the RLM register, as listed misses that
+  fail no run, beside its eye failure and the fallback to the nominal code, which must hold.
 
 ## Trim path (ccomp, cmux, ldac, tx_trim): design failures
 

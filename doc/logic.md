@@ -253,9 +253,10 @@ error if it sees no unknown bit before the first edge. The bench (about 23 CPU-s
 Each case prints the codes in use, the code LTRIM kept and the plant's best. LTRIM keeps exactly the
 plant's best lt in the normal cases (36, 56, 33 and 38 at tt, ss_hot, ss_cold and ff_cold) and in the
 mismatch cases (45, 26 and 2). Where a plant's best lt is an end code, the bench prints a listed miss and
-checks that LTRIM fails and falls back to lt 32. The weak-driver case checks only the eye failure and the
-fallback, because at a tenth of the swing an averaged ldac step is 0.5 % of an eye and the reads resolve
-RLM to about a code's worth.
+checks that LTRIM fails and falls back to lt 32. In the weak-driver case the kept code (34 against the
+plant's best 36) and the RLM register are listed misses, because at a tenth of the swing an averaged ldac
+step is 0.5 % of an eye and the reads resolve RLM to about a code's worth. Its eye failure and fallback must
+hold. The bench prints the count of listed misses before its failures and checks.
 
 Two planted bugs are [[fault]] entries of the sign-off, each a patch in tests/faults applied to a copy
 and rebuilt with `make logic`: bit_reversal.patch (DR-9, 27 failures in the logic bench, as the loop-back
