@@ -32,5 +32,19 @@ int main() {
                                            std::to_string(early_choice.pre) + ")");
     synth::check(early_choice.post > 0, "a post-cursor gives a post code above 0 (got " +
                                             std::to_string(early_choice.post) + ")");
+
+    // an MSB unit below the LSB unit crosses levels 1 and 2: no code is searched, FFE stays off
+    std::printf("test_ffe: MSB unit 8 uA against an LSB unit of 10 uA, levels 1 and 2 crossed\n");
+    Params crossed = synth::pulse_params({0.8, 0.2});
+    crossed.unit_msb_a = 8e-6;
+    StepSet crossed_steps = step_set(crossed);
+    FfeChoice closed = search_ffe(crossed, crossed_steps, trained);
+    const auto levels = far_levels(crossed, crossed_steps, trained);
+    synth::check(levels[2] < levels[1], "level 2 below level 1");
+    synth::check(closed.searched == 0 && closed.pre == 0 && closed.post == 0, "no code searched, pre 0 and post 0");
+    synth::check(closed.eye.smallest == 1, "the closed sub-eye is the middle one (got " +
+                                               std::to_string(closed.eye.smallest) + ")");
+    synth::check_near(closed.eye.height, levels[2] - levels[1], 1e-12, "eye height is the crossed levels' gap, V");
+    synth::check(closed.eye.height < 0, "eye height below 0");
     return synth::finish("test_ffe");
 }

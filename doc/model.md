@@ -17,7 +17,7 @@ The model follows the link one part a file in model/.
 | Channel pulse | channel.cpp | h(t) = (c_main p(t) - c_pre p(t+T) - c_post p(t-T)) / 64, p(t) = g(t) - g(t-T) |
 | Receiver | receiver.cpp | PD sub-eye i = (a_(i+1) - a_i) h_0 - (a_3 - a_0) sum_(k != 0) abs(h_k) |
 | Statistics | statistics.cpp | margin = H/2 - Q sigma, sigma = sqrt(sigma_n^2 + (slope sigma_j)^2) |
-| FFE search | ffe.cpp | every pre 0..7 x post 0..31, the largest smallest PD sub-eye kept |
+| FFE search | ffe.cpp | every pre 0..7 x post 0..31, the largest smallest PD sub-eye kept; where two far-end levels cross, FFE stays off and the eye height is their gap |
 | Training | train.cpp | brafi_logic on the trim plant, trim time = CK1 cycles x 1 ns |
 
 Each of the 12 measured step responses gives a unit shape g_LM that settles to 1. The 12 are cut at 0.8 ns,
