@@ -170,12 +170,12 @@ int run_replay(const Arguments& arguments) {
                                  " levels, the window needs " + std::to_string(start + symbols));
     StepSet steps = step_set(params);
 
-    // v(t) from every level sent, symbol 0's edge at t = 0
+    // v(t) from every level sent, symbol 0's edge at t = 0 and every line's edge at its serialiser time
     std::printf("model: %s: replay of %zu levels at zt %d lt %d pre %d post %d\n", params.corner.c_str(),
                 sent.size(), codes.zt, codes.lt, codes.pre, codes.post);
     std::fflush(stdout);
     double cpu_start = cpu_seconds();
-    auto wave = far_end_wave(steps, driver_levels(params, codes, sent));
+    auto wave = far_end_wave_timed(params, steps, codes, sent);
     std::vector<int> reference(sent.begin() + start, sent.end());
     auto rx = replay_receiver(wave, steps.dt, reference, double(start) * kUi, symbols);
     double cpu = cpu_seconds() - cpu_start;

@@ -64,6 +64,10 @@ std::map<std::string, KeySpec> key_table() {
     keys["settle_level_s"] = scalar(&Params::settle_level_s);
     keys["step_dt_s"] = scalar(&Params::step_dt_s);
     keys["step_tail_v"] = vector(&Params::step_tail_v, 0);
+    const char* tap_names[3] = {"pre", "main", "post"};
+    for (int tap = 0; tap < 3; ++tap)
+        keys[std::string("ser_") + tap_names[tap] + "_s"] =
+            KeySpec{kSerTerms, [tap](Params& p, const std::vector<double>& v) { p.ser_s[tap] = v; }};
     keys["extract_zt"] = KeySpec{1, [](Params& p, const std::vector<double>& v) { p.extract_zt = int(v[0]); }};
     keys["extract_lt"] = KeySpec{1, [](Params& p, const std::vector<double>& v) { p.extract_lt = int(v[0]); }};
     for (int from = 0; from < kLevels; ++from)
@@ -175,6 +179,15 @@ Params read_params(const std::string& path, KeySet needed) {
         fail(path, seen["step_tail_v"], "step_tail_v has " + std::to_string(count_of["step_tail_v"]) +
                                             " values, fewer than the steps' " + std::to_string(count_of[first]));
     if (!(p.step_dt_s > 0)) fail(path, seen["step_dt_s"], "step_dt_s must be above 0");
+    for (const char* tap : {"pre", "main", "post"}) {
+        std::string key = std::string("ser_") + tap + "_s";
+        const auto& terms = p.ser_s[std::string(tap) == "pre" ? 0 : std::string(tap) == "main" ? 1 : 2];
+        if (!(terms[0] > 0 && terms[0] < 2 * 62.5e-12))
+            fail(path, seen[key], key + ": the delay must lie within 0 .. 2 UI");
+        for (int k = 1; k < kSerTerms; ++k)
+            if (!(std::fabs(terms[k]) < 62.5e-12 / 2))
+                fail(path, seen[key], key + ": a timing term lies beyond half a UI");
+    }
     if (p.extract_zt < 0 || p.extract_zt >= kZtCodes) fail(path, seen["extract_zt"], "extract_zt out of 0..31");
     if (p.extract_lt < 0 || p.extract_lt >= kLtCodes) fail(path, seen["extract_lt"], "extract_lt out of 0..63");
     return p;
@@ -214,6 +227,9 @@ void write_params(const Params& p, const std::string& path) {
         for (int to = 0; to < kLevels; ++to)
             if (from != to) row(step_key(from, to), p.step_v[from][to]);
     row("step_tail_v", p.step_tail_v);
+    row("ser_pre_s", p.ser_s[0]);
+    row("ser_main_s", p.ser_s[1]);
+    row("ser_post_s", p.ser_s[2]);
     row("extract_zt", {double(p.extract_zt)});
     row("extract_lt", {double(p.extract_lt)});
 }

@@ -14,6 +14,7 @@ struct ParamError : std::runtime_error {
 constexpr int kZtCodes = 32;
 constexpr int kLtCodes = 64;
 constexpr int kLevels = 4;
+constexpr int kSerTerms = 7;
 
 struct Params {
     std::string path;
@@ -44,6 +45,10 @@ struct Params {
     double step_dt_s = 0;
     std::array<std::array<std::vector<double>, kLevels>, kLevels> step_v;
     std::vector<double> step_tail_v;
+
+    // serialiser timing of each tap's lines (pre, main, post): delay after the UI edge, mux slots 1..3,
+    // mux input changed since its last turn, previous run of 1 UI, previous run of 2 UI
+    std::array<std::vector<double>, 3> ser_s;
 
     // codes at which the map and the steps were taken
     int extract_zt = 0;

@@ -6,6 +6,7 @@
 #include <string>
 
 #include "driver.h"
+#include "timing.h"
 
 namespace model {
 
@@ -121,6 +122,48 @@ std::vector<double> far_end_wave(const StepSet& steps, const std::vector<double>
                                                                          : shape_at(shape, steps.dt, time);
             wave[i] += amplitude * value;
         }
+    }
+    return wave;
+}
+
+std::vector<double> far_end_wave_timed(const Params& params, const StepSet& steps, const Codes& codes,
+                                       const std::vector<int>& levels, double ui) {
+    const std::vector<double> current = input_current(params, codes, levels);
+    const std::vector<double> driver = driver_levels(params, codes, levels);
+    const size_t count = driver.size();
+    const size_t samples = size_t(std::ceil(double(count + 1) * ui / steps.dt)) + 1;
+    std::vector<double> wave(samples, driver.empty() ? 0.0 : steps.far_gain * driver[0]);
+
+    for (size_t n = 1; n < count; ++n) {
+        // s_n, the driver's secant slope over the symbol's change, or its local slope where I does not move
+        double change = driver[n] - driver[n - 1];
+        double current_change = current[n] - current[n - 1];
+        double slope = change / current_change;
+        if (std::fabs(current_change) < 1e-12) {
+            const double probe = 1e-6;
+            slope = (driver_voltage(params, current[n] + probe) - driver_voltage(params, current[n] - probe)) /
+                    (2 * probe);
+        }
+        const std::vector<double>* shape = &steps.mean_shape;
+        if (change != 0) {
+            auto [from, to] = nearest_transition(steps, driver[n - 1], driver[n]);
+            shape = &steps.shape[from][to];
+        }
+
+        for (int tap : {kPre, kMain, kPost})
+            for (int shift : {1, 0}) {
+                int bit = line_bit(levels, tap, shift, long(n));
+                if (bit == line_bit(levels, tap, shift, long(n) - 1)) continue;
+
+                // k s_n dI_j[n] g_n(t - n T - tau_j[n])
+                double share = line_current(params, codes, tap, shift, bit) -
+                               line_current(params, codes, tap, shift, 1 - bit);
+                double amplitude = steps.far_gain * slope * share;
+                double edge = double(n) * ui + edge_delay(params, levels, tap, shift, long(n));
+                size_t first = size_t(std::max(0.0, std::ceil(edge / steps.dt)));
+                for (size_t i = first; i < samples; ++i)
+                    wave[i] += amplitude * shape_at(*shape, steps.dt, double(i) * steps.dt - edge);
+            }
     }
     return wave;
 }

@@ -33,6 +33,13 @@ std::pair<int, int> nearest_transition(const StepSet& steps, double from, double
 // v(t) = k V[0] + sum_n k (V[n] - V[n-1]) g_n(t - n T)
 std::vector<double> far_end_wave(const StepSet& steps, const std::vector<double>& driver, double ui = kUi);
 
+// The same wave with every data line's edge at its serialiser time tau_j[n]: each symbol's change is shared
+// among the lines that switch in its UI, in proportion to their currents, and each share keeps the
+// symbol's shape:
+// v(t) = k V[0] + sum_n sum_j k s_n dI_j[n] g_n(t - n T - tau_j[n]), s_n = (V[n] - V[n-1]) / (I[n] - I[n-1])
+std::vector<double> far_end_wave_timed(const Params& params, const StepSet& steps, const Codes& codes,
+                                       const std::vector<int>& levels, double ui = kUi);
+
 // The same wave at one instant a symbol, t = n T + phase, for long runs
 std::vector<double> far_end_samples(const StepSet& steps, const std::vector<double>& driver, double phase,
                                     double ui = kUi);

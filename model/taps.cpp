@@ -29,6 +29,14 @@ std::vector<double> input_current(const Params& params, const Codes& codes, cons
     return current;
 }
 
+double line_current(const Params& params, const Codes& codes, int tap, int shift, int bit) {
+    const int weight[3] = {-codes.pre, codes.main(), -codes.post};
+    double unit = shift ? params.unit_msb_a : params.unit_lsb_a.at(codes.lt);
+
+    // s_k c_k I_slice (2 b - 1)
+    return weight[tap] * unit * (bit ? 1.0 : -1.0);
+}
+
 double held_current(const Params& params, const Codes& codes, int level) {
     // I_in = (c_main - c_pre - c_post) u(L)
     return (codes.main() - codes.pre - codes.post) * unit_current(params, codes.lt, level);

@@ -21,6 +21,10 @@ STEP_MAX = 1e-12         # largest transient step, as the lane runs
 STEP_SPAN = 0.8e-9       # span of each of the 12 step responses
 TAIL_SPAN = 3.0e-9       # span of the last 0 -> 3 step, which gives every step its slow tail
 STEP_LEAD = 0.15e-9      # quiet time before the first edge
+T_FIRST = 281.25e-12     # first CK2 and CK4<0> rising edge, as the lane has it
+SER_QUIET = 0.3e-9       # clocks held before the serialiser deck's first edge
+SER_WARMUP = 8           # symbols before the serialiser's edges are read
+SER_SYMBOLS = 32         # symbols whose line edges are fitted
 # every transition L -> M once (an Eulerian circuit of the four levels), then 0 -> 3 again for the tail
 LEVEL_SEQUENCE = [0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0, 3]
 MAP_CODES = [(0, 0), (0, 8), (0, 16), (0, 24), (1, 31)]
@@ -378,6 +382,164 @@ def deck_steps(s):
     return steps, tail
 
 
+def prbs7_levels(count):
+    """PRBS7 levels, two bits a symbol, Gray-coded, as the model's own search sends them."""
+    state, levels = 0x7F, []
+
+    def bit():
+        nonlocal state
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        return new
+    for _ in range(count):
+        msb, lsb = bit(), bit()
+        levels.append(2 * msb + (msb ^ lsb))
+    return levels
+
+
+def clock_pwl(t_rise, period, tstop, vhi, quiet=0.0):
+    """A rail-to-rail clock rising at t_rise + n period with 12.5 ps edges, held at its rail until quiet."""
+    pts, level = [], 0.0
+    n = -int(t_rise // period) - 1
+    while t_rise + (n - 1) * period < tstop:
+        for t, low_high in ((t_rise + n * period, True), (t_rise + (n + 0.5) * period, False)):
+            before, after = (0.0, vhi) if low_high else (vhi, 0.0)
+            if t - EDGE / 2 <= quiet:
+                level = after
+            elif t - EDGE / 2 < tstop:
+                pts += [(t - EDGE / 2, before), (t + EDGE / 2, after)]
+        n += 1
+    return "PWL(" + " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in [(0.0, level)] + pts) + ")"
+
+
+def tap_line(levels, tap, shift, n):
+    """The bit that a tap's line of one slice carries in UI n: pre shows symbol n + 1, post symbol n - 1."""
+    k = min(max(n + {"pre": 1, "main": 0, "post": -1}[tap], 0), len(levels) - 1)
+    return (levels[k] >> shift) & 1
+
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting, for the small normal equations below."""
+    size = len(vector)
+    rows = [list(matrix[i]) + [vector[i]] for i in range(size)]
+    for col in range(size):
+        pivot = max(range(col, size), key=lambda r: abs(rows[r][col]))
+        if abs(rows[pivot][col]) < 1e-30:
+            fail("ser.sp: the timing fit is singular (too few edges of some kind)")
+        rows[col], rows[pivot] = rows[pivot], rows[col]
+        for r in range(size):
+            if r != col:
+                factor = rows[r][col] / rows[col][col]
+                rows[r] = [a - factor * b for a, b in zip(rows[r], rows[col])]
+    return [rows[i][size] / rows[i][i] for i in range(size)]
+
+
+def ser_features(levels, tap, shift, n):
+    """Regressors of one line edge in UI n: 1, the mux slot (n mod 4 = 1, 2, 3), a mux input changed since
+    its last turn (the line 4 UI earlier differs from the new bit), and a previous run of 1 or 2 UI."""
+    new = tap_line(levels, tap, shift, n)
+    run = 1
+    while run < 3 and tap_line(levels, tap, shift, n - 1 - run) == tap_line(levels, tap, shift, n - 1):
+        run += 1
+    return [1.0] + [1.0 if n % 4 == s else 0.0 for s in (1, 2, 3)] + \
+        [1.0 if tap_line(levels, tap, shift, n - 4) != new else 0.0, 1.0 if run == 1 else 0.0,
+         1.0 if run == 2 else 0.0]
+
+
+def deck_ser(s, vdrv):
+    """Serialiser timing: tx_ser on PRBS7, its 12 lines into the ptaps and tx_cal's dummy load, every line's
+    crossing time after its nominal UI edge, fitted per tap over both slices by least squares."""
+    symbols = SER_WARMUP + SER_SYMBOLS
+    cycles = symbols // 8 + 2
+    levels = prbs7_levels(8 * cycles)
+    tstop = T_FIRST + (SER_WARMUP + SER_SYMBOLS + 6) * UI
+    lines = s.head("serialiser timing: tx_ser on PRBS7 into its loads", False)
+    lines += [f".include {os.path.join(ROOT, 'spice', 'tx_ser.sp')}", f"Vdd vdd 0 {s.vdd}", "",
+              "* bench clocks behind 150 ohm, CK2 rising with CK4<0>",
+              f"Vck2 s_ck2 0 {clock_pwl(T_FIRST, 8 * UI, tstop, s.vdd, SER_QUIET)}", "Rck2 s_ck2 ck2 150"]
+    for k in range(4):
+        lines += [f"Vck4_{k} s_ck4_{k} 0 {clock_pwl(T_FIRST + k * UI, 4 * UI, tstop, s.vdd, SER_QUIET)}",
+                  f"Rck4_{k} s_ck4_{k} ck4_{k} 150"]
+
+    # cycle c carries symbols 8c .. 8c + 7 on m<j>, l<j>, launched just after its CK2 edge
+    lines += ["* CK2 lines behind 150 ohm with their 2 fF routes, changed 25 ps after each CK2 edge"]
+    for name, shift in (("m", 1), ("l", 0)):
+        for j in range(8):
+            bits = [(levels[8 * c + j] >> shift) & 1 for c in range(cycles)]
+            pts = [(0.0, bits[0])]
+            for c in range(1, cycles):
+                if bits[c] != bits[c - 1]:
+                    t = T_FIRST + c * 8 * UI + 25e-12
+                    pts += [(t, bits[c - 1]), (t + EDGE, bits[c])]
+            pwl = " ".join(f"{t * 1e12:.3f}p {v * s.vdd:.4g}" for t, v in pts)
+            lines += [f"V{name}{j} s_{name}{j} 0 PWL({pwl})", f"R{name}{j} s_{name}{j} {name}{j} 150",
+                      f"C{name}{j} {name}{j} 0 {{2.0f*cfac*wfac}}"]
+    ser_ports = subckt_ports(s.netlist, s.files + [os.path.join(ROOT, "spice", "tx_ser.sp")], "tx_ser")
+    ser_nets = {p: p for p in ser_ports}
+    ser_nets.update({"vss": "0"})
+    lines += ["* the serialiser", instance("Xser", "tx_ser", ser_ports, ser_nets), f"Vdrv vdrv 0 {vdrv:.4g}",
+              "* each line into a bench inverter of ptap's first data buffer (2 + 3 fins) with ptap's 0.15 fF wires;",
+              "* the inverter's output needs its wire, or its edge alone sets the time step"]
+    for slice_name in ("m", "l"):
+        for tap in ("pre", "main", "post"):
+            for line in (f"{slice_name}{tap}", f"{slice_name}{tap}b"):
+                lines += [f"Nld_{line}n ld_{line} {line} 0 0 nmos_lvt l=20n nfin=2",
+                          f"Nld_{line}p ld_{line} {line} vdd vdd pmos_lvt l=20n nfin=3",
+                          f"Cw_{line} {line} 0 {{0.15f*cfac*wfac}}", f"Cld_{line} ld_{line} 0 {{0.15f*cfac*wfac}}"]
+    load_nets = {"vdd": "vdd", "vss": "0", "vdrv": "vdrv", "ib": "0", "m": "mmain", "mb": "mmainb",
+                 "l": "lmain", "lb": "lmainb"}
+    lines += ["* and the main lines into tx_cal's dummy load, its tail off",
+              instance("Xdld", "dload", s.ports("dload"), load_nets)]
+    probes = [f"{n}{t}" for n in ("m", "l") for t in ("pre", "main", "post")]
+    lines += [f".tran 0.5p {tstop * 1e12:.3f}p 0 3p", ".control", "option klu", "option rshunt=1e9",
+              "save " + " ".join(f"v({p}) v({p}b)" for p in probes), "run",
+              "wrdata ser.txt " + " ".join(f"v({p})-v({p}b)" for p in probes),
+              "let tend = time[length(time)-1]", "echo tend $&tend", ".endc", ".end"]
+    out = run_deck(s.folder, "ser", "\n".join(lines) + "\n")
+    m = re.search(r"^tend\s+([-+0-9.eE]+)", out, re.M)
+    if not m or float(m.group(1)) < tstop * (1 - 1e-6):
+        fail(f"ser.sp: the transient stopped before {tstop * 1e12:.0f} ps (log {s.folder}/ser.log)")
+    time_axis, waves = [], [[] for _ in probes]
+    with open(os.path.join(s.folder, "ser.txt")) as f:
+        for line in f:
+            w = line.split()
+            if len(w) >= 2 * len(probes):
+                time_axis.append(float(w[0]))
+                for i in range(len(probes)):
+                    waves[i].append(float(w[2 * i + 1]))
+
+    # pair each line's crossings with its nominal edges: symbol n is on main in UI n + 4 after its CK2 edge
+    result = {}
+    for tap in ("pre", "main", "post"):
+        normal = [[0.0] * 7 for _ in range(7)]
+        right = [0.0] * 7
+        count = 0
+        for slice_name, shift in (("m", 1), ("l", 0)):
+            wave = waves[probes.index(f"{slice_name}{tap}")]
+            crossings = {}
+            for i in range(1, len(wave)):
+                if wave[i - 1] * wave[i] < 0:
+                    t = time_axis[i - 1] + wave[i - 1] / (wave[i - 1] - wave[i]) * (time_axis[i] - time_axis[i - 1])
+                    crossings[round((t - T_FIRST) / UI - 4.6)] = t - T_FIRST - 4 * UI
+            for n in range(SER_WARMUP, symbols):
+                if tap_line(levels, tap, shift, n) == tap_line(levels, tap, shift, n - 1):
+                    continue
+                if n not in crossings:
+                    fail(f"ser.sp: {slice_name}{tap} has no crossing near UI {n} (log {s.folder}/ser.log)")
+                x = ser_features(levels, tap, shift, n)
+                y = crossings[n] - n * UI
+                for a in range(7):
+                    right[a] += x[a] * y
+                    for b in range(7):
+                        normal[a][b] += x[a] * x[b]
+                count += 1
+        result[tap] = solve(normal, right)
+        say(f"ser: {tap}: {count} edges, delay {result[tap][0] * 1e12:.2f} ps, slots "
+            f"{' '.join(f'{v * 1e12:+.2f}' for v in result[tap][1:4])}, input changed "
+            f"{result[tap][4] * 1e12:+.2f}, run 1 {result[tap][5] * 1e12:+.2f}, run 2 {result[tap][6] * 1e12:+.2f} ps")
+    return result
+
+
 def read_trim(path):
     values = {}
     with open(path) as f:
@@ -449,6 +611,8 @@ def main():
     table = map_table(cases, rows, unit_msb[LT_EXTRACT], unit_lsb[LT_EXTRACT])
     say(f"{corner}: step responses, {len(LEVEL_SEQUENCE) - 2} transitions and a long one")
     steps, tail = deck_steps(s)
+    say(f"{corner}: serialiser timing, {SER_SYMBOLS} PRBS7 symbols")
+    ser = deck_ser(s, vdrv)
 
     # write this script's keys
     def row(key, values):
@@ -461,6 +625,7 @@ def main():
     for (a, b), values in sorted(steps.items()):
         blocks.append(f"step_{a}_{b}_v " + " ".join(f"{v:.6g}" for v in values))
     blocks.append("step_tail_v " + " ".join(f"{v:.6g}" for v in tail))
+    blocks += [row(f"ser_{tap}_s", ser[tap]) for tap in ("pre", "main", "post")]
     blocks += [f"extract_zt {s.zt}", f"extract_lt {LT_EXTRACT}"]
     title = f"# model parameters at {corner}, written by bench/model/extract.py from block simulations"
     # write the link's keys, which the search and the replay read, then merge the trim path's
