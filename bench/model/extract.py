@@ -12,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 UI = 62.5e-12
 EDGE = 12.5e-12          # 0-100 % ramp of a bench data edge: 10 ps 10-90 %
 REXT = 1000.0
-LT_EXTRACT = 44          # level trim 0 %
+LT_EXTRACT = 44          # level trim 0 %, where the map and the unit currents are taken
 ITEST = 100e-6           # the trim current's nominal value
 RREF_POINT = 5e-9        # time a point of the R_REF deck is held
 RREF_RAMP = 20e-12
@@ -122,6 +122,7 @@ class Setup:
             if not os.path.isfile(path):
                 fail(f"{path} is missing")
         self.zt = None
+        self.lt = LT_EXTRACT
         self.files = list(self.levels.values()) + [os.path.join(ROOT, "spice", c + ".sp")
                                                    for c in ("cgm", "pbias", "ptap")]
 
@@ -206,7 +207,7 @@ def driver_bench(s, title, data_sources):
               "Iiref 0 iref 100u", "Riref iref 0 100k", "Ciref iref 0 1p",
               "* the trim current, where pbias has it, sinks into a bench node", "Vitrim itrim 0 0.3"]
     lines += ["* static codes from bench levels behind 100 ohm; a source straight on a gate stalls the transient"]
-    for prefix, width, value in (("pre", 3, 0), ("main", 7, 64), ("post", 5, 0), ("lt", 6, LT_EXTRACT),
+    for prefix, width, value in (("pre", 3, 0), ("main", 7, 64), ("post", 5, 0), ("lt", 6, s.lt),
                                  ("zt", 5, s.zt)):
         for k, v in enumerate(code_levels(value, width, s.vdd)):
             lines += [f"V{prefix}{k} s_{prefix}{k} 0 {v}", f"R{prefix}{k} s_{prefix}{k} {prefix}{k} 100"]
@@ -321,6 +322,19 @@ def map_table(cases, rows, unit_msb, unit_lsb):
         else:
             merged.append(([iin], [vp], [vn]))
     return [tuple(sum(x) / len(x) for x in group) for group in merged]
+
+
+def level_match(table, unit_msb, unit_lsb):
+    """RLM = min(A, B, C) / mean(A, B, C) of the four FFE-off levels that the map gives at these unit currents."""
+    def volts(current):
+        upper = next((i for i in range(1, len(table)) if table[i][0] >= current), len(table) - 1)
+        (i0, p0, n0), (i1, p1, n1) = table[upper - 1], table[upper]
+        fraction = (current - i0) / (i1 - i0)
+        return p0 - n0 + fraction * ((p1 - n1) - (p0 - n0))
+    levels = [volts(64 * (unit_msb * (1 if level >> 1 else -1) + unit_lsb * (1 if level & 1 else -1)))
+              for level in range(4)]
+    steps = [b - a for a, b in zip(levels, levels[1:])]
+    return min(steps) / (sum(steps) / 3)
 
 
 def deck_steps(s):
@@ -566,6 +580,7 @@ def main():
     parser.add_argument("--dir", required=True, help="run folder; model.params is written here")
     parser.add_argument("--corner", help="standalone: a corner of signoff/brafi.limits.toml")
     parser.add_argument("--zt", type=int, help="take the map and the steps at this zt code, not where ZTRIM lands")
+    parser.add_argument("--lt", type=int, help="take the steps at this lt code, not where LTRIM lands")
     parser.add_argument("--blocks-only", action="store_true",
                         help="write only the link's keys (D/model_link.params), without the trim path's")
     args = parser.parse_args()
@@ -609,6 +624,14 @@ def main():
     say(f"{corner}: unit currents at 64 lt codes")
     unit_msb, unit_lsb = deck_units(s, vdrv / 2)
     table = map_table(cases, rows, unit_msb[LT_EXTRACT], unit_lsb[LT_EXTRACT])
+
+    # take the steps at the code where LTRIM lands, the best RLM of the static map at FFE off
+    s.lt = max(range(64), key=lambda code: level_match(table, unit_msb[LT_EXTRACT], unit_lsb[code])) \
+        if args.lt is None else args.lt
+    if not 0 <= s.lt <= 63:
+        fail(f"--lt {s.lt}: not a code of 0..63")
+    say(f"{corner}: lt {s.lt} (RLM {level_match(table, unit_msb[LT_EXTRACT], unit_lsb[s.lt]):.4f} on the map) "
+        f"for the steps")
     say(f"{corner}: step responses, {len(LEVEL_SEQUENCE) - 2} transitions and a long one")
     steps, tail = deck_steps(s)
     say(f"{corner}: serialiser timing, {SER_SYMBOLS} PRBS7 symbols")
@@ -626,7 +649,7 @@ def main():
         blocks.append(f"step_{a}_{b}_v " + " ".join(f"{v:.6g}" for v in values))
     blocks.append("step_tail_v " + " ".join(f"{v:.6g}" for v in tail))
     blocks += [row(f"ser_{tap}_s", ser[tap]) for tap in ("pre", "main", "post")]
-    blocks += [f"extract_zt {s.zt}", f"extract_lt {LT_EXTRACT}"]
+    blocks += [f"extract_zt {s.zt}", f"extract_lt {s.lt}"]
     title = f"# model parameters at {corner}, written by bench/model/extract.py from block simulations"
     # write the link's keys, which the search and the replay read, then merge the trim path's
     link = os.path.join(folder, "model_link.params")
