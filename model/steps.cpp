@@ -72,19 +72,25 @@ std::vector<double> driver_levels(const Params& params, const Codes& codes, cons
     return driver;
 }
 
-std::pair<int, int> nearest_transition(const StepSet& steps, double from, double to) {
-    std::pair<int, int> best{0, 1};
-    double best_distance = std::numeric_limits<double>::max();
+const std::vector<double>& ShapeBook::shape(double from, double to) {
+    auto found = book_.find({from, to});
+    if (found != book_.end()) return found->second;
+
+    // g = sum w_LM g_LM / sum w_LM over the transitions that run the same way, w_LM = 1 / d_LM^2
+    std::vector<double> mean(steps_.length, 0.0);
+    double total = 0;
     for (int a = 0; a < kLevels; ++a)
         for (int b = 0; b < kLevels; ++b) {
-            if (a == b) continue;
-            double distance = std::pow(steps.near_level[a] - from, 2) + std::pow(steps.near_level[b] - to, 2);
-            if (distance < best_distance) {
-                best_distance = distance;
-                best = {a, b};
-            }
+            if (a == b || (steps_.near_level[b] - steps_.near_level[a]) * (to - from) <= 0) continue;
+            double distance = std::pow(steps_.near_level[a] - from, 2) + std::pow(steps_.near_level[b] - to, 2);
+            if (distance < 1e-12) return book_[{from, to}] = steps_.shape[a][b];
+            double weight = 1.0 / distance;
+            for (size_t i = 0; i < steps_.length; ++i) mean[i] += weight * steps_.shape[a][b][i];
+            total += weight;
         }
-    return best;
+    if (total == 0) return book_[{from, to}] = steps_.mean_shape;
+    for (double& value : mean) value /= total;
+    return book_[{from, to}] = std::move(mean);
 }
 
 namespace {
@@ -105,12 +111,12 @@ std::vector<double> far_end_wave(const StepSet& steps, const std::vector<double>
     const size_t count = driver.size();
     const size_t samples = size_t(std::ceil(double(count) * ui / steps.dt)) + 1;
     std::vector<double> wave(samples, driver.empty() ? 0.0 : steps.far_gain * driver[0]);
+    ShapeBook book(steps);
 
     for (size_t n = 1; n < count; ++n) {
         double change = driver[n] - driver[n - 1];
         if (change == 0) continue;
-        auto [from, to] = nearest_transition(steps, driver[n - 1], driver[n]);
-        const auto& shape = steps.shape[from][to];
+        const auto& shape = book.shape(driver[n - 1], driver[n]);
         double amplitude = steps.far_gain * change;
         double edge = double(n) * ui;
 
@@ -133,6 +139,7 @@ std::vector<double> far_end_wave_timed(const Params& params, const StepSet& step
     const size_t count = driver.size();
     const size_t samples = size_t(std::ceil(double(count + 1) * ui / steps.dt)) + 1;
     std::vector<double> wave(samples, driver.empty() ? 0.0 : steps.far_gain * driver[0]);
+    ShapeBook book(steps);
 
     for (size_t n = 1; n < count; ++n) {
         // s_n, the driver's secant slope over the symbol's change, or its local slope where I does not move
@@ -145,10 +152,7 @@ std::vector<double> far_end_wave_timed(const Params& params, const StepSet& step
                     (2 * probe);
         }
         const std::vector<double>* shape = &steps.mean_shape;
-        if (change != 0) {
-            auto [from, to] = nearest_transition(steps, driver[n - 1], driver[n]);
-            shape = &steps.shape[from][to];
-        }
+        if (change != 0) shape = &book.shape(driver[n - 1], driver[n]);
 
         for (int tap : {kPre, kMain, kPost})
             for (int shift : {1, 0}) {
@@ -179,11 +183,12 @@ std::vector<double> far_end_samples(const StepSet& steps, const std::vector<doub
     // the settled part of every earlier transition is its full change
     double settled = steps.far_gain * driver[0];
     std::vector<double> amplitude(count, 0.0);
-    std::vector<std::pair<int, int>> transition(count, {0, 1});
+    std::vector<const std::vector<double>*> transition(count, &steps.mean_shape);
+    ShapeBook book(steps);
     for (long n = 1; n < count; ++n) {
         double change = driver[n] - driver[n - 1];
         if (change == 0) continue;
-        transition[n] = nearest_transition(steps, driver[n - 1], driver[n]);
+        transition[n] = &book.shape(driver[n - 1], driver[n]);
         amplitude[n] = steps.far_gain * change;
     }
 
@@ -192,11 +197,10 @@ std::vector<double> far_end_samples(const StepSet& steps, const std::vector<doub
         double time = double(n) * ui + phase;
         long oldest_moving = std::max(1L, n - reach);
         long done = oldest_moving - 1;
-        if (done >= 1) settled += amplitude[done] * steps.shape[transition[done].first][transition[done].second].back();
+        if (done >= 1) settled += amplitude[done] * transition[done]->back();
         double value = settled;
         for (long m = oldest_moving; m < count && double(m) * ui < time; ++m) {
-            const auto& shape = steps.shape[transition[m].first][transition[m].second];
-            value += amplitude[m] * shape_at(shape, steps.dt, time - double(m) * ui);
+            value += amplitude[m] * shape_at(*transition[m], steps.dt, time - double(m) * ui);
         }
         samples[n] = value;
     }

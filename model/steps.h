@@ -1,6 +1,7 @@
 // Step responses
 #pragma once
 #include <array>
+#include <map>
 #include <vector>
 
 #include "params.h"
@@ -26,8 +27,18 @@ StepSet step_set(const Params& params);
 // Driver value of every symbol: V[n] = f(I_in[n])
 std::vector<double> driver_levels(const Params& params, const Codes& codes, const std::vector<int>& levels);
 
-// The measured transition nearest to a change from one driver value to another
-std::pair<int, int> nearest_transition(const StepSet& steps, double from, double to);
+// Shape of a change from one driver value to another: the mean of the measured unit shapes that run the same
+// way, each weighted by 1 / d^2, d the distance of its two levels from the two values (one measured
+// transition alone where its levels are the values). Shapes are kept for the values already met.
+class ShapeBook {
+public:
+    explicit ShapeBook(const StepSet& steps) : steps_(steps) {}
+    const std::vector<double>& shape(double from, double to);
+
+private:
+    const StepSet& steps_;
+    std::map<std::pair<double, double>, std::vector<double>> book_;
+};
 
 // Far-end wave on the step grid, symbol n's edge at n T:
 // v(t) = k V[0] + sum_n k (V[n] - V[n-1]) g_n(t - n T)

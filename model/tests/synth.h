@@ -66,6 +66,7 @@ inline model::Params pulse_params(const std::vector<double>& cursors, double far
     p.step_dt_s = 0.5e-12;
     p.extract_zt = 13;
     p.extract_lt = 44;
+    for (auto& terms : p.ser_s) terms = {36e-12, 0, 0, 0, 0, 0, 0};
 
     // g(t) = sum of the cursors up to t's UI, sampled at dt, 0 for the first half UI
     const int per_ui = 125;
