@@ -607,15 +607,33 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
   as the lane bench found for its own operating point.
 - Fix: every deck of the extraction runs with rshunt 1 Gohm, which the lane bench also uses.
 
-### 6. The model's eye is larger than the transistors' at ss_hot
+### 6. The model's eye is larger than the transistors'
 - Seen: replaying the transistor lane's own levels on today's cells, the model's smallest sub-eye was 37.0 mV
   against the lane's 34.5 mV at tt (7.5 %), but 24.4 mV against 18.1 mV at ss_hot with pre 1 and post 17
-  (35 %), and -54.2 mV against -64.1 mV at ss_hot with FFE off. The level means agree within 3 mV at both
-  corners, so the model misses ISI, not swing.
-- Cause: not found. A 19 ps data edge in the step deck, in place of 12.5 ps, moved the ss_hot figure by
-  0.01 mV. The slow tail after the step cut, from the long 0 -> 3 step, moved it by 0.9 mV. What remains is a dynamic effect that single steps from settled levels do not carry: the taps'
-  compliance at ss_hot, the bias lines, or the quarter-rate mux's hand-over between UIs.
-- Fix: none yet; model_agreement at ss_hot stays a listed miss on today's cells.
+  (35 %), and -54.2 mV against -64.1 mV at ss_hot with FFE off. On the merged cells the last clean-clone CI
+  gave 41.8 mV against 27.4 mV at tt (52.7 %). The level means agree within 3 mV, so the model misses ISI,
+  not swing. A 19 ps data edge in the step deck, in place of 12.5 ps, moved the ss_hot figure by 0.01 mV,
+  and the slow tail after the step cut by 0.9 mV.
+- Cause: the serialiser's data-dependent timing. At tt, on the lane's symbols and codes (zt 13, lt 56, pre 1,
+  post 15), the far-end wave of the driver bench with ideal PWL data edges at n T gave a 38.7 mV eye, and the
+  same bench driven by the crossing times of the lane's own 12 data lines (with the bench's 10 ps ramps)
+  gave 26.9 mV, within 0.28 mV rms of the lane's wave. The edge shapes of tx_ser and the bias lines
+  (bpm, bnm, bcn and VDRV move by under 2 mV) carry the rest. The line edges scatter by 1.5 ps rms on the
+  main and post lines and 2.4 ps on the pre lines. Most of it is set by the quarter-rate mux: an edge comes
+  2 ps late (4 ps on pre) when its mux input changed since its last turn, and 1 to 2 ps early after a run of
+  1 or 2 UI. The step-response model, whose transitions all sit at n T, cannot see it.
+- Fix: a cheap tx_ser deck in the extraction (ser.sp, about 32 CPU-s at tt) fits the line delays to the mux
+  slot, the input change and the run length per tap, and the replay places every line's share of a symbol's
+  change at its own edge time with the symbol's shape. The timing terms from the deck agree with a fit to
+  the lane's own edges within 0.5 ps, and the model's timing effect on the wave matches the transistors'
+  with a gain of 1.02 (0.9 mV rms left of 3.6 mV), 1.03 at ss_hot. The steps are now also taken at the lt
+  code where LTRIM lands, and a transition between two driver values takes the 1/d^2-weighted mean of the
+  measured shapes that run its way, not the nearest one alone, which brought the replay's wave closer to the
+  lane's (3.7 to 3.4 mV rms at tt, 4.6 to 4.0 mV at ss_hot). The figures of each step are in the row's
+  three attempt notes: today's model gives 29.7 % at tt and 0.3 % at ss_hot. What is
+  left is the model's error with ideal data edges (about 2 mV high at tt on the eye), whose cause is not
+  found: no short linear ISI term explains it, and the LSB slice's contribution at the sampling instants
+  comes out 0.6 mV (main cursor) and 1.0 to 1.2 mV (first post-cursor) lower on transistors at both corners.
 
 ### 7. The static map's sweep stopped at ff_cold on the redesigned cells
 - Seen: on the redesigned ptap and pbias (merged from the driver's branch) the map deck stopped at ff_cold

@@ -14,6 +14,8 @@ The model follows the link one part a file in model/.
 | Tap currents | taps.cpp | I_in[n] = c_main u(L[n]) - c_pre u(L[n+1]) - c_post u(L[n-1]), u(L) = I_msb d_m + I_lsb(lt) d_l |
 | Driver map | driver.cpp | V[n] = f(I_in[n]), the static pad voltages, linear between the extracted points |
 | Step responses | steps.cpp | v(t) = k V[0] + sum_n k (V[n] - V[n-1]) g_n(t - nT) |
+| Serialiser timing | timing.cpp | tau_j[n] = d_k + s_k[n mod 4] + c_k [b_j(n-4) != b_j(n)] + r1_k [run 1] + r2_k [run 2] - d_main |
+| Replay wave | steps.cpp | v(t) = k V[0] + sum_n sum_j k s_n dI_j[n] g_n(t - nT - tau_j[n]), s_n = (V[n] - V[n-1]) / (I[n] - I[n-1]) |
 | Channel pulse | channel.cpp | h(t) = (c_main p(t) - c_pre p(t+T) - c_post p(t-T)) / 64, p(t) = g(t) - g(t-T) |
 | Receiver | receiver.cpp | PD sub-eye i = (a_(i+1) - a_i) h_0 - (a_3 - a_0) sum_(k != 0) abs(h_k) |
 | Statistics | statistics.cpp | margin = H/2 - Q sigma, sigma = sqrt(sigma_n^2 + (slope sigma_j)^2) |
@@ -23,10 +25,28 @@ The model follows the link one part a file in model/.
 Each of the 12 measured step responses gives a unit shape g_LM that settles to 1. The 12 are cut at 0.8 ns,
 where the outer step at tt still has about 2 % of its change to go, so each takes the slow tail of one
 longer 0 -> 3 step after its cut, scaled to meet it there. A transition between two driver values V[n-1]
-and V[n] takes the shape of the measured transition whose two levels lie nearest, scaled by
-k (V[n] - V[n-1]). One far-end gain k, fitted over the 12 transitions by least squares, serves them all, so
-that the settled far-end level is a function of V alone and cannot wander with the data. The static map
-carries the driver's compression, and the step shapes carry its level-dependent speed (DR-12).
+and V[n] takes the mean of the measured unit shapes that run the same way, each weighted by 1 / d^2, where d
+is the distance of its two levels from V[n-1] and V[n], and it is scaled by k (V[n] - V[n-1]). Where the two
+values are the levels of a measured transition, that transition's shape is taken alone. The nearest
+measured transition alone was used before: with FFE on, most driver values lie between the measured levels,
+and the blend brought the replay's wave closer to the transistor lane's at tt and ss_hot (3.7 to 3.4 mV rms
+and 4.6 to 4.0 mV rms over the compared window). One far-end gain k, fitted over the 12 transitions by least
+squares, serves them all, so that the settled far-end level is a function of V alone and cannot wander with
+the data. The static map carries the driver's compression, and the step shapes carry its level-dependent
+speed (DR-12).
+
+The replay also places every data line's edge where tx_ser puts it. Line j is one of the six tap lines
+(pre, main or post of the MSB or LSB slice) and switches in UI n when its bit b_j(n) changes. Its edge comes
+tau_j[n] after n T, relative to the main lines' mean delay d_main. The delay of tap k's lines depends on the
+quarter-rate mux slot (n mod 4), on whether the mux input changed since its last turn four UI earlier
+(b_j(n-4) != b_j(n), which makes the edge 2 to 4 ps late at tt), and on the length of the run that the edge
+ends (1, 2, or 3 UI and more). Each symbol's driver change is shared among the lines that switch in its UI in
+proportion to their current changes dI_j[n], through the driver's secant slope s_n (its local slope where
+the summed current does not move), and every share keeps the symbol's shape g_n. With all the terms at zero
+the wave is exactly the step-response wave above. Shares that start a few picoseconds apart with one shape
+cancel where they should. Giving each line edge its own transition from the static map instead was tried and
+rejected, because a large step up and a large step down a picosecond apart then take two different shapes
+and leave a spurious pulse of several millivolts.
 
 The peak-distortion eye linearises the link about its FFE-off levels. It uses the mean of the 12 unit shapes
 as g(t), the far-end levels a_L = k f(I_L) at the trained lt code as the level amplitudes, and it scans the
@@ -54,10 +74,14 @@ these block decks, each in the run folder:
 | map.sp | tx_cal, tx_drv, pads, channel, far-end pads and termination; at each pre/post code (0, 0), (0, 8), (0, 16), (0, 24), (1, 31) a DC sweep over the four held levels | drv_iin_a, drv_vp_v, drv_vn_v, vdrv_v |
 | units.sp | pbias and one MSB and one LSB ptap at code 64, outputs at VDRV/2; one DC sweep over lt | unit_msb_a, unit_lsb_a |
 | steps.sp | as map.sp, with the main taps' d and db driven by PWL sources (10 ps 10-90 %, 150 ohm) through every transition once (0 1 0 2 0 3 1 2 1 3 2 3 0), 0.8 ns apart, then 0 -> 3 held 3 ns, 1 ps step limit | step_L_M_v and step_tail_v at 0.5 ps |
+| ser.sp | tx_ser alone on 40 PRBS7 symbols, with the lane's bench clocks (CK2 rising with CK4<0>, 10 ps edges behind 150 ohm) held for 0.3 ns, its CK2 lines behind 150 ohm and 2 fF, every output into a bench inverter of ptap's first data buffer and the main lines into tx_cal's dummy load; 3 ps step limit | ser_pre_s, ser_main_s, ser_post_s |
 
-The map and the steps are taken at the zt code whose R_REF lies nearest REXT, where ZTRIM lands, and at lt 44
-(extract_zt, extract_lt), FFE off for the steps. The
-trim path's keys (itrim_a, cmp_offset_v, ldac_step_v, ldac_offset_v and the settle_ keys) come from
+The map and the steps are taken at the zt code whose R_REF lies nearest REXT, where ZTRIM lands (extract_zt).
+The map and the unit currents are taken at lt 44. The steps are taken at the lt code whose FFE-off levels on
+that map give the best RLM, where LTRIM lands (extract_lt, 55 at tt where the training ends at 56), and with
+FFE off. The serialiser deck reads each line's crossing after its first 8 symbols and fits the seven terms of
+tap k over both slices by least squares (about 35 edges a tap). It costs about 30 CPU-s at tt and 21 CPU-s at
+ss_hot, more on a loaded machine. The trim path's keys (itrim_a, cmp_offset_v, ldac_step_v, ldac_offset_v and the settle_ keys) come from
 `bench/trim/extract.py`, which the script calls and whose D/trim.params it merges. Without that script the
 extraction stops and names the missing keys. The decks wire the cells by their port names only.
 
@@ -169,6 +193,27 @@ own levels.
 | ss_hot: zt 2, lt 44, pre 1, post 17 | 24.4 | 18.1 | 35 % |
 | ss_hot: zt 2, lt 44, FFE off | -54.2 | -64.1 | 15 % |
 
+On the merged cells, `signoff sim signoff/brafi.toml lane --corner C` trained the codes and ran the lane and
+the replay in one run. The lane's own figures do not depend on the model's version at these codes, so they
+repeat in every row of a corner.
+
+| Corner and codes | Model | model_eye_mv | transistor eye_mv | model_error_pct |
+|---|---|---|---|---|
+| tt: zt 13, lt 56, pre 1, post 15 | last clean-clone CI, every edge at n T, steps at lt 44 | 41.8 | 27.4 | 52.7 |
+| tt | serialiser timing, steps at lt 44 | 33.9 | 27.4 | 23.8 |
+| tt | serialiser timing, steps at lt 55, nearest shape | 32.8 | 27.4 | 19.7 |
+| tt | serialiser timing, steps at lt 55, blended shapes | 35.5 | 27.4 | 29.7 |
+| ss_hot: zt 2, lt 62, pre 1, post 16 | last clean-clone CI | | | 25.0 |
+| ss_hot | serialiser timing, steps at lt 44 | 15.9 | 23.4 | 32.2 |
+| ss_hot | serialiser timing, steps at lt 61, nearest shape | 14.7 | 23.4 | 37.0 |
+| ss_hot | serialiser timing, steps at lt 61, blended shapes | 23.5 | 23.4 | 0.3 |
+
+The last rows are today's model. With ideal data edges at n T, a driver bench on the lane's symbols and codes
+gives 38.7 mV at tt and 32.8 mV at ss_hot. The serialiser's timing closes the eye by 11 mV and 9 mV there,
+and the model's timing effect on the wave matches the transistors' with a gain of 1.02 and 1.03. What is left
+is the model's error with ideal edges, which is about 2 mV high at tt and 1 mV high at ss_hot on the eye
+(blended shapes, steps at the trained lt), and which the eye, an extreme over 152 symbols, magnifies.
+
 The training trace at tt is in model_trace.png, drawn by bench/model/plot_trace.py from the trace that
 `brafi_model train --trace` wrote.
 
@@ -176,11 +221,17 @@ The training trace at tt is in model_trace.png, drawn by bench/model/plot_trace.
 
 ## Limits of the model
 
-The static map and the step responses are taken at one zt code and at lt 44. A trained zt more than one code
-away changes the driver's gain, which the model does not follow, so the model prints a line when that
-happens. A trained lt enters through the unit currents only. The tail after 0.8 ns is the same for every transition, taken from the outer step.
+The static map is taken at one zt code and at lt 44, and the step responses at the same zt code and at the
+lt code where LTRIM lands. A trained zt more than one code away changes the driver's gain, which the model
+does not follow, so the model prints a line when that happens. A trained lt other than extract_lt enters
+through the unit currents only, and outer levels beyond the map's lt-44 range are extrapolated from its last
+segment. The tail after 0.8 ns is the same for every transition, taken from the outer step.
 
-The model starts at ptap's d and db, so it leaves out the serialiser, and every transition sits at n T
-exactly. On today's cells at ss_hot the driver bench and the model agree within 0.3 mV on the lane's own
-levels, while the transistor lane's eye is smaller by 6 to 10 mV, so the model's eye is the larger one there
-until its steps are taken through tx_ser.
+Only the replay carries the serialiser's timing. The FFE search, the PD eye, the 1e-12 estimate and the DATA
+run keep every transition at n T, so their eye leaves out the data-dependent jitter of tx_ser (about 1.5 ps
+rms on the main lines at tt, 2.4 ps on the pre lines). The timing terms leave about 0.8 ps rms of the lane's
+edge times unexplained at tt (1.2 ps at ss_hot). With ideal data edges at n T, the model's eye is still
+larger than the transistors' on the lane's symbols and codes, by about 2 mV at tt (41.0 against 38.7 mV) and
+1 mV at ss_hot (34.1 against 32.8 mV). No short linear ISI term explains that difference. The LSB slice's contribution at the
+sampling instants comes out 0.6 mV (main cursor) and 1.0 to 1.2 mV (first post-cursor) lower on the
+transistors at both corners, which single steps of the main taps from settled levels do not show.

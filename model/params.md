@@ -40,10 +40,12 @@ ldac_step_v, ldac_offset_v and the settle_ keys). Training needs every key.
 | step_dt_s | 1 | sample spacing of the step responses |
 | step_L_M_v | K each | the 12 far-end step responses, L -> M for L != M in 0..3 (step_0_1_v ... step_3_2_v) |
 | step_tail_v | at least K | a longer far-end 0 -> 3 step response, whose slow tail every step takes after its K samples |
+| ser_pre_s, ser_main_s, ser_post_s | 7 each | serialiser timing of the tap's lines: delay after the UI edge, mux slots 1, 2 and 3, mux input changed since its last turn, previous run of 1 UI, previous run of 2 UI |
 | extract_zt | 1 integer | the R_REF code at which the map and the steps were taken |
-| extract_lt | 1 integer | the level trim code at which the map and the steps were taken |
+| extract_lt | 1 integer | the level trim code at which the steps were taken (the map is at lt 44) |
 
-The keys step_tail_v, extract_zt and extract_lt are the model's own additions to the interface. All 12
+The keys step_tail_v, the ser_ keys, extract_zt and extract_lt are the model's own additions to the
+interface. All 12
 step responses must have the same count K, and the three drv_ keys the same count N.
 
 ## Conventions
@@ -66,3 +68,8 @@ settled far-end level L, so the response starts near 0 and ends near the far-end
 It contains the data buffers, the driver, the pads, the channel's delay and loss and the far-end load.
 step_tail_v is taken the same way, from a 0 -> 3 edge held longer (3 ns), so that the channel's and the
 bias's slow settling reaches the model.
+
+The serialiser terms are in seconds. The edge of tap k's line in UI n comes d_k + s_k[n mod 4] +
+c_k [b(n-4) != b(n)] + r1_k [run 1] + r2_k [run 2] after n T, with s_k[0] = 0 and b the line's bit (pre
+carries symbol n + 1 in UI n, main symbol n, post symbol n - 1). UI 0 is the first symbol of a CK2 cycle. The
+delay d_k must lie within 0 .. 2 UI and every other term within half a UI, or the reader stops.

@@ -1,0 +1,30 @@
+# model_agreement, attempt 3: blended transition shapes
+
+What was changed: on top of attempt 2, a transition between two driver values takes the mean of the
+measured unit shapes that run the same way, each weighted by 1 / d^2 (d the distance of its two levels from
+the two driver values), in place of the nearest measured transition alone. Where the two values are the
+levels of a measured transition, its shape is taken alone, so FFE-off transitions keep their own shapes. The
+replay, the DATA run's samples and the untimed wave all use the rule. The extraction did not change.
+
+Why: with FFE on, most driver values lie between the four FFE-off levels at which the steps are measured,
+and the driver's speed depends strongly on its levels (one mean shape for every transition raised the wave
+error against the transistors from 3.1 to 4.9 mV rms at tt). With ideal data edges, the blend lowered the
+model's wave error against the driver bench from 3.1 to 2.6 mV rms at tt and from 3.6 to 2.7 mV rms at
+ss_hot. With the serialiser's timing, against the lanes themselves, it went from 3.7 to 3.4 mV rms at tt and
+from 4.6 to 4.0 mV rms at ss_hot. Weights of 1 / d^4 and 1 / d^6 were also tried offline on the same
+parameters: both gave a larger wave error than 1 / d^2 at both corners.
+
+Run: `signoff sim signoff/brafi.toml lane --corner C -j 1 --out /work/runs/model/signoff_C_a3` at commit
+74525ed, tt and ss_hot side by side, then ss_cold.
+
+| Corner | Codes (zt, lt, pre, post) | eye_mv | model_eye_mv | model_error_pct | extraction CPU-s | bench CPU-s |
+|---|---|---|---|---|---|---|
+| tt | 13, 56, 1, 15 | 27.39 | 35.53 | 29.7 | 419 | 843 |
+| ss_hot | 2, 62, 1, 16 | 23.39 | 23.45 | 0.3 | 384 | 817 |
+| ss_cold | SS_COLD_CODES | SS_COLD_EYE | SS_COLD_MODEL | SS_COLD_PCT | SS_COLD_EXTRACT | SS_COLD_BENCH |
+
+The ss_hot figure met the row and tt missed it, so neither attempt 2 nor attempt 3 meets it at both
+corners: attempt 2 gave 19.7 % at tt and 37.0 % at ss_hot with the same extraction. Today's model keeps
+the blend, because its wave is the closer one at both corners and its worst corner is the smaller miss. The
+model's eye error with ideal data edges is about 2 mV high at tt and 1 mV high at ss_hot, and the eye, the
+extreme of 152 symbols, turns it into 8 mV at tt once the serialiser's timing is added.
