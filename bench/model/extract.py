@@ -461,8 +461,9 @@ def ser_features(levels, tap, shift, n):
 
 
 def deck_ser(s, vdrv):
-    """Serialiser timing: tx_ser on PRBS7, its 12 lines into the ptaps and tx_cal's dummy load, every line's
-    crossing time after its nominal UI edge, fitted per tap over both slices by least squares."""
+    """Serialiser timing: tx_ser on PRBS7, its 12 lines into stand-ins of ptap's data buffer and the main lines
+    into tx_cal's dummy load, every line's crossing time after its nominal UI edge, fitted per tap over both
+    slices by least squares."""
     symbols = SER_WARMUP + SER_SYMBOLS
     cycles = symbols // 8 + 2
     levels = prbs7_levels(8 * cycles)

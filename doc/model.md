@@ -96,7 +96,7 @@ Extract the parameters at a corner:
 
 The script writes the link's keys to D/model_link.params first and the whole file to D/model.params once
 the trim path's keys are in. Under signoff ($SIGNOFF_DIR set) it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST
-and takes no --corner. `--zt N` takes the map and the steps at code N, for instance to match a lane run at that code. It prints its progress and then extract_cpu_s, extract_wall_s, extract_vdrv_v and
+and takes no --corner. `--zt N` takes the map and the steps at code N, for instance to match a lane run at that code. `--lt N` takes the steps at lt code N. It prints its progress and then extract_cpu_s, extract_wall_s, extract_vdrv_v and
 extract_rref_open_v (the open voltage at rref with the trim current off, which the R_REF figures subtract).
 
 Train, search and write the codes:
