@@ -630,7 +630,7 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
   code where LTRIM lands, and a transition between two driver values takes the 1/d^2-weighted mean of the
   measured shapes that run its way, not the nearest one alone, which brought the replay's wave closer to the
   lane's (3.7 to 3.4 mV rms at tt, 4.6 to 4.0 mV at ss_hot). The figures of each step are in the row's
-  three attempt notes: today's model gives 29.7 % at tt and 0.3 % at ss_hot. What is
+  three attempt notes: today's model gives 29.7 % at tt, 0.3 % at ss_hot and 5.0 % at ss_cold. What is
   left is the model's error with ideal data edges (about 2 mV high at tt on the eye), whose cause is not
   found: no short linear ISI term explains it, and the LSB slice's contribution at the sampling instants
   comes out 0.6 mV (main cursor) and 1.0 to 1.2 mV (first post-cursor) lower on transistors at both corners.

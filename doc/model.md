@@ -195,7 +195,9 @@ own levels.
 
 On the merged cells, `signoff sim signoff/brafi.toml lane --corner C` trained the codes and ran the lane and
 the replay in one run. The lane's own figures do not depend on the model's version at these codes, so they
-repeat in every row of a corner.
+repeat in every row of a corner. The nearest-shape rows at ss_cold replay that run's levels with the earlier
+program. At ss_cold the training ended at lt 44 (status 0x20, the best lt was the last code), while the
+steps were taken at lt 62, the best RLM on the map.
 
 | Corner and codes | Model | model_eye_mv | transistor eye_mv | model_error_pct |
 |---|---|---|---|---|
@@ -203,12 +205,15 @@ repeat in every row of a corner.
 | tt | serialiser timing, steps at lt 44 | 33.9 | 27.4 | 23.8 |
 | tt | serialiser timing, steps at lt 55, nearest shape | 32.8 | 27.4 | 19.7 |
 | tt | serialiser timing, steps at lt 55, blended shapes | 35.5 | 27.4 | 29.7 |
-| ss_hot: zt 2, lt 62, pre 1, post 16 | last clean-clone CI | | | 25.0 |
-| ss_hot | serialiser timing, steps at lt 44 | 15.9 | 23.4 | 32.2 |
+| ss_hot | last clean-clone CI (its codes not recorded here) | | | 25.0 |
+| ss_hot: zt 2, lt 62, pre 1, post 16 | serialiser timing, steps at lt 44 | 15.9 | 23.4 | 32.2 |
 | ss_hot | serialiser timing, steps at lt 61, nearest shape | 14.7 | 23.4 | 37.0 |
 | ss_hot | serialiser timing, steps at lt 61, blended shapes | 23.5 | 23.4 | 0.3 |
+| ss_cold | last clean-clone CI (its codes not recorded here) | | | 24.6 |
+| ss_cold: zt 29, lt 44, pre 1, post 15 | serialiser timing, steps at lt 62, nearest shape | 36.7 | 35.8 | 2.4 |
+| ss_cold | serialiser timing, steps at lt 62, blended shapes | 34.0 | 35.8 | 5.0 |
 
-The last rows are today's model. With ideal data edges at n T, a driver bench on the lane's symbols and codes
+The blended-shape rows are today's model. With ideal data edges at n T, a driver bench on the lane's symbols and codes
 gives 38.7 mV at tt and 32.8 mV at ss_hot. The serialiser's timing closes the eye by 11 mV and 9 mV there,
 and the model's timing effect on the wave matches the transistors' with a gain of 1.02 and 1.03. What is left
 is the model's error with ideal edges, which is about 2 mV high at tt and 1 mV high at ss_hot on the eye

@@ -21,10 +21,16 @@ Run: `signoff sim signoff/brafi.toml lane --corner C -j 1 --out /work/runs/model
 |---|---|---|---|---|---|---|
 | tt | 13, 56, 1, 15 | 27.39 | 35.53 | 29.7 | 419 | 843 |
 | ss_hot | 2, 62, 1, 16 | 23.39 | 23.45 | 0.3 | 384 | 817 |
-| ss_cold | SS_COLD_CODES | SS_COLD_EYE | SS_COLD_MODEL | SS_COLD_PCT | SS_COLD_EXTRACT | SS_COLD_BENCH |
+| ss_cold | 29, 44, 1, 15 | 35.83 | 34.05 | 5.0 | 463 | 1069 |
 
-The ss_hot figure met the row and tt missed it, so neither attempt 2 nor attempt 3 meets it at both
-corners: attempt 2 gave 19.7 % at tt and 37.0 % at ss_hot with the same extraction. Today's model keeps
+The ss_hot and ss_cold figures met the row and tt missed it. Replayed on the same runs with attempt 2's
+program (nearest shapes, same extraction), the figures are 19.7 % at tt, 37.0 % at ss_hot and 2.4 % at
+ss_cold, so neither attempt meets the row at every corner run. Today's model keeps
 the blend, because its wave is the closer one at both corners and its worst corner is the smaller miss. The
 model's eye error with ideal data edges is about 2 mV high at tt and 1 mV high at ss_hot, and the eye, the
 extreme of 152 symbols, turns it into 8 mV at tt once the serialiser's timing is added.
+
+At ss_cold the training ended at lt 44 with status 0x20 (the best lt was the last code), while the
+extraction took the steps at lt 62, the best RLM on its map. The steps then sit at another lt than the lane,
+as at every corner before attempt 2. Predicting that fallback would need the logic's own rule in the
+extraction.
