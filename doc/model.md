@@ -213,8 +213,8 @@ steps were taken at lt 62, the best RLM on the map.
 | ss_cold: zt 29, lt 44, pre 1, post 15 | serialiser timing, steps at lt 62, nearest shape | 36.7 | 35.8 | 2.4 |
 | ss_cold | serialiser timing, steps at lt 62, blended shapes | 34.0 | 35.8 | 5.0 |
 
-The blended-shape rows are today's model. With ideal data edges at n T, a driver bench on the lane's symbols and codes
-gives 38.7 mV at tt and 32.8 mV at ss_hot. The serialiser's timing closes the eye by 11 mV and 9 mV there,
+The blended-shape rows are today's model. With ideal data edges at n T, a driver bench on the lane's symbols
+and codes gives 38.7 mV at tt and 32.8 mV at ss_hot. The serialiser's timing closes the eye by 11 mV and 9 mV there,
 and the model's timing effect on the wave matches the transistors' with a gain of 1.02 and 1.03. What is left
 is the model's error with ideal edges, which is about 2 mV high at tt and 1 mV high at ss_hot on the eye
 (blended shapes, steps at the trained lt), and which the eye, an extreme over 152 symbols, magnifies.
