@@ -32,5 +32,6 @@ extreme of 152 symbols, turns it into 8 mV at tt once the serialiser's timing is
 
 At ss_cold the training ended at lt 44 with status 0x20 (the best lt was the last code), while the
 extraction took the steps at lt 62, the best RLM on its map. The steps then sit at another lt than the lane,
-as at every corner before attempt 2. Predicting that fallback would need the logic's own rule in the
-extraction.
+as at every corner before attempt 2. A standalone extraction with the steps at lt 44 (`--lt 44`), replayed
+on the same run's levels, gave 33.6 mV (6.3 %), so the mismatch costs little there. Predicting that
+fallback would need the logic's own rule in the extraction.
