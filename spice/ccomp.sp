@@ -21,11 +21,13 @@ Nf2p fb   ckd  vdd  vdd pmos_lvt l=20n nfin=1
 Nf3n fire fb   vss  vss nmos_lvt l=20n nfin=4 nf=2
 Nf3p fire fb   vdd  vdd pmos_lvt l=20n nfin=4 nf=2
 
-* bias the preamplifier, about 7 uA a side at tt
-Rb   vdd  nb   {60k*rfac}
+* bias both preamplifier stages, about 16 uA a side at tt
+Rb   vdd  nb   {30k*rfac}
 Nb   nb   nb   vss  vss nmos_lvt l=20n nfin=4 nf=4
 
-* preamplifier, pseudo-differential PMOS; 32 fins at 0.2 uA a fin give gm/ID near 25 and a gain near 20
+* first stage, pseudo-differential PMOS; 32 fins at 0.5 uA a fin give gm/ID near 26 and a gain near 20
+* One stage reached a gain of 14 by the time the latch fired and left 2.3 mV of mismatch offset (3 sigma);
+* two stages reach about 100, so the latch and the second stage's own offsets are divided by that.
 Np1  o1   g1   vdd  vdd pmos_lvt l=20n nfin=8 nf=4
 Np2  o2   g2   vdd  vdd pmos_lvt l=20n nfin=8 nf=4
 Nl1  o1   nb   vss  vss nmos_lvt l=20n nfin=4 nf=4
@@ -37,9 +39,10 @@ Nz1p g1   ckd  o1   vdd pmos_lvt l=20n nfin=1
 Nz2n g2   ckb  o2   vss nmos_lvt l=20n nfin=1
 Nz2p g2   ckd  o2   vdd pmos_lvt l=20n nfin=1
 
-* couple the inputs; the gates sit at the preamplifier's own level whatever the input common mode
-C1   a1   g1   {20f*cfac}
-C2   a2   g2   {20f*cfac}
+* couple the inputs; the gates sit at the preamplifier's own level whatever the input common mode, and 40 fF
+* keeps the charge of the last auto-zero switch to open small against the plate
+C1   a1   g1   {40f*cfac}
+C2   a2   g2   {40f*cfac}
 
 * hold the plus plate on inn during auto-zero, then move it to inp
 Ns1n a1   ckpb inn  vss nmos_lvt l=20n nfin=2
@@ -53,11 +56,26 @@ Ns3p a2   ckp  inn  vdd pmos_lvt l=20n nfin=2
 Ns4n a2   ckp  inn  vss nmos_lvt l=20n nfin=2
 Ns4p a2   ckpb inn  vdd pmos_lvt l=20n nfin=2
 
+* second stage, as the first; its input capacitors store the first stage's output offset, and they cross the
+* sides so that o3 follows o1
+C3   o2   g3   {10f*cfac}
+C4   o1   g4   {10f*cfac}
+Np3  o3   g3   vdd  vdd pmos_lvt l=20n nfin=8 nf=4
+Np4  o4   g4   vdd  vdd pmos_lvt l=20n nfin=8 nf=4
+Nl3  o3   nb   vss  vss nmos_lvt l=20n nfin=4 nf=4
+Nl4  o4   nb   vss  vss nmos_lvt l=20n nfin=4 nf=4
+
+* close the second stage on itself while ck is low; it opens with the plate switches, a gate after the first
+Nz3n g3   ckpb o3   vss nmos_lvt l=20n nfin=1
+Nz3p g3   ckp  o3   vdd pmos_lvt l=20n nfin=1
+Nz4n g4   ckpb o4   vss nmos_lvt l=20n nfin=1
+Nz4p g4   ckp  o4   vdd pmos_lvt l=20n nfin=1
+
 * latch, StrongARM with NMOS inputs at the preamplifier outputs (0.4-0.5 V); 64-fin inputs and 16-fin
 * cross-coupled NMOS keep the latch's share of the offset small after the preamplifier's gain
 Nt   tl   fire vss  vss nmos_lvt l=20n nfin=4 nf=8
-Nin1 d1   o1   tl   vss nmos_lvt l=20n nfin=8 nf=8
-Nin2 d2   o2   tl   vss nmos_lvt l=20n nfin=8 nf=8
+Nin1 d1   o3   tl   vss nmos_lvt l=20n nfin=8 nf=8
+Nin2 d2   o4   tl   vss nmos_lvt l=20n nfin=8 nf=8
 Nx1n x1   x2   d1   vss nmos_lvt l=20n nfin=4 nf=4
 Nx2n x2   x1   d2   vss nmos_lvt l=20n nfin=4 nf=4
 Nx1p x1   x2   vdd  vdd pmos_lvt l=20n nfin=4 nf=2
@@ -100,6 +118,10 @@ Cw11 o2   vss {0.15f*cfac*wfac}
 Cw12 g1   vss {0.15f*cfac*wfac}
 Cw13 g2   vss {0.15f*cfac*wfac}
 Cw14 a1   vss {0.15f*cfac*wfac}
+Cw31 o3   vss {0.15f*cfac*wfac}
+Cw32 o4   vss {0.15f*cfac*wfac}
+Cw33 g3   vss {0.15f*cfac*wfac}
+Cw34 g4   vss {0.15f*cfac*wfac}
 Cw28 a2   vss {0.15f*cfac*wfac}
 Cw29 y1   vss {0.15f*cfac*wfac}
 Cw30 y2   vss {0.15f*cfac*wfac}

@@ -17,7 +17,13 @@ Cout out 0 1f
 .control
 option klu
 
+* integrate by Gear with a 2 ps step limit, and count the runs that stop short: near the flip point the latch
+* fires close to balance, and the kit's devices lose Newton there on 4 ps trapezoidal steps (ff_cold)
+option method=gear
+
 * make every vector before the first analysis, in the constant plot that all plots see
+let short = 0
+let tend = 0
 let lo = -5m
 let hi = 5m
 let k = 0
@@ -36,7 +42,13 @@ while k < 11
   let mid = (lo + hi)/2
   let vp = vcm + mid
   alter vinp dc = $&vp
-  tran 2p 2.6n 0 4p
+  destroy all
+  let tend = 0
+  tran 2p 2.6n 0 2p
+  let tend = time[length(time)-1]
+  if tend < 2.6n*0.999
+    let short = short + 1
+  end
   meas tran dec find v(out) at=2.6n
   if dec > vdd/2
     let hi = mid
@@ -52,10 +64,17 @@ echo "cmp_offset_v = $&vos"
 let vp = vcm + vos + 1m
 alter vinp dc = $&vp
 alter @vpre[pulse] = [ -10m 0 3n 10p 10p 10n 20n ]
-tran 2p 7.1n 0 4p
+destroy all
+let tend = 0
+tran 2p 7.1n 0 2p
+let tend = time[length(time)-1]
+if tend < 7.1n*0.999
+  let short = short + 1
+end
 meas tran tck when v(ck)=vdd/2 rise=1 td=5.5n
 meas tran tout when v(out)=vdd/2 rise=1 td=5.5n
 let tdec = tout - tck
 echo "cmp_decision_s = $&tdec"
+echo "cmp_runs_short = $&short"
 .endc
 .end

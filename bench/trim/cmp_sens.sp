@@ -16,7 +16,13 @@ Cout out 0 1f
 .control
 option klu
 
+* integrate by Gear with a 2 ps step limit, and count the runs that stop short: near the flip point the latch
+* fires close to balance, and the kit's devices lose Newton there on 4 ps trapezoidal steps (ff_cold)
+option method=gear
+
 * make every vector before the first analysis
+let short = 0
+let tend = 0
 let lo = 0
 let hi = 0
 let k = 0
@@ -32,13 +38,16 @@ let res = vector(2)
 let saz = 0
 let sraw = 0
 let sig = 0
+let span = 0
+let steps = 0
+let edges = 0
 op
 let vdd = v(vdd)
 
-* bisect the flip point with no offset, then with 10 mV on each device held through auto-zero and stepped
-* in only at the strobe (raw)
+* bisect the flip point with no offset, then with 10 mV on each device held through auto-zero (within
+* +-1.5 mV, 1.5 uV) and stepped in only at the strobe (raw, within +-30 mV, 59 uV)
 let n = -1
-foreach dev vdv0 vdv0 vdv1 vdv2 vdv3 vdv4
+foreach dev $devs
   let mode = 0
   while mode < 2
     if n >= 0
@@ -48,14 +57,26 @@ foreach dev vdv0 vdv0 vdv1 vdv2 vdv3 vdv4
         alter @v.x1.{$dev}[pulse] = [ 0 10m 1.5n 1p 1p 1 2 ]
       end
     end
-    let lo = -30m
-    let hi = 30m
+    let span = 1.5m
+    let steps = 11
+    if mode = 1
+      let span = 30m
+      let steps = 10
+    end
+    let lo = -span
+    let hi = span
     let k = 0
-    while k < 12
+    while k < steps
       let mid = (lo + hi)/2
       let vp = 0.25 + mid
       alter vinp dc = $&vp
-      tran 2p 2.6n 0 4p
+      destroy all
+      let tend = 0
+      tran 2p 2.6n 0 2p
+      let tend = time[length(time)-1]
+      if tend < 2.6n*0.999
+        let short = short + 1
+      end
       meas tran dec find v(out) at=2.6n
       if dec > vdd/2
         let hi = mid
@@ -65,6 +86,9 @@ foreach dev vdv0 vdv0 vdv1 vdv2 vdv3 vdv4
       let k = k + 1
     end
     let res[mode] = (lo + hi)/2
+    if abs(res[mode]) > 0.99*span
+      let edges = edges + 1
+    end
     let mode = mode + 1
     if n < 0
       let mode = 2
@@ -89,5 +113,7 @@ let saz = sqrt(2*saz)
 let sraw = sqrt(2*sraw)
 echo "cmp_sigma_az_v = $&saz"
 echo "cmp_sigma_raw_v = $&sraw"
+echo "cmp_sens_edges = $&edges"
+echo "cmp_runs_short = $&short"
 .endc
 .end

@@ -448,7 +448,9 @@ def level_run(d, vdd, window):
 def cmp_run(d, vcm=0.25):
     with open(os.path.join(d, "vcm.spice"), "w") as f:
         f.write(f"* written by bench/trim/trim.py\n.param vcm={vcm}\n")
-    got, text, cpu = run_deck(d, "cmp_offset.sp", ["cmp_offset_v", "cmp_decision_s"])
+    got, text, cpu = run_deck(d, "cmp_offset.sp", ["cmp_offset_v", "cmp_decision_s", "cmp_runs_short"])
+    if got["cmp_runs_short"] != 0:
+        raise BenchError(f"cmp_offset.sp: {got['cmp_runs_short']:.0f} transients stopped short of their end")
     return {"cpu": cpu, "offset": got["cmp_offset_v"], "decision": got["cmp_decision_s"]}
 
 
@@ -462,7 +464,12 @@ def ldac_run(d):
 def sens_run(d):
     """Offset per mV of threshold on each device of one half, with auto-zero and without (raw)."""
     write_sens_copy(d)
-    got, text, cpu = run_deck(d, "cmp_sens.sp", ["cmp_sigma_az_v", "cmp_sigma_raw_v"])
+    got, text, cpu = run_deck(d, "cmp_sens.sp", ["cmp_sigma_az_v", "cmp_sigma_raw_v", "cmp_sens_edges",
+                                                 "cmp_runs_short"])
+    if got["cmp_runs_short"] != 0:
+        raise BenchError(f"cmp_sens.sp: {got['cmp_runs_short']:.0f} transients stopped short of their end")
+    if got["cmp_sens_edges"] != 0:
+        raise BenchError(f"cmp_sens.sp: {got['cmp_sens_edges']:.0f} flip points at the edge of their search range")
     out = {}
     for m in re.finditer(rf"^sens (\d+) ({NUM}) ({NUM})\s*$", text, flags=re.M):
         out[SENS_DEVICES[int(m.group(1))]] = {"az": float(m.group(2)), "raw": float(m.group(3))}
@@ -471,7 +478,7 @@ def sens_run(d):
     return {"cpu": cpu, "devices": out, "sigma_az": got["cmp_sigma_az_v"], "sigma_raw": got["cmp_sigma_raw_v"]}
 
 
-SENS_DEVICES = ("np1", "nl1", "nin1", "nx1n", "nx1p")
+SENS_DEVICES = ("np1", "nl1", "nz1n", "nz1p", "np3", "nl3", "nz3n", "nz3p", "nin1", "nx1n", "nx1p")
 
 
 def write_sens_copy(d):
@@ -491,9 +498,12 @@ def write_sens_copy(d):
     with open(os.path.join(d, "sens_copy.spice"), "w") as f:
         f.write("* written by bench/trim/trim.py from spice/ccomp.sp: a test copy whose studied devices take their\n"
                 "* gate through a source; not a cell\n" + body + "\n")
+    if sorted(fins) != list(range(len(SENS_DEVICES))):
+        raise BenchError(f"spice/ccomp.sp lacks some of the studied devices {' '.join(SENS_DEVICES)}")
     with open(os.path.join(d, "fins.spice"), "w") as f:
         f.write("* fins of the studied devices, written by bench/trim/trim.py\n.control\ncompose fins values "
-                + " ".join(str(fins[i]) for i in range(len(SENS_DEVICES))) + "\n.endc\n")
+                + " ".join(str(fins[i]) for i in range(len(SENS_DEVICES))) + "\n"
+                + "set devs = ( vdv0 " + " ".join(f"vdv{i}" for i in range(len(SENS_DEVICES))) + " )\n.endc\n")
 
 
 # ---- checks, corner runs and the command line ----
@@ -535,16 +545,19 @@ def corner_run(d, label, full, corner=None, cross=None):
     for vcm in ((0.1, 0.25, 0.45) if full else (0.25,)):
         r = cmp_run(d, vcm)
         fig[f"cmp_offset_v@{vcm}"], fig[f"cmp_decision_s@{vcm}"] = r["offset"], r["decision"]
-        ck.goal(abs(r["offset"]) <= 0.5e-3, f"ccomp offset after auto-zero at {vcm} V: {r['offset'] * 1e3:.4f} mV "
-                "(goal 0.5 mV)")
+        # without mismatch the offset is a few microvolts; 0.2 mV catches a systematic error in the cell and
+        # leaves 0.3 mV of the 0.5 mV goal to mismatch
+        ck.must(abs(r["offset"]) <= 0.2e-3, f"ccomp offset after auto-zero at {vcm} V: {r['offset'] * 1e3:.4f} mV "
+                "(at most 0.2 mV without mismatch)")
         ck.must(0 < r["decision"] < 1e-9, f"ccomp decision at {vcm} V: {r['decision'] * 1e12:.0f} ps (within the "
                 "strobe's 1 ns)")
     if full:
         say(f"{label}: comparator sensitivity to each device's threshold")
         r = sens_run(d)
         fig["sens"], fig["cmp_sigma_az_v"], fig["cmp_sigma_raw_v"] = r["devices"], r["sigma_az"], r["sigma_raw"]
-        ck.goal(3 * r["sigma_az"] <= 0.5e-3, f"ccomp 3-sigma offset after auto-zero: {3e3 * r['sigma_az']:.2f} mV "
-                f"(raw {3e3 * r['sigma_raw']:.1f} mV; goal 0.5 mV)")
+        worst = max(abs(fig[f"cmp_offset_v@{vcm}"]) for vcm in (0.1, 0.25, 0.45)) + 3 * r["sigma_az"]
+        ck.goal(worst <= 0.5e-3, f"ccomp offset after auto-zero with mismatch: {worst * 1e3:.3f} mV, of which "
+                f"{3e3 * r['sigma_az']:.3f} mV is 3 sigma of mismatch (raw {3e3 * r['sigma_raw']:.1f} mV; goal 0.5 mV)")
 
     say(f"{label}: ldac steps and range")
     r = ldac_run(d)
