@@ -52,11 +52,19 @@ Nccl bnl vss scl vdd pmos_lvt l=20n nfin=3 nf=3
 Nsl  bnl bcn kl  vss nmos_lvt l=20n nfin=8 nf=6
 Nsbl kl  bnl vss vss nmos_lvt l=20n nfin=8 nf=6
 
-* icgm and itrim: 100 uA each, sourced out of the cell
+* icgm: 100 uA, sourced out of the cell
 Nmc  pc  iref vss vss nmos_lvt l=20n nfin=4 nf=4
 Ndc  pc  pc vdd vdd pmos_lvt l=20n nfin=4
 Noc  icgm pc vdd vdd pmos_lvt l=20n nfin=4 nf=4
-Not  itrim pc vdd vdd pmos_lvt l=20n nfin=4 nf=4
+
+* itrim: 100 uA from a diode of its own, read into R_REF and REXT at 0.1-0.2 V
+* The diode and the copy each sit under a gate-at-vss cascode at the same density, so the copy's drain
+* stays at the diode's whatever the pin voltage; copied straight from pc it ran 6-13 % high.
+Nmi  pi  iref vss vss nmos_lvt l=20n nfin=4 nf=4
+Ndi  si  pi vdd vdd pmos_lvt l=20n nfin=4
+Nci  pi  vss si  vdd pmos_lvt l=20n nfin=4
+Not  po  pi vdd vdd pmos_lvt l=20n nfin=4 nf=4
+Nco  itrim vss po vdd pmos_lvt l=20n nfin=4 nf=4
 
 * bias-line bypass
 * 1 pF holds each line against the data edges coupled through the gate-drain capacitance of 6 x 64 units.
@@ -79,6 +87,9 @@ Cw_scl scl vss {0.15f*cfac*wfac}
 Cw_km km vss {0.15f*cfac*wfac}
 Cw_kl kl vss {0.15f*cfac*wfac}
 Cw_pc pc vss {0.15f*cfac*wfac}
+Cw_pi pi vss {0.15f*cfac*wfac}
+Cw_si si vss {0.15f*cfac*wfac}
+Cw_po po vss {0.15f*cfac*wfac}
 Cw_x0 x0 vss {0.15f*cfac*wfac}
 Cw_x1 x1 vss {0.15f*cfac*wfac}
 Cw_x2 x2 vss {0.15f*cfac*wfac}
