@@ -16,6 +16,8 @@ Ni5n s2   s2b  vss  vss nmos_lvt l=20n nfin=1
 Ni5p s2   s2b  vdd  vdd pmos_lvt l=20n nfin=1
 Ni6n p1b  ph1  vss  vss nmos_lvt l=20n nfin=1
 Ni6p p1b  ph1  vdd  vdd pmos_lvt l=20n nfin=1
+Ni7n p0b  ph0  vss  vss nmos_lvt l=20n nfin=1
+Ni7p p0b  ph0  vdd  vdd pmos_lvt l=20n nfin=1
 
 * decode sel 1 (R_REF)
 Na1a d1b  s2b  a1x  vss nmos_lvt l=20n nfin=2
@@ -75,19 +77,29 @@ Nm2p dmb  d2b  vdd  vdd pmos_lvt l=20n nfin=1
 Nmon dm   dmb  vss  vss nmos_lvt l=20n nfin=2
 Nmop dm   dmb  vdd  vdd pmos_lvt l=20n nfin=2
 
-* decode sel 0 (none)
+* decode idle: sel 0 and ph 0
 Na0a d0   sel0 vss  vss nmos_lvt l=20n nfin=1
 Na0b d0   sel1 vss  vss nmos_lvt l=20n nfin=1
 Na0c d0   sel2 vss  vss nmos_lvt l=20n nfin=1
 Na0d d0   sel0 a0x  vdd pmos_lvt l=20n nfin=1
 Na0e a0x  sel1 a0y  vdd pmos_lvt l=20n nfin=1
 Na0f a0y  sel2 vdd  vdd pmos_lvt l=20n nfin=1
+Nidn idb  d0   idx  vss nmos_lvt l=20n nfin=2
+Nidm idx  p0b  idy  vss nmos_lvt l=20n nfin=2
+Nidl idy  p1b  vss  vss nmos_lvt l=20n nfin=2
+Nidp idb  d0   vdd  vdd pmos_lvt l=20n nfin=1
+Nido idb  p0b  vdd  vdd pmos_lvt l=20n nfin=1
+Nidq idb  p1b  vdd  vdd pmos_lvt l=20n nfin=1
 
-* decode ph 0 and 1 (track) and ph 3 (ldac)
-Np1a spb  p1b  vss  vss nmos_lvt l=20n nfin=1
-Np1c spb  p1b  vdd  vdd pmos_lvt l=20n nfin=1
-Nspn sp   spb  vss  vss nmos_lvt l=20n nfin=2
+* decode ph 1 (sample) or idle, and ph 3 (ldac)
+Np1a spb  ph0  spx  vss nmos_lvt l=20n nfin=2
+Np1b spx  p1b  vss  vss nmos_lvt l=20n nfin=2
+Np1c spb  ph0  vdd  vdd pmos_lvt l=20n nfin=1
+Np1d spb  p1b  vdd  vdd pmos_lvt l=20n nfin=1
+Nspn sp   spb  spy  vss nmos_lvt l=20n nfin=4
+Nspm spy  idb  vss  vss nmos_lvt l=20n nfin=4
 Nspp sp   spb  vdd  vdd pmos_lvt l=20n nfin=2
+Nspq sp   idb  vdd  vdd pmos_lvt l=20n nfin=2
 Np3a dab  ph0  dax  vss nmos_lvt l=20n nfin=2
 Np3b dax  ph1  vss  vss nmos_lvt l=20n nfin=2
 Np3c dab  ph0  vdd  vdd pmos_lvt l=20n nfin=1
@@ -121,11 +133,12 @@ Nt4p inp   d4b  padn vdd pmos_lvt l=20n nfin=4
 Nt5n inp   d5   vh   vss nmos_lvt l=20n nfin=4
 Nt5p inp   d5b  vh   vdd pmos_lvt l=20n nfin=4
 
-* tie inp to vss with sel 0; with every select switch off it would otherwise float on leakage
-Nrs  inp   d0   vss  vss nmos_lvt l=20n nfin=2
+* tie inp to vss with sel 0, where every select switch is off and inp would float on leakage
+Nrs  inp   d0   vss  vss nmos_lvt l=20n nfin=1
 
-* track inp on inn in phases 0 and 1, so that neither inn nor the hold capacitor floats while the path is
-* idle; the sampled voltages sit below 0.3 V, so an NMOS switch is enough
+* sample inp onto inn in phase 1; the sampled voltages sit below 0.3 V, so an NMOS switch is enough
+* The switch is on while idle too, so that inn and the hold capacitor follow inp to vss and nothing is left
+* to leakage; a reset device on the hold node itself would add its leakage to every held sample.
 Nsa  inn   sp   inp  vss nmos_lvt l=20n nfin=4
 
 * hold the sample on 1 pF, taken off inn in phase 3 so that ldac drives only the comparator
@@ -171,10 +184,16 @@ Cw31  dmb   vss {0.15f*cfac*wfac}
 Cw32  dmx   vss {0.15f*cfac*wfac}
 Cw33  dm    vss {0.15f*cfac*wfac}
 Cw34  spb   vss {0.15f*cfac*wfac}
+Cw35  spx   vss {0.15f*cfac*wfac}
 Cw36  sp    vss {0.15f*cfac*wfac}
-Cw35  d0    vss {0.15f*cfac*wfac}
-Cw58  a0x   vss {0.15f*cfac*wfac}
-Cw59  a0y   vss {0.15f*cfac*wfac}
+Cw58  p0b   vss {0.15f*cfac*wfac}
+Cw59  d0    vss {0.15f*cfac*wfac}
+Cw60  a0x   vss {0.15f*cfac*wfac}
+Cw61  a0y   vss {0.15f*cfac*wfac}
+Cw62  idb   vss {0.15f*cfac*wfac}
+Cw63  idx   vss {0.15f*cfac*wfac}
+Cw64  idy   vss {0.15f*cfac*wfac}
+Cw65  spy   vss {0.15f*cfac*wfac}
 Cw37  dab   vss {0.15f*cfac*wfac}
 Cw38  dax   vss {0.15f*cfac*wfac}
 Cw39  da    vss {0.15f*cfac*wfac}

@@ -311,16 +311,16 @@ def ztrim_run(d, vdd, rref, codes, ldac=True, tz=40e-9, tc=40e-9, strobe=True):
     """Comparator decisions at the given codes, sampled through R_REF then compared through REXT, with the
     settling of each step; then ldac steps in phase 3 against VDRV/2."""
     first = codes[0] ^ 31
-    s = logic_lines(vdd, zt=first, ztm=1, sel=3, ph=0)
+    s = logic_lines(vdd, zt=first, ztm=1, sel=3, ph=1)
     ns = 1e-9
+    s.at(40 * ns, **s.bits("sel", 3, 1), **s.bits("ph", 2, 0))
     t = 60 * ns
     tsm = 80 * ns
     for i, c in enumerate(codes):
-        # inn tracks inp from here on, so the first block moves it 0.27 V from padp to R_REF
         s.at(t, **s.bits("zt", 5, c), **s.bits("sel", 3, 1), **s.bits("ph", 2, 0))
         s.settle(f"zt{i}", "v(rref)", t, t + tz - 1 * ns)
         s.at(t + tz, **s.bits("ph", 2, 1))
-        s.settle(f"sample{i}", "v(xt.inn)", t, t + tz + tsm - 1 * ns)
+        s.settle(f"sample{i}", "v(xt.inn)", t + tz, t + tz + tsm - 1 * ns)
         s.find(f"vrref{i}", "v(rref)", t + tz + tsm - 1 * ns)
         s.at(t + tz + tsm, **s.bits("ph", 2, 2))
         s.at(t + tz + tsm + 1 * ns, **s.bits("sel", 3, 2))
