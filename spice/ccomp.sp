@@ -12,7 +12,7 @@ Nk4n ckp  ckpb vss vss nmos_lvt l=20n nfin=2
 Nk4p ckp  ckpb vdd vdd pmos_lvt l=20n nfin=2
 
 * delay the strobe by an RC so that the preamplifier has settled; the NAND resets the latch on the falling ck
-Rf   ckd  ckr  {40k*rfac}
+Rf   ckd  ckr  {50k*rfac}
 Cf   ckr  vss  {10f*cfac}
 Nf1n fb   ckr  fx   vss nmos_lvt l=20n nfin=2
 Nf2n fx   ckd  vss  vss nmos_lvt l=20n nfin=2
@@ -39,10 +39,11 @@ Nz1p g1   ckd  o1   vdd pmos_lvt l=20n nfin=1
 Nz2n g2   ckb  o2   vss nmos_lvt l=20n nfin=1
 Nz2p g2   ckd  o2   vdd pmos_lvt l=20n nfin=1
 
-* couple the inputs; the gates sit at the preamplifier's own level whatever the input common mode, and 40 fF
-* keeps the charge of the last auto-zero switch to open small against the plate
-C1   a1   g1   {40f*cfac}
-C2   a2   g2   {40f*cfac}
+* couple the inputs; the gates sit at the preamplifier's own level whatever the input common mode
+* 40 fF would halve the share of the last auto-zero switch to open, but ldac (100 kohm) then settles past the
+* logic's wait.
+C1   a1   g1   {20f*cfac}
+C2   a2   g2   {20f*cfac}
 
 * hold the plus plate on inn during auto-zero, then move it to inp
 Ns1n a1   ckpb inn  vss nmos_lvt l=20n nfin=2
