@@ -609,7 +609,9 @@ def corner_run(d, label, full, corner=None, cross=None):
         b = bias_run(d, vdd, c, 10e-6)
         fig["settle"]["bias"], fig["vdrv_v"] = max(b["settle"].values()), b["vdrv"]
         say(f"{label}: pad levels after an lt change and a symbol change")
-        lv = level_run(d, vdd, 100e-9)
+        # 2 us windows, as extract.py: with tx_cal's dummy load the pads follow VDRV's slow tail, and a 100 ns
+        # window still drifts at its end
+        lv = level_run(d, vdd, 2e-6)
         fig["settle"]["lt"], fig["settle"]["level"] = lv["settle"]["lt"], lv["settle"]["level"]
     for k, v in fig["settle"].items():
         say(f"{label}: settle_{k} = {v * 1e9:.2f} ns")
