@@ -545,12 +545,15 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
 - Cause: a device with its drain tied to its source is not handled by the kit's model in transient.
 - Fix: the dummy is left out; without it the sample error is still below a tenth of a code.
 
-### 7. Mismatch leaves 2.3-2.5 mV (3 sigma) after auto-zero (listed miss)
-- Seen: cmp_sens.sp gives 39-40 mV of raw 3-sigma offset and 2.3-2.5 mV after auto-zero, against 0.5 mV.
-- Cause: one preamplifier stage has an effective gain near 14 when the latch fires, so the latch's own
-  offset and the preamplifier's residue remain. A larger latch (64-fin inputs) took it from 3.2 mV.
-- Fix: open. A second auto-zeroed gain stage is the way to reach 0.5 mV; the logic bench's ±15 mV case
-  covers the present figure.
+### 7. Mismatch left 2.3-2.5 mV (3 sigma) after auto-zero
+- Seen: cmp_sens.sp gave 39-40 mV of raw 3-sigma offset and 2.05-2.61 mV after auto-zero, against 0.5 mV.
+- Cause: one preamplifier stage closed on itself keeps its own offset at its output, and its gain was near
+  14 when the latch fired, so the preamplifier's output offset and the latch's own offset were divided by
+  only 14. A larger latch (64-fin inputs) had taken it from 3.2 mV.
+- Fix: a second auto-zeroed stage behind 10 fF capacitors, both stages at 16 uA a side (from 7), and 40 fF
+  input capacitors (from 20) against the charge of the last auto-zero switch to open. The gain reaches
+  about 100 when the latch fires, and the sensitivity bench now studies every device of one half that moves
+  the flip point (both stages, their switches, the latch). Figures in the trim path's guide.
 
 ### 8. At tt, code 13 was judged below REXT by 35 uV
 - Seen: REXT's voltage stood 35 uV above R_REF's at code 13, and the comparator answered 0.
@@ -559,12 +562,15 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
 - Fix: none in the cells; the benches judge a decision only outside a guard band of 0.15 mV (a tenth of a
   code), where either answer is a correct trim.
 
-### 9. The trim current is 13 % above IREF at ff_cold (listed miss)
+### 9. The trim current was 13 % above IREF at ff_cold
 - Seen: 105.8 uA at tt, 97.4-100.3 uA at the slow corners, 110.5-112.9 uA at the ff corners and crossings.
-- Cause: not analysed here. The copy is pbias's (a driver cell); it is read into the REXT pin at about
-  0.1 V.
-- Fix: none needed for ZTRIM, which uses the same current for both resistors. It moves V(rext), so a VDRV/2
-  read scaled by V(rext) carries the same error; the copy's drain voltage is a matter for pbias.
+- Cause: channel-length modulation of the copy. pbias's itrim device shared its gate with the icgm diode,
+  whose drain sits at 0.26-0.36 V, while the copy's drain sat at the pin at 0.17-0.23 V. The copy's
+  source-drain voltage, 0.13-0.18 V larger than the diode's, raised it by 0.5 % for every 10 mV (6.4 % at
+  tt, 10.5 % at ff_cold); the NMOS copy of IREF behind the diode adds 2-5 % at the ff corners.
+- Fix: itrim has a diode of its own, and the diode and the copy each sit under a PMOS cascode with its gate
+  at vss, at one density, so the copy's drain follows the diode's whatever the pin voltage. The icgm branch
+  and so the driver's currents are unchanged. Figures in the trim path's guide.
 
 ### 10. The level settling time depended on the window
 - Seen: settle_level_s read 10-32 ns with an 80 ns window and 25-51 ns with a 100 ns window.
@@ -573,6 +579,30 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
   0.05 mV over the last fifth passed.
 - Fix: 100 ns windows for the level steps in the sweep and in extract.py alike; the wait counts come from
   the sweep.
+
+### 11. cmux's idle nodes were set by leakage
+- Seen: with sel 0 and ph 0, inp reached anything only through select switches that were off, and inn and
+  the hold capacitor only through the sample and ldac switches; in the lane they sat at 1.5 mV and 47 uV,
+  set by the bench's 1 Gohm shunts.
+- Cause: no device defined the idle state.
+- Fix: a 1-fin NMOS ties inp to vss with sel 0, and in the idle state (sel 0, ph 0) the sample switch
+  closes, so inn and the capacitor follow. With no shunt at all the three nodes sit at 6 uV at tt. A reset
+  device on the hold node itself was left out, since its leakage would reach every held sample.
+
+### 12. Tracking in phase 0 slowed R_REF's settling
+- Seen: a first try closed the sample switch in every phase 0, so that inn never floated; the test then
+  stopped with "zt0 still moves 5.37e-05 V at the end of its window" at tt.
+- Cause: the 1 pF capacitor charged through the sense tap at each zt step, and its current flowed in R_REF.
+- Fix: phase 0 holds again, and the sample switch closes only in the idle state.
+
+### 13. The comparator benches read stale decisions at ff_cold
+- Seen: with the two-stage comparator, cmp_offset.sp gave 1.9 mV of offset at ff_cold without mismatch,
+  and cmp_sens.sp lost 107 of its transients.
+- Cause: near the flip point the latch fires close to balance, and the kit's devices lose Newton there on
+  4 ps trapezoidal steps ("timestep too small" just after the latch fires). A failed `meas` kept the value
+  of the run before, and the bisection went on with it.
+- Fix: Gear integration at a 2 ps step limit in both decks; every transient is checked to reach its end,
+  and a short one fails the bench.
 
 ## Link model (model/, bench/model/): design failures
 

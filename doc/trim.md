@@ -45,10 +45,15 @@ rref and rext are apart from the current switches, so no switch drop enters a re
 
 | ph | inn (the comparator's reference input) |
 |---|---|
-| 0 | held on the 1 pF sample capacitor |
+| 0 | held on the 1 pF sample capacitor; with sel 0 (idle), connected to inp as in phase 1 |
 | 1 | sampling: connected to inp and to the 1 pF capacitor |
 | 2 | held on the 1 pF capacitor |
 | 3 | ldac's output; the capacitor is taken off, so ldac drives only the comparator |
+
+With sel 0 every select switch is off, so a switch ties inp to vss, and in the idle state (sel 0, ph 0) the
+sample switch closes too, so that inn and the capacitor follow inp to vss. No node of the idle path is then
+left to leakage. The reset acts on inp only: a reset device on the hold node would add its leakage to every
+held sample.
 
 ## ZTRIM
 
@@ -69,17 +74,26 @@ decode, and a source change in the same cycle reaches inn before the switch has 
 
 ## The comparator
 
-ccomp auto-zeroes itself while ck is low. Its PMOS preamplifier is then closed on itself, side by side, and
-its offset is stored on two 20 fF input capacitors. When ck rises, the feedback opens, the plus plate moves
-from inn to inp, and an RC delay fires a StrongARM latch about 0.3 ns later. A NOR latch holds the decision
-until the next strobe. The input capacitors also set the preamplifier's gates at its own level, so any
-input common mode from 0.1 to 0.45 V is accepted. ck must be low for at least 1.5 ns before each strobe
-(the auto-zero time that the benches use).
+ccomp auto-zeroes itself while ck is low. Its preamplifier has two pseudo-differential PMOS stages, each
+closed on itself, side by side, while ck is low. The first stage's offset is stored on two 20 fF input
+capacitors, and the second stage's input capacitors (10 fF) store the first stage's output offset along
+with its own. When ck rises, the first stage opens, then the second stage and the plus plate, which moves
+from inn to inp, and an RC delay fires a StrongARM latch about 0.4 ns later. By then the two stages have a
+gain of about 100, so the latch's own offset and the second stage's output offset are divided by that. A
+NOR latch holds the decision until the next strobe. The input capacitors also set the first stage's gates
+at its own level, so any input common mode from 0.1 to 0.45 V is accepted. ck must be low for at least
+1.5 ns before each strobe (the auto-zero time that the benches use). The preamplifier draws about 66 uA and
+its bias 15 uA at tt.
 
-The offset left after auto-zero is a few microvolts at every corner. Mismatch is not simulated at the
-corners, so its effect is computed from each device's sensitivity (bench/trim/cmp_sens.sp, 10 mV on one
+The offset left after auto-zero is a few microvolts at every corner without mismatch, and the trim path's
+test fails above 0.2 mV, which leaves 0.3 mV of the 0.5 mV goal to mismatch. Mismatch is not simulated at
+the corners, so its effect is computed from each device's sensitivity (bench/trim/cmp_sens.sp, 10 mV on one
 device at a time, held through auto-zero or stepped in at the strobe) and a threshold sigma of
-30 mV/√fins. The table gives the raw and the auto-zeroed 3-sigma offset.
+30 mV/√fins. Every device of one half that can move the flip point is studied: both stages' input and load
+devices, their auto-zero switches, and the latch's input and cross-coupled devices. The table gives the raw
+and the auto-zeroed 3-sigma offset. At tt the largest shares of the variance after auto-zero are the second
+stage's input device (a third), the first stage's PMOS auto-zero switch, the last to open (a quarter), and
+the latch's input (a fifth).
 
 ## ldac
 
@@ -90,9 +104,25 @@ full scale to 0.696 vtop. In tx_trim, vtop is tied to vdd, so the step is 0.226 
 0.7 V and 0.2498 mV at 0.735 V, and the top code reaches 0.462 V at the lowest supply. The codes are static
 lines from the logic's registers, so ldac draws only its ladder current (about 3 uA) and takes no clock.
 
-The absolute reference for level reads is V(rext) with the trim current, IREF through REXT (about 0.106 V
+The absolute reference for level reads is V(rext) with the trim current, IREF through REXT (about 0.102 V
 at tt). To read VDRV/2 against it, read V(rext) with ldac first (sel 2, ph 3) and scale the VDRV/2 code by
-that read. ldac's own full scale follows vdd, and the trim current follows the pbias copy (table).
+that read. Both reads scale with vdd, so ldac's full scale drops out of the ratio, and the comparator's
+offset moves the ratio by at most 0.3 % (0.3 mV at 3 sigma against 0.1 V). What remains is the trim
+current:
+
+| Term | Trim current | Source |
+|---|---|---|
+| corners and crossings | ITRIM_CORNERS | make sweep-trim, make sweep-cross-trim |
+| mismatch, 1 sigma | 26 % | gm/ID of each copy device at tt, 30 mV/√fins |
+
+The mismatch term is the sum of four devices: IREF's diode in pbias (64 fins, 8.8 %), its NMOS copy
+(16 fins, 17.6 %), the PMOS diode (4 fins, 14.8 %) and the PMOS copy (16 fins, 7.5 %); the cascodes add
+less than 1 %. Two of them were checked with delvtrand at tt (7.5 mV on the NMOS copy moves the current by
+16.6 %, and 15 mV on the PMOS diode by 12.3 %). All four run at 1.6-6.2 uA a fin, where gm/ID is 10-24,
+so the copy is absolute only to about a quarter at 1 sigma, far outside the VDRV window's ±7 %. A VDRV/2
+read scaled by V(rext) carries the same error. Note that IREF's diode is shared with the driver's bias,
+and that larger copy devices gain little, since the error falls only with the square root of the fins
+while gm/ID rises towards weak inversion.
 
 ## Settling
 
@@ -112,21 +142,21 @@ The driver has no coarse VDRV segment code, so there is no settling time for one
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| ccomp offset after auto-zero, 0.1 / 0.25 / 0.45 V (uV) | -2.4 / 2.4 / 2.4 | 2.4 / 2.4 / 2.4 | 2.4 / 2.4 / 2.4 | 2.4 / -2.4 / 2.4 |
-| ccomp decision after the strobe (ps) | 406 | 537 | 439 | 296 |
-| ccomp 3-sigma offset, raw / after auto-zero (mV) | 39.0 / 2.31 | 40.3 / 2.49 | 38.9 / 2.05 | 37.8 / 2.61 |
+| ccomp offset after auto-zero, 0.1 / 0.25 / 0.45 V (uV) | 2.4 / 2.4 / -2.4 | 2.4 / 2.4 / 2.4 | 2.4 / 2.4 / 2.4 | -2.4 / -2.4 / -2.4 |
+| ccomp decision after the strobe (ps) | 460 | 613 | 462 | 335 |
+| ccomp 3-sigma offset, raw / after auto-zero (mV) | 39.8 / 0.29 | 41.3 / 0.31 | 39.5 / 0.22 | 38.2 / 0.36 |
 | ldac step (mV) | 0.2379 | 0.2260 | 0.2260 | 0.2498 |
 | ldac code 0 / code 2047 (V) | 9.18e-07 / 0.4870 | 2.29e-05 / 0.4626 | 5.22e-08 / 0.4626 | 7.49e-08 / 0.5113 |
 | ldac largest carry error (LSB) | 0.006 | 0.056 | 0.118 | 0.022 |
-| trim current (uA) | 105.84 | 100.27 | 97.42 | 112.87 |
-| R_REF at the flip codes (ohm) | 13: 999.7, 14: 1014.4 | 1: 994.4, 2: 1011.9 | 29: 989.2, 30: 1000.5 | 30: 1000.0, 31: 1011.8 |
-| sample error (uV) | -61 | -82 | -42 | -79 |
+| trim current (uA) | 101.66 | 98.19 | 94.99 | 105.46 |
+| R_REF at the flip codes (ohm) | 13: 999.6, 14: 1014.4 | 1: 994.4, 2: 1011.9 | 29: 989.1, 30: 1000.5 | 30: 1000.0, 31: 1011.8 |
+| sample error (uV) | -61 | -85 | -42 | -80 |
 | settle_zt (ns) | 1.6 | 1.9 | 1.6 | 1.4 |
-| settle_sample (ns) | 37.8 | 54.6 | 48.0 | 27.3 |
-| settle_ldac (ns) | 29.8 | 40.1 | 28.6 | 21.2 |
-| settle_bias (ns) | 4539 | 5932 | 4014 | 3054 |
-| settle_lt (ns) | 13.9 | 17.9 | 15.9 | 10.6 |
-| settle_level (ns) | 28.8 | 29.5 | 51.4 | 25.5 |
+| settle_sample (ns) | 38.0 | 54.7 | 48.2 | 27.6 |
+| settle_ldac (ns) | 29.6 | 39.7 | 28.4 | 21.1 |
+| settle_bias (ns) | 393 | 520 | 321 | 265 |
+| settle_lt (ns) | 131.7 | 184.0 | 147.3 | 80.1 |
+| settle_level (ns) | 251.9 | 372.0 | 246.1 | 160.3 |
 
 Run: `make sweep-trim` (bench/trim/trim.py corner, every corner), table by bench/trim/table.py. At
 ff_cold, R_REF at code 30 is 1000.0 ohm, so the search lands on 30 with code 31 (an end code) one LSB
@@ -140,22 +170,21 @@ corner of the table:
 | Step | Slowest (corner) | Wait, CK1 cycles |
 |---|---|---|
 | zt change (settle_zt_s) | 1.9 ns (ss_hot) | 3 |
-| sample, and the move of the trim current to REXT (settle_sample_s) | 54.6 ns (ss_hot) | 56 |
-| ldac code change (settle_ldac_s) | 40.1 ns (ss_hot) | 42 |
-| ztm falling, before the first VDRV/2 read (settle_bias_s) | 5.93 us (ss_hot) | 5934 |
-| lt code change (settle_lt_s) | 184 ns (ss_hot, 2 µs window) | 185 |
-| static level change (settle_level_s) | 372 ns (ss_hot, 2 µs window) | 373 |
+| sample, and the move of the trim current to REXT (settle_sample_s) | 54.7 ns (ss_hot) | 56 |
+| ldac code change (settle_ldac_s) | 39.7 ns (ss_hot) | 41 |
+| ztm falling, before the first VDRV/2 read (settle_bias_s) | 0.52 us (ss_hot) | 521 |
+| lt code change (settle_lt_s) | 184 ns (ss_hot) | 185 |
+| static level change (settle_level_s) | 372 ns (ss_hot) | 373 |
 
-The lt and level rows of the corner table above were read in 100 ns windows, before tx_cal's dummy load was
-in the lane. With the dummy load the pads follow VDRV's slow tail after a level step, and a 100 ns or 300 ns
-window still drifts by more than 0.05 mV at its end, so the extraction (bench/trim/extract.py) reads these two
-steps in 2 µs windows. There, at tt and ss_hot, settle_lt is 132 and 184 ns and settle_level 252 and 372 ns
-(`python3 bench/trim/extract.py --corner C --dir D`, schematic). The logic waits 512 CK1 cycles for each.
+The sweep and the extraction (bench/trim/extract.py) read the lt and level steps in 2 µs windows. With
+tx_cal's dummy load the pads follow VDRV's slow tail after a level step, and a 100 ns or 300 ns window still
+drifts by more than 0.05 mV at its end. The logic waits 512 CK1 cycles for each. The earlier sweep of this
+guide read settle_bias_s at 3.1-5.9 us and this one reads 0.27-0.52 us, so a wait counted from the earlier
+figure still covers it.
 
-The decision is valid 0.3 to 0.54 ns after the strobe rises, so the logic reads out at the first CK1 edge
+The decision is valid 0.34 to 0.62 ns after the strobe rises, so the logic reads out at the first CK1 edge
 after the strobe falls. Note that settle_bias_s is set by cgm, which holds its current sources off while
-ztm is high: after ztm falls, VDRV comes back within 10 mV in about 0.1 us and then creeps the last few mV
-for several microseconds.
+ztm is high.
 
 ## Crossed corners
 
@@ -189,12 +218,11 @@ after its settle_sample_s wait.
 ## Planted fault
 
 tests/faults/ccomp_input_pair.patch draws ccomp's second latch input with 2 fingers in place of 8. The
-auto-zero cannot remove the latch's own offset, which reaches -5.0 mV at tt. The sign-off's [[fault]] entry
-runs `make test-trim` on a patched copy, where the ZTRIM decision at code 14 goes the wrong way ("FAIL ztrim
-code 14"). The model's extraction on the same copy reads cmp_offset_v = -5.0 mV, and the logic's ZTRIM on
-the model lands on zt 9 at tt, against zt 13 unpatched, with status 0, so the fault moves the model's
-trimmed code without any flag (`python3 bench/model/extract.py --corner tt` and `brafi_model train` in the
-copy, 311 CPU-s).
+auto-zero cannot remove the latch's own offset, and behind the two preamplifier stages it is -0.59 mV at tt,
+against a few microvolts unpatched. The sign-off's [[fault]] entry runs `make test-trim` on a patched copy,
+which fails on the comparator's offset without mismatch ("FAIL ccomp offset after auto-zero at 0.25 V").
+The fault is now too small to turn a ZTRIM decision one code from REXT, and its effect on the model's
+trimmed code was not run.
 
 ## Benches
 
