@@ -553,7 +553,8 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
 - Fix: a second auto-zeroed stage behind 10 fF capacitors, both stages at 16 uA a side (from 7), and 40 fF
   input capacitors (from 20) against the charge of the last auto-zero switch to open. The gain reaches
   about 100 when the latch fires, and the sensitivity bench now studies every device of one half that moves
-  the flip point (both stages, their switches, the latch). Figures in the trim path's guide.
+  the flip point (both stages, their switches, the latch). The offset after auto-zero is 0.22-0.36 mV at
+  3 sigma over the four corners (make sweep-trim), and the decision comes 335-613 ps after the strobe.
 
 ### 8. At tt, code 13 was judged below REXT by 35 uV
 - Seen: REXT's voltage stood 35 uV above R_REF's at code 13, and the comparator answered 0.
@@ -570,7 +571,8 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
   tt, 10.5 % at ff_cold); the NMOS copy of IREF behind the diode adds 2-5 % at the ff corners.
 - Fix: itrim has a diode of its own, and the diode and the copy each sit under a PMOS cascode with its gate
   at vss, at one density, so the copy's drain follows the diode's whatever the pin voltage. The icgm branch
-  and so the driver's currents are unchanged. Figures in the trim path's guide.
+  and so the driver's currents are unchanged. The trim current is 95.0-107.0 uA over the corners and the
+  crossings (make sweep-trim, make sweep-cross-trim).
 
 ### 10. The level settling time depended on the window
 - Seen: settle_level_s read 10-32 ns with an 80 ns window and 25-51 ns with a 100 ns window.

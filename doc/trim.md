@@ -70,7 +70,9 @@ either. What remains is the sample error (the switch charge left on the capacito
 twentieth of a code) and the kick of the comparator's input switch on the REXT pin.
 
 Note that sel must not change in the cycle in which ph leaves 1. The sample switch opens on the phase
-decode, and a source change in the same cycle reaches inn before the switch has opened.
+decode, and a source change in the same cycle reaches inn before the switch has opened. The logic (ztrim.sv) moves
+sel from 1 to 2 in the cycle in which ph goes from 1 to 2. A test run at tt with both edges together gave
+the same sample error as with a cycle between them (−60 uV); the other corners were not run that way.
 
 ## The comparator
 
@@ -112,7 +114,7 @@ current:
 
 | Term | Trim current | Source |
 |---|---|---|
-| corners and crossings | ITRIM_CORNERS | make sweep-trim, make sweep-cross-trim |
+| corners and crossings | 95.0 to 107.0 uA (−5.0 to +7.0 %) | make sweep-trim, make sweep-cross-trim |
 | mismatch, 1 sigma | 26 % | gm/ID of each copy device at tt, 30 mV/√fins |
 
 The mismatch term is the sum of four devices: IREF's diode in pbias (64 fins, 8.8 %), its NMOS copy
@@ -193,27 +195,26 @@ offset and decision, ldac, and the ZTRIM decisions on transistors one code eithe
 
 | figure | ss_fast_supply_cold | ff_slow_supply_hot | ss_hot_r08_c09 | ff_cold_r12_c11 |
 |---|---|---|---|---|
-| ccomp offset after auto-zero, 0.1 / 0.25 / 0.45 V (uV) | 2.4 | 2.4 | 2.4 | -2.4 |
-| ccomp decision after the strobe (ps) | 419 | 390 | 358 | 465 |
+| ccomp offset after auto-zero, 0.1 / 0.25 / 0.45 V (uV) | -2.4 | 2.4 | 2.4 | -2.4 |
+| ccomp decision after the strobe (ps) | 470 | 450 | 399 | 539 |
 | ldac step (mV) | 0.2498 | 0.2260 | 0.2260 | 0.2498 |
 | ldac code 0 / code 2047 (V) | 5.43e-08 / 0.5113 | 2.84e-05 / 0.4626 | 2.29e-05 / 0.4626 | 7.49e-08 / 0.5113 |
 | ldac largest carry error (LSB) | 0.015 | 0.015 | 0.224 | 0.109 |
-| trim current (uA) | 103.42 | 110.50 | 100.27 | 112.87 |
-| R_REF at the flip codes (ohm) | 12: 987.1, 13: 1001.8 | 13: 999.0, 14: 1013.7 | 29: 990.0, 30: 1001.0 | 2: 986.8, 3: 1005.1 |
-| sample error (uV) | -55 | -117 | -79 | -64 |
-| settle_zt (ns) | 1.6 | 1.3 | 1.6 | 1.3 |
-| settle_sample (ns) | 39.9 | 36.7 | 44.9 | 33.1 |
-| settle_ldac (ns) | 30.3 | 29.2 | 23.9 | 37.0 |
+| trim current (uA) | 99.42 | 106.99 | 98.19 | 105.46 |
+| R_REF at the flip codes (ohm) | 12: 987.0, 13: 1001.7 | 13: 999.0, 14: 1013.8 | 29: 990.0, 30: 1001.0 | 2: 986.7, 3: 1005.1 |
+| sample error (uV) | -55 | -120 | -82 | -67 |
+| settle_zt (ns) | 1.6 | 1.3 | 1.6 | 1.4 |
+| settle_sample (ns) | 40.1 | 36.9 | 45.0 | 33.5 |
+| settle_ldac (ns) | 30.1 | 29.0 | 23.7 | 36.8 |
 
 The crossed corners are: ss at 0.735 V and −20 °C (ss_fast_supply_cold), ff at 0.665 V and 105 °C
 (ff_slow_supply_hot), ss_hot's transistors with rfac 0.8 and cfac 0.9 (ss_hot_r08_c09), and ff_cold's with
 rfac 1.2 and cfac 1.1 (ff_cold_r12_c11). Every ZTRIM decision outside the guard band was right, and no
 crossing lands on an end code. At ss_hot_r08_c09 the code above the crossing (30) lies inside the guard
-band, so only the code below it was judged there. The one goal missed is the trim current, 110.5 and 112.9 uA at the two ff
-crossings (the pbias copy, listed in the failures). The largest sample error, −117 uV at ff and 105 °C, is
-under a tenth of a code. It grows while the sample is held: the hold capacitor leaks about 2 uV a
-nanosecond there (a run with a 20 ns longer hold read −156 uV), so the logic should strobe soon
-after its settle_sample_s wait.
+band, so only the code below it was judged there. Every goal is met, the trim current too (98.2-107.0 uA).
+The largest sample error, −120 uV at ff and 105 °C, is under a tenth of a code. It grows while the sample
+is held: the hold capacitor leaks about 2 uV a nanosecond there (a run of the earlier cells with a 20 ns
+longer hold read −156 uV), so the logic should strobe soon after its settle_sample_s wait.
 
 ## Planted fault
 
@@ -228,9 +229,9 @@ trimmed code was not run.
 
 | Command | What it runs | CPU time |
 |---|---|---|
-| `make test-trim` | tt: comparator, ldac, ZTRIM decisions one code either side of REXT, phase 3 | 79-121 s |
-| `make sweep-trim` | every corner: the test at four codes around REXT, plus sensitivities, bias and level settling | 277-350 s a corner |
-| `make sweep-cross-trim` | the four crossed corners, as the test | 90-118 s a corner |
+| `make test-trim` | tt: comparator, ldac, ZTRIM decisions one code either side of REXT, phase 3 | 86-157 s |
+| `make sweep-trim` | every corner: the test at four codes around REXT, plus sensitivities, bias and level settling | 585-631 s a corner |
+| `make sweep-cross-trim` | the four crossed corners, as the test | 108-132 s a corner |
 | `python3 bench/trim/extract.py --dir D` | the model's keys into D/trim.params | 96-108 s a corner |
 
 extract.py reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST when $SIGNOFF_DIR is set; otherwise you give it
