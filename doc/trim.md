@@ -70,9 +70,10 @@ either. What remains is the sample error (the switch charge left on the capacito
 twentieth of a code) and the kick of the comparator's input switch on the REXT pin.
 
 Note that sel must not change in the cycle in which ph leaves 1. The sample switch opens on the phase
-decode, and a source change in the same cycle reaches inn before the switch has opened. The logic (ztrim.sv) moves
-sel from 1 to 2 in the cycle in which ph goes from 1 to 2. A test run at tt with both edges together gave
-the same sample error as with a cycle between them (−60 uV); the other corners were not run that way.
+decode, and a source change in the same cycle reaches inn before the switch has opened. The logic
+(ztrim.sv) moves sel from 1 to 2 in the cycle in which ph goes from 1 to 2. A test run at tt with both
+edges together gave the same sample error as with a cycle between them (−60 uV); the other corners were not
+run that way.
 
 ## The comparator
 
@@ -117,14 +118,14 @@ current:
 | corners and crossings | 95.0 to 107.0 uA (−5.0 to +7.0 %) | make sweep-trim, make sweep-cross-trim |
 | mismatch, 1 sigma | 26 % | gm/ID of each copy device at tt, 30 mV/√fins |
 
-The mismatch term is the sum of four devices: IREF's diode in pbias (64 fins, 8.8 %), its NMOS copy
-(16 fins, 17.6 %), the PMOS diode (4 fins, 14.8 %) and the PMOS copy (16 fins, 7.5 %); the cascodes add
-less than 1 %. Two of them were checked with delvtrand at tt (7.5 mV on the NMOS copy moves the current by
-16.6 %, and 15 mV on the PMOS diode by 12.3 %). All four run at 1.6-6.2 uA a fin, where gm/ID is 10-24,
-so the copy is absolute only to about a quarter at 1 sigma, far outside the VDRV window's ±7 %. A VDRV/2
-read scaled by V(rext) carries the same error. Note that IREF's diode is shared with the driver's bias,
-and that larger copy devices gain little, since the error falls only with the square root of the fins
-while gm/ID rises towards weak inversion.
+The mismatch term is the root sum of squares of four devices: IREF's diode in pbias (64 fins, 8.8 %), its NMOS
+copy (16 fins, 17.6 %), the PMOS diode (4 fins, 14.8 %) and the PMOS copy (16 fins, 7.5 %). The cascodes add
+about 1 %, since their thresholds move the copy's drain, at 0.5 % for 10 mV. Two of the four were checked with
+delvtrand at tt (7.5 mV on the NMOS copy moves the current by 16.6 %, and 15 mV on the PMOS diode by 12.3 %).
+All four run at 1.6-6.2 uA a fin, where gm/ID is 10-24, so the copy is absolute only to about a quarter at 1
+sigma, far outside the VDRV window's ±7 %. A VDRV/2 read scaled by V(rext) carries the same error. Note that
+IREF's diode is shared with the driver's bias, and that larger copy devices gain little, since the error falls
+only with the square root of the fins while gm/ID rises towards weak inversion.
 
 ## Settling
 
