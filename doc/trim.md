@@ -233,7 +233,7 @@ trimmed code was not run.
 | `make test-trim` | tt: comparator, ldac, ZTRIM decisions one code either side of REXT, phase 3 | 86-157 s |
 | `make sweep-trim` | every corner: the test at four codes around REXT, plus sensitivities, bias and level settling | 585-631 s a corner |
 | `make sweep-cross-trim` | the four crossed corners, as the test | 108-132 s a corner |
-| `python3 bench/trim/extract.py --dir D` | the model's keys into D/trim.params | 96-108 s a corner |
+| `python3 bench/trim/extract.py --dir D` | the model's keys into D/trim.params | 154 s at tt |
 
 extract.py reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST when $SIGNOFF_DIR is set; otherwise you give it
 `--corner C` and it writes its own header. A decision that a test must get right fails the run; a goal
