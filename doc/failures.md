@@ -580,7 +580,8 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
   window's last value calls that tail settled when the window is short, although the drift check of
   0.05 mV over the last fifth passed.
 - Fix: 100 ns windows for the level steps in the sweep and in extract.py alike; the wait counts come from
-  the sweep.
+  the sweep. With tx_cal's dummy load both moved to 2 us windows later, the extraction first and
+  then the sweep, whose 100 ns windows stopped on their drift check at every corner.
 
 ### 11. cmux's idle nodes were set by leakage
 - Seen: with sel 0 and ph 0, inp reached anything only through select switches that were off, and inn and
