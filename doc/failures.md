@@ -174,6 +174,14 @@ the runs named are the block's own benches (see each block's note in doc/).
   stopped: rt2 da's earliest copy (25 ps before the edge) no longer took the new value. Cause: the doubled
   loads lengthen the select and master path past the sweep's range. Fix: da and rtb swept from 45 ps
   before the edge.
+- **mux4q's output edge remembered its branch's data of 4 UI before.** Seen: in the ss_hot lane the
+  far-end eye was 23.4 mV at the model's codes, and tx_ser's outputs moved by 11 ps peak to peak against
+  the UI grid (tx_ser alone, 12 CK2 cycles, Gear, 1 ps steps). An edge whose branch had held the opposite
+  value 4 UI earlier came 3 to 4 ps later than one whose branch had held the same value. Cause: in each
+  branch the stack that d turns off keeps its data node floating, and when the branch opens that node and
+  the one above it share their charge, left from the last time the branch was open, with xa. Fix: a 1-fin
+  holder on each of those data nodes (gate d, to the rail that the conducting stack pulls xa to). The
+  spread fell to 3 ps peak to peak, and the ss_hot lane's eye at the model's codes rose to 30.6 mV.
 
 ## Driver (afb, ptap, pbias, tx_drv): design failures
 
