@@ -26,11 +26,14 @@ doc/levels.md; timing table: doc/timing.md. Sizes cite doc/tables/delay_lvt.csv 
   select edges can sit between CK4<0> and CK4<2> (DR-10 asks for ≥ 0.3 UI to the retiming edge: the window is
   0.3 to 1.7 UI after CK4<0>; **ckbuf_h** places ck2 0.71 UI after CK4<0> at tt, 0.48 at ff_cold and
   1.08-1.19 at ss_hot, early enough for the select to reach rt2 #0's flop before CK4<2> samples it).
-- **mux4q** (60 devices): input i is selected while ck<i> and ck<i+3> (= !ck<i+1>) are both high: each branch
+- **mux4q** (76 devices): input i is selected while ck<i> and ck<i+3> (= !ck<i+1>) are both high: each branch
   is a tri-state inverter with two clocked devices in series on each side (NMOS ck<i>, ck<i+3>; PMOS
   ck<i+2>, ck<i+1>). The edge that opens branch i is the one that closes branch i-1, so branches hand over
   without a gap. Two identical banks (data, and local complements of the data) drive q and qb through equal
   inverters, so q and qb switch on the same clock edges (no single-to-differential skew).
+  In each branch a 1-fin holder drives the data node of the stack that the data turns off to the value
+  that the other stack pulls the output to, so the branch brings no charge from 4 UI earlier onto the
+  output when it opens.
 - **ckbuf_q**: two inverters 4/5 → 20/25 fins, p/n = 5/4 where rise and fall delays match, into ~13 fF
   (six mux4q, rt2/rtb clock pins, 2 fF spine). **ckbuf_h**: three 1-fin inverters each loaded with 0.6 fF
   (delay), then 4/5 fins into the eight rt2 and the 2 fF spine.
@@ -64,7 +67,7 @@ open window starts 41 ps after the nominal UI start at tt (ckbuf_q 15 ps, mux4q 
 the swing to 0.35 V differential), 56 ps at ss_hot, 33 ps at ff_cold.
 
 Device count and fins: ckbuf_q 4 devices (54 fins), ckbuf_h 8 (15 fins) and three 0.6 fF capacitors, rt2 42
-(71 fins), rtb 24 (39), mux4q 60 (194). tx_ser: 4 ckbuf_q, 1 ckbuf_h, 8 rt2, 2 rtb, 6 mux4q.
+(71 fins), rtb 24 (39), mux4q 76 (210). tx_ser: 4 ckbuf_q, 1 ckbuf_h, 8 rt2, 2 rtb, 6 mux4q.
 
 Timing: every rt2, rtb and mux4q input meets 0.15 UI at all four corners (least: 20.3 ps hold at ff_cold,
 41.6 ps setup at ss_hot) and at tt with every wire load doubled (least 30.6 ps hold, 43.1 ps setup); the
@@ -77,6 +80,28 @@ CK2 behind 150 Ω, 2.0 fF routes), as the lane drives them: `python3 bench/ser/r
 test uses flip-flop-like sources.
 
 Not done yet: the launch window is swept at tt only; the kit flip-flop run is at tt only.
+
+## Data-dependent timing and the mux4q holders
+
+The figures above, and the crossed corners below, are those of mux4q before its holders (60 devices). An
+output edge of that mux4q came 3 to 4 ps later when its branch had held the opposite value 4 UI earlier,
+because the data node of the stack that the data turned off floated with that value. In the lane this
+spread reached the far end as a loss of eye (eye_height, attempt 3). These runs were made with the
+holders:
+
+| Figure | Before | With holders | Run |
+|---|---|---|---|
+| spread of the output edges against the UI grid, ss_hot | 10.4-11.2 ps p-p | 3.1 ps p-p (0.8 ps rms) | tx_ser alone, `bench/ser/ser_tb.py DIR --cycles 12 --src pwl --launch 30`, ngspice in DIR |
+| output edge 20-80 %, ss_hot | 11.3 ps | 10.2 ps | same |
+| narrowest open window at tt | 48.8 ps | 55.5 ps | `make test-ser` (passes) |
+| slowest output edge 20-80 % at tt | 7.7 ps | 7.0 ps | same |
+| tx_ser supply power at tt | 0.25 mW | 0.27 mW | same |
+| least hold / setup margin, ss_hot | 33.1 / 41.6 ps | 33.8 / 35.9 ps (pre d0, d1, d3) | `python3 bench/ser/timing.py build/meas ss_hot DIR OUT --skip-launch` |
+| least hold / setup margin, ff_cold | 20.3 / 49.7 ps | 20.6 / 46.5 ps | same at ff_cold |
+
+No margin is below 0.15 UI in either run. The holders load each data line with two more fins, which
+costs the pre inputs about 6 ps of setup at ss_hot. The timing table at tt and ss_cold, the launch window,
+the wire-load study and the crossed corners were not rerun with the holders.
 
 ## Crossed corners
 
