@@ -49,18 +49,19 @@ are not: the quarter-rate mux's outputs drive only ptap's input inverters (~0.3 
 
 `make test-ser` at tt and `make ser-corners` (bench/ser/run_ser.py: tx_ser alone, lines from flip-flop-like
 sources launched 43 ps after the CK2 edge, 3 CK2 cycles, outputs into ptap-sized input inverters; every UI of
-symbols 1..29 checked by ser_check, edges by ser_edges, clocks by .meas). All rows pass at every corner.
+symbols 1..29 checked by ser_check, edges by ser_edges, clocks by .meas). All rows pass at every corner. The
+figures are those of mux4q with its holders ("Data-dependent timing and the mux4q holders" below).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Budget / row |
 |---|---|---|---|---|---|
 | main/pre/post = symbol n / n+1 / n−1 in every UI, q and qb | right | right | right | right | test-ser |
-| narrowest open window of an output (q − qb ≥ 0.35 V), ps | 48.8 | 41.0 | 46.0 | 52.5 | — |
-| slowest mux4q output edge 20-80 %, ps | 7.7 | 11.5 | 8.9 | 5.6 | ≤ 21.9 (0.35 UI) at ss |
-| ckbuf_q phase error (spread of the four delays), ps | 0.66 | 0.84 | 0.70 | 0.56 | ≤ 2 |
-| ckbuf_q duty, % | 50.08-50.11 | 50.31-50.38 | 50.08-50.12 | 49.99-50.02 | 50 ± 2 |
+| narrowest open window of an output (q − qb ≥ 0.35 V), ps | 55.5 | 49.0 | 53.8 | 57.3 | — |
+| slowest mux4q output edge 20-80 %, ps | 7.0 | 10.4 | 8.4 | 5.2 | ≤ 21.9 (0.35 UI) at ss |
+| ckbuf_q phase error (spread of the four delays), ps | 0.68 | 0.87 | 0.73 | 0.58 | ≤ 2 |
+| ckbuf_q duty, % | 50.07-50.10 | 50.35-50.39 | 50.07-50.11 | 49.98-50.01 | 50 ± 2 |
 | ck2 at the rt2 after CK4<0>, rising / falling, UI | 0.71 / 0.77 | 1.08 / 1.19 | 0.97 / 1.05 | 0.48 / 0.52 | 0.3..1.7 (DR-10) |
 | nearest retiming edge from a ck2 select edge, UI | 0.71 | 0.81 | 0.95 | 0.48 | ≥ 0.3 (DR-10) |
-| tx_ser supply power, mW | 0.25 | 0.22 | 0.20 | 0.30 | 2.0 (clocks 0.9, retimers 0.5, muxes 0.6) |
+| tx_ser supply power, mW | 0.27 | 0.24 | 0.22 | 0.32 | 2.0 (clocks 0.9, retimers 0.5, muxes 0.6) |
 
 Latency: symbol j of the cycle launched on a CK2 edge is on main in UI 4 + j after that edge; the output's
 open window starts 41 ps after the nominal UI start at tt (ckbuf_q 15 ps, mux4q clock to output ~22 ps, and
@@ -69,8 +70,8 @@ the swing to 0.35 V differential), 56 ps at ss_hot, 33 ps at ff_cold.
 Device count and fins: ckbuf_q 4 devices (54 fins), ckbuf_h 8 (15 fins) and three 0.6 fF capacitors, rt2 42
 (71 fins), rtb 24 (39), mux4q 76 (210). tx_ser: 4 ckbuf_q, 1 ckbuf_h, 8 rt2, 2 rtb, 6 mux4q.
 
-Timing: every rt2, rtb and mux4q input meets 0.15 UI at all four corners (least: 20.3 ps hold at ff_cold,
-41.6 ps setup at ss_hot) and at tt with every wire load doubled (least 30.6 ps hold, 43.1 ps setup); the
+Timing: every rt2, rtb and mux4q input meets 0.15 UI at all four corners (least: 20.6 ps hold at ff_cold,
+35.9 ps setup at ss_hot, both with the holders; tt and ss_cold were run before them) and at tt with every wire load doubled (least 30.6 ps hold, 43.1 ps setup); the
 lines may launch from −197 to +118 ps of the CK2 edge at tt (doc/timing.md, doc/ser_timing.png).
 
 With the lines from kit flip-flops (DFFHQNx1, run-time copy by bench/kitcells.py, clocked by the bench's
@@ -83,25 +84,23 @@ Not done yet: the launch window is swept at tt only; the kit flip-flop run is at
 
 ## Data-dependent timing and the mux4q holders
 
-The figures above, and the crossed corners below, are those of mux4q before its holders (60 devices). An
-output edge of that mux4q came 3 to 4 ps later when its branch had held the opposite value 4 UI earlier,
-because the data node of the stack that the data turned off floated with that value. In the lane this
-spread reached the far end as a loss of eye (eye_height, attempt 3). These runs were made with the
-holders:
+An output edge of mux4q before its holders (60 devices) came 3 to 4 ps later when its branch had held the
+opposite value 4 UI earlier, because the data node of the stack that the data turned off floated with that
+value. In the lane this spread reached the far end as a loss of eye (eye_height, attempt 3). The holders
+changed these figures:
 
 | Figure | Before | With holders | Run |
 |---|---|---|---|
 | spread of the output edges against the UI grid, ss_hot | 10.4-11.2 ps p-p | 3.1 ps p-p (0.8 ps rms) | tx_ser alone, `bench/ser/ser_tb.py DIR --cycles 12 --src pwl --launch 30`, ngspice in DIR |
-| output edge 20-80 %, ss_hot | 11.3 ps | 10.2 ps | same |
-| narrowest open window at tt | 48.8 ps | 55.5 ps | `make test-ser` (passes) |
-| slowest output edge 20-80 % at tt | 7.7 ps | 7.0 ps | same |
-| tx_ser supply power at tt | 0.25 mW | 0.27 mW | same |
+| output edge 20-80 %, ss_hot, same run | 11.3 ps | 10.2 ps | same |
+| narrowest open window, tt / ss_hot / ss_cold / ff_cold | 48.8 / 41.0 / 46.0 / 52.5 ps | 55.5 / 49.0 / 53.8 / 57.3 ps | `make test-ser`, and `make ser-corners`' command at each corner |
+| tx_ser supply power, tt | 0.25 mW | 0.27 mW | `make test-ser` |
 | least hold / setup margin, ss_hot | 33.1 / 41.6 ps | 33.8 / 35.9 ps (pre d0, d1, d3) | `python3 bench/ser/timing.py build/meas ss_hot DIR OUT --skip-launch` |
 | least hold / setup margin, ff_cold | 20.3 / 49.7 ps | 20.6 / 46.5 ps | same at ff_cold |
 
-No margin is below 0.15 UI in either run. The holders load each data line with two more fins, which
+No margin is below 0.15 UI in either timing run. The holders load each data line with two more fins, which
 costs the pre inputs about 6 ps of setup at ss_hot. The timing table at tt and ss_cold, the launch window,
-the wire-load study and the crossed corners were not rerun with the holders.
+the kit flip-flop run, the wire-load study and the crossed corners below were not rerun with the holders.
 
 ## Crossed corners
 
