@@ -71,7 +71,7 @@ Device count and fins: ckbuf_q 4 devices (54 fins), ckbuf_h 8 (15 fins) and thre
 (71 fins), rtb 24 (39), mux4q 76 (210). tx_ser: 4 ckbuf_q, 1 ckbuf_h, 8 rt2, 2 rtb, 6 mux4q.
 
 Timing: every rt2, rtb and mux4q input meets 0.15 UI at all four corners (least: 20.6 ps hold at ff_cold,
-35.9 ps setup at ss_hot, both with the holders; ss_cold was run before them) and at tt with every wire load doubled (least 30.6 ps hold, 43.1 ps setup); the
+35.9 ps setup at ss_hot, with the holders) and at tt with every wire load doubled (least 30.6 ps hold, 43.1 ps setup); the
 lines may launch from −197 to +118 ps of the CK2 edge at tt (doc/timing.md, doc/ser_timing.png).
 
 With the lines from kit flip-flops (DFFHQNx1, run-time copy by bench/kitcells.py, clocked by the bench's
@@ -100,7 +100,7 @@ changed these figures:
 | least hold / setup margin, tt | 24.2 / 46.3 ps | 27.2 / 43.1 ps | same at tt |
 
 No margin is below 0.15 UI in any of these timing runs. The holders load each data line with two more fins, which
-costs the pre inputs about 6 ps of setup at ss_hot. The timing table at ss_cold, the launch window,
+costs the pre inputs about 6 ps of setup at ss_hot. The launch window,
 the kit flip-flop run, the wire-load study and the crossed corners below were not rerun with the holders.
 
 ## Crossed corners

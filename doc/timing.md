@@ -118,17 +118,17 @@ The least hold margin moves with the corner's speed (rt2's clock-to-q shrinks at
 goal); the least setup margin (pre, one UI after the line changes) with its slowness (41.6 ps at ss_hot).
 
 The tables above were made before mux4q got its holders (Serialiser and clocks, "Data-dependent timing
-and the mux4q holders"). With the holders the same runs at tt, ss_hot and ff_cold give these least margins,
+and the mux4q holders"). With the holders the same runs at every corner give these least margins,
 none below the goal:
 
-| input | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| mux4q main d3 | 27.2 / 170.1 | 33.8 / 163.3 | 20.6 / 173.3 |
-| mux4q post d1..d3 | 28.8 / 168.3 | 35.8 / 161.1 | 21.9 / 171.7 |
-| mux4q pre d0, d1, d3 | 153.8 / 43.1 | 160.7 / **35.9** | 146.9 / 46.5 |
-| rtb d | 158.8 / 82.0 | 172.7 / 67.3 | 150.9 / 92.0 |
+| input | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| mux4q main d3 | 27.2 / 170.1 | 33.8 / 163.3 | 33.5 / 164.9 | 20.6 / 173.3 |
+| mux4q post d1..d3 | 28.8 / 168.3 | 35.8 / 161.1 | 35.1 / 163.0 | 21.9 / 171.7 |
+| mux4q pre d0, d1, d3 | 153.8 / 43.1 | 160.7 / **35.9** | 160.3 / 37.9 | 146.9 / 46.5 |
+| rtb d | 158.8 / 82.0 | 172.7 / 67.3 | 169.1 / 72.6 | 150.9 / 92.0 |
 
-ss_cold, the launch window and the wire-load study were not rerun with the holders.
+The launch window and the wire-load study were not rerun with the holders.
 
 ### Wire loads doubled (tt)
 
