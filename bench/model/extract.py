@@ -4,6 +4,7 @@ import argparse
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -99,7 +100,9 @@ def stepped_source(name, node, values, load=None):
     return lines
 
 
-def run_deck(folder, name, text):
+def run_deck(folder, name, text, step_stop_ok=False):
+    """Run a deck; with step_stop_ok a transient that stops on too small a time step returns its output for a
+    rerun at a smaller step, and its log is kept as NAME_stopped.log."""
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as f:
         f.write(text)
@@ -108,6 +111,9 @@ def run_deck(folder, name, text):
                        text=True)
     with open(log, "w") as f:
         f.write(p.stdout)
+    if step_stop_ok and "Timestep too small" in p.stdout:
+        shutil.copy(log, os.path.join(folder, name + "_stopped.log"))
+        return p.stdout
     # gmin stepping warnings are normal on the way to an operating point; a point that never converged
     # leaves its echo line out, which points() catches
     if p.returncode != 0 or "\nError" in p.stdout or "could not be simulated" in p.stdout:
@@ -515,11 +521,18 @@ def deck_ser(s, vdrv):
     lines += ["* and the main lines into tx_cal's dummy load, its tail off",
               instance("Xdld", "dload", s.ports("dload"), load_nets)]
     probes = [f"{n}{t}" for n in ("m", "l") for t in ("pre", "main", "post")]
-    lines += [f".tran 0.5p {tstop * 1e12:.3f}p 0 3p", ".control", "option klu", "option rshunt=1e9",
+    lines += [f".tran 0.5p {tstop * 1e12:.3f}p 0 MAXSTEP", ".control", "option klu", "option rshunt=1e9",
               "save " + " ".join(f"v({p}) v({p}b)" for p in probes), "run",
               "wrdata ser.txt " + " ".join(f"v({p})-v({p}b)" for p in probes),
               "let tend = time[length(time)-1]", "echo tend $&tend", ".endc", ".end"]
-    out = run_deck(s.folder, "ser", "\n".join(lines) + "\n")
+
+    # rerun at 2 ps, then 1 ps, where the transient stops on too small a step (at ff_cold it does at 3 ps, as
+    # the lane does)
+    for step in ("3p", "2p", "1p"):
+        out = run_deck(s.folder, "ser", "\n".join(lines).replace("MAXSTEP", step) + "\n", step_stop_ok=step != "1p")
+        if "Timestep too small" not in out:
+            break
+        say(f"ser.sp: the transient stopped on too small a step at {step}, run again at a smaller step")
     m = re.search(r"^tend\s+([-+0-9.eE]+)", out, re.M)
     if not m or float(m.group(1)) < tstop * (1 - 1e-6):
         fail(f"ser.sp: the transient stopped before {tstop * 1e12:.0f} ps (log {s.folder}/ser.log)")

@@ -74,7 +74,7 @@ these block decks, each in the run folder:
 | map.sp | tx_cal, tx_drv, pads, channel, far-end pads and termination; at each pre/post code (0, 0), (0, 8), (0, 16), (0, 24), (1, 31) a DC sweep over held levels 0 and 1, whose sides swapped give levels 3 and 2 | drv_iin_a, drv_vp_v, drv_vn_v, vdrv_v |
 | units.sp | pbias and one MSB and one LSB ptap at code 64, outputs at VDRV/2; one DC sweep over lt | unit_msb_a, unit_lsb_a |
 | steps.sp | as map.sp, with the main taps' d and db driven by PWL sources (10 ps 10-90 %, 150 ohm) through every transition once (0 1 0 2 0 3 1 2 1 3 2 3 0), 0.8 ns apart, then 0 -> 3 held 3 ns, 2 ps step limit | step_L_M_v and step_tail_v at 0.5 ps |
-| ser.sp | tx_ser alone on 40 PRBS7 symbols, with the lane's bench clocks (CK2 rising with CK4<0>, 10 ps edges behind 150 ohm) held for 0.3 ns, its CK2 lines behind 150 ohm and 2 fF, every output into a bench inverter of ptap's first data buffer and the main lines into tx_cal's dummy load; 3 ps step limit | ser_pre_s, ser_main_s, ser_post_s |
+| ser.sp | tx_ser alone on 40 PRBS7 symbols, with the lane's bench clocks (CK2 rising with CK4<0>, 10 ps edges behind 150 ohm) held for 0.3 ns, its CK2 lines behind 150 ohm and 2 fF, every output into a bench inverter of ptap's first data buffer and the main lines into tx_cal's dummy load; 3 ps step limit, then 2 ps and 1 ps where the transient stops on too small a step | ser_pre_s, ser_main_s, ser_post_s |
 
 The step deck runs at a 2 ps step limit. At tt that takes 113 CPU-s in place of 189 CPU-s at 1 ps, and the
 replay of the tt lane's own levels moved by 0.46 mV (41.83 to 41.38 mV, before the serialiser's timing was in
