@@ -31,38 +31,42 @@ the block notes in doc/. A short run proves no low error rate: the lane compares
 
 | Figure (row) | tt | ss_hot | ss_cold | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|---|
-| Codes found by the logic on the model: zt, lt, pre, post | 13, 56, 1, 15 | 2, 62, 1, 16 | 29, 44 (LTRIM end code, fallback), 1, 15 | nominal 13, 44, 0, 16 (model extraction stops) | | model, blocks and lane benches (CI run) |
-| PRBS7 bit errors in 256 bits (prbs_tt, prbs, prbs_bits) | **0** | **0** | **0** | no operating point (pending) | 0 errors, ≥ 254 bits | schematic, lane bench (CI run) |
-| Smallest far-end sub-eye (eye_height) | 27.4 mV | 23.4 mV | 35.8 mV | | ≥ 35 mVppd at ss_hot, ss_cold | schematic, lane bench on the model's codes (CI run); **unmet** at ss_hot |
-| Smallest far-end sub-eye width (eye_width) | 0.298 UI | 0.206 UI | 0.269 UI | | ≥ 0.30 UI at ss_hot, ss_cold | schematic, lane bench (CI run); **unmet** |
-| Energy per bit, the IP's transistors (energy) | 0.158 pJ | 0.146 pJ | 0.133 pJ | | ≤ 0.6 (stretch 0.4) at tt | schematic, lane bench (CI run): tx_ser, tx_drv, tx_cal with dload, tx_trim; the logic's power comes with its flow |
-| Model against transistors, sub-eye height (model_agreement) | 52.7 % | 25.0 % | 24.6 % | | ≤ 20 % | model replay of the lane's bits against the schematic lane (CI run); **unmet** |
-| Zout per side, four levels, after trim (zout_low, zout_high) | 45.6-57.4 Ω | 64.5-65.9 Ω | 38.1-59.4 Ω | 31.8-54.8 Ω | 44-56 Ω | schematic, blocks bench (CI run); ff_cold `make sweep-drv`; **unmet** |
-| Return loss, worst of 32 R_REF codes (return_loss) | | 5.38 dB | 9.27 dB | | ≥ 8 dB at ss_hot, ss_cold | schematic, blocks bench (CI run); **unmet** at ss_hot |
-| RLM after trim (rlm) | 0.994 | 0.987 | 0.883 | | ≥ 0.95 at ss_hot, ss_cold | schematic, blocks bench on the model's lt (CI run); **unmet** at ss_cold, where LTRIM ends on code 63 and falls back |
-| Outer swing into 100 Ω, FFE off (swing) | 0.428 Vppd | 0.387 Vppd | 0.444 Vppd | | ≥ 0.40 at ss_hot, ss_cold | schematic, blocks bench (CI run); **unmet** at ss_hot |
-| Largest de-emphasis, largest step to 6 dB (deemph_range, deemph_step) | 6.09, 0.62 dB | 6.19, 0.71 dB | 6.58, 0.62 dB | | ≥ 6 dB, ≤ 1 dB | schematic, blocks bench (CI run) |
-| Trim time (trim_time) | 1335 µs | 1335 µs | 1335 µs | | stretch | model, blocks bench (CI run) |
-| Margin at 1e-12, 0.25 ps rms RJ and 1.0 mV rms noise (ber_margin) | 14.7 mV | 13.0 mV | 11.2 mV | | stretch | model, peak-distortion eye, blocks bench (CI run) |
-| VDRV at the trimmed code | 0.531 V | 0.525 V | 0.581 V | 0.530 V | 0.52-0.60 V at ss (DR-6) | schematic, blocks bench (CI run); ff_cold `make sweep-cal` |
+| Codes found by the logic on the model: zt, lt, pre, post | 13, 42, 1, 15 | 2, 48, 1, 16 | 29, 48, 1, 15 | 30, 39, 0, 16 | | model, blocks and lane benches (CI run) |
+| PRBS7 bit errors in 256 bits (prbs_tt, prbs, prbs_bits) | **0** | **0** | **0** | **0** | 0 errors, ≥ 254 bits | schematic, lane bench on the model's codes (CI run) |
+| Smallest far-end sub-eye (eye_height) | 39.7 mV | 31.0 mV | 42.0 mV | 37.7 mV | ≥ 35 mVppd at ss_hot, ss_cold | schematic, lane bench on the model's codes (CI run); **unmet** at ss_hot |
+| Smallest far-end sub-eye width (eye_width) | 0.371 UI | 0.329 UI | 0.377 UI | 0.355 UI | ≥ 0.30 UI at ss_hot, ss_cold | schematic, lane bench (CI run) |
+| Energy per bit, the IP's transistors (energy) | 0.160 pJ | 0.148 pJ | 0.138 pJ | 0.177 pJ | ≤ 0.6 (stretch 0.4) at tt | schematic, lane bench (CI run): tx_ser, tx_drv, tx_cal with dload, tx_trim; the logic's power comes with its flow |
+| Model against transistors, sub-eye height (model_agreement) | 1.8 % | 2.0 % | 3.1 % | 6.3 % | ≤ 20 % | model replay of the lane's bits against the schematic lane (CI run) |
+| Zout per side, four levels, after trim (zout_low, zout_high) | 45.6-57.4 Ω | 64.5-66.0 Ω | 38.2-59.0 Ω | 31.7-56.2 Ω | 44-56 Ω | schematic, blocks bench (CI run); **unmet** |
+| Return loss, worst of 32 R_REF codes (return_loss) | 9.70 dB (trained code) | 5.39 dB | 8.69 dB | 12.6 dB (trained code) | ≥ 8 dB at ss_hot, ss_cold | schematic, blocks bench (CI run); **unmet** at ss_hot |
+| RLM after trim (rlm) | 0.995 | 0.995 | 0.999 | 0.999 | ≥ 0.95 (stretch 0.98) at ss_hot, ss_cold | schematic, blocks bench on the model's lt (CI run) |
+| Outer swing into 100 Ω, FFE off (swing) | 0.428 Vppd | 0.387 Vppd | 0.455 Vppd | 0.448 Vppd | ≥ 0.40 at ss_hot, ss_cold | schematic, blocks bench (CI run); **unmet** at ss_hot |
+| Largest de-emphasis, largest step to 6 dB (deemph_range, deemph_step) | 6.10, 0.62 dB | 6.19, 0.71 dB | 6.45, 0.62 dB | 6.18, 0.59 dB | ≥ 6 dB, ≤ 1 dB | schematic, blocks bench (CI run) |
+| Trim time (trim_time) | 1335 µs | 1335 µs | 1335 µs | 1335 µs | stretch | model, blocks bench (CI run) |
+| Margin at 1e-12, 0.25 ps rms RJ and 1.0 mV rms noise (ber_margin) | 14.9 mV | 13.0 mV | 16.1 mV | 15.4 mV | stretch | model, peak-distortion eye, blocks bench (CI run) |
+| VDRV at the trimmed code | 0.531 V | 0.525 V | 0.581 V | 0.530 V | 0.52-0.60 V at ss (DR-6) | schematic, blocks bench (CI run) |
 | Channel loss at 8 GHz, pulse against FFT of S21 (channel_loss, channel_pulse) | 8.00 dB, 0.10 % | | | | 7.8-8.2 dB, ≤ 5 % | schematic, channel bench (CI run) |
 | Logic bench failures, checks, unknown bits after reset (logic_bench, logic_checks, reset_test) | 0, 335, 0 | | | | 0, ≥ 50, 0 | RTL, logic bench (CI run) |
 
-"CI run" is the clean-clone `.ci/run` of this work. At ff_cold the model's extraction (the driver's static map)
-finds no operating point, so blocks and lane there fall back, loudly, to the nominal codes and print no model
-figure; the ff_cold blocks figures on nominal codes are Zout 28.8-43.6 Ω (untrimmed), RLM 0.946, swing
-0.452 Vppd and de-emphasis 6.25 dB with 0.59 dB steps. The ff_cold lane then finds no operating point on the
-Revision 1 cells, so its PRBS rows are on signoff/pending as a regression of this work.
+"CI run" is the clean-clone `.ci/run` of this work. Every corner now trains on the model: the level trim was
+re-centred (0 % at lt 32, −30 % to +29 % of the LSB unit), the model carries the serialiser's data-dependent
+edge timing, and mux4q's holders removed the 4-UI memory that had closed the eye width. The four planted
+faults in signoff/brafi.toml (bit reversal and ztrim's compare sense in the logic, pbias's MSB reference
+caught by the blocks bench's RLM, ccomp's latch input caught by the trim path's test) are run by the
+sign-off on patched copies.
 
 The serialiser's setup and hold margins at every rt2, rtb and mux4q input are in doc/timing.md
 (`make ser-timing-corners`). The calibration level's figures (ripple under a 31-symbol run 0.84-1.46 mV p-p,
 vreg phase margin ≥ 58°, 430 pF of capacitors a lane, power-up within 0.016 % at 2 µs) are in doc/cal.md,
-the trim path's (comparator, ldac, settling at every corner) in doc/trim.md, and the model's in doc/model.md.
+the trim path's (comparator offset 0.22-0.36 mV 3σ after auto-zero, ldac, trim current 95.0-105.5 µA,
+settling at every corner) in doc/trim.md, and the model's in doc/model.md.
 
 What is not met, or not built yet, is listed with its reason and best figure in
 [signoff/pending](signoff/pending), which CI prints. The driver's rows at ss_hot (Zout, swing, return loss)
-and the eye rows that follow from them are open after three recorded attempts each (doc/attempts/), and the
-flow, the mismatch bench and the wire-load study come with later work.
+and the ss_hot eye height are open after three recorded attempts each (doc/attempts/). The benches take
+about 108 CPU-minutes in CI, over the 100 CPU-minute budget, and the whole CI run took 37.5 minutes on 8
+cores, over its 30-minute aim (ci-cpu-budget on signoff/pending). The flow,
+the mismatch bench and the wire-load study come with later work.
 
 ## Using it
 

@@ -170,103 +170,57 @@ compares 256 bits, but the window's width moved by up to 0.005 UI on the same wa
 
 ## Results
 
-Every figure here is from the schematic (transistors) on main's cells before the driver's rework was
-merged, at the nominal codes (zt 13, lt 44, pre 0, post 16), because no run has yet taken the model's codes.
-The blocks measurements were run with `python3 bench/lane.py blocks --corner C --dir build/work/blocks/C`:
+The figures are from the clean-clone CI run of this work (`signoff run`, schematic), on the codes that the
+logic found on the model at each corner:
 
-| Figure | tt | ss_hot | ss_cold | Row |
+| Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| `zout_min_ohm` | 44.8 | 67.8 | 36.6 | at least 44 |
-| `zout_max_ohm` | 59.8 | 75.5 | 49.9 | at most 56 |
-| `rl_db` | 10.1 (zt 13) | 5.49 (zt 31, level 1) | 9.09 (zt 31, level 1) | at least 8 at the slow corners |
-| `rlm` | 0.998 | 0.853 | 0.987 | at least 0.95 at the slow corners |
-| `swing_vppd` | 0.370 | 0.303 | 0.384 | at least 0.40 at the slow corners |
-| `deemph_max_db` | 4.41 | 4.28 | 4.52 | at least 6 |
-| `deemph_step_db` | 0.431 | 0.439 | 0.433 | at most 1.0 |
-| `vdrv` | 0.509 | 0.471 | 0.581 | |
-| CPU / wall | 36 s / 36 s | 105 s / 125 s | 110 s / 128 s | |
+| codes zt, lt, pre, post | 13, 42, 1, 15 | 2, 48, 1, 16 | 29, 48, 1, 15 | 30, 39, 0, 16 |
+| errors / bits compared | 0 / 256 | 0 / 256 | 0 / 256 | 0 / 256 |
+| smallest sub-eye | 39.7 mV, 0.371 UI | 31.0 mV, 0.329 UI | 42.0 mV, 0.377 UI | 37.7 mV, 0.355 UI |
+| model's replay, error | 40.4 mV, 1.8 % | 31.6 mV, 2.0 % | 43.3 mV, 3.1 % | 40.1 mV, 6.3 % |
+| energy | 0.160 pJ/bit | 0.148 pJ/bit | 0.138 pJ/bit | 0.177 pJ/bit |
+| `zout_min_ohm`, `zout_max_ohm` | 45.6, 57.4 | 64.5, 66.0 | 38.2, 59.0 | 31.7, 56.2 |
+| `rl_db` | 9.70 (trained zt) | 5.39 (32 codes) | 8.69 (32 codes) | 12.6 (trained zt) |
+| `rlm` | 0.995 | 0.995 | 0.999 | 0.999 |
+| `swing_vppd` | 0.428 | 0.387 | 0.455 | 0.448 |
+| `deemph_max_db`, `deemph_step_db` | 6.10, 0.62 | 6.19, 0.71 | 6.45, 0.62 | 6.18, 0.59 |
+| `vdrv` | 0.531 | 0.525 | 0.581 | 0.530 |
 
-The tt column is from `signoff sim signoff/brafi.toml blocks --corner tt`, the slow corners from the
-standalone command. At zt 13 the trim has not run, so the slow corners show R_REF's own spread
-(rfac 1.2 and 0.8) in Zout and in return loss. The de-emphasis falls short of 6 dB at post 16 at every
-corner: the outer level at post 16 is 0.60 of that at post 0, where the tap currents alone give 0.50,
-because the driver compresses its outer levels. The blocks bench therefore sweeps post upwards until the
-de-emphasis first passes 6 dB (post 20 at ss_cold on nominal codes, 6.04 dB, largest step 0.57 dB), and the
-rows are read over that range.
-
-The lane at tt, `signoff sim signoff/brafi.toml lane --corner tt` (blocks measurements, then the lane):
-
-| Errors / bits | Eye | Energy | Power | VDRV | Latency | Lane CPU / wall | Bench CPU / wall | CPU-s a bit |
-|---|---|---|---|---|---|---|---|---|
-| 0 / 256 | 31.48 mV, 0.3556 UI | 0.0981 pJ/bit | 3.14 mW | 0.510 V | 8 symbols | 207 s / 246 s | 242 s / 282 s | 0.56 |
-
-The lane alone at the other corners (`python3 bench/lane.py lane --corner C --dir build/work/lane/C
---skip-blocks`, same cells and codes):
-
-| Corner | Errors / bits | Eye | Energy | VDRV | Largest step | Lane CPU / wall |
-|---|---|---|---|---|---|---|
-| ss_hot | 0 / 256 | 11.40 mV, 0.198 UI | 0.0865 pJ/bit | 0.472 V | 3 ps | 222 s / 275 s |
-| ss_cold | 0 / 256 | 28.82 mV, 0.340 UI | 0.0897 pJ/bit | 0.581 V | 3 ps | 317 s / 320 s |
-| ff_cold | 0 / 256 | 37.01 mV, 0.389 UI | 0.1109 pJ/bit | 0.531 V | 2 ps after 3 ps stopped | 347 s / 374 s |
-
-eye_height (35 mV) is judged at the slow corners only, and model_agreement is not measured until the
-model's steps run. The eye at tt on these cells (`make plot-lane`):
+At ff_cold the lane's 3 ps run stops and reruns at 2 ps, as "The lane bench" 7 of doc/failures.md records.
+The ss_hot eye height misses its 35 mV row, which doc/attempts/eye_height.1-3 follow, and the driver's
+Zout, return loss and swing rows at ss_hot are open after three attempts each. The eye at tt below is from
+`make plot-lane`, the lane at the nominal codes (zt 13, lt 32, pre 0, post 16: 41.1 mV, 0.360 UI, 0 errors in
+256 bits):
 
 ![far-end eye at tt](lane_eye_tt.png)
 
-## Results on the merged cells
-
-The cells changed while this work went on (ptap, pbias and cgm with ztm and itrim, tx_cal with its dummy
-load, the trim path's tx_trim). A local merge of those branches was run with a tx_lane that wires tx_trim in
-(not committed here), at nominal codes with the trim path idle:
-
-| Figure | tt | ss_hot |
-|---|---|---|
-| `zout_min_ohm`, `zout_max_ohm` | 48.7, 61.4 | 71.9, 86.2 |
-| `rl_db` | 8.88 (zt 13) | 4.85 (zt 31, level 1) |
-| `rlm` | 0.899 | 0.945 |
-| `swing_vppd` | 0.412 | 0.330 |
-| `deemph_max_db`, `deemph_step_db` | 3.62, 0.379 | 3.38, 0.365 |
-| `vdrv` | 0.524 | 0.491 |
-| lane errors / bits, eye | 0 / 256, 35.2 mV, 0.293 UI | not run |
-| `energy_pj` | 0.150 | not run |
-| CPU: blocks measurements, lane | 79 s, 299 s | 136 s (92 s of it return loss), not run |
-
-The model's extraction stopped in that merge (doc/failures.md, "The lane bench" 10), so no run has yet
-taken the model's codes.
-
-## The lane at ff_cold on the model's codes
-
-On the Revision 1 cells the lane found no operating point at ff_cold until the bench took it in three steps
-(Design failures, "The lane bench" 11). The run below is `signoff sim signoff/brafi.toml lane --corner
-ff_cold`, in which the model's extraction and training gave zt 30, lt 52, pre 0, post 16 and main 48:
-
-| Errors / bits | Eye | Model's eye, error | Energy | VDRV | Largest step | Lane CPU | Bench CPU / wall |
-|---|---|---|---|---|---|---|---|
-| 0 / 256 | 35.00 mV, 0.327 UI | 39.73 mV, 13.5 % | 0.174 pJ/bit | 0.529 V | 2 ps after 3 ps stopped | 627 s | 1205 s / 1227 s |
-
-The bench's CPU time was spent in the extraction (422 s), training (1.1 s), static.sp (138 s), rlm.sp
-(12 s), rl.sp (5 s) and the lane's ngspice runs (627 s). Of the last, the tx_ser and tied operating points
-took 11 s, and the rest went to the whole lane's operating point, the 3 ps run that stopped at 569 ps and
-the 2 ps run.
-
 ## CPU budget
 
-CI runs `blocks` and `lane` at four corners each, side by side. The table gives CPU minutes a corner on the
-merged cells, which cost more than main's: measured where a run is named, assumed otherwise.
+CI runs `blocks` and `lane` at four corners each, side by side on 8 cores. The table gives each run's CPU
+time in the clean-clone CI run of this work, as the benches print it (bench_cpu_s).
 
-| Step | tt | ss_hot | ss_cold | ff_cold | From |
+| Bench | tt | ss_hot | ss_cold | ff_cold | Sum |
 |---|---|---|---|---|---|
-| model extraction with the trim path | 3.2 | 3.2 | 3.2 | 3.2 | the model's own run at tt (191 s), assumed alike elsewhere |
-| training and FFE search | 0.01 | 0.01 | 0.01 | 0.01 | `brafi_model train` on the model's tt parameters (0.6 s) |
-| blocks measurements | 1.3 | 2.3 | 2.3 | 1.3 | merged cells at tt and ss_hot, ss_cold taken as ss_hot and ff_cold as tt |
-| lane transient | 5.0 | 5.4 | 7.8 | 8.4 | merged cells at tt (299 s), and main's cells at ss_hot (222 s), ss_cold (317 s) and ff_cold (347 s) scaled by the same 1.47 |
-| replay | 0.01 | 0.01 | 0.01 | 0.01 | `brafi_model replay` (0.01 s) |
+| blocks | 501 s | 651 s | 713 s | 527 s | 40 CPU-min |
+| lane | 968 s | 937 s | 998 s | 1166 s | 68 CPU-min |
 
-`blocks` then costs about 4.5 + 5.5 + 5.5 + 4.5 = 20 CPU-min over the four corners, and `lane` about
-9.5 + 10.9 + 13.3 + 12.9 = 47 CPU-min, so the two benches together take about 67 of CI's 100 CPU-min.
-The longest single run is the lane at ff_cold, about 13 CPU-min (15 min of wall time on a loaded machine),
-inside CI's 30 minutes on 8 cores. Note that the blocks measurements repeat in `lane`, because no result
-is shared between benches. Note also that CPU times moved by up to a factor of 2 between runs of the same
-deck as the machine's load changed (static.sp at tt took 30 s and 77 s on the same cells), so these
-figures carry that spread.
+Together that is about 108 CPU-minutes, over the budget of 100 (signoff/pending, ci-cpu-budget). The
+tests add about 12 CPU-minutes and the MSB-reference fault two more blocks runs. The whole CI run took
+37.5 minutes on 8 cores (signoff run 1837 s, of which the faults took 601 s), over the 30-minute aim. A lane run at tt on a quiet
+machine takes 882 CPU-s: 377 s for the model's extraction (the step responses 113-159 s, the serialiser's
+timing about 40 s, the trim path about 110 s), 77 s for the blocks measurements and 420 s for the lane's
+operating point and transient, which is 1.2-1.3 CPU-s a simulated bit (1.7 at ff_cold, whose 3 ps run
+stops and reruns at 2 ps).
+
+These changes cut the cost without moving a figure beyond the stated amount:
+
+| Change | Saving a run | Effect |
+|---|---|---|
+| step deck at a 2 ps step limit (was 1 ps) | about 76 CPU-s | the replayed tt eye moved by 0.46 mV |
+| static map at levels 0 and 1, mirrored into 3 and 2 | about 23 CPU-s | the same map |
+| de-emphasis read at level 3 alone past post 0 | about 47 CPU-s at tt | the same figures |
+
+The rest is set by the extraction that every run repeats, since benches share no results, and by the
+operating points of the blocks decks, each of which takes dynamic gmin stepping (1-3 CPU-s) even from a
+neighbouring point. Note that CPU times move by 10-20 % with the machine's load.
