@@ -47,6 +47,17 @@ constexpr double kLevelStep = 12.8e-3;
 
 // A parameter set whose far-end pulse has the given cursors, one a UI, flat within each UI, starting half a
 // UI after the edge; the cursors must sum to 1 so that the step ends at the level change
+// The message of reading a file, or "" when it reads
+template <typename Reader>
+std::string error_of(Reader reader, const std::string& path) {
+    try {
+        reader(path);
+    } catch (const model::ParamError& error) {
+        return error.what();
+    }
+    return "";
+}
+
 inline model::Params pulse_params(const std::vector<double>& cursors, double far_gain = 1.0) {
     model::Params p;
     p.title = " synthetic link for a test";

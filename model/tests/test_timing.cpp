@@ -73,23 +73,14 @@ int main() {
     Params garbled = plain;
     garbled.ser_s[kPre][4] = 40e-12;
     write_params(garbled, folder + "/garbled.params");
-    std::string message;
-    try {
-        read_params(folder + "/garbled.params");
-    } catch (const ParamError& error) {
-        message = error.what();
-    }
+    const auto read = [](const std::string& path) { read_params(path); };
+    std::string message = synth::error_of(read, folder + "/garbled.params");
     synth::check(message.find("ser_pre_s: a timing term lies beyond half a UI") != std::string::npos,
                  "a 40 ps term stops the reader: '" + message + "'");
     Params short_row = plain;
     short_row.ser_s[kMain].pop_back();
     write_params(short_row, folder + "/short.params");
-    message.clear();
-    try {
-        read_params(folder + "/short.params");
-    } catch (const ParamError& error) {
-        message = error.what();
-    }
+    message = synth::error_of(read, folder + "/short.params");
     synth::check(message.find("ser_main_s takes 7 values, found 6") != std::string::npos,
                  "a short row stops the reader: '" + message + "'");
     return synth::finish("test_timing");
