@@ -876,19 +876,8 @@ def main():
 
     b = Bench(a)
     say(f"{a.bench}: {b.corner} in {b.d}")
-    # fall back to the nominal codes, loudly, when the model's extraction cannot run at this corner: the PRBS
-    # rows are then met on nominal codes (Revision 1, "Codes in the lane"), and no model figure is printed
     if b.model:
-        try:
-            b.model_extract()
-        except SystemExit as stop:
-            if stop.code in (0, None):
-                raise
-            say(f"{a.bench}: the model's parameter extraction failed at {b.corner} (above); the blocks "
-                f"measurements and the lane run on the nominal codes of {NOMINAL_CODES}, and no model figure "
-                f"is printed")
-            b.model = False
-            b.put("model_extract_failed", 1)
+        b.model_extract()
     codes = b.codes()
     if a.bench == "blocks" or not a.skip_blocks:
         b.blocks(codes)
