@@ -754,3 +754,24 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
   model follows lt through the unit currents only, so it carried the map's shape at lt 32 to lt 50.
 - Fix: the extraction takes them at lt 44, the middle of the corners' best codes. The model then trains to
   lt 48 at ss_cold (doc/attempts/rlm.2.md).
+
+### 10. The FFE search stopped the training on a driver whose levels crossed
+- Seen: on a copy with pbias's MSB reference at twice its fins, `brafi_model train` at tt stopped in the FFE
+  search ("pd: level amplitudes must increase from level 0 to 3"), so the blocks bench would have crashed
+  instead of reading the driver's RLM.
+- Cause: the far-end levels 1 and 2 crossed, and the peak-distortion measurement requires rising levels.
+- Fix: the search leaves FFE off where two far-end levels cross and reports the eye height as their gap
+  (-22.4 mV on that copy), with a message. test_ffe has the case. The training then reaches DATA, and the
+  blocks bench reads RLM -0.19 at ss_hot, which the sign-off's fault entry catches.
+
+### 11. The serialiser deck stopped at 3 ps at ff_cold
+- Seen: the model's extraction at ff_cold stopped in ser.sp ("Timestep too small ... node ck2" at 575 ps).
+- Cause: the same stall as the lane's at 3 ps steps at ff_cold ("The lane bench" 7).
+- Fix: ser.sp reruns at 2 ps and then 1 ps where its transient stops, and keeps the stopped run's log. At
+  ff_cold it completes at 2 ps.
+
+### 12. A failed extraction let the benches run on nominal codes
+- Seen: with ser.sp stopped at ff_cold, the lane bench ran on bench/codes_nominal.txt and printed no model
+  figure, through a fallback added while the static map found no operating point at ff_cold.
+- Cause: the fallback outlived the failure it covered, and it hid a new one.
+- Fix: the fallback is gone, so a failed extraction stops the blocks and lane benches with its message.
