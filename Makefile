@@ -47,8 +47,8 @@ test: build
 	@bash tools/run_tests.sh $(JOBS) $(B)/tests $(sort $(TESTS))
 
 # The main job: the sign-off's lane bench at the typical corner, run standalone into build/lane/tt: the
-# model's extraction and training find the codes, the trimmed blocks are measured, then the whole transistor
-# lane carries PRBS7 through pads and channel (about 15 CPU-minutes). Its rows are judged by `make check`.
+# model's extraction and training find the codes, then the whole transistor lane carries PRBS7 through pads
+# and channel (about 12 CPU-minutes). Its rows are judged by `make check`.
 lane: build
 	python3 bench/lane.py lane --model --corner tt --dir $(B)/lane/tt
 

@@ -7,7 +7,9 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BLOCKS = os.path.join(ROOT, "bench", "blocks")
@@ -27,6 +29,10 @@ FLOP = "DFFHQNx1_ASAP7_75t_L"
 OP_FAILED = "operating point could not be simulated"
 CODE_KEYS = (("zt", 5), ("lt", 6), ("pre", 3), ("post", 5), ("main", 7))
 SLOW_CORNERS = ("ss_hot", "ss_cold")
+# ngspice runs that a bench keeps side by side (the blocks decks, the return-loss chunks, the lane beside the
+# blocks); each run is one thread
+JOBS = max(1, int(os.environ.get("BRAFI_BENCH_JOBS", "4")))
+RL_CHUNKS = 4
 
 
 def fail(msg):
@@ -41,16 +47,29 @@ def say(msg):
 
 
 class Clock:
-    """CPU time of the finished child processes and wall time, since start and for each step."""
+    """CPU time of the finished child processes and wall time, since start and for each step.
+
+    A step's CPU time counts the children that its own thread ran, so that steps run side by side each get
+    their own; the total counts every child."""
+
+    own = threading.local()
 
     def __init__(self):
-        self.cpu0 = self.cpu()
+        self.cpu0 = self.cpu_all()
         self.wall0 = time.time()
 
     @staticmethod
-    def cpu():
+    def cpu_all():
         r = resource.getrusage(resource.RUSAGE_CHILDREN)
         return r.ru_utime + r.ru_stime
+
+    @classmethod
+    def cpu(cls):
+        return getattr(cls.own, "cpu", 0.0)
+
+    @classmethod
+    def add(cls, seconds):
+        cls.own.cpu = cls.cpu() + seconds
 
     def step(self):
         return (self.cpu(), time.time())
@@ -59,16 +78,38 @@ class Clock:
         return self.cpu() - mark[0], time.time() - mark[1]
 
     def total(self):
-        return self.cpu() - self.cpu0, time.time() - self.wall0
+        return self.cpu_all() - self.cpu0, time.time() - self.wall0
 
 
 def run(cmd, cwd, log, check=True):
+    """Run a child, add its CPU time to the thread's step, and return its output."""
     with open(log, "w") as f:
-        p = subprocess.run(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        f.write(p.stdout)
+        p = subprocess.Popen(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        text = p.stdout.read()
+        p.stdout.close()
+        _, status, usage = os.wait4(p.pid, 0)
+        p.returncode = os.waitstatus_to_exitcode(status)
+        Clock.add(usage.ru_utime + usage.ru_stime)
+        f.write(text)
     if check and p.returncode != 0:
-        fail(f"{' '.join(cmd)} exited with {p.returncode} (log {log}):\n{p.stdout[-2000:]}")
-    return p.stdout
+        fail(f"{' '.join(cmd)} exited with {p.returncode} (log {log}):\n{text[-2000:]}")
+    return text
+
+
+def split_codes(first, last, parts):
+    """first..last cut into at most `parts` runs of consecutive codes, as even as can be."""
+    n = last - first + 1
+    parts = max(1, min(parts, n))
+    edges = [first + (n * k) // parts for k in range(parts + 1)]
+    return [(edges[k], edges[k + 1] - 1) for k in range(parts)]
+
+
+def side_by_side(tasks):
+    """Run the callables at most JOBS at a time and return their results in order; the first failure stops
+    the bench once all have ended."""
+    with ThreadPoolExecutor(min(JOBS, len(tasks))) as pool:
+        futures = [pool.submit(t) for t in tasks]
+    return [f.result() for f in futures]
 
 
 def figures(text, names, step):
@@ -455,36 +496,57 @@ class Bench:
         for deck in ("bench.spice", "static.sp", "rlm.sp", "rl.sp"):
             shutil.copy(os.path.join(BLOCKS, deck), os.path.join(self.d, deck))
 
-        # levels, Zout, swing and de-emphasis into 100 ohm
-        mark = self.clock.step()
-        out = self.ngspice("static.sp", os.path.join(self.d, "static.log"))
-        for ln in out.splitlines():
-            if ln.startswith("level") or ln.startswith("post"):
-                say(f"  static: {ln}")
-        fs = figures(out, ["zout_min_ohm", "zout_max_ohm", "swing_vppd", "deemph_max_db", "deemph_step_db",
-                           "vdrv", "vdrv_min"], "static.sp")
-        self.done("static.sp (Zout, swing, de-emphasis)", mark)
-
-        # level mismatch into the channel
-        mark = self.clock.step()
-        out = self.ngspice("rlm.sp", os.path.join(self.d, "rlm.log"))
-        for ln in out.splitlines():
-            if ln.startswith("level"):
-                say(f"  rlm: {ln}")
-        fm = figures(out, ["rlm"], "rlm.sp")
-        self.done("rlm.sp (level mismatch)", mark)
-
-        # return loss over the trim codes; the lane bench reads its trained code only, since the row is the
-        # blocks bench's and every code costs about 3.5 CPU-minutes at a slow corner
-        mark = self.clock.step()
+        # static levels, level mismatch and return loss, side by side
         every = (self.corner in SLOW_CORNERS and a.bench == "blocks") or a.rl_every
         first, last = (0, 31) if every else (codes["zt"], codes["zt"])
-        with open(os.path.join(self.d, "rl_codes.spice"), "w") as f:
-            f.write(f".param rl_first={first} rl_last={last}\n")
         for fn in os.listdir(self.d):
             if re.fullmatch(r"rl_z\d+_l\d\.txt", fn):
                 os.remove(os.path.join(self.d, fn))
-        self.ngspice("rl.sp", os.path.join(self.d, "rl.log"))
+        chunks = split_codes(first, last, RL_CHUNKS)
+        rl_text = open(os.path.join(self.d, "rl.sp")).read()
+        if ".include rl_codes.spice" not in rl_text:
+            fail(f"{BLOCKS}/rl.sp does not include rl_codes.spice")
+        for k, (lo, hi) in enumerate(chunks):
+            with open(os.path.join(self.d, f"rl_codes_{k}.spice"), "w") as f:
+                f.write(f".param rl_first={lo} rl_last={hi}\n")
+            with open(os.path.join(self.d, f"rl_{k}.sp"), "w") as f:
+                f.write(rl_text.replace(".include rl_codes.spice", f".include rl_codes_{k}.spice"))
+
+        def static():
+            mark = self.clock.step()
+            out = self.ngspice("static.sp", os.path.join(self.d, "static.log"))
+            self.done("static.sp (Zout, swing, de-emphasis)", mark)
+            return out
+
+        def rlm():
+            mark = self.clock.step()
+            out = self.ngspice("rlm.sp", os.path.join(self.d, "rlm.log"))
+            self.done("rlm.sp (level mismatch)", mark)
+            return out
+
+        def rl_chunk(k, lo, hi):
+            def go():
+                mark = self.clock.step()
+                self.ngspice(f"rl_{k}.sp", os.path.join(self.d, f"rl_{k}.log"))
+                self.done(f"rl_{k}.sp (return loss, zt {lo}..{hi})", mark)
+            return go
+
+        outs = side_by_side([static, rlm] + [rl_chunk(k, lo, hi) for k, (lo, hi) in enumerate(chunks)])
+
+        # levels, Zout, swing and de-emphasis into 100 ohm
+        for ln in outs[0].splitlines():
+            if ln.startswith("level") or ln.startswith("post"):
+                say(f"  static: {ln}")
+        fs = figures(outs[0], ["zout_min_ohm", "zout_max_ohm", "swing_vppd", "deemph_max_db", "deemph_step_db",
+                               "vdrv", "vdrv_min"], "static.sp")
+
+        # level mismatch into the channel
+        for ln in outs[1].splitlines():
+            if ln.startswith("level"):
+                say(f"  rlm: {ln}")
+        fm = figures(outs[1], ["rlm"], "rlm.sp")
+
+        # return loss over the trim codes
         worst, where = None, None
         for z in range(first, last + 1):
             for lv in range(2):
@@ -495,8 +557,8 @@ class Bench:
                             ["rl_db"], f"rl on {sweep}")["rl_db"]
                 if worst is None or r < worst:
                     worst, where = r, (z, lv)
-        say(f"  rl: worst {worst:.2f} dB at zt {where[0]}, level {where[1]} (zt {first}..{last}, levels 0 and 1, which levels 3 and 2 mirror)")
-        self.done(f"rl.sp (return loss, zt {first}..{last})", mark)
+        say(f"  rl: worst {worst:.2f} dB at zt {where[0]}, level {where[1]} (zt {first}..{last}, levels 0 and 1, "
+            f"which levels 3 and 2 mirror)")
 
         self.put("zout_min_ohm", fs["zout_min_ohm"])
         self.put("zout_max_ohm", fs["zout_max_ohm"])
@@ -858,7 +920,9 @@ def main():
                     help="run the model's steps (default under signoff)")
     ap.add_argument("--no-model", dest="model", action="store_false",
                     help="skip the model's steps (default standalone; needs codes from a file)")
-    ap.add_argument("--skip-blocks", action="store_true", help="lane: leave out the blocks measurements")
+    ap.add_argument("--with-blocks", action="store_true",
+                    help="lane: also take the blocks measurements, beside the lane (the blocks bench's rows)")
+    ap.add_argument("--skip-blocks", action="store_true", help="lane: the default, kept for recorded commands")
     ap.add_argument("--op-only", action="store_true", help="lane: stop after the whole lane's operating point")
     ap.add_argument("--rl-every", action="store_true", help="return loss at every zt code at any corner")
     ap.add_argument("--standin", default="", help="levels to replace by bench/standins/ (tx_ser,tx_drv,tx_cal)")
@@ -879,12 +943,14 @@ def main():
     if b.model:
         b.model_extract()
     codes = b.codes()
-    if a.bench == "blocks" or not a.skip_blocks:
+    if a.bench == "blocks":
         b.blocks(codes)
-    if a.bench == "lane":
+    elif a.with_blocks and not a.skip_blocks:
+        eye = side_by_side([lambda: b.blocks(codes), lambda: b.lane(codes)])[1]
+    else:
         eye = b.lane(codes)
-        if b.model and eye is not None:
-            b.model_replay(eye, b.codes_path)
+    if a.bench == "lane" and b.model and eye is not None:
+        b.model_replay(eye, b.codes_path)
     b.report()
 
 

@@ -11,9 +11,9 @@ LANE_W := $(B)/work/lane
 blocks-tt blocks-ss_hot blocks-ss_cold blocks-ff_cold: blocks-%: meas
 	$(LANE_PY) blocks --corner $* --dir $(B)/work/blocks/$*
 
-# the whole lane, blocks first
+# the whole lane, with the blocks measurements beside it
 lane-tt lane-ss_hot: lane-%: logic meas
-	$(LANE_PY) lane --corner $* --dir $(LANE_W)/$*
+	$(LANE_PY) lane --corner $* --dir $(LANE_W)/$* --with-blocks
 
 # the lane alone at the settings of the first lane (1 ps steps, 6 CK2 cycles of warm-up, 152 symbols)
 lane-tt-reference: logic meas

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model parameter extraction at one corner."""
 import argparse
+import atexit
 import os
 import re
 import resource
@@ -8,6 +9,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 UI = 62.5e-12
@@ -21,7 +23,7 @@ ITEST = 100e-6           # the trim current's nominal value
 RREF_POINT = 5e-9        # time a point of the R_REF deck is held
 RREF_RAMP = 20e-12
 STEP_DT = 0.5e-12
-STEP_MAX = 2e-12         # largest transient step: within 0.5 mV of a 1 ps run on the replayed eye
+STEP_MAX = 3e-12         # largest transient step: the replayed tt eye within 0.15 mV of a 2 ps run
 STEP_SPAN = 0.8e-9       # span of each of the 12 step responses
 TAIL_SPAN = 3.0e-9       # span of the last 0 -> 3 step, which gives every step its slow tail
 STEP_LEAD = 0.15e-9      # quiet time before the first edge
@@ -132,6 +134,7 @@ class Setup:
                 fail(f"{path} is missing")
         self.zt = None
         self.lt = LT_EXTRACT
+        self.step_max = STEP_MAX
         self.files = list(self.levels.values()) + [os.path.join(ROOT, "spice", c + ".sp")
                                                    for c in ("cgm", "pbias", "ptap")]
 
@@ -372,12 +375,20 @@ def deck_steps(s):
     lines = driver_bench(s, "driver step responses: every level transition once and a long 0 -> 3, FFE off, far end",
                          sources)
     # step gmin and leave out the transient operating point as in map.sp
-    lines += [f".tran {STEP_DT * 1e12:.3f}p {tstop * 1e12:.3f}p 0 {STEP_MAX * 1e12:.3f}p", ".control",
+    lines += [f".tran {STEP_DT * 1e12:.3f}p {tstop * 1e12:.3f}p 0 MAXSTEP", ".control",
               "option klu", "option rshunt=1e9", "option gminfactor=100", "optran 1 1 1 0 1u 0",
               "save v(farp) v(farn)", "run", "let vfar = v(farp) - v(farn)",
               "linearize vfar", "wrdata steps.txt vfar", "let tend = time[length(time)-1]", "echo tend $&tend",
               ".endc", ".end"]
-    out = run_deck(s.folder, "steps", "\n".join(lines) + "\n")
+
+    # rerun at 2 ps, then 1 ps, where the transient stops on too small a step
+    ladder = [s.step_max] + [x for x in (2e-12, 1e-12) if x < s.step_max - 1e-15]
+    for n, step in enumerate(ladder):
+        out = run_deck(s.folder, "steps", "\n".join(lines).replace("MAXSTEP", f"{step * 1e12:.3f}p") + "\n",
+                       step_stop_ok=n < len(ladder) - 1)
+        if "Timestep too small" not in out:
+            break
+        say(f"steps.sp: the transient stopped on too small a step at {step * 1e12:g} ps, run again at a smaller step")
     m = re.search(r"^tend\s+([-+0-9.eE]+)", out, re.M)
     if not m or float(m.group(1)) < tstop * (1 - 1e-6):
         fail(f"steps.sp: the transient stopped before {tstop * 1e12:.0f} ps (log {s.folder}/steps.log)")
@@ -604,6 +615,7 @@ def main():
     parser.add_argument("--corner", help="standalone: a corner of signoff/brafi.limits.toml")
     parser.add_argument("--zt", type=int, help="take the map and the steps at this zt code, not where ZTRIM lands")
     parser.add_argument("--lt", type=int, help="take the steps at this lt code, not where LTRIM lands")
+    parser.add_argument("--step-max", type=float, default=STEP_MAX, help="largest step of the step responses, s")
     parser.add_argument("--blocks-only", action="store_true",
                         help="write only the link's keys (D/model_link.params), without the trim path's")
     args = parser.parse_args()
@@ -627,12 +639,26 @@ def main():
         fail("no corner name ($SIGNOFF_CORNER is empty)")
     subprocess.run([sys.executable, os.path.join(ROOT, "bench", "corner.py")] + mode, check=True)
     s = Setup(folder, header, netlist)
+    s.step_max = args.step_max
 
-    # look for the trim path's extraction first, so a missing one fails fast
+    # start the trim path's extraction beside the link's decks, in a folder of its own
     trim_script = os.path.join(ROOT, "bench", "trim", "extract.py")
-    if not os.path.isfile(trim_script) and not args.blocks_only:
-        fail("bench/trim/extract.py is missing: itrim_a, cmp_offset_v, ldac_step_v, ldac_offset_v and the "
-             "settle_*_s keys have no source")
+    trim_folder = os.path.join(folder, "trim")
+    trim_run = None
+    if not args.blocks_only:
+        if not os.path.isfile(trim_script):
+            fail("bench/trim/extract.py is missing: itrim_a, cmp_offset_v, ldac_step_v, ldac_offset_v and the "
+                 "settle_*_s keys have no source")
+        os.makedirs(trim_folder, exist_ok=True)
+        if os.path.exists(os.path.join(trim_folder, "trim.params")):
+            os.remove(os.path.join(trim_folder, "trim.params"))
+        say(f"{corner}: trim path (bench/trim/extract.py), beside the link's decks")
+        trim_args = [] if os.environ.get("SIGNOFF_DIR") else ["--corner", corner]
+        trim_log = open(os.path.join(folder, "trim_extract.log"), "w")
+        trim_run = subprocess.Popen([sys.executable, trim_script, "--dir", trim_folder] + trim_args,
+                                    stdout=trim_log, stderr=subprocess.STDOUT, text=True)
+        # stop it with this script, whichever way that ends
+        atexit.register(lambda: trim_run.poll() is None and trim_run.kill())
 
     say(f"{corner}: R_REF at 32 codes")
     rref, leak = deck_rref(s)
@@ -655,10 +681,13 @@ def main():
         fail(f"--lt {s.lt}: not a code of 0..63")
     say(f"{corner}: lt {s.lt} (RLM {level_match(table, unit_msb[LT_EXTRACT], unit_lsb[s.lt]):.4f} on the map) "
         f"for the steps")
-    say(f"{corner}: step responses, {len(LEVEL_SEQUENCE) - 2} transitions and a long one")
-    steps, tail = deck_steps(s)
-    say(f"{corner}: serialiser timing, {SER_SYMBOLS} PRBS7 symbols")
-    ser = deck_ser(s, vdrv)
+    # run the step responses and the serialiser's timing side by side
+    say(f"{corner}: step responses, {len(LEVEL_SEQUENCE) - 2} transitions and a long one; serialiser timing, "
+        f"{SER_SYMBOLS} PRBS7 symbols")
+    with ThreadPoolExecutor(2) as pool:
+        steps_run = pool.submit(deck_steps, s)
+        ser_run = pool.submit(deck_ser, s, vdrv)
+    (steps, tail), ser = steps_run.result(), ser_run.result()
 
     # write this script's keys
     def row(key, values):
@@ -679,17 +708,14 @@ def main():
     with open(link, "w") as f:
         f.write(title + " (the link's keys, no trim keys)\n" + f"corner {corner}\n" + "\n".join(blocks) + "\n")
     target = link
-    if not args.blocks_only:
-        say(f"{corner}: trim path (bench/trim/extract.py)")
-        trim_args = [] if os.environ.get("SIGNOFF_DIR") else ["--corner", corner]
-        p = subprocess.run([sys.executable, trim_script, "--dir", folder] + trim_args,
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        with open(os.path.join(folder, "trim_extract.log"), "w") as f:
-            f.write(p.stdout)
-        if p.returncode != 0:
-            fail(f"bench/trim/extract.py exited with {p.returncode} (log {folder}/trim_extract.log); "
+    if trim_run is not None:
+        say(f"{corner}: waiting for the trim path")
+        code = trim_run.wait()
+        trim_log.close()
+        if code != 0:
+            fail(f"bench/trim/extract.py exited with {code} (log {folder}/trim_extract.log); "
                  f"the link's keys are in {link}")
-        trim = read_trim(os.path.join(folder, "trim.params"))
+        trim = read_trim(os.path.join(trim_folder, "trim.params"))
         target = os.path.join(folder, "model.params")
         with open(target, "w") as f:
             f.write(title + f"\ncorner {corner}\n" + "\n".join(blocks) + "\n")

@@ -9,6 +9,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import trim  # noqa: E402
 
 NOMINAL_ZT = 13
+# Hold each window at about four times the slowest settling over the corners (bias 520 ns, level 372 ns at
+# ss_hot); a window whose end still drifts stops the extraction.
+BIAS_WINDOW = 2e-6
+LEVEL_WINDOW = 1.5e-6
 KEYS = ("cmp_offset_v", "ldac_step_v", "ldac_offset_v", "itrim_a", "settle_zt_s", "settle_lt_s",
         "settle_ldac_s", "settle_sample_s", "settle_bias_s", "settle_level_s")
 
@@ -42,11 +46,11 @@ def extract(d, corner):
 
     # bias after ztm falls
     trim.say("extract: cgm loop and VDRV after ztm falls")
-    out["settle_bias_s"] = max(trim.bias_run(d, vdd, NOMINAL_ZT, 10e-6)["settle"].values())
+    out["settle_bias_s"] = max(trim.bias_run(d, vdd, NOMINAL_ZT, BIAS_WINDOW)["settle"].values())
 
     # pad levels after an lt change and a symbol change
     trim.say("extract: pad levels")
-    lv = trim.level_run(d, vdd, 2e-6)
+    lv = trim.level_run(d, vdd, LEVEL_WINDOW, tmax=2e-9)
     out["settle_lt_s"], out["settle_level_s"] = lv["settle"]["lt"], lv["settle"]["level"]
     return out, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - t0
 

@@ -419,7 +419,7 @@ def level_bits(level):
     return out
 
 
-def level_run(d, vdd, window):
+def level_run(d, vdd, window, tmax=None):
     """Pad voltages after lt steps from its 0 % code to code 0, then after a symbol change from an outer level to
     an inner one, which steps VDRV's load."""
     ns = 1e-9
@@ -434,7 +434,7 @@ def level_run(d, vdd, window):
     s.find("vod_lt", "v(padp)-v(padn)", t2 - 0.1 * ns)
     s.find("vod_level", "v(padp)-v(padn)", t2 + window)
     s.tstop = t2 + window
-    s.tmax = window / 1000
+    s.tmax = tmax or window / 1000
     s.write(d)
     got, text, cpu = run_deck(d, "level_settle.sp", ["vod_lt", "vod_level"])
     tstop_check(got, "level_settle.sp", s.tstop)

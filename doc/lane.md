@@ -2,11 +2,18 @@
 
 `bench/lane.py` is one script behind two command benches of signoff/brafi.toml. `blocks` measures the
 trimmed driver on transistors at one corner: tx_drv and tx_cal with cgm and vreg making VDRV, at the trim
-and FFE codes that the model's training found. `lane` does all of that, then runs the corner's whole
-transistor lane (PRBS7 from the logic through tx_ser, tx_drv and tx_cal, the pads and the channel to the
-bench receiver), and compares the bits received with those sent and the eye with the model's replay of the
-same bits. Every step prints its CPU time (of the ngspice or tool process, from its resource usage) beside
-its wall time, and nothing is shared between runs or benches.
+and FFE codes that the model's training found. `lane` runs the same extraction and training, then the
+corner's whole transistor lane (PRBS7 from the logic through tx_ser, tx_drv and tx_cal, the pads and the
+channel to the bench receiver), and compares the bits received with those sent and the eye with the model's
+replay of the same bits. The lane leaves the blocks measurements to the blocks bench: at the same corner the
+extraction gives the same codes, so they would repeat its figures. Every step prints its CPU time (of its own
+ngspice or tool processes, from their resource usage) beside its wall time, and nothing is shared between
+runs or benches.
+
+A bench keeps up to four ngspice runs side by side, each on one thread (`BRAFI_BENCH_JOBS` sets the
+number): the trim path's extraction runs beside the driver's decks, the step responses beside the
+serialiser's timing, and the blocks decks (static levels, level mismatch, and the return loss in four
+chunks of codes) beside each other. The CPU time is the same as one after another; the wall time is shorter.
 
 ## Running it
 
@@ -14,9 +21,9 @@ its wall time, and nothing is shared between runs or benches.
 |---|---|
 | `signoff sim signoff/brafi.toml blocks --corner C` | the blocks bench under the sign-off |
 | `signoff sim signoff/brafi.toml lane --corner C` | the lane bench under the sign-off |
-| `make lane` | `python3 bench/lane.py lane --model --corner tt --dir build/lane/tt`: the model's extraction and training, the blocks measurements and the lane at tt, as the sign-off's lane bench |
+| `make lane` | `python3 bench/lane.py lane --model --corner tt --dir build/lane/tt`: the model's extraction and training, then the lane at tt, as the sign-off's lane bench |
 | `make blocks-tt` (`-ss_hot`, `-ss_cold`, `-ff_cold`) | the blocks measurements alone, nominal codes |
-| `make lane-tt`, `make lane-ss_hot` | blocks measurements and lane, nominal codes |
+| `make lane-tt`, `make lane-ss_hot` | the lane with the blocks measurements beside it, nominal codes |
 | `make lane-tt-reference` | the lane at the first lane's settings (below), for comparison |
 | `make plot-lane` | the lane at tt, and `doc/lane_eye_tt.png` from its far-end wave |
 | `make sweep-lane-ck2` | DR-10: the tt lane with CK2 and its flops moved by -0.5 and +0.5 UI |
@@ -30,7 +37,7 @@ $SIGNOFF_NETLIST and $SIGNOFF_DIR. The main options are these:
 | `blocks` or `lane` | `lane` | which bench |
 | `--codes FILE` | the model's codes under `signoff`, `bench/codes_nominal.txt` standalone | codes file |
 | `--model`, `--no-model` | model on under `signoff`, off standalone | run the model's extraction, training and replay |
-| `--skip-blocks` | off | lane only, without the blocks measurements |
+| `--with-blocks` | off | lane: take the blocks measurements too, beside the lane (`--skip-blocks`, the default, is still accepted) |
 | `--op-only` | off | lane: stop after the whole lane's operating point, and print `vdrv_op` and `op_cpu_s` |
 | `--max-step S` | 3e-12 | largest transient step of the lane |
 | `--warmup N` | 3 | CK2 cycles before the compared window |

@@ -101,19 +101,19 @@ changed these figures:
 
 No margin is below 0.15 UI in any of these timing runs. The holders load each data line with two more fins, which
 costs the pre inputs about 6 ps of setup at ss_hot. The launch window,
-the kit flip-flop run, the wire-load study and the crossed corners below were not rerun with the holders.
+the kit flip-flop run and the wire-load study were not rerun with the holders; the crossed corners below were.
 
 ## Crossed corners
 
 `make sweep-cross-ser` runs the tx_ser test once at each crossing of supply, temperature and spread that the
 specification's ranges allow, with the corner's header written by hand (the form of `make sweep-cross-drv`).
-Every crossing passes: symbols 1..29 are right on all six taps, and the mux4q edges stay far inside the
-0.35 UI limit. The run prints "tx_ser at tt" because tt names only the cells' corner; the header is the
-crossing's.
+Every crossing passes with mux4q's holders in: symbols 1..29 are right on all six taps, and the mux4q edges
+stay far inside the 0.35 UI limit. The run prints "tx_ser at tt" because tt names only the cells' corner; the
+header is the crossing's.
 
-| Crossing | ckbuf_q phase error (ps) | duty (%) | DR-10 distance (UI) | slowest output edge, 20-80 % (ps) |
-|---|---|---|---|---|
-| ss, 0.735 V, −20 °C, rfac 0.8, cfac 1.1 | 0.66 | 50.05-50.08 | 0.864 | 8.2 |
-| ff, 0.665 V, 105 °C, rfac 0.8, cfac 0.9 | 0.69 | 50.12-50.17 | 0.594 | 7.8 |
-| ss, 0.665 V, 105 °C, rfac 0.8, cfac 0.9 | 0.84 | 50.32-50.38 | 0.915 | 10.6 |
-| ff, 0.735 V, −20 °C, rfac 1.2, cfac 1.1 | 0.56 | 50.00-50.03 | 0.563 | 6.1 |
+| Crossing | ckbuf_q phase error (ps) | duty (%) | DR-10 distance (UI) | slowest output edge, 20-80 % (ps) | narrowest open window (ps) |
+|---|---|---|---|---|---|
+| ss, 0.735 V, −20 °C, rfac 0.8, cfac 1.1 | 0.68 | 50.03-50.07 | 0.864 | 7.6 | 55.0 |
+| ff, 0.665 V, 105 °C, rfac 0.8, cfac 0.9 | 0.71 | 50.10-50.16 | 0.594 | 6.8 | 55.3 |
+| ss, 0.665 V, 105 °C, rfac 0.8, cfac 0.9 | 0.88 | 50.32-50.37 | 0.916 | 9.5 | 51.5 |
+| ff, 0.735 V, −20 °C, rfac 1.2, cfac 1.1 | 0.58 | 49.99-50.02 | 0.563 | 5.6 | 56.8 |
