@@ -938,6 +938,10 @@ def main():
     ap.add_argument("--channel", default=os.path.join(ROOT, "bench", "channel_model.sp"))
     a = ap.parse_args()
 
+    # Lower the blocks bench's priority: in CI it runs beside the lane benches, which take longer and set
+    # CI's wall time, and it only needs the cores that they leave.
+    if a.bench == "blocks":
+        os.nice(10)
     b = Bench(a)
     say(f"{a.bench}: {b.corner} in {b.d}")
     if b.model:

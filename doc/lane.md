@@ -14,6 +14,8 @@ A bench keeps up to four ngspice runs side by side, each on one thread (`BRAFI_B
 number): the trim path's extraction runs beside the driver's decks, the step responses beside the
 serialiser's timing, and the blocks decks (static levels, level mismatch, and the return loss in four
 chunks of codes) beside each other. The CPU time is the same as one after another; the wall time is shorter.
+The blocks bench lowers its own priority (nice 10): in CI it runs beside the lane benches, which take longer
+and set CI's wall time, so it takes the cores that they leave.
 
 ## Running it
 
