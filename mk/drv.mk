@@ -8,12 +8,16 @@ tables-gmid:
 	@mkdir -p $(DRV_RUN)/tables
 	python3 bench/tables/gmid.py $(DRV_RUN)/tables doc/tables/gmid_lvt.csv
 
-# Run tt without the return-loss sweeps, and the trimmed levels at both slow corners.
+# Run tt without the return-loss sweeps.
 test-drv: meas
-	@mkdir -p $(DRV_RUN)/test $(DRV_RUN)/test_ss_hot $(DRV_RUN)/test_ss_cold
-	python3 bench/drv/run.py ss_hot $(DRV_RUN)/test_ss_hot trim | tee $(DRV_RUN)/test_ss_hot/figures.txt
-	python3 bench/drv/run.py ss_cold $(DRV_RUN)/test_ss_cold trim | tee $(DRV_RUN)/test_ss_cold/figures.txt
+	@mkdir -p $(DRV_RUN)/test
 	python3 bench/drv/run.py tt $(DRV_RUN)/test vdrv levels taps ztrim trim | tee $(DRV_RUN)/test/figures.txt
+
+# the trim at both slow corners, each a test of its own so that the three run side by side
+test-drv-ss_hot test-drv-ss_cold: test-drv-%: meas
+	@mkdir -p $(DRV_RUN)/test_$*
+	python3 bench/drv/run.py $* $(DRV_RUN)/test_$* trim | tee $(DRV_RUN)/test_$*/figures.txt
+.PHONY: test-drv-ss_hot test-drv-ss_cold
 
 # Run every deck at the four corners, return loss at every code at the slow ones.
 sweep-drv: meas
@@ -42,5 +46,5 @@ sweep-cross-drv: meas
 	    > $(DRV_RUN)/cross/$$x/figures.txt 2>&1; then rc=0; else rc=$$?; fi; \
 	  echo "sweep-cross-drv $$x: exit $$rc ($(DRV_RUN)/cross/$$x/figures.txt)"; done
 
-TESTS += test-drv
+TESTS += test-drv test-drv-ss_hot test-drv-ss_cold
 SWEEPS += sweep-drv

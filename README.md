@@ -36,14 +36,14 @@ the block notes in doc/. A short run proves no low error rate: the lane compares
 | Smallest far-end sub-eye (eye_height) | 39.7 mV | 31.0 mV | 42.0 mV | 37.7 mV | ≥ 35 mVppd at ss_hot, ss_cold | schematic, lane bench on the model's codes (CI run); **unmet** at ss_hot |
 | Smallest far-end sub-eye width (eye_width) | 0.371 UI | 0.329 UI | 0.377 UI | 0.355 UI | ≥ 0.30 UI at ss_hot, ss_cold | schematic, lane bench (CI run) |
 | Energy per bit, the IP's transistors (energy) | 0.160 pJ | 0.148 pJ | 0.138 pJ | 0.177 pJ | ≤ 0.6 (stretch 0.4) at tt | schematic, lane bench (CI run): tx_ser, tx_drv, tx_cal with dload, tx_trim; the logic's power comes with its flow |
-| Model against transistors, sub-eye height (model_agreement) | 1.8 % | 2.0 % | 3.1 % | 6.3 % | ≤ 20 % | model replay of the lane's bits against the schematic lane (CI run) |
+| Model against transistors, sub-eye height (model_agreement) | 1.5 % | 1.6 % | 2.6 % | 5.8 % | ≤ 20 % | model replay of the lane's bits against the schematic lane (CI run) |
 | Zout per side, four levels, after trim (zout_low, zout_high) | 45.6-57.4 Ω | 64.5-66.0 Ω | 38.2-59.0 Ω | 31.7-56.2 Ω | 44-56 Ω | schematic, blocks bench (CI run); **unmet** |
 | Return loss, worst of 32 R_REF codes (return_loss) | 9.70 dB (trained code) | 5.39 dB | 8.69 dB | 12.6 dB (trained code) | ≥ 8 dB at ss_hot, ss_cold | schematic, blocks bench (CI run); **unmet** at ss_hot |
 | RLM after trim (rlm) | 0.995 | 0.995 | 0.999 | 0.999 | ≥ 0.95 (stretch 0.98) at ss_hot, ss_cold | schematic, blocks bench on the model's lt (CI run) |
 | Outer swing into 100 Ω, FFE off (swing) | 0.428 Vppd | 0.387 Vppd | 0.455 Vppd | 0.448 Vppd | ≥ 0.40 at ss_hot, ss_cold | schematic, blocks bench (CI run); **unmet** at ss_hot |
 | Largest de-emphasis, largest step to 6 dB (deemph_range, deemph_step) | 6.10, 0.62 dB | 6.19, 0.71 dB | 6.45, 0.62 dB | 6.18, 0.59 dB | ≥ 6 dB, ≤ 1 dB | schematic, blocks bench (CI run) |
 | Trim time (trim_time) | 1335 µs | 1335 µs | 1335 µs | 1335 µs | stretch | model, blocks bench (CI run) |
-| Margin at 1e-12, 0.25 ps rms RJ and 1.0 mV rms noise (ber_margin) | 14.9 mV | 13.0 mV | 16.1 mV | 15.4 mV | stretch | model, peak-distortion eye, blocks bench (CI run) |
+| Margin at 1e-12, 0.25 ps rms RJ and 1.0 mV rms noise (ber_margin) | 14.6 mV | 12.6 mV | 15.7 mV | 15.1 mV | stretch | model, peak-distortion eye, blocks bench (CI run) |
 | VDRV at the trimmed code | 0.531 V | 0.525 V | 0.581 V | 0.530 V | 0.52-0.60 V at ss (DR-6) | schematic, blocks bench (CI run) |
 | Channel loss at 8 GHz, pulse against FFT of S21 (channel_loss, channel_pulse) | 8.00 dB, 0.10 % | | | | 7.8-8.2 dB, ≤ 5 % | schematic, channel bench (CI run) |
 | Logic bench failures, checks, unknown bits after reset (logic_bench, logic_checks, reset_test) | 0, 335, 0 | | | | 0, ≥ 50, 0 | RTL, logic bench (CI run) |
@@ -64,9 +64,8 @@ settling at every corner) in doc/trim.md, and the model's in doc/model.md.
 What is not met, or not built yet, is listed with its reason and best figure in
 [signoff/pending](signoff/pending), which CI prints. The driver's rows at ss_hot (Zout, swing, return loss)
 and the ss_hot eye height are open after three recorded attempts each (doc/attempts/). The benches take
-about 108 CPU-minutes in CI, over the 100 CPU-minute budget, and the whole CI run took 37.5 minutes on 8
-cores, over its 30-minute aim (ci-cpu-budget on signoff/pending). The flow,
-the mismatch bench and the wire-load study come with later work.
+92.6 CPU-minutes in CI, under the 100 CPU-minute budget, and the whole CI run took 24.2 minutes on 8 cores
+(doc/lane.md, "CPU budget"). The flow, the mismatch bench and the wire-load study come with later work.
 
 ## Using it
 
@@ -76,7 +75,9 @@ Yosys, OpenROAD and the ASAP7 kit under $PDK_ROOT are on it):
     make lane      # the sign-off's lane bench at tt: the model finds the codes, then the transistor lane's eye, errors and energy
     make check     # build everything, run the project's tests side by side, then `signoff run signoff/brafi.toml`
 
-`make lane` runs `python3 bench/lane.py lane --model --corner tt --dir build/lane/tt` (about 15 CPU-minutes).
+`make lane` runs `python3 bench/lane.py lane --model --corner tt --dir build/lane/tt` (about 14 CPU-minutes,
+11 minutes of wall time): the model's extraction and training at tt, then the transistor lane on the codes
+that the logic found.
 `.ci/run` installs the packages it uses (apt-get, including python3-matplotlib for the plot generators),
 then calls `make check`, and prints signoff/pending before and after.
 

@@ -212,8 +212,8 @@ search was mended reported RLM 0.911 at the last crossing (failure 13).
 | bench/drv/trim.sp | tx_drv with cgm and vreg at that code: levels, Zout, swing, best lt code and RLM |
 | bench/drv/rlcodes.sp | the loop closed at every R_REF code, impedance at the outer and inner level |
 
-`make test-drv` runs tt without the return-loss decks, and ztrim plus trim at both slow corners (about
-4 CPU-minutes). It fails only on a bench that cannot run, and every missed goal prints as a listed miss.
+`make test-drv` runs tt without the return-loss decks, and `make test-drv-ss_hot` and `make test-drv-ss_cold`
+run the trim at the slow corners (about 6 CPU-minutes together, side by side in `make test`). It fails only on a bench that cannot run, and every missed goal prints as a listed miss.
 `make sweep-drv` runs every deck at the four corners (about 12 CPU-minutes), `make sweep-cross-drv` the
 crossed corners. `python3 bench/drv/plot_levels.py doc/drv_levels.png tt=DIR ...` draws the plot above
 from the trim.log files of those runs. Each run prints the CPU time of every deck.

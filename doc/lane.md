@@ -89,7 +89,7 @@ TG gates come from cgm and vreg, never from a bench supply.
 | `deemph_max_db`, `deemph_step_db` | static.sp | With pre 0, post p = 0..16 and main 64 - p, every tap holds level 3, then level 0. The de-emphasis is 20 log of the outer amplitude at post 0 over that at post p. The figures are its largest value, and the largest step between successive codes from 0 dB up to the first code at or past 6 dB. |
 | `vdrv`, `vdrv_min` | static.sp | VDRV averaged over, and lowest of, the four FFE-off levels |
 | `rlm` | rlm.sp | The four static levels are read at the pads, with the channel, far-end pads and 50 ohm a side attached, and RLM = min(A, B, C) / ((A + B + C)/3). |
-| `rl_db` | rl.sp | The differential impedance at the pads under a 1 A AC drive (far end on 1 mH, 10 points a decade from 10 MHz to 8 GHz) is read by `build/meas/rl`. The figure is the worst over zt 0..31 at ss_hot and ss_cold in the blocks bench (the trained zt alone at tt and ff_cold, and in the lane bench at every corner, because the row is the blocks bench's and the sweep costs about 3.5 CPU-minutes at a slow corner), and over levels 0 and 1, whose mirror images levels 3 and 2 are. |
+| `rl_db` | rl.sp | The differential impedance at the pads under a 1 A AC drive (far end on 1 mH, 10 points a decade from 10 MHz to 8 GHz) is read by `build/meas/rl`. The figure is the worst over zt 0..31 at ss_hot and ss_cold (the trained zt alone at tt and ff_cold, where the row does not apply, because the sweep costs about 3.5 CPU-minutes), and over levels 0 and 1, whose mirror images levels 3 and 2 are. The codes run in four chunks side by side. |
 
 Note that every operating point of these decks goes through gmin stepping, because the internal nodes of
 ptap's unused devices leave a singular matrix (doc/failures.md, "The lane bench" 8). An operating point
@@ -187,7 +187,7 @@ logic found on the model at each corner:
 | codes zt, lt, pre, post | 13, 42, 1, 15 | 2, 48, 1, 16 | 29, 48, 1, 15 | 30, 39, 0, 16 |
 | errors / bits compared | 0 / 256 | 0 / 256 | 0 / 256 | 0 / 256 |
 | smallest sub-eye | 39.7 mV, 0.371 UI | 31.0 mV, 0.329 UI | 42.0 mV, 0.377 UI | 37.7 mV, 0.355 UI |
-| model's replay, error | 40.4 mV, 1.8 % | 31.6 mV, 2.0 % | 43.3 mV, 3.1 % | 40.1 mV, 6.3 % |
+| model's replay, error | 40.3 mV, 1.5 % | 31.5 mV, 1.6 % | 43.1 mV, 2.6 % | 39.9 mV, 5.8 % |
 | energy | 0.160 pJ/bit | 0.148 pJ/bit | 0.138 pJ/bit | 0.177 pJ/bit |
 | `zout_min_ohm`, `zout_max_ohm` | 45.6, 57.4 | 64.5, 66.0 | 38.2, 59.0 | 31.7, 56.2 |
 | `rl_db` | 9.70 (trained zt) | 5.39 (32 codes) | 8.69 (32 codes) | 12.6 (trained zt) |
@@ -207,28 +207,32 @@ Zout, return loss and swing rows at ss_hot are open after three attempts each. T
 ## CPU budget
 
 CI runs `blocks` and `lane` at four corners each, side by side on 8 cores. The table gives each run's CPU
-time in the clean-clone CI run of this work, as the benches print it (bench_cpu_s).
+and wall time in the clean-clone CI run of this work, as the benches print them (bench_cpu_s, bench_wall_s).
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Sum |
 |---|---|---|---|---|---|
-| blocks | 501 s | 651 s | 713 s | 527 s | 40 CPU-min |
-| lane | 968 s | 937 s | 998 s | 1166 s | 68 CPU-min |
+| blocks, CPU | 438 s | 614 s | 660 s | 484 s | 36.6 CPU-min |
+| lane, CPU | 817 s | 752 s | 807 s | 984 s | 56.0 CPU-min |
+| blocks, wall | 677 s | 693 s | 708 s | 685 s | |
+| lane, wall | 676 s | 617 s | 667 s | 806 s | |
 
-Together that is about 108 CPU-minutes, over the budget of 100 (signoff/pending, ci-cpu-budget). The
-tests add about 12 CPU-minutes and the MSB-reference fault two more blocks runs. The whole CI run took
-37.5 minutes on 8 cores (signoff run 1837 s, of which the faults took 601 s), over the 30-minute aim. A lane run at tt on a quiet
-machine takes 882 CPU-s: 377 s for the model's extraction (the step responses 113-159 s, the serialiser's
-timing about 40 s, the trim path about 110 s), 77 s for the blocks measurements and 420 s for the lane's
-operating point and transient, which is 1.2-1.3 CPU-s a simulated bit (1.7 at ff_cold, whose 3 ps run
-stops and reruns at 2 ps).
+Together that is 92.6 CPU-minutes, under the budget of 100. The whole CI run took 24.2 minutes on 8 cores:
+the tests about 6 minutes, the sign-off's benches 806 s and its faults 218 s. The tests add about 13
+CPU-minutes. A lane run's transient costs 1.16-1.29 CPU-s a simulated bit (1.66 at ff_cold, whose 3 ps run
+stops and reruns at 2 ps), and its extraction about 340 CPU-s.
 
-These changes cut the cost without moving a figure beyond the stated amount:
+These changes brought the cost down from 108 CPU-minutes and 37.5 minutes of wall time, without moving a
+figure beyond the stated amount:
 
-| Change | Saving a run | Effect |
+| Change | Saving | Effect |
 |---|---|---|
-| step deck at a 2 ps step limit (was 1 ps) | about 76 CPU-s | the replayed tt eye moved by 0.46 mV |
-| static map at levels 0 and 1, mirrored into 3 and 2 | about 23 CPU-s | the same map |
-| de-emphasis read at level 3 alone past post 0 | about 47 CPU-s at tt | the same figures |
+| step deck at a 2 ps step limit (was 1 ps) | about 76 CPU-s a run | the replayed tt eye moved by 0.46 mV |
+| static map at levels 0 and 1, mirrored into 3 and 2 | about 23 CPU-s a run | the same map |
+| de-emphasis read at level 3 alone past post 0 | about 47 CPU-s a run at tt | the same figures |
+| the lane leaves the blocks measurements to the blocks bench | 80-110 CPU-s a lane run | the blocks bench's figures, at the same codes |
+| step deck at a 3 ps step limit (was 2 ps) | about 50 CPU-s a run | the replayed tt eye moved by 0.12 mV, the tt margin by 0.3 mV |
+| the trim path's bias and level windows 2 µs and 1.5 µs (were 10 µs and 2 µs) | about 40 CPU-s a run | settle_bias_s and settle_level_s within 0.02 us at ss_hot |
+| ngspice runs side by side within a bench, the blocks bench at nice 10 | none in CPU | the bench phase 13.4 minutes in place of about 20, the faults 3.6 minutes in place of 10 |
 
 The rest is set by the extraction that every run repeats, since benches share no results, and by the
 operating points of the blocks decks, each of which takes dynamic gmin stepping (1-3 CPU-s) even from a
