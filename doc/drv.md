@@ -186,16 +186,16 @@ cfac 1.1, ff at 0.665 V takes ff_cold's 0.8 and 0.9.
 | ss, 0.735 V, -20 °C | 30 (1000.4) | 0.580 | 0.457 | **38.6**-**57.1** | 1.000 (43) |
 | ff, 0.665 V, 105 °C | 30 (1000.6) | 0.450 | **0.381** | **43.4**-**58.4** | 0.997 (39) |
 | ss, 0.665 V, 105 °C, rfac 0.8, cfac 0.9 | 30 (1001.1) | 0.520 | 0.402 | **59.5-64.9** | 0.996 (46) |
-| ff, 0.735 V, -20 °C, rfac 1.2, cfac 1.1 | 3 (1005.1) | 0.533 | 0.413 | **22.7**-**61.7** | 0.997 (41) |
+| ff, 0.735 V, -20 °C, rfac 1.2, cfac 1.1 | 3 (1005.1) | 0.533 | 0.413 | **33.0**-**57.6** | 0.997 (41) |
 
 Every crossing trims and converges, and none ends ztrim or ltrim on an end code. The ss pair at rfac 0.8
 (ss_cold and the third crossing) trims to the same code 30 and holds VDRV at 0.580 and 0.520 V, so one code
 keeps VDRV inside 0.52-0.60 V from -20 to 105 °C, with no margin at the hot end. The ff die at 0.665 V and
 105 °C runs its afb at VDRV 0.450 V, because a fast hot inverter reaches 50 ohm at a low supply; the VDRV
 window applies to ss only, but its swing is 0.381 Vppd. At ff, 0.735 V, -20 °C, one side's outer level falls
-to 22.7 ohm, the widest level spread seen. That figure is ill-conditioned: the same decks on the former
-pbias, whose nominal LSB unit differs by less than a trim step, read 37.8-58.2 ohm there with mirror-image
-outer levels, while this run reads 22.7 ohm at level 3 and 61.7 ohm at level 0 for the same pad voltages.
+to 33.0 ohm, the widest level spread seen. The table is from a rerun on the final cells (pbias with its own
+trim-current copy and the re-centred level trim); the run before them read 22.7-61.7 ohm at that crossing,
+an ill-conditioned figure that moved by a third with a change of pbias smaller than a trim step.
 Zout after trim misses at every crossing, as at the locked corners. A first run of this target, before the
 ztm switch was split, ended ztrim at code 31 at the ff crossing (failure 11), and one before the level-trim
 search was mended reported RLM 0.911 at the last crossing (failure 13).
