@@ -922,7 +922,7 @@ def main():
                     help="skip the model's steps (default standalone; needs codes from a file)")
     ap.add_argument("--with-blocks", action="store_true",
                     help="lane: also take the blocks measurements, beside the lane (the blocks bench's rows)")
-    ap.add_argument("--skip-blocks", action="store_true", help="lane: the default, kept for recorded commands")
+    ap.add_argument("--skip-blocks", action="store_true", help="lane: no effect, the default (kept for recorded commands)")
     ap.add_argument("--op-only", action="store_true", help="lane: stop after the whole lane's operating point")
     ap.add_argument("--rl-every", action="store_true", help="return loss at every zt code at any corner")
     ap.add_argument("--standin", default="", help="levels to replace by bench/standins/ (tx_ser,tx_drv,tx_cal)")
@@ -949,7 +949,7 @@ def main():
     codes = b.codes()
     if a.bench == "blocks":
         b.blocks(codes)
-    elif a.with_blocks and not a.skip_blocks:
+    elif a.with_blocks:
         eye = side_by_side([lambda: b.blocks(codes), lambda: b.lane(codes)])[1]
     else:
         eye = b.lane(codes)

@@ -17,21 +17,21 @@ lane-tt lane-ss_hot: lane-%: logic meas
 
 # the lane alone at the settings of the first lane (1 ps steps, 6 CK2 cycles of warm-up, 152 symbols)
 lane-tt-reference: logic meas
-	$(LANE_PY) lane --corner tt --dir $(LANE_W)/tt_reference --skip-blocks --max-step 1e-12 --warmup 6 --prbs-start 0 \
+	$(LANE_PY) lane --corner tt --dir $(LANE_W)/tt_reference --max-step 1e-12 --warmup 6 --prbs-start 0 \
 	  --symbols 152
 
 # all three levels as behavioural stand-ins
 lane-standin: logic meas
-	$(LANE_PY) lane --corner tt --dir $(LANE_W)/standin --skip-blocks --standin tx_ser,tx_drv,tx_cal
+	$(LANE_PY) lane --corner tt --dir $(LANE_W)/standin --standin tx_ser,tx_drv,tx_cal
 
 # doc/lane_eye_tt.png
 plot-lane: logic meas
-	$(LANE_PY) lane --corner tt --dir $(LANE_W)/eye_tt --skip-blocks --eye-png doc/lane_eye_tt.png
+	$(LANE_PY) lane --corner tt --dir $(LANE_W)/eye_tt --eye-png doc/lane_eye_tt.png
 
 # DR-10: CK2 and its flops shifted by half a UI either way
 sweep-lane-ck2: logic meas
-	$(LANE_PY) lane --corner tt --dir $(LANE_W)/ck2_m0p5 --skip-blocks --ck2-shift -0.5
-	$(LANE_PY) lane --corner tt --dir $(LANE_W)/ck2_p0p5 --skip-blocks --ck2-shift 0.5
+	$(LANE_PY) lane --corner tt --dir $(LANE_W)/ck2_m0p5 --ck2-shift -0.5
+	$(LANE_PY) lane --corner tt --dir $(LANE_W)/ck2_p0p5 --ck2-shift 0.5
 
 SWEEPS += sweep-lane-ck2
 

@@ -23,7 +23,6 @@ ITEST = 100e-6           # the trim current's nominal value
 RREF_POINT = 5e-9        # time a point of the R_REF deck is held
 RREF_RAMP = 20e-12
 STEP_DT = 0.5e-12
-STEP_MAX = 3e-12         # largest transient step: the replayed tt eye within 0.15 mV of a 2 ps run
 STEP_SPAN = 0.8e-9       # span of each of the 12 step responses
 TAIL_SPAN = 3.0e-9       # span of the last 0 -> 3 step, which gives every step its slow tail
 STEP_LEAD = 0.15e-9      # quiet time before the first edge
@@ -123,6 +122,17 @@ def run_deck(folder, name, text, step_stop_ok=False):
     return p.stdout
 
 
+def run_stepped(folder, name, text):
+    """Run a transient deck whose .tran names MAXSTEP at 3 ps, then at 2 ps and 1 ps where it stops on too
+    small a time step."""
+    for step in ("3p", "2p", "1p"):
+        out = run_deck(folder, name, text.replace("MAXSTEP", step) + "\n", step_stop_ok=step != "1p")
+        if "Timestep too small" not in out:
+            break
+        say(f"{name}.sp: the transient stopped on too small a step at {step}, run again at a smaller step")
+    return out
+
+
 class Setup:
     def __init__(self, folder, header, netlist):
         self.folder, self.header, self.netlist = folder, header, netlist
@@ -134,7 +144,6 @@ class Setup:
                 fail(f"{path} is missing")
         self.zt = None
         self.lt = LT_EXTRACT
-        self.step_max = STEP_MAX
         self.files = list(self.levels.values()) + [os.path.join(ROOT, "spice", c + ".sp")
                                                    for c in ("cgm", "pbias", "ptap")]
 
@@ -380,15 +389,8 @@ def deck_steps(s):
               "save v(farp) v(farn)", "run", "let vfar = v(farp) - v(farn)",
               "linearize vfar", "wrdata steps.txt vfar", "let tend = time[length(time)-1]", "echo tend $&tend",
               ".endc", ".end"]
-
-    # rerun at 2 ps, then 1 ps, where the transient stops on too small a step
-    ladder = [s.step_max] + [x for x in (2e-12, 1e-12) if x < s.step_max - 1e-15]
-    for n, step in enumerate(ladder):
-        out = run_deck(s.folder, "steps", "\n".join(lines).replace("MAXSTEP", f"{step * 1e12:.3f}p") + "\n",
-                       step_stop_ok=n < len(ladder) - 1)
-        if "Timestep too small" not in out:
-            break
-        say(f"steps.sp: the transient stopped on too small a step at {step * 1e12:g} ps, run again at a smaller step")
+    # 3 ps moves the replayed tt eye by 0.12 mV from a 2 ps run
+    out = run_stepped(s.folder, "steps", "\n".join(lines))
     m = re.search(r"^tend\s+([-+0-9.eE]+)", out, re.M)
     if not m or float(m.group(1)) < tstop * (1 - 1e-6):
         fail(f"steps.sp: the transient stopped before {tstop * 1e12:.0f} ps (log {s.folder}/steps.log)")
@@ -537,13 +539,8 @@ def deck_ser(s, vdrv):
               "wrdata ser.txt " + " ".join(f"v({p})-v({p}b)" for p in probes),
               "let tend = time[length(time)-1]", "echo tend $&tend", ".endc", ".end"]
 
-    # rerun at 2 ps, then 1 ps, where the transient stops on too small a step (at ff_cold it does at 3 ps, as
-    # the lane does)
-    for step in ("3p", "2p", "1p"):
-        out = run_deck(s.folder, "ser", "\n".join(lines).replace("MAXSTEP", step) + "\n", step_stop_ok=step != "1p")
-        if "Timestep too small" not in out:
-            break
-        say(f"ser.sp: the transient stopped on too small a step at {step}, run again at a smaller step")
+    # at ff_cold the transient stops at 3 ps, as the lane does
+    out = run_stepped(s.folder, "ser", "\n".join(lines))
     m = re.search(r"^tend\s+([-+0-9.eE]+)", out, re.M)
     if not m or float(m.group(1)) < tstop * (1 - 1e-6):
         fail(f"ser.sp: the transient stopped before {tstop * 1e12:.0f} ps (log {s.folder}/ser.log)")
@@ -615,7 +612,6 @@ def main():
     parser.add_argument("--corner", help="standalone: a corner of signoff/brafi.limits.toml")
     parser.add_argument("--zt", type=int, help="take the map and the steps at this zt code, not where ZTRIM lands")
     parser.add_argument("--lt", type=int, help="take the steps at this lt code, not where LTRIM lands")
-    parser.add_argument("--step-max", type=float, default=STEP_MAX, help="largest step of the step responses, s")
     parser.add_argument("--blocks-only", action="store_true",
                         help="write only the link's keys (D/model_link.params), without the trim path's")
     args = parser.parse_args()
@@ -639,7 +635,6 @@ def main():
         fail("no corner name ($SIGNOFF_CORNER is empty)")
     subprocess.run([sys.executable, os.path.join(ROOT, "bench", "corner.py")] + mode, check=True)
     s = Setup(folder, header, netlist)
-    s.step_max = args.step_max
 
     # start the trim path's extraction beside the link's decks, in a folder of its own
     trim_script = os.path.join(ROOT, "bench", "trim", "extract.py")

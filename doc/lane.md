@@ -39,7 +39,7 @@ $SIGNOFF_NETLIST and $SIGNOFF_DIR. The main options are these:
 | `blocks` or `lane` | `lane` | which bench |
 | `--codes FILE` | the model's codes under `signoff`, `bench/codes_nominal.txt` standalone | codes file |
 | `--model`, `--no-model` | model on under `signoff`, off standalone | run the model's extraction, training and replay |
-| `--with-blocks` | off | lane: take the blocks measurements too, beside the lane (`--skip-blocks`, the default, is still accepted) |
+| `--with-blocks` | off | lane: take the blocks measurements too, beside the lane (`--skip-blocks` is accepted and changes nothing) |
 | `--op-only` | off | lane: stop after the whole lane's operating point, and print `vdrv_op` and `op_cpu_s` |
 | `--max-step S` | 3e-12 | largest transient step of the lane |
 | `--warmup N` | 3 | CK2 cycles before the compared window |
