@@ -928,7 +928,7 @@ def main():
     ap.add_argument("--standin", default="", help="levels to replace by bench/standins/ (tx_ser,tx_drv,tx_cal)")
     ap.add_argument("--warmup", type=int, default=3, help="CK2 cycles before the compared window")
     ap.add_argument("--prbs-start", type=int, default=3, help="CK2 cycles of the logic's sequence left out")
-    ap.add_argument("--symbols", type=int, default=152, help="symbols in the compared window")
+    ap.add_argument("--symbols", type=int, default=144, help="symbols in the compared window")
     ap.add_argument("--tail", type=int, default=1, help="CK2 cycles sent after the run's end")
     ap.add_argument("--max-step", type=float, default=3e-12, help="largest transient step, s")
     ap.add_argument("--method", default="trap", choices=("trap", "gear"), help="integration method")

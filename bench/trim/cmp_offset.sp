@@ -2,6 +2,7 @@
 .include header.spice
 .include trim_cells.spice
 .include vcm.spice
+.csparam decide = {decide}
 
 * drive the strobe from a logic-like source: 10 ps edges behind 150 ohm, 1.5 ns of auto-zero before the first strobe, 1 ns high
 Vdd  vdd 0 {vdd}
@@ -61,20 +62,22 @@ let vos = (lo + hi)/2
 echo "cmp_offset_v = $&vos"
 
 * time the decision for 1 mV above the threshold, after a first strobe 10 mV below it
-let vp = vcm + vos + 1m
-alter vinp dc = $&vp
-alter @vpre[pulse] = [ -10m 0 3n 10p 10p 10n 20n ]
-destroy all
-let tend = 0
-tran 2p 7.1n 0 2p
-let tend = time[length(time)-1]
-if tend < 7.1n*0.999
-  let short = short + 1
+if decide = 1
+  let vp = vcm + vos + 1m
+  alter vinp dc = $&vp
+  alter @vpre[pulse] = [ -10m 0 3n 10p 10p 10n 20n ]
+  destroy all
+  let tend = 0
+  tran 2p 7.1n 0 2p
+  let tend = time[length(time)-1]
+  if tend < 7.1n*0.999
+    let short = short + 1
+  end
+  meas tran tck when v(ck)=vdd/2 rise=1 td=5.5n
+  meas tran tout when v(out)=vdd/2 rise=1 td=5.5n
+  let tdec = tout - tck
+  echo "cmp_decision_s = $&tdec"
 end
-meas tran tck when v(ck)=vdd/2 rise=1 td=5.5n
-meas tran tout when v(out)=vdd/2 rise=1 td=5.5n
-let tdec = tout - tck
-echo "cmp_decision_s = $&tdec"
 echo "cmp_runs_short = $&short"
 .endc
 .end

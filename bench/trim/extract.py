@@ -9,10 +9,10 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import trim  # noqa: E402
 
 NOMINAL_ZT = 13
-# Hold each window at about four times the slowest settling over the corners (bias 520 ns, level 372 ns at
+# Hold each window at about three times the slowest settling over the corners (bias 520 ns, level 385 ns at
 # ss_hot); a window whose end still drifts stops the extraction.
-BIAS_WINDOW = 2e-6
-LEVEL_WINDOW = 1.5e-6
+BIAS_WINDOW = 1.5e-6
+LEVEL_WINDOW = 1.0e-6
 KEYS = ("cmp_offset_v", "ldac_step_v", "ldac_offset_v", "itrim_a", "settle_zt_s", "settle_lt_s",
         "settle_ldac_s", "settle_sample_s", "settle_bias_s", "settle_level_s")
 
@@ -29,7 +29,7 @@ def extract(d, corner):
 
     # comparator offset after auto-zero
     trim.say("extract: comparator offset")
-    out["cmp_offset_v"] = trim.cmp_run(d, 0.25)["offset"]
+    out["cmp_offset_v"] = trim.cmp_run(d, 0.25, decide=False)["offset"]
 
     # ldac end points
     trim.say("extract: ldac step and offset")

@@ -445,13 +445,15 @@ def level_run(d, vdd, window, tmax=None):
 
 # ---- comparator and ldac ----
 
-def cmp_run(d, vcm=0.25):
+def cmp_run(d, vcm=0.25, decide=True):
+    """Offset after auto-zero at vcm, and with decide the decision time too."""
     with open(os.path.join(d, "vcm.spice"), "w") as f:
-        f.write(f"* written by bench/trim/trim.py\n.param vcm={vcm}\n")
-    got, text, cpu = run_deck(d, "cmp_offset.sp", ["cmp_offset_v", "cmp_decision_s", "cmp_runs_short"])
+        f.write(f"* written by bench/trim/trim.py\n.param vcm={vcm} decide={int(decide)}\n")
+    keys = ["cmp_offset_v", "cmp_runs_short"] + (["cmp_decision_s"] if decide else [])
+    got, text, cpu = run_deck(d, "cmp_offset.sp", keys)
     if got["cmp_runs_short"] != 0:
         raise BenchError(f"cmp_offset.sp: {got['cmp_runs_short']:.0f} transients stopped short of their end")
-    return {"cpu": cpu, "offset": got["cmp_offset_v"], "decision": got["cmp_decision_s"]}
+    return {"cpu": cpu, "offset": got["cmp_offset_v"], "decision": got.get("cmp_decision_s")}
 
 
 def ldac_run(d):

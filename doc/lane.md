@@ -44,7 +44,7 @@ $SIGNOFF_NETLIST and $SIGNOFF_DIR. The main options are these:
 | `--max-step S` | 3e-12 | largest transient step of the lane |
 | `--warmup N` | 3 | CK2 cycles before the compared window |
 | `--prbs-start N` | 3 | CK2 cycles of the logic's sequence left out before the first one sent |
-| `--symbols N` | 152 | symbols in the compared window |
+| `--symbols N` | 144 | symbols in the compared window |
 | `--rl-every` | off | return loss at every zt code at tt and ff_cold too |
 
 ## Codes
@@ -102,8 +102,10 @@ The lane deck is written into the run folder as `lane.sp`. Its parts are these:
 
 - Stimulus: `build/logic/lane_io gen --prbs 7 --gray 1`. The first `--prbs-start` CK2 cycles of the logic's
   sequence are left out, so that with a warm-up of 3 cycles the compared window holds the very symbols of
-  the first lane's window (warm-up 6). The window is 152 symbols. The checker locks on its first word and
-  compares the next 256 bits.
+  the first lane's window (warm-up 6). The window is 144 symbols, more than a PRBS7 period of 127. The
+  checker locks on its first word and compares the next 256 bits. The receiver read on the CI waves of 152
+  symbols gave the same eye heights over the first 144 at all four corners, and widths within 0.0004 UI; a
+  warm-up of 2 CK2 cycles would narrow the eye by up to 0.009 UI, so it stays at 3.
 - Supplies: Vdd_ip feeds the IP's cells alone and Vdd_b the bench's flops and code levels.
 - Clocks: CK2 and CK4<0:3> as rail-to-rail PWL with 10 ps edges behind 150 ohm, CK2 rising with CK4<0>.
 - CK2 lines: 16 kit flops (DFFHQNx1_ASAP7_75t_L), copied at run time by `bench/kitcells.py --reduce`, each

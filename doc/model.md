@@ -138,7 +138,7 @@ The codes file has a title comment and one code a line:
 Compare the model with the transistor lane on the lane's own levels:
 
     build/model/brafi_model replay --params D/model.params --codes D/codes.txt \
-        --levels LANE/sent_levels.txt --start 48 --symbols 152
+        --levels LANE/sent_levels.txt --start 48 --symbols 144
 
 The start is the first symbol of the lane's compared window (warm-up CK2 cycles x 8). The model builds v(t)
 from every level sent and applies the bench receiver's phase and threshold rules to the window. It prints

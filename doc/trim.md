@@ -180,9 +180,12 @@ corner of the table:
 | static level change (settle_level_s) | 372 ns (ss_hot) | 373 |
 
 The sweep reads the lt and level steps in 2 µs windows and the bias in 10 µs. The extraction
-(bench/trim/extract.py), which every blocks and lane run repeats, reads the lt and level steps in 1.5 µs
-windows and the bias in 2 µs, with a 2 ns largest step, about four times the slowest settling, which saves about 40 CPU-s a run. At ss_hot it
-reads settle_bias_s 0.50 us and settle_level_s 0.38 us (0.52 and 0.37 us in the long windows). With
+(bench/trim/extract.py), which every blocks and lane run repeats, reads the lt and level steps in 1 µs
+windows and the bias in 1.5 µs, with a 2 ns largest step, about three times the slowest settling, and leaves
+out the comparator's decision time, which the model does not use. That saves about 60 CPU-s a run. At
+ss_hot it reads settle_bias_s 0.50 us and settle_level_s 0.38 us (0.52 and 0.37 us in the long windows); at
+ss_cold it reads settle_bias_s 0.22 us (0.32 us in the 10 µs window), whose end the logic's 521-cycle wait
+covers either way. With
 tx_cal's dummy load the pads follow VDRV's slow tail after a level step, and a 100 ns or 300 ns window still
 drifts by more than 0.05 mV at its end. A window whose end still drifts stops the run. The logic waits 512 CK1 cycles for each. The earlier sweep of this
 guide read settle_bias_s at 3.1-5.9 us and this one reads 0.27-0.52 us, so a wait counted from the earlier
