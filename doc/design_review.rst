@@ -100,8 +100,8 @@ while the design misses a row, and *low* for CI time.
      - low
      - Mismatch seeds side by side, faults aimed at blocks or logic rows
      - ``make test`` prints each test's wall and CPU time and runs them side by side; blocks and lane print
-       each step's CPU time and CPU-s a bit (1.16-1.66); the benches take 92.6 CPU-minutes and the whole CI
-       run 24.2 minutes on 8 cores (doc/lane.md, "CPU budget")
+       each step's CPU time and CPU-s a bit (1.23-1.71); the benches take 91.3 CPU-minutes and the whole CI
+       run 21.4 minutes on 8 cores (doc/lane.md, "CPU budget")
    * - DR-14
      - ss_hot: drvin's top pinned near vdd − 0.29 V and its bottom at 0.08 V, swing 0.30-0.33 Vppd
      - high

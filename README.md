@@ -64,7 +64,7 @@ settling at every corner) in doc/trim.md, and the model's in doc/model.md.
 What is not met, or not built yet, is listed with its reason and best figure in
 [signoff/pending](signoff/pending), which CI prints. The driver's rows at ss_hot (Zout, swing, return loss)
 and the ss_hot eye height are open after three recorded attempts each (doc/attempts/). The benches take
-92.6 CPU-minutes in CI, under the 100 CPU-minute budget, and the whole CI run took 24.2 minutes on 8 cores
+91.3 CPU-minutes in CI, under the 100 CPU-minute budget, and the whole CI run took 21.4 minutes on 8 cores
 (doc/lane.md, "CPU budget"). The flow, the mismatch bench and the wire-load study come with later work.
 
 ## Using it

@@ -213,15 +213,19 @@ and wall time in the clean-clone CI run of this work, as the benches print them 
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Sum |
 |---|---|---|---|---|---|
-| blocks, CPU | 438 s | 614 s | 660 s | 484 s | 36.6 CPU-min |
-| lane, CPU | 817 s | 752 s | 807 s | 984 s | 56.0 CPU-min |
-| blocks, wall | 677 s | 693 s | 708 s | 685 s | |
-| lane, wall | 676 s | 617 s | 667 s | 806 s | |
+| blocks, CPU | 428 s | 600 s | 643 s | 467 s | 35.6 CPU-min |
+| lane, CPU | 789 s | 763 s | 814 s | 974 s | 55.7 CPU-min |
+| blocks, wall | 672 s | 678 s | 696 s | 669 s | |
+| lane, wall | 660 s | 626 s | 675 s | 801 s | |
 
-Together that is 92.6 CPU-minutes, under the budget of 100. The whole CI run took 24.2 minutes on 8 cores:
-the tests about 6 minutes, the sign-off's benches 806 s and its faults 218 s. The tests add about 13
-CPU-minutes. A lane run's transient costs 1.16-1.29 CPU-s a simulated bit (1.66 at ff_cold, whose 3 ps run
-stops and reruns at 2 ps), and its extraction about 340 CPU-s.
+Together that is 91.3 CPU-minutes, under the budget of 100. The whole CI run took 21.4 minutes on 8 cores:
+the tests about 3.5 minutes, the sign-off's benches 801 s and its faults 240 s. The tests add about 15
+CPU-minutes. A lane run's transient costs 1.23-1.32 CPU-s a simulated bit (1.71 at ff_cold, whose 3 ps run
+stops and reruns at 2 ps), and its extraction about 300 CPU-s.
+
+Note that CPU times move with the machine's speed. The host of this run was slow: the tests took about 40 %
+more CPU than in an earlier run of the same tests. Before the last two changes in the table below, the
+benches took 91.4 and 92.6 CPU-minutes on a normal host and 101.5 on a slow one.
 
 These changes brought the cost down from 108 CPU-minutes and 37.5 minutes of wall time, without moving a
 figure beyond the stated amount:
@@ -234,8 +238,11 @@ figure beyond the stated amount:
 | the lane leaves the blocks measurements to the blocks bench | 80-110 CPU-s a lane run | the blocks bench's figures, at the same codes |
 | step deck at a 3 ps step limit (was 2 ps) | about 50 CPU-s a run | the replayed tt eye moved by 0.12 mV, the tt margin by 0.3 mV |
 | the trim path's bias and level windows 2 µs and 1.5 µs (were 10 µs and 2 µs) | about 40 CPU-s a run | settle_bias_s and settle_level_s within 0.02 us at ss_hot |
-| ngspice runs side by side within a bench, the blocks bench at nice 10 | none in CPU | the bench phase 13.4 minutes in place of about 20, the faults 3.6 minutes in place of 10 |
+| the trim path's windows 1.5 µs and 1 µs, and no comparator decision time in the extraction | about 25 CPU-s a run | the same settle figures at tt and ss_hot |
+| 144 compared symbols (was 152), still 256 compared bits | about 20 CPU-s a lane run | the same eye heights, widths within 0.0004 UI |
+| ngspice runs side by side within a bench, the blocks bench at nice 10 | none in CPU | the bench phase 13-15 minutes in place of about 20, the faults 4-6 minutes in place of 10 |
 
 The rest is set by the extraction that every run repeats, since benches share no results, and by the
 operating points of the blocks decks, each of which takes dynamic gmin stepping (1-3 CPU-s) even from a
-neighbouring point. Note that CPU times move by 10-20 % with the machine's load.
+neighbouring point; a larger gmin factor (1000 or 10 000 a step) made static.sp slower (85 and 97 CPU-s
+against 65).
