@@ -1,14 +1,7 @@
-* mux4q: quarter-rate 4:1 mux, full-rate true and complement (architecture.md, "Blocks": 6 x 0.1 mW at tt;
-* 20-80 % edge <= 0.35 UI at ss). Input d<i> is selected in UI i, while ck<i> and ck<i+3> (= !ck<i+1>) are
-* both high: each branch is a tri-state inverter with two clocked devices in series on each side. The edge
-* that opens branch i (ck<i> rising, ck<i+2> falling) is also the one that closes branch i-1 (ck<i+2> is
-* !ck<i>), so the branches hand over without gap or overlap beyond the clock edges themselves.
-* Two identical banks: bank a inverts d<i> onto xa, bank b inverts the local complements onto xb; the data
-* settle a UI before their branch opens, so q = !xa and qb = !xb switch on the same clock edges.
-* Sizes: doc/tables/delay_lvt.csv (rows cited as "row n", tt). The outputs were sized for ptap's d/db taken
-* as 2 fF each; spice/ptap.sp now states ~0.3 fF, which leaves the edges faster than needed.
+* mux4q: quarter-rate 4:1 mux
 .subckt mux4q vdd vss d0 d1 d2 d3 ck0 ck1 ck2 ck3 q qb
-* input complements for bank b: 1 fin, quarter-rate data with a UI of slack (row 2, inv 1/1 into FO2: 3.6 ps)
+
+* invert the inputs for bank b; 1 fin, the data have a UI of slack
 Ndb0n db0 d0 vss vss nmos_lvt l=20n nfin=1
 Ndb0p db0 d0 vdd vdd pmos_lvt l=20n nfin=1
 Ndb1n db1 d1 vss vss nmos_lvt l=20n nfin=1
@@ -17,11 +10,12 @@ Ndb2n db2 d2 vss vss nmos_lvt l=20n nfin=1
 Ndb2p db2 d2 vdd vdd pmos_lvt l=20n nfin=1
 Ndb3n db3 d3 vss vss nmos_lvt l=20n nfin=1
 Ndb3p db3 d3 vdd vdd pmos_lvt l=20n nfin=1
-* bank a: branch i = d<i> onto xa; clocked devices next to xa (the opening one first), data
-* device at the rail; 3/4 fins: xa (~1.2 fF) switches in ~6 ps (row 66, ts3 3/4 into 0.5 fF: 10 ps)
-* The 1-fin holders (nh, ph) drive the data node of the stack that d turns off to the value that the
-* conducting stack pulls xa to. Floating, that node kept the value of 4 UI earlier and moved the
-* output edge by up to 4 ps with it (11 ps peak to peak at ss_hot, 3 ps with the holders).
+
+* bank a: invert d<i> onto xa while ck<i> and ck<i+3> are high; 3/4 fins switch xa in about 6 ps
+* The edge that opens branch i closes branch i-1, so the branches hand over without gap or overlap.
+* The 1-fin holders drive the data node of the stack that d turns off to the value that the conducting
+* stack pulls xa to. Floating, that node kept the value of 4 UI earlier and moved the output edge by up to
+* 4 ps.
 Na0n2 xa ck0 a0x2 vss nmos_lvt l=20n nfin=3
 Na0n1 a0x2 ck3 a0x1 vss nmos_lvt l=20n nfin=3
 Na0n0 a0x1 d0 vss vss nmos_lvt l=20n nfin=3
@@ -54,9 +48,8 @@ Na3p1 a3w2 ck0 a3w1 vdd pmos_lvt l=20n nfin=4
 Na3p0 a3w1 d3 vdd vdd pmos_lvt l=20n nfin=4
 Na3nh a3x1 d3 vdd vdd pmos_lvt l=20n nfin=1
 Na3ph a3w1 d3 vss vss nmos_lvt l=20n nfin=1
-* bank b: branch i = d<i> onto xb; clocked devices next to xb (the opening one first), data
-* device at the rail; 3/4 fins: xb (~1.2 fF) switches in ~6 ps (row 66, ts3 3/4 into 0.5 fF: 10 ps)
-* holders as in bank a
+
+* bank b: invert the complements onto xb, as bank a
 Nb0n2 xb ck0 b0x2 vss nmos_lvt l=20n nfin=3
 Nb0n1 b0x2 ck3 b0x1 vss nmos_lvt l=20n nfin=3
 Nb0n0 b0x1 db0 vss vss nmos_lvt l=20n nfin=3
@@ -89,13 +82,16 @@ Nb3p1 b3w2 ck0 b3w1 vdd pmos_lvt l=20n nfin=4
 Nb3p0 b3w1 db3 vdd vdd pmos_lvt l=20n nfin=4
 Nb3nh b3x1 db3 vdd vdd pmos_lvt l=20n nfin=1
 Nb3ph b3w1 db3 vss vss nmos_lvt l=20n nfin=1
-* outputs: ptap d/db 2 fF + 0.5 fF route + ~0.5 fF own drain, ~3 fF: 4/5 fins (row 29, inv 4/5 into
-* 2 fF: 6.2 ps, 20-80 % edge 6.5 ps, well inside 0.35 UI)
+
+* drive q and qb into ptap on the same clock edges
+* The outputs were sized for 2 fF at each ptap input, where ptap now presents about 0.3 fF, so the
+* edges are faster than needed.
 Nqn q xa vss vss nmos_lvt l=20n nfin=4
 Nqp q xa vdd vdd pmos_lvt l=20n nfin=5
 Nqbn qb xb vss vss nmos_lvt l=20n nfin=4
 Nqbp qb xb vdd vdd pmos_lvt l=20n nfin=5
-* wire loads (architecture.md): 0.15 fF on each local net, 0.5 fF route mux4q -> ptap on q and qb
+
+* add wire loads
 Cw_db0 db0 vss {0.15f*cfac*wfac}
 Cw_db1 db1 vss {0.15f*cfac*wfac}
 Cw_db2 db2 vss {0.15f*cfac*wfac}

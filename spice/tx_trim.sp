@@ -8,7 +8,7 @@ Xmux vdd vss sel0 sel1 sel2 ph0 ph1 itrim rref rext padp padn vdrv vdac inp inn 
 * compare
 Xcmp vdd vss ck inp inn out ccomp
 
-* measure levels; vtop is the supply, and the logic scales its reads against V(rext)
+* set the compare level from vdd; the logic scales its reads against V(rext)
 Xdac vdd vss vdd code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 vdac ldac
 
 * add route loads between the cells
