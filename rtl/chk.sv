@@ -1,18 +1,4 @@
-// chk: self-synchronising PRBS7 / PRBS31 checker, 32 received bits a CK1 cycle, bit 0 oldest (DR-9), at
-// any latency and any bit offset of the received stream.
-//
-// Hunt: each received bit is compared with the XOR of the two received bits the recurrence names
-// (PRBS7: r[n] = r[n-7] ^ r[n-6]; PRBS31: r[n] = r[n-31] ^ r[n-28]), over this word and the one before.
-// The recurrence holds at every bit position, so no word alignment is needed. LOCK_WORDS such words in a
-// row without a single difference, none of them all zero (no 32-bit stretch of either sequence is all zero,
-// while a dead or reset line is), give lock. The first word after reset has no word before it: for PRBS7
-// its bits 7..31 (25 bits) are tested alone; for PRBS31 it cannot lock.
-// Locked: the last received word of the hunt seeds a local copy of the sequence, which runs on by itself,
-// and every received bit is compared with it, so that one wrong bit counts once (a self-synchronising
-// compare would count it three times). LOSS_WORDS words in a row with more than LOSS_ERRS wrong bits
-// each (a slip, or the wrong sequence) drop the lock and the hunt starts again.
-// Counters (saturating): err_cnt_o counts wrong bits, bit_cnt_o bits compared, both from the first word
-// after lock only. They run on across a loss of lock; a reset clears them.
+// chk: PRBS checker
 module chk #(
   parameter int unsigned LOCK_WORDS = 1,   // error-free words in a row to lock (each tests >= 25 bits)
   parameter int unsigned LOSS_WORDS = 4,   // bad words in a row to drop lock
@@ -31,7 +17,8 @@ module chk #(
 
   import prbs_pkg::next_word;  // the recurrence of prbs: the 32 bits that follow a word
 
-  // Self-synchronising prediction of each bit of `cur` from received bits only (hunt).
+  // predict each bit from received bits alone (hunt)
+  // The recurrence holds at every bit position, so the hunt needs no word alignment.
   function automatic logic [31:0] self_sync(input logic [31:0] cur, input logic [31:0] prev,
                                             input logic sel31);
     logic [63:0] r;
@@ -56,8 +43,10 @@ module chk #(
   logic [31:0] expect_w, diff, mask;
   logic [5:0]  nerr;
 
+  // compare against the local copy once locked, so that one wrong bit counts once, not three times
   assign expect_w = lock_q ? next_word(ref_q, sel31_i) : self_sync(word_i, rx_q, sel31_i);
-  // bits that the hunt may test: all, once a word was received; else those that need no earlier word
+  // mask the bits of the first word that need an earlier one
+  // PRBS7 tests bits 7..31 of the first word alone, and PRBS31 cannot lock on it.
   assign mask     = (lock_q || hist_q) ? 32'hFFFF_FFFF : (sel31_i ? 32'h0 : 32'hFFFF_FF80);
   assign diff     = (word_i ^ expect_w) & mask;
 
@@ -74,6 +63,7 @@ module chk #(
     bit_d  = bit_q;
     if (vld_i) begin
       if (!lock_q) begin
+        // lock on error-free words, never on an all-zero one, which a dead or reset line gives
         if (nerr == 6'd0 && mask != 32'b0 && word_i != 32'b0) begin
           if (32'(run_q) + 1 >= LOCK_WORDS) begin
             lock_d = 1'b1;
@@ -86,6 +76,7 @@ module chk #(
           run_d = '0;
         end
       end else begin
+        // count saturating, and drop the lock after LOSS_WORDS bad words in a row
         ref_d = expect_w;
         err_d = (err_q > CntMax - CNT_W'(nerr)) ? CntMax : err_q + CNT_W'(nerr);
         bit_d = (bit_q > CntMax - CNT_W'(32))   ? CntMax : bit_q + CNT_W'(32);

@@ -1,7 +1,4 @@
-// lane_path: the logic's data path as the lane's stimulus and checker program sees it (tb/lane_io.cpp):
-// prbs -> gray -> ser32 on the send side, chk on the receive side. A wrapper only; the product's top
-// (brafi_logic) wires the same modules to its registers. word_o and lines_o are brought out for the known-
-// answer tests.
+// lane_path: data path wrapper for lane_io
 module lane_path (
   input  logic        clk1_i,       // CK1, 1 GHz
   input  logic        clk2_i,       // CK2, 2 GHz, edges aligned with CK1's

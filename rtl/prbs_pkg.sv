@@ -1,10 +1,8 @@
-// prbs_pkg: the PRBS recurrences unrolled over a 32-bit word, shared by the generator (prbs) and the
-// checker (chk) so that both follow one definition. Bit order (DR-9): bit 0 of a word is the oldest bit.
-//   PRBS7:  s[n] = s[n-7] ^ s[n-6]      (x^7 + x^6 + 1)
-//   PRBS31: s[n] = s[n-31] ^ s[n-28]    (x^31 + x^28 + 1)
+// prbs_pkg: PRBS recurrences over a word
 package prbs_pkg;
 
-  // The 32 bits that follow the word `prev` (prev[0] oldest) in the chosen sequence.
+  // step the word, bit 0 oldest
+  // PRBS7: s[n] = s[n-7] ^ s[n-6]; PRBS31: s[n] = s[n-31] ^ s[n-28]
   function automatic logic [31:0] next_word(input logic [31:0] prev, input logic sel31);
     logic [63:0] s;
     s = {32'b0, prev};

@@ -1,7 +1,4 @@
-// chk_tb: Icarus bench of chk at every bit offset 0..31 of the received stream (not only whole symbols),
-// PRBS7 and PRBS31. The sequence is made here, bit by bit, from its recurrence. Per case: lock within 4
-// words of the first whole word, no errors, bits counted only after lock; one flipped bit after lock counts
-// exactly once; a one-bit slip drops the lock and it locks again. Ends "chk_tb: N passed, M failed".
+// chk_tb: checker at every bit offset
 `timescale 1ps / 1ps
 module chk_tb;
   localparam int NW = 48;          // words a case
@@ -54,6 +51,7 @@ module chk_tb;
     seed = 1;
     for (int p = 0; p < 2; p++) begin
       make_seq(p[0]);
+      // shift the stream by every bit offset, not only by whole symbols
       for (int off = 0; off < 32; off++) begin
         // off junk bits, then the sequence
         for (int t = 0; t <= NB + 64; t++) r[t] = (t < off) ? 1'($urandom(seed) >> 7) : s[t - off];

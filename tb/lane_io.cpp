@@ -1,17 +1,4 @@
-// lane_io: the lane's stimulus and checker program around the Verilated data path (rtl/lane_path.sv).
-//
-//   lane_io gen   --cycles N [--prbs 7|31] [--gray 1|0] --stim FILE --levels FILE
-//   lane_io check --levels FILE [--prbs 7|31] [--gray 1|0]
-//   lane_io selftest
-//
-// gen runs prbs -> gray -> ser32 after reset and writes N CK2 cycles, from the first that carries data:
-// the stim file, one line a CK2 cycle, q[0] first (m0..m7 then l0..l7), and the levels file, one level
-// L = 2m + l a line in send order (symbol j of CK2 cycle c on line 8c + j). Comment lines start with '#'.
-// check reads decided levels (0..3, one a line), decodes them (Gray: b_msb = L >> 1,
-// b_lsb = (L >> 1) ^ (L & 1)), packs 32 bits a word with bit 0 oldest and feeds chk one word a CK1 cycle;
-// it prints bit_errors, bits_compared and lock_bit, and nothing else on stdout with an equals sign
-// (the lane bench forwards stdout to signoff, which reads 'name = number' lines).
-// selftest: known-answer tests of prbs, gray and ser32 through the same model.
+// lane_io: lane stimulus and checker
 #include "Vlane_path.h"
 #include "verilated.h"
 
@@ -205,6 +192,7 @@ int cmd_check(const Opts& o) {
     std::printf("bit_errors = %zu\nbits_compared = 0\nlock_bit = -1\n", bits.size());
     return 0;
   }
+  // print no other 'name = number' line on stdout, because the lane bench passes stdout to signoff
   std::printf("bit_errors = %lu\nbits_compared = %lu\nlock_bit = %ld\n", errs, cmp, lock_bit);
   return 0;
 }

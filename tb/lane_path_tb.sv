@@ -1,9 +1,4 @@
-// lane_path_tb: Icarus bench of the whole data path in an event-driven simulator, with CK1 and CK2 as two
-// separate clock processes whose rising edges coincide (the crossing in ser32 must not depend on which
-// process runs first). After reset no output may be unknown. Then the 16 CK2 lines are read back as levels,
-// Gray-decoded as the bench receiver does, packed 32 bits a word (bit 0 oldest) and fed to the same
-// path's checker: it must lock and count no error. PRBS7 and PRBS31, Gray on and off.
-// Ends "lane_path_tb: N passed, M failed".
+// lane_path_tb: data path loop-back in Icarus
 `timescale 1ps / 1ps
 module lane_path_tb;
   localparam int NSYM = 16 * 40;
@@ -20,7 +15,8 @@ module lane_path_tb;
     .rx_vld_i(rx_vld), .rx_word_i(rx_word), .lock_o(lock), .err_cnt_o(err_cnt), .bit_cnt_o(bit_cnt)
   );
 
-  // CK2 2 GHz, CK1 1 GHz, rising together at 250 ps + k * 1000 ps.
+  // run CK1 and CK2 as two processes rising together at 250 ps + k * 1000 ps
+  // The crossing in ser32 must not depend on which process runs first.
   initial begin clk2 = 1'b0; #250; forever begin clk2 = 1'b1; #250; clk2 = 1'b0; #250; end end
   initial begin clk1 = 1'b0; #250; forever begin clk1 = 1'b1; #500; clk1 = 1'b0; #500; end end
 

@@ -1,16 +1,13 @@
 #!/usr/bin/env python3
-# Trim plant parameter files from the block figures
-"""Writes tests/cases/plant_<corner>.txt for the logic bench.
-
-The figures are typed from the calibration notes (tx_cal, "Figures per corner") and the driver notes
-("Unit currents", "Block figures"). The driver's static map is not in those notes: it is taken as a
-compressive tanh whose outer swing and untrimmed RLM are the block figures. Settling times other than
-VDRV's are assumed until the trim path's block runs measure them.
-"""
+# plant_cases: trim plant parameter files
 import math
 import os
 import sys
 
+# type the block figures of the calibration and driver notes
+# The driver's static map is not in those notes, so it is taken as a compressive tanh whose outer swing and
+# untrimmed RLM are the block figures. Settling times other than VDRV's are assumed until the trim path's
+# block runs measure them.
 # corner: R_REF at the code nearest 1 kohm, that code, VDRV, outer swing (Vppd), RLM at the nominal lt,
 # start-up of the bias from the held zero state (s)
 CORNERS = {

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Generates doc/channel_loss.png: the channel model's differential insertion loss, 0 to 20 GHz, 8 GHz marked.
-
-Input: the S21 sweep that the bench `channel` (bench/channel.sp) writes with wrdata (f, Re, Im a row).
-`make plot-channel` runs the bench at tt through signoff and calls this script on its run folder:
-    python3 tools/plot_channel.py RUN_FOLDER/chan_ac.txt doc/channel_loss.png
-A missing or garbled file stops it with a message. The PNG is generated; this script is its source.
-"""
+# plot_channel: channel loss plot, the generator of doc/channel_loss.png
 import sys
 
 import matplotlib

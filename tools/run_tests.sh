@@ -1,8 +1,5 @@
 #!/usr/bin/env bash
-# Project tests, side by side
-#   run_tests.sh JOBS LOGDIR TEST...
-# Runs each test as its own make target, at most JOBS at a time, every one even after a failure. Prints each
-# test's log as it ends, then its wall and CPU time, and last "tests: N passed, M failed".
+# run_tests: project tests side by side
 set -u
 jobs=${1:?jobs}; logs=${2:?log folder}; shift 2
 mkdir -p "$logs"
@@ -26,7 +23,8 @@ report() {
   awk -v t="$t" -v w="$wall" -v u="$user" -v s="$sys" -v r="$r" \
     'BEGIN { printf "time: %s %.0f s wall, %.0f s CPU (%s)\n", t, w, u + s, r }'
 }
-# start the tests, at most JOBS at once
+
+# start the tests, at most JOBS at once, every one even after a failure
 failed=""
 declare -A pid_of
 for t in "$@"; do

@@ -1,3 +1,4 @@
+// chan_sparam: channel S21, loss and pulse check
 #include "chan_sparam.h"
 
 #include <algorithm>

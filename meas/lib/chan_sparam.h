@@ -1,6 +1,4 @@
-// The channel's S21 from an ngspice .ac run, and what the channel bench measures on it: the insertion
-// loss at a frequency, and the transient pulse response against the inverse FFT of S21 times the input
-// pulse's spectrum.
+// chan_sparam: channel S21, loss and pulse check
 #pragma once
 #include <complex>
 #include <string>

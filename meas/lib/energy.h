@@ -1,11 +1,12 @@
-// Energy drawn from a supply source over a window. ngspice gives a voltage source's current i(vsrc) as
-// the current into its + terminal, so it is negative while the source delivers power:
-//   E = ∫_{t1}^{t2} vdd · (−i(t)) dt,  trapezoids on the samples, the window's ends interpolated.
+// energy: supply energy per bit
 #pragma once
 #include "wave.h"
 
 namespace meas {
 
+// E = ∫_{t1}^{t2} vdd · (−i(t)) dt, trapezoids on the samples, the window's ends interpolated
+// ngspice gives i(vsrc) as the current into the source's + terminal, so it is negative while the source
+// delivers power.
 // Joules delivered by the source in [t1, t2]. Throws Error when t2 <= t1, when the window is not inside
 // the waveform, when vdd <= 0, or when the net energy is not positive (the source absorbs power).
 double supply_energy(const Wave& i_src, double vdd, double t1, double t2);

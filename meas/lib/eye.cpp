@@ -1,3 +1,4 @@
+// eye: PAM4 sub-eyes at one phase
 #include "eye.h"
 
 #include <algorithm>

@@ -1,9 +1,4 @@
-// PAM4 sub-eyes from samples taken at one phase, each sample labelled with its sent level (0..3).
-// Sub-eye i lies between levels i and i+1 (0 = lowest). Its height is the lowest sample of the levels
-// above it (i+1..3) less the highest sample of the levels below it (0..i): a slicer at that boundary sees
-// every level, not only the two next to it. Its margin at a threshold is the smaller of (lowest upper −
-// threshold) and (threshold − highest lower): positive where every upper sample is above and every lower
-// sample below.
+// eye: PAM4 sub-eyes at one phase
 #pragma once
 #include <array>
 #include <cstddef>
@@ -21,12 +16,15 @@ struct LevelStats {
 // Statistics of samples y[k] labelled lv[k] (0..3; any other label throws).
 LevelStats level_stats(const std::vector<double>& y, const std::vector<int>& lv);
 
+// Sub-eye i lies between levels i and i+1 (0 = lowest). Its height is the lowest sample of the levels above
+// it less the highest sample of the levels below it, because a slicer at that boundary sees every level.
 // Heights of the three sub-eyes (V); throws Error when a level has no sample.
 std::array<double, 3> subeye_heights(const LevelStats& s);
 
 // Thresholds midway between adjacent level means.
 std::array<double, 3> midway_thresholds(const LevelStats& s);
 
+// margin = min(lowest upper − thr, thr − highest lower)
 // Margin of sub-eye i at threshold thr (V): > 0 when open.
 double subeye_margin(const LevelStats& s, int i, double thr);
 

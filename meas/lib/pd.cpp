@@ -1,3 +1,4 @@
+// pd: peak-distortion eye
 #include "pd.h"
 
 #include <algorithm>

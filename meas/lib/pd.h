@@ -1,10 +1,4 @@
-// The peak-distortion (PD) eye of a PAM4 link: the worst case over every symbol pattern, from the pulse
-// response sampled at the cursors. A received sample is y = a_0·h_0 + Σ_{k≠0} a_k·h_k with each a drawn
-// from the four level amplitudes; sub-eye i (between levels i and i+1) is
-//   lowest upper:  min_{L>i} a_L·h_0 + Σ_{k≠0} min(a_min·h_k, a_max·h_k)
-//   highest lower: max_{L≤i} a_L·h_0 + Σ_{k≠0} max(a_min·h_k, a_max·h_k)
-// and, with h_0 > 0, height_i = (a_{i+1} − a_i)·h_0 − (a_max − a_min)·Σ_{k≠0} |h_k|.
-// A PRBS run meets only the patterns it sends, so its eye is larger (DR-12): the two are different figures.
+// pd: peak-distortion eye
 #pragma once
 #include <array>
 #include <cstddef>
@@ -12,6 +6,11 @@
 
 namespace meas {
 
+// worst case over every pattern, y = a_0·h_0 + Σ_{k≠0} a_k·h_k with each a one of the four level amplitudes
+//   lowest upper:  min_{L>i} a_L·h_0 + Σ_{k≠0} min(a_min·h_k, a_max·h_k)
+//   highest lower: max_{L≤i} a_L·h_0 + Σ_{k≠0} max(a_min·h_k, a_max·h_k)
+//   height_i = (a_{i+1} − a_i)·h_0 − (a_max − a_min)·Σ_{k≠0} |h_k|, with h_0 > 0
+// A PRBS run meets only the patterns it sends, so its eye is larger: the two are different figures.
 // h: pulse response at the cursors (V per unit amplitude), h[main] the main cursor; levels: the four
 // amplitudes of levels 0..3, strictly increasing. Throws Error otherwise.
 std::array<double, 3> pd_subeye_heights(const std::vector<double>& h, size_t main,

@@ -1,3 +1,4 @@
+// rl: return loss and Zout
 #include "rl.h"
 
 #include <cmath>

@@ -1,3 +1,4 @@
+// rx: bench receiver
 #include "rx.h"
 
 #include <algorithm>
@@ -104,7 +105,7 @@ RxResult bench_receiver(const Wave& w, const std::vector<int>& ref, const RxPara
     // Latency: the alignment whose level indices correlate best with the samples at some phase, by |r|
     // (a swapped polarity aligns too, and then shows as a closed eye). A straight line in the level
     // index, not a free mean per level: PRBS7 in PAM4 sends its LSB stream again as its MSB stream 64
-    // symbols later, so free level means also fit a wrong latency (doc: meas-failures).
+    // symbols later, so free level means also fit a wrong latency.
     long best_lat = -1;
     double best_fit = -1, best_r = 0;
     bool any_complete = false;

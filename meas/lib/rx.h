@@ -1,19 +1,4 @@
-// The bench receiver (architecture.md, "Benches, corners, mismatch, CI time"): it samples the far-end
-// differential voltage once a symbol at one phase, slices it at thresholds midway between the level means,
-// and picks the phase that opens the smallest sub-eye most.
-//
-// Alignment: symbol k of the window (k = 0..N-1, sampled at t0 + k·UI + phase) carries reference level
-// ref[k - latency]; the symbols with no reference (k < latency, or past the reference's end) are decided
-// but enter no eye. The latency, 0..lat_max, is found from the samples, not from decisions: the one whose
-// level indices (0..3) correlate best with the samples at some phase of the grid, by r² ("fit"; its sign
-// is kept, negative for a swapped polarity, which then measures as a closed eye). A best fit below kMinFit
-// is no usable alignment.
-//
-// Height of a sub-eye: lowest sample of the levels above less highest sample of the levels below, at the
-// chosen phase. Width of a sub-eye: the span of phase around the chosen phase over which it stays open at
-// its own threshold (every upper sample above it, every lower sample below), the edges interpolated
-// between scan steps, at most 1 UI. The eye's figures are the smallest height and the smallest width,
-// each over the three sub-eyes and independently of each other.
+// rx: bench receiver
 #pragma once
 #include <array>
 #include <string>
@@ -54,6 +39,15 @@ struct RxResult {
 // Reads reference levels: one integer 0..3 a line; '#' starts a comment; blank lines skipped.
 std::vector<int> read_levels(const std::string& path);
 
+// sample once a symbol at one phase, slice midway between the level means, keep the phase that opens the
+// smallest sub-eye most
+// Symbol k (sampled at t0 + k·UI + phase) carries ref[k - latency]; symbols with no reference are decided
+// but enter no eye. The latency is found from the samples, not from decisions: the one whose level indices
+// correlate best with the samples at some phase, by r² ("fit"). Its sign is kept, so a swapped polarity
+// measures as a closed eye, and a best fit below kMinFit is no usable alignment.
+// A sub-eye's width is the span of phase around the chosen one over which it stays open at its own
+// threshold, interpolated between scan steps, at most 1 UI. The eye's height and width are each the
+// smallest over the three sub-eyes, independently of each other.
 RxResult bench_receiver(const Wave& w, const std::vector<int>& ref, const RxParams& p);
 
 }  // namespace meas

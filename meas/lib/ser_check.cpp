@@ -1,3 +1,4 @@
+// ser_check: serialiser output check
 #include "ser_check.h"
 
 #include <cmath>

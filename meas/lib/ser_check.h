@@ -1,13 +1,4 @@
-// Serialiser output check: do tx_ser's six full-rate outputs carry symbol n (main), n+1 (pre) and n-1 (post)
-// in every UI, and over how wide a sampling phase?
-//
-// Symbol k (bits msb, lsb) is due on main in the UI that starts at t_first + (k - first) * ui, at the
-// nominal time plus the circuit's delay; pre carries symbol k+1 there and post symbol k-1. A tap's output is
-// right at time t when the differential q - qb has the expected sign and at least min_diff volts. For each
-// sampling phase p (a grid of `step` from delay - ui to delay + 2 ui after the nominal UI start) every UI
-// from `first` to `last` is sampled at its start + p; the open window is the widest run of phases at which
-// every UI is right. A tap passes when its window is at least min_open wide and its centre lies within
-// [delay, delay + ui]: the expected centre is delay + ui/2, and a latency off by a whole UI fails.
+// ser_check: serialiser output check
 #pragma once
 #include <string>
 #include <utility>
@@ -43,6 +34,11 @@ struct SerCheck {
 // Reads a pattern file: one symbol a line, "msb lsb", each 0 or 1; '#' and '*' lines skipped.
 std::vector<std::pair<int, int>> read_symbols(const std::string& path);
 
+// expect symbol k on main in the UI from t_first + (k - first)·ui plus the delay, k+1 on pre, k-1 on post
+// A tap is right at t when q - qb has the expected sign and at least min_diff. Each phase of a grid of
+// `step` from delay - ui to delay + 2 ui samples every UI from first to last; the open window is the widest
+// run of phases where every UI is right. A tap passes when its window is at least min_open wide and its
+// centre lies within [delay, delay + ui], so a latency off by a whole UI fails.
 // Checks the taps; symbols indexed from 0; first >= 1 and last + 1 < symbols.size() (pre and post need
 // their neighbours). Throws Error on bad arguments or a waveform too short for the samples.
 SerCheck ser_check(const std::vector<SerTap>& taps, const std::vector<std::pair<int, int>>& sym,

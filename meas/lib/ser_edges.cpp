@@ -1,3 +1,4 @@
+// ser_edges: edges of logic waveforms
 #include "ser_edges.h"
 
 #include <algorithm>

@@ -1,7 +1,4 @@
-// Edges of rail-to-rail logic waveforms: every full transition between lo and hi (e.g. 20 % and 80 % of
-// vdd) and its duration, for the mux4q 20-80 % edge row (architecture.md, "Blocks").
-// A transition is a crossing of one threshold followed by a crossing of the other in the same direction
-// with no crossing back in between; a glitch that turns back is not an edge (it is counted as a runt).
+// ser_edges: edges of logic waveforms
 #pragma once
 #include <vector>
 
@@ -21,6 +18,8 @@ struct EdgeStats {
     double max_rise = 0, max_fall = 0;
 };
 
+// count a transition from one threshold through the other with no crossing back in between
+// A glitch that turns back is not an edge, and it is counted as a runt.
 // Edges of w between t0 and t1 with thresholds lo < hi. Throws Error when lo >= hi or the span is empty.
 EdgeStats edge_stats(const Wave& w, double lo, double hi, double t0, double t1);
 

@@ -1,3 +1,4 @@
+// ser_margin: required windows from a sweep of copies
 #include "ser_margin.h"
 
 #include <algorithm>

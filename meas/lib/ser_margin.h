@@ -1,9 +1,4 @@
-// Required windows from a sweep of copies (bench/ser/timing.py): copy k of a cell gets its data edge at
-// shift[k] from its clock edge; its output is right when it crosses 20 %, 50 % and 80 % of vdd exactly as
-// the reference copy's does (same number of crossings, same directions) and each crossing within `limit`
-// of the reference's: so a pushed-out edge, a lost edge or a glitch through 20 % or 80 % is a failure.
-// The window is the run of shifts (sorted) around the reference copy where every copy is right; either end
-// may be open (the sweep ended before a failure).
+// ser_margin: required windows from a sweep of copies
 #pragma once
 #include <string>
 #include <vector>
@@ -20,6 +15,8 @@ struct Crossing {
 // Crossings of level v by w within [t0, t1].
 std::vector<Crossing> crossings(const Wave& w, double v, double t0, double t1);
 
+// A copy is right when it crosses 20, 50 and 80 % of vdd as the reference copy does, in number and
+// direction, each crossing within `limit`, so a pushed-out edge, a lost edge or a glitch fails.
 // Whether `w` crosses 20/50/80 % of vdd as `ref` does within [t0, t1], each crossing within `limit`.
 bool same_edges(const Wave& w, const Wave& ref, double vdd, double t0, double t1, double limit);
 
@@ -28,6 +25,7 @@ struct SweepWindow {
     bool lo_open = false, hi_open = false;   // no failing copy beyond that end of the sweep
 };
 
+// window: the run of sorted shifts around the reference where every copy is right; an end may be open
 // shifts[k] belongs to outs[k]; `ref` indexes both. Throws Error on mismatched sizes, fewer than 3 copies,
 // a reference copy that is not right against itself, or repeated shifts.
 SweepWindow sweep_window(const std::vector<double>& shifts, const std::vector<Wave>& outs, size_t ref,

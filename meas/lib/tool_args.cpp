@@ -1,3 +1,4 @@
+// tool_args: tool options
 #include "tool_args.h"
 
 #include <algorithm>

@@ -1,5 +1,4 @@
-// Command-line options of the measurement tools: `--name value` pairs, each named option known, each
-// number read whole. Anything else stops the tool with a message (meas::Error).
+// tool_args: tool options
 #pragma once
 #include <map>
 #include <string>
@@ -9,6 +8,7 @@
 
 namespace meas {
 
+// read `--name value` pairs, each name known and each number whole, else stop with Error
 class Args {
 public:
     // `known`: the option names the tool takes (without "--").

@@ -1,3 +1,4 @@
+// wave: ngspice output reader
 #include "wave.h"
 
 #include <algorithm>

@@ -1,6 +1,4 @@
-// Reading ngspice output (wrdata and print tables) and sampling it.
-// A missing file, a garbled number, a short row or a time that goes backwards stops the reader with a
-// message naming the file and the line.
+// wave: ngspice output reader
 #pragma once
 #include <stdexcept>
 #include <string>
@@ -8,6 +6,7 @@
 
 namespace meas {
 
+// a missing file, a garbled number, a short row or a time that goes backwards, named by file and line
 struct Error : std::runtime_error {
     using std::runtime_error::runtime_error;
 };

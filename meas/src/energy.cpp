@@ -1,7 +1,4 @@
-// energy: energy per bit from an ngspice wrdata of the IP's supply source current i(vsrc).
-//   energy --wave FILE --vdd V --t1 T1 --t2 T2 --bits N [--column C]
-// E = ∫_{t1}^{t2} vdd·(−i) dt (energy.h); prints `energy_pj = X` (pJ/bit, E/N) and `power_mw = X`
-// (E/(t2−t1)). --column picks the vector of a multi-vector wrdata (1 the first, 3 the second, ...).
+// energy: energy per bit of the supply
 #include <cstdio>
 #include <string>
 

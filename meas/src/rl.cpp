@@ -1,7 +1,4 @@
-// rl: worst differential return loss at the pads from an impedance sweep (rl.h).
-//   rl --sweep FILE [--z0 100] [--fmin 10e6] [--fmax 8e9]
-// FILE: ngspice `wrdata` of v(padp,padn) under a 1 A differential AC drive: f, Re Z_d, Im Z_d.
-// Prints `rl_db = X`, the smallest return loss over fmin..fmax, and where it lies on a comment line.
+// rl: worst return loss at the pads
 #include <cstdio>
 #include <string>
 

@@ -1,8 +1,4 @@
-// rx: the bench receiver on an ngspice wrdata of the far-end differential voltage.
-//   rx --wave FILE --ui 62.5e-12 --t0 T --n N --ref REFLEVELS --out DECISIONS [--lat-max 64] [--step 0.25e-12]
-// Prints the eye's figures as `name = value`, one a line, and writes the N decided levels to DECISIONS,
-// one a line and nothing else (symbol 0 first).
-// The rules are in rx.h; any input it cannot use stops it with a message and exit status 1.
+// rx: bench receiver
 #include <cstdio>
 #include <fstream>
 #include <string>

@@ -1,9 +1,4 @@
-// ser_check: tx_ser's outputs against the symbols sent (ser_check.h).
-//   ser_check --wave FILE --pattern FILE --t-first T --ui UI --delay D --first K --last K [--min-diff V]
-//             [--min-open-ui X] [--step S]
-// FILE is the bench's wrdata of v(mpre) v(mpreb) v(mmain) v(mmainb) v(mpost) v(mpostb) v(lpre) ... v(lpostb)
-// (bench/ser/ser_tb.py). Prints one line a tap (open window in ps, its phases after the nominal UI start)
-// and the narrowest window, then `ser_check: PASS` or `ser_check: FAIL` (exit 1).
+// ser_check: serialiser outputs against the symbols sent
 #include <cstdio>
 #include <string>
 

@@ -1,9 +1,4 @@
-// ser_edges: the slowest 20-80 % edge of each output in a wrdata file (ser_edges.h), for the mux4q row
-// "20-80 % edge <= 0.35 UI at ss".
-//   ser_edges --wave FILE --ncols N --vdd V --t0 T --t1 T [--limit S]
-// FILE holds N vectors (wrdata pairs t v); prints each vector's edge count, slowest rise and fall (ps) and
-// runts, then `edge_max_ps = X`; with --limit, fails (exit 1) when an edge is slower, when a vector has no
-// rising or no falling edge, or when a runt (a glitch through one threshold only) is seen.
+// ser_edges: slowest 20-80 % edges
 #include <algorithm>
 #include <cstdio>
 #include <string>

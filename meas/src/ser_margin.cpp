@@ -1,13 +1,4 @@
-// ser_margin: required window of a cell input from a sweep of copies, and the margins of an arrival in it
-// (ser_margin.h; bench/ser/timing.py).
-//   ser_margin --wave FILE --shifts FILE --ref K --vdd V --t0 T --t1 T [--limit S] [--arrival A]
-//              [--goal G]
-// FILE: wrdata of the copies' outputs, one vector a copy, in the order of the shifts file (one shift in
-// seconds a line, data edge minus clock edge at the cell's pins); a comma-separated list of files when the
-// copies ran in several decks, their vectors taken in turn. K: the reference copy (0-based).
-// Prints window_lo_ps and window_hi_ps (">=" / "<=" marks an end the sweep did not reach); with --arrival,
-// margin_lo_ps = A - lo and margin_hi_ps = hi - A (at least that much where the end is open); with --goal
-// as well, each margin is marked ok or MISS against G (the table's 0.15 UI).
+// ser_margin: input window and margins from a sweep of copies
 #include <cstdio>
 #include <fstream>
 #include <string>
@@ -24,6 +15,7 @@ int main(int argc, char** argv) {
             shifts = t.col[0];
         }
         std::vector<meas::Wave> outs;
+        // take the vectors in turn from a comma-separated list of files
         std::string files = a.str("wave");
         for (size_t p = 0; p <= files.size();) {
             size_t q = files.find(',', p);
@@ -51,6 +43,7 @@ int main(int argc, char** argv) {
         if (ref < 0) throw meas::Error("--ref must be 0 or more");
         auto w = meas::sweep_window(shifts, outs, size_t(ref), a.num("vdd"), a.num("t0"), a.num("t1"),
                                     a.num("limit", 3.125e-12));
+        // mark an end that the sweep did not reach with <= or >=
         std::printf("window_lo_ps = %s%.2f\n", w.lo_open ? "<=" : "", w.lo * 1e12);
         std::printf("window_hi_ps = %s%.2f\n", w.hi_open ? ">=" : "", w.hi * 1e12);
         if (a.has("arrival")) {

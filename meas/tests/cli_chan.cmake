@@ -1,5 +1,4 @@
 # chan_loss and chan_pulse at the command line
-# Run as: cmake -DBIN=<build dir> -DROOT=<repository> -P cli_chan.cmake
 include(${CMAKE_CURRENT_LIST_DIR}/common.cmake)
 fresh_dir(cli_chan)
 

@@ -1,4 +1,4 @@
-// Synthetic far-end waveforms with known eyes, for the rx and DR-12 tests (header only, tests alone).
+// Synthetic far-end waveforms with known eyes
 #pragma once
 #include <cstdio>
 #include <cstdlib>
