@@ -4,9 +4,9 @@ tx_cal sets the AFB driver's output impedance. cgm finds the supply at which a r
 inverter has the transconductance that R_REF prescribes (vfb), vreg copies that voltage onto VDRV for both
 afb sides, and dload keeps VDRV's current flat while the data moves between inner and outer levels. cgm
 also biases the gates of the afb's feedback transmission gates (vgn, vgp). You set the impedance with the
-R_REF code zt, which ZTRIM finds at start-up. Every figure in this document is a schematic figure
-(transistors of the PDK, ideal resistors and capacitors with the corner's spread) from ngspice, with its
-run and corner given beside it.
+R_REF code zt, which ZTRIM finds at start-up. Every figure below is a schematic figure (transistors of
+the PDK, ideal resistors and capacitors with the corner's spread) from ngspice, with its run and corner
+given beside it.
 
 ## Ports
 
@@ -71,8 +71,8 @@ Because the tail current is steered and never switched off, dload draws its 1.5 
 symbol, about 1.05 mW at tt. The energy figure of the lane counts it with the other IP cells.
 
 The dummy current is fixed, while the afb's outer-inner current difference follows the swing. It is matched
-to the difference at the outer level of the bench source in cal_dc.sp (0.2 V differential). Where the built driver's swing differs, the
-residual step is the difference between the two.
+to the difference at the outer level of the bench source in cal_dc.sp (0.2 V differential). Where the
+built driver's swing differs, the residual step is the difference between the two.
 
 ## Capacitors
 
@@ -169,9 +169,8 @@ the icgm current, and the supply currents of tx_cal and tx_drv.
 | Largest difference of the seven figures at 2 µs (%) | 0.011 | 0.016 |
 | VDRV within 1 % of its operating point after (µs) | 1.02 | 1.02 |
 
-Both come from `make powerup-cal` (schematic); `make sweep-cal` and `make test-cal` (ss_cold) run the
-same decks. VDRV tracks
-the ramp and is within 1 % 20 ns after the supply reaches its final value.
+Both come from `make powerup-cal` (schematic), and `make sweep-cal` and `make test-cal` (ss_cold) run the
+same decks. VDRV tracks the ramp and is within 1 % 20 ns after the supply reaches its final value.
 
 ## VDRV over temperature at a fixed code
 
@@ -190,9 +189,9 @@ at which it was trimmed.
 | 1.2 | 105 °C | 1 | 0.5864 | 0.5280 |
 
 VDRV falls by about 0.48 mV/°C, 59-60 mV over the range. The window holds at rfac 1.0 and 1.2, and misses
-the 0.52 V floor by 0.2 mV at rfac 0.8 at 105 °C. VDRV is set by cgm's replica, not by vreg (vreg follows
-vfb to within 1.1 mV). To hold the window with margin at a fixed code, the replica and the afb must be
-sized so that VDRV is about 0.59 V at ss and −20 °C (10 mV above today's), which leaves 10 mV to the
+the 0.52 V floor by 0.2 mV at rfac 0.8 at 105 °C. VDRV is set by cgm's replica, not by vreg, which
+follows vfb closely. To hold the window with margin at a fixed code, the replica and the afb must be
+sized so that VDRV is about 0.59 V at ss and −20 °C (10 mV above the present figure), which leaves 10 mV to the
 0.60 V ceiling and 10 mV above the floor at 105 °C.
 
 ## Crossed corners
@@ -211,8 +210,8 @@ crossed corner (schematic). Supply and temperature go with the transistors as na
 | Peak of \|Z_VDRV\|, inner and outer level (Ω) | 2.09 | 3.54 | 5.21 | 1.55 |
 | \|Z\|·ΔI with dload (mV) | 0.04 | 0.06 | 0.76 | 0.06 |
 
-Two goals are missed at the crossings. At ss_hot's transistors with rfac 0.8, VDRV is 0.520 V (0.5198 V), just below the
-0.52 V floor (the same cause as in the temperature table). At ff_cold's transistors with rfac 1.2, the
+Two goals are missed at the crossings. At ss_hot's transistors with rfac 0.8, VDRV is 0.5198 V, just below
+the 0.52 V floor (the same cause as in the temperature table). At ff_cold's transistors with rfac 1.2, the
 largest R_REF step is 1.54 % of the code-13 value, above 1.5 %, because the switches' share does not scale
 with rfac. At ff, 0.665 V and 105 °C, VDRV is 0.453 V, which is no goal of tx_cal but leaves the afb
 little headroom. vreg keeps 49 deg of phase margin at ff_cold's transistors with rfac 1.2, its worst case.
@@ -225,7 +224,7 @@ little headroom. vreg keeps 49 deg of phase margin at ff_cold's transistors with
   section).
 - **R_REF step 1.54 %** at ff_cold's transistors with rfac 1.2 (crossed corners), against 1.5 %.
 - **dload's current is fixed at 1.5 mA**, while the afb's step follows the built swing (1.05 mA at ss_hot
-  today, 1.73 mA at ss_cold in the 31-symbol run). The ripple goal holds at both slow corners with today's
+  and 1.73 mA at ss_cold in the 31-symbol run). The ripple goal holds at both slow corners with the present
   driver.
 
 ## What changed from the 28 nm original, and why

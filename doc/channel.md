@@ -1,7 +1,9 @@
 # Channel and pads
 
-The project's own model of a package plus a short board trace, and the 200 fF pads at its ends
-(specification, "The channel"; architecture, "Blocks" bench side). No compliance with a standard is claimed.
+The channel is the project's own model of a package and a short board trace, with a 200 fF pad at each end.
+You load it in a bench as a subcircuit and set its loss by two constants, one for the skin loss and one for
+the dielectric loss. It follows the specification ("The channel") and the bench side of the architecture
+("Blocks"), and no compliance with a standard is claimed.
 
 ## Topology
 
@@ -14,14 +16,16 @@ The project's own model of a package plus a short board trace, and the 200 fF pa
                                                                                └─ 4 × (Rdk ─ Cd) ─ gnd
 ```
 
-- `bench/channel_model.sp`: `.subckt channel inp inn outp outn` (ground is node 0), built from `chan_leg`
-  and `chan_sec`. Two uncoupled 50 ohm legs, so 100 ohm differential and 25 ohm common mode alike.
-- Each leg: a ladder of 10 lumped RLGC sections of 6 ps (lumped cut-off 1/(pi·6 ps) = 53 GHz) that carries
-  all of the loss and 60 ps of the delay, then a lossless T line with the remaining 140 ps: 200 ps in all.
-- `bench/pad.sp`: `.subckt pad a cs={cfac}`, 200 fF from `a` to ground. Near end (the Brafi die): the default,
-  scaled by the corner's `cfac` (0.9 to 1.1). Far end (the receiver's die, which no corner of this die
-  changes): instantiate with `cs=1`, fixed at 200 fF. The far end's 50 ohm per side to a decoupled centre
-  node is the lane bench's (bench/rx_term.sp).
+- `bench/channel_model.sp` holds `.subckt channel inp inn outp outn` (ground is node 0), built from
+  `chan_leg` and `chan_sec`. Its two legs of 50 ohm are uncoupled, so the channel is 100 ohm differential
+  and 25 ohm common mode.
+- Each leg is a ladder of 10 lumped RLGC sections of 6 ps (lumped cut-off 1/(pi·6 ps) = 53 GHz), which
+  carries all of the loss and 60 ps of the delay, followed by a lossless T line with the remaining 140 ps,
+  200 ps in all.
+- `bench/pad.sp` holds `.subckt pad a cs={cfac}`, 200 fF from `a` to ground. At the near end (the Brafi die)
+  you use the default, which scales with the corner's `cfac` (0.9 to 1.1). At the far end (the receiver's
+  die, which no corner of this die changes) you instantiate it with `cs=1`, fixed at 200 fF. The far end's
+  50 ohm a side to a decoupled centre node belongs to the lane bench (bench/rx_term.sp).
 
 ## Element values and why (one section of one leg)
 
@@ -33,10 +37,13 @@ The project's own model of a package plus a short board trace, and the 200 fF pa
 | Rdc | 0.1 ohm | DC resistance, 1 ohm a leg |
 | T | 50 ohm, 140 ps, rel=10 | the delay the ladder does not carry, lossless (LTRA stalls; TXL and CPL have no valid ac) |
 
-The two constants ks and kd set the loss; each alone gives 4.35 dB (skin) and 3.63 dB (dielectric) at 8 GHz,
-the DC resistance 0.09 dB. Why 60 ps in the ladder and not less: see doc/failures.md ("Channel", 1).
+The two constants ks and kd set the loss. Alone, the skin branches give 4.35 dB and the dielectric branches
+3.63 dB at 8 GHz, and the DC resistance gives 0.09 dB. The ladder carries 60 ps of the delay because a
+20 ps ladder mismatched the loss (Design failures, "The loss squeezed into a 20 ps ladder mismatched it").
 
-## Figures (tt, schematic, ngspice; `make plot-channel`)
+## Results
+
+The figures are schematic, from ngspice at tt (`make plot-channel`).
 
 | Figure | Value | Row |
 |---|---|---|
@@ -55,17 +62,19 @@ the DC resistance 0.09 dB. Why 60 ps in the ladder and not less: see doc/failure
 
 ## The bench `channel`
 
-`bench/channel.sp` (deck) drives the channel from an ideal source behind 50 ohm a side and loads it with 50 ohm
-a side (pads excluded). It runs `.ac lin 8000 25meg 200g` (25 MHz steps: the 260 ps channel turns 2.3° a
-step; the top sets the pulse check's 2.5 ps grid) and a transient of one 1 UI pulse (1 V differential
-open-circuit, 0.5 V incident, 10 ps 0-100 % edges, 62.5 ps between 50 % points, at 100 ps; 4 ns, steps
-≤ 0.25 ps), each written with wrdata into the run folder. `bench/channel_post.py` runs the C++ tools:
+The deck `bench/channel.sp` drives the channel from an ideal source behind 50 ohm a side and loads it with
+50 ohm a side, with the pads excluded. It runs `.ac lin 8000 25meg 200g`, whose 25 MHz steps turn the 260 ps
+channel by 2.3° a step and whose top sets the pulse check's 2.5 ps grid. It then runs a transient of one
+1 UI pulse (1 V differential open-circuit, 0.5 V incident, 10 ps 0-100 % edges, 62.5 ps between 50 %
+points, at 100 ps, 4 ns long with steps of at most 0.25 ps). Both are written with wrdata into the run
+folder, and `bench/channel_post.py` runs the C++ tools on them.
 
-- `chan_loss chan_ac.txt 8e9` prints `loss_db`: −20 log10 |S21|, dB interpolated between sweep points.
-- `chan_pulse chan_ac.txt chan_tran.txt TSTOP` prints `pulse_error_pct`: the incident wave resampled on
-  1/(2 f_max) = 2.5 ps, zero-padded to twice the window, FFT, times S21 (magnitude and unwrapped phase
-  interpolated; held to DC below 25 MHz), inverse FFT; the largest |v_tran − v_ref| over the 4 ns window as a
-  percent of the reference peak. TSTOP comes from the deck that ran, so a transient that stopped short fails.
+- `chan_loss chan_ac.txt 8e9` prints `loss_db`, −20 log10 |S21| in dB interpolated between sweep points.
+- `chan_pulse chan_ac.txt chan_tran.txt TSTOP` prints `pulse_error_pct`. The incident wave is resampled on
+  1/(2 f_max) = 2.5 ps, zero-padded to twice the window, transformed, multiplied by S21 (magnitude and
+  unwrapped phase interpolated, held to DC below 25 MHz) and transformed back. The figure is the largest
+  |v_tran − v_ref| over the 4 ns window, in percent of the reference peak. TSTOP comes from the deck that
+  ran, so a transient that stopped short fails.
 
 Run: `make channel` (that is, `signoff sim signoff/brafi.toml channel --corner tt`). The C++ tests
 (meas/tests/test_chan.cpp, meas/tests/cli_chan.cmake) run under `make test-meas`.

@@ -76,9 +76,8 @@ plus the tap current that flows through R_F. With gm = 20 mS (50 ohm) and the tr
 | needed by a cascoded NMOS sink (6 kT/q) | 0.196 V | 0.131 V |
 
 FFE peaks stay within these figures, because the peak current never exceeds the FFE-off outer level. On
-paper the budget closes at ss_cold with 25 mV to spare at the sinks and fails at ss_hot by 56 mV there;
-even with drvin's rest point moved to the middle, ss_hot would lack 9 mV. Note
-that a unit's switch, gate at vss, acts as its cascode only while drvin stays below about |Vth| (0.3 V),
+paper the budget closes at ss_cold with 25 mV to spare at the sinks and fails at ss_hot by 56 mV there.
+Even with drvin's rest point moved to the middle, ss_hot would lack 9 mV. Note that a unit's switch, gate at vss, acts as its cascode only while drvin stays below about |Vth| (0.3 V),
 so above that the unit's current rests on its bare source. The block bench is worse than the paper,
 because the inverter's large-signal transconductance at the outer level is 16-18 mS and taps that leave
 saturation lose current: drvin spans 0.084-0.445 V at ss_hot (0.39 Vppd) and 0.125-0.443 V at ss_cold
@@ -86,9 +85,9 @@ saturation lose current: drvin spans 0.084-0.445 V at ss_hot (0.39 Vppd) and 0.1
 
 ## Results
 
-Block bench, `python3 bench/drv/run.py CORNER DIR` (`make sweep-drv`), schematic. "After trim" is tx_drv
-with cgm and vreg at the R_REF code that ztrim.sp finds against 1 kohm (REXT), FFE off. Levels, swing and
-Zout are read at the nominal lt = 32, RLM at the best lt code.
+The figures come from the block bench, `python3 bench/drv/run.py CORNER DIR` (`make sweep-drv`), on the
+schematic. "After trim" is tx_drv with cgm and vreg at the R_REF code that ztrim.sp finds against 1 kohm
+(REXT), with FFE off. Levels, swing and Zout are read at the nominal lt = 32, and RLM at the best lt code.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -117,7 +116,7 @@ held before.
 
 Bold figures miss their goal. Levels, Zout and RLM are static (10 uA into each pad in turn, the far end's
 100 ohm taken out). The return loss of a code is the worse of the outer and inner level, from
-bench/drv/rlcodes.sp and meas's `rl`; at ss_hot it is 8.07 dB at code 0 and falls below 8 dB from code 1
+bench/drv/rlcodes.sp and meas's `rl`. At ss_hot it is 8.07 dB at code 0 and falls below 8 dB from code 1
 upward, always at the inner level.
 
 ![Zout per side and level after trim](drv_levels.png)
@@ -155,7 +154,7 @@ difference.
 
 ## Splitting the ±12 % of Zout
 
-| Term | Kind | Share | Today (block bench) |
+| Term | Kind | Share | On the block bench |
 |---|---|---|---|
 | Trim step, half of a 1.5 % code | fixed | 0.75 % | 0.75 % |
 | Constant-Gm factor over corners, cgm at zero current | fixed | 2.5 % | about 8 % at ss_hot, whose VDRV after trim sits 12 mV lower against its 50-ohm point than tt's |
@@ -191,14 +190,15 @@ cfac 1.1, ff at 0.665 V takes ff_cold's 0.8 and 0.9.
 Every crossing trims and converges, and none ends ztrim or ltrim on an end code. The ss pair at rfac 0.8
 (ss_cold and the third crossing) trims to the same code 30 and holds VDRV at 0.580 and 0.520 V, so one code
 keeps VDRV inside 0.52-0.60 V from -20 to 105 °C, with no margin at the hot end. The ff die at 0.665 V and
-105 °C runs its afb at VDRV 0.450 V, because a fast hot inverter reaches 50 ohm at a low supply; the VDRV
+105 °C runs its afb at VDRV 0.450 V, because a fast hot inverter reaches 50 ohm at a low supply. The VDRV
 window applies to ss only, but its swing is 0.381 Vppd. At ff, 0.735 V, -20 °C, one side's outer level falls
 to 33.0 ohm, the widest level spread seen. The table is from a rerun on the final cells (pbias with its own
-trim-current copy and the re-centred level trim); the run before them read 22.7-61.7 ohm at that crossing,
+trim-current copy and the re-centred level trim). The run before them read 22.7-61.7 ohm at that crossing,
 an ill-conditioned figure that moved by a third with a change of pbias smaller than a trim step.
 Zout after trim misses at every crossing, as at the locked corners. A first run of this target, before the
-ztm switch was split, ended ztrim at code 31 at the ff crossing (failure 11), and one before the level-trim
-search was mended reported RLM 0.911 at the last crossing (failure 13).
+ztm switch was split, ended ztrim at code 31 at the ff crossing, and one before the level-trim search was
+mended reported RLM 0.911 at the last crossing (Design failures, "ztrim ended on code 31 at ff and 105 °C"
+and "The level-trim search of trim.sp stopped far from the best code").
 
 ## Benches
 
@@ -213,7 +213,8 @@ search was mended reported RLM 0.911 at the last crossing (failure 13).
 | bench/drv/rlcodes.sp | the loop closed at every R_REF code, impedance at the outer and inner level |
 
 `make test-drv` runs tt without the return-loss decks, and `make test-drv-ss_hot` and `make test-drv-ss_cold`
-run the trim at the slow corners (about 6 CPU-minutes together, side by side in `make test`). It fails only on a bench that cannot run, and every missed goal prints as a listed miss.
+run the trim at the slow corners (about 6 CPU-minutes together, side by side in `make test`). They fail
+only on a bench that cannot run, and every missed goal prints as a listed miss.
 `make sweep-drv` runs every deck at the four corners (about 12 CPU-minutes), `make sweep-cross-drv` the
 crossed corners. `python3 bench/drv/plot_levels.py doc/drv_levels.png tt=DIR ...` draws the plot above
 from the trim.log files of those runs. Each run prints the CPU time of every deck.
@@ -222,7 +223,7 @@ from the trim.log files of those runs. Each run prints the CPU time of every dec
 
 Each ptap re-squares d and db with two inverters and then one NAND a code group, which drives that group's
 switch gates. A transient at tt with the main lines toggling at 16 GBd (15 ps edges behind 100 ohm, pads
-and far end, no channel; tr.sp, run by hand and not committed) gave 42 ps from the d edge to the pad's zero
+and far end, no channel, in a deck tr.sp that was run by hand and is not committed) gave 42 ps from the d edge to the pad's zero
 crossing and a 22 ps 20-80 % edge, against 36 ps and 22 ps for the first-cut ptap in the same deck.
 
 ## Planted fault

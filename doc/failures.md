@@ -1,7 +1,8 @@
 # Design failures
 
-One short note a failure met while designing Brafi: what was seen, its cause and the fix. Grouped by block;
-the runs named are the block's own benches (see each block's note in doc/).
+Each note below records one failure met while Brafi was designed, with what was seen, its cause and the
+fix. The notes are grouped by block, and the runs they name are the block's own benches, which each
+block's guide describes.
 
 ## The lane bench: design failures
 
@@ -58,7 +59,7 @@ the runs named are the block's own benches (see each block's note in doc/).
   ff_cold (256 bits each).
 
 ### 5. ss_hot: VDRV below its window and a compressed middle eye (seen, not the lane's cells)
-- Seen: the transistor lane at ss_hot, FFE 0/48/16: error-free, but VDRV 0.472 V (architecture.md's window at
+- Seen: the transistor lane at ss_hot, FFE 0/48/16: error-free, but VDRV 0.472 V (the architecture's window at
   ss is 0.52-0.60 V, DR-6), outer levels +-72 mV at the far end against +-90 mV at tt, and the middle sub-eye
   12 mV against 27-37 mV for the outer two (level means -73.6, -15.4, 17.6, 70.3 mV).
 - Cause: for the tx_cal and tx_drv levels (the regulator's headroom at 105 C and the level spacing at the
@@ -214,7 +215,7 @@ the runs named are the block's own benches (see each block's note in doc/).
   inverter grown to 480 + 600 fins to keep 50 ohm at the same VDRV, and the TG gates at vgn = VDRV, vgp = 0
   (the original's choice) so that the TG saturates at large input current and its K = g'mn/g'mp < 1 lifts
   Zout there (eq. 3.12/3.16). tt: 45.2 to 58.2 ohm over the four levels and both sides. Still open at
-  ss_cold (39 to 57 ohm, one polarity low; the TG gate bias moves it, doc/drv.md).
+  ss_cold (39 to 57 ohm, one polarity low; the TG gate bias moves it, see "The driver").
 
 ### 2. The VDRV window of DR-6 cannot hold both slow corners
 - Seen: VDRV for a 50 ohm afb at zero input current: ss_cold 0.561 V, ss_hot 0.506 V, tt 0.508 V, ff_cold
@@ -252,7 +253,7 @@ the runs named are the block's own benches (see each block's note in doc/).
 - Cause: the inner-level return loss is set by R_F x C at drvin, with R_F the TG's dynamic resistance at the
   inner level's input current; the swing per unit of current is set by the same R_F. R_F0 x C_afb = 17 ps
   at tt (DR-4 asks ≤ 10 ps).
-- Fix: open. Options recorded in doc/drv.md (higher TG gate drive with more tap current; fewer inverter
+- Fix: open. Options recorded in "The driver" (higher TG gate drive with more tap current; fewer inverter
   fins with a higher VDRV, which DR-6's ceiling forbids).
 
 ### 6. Parameters that removed devices (m = 0) stopped the operating point
@@ -273,7 +274,7 @@ the runs named are the block's own benches (see each block's note in doc/).
   x1/2 to x2, vgn from VDRV − 0.05 V to VDRV + 0.10 V, unit current x1.5; none brought every corner inside
   ±12 % (best spreads: 12 ohm 1.21/1.22/1.43/1.86, max/min at tt/ss_hot/ss_cold/ff_cold). With the
   redesigned taps the levels read 69.6-73.3 ohm after trim at ss_hot and 48.7-60.9 ohm at tt
-  (doc/attempts/zout_high.1.md to 3).
+  (zout_high, attempts 1 to 3).
 
 ### 8. The drvin budget does not close at ss_hot
 - Seen: after the ptap redesign (cascoded sources and sinks at low density), drvin still spans 0.09 to
@@ -283,7 +284,7 @@ the runs named are the block's own benches (see each block's note in doc/).
   its switch about 0.23 V, and drvin must move ±0.14 V for 0.42 Vppd. That adds to 0.70 V against 0.665 V.
   The class-AB inverter's large-signal transconductance at the outer level is also below its small-signal gm.
 - Fix: open. The span shrinks only if the inverter supplies less of the load current (a copy of the tap
-  current at the pad) or the driver supply rises; both are listed in doc/drv.md.
+  current at the pad) or the driver supply rises; both are listed in "The driver".
 
 ### 9. A trim deck started from the lock point failed quietly at ss_cold
 - Seen: with ztm high (cgm's loop off) the first operating points at ss_cold returned NaN, the binary search
@@ -332,7 +333,7 @@ the runs named are the block's own benches (see each block's note in doc/).
   former range reached only +16.6 % of the LSB unit at tt (+15.9 % at ss_cold).
 - Fix: pbias's LSB reference has an 11-fin base, an always-on 8-fin DAC leg and a 30-fin DAC diode. lt 32
   carries the former lt 44 current within 1 %, and the range is −30 % to +29 % of the LSB unit at tt in
-  0.94 % steps. The best codes are 42, 47, 48 and 39 (doc/attempts/rlm.1.md).
+  0.94 % steps. The best codes are 42, 47, 48 and 39 (rlm, attempt 1).
 
 ### 15. ztrim took a failed operating point for an R_REF reading
 - Seen: a trim.sp run at ss_hot, with ztrim.sp's pbias pins still at the former code 44, trimmed to R_REF
@@ -753,7 +754,7 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
 - Cause: the map and the steps were taken at the nominal lt 32, 16 codes below the trimmed code, and the
   model follows lt through the unit currents only, so it carried the map's shape at lt 32 to lt 50.
 - Fix: the extraction takes them at lt 44, the middle of the corners' best codes. The model then trains to
-  lt 48 at ss_cold (doc/attempts/rlm.2.md).
+  lt 48 at ss_cold (rlm, attempt 2).
 
 ### 10. The FFE search stopped the training on a driver whose levels crossed
 - Seen: on a copy with pbias's MSB reference at twice its fins, `brafi_model train` at tt stopped in the FFE

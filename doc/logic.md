@@ -74,19 +74,18 @@ DATA the generator and checker are held in reset.
 ## Settle counts and time-outs
 
 The settle counts are parameters of brafi_logic and the reset values of their registers, so you can change
-them at run time. Each default covers the settling time that the trim path's block runs measured at the
-slowest corner (doc/trim.md, settling table; the lt and level steps with the extraction's 2 µs window at tt
-and ss_hot), with margin. The logic bench's plant files still carry assumed
+them at run time. Each default covers, with margin, the slowest settling time that the trim path's block
+runs measured ("Trim path", "What the logic must wait"). The logic bench's plant files still carry assumed
 settling times, apart from VDRV's start-up, and the logic bench checks the counts against the plant's times.
 
-| Count | Register | Default (cycles) | Waits for | Measured, slowest corner |
-|---|---|---|---|---|
-| SETTLE_ZT | 0x18 | 32 | R_REF after a code change | 1.9 ns |
-| SETTLE_SAMPLE | 0x19 | 64 | the cmux input after a selection change, and the sample capacitor | 54.6 ns |
-| SETTLE_LDAC | 0x1A | 48 | ldac after a code change | 40.1 ns |
-| SETTLE_BIAS | 0x1B | 8192 | VDRV after ZTRIM | 5.93 µs |
-| SETTLE_LT | 0x1C | 512 | the unit currents after an lt or FFE change | 184 ns |
-| SETTLE_LEVEL | 0x1D | 512 | the pads after a static level change | 372 ns |
+| Count | Register | Default (cycles) | Waits for |
+|---|---|---|---|
+| SETTLE_ZT | 0x18 | 32 | R_REF after a code change |
+| SETTLE_SAMPLE | 0x19 | 64 | the cmux input after a selection change, and the sample capacitor |
+| SETTLE_LDAC | 0x1A | 48 | ldac after a code change |
+| SETTLE_BIAS | 0x1B | 8192 | VDRV after ZTRIM |
+| SETTLE_LT | 0x1C | 512 | the unit currents after an lt or FFE change |
+| SETTLE_LEVEL | 0x1D | 512 | the pads after a static level change |
 
 | Time-out (parameter) | Cycles | On expiry |
 |---|---|---|
@@ -174,11 +173,14 @@ The link model reads the trained codes at 0x06 and 0x07, the status at 0x04, the
 - **ser32** (CK1 to CK2, 32:16): q[j] = m and q[8 + j] = l of symbol j, symbols 0..7 then 8..15. The
   crossing is a synchronous 2:1 relation: a CK1 toggle copied at every CK2 edge marks the CK2 edge halfway
   through the CK1 cycle, which loads the word 500 ps after it was launched and 500 ps before it changes. A
-  word launched at CK1 edge k leaves from CK2 edges 2k+1 and 2k+2. The outputs are CK2 flops reset to 0.
+  word launched at CK1 edge k leaves from CK2 edges 2k+1 and 2k+2. The outputs are CK2 flops reset to 0, and
+  sym0 is high in the CK2 cycles that carry symbols 0..7, low until the first load. Both clocks must run
+  during reset.
 - **chk** (CK1): hunts with the self-synchronising test (each received bit against the XOR of the two
   received bits that the recurrence names), so any latency and any bit offset lock. One error-free, non-zero
   word locks it; a dead line never locks. Locked, the hunted word seeds a local sequence, so one wrong bit
-  counts once. Four words in a row with more than 8 wrong bits drop the lock. The 32-bit counters saturate.
+  counts once. Four words in a row with more than 8 wrong bits drop the lock. The 32-bit counters count
+  only after lock, saturate, run on across a loss of lock and clear on reset.
 
 ## lane_io
 

@@ -8,8 +8,8 @@ build it with `make meas` (into build/meas) and test it with `make test-meas`, w
 
 ## Normal operation
 
-Every tool reads ngspice `wrdata` files (time or frequency in the first column, then value columns; `*` and
-`#` lines are comments) through one strict reader. It prints its figures as `name = value`, one a line, and
+Every tool reads ngspice `wrdata` files through one strict reader. Time or frequency is in the first column
+and values follow, and `*` and `#` lines are comments. It prints its figures as `name = value`, one a line, and
 comment lines that start with `#` and hold no `=`. On any input it cannot use it exits with status 1 and a
 single line `TOOL: error: MESSAGE` on stderr, where the message names the file and the line when the fault
 is in a file. A missing file, a garbled number, a short row, a time that goes backwards, an unknown option,

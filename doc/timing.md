@@ -1,39 +1,45 @@
 # Serialiser timing (DR-10)
 
-The timing table of tx_ser: setup and hold margins at every rt2, rtb and mux4q input, the position of the
-ck2 select edges against the CK4 retiming edges (DR-10), the clock buffers' phase error and duty, and the
-window of launch delay of the 16 CK2 lines. Schematic figures (ngspice, kit LVT cards), pre-layout. Goal for
-each margin: ≥ 0.15 UI = 9.4 ps (architecture.md, "Clocks, bit order and timing").
+tx_ser is timed as a set of flops and muxes on its own clock buffers. Every rt2, rtb and mux4q input has a
+setup and a hold margin against the clock edge that samples it, and each margin must be at least 0.15 UI
+(9.4 ps, the architecture's "Clocks, bit order and timing"). The ck2 select edges must keep their distance
+from the CK4 retiming edges (DR-10), and the 16 CK2 lines from the logic must launch inside a window of
+delay. The figures are schematic (ngspice, kit LVT cards) and pre-layout.
 
-## How the table is made (`make ser-timing`, bench/ser/timing.py)
+## How the table is made
 
-- **Required windows**, swept: copies of a cell side by side, each with its data edge at another time
-  against its clock edge (both at vdd/2 at the cell's pins, measured by .meas). Clocks come through the real
-  ckbuf_q / ckbuf_h from the bench's PWL (10 ps edges behind 150 Ω), with the spine loads of tx_ser; data
-  come through a two-inverter buffer like rt2's output stage with the 1.0 fF route; outputs drive an inverter
-  of ptap's input size. A copy is right when its output crosses 20, 50 and 80 % of vdd as the reference
-  copy's does, each crossing within 0.05 UI (3.1 ps): a pushed-out edge, a lost edge or a glitch through 20 %
-  or 80 % is a failure (meas/src/ser_margin.cpp).
-  - mux4q input d0 (d1..d3 are its rotations: same devices, phases rotated), both data polarities, data edge
-    swept from 32.5 ps before to 7.5 ps after the close of the input's window (ck<i+1> rising) and from 3 UI
-    − 10 ps to 3 UI + 30 ps (around the next opening), 2.5 ps steps; reference: a copy whose edge is mid-gap.
-    Six muxes a deck on their own four ckbuf_q, as on tx_ser's spines.
-  - rt2 da against its CK4 sampling edge, rt2 db against ck2 falling (the latch closes), rtb d against its
-    CK4 edge; both polarities; da and rtb −45 to +12.5 ps in 2.5 ps steps (the tables at wfac 1 below were
-    made with −25 to +12.5 ps, which spans their windows; the wire-load study needed more), db −60 to +55 ps
-    (nominal) in 5 ps steps. Eight cells a deck on their own ckbuf_h and ckbuf_q (the six mux4q's clock gates on the CK4
-    spine are a capacitor there). The earliest copy (new value taken) gives the setup limit, the latest
-    (old value kept) the hold limit; a sweep whose earliest and latest copies behave alike stops the bench.
-- **Arrivals** from tx_ser (bench/ser/ser_tb.py, lines from flip-flop-like sources, pattern `alt` in which
-  every line toggles every CK2 cycle): each input's data edge against the clock edge it is timed against, by
-  .meas, for a rising and a falling edge.
-- **Margins** = setup limit − arrival and arrival of the next value − hold limit (ser_margin).
+`make ser-timing` runs bench/ser/timing.py, which builds the table in three steps.
+
+- **Required windows** are swept. Copies of a cell run side by side, each with its data edge at another
+  time against its clock edge (both at vdd/2 at the cell's pins, measured by .meas). The clocks come through
+  the real ckbuf_q and ckbuf_h from the bench's PWL (10 ps edges behind 150 Ω) with the spine loads of
+  tx_ser. The data come through a two-inverter buffer like rt2's output stage with the 1.0 fF route, and
+  the outputs drive an inverter of ptap's input size. A copy is right when its output crosses 20, 50 and
+  80 % of vdd as the reference copy's does, each crossing within 0.05 UI (3.1 ps), so a pushed-out edge, a
+  lost edge or a glitch through 20 % or 80 % is a failure (ser_margin).
+  - mux4q input d0 is swept for both data polarities (d1..d3 are its rotations, the same devices with the
+    phases rotated). The data edge moves in 2.5 ps steps from 32.5 ps before to 7.5 ps after the close of
+    the input's window (ck<i+1> rising), and from 3 UI − 10 ps to 3 UI + 30 ps around the next opening.
+    The reference is a copy whose edge is mid-gap. Six muxes share a deck on their own four ckbuf_q, as on
+    tx_ser's spines.
+  - rt2 da is swept against its CK4 sampling edge, rt2 db against ck2 falling (where the latch closes) and
+    rtb d against its CK4 edge, for both polarities. da and rtb move from −45 to +12.5 ps in 2.5 ps steps,
+    and db from −60 to +55 ps (nominal) in 5 ps steps. The tables at wfac 1 below were made with −25 to
+    +12.5 ps, which spans their windows, and the wire-load study needed the wider sweep. Eight cells share a
+    deck on their own ckbuf_h and ckbuf_q, where the six mux4q's clock gates on the CK4 spine are a
+    capacitor. The earliest copy that takes the new value gives the setup limit, and the latest that keeps
+    the old value the hold limit. A sweep whose earliest and latest copies behave alike stops the bench.
+- **Arrivals** are measured in tx_ser (bench/ser/ser_tb.py) with lines from flip-flop-like sources and the
+  pattern `alt`, in which every line toggles every CK2 cycle. .meas takes each input's data edge against the
+  clock edge it is timed against, for a rising and a falling edge.
+- **Margins** are the setup limit less the arrival, and the arrival of the next value less the hold limit
+  (ser_margin).
 
 ## Results at tt (0.70 V, 25 °C)
 
-Runs: margins `python3 bench/ser/timing.py build/meas tt build/work/ser/timing_tt OUT --skip-launch`, launch
-window the same without `--skip-launch` (`make ser-timing` does both); the full table below is the margin
-run's rows. **No margin is below the goal at tt.**
+The margins come from `python3 bench/ser/timing.py build/meas tt build/work/ser/timing_tt OUT --skip-launch`
+and the launch window from the same command without `--skip-launch`. `make ser-timing` runs both, and the
+full table at the end holds the margin run's rows. **No margin is below the goal at tt.**
 
 Least margins by input (of the rows below):
 
@@ -49,10 +55,10 @@ Least margins by input (of the rows below):
 | mux4q pre d0, d1, d3 (read one UI after the line changes) | 150.3 | **46.3** |
 | mux4q pre d2 | 87.0 | 110.1 |
 
-The tight spots are where the design puts them: a line changes on the same CK4 edge that closes its last
+The tight spots are where the design puts them. A line changes on the same CK4 edge that closes its last
 read, so its hold margin is rt2's clock-to-q (17 ps rising, 26 ps falling, at the mux pin) plus the mux's
-negative hold time (it keeps its output for data changing up to 7.5 ps before the close); and pre reads the
-new value one UI after that edge (setup 46 ps). Both are ≥ 2.5× the goal.
+negative hold time, since the mux keeps its output for data that change up to 7.5 ps before the close. Pre
+reads the new value one UI after that edge, with 46 ps of setup. Both are at least 2.5 times the goal.
 
 Clock and DR-10 figures of the same run (.meas in the deck):
 
@@ -66,33 +72,33 @@ Clock and DR-10 figures of the same run (.meas in the deck):
 
 ### Launch window of the 16 CK2 lines (tt)
 
-The launch delay of all 16 lines (bench CK2 edge to the line at vdd/2, measured by .meas at m0) was moved by
-bisection at each end, tx_ser checked at each step by ser_check (every UI of main, pre and post right, both
-slices, pattern `alt`, 3 CK2 cycles; bench/ser/timing.py, `launch_window`):
+The launch delay of all 16 lines (the bench CK2 edge to the line at vdd/2, measured by .meas at m0) is
+moved by bisection at each end (`launch_window` in bench/ser/timing.py). At each step ser_check checks every
+UI of main, pre and post in both slices, with the pattern `alt` over 3 CK2 cycles.
 
 | end | still right | first wrong |
 |---|---|---|
 | minimum launch delay | **−197.2 ps** | −201.4 ps |
 | maximum launch delay | **+117.6 ps** | +120.3 ps |
 
-So the logic's 16 output flops must launch between −197 ps and +118 ps of the CK2 edge at the bench (a later
-flow can constrain their outputs with it: a hold-like limit 197 ps before the edge, a setup-like limit 118
-ps after it). The ends are where the design puts them: the maximum is the first da sample (rt2 #0 on CK4<2>,
-2 UI after the CK2 edge, plus ckbuf_q's 15 ps) less rt2's setup (21 ps); the minimum is the closing of the
-db latch (ck2 falling at the rt2, 4 UI + 63 ps after the bench CK2 edge) less 8 UI. The flip-flop-like
-sources of the test launch at 43.3 ps: 74 ps from the maximum and 240 ps from the minimum; the kit
-flip-flops (DFFHQNx1 behind the bench's CK2, 2.0 fF routes) launch at 48.4 ps, and tx_ser is right with them
+The logic's 16 output flops must therefore launch between −197 ps and +118 ps of the CK2 edge at the
+bench. A later flow can constrain their outputs with a hold-like limit 197 ps before the edge and a
+setup-like limit 118 ps after it. The maximum is the first da sample (rt2 #0 on CK4<2>, 2 UI after the CK2
+edge, plus ckbuf_q's 15 ps) less rt2's setup (21 ps). The minimum is the closing of the db latch (ck2
+falling at the rt2, 4 UI + 63 ps after the bench CK2 edge) less 8 UI. The flip-flop-like sources of the
+test launch at 43.3 ps, 74 ps from the maximum and 240 ps from the minimum. The kit flip-flops (DFFHQNx1
+behind the bench's CK2, 2.0 fF routes) launch at 48.4 ps, and tx_ser is right with them
 (bench/ser/run_ser.py --src kit, tt).
 
 ## Margins at the slow and fast corners
 
-Runs: `python3 bench/ser/timing.py build/meas CORNER build/work/ser/timing_CORNER OUT --skip-launch` for
-ss_hot (0.665 V, 105 °C), ss_cold (0.665 V, −20 °C) and ff_cold (0.735 V, −20 °C), as `make
-ser-timing-corners` does; the same benches as at tt, each at its corner (models, temperature, supply, rfac,
-cfac). **No margin is below the goal at any corner.** The launch window was swept at tt only.
+`make ser-timing-corners` runs `python3 bench/ser/timing.py build/meas CORNER build/work/ser/timing_CORNER
+OUT --skip-launch` for ss_hot (0.665 V, 105 °C), ss_cold (0.665 V, −20 °C) and ff_cold (0.735 V, −20 °C).
+These are the same benches as at tt, each at its corner's models, temperature, supply, rfac and cfac. **No
+margin is below the goal at any corner.** The launch window was swept at tt only.
 
-Least hold / setup margin by input, ps (of 84 rows a corner; drawn in doc/ser_timing.png by
-bench/ser/plot_timing.py, `make ser-timing-plot`):
+The table gives the least hold and setup margin of each input in ps, out of 84 rows a corner.
+`make ser-timing-plot` draws them in doc/ser_timing.png (bench/ser/plot_timing.py).
 
 | input | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -114,8 +120,9 @@ bench/ser/plot_timing.py, `make ser-timing-plot`):
 | ckbuf_q duty, % | 50.09-50.12 | 50.33-50.37 | 50.09-50.12 | 50.00-50.03 | 50 ± 2 |
 | launch delay of the test's sources, ps | 43.3 | 48.8 | 46.7 | 39.8 | — |
 
-The least hold margin moves with the corner's speed (rt2's clock-to-q shrinks at ff_cold: 20.3 ps, 2.2× the
-goal); the least setup margin (pre, one UI after the line changes) with its slowness (41.6 ps at ss_hot).
+The least hold margin moves with the corner's speed, because rt2's clock-to-q shrinks at ff_cold (20.3 ps,
+2.2 times the goal). The least setup margin, at pre one UI after the line changes, moves with the corner's
+slowness (41.6 ps at ss_hot).
 
 The tables above were made before mux4q got its holders (Serialiser and clocks, "Data-dependent timing
 and the mux4q holders"). With the holders the same runs at every corner give these least margins,
@@ -132,9 +139,9 @@ The launch window and the wire-load study were not rerun with the holders.
 
 ### Wire loads doubled (tt)
 
-Run: `python3 bench/ser/timing.py build/meas tt build/work/ser/timing_tt_w2 OUT --skip-launch --wfac 2`
-(`make ser-timing-wfac2`): every wire load of the cells and benches doubled. **No margin is below the goal.**
-Least hold / setup margins, ps, and how they move from wfac 1:
+`make ser-timing-wfac2` runs `python3 bench/ser/timing.py build/meas tt build/work/ser/timing_tt_w2 OUT
+--skip-launch --wfac 2`, with every wire load of the cells and benches doubled. **No margin is below the
+goal.** The table gives the least hold and setup margins in ps and how they move from wfac 1.
 
 | input | wfac 1 | wfac 2 | change (hold / setup) |
 |---|---|---|---|
@@ -145,18 +152,19 @@ Least hold / setup margins, ps, and how they move from wfac 1:
 | mux4q post d1..d3 | 25.2 / 171.5 | 31.6 / 168.3 | +6.4 / −3.2 |
 | mux4q pre d0, d1, d3 | 150.3 / 46.3 | 156.7 / 43.1 | +6.4 / −3.2 |
 
-Doubled wires slow rt2's clock-to-q (more hold at the muxes) and the flops' input paths (less setup at rt2
-and rtb); ck2 moves to 0.87 UI after CK4<0> (DR-10 distance 0.866 UI), the phase error is 0.58 ps and the
-duty 50.11-50.13 %.
+Doubled wires slow rt2's clock-to-q, which adds hold margin at the muxes, and the flops' input paths, which
+takes setup margin from rt2 and rtb. ck2 moves to 0.87 UI after CK4<0> (a DR-10 distance of 0.866 UI), the
+phase error is 0.58 ps and the duty 50.11 to 50.13 %.
 
 ### Full table at tt (ps)
 
-Flops (rt2, rtb): hold limit = the earliest data edge that still leaves the old value taken, setup limit = the
-latest that still has the new value taken, both against the clock edge (between the two the flop takes
-neither cleanly). mux4q: the first and last data edge after the close of the input's window that keep every
-output edge. Arrival: the new value's edge against its clock edge (flops; in brackets the next value's edge
-against the same clock edge) or against the close (mux4q). Every input has a rising and a falling row (84
-rows: 16 rt2 inputs, 2 rtb, 24 mux4q inputs, two edges each).
+For a flop (rt2, rtb) the hold limit is the earliest data edge that still leaves the old value taken, and
+the setup limit the latest that still has the new value taken, both against the clock edge. Between the
+two the flop takes neither value cleanly. For mux4q the limits are the first and last data edge after the
+close of the input's window that keep every output edge. The arrival is the new value's edge against its
+clock edge for a flop, with the next value's edge against the same clock edge in brackets, and against the
+close for mux4q. Every input has a rising and a falling row, 84 rows in all (16 rt2 inputs, 2 rtb and 24
+mux4q inputs).
 
 | cell | input | line | edge | timed against | hold limit | setup limit | arrival (next) | hold margin | setup margin |
 |---|---|---|---|---|---|---|---|---|---|

@@ -33,8 +33,8 @@ The leaf cells:
 | cmux | `vdd vss sel0 sel1 sel2 ph0 ph1 itrim rref rext padp padn vdrv vdac inp inn` |
 | ldac | `vdd vss vtop code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 out` |
 
-cmux has one pin beyond the plan's list: `vdac`, the ldac output, which it connects to the comparator's
-reference input in phase 3.
+cmux has one pin beyond the architecture's list, `vdac`. It takes the ldac output, which cmux connects to
+the comparator's reference input in phase 3.
 
 ## Select and phase
 
@@ -72,7 +72,7 @@ twentieth of a code) and the kick of the comparator's input switch on the REXT p
 Note that sel must not change in the cycle in which ph leaves 1. The sample switch opens on the phase
 decode, and a source change in the same cycle reaches inn before the switch has opened. The logic
 (ztrim.sv) moves sel from 1 to 2 in the cycle in which ph goes from 1 to 2. A test run at tt with both
-edges together gave the same sample error as with a cycle between them (−60 uV); the other corners were not
+edges together gave the same sample error as with a cycle between them (−60 uV). The other corners were not
 run that way.
 
 ## The comparator
@@ -161,9 +161,9 @@ The driver has no coarse VDRV segment code, so there is no settling time for one
 | settle_lt (ns) | 131.7 | 184.0 | 147.3 | 80.1 |
 | settle_level (ns) | 251.9 | 372.0 | 246.1 | 160.3 |
 
-Run: `make sweep-trim` (bench/trim/trim.py corner, every corner), table by bench/trim/table.py. At
-ff_cold, R_REF at code 30 is 1000.0 ohm, so the search lands on 30 with code 31 (an end code) one LSB
-away; the sweep lists it as a miss of cgm's range, not of the trim path.
+The table comes from `make sweep-trim` (bench/trim/trim.py at every corner, tabulated by
+bench/trim/table.py). At ff_cold, R_REF at code 30 is 1000.0 ohm, so the search lands on 30 with the end
+code 31 one LSB away. The sweep lists it as a miss of cgm's range, not of the trim path.
 
 ## What the logic must wait
 
@@ -181,15 +181,16 @@ corner of the table:
 
 The sweep reads the lt and level steps in 2 µs windows and the bias in 10 µs. The extraction
 (bench/trim/extract.py), which every blocks and lane run repeats, reads the lt and level steps in 1 µs
-windows and the bias in 1.5 µs, with a 2 ns largest step, about three times the slowest settling, and leaves
-out the comparator's decision time, which the model does not use. That saves about 60 CPU-s a run. At
-ss_hot it reads settle_bias_s 0.50 us and settle_level_s 0.38 us (0.52 and 0.37 us in the long windows); at
-ss_cold it reads settle_bias_s 0.22 us (0.32 us in the 10 µs window), whose end the logic's 521-cycle wait
-covers either way. With
-tx_cal's dummy load the pads follow VDRV's slow tail after a level step, and a 100 ns or 300 ns window still
-drifts by more than 0.05 mV at its end. A window whose end still drifts stops the run. The logic waits 512 CK1 cycles for each. The earlier sweep of this
-guide read settle_bias_s at 3.1-5.9 us and this one reads 0.27-0.52 us, so a wait counted from the earlier
-figure still covers it.
+windows and the bias in 1.5 µs, about three times the slowest settling, with a largest step of 2 ns. It
+leaves out the comparator's decision time, which the model does not use, and so saves about 60 CPU-s a run.
+At ss_hot it reads settle_bias_s 0.50 us and settle_level_s 0.38 us (0.52 and 0.37 us in the long windows).
+At ss_cold it reads settle_bias_s 0.22 us (0.32 us in the 10 µs window), which a wait of 521 cycles covers
+either way.
+
+With tx_cal's dummy load the pads follow VDRV's slow tail after a level step, so a 100 ns or 300 ns window
+still drifts by more than 0.05 mV at its end. A window whose end still drifts stops the run. The logic waits
+512 CK1 cycles for each of the lt and level steps. An earlier sweep read settle_bias_s at 3.1-5.9 us, and
+this one reads 0.27-0.52 us, so a wait counted from the earlier figure still covers it.
 
 The decision is valid 0.34 to 0.62 ns after the strobe rises, so the logic reads out at the first CK1 edge
 after the strobe falls. Note that settle_bias_s is set by cgm, which holds its current sources off while
@@ -241,7 +242,7 @@ trimmed code was not run.
 | `make sweep-cross-trim` | the four crossed corners, as the test | 108-132 s a corner |
 | `python3 bench/trim/extract.py --dir D` | the model's keys into D/trim.params | 154 s at tt |
 
-extract.py reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST when $SIGNOFF_DIR is set; otherwise you give it
-`--corner C` and it writes its own header. A decision that a test must get right fails the run; a goal
+extract.py reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST when $SIGNOFF_DIR is set. Otherwise you give it
+`--corner C`, and it writes its own header. A decision that a test must get right fails the run, and a goal
 that the design misses prints as a listed miss. Decisions whose two voltages lie within 0.15 mV (a tenth of
 a code) of each other are printed, not judged, because either answer is a correct trim.
