@@ -10,8 +10,8 @@ module ser32 (
 
   // toggle the word phase on CK1
   // CK1 and CK2 share one source and their rising edges coincide, so the crossing has no synchroniser.
-  // word_i is sampled half a CK1 period after its launch, so every path from CK1 into this block is timed
-  // over one CK2 period.
+  // word_i must come from CK1 flops. It is sampled half a CK1 period after its launch and holds until the
+  // next CK1 edge, so every path from CK1 into this block is timed over one CK2 period.
   logic tgl_q;
 
   always_ff @(posedge clk1_i) begin
