@@ -284,6 +284,25 @@ def eye_png(wave, t1, n, phase, title, path):
     plt.close(fig)
 
 
+def blocks_net(port):
+    """The net of a tx_drv or tx_cal port in the blocks decks, which name their nets after tx_lane's."""
+    fixed = {"vdd": "vdd", "vss": "0", "vdrv": "vdrv", "vgn": "vgn", "vgp": "vgp", "iref": "iref",
+             "icgm": "icgm", "rref": "rref", "padp": "padp", "padn": "padn", "itrim": "itrim"}
+    if port in fixed:
+        return fixed[port]
+    if re.fullmatch(r"[ml](pre|main|post)b?", port) or re.fullmatch(r"(pre|main|post|lt|zt)\d", port):
+        return port
+    return trim_net(port)
+
+
+def write_ip(path, drv, cal):
+    """ip.spice of the blocks decks: tx_drv and tx_cal, instances written from their port lists."""
+    with open(path, "w") as f:
+        f.write("* tx_drv and tx_cal as tx_lane wires them, from their port lists\n")
+        f.write(instance("Xdrv", "tx_drv", drv, blocks_net) + "\n")
+        f.write(instance("Xcal", "tx_cal", cal, blocks_net) + "\n")
+
+
 def read_op(raw):
     """Node voltages of an ASCII raw file of one operating point, without the devices' internal nodes."""
     if not os.path.isfile(raw):
@@ -478,21 +497,8 @@ class Bench:
             for p in files:
                 f.write(f".include {p}\n")
             f.write(".include codes.spice\n")
-        taps = ["mpre", "mpreb", "mmain", "mmainb", "mpost", "mpostb", "lpre", "lpreb", "lmain", "lmainb",
-                "lpost", "lpostb"]
-        fixed = {"vdd": "vdd", "vss": "0", "vdrv": "vdrv", "vgn": "vgn", "vgp": "vgp", "iref": "iref",
-                 "icgm": "icgm", "rref": "rref", "padp": "padp", "padn": "padn", "itrim": "itrim"}
-
-        def ip_net(port):
-            if port in fixed:
-                return fixed[port]
-            if port in taps or re.fullmatch(r"(pre|main|post|lt|zt)\d", port):
-                return port
-            return trim_net(port)
-        with open(os.path.join(self.d, "ip.spice"), "w") as f:
-            f.write(f"* tx_drv and tx_cal as tx_lane wires them, from their port lists\n")
-            f.write(instance("Xdrv", "tx_drv", files[2], ip_net) + "\n")
-            f.write(instance("Xcal", "tx_cal", files[3], ip_net) + "\n")
+            f.write(".param post_last=31\n")
+        write_ip(os.path.join(self.d, "ip.spice"), files[2], files[3])
         for deck in ("bench.spice", "static.sp", "rlm.sp", "rl.sp"):
             shutil.copy(os.path.join(BLOCKS, deck), os.path.join(self.d, deck))
 

@@ -13,6 +13,7 @@
 #include "codes.h"
 #include "ffe.h"
 #include "params.h"
+#include "plant.h"
 #include "receiver.h"
 #include "statistics.h"
 #include "steps.h"
@@ -25,6 +26,7 @@ namespace {
 const char* kUsage =
     "usage: brafi_model train  --params P --codes-out C [--trace T] [--data-cycles N] [--max-cycles N]\n"
     "                         [--settle-from-params 1]\n"
+    "       brafi_model trim   --params P --codes-out C [--max-cycles N]\n"
     "       brafi_model search --params P [--zt Z] [--lt L]\n"
     "       brafi_model replay --params P --codes C --levels L --start S --symbols N\n";
 
@@ -259,12 +261,40 @@ int run_train(const Arguments& arguments) {
     return 0;
 }
 
+// Trims alone: ZTRIM, BIAS_WAIT and LTRIM on the plant's keys, codes written with FFE off
+int run_trim(const Arguments& arguments) {
+    const std::string params_path = arguments.need("params");
+    const std::string codes_path = arguments.need("codes-out");
+    const PlantParams plant = read_plant_params(params_path);
+    std::printf("model: %s: trims of brafi_logic on the trim plant\n", plant.corner.c_str());
+    std::fflush(stdout);
+
+    LogicBench bench(params_path);
+    Training training = bench.train(arguments.number("max-cycles", 6000000));
+    std::printf("model: %s: trims done after %ld cycles, zt %d, lt %d, status 0x%x\n", plant.corner.c_str(),
+                training.trim_cycles, training.codes.zt, training.codes.lt, training.status);
+
+    // write the trimmed codes, FFE off
+    Codes codes;
+    codes.zt = training.codes.zt;
+    codes.lt = training.codes.lt;
+    write_codes(codes, plant.corner, codes_path);
+    figure("model_trim_us", double(training.trim_cycles) * 1e-9 * 1e6);
+    figure("zt", long(codes.zt));
+    figure("lt", long(codes.lt));
+    figure("model_status", long(training.status));
+    figure("model_rlm", training.rlm);
+    figure("model_early_strobes", training.early_strobes);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     try {
         Arguments arguments = parse(argc, argv);
         if (arguments.mode == "train") return run_train(arguments);
+        if (arguments.mode == "trim") return run_trim(arguments);
         if (arguments.mode == "search") return run_search(arguments);
         if (arguments.mode == "replay") return run_replay(arguments);
         throw std::runtime_error(kUsage);

@@ -16,6 +16,7 @@ Izn 0 padn dc 0 ac 1 90
 .csparam vddc = {vdd}
 .csparam zcode = {zt_code}
 .csparam lcode = {lt_code}
+.csparam plast = {post_last}
 
 .control
 * Make every vector before the first analysis, in the constant plot that every later plot sees.
@@ -63,10 +64,10 @@ while i < 6
   let i = i + 1
 end
 
-* sweep post up from 0 with main 64 - post, to the first code past 6 dB
+* sweep post up from 0 with main 64 - post, to the first code past 6 dB or post_last
 let p = 0
 let done = 0
-while (p < 32) & (done = 0)
+while (p < 32) & (p <= plast) & (done = 0)
   let mc = 64 - p
   let i = 0
   while i < 7

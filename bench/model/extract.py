@@ -144,6 +144,10 @@ class Setup:
                 fail(f"{path} is missing")
         self.zt = None
         self.lt = LT_EXTRACT
+        self.map_codes = MAP_CODES
+        self.tap_cells = ("ptap", "ptap")
+        self.itrim = None
+        self.itrim_v = 0.3
         self.files = list(self.levels.values()) + [os.path.join(ROOT, "spice", c + ".sp")
                                                    for c in ("cgm", "pbias", "ptap")]
 
@@ -257,7 +261,7 @@ def deck_units(s, drvin_v):
     lines = s.head("unit currents at every lt code: pbias and one ptap a slice at code 64", False)
     lines += [f"Vdd vdd 0 {s.vdd}", "Iiref 0 iref 100u", "Riref iref 0 100k", "Ciref iref 0 1p",
               "* stand for tx_cal's icgm pin and a trim-current sink", "Nicgm icgm icgm 0 0 nmos_lvt l=20n nfin=4 nf=16",
-              "Vitrim itrim 0 0.3"]
+              f"Vitrim itrim 0 {s.itrim_v:g}"]
     lines += ["* lt code, swept", "Vidx idx 0 0", "Ridx idx 0 1meg"]
     for k in range(6):
         lines += stepped_source(f"lt{k}", f"lt{k}", [code_levels(c, 6, s.vdd)[k] for c in range(64)])
@@ -265,19 +269,20 @@ def deck_units(s, drvin_v):
               f"* hold the tap outputs at drvin's rest, VDRV/2 of the map deck ({drvin_v:.4g} V)",
               f"Vopm opm 0 {drvin_v}", f"Vonm onm 0 {drvin_v}", f"Vopl opl 0 {drvin_v}", f"Vonl onl 0 {drvin_v}",
               f"Vd d 0 {s.vdd}", "Vdb db 0 0", f"Vc c 0 {s.vdd}",
-              instance("Xtm", "ptap", tap_ports, tap_nets("m")) + " ng=7 sk=0",
-              instance("Xtl", "ptap", tap_ports, tap_nets("l")) + " ng=7 sk=0",
+              instance("Xtm", s.tap_cells[0], tap_ports, tap_nets("m")) + " ng=7 sk=0",
+              instance("Xtl", s.tap_cells[1], tap_ports, tap_nets("l")) + " ng=7 sk=0",
               ".dc Vidx 0 63 1", ".control", "option klu", "option rshunt=1e9", "run", "let im = i(vopm)/64",
-              "let il = i(vopl)/64", "wrdata units.txt im il", ".endc", ".end"]
+              "let il = i(vopl)/64", "let it = i(vitrim)", "wrdata units.txt im il it", ".endc", ".end"]
     run_deck(s.folder, "units", "\n".join(lines) + "\n")
     rows = []
     with open(os.path.join(s.folder, "units.txt")) as f:
         for line in f:
             w = line.split()
-            if len(w) >= 4:
-                rows.append((float(w[1]), float(w[3])))
+            if len(w) >= 6:
+                rows.append((float(w[1]), float(w[3]), float(w[5])))
     if len(rows) != 64:
         fail(f"units.sp: {len(rows)} sweep points, expected 64 (log {s.folder}/units.log)")
+    s.itrim = rows[0][2]
     return [r[0] for r in rows], [r[1] for r in rows]
 
 
@@ -299,7 +304,7 @@ def deck_map(s):
     # step at 1e-3 S, and ngspice then only raises gmin until it gives up. Leave out ngspice's transient
     # operating point, which spent minutes on every point that failed and whose end need not be a DC solution.
     lines += [".control", "option klu", "option rshunt=1e9", "option gminfactor=100", "optran 1 1 1 0 1u 0"]
-    for group, (pre, post) in enumerate(MAP_CODES):
+    for group, (pre, post) in enumerate(s.map_codes):
         for prefix, width, value in (("pre", 3, pre), ("main", 7, 64 - pre - post), ("post", 5, post)):
             for k, v in enumerate(code_levels(value, width, s.vdd)):
                 lines.append(f"alter v{prefix}{k} dc = {v}")
@@ -309,7 +314,7 @@ def deck_map(s):
 
     # read each code's levels 0 and 1, and mirror them into 3 and 2
     cases, rows = [], []
-    for group, (pre, post) in enumerate(MAP_CODES):
+    for group, (pre, post) in enumerate(s.map_codes):
         points_read = []
         path = os.path.join(s.folder, f"map{group}.txt")
         if os.path.isfile(path):

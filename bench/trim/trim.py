@@ -101,11 +101,21 @@ def wrappers(netlist_text):
     return "\n".join(out)
 
 
-def prepare(d, corner=None, cross=None):
-    """Header, cells and pin-name wrappers in run folder d; under signoff the corner's own header and netlist."""
+def prepare(d, corner=None, cross=None, die=None):
+    """Header, cells and pin-name wrappers in run folder d; under signoff the corner's own header and netlist.
+    A die (its cells.spice and level files, bench/mismatch/die.py) replaces the cells and the levels."""
     os.makedirs(d, exist_ok=True)
     spiceinit(d)
-    if os.environ.get("SIGNOFF_DIR") and corner is None and cross is None:
+    if die is not None:
+        header = os.environ.get("SIGNOFF_HEADER") if corner is None else None
+        if header:
+            shutil.copy(header, os.path.join(d, "header.spice"))
+        else:
+            write_header(d, corner, *limits_corner(corner))
+        cells = open(die["cells"]).read()
+        for c in ("ccomp", "cmux", "ldac", "pbias", "cgm"):
+            subckt(cells, c)
+    elif os.environ.get("SIGNOFF_DIR") and corner is None and cross is None:
         header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
         if not header or not netlist or not os.path.isfile(header) or not os.path.isfile(netlist):
             raise BenchError("under signoff, $SIGNOFF_HEADER and $SIGNOFF_NETLIST must name files")
@@ -131,7 +141,8 @@ def prepare(d, corner=None, cross=None):
     with open(os.path.join(d, "trim_cells.spice"), "w") as f:
         f.write("* cells of the trim benches, written by bench/trim/trim.py\n" + cells + "\n")
         for lv in ("tx_trim", "tx_drv"):
-            f.write(open(os.path.join(ROOT, "spice", lv + ".sp")).read() + "\n")
+            path = die[lv] if die is not None else os.path.join(ROOT, "spice", lv + ".sp")
+            f.write(open(path).read() + "\n")
     with open(os.path.join(d, "wrappers.spice"), "w") as f:
         f.write("* written by bench/trim/trim.py\n" + wrappers(cells))
     for name in os.listdir(HERE):
