@@ -2,12 +2,10 @@
 .PHONY: area test-area
 AREA_NETLISTS := $(sort $(wildcard spice/*.sp))
 
-# count fins and capacitors, regenerated whenever a cell changes
+# count fins and capacitors; rerun and commit doc/area.md after a cell changes
 area: doc/area.md
 doc/area.md: tools/area.py $(AREA_NETLISTS)
 	python3 tools/area.py --top tx_lane --out $@ $(AREA_NETLISTS)
-
-BUILD += area
 
 # the counter on a two-device case, a missing file, an unevaluable size and the lane's own cells
 test-area:

@@ -4,47 +4,49 @@
 * IREF diode, 1.56 uA a fin; every NMOS mirror below runs at this density
 Nref iref iref vss vss nmos_lvt l=20n nfin=4 nf=16
 
-* MSB reference: 48.4 uA into 2.5 ptap units, 19.4 uA a unit
+* MSB reference: 774 uA into 40 ptap units, 19.4 uA a unit
+* The references and the trim sub-reference are 16 times their first size at the same density, which cuts
+* the MSB:LSB ratio's mismatch from about 25 % to 7 % (1 sigma) for 0.7 mW.
 * Each reference copies a unit with its switch, gate at vss, as the cascode, so its source sees the
 * unit's own drain voltage.
-Nmm  bpm iref vss vss nmos_lvt l=20n nfin=1 nf=31
-Ndm  sm  bpm vdd vdd pmos_lvt l=20n nfin=8 nf=5
-Ncdm bpm vss sm  vdd pmos_lvt l=20n nfin=4 nf=2
+Nmm  bpm iref vss vss nmos_lvt l=20n nfin=1 nf=496
+Ndm  sm  bpm vdd vdd pmos_lvt l=20n nfin=8 nf=80
+Ncdm bpm vss sm  vdd pmos_lvt l=20n nfin=4 nf=32
 
-* LSB reference: 17.2 uA base (11 fins at the IREF density), an always-on 8-fin DAC leg and the trim DAC
+* LSB reference: 275 uA base (176 fins at the IREF density), an always-on 128-fin DAC leg and the trim DAC
 * lt = 32 is the nominal code (trim 0 %). The fin ratios give 9.9 uA a unit there, about half the MSB unit, but
 * the mirrors' drains sit at bpm and bpl (0.42-0.45 V) against their diodes' 0.19-0.28 V, so DIBL lifts the
 * units to 21.8 and 12.7 uA at tt (2 I_lsb / I_msb = 1.16; 1.10 at ss_cold, 1.21 at ff_cold).
-Nml  bpl iref vss vss nmos_lvt l=20n nfin=1 nf=11
-Ndl  sl  bpl vdd vdd pmos_lvt l=20n nfin=8 nf=5
-Ncdl bpl vss sl  vdd pmos_lvt l=20n nfin=4 nf=2
+Nml  bpl iref vss vss nmos_lvt l=20n nfin=1 nf=176
+Ndl  sl  bpl vdd vdd pmos_lvt l=20n nfin=8 nf=80
+Ncdl bpl vss sl  vdd pmos_lvt l=20n nfin=4 nf=32
 
-* trim sub-reference, 3.125 uA into a 30-fin NMOS diode (0.104 uA a fin, gm/ID 36, vgs 0.19 V at tt)
-Nms  ps  iref vss vss nmos_lvt l=20n nfin=2
-Nds  ps  ps vdd vdd pmos_lvt l=20n nfin=2
-Nms2 nt  ps vdd vdd pmos_lvt l=20n nfin=2
-Ndt  nt  nt vss vss nmos_lvt l=20n nfin=3 nf=10
+* trim sub-reference, 50 uA into a 480-fin NMOS diode (0.104 uA a fin, gm/ID 36, vgs 0.19 V at tt)
+Nms  ps  iref vss vss nmos_lvt l=20n nfin=2 nf=16
+Nds  ps  ps vdd vdd pmos_lvt l=20n nfin=2 nf=16
+Nms2 nt  ps vdd vdd pmos_lvt l=20n nfin=2 nf=16
+Ndt  nt  nt vss vss nmos_lvt l=20n nfin=3 nf=160
 
 * offset leg, its switch held on like a DAC leg's: puts code 0 at -30 % and code 63 at +29 % of the nominal
 * LSB unit (tt)
-Nte  xe  nt vss vss nmos_lvt l=20n nfin=4 nf=2
-Nse  bpl vdd xe vss nmos_lvt l=20n nfin=4
+Nte  xe  nt vss vss nmos_lvt l=20n nfin=4 nf=32
+Nse  bpl vdd xe vss nmos_lvt l=20n nfin=4 nf=16
 
-* trim DAC, bit k = 0.208 uA x 2^k into the LSB reference (0.94 % of the nominal LSB unit a code at tt)
+* trim DAC, bit k = 3.33 uA x 2^k into the LSB reference (0.94 % of the nominal LSB unit a code at tt)
 * Each leg's drain sits at bpl, 0.25 V above its diode, which adds 18 % to the leg's current in weak
 * inversion (gm/ID table, tt) against 12 % for the base mirror, so the step is sized from simulation.
-Nt0  x0  nt vss vss nmos_lvt l=20n nfin=2
-Ns0  bpl lt0 x0 vss nmos_lvt l=20n nfin=1
-Nt1  x1  nt vss vss nmos_lvt l=20n nfin=4
-Ns1  bpl lt1 x1 vss nmos_lvt l=20n nfin=2
-Nt2  x2  nt vss vss nmos_lvt l=20n nfin=4 nf=2
-Ns2  bpl lt2 x2 vss nmos_lvt l=20n nfin=4
-Nt3  x3  nt vss vss nmos_lvt l=20n nfin=4 nf=4
-Ns3  bpl lt3 x3 vss nmos_lvt l=20n nfin=4 nf=2
-Nt4  x4  nt vss vss nmos_lvt l=20n nfin=4 nf=8
-Ns4  bpl lt4 x4 vss nmos_lvt l=20n nfin=4 nf=4
-Nt5  x5  nt vss vss nmos_lvt l=20n nfin=4 nf=16
-Ns5  bpl lt5 x5 vss nmos_lvt l=20n nfin=4 nf=8
+Nt0  x0  nt vss vss nmos_lvt l=20n nfin=2 nf=16
+Ns0  bpl lt0 x0 vss nmos_lvt l=20n nfin=1 nf=16
+Nt1  x1  nt vss vss nmos_lvt l=20n nfin=4 nf=16
+Ns1  bpl lt1 x1 vss nmos_lvt l=20n nfin=2 nf=16
+Nt2  x2  nt vss vss nmos_lvt l=20n nfin=4 nf=32
+Ns2  bpl lt2 x2 vss nmos_lvt l=20n nfin=4 nf=16
+Nt3  x3  nt vss vss nmos_lvt l=20n nfin=4 nf=64
+Ns3  bpl lt3 x3 vss nmos_lvt l=20n nfin=4 nf=32
+Nt4  x4  nt vss vss nmos_lvt l=20n nfin=4 nf=128
+Ns4  bpl lt4 x4 vss nmos_lvt l=20n nfin=4 nf=64
+Nt5  x5  nt vss vss nmos_lvt l=20n nfin=4 nf=256
+Ns5  bpl lt5 x5 vss nmos_lvt l=20n nfin=4 nf=128
 
 * NMOS cascode gate: half an MSB unit through a sink-cascode diode over Rq, which puts 0.06 V on each sink
 Nqm  sq  bpm vdd vdd pmos_lvt l=20n nfin=8

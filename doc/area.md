@@ -26,10 +26,10 @@ The design rule manual is the kit's own (PDK release 1p7, under `$PDK_ROOT/asap7
 | Level | Fins | Transistor area (µm²) | MOS C (pF) | MOM C (pF) | Capacitor area (µm²) | Area (µm²) |
 |---|---|---|---|---|---|---|
 | tx_ser | 2137 | 9.347 | 0.0018 | 0 | 0.18 | 9.527 |
-| tx_drv | 14191 | 62.07 | 5 | 0 | 500 | 562.1 |
+| tx_drv | 19816 | 86.68 | 5 | 0 | 500 | 586.7 |
 | tx_cal | 37935 | 165.9 | 403 | 21 | 50800 | 50970 |
 | tx_trim | 2493 | 10.9 | 2.06 | 0.06 | 236 | 246.9 |
-| **tx_lane** | **56756** | **248.3** | **410.1** | **21.06** | **51540** | **51780** |
+| **tx_lane** | **62381** | **272.9** | **410.1** | **21.06** | **51540** | **51810** |
 
 The whole tx_lane takes about 52000 µm² (0.052 mm²) by this estimate, of which the capacitors take 99.5 %.
 
@@ -48,10 +48,10 @@ The whole tx_lane takes about 52000 µm² (0.052 mm²) by this estimate, of whic
 
 | Cell | Placements | Fins | MOS C (pF) | MOM C (pF) | Wire loads (fF) | Area (µm²) |
 |---|---|---|---|---|---|---|
-| pbias | 1 | 855 | 5 | 0 | 5.25 | 503.7 |
+| pbias | 1 | 6480 | 5 | 0 | 5.25 | 528.3 |
 | ptap | 6 | 11252 | 0 | 0 | 68.4 | 49.22 |
 | afb | 2 | 2084 | 0 | 0 | 20.6 | 9.115 |
-| **total** | | **14191** | **5** | **0** | **94.25** | **562.1** |
+| **total** | | **19816** | **5** | **0** | **94.25** | **586.7** |
 
 ## tx_cal
 
