@@ -427,7 +427,13 @@ class Bench:
         if os.path.exists(self.params):
             os.remove(self.params)
         corner = [] if self.signoff else ["--corner", self.corner]
-        out = run([sys.executable, MODEL_EXTRACT, "--dir", self.d] + corner, ROOT, os.path.join(self.d, "extract.log"))
+        # The lane needs only the codes, which do not depend on the trim path's settling: the blocks bench
+        # measures it and reports the trim time.
+        codes_only = ["--codes-only"] if self.a.bench == "lane" else []
+        if codes_only:
+            say("lane: the trim path's comparator and ldac only, settling left to the blocks bench")
+        out = run([sys.executable, MODEL_EXTRACT, "--dir", self.d] + corner + codes_only, ROOT,
+                  os.path.join(self.d, "extract.log"))
         for ln in out.splitlines():
             if ln.startswith("extract:"):
                 say(f"  {ln}")
@@ -497,7 +503,7 @@ class Bench:
             for p in files:
                 f.write(f".include {p}\n")
             f.write(".include codes.spice\n")
-            f.write(".param post_last=31\n")
+            f.write(".param post_last=31 zout_only=0\n")
         write_ip(os.path.join(self.d, "ip.spice"), files[2], files[3])
         for deck in ("bench.spice", "static.sp", "rlm.sp", "rl.sp"):
             shutil.copy(os.path.join(BLOCKS, deck), os.path.join(self.d, deck))

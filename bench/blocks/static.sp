@@ -17,6 +17,7 @@ Izn 0 padn dc 0 ac 1 90
 .csparam zcode = {zt_code}
 .csparam lcode = {lt_code}
 .csparam plast = {post_last}
+.csparam zonly = {zout_only}
 
 .control
 * Make every vector before the first analysis, in the constant plot that every later plot sees.
@@ -109,11 +110,14 @@ while (p < 32) & (p <= plast) & (done = 0)
     alter vlpostb dc = $&lb
     if p = 0
 
-      op
-      let x1 = v(padp) - v(padn)
-      let vod[lv] = x1
-      let vd[lv] = v(vdrv)
-      destroy
+      * skip the held level's own operating point when only Zout is wanted: ac solves its own
+      if zonly = 0
+        op
+        let x1 = v(padp) - v(padn)
+        let vod[lv] = x1
+        let vd[lv] = v(vdrv)
+        destroy
+      end
 
       * inject into both pads at once
       ac lin 1 10 10
@@ -147,7 +151,9 @@ while (p < 32) & (p <= plast) & (done = 0)
     end
     let lv = lv + 1
   end
-  let dbs[p] = 20*log10(outer[0]/outer[p])
+  if zonly = 0
+    let dbs[p] = 20*log10(outer[0]/outer[p])
+  end
   let x1 = outer[p]
   let x2 = dbs[p]
   echo "post $&p: main $&mc, outer $&x1 V, de-emphasis $&x2 dB"

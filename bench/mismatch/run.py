@@ -23,11 +23,8 @@ SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
 # DR-1: cgm's KX replica NMOS alone, threshold raised by 10 mV
 KX_DEVICE = "tx_cal/xcgm/n2n"
 KX_OFFSET_MV = 10.0
-# FFE off, and half the units on main for a second point of the driver's map
-MAP_CODES = [(0, 0), (0, 16)]
 ZOUT_TARGET = 50.0
-# the trim current's pin held where REXT holds it
-ITRIM_PIN_V = 0.1
+
 SETTLE_KEYS = ("settle_zt_s", "settle_lt_s", "settle_ldac_s", "settle_sample_s", "settle_bias_s", "settle_level_s")
 BLOCKS_FILES = ("bench.spice", "static.sp", "rlm.sp")
 lock = threading.Lock()
@@ -71,13 +68,12 @@ class Case:
         """R_REF at every code, the driver's map and the unit currents, as the extraction takes them."""
         s = extract.Setup(self.folder("link"), self.bench.header, self.cells)
         s.levels = {k: self.levels[k] for k in ("tx_drv", "tx_cal")}
-        s.map_codes = MAP_CODES
         s.tap_cells = ("ptap_mmain", "ptap_lmain")
-        s.itrim_v = ITRIM_PIN_V
+        s.itrim_v = extract.ITRIM_PIN_V
         say(f"{self.name}: R_REF at 32 codes")
         rref, _ = extract.deck_rref(s)
         s.zt = min(range(32), key=lambda code: abs(rref[code] - extract.REXT))
-        say(f"{self.name}: driver map at zt {s.zt}, {len(MAP_CODES) * 4} held levels")
+        say(f"{self.name}: driver map at zt {s.zt}, {len(s.map_codes) * 4} held levels")
         cases, rows, vdrv = extract.deck_map(s)
         say(f"{self.name}: unit currents at 64 lt codes")
         msb, lsb = extract.deck_units(s, vdrv / 2)
@@ -133,7 +129,7 @@ class Case:
         with open(os.path.join(d, "setup.spice"), "w") as f:
             f.write(f"* die {self.name} at {self.bench.corner}: corner, cells, levels, bench parts and codes\n")
             f.write("".join(f".include {p}\n" for p in files))
-            f.write(".include codes.spice\n.param post_last=0\n")
+            f.write(".include codes.spice\n.param post_last=0 zout_only=1\n")
         with open(os.path.join(d, "codes.spice"), "w") as f:
             f.write(" ".join([".param"] + [f"{k}_code={self.codes[k]}" for k, _ in lane.CODE_KEYS]) + "\n")
         lane.write_ip(os.path.join(d, "ip.spice"), self.levels["tx_drv"], self.levels["tx_cal"])
@@ -150,12 +146,11 @@ class Case:
         return lane.figures(out, wanted, f"{self.name}: {name}")
 
     def zout(self):
-        got = self.deck("static.sp", ["zout_min_ohm", "zout_max_ohm", "swing_vppd", "vdrv"])
+        got = self.deck("static.sp", ["zout_min_ohm", "zout_max_ohm"])
         self.figures["zout_min_ohm"] = got["zout_min_ohm"]
         self.figures["zout_max_ohm"] = got["zout_max_ohm"]
         self.figures["zout_error_pct"] = max(abs(got["zout_min_ohm"] - ZOUT_TARGET),
                                              abs(got["zout_max_ohm"] - ZOUT_TARGET)) / ZOUT_TARGET * 100
-        self.figures["swing_vppd"] = got["swing_vppd"]
         say(f"{self.name}: Zout {got['zout_min_ohm']:.1f}-{got['zout_max_ohm']:.1f} ohm")
 
     def rlm(self):
@@ -225,7 +220,7 @@ def main():
     results = []
     for c in cases:
         for k in ("zt", "lt", "status", "itrim_ua", "cmp_offset_mv", "zout_min_ohm", "zout_max_ohm",
-                  "zout_error_pct", "rlm", "swing_vppd"):
+                  "zout_error_pct", "rlm"):
             results.append((f"{c.name}_{k}", c.figures[k]))
     seeded = [c for c in cases if c.seed is not None]
     if seeded:

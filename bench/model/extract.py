@@ -20,6 +20,7 @@ REXT = 1000.0
 # at ss_cold sat two codes above the transistors' best.
 LT_EXTRACT = 44
 ITEST = 100e-6           # the trim current's nominal value
+ITRIM_PIN_V = 0.1        # the trim current's pin where REXT holds it
 RREF_POINT = 5e-9        # time a point of the R_REF deck is held
 RREF_RAMP = 20e-12
 STEP_DT = 0.5e-12
@@ -590,7 +591,7 @@ def deck_ser(s, vdrv):
     return result
 
 
-def read_trim(path):
+def read_trim(path, with_itrim=True):
     values = {}
     with open(path) as f:
         for number, line in enumerate(f, 1):
@@ -604,7 +605,7 @@ def read_trim(path):
                     values[text[0]] = float(text[1])
                 except ValueError:
                     fail(f"{path}:{number}: {text[0]}: '{text[1]}' is not a number")
-    missing = [k for k in TRIM_KEYS if k not in values]
+    missing = [k for k in TRIM_KEYS if k not in values and (with_itrim or k != "itrim_a")]
     if missing:
         fail(f"{path}: no {' '.join(missing)}")
     return values
@@ -619,6 +620,9 @@ def main():
     parser.add_argument("--lt", type=int, help="take the steps at this lt code, not where LTRIM lands")
     parser.add_argument("--blocks-only", action="store_true",
                         help="write only the link's keys (D/model_link.params), without the trim path's")
+    parser.add_argument("--codes-only", action="store_true",
+                        help="trim path keys for the codes alone: the comparator and ldac, itrim_a from the unit "
+                             "deck, settling not measured")
     args = parser.parse_args()
     folder = os.path.abspath(args.dir)
     os.makedirs(folder, exist_ok=True)
@@ -653,7 +657,8 @@ def main():
         if os.path.exists(os.path.join(trim_folder, "trim.params")):
             os.remove(os.path.join(trim_folder, "trim.params"))
         say(f"{corner}: trim path (bench/trim/extract.py), beside the link's decks")
-        trim_args = [] if os.environ.get("SIGNOFF_DIR") else ["--corner", corner]
+        trim_args = ([] if os.environ.get("SIGNOFF_DIR") else ["--corner", corner]) + \
+            (["--codes-only"] if args.codes_only else [])
         trim_log = open(os.path.join(folder, "trim_extract.log"), "w")
         trim_run = subprocess.Popen([sys.executable, trim_script, "--dir", trim_folder] + trim_args,
                                     stdout=trim_log, stderr=subprocess.STDOUT, text=True)
@@ -671,6 +676,8 @@ def main():
     say(f"{corner}: static map, {len(MAP_CODES) * 4} held levels")
     cases, rows, vdrv = deck_map(s)
     say(f"{corner}: unit currents at 64 lt codes")
+    if args.codes_only:
+        s.itrim_v = ITRIM_PIN_V
     unit_msb, unit_lsb = deck_units(s, vdrv / 2)
     table = map_table(cases, rows, unit_msb[LT_EXTRACT], unit_lsb[LT_EXTRACT])
 
@@ -715,7 +722,10 @@ def main():
         if code != 0:
             fail(f"bench/trim/extract.py exited with {code} (log {folder}/trim_extract.log); "
                  f"the link's keys are in {link}")
-        trim = read_trim(os.path.join(trim_folder, "trim.params"))
+        trim = read_trim(os.path.join(trim_folder, "trim.params"), with_itrim=not args.codes_only)
+        if args.codes_only:
+            trim["itrim_a"] = s.itrim
+            say(f"{corner}: itrim_a {s.itrim * 1e6:.1f} uA from the unit deck (pin at {ITRIM_PIN_V:g} V)")
         target = os.path.join(folder, "model.params")
         with open(target, "w") as f:
             f.write(title + f"\ncorner {corner}\n" + "\n".join(blocks) + "\n")

@@ -17,8 +17,10 @@ KEYS = ("cmp_offset_v", "ldac_step_v", "ldac_offset_v", "itrim_a", "settle_zt_s"
         "settle_ldac_s", "settle_sample_s", "settle_bias_s", "settle_level_s")
 
 
-def extract(d, corner):
-    """Run the smallest decks that give every key; returns the keys and the CPU time."""
+def extract(d, corner, codes_only=False):
+    """Run the smallest decks that give every key; returns the keys and the CPU time. For the codes alone, the
+    comparator and ldac decks; the logic's trims do not depend on the settling as long as it ends within the
+    logic's waits, which the full extraction checks."""
     t0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     if os.environ.get("SIGNOFF_DIR") and corner is None:
         trim.prepare(d)
@@ -35,6 +37,11 @@ def extract(d, corner):
     trim.say("extract: ldac step and offset")
     r = trim.ldac_run(d)
     out["ldac_step_v"], out["ldac_offset_v"] = r["ldac_step_v"], r["ldac_offset_v"]
+    if codes_only:
+        for k in KEYS:
+            if k.startswith("settle_"):
+                out[k] = 0.0
+        return out, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - t0
 
     # trim current and the settling of R_REF, the sample and ldac, at the nominal code, without strobes
     trim.say("extract: trim current, R_REF, sample and ldac settling")
@@ -59,6 +66,8 @@ def main():
     ap = argparse.ArgumentParser(description="Trim path parameters for the link model, written to DIR/trim.params.")
     ap.add_argument("--dir", required=True)
     ap.add_argument("--corner", help="corner of signoff/brafi.limits.toml (standalone runs)")
+    ap.add_argument("--codes-only", action="store_true",
+                    help="only the keys that the trimmed codes depend on: no itrim_a, settling keys written as 0")
     a = ap.parse_args()
     under_signoff = bool(os.environ.get("SIGNOFF_DIR")) and a.corner is None
     if not under_signoff and not a.corner:
@@ -66,14 +75,16 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?") if under_signoff else a.corner
     d = os.path.abspath(a.dir)
     try:
-        out, cpu = extract(d, None if under_signoff else a.corner)
+        out, cpu = extract(d, None if under_signoff else a.corner, a.codes_only)
     except trim.BenchError as e:
         sys.exit(f"extract.py: {e}")
-    for k in KEYS:
+    keys = [k for k in KEYS if k in out]
+    for k in keys:
         print(f"{k} = {out[k]:.6g}")
     with open(os.path.join(d, "trim.params"), "w") as f:
-        f.write(f"# trim path parameters at {corner}, written by bench/trim/extract.py from transistor runs\n")
-        for k in KEYS:
+        f.write(f"# trim path parameters at {corner}, written by bench/trim/extract.py from transistor runs"
+                f"{'; codes only, settling not measured (0)' if a.codes_only else ''}\n")
+        for k in keys:
             f.write(f"{k} {out[k]:.6g}\n")
     print(f"extract_cpu_s = {cpu:.1f}")
 

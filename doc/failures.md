@@ -776,3 +776,24 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
   figure, through a fallback added while the static map found no operating point at ff_cold.
 - Cause: the fallback outlived the failure it covered, and it hid a new one.
 - Fix: the fallback is gone, so a failed extraction stops the blocks and lane benches with its message.
+
+## Matching (bench/mismatch/): design failures
+
+### 1. Four of eight mismatched dies ended the level trim at an end code
+- Seen: the first mismatch run at tt (eight seeds, sigma 30 mV/sqrt(nfin nf)) gave RLM after trim 0.275 to
+  0.993. LTRIM ended at code 0 or 63 on four seeds (status lt_end, twice with lt_rlm) and fell back to lt 32.
+- Cause: pbias's MSB and LSB references (31 and 11 NMOS fins, 40 PMOS fins each) and the trim sub-reference
+  (2-fin mirrors) run in weak inversion, where a threshold offset moves the current by gm/ID times itself.
+  The unit-current ratio at lt 32 spread from -34 % to +50 % of the die without offsets, past the trim's
+  range of -30 % to +29 %.
+- Fix: the references, the trim sub-reference and the trim DAC got sixteen times their fins and their
+  current at the same densities. The die without offsets keeps its unit currents to four digits, the ratio
+  spreads -12 % to +11 %, every seed trims, and the worst RLM is 0.958 (mismatch_rlm, attempt 1). It costs
+  about 1 mA from vdd.
+
+### 2. The mismatch bench's model chose a different lt with a coarser driver map
+- Seen: with the driver's map at FFE off alone, seed 6 trained to lt 21 and read RLM 0.921 on the
+  transistors. With two map codes it trained to lt 25 (0.958).
+- Cause: the plant interpolates the pad voltage linearly between the map's currents, and at FFE off alone
+  only the inner and outer levels are there, so the model misjudged the outer steps away from the map's lt.
+- Fix: the mismatch bench takes the same five-code map as the model's extraction.
