@@ -128,6 +128,9 @@ Params read_params(const std::string& path, KeySet needed) {
             continue;
         }
 
+        // the plant's own FFE-off map, which the link does not read
+        if (key.rfind("drv_off_", 0) == 0) continue;
+
         auto spec = keys.find(key);
         if (spec == keys.end()) fail(path, line, "unknown key " + key);
         int want = spec->second.count;

@@ -111,6 +111,19 @@ PlantParams read_plant_params(const std::string& path) {
   p.drv_vp_v = values("drv_vp_v", p.drv_iin_a.size());
   p.drv_vn_v = values("drv_vn_v", p.drv_iin_a.size());
 
+  // the FFE-off map, where the file has it
+  if (keys.count("drv_off_iin_a")) {
+    p.drv_off_iin_a = values("drv_off_iin_a", 0);
+    const int off_line = find("drv_off_iin_a").line;
+    if (p.drv_off_iin_a.size() < 2) fail(path, off_line, "key drv_off_iin_a wants at least 2 values");
+    for (size_t i = 1; i < p.drv_off_iin_a.size(); ++i)
+      if (!(p.drv_off_iin_a[i] > p.drv_off_iin_a[i - 1])) fail(path, off_line, "key drv_off_iin_a must rise");
+    p.drv_off_vp_v = values("drv_off_vp_v", p.drv_off_iin_a.size());
+    p.drv_off_vn_v = values("drv_off_vn_v", p.drv_off_iin_a.size());
+  } else if (keys.count("drv_off_vp_v") || keys.count("drv_off_vn_v")) {
+    fail(path, line, "drv_off_vp_v and drv_off_vn_v need drv_off_iin_a");
+  }
+
   p.vdrv_v = positive("vdrv_v");
   p.cmp_offset_v = scalar("cmp_offset_v");
   p.ldac_step_v = positive("ldac_step_v");
@@ -176,15 +189,20 @@ double interpolate(const std::vector<double>& x, const std::vector<double>& y, d
 
 }  // namespace
 
-// A stuck VDRV leaves the afb without supply, so both pads sit at VDRV/2.
+// A stuck VDRV leaves the afb without supply, so both pads sit at VDRV/2. At FFE off the pads come from the
+// FFE-off map, because the FFE codes' points of the whole map sum other tap currents to the same I_in.
 double Plant::pad_p(int level, int lt, int pre, int main, int post) const {
   if (p_.vdrv_stuck) return p_.vdrv_stuck_v / 2;
-  return interpolate(p_.drv_iin_a, p_.drv_vp_v, drive_current(level, lt, pre, main, post));
+  const double iin = drive_current(level, lt, pre, main, post);
+  if (pre == 0 && post == 0 && !p_.drv_off_iin_a.empty()) return interpolate(p_.drv_off_iin_a, p_.drv_off_vp_v, iin);
+  return interpolate(p_.drv_iin_a, p_.drv_vp_v, iin);
 }
 
 double Plant::pad_n(int level, int lt, int pre, int main, int post) const {
   if (p_.vdrv_stuck) return p_.vdrv_stuck_v / 2;
-  return interpolate(p_.drv_iin_a, p_.drv_vn_v, drive_current(level, lt, pre, main, post));
+  const double iin = drive_current(level, lt, pre, main, post);
+  if (pre == 0 && post == 0 && !p_.drv_off_iin_a.empty()) return interpolate(p_.drv_off_iin_a, p_.drv_off_vn_v, iin);
+  return interpolate(p_.drv_iin_a, p_.drv_vn_v, iin);
 }
 
 // RLM = min(A, B, C) / ((A + B + C) / 3)

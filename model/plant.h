@@ -19,6 +19,8 @@ struct PlantParams {
   double unit_msb_a = 0;
   std::array<double, 64> unit_lsb_a{};
   std::vector<double> drv_iin_a, drv_vp_v, drv_vn_v;
+  // FFE off alone, at every lt of the map; LTRIM's levels come from it where the file has it
+  std::vector<double> drv_off_iin_a, drv_off_vp_v, drv_off_vn_v;
   double vdrv_v = 0;
   double cmp_offset_v = 0;
   double ldac_step_v = 0;

@@ -34,6 +34,9 @@ SER_SYMBOLS = 32         # symbols whose line edges are fitted
 # every transition L -> M once (an Eulerian circuit of the four levels), then 0 -> 3 again for the tail
 LEVEL_SEQUENCE = [0, 1, 0, 2, 0, 3, 1, 2, 1, 3, 2, 3, 0, 3]
 MAP_CODES = [(0, 0), (0, 8), (0, 16), (0, 24), (1, 31)]
+# FFE off at lt codes either side of LT_EXTRACT, so that the map holds the FFE-off levels of every lt that
+# LTRIM tries, not only those of LT_EXTRACT
+MAP_LT_CODES = [20, 63]
 TRIM_KEYS = ["itrim_a", "cmp_offset_v", "ldac_step_v", "ldac_offset_v", "settle_zt_s", "settle_lt_s",
              "settle_ldac_s", "settle_sample_s", "settle_bias_s", "settle_level_s"]
 
@@ -146,6 +149,7 @@ class Setup:
         self.zt = None
         self.lt = LT_EXTRACT
         self.map_codes = MAP_CODES
+        self.map_lt_codes = MAP_LT_CODES
         self.tap_cells = ("ptap", "ptap")
         self.itrim = None
         self.itrim_v = 0.3
@@ -289,9 +293,11 @@ def deck_units(s, drvin_v):
 
 def deck_map(s):
     """Static map: every level held at several pre and post codes, the pads' voltages. Each code is its own
-    DC sweep over levels 0 and 1, set by alter, so that a code change starts a fresh operating point and a
-    level change starts from the one before. Levels 3 and 2 are levels 0 and 1 with the sides swapped."""
-    order = [0, 1]
+    DC sweep over the levels, set by alter, so that a code change starts a fresh operating point and a level
+    change starts from the one before. At FFE off, the levels that LTRIM reads, all four are held, so that a
+    difference between the sides stays in the map; at the other codes levels 3 and 2 are levels 0 and 1 with
+    the sides swapped."""
+    order = [0, 1, 2, 3]
     sources = ["* level index, swept; the data lines follow it"]
     sources += ["Vidx idx 0 0", "Ridx idx 0 1meg"]
     for name, shift in (("m", 1), ("l", 0)):
@@ -305,17 +311,20 @@ def deck_map(s):
     # step at 1e-3 S, and ngspice then only raises gmin until it gives up. Leave out ngspice's transient
     # operating point, which spent minutes on every point that failed and whose end need not be a DC solution.
     lines += [".control", "option klu", "option rshunt=1e9", "option gminfactor=100", "optran 1 1 1 0 1u 0"]
-    for group, (pre, post) in enumerate(s.map_codes):
-        for prefix, width, value in (("pre", 3, pre), ("main", 7, 64 - pre - post), ("post", 5, post)):
+    groups = [(pre, post, s.lt) for pre, post in s.map_codes] + [(0, 0, lt) for lt in s.map_lt_codes]
+    for group, (pre, post, lt) in enumerate(groups):
+        for prefix, width, value in (("pre", 3, pre), ("main", 7, 64 - pre - post), ("post", 5, post),
+                                     ("lt", 6, lt)):
             for k, v in enumerate(code_levels(value, width, s.vdd)):
                 lines.append(f"alter v{prefix}{k} dc = {v}")
-        lines += ["dc Vidx 0 1 1", f"wrdata map{group}.txt v(padp) v(padn) v(vdrv)", "destroy all"]
+        last = 3 if pre == 0 and post == 0 else 1
+        lines += [f"dc Vidx 0 {last} 1", f"wrdata map{group}.txt v(padp) v(padn) v(vdrv)", "destroy all"]
     lines += [".endc", ".end"]
     run_deck(s.folder, "map", "\n".join(lines) + "\n")
 
-    # read each code's levels 0 and 1, and mirror them into 3 and 2
+    # read each code's levels, and mirror levels 0 and 1 into 3 and 2 where only those two were held
     cases, rows = [], []
-    for group, (pre, post) in enumerate(s.map_codes):
+    for group, (pre, post, lt) in enumerate(groups):
         points_read = []
         path = os.path.join(s.folder, f"map{group}.txt")
         if os.path.isfile(path):
@@ -324,22 +333,27 @@ def deck_map(s):
                     w = line.split()
                     if len(w) >= 6:
                         points_read.append((float(w[1]), float(w[3]), float(w[5])))
-        if len(points_read) != 2:
-            fail(f"map.sp: pre {pre} post {post}: {len(points_read)} levels, expected 2 (log {s.folder}/map.log)")
-        mirrored = [(vn, vp, vdrv) for vp, vn, vdrv in points_read]
-        cases += [(pre, post, level) for level in (0, 1, 3, 2)]
-        rows += points_read + mirrored
-    vdrv_off = [r[2] for (pre, post, _), r in zip(cases, rows) if pre == 0 and post == 0]
+        held = 4 if pre == 0 and post == 0 else 2
+        if len(points_read) != held:
+            fail(f"map.sp: pre {pre} post {post} lt {lt}: {len(points_read)} levels, expected {held} "
+                 f"(log {s.folder}/map.log)")
+        if held == 4:
+            cases += [(pre, post, level, lt) for level in (0, 1, 2, 3)]
+            rows += points_read
+        else:
+            cases += [(pre, post, level, lt) for level in (0, 1, 3, 2)]
+            rows += points_read + [(vn, vp, vdrv) for vp, vn, vdrv in points_read]
+    vdrv_off = [r[2] for (pre, post, _, lt), r in zip(cases, rows) if pre == 0 and post == 0 and lt == s.lt]
     return cases, rows, sum(vdrv_off) / len(vdrv_off)
 
 
 def map_table(cases, rows, unit_msb, unit_lsb):
-    """The map against the summed current, points closer than 0.1 uA merged."""
-    # I_in = (64 - 2 pre - 2 post)(I_msb d_m + I_lsb d_l)
+    """The map against the summed current, points closer than 0.1 uA merged; unit_lsb holds every lt code's."""
+    # I_in = (64 - 2 pre - 2 post)(I_msb d_m + I_lsb(lt) d_l)
     samples = []
-    for (pre, post, level), (vp, vn, _) in zip(cases, rows):
+    for (pre, post, level, lt), (vp, vn, _) in zip(cases, rows):
         dm, dl = 2 * (level >> 1) - 1, 2 * (level & 1) - 1
-        iin = (64 - 2 * pre - 2 * post) * (unit_msb * dm + unit_lsb * dl)
+        iin = (64 - 2 * pre - 2 * post) * (unit_msb * dm + unit_lsb[lt] * dl)
         samples.append((iin, vp, vn))
     samples.sort()
 
@@ -353,6 +367,12 @@ def map_table(cases, rows, unit_msb, unit_lsb):
         else:
             merged.append(([iin], [vp], [vn]))
     return [tuple(sum(x) / len(x) for x in group) for group in merged]
+
+
+def ffe_off_table(cases, rows, unit_msb, unit_lsb):
+    """The map's FFE-off points alone, at every lt that the map holds."""
+    off = [(case, r) for case, r in zip(cases, rows) if case[0] == 0 and case[1] == 0]
+    return map_table([c for c, _ in off], [r for _, r in off], unit_msb, unit_lsb)
 
 
 def level_match(table, unit_msb, unit_lsb):
@@ -673,20 +693,21 @@ def main():
     if not 0 <= s.zt <= 31:
         fail(f"--zt {s.zt}: not a code of 0..31")
     say(f"{corner}: zt {s.zt} (R_REF {rref[s.zt]:.1f} ohm) for the map and the steps")
-    say(f"{corner}: static map, {len(MAP_CODES) * 4} held levels")
+    say(f"{corner}: static map at {len(s.map_codes) + len(s.map_lt_codes)} codes")
     cases, rows, vdrv = deck_map(s)
     say(f"{corner}: unit currents at 64 lt codes")
     if args.codes_only:
         s.itrim_v = ITRIM_PIN_V
     unit_msb, unit_lsb = deck_units(s, vdrv / 2)
-    table = map_table(cases, rows, unit_msb[LT_EXTRACT], unit_lsb[LT_EXTRACT])
+    table = map_table(cases, rows, unit_msb[LT_EXTRACT], unit_lsb)
+    off_table = ffe_off_table(cases, rows, unit_msb[LT_EXTRACT], unit_lsb)
 
     # take the steps at the code where LTRIM lands, the best RLM of the static map at FFE off
-    s.lt = max(range(64), key=lambda code: level_match(table, unit_msb[LT_EXTRACT], unit_lsb[code])) \
+    s.lt = max(range(64), key=lambda code: level_match(off_table, unit_msb[LT_EXTRACT], unit_lsb[code])) \
         if args.lt is None else args.lt
     if not 0 <= s.lt <= 63:
         fail(f"--lt {s.lt}: not a code of 0..63")
-    say(f"{corner}: lt {s.lt} (RLM {level_match(table, unit_msb[LT_EXTRACT], unit_lsb[s.lt]):.4f} on the map) "
+    say(f"{corner}: lt {s.lt} (RLM {level_match(off_table, unit_msb[LT_EXTRACT], unit_lsb[s.lt]):.4f} on the map) "
         f"for the steps")
     # run the step responses and the serialiser's timing side by side
     say(f"{corner}: step responses, {len(LEVEL_SEQUENCE) - 2} transitions and a long one; serialiser timing, "
@@ -703,7 +724,8 @@ def main():
     blocks = [row("rref_ohm", rref), row("rext_ohm", [REXT]), row("unit_msb_a", [unit_msb[LT_EXTRACT]]),
               row("unit_lsb_a", unit_lsb), row("drv_iin_a", [r[0] for r in table]),
               row("drv_vp_v", [r[1] for r in table]), row("drv_vn_v", [r[2] for r in table]),
-              row("vdrv_v", [vdrv]), row("step_dt_s", [STEP_DT])]
+              row("drv_off_iin_a", [r[0] for r in off_table]), row("drv_off_vp_v", [r[1] for r in off_table]),
+              row("drv_off_vn_v", [r[2] for r in off_table]), row("vdrv_v", [vdrv]), row("step_dt_s", [STEP_DT])]
     for (a, b), values in sorted(steps.items()):
         blocks.append(f"step_{a}_{b}_v " + " ".join(f"{v:.6g}" for v in values))
     blocks.append("step_tail_v " + " ".join(f"{v:.6g}" for v in tail))

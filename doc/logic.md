@@ -11,28 +11,10 @@ file), `ztrim`, `ltrim`, and the data path `prbs`, `prbs_pkg`, `gray`, `ser32` a
 the data path for the lane's stimulus program lane_io. Every register has a synchronous reset, every output
 is known after reset, and there is no latch.
 
-## Ports
+## Ports and registers
 
-| Port | Dir | Width | Meaning |
-|---|---|---|---|
-| clk1_i | in | 1 | CK1, 1 GHz |
-| clk2_i | in | 1 | CK2, 2 GHz, rising edges on CK1's |
-| rst_i | in | 1 | synchronous, active high, CK1 domain; the sequence starts when it falls |
-| reg_wr_i, reg_addr_i, reg_wdata_i | in | 1, 8, 16 | register write, CK1 |
-| reg_rdata_o | out | 16 | the register at reg_addr_i, valid the cycle after the address |
-| zt_o | out | 5 | R_REF code, R_REF rises with the code |
-| lt_o | out | 6 | level trim code, 32 is 0 % |
-| pre_o, main_o, post_o | out | 3, 7, 5 | FFE codes, main = 64 − pre − post |
-| ztm_o | out | 1 | ZTRIM mode: cgm's own current leaves R_REF |
-| cal_sel_o | out | 3 | 0 none, 1 trim current into R_REF and V(rref), 2 into REXT and V(rext), 3 padp, 4 padn, 5 VDRV/2 |
-| cal_ph_o | out | 2 | 0 idle, 1 sample, 2 compare with the sample, 3 compare with ldac |
-| cmp_ck_o | out | 1 | comparator strobe, one CK1 cycle |
-| ldac_o | out | 11 | ldac code, 0.25 mV a step nominal |
-| cmp_i | in | 1 | 1 when the selected voltage is above the reference, valid the cycle after the strobe |
-| q_o | out | 16 | the CK2 lines, q[j] = m and q[8 + j] = l of symbol j |
-| rx_vld_i, rx_word_i | in | 1, 32 | received bits for the checker, one word a CK1 cycle, bit 0 oldest |
-| state_o | out | 3 | 0 RESET, 1 ZTRIM, 2 BIAS_WAIT, 3 LTRIM, 4 FFE_LOAD, 5 DATA |
-| done_o | out | 1 | high in DATA |
+The ports, the register map and the status bits are tabled in the datasheet ("Brafi datasheet",
+"Ports" and "Registers"). The sections below describe what the registers control.
 
 ## The start-up sequence
 
@@ -94,57 +76,10 @@ settling times, apart from VDRV's start-up, and the logic bench checks the count
 | TIMEOUT_LTRIM | 4194304 | lt_timeout, lt 32 |
 | TIMEOUT_FFE | 262144 | ffe_timeout |
 
-With the default counts a trim takes 0.89 ms (LTRIM is about 13,900 cycles a code). The time-outs are sized for
-those counts. If you raise the settle counts, keep the trim inside its time-out: ZTRIM takes about
+With the default counts LTRIM takes about 20,700 cycles a code, and the whole trim takes the time that the
+datasheet gives (the model's trim_time). The time-outs are sized for those counts. If you raise the settle counts, keep the trim inside its time-out: ZTRIM takes about
 5 × (max(SETTLE_ZT, SETTLE_SAMPLE) + 2 × SETTLE_SAMPLE + 2) cycles, and LTRIM about 64 × (SETTLE_LT + 4 ×
 (SETTLE_LEVEL + 2 + 2 × (SETTLE_SAMPLE + 44 × (SETTLE_LDAC + 2)))) cycles.
-
-## Registers
-
-Addresses not listed read 0. Writes to read-only registers are ignored.
-
-| Addr | Name | Bits | Reset | Access | Meaning |
-|---|---|---|---|---|---|
-| 0x00 | CONTROL | 0 | 0 | rw | PRBS31 (1) or PRBS7 (0), generator and checker |
-| | | 1 | 1 | rw | Gray coding on |
-| | | 2 | 0 | rw | ZT override: ZTRIM is skipped and zt_o = ZT_VALUE |
-| | | 3 | 0 | rw | LT override: LTRIM is skipped and lt_o = LT_VALUE |
-| | | 4 | 0 | w1 | restart the sequence from RESET |
-| | | 5 | 0 | w1 | clear the checker and its counters |
-| 0x01 | FFE | 2:0, 12:8 | 0, 0 | rw | pre, post; used from FFE_LOAD on |
-| 0x02 | ZT_VALUE | 4:0 | 13 | rw | zt under override |
-| 0x03 | LT_VALUE | 5:0 | 32 | rw | lt under override |
-| 0x04 | STATUS | 9:0 | 0 | r, w1c | sticky failure bits (table below) |
-| | | 13 | 0 | r | checker locked |
-| | | 15 | 0 | r | done (DATA) |
-| 0x05 | STATE | 2:0 | 0 | r | state, as state_o |
-| 0x06 | ZT | 4:0, 12:8 | 13, 13 | r | code the search ended at, zt_o in use |
-| 0x07 | LT | 5:0, 13:8 | 0, 32 | r | code LTRIM kept, lt_o in use |
-| 0x08 | RLM | 15:0 | 0 | r | RLM at the kept code, Q1.15 (32768 = 1.0) |
-| 0x09-0x0C | LEVEL0-3 | 15:0 | 0 | r | D0..D3 at the kept code, signed, ldac steps/4 (0.0625 mV nominal) |
-| 0x10 | VDRV_LOW | 10:0 | 900 | rw | window's low edge for VDRV/2, ldac code (0.225 V) |
-| 0x11 | VDRV_HIGH | 10:0 | 1300 | rw | window's high edge, ldac code (0.325 V) |
-| 0x12 | EYE_FLOOR | 15:0 | 120 | rw | mean-eye floor, ldac steps (30 mV) |
-| 0x13 | RLM_MIN | 15:0 | 29491 | rw | RLM floor, Q1.15 (0.90) |
-| 0x18-0x1D | SETTLE_* | 15:0 | see above | rw | settle counts |
-| 0x20, 0x21 | ERRORS | 15:0 | 0 | r | checker's bit errors, low and high half |
-| 0x22, 0x23 | BITS | 15:0 | 0 | r | bits compared, low and high half |
-
-The VDRV window (0.45-0.65 V) catches a dead or runaway regulator. The supply's own limits are judged on
-the transistors by the blocks bench.
-
-| STATUS bit | Name | Set when |
-|---|---|---|
-| 0 | zt_end | ZTRIM ended at code 0 or 31 |
-| 1 | zt_timeout | ZTRIM ran out of time |
-| 2 | bias_low | BIAS_WAIT timed out with VDRV/2 below VDRV_LOW |
-| 3 | bias_high | BIAS_WAIT timed out with VDRV/2 above VDRV_HIGH |
-| 4 | lt_skip | LTRIM skipped after a BIAS_WAIT failure |
-| 5 | lt_end | LTRIM's best code was 0 or 63 |
-| 6 | lt_rlm | its RLM was below RLM_MIN |
-| 7 | lt_eye | its mean eye was below EYE_FLOOR |
-| 8 | lt_timeout | LTRIM ran out of time |
-| 9 | ffe_timeout | FFE_LOAD ran out of time |
 
 ## Using it from a host
 
