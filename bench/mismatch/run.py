@@ -70,6 +70,8 @@ class Case:
         s.levels = {k: self.levels[k] for k in ("tx_drv", "tx_cal")}
         s.tap_cells = ("ptap_mmain", "ptap_lmain")
         s.itrim_v = extract.ITRIM_PIN_V
+        # LTRIM reads the FFE-off points alone, so the FFE codes' points are left out
+        s.map_codes = [(0, 0)]
         say(f"{self.name}: R_REF at 32 codes")
         rref, _ = extract.deck_rref(s)
         s.zt = min(range(32), key=lambda code: abs(rref[code] - extract.REXT))
@@ -77,14 +79,13 @@ class Case:
         cases, rows, vdrv = extract.deck_map(s)
         say(f"{self.name}: unit currents at 64 lt codes")
         msb, lsb = extract.deck_units(s, vdrv / 2)
-        table = extract.map_table(cases, rows, msb[extract.LT_EXTRACT], lsb)
         off = extract.ffe_off_table(cases, rows, msb[extract.LT_EXTRACT], lsb)
         self.keys_link = [row("rref_ohm", rref), row("rext_ohm", [extract.REXT]), row("itrim_a", [s.itrim]),
-                          row("unit_msb_a", [msb[extract.LT_EXTRACT]]), row("unit_lsb_a", lsb),
-                          row("drv_iin_a", [r[0] for r in table]), row("drv_vp_v", [r[1] for r in table]),
-                          row("drv_vn_v", [r[2] for r in table]), row("drv_off_iin_a", [r[0] for r in off]),
-                          row("drv_off_vp_v", [r[1] for r in off]), row("drv_off_vn_v", [r[2] for r in off]),
-                          row("vdrv_v", [vdrv])]
+                          row("unit_msb_a", [msb[extract.LT_EXTRACT]]), row("unit_lsb_a", lsb)]
+        for prefix in ("drv_", "drv_off_"):
+            self.keys_link += [row(f"{prefix}iin_a", [r[0] for r in off]), row(f"{prefix}vp_v", [r[1] for r in off]),
+                               row(f"{prefix}vn_v", [r[2] for r in off])]
+        self.keys_link.append(row("vdrv_v", [vdrv]))
         self.figures["itrim_ua"] = s.itrim * 1e6
 
     def trim_path(self):
