@@ -39,3 +39,33 @@ model-trace: model-tt
 
 BUILD += model
 TESTS += test-model
+
+# Long runs, the bathtub and the margin scan: sweeps, never CI. LONG_DIR holds a folder a corner.
+.PHONY: model-long model-bathtub model-margin-scan
+LONG_DIR  ?= $(B)/long
+LONG_BITS ?= 4194304
+# zt codes of the margin scan: each takes a link extraction of its own (about 3 CPU-minutes at ss_hot)
+SCAN_ZT   ?= 0 1 2 3 4 6 8 10 12 14 16 18 20 22 24 26 28 30 31
+
+# extract, train and run PRBS7 and PRBS31 through the logic's checker at every corner, into one table
+model-long: model
+	python3 bench/model/long.py --dir $(LONG_DIR) --bits $(LONG_BITS) --table $(LONG_DIR)/long.txt
+
+# ss_hot alone, for the plots, where model-long has not run
+$(LONG_DIR)/ss_hot/codes.txt: | model
+	python3 bench/model/long.py --dir $(LONG_DIR) --corners ss_hot --bits $(LONG_BITS) \
+	  --table $(LONG_DIR)/long_ss_hot.txt
+
+# draw doc/bathtub_ss_hot.png from a PRBS31 phase sweep at the trained codes
+model-bathtub: $(LONG_DIR)/ss_hot/codes.txt
+	$(MODEL_DIR)/brafi_model bathtub --params $(LONG_DIR)/ss_hot/model.params --codes $(LONG_DIR)/ss_hot/codes.txt \
+	  --pattern prbs31 --symbols 131072 --table-out $(LONG_DIR)/ss_hot/bathtub.txt
+	python3 bench/model/plot_bathtub.py $(LONG_DIR)/ss_hot/bathtub.txt doc/bathtub_ss_hot.png
+
+# draw doc/margin_scan.png: the PD eye over lt, and over zt from a link extraction at each code of SCAN_ZT
+model-margin-scan: $(LONG_DIR)/ss_hot/codes.txt
+	python3 bench/model/margin_scan.py --dir $(LONG_DIR)/ss_hot --zt "$(SCAN_ZT)"
+	python3 bench/model/plot_margin_scan.py $(LONG_DIR)/ss_hot/scan_lt.txt $(LONG_DIR)/ss_hot/scan_zt.txt \
+	  doc/margin_scan.png
+
+SWEEPS += model-long model-bathtub model-margin-scan

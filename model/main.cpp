@@ -13,6 +13,7 @@
 #include "codes.h"
 #include "ffe.h"
 #include "params.h"
+#include "patterns.h"
 #include "receiver.h"
 #include "statistics.h"
 #include "steps.h"
@@ -26,7 +27,11 @@ const char* kUsage =
     "usage: brafi_model train  --params P --codes-out C [--trace T] [--data-cycles N] [--max-cycles N]\n"
     "                         [--settle-from-params 1]\n"
     "       brafi_model search --params P [--zt Z] [--lt L]\n"
-    "       brafi_model replay --params P --codes C --levels L --start S --symbols N\n";
+    "       brafi_model replay --params P --codes C --levels L --start S --symbols N\n"
+    "       brafi_model long   --params P --codes C --pattern prbs7|prbs31 --bits N\n"
+    "       brafi_model bathtub --params P --codes C --pattern prbs7|prbs31 --symbols N --table-out T\n"
+    "       brafi_model scan   --params P --codes C --table-out T\n"
+    "       brafi_model eye    --params P --codes C\n";
 
 struct Arguments {
     std::string mode;
@@ -64,40 +69,10 @@ double cpu_seconds() { return double(std::clock()) / CLOCKS_PER_SEC; }
 void figure(const std::string& name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
 void figure(const std::string& name, long value) { std::printf("%s = %ld\n", name.c_str(), value); }
 
-// PRBS7 levels, two bits a symbol, Gray-coded onto the lines
-std::vector<int> prbs7_levels(long symbols) {
-    std::vector<int> levels(symbols);
-    unsigned state = 0x7f;
-    auto bit = [&state]() {
-        unsigned next = ((state >> 6) ^ (state >> 5)) & 1u;
-        state = ((state << 1) | next) & 0x7fu;
-        return int(next);
-    };
-    for (long n = 0; n < symbols; ++n) {
-        int msb = bit(), lsb = bit();
-        levels[n] = 2 * msb + (msb ^ lsb);
-    }
-    return levels;
-}
-
 // The link at one phase: samples, thresholds midway between level means, decisions
 std::vector<int> decide(const Params& params, const StepSet& steps, const Codes& codes, double phase,
                         const std::vector<int>& levels) {
-    auto samples = far_end_samples(steps, driver_levels(params, codes, levels), phase);
-    std::array<double, kLevels> sum{}, count{};
-    for (size_t n = 0; n < levels.size(); ++n) {
-        sum[levels[n]] += samples[n];
-        count[levels[n]] += 1;
-    }
-    std::array<double, 3> threshold{};
-    for (int i = 0; i < 3; ++i) {
-        double lower = count[i] ? sum[i] / count[i] : 0, upper = count[i + 1] ? sum[i + 1] / count[i + 1] : 0;
-        threshold[i] = (lower + upper) / 2;
-    }
-    std::vector<int> decided(levels.size());
-    for (size_t n = 0; n < levels.size(); ++n)
-        decided[n] = int(samples[n] > threshold[0]) + int(samples[n] > threshold[1]) + int(samples[n] > threshold[2]);
-    return decided;
+    return receive_at_phase(params, steps, codes, phase, levels, false).decided;
 }
 
 void print_assumptions(const NoiseAssumptions& noise) {
@@ -143,7 +118,7 @@ int run_search(const Arguments& arguments) {
     chosen.pre = choice.ffe.pre;
     chosen.post = choice.ffe.post;
     const long symbols = 1 << 16;
-    const auto sent = prbs7_levels(symbols);
+    const auto sent = prbs_levels(Pattern::prbs7, symbols);
     double start = cpu_seconds();
     auto decided = decide(params, steps, chosen, choice.ffe.eye.phase, sent);
     double cpu = cpu_seconds() - start;
@@ -237,7 +212,7 @@ int run_train(const Arguments& arguments) {
                 choice.ffe.pre, choice.ffe.post);
     std::fflush(stdout);
     const double phase = choice.ffe.eye.phase;
-    DataRun data = bench.run_data(data_cycles, [&](const Codes& codes, const std::vector<int>& levels) {
+    DataRun data = bench.run_data(data_cycles, [&](const Codes& codes, const std::vector<int>& levels, size_t) {
         return decide(params, steps, codes, phase, levels);
     });
 
@@ -259,6 +234,185 @@ int run_train(const Arguments& arguments) {
     return 0;
 }
 
+// PD eye and its 1e-12 margin at fixed codes
+struct FixedEye {
+    PdEye eye;
+    Margin margin;
+};
+
+FixedEye eye_at(const Params& params, const StepSet& steps, const Codes& codes) {
+    FixedEye fixed;
+    fixed.eye = peak_distortion_eye(pulse_response(steps, codes), far_levels(params, steps, codes));
+    fixed.margin = error_rate_margin(fixed.eye.height, fixed.eye.slope);
+    return fixed;
+}
+
+void print_run_assumptions(const NoiseAssumptions& noise) {
+    std::printf("model: error-rate estimates assume %.2f ps rms random jitter at the TX and %.1f mV rms noise at "
+                "the receiver input, Gaussian, on every sample of the run at its own slope, no other noise; "
+                "1e-12 margin at Q = %.2f\n",
+                noise.jitter_rms_s * 1e12, noise.noise_rms_v * 1e3, noise.q);
+}
+
+bool same_codes(const Codes& a, const Codes& b) {
+    return a.zt == b.zt && a.lt == b.lt && a.pre == b.pre && a.post == b.post;
+}
+
+int run_long(const Arguments& arguments) {
+    const Pattern pattern = pattern_named(arguments.need("pattern"));
+    const long bits = arguments.number("bits", -1);
+    if (bits <= 0) throw std::runtime_error("long needs --bits N > 0");
+    const std::string params_path = arguments.need("params");
+    const std::string codes_path = arguments.need("codes");
+    Codes codes = read_codes(codes_path);
+    Params params = read_params(params_path);
+    StepSet steps = step_set(params);
+
+    // sample at the PD eye's phase, as the training's DATA run does
+    FixedEye fixed = eye_at(params, steps, codes);
+    std::printf("model: %s: long run, %s, %ld bits asked, zt %d lt %d pre %d post %d from %s\n",
+                params.corner.c_str(), pattern_name(pattern), bits, codes.zt, codes.lt, codes.pre, codes.post,
+                codes_path.c_str());
+    std::fflush(stdout);
+
+    // restore the codes in the logic, then DATA until the checker has compared the bits asked: 32 a CK1
+    // cycle once it has locked, with a block of cycles for the lock and the link's latency
+    LogicBench bench(params_path);
+    bench.restore(codes, pattern == Pattern::prbs31);
+    const long cycles = (bits + 31) / 32 + 256;
+    ErrorRateTally tally;
+    long blocks = 0;
+    DataRun data = bench.run_data(cycles, [&](const Codes& used, const std::vector<int>& levels, size_t first) {
+        PhaseRun run = receive_at_phase(params, steps, used, fixed.eye.phase, levels, true);
+        tally.add(run.samples, run.slopes, levels, run.thresholds, first);
+        if (++blocks % 256 == 0) {
+            std::printf("model: %s: %s: %ld of %ld cycles sent\n", params.corner.c_str(), pattern_name(pattern),
+                        blocks * 256, cycles);
+            std::fflush(stdout);
+        }
+        return run.decided;
+    });
+    if (!same_codes(data.codes, codes))
+        throw std::runtime_error("the logic runs DATA at zt " + std::to_string(data.codes.zt) + " lt " +
+                                 std::to_string(data.codes.lt) + " pre " + std::to_string(data.codes.pre) +
+                                 " post " + std::to_string(data.codes.post) + ", not at the codes of " + codes_path);
+    const unsigned status = bench.status();
+
+    print_run_assumptions(NoiseAssumptions{});
+    figure("long_status", long(status & 0x3ff));
+    figure("long_bit_errors", data.bit_errors);
+    figure("long_bits_checked", data.bits_checked);
+    figure("long_symbols", tally.symbols());
+    figure("long_eye_mv", tally.eye_height() * 1e3);
+    figure("long_smallest_subeye", long(tally.smallest_subeye()));
+    for (int level = 0; level < kLevels; ++level)
+        figure("long_level_mv_" + std::to_string(level), tally.level_mean(level) * 1e3);
+    figure("long_margin_mv", tally.margin() * 1e3);
+    figure("long_q_worst", tally.q_worst());
+    figure("long_ber_estimate", tally.bit_error_rate());
+    figure("long_ber_worst_estimate", tally.worst_bit_error_rate());
+    figure("model_eye_mv", fixed.eye.height * 1e3);
+    figure("model_margin_mv", fixed.margin.margin_v * 1e3);
+    figure("long_phase_ps", fixed.eye.phase * 1e12);
+    figure("long_bits_per_cpu_s", 2.0 * double(data.symbols) / std::max(data.cpu_s, 1e-6));
+    if (data.bits_checked < bits)
+        throw std::runtime_error("the checker compared " + std::to_string(data.bits_checked) + " bits, fewer than the " +
+                                 std::to_string(bits) + " asked");
+    return 0;
+}
+
+int run_bathtub(const Arguments& arguments) {
+    const Pattern pattern = pattern_named(arguments.need("pattern"));
+    const long symbols = arguments.number("symbols", -1);
+    if (symbols <= 0) throw std::runtime_error("bathtub needs --symbols N > 0");
+    const std::string table_path = arguments.need("table-out");
+    Params params = read_params(arguments.need("params"), KeySet::link);
+    Codes codes = read_codes(arguments.need("codes"));
+    StepSet steps = step_set(params);
+    FixedEye fixed = eye_at(params, steps, codes);
+
+    // settle the link on the sequence's first 64 symbols
+    const size_t settle = 64;
+    const auto levels = prbs_levels(pattern, symbols + long(settle));
+    std::ofstream table(table_path);
+    if (!table) throw std::runtime_error(table_path + ": cannot write the table");
+    table << "# bathtub at " << params.corner << ", " << pattern_name(pattern) << ", " << symbols
+          << " symbols, zt " << codes.zt << " lt " << codes.lt << " pre " << codes.pre << " post " << codes.post
+          << ", written by brafi_model bathtub\n"
+          << "# offset_ui phase_ps eye_mv margin_mv q_worst ber_estimate ber_worst_estimate\n";
+
+    // sweep the phase over one UI around the PD eye's phase, a step-grid point a row
+    const int points = int(std::lround(kUi / steps.dt));
+    std::printf("model: %s: bathtub over %d phases, %s, %ld symbols a phase\n", params.corner.c_str(), points + 1,
+                pattern_name(pattern), symbols);
+    std::fflush(stdout);
+    double width = 0, worst_width = 0;
+    for (int k = -points / 2; k <= points - points / 2; ++k) {
+        const double phase = fixed.eye.phase + double(k) * steps.dt;
+        PhaseRun run = receive_at_phase(params, steps, codes, phase, levels, true);
+        ErrorRateTally tally;
+        tally.add(run.samples, run.slopes, levels, run.thresholds, settle);
+        char row[256];
+        std::snprintf(row, sizeof row, "%.4f %.2f %.4f %.4f %.4f %.4g %.4g\n", double(k) * steps.dt / kUi,
+                      phase * 1e12, tally.eye_height() * 1e3, tally.margin() * 1e3, tally.q_worst(),
+                      tally.bit_error_rate(), tally.worst_bit_error_rate());
+        table << row;
+        if (tally.bit_error_rate() <= 1e-12) width += steps.dt;
+        if (tally.worst_bit_error_rate() <= 1e-12) worst_width += steps.dt;
+        if ((k + points / 2) % 25 == 0) {
+            std::printf("model: %s: phase %+.3f UI, eye %.2f mV\n", params.corner.c_str(),
+                        double(k) * steps.dt / kUi, tally.eye_height() * 1e3);
+            std::fflush(stdout);
+        }
+    }
+    if (!table) throw std::runtime_error(table_path + ": write failed");
+    std::printf("model: %s: wrote %s\n", params.corner.c_str(), table_path.c_str());
+    print_run_assumptions(NoiseAssumptions{});
+    figure("bathtub_phase_ps", fixed.eye.phase * 1e12);
+    figure("bathtub_width_ui", width / kUi);
+    figure("bathtub_worst_width_ui", worst_width / kUi);
+    return 0;
+}
+
+int run_scan(const Arguments& arguments) {
+    const std::string table_path = arguments.need("table-out");
+    Params params = read_params(arguments.need("params"), KeySet::link);
+    Codes codes = read_codes(arguments.need("codes"));
+    StepSet steps = step_set(params);
+    std::ofstream table(table_path);
+    if (!table) throw std::runtime_error(table_path + ": cannot write the table");
+    table << "# level-trim scan at " << params.corner << ", zt " << codes.zt << " pre " << codes.pre << " post "
+          << codes.post << " held, trained lt " << codes.lt << ", written by brafi_model scan\n"
+          << "# lt eye_mv margin_mv\n";
+
+    // PD eye at every lt code, FFE held at the codes' pre and post
+    std::printf("model: %s: PD eye at 64 lt codes, pre %d post %d\n", params.corner.c_str(), codes.pre, codes.post);
+    std::fflush(stdout);
+    for (int lt = 0; lt < kLtCodes; ++lt) {
+        Codes scanned = codes;
+        scanned.lt = lt;
+        FixedEye fixed = eye_at(params, steps, scanned);
+        char row[128];
+        std::snprintf(row, sizeof row, "%d %.4f %.4f\n", lt, fixed.eye.height * 1e3, fixed.margin.margin_v * 1e3);
+        table << row;
+    }
+    if (!table) throw std::runtime_error(table_path + ": write failed");
+    std::printf("model: %s: wrote %s\n", params.corner.c_str(), table_path.c_str());
+    return 0;
+}
+
+int run_eye(const Arguments& arguments) {
+    Params params = read_params(arguments.need("params"), KeySet::link);
+    Codes codes = read_codes(arguments.need("codes"));
+    StepSet steps = step_set(params);
+    FixedEye fixed = eye_at(params, steps, codes);
+    print_assumptions(NoiseAssumptions{});
+    figure("extract_zt", long(params.extract_zt));
+    figure("model_eye_mv", fixed.eye.height * 1e3);
+    figure("model_margin_mv", fixed.margin.margin_v * 1e3);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -267,6 +421,10 @@ int main(int argc, char** argv) {
         if (arguments.mode == "train") return run_train(arguments);
         if (arguments.mode == "search") return run_search(arguments);
         if (arguments.mode == "replay") return run_replay(arguments);
+        if (arguments.mode == "long") return run_long(arguments);
+        if (arguments.mode == "bathtub") return run_bathtub(arguments);
+        if (arguments.mode == "scan") return run_scan(arguments);
+        if (arguments.mode == "eye") return run_eye(arguments);
         throw std::runtime_error(kUsage);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "brafi_model: %s\n", error.what());

@@ -78,6 +78,48 @@ PdEye peak_distortion_eye(const Pulse& pulse, const std::vector<double>& levels,
     return best;
 }
 
+std::array<double, 3> midway_thresholds(const std::vector<double>& samples, const std::vector<int>& levels) {
+    std::array<double, kLevels> sum{}, count{};
+    for (size_t n = 0; n < levels.size(); ++n) {
+        sum[levels[n]] += samples[n];
+        count[levels[n]] += 1;
+    }
+
+    // t_i = (mean_i + mean_(i+1)) / 2
+    std::array<double, 3> threshold{};
+    for (int i = 0; i < 3; ++i) {
+        double lower = count[i] ? sum[i] / count[i] : 0, upper = count[i + 1] ? sum[i + 1] / count[i + 1] : 0;
+        threshold[i] = (lower + upper) / 2;
+    }
+    return threshold;
+}
+
+std::vector<int> slice(const std::vector<double>& samples, const std::array<double, 3>& thresholds) {
+    std::vector<int> decided(samples.size());
+    for (size_t n = 0; n < samples.size(); ++n)
+        decided[n] = int(samples[n] > thresholds[0]) + int(samples[n] > thresholds[1]) +
+                     int(samples[n] > thresholds[2]);
+    return decided;
+}
+
+PhaseRun receive_at_phase(const Params& params, const StepSet& steps, const Codes& codes, double phase,
+                          const std::vector<int>& levels, bool with_slopes) {
+    PhaseRun run;
+    const auto driver = driver_levels(params, codes, levels);
+    run.samples = far_end_samples(steps, driver, phase);
+    run.thresholds = midway_thresholds(run.samples, levels);
+    run.decided = slice(run.samples, run.thresholds);
+
+    // dv/dt = (v(t + dt) - v(t - dt)) / 2 dt
+    if (with_slopes) {
+        const auto later = far_end_samples(steps, driver, phase + steps.dt);
+        const auto earlier = far_end_samples(steps, driver, phase - steps.dt);
+        run.slopes.resize(levels.size());
+        for (size_t n = 0; n < levels.size(); ++n) run.slopes[n] = (later[n] - earlier[n]) / (2 * steps.dt);
+    }
+    return run;
+}
+
 meas::RxResult replay_receiver(const std::vector<double>& wave, double dt, const std::vector<int>& reference,
                                double window_start, long symbols, double ui) {
     meas::Wave samples;

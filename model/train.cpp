@@ -14,6 +14,8 @@ namespace {
 
 constexpr uint8_t kAddrControl = 0x00;
 constexpr uint8_t kAddrFfe = 0x01;
+constexpr uint8_t kAddrZtValue = 0x02;
+constexpr uint8_t kAddrLtValue = 0x03;
 constexpr uint8_t kAddrStatus = 0x04;
 constexpr uint8_t kAddrRlm = 0x08;
 constexpr uint8_t kAddrErrorsLow = 0x20;
@@ -24,6 +26,8 @@ constexpr int kStateLtrim = 3;
 constexpr int kStateData = 5;
 constexpr int kResetCycles = 4;
 constexpr uint16_t kControlGrayRestart = 0x12;
+constexpr uint16_t kControlPrbs31 = 0x01;
+constexpr uint16_t kControlOverrides = 0x0c;
 
 }  // namespace
 
@@ -146,6 +150,23 @@ void LogicBench::write_ffe(int pre, int post) {
     state_->write(kAddrFfe, uint16_t((pre & 0x7) | ((post & 0x1f) << 8)));
 }
 
+void LogicBench::restore(const Codes& codes, bool prbs31) {
+    State& s = *state_;
+
+    // hold reset, then release it
+    s.logic->rst_i = 1;
+    for (int i = 0; i < kResetCycles; ++i) s.step();
+    s.logic->rst_i = 0;
+
+    // codes, then the overrides and the pattern with a restart
+    write_ffe(codes.pre, codes.post);
+    s.write(kAddrZtValue, uint16_t(codes.zt));
+    s.write(kAddrLtValue, uint16_t(codes.lt));
+    s.write(kAddrControl, uint16_t(kControlGrayRestart | kControlOverrides | (prbs31 ? kControlPrbs31 : 0)));
+}
+
+unsigned LogicBench::status() { return state_->read(kAddrStatus); }
+
 DataRun LogicBench::run_data(long cycles, const Link& link) {
     State& s = *state_;
     DataRun data;
@@ -184,7 +205,7 @@ DataRun LogicBench::run_data(long cycles, const Link& link) {
         // decide with the earlier symbols in front, so the link starts settled
         std::vector<int> sent = history;
         sent.insert(sent.end(), levels.begin(), levels.end());
-        std::vector<int> decided = link(data.codes, sent);
+        std::vector<int> decided = link(data.codes, sent, history.size());
         decided.erase(decided.begin(), decided.begin() + long(history.size()));
         history.assign(levels.end() - 64, levels.end());
 

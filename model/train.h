@@ -36,8 +36,9 @@ struct DataRun {
     double cpu_s = 0;
 };
 
-// Decided levels for the levels sent, at the given codes
-using Link = std::function<std::vector<int>(const Codes&, const std::vector<int>& levels)>;
+// Decided levels for the levels sent, at the given codes; levels before `first` were sent before and only
+// settle the link
+using Link = std::function<std::vector<int>(const Codes&, const std::vector<int>& levels, size_t first)>;
 
 // brafi_logic, Verilated, on the trim plant of one parameter file
 class LogicBench {
@@ -51,6 +52,13 @@ public:
 
     // Writes pre and post into the logic's FFE register
     void write_ffe(int pre, int post);
+
+    // Resets the logic, writes the codes into the FFE, ZT_VALUE and LT_VALUE registers and restarts with both
+    // overrides on, Gray coding on and the chosen PRBS, so that the sequence skips ZTRIM and LTRIM
+    void restore(const Codes& codes, bool prbs31);
+
+    // The status register
+    unsigned status();
 
     // Runs DATA for some CK1 cycles with the link closing the loop from q_o to rx_word_i
     DataRun run_data(long cycles, const Link& link);

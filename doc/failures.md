@@ -775,3 +775,17 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
   figure, through a fallback added while the static map found no operating point at ff_cold.
 - Cause: the fallback outlived the failure it covered, and it hid a new one.
 - Fix: the fallback is gone, so a failed extraction stops the blocks and lane benches with its message.
+
+### 13. The PD margin at 1e-12 is far above the long runs' estimate
+- Seen: at ss_hot, at the trained codes (zt 2, lt 48, pre 1, post 16), the training reports a 39.7 mV PD eye
+  and a 12.6 mV margin at 1e-12, but 4202432 PRBS31 bits of `make model-long` at the same codes and phase
+  leave an 11.2 mV eye in the model's own samples and an estimated error rate of 1.7e-7 (PRBS7 26.8 mV,
+  6.4e-13). Every corner's PRBS31 eye is 35 to 53 % of its PD eye, and every run is error-free.
+- Cause: the PD eye linearises the link about its FFE-off levels with one mean step shape. The samples pass
+  every symbol's summed tap current through the static map, whose ratio V / I_in at ss_hot falls from
+  140 ohm near zero current to 86 ohm at the outer level, and take each transition's measured shape. The
+  level trim matches the levels with FFE off, so with FFE on the PRBS31 run's level means sit at -100.3, -25.2,
+  +25.8 and +101.1 mV (long_level_mv_0..3), and the long runs of PRBS31 reach the patterns where both
+  effects add up.
+- Fix: none yet. The FFE search and the 1e-12 estimate still use the PD eye; the long-run estimate is
+  printed beside it (doc/model.md, "Long runs, bathtub and margin scan").

@@ -19,6 +19,8 @@ The model follows the link one part a file in model/.
 | Channel pulse | channel.cpp | h(t) = (c_main p(t) - c_pre p(t+T) - c_post p(t-T)) / 64, p(t) = g(t) - g(t-T) |
 | Receiver | receiver.cpp | PD sub-eye i = (a_(i+1) - a_i) h_0 - (a_3 - a_0) sum_(k != 0) abs(h_k) |
 | Statistics | statistics.cpp | margin = H/2 - Q sigma, sigma = sqrt(sigma_n^2 + (slope sigma_j)^2) |
+| Run estimate | statistics.cpp | BER = (1/2N) sum_n [Q(d_up,n / sigma_n) + Q(d_down,n / sigma_n)], sigma_n = sqrt(sigma_n^2 + (slope_n sigma_j)^2) |
+| Patterns | patterns.cpp | PRBS7 s[n] = s[n-7] ^ s[n-6], PRBS31 s[n] = s[n-31] ^ s[n-28], from the logic's seed |
 | FFE search | ffe.cpp | every pre 0..7 x post 0..31, the largest smallest PD sub-eye kept; where two far-end levels cross, FFE stays off and the eye height is their gap |
 | Training | train.cpp | brafi_logic on the trim plant, trim time = CK1 cycles x 1 ns |
 
@@ -229,6 +231,91 @@ The training trace at tt is in model_trace.png, drawn by bench/model/plot_trace.
 `brafi_model train --trace` wrote.
 
 ![Training trace at tt](model_trace.png)
+
+## Long runs, bathtub and margin scan
+
+The long runs send the logic's own PRBS7 and PRBS31 through the model's link and back into the logic's
+checker, at the codes that the training found. `brafi_model long` resets brafi_logic, writes the trained
+codes into the FFE, ZT_VALUE and LT_VALUE registers and restarts it with both overrides on and the chosen
+pattern selected in CONTROL, so the sequence skips ZTRIM and LTRIM and reaches DATA at exactly those
+codes. The link is sampled at the PD eye's phase, as in the training's DATA run, with thresholds midway
+between the level means of each block of 4096 symbols. The mode stops if the logic runs at other codes or
+the checker compares fewer bits than asked.
+
+    build/model/brafi_model long --params D/model.params --codes D/codes.txt --pattern prbs31 --bits 4194304
+
+Besides the checker's counters (long_bit_errors, long_bits_checked), it prints figures of the samples
+themselves:
+
+| Figure | Meaning |
+|---|---|
+| long_eye_mv | smallest sub-eye of the run's samples (lowest sample above a threshold less the highest below it) |
+| long_margin_mv | smallest distance of a sample to its nearer threshold, less Q sigma at that sample |
+| long_q_worst | smallest distance of a sample to a threshold, over the sample's own sigma |
+| long_ber_estimate | the run estimate in the equations table, the mean over every symbol of the run |
+| long_ber_worst_estimate | Q(long_q_worst) / 2, the rate if every symbol sat at the worst sample |
+| model_eye_mv, model_margin_mv | the PD eye and its 1e-12 margin at the same codes, for comparison |
+
+The estimates assume the noise and jitter of the 1e-12 estimate above, both Gaussian and nothing else. The
+jitter enters each sample through the wave's own slope there, dv/dt from samples 0.5 ps either side. The
+checker's counters prove nothing about a low error rate, because the model's link has no noise and its
+decisions are errors only where the eye is closed. What they show is that the logic's generator, the link
+and the logic's checker agree bit for bit over the whole run.
+
+`make model-long` extracts the parameters at tt, ss_hot, ss_cold and ff_cold (build/long/CORNER), trains,
+and runs both patterns for 4194304 bits each (LONG_BITS). Every result goes into build/long/long.txt, a
+failed step included, and the target fails if any row did. The table below is that run on this branch,
+with every estimate at the assumptions above. The PD columns are the training's figures.
+
+| Corner | Codes zt, lt, pre, post | Pattern | Errors | Bits checked | long_eye_mv | long_ber_estimate | long_ber_worst_estimate | PD eye, margin (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 13, 42, 1, 15 | PRBS7 | 0 | 4202464 | 35.0 | 4.7e-21 | 9.8e-15 | 43.4, 14.6 |
+| tt | | PRBS31 | 0 | 4202432 | 16.2 | 4.7e-14 | 6.0e-8 | |
+| ss_hot | 2, 48, 1, 16 | PRBS7 | 0 | 4202464 | 26.8 | 6.4e-13 | 1.3e-6 | 39.7, 12.6 |
+| ss_hot | | PRBS31 | 0 | 4202432 | 11.2 | 1.7e-7 | 9.7e-2 | |
+| ss_cold | 29, 48, 1, 15 | PRBS7 | 0 | 4202464 | 40.0 | 5.6e-35 | 1.2e-28 | 45.6, 15.7 |
+| ss_cold | | PRBS31 | 0 | 4202432 | 21.3 | 3.1e-24 | 5.1e-18 | |
+| ff_cold | 30, 39, 0, 16 | PRBS7 | 0 | 4202464 | 33.8 | 1.2e-28 | 2.5e-22 | 44.9, 15.1 |
+| ff_cold | | PRBS31 | 0 | 4202432 | 13.9 | 1.4e-17 | 2.1e-11 | |
+
+Every run is error-free, but the samples close the eye well below the PD eye, and PRBS31 more than PRBS7.
+At ss_hot the PRBS31 estimate is 1.7e-7 against a PD margin of 12.6 mV at 1e-12. The PD eye linearises the
+link about its FFE-off levels with one mean step shape, while the samples pass every symbol's summed tap
+current through the compressing static map and take the measured shape of each transition. At ss_hot the
+map's ratio V / I_in falls from 140 ohm near zero current to 86 ohm at the outer level, and the level trim matches
+the levels with FFE off only. Note that PRBS31 holds long runs that PRBS7 never sends, and that the
+transistor lane runs PRBS7 only.
+
+### Bathtub
+
+`make model-bathtub` sweeps the sampling phase over one UI around the PD eye's phase at ss_hot, in 0.5 ps
+steps, with 131072 PRBS31 symbols at each phase and the trained codes (`brafi_model bathtub`). The
+thresholds are set again at each phase from the level means. brafi_model writes the table
+(build/long/ss_hot/bathtub.txt), and bench/model/plot_bathtub.py draws both estimates against phase with
+the 1e-12 line. It reuses the ss_hot folder of `make model-long` and runs that corner alone where the
+folder has no codes file.
+
+![Bathtub at ss_hot](bathtub_ss_hot.png)
+
+At ss_hot the PRBS31 samples keep every sub-eye open from -0.14 to +0.06 UI around the PD eye's phase
+(about 0.21 UI), and the smallest sub-eye is largest, 21.3 mV, at -0.04 UI. The thresholds midway between
+the level means do not sit in the middle of that opening, so the estimate is lowest at +0.04 UI (1.9e-7),
+and no phase reaches 1e-12 (bathtub_width_ui = 0).
+
+### Margin scan
+
+`make model-margin-scan` holds the trained pre and post codes at ss_hot and computes the PD eye and its
+1e-12 margin at every lt code (`brafi_model scan`, on the corner's own parameters) and at the zt codes in
+SCAN_ZT. The model follows zt only through the code at which the static map and the steps were taken, so
+bench/model/margin_scan.py runs a link extraction of its own at each of those zt codes (`extract.py
+--blocks-only --zt Z --lt L`, steps at the trained lt) and reads the PD eye with `brafi_model eye`. Each
+takes about 3 CPU-minutes, so the scan covers 19 of the 32 codes, every code near the trained one. The
+tables are build/long/ss_hot/scan_lt.txt and scan_zt.txt, and bench/model/plot_margin_scan.py draws them
+with the logic's codes marked.
+
+![Margin scan at ss_hot](margin_scan.png)
+
+SCAN_TEXT
 
 ## Limits of the model
 
