@@ -250,6 +250,7 @@ themselves:
 | Figure | Meaning |
 |---|---|
 | long_eye_mv | smallest sub-eye of the run's samples (lowest sample above a threshold less the highest below it) |
+| long_level_mv_0..3 | mean sample of each level |
 | long_margin_mv | smallest distance of a sample to its nearer threshold, less Q sigma at that sample |
 | long_q_worst | smallest distance of a sample to a threshold, over the sample's own sigma |
 | long_ber_estimate | the run estimate in the equations table, the mean over every symbol of the run |
@@ -264,8 +265,9 @@ and the logic's checker agree bit for bit over the whole run.
 
 `make model-long` extracts the parameters at tt, ss_hot, ss_cold and ff_cold (build/long/CORNER), trains,
 and runs both patterns for 4194304 bits each (LONG_BITS). Every result goes into build/long/long.txt, a
-failed step included, and the target fails if any row did. The table below is that run on this branch,
-with every estimate at the assumptions above. The PD columns are the training's figures.
+failed step included, and the target fails if any row did. It takes about 22 CPU-minutes (each corner's
+extraction 231 to 314 CPU-s, each run under 40 CPU-s) and 13 minutes of wall time. The table below is that
+run on this branch, with every estimate at the assumptions above. The PD columns are the training's figures.
 
 | Corner | Codes zt, lt, pre, post | Pattern | Errors | Bits checked | long_eye_mv | long_ber_estimate | long_ber_worst_estimate | PD eye, margin (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -278,13 +280,14 @@ with every estimate at the assumptions above. The PD columns are the training's 
 | ff_cold | 30, 39, 0, 16 | PRBS7 | 0 | 4202464 | 33.8 | 1.2e-28 | 2.5e-22 | 44.9, 15.1 |
 | ff_cold | | PRBS31 | 0 | 4202432 | 13.9 | 1.4e-17 | 2.1e-11 | |
 
-Every run is error-free, but the samples close the eye well below the PD eye, and PRBS31 more than PRBS7.
-At ss_hot the PRBS31 estimate is 1.7e-7 against a PD margin of 12.6 mV at 1e-12. The PD eye linearises the
-link about its FFE-off levels with one mean step shape, while the samples pass every symbol's summed tap
-current through the compressing static map and take the measured shape of each transition. At ss_hot the
-map's ratio V / I_in falls from 140 ohm near zero current to 86 ohm at the outer level, and the level trim matches
-the levels with FFE off only. Note that PRBS31 holds long runs that PRBS7 never sends, and that the
-transistor lane runs PRBS7 only.
+Every run is error-free, but the eye of the samples is well below the PD eye, and smaller with PRBS31 than
+with PRBS7. At ss_hot the PRBS31 estimate is 1.7e-7, while the PD eye leaves 12.6 mV of margin at 1e-12.
+The PD eye linearises the link about its FFE-off levels with one mean step shape. The samples instead pass
+every symbol's summed tap current through the compressing static map and take the measured shape of each
+transition. At ss_hot the map's ratio V / I_in falls from 140 ohm near zero current to 86 ohm at the outer
+level, and the level trim matches the levels with FFE off only, so with FFE on the PRBS31 level means sit
+at -100.3, -25.2, +25.8 and +101.1 mV (long_level_mv_0..3). Note that PRBS31 holds long runs that PRBS7
+never sends, and that the transistor lane runs PRBS7 only.
 
 ### Bathtub
 
@@ -315,7 +318,12 @@ with the logic's codes marked.
 
 ![Margin scan at ss_hot](margin_scan.png)
 
-SCAN_TEXT
+The PD eye peaks at the logic's lt 48 (39.7 mV, 12.6 mV of margin), where lt 47 gives a 0.06 mV larger
+eye and a 0.1 mV smaller margin. It falls by about 0.44 mV a code below lt 48, to 18.4 mV at lt 0, and by
+about 0.87 mV a code above it, to 26.6 mV at lt 63. Over zt it stays within 0.4 mV from zt 0 to zt 4
+(39.9 mV at zt 3, 39.7 mV at the logic's zt 2) and falls to 32.1 mV at zt 31. The zt 2 point has its
+steps at lt 48, while the training's extraction takes them at lt 47. Both scans are PD figures, so they
+share the optimism that the long runs show.
 
 ## Limits of the model
 
