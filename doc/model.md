@@ -73,7 +73,7 @@ these block decks, each in the run folder:
 | Deck | Cells | Gives |
 |---|---|---|
 | rref.sp | cgm alone, ztm high (or the loop held off where cgm has no ztm); a transient steps the codes and 0 or 100 uA into rref every 5 ns | rref_ohm at 32 codes |
-| map.sp | tx_cal, tx_drv, pads, channel, far-end pads and termination; at each pre/post code (0, 0), (0, 8), (0, 16), (0, 24), (1, 31) a DC sweep over held levels 0 and 1, whose sides swapped give levels 3 and 2 | drv_iin_a, drv_vp_v, drv_vn_v, vdrv_v |
+| map.sp | tx_cal, tx_drv, pads, channel, far-end pads and termination; at each pre/post code (0, 8), (0, 16), (0, 24), (1, 31) a DC sweep over held levels 0 and 1, whose sides swapped give levels 3 and 2; at FFE off all four levels, at lt 44, 20 and 63 | drv_iin_a, drv_vp_v, drv_vn_v (every point), drv_off_iin_a, drv_off_vp_v, drv_off_vn_v (FFE off alone), vdrv_v |
 | units.sp | pbias and one MSB and one LSB ptap at code 64, outputs at VDRV/2; one DC sweep over lt | unit_msb_a, unit_lsb_a |
 | steps.sp | as map.sp, with the main taps' d and db driven by PWL sources (10 ps 10-90 %, 150 ohm) through every transition once (0 1 0 2 0 3 1 2 1 3 2 3 0), 0.8 ns apart, then 0 -> 3 held 3 ns, 3 ps step limit, then 2 ps and 1 ps where the transient stops on too small a step | step_L_M_v and step_tail_v at 0.5 ps |
 | ser.sp | tx_ser alone on 40 PRBS7 symbols, with the lane's bench clocks (CK2 rising with CK4<0>, 10 ps edges behind 150 ohm) held for 0.3 ns, its CK2 lines behind 150 ohm and 2 fF, every output into a bench inverter of ptap's first data buffer and the main lines into tx_cal's dummy load; 3 ps step limit, then 2 ps and 1 ps where the transient stops on too small a step | ser_pre_s, ser_main_s, ser_post_s |
@@ -84,7 +84,9 @@ and a 1e-12 margin 0.30 mV lower (14.88 to 14.57 mV). An earlier model, before t
 it, moved by 1.06 mV between 2 ps and 3 ps.
 
 The map and the steps are taken at the zt code whose R_REF lies nearest REXT, where ZTRIM lands (extract_zt).
-The map and the unit currents are taken at lt 44, the middle of the codes that the corners trim to. The steps are taken at the lt code whose FFE-off levels on
+The map and the unit currents are taken at lt 44, the middle of the codes that the corners trim to, and the
+FFE-off levels also at lt 20 and 63. The trim plant reads LTRIM's pads from the FFE-off points alone, because
+the FFE codes' points sum other tap currents to the same I_in and their pads differ from an FFE-off level's. The steps are taken at the lt code whose FFE-off levels on
 that map give the best RLM, where LTRIM lands (extract_lt), and with
 FFE off. The serialiser deck reads each line's crossing after its first 8 symbols and fits the seven terms of
 tap k over both slices by least squares (about 35 edges a tap). It costs about 30 CPU-s at tt and 21 CPU-s at
@@ -330,8 +332,7 @@ share the optimism that the long runs show.
 The static map is taken at one zt code and at lt 44, and the step responses at the same zt code and at the
 lt code where LTRIM lands. A trained zt more than one code away changes the driver's gain, which the model
 does not follow, so the model prints a line when that happens. A trained lt other than extract_lt enters
-through the unit currents only, and outer levels beyond the map's lt-44 range are extrapolated from its last
-segment. The tail after 0.8 ns is the same for every transition, taken from the outer step.
+the FFE search and the eye through the unit currents only, on the map taken at lt 44. The tail after 0.8 ns is the same for every transition, taken from the outer step.
 
 Only the replay carries the serialiser's timing. The FFE search, the PD eye, the 1e-12 estimate and the DATA
 run keep every transition at n T, so their eye leaves out the data-dependent jitter of tx_ser (about 1.5 ps
