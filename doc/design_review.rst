@@ -22,8 +22,9 @@ while the design misses a row, and *low* for CI time.
      - tt mismatch: an afb/20 replica of 6-10 fins gives σ(gm) of 30-60 % against the ±12 % window
      - high
      - Replica of at least afb/4, and the ±12 % split into budget lines
-     - Mismatch bench with Zout per seed and the +10 mV run on cgm's KX device, not built (issue 8):
-       pending ``brafi:spec:mismatch_zout``; the replica is afb/2.65 (spice/cgm.sp)
+     - Mismatch bench (eight seeds at tt): Zout after trim 42.6-63.1 Ω, worst 26.2 % from 50 Ω, not met:
+       pending ``brafi:spec:mismatch_zout``; the +10 mV run on cgm's KX NMOS (``make mismatch-tt``):
+       47.2-60.9 Ω, 21.7 %, pending ``dr1-kx-offset``; the replica is afb/2.65 (spice/cgm.sp)
    * - DR-2
      - ss_hot trimmed to 50 Ω: the TG's n/p ratio gives 44.4 Ω at one level sign and 56.3 Ω at the other
      - high
@@ -37,8 +38,8 @@ while the design misses a row, and *low* for CI time.
      - One current through R_REF, then REXT, with the first voltage sampled by cmux
      - Logic bench, ±15 mV of offset at rfac 0.8 and 1.2: zt within one of ideal, met (RTL on the trim
        plant); ``make test-trim`` and ``make sweep-trim`` show the transistor path's decision flip at the
-       right code at every corner; ccomp's mismatch offset after auto-zero is 2.05-2.61 mV (3σ), pending
-       ``ccomp-offset-mismatch``
+       right code at every corner; on the mismatch bench's eight seeds ccomp's offset after auto-zero is
+       -0.11 to +0.11 mV and ZTRIM lands on code 13 at every seed
    * - DR-4
      - ss_hot at R_REF ×1.30 and rfac 1.2: Zout near 78 Ω, return loss 8.0 dB with 32 fF more at the pad
      - high

@@ -126,3 +126,88 @@ reaches DATA. Then read STATUS, where bits 9:0 all zero mean that every trim pas
 the whole procedure, the counters and a restart.
 
 RESULTS_PLACEHOLDER
+
+## Matching
+
+The mismatch bench (`mismatch`, bench/mismatch/run.py) builds eight dies at tt. Every device of tx_drv,
+tx_cal and tx_trim gets a threshold offset of σ·z with σ = 30 mV/√(nfin·nf), where z is drawn from the
+seed (1 to 8) and the device's path alone, so that every deck sees the same die. A cell placed more than
+once gets a copy for each place. For each die the bench takes the model's keys from that die's transistors
+(R_REF at every code, the driver's FFE-off map at lt 20, 44 and 63, the unit currents, the comparator's
+offset after auto-zero, ldac), runs the logic's trims on that model (`brafi_model trim`), and then measures
+Zout and RLM of the trimmed transistors. The trim plant settles at once in this bench, which leaves the codes
+as they would be with any settling inside the logic's waits, and the trim current is read from the unit deck.
+The tx_ser cells carry no offsets, because they do not enter Zout or RLM.
+
+MISMATCH_TABLE
+
+DR-1's own run puts +10 mV on cgm's KX NMOS alone (`make mismatch-tt`, which also runs the die without
+offsets): Zout after trim moves from 45.6-57.4 Ω to 47.2-60.9 Ω (21.7 % from 50 Ω), against the 12 % that the
+review asks for. RLM stays at 0.999. The spread of Zout comes from cgm's 1X replica and its current sources,
+whose density the afb's ties (mismatch_zout, attempt 1), so it cannot be trimmed out in this architecture.
+
+## Area
+
+The estimate counts every fin and every drawn capacitor of the cells that tx_lane places (`make area`, the
+generated table "Area estimate" has each cell). It assumes one fin-gate of 27 nm × 54 nm (the kit's fin and
+contacted gate pitch) times 3 for wells, guard rings and local routing, 10 fF/µm² for a MOS capacitor with a
+plate on a rail and 2 fF/µm² for a floating MOM capacitor. Resistors and the logic are not in it.
+
+A lane takes about 0.052 mm² by this estimate, and the capacitors (431 pF in all) take 99.5 % of it, most of
+all vreg's 400 pF VDRV bypass, which holds VDRV's ripple under a 31-symbol run of outer levels.
+
+## The 1e-12 margin estimate
+
+The model gives the smallest sub-eye's margin at an error rate of 1e-12 (ber_margin): half the sub-eye of
+its peak-distortion eye at the chosen codes, less Q = 7.03 times the total noise, where the noise is 1.0 mV
+rms at the receiver input plus 0.25 ps rms of random jitter at the TX, converted through the eye's slope.
+No other noise or jitter is assumed, and none is simulated on the transistors. Note that the peak-distortion
+eye is linear about the FFE-off levels and uses one mean step shape. The model's long PRBS31 runs, which pass
+every symbol through the driver's compressing map and take each transition's own shape, leave smaller eyes
+(below), so the margin in the results table is optimistic, most of all at ss_hot.
+
+LONG_TABLE
+
+## What changed from the 28 nm original, and why
+
+The driver, its FFE summed as currents, the constant-Gm replica and the level trim follow "A Study on
+Low-Power, High-Speed PAM-4 Transmitter with Current-Driven Feedback Driver" (ch. 3.3.2, 4.3). These
+changed:
+
+- **Supply and devices.** At 0.665 V and 105 °C an ASAP7 LVT inverter biased at VDRV/2 runs in weak
+  inversion, where a class-AB pair's gm rises with its load current. The afb has source resistors that cap
+  that rise, and no separate strong-inversion supply, which the kit's single 0.7 V supply does not offer.
+- **Pre-driver.** Without a higher supply the tap currents come from PMOS sources at low density, whose
+  steering switch doubles as the cascode, and one cascoded NMOS half-current sink a side. The three taps
+  share 64 units a slice, so an FFE peak never exceeds the FFE-off outer level.
+- **Replica and trim.** The replica stands for the afb at K = 13.5 (not 2), because in weak inversion
+  gm·R_REF grows only as about 4·ln K and R_REF is pinned at REXT's 1 kΩ. ZTRIM compares R_REF with REXT
+  through one current and one sampled comparator input, so neither the comparator's offset nor a copy error
+  enters. The TG gates come from a replica loop in cgm, where the original fixed them at the rails.
+- **Supply of the driver.** A dummy load on VDRV, keyed by the level, takes the data out of VDRV's current,
+  because at 0.665 V the regulator cannot hold VDRV within 5 mV under a 31-symbol run with the capacitance
+  that fits the budget.
+- **Serialiser.** The last stage is quarter-rate on four CK4 phases (the original is half-rate on CK2 and
+  CK2B), so the taps are rotated copies of four 4 GHz lines and only one extra retimer a slice is needed.
+- **Sequence.** BIAS_WAIT checks VDRV after ZTRIM, and LTRIM tries every code with the levels held static and
+  read by ldac, keeping the best RLM, because the original's hill-climb stops early on steps below the DAC's
+  resolution.
+- **Channel.** The lane drives a package and a short board trace with 8 dB of loss at 8 GHz and 200 fF at
+  each pad, so the FFE needs at most about 6 dB of post-tap de-emphasis.
+
+## Plots
+
+| Plot | Shows | Generator |
+|---|---|---|
+| doc/channel_loss.png | the channel's insertion loss | tools/plot_channel.py (`make plot-channel`) |
+| doc/lane_eye_tt.png, doc/lane_eye_ss_hot.png, doc/lane_eye_ss_cold.png | the far-end eye of the transistor lane on the model's codes | bench/lane.py `--eye-png` (`make plot-lane`, `plot-lane-ss_hot`, `plot-lane-ss_cold`) |
+| doc/bathtub_ss_hot.png | the model's error-rate estimate against sampling phase, PRBS31 at ss_hot | bench/model/plot_bathtub.py (`make model-bathtub`) |
+| doc/margin_scan.png | the model's PD eye at ss_hot against lt and zt | bench/model/plot_margin_scan.py (`make model-margin-scan`) |
+| doc/model_trace.png | the logic's training trace on the model at tt | bench/model/plot_trace.py (`make model-trace`) |
+| doc/drv_levels.png, doc/cal_ripple.png, doc/ser_timing.png | the driver's levels, VDRV's ripple, the serialiser's margins | the block guides' make targets |
+
+## What is not met
+
+signoff/pending lists every row that is not met, with its best figure and the attempts made. In short: Zout
+after trim (every corner), the eye height, return loss and swing at ss_hot, Zout under mismatch, and the
+logic's flow, which comes with later work.
