@@ -139,7 +139,21 @@ Zout and RLM of the trimmed transistors. The trim plant settles at once in this 
 as they would be with any settling inside the logic's waits, and the trim current is read from the unit deck.
 The tx_ser cells carry no offsets, because they do not enter Zout or RLM.
 
-MISMATCH_TABLE
+| Seed | zt, lt | Comparator offset | Trim current | Zout after trim | Zout error | RLM |
+|---|---|---|---|---|---|---|
+| 1 | 13, 35 | +0.11 mV | 70.6 µA | 44.9-55.0 Ω | 10.3 % | 0.988 |
+| 2 | 13, 57 | +0.01 mV | 95.1 µA | 44.0-56.2 Ω | 12.3 % | 0.993 |
+| 3 | 13, 39 | +0.03 mV | 74.4 µA | 44.6-57.9 Ω | 15.9 % | 0.993 |
+| 4 | 13, 32 | +0.11 mV | 90.2 µA | 44.6-59.0 Ω | 18.0 % | 0.994 |
+| 5 | 13, 43 | -0.11 mV | 76.0 µA | 44.1-62.3 Ω | 24.5 % | 0.990 |
+| 6 | 13, 29 | -0.07 mV | 106.8 µA | 42.6-53.7 Ω | 14.9 % | 0.989 |
+| 7 | 13, 36 | -0.07 mV | 83.5 µA | 48.2-63.1 Ω | 26.2 % | 0.994 |
+| 8 | 13, 32 | +0.04 mV | 83.4 µA | 47.5-59.1 Ω | 18.2 % | 0.994 |
+| Die without offsets | 13, 42 | 0.00 mV | 102.2 µA | 45.6-57.4 Ω | 14.8 % | 0.995 |
+
+Every seed trims without a failure bit. The worst RLM is 0.988 (seed 1), which meets the row (0.95) and the
+stretch (0.98). The worst Zout error is 26.2 % (seed 7), against 12 %, and the die without offsets is at
+14.8 % already (the Zout rows of the results table). These figures are from MISMATCH_RUN.
 
 DR-1's own run puts +10 mV on cgm's KX NMOS alone (`make mismatch-tt`, which also runs the die without
 offsets): Zout after trim moves from 45.6-57.4 Ω to 47.2-60.9 Ω (21.7 % from 50 Ω), against the 12 % that the
@@ -166,7 +180,25 @@ eye is linear about the FFE-off levels and uses one mean step shape. The model's
 every symbol through the driver's compressing map and take each transition's own shape, leave smaller eyes
 (below), so the margin in the results table is optimistic, most of all at ss_hot.
 
-LONG_TABLE
+The long runs (`make model-long` at commit 24abcba) send the logic's own PRBS7 and PRBS31 through the model's link into the logic's checker at the trained codes, 4.2 million bits a pattern.
+The checker counts no error anywhere, which shows that generator, link and checker agree bit for bit; it
+proves no low error rate, because the model's link has no noise. The estimate assumes the noise and jitter
+above on every sample of the run at its own slope.
+
+| Corner | Codes zt, lt, pre, post | Pattern | Errors / bits | Eye of the samples | Estimated error rate |
+|---|---|---|---|---|---|
+| tt | 13, 43, 1, 15 | PRBS7 | 0 / 4202464 | 34.6 mV | 2.0e-22 |
+|  |  | PRBS31 | 0 / 4202432 | 15.5 mV | 1.1e-13 |
+| ss_hot | 2, 47, 1, 16 | PRBS7 | 0 / 4202464 | 28.2 mV | 8.1e-13 |
+|  |  | PRBS31 | 0 / 4202432 | 12.4 mV | 5.4e-07 |
+| ss_cold | 29, 48, 1, 16 | PRBS7 | 0 / 4202464 | 39.2 mV | 3.7e-33 |
+|  |  | PRBS31 | 0 / 4202432 | 23.2 mV | 1.3e-27 |
+| ff_cold | 30, 39, 0, 16 | PRBS7 | 0 / 4202464 | 34.2 mV | 1.6e-28 |
+|  |  | PRBS31 | 0 / 4202432 | 14.4 mV | 5.7e-18 |
+
+At ss_hot the PRBS31 estimate is 5.4e-7, so the lane does not reach 1e-12 there on these assumptions,
+and the bathtub (doc/bathtub_ss_hot.png) opens at no phase. The 1e-12 margins of the results table come
+from the peak-distortion eye and are optimistic by that much (signoff/pending, model-ber-margin).
 
 ## What changed from the 28 nm original, and why
 

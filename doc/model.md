@@ -267,29 +267,16 @@ and the logic's checker agree bit for bit over the whole run.
 
 `make model-long` extracts the parameters at tt, ss_hot, ss_cold and ff_cold (build/long/CORNER), trains,
 and runs both patterns for 4194304 bits each (LONG_BITS). Every result goes into build/long/long.txt, a
-failed step included, and the target fails if any row did. It takes about 22 CPU-minutes (each corner's
-extraction 231 to 314 CPU-s, each run under 40 CPU-s) and 13 minutes of wall time. The table below is that
-run on this branch, with every estimate at the assumptions above. The PD columns are the training's figures.
-
-| Corner | Codes zt, lt, pre, post | Pattern | Errors | Bits checked | long_eye_mv | long_ber_estimate | long_ber_worst_estimate | PD eye, margin (mV) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 13, 42, 1, 15 | PRBS7 | 0 | 4202464 | 35.0 | 4.7e-21 | 9.8e-15 | 43.4, 14.6 |
-| tt | | PRBS31 | 0 | 4202432 | 16.2 | 4.7e-14 | 6.0e-8 | |
-| ss_hot | 2, 48, 1, 16 | PRBS7 | 0 | 4202464 | 26.8 | 6.4e-13 | 1.3e-6 | 39.7, 12.6 |
-| ss_hot | | PRBS31 | 0 | 4202432 | 11.2 | 1.7e-7 | 9.7e-2 | |
-| ss_cold | 29, 48, 1, 15 | PRBS7 | 0 | 4202464 | 40.0 | 5.6e-35 | 1.2e-28 | 45.6, 15.7 |
-| ss_cold | | PRBS31 | 0 | 4202432 | 21.3 | 3.1e-24 | 5.1e-18 | |
-| ff_cold | 30, 39, 0, 16 | PRBS7 | 0 | 4202464 | 33.8 | 1.2e-28 | 2.5e-22 | 44.9, 15.1 |
-| ff_cold | | PRBS31 | 0 | 4202432 | 13.9 | 1.4e-17 | 2.1e-11 | |
+failed step included, and the target fails if any row did. It takes about 22 CPU-minutes. The datasheet
+("The 1e-12 margin estimate") gives the results.
 
 Every run is error-free, but the eye of the samples is well below the PD eye, and smaller with PRBS31 than
-with PRBS7. At ss_hot the PRBS31 estimate is 1.7e-7, while the PD eye leaves 12.6 mV of margin at 1e-12.
-The PD eye linearises the link about its FFE-off levels with one mean step shape. The samples instead pass
-every symbol's summed tap current through the compressing static map and take the measured shape of each
-transition. At ss_hot the map's ratio V / I_in falls from 140 ohm near zero current to 86 ohm at the outer
-level, and the level trim matches the levels with FFE off only, so with FFE on the PRBS31 level means sit
-at -100.3, -25.2, +25.8 and +101.1 mV (long_level_mv_0..3). Note that PRBS31 holds long runs that PRBS7
-never sends, and that the transistor lane runs PRBS7 only.
+with PRBS7. The PD eye linearises the link about its FFE-off levels with one mean step shape. The samples
+instead pass every symbol's summed tap current through the compressing static map and take the measured
+shape of each transition. At ss_hot the map's ratio V / I_in falls from 140 ohm near zero current to 86 ohm
+at the outer level, and the level trim matches the levels with FFE off only, so with FFE on the PRBS31
+level means sit closer together in the middle (long_level_mv_0..3). Note that PRBS31 holds long runs that
+PRBS7 never sends, and that the transistor lane runs PRBS7 only.
 
 ### Bathtub
 
@@ -302,10 +289,9 @@ folder has no codes file.
 
 ![Bathtub at ss_hot](bathtub_ss_hot.png)
 
-At ss_hot the PRBS31 samples keep every sub-eye open from -0.14 to +0.06 UI around the PD eye's phase
-(about 0.21 UI), and the smallest sub-eye is largest, 21.3 mV, at -0.04 UI. The thresholds midway between
-the level means do not sit in the middle of that opening, so the estimate is lowest at +0.04 UI (1.9e-7),
-and no phase reaches 1e-12 (bathtub_width_ui = 0).
+At ss_hot the PRBS31 samples keep every sub-eye open over about 0.2 UI around the PD eye's phase, but
+the thresholds midway between the level means do not sit in the middle of that opening, and no phase
+reaches 1e-12 (bathtub_width_ui = 0). The plot is from `make model-bathtub` at commit 24abcba.
 
 ### Margin scan
 
@@ -320,7 +306,8 @@ with the logic's codes marked.
 
 ![Margin scan at ss_hot](margin_scan.png)
 
-The PD eye peaks at the logic's lt 48 (39.7 mV, 12.6 mV of margin), where lt 47 gives a 0.06 mV larger
+The plot is from commit 02b94ac, before the trim plant read LTRIM's levels from the FFE-off map, when the
+logic trained to lt 48 at ss_hot (it now trains to lt 47). The PD eye peaks at that lt 48 (39.7 mV, 12.6 mV of margin), where lt 47 gives a 0.06 mV larger
 eye and a 0.1 mV smaller margin. It falls by about 0.44 mV a code below lt 48, to 18.4 mV at lt 0, and by
 about 0.87 mV a code above it, to 26.6 mV at lt 63. Over zt it stays within 0.4 mV from zt 0 to zt 4
 (39.9 mV at zt 3, 39.7 mV at the logic's zt 2) and falls to 32.1 mV at zt 31. The zt 2 point has its
