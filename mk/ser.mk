@@ -36,12 +36,19 @@ ser-timing-plot:
 	  $(SER_W)/timing_ss_cold.txt $(SER_W)/timing_ff_cold.txt
 .PHONY: ser-timing-plot
 
-# Wire-load study: the tt margins with every wire load doubled (recorded).
-ser-timing-wfac2: meas
-	python3 bench/ser/timing.py $(B)/meas tt $(SER_W)/timing_tt_w2 $(SER_W)/timing_tt_w2.txt --skip-launch --wfac 2 \
-	  || echo "ser-timing at tt, wfac 2: FAILED (recorded)"
+# Wire-load study: the margins at every corner with the wire loads at 1 and at 2 (recorded, failures too),
+# the launch window left out; ser-timing-wfac1 repeats ser-timing's margins so that both tables come from one run.
+SER_CORNERS := tt ss_hot ss_cold ff_cold
+SER_WFAC_RUNS := $(foreach w,1 2,$(foreach c,$(SER_CORNERS),ser-timing-w$(w)-$(c)))
+$(SER_WFAC_RUNS): meas
+	@x=$(subst ser-timing-w,,$@); w=$${x%%-*}; c=$${x#*-}; out=$(SER_W)/timing_$${c}_w$$w; rm -f $$out.txt; \
+	  echo "ser-timing at $$c, wfac $$w ($$out.log)"; \
+	  python3 bench/ser/timing.py $(B)/meas $$c $$out $$out.txt --skip-launch --wfac $$w > $$out.log 2>&1 \
+	  || echo "ser-timing at $$c, wfac $$w: FAILED (recorded, $$out.log)"
+ser-timing-wfac1: $(filter ser-timing-w1-%,$(SER_WFAC_RUNS))
+ser-timing-wfac2: $(filter ser-timing-w2-%,$(SER_WFAC_RUNS))
 SWEEPS += ser-timing-wfac2
-.PHONY: ser-timing-wfac2
+.PHONY: ser-timing-wfac1 ser-timing-wfac2 $(SER_WFAC_RUNS)
 
 # Crossed corners (the four crossings of mk/drv.mk's CROSS): tx_ser's test once at each, recorded in
 # doc/ser.md, failures too.
