@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Wire-load study table"""
 import argparse
+import glob
 import os
 import re
 import sys
@@ -22,10 +23,13 @@ def read_run(folder, bench, corner):
     if not os.path.isfile(rc_path):
         return {"status": "not run", "figures": {}, "rows": []}
     rc = open(rc_path).read().strip()
-    run_log = os.path.join(folder, f"{bench}_{corner}", "spec", bench, corner, "run.log")
+    # signoff names the run's folder after the corner and the swept parameter (tt_wfac_2.0)
+    run_logs = glob.glob(os.path.join(folder, f"{bench}_{corner}", "spec", bench, f"{corner}*", "run.log"))
+    if len(run_logs) > 1:
+        fail(f"{folder}: more than one run log of {bench} at {corner}: {', '.join(run_logs)}")
     figures = {}
-    if os.path.isfile(run_log):
-        for line in open(run_log):
+    if run_logs:
+        for line in open(run_logs[0]):
             m = FIGURE.match(line)
             if m:
                 figures[m.group(1)] = m.group(2)
