@@ -2,7 +2,8 @@
 # bench/lane.py serves the command benches `blocks` and `lane`; run standalone it takes the nominal codes
 # (bench/codes_nominal.txt) and skips the model. Run folders go under $(B)/work/.
 .PHONY: blocks-tt blocks-ss_hot blocks-ss_cold blocks-ff_cold lane-tt lane-ss_hot lane-standin lane-tt-reference \
-	plot-lane sweep-lane-ck2 test-lane-codes
+	plot-lane plot-lane-ss_hot plot-lane-ss_cold sweep-lane-ck2 \
+	test-lane-codes
 
 LANE_PY := python3 bench/lane.py
 LANE_W := $(B)/work/lane
@@ -27,6 +28,11 @@ lane-standin: logic meas
 # doc/lane_eye_tt.png
 plot-lane: logic meas
 	$(LANE_PY) lane --corner tt --dir $(LANE_W)/eye_tt --eye-png doc/lane_eye_tt.png
+
+# doc/lane_eye_ss_hot.png and doc/lane_eye_ss_cold.png, drawn by bench/lane.py --eye-png on the model's codes
+# at that corner, as the lane bench runs under signoff
+plot-lane-ss_hot plot-lane-ss_cold: plot-lane-%: build
+	$(LANE_PY) lane --model --corner $* --dir $(LANE_W)/eye_$* --eye-png doc/lane_eye_$*.png
 
 # DR-10: CK2 and its flops shifted by half a UI either way
 sweep-lane-ck2: logic meas

@@ -21,10 +21,10 @@ def read_run(folder, bench, corner):
     rc_path = os.path.join(folder, f"{bench}-{corner}.rc")
     log_path = os.path.join(folder, f"{bench}-{corner}.log")
     if not os.path.isfile(rc_path):
-        return {"status": "not run", "figures": {}, "rows": []}
+        return {"status": "not run", "figures": {}, "rows": [], "reason": "not run"}
     rc = open(rc_path).read().strip()
     # signoff names the run's folder after the corner and the swept parameter (tt_wfac_2.0)
-    run_logs = glob.glob(os.path.join(folder, f"{bench}_{corner}", "spec", bench, f"{corner}*", "run.log"))
+    run_logs = glob.glob(os.path.join(folder, f"{bench}_{corner}", "spec", bench, f"{corner}*", "command.log"))
     if len(run_logs) > 1:
         fail(f"{folder}: more than one run log of {bench} at {corner}: {', '.join(run_logs)}")
     figures = {}
@@ -33,14 +33,25 @@ def read_run(folder, bench, corner):
             m = FIGURE.match(line)
             if m:
                 figures[m.group(1)] = m.group(2)
-    rows = []
+    rows, reason = [], ""
     if os.path.isfile(log_path):
         for line in open(log_path):
             m = ROW.match(line.strip())
             if m:
-                rows.append((m.group(1), m.group(2), m.group(3)))
-    status = "ok" if rc == "0" and figures else f"FAILED (exit {rc})"
-    return {"status": status, "figures": figures, "rows": rows}
+                # a row that a stopped bench left unmeasured gives the bench's reason, printed once below
+                text = "" if m.group(2) == "not measured" else m.group(3)
+                rows.append((m.group(1), m.group(2), text))
+            elif f"the command of bench {bench} exited" in line and not reason:
+                reason = line.strip()
+    # signoff sim exits 1 for a missed row too; a run without figures is a bench that stopped
+    if figures and rc == "0":
+        status = "ok"
+    elif figures:
+        status = "rows missed"
+    else:
+        status = "FAILED"
+        reason = reason or f"exit {rc}, no figures (log {log_path})"
+    return {"status": status, "figures": figures, "rows": rows, "reason": reason}
 
 
 def margin_value(text):
@@ -100,6 +111,10 @@ def main():
                     names.append(n)
         for n in names:
             out.append(f"{n:24s}" + "".join(f"{runs[c]['figures'].get(n, '-'):>14s}" for c in CORNERS))
+        out.append("")
+        for c in CORNERS:
+            if runs[c]["reason"]:
+                out.append(f"{c}: FAILED: {runs[c]['reason']}")
         out.append("")
         out.append(f"### {bench}, rows judged at wfac 2")
         for c in CORNERS:
