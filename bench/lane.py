@@ -762,8 +762,9 @@ class Bench:
         # converge at ff_cold, and spend minutes before they fail.
         op_control = [".control", "* Put 1 Gohm from every node to ground, 100 Mohm only if the operating point",
                       "* fails: the clocked nodes that float in some clock states leave Newton a near-singular matrix.",
-                      "option klu", "option rshunt=RSHUNT", "optran 1 0 0 0 1u 0"]
-        op_only = L + op_control + ["op", "print v(vdrv)", ".endc", ".end"]
+                      "SOLVER", "option rshunt=RSHUNT", "optran 1 0 0 0 1u 0"]
+        op_only = [ln.replace("SOLVER", "option klu") for ln in L + op_control] + ["op", "print v(vdrv)", ".endc",
+                                                                                 ".end"]
         L.append(f".tran 0.5p {tstop * 1e12:.3f}p 0 MAXSTEP")
         L += op_control
         if a.method != "trap":
@@ -841,17 +842,22 @@ class Bench:
                 continue
 
             # Rerun at 2 ps, then 1 ps, if the transient gives up on too small a step (at ff_cold it does at 3 ps).
-            ladder = [a.max_step] + [x for x in (2e-12, 1e-12) if x < a.max_step - 1e-15]
-            for n, step in enumerate(ladder):
+            # Then once more with ngspice's own sparse solver: at ss_cold, KLU stops within the first CK4 edges
+            # at every step once the levels' ammeters are in, where the sparse solver runs (about 40 % slower).
+            ladder = [(x, "klu") for x in [a.max_step] + [x for x in (2e-12, 1e-12) if x < a.max_step - 1e-15]]
+            ladder.append((a.max_step, "sparse"))
+            for n, (step, solver) in enumerate(ladder):
                 with open(deck, "w") as f:
-                    f.write("\n".join(L).replace("RSHUNT", rshunt).replace("MAXSTEP", f"{step * 1e12:.3f}p") + "\n")
+                    f.write("\n".join(L).replace("RSHUNT", rshunt).replace("MAXSTEP", f"{step * 1e12:.3f}p")
+                            .replace("SOLVER", "option klu" if solver == "klu" else "* ngspice's sparse solver")
+                            + "\n")
                 out = run(["ngspice", "-b", deck], d, log_ng, check=False)
                 if "Timestep too small" not in out or OP_FAILED in out or n == len(ladder) - 1:
                     break
-                kept = os.path.join(d, f"ngspice_{step * 1e12:g}ps.log")
+                kept = os.path.join(d, f"ngspice_{step * 1e12:g}ps_{solver}.log")
                 shutil.copy(log_ng, kept)
-                say(f"lane: the transient stopped on too small a step at {step * 1e12:g} ps (log {kept}); "
-                    f"rerun at {ladder[n + 1] * 1e12:g} ps")
+                say(f"lane: the transient stopped on too small a step at {step * 1e12:g} ps, {solver} (log {kept}); "
+                    f"rerun at {ladder[n + 1][0] * 1e12:g} ps, {ladder[n + 1][1]}")
             if OP_FAILED not in out:
                 break
         if OP_FAILED in out:
@@ -944,6 +950,7 @@ class Bench:
         self.put("lock_bit", int(fc["lock_bit"]))
         self.put("rshunt_ohm", float(rshunt))
         self.put("max_step_ps", step * 1e12)
+        self.put("solver_klu", 1 if solver == "klu" else 0)
         self.put("bits_simulated", bits_sim)
         if m_pts:
             self.put("time_points", int(m_pts.group(1)))

@@ -41,7 +41,8 @@ ser-timing-plot:
 SER_CORNERS := tt ss_hot ss_cold ff_cold
 SER_WFAC_RUNS := $(foreach w,1 2,$(foreach c,$(SER_CORNERS),ser-timing-w$(w)-$(c)))
 $(SER_WFAC_RUNS): meas
-	@x=$(subst ser-timing-w,,$@); w=$${x%%-*}; c=$${x#*-}; out=$(SER_W)/timing_$${c}_w$$w; rm -f $$out.txt; \
+	@mkdir -p $(SER_W); x=$(subst ser-timing-w,,$@); w=$${x%%-*}; c=$${x#*-}; out=$(SER_W)/timing_$${c}_w$$w; \
+	  rm -f $$out.txt; \
 	  echo "ser-timing at $$c, wfac $$w ($$out.log)"; \
 	  python3 bench/ser/timing.py $(B)/meas $$c $$out $$out.txt --skip-launch --wfac $$w > $$out.log 2>&1 \
 	  || echo "ser-timing at $$c, wfac $$w: FAILED (recorded, $$out.log)"

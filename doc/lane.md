@@ -106,7 +106,9 @@ The lane deck is written into the run folder as `lane.sp`. Its parts are these:
   checker locks on its first word and compares the next 256 bits. The receiver read on the CI waves of 152
   symbols gave the same eye heights over the first 144 at all four corners, and widths within 0.0004 UI; a
   warm-up of 2 CK2 cycles would narrow the eye by up to 0.009 UI, so it stays at 3.
-- Supplies: Vdd_ip feeds the IP's cells alone and Vdd_b the bench's flops and code levels.
+- Supplies: Vdd_ip feeds the IP's cells alone and Vdd_b the bench's flops and code levels. Inside the IP,
+  each level takes its supply through its own 0 V ammeter (Vam_ser, Vam_drv, Vam_cal, Vam_trim), so that
+  the energy can be split by level.
 - Clocks: CK2 and CK4<0:3> as rail-to-rail PWL with 10 ps edges behind 150 ohm, CK2 rising with CK4<0>.
 - CK2 lines: 16 kit flops (DFFHQNx1_ASAP7_75t_L), copied at run time by `bench/kitcells.py --reduce`, each
   line with its 2.0 fF route.
@@ -120,7 +122,14 @@ The lane deck is written into the run folder as `lane.sp`. Its parts are these:
   corner (`--op-only`, nominal codes).
 - Transient: KLU, trapezoidal, largest step 3 ps. If ngspice gives up on too small a step, the run is
   repeated at 2 ps and then at 1 ps, the stopped run's log is kept, and `max_step_ps` gives the step that
-  ran. Only v(farp), v(farn), v(vdrv) and i(Vdd_ip) are saved.
+  ran. Only v(farp), v(farn), v(vdrv), i(Vdd_ip) and the four ammeters' currents are saved.
+
+The ammeters are placed in a bench copy of tx_lane, `tx_lane_meters.sp` in the run folder, which the bench
+writes from spice/tx_lane.sp's own text: each level instance's vdd pin is moved to its own net (vdd_ser,
+vdd_drv, vdd_cal, vdd_trim), fed from vdd through its ammeter, and every other line is kept. The copy has
+tx_lane's name and ports, so the rest of the deck is unchanged. The bench stops if a level is missing, is
+instantiated twice, takes its supply from another net, or if any other device inside tx_lane sits on vdd,
+because that current would be in energy_pj and in no level's share.
 
 The instance of tx_lane, like those of tx_drv and tx_cal in the blocks decks, is written from the
 subcircuit's own port list, so the decks follow the levels as their pins change. Every pin must be one that
@@ -140,14 +149,18 @@ When tx_lane instantiates tx_trim, spice/tx_trim.sp is included too. In the bloc
 
 After ngspice, the run must have reached its stop time. `build/meas/rx` slices the compared window,
 `lane_io check` counts the bit errors, and `build/meas/energy` integrates i(Vdd_ip) over the same window.
-`energy_pj` holds the IP's transistors only: tx_ser, tx_drv and tx_cal, and the trim path once it is in
-tx_lane. The logic is not in it, because its power comes with its flow.
+`energy_pj` holds the IP's transistors only: tx_ser, tx_drv, tx_cal and tx_trim. The logic is not in it,
+because its power comes with its flow. The same tool integrates each ammeter's current over the same window
+into energy_ser_pj, energy_drv_pj, energy_cal_pj and energy_trim_pj. Their sum must equal energy_pj within
+0.5 %, or the bench fails; `energy_split_pct` gives the difference.
 
 | Figure | Meaning |
 |---|---|
 | `bit_errors`, `bits_compared`, `lock_bit` | from `lane_io check` on the receiver's decisions |
 | `eye_mv`, `eye_ui`, `latency_sym` | smallest sub-eye height and width at the far end, lane delay in symbols |
 | `energy_pj`, `power_mw` | IP transistors over the compared window |
+| `energy_ser_pj`, `energy_drv_pj`, `energy_cal_pj`, `energy_trim_pj` | each level's share of `energy_pj` |
+| `energy_split_pct` | the levels' sum against `energy_pj`, % |
 | `vdrv_lane`, `vdrv_drop` | VDRV averaged over the window, and vdd less it |
 | `bits_simulated`, `time_points`, `max_step_ps`, `rshunt_ohm` | run length and the settings that it used |
 | `lane_cpu_s`, `lane_wall_s`, `cpu_s_per_bit` | ngspice's CPU and wall time, and CPU seconds per simulated bit |
