@@ -134,6 +134,18 @@ the runs named are the block's own benches (see each block's note in doc/).
   (`optran 1 0 0 0 1u 0`), because stepping would drop the .nodeset. The three take 9-16 CPU-s at every
   corner (`--op-only`, nominal codes) and give the same VDRV as the stepped solution at ff_cold (0.5490 V).
 
+### 12. KLU stopped the ss_cold lane once the levels had ammeters
+- Seen: with a 0 V ammeter in each level's supply (energy by level), the ss_cold lane's transient stopped
+  on too small a step within the first CK4 edges (0.31 ns) at 3, 2 and 1 ps, at wfac 1 and at wfac 2. The
+  same deck without the ammeters ran; so did the deck with them under ngspice's own sparse solver. A
+  capacitor at vdd, 1 ohm across each ammeter, or leaving the ammeters' nets out of the .nodeset changed
+  nothing, and the trim path's ammeter alone was enough to stop it.
+- Cause: not found. The operating points with and without the ammeters agree at every node; KLU's Newton
+  iterations fail to converge after the first clock edges (6 428 iterations for 188 time points, against
+  1 149 for 311 without the ammeters).
+- Fix (bench): after the KLU ladder (3, 2, 1 ps) the transient is run once more at 3 ps with the sparse
+  solver, about 40 % slower; `solver_klu` gives the solver that ran.
+
 ## Serialiser and clocks (tx_ser): design failures
 
 - **Delay table: a .meas found no edge.** Seen: `make tables-delay` stopped at tt on the 1-fin inverter into
@@ -200,6 +212,18 @@ the runs named are the block's own benches (see each block's note in doc/).
   the one above it share their charge, left from the last time the branch was open, with xa. Fix: a 1-fin
   holder on each of those data nodes (gate d, to the rail that the conducting stack pulls xa to). The
   spread fell to 3 ps peak to peak, and the ss_hot lane's eye at the model's codes rose to 30.6 mV.
+
+- **Wire loads doubled: rt2 #0 retimed a stale db again (open).** Seen: in the wire-load study at ss_hot
+  the model's serialiser deck read the MSB slice's symbol 4 wrong wherever line 0 went from 0 (da) to 1
+  (db), on pre, main and post, so the extraction, and with it the blocks and lane benches, stopped. At
+  ss_cold the extraction passed, but the transistor lane had 4 bit errors, each at symbol 4 of its CK2
+  cycle on the MSB slice. Cause: ckbuf_h's own wire loads. In a copy of the ss_hot serialiser deck,
+  doubling ckbuf_h's four wire loads alone gives the same errors, and doubling every other wire load with
+  ckbuf_h's left at 1 gives none; its 2.0 fF spine (y) and the stage nets n1 and n2 together are enough,
+  the spine or the three stage nets alone are not. ck2 then falls at the rt2 90 ps after CK4<0> instead of
+  74 ps, which leaves 34.6 ps (0.55 UI) to rt2 #0's CK4<2> sample instead of 51 ps, and y takes 28 ps of
+  it. DR-10's 0.3 UI is still met, and no row of the timing table times this path. Fix: none yet; the
+  wire-load study records it.
 
 ## Driver (afb, ptap, pbias, tx_drv): design failures
 
@@ -342,6 +366,15 @@ the runs named are the block's own benches (see each block's note in doc/).
 - Fix: ztrim.sp counts a reading outside 500-2000 ohm as a failed point and prints
   zt_search_failed_points, which fails run.py. Its pbias pins are at the nominal code 32, where the point
   converges.
+
+### 16. Return loss fell below 8 dB at ss_cold with the wire loads doubled (open)
+- Seen: in the wire-load study, the blocks bench at ss_cold gave 7.95 dB, worst of the 32 R_REF codes (zt
+  31, level 1), against 8.69 dB at wfac 1 and the 8 dB row.
+- Cause: the wire loads at drvin. In a copy of the return-loss deck at zt 31, doubling afb's 5 fF Cw_in
+  alone gives 8.15 dB, afb's Cw_in and Cw_out 8.07 dB, those and ptap's output wires (op, on) 7.98 dB, and
+  every afb and ptap wire load 7.95 dB; every other wire load doubled with afb's at 1 gives 8.55 dB. The
+  pad-side Cw_out alone costs 0.09 dB. The feedback node's R_F·C already misses DR-4's 10 ps.
+- Fix: none yet; the wire-load study records it.
 
 ## tx_cal (cgm, vreg, dload): design failures
 

@@ -219,6 +219,14 @@ Zout, return loss and swing rows at ss_hot are open after three attempts each. T
 
 ![far-end eye at tt](lane_eye_tt.png)
 
+The eyes at the slow corners are from `make plot-lane-ss_hot` and `make plot-lane-ss_cold`, the lane on the
+model's codes at that corner as the lane bench runs under signoff (ss_hot: 31.0 mV, 0.329 UI; ss_cold:
+42.0 mV, 0.377 UI; 0 errors in 256 bits each):
+
+![far-end eye at ss_hot](lane_eye_ss_hot.png)
+
+![far-end eye at ss_cold](lane_eye_ss_cold.png)
+
 ## CPU budget
 
 CI runs `blocks` and `lane` at four corners each, side by side on 8 cores. The table gives each run's CPU

@@ -132,8 +132,10 @@ The launch window and the wire-load study were not rerun with the holders.
 
 ### Wire loads doubled (tt)
 
-Run: `python3 bench/ser/timing.py build/meas tt build/work/ser/timing_tt_w2 OUT --skip-launch --wfac 2`
-(`make ser-timing-wfac2`): every wire load of the cells and benches doubled. **No margin is below the goal.**
+Run: `python3 bench/ser/timing.py build/meas tt build/work/ser/timing_tt_w2 OUT --skip-launch --wfac 2`:
+every wire load of the cells and benches doubled. This table predates mux4q's holders; `make
+ser-timing-wfac2` now runs every corner, and the wire-load study gives its margins beside `make
+ser-timing-wfac1`'s. **No margin is below the goal.**
 Least hold / setup margins, ps, and how they move from wfac 1:
 
 | input | wfac 1 | wfac 2 | change (hold / setup) |
