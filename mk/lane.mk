@@ -3,7 +3,7 @@
 # (bench/codes_nominal.txt) and skips the model. Run folders go under $(B)/work/.
 .PHONY: blocks-tt blocks-ss_hot blocks-ss_cold blocks-ff_cold lane-tt lane-ss_hot lane-standin lane-tt-reference \
 	plot-lane plot-lane-ss_hot plot-lane-ss_cold sweep-lane-ck2 \
-	test-lane-codes
+	test-lane-codes test-lane-meters
 
 LANE_PY := python3 bench/lane.py
 LANE_W := $(B)/work/lane
@@ -46,3 +46,10 @@ test-lane-codes:
 	python3 bench/test_lane_codes.py
 
 TESTS += test-lane-codes
+
+# the bench copy of tx_lane with an ammeter in each level's supply, on spice/tx_lane.sp and faulty cases
+# (tests/cases/lane_meters_*.sp)
+test-lane-meters:
+	python3 bench/test_lane_meters.py
+
+TESTS += test-lane-meters
