@@ -220,10 +220,11 @@ the runs named are the block's own benches (see each block's note in doc/).
   cycle on the MSB slice. Cause: ckbuf_h's own wire loads. In a copy of the ss_hot serialiser deck,
   doubling ckbuf_h's four wire loads alone gives the same errors, and doubling every other wire load with
   ckbuf_h's left at 1 gives none; its 2.0 fF spine (y) and the stage nets n1 and n2 together are enough,
-  the spine or the three stage nets alone are not. ck2 then falls at the rt2 90 ps after CK4<0> instead of
-  74 ps, which leaves 34.6 ps (0.55 UI) to rt2 #0's CK4<2> sample instead of 51 ps, and y takes 28 ps of
-  it. DR-10's 0.3 UI is still met, and no row of the timing table times this path. Fix: none yet; the
-  wire-load study records it.
+  the spine or the three stage nets alone are not. With every wire load doubled, ck2 falls at the rt2 (ss_hot)
+  90 ps after CK4<0> instead of 74 ps, which leaves 34.6 ps (0.55 UI) to rt2 #0's CK4<2> sample instead
+  of 51 ps, and y takes 28 ps of it. DR-10's 0.3 UI is still met, and no row of the timing table times
+  this path. The ss_cold lane with ckbuf_h's wire loads at 1 and every other one doubled is error-free
+  (40.3 mV). Fix: none yet; the wire-load study records it.
 
 ## Driver (afb, ptap, pbias, tx_drv): design failures
 
