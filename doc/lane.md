@@ -121,8 +121,10 @@ The lane deck is written into the run folder as `lane.sp`. Its parts are these:
   every node to ground, 100 Mohm only if an operating point fails. The three take 9-16 CPU-s at every
   corner (`--op-only`, nominal codes).
 - Transient: KLU, trapezoidal, largest step 3 ps. If ngspice gives up on too small a step, the run is
-  repeated at 2 ps and then at 1 ps, the stopped run's log is kept, and `max_step_ps` gives the step that
-  ran. Only v(farp), v(farn), v(vdrv), i(Vdd_ip) and the four ammeters' currents are saved.
+  repeated at 2 ps and then at 1 ps, and then once more at 3 ps with ngspice's own sparse solver; each
+  stopped run's log is kept, and `max_step_ps` and `solver_klu` give the step and solver that ran. With the
+  levels' ammeters in, KLU stops within the first CK4 edges at tt and ss_cold at every step, where the
+  sparse solver runs about 40 % slower. Only v(farp), v(farn), v(vdrv), i(Vdd_ip) and the four ammeters' currents are saved.
 
 The ammeters are placed in a bench copy of tx_lane, `tx_lane_meters.sp` in the run folder, which the bench
 writes from spice/tx_lane.sp's own text: each level instance's vdd pin is moved to its own net (vdd_ser,
@@ -162,7 +164,7 @@ into energy_ser_pj, energy_drv_pj, energy_cal_pj and energy_trim_pj. Their sum m
 | `energy_ser_pj`, `energy_drv_pj`, `energy_cal_pj`, `energy_trim_pj` | each level's share of `energy_pj` |
 | `energy_split_pct` | the levels' sum against `energy_pj`, % |
 | `vdrv_lane`, `vdrv_drop` | VDRV averaged over the window, and vdd less it |
-| `bits_simulated`, `time_points`, `max_step_ps`, `rshunt_ohm` | run length and the settings that it used |
+| `bits_simulated`, `time_points`, `max_step_ps`, `solver_klu`, `rshunt_ohm` | run length and the settings that it used |
 | `lane_cpu_s`, `lane_wall_s`, `cpu_s_per_bit` | ngspice's CPU and wall time, and CPU seconds per simulated bit |
 | `bench_cpu_s`, `bench_wall_s` | the whole bench |
 | `model_eye_mv`, `model_error_pct` | the model's replay and its error against the transistors |
