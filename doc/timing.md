@@ -139,9 +139,11 @@ The launch window and the wire-load study were not rerun with the holders.
 
 ### Wire loads doubled (tt)
 
-`make ser-timing-wfac2` runs `python3 bench/ser/timing.py build/meas tt build/work/ser/timing_tt_w2 OUT
---skip-launch --wfac 2`, with every wire load of the cells and benches doubled. **No margin is below the
-goal.** The table gives the least hold and setup margins in ps and how they move from wfac 1.
+The tt table below came from `python3 bench/ser/timing.py build/meas tt build/work/ser/timing_tt_w2 OUT
+--skip-launch --wfac 2`, with every wire load of the cells and benches doubled, before mux4q got its
+holders. `make ser-timing-wfac2` now runs every corner, and the wire-load study gives its margins beside
+`make ser-timing-wfac1`'s. **No margin is below the goal.** The table gives the least hold and setup
+margins in ps and how they move from wfac 1.
 
 | input | wfac 1 | wfac 2 | change (hold / setup) |
 |---|---|---|---|
