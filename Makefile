@@ -48,9 +48,9 @@ test: build
 
 # The main job: the sign-off's lane bench at the typical corner, run standalone into build/lane/tt: the
 # model's extraction and training find the codes, then the whole transistor lane carries PRBS7 through pads
-# and channel (about 12 CPU-minutes). Its rows are judged by `make check`.
+# and channel (about 15 CPU-minutes), with its energy split by level. Its rows are judged by `make check`.
 lane: build
-	python3 bench/lane.py lane --model --corner tt --dir $(B)/lane/tt
+	python3 bench/lane.py lane --model --corner tt --dir $(B)/lane/tt --energy-by-level
 
 # The project's sign-off: every bench at every corner, judged against signoff/brafi.limits.toml.
 signoff: build

@@ -685,11 +685,14 @@ class Bench:
         L.append(f"* Brafi lane at {self.corner}: PRBS7 through tx_lane, pads and channel")
         L.append(f".include {self.header}")
         L.append(f".include {self.netlist}")
+        # Split the energy by level only where asked: with the ammeters in, KLU stops at tt and ss_cold and the
+        # sparse solver takes about 40 % more CPU time.
+        split = a.energy_by_level
         lane_meters = os.path.join(d, "tx_lane_meters.sp")
-        meters = metered_lane(files["tx_lane"], {lv: files[lv] for lv in levels}, lane_meters)
+        meters = metered_lane(files["tx_lane"], {lv: files[lv] for lv in levels}, lane_meters) if split else {}
         for k in levels:
             L.append(f".include {files[k]}")
-        L.append(f".include {lane_meters}")
+        L.append(f".include {lane_meters if split else files['tx_lane']}")
         for k in ("pad", "channel", "rx_term"):
             L.append(f".include {files[k]}")
         L.append(f".include {os.path.join(d, 'kitcells.sp')}")
@@ -782,7 +785,7 @@ class Bench:
         if a.method != "trap":
             L.append(f"option method={a.method}")
         probes = [p for p in a.probe.split(",") if p]
-        L.append(wrap("save v(farp) v(farn) v(vdrv) i(vdd_ip)" + "".join(f" i(v.xlane.{meters[lv]})" for lv in levels)
+        L.append(wrap("save v(farp) v(farn) v(vdrv) i(vdd_ip)" + "".join(f" i(v.xlane.{meters[lv]})" for lv in meters)
                       + "".join(f" v({p})" for p in probes)))
         L.append("run")
         L.append("let vfar = v(farp) - v(farn)")
@@ -790,9 +793,10 @@ class Bench:
         L.append(f"wrdata {wave_far} vfar")
         L.append(f"wrdata {wave_idd} idd")
         # The ammeters carry the supply current into the levels, so they read minus what Vdd_ip reads.
-        for lv in levels:
-            L.append(f"let idd_{lv} = -i(v.xlane.{meters[lv]})")
-        L.append(f"wrdata {wave_levels} " + " ".join(f"idd_{lv}" for lv in levels))
+        if split:
+            for lv in levels:
+                L.append(f"let idd_{lv} = -i(v.xlane.{meters[lv]})")
+            L.append(f"wrdata {wave_levels} " + " ".join(f"idd_{lv}" for lv in levels))
         if probes:
             L.append("wrdata probe.txt " + " ".join(f"v({p})" for p in probes))
         t1, t2 = t_win, t_win + a.symbols * UI
@@ -892,7 +896,7 @@ class Bench:
             fail(f"the transient stopped before {tstop * 1e12:.1f} ps (log {log_ng})")
         if not m_vd:
             fail(f"no vdrv measured (log {log_ng})")
-        for w in (wave_far, wave_idd, wave_levels):
+        for w in (wave_far, wave_idd) + ((wave_levels,) if split else ()):
             p = os.path.join(d, w)
             if not os.path.isfile(p) or os.path.getsize(p) == 0:
                 fail(f"ngspice wrote no {p}")
@@ -930,20 +934,21 @@ class Bench:
 
         # split the energy by level, each from its own ammeter over the same window
         by_level = {}
-        for n, lv in enumerate(levels):
+        for n, lv in enumerate(levels if split else []):
             out = run([energy, "--wave", os.path.join(d, wave_levels), "--column", str(2 * n + 1), "--vdd", f"{vdd}",
                        "--t1", f"{t1:.6e}", "--t2", f"{t2:.6e}", "--bits", str(2 * a.symbols)], d,
                       os.path.join(d, f"energy_{lv}.log"))
             by_level[lv] = figures(out, ["energy_pj"], f"energy of {lv}")["energy_pj"]
-        total = sum(by_level.values())
-        if fe["energy_pj"] <= 0:
-            fail(f"energy_pj is {fe['energy_pj']}, so the split by level cannot be checked against it")
-        gap = abs(total - fe["energy_pj"]) / fe["energy_pj"] * 100
-        say(f"lane: energy by level {', '.join(f'{lv} {by_level[lv]:.4f}' for lv in levels)} pJ/bit, sum "
-            f"{total:.4f} against energy_pj {fe['energy_pj']:.4f} ({gap:.3f} %)")
-        if gap > 0.5:
-            fail(f"the levels' energies add up to {total:.5f} pJ/bit, {gap:.2f} % off energy_pj "
-                 f"{fe['energy_pj']:.5f} (at most 0.5 %; logs {d}/energy*.log)")
+        if split:
+            total = sum(by_level.values())
+            if fe["energy_pj"] <= 0:
+                fail(f"energy_pj is {fe['energy_pj']}, so the split by level cannot be checked against it")
+            gap = abs(total - fe["energy_pj"]) / fe["energy_pj"] * 100
+            say(f"lane: energy by level {', '.join(f'{lv} {by_level[lv]:.4f}' for lv in levels)} pJ/bit, sum "
+                f"{total:.4f} against energy_pj {fe['energy_pj']:.4f} ({gap:.3f} %)")
+            if gap > 0.5:
+                fail(f"the levels' energies add up to {total:.5f} pJ/bit, {gap:.2f} % off energy_pj "
+                     f"{fe['energy_pj']:.5f} (at most 0.5 %; logs {d}/energy*.log)")
         self.done("receiver, checker and energy", mark)
 
         bits_sim = int(round(2 * tstop / UI))
@@ -953,9 +958,10 @@ class Bench:
         self.put("eye_ui", fr["eye_ui"])
         self.put("energy_pj", fe["energy_pj"])
         self.put("power_mw", fe["power_mw"])
-        for lv in levels:
+        for lv in by_level:
             self.put(f"energy_{lv.replace('tx_', '')}_pj", by_level[lv])
-        self.put("energy_split_pct", round(gap, 4))
+        if split:
+            self.put("energy_split_pct", round(gap, 4))
         self.put("vdrv_lane", vdrv)
         self.put("vdrv_drop", vdd - vdrv)
         self.put("latency_sym", fr["latency_sym"])
@@ -1018,6 +1024,8 @@ def main():
                     help="lane: also take the blocks measurements, beside the lane (the blocks bench's rows)")
     ap.add_argument("--skip-blocks", action="store_true", help="lane: no effect, the default (kept for recorded commands)")
     ap.add_argument("--op-only", action="store_true", help="lane: stop after the whole lane's operating point")
+    ap.add_argument("--energy-by-level", action="store_true",
+                    help="lane: also each level's energy, through an ammeter in each level's supply")
     ap.add_argument("--rl-every", action="store_true", help="return loss at every zt code at any corner")
     ap.add_argument("--standin", default="", help="levels to replace by bench/standins/ (tx_ser,tx_drv,tx_cal)")
     ap.add_argument("--warmup", type=int, default=3, help="CK2 cycles before the compared window")

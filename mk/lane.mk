@@ -32,7 +32,7 @@ plot-lane: logic meas
 # doc/lane_eye_ss_hot.png and doc/lane_eye_ss_cold.png, drawn by bench/lane.py --eye-png on the model's codes
 # at that corner, as the lane bench runs under signoff
 plot-lane-ss_hot plot-lane-ss_cold: plot-lane-%: build
-	$(LANE_PY) lane --model --corner $* --dir $(LANE_W)/eye_$* --eye-png doc/lane_eye_$*.png
+	$(LANE_PY) lane --model --corner $* --dir $(LANE_W)/eye_$* --eye-png doc/lane_eye_$*.png --energy-by-level
 
 # DR-10: CK2 and its flops shifted by half a UI either way
 sweep-lane-ck2: logic meas

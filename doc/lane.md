@@ -106,9 +106,10 @@ The lane deck is written into the run folder as `lane.sp`. Its parts are these:
   checker locks on its first word and compares the next 256 bits. The receiver read on the CI waves of 152
   symbols gave the same eye heights over the first 144 at all four corners, and widths within 0.0004 UI; a
   warm-up of 2 CK2 cycles would narrow the eye by up to 0.009 UI, so it stays at 3.
-- Supplies: Vdd_ip feeds the IP's cells alone and Vdd_b the bench's flops and code levels. Inside the IP,
-  each level takes its supply through its own 0 V ammeter (Vam_ser, Vam_drv, Vam_cal, Vam_trim), so that
-  the energy can be split by level.
+- Supplies: Vdd_ip feeds the IP's cells alone and Vdd_b the bench's flops and code levels. With
+  `--energy-by-level` (`make lane` and the slow corners' eye targets), each level inside the IP takes its
+  supply through its own 0 V ammeter (Vam_ser, Vam_drv, Vam_cal, Vam_trim), so that the energy can be split
+  by level. The sign-off's lane bench leaves them out.
 - Clocks: CK2 and CK4<0:3> as rail-to-rail PWL with 10 ps edges behind 150 ohm, CK2 rising with CK4<0>.
 - CK2 lines: 16 kit flops (DFFHQNx1_ASAP7_75t_L), copied at run time by `bench/kitcells.py --reduce`, each
   line with its 2.0 fF route.
@@ -124,7 +125,8 @@ The lane deck is written into the run folder as `lane.sp`. Its parts are these:
   repeated at 2 ps and then at 1 ps, and then once more at 3 ps with ngspice's own sparse solver; each
   stopped run's log is kept, and `max_step_ps` and `solver_klu` give the step and solver that ran. With the
   levels' ammeters in, KLU stops within the first CK4 edges at tt and ss_cold at every step, where the
-  sparse solver runs about 40 % slower. Only v(farp), v(farn), v(vdrv), i(Vdd_ip) and the four ammeters' currents are saved.
+  sparse solver runs about 40 % slower, which is why the sign-off's bench runs without them. Only v(farp),
+  v(farn), v(vdrv), i(Vdd_ip) and the ammeters' currents are saved.
 
 The ammeters are placed in a bench copy of tx_lane, `tx_lane_meters.sp` in the run folder, which the bench
 writes from spice/tx_lane.sp's own text: each level instance's vdd pin is moved to its own net (vdd_ser,
@@ -153,8 +155,8 @@ After ngspice, the run must have reached its stop time. `build/meas/rx` slices t
 `lane_io check` counts the bit errors, and `build/meas/energy` integrates i(Vdd_ip) over the same window.
 `energy_pj` holds the IP's transistors only: tx_ser, tx_drv, tx_cal and tx_trim. The logic is not in it,
 because its power comes with its flow. The same tool integrates each ammeter's current over the same window
-into energy_ser_pj, energy_drv_pj, energy_cal_pj and energy_trim_pj. Their sum must equal energy_pj within
-0.5 %, or the bench fails; `energy_split_pct` gives the difference.
+into energy_ser_pj, energy_drv_pj, energy_cal_pj and energy_trim_pj where the ammeters are in. Their sum
+must equal energy_pj within 0.5 %, or the bench fails; `energy_split_pct` gives the difference.
 
 | Figure | Meaning |
 |---|---|
