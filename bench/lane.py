@@ -471,11 +471,11 @@ class Bench:
         if os.path.exists(self.params):
             os.remove(self.params)
         corner = [] if self.signoff else ["--corner", self.corner]
-        # The lane needs only the codes, which do not depend on the trim path's settling: the blocks bench
-        # measures it and reports the trim time.
-        codes_only = ["--codes-only"] if self.a.bench == "lane" else []
-        if codes_only:
-            say("lane: the trim path's comparator and ldac only, settling left to the blocks bench")
+        # Take only the trim path's keys that the codes depend on. The trims count fixed CK1 waits, so the
+        # trim time and the codes do not depend on the settling, which the trim path's own benches measure
+        # against those waits (doc/trim.md).
+        codes_only = ["--codes-only"]
+        say(f"{self.a.bench}: the trim path's comparator and ldac, its settling left to the trim path's benches")
         out = run([sys.executable, MODEL_EXTRACT, "--dir", self.d] + corner + codes_only, ROOT,
                   os.path.join(self.d, "extract.log"))
         for ln in out.splitlines():
