@@ -125,7 +125,166 @@ reaches DATA. Then read STATUS, where bits 9:0 all zero mean that every trim pas
 (the model's choice at each corner is in the results below). The logic's guide ("Using it from a host") has
 the whole procedure, the counters and a restart.
 
-RESULTS_PLACEHOLDER
+## Results
+
+Every figure below is from CI_RUN: the clean-clone CI run (`.ci/run`, which runs `make check`) of commit
+CI_COMMIT, whose sign-off ran every bench at its corners. Figures are schematic (ngspice on the transistors)
+unless the source says model. A margin is the figure less its limit, signed so that a negative margin is a
+miss. The lane compares 256 bits a corner, which proves no low error rate (see the long runs below).
+
+RESULTS_TABLE
+
+The codes that the logic found on the model, which the benches measure at, were:
+
+CODES_TABLE
+
+## Energy by level
+
+ENERGY_SECTION
+
+## Wire loads doubled
+
+The wire-load study (`make wireload`, "Wire-load study" for how it runs) repeats the blocks and lane
+benches and the serialiser's timing at every corner with every wire load doubled (wfac 2). Both columns
+come from the cells of commit 1264623, before pbias's references grew sixteen times and before the model's
+FFE-off map. Neither change moves a wire load, so the comparison stands, but the wfac 1 column is not the
+results table's run.
+
+
+A margin is the figure less its limit, signed so that a negative margin fails. The serialiser's margins
+are measured against the 0.15 UI goal (9.4 ps). The wfac 1 figures of the blocks and lane benches are from
+the clean-clone CI run of commit 172a49b; the wfac 2 figures from `make wireload` at commit 1264623. The
+serialiser's tables at both factors are from `make ser-timing-wfac1` and `make ser-timing-wfac2` at commit
+b6f1561, the least margin over the inputs of each group and both edges.
+
+| Margin | Limit | Corner | wfac 1 | wfac 2 | Run (wfac 1; wfac 2) | Moved by |
+|---|---|---|---|---|---|---|
+| Eye height (mV) | ≥ 35 | ss_hot | −4.0 | stopped | CI 172a49b; wireload, 1264623 | ckbuf_h's wire loads: the extraction stops (below) |
+| Eye height (mV) | ≥ 35 | ss_cold | +7.0 | −135.7, 4 bit errors | CI 172a49b; wireload, 1264623 | ckbuf_h's wire loads (rt2 #0's select, below) |
+| Eye width (UI) | ≥ 0.30 | ss_hot | +0.029 | stopped | CI 172a49b; wireload, 1264623 | ckbuf_h's wire loads |
+| Eye width (UI) | ≥ 0.30 | ss_cold | +0.077 | −0.300, 4 bit errors | CI 172a49b; wireload, 1264623 | ckbuf_h's wire loads (rt2 #0's select, below) |
+| Swing (Vppd) | ≥ 0.40 | ss_hot | −0.013 | stopped | CI 172a49b; wireload, 1264623 | ckbuf_h's wire loads |
+| Swing (Vppd) | ≥ 0.40 | ss_cold | +0.055 | +0.055 | CI 172a49b; wireload, 1264623 | none (operating point) |
+| Zout low (ohm) | ≥ 44 | tt | +1.57 | +1.57 | CI 172a49b; wireload, 1264623 | none (operating point) |
+| Zout low (ohm) | ≥ 44 | ss_hot | +20.48 | stopped | CI 172a49b; wireload, 1264623 | ckbuf_h's wire loads |
+| Zout low (ohm) | ≥ 44 | ss_cold | −5.83 | −5.83 | CI 172a49b; wireload, 1264623 | none (operating point) |
+| Zout low (ohm) | ≥ 44 | ff_cold | −12.25 | −12.25 | CI 172a49b; wireload, 1264623 | none (operating point) |
+| Zout high (ohm) | ≤ 56 | tt | −1.39 | −1.39 | CI 172a49b; wireload, 1264623 | none (operating point) |
+| Zout high (ohm) | ≤ 56 | ss_hot | −9.96 | stopped | CI 172a49b; wireload, 1264623 | ckbuf_h's wire loads |
+| Zout high (ohm) | ≤ 56 | ss_cold | −3.04 | −3.04 | CI 172a49b; wireload, 1264623 | none (operating point) |
+| Zout high (ohm) | ≤ 56 | ff_cold | −0.19 | −0.19 | CI 172a49b; wireload, 1264623 | none (operating point) |
+| Return loss, 32 codes (dB) | ≥ 8 | ss_hot | −2.61 | stopped | CI 172a49b; wireload, 1264623 | ckbuf_h's wire loads |
+| Return loss, 32 codes (dB) | ≥ 8 | ss_cold | +0.69 | **−0.05** | CI 172a49b; wireload, 1264623 | afb's Cw_in at drvin (−0.53 dB), afb's Cw_out and ptap's op, on wires (the rest) |
+| RLM | ≥ 0.95 | ss_hot | +0.045 | stopped | CI 172a49b; wireload, 1264623 | ckbuf_h's wire loads |
+| RLM | ≥ 0.95 | ss_cold | +0.049 | +0.049 | CI 172a49b; wireload, 1264623 | none (operating point) |
+| De-emphasis max (dB) | ≥ 6 | tt | +0.10 | +0.10 | CI 172a49b; wireload, 1264623 | none (operating point) |
+| De-emphasis max (dB) | ≥ 6 | ss_hot | +0.19 | stopped | CI 172a49b; wireload, 1264623 | ckbuf_h's wire loads |
+| De-emphasis max (dB) | ≥ 6 | ss_cold | +0.45 | +0.45 | CI 172a49b; wireload, 1264623 | none (operating point) |
+| De-emphasis max (dB) | ≥ 6 | ff_cold | +0.18 | +0.18 | CI 172a49b; wireload, 1264623 | none (operating point) |
+| De-emphasis step (dB) | ≤ 1 | tt | +0.38 | +0.38 | CI 172a49b; wireload, 1264623 | none (operating point) |
+| De-emphasis step (dB) | ≤ 1 | ss_hot | +0.29 | stopped | CI 172a49b; wireload, 1264623 | ckbuf_h's wire loads |
+| De-emphasis step (dB) | ≤ 1 | ss_cold | +0.38 | +0.38 | CI 172a49b; wireload, 1264623 | none (operating point) |
+| De-emphasis step (dB) | ≤ 1 | ff_cold | +0.41 | +0.41 | CI 172a49b; wireload, 1264623 | none (operating point) |
+| rt2 da hold (ps) | ≥ 9.4 | tt | +283.4 | +292.5 | ser-timing-wfac1/2, b6f1561 | the CK2 lines' 2.0 fF routes (arrival +6.7 to +8.6 ps at tt); rt2's window, not isolated |
+| rt2 da hold (ps) | ≥ 9.4 | ss_hot | +288.0 | stopped | ser-timing-wfac1/2, b6f1561 | the rt2 db sweep finds no window (not traced) |
+| rt2 da hold (ps) | ≥ 9.4 | ss_cold | +286.4 | +302.2 | ser-timing-wfac1/2, b6f1561 | the CK2 lines' 2.0 fF routes (arrival +6.7 to +8.6 ps at tt); rt2's window, not isolated |
+| rt2 da hold (ps) | ≥ 9.4 | ff_cold | +278.1 | +285.9 | ser-timing-wfac1/2, b6f1561 | the CK2 lines' 2.0 fF routes (arrival +6.7 to +8.6 ps at tt); rt2's window, not isolated |
+| rt2 da setup (ps) | ≥ 9.4 | tt | +67.0 | +56.0 | ser-timing-wfac1/2, b6f1561 | the CK2 lines' 2.0 fF routes (arrival +6.7 to +8.6 ps at tt); rt2's window, not isolated |
+| rt2 da setup (ps) | ≥ 9.4 | ss_hot | +55.2 | stopped | ser-timing-wfac1/2, b6f1561 | the rt2 db sweep finds no window (not traced) |
+| rt2 da setup (ps) | ≥ 9.4 | ss_cold | +59.3 | +44.8 | ser-timing-wfac1/2, b6f1561 | the CK2 lines' 2.0 fF routes (arrival +6.7 to +8.6 ps at tt); rt2's window, not isolated |
+| rt2 da setup (ps) | ≥ 9.4 | ff_cold | +71.8 | +64.9 | ser-timing-wfac1/2, b6f1561 | the CK2 lines' 2.0 fF routes (arrival +6.7 to +8.6 ps at tt); rt2's window, not isolated |
+| rt2 db hold (ps) | ≥ 9.4 | tt | +228.7 | +228.0 | ser-timing-wfac1/2, b6f1561 | moves under 5 ps |
+| rt2 db hold (ps) | ≥ 9.4 | ss_hot | +207.0 | stopped | ser-timing-wfac1/2, b6f1561 | the rt2 db sweep finds no window (not traced) |
+| rt2 db hold (ps) | ≥ 9.4 | ss_cold | +215.8 | +216.8 | ser-timing-wfac1/2, b6f1561 | moves under 5 ps |
+| rt2 db hold (ps) | ≥ 9.4 | ff_cold | +238.1 | +241.0 | ser-timing-wfac1/2, b6f1561 | moves under 5 ps |
+| rt2 db setup (ps) | ≥ 9.4 | tt | +240.6 | +242.3 | ser-timing-wfac1/2, b6f1561 | moves under 5 ps |
+| rt2 db setup (ps) | ≥ 9.4 | ss_hot | +258.5 | stopped | ser-timing-wfac1/2, b6f1561 | the rt2 db sweep finds no window (not traced) |
+| rt2 db setup (ps) | ≥ 9.4 | ss_cold | +254.2 | +254.7 | ser-timing-wfac1/2, b6f1561 | moves under 5 ps |
+| rt2 db setup (ps) | ≥ 9.4 | ff_cold | +231.6 | +229.6 | ser-timing-wfac1/2, b6f1561 | moves under 5 ps |
+| rtb d hold (ps) | ≥ 9.4 | tt | +149.4 | +160.7 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps); rtb's window, not isolated |
+| rtb d hold (ps) | ≥ 9.4 | ss_hot | +163.3 | stopped | ser-timing-wfac1/2, b6f1561 | the rt2 db sweep finds no window (not traced) |
+| rtb d hold (ps) | ≥ 9.4 | ss_cold | +159.7 | +175.0 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps); rtb's window, not isolated |
+| rtb d hold (ps) | ≥ 9.4 | ff_cold | +141.6 | +149.0 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps); rtb's window, not isolated |
+| rtb d setup (ps) | ≥ 9.4 | tt | +72.7 | +59.7 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps); rtb's window, not isolated |
+| rtb d setup (ps) | ≥ 9.4 | ss_hot | +57.9 | stopped | ser-timing-wfac1/2, b6f1561 | the rt2 db sweep finds no window (not traced) |
+| rtb d setup (ps) | ≥ 9.4 | ss_cold | +63.2 | +45.3 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps); rtb's window, not isolated |
+| rtb d setup (ps) | ≥ 9.4 | ff_cold | +82.7 | +74.0 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps); rtb's window, not isolated |
+| mux4q main d0..d2 hold (ps) | ≥ 9.4 | tt | +81.5 | +87.8 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q main d0..d2 hold (ps) | ≥ 9.4 | ss_hot | +88.3 | stopped | ser-timing-wfac1/2, b6f1561 | the rt2 db sweep finds no window (not traced) |
+| mux4q main d0..d2 hold (ps) | ≥ 9.4 | ss_cold | +87.8 | +95.4 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q main d0..d2 hold (ps) | ≥ 9.4 | ff_cold | +74.7 | +79.8 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q main d0..d2 setup (ps) | ≥ 9.4 | tt | +95.8 | +90.2 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q main d0..d2 setup (ps) | ≥ 9.4 | ss_hot | +88.4 | stopped | ser-timing-wfac1/2, b6f1561 | the rt2 db sweep finds no window (not traced) |
+| mux4q main d0..d2 setup (ps) | ≥ 9.4 | ss_cold | +90.5 | +82.6 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q main d0..d2 setup (ps) | ≥ 9.4 | ff_cold | +99.3 | +95.7 | ser-timing-wfac1/2, b6f1561 | moves under 5 ps |
+| mux4q main d3 hold (ps) | ≥ 9.4 | tt | +17.9 | +24.2 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q main d3 hold (ps) | ≥ 9.4 | ss_hot | +24.4 | stopped | ser-timing-wfac1/2, b6f1561 | the rt2 db sweep finds no window (not traced) |
+| mux4q main d3 hold (ps) | ≥ 9.4 | ss_cold | +24.1 | +31.9 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q main d3 hold (ps) | ≥ 9.4 | ff_cold | +11.2 | +16.4 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q main d3 setup (ps) | ≥ 9.4 | tt | +160.7 | +155.0 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q main d3 setup (ps) | ≥ 9.4 | ss_hot | +153.9 | stopped | ser-timing-wfac1/2, b6f1561 | the rt2 db sweep finds no window (not traced) |
+| mux4q main d3 setup (ps) | ≥ 9.4 | ss_cold | +155.5 | +147.5 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q main d3 setup (ps) | ≥ 9.4 | ff_cold | +163.9 | +160.3 | ser-timing-wfac1/2, b6f1561 | moves under 5 ps |
+| mux4q post d0 hold (ps) | ≥ 9.4 | tt | +78.7 | +85.1 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q post d0 hold (ps) | ≥ 9.4 | ss_hot | +84.8 | stopped | ser-timing-wfac1/2, b6f1561 | the rt2 db sweep finds no window (not traced) |
+| mux4q post d0 hold (ps) | ≥ 9.4 | ss_cold | +84.8 | +92.9 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q post d0 hold (ps) | ≥ 9.4 | ff_cold | +72.3 | +77.5 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q post d0 setup (ps) | ≥ 9.4 | tt | +100.3 | +94.6 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q post d0 setup (ps) | ≥ 9.4 | ss_hot | +93.9 | stopped | ser-timing-wfac1/2, b6f1561 | the rt2 db sweep finds no window (not traced) |
+| mux4q post d0 setup (ps) | ≥ 9.4 | ss_cold | +95.2 | +86.9 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q post d0 setup (ps) | ≥ 9.4 | ff_cold | +103.3 | +99.6 | ser-timing-wfac1/2, b6f1561 | moves under 5 ps |
+| mux4q post d1..d3 hold (ps) | ≥ 9.4 | tt | +19.3 | +25.6 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q post d1..d3 hold (ps) | ≥ 9.4 | ss_hot | +26.2 | stopped | ser-timing-wfac1/2, b6f1561 | the rt2 db sweep finds no window (not traced) |
+| mux4q post d1..d3 hold (ps) | ≥ 9.4 | ss_cold | +25.5 | +33.3 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q post d1..d3 hold (ps) | ≥ 9.4 | ff_cold | +12.4 | +17.5 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q post d1..d3 setup (ps) | ≥ 9.4 | tt | +158.9 | +153.2 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q post d1..d3 setup (ps) | ≥ 9.4 | ss_hot | +151.6 | stopped | ser-timing-wfac1/2, b6f1561 | the rt2 db sweep finds no window (not traced) |
+| mux4q post d1..d3 setup (ps) | ≥ 9.4 | ss_cold | +153.6 | +145.6 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q post d1..d3 setup (ps) | ≥ 9.4 | ff_cold | +162.3 | +158.7 | ser-timing-wfac1/2, b6f1561 | moves under 5 ps |
+| mux4q pre d0, d1, d3 hold (ps) | ≥ 9.4 | tt | +144.4 | +150.7 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q pre d0, d1, d3 hold (ps) | ≥ 9.4 | ss_hot | +151.3 | stopped | ser-timing-wfac1/2, b6f1561 | the rt2 db sweep finds no window (not traced) |
+| mux4q pre d0, d1, d3 hold (ps) | ≥ 9.4 | ss_cold | +150.7 | +158.4 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q pre d0, d1, d3 hold (ps) | ≥ 9.4 | ff_cold | +137.5 | +142.6 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q pre d0, d1, d3 setup (ps) | ≥ 9.4 | tt | +33.7 | +28.1 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q pre d0, d1, d3 setup (ps) | ≥ 9.4 | ss_hot | +26.5 | stopped | ser-timing-wfac1/2, b6f1561 | the rt2 db sweep finds no window (not traced) |
+| mux4q pre d0, d1, d3 setup (ps) | ≥ 9.4 | ss_cold | +28.5 | +20.5 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q pre d0, d1, d3 setup (ps) | ≥ 9.4 | ff_cold | +37.2 | +33.6 | ser-timing-wfac1/2, b6f1561 | moves under 5 ps |
+| mux4q pre d2 hold (ps) | ≥ 9.4 | tt | +80.6 | +87.0 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q pre d2 hold (ps) | ≥ 9.4 | ss_hot | +87.2 | stopped | ser-timing-wfac1/2, b6f1561 | the rt2 db sweep finds no window (not traced) |
+| mux4q pre d2 hold (ps) | ≥ 9.4 | ss_cold | +86.9 | +94.7 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q pre d2 hold (ps) | ≥ 9.4 | ff_cold | +74.0 | +79.1 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q pre d2 setup (ps) | ≥ 9.4 | tt | +97.9 | +92.3 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q pre d2 setup (ps) | ≥ 9.4 | ss_hot | +91.0 | stopped | ser-timing-wfac1/2, b6f1561 | the rt2 db sweep finds no window (not traced) |
+| mux4q pre d2 setup (ps) | ≥ 9.4 | ss_cold | +92.7 | +84.7 | ser-timing-wfac1/2, b6f1561 | rt2's 1.0 fF q route Cw_q (arrival +3.5 to +4.4 ps at tt) and rt2's local nets (the rest of +5.8 to +8.5 ps) |
+| mux4q pre d2 setup (ps) | ≥ 9.4 | ff_cold | +101.2 | +97.5 | ser-timing-wfac1/2, b6f1561 | moves under 5 ps |
+
+These results fail at wfac 2:
+
+- At ss_hot, the blocks and lane benches stop in the model's extraction. Its serialiser deck reads the
+  MSB slice's symbol 4 wrong wherever line 0 goes from 0 to 1 between da and db, so no Zout, return loss,
+  swing, eye or energy is measured there. ckbuf_h's own wire loads do it: in a copy of that deck, doubling
+  only ckbuf_h's four wire loads gives the same errors, and doubling every other wire load with ckbuf_h's
+  left at 1 gives none. CK2 then falls at the rt2 90 ps after CK4<0> (74 ps at wfac 1), 34.6 ps before rt2
+  #0's CK4<2> sample (51 ps at wfac 1), and the select and master of rt2 #0 need more than that. DR-10's
+  0.3 UI distance is still met.
+- At ss_hot, the serialiser's timing table stops as well: the rt2 db sweep finds no window, because its
+  earliest and latest copies behave alike. This was not traced to a net.
+- At ss_cold, the transistor lane has 4 bit errors in 160 compared bits and a closed eye (the receiver
+  reads −100.7 mV), so the bench stops before it prints its figures. Every error is at symbol 4 of its CK2
+  cycle on the MSB slice, the signature of the ss_hot failure. The same lane with ckbuf_h's four wire
+  loads at 1 and every other wire load at 2 (same codes, a copy of the cells netlist) is error-free at
+  40.3 mV and 0.383 UI, so ckbuf_h's wire loads do it here too. The ss_cold timing table at wfac 2 meets
+  every goal, because none of its rows times rt2's select path.
+- At ss_cold, the return loss falls to 7.95 dB (zt 31, level 1). The wire loads at drvin do it: doubling
+  only afb's 5 fF Cw_in costs 0.53 dB, and with ptap's output wires and afb's Cw_out the whole 0.73 dB.
+
+The static figures (Zout, RLM, swing, de-emphasis, VDRV) are the same at both factors to every printed
+digit, because they are operating points. At tt and ff_cold the lane at wfac 2 is error-free with 256 bits
+compared: the smallest sub-eye is 38.2 mV and 0.381 UI at tt (39.7 mV, 0.371 UI at wfac 1) and 37.5 mV,
+0.351 UI at ff_cold (37.7 mV, 0.355 UI), and the energy is 0.162 and 0.179 pJ/bit (0.160, 0.177). Both ran
+at a 2 ps step, their 3 ps runs having stopped. The serialiser's margins move by up to 18 ps (rtb d's setup
+at ss_cold) and stay above the goal wherever the table runs; the least is mux4q main d3's hold at ff_cold,
+16.4 ps over the goal.
 
 ## Matching
 

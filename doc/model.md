@@ -95,6 +95,12 @@ ss_hot, more on a loaded machine. The trim path's keys (itrim_a, cmp_offset_v, l
 D/trim/trim.params it merges. The step responses and the serialiser deck also run side by side. Without that script the
 extraction stops and names the missing keys. The decks wire the cells by their port names only.
 
+With `--codes-only`, which the blocks and lane benches use, the trim path runs the comparator and ldac decks
+alone, itrim_a comes from the unit deck with the trim-current pin at 0.1 V (where REXT holds it), and the
+settle_ keys are written as 0, so the plant settles at once. The logic waits fixed counts, so the codes and
+the trim time are the same as with the measured settling whenever it ends inside those waits, which the
+trim path's own benches check at every corner ("Trim path", "What the logic must wait").
+
 ## How you run it
 
 Build the model with `make model`, which Verilates brafi_logic (rtl/) and links it with the trim plant
