@@ -94,15 +94,16 @@ while the design misses a row, and *low* for CI time.
      - Peak-distortion eye against a 127-symbol run: 18-24 % apart with a perfect model
      - medium
      - The model replays the lane's bits under the bench receiver's rules
-     - ``test_pd`` and the model's ``test_eyes``; lane model_error_pct: 7.5 % at tt, 35 % at ss_hot (the
-       serialiser's timing, which the model leaves out): pending ``brafi:spec:model_agreement``
+     - ``test_pd`` and the model's ``test_eyes``; lane model_error_pct 0.2-7.9 % at the four corners (CI run
+       of 3ba5814), met, with the serialiser's data-dependent timing in the replay
    * - DR-13
      - The lane costs about 8 CPU-minutes a corner, and faults on lane rows rerun four lanes
      - low
      - Mismatch seeds side by side, faults aimed at blocks or logic rows
      - ``make test`` prints each test's wall and CPU time and runs them side by side; blocks and lane print
-       each step's CPU time and CPU-s a bit (1.23-1.71); the benches take 91.3 CPU-minutes and the whole CI
-       run 21.4 minutes on 8 cores (doc/lane.md, "CPU budget")
+       each step's CPU time; the mismatch bench runs its eight seeds side by side and measures trims, Zout
+       and RLM only; the benches take 91.2 CPU-minutes and the whole CI run 21.0 minutes on 8 cores (CI run
+       of 3ba5814; "The lane and blocks benches", "CPU budget")
    * - DR-14
      - ss_hot: drvin's top pinned near vdd − 0.29 V and its bottom at 0.08 V, swing 0.30-0.33 Vppd
      - high

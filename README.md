@@ -31,41 +31,53 @@ the block notes in doc/. A short run proves no low error rate: the lane compares
 
 | Figure (row) | tt | ss_hot | ss_cold | ff_cold | Limit | Source and run |
 |---|---|---|---|---|---|---|
-| Codes found by the logic on the model: zt, lt, pre, post | 13, 42, 1, 15 | 2, 48, 1, 16 | 29, 48, 1, 15 | 30, 39, 0, 16 | | model, blocks and lane benches (CI run) |
-| PRBS7 bit errors in 256 bits (prbs_tt, prbs, prbs_bits) | **0** | **0** | **0** | **0** | 0 errors, ≥ 254 bits | schematic, lane bench on the model's codes (CI run) |
-| Smallest far-end sub-eye (eye_height) | 39.7 mV | 31.0 mV | 42.0 mV | 37.7 mV | ≥ 35 mVppd at ss_hot, ss_cold | schematic, lane bench on the model's codes (CI run); **unmet** at ss_hot |
-| Smallest far-end sub-eye width (eye_width) | 0.371 UI | 0.329 UI | 0.377 UI | 0.355 UI | ≥ 0.30 UI at ss_hot, ss_cold | schematic, lane bench (CI run) |
-| Energy per bit, the IP's transistors (energy) | 0.160 pJ | 0.148 pJ | 0.138 pJ | 0.177 pJ | ≤ 0.6 (stretch 0.4) at tt | schematic, lane bench (CI run): tx_ser, tx_drv, tx_cal with dload, tx_trim; the logic's power comes with its flow |
-| Model against transistors, sub-eye height (model_agreement) | 1.5 % | 1.6 % | 2.6 % | 5.8 % | ≤ 20 % | model replay of the lane's bits against the schematic lane (CI run) |
+| Codes found by the logic on the model: zt, lt, pre, post | 13, 42, 1, 15 | 2, 47, 1, 16 | 29, 48, 1, 16 | 30, 39, 0, 16 |  | model, blocks and lane benches (CI run) |
+| PRBS7 bit errors in 256 bits (prbs_tt, prbs, prbs_bits) | **0** in 256 | **0** in 256 | **0** in 256 | **0** in 256 | 0 errors, ≥ 254 bits | schematic, lane bench on the model's codes (CI run) |
+| Smallest far-end sub-eye (eye_height) | 39.7 mV | 31.7 mV | 40.7 mV | 37.6 mV | ≥ 35 mVppd at ss_hot, ss_cold | schematic, lane bench (CI run); **unmet** at ss_hot |
+| Smallest far-end sub-eye width (eye_width) | 0.372 UI | 0.327 UI | 0.392 UI | 0.353 UI | ≥ 0.30 UI at ss_hot, ss_cold | schematic, lane bench (CI run) |
+| Energy per bit, the IP's transistors (energy) | 0.189 pJ | 0.176 pJ | 0.164 pJ | 0.208 pJ | ≤ 0.6 (stretch 0.4) at tt | schematic, lane bench (CI run); the logic's power comes with its flow |
+| Model against transistors, sub-eye height (model_agreement) | 2.7 % | 0.2 % | 7.9 % | 7.9 % | ≤ 20 % | model replay of the lane's bits against the schematic lane (CI run) |
 | Zout per side, four levels, after trim (zout_low, zout_high) | 45.6-57.4 Ω | 64.5-66.0 Ω | 38.2-59.0 Ω | 31.7-56.2 Ω | 44-56 Ω | schematic, blocks bench (CI run); **unmet** |
-| Return loss, worst of 32 R_REF codes (return_loss) | 9.70 dB (trained code) | 5.39 dB | 8.69 dB | 12.6 dB (trained code) | ≥ 8 dB at ss_hot, ss_cold | schematic, blocks bench (CI run); **unmet** at ss_hot |
-| RLM after trim (rlm) | 0.995 | 0.995 | 0.999 | 0.999 | ≥ 0.95 (stretch 0.98) at ss_hot, ss_cold | schematic, blocks bench on the model's lt (CI run) |
+| Return loss, worst of 32 R_REF codes (return_loss) | 9.68 dB (trained code) | 5.39 dB | 8.66 dB | 12.54 dB (trained code) | ≥ 8 dB at ss_hot, ss_cold | schematic, blocks bench (CI run); **unmet** at ss_hot |
+| RLM after trim (rlm) | 0.995 | 0.994 | 0.999 | 1.000 | ≥ 0.95 (stretch 0.98) at ss_hot, ss_cold | schematic, blocks bench on the model's lt (CI run) |
 | Outer swing into 100 Ω, FFE off (swing) | 0.428 Vppd | 0.387 Vppd | 0.455 Vppd | 0.448 Vppd | ≥ 0.40 at ss_hot, ss_cold | schematic, blocks bench (CI run); **unmet** at ss_hot |
-| Largest de-emphasis, largest step to 6 dB (deemph_range, deemph_step) | 6.10, 0.62 dB | 6.19, 0.71 dB | 6.45, 0.62 dB | 6.18, 0.59 dB | ≥ 6 dB, ≤ 1 dB | schematic, blocks bench (CI run) |
+| Largest de-emphasis, largest step to 6 dB (deemph_range, deemph_step) | 6.10, 0.62 dB | 6.21, 0.71 dB | 6.45, 0.62 dB | 6.18, 0.59 dB | ≥ 6 dB, ≤ 1 dB | schematic, blocks bench (CI run) |
 | Trim time (trim_time) | 1335 µs | 1335 µs | 1335 µs | 1335 µs | stretch | model, blocks bench (CI run) |
-| Margin at 1e-12, 0.25 ps rms RJ and 1.0 mV rms noise (ber_margin) | 14.6 mV | 12.6 mV | 15.7 mV | 15.1 mV | stretch | model, peak-distortion eye, blocks bench (CI run) |
+| Margin at 1e-12, 0.25 ps rms RJ and 1.0 mV rms noise (ber_margin) | 14.5 mV | 12.6 mV | 15.6 mV | 15.4 mV | stretch | model, peak-distortion eye, blocks bench (CI run); optimistic (signoff/pending, model-ber-margin) |
 | VDRV at the trimmed code | 0.531 V | 0.525 V | 0.581 V | 0.530 V | 0.52-0.60 V at ss (DR-6) | schematic, blocks bench (CI run) |
-| Channel loss at 8 GHz, pulse against FFT of S21 (channel_loss, channel_pulse) | 8.00 dB, 0.10 % | | | | 7.8-8.2 dB, ≤ 5 % | schematic, channel bench (CI run) |
+| Zout error and RLM after trim, worst of 8 mismatch seeds (mismatch_zout, mismatch_rlm) | 26.2 %, 0.988 |  |  |  | ≤ 12 %, ≥ 0.95 | schematic, mismatch bench (CI run); Zout **unmet** |
+| Channel loss at 8 GHz, pulse against FFT of S21 (channel_loss, channel_pulse) | 8.00 dB, 0.10 % |  |  |  | 7.8-8.2 dB, ≤ 5 % | schematic, channel bench (CI run) |
 | Logic bench failures, checks, unknown bits after reset (logic_bench, logic_checks, reset_test) | 0, 335, 0 | | | | 0, ≥ 50, 0 | RTL, logic bench (CI run) |
 
-"CI run" is the clean-clone `.ci/run` of this work. Every corner now trains on the model: the level trim was
-re-centred (0 % at lt 32, −30 % to +29 % of the LSB unit), the model carries the serialiser's data-dependent
-edge timing, and mux4q's holders removed the 4-UI memory that had closed the eye width. The four planted
-faults in signoff/brafi.toml (bit reversal and ztrim's compare sense in the logic, pbias's MSB reference
-caught by the blocks bench's RLM, ccomp's latch input caught by the trim path's test) are run by the
-sign-off on patched copies.
+"CI run" is the clean-clone `.ci/run` of commit 3ba5814. The datasheet ([doc/datasheet.md](doc/datasheet.md))
+gives every row with its margin, the energy by level, the area estimate, the wire-load study, the matching
+and the long runs. In short:
+
+- Energy by level at tt (`make lane`): tx_drv 49 %, tx_cal 46 %, tx_ser 4 % and tx_trim 1 % of 0.189 pJ/bit.
+- Matching (mismatch bench, eight seeds at tt, σ = 30 mV/√(nfin·nf)): every seed trims, and the worst RLM is
+  0.988. Zout spreads to 42.6-63.1 Ω, because cgm's replica is in weak inversion; DR-1's +10 mV on cgm's KX
+  device gives 47.2-60.9 Ω.
+- Long runs on the model (`make model-long`): 0 errors in 4.2 million PRBS7 and PRBS31 bits at every corner.
+  At ss_hot the estimated error rate of the PRBS31 run is 5.4e-7 (0.25 ps rms RJ, 1.0 mV rms noise), so the
+  peak-distortion margin in the table is optimistic.
+- Wire loads doubled (`make wireload`): the static figures do not move and the tt and ff_cold lanes stay
+  error-free, but at ss_hot and ss_cold CK2 reaches rt2 #0 too late for its select (ckbuf_h's own wire
+  loads), and the ss_cold return loss falls to 7.95 dB (the drvin routes).
+- Area: about 0.052 mm² a lane before layout, 99.5 % of it capacitors (`make area`, doc/area.md).
+
+The four planted faults in signoff/brafi.toml (bit reversal and ztrim's compare sense in the logic, pbias's
+MSB reference caught by the blocks bench's RLM, ccomp's latch input caught by the trim path's test) are run
+by the sign-off on patched copies.
 
 The serialiser's setup and hold margins at every rt2, rtb and mux4q input are in doc/timing.md
-(`make ser-timing-corners`). The calibration level's figures (ripple under a 31-symbol run 0.84-1.46 mV p-p,
-vreg phase margin ≥ 58°, 430 pF of capacitors a lane, power-up within 0.016 % at 2 µs) are in doc/cal.md,
-the trim path's (comparator offset 0.22-0.36 mV 3σ after auto-zero, ldac, trim current 95.0-105.5 µA,
-settling at every corner) in doc/trim.md, and the model's in doc/model.md.
+(`make ser-timing-corners`). The calibration level's figures are in doc/cal.md, the trim path's (comparator
+offset, ldac, trim current, settling at every corner) in doc/trim.md, and the model's in doc/model.md.
 
 What is not met, or not built yet, is listed with its reason and best figure in
 [signoff/pending](signoff/pending), which CI prints. The driver's rows at ss_hot (Zout, swing, return loss)
-and the ss_hot eye height are open after three recorded attempts each (doc/attempts/). The benches take
-91.3 CPU-minutes in CI, under the 100 CPU-minute budget, and the whole CI run took 21.4 minutes on 8 cores
-(doc/lane.md, "CPU budget"). The flow, the mismatch bench and the wire-load study come with later work.
+and the ss_hot eye height are open after three recorded attempts each, and the Zout under mismatch after one
+with its analysis (doc/attempts/). The benches take 91.2 CPU-minutes in CI, and the whole CI run took 21.0
+minutes on 8 cores (doc/lane.md, "CPU budget"). The logic's OpenROAD flow comes with later work.
 
 ## Using it
 
@@ -75,8 +87,8 @@ Yosys, OpenROAD and the ASAP7 kit under $PDK_ROOT are on it):
     make lane      # the sign-off's lane bench at tt: the model finds the codes, then the transistor lane's eye, errors and energy
     make check     # build everything, run the project's tests side by side, then `signoff run signoff/brafi.toml`
 
-`make lane` runs `python3 bench/lane.py lane --model --corner tt --dir build/lane/tt` (about 14 CPU-minutes,
-11 minutes of wall time): the model's extraction and training at tt, then the transistor lane on the codes
+`make lane` runs `python3 bench/lane.py lane --model --corner tt --dir build/lane/tt --energy-by-level` (about
+14 CPU-minutes, 13 minutes of wall time): the model's extraction and training at tt, then the transistor lane on the codes
 that the logic found.
 `.ci/run` installs the packages it uses (apt-get, including python3-matplotlib for the plot generators),
 then calls `make check`, and prints signoff/pending before and after.
@@ -102,7 +114,9 @@ failed is on the pending list.
 | `doc/` | design notes, the timing table, the review table, failures, attempts, plots, gm/ID and delay tables |
 | `tests/` | test inputs written by the project (cases) and planted faults (faults) |
 
-Documents: [doc/levels.md](doc/levels.md) (levels and conventions), [doc/design_review.rst](doc/design_review.rst)
+Documents: [doc/datasheet.md](doc/datasheet.md) (the integrator's guide: ports, registers, every row with its
+margin, energy, area, wire loads, matching), [doc/levels.md](doc/levels.md) (levels and conventions),
+[doc/design_review.rst](doc/design_review.rst)
 (the design review's findings and cases, each with its test or run), [doc/failures.md](doc/failures.md)
 (design failures, with cause and fix), and the block notes: doc/drv.md, doc/cal.md, doc/trim.md, doc/ser.md,
-doc/logic.md, doc/model.md, doc/lane.md, doc/meas.md, doc/channel.md.
+doc/logic.md, doc/model.md, doc/lane.md, doc/meas.md, doc/channel.md, doc/timing.md, doc/wireload.md, doc/area.md.

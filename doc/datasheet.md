@@ -127,20 +127,102 @@ the whole procedure, the counters and a restart.
 
 ## Results
 
-Every figure below is from CI_RUN: the clean-clone CI run (`.ci/run`, which runs `make check`) of commit
-CI_COMMIT, whose sign-off ran every bench at its corners. Figures are schematic (ngspice on the transistors)
+Every figure below is from the clean-clone CI run (`.ci/run`, which runs `make check`) of commit
+3ba5814, whose sign-off ran every bench at its corners. Figures are schematic (ngspice on the transistors)
 unless the source says model. A margin is the figure less its limit, signed so that a negative margin is a
 miss. The lane compares 256 bits a corner, which proves no low error rate (see the long runs below).
 
-RESULTS_TABLE
+| Row | Limit | Corner | Figure | Margin | Source | Bench |
+|---|---|---|---|---|---|---|
+| PRBS7 bit errors through the channel, transistors, typical corner | ≤ 0 bits | tt | 0 bits | +0 bits | schematic | lane |
+| PRBS7 bit errors through the channel, transistors, every corner | ≤ 0 bits | tt | 0 bits | +0 bits | schematic | lane |
+| PRBS7 bit errors through the channel, transistors, every corner | ≤ 0 bits | ss_hot | 0 bits | +0 bits | schematic | lane |
+| PRBS7 bit errors through the channel, transistors, every corner | ≤ 0 bits | ss_cold | 0 bits | +0 bits | schematic | lane |
+| PRBS7 bit errors through the channel, transistors, every corner | ≤ 0 bits | ff_cold | 0 bits | +0 bits | schematic | lane |
+| Bits compared in the transistor lane (two PRBS7 periods at least) | ≥ 254 bits | tt | 256 bits | +2 bits | schematic | lane |
+| Bits compared in the transistor lane (two PRBS7 periods at least) | ≥ 254 bits | ss_hot | 256 bits | +2 bits | schematic | lane |
+| Bits compared in the transistor lane (two PRBS7 periods at least) | ≥ 254 bits | ss_cold | 256 bits | +2 bits | schematic | lane |
+| Bits compared in the transistor lane (two PRBS7 periods at least) | ≥ 254 bits | ff_cold | 256 bits | +2 bits | schematic | lane |
+| Smallest far-end sub-eye height, model-chosen FFE codes, transistors | ≥ 35 mVppd | ss_hot | 31.74 mVppd | -3.26 mVppd (unmet) | schematic | lane |
+| Smallest far-end sub-eye height, model-chosen FFE codes, transistors | ≥ 35 mVppd | ss_cold | 40.7 mVppd | +5.7 mVppd | schematic | lane |
+| Smallest far-end sub-eye width, model-chosen FFE codes, transistors | ≥ 0.3 UI | ss_hot | 0.3273 UI | +0.0273 UI | schematic | lane |
+| Smallest far-end sub-eye width, model-chosen FFE codes, transistors | ≥ 0.3 UI | ss_cold | 0.3915 UI | +0.0915 UI | schematic | lane |
+| Energy per bit: serialiser, clock buffers, pre-driver, driver and calibration, transistors | ≤ 0.6 pJ/bit | tt | 0.1891 pJ/bit | +0.411 pJ/bit | schematic | lane |
+| Energy per bit, stretch | ≤ 0.4 pJ/bit (stretch) | tt | 0.1891 pJ/bit | +0.211 pJ/bit | schematic | lane |
+| Model against transistors on the smallest sub-eye height, difference over transistor | ≤ 20 % | tt | 2.651 % | +17.3 % | model against schematic | lane |
+| Model against transistors on the smallest sub-eye height, difference over transistor | ≤ 20 % | ss_hot | 0.2171 % | +19.8 % | model against schematic | lane |
+| Model against transistors on the smallest sub-eye height, difference over transistor | ≤ 20 % | ss_cold | 7.865 % | +12.1 % | model against schematic | lane |
+| Model against transistors on the smallest sub-eye height, difference over transistor | ≤ 20 % | ff_cold | 7.884 % | +12.1 % | model against schematic | lane |
+| Output impedance per side after trim, lowest over both sides and the four levels | ≥ 44 ohm | tt | 45.57 ohm | +1.57 ohm | schematic | blocks |
+| Output impedance per side after trim, lowest over both sides and the four levels | ≥ 44 ohm | ss_hot | 64.49 ohm | +20.5 ohm | schematic | blocks |
+| Output impedance per side after trim, lowest over both sides and the four levels | ≥ 44 ohm | ss_cold | 38.17 ohm | -5.83 ohm (unmet) | schematic | blocks |
+| Output impedance per side after trim, lowest over both sides and the four levels | ≥ 44 ohm | ff_cold | 31.75 ohm | -12.3 ohm (unmet) | schematic | blocks |
+| Output impedance per side after trim, highest over both sides and the four levels | ≤ 56 ohm | tt | 57.39 ohm | -1.39 ohm (unmet) | schematic | blocks |
+| Output impedance per side after trim, highest over both sides and the four levels | ≤ 56 ohm | ss_hot | 66 ohm | -10 ohm (unmet) | schematic | blocks |
+| Output impedance per side after trim, highest over both sides and the four levels | ≤ 56 ohm | ss_cold | 59.04 ohm | -3.04 ohm (unmet) | schematic | blocks |
+| Output impedance per side after trim, highest over both sides and the four levels | ≤ 56 ohm | ff_cold | 56.18 ohm | -0.182 ohm (unmet) | schematic | blocks |
+| Differential return loss at the pad, 10 MHz to 8 GHz, worst over every impedance trim code | ≥ 8 dB | ss_hot | 5.391 dB | -2.61 dB (unmet) | schematic | blocks |
+| Differential return loss at the pad, 10 MHz to 8 GHz, worst over every impedance trim code | ≥ 8 dB | ss_cold | 8.665 dB | +0.665 dB | schematic | blocks |
+| Level-mismatch ratio after trim | ≥ 0.95 | ss_hot | 0.9941 | +0.0441 | schematic | blocks |
+| Level-mismatch ratio after trim | ≥ 0.95 | ss_cold | 0.9986 | +0.0486 | schematic | blocks |
+| Level-mismatch ratio after trim, stretch | ≥ 0.98  (stretch) | ss_hot | 0.9941 | +0.0141 | schematic | blocks |
+| Level-mismatch ratio after trim, stretch | ≥ 0.98  (stretch) | ss_cold | 0.9986 | +0.0186 | schematic | blocks |
+| Outer swing into 100 ohm, FFE off | ≥ 0.4 Vppd | ss_hot | 0.3867 Vppd | -0.0133 Vppd (unmet) | schematic | blocks |
+| Outer swing into 100 ohm, FFE off | ≥ 0.4 Vppd | ss_cold | 0.4551 Vppd | +0.0551 Vppd | schematic | blocks |
+| Largest post-tap de-emphasis | ≥ 6 dB | tt | 6.105 dB | +0.105 dB | schematic | blocks |
+| Largest post-tap de-emphasis | ≥ 6 dB | ss_hot | 6.209 dB | +0.209 dB | schematic | blocks |
+| Largest post-tap de-emphasis | ≥ 6 dB | ss_cold | 6.453 dB | +0.453 dB | schematic | blocks |
+| Largest post-tap de-emphasis | ≥ 6 dB | ff_cold | 6.183 dB | +0.183 dB | schematic | blocks |
+| Largest post-tap de-emphasis step from 0 dB up to 6 dB | ≤ 1 dB | tt | 0.6168 dB | +0.383 dB | schematic | blocks |
+| Largest post-tap de-emphasis step from 0 dB up to 6 dB | ≤ 1 dB | ss_hot | 0.7083 dB | +0.292 dB | schematic | blocks |
+| Largest post-tap de-emphasis step from 0 dB up to 6 dB | ≤ 1 dB | ss_cold | 0.6159 dB | +0.384 dB | schematic | blocks |
+| Largest post-tap de-emphasis step from 0 dB up to 6 dB | ≤ 1 dB | ff_cold | 0.5874 dB | +0.413 dB | schematic | blocks |
+| Trim time, impedance and level-mismatch loops, from the model | none (stretch) | tt | 1335 us |  | model | blocks |
+| Trim time, impedance and level-mismatch loops, from the model | none (stretch) | ss_hot | 1335 us |  | model | blocks |
+| Trim time, impedance and level-mismatch loops, from the model | none (stretch) | ss_cold | 1335 us |  | model | blocks |
+| Trim time, impedance and level-mismatch loops, from the model | none (stretch) | ff_cold | 1335 us |  | model | blocks |
+| Smallest sub-eye margin at an error rate of 1e-12, model estimate with its stated jitter and noise | none (stretch) | tt | 14.51 mV |  | model (PD eye) | blocks |
+| Smallest sub-eye margin at an error rate of 1e-12, model estimate with its stated jitter and noise | none (stretch) | ss_hot | 12.57 mV |  | model (PD eye) | blocks |
+| Smallest sub-eye margin at an error rate of 1e-12, model estimate with its stated jitter and noise | none (stretch) | ss_cold | 15.64 mV |  | model (PD eye) | blocks |
+| Smallest sub-eye margin at an error rate of 1e-12, model estimate with its stated jitter and noise | none (stretch) | ff_cold | 15.38 mV |  | model (PD eye) | blocks |
+| Output impedance error after trim, worst of 8 threshold-offset seeds | ≤ 12 % | tt | 26.22 % | -14.2 % (unmet) | schematic | mismatch |
+| Level-mismatch ratio after trim, worst of 8 threshold-offset seeds | ≥ 0.95 | tt | 0.9882 | +0.0382 | schematic | mismatch |
+| Channel differential insertion loss at 8 GHz, pads excluded | 7.8 to 8.2 dB | tt | 8.003 dB | +0.197 dB | schematic | channel |
+| Channel pulse response against the inverse FFT of its S21, largest error over the peak | ≤ 5 % | tt | 0.1007 % | +4.9 % | schematic | channel |
+| Failed checks in the logic's self-checking bench around the model | ≤ 0 | tt | 0 | +0 | RTL | logic |
+| Checks made by the logic's self-checking bench | ≥ 50 | tt | 335 | +285 | RTL | logic |
+| Output bits unknown after reset, Icarus reset test | ≤ 0 bits | tt | 0 bits | +0 bits | RTL | logic |
 
 The codes that the logic found on the model, which the benches measure at, were:
 
-CODES_TABLE
+| Corner | zt | lt | pre | post | main |
+|---|---|---|---|---|---|
+| tt | 13 | 42 | 1 | 15 | 48 |
+| ss_hot | 2 | 47 | 1 | 16 | 47 |
+| ss_cold | 29 | 48 | 1 | 16 | 47 |
+| ff_cold | 30 | 39 | 0 | 16 | 48 |
+
+The blocks bench found the same codes at every corner, on its own extraction.
 
 ## Energy by level
 
-ENERGY_SECTION
+The lane bench splits energy_pj by level with `--energy-by-level`: each level of tx_lane takes vdd through
+its own 0 V ammeter in a bench copy of tx_lane, and each current is integrated over the compared window.
+The runs are `make lane` (tt), `make plot-lane-ss_hot` and `make plot-lane-ss_cold` at commit b47b0de, on
+the same codes and cells as the results table. The levels' sum equals energy_pj to 0.01 %.
+
+| Level | tt | ss_hot | ss_cold |
+|---|---|---|---|
+| tx_ser (serialiser and clock buffers) | 0.0080 pJ/bit (4.2 %) | 0.0071 pJ/bit (4.0 %) | 0.0066 pJ/bit (4.0 %) |
+| tx_drv (ptap and pbias; the afb runs from VDRV) | 0.0929 pJ/bit (49.1 %) | 0.0880 pJ/bit (50.1 %) | 0.0811 pJ/bit (49.4 %) |
+| tx_cal (cgm, vreg with VDRV's load, dload) | 0.0864 pJ/bit (45.7 %) | 0.0792 pJ/bit (45.1 %) | 0.0749 pJ/bit (45.6 %) |
+| tx_trim (idle in DATA) | 0.0018 pJ/bit (0.9 %) | 0.0014 pJ/bit (0.8 %) | 0.0017 pJ/bit (1.0 %) |
+| Whole IP (energy_pj) | 0.1891 pJ/bit | 0.1757 pJ/bit | 0.1642 pJ/bit |
+
+Each share is what the level draws from vdd. The afb pair runs from VDRV, which vreg makes from vdd inside
+tx_cal, so the driver's output current and the dummy load's are in tx_cal's share, and tx_drv's share is
+the tap currents and their bias. pbias's references take about 1 mA of tx_drv's share, which buys their
+matching ("Matching"). The logic is not in these figures: its power comes with its flow.
 
 ## Wire loads doubled
 
@@ -312,7 +394,7 @@ The tx_ser cells carry no offsets, because they do not enter Zout or RLM.
 
 Every seed trims without a failure bit. The worst RLM is 0.988 (seed 1), which meets the row (0.95) and the
 stretch (0.98). The worst Zout error is 26.2 % (seed 7), against 12 %, and the die without offsets is at
-14.8 % already (the Zout rows of the results table). These figures are from MISMATCH_RUN.
+14.8 % already (the Zout rows of the results table). These figures are from the mismatch bench in the CI run of 3ba5814.
 
 DR-1's own run puts +10 mV on cgm's KX NMOS alone (`make mismatch-tt`, which also runs the die without
 offsets): Zout after trim moves from 45.6-57.4 Ω to 47.2-60.9 Ω (21.7 % from 50 Ω), against the 12 % that the

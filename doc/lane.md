@@ -198,34 +198,15 @@ compares 256 bits, but the window's width moved by up to 0.005 UI on the same wa
 
 ## Results
 
-The figures are from the clean-clone CI run of this work (`signoff run`, schematic), on the codes that the
-logic found on the model at each corner:
-
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| codes zt, lt, pre, post | 13, 42, 1, 15 | 2, 48, 1, 16 | 29, 48, 1, 15 | 30, 39, 0, 16 |
-| errors / bits compared | 0 / 256 | 0 / 256 | 0 / 256 | 0 / 256 |
-| smallest sub-eye | 39.7 mV, 0.371 UI | 31.0 mV, 0.329 UI | 42.0 mV, 0.377 UI | 37.7 mV, 0.355 UI |
-| model's replay, error | 40.3 mV, 1.5 % | 31.5 mV, 1.6 % | 43.1 mV, 2.6 % | 39.9 mV, 5.8 % |
-| energy | 0.160 pJ/bit | 0.148 pJ/bit | 0.138 pJ/bit | 0.177 pJ/bit |
-| `zout_min_ohm`, `zout_max_ohm` | 45.6, 57.4 | 64.5, 66.0 | 38.2, 59.0 | 31.7, 56.2 |
-| `rl_db` | 9.70 (trained zt) | 5.39 (32 codes) | 8.69 (32 codes) | 12.6 (trained zt) |
-| `rlm` | 0.995 | 0.995 | 0.999 | 0.999 |
-| `swing_vppd` | 0.428 | 0.387 | 0.455 | 0.448 |
-| `deemph_max_db`, `deemph_step_db` | 6.10, 0.62 | 6.19, 0.71 | 6.45, 0.62 | 6.18, 0.59 |
-| `vdrv` | 0.531 | 0.525 | 0.581 | 0.530 |
-
-At ff_cold the lane's 3 ps run stops and reruns at 2 ps, as "The lane bench" 7 of doc/failures.md records.
-The ss_hot eye height misses its 35 mV row, which doc/attempts/eye_height.1-3 follow, and the driver's
-Zout, return loss and swing rows at ss_hot are open after three attempts each. The eye at tt below is from
-`make plot-lane`, the lane at the nominal codes (zt 13, lt 32, pre 0, post 16: 41.1 mV, 0.360 UI, 0 errors in
-256 bits):
+The lane's and the blocks bench's figures at every corner, with their margins, are in the datasheet ("Brafi
+datasheet", "Results"). At ff_cold the lane's 3 ps run stops and reruns at 2 ps ("The lane bench" 7 in the
+design failures). The eye at tt below is from `make plot-lane`, the lane at the nominal codes (zt 13, lt 32,
+pre 0, post 16), 0 errors in 256 bits:
 
 ![far-end eye at tt](lane_eye_tt.png)
 
-The eyes at the slow corners are from `make plot-lane-ss_hot` and `make plot-lane-ss_cold`, the lane on the
-model's codes at that corner as the lane bench runs under signoff (ss_hot: 31.0 mV, 0.329 UI; ss_cold:
-42.0 mV, 0.377 UI; 0 errors in 256 bits each):
+The eyes at the slow corners are from `make plot-lane-ss_hot` and `make plot-lane-ss_cold` at commit b47b0de,
+the lane on the model's codes at that corner as the lane bench runs under signoff, 0 errors in 256 bits each:
 
 ![far-end eye at ss_hot](lane_eye_ss_hot.png)
 
@@ -233,27 +214,30 @@ model's codes at that corner as the lane bench runs under signoff (ss_hot: 31.0 
 
 ## CPU budget
 
-CI runs `blocks` and `lane` at four corners each, side by side on 8 cores. The table gives each run's CPU
-and wall time in the clean-clone CI run of this work, as the benches print them (bench_cpu_s, bench_wall_s).
+CI runs `blocks` and `lane` at four corners each and `mismatch` at tt, side by side on 8 cores. The table
+gives each run's CPU and wall time in the clean-clone CI run of commit 3ba5814, as the benches print them
+(bench_cpu_s, bench_wall_s).
 
 | Bench | tt | ss_hot | ss_cold | ff_cold | Sum |
 |---|---|---|---|---|---|
-| blocks, CPU | 428 s | 600 s | 643 s | 467 s | 35.6 CPU-min |
-| lane, CPU | 789 s | 763 s | 814 s | 974 s | 55.7 CPU-min |
-| blocks, wall | 672 s | 678 s | 696 s | 669 s | |
-| lane, wall | 660 s | 626 s | 675 s | 801 s | |
+| blocks, CPU | 331 s | 474 s | 540 s | 401 s | 29.1 CPU-min |
+| lane, CPU | 665 s | 616 s | 649 s | 858 s | 46.5 CPU-min |
+| mismatch, CPU | 936 s | | | | 15.6 CPU-min |
+| blocks, wall | 493 s | 486 s | 600 s | 610 s | |
+| lane, wall | 622 s | 575 s | 604 s | 780 s | |
+| mismatch, wall | 271 s | | | | |
 
-Together that is 91.3 CPU-minutes, under the budget of 100. The whole CI run took 21.4 minutes on 8 cores:
-the tests about 3.5 minutes, the sign-off's benches 801 s and its faults 240 s. The tests add about 15
-CPU-minutes. A lane run's transient costs 1.23-1.32 CPU-s a simulated bit (1.71 at ff_cold, whose 3 ps run
-stops and reruns at 2 ps), and its extraction about 300 CPU-s.
+Together that is 91.2 CPU-minutes, under the budget of 100, and the channel and logic benches add well under
+a minute. The whole CI run took 21.0 minutes on 8 cores: the sign-off's benches 781 s and its faults 251 s.
+The tests add about 15 CPU-minutes. The ff_cold lane costs most, because its 3 ps run stops within the first
+nanosecond and the run is repeated at 2 ps.
 
-Note that CPU times move with the machine's speed. The host of this run was slow: the tests took about 40 %
-more CPU than in an earlier run of the same tests. Before the last two changes in the table below, the
-benches took 91.4 and 92.6 CPU-minutes on a normal host and 101.5 on a slow one.
+Note that CPU times move with the machine's speed and its load. The tests of this run took about 25 %
+more CPU than on the fastest host seen and 25 % less than on the slowest, and the mismatch bench took 717
+CPU-s alone on the same host against 936 s beside the other benches.
 
-These changes brought the cost down from 108 CPU-minutes and 37.5 minutes of wall time, without moving a
-figure beyond the stated amount:
+These changes brought the cost down, first from 108 CPU-minutes and 37.5 minutes of wall time, then by the
+mismatch bench's cost, without moving a figure beyond the stated amount:
 
 | Change | Saving | Effect |
 |---|---|---|
@@ -266,6 +250,8 @@ figure beyond the stated amount:
 | the trim path's windows 1.5 µs and 1 µs, and no comparator decision time in the extraction | about 25 CPU-s a run | the same settle figures at tt and ss_hot |
 | 144 compared symbols (was 152), still 256 compared bits | about 20 CPU-s a lane run | the same eye heights, widths within 0.0004 UI |
 | ngspice runs side by side within a bench, the blocks bench at nice 10 | none in CPU | the bench phase 13-15 minutes in place of about 20, the faults 4-6 minutes in place of 10 |
+| the trim path's comparator and ldac alone in both benches, itrim from the unit deck, settling left to the trim path's benches | about 75 CPU-s a run | the same codes in both benches; lt 42 in place of 43 at tt against the blocks bench's full extraction of the check run before |
+| mismatch bench: Zout without the held levels' operating points, the FFE-off map alone | about 25 CPU-s a seed | the same codes and figures on every seed |
 
 The rest is set by the extraction that every run repeats, since benches share no results, and by the
 operating points of the blocks decks, each of which takes dynamic gmin stepping (1-3 CPU-s) even from a
