@@ -228,10 +228,9 @@ matching ("Matching"). The logic is not in these figures: its power comes with i
 
 The wire-load study (`make wireload`, "Wire-load study" for how it runs) repeats the blocks and lane
 benches and the serialiser's timing at every corner with every wire load doubled (wfac 2). Both columns
-come from the cells of commit 1264623, before pbias's references grew sixteen times and before the model's
-FFE-off map. Neither change moves a wire load, so the comparison stands, but the wfac 1 column is not the
-results table's run.
-
+come from the cells of commit 172a49b (1264623 and b6f1561 add only the study's targets and the lane's
+ammeters), before pbias's references grew sixteen times and before the model's FFE-off map. Neither change
+moves a wire load, so the comparison stands, but the wfac 1 column is not the results table's run.
 
 A margin is the figure less its limit, signed so that a negative margin fails. The serialiser's margins
 are measured against the 0.15 UI goal (9.4 ps). The wfac 1 figures of the blocks and lane benches are from
