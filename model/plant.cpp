@@ -102,27 +102,25 @@ PlantParams read_plant_params(const std::string& path) {
   const auto lsb = values("unit_lsb_a", 64);
   std::copy(lsb.begin(), lsb.end(), p.unit_lsb_a.begin());
 
-  // the driver's static map, ascending in current
-  p.drv_iin_a = values("drv_iin_a", 0);
-  const int map_line = find("drv_iin_a").line;
-  if (p.drv_iin_a.size() < 2) fail(path, map_line, "key drv_iin_a wants at least 2 values");
-  for (size_t i = 1; i < p.drv_iin_a.size(); ++i)
-    if (!(p.drv_iin_a[i] > p.drv_iin_a[i - 1])) fail(path, map_line, "key drv_iin_a must rise");
-  p.drv_vp_v = values("drv_vp_v", p.drv_iin_a.size());
-  p.drv_vn_v = values("drv_vn_v", p.drv_iin_a.size());
+  // read a driver map, ascending in current
+  auto read_map = [&](const std::string& prefix, std::vector<double>& iin, std::vector<double>& vp,
+                      std::vector<double>& vn) {
+    const std::string key = prefix + "iin_a";
+    iin = values(key, 0);
+    const int map_line = find(key).line;
+    if (iin.size() < 2) fail(path, map_line, "key " + key + " wants at least 2 values");
+    for (size_t i = 1; i < iin.size(); ++i)
+      if (!(iin[i] > iin[i - 1])) fail(path, map_line, "key " + key + " must rise");
+    vp = values(prefix + "vp_v", iin.size());
+    vn = values(prefix + "vn_v", iin.size());
+  };
 
-  // the FFE-off map, where the file has it
-  if (keys.count("drv_off_iin_a")) {
-    p.drv_off_iin_a = values("drv_off_iin_a", 0);
-    const int off_line = find("drv_off_iin_a").line;
-    if (p.drv_off_iin_a.size() < 2) fail(path, off_line, "key drv_off_iin_a wants at least 2 values");
-    for (size_t i = 1; i < p.drv_off_iin_a.size(); ++i)
-      if (!(p.drv_off_iin_a[i] > p.drv_off_iin_a[i - 1])) fail(path, off_line, "key drv_off_iin_a must rise");
-    p.drv_off_vp_v = values("drv_off_vp_v", p.drv_off_iin_a.size());
-    p.drv_off_vn_v = values("drv_off_vn_v", p.drv_off_iin_a.size());
-  } else if (keys.count("drv_off_vp_v") || keys.count("drv_off_vn_v")) {
+  // the whole static map, and the FFE-off map where the file has it
+  read_map("drv_", p.drv_iin_a, p.drv_vp_v, p.drv_vn_v);
+  if (keys.count("drv_off_iin_a"))
+    read_map("drv_off_", p.drv_off_iin_a, p.drv_off_vp_v, p.drv_off_vn_v);
+  else if (keys.count("drv_off_vp_v") || keys.count("drv_off_vn_v"))
     fail(path, line, "drv_off_vp_v and drv_off_vn_v need drv_off_iin_a");
-  }
 
   p.vdrv_v = positive("vdrv_v");
   p.cmp_offset_v = scalar("cmp_offset_v");
@@ -193,16 +191,16 @@ double interpolate(const std::vector<double>& x, const std::vector<double>& y, d
 // FFE-off map, because the FFE codes' points of the whole map sum other tap currents to the same I_in.
 double Plant::pad_p(int level, int lt, int pre, int main, int post) const {
   if (p_.vdrv_stuck) return p_.vdrv_stuck_v / 2;
-  const double iin = drive_current(level, lt, pre, main, post);
-  if (pre == 0 && post == 0 && !p_.drv_off_iin_a.empty()) return interpolate(p_.drv_off_iin_a, p_.drv_off_vp_v, iin);
-  return interpolate(p_.drv_iin_a, p_.drv_vp_v, iin);
+  const bool off = pre == 0 && post == 0 && !p_.drv_off_iin_a.empty();
+  return interpolate(off ? p_.drv_off_iin_a : p_.drv_iin_a, off ? p_.drv_off_vp_v : p_.drv_vp_v,
+                     drive_current(level, lt, pre, main, post));
 }
 
 double Plant::pad_n(int level, int lt, int pre, int main, int post) const {
   if (p_.vdrv_stuck) return p_.vdrv_stuck_v / 2;
-  const double iin = drive_current(level, lt, pre, main, post);
-  if (pre == 0 && post == 0 && !p_.drv_off_iin_a.empty()) return interpolate(p_.drv_off_iin_a, p_.drv_off_vn_v, iin);
-  return interpolate(p_.drv_iin_a, p_.drv_vn_v, iin);
+  const bool off = pre == 0 && post == 0 && !p_.drv_off_iin_a.empty();
+  return interpolate(off ? p_.drv_off_iin_a : p_.drv_iin_a, off ? p_.drv_off_vn_v : p_.drv_vn_v,
+                     drive_current(level, lt, pre, main, post));
 }
 
 // RLM = min(A, B, C) / ((A + B + C) / 3)
