@@ -474,9 +474,8 @@ class Bench:
         # Take only the trim path's keys that the codes depend on. The trims count fixed CK1 waits, so the
         # trim time and the codes do not depend on the settling, which the trim path's own benches measure
         # against those waits (doc/trim.md).
-        codes_only = ["--codes-only"]
         say(f"{self.a.bench}: the trim path's comparator and ldac, its settling left to the trim path's benches")
-        out = run([sys.executable, MODEL_EXTRACT, "--dir", self.d] + corner + codes_only, ROOT,
+        out = run([sys.executable, MODEL_EXTRACT, "--dir", self.d, "--codes-only"] + corner, ROOT,
                   os.path.join(self.d, "extract.log"))
         for ln in out.splitlines():
             if ln.startswith("extract:"):

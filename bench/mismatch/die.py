@@ -1,5 +1,4 @@
 """Mismatched die netlists"""
-import math
 import os
 import random
 import re
@@ -135,7 +134,3 @@ def write_die(folder, cells_text, level_files, seed, fixed=None):
         for path, z, fins in record:
             f.write(f"{path} {z} {fins}\n")
     return paths, copies, len(record)
-
-
-def sigma_mv(fins):
-    return SIGMA_FIN_MV / math.sqrt(fins)

@@ -69,7 +69,6 @@ class Case:
         s = extract.Setup(self.folder("link"), self.bench.header, self.cells)
         s.levels = {k: self.levels[k] for k in ("tx_drv", "tx_cal")}
         s.tap_cells = ("ptap_mmain", "ptap_lmain")
-        s.itrim_v = extract.ITRIM_PIN_V
         # LTRIM reads the FFE-off points alone, so the FFE codes' points are left out
         s.map_codes = [(0, 0)]
         say(f"{self.name}: R_REF at 32 codes")

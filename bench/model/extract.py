@@ -152,7 +152,6 @@ class Setup:
         self.map_lt_codes = MAP_LT_CODES
         self.tap_cells = ("ptap", "ptap")
         self.itrim = None
-        self.itrim_v = 0.3
         self.files = list(self.levels.values()) + [os.path.join(ROOT, "spice", c + ".sp")
                                                    for c in ("cgm", "pbias", "ptap")]
 
@@ -266,7 +265,7 @@ def deck_units(s, drvin_v):
     lines = s.head("unit currents at every lt code: pbias and one ptap a slice at code 64", False)
     lines += [f"Vdd vdd 0 {s.vdd}", "Iiref 0 iref 100u", "Riref iref 0 100k", "Ciref iref 0 1p",
               "* stand for tx_cal's icgm pin and a trim-current sink", "Nicgm icgm icgm 0 0 nmos_lvt l=20n nfin=4 nf=16",
-              f"Vitrim itrim 0 {s.itrim_v:g}"]
+              f"Vitrim itrim 0 {ITRIM_PIN_V:g}"]
     lines += ["* lt code, swept", "Vidx idx 0 0", "Ridx idx 0 1meg"]
     for k in range(6):
         lines += stepped_source(f"lt{k}", f"lt{k}", [code_levels(c, 6, s.vdd)[k] for c in range(64)])
@@ -696,8 +695,6 @@ def main():
     say(f"{corner}: static map at {len(s.map_codes) + len(s.map_lt_codes)} codes")
     cases, rows, vdrv = deck_map(s)
     say(f"{corner}: unit currents at 64 lt codes")
-    if args.codes_only:
-        s.itrim_v = ITRIM_PIN_V
     unit_msb, unit_lsb = deck_units(s, vdrv / 2)
     table = map_table(cases, rows, unit_msb[LT_EXTRACT], unit_lsb)
     off_table = ffe_off_table(cases, rows, unit_msb[LT_EXTRACT], unit_lsb)

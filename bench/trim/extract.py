@@ -20,7 +20,7 @@ KEYS = ("cmp_offset_v", "ldac_step_v", "ldac_offset_v", "itrim_a", "settle_zt_s"
 def extract(d, corner, codes_only=False):
     """Run the smallest decks that give every key; returns the keys and the CPU time. For the codes alone, the
     comparator and ldac decks; the logic's trims do not depend on the settling as long as it ends within the
-    logic's waits, which the full extraction checks."""
+    logic's waits, which the trim path's own benches check."""
     t0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     if os.environ.get("SIGNOFF_DIR") and corner is None:
         trim.prepare(d)
