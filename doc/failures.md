@@ -839,9 +839,22 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
   spreads -12 % to +11 %, every seed trims, and the worst RLM is 0.958 (mismatch_rlm, attempt 1). It costs
   about 1 mA from vdd.
 
-### 2. The mismatch bench's model chose a different lt with a coarser driver map
-- Seen: with the driver's map at FFE off alone, seed 6 trained to lt 21 and read RLM 0.921 on the
-  transistors. With two map codes it trained to lt 25 (0.958).
-- Cause: the plant interpolates the pad voltage linearly between the map's currents, and at FFE off alone
-  only the inner and outer levels are there, so the model misjudged the outer steps away from the map's lt.
-- Fix: the mismatch bench takes the same five-code map as the model's extraction.
+### 2. The model's level trim chose codes away from the transistors' best on mismatched dies
+- Seen: on the mismatch bench the model's LTRIM moved with the driver map's codes (seed 6: lt 21 with the
+  map at FFE off alone, lt 25 with two codes), and with the extraction's full map it kept lt 38 at seed 1,
+  where the transistors read RLM 0.945 and their best was lt 35 (0.988).
+- Cause: the plant read LTRIM's pads from one table of every map point against the summed current I_in.
+  The FFE codes' points sum other tap currents to the same I_in with other pad voltages, the map held FFE
+  off only at lt 44, whose outer current the plant clamps beyond, and levels 3 and 2 were levels 0 and 1
+  mirrored, which hides a difference between the sides.
+- Fix: the map holds all four levels at FFE off, at lt 20, 44 and 63, and the plant reads LTRIM's pads
+  from those FFE-off points alone (drv_off_* keys, mismatch_rlm attempts 2 and 3). Every seed then trims
+  within a code of its best, worst RLM 0.988.
+
+### 3. The blocks and lane benches trained to different codes at the same corner
+- Seen: in a check run at tt the blocks bench trained to lt 43 and the lane bench to lt 42, once the lane
+  took the trim path's comparator and ldac alone.
+- Cause: the two benches trained on different plants (settling measured in one, none in the other, and the
+  trim current read at different pin voltages), and two lt codes lay within a few microvolts of RLM.
+- Fix: both benches take the same codes-only keys, and the unit deck holds the trim-current pin at 0.1 V in
+  every extraction. The clean-clone runs since show the same codes in both benches at every corner.
