@@ -855,6 +855,7 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
 - Seen: in a check run at tt the blocks bench trained to lt 43 and the lane bench to lt 42, once the lane
   took the trim path's comparator and ldac alone.
 - Cause: the two benches trained on different plants (settling measured in one, none in the other, and the
-  trim current read at different pin voltages), and two lt codes lay within a few microvolts of RLM.
+  trim current read at different pin voltages), and the model's RLM at lt 42 and lt 43 differs so
+  little that those small differences flipped the choice.
 - Fix: both benches take the same codes-only keys, and the unit deck holds the trim-current pin at 0.1 V in
   every extraction. The clean-clone runs since show the same codes in both benches at every corner.
