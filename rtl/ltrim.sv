@@ -4,7 +4,7 @@ module ltrim #(
   parameter int unsigned LDAC_WIDTH = 11,
   parameter int unsigned SETTLE_WIDTH = 16,
   parameter int unsigned READ_AVG = 4,
-  parameter int unsigned LINE_LATENCY = 2
+  parameter int unsigned LINE_LATENCY = 3
 ) (
   input  logic                    clk_i,
   input  logic                    rst_i,

@@ -276,8 +276,9 @@ int cmd_selftest() {
       }
     expect(ok, std::string(sel31 ? "prbs31" : "prbs7") + ": gray maps bits 00 01 11 10 to levels 0 1 2 3");
   }
-  // Gray off, and ser32's order and latency: the word launched at CK1 edge k (CK2 edge 2k) leaves on q from
-  // CK2 edge 2k+1 (symbols 0..7) and 2k+2 (8..15); q[j] = m, q[8 + j] = l of symbol j of the cycle.
+  // Gray off, and ser32's order and latency: the word launched at CK1 edge k (CK2 edge 2k) is read on q after
+  // CK2 cycle 2k+3 (symbols 0..7) and 2k+4 (8..15); q[j] = m, q[8 + j] = l of symbol j of the cycle. q is
+  // launched on the falling edge, so the value read after cycle e is the one that rt2 takes in cycle e+1.
   for (int gray = 0; gray <= 1; ++gray) {
     Path p;
     p.reset(false, gray == 1);           // ends just before a CK1 edge: the next CK2 edge is even
@@ -293,9 +294,9 @@ int cmd_selftest() {
       }
       const uint32_t q = p.io().q_o;
       const bool first_half = (e % 2 == 1);
+      if (e < 3) continue;               // no word through ser32's pipeline since reset yet
       if (static_cast<bool>(p.io().sym0_o) != first_half) sym0_ok = false;
-      if (e == 0) continue;              // no word launched since reset yet
-      const uint32_t w = lines[(e - 1) / 2];
+      const uint32_t w = lines[(e - 3) / 2];
       for (int j = 0; j < 8; ++j) {
         const int n = first_half ? j : 8 + j;
         if (((q >> j) & 1) != ((w >> (2 * n)) & 1) || ((q >> (8 + j)) & 1) != ((w >> (2 * n + 1)) & 1))
@@ -305,8 +306,8 @@ int cmd_selftest() {
     }
     const std::string g = std::string(" (Gray ") + (gray ? "on" : "off") + ")";
     expect(sym0_ok, "ser32" + g + ": sym0 high exactly on the CK2 cycles of symbols 0..7");
-    expect(order_ok && checked == 79, "ser32" + g + ": word of CK1 edge k on q from CK2 edge 2k+1 (symbols "
-           "0..7) and 2k+2 (8..15), m on q[j], l on q[8+j], " + std::to_string(checked) + " cycles");
+    expect(order_ok && checked == 77, "ser32" + g + ": word of CK1 edge k on q after CK2 cycle 2k+3 (symbols "
+           "0..7) and 2k+4 (8..15), m on q[j], l on q[8+j], " + std::to_string(checked) + " cycles");
     if (!gray) expect(plain_ok, "gray off: lines are the bits");
   }
   std::printf("selftest: %d passed, %d failed\n", g_pass, g_fail);

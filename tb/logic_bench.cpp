@@ -93,13 +93,16 @@ class Bench {
   long data_cycle() const { return data_cycle_; }
 
   // run one CK1 cycle, CK2's mid-cycle edge, then the plant and the loop-back
+  // Read q_o after each rising edge of CK2, because ser32 launches it on the falling edge: that is the
+  // value that rt2 takes in the cycle.
   void cycle() {
+    model::LogicOutputs out;
     top_->clk1_i = 1;
     top_->clk2_i = 1;
     top_->eval();
+    out.q_first = top_->q_o;
     top_->clk2_i = 0;
     top_->eval();
-    model::LogicOutputs out;
     out.zt = top_->zt_o;
     out.lt = top_->lt_o;
     out.pre = top_->pre_o;
@@ -110,7 +113,6 @@ class Bench {
     out.cal_ph = top_->cal_ph_o;
     out.cmp_ck = top_->cmp_ck_o;
     out.ldac = top_->ldac_o;
-    out.q_first = top_->q_o;
     top_->clk1_i = 0;
     top_->clk2_i = 1;
     top_->eval();
