@@ -34,11 +34,14 @@ module ltrim #(
   typedef enum logic [3:0] {
     Idle,
     SetCode,
+    Lines,
     SetLevel,
     Select,
     SetBit,
     Strobe,
     Decide,
+    Accumulate,
+    Level,
     Ratio,
     Divide,
     Rank,
@@ -48,6 +51,11 @@ module ltrim #(
   localparam int unsigned AvgWidth = (READ_AVG > 1) ? $clog2(READ_AVG) : 1;
   localparam int unsigned SumWidth = LDAC_WIDTH + AvgWidth + 1;
   localparam logic [LT_WIDTH-1:0] CodeMax = '1;
+  // add in four 6-bit digits, one a cycle, and read the sum once the wait has run out
+  localparam int unsigned AluWidth = 24;
+  localparam int unsigned Digit = 6;
+  localparam logic [SETTLE_WIDTH-1:0] AluWait = 5;
+  localparam logic [5:0] FloorSteps = 6'(3 * READ_AVG);
 
   state_e                  state_q, state_d;
   logic [LT_WIDTH-1:0]     code_q, code_d;
@@ -63,6 +71,7 @@ module ltrim #(
   logic [1:0]              ph_q, ph_d;
   logic                    ck_q, ck_d;
   logic [3:0][15:0]        diff_q, diff_d;
+  logic [16:0]             eye_a_q, eye_a_d, eye_b_q, eye_b_d, eye_c_q, eye_c_d, min_q, min_d;
   logic [31:0]             num_q, num_d;
   logic [17:0]             den_q, den_d;
   logic [17:0]             rem_q, rem_d;
@@ -79,28 +88,37 @@ module ltrim #(
 
   logic                    waited;
   logic [LDAC_WIDTH-1:0]   sar_final;
-  logic [SumWidth-1:0]     acc_next;
-  logic signed [16:0]      eye_a, eye_b, eye_c, eye_min, eye_sum;
-  logic [17:0]             rem_shift;
-  logic [19:0]             floor_sum;
+  logic [17:0]             rem_shift, rem_next;
+  logic [31:0]             num_next;
+  logic [AluWidth-1:0]     alu_a_q, alu_a_d, alu_b_q, alu_b_d, alu_y;
+  logic                    alu_c_q, alu_c_d;
+  logic [AluWidth/Digit-1:0][Digit-1:0] alu_digit_q;
+  logic [AluWidth/Digit-1:0]            alu_carry_q;
+  logic                    alu_neg;
 
-  assign waited   = wait_q <= SETTLE_WIDTH'(1);
+  assign waited    = wait_q <= SETTLE_WIDTH'(1);
   assign sar_final = cmp_i ? sar_q : (sar_q & ~bit_q);
-  assign acc_next  = acc_q + SumWidth'(sar_final);
+  assign alu_y     = alu_digit_q;
+  assign alu_neg   = alu_y[AluWidth-1];
 
-  // form the three eyes of this code
-  always_comb begin
-    eye_a   = 17'(signed'(diff_q[1])) - 17'(signed'(diff_q[0]));
-    eye_b   = 17'(signed'(diff_q[2])) - 17'(signed'(diff_q[1]));
-    eye_c   = 17'(signed'(diff_q[3])) - 17'(signed'(diff_q[2]));
-    eye_min = eye_a;
-    if (eye_b < eye_min) eye_min = eye_b;
-    if (eye_c < eye_min) eye_min = eye_c;
-    eye_sum = eye_a + eye_b + eye_c;
+  // add digit k of the held operands to the carry of digit k - 1, a cycle a digit
+  // The operands hold until the next start, so the digits settle by the fourth edge and stay.
+  always_ff @(posedge clk_i) begin
+    if (rst_i) begin
+      alu_digit_q <= '0;
+      alu_carry_q <= '0;
+    end else begin
+      for (int k = 0; k < AluWidth / Digit; k++) begin
+        {alu_carry_q[k], alu_digit_q[k]} <= {1'b0, alu_a_q[k*Digit +: Digit]} + {1'b0, alu_b_q[k*Digit +: Digit]}
+                                            + (Digit + 1)'((k == 0) ? alu_c_q : alu_carry_q[k == 0 ? 0 : k - 1]);
+      end
+    end
   end
 
+  // step the restoring division by one quotient bit
   assign rem_shift = {rem_q[16:0], num_q[31]};
-  assign floor_sum = 20'(3 * READ_AVG) * 20'(eye_floor_i);
+  assign rem_next  = alu_neg ? rem_shift : alu_y[17:0];
+  assign num_next  = {num_q[30:0], ~alu_neg};
 
   always_comb begin
     state_d     = state_q;
@@ -117,6 +135,10 @@ module ltrim #(
     ph_d        = ph_q;
     ck_d        = 1'b0;
     diff_d      = diff_q;
+    eye_a_d     = eye_a_q;
+    eye_b_d     = eye_b_q;
+    eye_c_d     = eye_c_q;
+    min_d       = min_q;
     num_d       = num_q;
     den_d       = den_q;
     rem_d       = rem_q;
@@ -130,6 +152,9 @@ module ltrim #(
     fail_end_d  = fail_end_q;
     fail_rlm_d  = fail_rlm_q;
     fail_eye_d  = fail_eye_q;
+    alu_a_d     = alu_a_q;
+    alu_b_d     = alu_b_q;
+    alu_c_d     = alu_c_q;
 
     unique case (state_q)
       Idle: begin
@@ -152,12 +177,19 @@ module ltrim #(
       SetCode: begin
         if (waited) begin
           level_d = 2'd0;
-          wait_d  = settle_level_i + SETTLE_WIDTH'(LINE_LATENCY);
+          wait_d  = SETTLE_WIDTH'(LINE_LATENCY);
+          state_d = Lines;
+        end
+      end
+
+      // wait for the new level to come through ser32, then for the pads at the static level
+      Lines: begin
+        if (waited) begin
+          wait_d  = settle_level_i;
           state_d = SetLevel;
         end
       end
 
-      // wait for the pads at the static level
       SetLevel: begin
         if (waited) begin
           pad_d   = 1'b0;
@@ -190,7 +222,7 @@ module ltrim #(
 
       Strobe: state_d = Decide;
 
-      // keep the bit while the pad is above ldac, then step on
+      // keep the bit while the pad is above ldac, then step on or add the read
       Decide: begin
         sar_d = sar_final;
         if (bit_q != LDAC_WIDTH'(1)) begin
@@ -198,87 +230,200 @@ module ltrim #(
           sar_d   = sar_d | (bit_q >> 1);
           wait_d  = settle_ldac_i;
           state_d = SetBit;
-        end else if (32'(avg_q) != READ_AVG - 1) begin
-          avg_d   = avg_q + 1'b1;
-          acc_d   = acc_next;
-          bit_d   = {1'b1, {(LDAC_WIDTH-1){1'b0}}};
-          sar_d   = {1'b1, {(LDAC_WIDTH-1){1'b0}}};
-          wait_d  = settle_ldac_i;
-          state_d = SetBit;
-        end else if (!pad_q) begin
-          padp_d  = acc_next;
-          pad_d   = 1'b1;
-          sel_d   = 3'd4;
-          wait_d  = settle_sample_i;
-          state_d = Select;
         end else begin
-          diff_d[level_q] = 16'(padp_q) - 16'(acc_next);
+          alu_a_d = AluWidth'(acc_q);
+          alu_b_d = AluWidth'(sar_final);
+          alu_c_d = 1'b0;
+          wait_d  = AluWait;
+          state_d = Accumulate;
+        end
+      end
+
+      // read again, read padn, or form the level from the two pads
+      Accumulate: begin
+        if (waited) begin
+          acc_d = SumWidth'(alu_y);
+          if (32'(avg_q) != READ_AVG - 1) begin
+            avg_d   = avg_q + 1'b1;
+            bit_d   = {1'b1, {(LDAC_WIDTH-1){1'b0}}};
+            sar_d   = {1'b1, {(LDAC_WIDTH-1){1'b0}}};
+            wait_d  = settle_ldac_i;
+            state_d = SetBit;
+          end else if (!pad_q) begin
+            padp_d  = SumWidth'(alu_y);
+            pad_d   = 1'b1;
+            sel_d   = 3'd4;
+            wait_d  = settle_sample_i;
+            state_d = Select;
+          end else begin
+            alu_a_d = AluWidth'(padp_q);
+            alu_b_d = ~AluWidth'(SumWidth'(alu_y));
+            alu_c_d = 1'b1;
+            wait_d  = AluWait;
+            state_d = Level;
+          end
+        end
+      end
+
+      // keep D = padp - padn of this level, then step the level or start the ratio with A = D1 - D0
+      Level: begin
+        if (waited) begin
+          diff_d[level_q] = alu_y[15:0];
           if (level_q != 2'd3) begin
             level_d = level_q + 1'b1;
-            wait_d  = settle_level_i + SETTLE_WIDTH'(LINE_LATENCY);
-            state_d = SetLevel;
+            wait_d  = SETTLE_WIDTH'(LINE_LATENCY);
+            state_d = Lines;
           end else begin
+            sar_d   = '0;
             sel_d   = 3'd0;
             ph_d    = 2'd0;
+            alu_a_d = AluWidth'(signed'(diff_q[1]));
+            alu_b_d = ~AluWidth'(signed'(diff_q[0]));
+            alu_c_d = 1'b1;
+            step_d  = 6'd0;
+            wait_d  = AluWait;
             state_d = Ratio;
           end
         end
       end
 
-      // set up RLM = 3 min / sum as a Q1.15 quotient
+      // form the eyes, their minimum and sum, and set up RLM = 3 min / sum as a Q1.15 quotient
+      // Each step takes the last sum and starts the next.
       Ratio: begin
-        sar_d  = '0;
-        sum_d  = (eye_sum > 0) ? 18'(eye_sum) : '0;
-        step_d = 6'd32;
-        rem_d  = '0;
-        den_d  = 18'(eye_sum);
-        num_d  = 32'(eye_min) * 32'd3 << 15;
-        if (eye_min <= 0 || eye_sum <= 0) begin
-          num_d  = '0;
-          den_d  = 18'd1;
+        if (waited) begin
+          step_d = step_q + 1'b1;
+          wait_d = AluWait;
+          unique case (step_q)
+            6'd0: begin
+              eye_a_d = alu_y[16:0];
+              alu_a_d = AluWidth'(signed'(diff_q[2]));
+              alu_b_d = ~AluWidth'(signed'(diff_q[1]));
+              alu_c_d = 1'b1;
+            end
+            6'd1: begin
+              eye_b_d = alu_y[16:0];
+              alu_a_d = AluWidth'(signed'(diff_q[3]));
+              alu_b_d = ~AluWidth'(signed'(diff_q[2]));
+              alu_c_d = 1'b1;
+            end
+            6'd2: begin
+              eye_c_d = alu_y[16:0];
+              alu_a_d = AluWidth'(signed'(eye_b_q));
+              alu_b_d = ~AluWidth'(signed'(eye_a_q));
+              alu_c_d = 1'b1;
+            end
+            6'd3: begin
+              min_d   = alu_neg ? eye_b_q : eye_a_q;
+              alu_a_d = AluWidth'(signed'(eye_c_q));
+              alu_b_d = ~AluWidth'(signed'(min_d));
+              alu_c_d = 1'b1;
+            end
+            6'd4: begin
+              if (alu_neg) min_d = eye_c_q;
+              alu_a_d = AluWidth'(signed'(eye_a_q));
+              alu_b_d = AluWidth'(signed'(eye_b_q));
+              alu_c_d = 1'b0;
+            end
+            6'd5: begin
+              alu_a_d = alu_y;
+              alu_b_d = AluWidth'(signed'(eye_c_q));
+              alu_c_d = 1'b0;
+            end
+            6'd6: begin
+              sum_d   = (!alu_neg && alu_y != '0) ? alu_y[17:0] : '0;
+              den_d   = alu_y[17:0];
+              alu_a_d = AluWidth'(signed'(min_q));
+              alu_b_d = AluWidth'(signed'({min_q, 1'b0}));
+              alu_c_d = 1'b0;
+            end
+            default: begin
+              num_d  = {alu_y[16:0], 15'b0};
+              rem_d  = '0;
+              step_d = 6'd32;
+              if (min_q[16] || min_q == '0 || sum_q == '0) begin
+                num_d = '0;
+                den_d = 18'd1;
+              end
+              alu_a_d = AluWidth'({17'b0, num_d[31]});
+              alu_b_d = ~AluWidth'(den_d);
+              alu_c_d = 1'b1;
+              state_d = Divide;
+            end
+          endcase
         end
-        state_d = Divide;
       end
 
-      // divide by restoring, one quotient bit a cycle
+      // divide by restoring, one quotient bit a sum
       Divide: begin
-        if (rem_shift >= den_q) begin
-          rem_d = rem_shift - den_q;
-          num_d = {num_q[30:0], 1'b1};
-        end else begin
-          rem_d = rem_shift;
-          num_d = {num_q[30:0], 1'b0};
+        if (waited) begin
+          rem_d  = rem_next;
+          num_d  = num_next;
+          step_d = step_q - 1'b1;
+          wait_d = AluWait;
+          if (step_q == 6'd1) begin
+            alu_a_d = AluWidth'(best_rlm_q);
+            alu_b_d = ~AluWidth'(num_next[15:0]);
+            alu_c_d = 1'b1;
+            state_d = Rank;
+          end else begin
+            alu_a_d = AluWidth'({rem_next[16:0], num_next[31]});
+            alu_b_d = ~AluWidth'(den_q);
+            alu_c_d = 1'b1;
+          end
         end
-        step_d = step_q - 1'b1;
-        if (step_q == 6'd1) state_d = Rank;
       end
 
       // keep the best code, the first one on a tie
       Rank: begin
-        if (code_q == '0 || num_q[15:0] > best_rlm_q) begin
-          best_code_d = code_q;
-          best_rlm_d  = (num_q[31:16] != '0) ? 16'hFFFF : num_q[15:0];
-          best_sum_d  = sum_q;
-          best_diff_d = diff_q;
-        end
-        if (code_q != CodeMax) begin
-          code_d  = code_q + 1'b1;
-          wait_d  = settle_lt_i;
-          state_d = SetCode;
-        end else begin
-          state_d = Finish;
+        if (waited) begin
+          if (code_q == '0 || alu_neg) begin
+            best_code_d = code_q;
+            best_rlm_d  = (num_q[31:16] != '0) ? 16'hFFFF : num_q[15:0];
+            best_sum_d  = sum_q;
+            best_diff_d = diff_q;
+          end
+          if (code_q != CodeMax) begin
+            code_d  = code_q + 1'b1;
+            wait_d  = settle_lt_i;
+            state_d = SetCode;
+          end else begin
+            alu_a_d = '0;
+            alu_b_d = AluWidth'(eye_floor_i);
+            alu_c_d = 1'b0;
+            step_d  = 6'd1;
+            wait_d  = AluWait;
+            state_d = Finish;
+          end
         end
       end
 
-      // return to the best code and judge it
+      // sum 3 READ_AVG eye floors, compare them and the RLM with the best code's, then return to that code
       Finish: begin
-        code_d     = best_code_q;
-        level_d    = 2'd0;
-        fail_end_d = (best_code_q == '0) || (best_code_q == CodeMax);
-        fail_rlm_d = best_rlm_q < rlm_min_i;
-        fail_eye_d = 20'(best_sum_q) < floor_sum;
-        done_d     = 1'b1;
-        state_d    = Idle;
+        if (waited) begin
+          step_d = step_q + 1'b1;
+          wait_d = AluWait;
+          if (step_q < FloorSteps) begin
+            alu_a_d = alu_y;
+            alu_b_d = AluWidth'(eye_floor_i);
+            alu_c_d = 1'b0;
+          end else if (step_q == FloorSteps) begin
+            alu_a_d = AluWidth'(best_sum_q);
+            alu_b_d = ~alu_y;
+            alu_c_d = 1'b1;
+          end else if (step_q == FloorSteps + 6'd1) begin
+            fail_eye_d = alu_neg;
+            alu_a_d    = AluWidth'(best_rlm_q);
+            alu_b_d    = ~AluWidth'(rlm_min_i);
+            alu_c_d    = 1'b1;
+          end else begin
+            fail_rlm_d = alu_neg;
+            code_d     = best_code_q;
+            level_d    = 2'd0;
+            fail_end_d = (best_code_q == '0) || (best_code_q == CodeMax);
+            done_d     = 1'b1;
+            state_d    = Idle;
+          end
+        end
       end
 
       default: state_d = Idle;
@@ -333,17 +478,37 @@ module ltrim #(
 
   always_ff @(posedge clk_i) begin
     if (rst_i) begin
-      num_q  <= '0;
-      den_q  <= '0;
-      rem_q  <= '0;
-      step_q <= '0;
-      sum_q  <= '0;
+      eye_a_q <= '0;
+      eye_b_q <= '0;
+      eye_c_q <= '0;
+      min_q   <= '0;
+      num_q   <= '0;
+      den_q   <= '0;
+      rem_q   <= '0;
+      step_q  <= '0;
+      sum_q   <= '0;
     end else begin
-      num_q  <= num_d;
-      den_q  <= den_d;
-      rem_q  <= rem_d;
-      step_q <= step_d;
-      sum_q  <= sum_d;
+      eye_a_q <= eye_a_d;
+      eye_b_q <= eye_b_d;
+      eye_c_q <= eye_c_d;
+      min_q   <= min_d;
+      num_q   <= num_d;
+      den_q   <= den_d;
+      rem_q   <= rem_d;
+      step_q  <= step_d;
+      sum_q   <= sum_d;
+    end
+  end
+
+  always_ff @(posedge clk_i) begin
+    if (rst_i) begin
+      alu_a_q <= '0;
+      alu_b_q <= '0;
+      alu_c_q <= 1'b0;
+    end else begin
+      alu_a_q <= alu_a_d;
+      alu_b_q <= alu_b_d;
+      alu_c_q <= alu_c_d;
     end
   end
 

@@ -73,9 +73,27 @@ module seq #(
   localparam int unsigned LtTimeout  = 8;
   localparam int unsigned FfeTimeout = 9;
 
+  // count the time-outs in steps of 256 cycles
+  // A prescaler with a registered tick and a registered compare keep every carry chain and the compare out
+  // of the state logic. A time-out ends a cycle after its count, at most. The timer wraps only in DATA,
+  // which has no time-out.
+  localparam int unsigned PrescaleWidth = 8;
+  localparam int unsigned TickWidth = TIMER_WIDTH - PrescaleWidth;
+  localparam logic [PrescaleWidth-1:0] PrescaleLast = '1;
+
+  // round each time-out up to whole steps
+  function automatic logic [TickWidth-1:0] steps(input int unsigned cycles);
+    return TickWidth'((cycles + (1 << PrescaleWidth) - 1) >> PrescaleWidth);
+  endfunction
+
   state_e                  state_q, state_d;
   bias_e                   bias_q, bias_d;
-  logic [TIMER_WIDTH-1:0]  timer_q, timer_d;
+  logic [PrescaleWidth-1:0] prescale_q, prescale_d;
+  logic                    tick_q, tick_d;
+  logic [TickWidth-1:0]    timer_q, timer_d;
+  logic [TickWidth/8-1:0][7:0] timer_next_q;
+  logic [TickWidth/8-1:0]  timer_next_c_q;
+  logic                    expired_q, expired_d;
   logic [SETTLE_WIDTH-1:0] wait_q, wait_d;
   logic                    above_low_q, above_low_d;
   logic                    ztm_q, ztm_d;
@@ -94,23 +112,28 @@ module seq #(
 
   logic                    waited;
   logic                    timed_out;
+  logic                    over;
 
-  assign waited = wait_q <= SETTLE_WIDTH'(1);
+  assign waited    = wait_q <= SETTLE_WIDTH'(1);
+  assign timed_out = expired_q;
 
   always_comb begin
     unique case (state_q)
-      Ztrim:    timed_out = 32'(timer_q) >= TIMEOUT_ZTRIM;
-      BiasWait: timed_out = 32'(timer_q) >= TIMEOUT_BIAS;
-      Ltrim:    timed_out = 32'(timer_q) >= TIMEOUT_LTRIM;
-      FfeLoad:  timed_out = 32'(timer_q) >= TIMEOUT_FFE;
-      default:  timed_out = 1'b0;
+      Ztrim:    over = timer_q >= steps(TIMEOUT_ZTRIM);
+      BiasWait: over = timer_q >= steps(TIMEOUT_BIAS);
+      Ltrim:    over = timer_q >= steps(TIMEOUT_LTRIM);
+      FfeLoad:  over = timer_q >= steps(TIMEOUT_FFE);
+      default:  over = 1'b0;
     endcase
   end
 
   always_comb begin
     state_d      = state_q;
     bias_d       = bias_q;
-    timer_d      = (timer_q != '1) ? timer_q + 1'b1 : timer_q;
+    prescale_d   = prescale_q + 1'b1;
+    tick_d       = prescale_q == PrescaleLast - 1'b1;
+    timer_d      = tick_q ? timer_next_q : timer_q;
+    expired_d    = over;
     wait_d       = (wait_q != '0) ? wait_q - 1'b1 : wait_q;
     above_low_d  = above_low_q;
     ztm_d        = ztm_q;
@@ -272,7 +295,13 @@ module seq #(
       wait_d      = settle_bias_i;
     end
 
-    if (state_d != state_q) timer_d = '0;
+    // restart the timer in every new state
+    if (state_d != state_q) begin
+      prescale_d = '0;
+      tick_d     = 1'b0;
+      timer_d    = '0;
+      expired_d  = 1'b0;
+    end
 
     // restart from the top, dropping whatever runs
     if (restart_i) begin
@@ -287,7 +316,10 @@ module seq #(
       set_d      = '0;
       ztm_d      = 1'b0;
       ffe_on_d   = 1'b0;
+      prescale_d = '0;
+      tick_d     = 1'b0;
       timer_d    = '0;
+      expired_d  = 1'b0;
       state_d    = Reset;
     end
   end
@@ -296,15 +328,40 @@ module seq #(
     if (rst_i) begin
       state_q     <= Reset;
       bias_q      <= BiasSettle;
-      timer_q     <= '0;
       wait_q      <= '0;
       above_low_q <= 1'b0;
     end else begin
       state_q     <= state_d;
       bias_q      <= bias_d;
-      timer_q     <= timer_d;
       wait_q      <= wait_d;
       above_low_q <= above_low_d;
+    end
+  end
+
+  // form the timer's increment a byte a cycle, well before the next tick
+  always_ff @(posedge clk_i) begin
+    if (rst_i) begin
+      timer_next_q   <= TickWidth'(1);
+      timer_next_c_q <= '0;
+    end else begin
+      for (int k = 0; k < TickWidth / 8; k++) begin
+        {timer_next_c_q[k], timer_next_q[k]} <= {1'b0, timer_q[8*k +: 8]}
+                                                + 9'((k == 0) ? 1'b1 : timer_next_c_q[(k == 0) ? 0 : k - 1]);
+      end
+    end
+  end
+
+  always_ff @(posedge clk_i) begin
+    if (rst_i) begin
+      prescale_q <= '0;
+      tick_q     <= 1'b0;
+      timer_q    <= '0;
+      expired_q  <= 1'b0;
+    end else begin
+      prescale_q <= prescale_d;
+      tick_q     <= tick_d;
+      timer_q    <= timer_d;
+      expired_q  <= expired_d;
     end
   end
 

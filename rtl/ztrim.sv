@@ -23,6 +23,7 @@ module ztrim #(
     Idle,
     SetCode,
     Sample,
+    Hold,
     Compare,
     Strobe,
     Decide
@@ -40,8 +41,15 @@ module ztrim #(
   logic                    done_q, done_d;
   logic                    end_q, end_d;
   logic                    waited;
+  logic [SETTLE_WIDTH-1:0] first_q;
 
   assign waited = wait_q <= SETTLE_WIDTH'(1);
+
+  // choose the longer of the code and sample waits a cycle ahead, out of the state logic
+  always_ff @(posedge clk_i) begin
+    if (rst_i) first_q <= '0;
+    else       first_q <= (settle_zt_i > settle_sample_i) ? settle_zt_i : settle_sample_i;
+  end
 
   always_comb begin
     state_d = state_q;
@@ -61,7 +69,7 @@ module ztrim #(
           code_d  = {1'b1, {(ZT_WIDTH-1){1'b0}}};
           sel_d   = 3'd1;
           ph_d    = 2'd0;
-          wait_d  = (settle_zt_i > settle_sample_i) ? settle_zt_i : settle_sample_i;
+          wait_d  = first_q;
           state_d = SetCode;
         end
       end
@@ -75,14 +83,21 @@ module ztrim #(
         end
       end
 
-      // track V(rref) on the sample capacitor
+      // track V(rref) on the sample capacitor, then hold it
       Sample: begin
         if (waited) begin
-          sel_d   = 3'd2;
           ph_d    = 2'd2;
-          wait_d  = settle_sample_i;
-          state_d = Compare;
+          state_d = Hold;
         end
+      end
+
+      // move the trim current to REXT a cycle after the hold
+      // The sample switch opens on the phase decode, so a source change in the same cycle could reach the
+      // held sample before the switch opens.
+      Hold: begin
+        sel_d   = 3'd2;
+        wait_d  = settle_sample_i;
+        state_d = Compare;
       end
 
       // wait for V(rext) at the comparator
@@ -109,7 +124,7 @@ module ztrim #(
           code_d  = code_d | (bit_q >> 1);
           sel_d   = 3'd1;
           ph_d    = 2'd0;
-          wait_d  = (settle_zt_i > settle_sample_i) ? settle_zt_i : settle_sample_i;
+          wait_d  = first_q;
           state_d = SetCode;
         end
       end

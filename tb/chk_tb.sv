@@ -1,7 +1,7 @@
 // chk_tb: checker at every bit offset
 `timescale 1ps / 1ps
 module chk_tb;
-  localparam int NW = 48;          // words a case
+  localparam int NW = 56;          // words a case
   localparam int NB = 32 * NW;
 
   logic        clk = 1'b0, rst = 1'b1, sel31 = 1'b0, vld = 1'b0;
@@ -62,6 +62,8 @@ module chk_tb;
         repeat (2) @(posedge clk); #1;
         rst = 1'b0;
         feed(0, 39, lock_w);
+        // let the count of the last words reach the counters
+        repeat (6) @(posedge clk); #1;
         expect_(lock_w >= 0 && lock_w <= 4, $sformatf("PRBS%0d offset %0d: lock after word %0d", p ? 31 : 7, off, lock_w));
         expect_(err_cnt == 1, $sformatf("PRBS%0d offset %0d: %0d errors, one planted", p ? 31 : 7, off, err_cnt));
         expect_(bit_cnt == 32 * (39 - lock_w), $sformatf("PRBS%0d offset %0d: %0d bits compared, expected %0d",

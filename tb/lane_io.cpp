@@ -180,7 +180,9 @@ int cmd_check(const Opts& o) {
     if (was_locked && !locked) ++losses;
     was_locked = locked;
   }
+  // let the count of the last words reach the counters, five CK1 cycles behind the words
   p.io().rx_vld_i = 0;
+  for (int i = 0; i < 6; ++i) p.ck1_cycle();
   const unsigned long errs = p.io().err_cnt_o, cmp = p.io().bit_cnt_o;
   if (losses)
     std::fprintf(stderr, "lane_io check: the checker lost lock %ld time(s); bits received while it "

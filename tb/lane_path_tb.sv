@@ -60,6 +60,8 @@ module lane_path_tb;
         if (lock && lock_w < 0) lock_w = w;
       end
       rx_vld = 1'b0;
+      // let the count of the last words reach the counters
+      repeat (6) @(posedge clk1); #100;
       expect_(lock_w >= 0 && lock_w <= 3, $sformatf("case %0d (PRBS%0d, Gray %0d): lock after word %0d",
               c, sel31 ? 31 : 7, gray, lock_w));
       expect_(err_cnt == 0 && bit_cnt == 32 * (NSYM / 16 - 1 - lock_w),

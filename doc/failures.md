@@ -573,6 +573,22 @@ Each: what was seen, its cause, the fix. Runs: bench/cal/cal.py (make test-cal, 
 - Fix: none in the logic. The case still checks the kept code and the RLM register, as listed misses that
   fail no run, beside its eye failure and the fallback to the nominal code, which must hold.
 
+### 6. The logic missed setup at the flow's slow corner
+- Seen: a trial of brafi_logic through the kit's stock asap7 OpenROAD flow (CK1 1 GHz, CK2 2 GHz) routed
+  cleanly but missed setup at the slow Liberty corner (0.63 V, 100 C) with a 5 % derate: LTRIM's RLM
+  ratio by 1590 ps, the checker's error count by 1346 ps, the sequencer's timers by 273 ps, the CK1-to-CK2
+  crossing into ser32 by 123 ps, and q_o against rt2's tt window by 104 ps.
+- Cause: each of these did wide arithmetic in one cycle (three differences, a minimum, a sum and a shift;
+  a 32-bit popcount and add; a 24-bit count and compare inside the state logic), ser32 took gray's and the
+  level mux's logic straight into CK2 flops, and q_o left from CK2's rising edge, so the tree, clock-to-q
+  and port delay (about 220 ps) passed the window's late end (+118 ps).
+- Fix: LTRIM does all its arithmetic on one adder in 6-bit digits over 5 cycles, the checker counts a word
+  over three cycles and carries into the counters' upper bits a cycle late, the timers count in steps of
+  256 cycles with a registered compare, ser32 registers its word in CK1 flops of its own, and q_o leaves
+  from flops on CK2's falling edge. In a Yosys and OpenSTA check at the slow corner the worst internal
+  setup slack went from -2095 ps to +91 ps (doc/logic.md, "Timing"). The trim takes 1358 us instead of
+  1335 us.
+
 ## Trim path (ccomp, cmux, ldac, tx_trim): design failures
 
 Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-trim, sweep-trim).

@@ -20,13 +20,14 @@ The ports, the register map and the status bits are tabled in the datasheet ("Br
 
 Every analog step is followed by a wait of its settle count in CK1 cycles before the comparator is
 strobed, and the counts are exact: a change made at one edge is strobed no earlier than the count's number
-of cycles later. Each trim state has a time-out counted from its entry.
+of cycles later. Each trim state has a time-out counted from its entry in steps of 256 cycles.
 
 **ZTRIM.** ztm_o is high for the whole state. The binary search sets each bit of zt from the MSB down. For
 every trial code the trim current flows in R_REF (cal_sel 1) for SETTLE_ZT cycles, or SETTLE_SAMPLE if that
-is longer, and the cmux then samples V(rref) for SETTLE_SAMPLE cycles (cal_ph 1). The same current is then
-steered into REXT and V(rext) is compared with the sample (cal_sel 2, cal_ph 2) after SETTLE_SAMPLE more
-cycles. cmp_i = 1 means REXT is above R_REF at the trial code, and the bit is kept. Because one current and
+is longer, and the cmux then samples V(rref) for SETTLE_SAMPLE cycles (cal_ph 1). The sample is held
+(cal_ph 2), and one cycle later the same current is steered into REXT (cal_sel 2), so that the source
+never changes in the cycle in which the sample switch opens. V(rext) is compared with the sample after
+SETTLE_SAMPLE more cycles. cmp_i = 1 means REXT is above R_REF at the trial code, and the bit is kept. Because one current and
 one comparator input serve both resistors, the comparator's offset is stored with the sample and cancels
 (DR-3). The search keeps the largest code whose R_REF is below REXT, which is within one code of the
 nearest. An end code (0 or 31) is a failure.
@@ -38,8 +39,8 @@ If it never does before the time-out, the status tells whether the last reading 
 is skipped (DR-17, DR-18).
 
 **LTRIM.** FFE is off (pre 0, post 0, main 64). For every lt code from 0 to 63 the logic waits SETTLE_LT
-cycles, then holds each level L = 0..3 static on every line (m = L >> 1, l = L & 1) for SETTLE_LEVEL + 2
-cycles (the 2 cover ser32's pipeline). It reads padp, then padn, each by an 11-bit SAR on ldac after
+cycles, then holds each level L = 0..3 static on every line (m = L >> 1, l = L & 1) for SETTLE_LEVEL + 3
+cycles (the 3 cover ser32's pipeline). It reads padp, then padn, each by an 11-bit SAR on ldac after
 SETTLE_SAMPLE cycles for the selection and SETTLE_LDAC cycles for every ldac code, and sums READ_AVG = 4
 reads of each. The level is D_L = padp − padn. From A = D1 − D0, B = D2 − D1 and C = D3 − D2 it forms
 RLM = min(A, B, C)/((A + B + C)/3) as a Q1.15 number, and keeps the code of the highest RLM (the lowest code
@@ -76,10 +77,10 @@ settling times, apart from VDRV's start-up, and the logic bench checks the count
 | TIMEOUT_LTRIM | 4194304 | lt_timeout, lt 32 |
 | TIMEOUT_FFE | 262144 | ffe_timeout |
 
-With the default counts LTRIM takes about 20,700 cycles a code, and the whole trim takes the time that the
+With the default counts LTRIM takes about 21,100 cycles a code, and the whole trim takes the time that the
 datasheet gives (the model's trim_time). The time-outs are sized for those counts. If you raise the settle counts, keep the trim inside its time-out: ZTRIM takes about
-5 × (max(SETTLE_ZT, SETTLE_SAMPLE) + 2 × SETTLE_SAMPLE + 2) cycles, and LTRIM about 64 × (SETTLE_LT + 4 ×
-(SETTLE_LEVEL + 2 + 2 × (SETTLE_SAMPLE + 44 × (SETTLE_LDAC + 2)))) cycles.
+5 × (max(SETTLE_ZT, SETTLE_SAMPLE) + 2 × SETTLE_SAMPLE + 3) cycles, and LTRIM about 64 × (SETTLE_LT + 4 ×
+(SETTLE_LEVEL + 10 + 2 × (SETTLE_SAMPLE + 44 × (SETTLE_LDAC + 2) + 20)) + 210) cycles.
 
 ## Using it from a host
 
@@ -105,17 +106,48 @@ The link model reads the trained codes at 0x06 and 0x07, the status at 0x04, the
   inversion. After reset the first PRBS7 word is 00000010000011000010100011110010 (first bit leftmost).
 - **gray** (combinational): symbol n carries bits 2n (MSB) and 2n+1 (LSB), sent as m = b_msb and
   l = b_msb ^ b_lsb (Gray on) or l = b_lsb (off). Levels L = 2m + l, bits 00 01 11 10 give 0 1 2 3.
-- **ser32** (CK1 to CK2, 32:16): q[j] = m and q[8 + j] = l of symbol j, symbols 0..7 then 8..15. The
-  crossing is a synchronous 2:1 relation: a CK1 toggle copied at every CK2 edge marks the CK2 edge halfway
-  through the CK1 cycle, which loads the word 500 ps after it was launched and 500 ps before it changes. A
-  word launched at CK1 edge k leaves from CK2 edges 2k+1 and 2k+2. The outputs are CK2 flops reset to 0, and
+- **ser32** (CK1 to CK2, 32:16): q[j] = m and q[8 + j] = l of symbol j, symbols 0..7 then 8..15. ser32
+  registers the word in CK1 flops of its own. The crossing is a synchronous 2:1 relation: a CK1 toggle
+  copied at every CK2 edge marks the CK2 edge halfway through the CK1 cycle, which loads the registered word
+  500 ps after it was launched and 500 ps before it changes. The 16 lines and sym0 leave from a last stage
+  on the falling edge of CK2 (see "Timing"). A word on ser32's input at CK1 edge k is on the lines in the
+  CK2 cycles that begin at CK2 edges 2k+4 (symbols 0..7) and 2k+5 (8..15). The lines are 0 in reset, and
   sym0 is high in the CK2 cycles that carry symbols 0..7, low until the first load. Both clocks must run
   during reset.
 - **chk** (CK1): hunts with the self-synchronising test (each received bit against the XOR of the two
   received bits that the recurrence names), so any latency and any bit offset lock. One error-free, non-zero
   word locks it; a dead line never locks. Locked, the hunted word seeds a local sequence, so one wrong bit
-  counts once. Four words in a row with more than 8 wrong bits drop the lock. The 32-bit counters count
-  only after lock, saturate, run on across a loss of lock and clear on reset.
+  counts once. Four words in a row with more than 8 wrong bits drop the lock, three cycles after the
+  fourth. The 32-bit counters count only after lock, saturate, run on across a loss of lock and clear on
+  reset. They show a word's errors and bits five cycles after the word.
+
+## Timing
+
+Every path closes at CK1 1 GHz and CK2 2 GHz at the flow's slow Liberty corner (0.63 V, 100 C) with a 5 %
+derate. The design keeps each carry chain short enough for one cycle, because the trims lose nothing by
+taking a few cycles more a step.
+
+- **Arithmetic of LTRIM.** One adder of 24 bits, in four 6-bit digits, does every sum and compare of
+  LTRIM: the reads' sums, the level differences, the three eyes, their minimum and sum, 3·min, each step of
+  the division, the ranking, the eye floor (EYE_FLOOR added 3·READ_AVG times) and the two limit
+  compares. Its operands are held in flops, digit k settles by the (k + 1)-th edge, and the state machine
+  reads the result after a wait of 5 cycles. This costs about 360 cycles a code, about 2 % of the trim.
+- **The checker's count.** A word is compared in one cycle, its wrong bits are counted by byte in the next
+  and summed in the one after. Each counter adds into its low byte, and the carry steps the upper bits a
+  cycle later, to an increment formed a byte a cycle in advance. The hunt and the lock are decided in the
+  word's own cycle, as before.
+- **The sequencer's time-outs.** An 8-bit prescaler with a registered tick drives a 16-bit timer, whose
+  increment is formed a byte a cycle in advance, and the compare with the time-out is registered. A
+  time-out ends at most a cycle after its count.
+- **The crossing.** Only ser32's word flops and its toggle cross from CK1 to CK2, flop to flop or through
+  the load mux alone, and the load select comes from a CK2 flop. The paths have one CK2 period, less the
+  skew of the two clock trees.
+- **Falling-edge launch of q_o.** rt2 takes the 16 lines inside a window of -197..+118 ps about the CK2
+  rising edge (tt). Launched from the rising edge, the lines arrive after the tree, clock-to-q and port
+  delay (about 220 ps) and overshoot the window's late end. ser32 therefore launches them, and sym0, from
+  flops on the falling edge of CK2, so that they change 30-150 ps before the rising edge. In the output
+  constraints the launch is the falling edge, and the window is about the rising edge 250 ps later. The
+  falling-edge flops copy reset flops, so the lines are known from the first falling edge in reset.
 
 ## lane_io
 
@@ -204,5 +236,5 @@ keeping the worst RLM, reading padn first, or never failing on an end code or th
 cmp_i in the strobe cycle, never failing on an end code, or holding the sample after 2 cycles; seq passing
 the VDRV window on either edge, skipping the SETTLE_BIAS wait, running LTRIM after a BIAS_WAIT failure or
 not falling back after an LTRIM failure; FFE not held off before FFE_LOAD; STATUS not cleared by writing
-ones. ltrim without the 2 cycles of line latency passed, because the selection and ldac waits after a level
+ones. ltrim without its cycles of line latency (2 at the time) passed, because the selection and ldac waits after a level
 change already cover ser32's pipeline.

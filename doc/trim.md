@@ -71,9 +71,8 @@ twentieth of a code) and the kick of the comparator's input switch on the REXT p
 
 Note that sel must not change in the cycle in which ph leaves 1. The sample switch opens on the phase
 decode, and a source change in the same cycle reaches inn before the switch has opened. The logic
-(ztrim.sv) moves sel from 1 to 2 in the cycle in which ph goes from 1 to 2. A test run at tt with both
-edges together gave the same sample error as with a cycle between them (−60 uV). The other corners were not
-run that way.
+(ztrim.sv) therefore moves sel from 1 to 2 one CK1 cycle after ph goes from 1 to 2. An earlier test run at
+tt with both edges together gave the same sample error as with a cycle between them (−60 uV).
 
 ## The comparator
 
