@@ -29,10 +29,26 @@ FLOP = "DFFHQNx1_ASAP7_75t_L"
 OP_FAILED = "operating point could not be simulated"
 CODE_KEYS = (("zt", 5), ("lt", 6), ("pre", 3), ("post", 5), ("main", 7))
 SLOW_CORNERS = ("ss_hot", "ss_cold")
+# the steps whose settling the logic waits for, as the model's parameter keys and the logic's waits name them
+SETTLE_STEPS = ("zt", "sample", "ldac", "bias", "lt", "level")
 # ngspice runs that a bench keeps side by side (the blocks decks, the return-loss chunks, the lane beside the
 # blocks); each run is one thread
 JOBS = max(1, int(os.environ.get("BRAFI_BENCH_JOBS", "4")))
 RL_CHUNKS = 4
+
+
+def settle_keys(path):
+    """The settle_*_s keys of a model parameter file."""
+    got = {}
+    with open(path) as f:
+        for ln in f:
+            tok = ln.split("#")[0].split()
+            if len(tok) == 2 and tok[0].startswith("settle_"):
+                got[tok[0]] = float(tok[1])
+    missing = [f"settle_{k}_s" for k in SETTLE_STEPS if f"settle_{k}_s" not in got]
+    if missing:
+        fail(f"{path}: no {' '.join(missing)}")
+    return got
 
 
 def fail(msg):
@@ -443,6 +459,7 @@ class Bench:
         self.vdd = float(os.environ["SIGNOFF_VDD"]) if os.environ.get("SIGNOFF_VDD") \
             else param_of(self.header, "vdd")
         self.model = a.model if a.model is not None else self.signoff
+        self.settling = False
         if not self.model and a.codes is None and self.signoff:
             fail("--no-model needs --codes FILE: the command benches take the model's codes otherwise")
 
@@ -471,11 +488,17 @@ class Bench:
         if os.path.exists(self.params):
             os.remove(self.params)
         corner = [] if self.signoff else ["--corner", self.corner]
-        # Take only the trim path's keys that the codes depend on. The trims count fixed CK1 waits, so the
-        # trim time and the codes do not depend on the settling, which the trim path's own benches measure
-        # against those waits (doc/trim.md).
-        say(f"{self.a.bench}: the trim path's comparator and ldac, its settling left to the trim path's benches")
-        out = run([sys.executable, MODEL_EXTRACT, "--dir", self.d, "--codes-only"] + corner, ROOT,
+        # Measure the trim path's settling where it is slowest, so that the plant counts the strobes that the
+        # logic's waits make too early. Elsewhere take only the keys that the codes depend on: the plant then
+        # settles at once, and the trim time and codes are the same whenever the waits cover the settling.
+        self.settling = self.a.bench == "blocks" and self.corner in SLOW_CORNERS
+        if self.settling:
+            say(f"{self.a.bench}: the trim path's comparator, ldac and settling times")
+            only = []
+        else:
+            say(f"{self.a.bench}: the trim path's comparator and ldac, its settling left at 0")
+            only = ["--codes-only"]
+        out = run([sys.executable, MODEL_EXTRACT, "--dir", self.d] + only + corner, ROOT,
                   os.path.join(self.d, "extract.log"))
         for ln in out.splitlines():
             if ln.startswith("extract:"):
@@ -497,10 +520,26 @@ class Bench:
         for ln in out.splitlines():
             if ln.startswith("model:"):
                 say(f"  {ln}")
-        fm = figures(out, ["model_trim_us", "model_margin_mv", "model_status"], "brafi_model train")
+        waits = [f"wait_{k}_s" for k in SETTLE_STEPS]
+        fm = figures(out, ["model_trim_us", "model_margin_mv", "model_status", "model_early_strobes"] + waits,
+                     "brafi_model train")
         self.put("model_trim_us", fm["model_trim_us"])
         self.put("model_margin_mv", fm["model_margin_mv"])
         self.put("model_status", int(fm["model_status"]))
+        self.put("model_early_strobes", int(fm["model_early_strobes"]))
+        say(f"{self.a.bench}: the logic's status 0x{int(fm['model_status']):x}, "
+            f"{int(fm['model_early_strobes'])} early strobes")
+
+        # the settling measured on the transistors beside the logic's waits
+        if self.settling:
+            settle = settle_keys(self.params)
+            for k in SETTLE_STEPS:
+                s_k, w_k = settle[f"settle_{k}_s"], fm[f"wait_{k}_s"]
+                lead = (w_k / s_k - 1) * 100 if s_k > 0 else float("inf")
+                say(f"  settle_{k}_s {s_k * 1e9:.1f} ns, wait_{k}_s {w_k * 1e9:.0f} ns, the wait leads by "
+                    f"{lead:.0f} %")
+                self.put(f"settle_{k}_s", s_k)
+                self.put(f"wait_{k}_s", w_k)
         if not os.path.isfile(path):
             fail(f"brafi_model train wrote no {path}")
         self.done("model training and FFE search", mark)
@@ -1039,10 +1078,6 @@ def main():
     ap.add_argument("--channel", default=os.path.join(ROOT, "bench", "channel_model.sp"))
     a = ap.parse_args()
 
-    # Lower the blocks bench's priority: in CI it runs beside the lane benches, which take longer and set
-    # CI's wall time, and it only needs the cores that they leave.
-    if a.bench == "blocks":
-        os.nice(10)
     b = Bench(a)
     say(f"{a.bench}: {b.corner} in {b.d}")
     if b.model:

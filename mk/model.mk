@@ -69,3 +69,24 @@ model-margin-scan: $(LONG_DIR)/ss_hot/codes.txt
 	  doc/margin_scan.png
 
 SWEEPS += model-long model-bathtub model-margin-scan
+
+# The logic's trims on the trim plant alone at one corner (TRIM_CHECK_CORNER): the plant's keys from block
+# simulations (the map at FFE off, the comparator and ldac, no settling), then ZTRIM, BIAS_WAIT and LTRIM.
+# Fails when the logic's status is not 0. It is the shortest run that shows a driver fault on the model, and
+# the pbias_msb_reference fault runs it (about a CPU minute and a half at ss_hot).
+.PHONY: model-trim-check
+TRIM_CHECK_CORNER ?= ss_hot
+TRIM_CHECK_DIR = $(B)/work/trim_check/$(TRIM_CHECK_CORNER)
+model-trim-check: model
+	@rm -rf $(TRIM_CHECK_DIR) && mkdir -p $(TRIM_CHECK_DIR)
+	@echo "model-trim-check: the trim plant's keys at $(TRIM_CHECK_CORNER) into $(TRIM_CHECK_DIR)"
+	python3 bench/model/extract.py --plant-only --codes-only --corner $(TRIM_CHECK_CORNER) --dir $(TRIM_CHECK_DIR) \
+	  > $(TRIM_CHECK_DIR)/extract.log 2>&1 || { tail -20 $(TRIM_CHECK_DIR)/extract.log; exit 1; }
+	@grep '^extract_cpu_s' $(TRIM_CHECK_DIR)/extract.log
+	$(MODEL_DIR)/brafi_model trim --params $(TRIM_CHECK_DIR)/plant.params --codes-out $(TRIM_CHECK_DIR)/codes.txt \
+	  | tee $(TRIM_CHECK_DIR)/trim.log
+	@status=$$(awk '$$1 == "model_status" { print $$3 }' $(TRIM_CHECK_DIR)/trim.log); \
+	  if [ -z "$$status" ]; then echo "FAIL model training status not printed (log $(TRIM_CHECK_DIR)/trim.log)"; exit 1; fi; \
+	  if [ "$$status" != 0 ]; then \
+	    echo "FAIL model training status $$status at $(TRIM_CHECK_CORNER), not 0 (log $(TRIM_CHECK_DIR)/trim.log)"; exit 1; fi; \
+	  echo "model-trim-check: the logic's status is 0 at $(TRIM_CHECK_CORNER)"

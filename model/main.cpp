@@ -71,6 +71,13 @@ double cpu_seconds() { return double(std::clock()) / CLOCKS_PER_SEC; }
 void figure(const std::string& name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
 void figure(const std::string& name, long value) { std::printf("%s = %ld\n", name.c_str(), value); }
 
+// Print the logic's waits beside the plant's settling: wait_K_s is the settle count x 1 ns
+void print_waits(const Training& training) {
+    static const char* const names[] = {"zt", "sample", "ldac", "bias", "lt", "level"};
+    for (size_t k = 0; k < training.waits.size(); ++k)
+        figure(std::string("wait_") + names[k] + "_s", double(training.waits[k]) * 1e-9);
+}
+
 // The link at one phase: samples, thresholds midway between level means, decisions
 std::vector<int> decide(const Params& params, const StepSet& steps, const Codes& codes, double phase,
                         const std::vector<int>& levels) {
@@ -229,6 +236,7 @@ int run_train(const Arguments& arguments) {
     figure("model_status", long(training.status));
     figure("model_rlm", training.rlm);
     figure("model_early_strobes", training.early_strobes);
+    print_waits(training);
     print_choice(choice, NoiseAssumptions{});
     figure("model_bit_errors", data.bit_errors);
     figure("model_bits_checked", data.bits_checked);
@@ -260,6 +268,7 @@ int run_trim(const Arguments& arguments) {
     figure("model_status", long(training.status));
     figure("model_rlm", training.rlm);
     figure("model_early_strobes", training.early_strobes);
+    print_waits(training);
     return 0;
 }
 

@@ -18,6 +18,7 @@ constexpr uint8_t kAddrZtValue = 0x02;
 constexpr uint8_t kAddrLtValue = 0x03;
 constexpr uint8_t kAddrStatus = 0x04;
 constexpr uint8_t kAddrRlm = 0x08;
+constexpr uint8_t kAddrSettleFirst = 0x18;
 constexpr uint8_t kAddrErrorsLow = 0x20;
 constexpr uint8_t kAddrErrorsHigh = 0x21;
 constexpr uint8_t kAddrBitsLow = 0x22;
@@ -142,6 +143,9 @@ Training LogicBench::train(long max_cycles, const std::vector<std::pair<uint8_t,
     // RLM is Q1.15
     training.rlm = double(s.read(kAddrRlm)) / 32768.0;
     training.early_strobes = s.plant->counters().early_strobes;
+
+    // read back the waits that the trims counted
+    for (size_t k = 0; k < training.waits.size(); ++k) training.waits[k] = s.read(uint8_t(kAddrSettleFirst + k));
     return training;
 }
 

@@ -1,5 +1,6 @@
 // Training on the Verilated logic
 #pragma once
+#include <array>
 #include <functional>
 #include <memory>
 #include <cstdint>
@@ -25,6 +26,8 @@ struct Training {
     unsigned status = 0;             // status register after training
     double rlm = 0;                  // the logic's RLM at its kept lt code
     long early_strobes = 0;          // the plant's count of strobes made before a step had settled
+    // the logic's settle counts after training (0x18..0x1D): zt, sample, ldac, bias, lt, level, in CK1 cycles
+    std::array<long, 6> waits{};
     std::vector<TracePoint> trace;   // every change of state, zt or lt
 };
 

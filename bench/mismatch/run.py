@@ -117,13 +117,15 @@ class Case:
         codes_path = os.path.join(self.d, "codes.txt")
         out = lane.run([MODEL_BIN, "trim", "--params", params, "--codes-out", codes_path], self.d,
                        os.path.join(self.d, "trim_model.log"))
-        got = lane.figures(out, ["zt", "lt", "model_status", "model_rlm"], f"{self.name}: brafi_model trim")
+        got = lane.figures(out, ["zt", "lt", "model_status", "model_rlm", "model_early_strobes"],
+                           f"{self.name}: brafi_model trim")
         self.codes, _ = lane.read_codes(codes_path)
         for k in ("zt", "lt"):
             self.figures[k] = self.codes[k]
         self.figures["status"] = int(got["model_status"])
+        self.figures["early_strobes"] = int(got["model_early_strobes"])
         say(f"{self.name}: trims on the model: zt {self.codes['zt']}, lt {self.codes['lt']}, "
-            f"status 0x{int(got['model_status']):x}")
+            f"status 0x{int(got['model_status']):x}, {int(got['model_early_strobes'])} early strobes")
 
     def measure_setup(self):
         d = self.folder("meas")
@@ -222,7 +224,7 @@ def main():
     # each die, then the worst of the seeds
     results = []
     for c in cases:
-        for k in ("zt", "lt", "status", "itrim_ua", "cmp_offset_mv", "zout_min_ohm", "zout_max_ohm",
+        for k in ("zt", "lt", "status", "early_strobes", "itrim_ua", "cmp_offset_mv", "zout_min_ohm", "zout_max_ohm",
                   "zout_error_pct", "rlm"):
             results.append((f"{c.name}_{k}", c.figures[k]))
     seeded = [c for c in cases if c.seed is not None]
@@ -231,6 +233,16 @@ def main():
         worst_r = min(seeded, key=lambda c: c.figures["rlm"])
         results += [("zout_error_pct", worst_z.figures["zout_error_pct"]), ("zout_worst_seed", worst_z.seed),
                     ("rlm", worst_r.figures["rlm"]), ("rlm_worst_seed", worst_r.seed)]
+
+        # every status bit that any seed set, and the most early strobes of a seed
+        status = 0
+        for c in seeded:
+            status |= c.figures["status"]
+        failed = [str(c.seed) for c in seeded if c.figures["status"]]
+        say(f"the logic's status over the seeds 0x{status:x}"
+            f"{', set on seed ' + ', '.join(failed) if failed else ''}")
+        results += [("model_status", status),
+                    ("model_early_strobes", max(c.figures["early_strobes"] for c in seeded))]
     results.append(("sigma_fin_mv", die.SIGMA_FIN_MV))
     cpu, wall = b.clock.total()
     results += [("bench_cpu_s", round(cpu, 1)), ("bench_wall_s", round(wall, 1))]

@@ -630,6 +630,39 @@ def read_trim(path, with_itrim=True):
     return values
 
 
+def plant_only(folder, corner, trim_run, trim_log, trim_folder, codes_only, s, rref, unit_msb, unit_lsb,
+               off_table, vdrv):
+    """Write D/plant.params: R_REF, the unit currents and the FFE-off map as both the whole and the FFE-off
+    map, and the trim path's keys."""
+    def row(key, values):
+        return key + " " + " ".join(f"{v:.9g}" for v in values)
+
+    keys = [row("rref_ohm", rref), row("rext_ohm", [REXT]), row("unit_msb_a", [unit_msb[LT_EXTRACT]]),
+            row("unit_lsb_a", unit_lsb)]
+    for prefix in ("drv_", "drv_off_"):
+        keys += [row(f"{prefix}iin_a", [r[0] for r in off_table]), row(f"{prefix}vp_v", [r[1] for r in off_table]),
+                 row(f"{prefix}vn_v", [r[2] for r in off_table])]
+    keys.append(row("vdrv_v", [vdrv]))
+
+    # merge the trim path's keys
+    say(f"{corner}: waiting for the trim path")
+    code = trim_run.wait()
+    trim_log.close()
+    if code != 0:
+        fail(f"bench/trim/extract.py exited with {code} (log {folder}/trim_extract.log)")
+    trim = read_trim(os.path.join(trim_folder, "trim.params"), with_itrim=not codes_only)
+    if codes_only:
+        trim["itrim_a"] = s.itrim
+    target = os.path.join(folder, "plant.params")
+    with open(target, "w") as f:
+        f.write(f"# trim plant at {corner}, written by bench/model/extract.py --plant-only from block simulations\n"
+                f"corner {corner}\n" + "\n".join(keys) + "\n" + "\n".join(row(k, [trim[k]]) for k in TRIM_KEYS) + "\n")
+    say(f"{corner}: wrote {target}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"extract_cpu_s = {usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime:.1f}")
+
+
 def main():
     start = time.time()
     parser = argparse.ArgumentParser(description="model parameter extraction at one corner")
@@ -642,7 +675,12 @@ def main():
     parser.add_argument("--codes-only", action="store_true",
                         help="trim path keys for the codes alone: the comparator and ldac, itrim_a from the unit "
                              "deck, settling not measured")
+    parser.add_argument("--plant-only", action="store_true",
+                        help="the trim plant's keys alone into D/plant.params: the map at FFE off, no step "
+                             "responses and no serialiser timing")
     args = parser.parse_args()
+    if args.plant_only and args.blocks_only:
+        fail("--plant-only needs the trim path's keys, which --blocks-only leaves out")
     folder = os.path.abspath(args.dir)
     os.makedirs(folder, exist_ok=True)
 
@@ -663,6 +701,9 @@ def main():
         fail("no corner name ($SIGNOFF_CORNER is empty)")
     subprocess.run([sys.executable, os.path.join(ROOT, "bench", "corner.py")] + mode, check=True)
     s = Setup(folder, header, netlist)
+    if args.plant_only:
+        # LTRIM reads the FFE-off points alone, so the FFE codes' points are left out
+        s.map_codes = [(0, 0)]
 
     # start the trim path's extraction beside the link's decks, in a folder of its own
     trim_script = os.path.join(ROOT, "bench", "trim", "extract.py")
@@ -706,6 +747,11 @@ def main():
         fail(f"--lt {s.lt}: not a code of 0..63")
     say(f"{corner}: lt {s.lt} (RLM {level_match(off_table, unit_msb[LT_EXTRACT], unit_lsb[s.lt]):.4f} on the map) "
         f"for the steps")
+    if args.plant_only:
+        plant_only(folder, corner, trim_run, trim_log, trim_folder, args.codes_only, s, rref, unit_msb, unit_lsb,
+                   off_table, vdrv)
+        return
+
     # run the step responses and the serialiser's timing side by side
     say(f"{corner}: step responses, {len(LEVEL_SEQUENCE) - 2} transitions and a long one; serialiser timing, "
         f"{SER_SYMBOLS} PRBS7 symbols")

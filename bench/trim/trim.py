@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trim path benches."""
 import argparse
+import math
 import os
 import re
 import resource
@@ -21,6 +22,7 @@ TOL_V = 1e-4
 NOMINAL_LT = 32
 REXT = 1000.0
 GUARD_V = 0.15e-3
+CK1 = 1e-9
 
 # crossed corners: process, vdd, temperature, rfac, cfac
 CROSS = {
@@ -157,10 +159,19 @@ def run_deck(d, deck, owed=()):
     t0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     p = subprocess.run(["ngspice", "-b", deck], cwd=d, capture_output=True, text=True)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - t0
-    with open(os.path.join(d, deck.replace(".sp", ".log")), "w") as f:
+    log = os.path.join(d, deck.replace(".sp", ".log"))
+    with open(log, "w") as f:
         f.write(p.stdout + p.stderr)
     if p.returncode != 0:
-        raise BenchError(f"{deck}: ngspice exited with {p.returncode}")
+        raise BenchError(f"{deck}: ngspice exited with {p.returncode} (log {log})")
+
+    # read the log too, because ngspice on ASAP7 can abort with exit code 0
+    text = p.stdout + p.stderr
+    for pattern, what in ((r"could not be simulated", "no operating point"), (r"^Error", "an error"),
+                          (r"Timestep too small", "too small a time step"),
+                          (r"simulation\(s\) aborted", "an aborted run")):
+        if re.search(pattern, text, flags=re.M):
+            raise BenchError(f"{deck}: ngspice reports {what} (log {log})")
     say(f"{deck}: {cpu:.1f} CPU-s")
     got = {}
     for ln in p.stdout.splitlines():
@@ -540,6 +551,28 @@ class Checks:
             self.missed.append(what)
 
 
+def logic_waits():
+    """The logic's settle counts at reset (brafi_logic's SETTLE_* parameters), in CK1 cycles, by step."""
+    path = os.path.join(ROOT, "rtl", "brafi_logic.sv")
+    text = open(path).read()
+    out = {}
+    for k in ("zt", "sample", "ldac", "bias", "lt", "level"):
+        m = re.search(rf"parameter\s+int\s+unsigned\s+SETTLE_{k.upper()}\s*=\s*(\d+)", text)
+        if not m:
+            raise BenchError(f"{path}: no parameter SETTLE_{k.upper()}")
+        out[k] = int(m.group(1))
+    return out
+
+
+def check_waits(ck, label, settle):
+    """Each settling time inside the logic's wait: rounded up to CK1 cycles, plus one for the edge."""
+    waits = logic_waits()
+    for k, v in settle.items():
+        need = math.ceil(v / CK1 - 1e-9) + 1
+        ck.must(need <= waits[k], f"{label}: settle_{k} {v * 1e9:.1f} ns needs {need} CK1 cycles, the logic waits "
+                f"{waits[k]}")
+
+
 def param_of(header, name):
     m = re.search(rf"^\.param\s+{name}\s*=\s*({NUM})", open(header).read(), flags=re.M)
     if not m:
@@ -628,6 +661,7 @@ def corner_run(d, label, full, corner=None, cross=None):
         fig["settle"]["lt"], fig["settle"]["level"] = lv["settle"]["lt"], lv["settle"]["level"]
     for k, v in fig["settle"].items():
         say(f"{label}: settle_{k} = {v * 1e9:.2f} ns")
+    check_waits(ck, label, fig["settle"])
     return fig, ck
 
 

@@ -14,8 +14,7 @@ A bench keeps up to four ngspice runs side by side, each on one thread (`BRAFI_B
 number): the trim path's extraction runs beside the driver's decks, the step responses beside the
 serialiser's timing, and the blocks decks (static levels, level mismatch, and the return loss in four
 chunks of codes) beside each other. The CPU time is the same as one after another; the wall time is shorter.
-The blocks bench lowers its own priority (nice 10): in CI it runs beside the lane benches, which take longer
-and set CI's wall time, so it takes the cores that they leave.
+Every bench runs at the priority it was started with, so its time-out holds on a machine of two cores too.
 
 ## Running it
 
@@ -62,10 +61,13 @@ them as `code_zt`, `code_lt`, `code_pre`, `code_post` and `code_main`.
 Under `signoff` the bench first runs the model's own scripts at the corner, in its run folder:
 
 1. `python3 bench/model/extract.py --dir D`, which simulates the blocks through $SIGNOFF_HEADER and
-   $SIGNOFF_NETLIST and writes `model.params`.
+   $SIGNOFF_NETLIST and writes `model.params`. The blocks bench at ss_hot and ss_cold runs the trim path's
+   settling decks too, so that the plant settles as the transistors do. Every other run passes
+   `--codes-only`, and its plant settles at once.
 2. `build/model/brafi_model train --params model.params --codes-out codes_model.txt`, which trains
-   brafi_logic's trims on the plant, searches every pre and post code, and prints `model_trim_us` and
-   `model_margin_mv`.
+   brafi_logic's trims on the plant, searches every pre and post code, and prints `model_trim_us`,
+   `model_margin_mv`, the logic's status (`model_status`), the strobes that the plant saw before their step
+   had settled (`model_early_strobes`) and the logic's waits (`wait_K_s`).
 3. In `lane` only, after the transistor lane: `brafi_model replay` of the very levels that the lane sent,
    over the same window, which gives `model_eye_mv`, and `model_error_pct` = |model_eye_mv - eye_mv| /
    eye_mv x 100.
@@ -74,6 +76,24 @@ If a script or program is missing, the bench stops with its name and exits non-z
 model figure that it did not compute. Standalone, `--model` runs the same steps (the extraction then gets
 `--corner C`). With `--codes FILE` the model still trains and prints its figures, but the codes come from
 the file.
+
+The bench prints `model_status` and `model_early_strobes` at every corner, and signoff/brafi.toml holds
+both at 0 as goals. A status bit means that a trim failed and the logic fell back to its nominal code, so
+the transistors are then measured at a code that no trim chose. At ss_hot and ss_cold the blocks bench
+also prints each settling time that a trim waits for beside the logic's wait for it:
+
+| Figure | Step |
+|---|---|
+| `settle_zt_s`, `wait_zt_s` | R_REF after a zt change |
+| `settle_sample_s`, `wait_sample_s` | the sample, and the trim current's move to REXT |
+| `settle_ldac_s`, `wait_ldac_s` | ldac after a code change |
+| `settle_bias_s`, `wait_bias_s` | VDRV after ztm falls, before BIAS_WAIT reads it |
+| `settle_lt_s`, `wait_lt_s` | the pads after an lt change |
+| `settle_level_s`, `wait_level_s` | the pads after a level change on the data lines |
+
+A wait is the logic's settle count after training times 1 ns (LTRIM adds two cycles of line latency to the
+level wait). The settling times come from the trim path's decks (doc/trim.md, "Settling"). The plant moves
+each step with its measured settling, so `model_early_strobes` counts every read that a wait makes too early.
 
 ## The blocks measurements
 
@@ -249,7 +269,7 @@ mismatch bench's cost, without moving a figure beyond the stated amount:
 | the trim path's bias and level windows 2 µs and 1.5 µs (were 10 µs and 2 µs) | about 40 CPU-s a run | settle_bias_s and settle_level_s within 0.02 us at ss_hot |
 | the trim path's windows 1.5 µs and 1 µs, and no comparator decision time in the extraction | about 25 CPU-s a run | the same settle figures at tt and ss_hot |
 | 144 compared symbols (was 152), still 256 compared bits | about 20 CPU-s a lane run | the same eye heights, widths within 0.0004 UI |
-| ngspice runs side by side within a bench, the blocks bench at nice 10 | none in CPU | the bench phase 13-15 minutes in place of about 20, the faults 4-6 minutes in place of 10 |
+| ngspice runs side by side within a bench (the blocks bench then ran at nice 10, which it no longer does) | none in CPU | the bench phase 13-15 minutes in place of about 20, the faults 4-6 minutes in place of 10 |
 | the trim path's comparator and ldac alone in both benches, itrim from the unit deck, settling left to the trim path's benches | about 75 CPU-s a run | the same codes in both benches; lt 42 in place of 43 at tt against the blocks bench's full extraction of the check run before |
 | mismatch bench: Zout without the held levels' operating points, the FFE-off map alone | about 25 CPU-s a seed | the same codes and figures on every seed |
 

@@ -95,11 +95,19 @@ ss_hot, more on a loaded machine. The trim path's keys (itrim_a, cmp_offset_v, l
 D/trim/trim.params it merges. The step responses and the serialiser deck also run side by side. Without that script the
 extraction stops and names the missing keys. The decks wire the cells by their port names only.
 
-With `--codes-only`, which the blocks and lane benches use, the trim path runs the comparator and ldac decks
-alone, itrim_a comes from the unit deck with the trim-current pin at 0.1 V (where REXT holds it), and the
-settle_ keys are written as 0, so the plant settles at once. The logic waits fixed counts, so the codes and
-the trim time are the same as with the measured settling whenever it ends inside those waits, which the
-trim path's own benches check at every corner ("Trim path", "What the logic must wait").
+With `--codes-only` the trim path runs the comparator and ldac decks alone, itrim_a comes from the unit deck
+with the trim-current pin at 0.1 V (where REXT holds it), and the settle_ keys are written as 0, so the
+plant settles at once. The lane bench and the blocks bench at tt and ff_cold use it. The logic waits fixed
+counts, so the codes and the trim time are the same as with the measured settling whenever it ends inside
+those waits. The blocks bench at ss_hot and ss_cold, where the settling is slowest, extracts without it, so
+that the plant counts every strobe that a wait makes too early, and `make test-trim` checks the tt settling
+against the logic's waits.
+
+With `--plant-only` the script writes the trim plant's keys alone to D/plant.params: R_REF, the unit
+currents, the map at FFE off only (as both the whole and the FFE-off map) and the trim path's keys, without
+the step responses and the serialiser deck. `make model-trim-check` runs it with `--codes-only` at ss_hot
+(`TRIM_CHECK_CORNER` sets another corner), then `brafi_model trim` on it, and fails with
+`FAIL model training status N` when the logic's status is not 0.
 
 ## How you run it
 
@@ -130,6 +138,7 @@ cycles with its own link and receiver feeding rx_word_i. It prints one `name = v
 | model_status | the logic's status register after training |
 | model_rlm | the logic's RLM register at its kept lt code, as read on the plant |
 | model_early_strobes | strobes that the plant saw before a step had settled |
+| wait_zt_s, wait_sample_s, wait_ldac_s, wait_bias_s, wait_lt_s, wait_level_s | the logic's settle counts after training, read from its registers 0x18-0x1D, x 1 ns |
 | model_margin_mv | the 1e-12 margin of the PD eye |
 | model_eye_mv | the PD eye at the chosen codes |
 | model_sigma_mv, model_slope_mv_per_ps | the estimate's sigma and slope |

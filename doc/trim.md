@@ -192,6 +192,14 @@ still drifts by more than 0.05 mV at its end. A window whose end still drifts st
 512 CK1 cycles for each of the lt and level steps. An earlier sweep read settle_bias_s at 3.1-5.9 us, and
 this one reads 0.27-0.52 us, so a wait counted from the earlier figure still covers it.
 
+The logic's waits are brafi_logic's SETTLE_ parameters, which reset the settle registers: 32 cycles for
+zt, 64 for the sample, 48 for ldac, 8192 for the bias, 512 for lt and 512 for the level (plus two cycles of
+line latency). Every test and sweep of this bench fails ("FAIL tt: settle_sample ...") when a settling time
+that it measured needs more cycles than the logic waits, by the rule above. At ss_hot the sample wait leads
+the settling by 17 %, the ldac wait by 21 % and the level wait by 38 %. The blocks bench at ss_hot and
+ss_cold feeds the measured settling to the model's plant, which counts every strobe that comes too early
+(doc/lane.md, "The model's steps").
+
 The decision is valid 0.34 to 0.62 ns after the strobe rises, so the logic reads out at the first CK1 edge
 after the strobe falls. Note that settle_bias_s is set by cgm, which holds its current sources off while
 ztm is high.
@@ -241,6 +249,10 @@ trimmed code was not run.
 | `make sweep-trim` | every corner: the test at four codes around REXT, plus sensitivities, bias and level settling | 585-631 s a corner |
 | `make sweep-cross-trim` | the four crossed corners, as the test | 108-132 s a corner |
 | `python3 bench/trim/extract.py --dir D` | the model's keys into D/trim.params | 154 s at tt |
+
+Every deck's log is read for ngspice's failure messages (no operating point, a line that starts with
+"Error", too small a time step, an aborted run) as well as its exit code, because ngspice on ASAP7 can abort
+with exit code 0.
 
 extract.py reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST when $SIGNOFF_DIR is set. Otherwise you give it
 `--corner C`, and it writes its own header. A decision that a test must get right fails the run, and a goal
