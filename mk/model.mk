@@ -85,8 +85,8 @@ model-trim-check: model
 	@grep '^extract_cpu_s' $(TRIM_CHECK_DIR)/extract.log
 	$(MODEL_DIR)/brafi_model trim --params $(TRIM_CHECK_DIR)/plant.params --codes-out $(TRIM_CHECK_DIR)/codes.txt \
 	  | tee $(TRIM_CHECK_DIR)/trim.log
-	@status=$$(awk '$$1 == "model_status" { print $$3 }' $(TRIM_CHECK_DIR)/trim.log); \
-	  if [ -z "$$status" ]; then echo "FAIL model training status not printed (log $(TRIM_CHECK_DIR)/trim.log)"; exit 1; fi; \
+	@log=$(TRIM_CHECK_DIR)/trim.log; status=$$(awk '$$1 == "model_status" { print $$3 }' $$log); \
+	  if [ -z "$$status" ]; then echo "FAIL model training status not printed (log $$log)"; exit 1; fi; \
 	  if [ "$$status" != 0 ]; then \
-	    echo "FAIL model training status $$status at $(TRIM_CHECK_CORNER), not 0 (log $(TRIM_CHECK_DIR)/trim.log)"; exit 1; fi; \
+	    echo "FAIL model training status $$status at $(TRIM_CHECK_CORNER), not 0 (log $$log)"; exit 1; fi; \
 	  echo "model-trim-check: the logic's status is 0 at $(TRIM_CHECK_CORNER)"

@@ -224,8 +224,8 @@ def main():
     # each die, then the worst of the seeds
     results = []
     for c in cases:
-        for k in ("zt", "lt", "status", "early_strobes", "itrim_ua", "cmp_offset_mv", "zout_min_ohm", "zout_max_ohm",
-                  "zout_error_pct", "rlm"):
+        for k in ("zt", "lt", "status", "early_strobes", "itrim_ua", "cmp_offset_mv", "zout_min_ohm",
+                  "zout_max_ohm", "zout_error_pct", "rlm"):
             results.append((f"{c.name}_{k}", c.figures[k]))
     seeded = [c for c in cases if c.seed is not None]
     if seeded:

@@ -651,8 +651,7 @@ def plant_only(folder, corner, trim_run, trim_log, trim_folder, codes_only, s, r
     if code != 0:
         fail(f"bench/trim/extract.py exited with {code} (log {folder}/trim_extract.log)")
     trim = read_trim(os.path.join(trim_folder, "trim.params"), with_itrim=not codes_only)
-    if codes_only:
-        trim["itrim_a"] = s.itrim
+    trim["itrim_a"] = s.itrim
     target = os.path.join(folder, "plant.params")
     with open(target, "w") as f:
         f.write(f"# trim plant at {corner}, written by bench/model/extract.py --plant-only from block simulations\n"
@@ -787,10 +786,11 @@ def main():
         if code != 0:
             fail(f"bench/trim/extract.py exited with {code} (log {folder}/trim_extract.log); "
                  f"the link's keys are in {link}")
+        # Take itrim_a from the unit deck in every extraction, so that a run with the settling measured
+        # trains on the same trim current as a codes-only run (doc/failures.md, "Matching" 3).
         trim = read_trim(os.path.join(trim_folder, "trim.params"), with_itrim=not args.codes_only)
-        if args.codes_only:
-            trim["itrim_a"] = s.itrim
-            say(f"{corner}: itrim_a {s.itrim * 1e6:.1f} uA from the unit deck (pin at {ITRIM_PIN_V:g} V)")
+        trim["itrim_a"] = s.itrim
+        say(f"{corner}: itrim_a {s.itrim * 1e6:.1f} uA from the unit deck (pin at {ITRIM_PIN_V:g} V)")
         target = os.path.join(folder, "model.params")
         with open(target, "w") as f:
             f.write(title + f"\ncorner {corner}\n" + "\n".join(blocks) + "\n")

@@ -90,14 +90,14 @@ the FFE codes' points sum other tap currents to the same I_in and their pads dif
 that map give the best RLM, where LTRIM lands (extract_lt), and with
 FFE off. The serialiser deck reads each line's crossing after its first 8 symbols and fits the seven terms of
 tap k over both slices by least squares (about 35 edges a tap). It costs about 30 CPU-s at tt and 21 CPU-s at
-ss_hot, more on a loaded machine. The trim path's keys (itrim_a, cmp_offset_v, ldac_step_v, ldac_offset_v and the settle_ keys) come from
+ss_hot, more on a loaded machine. The trim path's keys (cmp_offset_v, ldac_step_v, ldac_offset_v and the settle_ keys) come from
 `bench/trim/extract.py`, which the script starts first, beside its own decks, in D/trim, and whose
 D/trim/trim.params it merges. The step responses and the serialiser deck also run side by side. Without that script the
 extraction stops and names the missing keys. The decks wire the cells by their port names only.
 
-With `--codes-only` the trim path runs the comparator and ldac decks alone, itrim_a comes from the unit deck
-with the trim-current pin at 0.1 V (where REXT holds it), and the settle_ keys are written as 0, so the
-plant settles at once. The lane bench and the blocks bench at tt and ff_cold use it. The logic waits fixed
+itrim_a comes from the unit deck in every extraction, with the trim-current pin at 0.1 V (where REXT holds
+it), so that every run trains on the same trim current. With `--codes-only` the trim path runs the
+comparator and ldac decks alone, and the settle_ keys are written as 0, so the plant settles at once. The lane bench and the blocks bench at tt and ff_cold use it. The logic waits fixed
 counts, so the codes and the trim time are the same as with the measured settling whenever it ends inside
 those waits. The blocks bench at ss_hot and ss_cold, where the settling is slowest, extracts without it, so
 that the plant counts every strobe that a wait makes too early, and `make test-trim` checks the tt settling
