@@ -232,6 +232,12 @@ tests/faults/msb_reference.patch doubles the fins of pbias's MSB reference, so t
 On a patched copy at tt, trim.sp gives RLM 0.466 at the best lt code (code 0), against 0.995 unpatched
 (`python3 bench/drv/run.py tt DIR ztrim trim` in the copy).
 
+The sign-off's fault entry runs `make model-trim-check` on the patched copy: the trim plant's keys at
+ss_hot, then the logic's trims on the model. On the patched copy LTRIM ends with status 0x60 (lt_end and
+lt_rlm), lt falls back to 32, and the logic's RLM reads 0.472, so the target fails with
+`FAIL model training status 96 at ss_hot`. A clean copy trims to zt 2 and lt 47 with status 0 (RLM 0.995).
+Each run takes 111-121 CPU-s, about 80 s of wall time on two cores.
+
 ## What changed from the 28 nm original, and why
 
 - The inverter runs at |vgs| ≈ VDRV/2 ≈ Vth, in weak inversion, where a class-AB pair's gm rises with the

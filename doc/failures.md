@@ -825,6 +825,29 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
 - Fix: none yet. The FFE search and the 1e-12 estimate still use the PD eye; the long-run estimate is
   printed beside it (doc/model.md, "Long runs, bathtub and margin scan").
 
+### 14. The trims' status and early strobes bounded nothing
+- Seen: the blocks, lane and mismatch benches printed the logic's status and checked nothing, and trainings
+  had ended on lt_end at ss_hot and ss_cold (DR-28). The blocks and lane benches extracted with every
+  settle key at 0, so no early strobe could be counted, and `make test-trim` printed its settling times
+  without checking them (DR-29). A first [[goal]] on blocks.model_status, tried in a small configuration,
+  stopped with "this run measured no figure blocks.model_status".
+- Cause: the sign-off records a bench's figures only through [[spec]] rows (spec.ROW, the worst over the
+  corners), so a goal cannot name a bench figure that no row reads.
+- Fix: each of model_status and model_early_strobes of the three benches has a stretch row in
+  signoff/brafi.toml and a goal of 0 on that row's figure. The blocks bench at ss_hot and ss_cold extracts
+  the trim path's settling and feeds it to the plant, and `make test-trim` fails when a settling time needs
+  more cycles than the logic waits. itrim_a comes from the unit deck in every extraction, so that the
+  plant with its settling trains on the same trim current as the codes-only plant ("Matching" 3). Both slow
+  corners then train with status 0 and no early strobe, to the codes of the codes-only plant.
+
+### 15. The MSB fault was caught on a transistor row alone
+- Seen: the pbias_msb_reference fault was caught on the rlm row of the blocks bench, and no figure of the
+  model moved a row (DR-30).
+- Cause: the fault entry named the blocks bench's rlm row, and the model's status bounded nothing.
+- Fix: the entry runs `make model-trim-check`, the trim plant's keys at ss_hot and the logic's trims on
+  them, which fails when the status is not 0. The patched copy ends with status 0x60 (lt_end and lt_rlm),
+  a clean copy with 0.
+
 ## Matching (bench/mismatch/): design failures
 
 ### 1. Four of eight mismatched dies ended the level trim at an end code

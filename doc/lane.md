@@ -77,8 +77,13 @@ model figure that it did not compute. Standalone, `--model` runs the same steps 
 `--corner C`). With `--codes FILE` the model still trains and prints its figures, but the codes come from
 the file.
 
-The bench prints `model_status` and `model_early_strobes` at every corner, and signoff/brafi.toml holds
-both at 0 as goals. A status bit means that a trim failed and the logic fell back to its nominal code, so
+The bench prints `model_status` and `model_early_strobes` at every corner. signoff/brafi.toml gives each a
+stretch row of the project's own (blocks_trim_status, blocks_early_strobes, and lane_ and mismatch_ rows
+alike), which gates nothing, and a goal that holds the row's worst figure over the corners at 0
+(spec.blocks_trim_status and so on). The goal needs the row, because the sign-off records no other figure
+of a bench. The mismatch bench (bench/mismatch/run.py) prints `seedN_status` and `seedN_early_strobes` for
+each seed, and as `model_status` every status bit that a seed set and as `model_early_strobes` the most
+early strobes of a seed. Its plant settles at once. A status bit means that a trim failed and the logic fell back to its nominal code, so
 the transistors are then measured at a code that no trim chose. At ss_hot and ss_cold the blocks bench
 also prints each settling time that a trim waits for beside the logic's wait for it:
 

@@ -199,8 +199,31 @@ sample and ldac steps settle in 57 ns and 40 ns, longer than the logic's default
 restart. The trims then take 780.2 us at tt and 1041.3 us at ss_hot with no early strobe, and ss_hot still
 ends at lt 63 (zt 2, lt_end).
 
-CPU times move with the machine's load. The figures above come from two extractions side by side on a
-shared machine. An earlier tt extraction, on the cells before ptap lost vcp, took 134 + 74 s. On those
+Those runs used an earlier logic, whose sample and ldac waits were 32 cycles. With today's waits (brafi_logic's
+reset counts: 32 cycles for zt, 64 for the sample, 48 for ldac, 8192 for the bias, 512 for lt and for the
+level) the blocks bench trains at ss_hot and ss_cold on a plant with the settling measured in the same run
+(`signoff sim signoff/brafi.toml blocks --corner C` on the code of commit 09e19d5):
+
+| Figure | ss_hot | ss_cold |
+|---|---|---|
+| zt, lt, pre, post (from the logic) | 2, 47, 1, 16 | 29, 48, 1, 16 |
+| model_status | 0 | 0 |
+| model_early_strobes | 0 | 0 |
+| settle_zt_s against wait_zt_s (ns) | 1.7 / 32 | 1.4 / 32 |
+| settle_sample_s against wait_sample_s (ns) | 57.3 / 64 | 46.0 / 64 |
+| settle_ldac_s against wait_ldac_s (ns) | 39.7 / 48 | 28.4 / 48 |
+| settle_bias_s against wait_bias_s (ns) | 500.7 / 8192 | 215.5 / 8192 |
+| settle_lt_s against wait_lt_s (ns) | 149.2 / 512 | 125.7 / 512 |
+| settle_level_s against wait_level_s (ns) | 384.8 / 512 | 255.4 / 512 |
+| model_trim_us | 1335.0 | 1335.0 |
+
+The same parameter files with every settle key set to 0 train to the same codes with status 0, so the
+codes-only plant of the lane bench gives the blocks bench's codes at these corners. The closest wait is the
+sample's at ss_hot, 12 % beyond its settling. A check of the plant: with settle_sample_s set to 70 ns in the
+ss_hot file, the training counts 5 early strobes, those of ZTRIM's five decisions, and keeps its codes.
+
+CPU times move with the machine's load. The figures of the first table come from two extractions side by
+side on a shared machine. An earlier tt extraction, on the cells before ptap lost vcp, took 134 + 74 s. On those
 cells the trim path's extraction stopped at ss_cold (its bias_settle deck), so the model ran the FFE search
 alone there, on the link's keys at zt 30 and lt 44: pre 1, post 16, a PD eye of 38.7 mV and a margin of
 11.9 mV. At ff_cold, on the
