@@ -3,7 +3,7 @@
 TRIM_CORNERS := tt ss_hot ss_cold ff_cold
 TRIM_CROSS := ss_fast_supply_cold ff_slow_supply_hot ss_hot_r08_c09 ff_cold_r12_c11
 
-# cell functions at tt, about a CPU minute and a half
+# cell functions at tt and the settling against the logic's waits, 1.5-4 CPU-minutes
 test-trim:
 	python3 bench/trim/trim.py test --dir $(B)/trim/test
 

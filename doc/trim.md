@@ -245,7 +245,7 @@ trimmed code was not run.
 
 | Command | What it runs | CPU time |
 |---|---|---|
-| `make test-trim` | tt: comparator, ldac, ZTRIM decisions one code either side of REXT, phase 3 | 86-157 s |
+| `make test-trim` | tt: comparator, ldac, ZTRIM decisions one code either side of REXT, phase 3, and the settling against the logic's waits | 86-234 s |
 | `make sweep-trim` | every corner: the test at four codes around REXT, plus sensitivities, bias and level settling | 585-631 s a corner |
 | `make sweep-cross-trim` | the four crossed corners, as the test | 108-132 s a corner |
 | `python3 bench/trim/extract.py --dir D` | the model's keys into D/trim.params | 154 s at tt |
