@@ -257,6 +257,13 @@ a minute. The whole CI run took 21.0 minutes on 8 cores: the sign-off's benches 
 The tests add about 15 CPU-minutes. The ff_cold lane costs most, because its 3 ps run stops within the first
 nanosecond and the run is repeated at 2 ps.
 
+The blocks bench at ss_hot and ss_cold now also runs the trim path's settling decks (trim_sys, bias_settle
+and level_settle), beside the driver's decks. They took 122 and 153 CPU-s there in runs on a loaded machine,
+where the blocks bench took 866 and 1005 CPU-s in all and its unchanged runs at tt and ff_cold took 472 and
+611 CPU-s, about 1.45 times the table's. On the table's scale that is about 85-105 CPU-s a slow-corner run.
+The pbias_msb_reference fault now runs `make model-trim-check` (111-121 CPU-s a run) in place of the rlm
+row, which reran the blocks bench at all four corners (about 29 CPU-minutes on the table's scale).
+
 Note that CPU times move with the machine's speed and its load. The tests of this run took about 25 %
 more CPU than on the fastest host seen and 25 % less than on the slowest, and the mismatch bench took 717
 CPU-s alone on the same host against 936 s beside the other benches.
