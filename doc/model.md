@@ -90,16 +90,24 @@ the FFE codes' points sum other tap currents to the same I_in and their pads dif
 that map give the best RLM, where LTRIM lands (extract_lt), and with
 FFE off. The serialiser deck reads each line's crossing after its first 8 symbols and fits the seven terms of
 tap k over both slices by least squares (about 35 edges a tap). It costs about 30 CPU-s at tt and 21 CPU-s at
-ss_hot, more on a loaded machine. The trim path's keys (itrim_a, cmp_offset_v, ldac_step_v, ldac_offset_v and the settle_ keys) come from
+ss_hot, more on a loaded machine. The trim path's keys (cmp_offset_v, ldac_step_v, ldac_offset_v and the settle_ keys) come from
 `bench/trim/extract.py`, which the script starts first, beside its own decks, in D/trim, and whose
 D/trim/trim.params it merges. The step responses and the serialiser deck also run side by side. Without that script the
 extraction stops and names the missing keys. The decks wire the cells by their port names only.
 
-With `--codes-only`, which the blocks and lane benches use, the trim path runs the comparator and ldac decks
-alone, itrim_a comes from the unit deck with the trim-current pin at 0.1 V (where REXT holds it), and the
-settle_ keys are written as 0, so the plant settles at once. The logic waits fixed counts, so the codes and
-the trim time are the same as with the measured settling whenever it ends inside those waits, which the
-trim path's own benches check at every corner ("Trim path", "What the logic must wait").
+itrim_a comes from the unit deck in every extraction, with the trim-current pin at 0.1 V (where REXT holds
+it), so that every run trains on the same trim current. With `--codes-only` the trim path runs the
+comparator and ldac decks alone, and the settle_ keys are written as 0, so the plant settles at once. The lane bench and the blocks bench at tt and ff_cold use it. The logic waits fixed
+counts, so the codes and the trim time are the same as with the measured settling whenever it ends inside
+those waits. The blocks bench at ss_hot and ss_cold, where the settling is slowest, extracts without it, so
+that the plant counts every strobe that a wait makes too early, and `make test-trim` checks the tt settling
+against the logic's waits.
+
+With `--plant-only` the script writes the trim plant's keys alone to D/plant.params: R_REF, the unit
+currents, the map at FFE off only (as both the whole and the FFE-off map) and the trim path's keys, without
+the step responses and the serialiser deck. `make model-trim-check` runs it with `--codes-only` at ss_hot
+(`TRIM_CHECK_CORNER` sets another corner), then `brafi_model trim` on it, and fails with
+`FAIL model training status N` when the logic's status is not 0.
 
 ## How you run it
 
@@ -130,6 +138,7 @@ cycles with its own link and receiver feeding rx_word_i. It prints one `name = v
 | model_status | the logic's status register after training |
 | model_rlm | the logic's RLM register at its kept lt code, as read on the plant |
 | model_early_strobes | strobes that the plant saw before a step had settled |
+| wait_zt_s, wait_sample_s, wait_ldac_s, wait_bias_s, wait_lt_s, wait_level_s | the logic's settle counts after training, read from its registers 0x18-0x1D, x 1 ns |
 | model_margin_mv | the 1e-12 margin of the PD eye |
 | model_eye_mv | the PD eye at the chosen codes |
 | model_sigma_mv, model_slope_mv_per_ps | the estimate's sigma and slope |
@@ -190,8 +199,31 @@ sample and ldac steps settle in 57 ns and 40 ns, longer than the logic's default
 restart. The trims then take 780.2 us at tt and 1041.3 us at ss_hot with no early strobe, and ss_hot still
 ends at lt 63 (zt 2, lt_end).
 
-CPU times move with the machine's load. The figures above come from two extractions side by side on a
-shared machine. An earlier tt extraction, on the cells before ptap lost vcp, took 134 + 74 s. On those
+Those runs used an earlier logic, whose sample and ldac waits were 32 cycles. With today's waits (brafi_logic's
+reset counts: 32 cycles for zt, 64 for the sample, 48 for ldac, 8192 for the bias, 512 for lt and for the
+level) the blocks bench trains at ss_hot and ss_cold on a plant with the settling measured in the same run
+(`signoff sim signoff/brafi.toml blocks --corner C` on the code of commit 09e19d5):
+
+| Figure | ss_hot | ss_cold |
+|---|---|---|
+| zt, lt, pre, post (from the logic) | 2, 47, 1, 16 | 29, 48, 1, 16 |
+| model_status | 0 | 0 |
+| model_early_strobes | 0 | 0 |
+| settle_zt_s against wait_zt_s (ns) | 1.7 / 32 | 1.4 / 32 |
+| settle_sample_s against wait_sample_s (ns) | 57.3 / 64 | 46.0 / 64 |
+| settle_ldac_s against wait_ldac_s (ns) | 39.7 / 48 | 28.4 / 48 |
+| settle_bias_s against wait_bias_s (ns) | 500.7 / 8192 | 215.5 / 8192 |
+| settle_lt_s against wait_lt_s (ns) | 149.2 / 512 | 125.7 / 512 |
+| settle_level_s against wait_level_s (ns) | 384.8 / 512 | 255.4 / 512 |
+| model_trim_us | 1335.0 | 1335.0 |
+
+The same parameter files with every settle key set to 0 train to the same codes with status 0, so the
+codes-only plant of the lane bench gives the blocks bench's codes at these corners. The closest wait is the
+sample's at ss_hot, 12 % beyond its settling. A check of the plant: with settle_sample_s set to 70 ns in the
+ss_hot file, the training counts 5 early strobes, those of ZTRIM's five decisions, and keeps its codes.
+
+CPU times move with the machine's load. The figures of the first table come from two extractions side by
+side on a shared machine. An earlier tt extraction, on the cells before ptap lost vcp, took 134 + 74 s. On those
 cells the trim path's extraction stopped at ss_cold (its bias_settle deck), so the model ran the FFE search
 alone there, on the link's keys at zt 30 and lt 44: pre 1, post 16, a PD eye of 38.7 mV and a margin of
 11.9 mV. At ff_cold, on the
