@@ -580,15 +580,10 @@ def param_of(header, name):
     return float(m.group(1))
 
 
-def corner_run(d, label, full, corner=None, cross=None):
-    """One corner: comparator, ldac and the ztrim path; with full, also the sensitivities and every settling
-    step. Returns the figures and the checks."""
-    prepare(d, corner=corner, cross=cross)
-    vdd = param_of(os.path.join(d, "header.spice"), "vdd")
-    ck, fig = Checks(), {"label": label}
-
+def comparator_checks(d, label, ck, fig, levels):
+    """ccomp's offset after auto-zero and its decision time at each common-mode level."""
     say(f"{label}: comparator offset and decision time")
-    for vcm in ((0.1, 0.25, 0.45) if full else (0.25,)):
+    for vcm in levels:
         r = cmp_run(d, vcm)
         fig[f"cmp_offset_v@{vcm}"], fig[f"cmp_decision_s@{vcm}"] = r["offset"], r["decision"]
         # without mismatch the offset is a few microvolts; 0.2 mV catches a systematic error in the cell and
@@ -597,6 +592,16 @@ def corner_run(d, label, full, corner=None, cross=None):
                 "(at most 0.2 mV without mismatch)")
         ck.must(0 < r["decision"] < 1e-9, f"ccomp decision at {vcm} V: {r['decision'] * 1e12:.0f} ps (within the "
                 "strobe's 1 ns)")
+
+
+def corner_run(d, label, full, corner=None, cross=None):
+    """One corner: comparator, ldac and the ztrim path; with full, also the sensitivities and every settling
+    step. Returns the figures and the checks."""
+    prepare(d, corner=corner, cross=cross)
+    vdd = param_of(os.path.join(d, "header.spice"), "vdd")
+    ck, fig = Checks(), {"label": label}
+
+    comparator_checks(d, label, ck, fig, (0.1, 0.25, 0.45) if full else (0.25,))
     if full:
         say(f"{label}: comparator sensitivity to each device's threshold")
         r = sens_run(d)
@@ -682,7 +687,7 @@ def report(label, fig, ck, cpu):
 
 def main():
     ap = argparse.ArgumentParser(description="Trim path benches (ccomp, cmux, ldac, tx_trim).")
-    ap.add_argument("mode", choices=("test", "corner", "cross"))
+    ap.add_argument("mode", choices=("test", "ccomp", "corner", "cross"))
     ap.add_argument("--dir", required=True)
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--cross", choices=sorted(CROSS))
@@ -693,6 +698,10 @@ def main():
         if a.mode == "test":
             fig, ck = corner_run(d, "tt", False, corner="tt")
             label = "tt"
+        elif a.mode == "ccomp":
+            prepare(d, corner="tt")
+            fig, ck, label = {"label": "tt"}, Checks(), "tt"
+            comparator_checks(d, label, ck, fig, (0.25,))
         elif a.mode == "corner":
             fig, ck = corner_run(d, a.corner, True, corner=a.corner)
             label = a.corner
