@@ -183,3 +183,54 @@ while the design misses a row, and *low* for CI time.
      - Each sub-eye's width measured at its own threshold, the smallest printed as eye_ui
      - ``test_rx`` and ``cli_rx``: heights 40, 37, 41 mV and widths 0.28, 0.36, 0.31 UI give 37 mV and
        0.28 UI; met
+   * - DR-24
+     - ss_hot after trim: drvin spans 0.077-0.446 V against the taps' 0.269 V window, and the outer level's
+       pad-low side stays near 67 Ω at every VDRV from 0.528 to 0.570 V
+     - high
+     - Revision 2: a copy of the tap sum at the pads carries the load current
+     - Not built (Revision 2 of the driver): pending ``icopy``, ``dr7-tap-currents``,
+       ``brafi:spec:zout_low``, ``zout_high``, ``swing``
+   * - DR-25
+     - DR-15's replica was never built: cgm's replica is a self-biased inverter at zero current, and the
+       inner levels at ss_hot read +23 %
+     - high
+     - A scaled afb as the replica, with the lane's tap loading and its share of the copy
+     - Not built (Revision 2): pending ``icopy``, ``brafi:spec:zout_high``
+   * - DR-26
+     - ss_cold: the outer level's two sides part to 59.8 and 38.3 Ω, because the TG bias serves the
+       quiescent node
+     - high
+     - The TG loop equalises the replica's two polarities at its own bias point
+     - Not built (Revision 2): pending ``icopy``, ``brafi:spec:zout_low``
+   * - DR-27
+     - The printed R_F·C at drvin (12.8-15.2 ps) leaves out the taps' 44 fF, so it is about 31 ps; ss_hot's
+       worst code returns 5.39 dB
+     - high
+     - Every capacitance at drvin counted, at most 10 ps or return loss of at least 8 dB at every code
+     - Not built (Revision 2): pending ``dr4-rf-c``, ``brafi:spec:return_loss``
+   * - DR-28
+     - The benches parsed the logic's status and bounded nothing; trainings had ended on lt_end at ss_hot and
+       ss_cold, and four mismatch seeds on end codes
+     - medium
+     - A goal of 0 on every bench's trim status and early strobes; a legitimate end code is listed
+     - blocks, lane and mismatch print model_status and model_early_strobes at every corner and seed; a
+       stretch row of the project's own carries each to a goal of 0 (``spec.blocks_trim_status`` to
+       ``spec.mismatch_early_strobes``); blocks at the four corners and the eight mismatch seeds: status 0,
+       early strobes 0; met
+   * - DR-29
+     - The benches extracted with every settle time at 0; at ss_hot the waits lead the settling by 17 %
+       (sample), 21 % (ldac) and 38 % (level)
+     - medium
+     - Settling measured at the slow corners in the benches, unsettled values in the plant, early strobes
+       bounded
+     - blocks at ss_hot and ss_cold measures the settling of R_REF, sample, ldac, bias and level, feeds it
+       to the trim plant and prints each beside the logic's wait (ss_hot: sample 57.3 of 64 ns, ldac 39.7
+       of 48 ns, level 384.8 of 512 ns); early strobes 0; ``make test-trim`` fails when a wait does not
+       cover its settling; met
+   * - DR-30
+     - pbias_msb_reference was caught on rlm, a transistor row, and ccomp_input_pair by a test, so no
+       circuit fault moved a row of the model
+     - low
+     - The MSB fault is caught on the model's training status
+     - The [[fault]] ``pbias_msb_reference`` runs ``make model-trim-check`` (the model's extraction and
+       the logic's trims at ss_hot): status 0x60 (lt_end, lt_rlm) with the patch, 0 without; met
