@@ -25,7 +25,10 @@ T2 = 8 * UI
 T4 = 4 * UI
 EDGE = 12.5e-12
 T_FIRST = 281.25e-12
-FLOP = "DFFHQNx1_ASAP7_75t_L"
+# The logic launches q_o on CK2's falling edge, so its stand-in flops are the kit's falling-edge flop.
+FLOP = "DFFLQNx1_ASAP7_75t_L"
+LAUNCH_DELAYS = os.path.join(ROOT, "flow", "q_o_insertion.txt")
+LAUNCH_COLUMN = {"tt": "mean", "ss_hot": "slow", "ss_cold": "slow", "ff_cold": "fast"}
 OP_FAILED = "operating point could not be simulated"
 CODE_KEYS = (("zt", 5), ("lt", 6), ("pre", 3), ("post", 5), ("main", 7))
 SLOW_CORNERS = ("ss_hot", "ss_cold")
@@ -210,6 +213,58 @@ def read_codes(path):
         fail(f"{path}: main must be 64 - pre - post (pre {codes['pre']}, post {codes['post']}, "
              f"main {codes['main']})")
     return codes, lines[0].lstrip("# ").strip()
+
+
+def read_launch_delays(path):
+    """Routed clock insertion delay of each q_o launch flop: 'q_o[k] slow_ps fast_ps' for k = 0..15."""
+    if not os.path.isfile(path):
+        fail(f"launch delays {path} is missing (the flow writes it from the routed block; "
+             f"--launch-delays FILE takes another)")
+    with open(path) as f:
+        lines = f.read().splitlines()
+    if not lines or not lines[0].startswith("#"):
+        fail(f"{path}:1: the first line must be a title comment naming who wrote the delays")
+    delays = {}
+    for n, ln in enumerate(lines, 1):
+        s = ln.split("#")[0].strip()
+        if not s:
+            continue
+        tok = s.split()
+        m = re.fullmatch(r"q_o\[(\d+)\]", tok[0])
+        if len(tok) != 3 or not m:
+            fail(f"{path}:{n}: expected 'q_o[k] slow_ps fast_ps', read '{ln}'")
+        k = int(m.group(1))
+        if k > 15:
+            fail(f"{path}:{n}: q_o[{k}] is not one of q_o[0] .. q_o[15]")
+        if k in delays:
+            fail(f"{path}:{n}: q_o[{k}] given twice")
+        try:
+            slow, fast = float(tok[1]), float(tok[2])
+        except ValueError:
+            fail(f"{path}:{n}: expected two delays in ps, read '{tok[1]} {tok[2]}'")
+        for v in (slow, fast):
+            if not 0 <= v < T2 * 1e12:
+                fail(f"{path}:{n}: delay {v:g} ps is outside 0 .. {T2 * 1e12:g} ps")
+        delays[k] = (slow, fast)
+    missing = [k for k in range(16) if k not in delays]
+    if missing:
+        fail(f"{path}: no line for {', '.join(f'q_o[{k}]' for k in missing)}")
+    return delays
+
+
+def launch_delays(path, corner, at):
+    """Each launch flop's clock delay in ps at the corner: its own line's, or the column's earliest or latest."""
+    if corner not in LAUNCH_COLUMN:
+        fail(f"no column of {path} is chosen for corner '{corner}' (only {', '.join(LAUNCH_COLUMN)})")
+    column = LAUNCH_COLUMN[corner]
+    delays = read_launch_delays(path)
+    pick = {"slow": lambda sf: sf[0], "fast": lambda sf: sf[1], "mean": lambda sf: (sf[0] + sf[1]) / 2}[column]
+    own = [pick(delays[k]) for k in range(16)]
+    if at == "earliest":
+        return [min(own)] * 16, column
+    if at == "latest":
+        return [max(own)] * 16, column
+    return own, column
 
 
 def clock_pwl(t_rise, period, tstop, vhi):
@@ -709,12 +764,22 @@ class Bench:
             L.append(f"Rck4_{k} ck4s_{k} ck4_{k} 150")
         L.append("")
         L.append("* CK2 lines from kit flops")
-        L.append("* D is the inverted bit (QN), set up half a CK2 cycle before the edge.")
+        L.append("* Launch word c on the falling edge before CK2 edge c, with D (QN, so the inverted bit) set up")
+        L.append("* half a CK2 cycle before. Each flop's clock is CK2 late by that line's routed insertion delay.")
+        # q_o[k] is m<k> for k < 8 and l<k-8> above (rtl/ser32.sv: q_o[j] = m and q_o[8+j] = l of symbol j),
+        # and column k of a stimulus line is q_o[k] (tb/lane_io.cpp gen), so names[k] carries q_o[k].
         names = [f"m{j}" for j in range(8)] + [f"l{j}" for j in range(8)]
+        delay_ps, column = launch_delays(a.launch_delays, self.corner, a.launch_at)
+        say(f"lane: launch flops {FLOP} on CK2 falling, clock insertion from {a.launch_delays}, {column} column"
+            f"{'' if a.launch_at == 'routed' else ', every flop at the ' + a.launch_at}: "
+            + ", ".join(f"q_o[{k}] ({n}) {delay_ps[k]:.1f} ps" for k, n in enumerate(names)))
         for j, n in enumerate(names):
+            ins = delay_ps[j] * 1e-12
             bits = [1 - int(ln[j]) for ln in lines]
-            L.append(wrap(f"Vd_{n} d_{n} 0 {pwl_text(data_pwl(bits, tchg, vdd))}"))
-            L.append(f"Xff_{n} 0 vddb ck2 d_{n} {n} {FLOP}")
+            L.append(wrap(f"Vd_{n} d_{n} 0 {pwl_text(data_pwl(bits, [t - T2 / 2 + ins for t in tchg], vdd))}"))
+            L.append(wrap(f"Vck_{n} cks_{n} 0 {pwl_text(clock_pwl(t_ck2 + ins, T2, tstop, vdd))}"))
+            L.append(f"Rck_{n} cks_{n} ck_{n} 150")
+            L.append(f"Xff_{n} 0 vddb ck_{n} d_{n} {n} {FLOP}")
             L.append(f"Cw_{n} {n} 0 {{2.0f*cfac*wfac}}")
         L.append("")
         bench_end = len(L)
@@ -1034,6 +1099,10 @@ def main():
     ap.add_argument("--max-step", type=float, default=3e-12, help="largest transient step, s")
     ap.add_argument("--method", default="trap", choices=("trap", "gear"), help="integration method")
     ap.add_argument("--ck2-shift", type=float, default=0.0, help="CK2 (and the flops) later by this many UI")
+    ap.add_argument("--launch-delays", default=LAUNCH_DELAYS,
+                    help="the q_o launch flops' routed clock insertion delays (the flow's file)")
+    ap.add_argument("--launch-at", default="routed", choices=("routed", "earliest", "latest"),
+                    help="each launch flop at its own line's delay, or all at the corner column's earliest or latest")
     ap.add_argument("--probe", default="", help="also write these nodes (comma-separated) to probe.txt")
     ap.add_argument("--eye-png", help="also plot the far-end eye of the compared window into this PNG")
     ap.add_argument("--channel", default=os.path.join(ROOT, "bench", "channel_model.sp"))

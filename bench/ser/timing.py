@@ -22,10 +22,12 @@ ser_check (every UI of main/pre/post right); the delay is measured at the line (
 CK2 edge.
 
     python3 bench/ser/timing.py MEASBIN CORNER DIR OUT.txt [--skip-launch | --launch-only] [--wfac X]
-                                [--jobs N]
+                                [--jobs N] [--launch-brackets MAXGOOD,MAXBAD,MINGOOD,MINBAD] [--launch-steps N]
 
 --wfac 2 runs the wire-load study (every wire load doubled, bench/corner.py --wfac); --jobs sets how many
-decks run at once (2).
+decks run at once (2). --launch-brackets sets the PWL launch offsets (ps) that each end's bisection starts
+from (30,200,30,-240), and --launch-steps its steps (6); both ends of a bracket are run and must come out
+right and wrong.
 
 The margins are written to OUT.txt first; the launch window is then appended to it.
 """
@@ -368,6 +370,8 @@ def launch_ok(measbin, corner, d, launch_ps):
     r = subprocess.run([sys.executable, os.path.join(HERE, "run_ser.py"), measbin, corner, d, "--cycles", "3",
                         "--src", "pwl", "--launch", f"{launch_ps:.2f}", "--pattern", "alt"],
                        capture_output=True, text=True)
+    with open(os.path.join(d, "run_ser.log"), "w") as f:
+        f.write(r.stdout + r.stderr)
     m = re.search(r"^launch\s*=\s*([-+0-9.eE]+)", open(os.path.join(d, "ngspice.log")).read(), re.M) \
         if os.path.exists(os.path.join(d, "ngspice.log")) else None
     if not m:
@@ -381,7 +385,7 @@ def launch_window(measbin, corner, d):
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(2) as ex:
         fut = {side: ex.submit(launch_side, measbin, corner, d, side, gb)
-               for side, gb in (("max", (30.0, 200.0)), ("min", (30.0, -240.0)))}
+               for side, gb in (("max", BRACKETS[:2]), ("min", BRACKETS[2:]))}
         return {side: f.result() for side, f in fut.items()}
 
 
@@ -389,22 +393,49 @@ def launch_side(measbin, corner, d, side, gb):
     good, bad = gb
     ok_g, lg = launch_ok(measbin, corner, os.path.join(d, f"l_{side}_g"), good)
     if not ok_g:
-        die(f"launch sweep: tx_ser fails at the nominal launch offset {good} ps")
+        die(f"launch sweep: tx_ser fails at the launch offset {good} ps that the {side} bracket starts from")
     ok_b, lb = launch_ok(measbin, corner, os.path.join(d, f"l_{side}_b"), bad)
     if ok_b:
         return (lb, True)      # still right at the end of the search range
-    for it in range(6):
+    right, wrong = os.path.join(d, f"l_{side}_g"), os.path.join(d, f"l_{side}_b")
+    for it in range(STEPS):
         mid = 0.5 * (good + bad)
         ok, lm = launch_ok(measbin, corner, os.path.join(d, f"l_{side}_{it}"), mid)
         if ok:
-            good, lg = mid, lm
+            good, lg, right = mid, lm, os.path.join(d, f"l_{side}_{it}")
         else:
-            bad, lb = mid, lm
-    return (lg, False, lb)
+            bad, lb, wrong = mid, lm, os.path.join(d, f"l_{side}_{it}")
+    return (lg, False, lb, lines_hit(measbin, right, wrong))
 
+
+def symbol_window(measbin, d, n):
+    """mmain's open window (ps) for symbol n alone, from ser_check as run_ser.py runs it."""
+    r = subprocess.run([os.path.join(measbin, "ser_check"), "--wave", os.path.join(d, "ser_out.txt"), "--pattern",
+                        os.path.join(d, "pattern.txt"), "--t-first", f"{T0 + (4 + n) * UI:.6e}", "--ui", f"{UI:.6e}",
+                        "--delay", "35e-12", "--first", str(n), "--last", str(n)], capture_output=True, text=True)
+    m = re.search(r"^mmain\s+open_ps\s*=\s*([-0-9.]+)\s+from\s+([-0-9.]+)\s+to\s+([-0-9.]+)", r.stdout, re.M)
+    if not m:
+        die(f"ser_check on symbol {n} in {d}: no mmain line ({r.stderr.strip()})")
+    return float(m.group(2)), float(m.group(3)), float(m.group(1))
+
+
+def lines_hit(measbin, right, wrong):
+    """The lines whose own symbol goes wrong from the last right run to the first wrong one: each symbol of
+    one CK2 cycle is checked alone, and it is right while mmain's window holds the middle of its UI; line j is
+    m<j> and l<j>, which the pattern alt moves alike."""
+    middle = 35.0 + UI * 1e12 / 2
+    hit = []
+    for n in range(8, 16):
+        windows = [symbol_window(measbin, run, n) for run in (right, wrong)]
+        held = [w[2] > 0 and w[0] <= middle <= w[1] for w in windows]
+        if held[0] and not held[1]:
+            hit.append(f"m{n % 8}/l{n % 8}")
+    return hit
 
 VDD = "0.7"
 JOBS = 2
+BRACKETS = (30.0, 200.0, 30.0, -240.0)
+STEPS = 6
 
 
 def main():
@@ -414,14 +445,26 @@ def main():
     launch_only = "--launch-only" in a
     a = [x for x in a if x not in ("--skip-launch", "--launch-only")]
     wfac = None
-    global JOBS
-    for opt in ("--wfac", "--jobs"):
+    global JOBS, BRACKETS, STEPS
+    for opt in ("--wfac", "--jobs", "--launch-brackets", "--launch-steps"):
         if opt in a:
             i = a.index(opt)
+            if i + 1 >= len(a):
+                die(f"{opt} needs a value")
             if opt == "--wfac":
                 wfac = a[i + 1]
-            else:
+            elif opt == "--jobs":
                 JOBS = int(a[i + 1])
+            elif opt == "--launch-steps":
+                STEPS = int(a[i + 1])
+            else:
+                try:
+                    BRACKETS = tuple(float(x) for x in a[i + 1].split(","))
+                except ValueError:
+                    BRACKETS = ()
+                if len(BRACKETS) != 4 or not (BRACKETS[0] < BRACKETS[1] and BRACKETS[3] < BRACKETS[2]):
+                    die(f"--launch-brackets {a[i + 1]}: expected MAXGOOD,MAXBAD,MINGOOD,MINBAD in ps with "
+                        f"MAXGOOD < MAXBAD and MINBAD < MINGOOD")
             del a[i:i + 2]
     if len(a) != 4:
         sys.exit(__doc__)
@@ -509,7 +552,10 @@ def append_launch(measbin, corner, d, out):
             lines.append(f"# launch window {side}: beyond {v[0] * 1e12:.2f} ps (still right at the search end)")
         else:
             lines.append(f"# launch window {side}: {v[0] * 1e12:.2f} ps right, {v[2] * 1e12:.2f} ps wrong "
-                         f"(launch delay at the line, from the bench CK2 edge; tx_ser checked by ser_check)")
+                         f"(launch delay at the line, from the bench CK2 edge; tx_ser checked by ser_check); "
+                         f"lines that lost mmain's window there: {', '.join(v[3]) or 'none'}")
+    lines.append(f"# launch brackets (PWL offset, ps): max {BRACKETS[0]:g} .. {BRACKETS[1]:g}, min {BRACKETS[2]:g} .. "
+                 f"{BRACKETS[3]:g}; {STEPS} bisection steps at each end")
     with open(out, "a") as f:
         f.write("\n".join(lines) + "\n")
     print("\n".join(lines))

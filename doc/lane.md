@@ -30,6 +30,8 @@ and set CI's wall time, so it takes the cores that they leave.
 | `make plot-lane` | the lane at tt, and `doc/lane_eye_tt.png` from its far-end wave |
 | `make sweep-lane-ck2` | DR-10: the tt lane with CK2 and its flops moved by -0.5 and +0.5 UI |
 | `make test-lane-codes` | the codes file reader on a valid file and six faulty ones (tests/cases/lane_codes_*.txt) |
+| `make lane-launch` | the lane at ss_hot and ff_cold with every launch flop at the earliest and at the latest routed insertion delay (doc/timing.md) |
+| `make test-lane-launch` | the launch delays reader on a valid file and eight faulty ones (tests/cases/lane_launch_*.txt) |
 
 Standalone, give `--corner C --dir D`. Under `signoff` the corner and folder come from $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST and $SIGNOFF_DIR. The main options are these:
@@ -46,6 +48,8 @@ $SIGNOFF_NETLIST and $SIGNOFF_DIR. The main options are these:
 | `--prbs-start N` | 3 | CK2 cycles of the logic's sequence left out before the first one sent |
 | `--symbols N` | 144 | symbols in the compared window |
 | `--rl-every` | off | return loss at every zt code at tt and ff_cold too |
+| `--launch-delays FILE` | `flow/q_o_insertion.txt` | the routed clock insertion delay of each q_o launch flop, as the flow writes it |
+| `--launch-at` | `routed` | `routed`: each launch flop at its own line's delay; `earliest`, `latest`: every flop at the least or the greatest delay of the corner's column |
 
 ## Codes
 
@@ -111,8 +115,16 @@ The lane deck is written into the run folder as `lane.sp`. Its parts are these:
   supply through its own 0 V ammeter (Vam_ser, Vam_drv, Vam_cal, Vam_trim), so that the energy can be split
   by level. The sign-off's lane bench leaves them out.
 - Clocks: CK2 and CK4<0:3> as rail-to-rail PWL with 10 ps edges behind 150 ohm, CK2 rising with CK4<0>.
-- CK2 lines: 16 kit flops (DFFHQNx1_ASAP7_75t_L), copied at run time by `bench/kitcells.py --reduce`, each
-  line with its 2.0 fF route.
+- CK2 lines: 16 kit falling-edge flops (DFFLQNx1_ASAP7_75t_L), copied at run time by
+  `bench/kitcells.py --reduce`, each line with its 2.0 fF route. They stand in for the logic's q_o flops,
+  which launch on CK2's falling edge, so word c leaves on the falling edge half a CK2 cycle before the CK2
+  edge that the rising-edge flops used. Each flop has its own clock, a copy of the bench CK2 made later by
+  its line's routed clock insertion delay and driven as PWL behind 150 ohm. The delays come from the flow's
+  `flow/q_o_insertion.txt` (one line `q_o[k] slow_ps fast_ps` for each k from 0 to 15). The bench takes the
+  slow column at ss_hot and ss_cold, the fast column at ff_cold and their mean at tt, and prints the file,
+  the column and every flop's delay. A missing file, a missing, repeated or unreadable line, or a delay
+  outside 0 to 500 ps stops the bench with the file and line. Bit q_o[k] is line m<k> for k below 8 and
+  l<k-8> above (ser32 puts the MSB of symbol j on q_o[j] and its LSB on q_o[8+j]).
 - IREF 100 uA behind 100 kohm and 1 pF, and REXT 1.000 kohm on its own node.
 - Pads, channel (`bench/channel_model.sp`), far-end pads and 50 ohm a side to a centre decoupled by 10 pF.
 - Operating point in three steps: tx_ser alone behind the bench's clocks and flops (`lane_ser.sp`), then the
