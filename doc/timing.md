@@ -90,12 +90,48 @@ test launch at 43.3 ps, 74 ps from the maximum and 240 ps from the minimum. The 
 behind the bench's CK2, 2.0 fF routes) launch at 48.4 ps, and tx_ser is right with them
 (bench/ser/run_ser.py --src kit, tt).
 
+### Launch window at every corner
+
+`make ser-launch-corners` measures the window at ss_hot, ss_cold and ff_cold by the same bisection as at tt
+(`python3 bench/ser/timing.py build/meas CORNER build/work/ser/timing_CORNER build/work/ser/launch_CORNER.txt
+--launch-only --launch-brackets B --launch-steps 3`). Each end starts from a bracket 26 ps wide about the edge
+that the corner's rt2 margins predict (the margin run's launch delay plus rt2 da's least setup margin, or
+less rt2 db's least hold margin), so three steps give 3.2 ps, where tt's six steps from wide brackets gave
+2.7 and 4.2 ps. Both ends of every bracket were run and came out right and wrong. At the first wrong step
+each symbol of one CK2 cycle is checked alone by ser_check, and the line whose own symbol went wrong (mmain's
+window no longer holds the middle of its UI) is named below. The pattern `alt` moves m<j> and l<j> alike, so
+a line is named as the pair. These corners ran on the present cells (mux4q with its holders), and tt's
+window was measured before the holders.
+
+| corner | early edge (right / first wrong), ps | late edge (right / first wrong), ps | width, ps | early edge set by | late edge set by |
+|---|---|---|---|---|---|
+| tt | **−197.2** / −201.4 | **+117.6** / +120.3 | 314.8 | rt2 db (m4..m7, l4..l7) | rt2 #0 da (m0, l0) |
+| ss_hot | **−171.2** / −174.4 | **+115.8** / +119.0 | 287.0 | rt2 db (m4..m7, l4..l7) | rt2 #0 da (m0, l0) |
+| ss_cold | not yet measured | | | | |
+| ff_cold | not yet measured | | | | |
+
+The edges are launch delays at the line (vdd/2, with its 2.0 fF route) from the CK2 edge at the bench. The
+late edge is where rt2 #0's da, sampled on CK4<2> 2 UI after the CK2 edge, first misses its setup. The
+early edge is where the next word reaches the db inputs before the db latches close on ck2 falling at the
+rt2 (4 UI plus ckbuf_h's delay after the CK2 edge), so all four db lines of both slices go wrong together.
+The slow corners move the early edge later, because ck2 falling reaches the rt2 later (73.6 ps after CK4<0>
+at ss_hot against 47.8 ps at tt). The late edge moves little, because ckbuf_q's delay and rt2's setup
+time grow together.
+
+The ss_hot row was made at commit d9ea7c7 (its line report in the output file is an earlier form; the
+lines above come from the form committed). The runs took these times (2 ngspice runs side by side on 2
+cores, one thread each):
+
+| corner | runs | wall | CPU |
+|---|---|---|---|
+| ss_hot | 10 | 20.4 min | 40.2 min (ngspice's own elapsed times, 207-261 s a run) |
+
 ## Margins at the slow and fast corners
 
 `make ser-timing-corners` runs `python3 bench/ser/timing.py build/meas CORNER build/work/ser/timing_CORNER
 OUT --skip-launch` for ss_hot (0.665 V, 105 °C), ss_cold (0.665 V, −20 °C) and ff_cold (0.735 V, −20 °C).
 These are the same benches as at tt, each at its corner's models, temperature, supply, rfac and cfac. **No
-margin is below the goal at any corner.** The launch window was swept at tt only.
+margin is below the goal at any corner.** The launch window at each corner is in the section above.
 
 The table gives the least hold and setup margin of each input in ps, out of 84 rows a corner.
 `make ser-timing-plot` draws them in doc/ser_timing.png (bench/ser/plot_timing.py).
@@ -135,7 +171,7 @@ none below the goal:
 | mux4q pre d0, d1, d3 | 153.8 / 43.1 | 160.7 / **35.9** | 160.3 / 37.9 | 146.9 / 46.5 |
 | rtb d | 158.8 / 82.0 | 172.7 / 67.3 | 169.1 / 72.6 | 150.9 / 92.0 |
 
-The launch window and the wire-load study were not rerun with the holders.
+The wire-load study and tt's launch window were not rerun with the holders.
 
 ### Wire loads doubled (tt)
 
