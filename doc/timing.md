@@ -107,7 +107,7 @@ window was measured before the holders.
 |---|---|---|---|---|---|
 | tt | **−197.2** / −201.4 | **+117.6** / +120.3 | 314.8 | rt2 db (m4..m7, l4..l7) | rt2 #0 da (m0, l0) |
 | ss_hot | **−171.2** / −174.4 | **+115.8** / +119.0 | 287.0 | rt2 db (m4..m7, l4..l7) | rt2 #0 da (m0, l0) |
-| ss_cold | not yet measured | | | | |
+| ss_cold | **−182.3** / −185.6 | **+115.7** / +118.9 | 298.0 | rt2 db (m4..m7, l4..l7) | rt2 #0 da (m0, l0) |
 | ff_cold | not yet measured | | | | |
 
 The edges are launch delays at the line (vdd/2, with its 2.0 fF route) from the CK2 edge at the bench. The
@@ -118,13 +118,14 @@ The slow corners move the early edge later, because ck2 falling reaches the rt2 
 at ss_hot against 47.8 ps at tt). The late edge moves little, because ckbuf_q's delay and rt2's setup
 time grow together.
 
-The ss_hot row was made at commit d9ea7c7 (its line report in the output file is an earlier form; the
-lines above come from the form committed). The runs took these times (2 ngspice runs side by side on 2
+The ss_hot and ss_cold rows were made at commit d9ea7c7 (the line report in their output files is an
+earlier form; the lines above come from the form committed, run on the same waves). The runs took these times (2 ngspice runs side by side on 2
 cores, one thread each):
 
 | corner | runs | wall | CPU |
 |---|---|---|---|
 | ss_hot | 10 | 20.4 min | 40.2 min (ngspice's own elapsed times, 207-261 s a run) |
+| ss_cold | 10 | 23.4 min | 45.6 min |
 
 ## Margins at the slow and fast corners
 
