@@ -108,24 +108,49 @@ window was measured before the holders.
 | tt | **−197.2** / −201.4 | **+117.6** / +120.3 | 314.8 | rt2 db (m4..m7, l4..l7) | rt2 #0 da (m0, l0) |
 | ss_hot | **−171.2** / −174.4 | **+115.8** / +119.0 | 287.0 | rt2 db (m4..m7, l4..l7) | rt2 #0 da (m0, l0) |
 | ss_cold | **−182.3** / −185.6 | **+115.7** / +118.9 | 298.0 | rt2 db (m4..m7, l4..l7) | rt2 #0 da (m0, l0) |
-| ff_cold | not yet measured | | | | |
+| ff_cold | **−211.2** / −214.4 | **+120.8** / +124.0 | 332.0 | rt2 db (m4..m7, l4..l7) | rt2 #0 da (m0, l0) |
+| all four | **−171.2** (ss_hot) | **+115.7** (ss_cold) | 286.9 | | |
 
 The edges are launch delays at the line (vdd/2, with its 2.0 fF route) from the CK2 edge at the bench. The
 late edge is where rt2 #0's da, sampled on CK4<2> 2 UI after the CK2 edge, first misses its setup. The
 early edge is where the next word reaches the db inputs before the db latches close on ck2 falling at the
 rt2 (4 UI plus ckbuf_h's delay after the CK2 edge), so all four db lines of both slices go wrong together.
 The slow corners move the early edge later, because ck2 falling reaches the rt2 later (73.6 ps after CK4<0>
-at ss_hot against 47.8 ps at tt). The late edge moves little, because ckbuf_q's delay and rt2's setup
-time grow together.
+at ss_hot against 47.8 ps at tt), and ff_cold moves it earlier. The late edge moves less than 6 ps, because
+ckbuf_q's delay and rt2's setup time grow together.
 
-The ss_hot and ss_cold rows were made at commit d9ea7c7 (the line report in their output files is an
-earlier form; the lines above come from the form committed, run on the same waves). The runs took these times (2 ngspice runs side by side on 2
+### Constraining the routed q_o
+
+The logic launches q_o on CK2's falling edge, 250 ps before the CK2 edge whose window the word must meet.
+The routed arrival at the line (clock tree, clock-to-q and the port, with the line's 2.0 fF route and rt2's
+input as the port's load) must then lie between 250 ps + early edge and 250 ps + late edge after the falling
+edge at clk2_i. Because the retimers are clocked from CK2's source, the tree's insertion delay counts in
+full. STA times a falling-edge launch to an output against the next rising edge for setup and the rising
+edge before the launch for hold, so the output delays on CK2's rising edge are `-max (−late edge)` and
+`-min (−500 ps − early edge)`.
+
+| Liberty corner of the flow | window to use | arrival after the falling edge, ps | set_output_delay -max | set_output_delay -min |
+|---|---|---|---|---|
+| slow (0.63 V, 100 °C) | ss_hot and ss_cold together: −171.2 to +115.7 | 78.8 to 365.7 | −115.7 | −328.8 |
+| fast | ff_cold: −211.2 to +120.8 | 38.8 to 370.8 | −120.8 | −288.8 |
+| both, one pair | all four corners: −171.2 to +115.7 | 78.8 to 365.7 | −115.7 | −328.8 |
+
+Use each Liberty corner's own window where the flow can give the two corners different output delays, or
+check each corner's arrivals against its own window in the flow's own OpenROAD session. The early edge binds
+with a falling-edge launch. The one pair for both corners asks the fast corner's arrival to be 40 ps later
+than ff_cold's own window needs, and a fast tree of 40 ps with about 25 ps of clock-to-q lands near
+65 ps, which it would fail.
+
+The three rows were made by `make ser-launch-corners` at commit d9ea7c7 (the line report in ss_hot's and
+ss_cold's output files is an earlier form; the lines above come from the form committed, run on the same
+waves). The whole target took 66.5 minutes of wall time and 129 CPU-minutes. The runs took these times (2 ngspice runs side by side on 2
 cores, one thread each):
 
 | corner | runs | wall | CPU |
 |---|---|---|---|
 | ss_hot | 10 | 20.4 min | 40.2 min (ngspice's own elapsed times, 207-261 s a run) |
 | ss_cold | 10 | 23.4 min | 45.6 min |
+| ff_cold | 10 | 22.6 min | 44.5 min |
 
 ## Margins at the slow and fast corners
 
