@@ -138,8 +138,10 @@ edge before the launch for hold, so the output delays on CK2's rising edge are `
 Use each Liberty corner's own window where the flow can give the two corners different output delays, or
 check each corner's arrivals against its own window in the flow's own OpenROAD session. The early edge binds
 with a falling-edge launch. The one pair for both corners asks the fast corner's arrival to be 40 ps later
-than ff_cold's own window needs, and a fast tree of 40 ps with about 25 ps of clock-to-q lands near
-65 ps, which it would fail.
+than ff_cold's own window needs (78.8 against 38.8 ps after the falling edge), which a short tree with the
+fast corner's clock-to-q may not reach. At tt the kit flop's clock-to-q to the line is 48.4 ps (bench
+clock behind 150 ohm), so at 0.735 V and −20 °C a 40 ps tree can land below 78.8 ps; this was not
+simulated here.
 
 The three rows were made by `make ser-launch-corners` at commit d9ea7c7 (the line report in ss_hot's and
 ss_cold's output files is an earlier form; the lines above come from the form committed, run on the same
