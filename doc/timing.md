@@ -119,6 +119,17 @@ The slow corners move the early edge later, because ck2 falling reaches the rt2 
 at ss_hot against 47.8 ps at tt), and ff_cold moves it earlier. The late edge moves less than 6 ps, because
 ckbuf_q's delay and rt2's setup time grow together.
 
+The three rows were made by `make ser-launch-corners` at commit d9ea7c7 (the line report in ss_hot's and
+ss_cold's output files is an earlier form; the lines above come from the form committed, run on the same
+waves). The whole target took 66.5 minutes of wall time and 129 CPU-minutes,
+with 2 ngspice runs side by side on 2 cores, one thread each:
+
+| corner | runs | wall | CPU |
+|---|---|---|---|
+| ss_hot | 10 | 20.4 min | 40.2 min (ngspice's own elapsed times, 207-261 s a run) |
+| ss_cold | 10 | 23.4 min | 45.6 min |
+| ff_cold | 10 | 22.6 min | 44.5 min |
+
 ### Constraining the routed q_o
 
 The logic launches q_o on CK2's falling edge, 250 ps before the CK2 edge whose window the word must meet.
@@ -139,20 +150,40 @@ Use each Liberty corner's own window where the flow can give the two corners dif
 check each corner's arrivals against its own window in the flow's own OpenROAD session. The early edge binds
 with a falling-edge launch. The one pair for both corners asks the fast corner's arrival to be 40 ps later
 than ff_cold's own window needs (78.8 against 38.8 ps after the falling edge), which a short tree with the
-fast corner's clock-to-q may not reach. At tt the kit flop's clock-to-q to the line is 48.4 ps (bench
-clock behind 150 ohm), so at 0.735 V and −20 °C a 40 ps tree can land below 78.8 ps; this was not
-simulated here.
+fast corner's clock-to-q may not reach. At tt the rising-edge kit flop's clock-to-q to the line is
+48.4 ps (DFFHQNx1, bench clock behind 150 ohm), so at 0.735 V and −20 °C a 40 ps tree can land below
+78.8 ps. This was not simulated here.
 
-The three rows were made by `make ser-launch-corners` at commit d9ea7c7 (the line report in ss_hot's and
-ss_cold's output files is an earlier form; the lines above come from the form committed, run on the same
-waves). The whole target took 66.5 minutes of wall time and 129 CPU-minutes. The runs took these times (2 ngspice runs side by side on 2
-cores, one thread each):
+### The lane's launch flops
 
-| corner | runs | wall | CPU |
-|---|---|---|---|
-| ss_hot | 10 | 20.4 min | 40.2 min (ngspice's own elapsed times, 207-261 s a run) |
-| ss_cold | 10 | 23.4 min | 45.6 min |
-| ff_cold | 10 | 22.6 min | 44.5 min |
+The lane bench drives the 16 lines from kit falling-edge flops (DFFLQNx1), as the logic now launches them,
+and clocks each flop from its own copy of the bench CK2, later by that line's routed insertion delay from
+`flow/q_o_insertion.txt` (doc/lane.md, "The lane"). `--launch-delays FILE` takes another file, and
+`--launch-at earliest` or `--launch-at latest` moves every flop to the least or the greatest delay of the
+corner's column. `make lane-launch` runs the lane at ss_hot and ff_cold with every flop at the earliest and
+at the latest delay, two lanes at a time, and lists each run's errors, bits, eye and CPU time. Its four runs
+wait for the flow's file, which is not in the repository yet.
+
+The runs below used a stand-in file written for them in the run folder (slow column 70 + 0.6 k ps and fast
+column 46 + 0.4 k ps for q_o[k], so 58.0 to 65.5 ps at tt), not a routed block's delays. The first checks the
+mechanics on 40 symbols at the nominal codes, the second is the lane as `make lane` runs it, on the model's
+codes.
+
+| run | launch flops at tt | codes | bit errors / bits | eye | lane CPU | bench CPU |
+|---|---|---|---|---|---|---|
+| `python3 bench/lane.py lane --corner tt --dir build/lane/mech_tt --launch-delays STANDIN --launch-at latest --symbols 40` | every flop at 65.5 ps | nominal | 0 / 32 | 49.5 mV, 0.491 UI (40 symbols) | 265 s | 265 s |
+| `python3 bench/lane.py lane --model --corner tt --dir build/lane/tt --launch-delays STANDIN` | each flop at its line's delay, 58.0 to 65.5 ps | model's (zt 13, lt 42, pre 1, post 15) | 0 / 256 | 39.64 mV, 0.369 UI | 1099 s | 1426 s |
+
+STANDIN is the stand-in file. The tt lane carries PRBS7 with no error on the falling-edge launch. Its eye
+is within 0.1 mV and 0.002 UI of the tt lane at wfac 1 in the wire-load study (39.7 mV, 0.371 UI; datasheet,
+"Wire loads doubled"), and its energy (0.1891 pJ/bit) and model error (2.71 % against 2.651 %) are those of
+the last CI run (datasheet, "Results"). Its latency is 8 symbols. Note that the lane cost 3.11 CPU-s a simulated
+bit and 10 725 time points (30 a bit), against 14 a bit when every flop has the same delay (the mechanics
+run, 2091 points for 145 bits) and 14 a bit with the former rising-edge flops on the bench CK2 (the same
+40-symbol run at commit 069ec8a: 1981 points, 285 CPU-s, 0 / 32, 49.6 mV). Each flop's own clock and data
+edges are breakpoints of the transient, so 16 different delays double the lane's time points. The
+machine was also slower per point during these runs than in the runs of doc/lane.md, so compare CPU times
+only within this table.
 
 ## Margins at the slow and fast corners
 
