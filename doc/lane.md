@@ -31,7 +31,7 @@ and set CI's wall time, so it takes the cores that they leave.
 | `make sweep-lane-ck2` | DR-10: the tt lane with CK2 and its flops moved by -0.5 and +0.5 UI |
 | `make test-lane-codes` | the codes file reader on a valid file and six faulty ones (tests/cases/lane_codes_*.txt) |
 | `make lane-launch` | the lane at ss_hot and ff_cold with every launch flop at the earliest and at the latest routed insertion delay (doc/timing.md) |
-| `make test-lane-launch` | the launch delays reader on a valid file and eight faulty ones (tests/cases/lane_launch_*.txt) |
+| `make test-lane-launch` | the launch delays reader on a valid file, eight faulty ones (tests/cases/lane_launch_*.txt) and a corner with no column |
 
 Standalone, give `--corner C --dir D`. Under `signoff` the corner and folder come from $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST and $SIGNOFF_DIR. The main options are these:

@@ -119,7 +119,7 @@ The slow corners move the early edge later, because ck2 falling reaches the rt2 
 at ss_hot against 47.8 ps at tt), and ff_cold moves it earlier. The late edge moves less than 6 ps, because
 ckbuf_q's delay and rt2's setup time grow together.
 
-The three rows were made by `make ser-launch-corners` at commit d9ea7c7 (the line report in ss_hot's and
+The ss_hot, ss_cold and ff_cold rows were made by `make ser-launch-corners` at commit d9ea7c7 (the line report in ss_hot's and
 ss_cold's output files is an earlier form; the lines above come from the form committed, run on the same
 waves). The whole target took 66.5 minutes of wall time and 129 CPU-minutes,
 with 2 ngspice runs side by side on 2 cores, one thread each:
