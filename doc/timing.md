@@ -180,8 +180,10 @@ is within 0.1 mV and 0.002 UI of the tt lane at wfac 1 in the wire-load study (3
 the last CI run (datasheet, "Results"). Its latency is 8 symbols. Note that the lane cost 3.11 CPU-s a simulated
 bit and 10 725 time points (30 a bit), against 14 a bit when every flop has the same delay (the mechanics
 run, 2091 points for 145 bits) and 14 a bit with the former rising-edge flops on the bench CK2 (the same
-40-symbol run at commit 069ec8a: 1981 points, 285 CPU-s, 0 / 32, 49.6 mV). Each flop's own clock and data
-edges are breakpoints of the transient, so 16 different delays double the lane's time points. The
+40-symbol run at commit 069ec8a: 1981 points, 285 CPU-s, 0 / 32, 49.6 mV). The 40-symbol run at the lines' own
+delays took 4389 points (30 a bit, 450 CPU-s, 0 / 32, 49.5 mV), and with every D edge moved to one time
+4380, so the 16 flops' clock edges, each a breakpoint of the transient, double the lane's time points.
+Rounding the delays onto a coarser grid would merge edges; it was not tried. The
 machine was also slower per point during these runs than in the runs of doc/lane.md, so compare CPU times
 only within this table.
 
