@@ -90,12 +90,109 @@ test launch at 43.3 ps, 74 ps from the maximum and 240 ps from the minimum. The 
 behind the bench's CK2, 2.0 fF routes) launch at 48.4 ps, and tx_ser is right with them
 (bench/ser/run_ser.py --src kit, tt).
 
+### Launch window at every corner
+
+`make ser-launch-corners` measures the window at ss_hot, ss_cold and ff_cold by the same bisection as at tt
+(`python3 bench/ser/timing.py build/meas CORNER build/work/ser/timing_CORNER build/work/ser/launch_CORNER.txt
+--launch-only --launch-brackets B --launch-steps 3`). Each end starts from a bracket 26 ps wide about the edge
+that the corner's rt2 margins predict (the margin run's launch delay plus rt2 da's least setup margin, or
+less rt2 db's least hold margin), so three steps give 3.2 ps, where tt's six steps from wide brackets gave
+2.7 and 4.2 ps. Both ends of every bracket were run and came out right and wrong. At the first wrong step
+each symbol of one CK2 cycle is checked alone by ser_check, and the line whose own symbol went wrong (mmain's
+window no longer holds the middle of its UI) is named below. The pattern `alt` moves m<j> and l<j> alike, so
+a line is named as the pair. These corners ran on the present cells (mux4q with its holders), and tt's
+window was measured before the holders.
+
+| corner | early edge (right / first wrong), ps | late edge (right / first wrong), ps | width, ps | early edge set by | late edge set by |
+|---|---|---|---|---|---|
+| tt | **−197.2** / −201.4 | **+117.6** / +120.3 | 314.8 | rt2 db (m4..m7, l4..l7) | rt2 #0 da (m0, l0) |
+| ss_hot | **−171.2** / −174.4 | **+115.8** / +119.0 | 287.0 | rt2 db (m4..m7, l4..l7) | rt2 #0 da (m0, l0) |
+| ss_cold | **−182.3** / −185.6 | **+115.7** / +118.9 | 298.0 | rt2 db (m4..m7, l4..l7) | rt2 #0 da (m0, l0) |
+| ff_cold | **−211.2** / −214.4 | **+120.8** / +124.0 | 332.0 | rt2 db (m4..m7, l4..l7) | rt2 #0 da (m0, l0) |
+| all four | **−171.2** (ss_hot) | **+115.7** (ss_cold) | 286.9 | | |
+
+The edges are launch delays at the line (vdd/2, with its 2.0 fF route) from the CK2 edge at the bench. The
+late edge is where rt2 #0's da, sampled on CK4<2> 2 UI after the CK2 edge, first misses its setup. The
+early edge is where the next word reaches the db inputs before the db latches close on ck2 falling at the
+rt2 (4 UI plus ckbuf_h's delay after the CK2 edge), so all four db lines of both slices go wrong together.
+The slow corners move the early edge later, because ck2 falling reaches the rt2 later (73.6 ps after CK4<0>
+at ss_hot against 47.8 ps at tt), and ff_cold moves it earlier. The late edge moves less than 6 ps, because
+ckbuf_q's delay and rt2's setup time grow together.
+
+The ss_hot, ss_cold and ff_cold rows were made by `make ser-launch-corners` at commit d9ea7c7 (the line report in ss_hot's and
+ss_cold's output files is an earlier form; the lines above come from the form committed, run on the same
+waves). The whole target took 66.5 minutes of wall time and 129 CPU-minutes,
+with 2 ngspice runs side by side on 2 cores, one thread each:
+
+| corner | runs | wall | CPU |
+|---|---|---|---|
+| ss_hot | 10 | 20.4 min | 40.2 min (ngspice's own elapsed times, 207-261 s a run) |
+| ss_cold | 10 | 23.4 min | 45.6 min |
+| ff_cold | 10 | 22.6 min | 44.5 min |
+
+### Constraining the routed q_o
+
+The logic launches q_o on CK2's falling edge, 250 ps before the CK2 edge whose window the word must meet.
+The routed arrival at the line (clock tree, clock-to-q and the port, with the line's 2.0 fF route and rt2's
+input as the port's load) must then lie between 250 ps + early edge and 250 ps + late edge after the falling
+edge at clk2_i. Because the retimers are clocked from CK2's source, the tree's insertion delay counts in
+full. STA times a falling-edge launch to an output against the next rising edge for setup and the rising
+edge before the launch for hold, so the output delays on CK2's rising edge are `-max (−late edge)` and
+`-min (−500 ps − early edge)`.
+
+| Liberty corner of the flow | window to use | arrival after the falling edge, ps | set_output_delay -max | set_output_delay -min |
+|---|---|---|---|---|
+| slow (0.63 V, 100 °C) | ss_hot and ss_cold together: −171.2 to +115.7 | 78.8 to 365.7 | −115.7 | −328.8 |
+| fast | ff_cold: −211.2 to +120.8 | 38.8 to 370.8 | −120.8 | −288.8 |
+| both, one pair | all four corners: −171.2 to +115.7 | 78.8 to 365.7 | −115.7 | −328.8 |
+
+Use each Liberty corner's own window where the flow can give the two corners different output delays, or
+check each corner's arrivals against its own window in the flow's own OpenROAD session. The early edge binds
+with a falling-edge launch. The one pair for both corners asks the fast corner's arrival to be 40 ps later
+than ff_cold's own window needs (78.8 against 38.8 ps after the falling edge), which a short tree with the
+fast corner's clock-to-q may not reach. At tt the rising-edge kit flop's clock-to-q to the line is
+48.4 ps (DFFHQNx1, bench clock behind 150 ohm), so at 0.735 V and −20 °C a 40 ps tree can land below
+78.8 ps. This was not simulated here.
+
+### The lane's launch flops
+
+The lane bench drives the 16 lines from kit falling-edge flops (DFFLQNx1), as the logic now launches them,
+and clocks each flop from its own copy of the bench CK2, later by that line's routed insertion delay from
+`flow/q_o_insertion.txt` (doc/lane.md, "The lane"). `--launch-delays FILE` takes another file, and
+`--launch-at earliest` or `--launch-at latest` moves every flop to the least or the greatest delay of the
+corner's column. `make lane-launch` runs the lane at ss_hot and ff_cold with every flop at the earliest and
+at the latest delay, two lanes at a time, and lists each run's errors, bits, eye and CPU time. Its four runs
+wait for the flow's file, which is not in the repository yet.
+
+The runs below used a stand-in file written for them in the run folder (slow column 70 + 0.6 k ps and fast
+column 46 + 0.4 k ps for q_o[k], so 58.0 to 65.5 ps at tt), not a routed block's delays. The first checks the
+mechanics on 40 symbols at the nominal codes, the second is the lane as `make lane` runs it, on the model's
+codes.
+
+| run | launch flops at tt | codes | bit errors / bits | eye | lane CPU | bench CPU |
+|---|---|---|---|---|---|---|
+| `python3 bench/lane.py lane --corner tt --dir build/lane/mech_tt --launch-delays STANDIN --launch-at latest --symbols 40` | every flop at 65.5 ps | nominal | 0 / 32 | 49.5 mV, 0.491 UI (40 symbols) | 265 s | 265 s |
+| `python3 bench/lane.py lane --model --corner tt --dir build/lane/tt --launch-delays STANDIN` | each flop at its line's delay, 58.0 to 65.5 ps | model's (zt 13, lt 42, pre 1, post 15) | 0 / 256 | 39.64 mV, 0.369 UI | 1099 s | 1426 s |
+
+STANDIN is the stand-in file. The tt lane carries PRBS7 with no error on the falling-edge launch. Its eye
+is within 0.1 mV and 0.002 UI of the tt lane at wfac 1 in the wire-load study (39.7 mV, 0.371 UI; datasheet,
+"Wire loads doubled"), and its energy (0.1891 pJ/bit) and model error (2.71 % against 2.651 %) are those of
+the last CI run (datasheet, "Results"). Its latency is 8 symbols. Note that the lane cost 3.11 CPU-s a simulated
+bit and 10 725 time points (30 a bit), against 14 a bit when every flop has the same delay (the mechanics
+run, 2091 points for 145 bits) and 14 a bit with the former rising-edge flops on the bench CK2 (the same
+40-symbol run at commit 069ec8a: 1981 points, 285 CPU-s, 0 / 32, 49.6 mV). The 40-symbol run at the lines' own
+delays took 4389 points (30 a bit, 450 CPU-s, 0 / 32, 49.5 mV), and with every D edge moved to one time
+4380, so the 16 flops' clock edges, each a breakpoint of the transient, double the lane's time points.
+Rounding the delays onto a coarser grid would merge edges; it was not tried. The
+machine was also slower per point during these runs than in the runs of doc/lane.md, so compare CPU times
+only within this table.
+
 ## Margins at the slow and fast corners
 
 `make ser-timing-corners` runs `python3 bench/ser/timing.py build/meas CORNER build/work/ser/timing_CORNER
 OUT --skip-launch` for ss_hot (0.665 V, 105 °C), ss_cold (0.665 V, −20 °C) and ff_cold (0.735 V, −20 °C).
 These are the same benches as at tt, each at its corner's models, temperature, supply, rfac and cfac. **No
-margin is below the goal at any corner.** The launch window was swept at tt only.
+margin is below the goal at any corner.** The launch window at each corner is in the section above.
 
 The table gives the least hold and setup margin of each input in ps, out of 84 rows a corner.
 `make ser-timing-plot` draws them in doc/ser_timing.png (bench/ser/plot_timing.py).
@@ -135,7 +232,7 @@ none below the goal:
 | mux4q pre d0, d1, d3 | 153.8 / 43.1 | 160.7 / **35.9** | 160.3 / 37.9 | 146.9 / 46.5 |
 | rtb d | 158.8 / 82.0 | 172.7 / 67.3 | 169.1 / 72.6 | 150.9 / 92.0 |
 
-The launch window and the wire-load study were not rerun with the holders.
+The wire-load study and tt's launch window were not rerun with the holders.
 
 ### Wire loads doubled (tt)
 
