@@ -269,13 +269,16 @@ def read_launch_delays(path):
 
 
 def launch_delays(path, corner, at):
-    """Each launch flop's clock delay in ps at the corner: its own line's, or the column's earliest or latest."""
+    """Each launch flop's clock delay in ps at the corner: its own line's, or the column's mean, earliest or
+    latest for every flop."""
     if corner not in LAUNCH_COLUMN:
         fail(f"no column of {path} is chosen for corner '{corner}' (only {', '.join(LAUNCH_COLUMN)})")
     column = LAUNCH_COLUMN[corner]
     delays = read_launch_delays(path)
     pick = {"slow": lambda sf: sf[0], "fast": lambda sf: sf[1], "mean": lambda sf: (sf[0] + sf[1]) / 2}[column]
     own = [pick(delays[k]) for k in range(16)]
+    if at == "mean":
+        return [sum(own) / 16] * 16, column
     if at == "earliest":
         return [min(own)] * 16, column
     if at == "latest":
@@ -1140,8 +1143,10 @@ def main():
     ap.add_argument("--ck2-shift", type=float, default=0.0, help="CK2 (and the flops) later by this many UI")
     ap.add_argument("--launch-delays", default=LAUNCH_DELAYS,
                     help="the q_o launch flops' routed clock insertion delays (the flow's file)")
-    ap.add_argument("--launch-at", default="routed", choices=("routed", "earliest", "latest"),
-                    help="each launch flop at its own line's delay, or all at the corner column's earliest or latest")
+    # One delay for every flop by default: 16 different clock edges double the lane's time points, while the
+    # routed lines differ by a few ps of skew, which make lane-launch covers at its earliest and latest.
+    ap.add_argument("--launch-at", default="mean", choices=("mean", "routed", "earliest", "latest"),
+                    help="every launch flop at the corner column's mean, earliest or latest delay, or each at its own")
     ap.add_argument("--probe", default="", help="also write these nodes (comma-separated) to probe.txt")
     ap.add_argument("--eye-png", help="also plot the far-end eye of the compared window into this PNG")
     ap.add_argument("--channel", default=os.path.join(ROOT, "bench", "channel_model.sp"))

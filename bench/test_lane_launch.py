@@ -41,6 +41,10 @@ check(delays == [40.0 + k / 2 for k in range(16)], "ff_cold takes the fast colum
 delays, _ = pick(good, "tt")
 check(delays == [50.0 + 0.75 * k for k in range(16)], "tt takes the mean of both columns")
 
+# put every flop at the column's mean, as the lane does by default
+delays, _ = pick(good, "ss_hot", "mean")
+check(delays == [67.5] * 16, "ss_hot mean: every flop at 67.5 ps")
+
 # shift every flop to the column's earliest or latest
 delays, _ = pick(good, "ss_hot", "earliest")
 check(delays == [60.0] * 16, "ss_hot earliest: every flop at 60 ps")

@@ -48,7 +48,7 @@ $SIGNOFF_NETLIST and $SIGNOFF_DIR. The main options are these:
 | `--symbols N` | 144 | symbols in the compared window |
 | `--rl-every` | off | return loss at every zt code at tt and ff_cold too |
 | `--launch-delays FILE` | `flow/q_o_insertion.txt` | the routed clock insertion delay of each q_o launch flop, as the flow writes it |
-| `--launch-at` | `routed` | `routed`: each launch flop at its own line's delay; `earliest`, `latest`: every flop at the least or the greatest delay of the corner's column |
+| `--launch-at` | `mean` | `mean`: every launch flop at the mean delay of the corner's column; `routed`: each flop at its own line's delay; `earliest`, `latest`: every flop at the least or the greatest delay of the column |
 
 ## Codes
 
@@ -144,7 +144,7 @@ The lane deck is written into the run folder as `lane.sp`. Its parts are these:
   `bench/kitcells.py --reduce`, each line with its 2.0 fF route. They stand in for the logic's q_o flops,
   which launch on CK2's falling edge, so word c leaves on the falling edge half a CK2 cycle before the CK2
   edge that the rising-edge flops used. Each flop has its own clock, a copy of the bench CK2 made later by
-  its line's routed clock insertion delay and driven as PWL behind 150 ohm. The delays come from the flow's
+  the mean routed clock insertion delay of the 16 lines and driven as PWL behind 150 ohm. The delays come from the flow's
   `flow/q_o_insertion.txt` (one line `q_o[k] slow_ps fast_ps` for each k from 0 to 15). The bench takes the
   slow column at ss_hot and ss_cold, the fast column at ff_cold and their mean at tt, and prints the file,
   the column and every flop's delay. A missing file, a missing, repeated or unreadable line, or a delay

@@ -157,8 +157,11 @@ fast corner's clock-to-q may not reach. At tt the rising-edge kit flop's clock-t
 ### The lane's launch flops
 
 The lane bench drives the 16 lines from kit falling-edge flops (DFFLQNx1), as the logic now launches them,
-and clocks each flop from its own copy of the bench CK2, later by that line's routed insertion delay from
-`flow/q_o_insertion.txt` (doc/lane.md, "The lane"). `--launch-delays FILE` takes another file, and
+and clocks each flop from its own copy of the bench CK2, later by the mean of the 16 lines' routed insertion
+delays from `flow/q_o_insertion.txt` in the corner's column (doc/lane.md, "The lane"). One delay for every
+flop keeps the lane's cost: with 16 different clock edges the transient takes about twice the time points
+(4389 against 2091 on 40 symbols), while the routed lines differ only by the tree's skew. `--launch-at
+routed` clocks each flop at its own line's delay, `--launch-delays FILE` takes another file, and
 `--launch-at earliest` or `--launch-at latest` moves every flop to the least or the greatest delay of the
 corner's column. `make lane-launch` runs the lane at ss_hot and ff_cold with every flop at the earliest and
 at the latest delay, two lanes at a time, and lists each run's errors, bits, eye and CPU time. Its four runs
