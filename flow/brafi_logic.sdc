@@ -1,0 +1,40 @@
+# brafi_logic timing (ps, fF)
+source /opt/signoff/sdc.tcl
+
+# clocks
+# CK1 and CK2 come from one source, with their rising edges together at the ports. CK1 comes first because
+# the flow hands the first period in this file to synthesis.
+create_clock -name CK1 -period 1000 [get_ports clk1_i]
+create_clock -name CK2 -period 500 [get_ports clk2_i]
+
+# derate
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# drivers and loads
+# A q_o line carries the 2.0 fF route to its retimer and about 0.5 fF of the retimer's gates.
+set ck1_inputs [get_ports {rst_i reg_wr_i reg_addr_i* reg_wdata_i* cmp_i rx_vld_i rx_word_i*}]
+set ck1_outputs [get_ports {reg_rdata_o* zt_o* lt_o* pre_o* main_o* post_o* ztm_o cal_* cmp_ck_o ldac_o* state_o* done_o}]
+set lines [get_ports {q_o*}]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $ck1_inputs
+set_load 1.0 $ck1_outputs
+set_load 2.5 $lines
+
+# budget the CK1 ports
+# The budgets count from the mean arrival of CK1 at the registers, once the tree is built.
+set ck1 [at_mean_arrival CK1]
+set_input_delay {*}$ck1 -max 300 $ck1_inputs
+set_input_delay {*}$ck1 -min 0 $ck1_inputs
+set_output_delay {*}$ck1 -max 300 $ck1_outputs
+set_output_delay {*}$ck1 -min 0 $ck1_outputs
+
+# hold the q_o lines to rt2's window
+# The retimers are clocked from CK2's port, so these delays refer to the ideal CK2 edge and the tree's
+# insertion delay counts against the window. The window is the intersection of the corners' windows, about
+# the CK2 rising edge R after the falling edge that launches a line: early -197, late +118 (tt, the only
+# corner measured yet). Setup is checked at R, so -max = -late = -118. Hold is checked at R - 500, so
+# -min = -(500 + early) = -303, and a line may change from R - 197 on.
+set window_early -197
+set window_late 118
+set_output_delay -clock CK2 -max [expr {-$window_late}] $lines
+set_output_delay -clock CK2 -min [expr {-(500 + $window_early)}] $lines

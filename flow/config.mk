@@ -1,0 +1,38 @@
+# brafi_logic through the stock asap7 flow
+export PLATFORM    = asap7
+export DESIGN_NAME = brafi_logic
+export FLOW_DIR   := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+export RTL_DIR    := $(abspath $(FLOW_DIR)/../rtl)
+
+# sources
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(addprefix $(RTL_DIR)/, prbs_pkg.sv prbs.sv gray.sv ser32.sv chk.sv regs.sv seq.sv \
+  ztrim.sv ltrim.sv brafi_logic.sv)
+export SDC_FILE       = $(FLOW_DIR)/brafi_logic.sdc
+export BRAFI_SDC_FILE = $(FLOW_DIR)/brafi_logic.sdc
+
+# corners
+# Synthesis maps at the slow corner; placement, the tree and repair see both.
+export CORNER = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+# The timing session (timing.tcl) adds the typical corner for the power figure.
+export TYPICAL_LIB_FILES = $(TC_NLDM_LIB_FILES)
+
+# floorplan and placement
+export CORE_UTILIZATION = 45
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.60
+
+# tree and repair
+# Repair waits until the SDC has been read again on the built tree, so that the CK1 port budgets count from
+# the registers' mean clock arrival (post_cts.tcl).
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
+export HOLD_SLACK_MARGIN = 5
+export SKIP_LAST_GASP = 1
+
+# run
+export NUM_CORES = 2
