@@ -21,11 +21,13 @@ set_load 1.0 $ck1_outputs
 set_load 2.5 $lines
 
 # budget the CK1 ports
-# The budgets count from the mean arrival of CK1 at the registers, once the tree is built.
+# The budgets count from the mean arrival of CK1 at the registers, once the tree is built. rst_i also
+# resets ser32's CK2 flops at the CK2 edge halfway through the CK1 cycle, behind CK1's longer tree, and
+# it binds the input budget: at 300 ps it missed that edge by 46 ps at the slow corner.
 set ck1 [at_mean_arrival CK1]
-set_input_delay {*}$ck1 -max 300 $ck1_inputs
+set_input_delay {*}$ck1 -max 200 $ck1_inputs
 set_input_delay {*}$ck1 -min 0 $ck1_inputs
-set_output_delay {*}$ck1 -max 300 $ck1_outputs
+set_output_delay {*}$ck1 -max 200 $ck1_outputs
 set_output_delay {*}$ck1 -min 0 $ck1_outputs
 
 # hold the q_o lines to rt2's window

@@ -81,7 +81,7 @@ def run_flow(work):
     os.makedirs(work, exist_ok=True)
     start = time.time()
     print(f"flow: stock flow of {DESIGN} into {os.path.relpath(work, ROOT)}", flush=True)
-    stage = re.compile(r"^Running \S+, stage \S+|^Log\s+Elapsed")
+    stage = re.compile(r"^Running \S+, stage \S+|^\d_\w+\s+\d+\s+\d+\s")
     code = run_logged(make_command(work, "finish"), os.path.join(work, "flow.log"), progress=stage)
     if code != 0:
         with open(os.path.join(work, "flow.log"), errors="replace") as log:

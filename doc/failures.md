@@ -875,3 +875,14 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
   little that those small differences flipped the choice.
 - Fix: both benches take the same codes-only keys, and the unit deck holds the trim-current pin at 0.1 V in
   every extraction. The clean-clone runs since show the same codes in both benches at every corner.
+
+## The logic's flow: design failures
+
+### 1. The reset missed ser32's CK2 edge at the slow corner
+- Seen: the first flow run on the pipelined RTL (3abb0db) ended the repair after the tree with -46 ps of
+  setup slack at the slow corner, on all 35 of ser32's CK2 flops with a synchronous reset, each from rst_i.
+  The word's own crossing into CK2 had 214 ps to spare.
+- Cause: rst_i is budgeted as a CK1 input, counted from CK1's mean arrival at the registers (165 ps at the
+  slow corner, against 50 ps for CK2), and ser32's CK2 flops take it at the CK2 edge halfway through the
+  CK1 cycle. With 300 ps of input delay, 35 ps were left for the reset's buffers.
+- Fix: the CK1 ports get 200 ps (20 % of the CK1 period) of input and output delay.
