@@ -95,7 +95,7 @@ def simulate_activity(work):
     results = folders(work)["results"]
     netlist = os.path.join(results, "6_final.v")
     read(netlist, "the routed netlist")
-    models = sorted(glob.glob(os.path.join(flow_home(), "platforms", "asap7", "verilog", "stdcell", "*.v")))
+    models = sorted(glob.glob(os.path.join(flow_home(), "platforms", "asap7", "verilog", "stdcell", "asap7sc7p5t_*.v")))
     if not models:
         fail("the kit's standard-cell Verilog models are missing")
     folder = os.path.join(work, "power")
@@ -156,15 +156,12 @@ def route_violations(work):
 
 
 def flow_slack(work):
-    """The flow's own worst slack of both corners together, from its final report."""
+    """The flow's own worst setup slack of both corners together, from its final report (it gives no hold)."""
     text = read(os.path.join(folders(work)["reports"], "6_finish.rpt"), "the flow's final report")
-    figures = {}
-    for side, name in (("max", "flow_setup_slack_ps"), ("min", "flow_hold_slack_ps")):
-        found = re.findall(rf"^worst slack {side} (-?\d+(?:\.\d+)?)$", text, re.MULTILINE)
-        if len(found) != 1:
-            fail(f"the flow's final report gives 'worst slack {side}' {len(found)} times, expected once")
-        figures[name] = float(found[0])
-    return figures
+    found = re.findall(r"^worst slack max (-?\d+(?:\.\d+)?)$", text, re.MULTILINE)
+    if len(found) != 1:
+        fail(f"the flow's final report gives 'worst slack max' {len(found)} times, expected once")
+    return {"flow_setup_slack_ps": float(found[0])}
 
 
 def activity_annotation(work):

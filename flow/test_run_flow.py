@@ -75,11 +75,10 @@ def main():
         check("route: log and report disagree", route_case(work, last.replace("= 0.", "= 3."), two), None)
 
         # the flow's own slack
-        report = "report_worst_slack -max\nworst slack max 12.34\nreport_worst_slack -min\nworst slack min -0.50\n"
-        check("flow slack: both", slack_case(work, report),
-              {"flow_setup_slack_ps": 12.34, "flow_hold_slack_ps": -0.5})
+        report = "finish report_wns\nwns max 0.00\nfinish report_worst_slack\nworst slack max 12.34\n"
+        check("flow slack: setup", slack_case(work, report), {"flow_setup_slack_ps": 12.34})
         check("flow slack: report missing", slack_case(work, None), None)
-        check("flow slack: hold missing", slack_case(work, report.split("report_worst_slack -min")[0]), None)
+        check("flow slack: setup missing", slack_case(work, report.split("finish report_worst_slack")[0]), None)
         check("flow slack: unparsed value", slack_case(work, report.replace("12.34", "INF")), None)
 
         # insertion delays

@@ -6,7 +6,7 @@
 flow:
 	python3 flow/run_flow.py --insertion flow/q_o_insertion.txt
 
-# time the routed block in build/flow again, after a change to the SDC or to timing.tcl alone
+# time the routed block in build/flow again, after a change to flow/timing.tcl or tb/power_tb.sv alone
 flow-timing:
 	python3 flow/run_flow.py --timing-only --insertion flow/q_o_insertion.txt
 

@@ -82,16 +82,29 @@ their intersection (the later early edge and the earlier late edge).
 
 ## Results
 
-The figures of the bench, from the last clean run (RTL of RTLCOMMIT, 2 cores):
+The figures of the bench, from the last clean run (RTL of 3abb0db, 2 cores):
 
 | figure | slow (0.63 V, 100 °C) | fast (0.77 V, 0 °C) |
 |---|---|---|
-| worst setup slack, ps | SETUP_SLOW | SETUP_FAST |
-| worst hold slack, ps | HOLD_SLOW | HOLD_FAST |
-| q_o insertion delay, earliest to latest, ps | INS_SLOW | INS_FAST |
+| worst setup slack, ps | 27.7 | 166.2 |
+| worst hold slack, ps | 40.3 | 20.0 |
+| q_o insertion delay, earliest to latest, ps | 61.9 to 63.3 | 30.5 to 31.7 |
 
-Detailed routing left ROUTE_VIOLATIONS violations. The run took WALL minutes of wall time and CPU
-CPU-minutes.
+Detailed routing left 0 violations (248 after its third pass). The flow's own final report gives a worst
+setup slack of 26.7 ps for both corners together. Synthesis makes 7,485 cells.
+
+The run took 58 minutes of wall time and 86 CPU-minutes on cores shared with a second flow for half of it.
+Detailed routing took 44 minutes of that wall time, and pin access runs twice (in global and in detailed
+routing), about 7 CPU-minutes each. Up to the tree the flow takes about 5 minutes. The timing session and
+the power simulation take about 1 minute.
+
+## The layout fault
+
+The sign-off plants one slip in this flow (tests/faults/q_o_window_edge.patch): the q_o output delays
+written with the arithmetic of a rising-edge launch (-max 382, -min 197). The setup bound then lies 132 ps
+before the falling edge that launches the lines, which no layout meets. On the routed block of the clean
+run, the patched SDC gives -354.0 ps of setup slack at the slow corner and -234.9 ps at the fast one, and
+a whole flow on a patched copy left -353 ps on the 16 lines after the repair of global routing.
 
 ## Power
 
@@ -103,9 +116,9 @@ periods) after the checker locks, and the script fails if any pin is left withou
 
 | Liberty corner | power, mW |
 |---|---|
-| typical (0.70 V, 25 °C) | POWER_TT |
-| slow (0.63 V, 100 °C) | POWER_SS |
-| fast (0.77 V, 0 °C) | POWER_FF |
+| typical (0.70 V, 25 °C) | 3.806 |
+| slow (0.63 V, 100 °C) | 3.041 |
+| fast (0.77 V, 0 °C) | 4.876 |
 
 The typical figure is the one for the datasheet (logic_power_mw). The trim states draw less, because the
 data path is idle.
