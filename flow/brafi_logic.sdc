@@ -32,11 +32,11 @@ set_output_delay {*}$ck1 -min 0 $ck1_outputs
 
 # hold the q_o lines to rt2's window
 # The retimers are clocked from CK2's port, so these delays refer to the ideal CK2 edge and the tree's
-# insertion delay counts against the window. The window is the intersection of the corners' windows, about
-# the CK2 rising edge R after the falling edge that launches a line: early -197, late +118 (tt, the only
-# corner measured yet). Setup is checked at R, so -max = -late = -118. Hold is checked at R - 500, so
-# -min = -(500 + early) = -303, and a line may change from R - 197 on.
-set window_early -197
-set window_late 118
+# insertion delay counts against the window. The window is the intersection of the four corners' windows on
+# the transistors, about the CK2 rising edge R after the falling edge that launches a line: early -171.2
+# (ss_hot), late +115.7 (ss_cold). Setup is checked at R, so -max = -late = -115.7. Hold is checked at
+# R - 500, so -min = -(500 + early) = -328.8, and a line may change from R - 171.2 on.
+set window_early -171.2
+set window_late 115.7
 set_output_delay -clock CK2 -max [expr {-$window_late}] $lines
 set_output_delay -clock CK2 -min [expr {-(500 + $window_early)}] $lines

@@ -35,4 +35,5 @@ export HOLD_SLACK_MARGIN = 5
 export SKIP_LAST_GASP = 1
 
 # run
-export NUM_CORES = 2
+# Two threads fit CI's smallest machine; NUM_CORES in the environment takes more by hand.
+export NUM_CORES ?= 2

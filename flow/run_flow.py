@@ -15,8 +15,12 @@ FLOW = os.path.join(ROOT, "flow")
 CONFIG = os.path.join(FLOW, "config.mk")
 DESIGN = "brafi_logic"
 COMMITTED_INSERTION = os.path.join(FLOW, "q_o_insertion.txt")
-FIGURES = ["setup_slack_slow_ps", "hold_slack_slow_ps", "setup_slack_fast_ps", "hold_slack_fast_ps",
-           "logic_power_mw", "logic_power_slow_mw", "logic_power_fast_mw"]
+SLACKS = ["setup_slack_slow_ps", "hold_slack_slow_ps", "setup_slack_fast_ps", "hold_slack_fast_ps"]
+FIGURES = SLACKS + ["logic_power_mw", "logic_power_slow_mw", "logic_power_fast_mw"]
+# Routing and its repair move the worst setup slack by a few tens of ps; a block that the repair after the
+# clock tree leaves further behind than this cannot close, so the flow stops there rather than spend most of
+# its time routing.
+STOP_SLACK_PS = -100.0
 
 
 def fail(message):
@@ -50,8 +54,9 @@ def run_logged(command, log_path, env=None, progress=None):
             fail(f"cannot run {command[0]}: {error}")
         for line in process.stdout:
             log.write(line)
+            # echo a figure as 'name: value', so that only the script's own last lines read 'name = value'
             if progress and progress.search(line):
-                print(f"flow: {line.strip()}", flush=True)
+                print(f"flow: {line.strip().replace(' = ', ': ')}", flush=True)
         return process.wait()
 
 
@@ -74,20 +79,46 @@ def one_figure(name, text, source):
     return float(found[0])
 
 
+def make_to(work, target, start):
+    """Run the stock flow up to a target, with its log under work."""
+    stage = re.compile(r"^Running \S+, stage \S+|^\d_\w+\s+\d+\s+\d+\s")
+    log = os.path.join(work, f"flow_{target}.log")
+    code = run_logged(make_command(work, target), log, progress=stage)
+    if code != 0:
+        with open(log, errors="replace") as handle:
+            print("".join(handle.readlines()[-30:]), end="")
+        fail(f"the stock flow stopped with exit code {code} after {elapsed(start)} (log: {log})")
+
+
+def tree_slack(work):
+    """The worst setup slack of both corners together after the clock tree and its repair."""
+    text = read(os.path.join(folders(work)["reports"], "4_cts_final.rpt"), "the clock tree's final report")
+    found = re.findall(r"^worst slack max (-?\d+(?:\.\d+)?)$", text, re.MULTILINE)
+    if len(found) != 1:
+        fail(f"the clock tree's final report gives 'worst slack max' {len(found)} times, expected once")
+    return float(found[0])
+
+
 def run_flow(work):
-    """Run the stock flow from synthesis to the final report, fresh."""
+    """Run the stock flow fresh to the clock tree, then on to the final report if timing can still close.
+    Returns True when the block was routed."""
     for path in folders(work).values():
         shutil.rmtree(path, ignore_errors=True)
     os.makedirs(work, exist_ok=True)
     start = time.time()
     print(f"flow: stock flow of {DESIGN} into {os.path.relpath(work, ROOT)}", flush=True)
-    stage = re.compile(r"^Running \S+, stage \S+|^\d_\w+\s+\d+\s+\d+\s")
-    code = run_logged(make_command(work, "finish"), os.path.join(work, "flow.log"), progress=stage)
-    if code != 0:
-        with open(os.path.join(work, "flow.log"), errors="replace") as log:
-            print("".join(log.readlines()[-30:]), end="")
-        fail(f"the stock flow stopped with exit code {code} after {elapsed(start)} (log: {work}/flow.log)")
+    make_to(work, "cts", start)
+    slack = tree_slack(work)
+    print(f"flow: clock tree and its repair done in {elapsed(start)}, worst setup slack {slack:.1f} ps", flush=True)
+    if slack < STOP_SLACK_PS:
+        print(f"flow: the worst setup slack after the clock tree's repair is {slack:.1f} ps, beyond the "
+              f"{-STOP_SLACK_PS:.0f} ps that routing could win back, so the block is not routed; the slacks below "
+              "are the placed block's, with placement parasitics, and no route_violations, insertion delays or "
+              "power are given", flush=True)
+        return False
+    make_to(work, "finish", start)
     print(f"flow: stock flow done in {elapsed(start)}", flush=True)
+    return True
 
 
 def simulate_activity(work):
@@ -122,16 +153,18 @@ def simulate_activity(work):
     return vcd
 
 
-def run_timing(work, vcd, insertion):
-    """Time the routed block corner by corner, measure the q_o insertion delays and the power."""
+def run_timing(work, vcd, insertion, routed=True):
+    """Time the routed block corner by corner, measure the q_o insertion delays and the power; or time the
+    placed block alone."""
     env = dict(os.environ)
     env["BRAFI_INSERTION_FILE"] = insertion
-    env["BRAFI_VCD"] = vcd
+    env["BRAFI_VCD"] = vcd or ""
+    env["BRAFI_STAGE"] = "routed" if routed else "placed"
     os.makedirs(os.path.dirname(insertion) or ".", exist_ok=True)
     if os.path.exists(insertion):
         os.remove(insertion)
     log = os.path.join(work, "timing.log")
-    print("flow: timing the routed block at the slow and fast corners", flush=True)
+    print(f"flow: timing the {'routed' if routed else 'placed'} block at the slow and fast corners", flush=True)
     code = run_logged(make_command(work, "run", f"RUN_SCRIPT={os.path.join(FLOW, 'timing.tcl')}",
                                    "RUN_LOG_NAME_STEM=brafi_timing"), log, env=env,
                       progress=re.compile(r"^\w+ = |^Error|^\[ERROR"))
@@ -200,8 +233,15 @@ def main():
     insertion = os.path.abspath(arguments.insertion or os.path.join(work, "q_o_insertion.txt"))
     start = time.time()
 
-    if not arguments.timing_only:
-        run_flow(work)
+    routed = True if arguments.timing_only else run_flow(work)
+    if not routed:
+        text = run_timing(work, None, insertion, routed=False)
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"flow: stopped after the clock tree in {elapsed(start)} of wall time, "
+              f"{usage.ru_utime + usage.ru_stime:.0f} s of CPU time", flush=True)
+        for name in SLACKS:
+            print(f"{name} = {one_figure(name, text, 'the timing session log'):.1f}", flush=True)
+        return
     vcd = simulate_activity(work)
     text = run_timing(work, vcd, insertion)
 

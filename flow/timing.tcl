@@ -8,8 +8,17 @@ foreach corner {slow fast typical} {
     read_liberty -corner $corner $library
   }
 }
-read_db $::env(RESULTS_DIR)/6_final.odb
-read_spef $::env(RESULTS_DIR)/6_final.spef
+# Read the routed block with its extracted parasitics, or, where the flow stopped after the clock tree, the
+# placed block with the placement's estimate.
+set routed [expr {![info exists ::env(BRAFI_STAGE)] || $::env(BRAFI_STAGE) eq "routed"}]
+if {$routed} {
+  read_db $::env(RESULTS_DIR)/6_final.odb
+  read_spef $::env(RESULTS_DIR)/6_final.spef
+} else {
+  read_db $::env(RESULTS_DIR)/4_cts.odb
+  source $::env(SET_RC_TCL)
+  estimate_parasitics -placement
+}
 
 # constrain it on the built tree
 set ::clock_tree_built 1
@@ -32,6 +41,12 @@ foreach corner {slow fast} {
     -fields {slew capacitance} > $reports/brafi_hold_$corner.rpt
   report_checks -path_delay min_max -scenes $corner -to [get_ports q_o*] -endpoint_path_count 1 \
     -group_path_count 32 -format full_clock_expanded > $reports/brafi_q_o_$corner.rpt
+}
+
+# stop here for a placed block: one that is not routed gives no insertion delays or power
+if {!$routed} {
+  puts "brafi timing: done"
+  exit
 }
 
 # find a launch's clock arrival at the flop's clock pin

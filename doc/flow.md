@@ -48,7 +48,7 @@ when a step of the flow fails, a report is missing, or a figure cannot be read.
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the CK1 port budgets follow the built tree |
 | HOLD_SLACK_MARGIN | 5 ps | |
 | SKIP_LAST_GASP | 1 | |
-| NUM_CORES | 2 | |
+| NUM_CORES | 2 | CI's smallest machine; NUM_CORES in the environment takes more |
 
 The flow takes the first clock period in the SDC for synthesis, so CK1 (1000 ps) is created first. It reads
 every "-period" in the SDC's text, comments included, so no comment may hold one.
@@ -64,21 +64,31 @@ CK1 at the registers once the tree is built (`at_mean_arrival` of the sign-off's
 driven by a BUFx2, and the CK1 outputs carry 1.0 fF. rst_i binds the input budget, because it also resets
 ser32's CK2 flops at the CK2 edge halfway through the CK1 cycle, and CK1's tree is the longer one.
 
-The 16 q_o lines feed rt2, whose window is measured on the transistors about the CK2 rising edge at the
-bench: a line may change from 197 ps before to 118 ps after that edge at tt (doc/timing.md). ser32
-launches the lines on the falling edge of CK2, so they belong to the rising edge R that follows. The
-output delays refer to the ideal CK2 edge at clk2_i, because the retimers are clocked from CK2's port, so
-the tree's insertion delay counts against the window:
+The 16 q_o lines feed rt2, whose launch window is measured on the transistors about the CK2 rising edge at
+the bench at every corner (doc/timing.md). The SDC holds the intersection of the four corners' windows: a
+line may change from 171.2 ps before (ss_hot) to 115.7 ps after (ss_cold) that edge. ser32 launches the
+lines on the falling edge of CK2, so they belong to the rising edge R that follows. The output delays refer
+to the ideal CK2 edge at clk2_i, because the retimers are clocked from CK2's port, so the tree's insertion
+delay counts against the window:
 
 | check | capture edge | bound on the arrival | output delay |
 |---|---|---|---|
-| setup (-max) | R | R + 118 ps | -118 ps |
-| hold (-min) | R - 500 ps | R - 197 ps | -(500 - 197) = -303 ps |
+| setup (-max) | R | R + 115.7 ps | -115.7 ps |
+| hold (-min) | R - 500 ps | R - 171.2 ps | -(500 - 171.2) = -328.8 ps |
 
 A launch from the falling edge at R - 250 ps thus meets the window when the insertion delay, clock-to-q
-and output path together take between 53 and 368 ps. The lines carry 2.5 fF (the 2.0 fF route and rt2's
-gates). Only the tt window has been measured. When the other corners' windows are known, the SDC takes
-their intersection (the later early edge and the earlier late edge).
+and output path together take between 78.8 and 365.7 ps. The lines carry 2.5 fF (the 2.0 fF route and
+rt2's gates). The fast corner is held to the same window, which asks it for 40 ps more delay than ff_cold's
+own window (-211.2 to +120.8 ps) would.
+
+## A block that misses timing
+
+The script runs the flow to the clock tree and its repair first. When the worst setup slack of the two
+corners is then worse than -100 ps, routing could not win it back, so the script stops there. It times the
+placed block in its own session with placement parasitics, prints the four slacks of that block, and
+prints no route_violations, insertion delays or power, so that those rows fail. A block that closes goes on
+through global and detailed routing to the final report. The stop saves the routing's 60 to 70 CPU-minutes
+in the sign-off's layout fault, whose slack after the tree is about -350 ps.
 
 ## Results
 
@@ -101,10 +111,11 @@ the power simulation take about 1 minute.
 ## The layout fault
 
 The sign-off plants one slip in this flow (tests/faults/q_o_window_edge.patch): the q_o output delays
-written with the arithmetic of a rising-edge launch (-max 382, -min 197). The setup bound then lies 132 ps
-before the falling edge that launches the lines, which no layout meets. On the routed block of the clean
-run, the patched SDC gives -354.0 ps of setup slack at the slow corner and -234.9 ps at the fast one, and
-a whole flow on a patched copy left -353 ps on the 16 lines after the repair of global routing.
+written with the arithmetic of a rising-edge launch (-max 500 - 115.7, -min 171.2). The setup bound then
+lies before the falling edge that launches the lines, which no layout meets. On a patched copy the repair
+after the clock tree leaves -360.4 ps, so the flow stops there. The placed block then reads -351.3 ps of
+setup slack at the slow corner and -238.6 ps at the fast one, and the row slack_setup_slow fails. The run
+takes about 6.5 CPU-minutes and 5.5 minutes of wall time on 2 cores.
 
 ## Power
 
