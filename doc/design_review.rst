@@ -1,11 +1,12 @@
 Design review
 =============
 
-Brafi's plan was reviewed before any circuit was drawn, and again after the first transistor lane. This
-table gives you every finding that stands: DR-1 to DR-13 from the first review, DR-14 to DR-23 from the
-review of the first lane and of Revision 1, and C1 to C3, the cases of a second review of the plan. Each
-entry gives the failing case, its severity, the fix and the test or run that covers it. Where that test or
-run does not exist yet, the entry names the row of ``signoff/pending`` that keeps it open. Severity is
+Brafi's plan was reviewed before any circuit was drawn, again after the first transistor lane, and again
+after the trained lane. This table gives you every finding that stands: DR-1 to DR-13 from the first
+review, DR-14 to DR-23 from the review of the first lane and of Revision 1, C1 to C3, the cases of a second
+review of the plan, and DR-24 to DR-37 from the review of the trained lane and of Revision 2. Each entry
+gives the failing case, its severity, the fix and the test or run that covers it. Where that test or run
+does not exist yet, the entry names the row of ``signoff/pending`` that keeps it open. Severity is
 *high* when a binding row fails or the lane cannot be brought up, *medium* when a figure or a test can pass
 while the design misses a row, and *low* for CI time.
 
@@ -169,7 +170,11 @@ while the design misses a row, and *low* for CI time.
      - A routed logic behind a 100 ps clock tree launches the previous symbol while the lane passes
      - high
      - The flow constrains the 16 outputs from rt2's window, and the lane adds the routed insertion delay
-     - Window measured at tt only (doc/timing.md); flow not built: pending ``launch-delay-window``
+     - q_o launched on CK2's falling edge; rt2's window measured at every corner (``make
+       ser-launch-corners``, doc/timing.md), -171.2 to +115.7 ps of the CK2 edge at the four together, which
+       the flow's SDC holds from CK2's port with the tree counted; the lane's launch flops take the routed
+       insertion delay from flow/q_o_insertion.txt; ``make lane-launch`` at the earliest and latest delay:
+       LANE_LAUNCH_STATE
    * - C2
      - Logic with no waits passes every bench while VDRV, pbias, ldac and the sampling capacitor still move
      - high
@@ -234,3 +239,45 @@ while the design misses a row, and *low* for CI time.
      - The MSB fault is caught on the model's training status
      - The [[fault]] ``pbias_msb_reference`` runs ``make model-trim-check`` (the model's extraction and
        the logic's trims at ss_hot): status 0x60 (lt_end, lt_rlm) with the patch, 0 without; met
+   * - DR-31
+     - CI failed under load and could not pass on 2 cores: the blocks bench at nice 10 timed out at 20 minutes,
+       and CI's CPU was about 120 minutes before the flow
+     - low
+     - CI under 150 CPU-minutes with the flow, time-outs sized for 2 cores, no nice levels
+     - DR31_STATE
+   * - DR-32
+     - The logic did not close timing at the flow's slow corner: LTRIM's RLM ratio -1590 ps, the checker's
+       error count -1346 ps, the sequencer's timers -273 ps, the crossing into ser32 -123 ps, q_o -104 ps
+       against rt2's window
+     - high
+     - Pipelined arithmetic, ser32 fed from its own CK1 register, q_o launched on CK2's falling edge inside
+       the window at each corner
+     - DR32_STATE
+   * - DR-33
+     - The copy cell as first drafted: a single steering pair puts 1.9 mA of common mode into each pad, a
+       bridge's sink at 0.16 V gives 0.4-0.7 kΩ, and the pad node's 30 fF is mostly taken
+     - high
+     - A complementary bridge, its conductance carried by the replica, at most 10 fF at each pad
+     - Not built (Revision 2): pending ``icopy``
+   * - DR-34
+     - A copy of 0.85 I_L leaves the inverter at 1.15-1.3 mA, because the taps' current returns through R_F
+     - high
+     - The copy sized on the inverter's whole current, about 1.0 × I_L
+     - Not built (Revision 2): pending ``icopy``
+   * - DR-35
+     - A replica held at the outer level's current has no lock point at ff_cold: the loop pulls VDRV to
+       about 0.3 V and BIAS_WAIT fails
+     - high
+     - The replica at about two thirds of the outer level's current
+     - Not built (Revision 2): pending ``icopy``
+   * - DR-36
+     - A copy of the main tap alone gives 2.94 dB at post 16 in place of 6.02 dB, and the model's pre and
+       post weights come out 1.74 times the transistors'
+     - high
+     - The copy follows the whole tap sum, or the model carries its term and DR-8 is restated
+     - Not built (Revision 2): pending ``icopy``
+   * - DR-37
+     - With the copy, VDRV's level step falls to 0.1-0.4 mA, and dload's 1.4-1.9 mA reverses it
+     - medium
+     - dload dropped or keyed to VDRV's measured step
+     - Not built (Revision 2): pending ``icopy``

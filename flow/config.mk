@@ -35,5 +35,5 @@ export HOLD_SLACK_MARGIN = 5
 export SKIP_LAST_GASP = 1
 
 # run
-# Two threads fit CI's smallest machine; NUM_CORES in the environment takes more by hand.
+# flow/run_flow.py sets NUM_CORES to half the machine's cores, at least two.
 export NUM_CORES ?= 2

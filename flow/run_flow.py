@@ -233,6 +233,10 @@ def main():
     insertion = os.path.abspath(arguments.insertion or os.path.join(work, "q_o_insertion.txt"))
     start = time.time()
 
+    # take half the cores, at least two: the flow sets CI's wall time, and the benches share the rest
+    os.environ.setdefault("NUM_CORES", str(max(2, len(os.sched_getaffinity(0)) // 2)))
+    print(f"flow: {os.environ['NUM_CORES']} threads", flush=True)
+
     routed = True if arguments.timing_only else run_flow(work)
     if not routed:
         text = run_timing(work, None, insertion, routed=False)

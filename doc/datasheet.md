@@ -26,7 +26,7 @@ say, never from an extracted layout.
 | IREF | 100 µA into iref | the benches drive it behind 100 kΩ ∥ 1 pF |
 | REXT | 1.000 kΩ ±0.1 % from rext to vss | the impedance trim's reference |
 | CK1 | 1 GHz | the logic and its register port |
-| CK2 | 2 GHz, rising edges on CK1's | the logic's 16 output flops and rt2 |
+| CK2 | 2 GHz, rising edges on CK1's | the logic's 16 output flops (launched on the falling edge) and rt2 |
 | CK4<0:3> | 4 GHz, 0/90/180/270° | rt2, rtb, mux4q; rising CK4<0> on CK2's |
 | Channel | 8 dB at 8 GHz, 200 fF of pad at each end, 50 Ω a side at the far end | the benches' package and trace model |
 
@@ -38,7 +38,7 @@ say, never from an extracted layout.
 |---|---|---|
 | vdd, vss | supply | 0.7 V and ground |
 | ck2, ck4_0 … ck4_3 | in | CK2 and the four CK4 phases, rail to rail |
-| m0 … m7, l0 … l7 | in | the 16 CK2 lines from brafi_logic's q_o (m of symbol j on m_j, l on l_j), launched by CK2 flops |
+| m0 … m7, l0 … l7 | in | the 16 CK2 lines from brafi_logic's q_o (m of symbol j on m_j, l on l_j), launched on CK2's falling edge; each must reach its line inside rt2's launch window (doc/timing.md) |
 | iref | in | IREF |
 | rref | analog | the R_REF node, for test only |
 | rext | analog | REXT to vss |
@@ -68,7 +68,7 @@ say, never from an extracted layout.
 | cmp_ck_o | out | 1 | comparator strobe, one CK1 cycle |
 | ldac_o | out | 11 | ldac code, 0.25 mV a step nominal |
 | cmp_i | in | 1 | 1 when the selected voltage is above the reference, valid the cycle after the strobe |
-| q_o | out | 16 | the CK2 lines, q[j] = m and q[8 + j] = l of symbol j |
+| q_o | out | 16 | the CK2 lines, q[j] = m and q[8 + j] = l of symbol j, launched on CK2's falling edge |
 | rx_vld_i, rx_word_i | in | 1, 32 | received bits for the checker, one word a CK1 cycle, bit 0 oldest |
 | state_o | out | 3 | 0 RESET, 1 ZTRIM, 2 BIAS_WAIT, 3 LTRIM, 4 FFE_LOAD, 5 DATA |
 | done_o | out | 1 | high in DATA |

@@ -48,7 +48,7 @@ when a step of the flow fails, a report is missing, or a figure cannot be read.
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the CK1 port budgets follow the built tree |
 | HOLD_SLACK_MARGIN | 5 ps | |
 | SKIP_LAST_GASP | 1 | |
-| NUM_CORES | 2 | CI's smallest machine; NUM_CORES in the environment takes more |
+| NUM_CORES | half the cores, at least 2 | set by flow/run_flow.py unless the environment sets it; the flow sets CI's wall time |
 
 The flow takes the first clock period in the SDC for synthesis, so CK1 (1000 ps) is created first. It reads
 every "-period" in the SDC's text, comments included, so no comment may hold one.
