@@ -26,7 +26,7 @@ LAUNCH_LANE = python3 bench/lane.py lane --model --corner $(1) --dir $(LANE_W)/l
 	|| echo "lane at $(1), launch flops at the $(2): FAILED (recorded, $(LANE_W)/launch_$(1)_$(2).log)"
 lane-launch: build
 	@mkdir -p $(LANE_W); for c in ss_hot ff_cold; do \
-	  { $(call LAUNCH_LANE,$$c,earliest); } & { $(call LAUNCH_LANE,$$c,latest); }; wait; done; \
+	  { $(call LAUNCH_LANE,$${c},earliest); } & { $(call LAUNCH_LANE,$${c},latest); }; wait; done; \
 	for c in ss_hot ff_cold; do for at in earliest latest; do echo "== $$c, $$at"; \
 	  grep -E "^(bit_errors|bits_compared|eye_mv|eye_ui|lane_cpu_s|bench_cpu_s) =" $(LANE_W)/launch_$${c}_$$at.log \
 	  || true; done; done
