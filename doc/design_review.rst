@@ -174,7 +174,7 @@ while the design misses a row, and *low* for CI time.
        ser-launch-corners``, doc/timing.md), -171.2 to +115.7 ps of the CK2 edge at the four together, which
        the flow's SDC holds from CK2's port with the tree counted; the lane's launch flops take the routed
        insertion delay from flow/q_o_insertion.txt; ``make lane-launch`` at the earliest and latest delay:
-       LANE_LAUNCH_STATE
+       0 errors in 256 bits at ss_hot and ff_cold (commit 5134762); met
    * - C2
      - Logic with no waits passes every bench while VDRV, pbias, ldac and the sampling capacitor still move
      - high

@@ -11,7 +11,7 @@ below is from schematics or from the model, as each says, never from an extracte
 
 ```
  word[31:0] @1G ─► LOGIC (SV, CK1) ─ seq, regs, ztrim, ltrim, PRBS7/31, Gray ─► ser32 32:16 (CK2 2 GHz)
-                      ▲ cmp                 │ zt, lt, FFE codes, ztm, sel/ph/ldac   │ 16 lines @2G (kit flops)
+                      ▲ cmp                 │ zt, lt, FFE codes, ztm, sel/ph/ldac   │ 16 lines @2G (CK2 falling)
    CK2 ─► ckbuf_h ─► rt2 ×8 (2:1 retime onto CK4 phases) + rtb ×2 (boundary) ◄──────┘
                        │ MSB d0..d3, LSB d0..d3 @4G (rotated copies per tap)
  CK4<0:3> ─► ckbuf_q ×4 ─► mux4q ×6 = {MSB,LSB}×{pre,main,post} ─► ptap ×6 (64 units a slice, DFC)
@@ -65,9 +65,16 @@ and the long runs. In short:
   loads), and the ss_cold return loss falls to 7.95 dB (the drvin routes).
 - Area: about 0.052 mm² a lane before layout, 99.5 % of it capacitors (`make area`, doc/area.md).
 
-The four planted faults in signoff/brafi.toml (bit reversal and ztrim's compare sense in the logic, pbias's
-MSB reference caught by the blocks bench's RLM, ccomp's latch input caught by the trim path's test) are run
-by the sign-off on patched copies.
+The five planted faults in signoff/brafi.toml are run by the sign-off on patched copies: bit reversal and
+ztrim's compare sense in the logic (logic bench), pbias's MSB reference (the model's training at ss_hot ends
+with a failure bit in the logic's status), ccomp's latch input (the comparator's offset test), and q_o's
+output delays written for a rising-edge launch in the flow's SDC (slack_setup_slow).
+
+The logic goes through the kit's stock OpenROAD flow (`make flow`, doc/flow.md): routed with 0 violations,
+it closes at the slow and fast Liberty corners with a 5 % derate, and its 16 q_o lines, launched on CK2's
+falling edge, are held to rt2's launch window measured on the transistors at every corner (doc/timing.md).
+Its power with PRBS7 activity is 3.86 mW at the typical Liberty corner, about 0.12 pJ/bit beside the IP's
+0.19 pJ/bit (doc/datasheet.md, "The logic's power").
 
 The serialiser's setup and hold margins at every rt2, rtb and mux4q input are in doc/timing.md
 (`make ser-timing-corners`). The calibration level's figures are in doc/cal.md, the trim path's (comparator
@@ -108,6 +115,7 @@ failed is on the pending list.
 | `spice/` | the IP's cells, one subcircuit a file, and the levels tx_ser, tx_drv, tx_cal, tx_trim, tx_lane |
 | `bench/` | decks and bench scripts: the lane and blocks benches (bench/lane.py, bench/blocks/), the channel, block benches (drv, cal, trim, ser), the model's extraction (bench/model/), stand-ins |
 | `rtl/`, `tb/` | the logic (SystemVerilog) and its benches: the logic bench around the trim plant, the reset test, `lane_io` |
+| `flow/` | the logic's OpenROAD flow: settings, SDC, the timing and power session, and the q_o flops' routed insertion delays that the lane reads |
 | `model/` | the bit-by-bit link model (C++) around the Verilated logic, with the trim plant and its tests |
 | `meas/` | measurement code (C++) with its tests: receiver, eye, energy, return loss, channel loss and pulse, and the receiver-to-checker chain test |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
@@ -119,4 +127,5 @@ margin, energy, area, wire loads, matching), [doc/levels.md](doc/levels.md) (lev
 [doc/design_review.rst](doc/design_review.rst)
 (the design review's findings and cases, each with its test or run), [doc/failures.md](doc/failures.md)
 (design failures, with cause and fix), and the block notes: doc/drv.md, doc/cal.md, doc/trim.md, doc/ser.md,
-doc/logic.md, doc/model.md, doc/lane.md, doc/meas.md, doc/channel.md, doc/timing.md, doc/wireload.md, doc/area.md.
+doc/logic.md, doc/flow.md, doc/model.md, doc/lane.md, doc/meas.md, doc/channel.md, doc/timing.md, doc/wireload.md,
+doc/area.md.

@@ -222,7 +222,25 @@ the same codes and cells as the results table. The levels' sum equals energy_pj 
 Each share is what the level draws from vdd. The afb pair runs from VDRV, which vreg makes from vdd inside
 tx_cal, so the driver's output current and the dummy load's are in tx_cal's share, and tx_drv's share is
 the tap currents and their bias. pbias's references take about 1 mA of tx_drv's share, which buys their
-matching ("Matching"). The logic is not in these figures: its power comes with its flow.
+matching ("Matching"). The logic is not in these figures: its power is in "The logic's power".
+
+## The logic's power
+
+brafi_logic's power comes from its routed block (`make flow`, doc/flow.md): OpenSTA's report_power with the
+parasitics extracted from the routing, at CK1 1 GHz and CK2 2 GHz, with every pin's activity taken from a
+simulation of the routed netlist sending Gray-coded PRBS7 in DATA (trims bypassed, the checker receiving a
+PRBS7 loop-back). It is a figure of the flow on the kit's RVT Liberty, not of the transistor lane, and it
+is not in energy_pj.
+
+| Liberty corner | Power | Energy per bit at 32 Gb/s |
+|---|---|---|
+| typical (0.70 V, 25 °C) | 3.86 mW | 0.121 pJ/bit |
+| slow (0.63 V, 100 °C) | 3.08 mW | 0.096 pJ/bit |
+| fast (0.77 V, 0 °C) | 4.95 mW | 0.155 pJ/bit |
+
+Beside the IP's transistors at tt (0.189 pJ/bit, energy_pj), the lane with its logic takes about
+0.31 pJ/bit. The 16 CK2 launch flops are the logic's, so they are in this figure and not in energy_pj.
+The figures are from the flow run at commit da36540 (20.8 minutes of wall time on 6 threads).
 
 ## Wire loads doubled
 
@@ -481,5 +499,5 @@ changed:
 ## What is not met
 
 signoff/pending lists every row that is not met, with its best figure and the attempts made. In short: Zout
-after trim (every corner), the eye height, return loss and swing at ss_hot, Zout under mismatch, and the
-logic's flow, which comes with later work.
+after trim (every corner), the eye height, return loss and swing at ss_hot, and Zout under mismatch. These
+wait for Revision 2 of the driver (icopy).

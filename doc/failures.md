@@ -909,3 +909,24 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
   slow corner, against 50 ps for CK2), and ser32's CK2 flops take it at the CK2 edge halfway through the
   CK1 cycle. With 300 ps of input delay, 35 ps were left for the reset's buffers.
 - Fix: the CK1 ports get 200 ps (20 % of the CK1 period) of input and output delay.
+
+### 2. Detailed routing takes most of CI's CPU time
+- Seen: the stock flow on 7,485 cells took 86 CPU-minutes on 2 threads, 58 of them in detailed routing
+  (19 CPU-minutes for its first pass, whose 2,152 violations took three more passes), and pin access ran
+  twice, in global and in detailed routing. With the layout fault's rerun that was about 170 CPU-minutes,
+  past CI's budget of 150 before any bench.
+- Cause: the ASAP7 router's cost grows with the cells' pins, not with the design's difficulty; runs at 30 %
+  and 20 % utilisation (place density 0.45 and 0.35) gave the same first pass, 19 CPU-minutes with 346 to
+  361 violations at its 30 % mark.
+- Fix: the script runs the flow to the clock tree first and stops there when the slack is beyond what
+  routing could win back, which cuts the layout fault to about 6.5 CPU-minutes, and the flow takes half
+  the machine's cores so that it does not set CI's wall time alone. The clean flow itself still takes about
+  80 CPU-minutes (signoff/pending, ci-cpu).
+
+### 3. The fast corner's hold on q_o tightened with the four corners' window
+- Seen: with the intersection of the four corners' windows in place of tt's, the hold slack of the q_o lines
+  at the fast corner fell from 34.3 ps to 8.2 ps.
+- Cause: the intersection's early edge (-171.2 ps, ss_hot) asks the lines 26 ps later than tt's window
+  did, and at the fast corner the tree (about 31 ps) and the flops' clock-to-q leave little delay.
+- Fix: none needed, the row holds; the routed arrival at the fast corner is 40 ps later than ff_cold's own
+  window needs, so the margin to that corner's transistors is about 48 ps.

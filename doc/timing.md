@@ -164,8 +164,21 @@ flop keeps the lane's cost: with 16 different clock edges the transient takes ab
 routed` clocks each flop at its own line's delay, `--launch-delays FILE` takes another file, and
 `--launch-at earliest` or `--launch-at latest` moves every flop to the least or the greatest delay of the
 corner's column. `make lane-launch` runs the lane at ss_hot and ff_cold with every flop at the earliest and
-at the latest delay, two lanes at a time, and lists each run's errors, bits, eye and CPU time. Its four runs
-wait for the flow's file, which is not in the repository yet.
+at the latest delay, two lanes at a time, and lists each run's errors, bits, eye and CPU time.
+
+The four runs of `make lane-launch` at commit 5134762, on the routed block's delays of flow/q_o_insertion.txt
+(flow run of da36540) and the model's codes of each run, carry PRBS7 with no error:
+
+| corner | launch flops | bit errors / bits | eye | lane CPU |
+|---|---|---|---|---|
+| ss_hot | every flop at the earliest, 62.3 ps (slow column) | 0 / 256 | 31.67 mV, 0.327 UI | 516 s |
+| ss_hot | every flop at the latest, 63.5 ps | 0 / 256 | 31.69 mV, 0.327 UI | 507 s |
+| ff_cold | every flop at the earliest, 30.5 ps (fast column) | 0 / 256 | 37.59 mV, 0.354 UI | 862 s (2 ps steps) |
+| ff_cold | every flop at the latest, 31.5 ps | 0 / 256 | 37.57 mV, 0.354 UI | 891 s (2 ps steps) |
+
+The routed tree's skew over the 16 flops is 1.2 ps at the slow corner and 1.0 ps at the fast one, so the
+earliest and latest runs differ by less than 0.03 mV. The ss_hot eye is the one that misses its row
+(signoff/pending, eye_height); the launch does not move it.
 
 The runs below used a stand-in file written for them in the run folder (slow column 70 + 0.6 k ps and fast
 column 46 + 0.4 k ps for q_o[k], so 58.0 to 65.5 ps at tt), not a routed block's delays. The first checks the
