@@ -147,6 +147,16 @@ block's guide describes.
 - Fix (bench): after the KLU ladder (3, 2, 1 ps) the transient is run once more at 3 ps with the sparse
   solver, about 40 % slower; `solver_klu` gives the solver that ran.
 
+### 13. The tt lane stops at 3 ps with the falling-edge launch flops
+- Seen: in the clean-clone runs of da36540 and 5134762 the tt lane's transient stopped on too small a step
+  at 3 ps and ran again at 2 ps (6 819 time points, 1 002 CPU-s against 578 at ss_hot), where the
+  rising-edge flops on the bench CK2 had run at 3 ps. ff_cold reran at 2 ps as before.
+- Cause: not found in this work. The only change to the deck is the launch: the kit's falling-edge
+  DFFLQNx1, clocked from their own PWL copies of CK2 47 ps late (the mean of the routed insertion delays
+  at tt).
+- Fix: none yet; the lane still passes at 2 ps, and the rerun costs about 7 CPU-minutes of CI
+  (signoff/pending, ci-cpu).
+
 ## Serialiser and clocks (tx_ser): design failures
 
 - **Delay table: a .meas found no edge.** Seen: `make tables-delay` stopped at tt on the 1-fin inverter into
