@@ -244,7 +244,7 @@ while the design misses a row, and *low* for CI time.
        and CI's CPU was about 120 minutes before the flow
      - low
      - CI under 150 CPU-minutes with the flow, time-outs sized for 2 cores, no nice levels
-     - DR31_STATE
+     - Bench time-outs sized for 2 cores (blocks 40, lane 50, mismatch 50, flow 90 minutes), no nice levels, CI prints its CPU in all; the ccomp and MSB faults aimed at short own tests and the layout fault stopped after the clock tree; CI still takes about 270 CPU-minutes and does not finish on 2 cores inside 120 minutes (doc/lane.md, "CPU budget"): pending ``ci-cpu``
    * - DR-32
      - The logic did not close timing at the flow's slow corner: LTRIM's RLM ratio -1590 ps, the checker's
        error count -1346 ps, the sequencer's timers -273 ps, the crossing into ser32 -123 ps, q_o -104 ps
@@ -252,7 +252,7 @@ while the design misses a row, and *low* for CI time.
      - high
      - Pipelined arithmetic, ser32 fed from its own CK1 register, q_o launched on CK2's falling edge inside
        the window at each corner
-     - DR32_STATE
+     - The flow bench (flow/run_flow.py) on the pipelined RTL with q_o launched on CK2's falling edge: setup 30.3 and 168.4 ps, hold 37.4 and 8.2 ps at the slow and fast Liberty corners with the 5 % derate, 0 route violations (make flow at da36540); met
    * - DR-33
      - The copy cell as first drafted: a single steering pair puts 1.9 mA of common mode into each pad, a
        bridge's sink at 0.16 V gives 0.4-0.7 kΩ, and the pad node's 30 fF is mostly taken

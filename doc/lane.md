@@ -251,34 +251,38 @@ the lane on the model's codes at that corner as the lane bench runs under signof
 
 ## CPU budget
 
-CI runs `blocks` and `lane` at four corners each and `mismatch` at tt, side by side on 8 cores. The table
-gives each run's CPU and wall time in the clean-clone CI run of commit 3ba5814, as the benches print them
-(bench_cpu_s, bench_wall_s).
+CI runs `blocks` and `lane` at four corners each, `mismatch` at tt, `channel`, `logic` and `flow` once, then
+the five faults, after the project's tests. CI prints its CPU in all at the end (`CI CPU: ... CPU-minutes`).
+The tables give each bench run's CPU and wall time as the benches print them (bench_cpu_s, bench_wall_s),
+from two clean-clone runs made side by side on one 8-core machine: commit 5134762 on cores 2 to 7 (6 cores),
+and commit da36540 on cores 0 and 1 (`taskset -c 0,1 bash .ci/run`). The two commits differ only in a make
+target that CI does not run.
 
-| Bench | tt | ss_hot | ss_cold | ff_cold | Sum |
+| Bench, CPU | tt | ss_hot | ss_cold | ff_cold | Sum |
 |---|---|---|---|---|---|
-| blocks, CPU | 331 s | 474 s | 540 s | 401 s | 29.1 CPU-min |
-| lane, CPU | 665 s | 616 s | 649 s | 858 s | 46.5 CPU-min |
-| mismatch, CPU | 936 s | | | | 15.6 CPU-min |
-| blocks, wall | 493 s | 486 s | 600 s | 610 s | |
-| lane, wall | 622 s | 575 s | 604 s | 780 s | |
-| mismatch, wall | 271 s | | | | |
+| blocks, 6 cores | 479 s | 855 s | 963 s | 575 s | 48.2 CPU-min |
+| lane, 6 cores | 1448 s | 994 s | 1052 s | 1312 s | 80.1 CPU-min |
+| blocks, 2 cores | 516 s | 752 s | 945 s | | |
+| lane, 2 cores | 1275 s | 832 s | 963 s | 1240 s | 71.8 CPU-min |
 
-Together that is 91.2 CPU-minutes, under the budget of 100, and the channel and logic benches add well under
-a minute. The whole CI run took 21.0 minutes on 8 cores: the sign-off's benches 781 s and its faults 251 s.
-The tests add about 15 CPU-minutes. The ff_cold lane costs most, because its 3 ps run stops within the first
-nanosecond and the run is repeated at 2 ps.
+In the 6-core run the mismatch bench took 1403 CPU-s (503 s of wall time) and the tests 18.4 CPU-minutes. The benches ran six at a time, each with up to four ngspice runs of its own, so the cores were oversubscribed and the CPU times are higher than on an idle machine (the tt lane 1448 CPU-s there against 1275 on 2 cores).
 
-The blocks bench at ss_hot and ss_cold now also runs the trim path's settling decks (trim_sys, bias_settle
-and level_settle), beside the driver's decks. They took 122 and 153 CPU-s there in runs on a loaded machine,
-where the blocks bench took 866 and 1005 CPU-s in all and its unchanged runs at tt and ff_cold took 472 and
-611 CPU-s, about 1.45 times the table's. On the table's scale that is about 85-105 CPU-s a slow-corner run.
-The pbias_msb_reference fault now runs `make model-trim-check` (111-121 CPU-s a run) in place of the rlm
-row, which reran the blocks bench at all four corners (about 29 CPU-minutes on the table's scale).
+The 2-core run does not pass within CI's 120 minutes. After 75 minutes it had run the tests (20.5
+CPU-minutes, 14 minutes of wall time), the four lanes and three blocks runs, 129 CPU-minutes in all, with
+the fourth blocks run, the mismatch bench, the flow (about 60 to 80 CPU-minutes) and the faults still to
+come; at the rate it kept (both cores about 90 % busy) it would end near 125 minutes. It was stopped with
+the session. CI's CPU in all, about 270 CPU-minutes, is over the budget of 150. The flow's detailed
+routing (about 58 CPU-minutes) and the lanes at tt and ff_cold, which run again at 2 ps (doc/failures.md,
+"The lane bench" 13), are what must come down (signoff/pending, ci-cpu).
 
-Note that CPU times move with the machine's speed and its load. The tests of this run took about 25 %
-more CPU than on the fastest host seen and 25 % less than on the slowest, and the mismatch bench took 717
-CPU-s alone on the same host against 936 s beside the other benches.
+The sign-off starts the benches in the order of the limits file's rows, so the flow, whose rows come last,
+starts after the lanes, the blocks and the mismatch bench, and its routing sets the end of the bench phase.
+The script gives the flow half the machine's cores (3 threads on 6 cores, 2 on 2) so that it does not set
+CI's wall time alone.
+
+Note that CPU times move with the machine's speed and its load. The mismatch bench took 717 CPU-s alone on
+one host against 936 s beside the other benches, and the blocks bench's settling decks at ss_hot and
+ss_cold (trim_sys, bias_settle, level_settle) take about 85-105 CPU-s a run on an unloaded machine.
 
 These changes brought the cost down, first from 108 CPU-minutes and 37.5 minutes of wall time, then by the
 mismatch bench's cost, without moving a figure beyond the stated amount:
