@@ -33,23 +33,26 @@ the block notes in doc/. A short run proves no low error rate: the lane compares
 |---|---|---|---|---|---|---|
 | Codes found by the logic on the model: zt, lt, pre, post | 13, 42, 1, 15 | 2, 47, 1, 16 | 29, 48, 1, 16 | 30, 39, 0, 16 |  | model, blocks and lane benches (CI run) |
 | PRBS7 bit errors in 256 bits (prbs_tt, prbs, prbs_bits) | **0** in 256 | **0** in 256 | **0** in 256 | **0** in 256 | 0 errors, ≥ 254 bits | schematic, lane bench on the model's codes (CI run) |
-| Smallest far-end sub-eye (eye_height) | 39.7 mV | 31.7 mV | 40.7 mV | 37.6 mV | ≥ 35 mVppd at ss_hot, ss_cold | schematic, lane bench (CI run); **unmet** at ss_hot |
-| Smallest far-end sub-eye width (eye_width) | 0.372 UI | 0.327 UI | 0.392 UI | 0.353 UI | ≥ 0.30 UI at ss_hot, ss_cold | schematic, lane bench (CI run) |
-| Energy per bit, the IP's transistors (energy) | 0.189 pJ | 0.176 pJ | 0.164 pJ | 0.208 pJ | ≤ 0.6 (stretch 0.4) at tt | schematic, lane bench (CI run); the logic's power comes with its flow |
-| Model against transistors, sub-eye height (model_agreement) | 2.7 % | 0.2 % | 7.9 % | 7.9 % | ≤ 20 % | model replay of the lane's bits against the schematic lane (CI run) |
+| Smallest far-end sub-eye (eye_height) | 39.5 mV | 31.7 mV | 40.7 mV | 37.6 mV | ≥ 35 mVppd at ss_hot, ss_cold | schematic, lane bench (CI run); **unmet** at ss_hot |
+| Smallest far-end sub-eye width (eye_width) | 0.366 UI | 0.327 UI | 0.392 UI | 0.354 UI | ≥ 0.30 UI at ss_hot, ss_cold | schematic, lane bench (CI run) |
+| Energy per bit, the IP's transistors (energy) | 0.189 pJ | 0.176 pJ | 0.164 pJ | 0.208 pJ | ≤ 0.6 (stretch 0.4) at tt | schematic, lane bench (CI run); the logic adds 0.121 pJ at typical (routed logic, flow) |
+| Model against transistors, sub-eye height (model_agreement) | 3.2 % | 0.2 % | 7.9 % | 7.8 % | ≤ 20 % | model replay of the lane's bits against the schematic lane (CI run) |
 | Zout per side, four levels, after trim (zout_low, zout_high) | 45.6-57.4 Ω | 64.5-66.0 Ω | 38.2-59.0 Ω | 31.7-56.2 Ω | 44-56 Ω | schematic, blocks bench (CI run); **unmet** |
 | Return loss, worst of 32 R_REF codes (return_loss) | 9.68 dB (trained code) | 5.39 dB | 8.66 dB | 12.54 dB (trained code) | ≥ 8 dB at ss_hot, ss_cold | schematic, blocks bench (CI run); **unmet** at ss_hot |
 | RLM after trim (rlm) | 0.995 | 0.994 | 0.999 | 1.000 | ≥ 0.95 (stretch 0.98) at ss_hot, ss_cold | schematic, blocks bench on the model's lt (CI run) |
 | Outer swing into 100 Ω, FFE off (swing) | 0.428 Vppd | 0.387 Vppd | 0.455 Vppd | 0.448 Vppd | ≥ 0.40 at ss_hot, ss_cold | schematic, blocks bench (CI run); **unmet** at ss_hot |
 | Largest de-emphasis, largest step to 6 dB (deemph_range, deemph_step) | 6.10, 0.62 dB | 6.21, 0.71 dB | 6.45, 0.62 dB | 6.18, 0.59 dB | ≥ 6 dB, ≤ 1 dB | schematic, blocks bench (CI run) |
-| Trim time (trim_time) | 1335 µs | 1335 µs | 1335 µs | 1335 µs | stretch | model, blocks bench (CI run) |
+| Trim time (trim_time) | 1358 µs | 1358 µs | 1358 µs | 1358 µs | stretch | model, blocks bench (CI run) |
+| The logic's status and early strobes after its trims (goals) | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 (goal) | model, blocks and lane benches (CI run); mismatch 0, 0 at every seed |
 | Margin at 1e-12, 0.25 ps rms RJ and 1.0 mV rms noise (ber_margin) | 14.5 mV | 12.6 mV | 15.6 mV | 15.4 mV | stretch | model, peak-distortion eye, blocks bench (CI run); optimistic (signoff/pending, model-ber-margin) |
 | VDRV at the trimmed code | 0.531 V | 0.525 V | 0.581 V | 0.530 V | 0.52-0.60 V at ss (DR-6) | schematic, blocks bench (CI run) |
 | Zout error and RLM after trim, worst of 8 mismatch seeds (mismatch_zout, mismatch_rlm) | 26.2 %, 0.988 |  |  |  | ≤ 12 %, ≥ 0.95 | schematic, mismatch bench (CI run); Zout **unmet** |
 | Channel loss at 8 GHz, pulse against FFT of S21 (channel_loss, channel_pulse) | 8.00 dB, 0.10 % |  |  |  | 7.8-8.2 dB, ≤ 5 % | schematic, channel bench (CI run) |
 | Logic bench failures, checks, unknown bits after reset (logic_bench, logic_checks, reset_test) | 0, 335, 0 | | | | 0, ≥ 50, 0 | RTL, logic bench (CI run) |
+| Logic's worst setup and hold slack, slow and fast Liberty, 5 % derate (slack_*) | setup 30.3, 168.4 ps; hold 37.4, 8.2 ps | | | | ≥ 0 | routed logic, flow bench (`make flow` at da36540) |
+| Violations after detailed routing (route_violations) | 0 | | | | 0 | routed logic, flow bench (`make flow` at da36540) |
 
-"CI run" is the clean-clone `.ci/run` of commit 3ba5814. The datasheet ([doc/datasheet.md](doc/datasheet.md))
+"CI run" is the clean-clone `.ci/run` of commit 5134762 on 6 cores. The datasheet ([doc/datasheet.md](doc/datasheet.md))
 gives every row with its margin, the energy by level, the area estimate, the wire-load study, the matching
 and the long runs. In short:
 
@@ -83,8 +86,9 @@ offset, ldac, trim current, settling at every corner) in doc/trim.md, and the mo
 What is not met, or not built yet, is listed with its reason and best figure in
 [signoff/pending](signoff/pending), which CI prints. The driver's rows at ss_hot (Zout, swing, return loss)
 and the ss_hot eye height are open after three recorded attempts each, and the Zout under mismatch after one
-with its analysis (doc/attempts/). The benches take 91.2 CPU-minutes in CI, and the whole CI run took 21.0
-minutes on 8 cores (doc/lane.md, "CPU budget"). The logic's OpenROAD flow comes with later work.
+with its analysis (doc/attempts/); they wait for Revision 2 of the driver. CI takes about 270 CPU-minutes,
+over its budget of 150, and does not finish on 2 cores inside 120 minutes, because the flow's detailed
+routing takes about 58 CPU-minutes (doc/lane.md, "CPU budget"; pending ci-cpu).
 
 ## Using it
 
@@ -95,7 +99,7 @@ Yosys, OpenROAD and the ASAP7 kit under $PDK_ROOT are on it):
     make check     # build everything, run the project's tests side by side, then `signoff run signoff/brafi.toml`
 
 `make lane` runs `python3 bench/lane.py lane --model --corner tt --dir build/lane/tt --energy-by-level` (about
-14 CPU-minutes, 13 minutes of wall time): the model's extraction and training at tt, then the transistor lane on the codes
+about 24 CPU-minutes, since the tt lane now runs at 2 ps steps (doc/failures.md, "The lane bench" 13)): the model's extraction and training at tt, then the transistor lane on the codes
 that the logic found.
 `.ci/run` installs the packages it uses (apt-get, including python3-matplotlib for the plot generators),
 then calls `make check`, and prints signoff/pending before and after.
