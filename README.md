@@ -98,9 +98,9 @@ Yosys, OpenROAD and the ASAP7 kit under $PDK_ROOT are on it):
     make lane      # the sign-off's lane bench at tt: the model finds the codes, then the transistor lane's eye, errors and energy
     make check     # build everything, run the project's tests side by side, then `signoff run signoff/brafi.toml`
 
-`make lane` runs `python3 bench/lane.py lane --model --corner tt --dir build/lane/tt --energy-by-level` (about
-about 24 CPU-minutes, since the tt lane now runs at 2 ps steps (doc/failures.md, "The lane bench" 13)): the model's extraction and training at tt, then the transistor lane on the codes
-that the logic found.
+`make lane` runs `python3 bench/lane.py lane --model --corner tt --dir build/lane/tt --energy-by-level`: the
+model's extraction and training at tt, then the transistor lane on the codes that the logic found. It takes
+about 24 CPU-minutes, because the tt lane now runs at 2 ps steps (doc/failures.md, "The lane bench" 13).
 `.ci/run` installs the packages it uses (apt-get, including python3-matplotlib for the plot generators),
 then calls `make check`, and prints signoff/pending before and after.
 
