@@ -177,10 +177,10 @@ miss. The lane compares 256 bits a corner, which proves no low error rate (see t
 | Largest post-tap de-emphasis step from 0 dB up to 6 dB | ≤ 1 dB | ss_hot | 0.7083 dB | +0.292 dB | schematic | blocks |
 | Largest post-tap de-emphasis step from 0 dB up to 6 dB | ≤ 1 dB | ss_cold | 0.6159 dB | +0.384 dB | schematic | blocks |
 | Largest post-tap de-emphasis step from 0 dB up to 6 dB | ≤ 1 dB | ff_cold | 0.5874 dB | +0.413 dB | schematic | blocks |
-| Trim time, impedance and level-mismatch loops, from the model | none (stretch) | tt | 1335 us |  | model | blocks |
-| Trim time, impedance and level-mismatch loops, from the model | none (stretch) | ss_hot | 1335 us |  | model | blocks |
-| Trim time, impedance and level-mismatch loops, from the model | none (stretch) | ss_cold | 1335 us |  | model | blocks |
-| Trim time, impedance and level-mismatch loops, from the model | none (stretch) | ff_cold | 1335 us |  | model | blocks |
+| Trim time, impedance and level-mismatch loops, from the model | none (stretch) | tt | 1358 us |  | model | blocks |
+| Trim time, impedance and level-mismatch loops, from the model | none (stretch) | ss_hot | 1358 us |  | model | blocks |
+| Trim time, impedance and level-mismatch loops, from the model | none (stretch) | ss_cold | 1358 us |  | model | blocks |
+| Trim time, impedance and level-mismatch loops, from the model | none (stretch) | ff_cold | 1358 us |  | model | blocks |
 | Smallest sub-eye margin at an error rate of 1e-12, model estimate with its stated jitter and noise | none (stretch) | tt | 14.51 mV |  | model (PD eye) | blocks |
 | Smallest sub-eye margin at an error rate of 1e-12, model estimate with its stated jitter and noise | none (stretch) | ss_hot | 12.57 mV |  | model (PD eye) | blocks |
 | Smallest sub-eye margin at an error rate of 1e-12, model estimate with its stated jitter and noise | none (stretch) | ss_cold | 15.64 mV |  | model (PD eye) | blocks |
@@ -192,6 +192,12 @@ miss. The lane compares 256 bits a corner, which proves no low error rate (see t
 | Failed checks in the logic's self-checking bench around the model | ≤ 0 | tt | 0 | +0 | RTL | logic |
 | Checks made by the logic's self-checking bench | ≥ 50 | tt | 335 | +285 | RTL | logic |
 | Output bits unknown after reset, Icarus reset test | ≤ 0 bits | tt | 0 bits | +0 bits | RTL | logic |
+
+The clean-clone run of commit 5134762 on 6 cores gave the same codes and the same figures at every lane
+and blocks run within 0.3 mV, except these: the trim time is 1358 us with the pipelined logic (above), the
+tt eye is 39.46 mV and 0.366 UI, and the tt model error is 3.17 %. Its flow bench had not finished when
+this was written; the flow's own run at da36540 gives setup 30.3 and 168.4 ps, hold 37.4 and 8.2 ps at the
+slow and fast Liberty corners, and 0 route violations (doc/flow.md).
 
 The codes that the logic found on the model, which the benches measure at, were:
 
