@@ -271,7 +271,9 @@ The 2-core run does not pass within CI's 120 minutes. After 75 minutes it had ru
 CPU-minutes, 14 minutes of wall time), the four lanes and three blocks runs, 129 CPU-minutes in all, with
 the fourth blocks run, the mismatch bench, the flow (about 60 to 80 CPU-minutes) and the faults still to
 come; at the rate it kept (both cores about 90 % busy) it would end near 125 minutes. It was stopped with
-the session. CI's CPU in all, about 270 CPU-minutes, is over the budget of 150. The flow's detailed
+the session. The 6-core run passed (rc 0, SIGNOFF OPEN, spec 20 of 26 with every miss on pending, goals 6 of 6,
+faults 5 of 5 in 401 s) in 4190 s, 69.8 minutes, and printed 282.1 CPU-minutes; its flow took 89 CPU-minutes
+and 37 minutes of wall time on 3 threads. CI's CPU in all, 282 CPU-minutes, is over the budget of 150. The flow's detailed
 routing (about 58 CPU-minutes) and the lanes at tt and ff_cold, which run again at 2 ps (doc/failures.md,
 "The lane bench" 13), are what must come down (signoff/pending, ci-cpu).
 
