@@ -963,7 +963,8 @@ class Bench:
                     break
                 continue
 
-            # Rerun at 2 ps, then 1 ps, if the transient gives up on too small a step (at ff_cold it does at 3 ps).
+            # Rerun at 2 ps, then 1 ps, if the transient gives up on too small a step. No corner needs it since
+            # rt2's and rtb's stack nodes carry their wire loads; a stop still costs a rerun, not the run.
             # Then once more with ngspice's own sparse solver: at ss_cold, KLU stops within the first CK4 edges
             # at every step once the levels' ammeters are in, where the sparse solver runs (about 40 % slower).
             ladder = [(x, "klu") for x in [a.max_step] + [x for x in (2e-12, 1e-12) if x < a.max_step - 1e-15]]

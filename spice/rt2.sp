@@ -72,4 +72,24 @@ Cw_m m vss {0.15f*cfac*wfac}
 Cw_mk mk vss {0.15f*cfac*wfac}
 Cw_s s vss {0.15f*cfac*wfac}
 Cw_q q vss {1.0f*cfac*wfac}
+
+* load the stack nodes too
+* A bare stack node floats on the devices' own charge while both its devices are off, and stopped the
+* lane's transient at 3 ps steps.
+Cw_t1x t1x vss {0.15f*cfac*wfac}
+Cw_t1w t1w vss {0.15f*cfac*wfac}
+Cw_t2x t2x vss {0.15f*cfac*wfac}
+Cw_t2w t2w vss {0.15f*cfac*wfac}
+Cw_t3x t3x vss {0.15f*cfac*wfac}
+Cw_t3w t3w vss {0.15f*cfac*wfac}
+Cw_t4x t4x vss {0.15f*cfac*wfac}
+Cw_t4w t4w vss {0.15f*cfac*wfac}
+Cw_t5x t5x vss {0.15f*cfac*wfac}
+Cw_t5w t5w vss {0.15f*cfac*wfac}
+Cw_t6kx t6kx vss {0.15f*cfac*wfac}
+Cw_t6kw t6kw vss {0.15f*cfac*wfac}
+Cw_t7x t7x vss {0.15f*cfac*wfac}
+Cw_t7w t7w vss {0.15f*cfac*wfac}
+Cw_t8x t8x vss {0.15f*cfac*wfac}
+Cw_t8w t8w vss {0.15f*cfac*wfac}
 .ends rt2
