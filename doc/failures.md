@@ -147,15 +147,27 @@ block's guide describes.
 - Fix (bench): after the KLU ladder (3, 2, 1 ps) the transient is run once more at 3 ps with the sparse
   solver, about 40 % slower; `solver_klu` gives the solver that ran.
 
-### 13. The tt lane stops at 3 ps with the falling-edge launch flops
+### 13. The tt lane stopped at 3 ps with the falling-edge launch flops
 - Seen: in the clean-clone runs of da36540 and 5134762 the tt lane's transient stopped on too small a step
-  at 3 ps and ran again at 2 ps (6 819 time points, 1 002 CPU-s against 578 at ss_hot), where the
-  rising-edge flops on the bench CK2 had run at 3 ps. ff_cold reran at 2 ps as before.
-- Cause: not found in this work. The only change to the deck is the launch: the kit's falling-edge
-  DFFLQNx1, clocked from their own PWL copies of CK2 47 ps late (the mean of the routed insertion delays
-  at tt).
-- Fix: none yet; the lane still passes at 2 ps, and the rerun costs about 7 CPU-minutes of CI
-  (signoff/pending, ci-cpu).
+  at 3 ps (at 4.8545 ns) and ran again at 2 ps (6 819 time points, 1 002 CPU-s against 578 at ss_hot), where
+  the rising-edge flops on the bench CK2 had run at 3 ps. ff_cold stopped at 0.345 ns and reran at 2 ps as
+  before. Every stop named node ck2. On 1 ns decks at ff_cold, launch delays rounded to whole picoseconds
+  stopped at the same 0.345 ns, 2 fF on ck2 moved the stop to 0.3725 ns, and the flops clocked from ck2
+  itself stopped at 0.576 ns.
+- Cause: rt2's and rtb's stack nodes (t1x to t8w, between a clocked device and its data device) had no wire
+  load, although DR-19 gives every net 0.15 fF. While both devices of a stack are off, such a node is held
+  only by the devices' own charge. At ff_cold, rt2 #1's t2w and t4w (PMOS stacks gated by ck2 and lk) were
+  pushed to -0.13 V as ck2 rose at the rt2, and jumped 0.53 V in one 3 ps step when the db latch opened and
+  lk fell. After that step Newton did not converge down to a step of 4e-24 s. ck2 is named because it is
+  the first node in the deck that no source sets, and ngspice names the first node that misses its
+  convergence test. ck2 stayed at its rail in every accepted point. The launch flops only moved the moments
+  at which the latches' inputs change against ck2 at the rt2, which is why the stop came and went with the
+  launch. The ff_cold stop of note 7 was probably the same.
+- Fix: 0.15 fF on each of rt2's 16 stack nodes and rtb's 8, as DR-19 asks. At the nominal codes the lane
+  now runs through at 3 ps at every corner with 0 errors in 256 bits: tt in 5 030 time points and 539 CPU-s,
+  ss_hot 5 480 and 670 CPU-s, ss_cold 5 488 and 686 CPU-s, ff_cold 5 008 and 594 CPU-s. On the model's codes
+  the tt and ff_cold eyes stay within 0.2 mV and 0.003 UI of the 2 ps figures of the clean-clone run
+  (the lane guide, "Lane cost").
 
 ## Serialiser and clocks (tx_ser): design failures
 

@@ -130,9 +130,12 @@ corners (2 elsewhere).
 The lane deck is written into the run folder as `lane.sp`. Its parts are these:
 
 - Stimulus: `build/logic/lane_io gen --prbs 7 --gray 1`. The first `--prbs-start` CK2 cycles of the logic's
-  sequence are left out, so that with a warm-up of 3 cycles the compared window holds the very symbols of
-  the first lane's window (warm-up 6). The window is 144 symbols, more than a PRBS7 period of 127. The
-  checker locks on its first word and compares the next 256 bits. The receiver read on the CI waves of 152
+  sequence are left out, so that with a warm-up of 3 cycles the compared window holds the very symbols of the
+  first lane's window (warm-up 6). The window is 144 symbols, more than a PRBS7 period of 127. The checker
+  locks on its first word and compares the next 256 bits. 144 symbols (18 CK2 cycles) is the least window that
+  meets the prbs_bits row's 254 bits, because the checker spends the first 32-bit word on its lock and
+  compares whole words. On the tt wave of a 3 ps run at the nominal codes, 128 symbols gave 224 bits compared
+  (and 43.25 mV, 0.371 UI, against 41.35 mV, 0.361 UI over 144). The receiver read on the CI waves of 152
   symbols gave the same eye heights over the first 144 at all four corners, and widths within 0.0004 UI; a
   warm-up of 2 CK2 cycles would narrow the eye by up to 0.009 UI, so it stays at 3.
 - Supplies: Vdd_ip feeds the IP's cells alone and Vdd_b the bench's flops and code levels. With
@@ -158,12 +161,12 @@ The lane deck is written into the run folder as `lane.sp`. Its parts are these:
   100, and none runs ngspice's transient operating point, so a failure costs seconds. 1 Gohm is placed from
   every node to ground, 100 Mohm only if an operating point fails. The three take 9-16 CPU-s at every
   corner (`--op-only`, nominal codes).
-- Transient: KLU, trapezoidal, largest step 3 ps. If ngspice gives up on too small a step, the run is
-  repeated at 2 ps and then at 1 ps, and then once more at 3 ps with ngspice's own sparse solver; each
-  stopped run's log is kept, and `max_step_ps` and `solver_klu` give the step and solver that ran. With the
-  levels' ammeters in, KLU stops within the first CK4 edges at tt and ss_cold at every step, where the
-  sparse solver runs about 40 % slower, which is why the sign-off's bench runs without them. Only v(farp),
-  v(farn), v(vdrv), i(Vdd_ip) and the ammeters' currents are saved.
+- Transient: KLU, trapezoidal, largest step 3 ps, which all four corners run through. If ngspice gives up on
+  too small a step, the run is repeated at 2 ps and then at 1 ps, and then once more at 3 ps with ngspice's
+  own sparse solver; each stopped run's log is kept, and `max_step_ps` and `solver_klu` give the step and
+  solver that ran. With the levels' ammeters in, KLU stops within the first CK4 edges at tt and ss_cold at
+  every step, where the sparse solver runs about 40 % slower, which is why the sign-off's bench runs without
+  them. Only v(farp), v(farn), v(vdrv), i(Vdd_ip) and the ammeters' currents are saved.
 
 The ammeters are placed in a bench copy of tx_lane, `tx_lane_meters.sp` in the run folder, which the bench
 writes from spice/tx_lane.sp's own text: each level instance's vdd pin is moved to its own net (vdd_ser,
@@ -233,12 +236,28 @@ for this work quotes 1140 s for the first lane's settings on a clean clone, and 
 806 s on the same cells. A shorter window was not taken: with 144 symbols the checker still
 compares 256 bits, but the window's width moved by up to 0.005 UI on the same wave.
 
+From the falling-edge launch on, the tt and ff_cold lanes stopped at 3 ps and reran at 2 ps, until rt2's and
+rtb's stack nodes got their wire loads. The table puts the lane bench on the model's codes at 3 ps beside
+the 2 ps figures of the clean-clone run of 5134762. The new runs are `python3 bench/lane.py lane --model
+--corner C --dir D`, two side by side under `taskset -c 0,1`, which is the sign-off's lane bench run
+standalone and found the same codes.
+
+| Corner | Run | Step | Errors / bits | Eye | Energy | Model error | ngspice CPU | Bench CPU | Bench wall |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | clean clone of 5134762 | 3 ps stopped at 4.85 ns, then 2 ps | 0 / 256 | 39.5 mV, 0.366 UI | 0.189 pJ/bit | 3.2 % | 1095 s | 1448 s | |
+| tt | stack nodes loaded | 3 ps | 0 / 256 | 39.66 mV, 0.369 UI | 0.189 pJ/bit | 2.6 % | 562 s | 894 s | 899 s |
+| ff_cold | clean clone of 5134762 | 3 ps stopped at 0.345 ns, then 2 ps | 0 / 256 | 37.6 mV, 0.354 UI | 0.208 pJ/bit | 7.8 % | 898 s | 1312 s | |
+| ff_cold | stack nodes loaded | 3 ps | 0 / 256 | 37.68 mV, 0.352 UI | 0.209 pJ/bit | 7.5 % | 614 s | 943 s | 921 s |
+
+The eye moves by at most 0.2 mV and 0.003 UI, and the two lanes take about 820 CPU-s less of
+ngspice than in the clean-clone run.
+
 ## Results
 
 The lane's and the blocks bench's figures at every corner, with their margins, are in the datasheet ("Brafi
-datasheet", "Results"). At ff_cold the lane's 3 ps run stops and reruns at 2 ps ("The lane bench" 7 in the
-design failures). The eye at tt below is from `make plot-lane`, the lane at the nominal codes (zt 13, lt 32,
-pre 0, post 16), 0 errors in 256 bits:
+datasheet", "Results"). The lane runs at 3 ps steps at every corner since rt2's and rtb's stack nodes
+carry their wire loads ("The lane bench" 13 in the design failures). The eye at tt below is from
+`make plot-lane`, the lane at the nominal codes (zt 13, lt 32, pre 0, post 16), 0 errors in 256 bits:
 
 ![far-end eye at tt](lane_eye_tt.png)
 
@@ -274,8 +293,9 @@ come; at the rate it kept (both cores about 90 % busy) it would end near 125 min
 the session. The 6-core run passed (rc 0, SIGNOFF OPEN, spec 20 of 26 with every miss on pending, goals 6 of 6,
 faults 5 of 5 in 401 s) in 4190 s, 69.8 minutes, and printed 282.1 CPU-minutes; its flow took 89 CPU-minutes
 and 37 minutes of wall time on 3 threads. CI's CPU in all, 282 CPU-minutes, is over the budget of 150. The flow's detailed
-routing (about 58 CPU-minutes) and the lanes at tt and ff_cold, which run again at 2 ps (doc/failures.md,
-"The lane bench" 13), are what must come down (signoff/pending, ci-cpu).
+routing (about 58 CPU-minutes) is what must come down now (signoff/pending, ci-cpu). The lanes at tt and
+ff_cold, which ran again at 2 ps in these runs, run at 3 ps since rt2's and rtb's stack nodes carry their
+wire loads, and take about 820 CPU-s (13.6 CPU-minutes) less of ngspice ("Lane cost" above).
 
 The sign-off starts the benches in the order of the limits file's rows, so the flow, whose rows come last,
 starts after the lanes, the blocks and the mismatch bench, and its routing sets the end of the bench phase.
