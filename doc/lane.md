@@ -238,9 +238,9 @@ compares 256 bits, but the window's width moved by up to 0.005 UI on the same wa
 
 From the falling-edge launch on, the tt and ff_cold lanes stopped at 3 ps and reran at 2 ps, until rt2's and
 rtb's stack nodes got their wire loads. The table puts the lane bench on the model's codes at 3 ps beside
-the 2 ps figures of the clean-clone run of 5134762. The new runs are `python3 bench/lane.py lane --model
---corner C --dir D`, two side by side under `taskset -c 0,1`, which is the sign-off's lane bench run
-standalone and found the same codes.
+the figures of the clean-clone run of 5134762, whose tt and ff_cold lanes ran at 2 ps. The new runs are
+`python3 bench/lane.py lane --model --corner C --dir D`, two side by side under `taskset -c 0,1`, which is
+the sign-off's lane bench run standalone and found the same codes.
 
 | Corner | Run | Step | Errors / bits | Eye | Energy | Model error | ngspice CPU | Bench CPU | Bench wall |
 |---|---|---|---|---|---|---|---|---|---|
@@ -248,9 +248,14 @@ standalone and found the same codes.
 | tt | stack nodes loaded | 3 ps | 0 / 256 | 39.66 mV, 0.369 UI | 0.189 pJ/bit | 2.6 % | 562 s | 894 s | 899 s |
 | ff_cold | clean clone of 5134762 | 3 ps stopped at 0.345 ns, then 2 ps | 0 / 256 | 37.6 mV, 0.354 UI | 0.208 pJ/bit | 7.8 % | 898 s | 1312 s | |
 | ff_cold | stack nodes loaded | 3 ps | 0 / 256 | 37.68 mV, 0.352 UI | 0.209 pJ/bit | 7.5 % | 614 s | 943 s | 921 s |
+| ss_hot | clean clone of 5134762 | 3 ps | 0 / 256 | 31.7 mV, 0.327 UI | 0.176 pJ/bit | 0.2 % | 648 s | 994 s | |
+| ss_hot | stack nodes loaded | 3 ps | 0 / 256 | 31.65 mV, 0.326 UI | 0.176 pJ/bit | 0.1 % | 604 s | 917 s | 832 s |
+| ss_cold | clean clone of 5134762 | 3 ps | 0 / 256 | 40.7 mV, 0.392 UI | 0.164 pJ/bit | 7.9 % | | 1052 s | |
+| ss_cold | stack nodes loaded | 3 ps | 0 / 256 | 40.62 mV, 0.392 UI | 0.164 pJ/bit | 8.1 % | 733 s | 1140 s | 1062 s |
 
-The eye moves by at most 0.2 mV and 0.003 UI, and the two lanes take about 820 CPU-s less of
-ngspice than in the clean-clone run.
+The eye moves by at most 0.2 mV and 0.003 UI at every corner, and the tt and ff_cold lanes take about
+820 CPU-s less of ngspice than in the clean-clone run. The slow corners ran at 3 ps before too, and their
+bench CPU moved by -77 s (ss_hot) and +88 s (ss_cold) on a machine loaded differently.
 
 ## Results
 
