@@ -166,8 +166,8 @@ block's guide describes.
 - Fix: 0.15 fF on each of rt2's 16 stack nodes and rtb's 8, as DR-19 asks. At the nominal codes the lane
   now runs through at 3 ps at every corner with 0 errors in 256 bits: tt in 5 030 time points and 539 CPU-s,
   ss_hot 5 480 and 670 CPU-s, ss_cold 5 488 and 686 CPU-s, ff_cold 5 008 and 594 CPU-s. On the model's codes
-  the tt and ff_cold eyes stay within 0.2 mV and 0.003 UI of the 2 ps figures of the clean-clone run
-  (the lane guide, "Lane cost").
+  every corner's eye stays within 0.2 mV and 0.003 UI of the clean-clone run's, whose tt and ff_cold lanes
+  ran at 2 ps (the lane guide, "Lane cost").
 
 ## Serialiser and clocks (tx_ser): design failures
 
