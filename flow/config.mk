@@ -20,11 +20,21 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 # The timing session (timing.tcl) adds the typical corner for the power figure.
 export TYPICAL_LIB_FILES = $(TC_NLDM_LIB_FILES)
 
+# flops
+# Map to the one-fin flops (DFFHQNx1, DFFLQNx1) instead of the kit's x4 flops with a true output. The kit's
+# list is assigned after this file is read, so it is overridden here in full.
+override DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* DFFHQx4_ASAP7_75t_* DFFLQx4_ASAP7_75t_*
+export DONT_USE_CELLS
+
 # floorplan and placement
-export CORE_UTILIZATION = 45
+# A site of padding on each side of every cell keeps neighbouring pins apart, so that pin access and the
+# router's first passes find clean access points.
+export CORE_UTILIZATION = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.45
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # tree and repair
 # Repair waits until the SDC has been read again on the built tree, so that the CK1 port budgets count from

@@ -104,14 +104,9 @@ module ltrim #(
   // add digit k of the held operands to the carry of digit k - 1, a cycle a digit
   // The operands hold until the next start, so the digits settle by the fourth edge and stay.
   always_ff @(posedge clk_i) begin
-    if (rst_i) begin
-      alu_digit_q <= '0;
-      alu_carry_q <= '0;
-    end else begin
-      for (int k = 0; k < AluWidth / Digit; k++) begin
-        {alu_carry_q[k], alu_digit_q[k]} <= {1'b0, alu_a_q[k*Digit +: Digit]} + {1'b0, alu_b_q[k*Digit +: Digit]}
-                                            + (Digit + 1)'((k == 0) ? alu_c_q : alu_carry_q[k == 0 ? 0 : k - 1]);
-      end
+    for (int k = 0; k < AluWidth / Digit; k++) begin
+      {alu_carry_q[k], alu_digit_q[k]} <= {1'b0, alu_a_q[k*Digit +: Digit]} + {1'b0, alu_b_q[k*Digit +: Digit]}
+                                          + (Digit + 1)'((k == 0) ? alu_c_q : alu_carry_q[k == 0 ? 0 : k - 1]);
     end
   end
 
@@ -460,9 +455,7 @@ module ltrim #(
       avg_q   <= '0;
       bit_q   <= '0;
       sar_q   <= '0;
-      acc_q   <= '0;
-      padp_q  <= '0;
-      diff_q  <= '0;
+      step_q  <= '0;
     end else begin
       code_q  <= code_d;
       level_q <= level_d;
@@ -470,46 +463,28 @@ module ltrim #(
       avg_q   <= avg_d;
       bit_q   <= bit_d;
       sar_q   <= sar_d;
-      acc_q   <= acc_d;
-      padp_q  <= padp_d;
-      diff_q  <= diff_d;
-    end
-  end
-
-  always_ff @(posedge clk_i) begin
-    if (rst_i) begin
-      eye_a_q <= '0;
-      eye_b_q <= '0;
-      eye_c_q <= '0;
-      min_q   <= '0;
-      num_q   <= '0;
-      den_q   <= '0;
-      rem_q   <= '0;
-      step_q  <= '0;
-      sum_q   <= '0;
-    end else begin
-      eye_a_q <= eye_a_d;
-      eye_b_q <= eye_b_d;
-      eye_c_q <= eye_c_d;
-      min_q   <= min_d;
-      num_q   <= num_d;
-      den_q   <= den_d;
-      rem_q   <= rem_d;
       step_q  <= step_d;
-      sum_q   <= sum_d;
     end
   end
 
+  // hold the arithmetic without reset
+  // Every one of these registers is written in its trim state before it is read, so a reset would only
+  // cost a gate and a reset load a bit.
   always_ff @(posedge clk_i) begin
-    if (rst_i) begin
-      alu_a_q <= '0;
-      alu_b_q <= '0;
-      alu_c_q <= 1'b0;
-    end else begin
-      alu_a_q <= alu_a_d;
-      alu_b_q <= alu_b_d;
-      alu_c_q <= alu_c_d;
-    end
+    acc_q   <= acc_d;
+    padp_q  <= padp_d;
+    diff_q  <= diff_d;
+    eye_a_q <= eye_a_d;
+    eye_b_q <= eye_b_d;
+    eye_c_q <= eye_c_d;
+    min_q   <= min_d;
+    num_q   <= num_d;
+    den_q   <= den_d;
+    rem_q   <= rem_d;
+    sum_q   <= sum_d;
+    alu_a_q <= alu_a_d;
+    alu_b_q <= alu_b_d;
+    alu_c_q <= alu_c_d;
   end
 
   always_ff @(posedge clk_i) begin
