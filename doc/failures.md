@@ -940,3 +940,24 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
   did, and at the fast corner the tree (about 31 ps) and the flops' clock-to-q leave little delay.
 - Fix: none needed, the row holds; the routed arrival at the fast corner is 40 ps later than ff_cold's own
   window needs, so the margin to that corner's transistors is about 48 ps.
+
+### 4. Pin access ran for 12 CPU-minutes on x4 flops standing pin to pin
+- Seen: at 35 % utilisation and density 0.45, with the x4 flops and no padding, pin access took 184 s of
+  wall time on 2 threads in global routing and 348 CPU-s in detailed routing, as it had at 45 % and 0.60
+  (146 s at 2.7 threads and 521 CPU-s). The die's size changed nothing.
+- Cause: at either density most cells still abut, and the router searches the access points of the pins of
+  1,274 DFFHQx4 flops and 1,342 AND2 gates against their neighbours' pins.
+- Fix: the flops map to DFFHQNx1 and DFFLQNx1, and every cell gets a site of padding on each side. Pin
+  access then takes 15 to 21 s in global routing and 32 to 39 CPU-s in detailed routing, and the flow's CPU
+  fell from 86 to 57 to 59 CPU-minutes on 2 threads. The trial without them was stopped at the start of
+  detailed routing.
+
+### 5. The router's first two passes cost the same on a smaller block
+- Seen: without the resets of ltrim's 323 arithmetic registers, synthesis made 295 cells fewer (7,573), and
+  a layer adjustment of 0.6 on M2 and 0.5 on M3 in global routing cut the first pass's violations from
+  1,543 to 1,243. Neither changed the detailed router's CPU by more than 3 %: its first two passes took 33
+  to 34 CPU-minutes in each trial.
+- Cause: the cost of both passes follows the block's nets and pins rather than its violations, and 4 %
+  fewer cells are within the spread from run to run.
+- Fix: none for the passes. The resets stay removed, because the block is smaller and its logic power
+  fell by 0.11 mW; the layer adjustment was dropped.

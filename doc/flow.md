@@ -44,11 +44,21 @@ when a step of the flow fails, a report is missing, or a figure cannot be read.
 | CORNER | WC | synthesis maps at the slow corner |
 | CORNERS | slow fast | placement, the tree and repair see both Liberty corners |
 | SLOW_LIB_FILES, FAST_LIB_FILES | the kit's WC and BC NLDM lists (RVT) | 0.63 V at 100 °C, 0.77 V at 0 °C |
-| CORE_UTILIZATION, PLACE_DENSITY | 45 %, 0.60 | |
+| DONT_USE_CELLS | the kit's list, DFFHQx4 and DFFLQx4 | synthesis maps every flop to DFFHQNx1 or DFFLQNx1 |
+| CORE_UTILIZATION, PLACE_DENSITY | 35 %, 0.45 | |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 1, 1 | pin access and the router's first passes |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the CK1 port budgets follow the built tree |
 | HOLD_SLACK_MARGIN | 5 ps | |
 | SKIP_LAST_GASP | 1 | |
 | NUM_CORES | half the cores, at least 2 | set by flow/run_flow.py unless the environment sets it; the flow sets CI's wall time |
+
+The kit's list of cells that are not used is assigned after flow/config.mk is read, so the file overrides
+it in full. Keep the kit's entries in it when you change it.
+
+The flops and the padding were changed together, and together they cut pin access from about 6 CPU-minutes
+in global routing and 6 to 9 in detailed routing to under a minute in each. A trial at 35 % and 0.45 with
+the x4 flops and no padding still took 6 CPU-minutes for pin access in each router. The one-fin flops are
+20 % smaller than DFFHQx4, and synthesis absorbs their inverted output into the logic.
 
 The flow takes the first clock period in the SDC for synthesis, so CK1 (1000 ps) is created first. It reads
 every "-period" in the SDC's text, comments included, so no comment may hold one.
@@ -92,21 +102,30 @@ in the sign-off's layout fault, whose slack after the tree is about -350 ps.
 
 ## Results
 
-The figures of the bench, from the last clean run (RTL of 3abb0db, 2 cores):
+The figures of the bench, from the last clean run (flow settings and RTL of this revision, 2 threads):
 
 | figure | slow (0.63 V, 100 °C) | fast (0.77 V, 0 °C) |
 |---|---|---|
-| worst setup slack, ps | 27.7 | 166.2 |
-| worst hold slack, ps | 40.3 | 20.0 |
-| q_o insertion delay, earliest to latest, ps | 61.9 to 63.3 | 30.5 to 31.7 |
+| worst setup slack, ps | 19.5 | 152.1 |
+| worst hold slack, ps | 35.5 | 0.9 |
+| q_o insertion delay, earliest to latest, ps | 64.0 to 66.6 | 31.3 to 33.4 |
 
-Detailed routing left 0 violations (248 after its third pass). The flow's own final report gives a worst
-setup slack of 26.7 ps for both corners together. Synthesis makes 7,485 cells.
+Detailed routing left 0 violations (1,466, 141 and 50 after its first three passes). The flow's own final
+report gives a worst setup slack of 19.5 ps for both corners together. Synthesis makes 7,573 cells, 1,290
+of them flops.
 
-The run took 58 minutes of wall time and 86 CPU-minutes on cores shared with a second flow for half of it.
-Detailed routing took 44 minutes of that wall time, and pin access runs twice (in global and in detailed
-routing), about 7 CPU-minutes each. Up to the tree the flow takes about 5 minutes. The timing session and
-the power simulation take about 1 minute.
+The run took 34 minutes of wall time and 58 CPU-minutes (3,461 CPU-s) on 2 threads of its own:
+
+| step | CPU-minutes |
+|---|---|
+| synthesis, floorplan and placement | 4.5 |
+| clock tree and its repair | 3.0 |
+| global routing with pin access and repair | 3.8 |
+| detailed routing with pin access | 42.8 |
+| fill, final report, power simulation and timing session | 3.6 |
+
+The detailed router spends about 16 CPU-minutes on its first pass and 18 to 19 on its second in every trial
+below, whatever the number of violations. The later passes take 1 to 6 CPU-minutes.
 
 ## The layout fault
 
