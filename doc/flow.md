@@ -132,9 +132,9 @@ below, whatever the number of violations. The later passes take 1 to 6 CPU-minut
 The sign-off plants one slip in this flow (tests/faults/q_o_window_edge.patch): the q_o output delays
 written with the arithmetic of a rising-edge launch (-max 500 - 115.7, -min 171.2). The setup bound then
 lies before the falling edge that launches the lines, which no layout meets. On a patched copy the repair
-after the clock tree leaves -360.4 ps, so the flow stops there. The placed block then reads -351.3 ps of
-setup slack at the slow corner and -238.6 ps at the fast one, and the row slack_setup_slow fails. The run
-takes about 6.5 CPU-minutes and 5.5 minutes of wall time on 2 cores.
+after the clock tree leaves -352.9 ps, so the flow stops there. The placed block then reads -346.9 ps of
+setup slack at the slow corner and -237.0 ps at the fast one, and the row slack_setup_slow fails. The run
+takes about 7.5 CPU-minutes, and 9.5 minutes of wall time on 2 cores shared with a second flow.
 
 ## Power
 
@@ -146,9 +146,9 @@ periods) after the checker locks, and the script fails if any pin is left withou
 
 | Liberty corner | power, mW |
 |---|---|
-| typical (0.70 V, 25 °C) | 3.806 |
-| slow (0.63 V, 100 °C) | 3.041 |
-| fast (0.77 V, 0 °C) | 4.876 |
+| typical (0.70 V, 25 °C) | 3.723 |
+| slow (0.63 V, 100 °C) | 2.965 |
+| fast (0.77 V, 0 °C) | 4.763 |
 
 The typical figure is the one for the datasheet (logic_power_mw). The trim states draw less, because the
 data path is idle.
