@@ -46,7 +46,7 @@ when a step of the flow fails, a report is missing, or a figure cannot be read.
 | SLOW_LIB_FILES, FAST_LIB_FILES | the kit's WC and BC NLDM lists (RVT) | 0.63 V at 100 °C, 0.77 V at 0 °C |
 | DONT_USE_CELLS | the kit's list, DFFHQx4 and DFFLQx4 | synthesis maps every flop to DFFHQNx1 or DFFLQNx1 |
 | CORE_UTILIZATION, PLACE_DENSITY | 35 %, 0.45 | |
-| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 1, 1 | pin access and the router's first passes |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 1, 1 | eases pin access |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the CK1 port budgets follow the built tree |
 | HOLD_SLACK_MARGIN | 5 ps | |
 | SKIP_LAST_GASP | 1 | |
@@ -58,7 +58,7 @@ it in full. Keep the kit's entries in it when you change it.
 The flops and the padding were changed together, and together they cut pin access from about 6 CPU-minutes
 in global routing and 6 to 9 in detailed routing to under a minute in each. A trial at 35 % and 0.45 with
 the x4 flops and no padding still took 6 CPU-minutes for pin access in each router. The one-fin flops are
-20 % smaller than DFFHQx4, and synthesis absorbs their inverted output into the logic.
+20 % smaller than DFFHQx4, and synthesis absorbs most of their inverted outputs into the logic.
 
 The flow takes the first clock period in the SDC for synthesis, so CK1 (1000 ps) is created first. It reads
 every "-period" in the SDC's text, comments included, so no comment may hold one.

@@ -8,7 +8,9 @@ sequence go on, so DATA is always reached. You talk to it through a 16-bit regis
 
 The modules are one a file in rtl/: `brafi_logic` (top), `seq` (sequencer and BIAS_WAIT), `regs` (register
 file), `ztrim`, `ltrim`, and the data path `prbs`, `prbs_pkg`, `gray`, `ser32` and `chk`. `lane_path` wraps
-the data path for the lane's stimulus program lane_io. Every register has a synchronous reset, every output
+the data path for the lane's stimulus program lane_io. Every register has a synchronous reset except
+ltrim's arithmetic (its adder's operands and digits, the pad sums, the four level differences, the eyes,
+their minimum and sum, and the divider's registers), which the trim writes before it reads. Every output
 is known after reset, and there is no latch.
 
 ## Ports and registers
