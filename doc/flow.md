@@ -124,8 +124,19 @@ The run took 34 minutes of wall time and 58 CPU-minutes (3,461 CPU-s) on 2 threa
 | detailed routing with pin access | 42.8 |
 | fill, final report, power simulation and timing session | 3.6 |
 
-The detailed router spends about 16 CPU-minutes on its first pass and 18 to 19 on its second in every trial
-below, whatever the number of violations. The later passes take 1 to 6 CPU-minutes.
+The detailed router spends 15 to 16 CPU-minutes on its first pass and 17.5 to 19 on its second, whatever
+the number of violations, and 1 to 6 on each later pass. These settings were chosen from the runs below,
+each on 2 threads (the earlier revision's shared its cores with a second flow for half of its time):
+
+| run | settings against the table above | CPU-minutes | detailed routing, CPU-minutes |
+|---|---|---|---|
+| earlier revision | x4 flops, no padding, 45 %, 0.60, ltrim's arithmetic with reset | 86 | 58 |
+| 1 | x4 flops, no padding, ltrim's arithmetic with reset | stopped at detailed routing | |
+| 2 | ltrim's arithmetic with reset | 59.3 | 44.2 |
+| 3 | as 2, global routing adjustment 0.6 on M2 and 0.5 on M3 | 57.4 | 44.4 |
+| 4 | none (this revision) | 57.7 | 42.8 |
+
+Runs 2 to 4 closed with 0 route violations and every slack positive.
 
 ## The layout fault
 
