@@ -97,8 +97,8 @@ The script runs the flow to the clock tree and its repair first. When the worst 
 corners is then worse than -100 ps, routing could not win it back, so the script stops there. It times the
 placed block in its own session with placement parasitics, prints the four slacks of that block, and
 prints no route_violations, insertion delays or power, so that those rows fail. A block that closes goes on
-through global and detailed routing to the final report. The stop saves the routing's 60 to 70 CPU-minutes
-in the sign-off's layout fault, whose slack after the tree is about -350 ps.
+through global and detailed routing to the final report. The stop saves the routing's 50 CPU-minutes in
+the sign-off's layout fault, whose slack after the tree is about -350 ps.
 
 ## Results
 
