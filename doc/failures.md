@@ -953,10 +953,10 @@ Each: what was seen, its cause, the fix. Runs: bench/trim/trim.py (make test-tri
   detailed routing.
 
 ### 5. The router's first two passes cost the same on a smaller block
-- Seen: without the resets of ltrim's 323 arithmetic registers, synthesis made 295 cells fewer (7,573), and
+- Seen: without the resets of ltrim's 323 arithmetic register bits, synthesis made 295 cells fewer (7,573), and
   a layer adjustment of 0.6 on M2 and 0.5 on M3 in global routing cut the first pass's violations from
-  1,543 to 1,243. Neither changed the detailed router's CPU by more than 3 %: its first two passes took 33
-  to 34 CPU-minutes in each trial.
+  1,543 to 1,243. Neither changed the detailed router's CPU by more than 4 %: its first two passes took
+  33.5 to 35 CPU-minutes in each run.
 - Cause: the cost of both passes follows the block's nets and pins rather than its violations, and 4 %
   fewer cells are within the spread from run to run.
 - Fix: none for the passes. The resets stay removed, because the block is smaller and its logic power
