@@ -57,7 +57,7 @@ it in full. Keep the kit's entries in it when you change it.
 
 The flops and the padding were changed together, and together they cut pin access from about 6 CPU-minutes
 in global routing and 6 to 9 in detailed routing to under a minute in each. A trial at 35 % and 0.45 with
-the x4 flops and no padding still took 6 CPU-minutes for pin access in each router. The one-fin flops are
+the x4 flops and no padding still took 6 CPU-minutes for pin access in each router. The x1 flops are
 20 % smaller than DFFHQx4, and synthesis absorbs most of their inverted outputs into the logic.
 
 The flow takes the first clock period in the SDC for synthesis, so CK1 (1000 ps) is created first. It reads
