@@ -135,6 +135,7 @@ each on 2 threads (the earlier revision's shared its cores with a second flow fo
 | 2 | ltrim's arithmetic with reset | 59.3 | 44.2 |
 | 3 | as 2, global routing adjustment 0.6 on M2 and 0.5 on M3 | 57.4 | 44.4 |
 | 4 | none (this revision) | 57.7 | 42.8 |
+| 5 | 40 %, 0.60, ltrim's arithmetic with reset | stopped after the first pass of detailed routing, which took 19.9 CPU-minutes and left 1,880 violations (16.1 and 1,543 in run 2) | |
 
 Runs 2 to 4 closed with 0 route violations and every slack positive.
 
