@@ -44,11 +44,21 @@ when a step of the flow fails, a report is missing, or a figure cannot be read.
 | CORNER | WC | synthesis maps at the slow corner |
 | CORNERS | slow fast | placement, the tree and repair see both Liberty corners |
 | SLOW_LIB_FILES, FAST_LIB_FILES | the kit's WC and BC NLDM lists (RVT) | 0.63 V at 100 °C, 0.77 V at 0 °C |
-| CORE_UTILIZATION, PLACE_DENSITY | 45 %, 0.60 | |
+| DONT_USE_CELLS | the kit's list, DFFHQx4 and DFFLQx4 | synthesis maps every flop to DFFHQNx1 or DFFLQNx1 |
+| CORE_UTILIZATION, PLACE_DENSITY | 35 %, 0.45 | |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, _DETAIL_PLACEMENT | 1, 1 | eases pin access |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the CK1 port budgets follow the built tree |
 | HOLD_SLACK_MARGIN | 5 ps | |
 | SKIP_LAST_GASP | 1 | |
 | NUM_CORES | half the cores, at least 2 | set by flow/run_flow.py unless the environment sets it; the flow sets CI's wall time |
+
+The kit's list of cells that are not used is assigned after flow/config.mk is read, so the file overrides
+it in full. Keep the kit's entries in it when you change it.
+
+The flops and the padding were changed together, and together they cut pin access from about 6 CPU-minutes
+in global routing and 6 to 9 in detailed routing to under a minute in each. A trial at 35 % and 0.45 with
+the x4 flops and no padding still took 6 CPU-minutes for pin access in each router. The x1 flops are
+20 % smaller than DFFHQx4, and synthesis absorbs most of their inverted outputs into the logic.
 
 The flow takes the first clock period in the SDC for synthesis, so CK1 (1000 ps) is created first. It reads
 every "-period" in the SDC's text, comments included, so no comment may hold one.
@@ -87,35 +97,56 @@ The script runs the flow to the clock tree and its repair first. When the worst 
 corners is then worse than -100 ps, routing could not win it back, so the script stops there. It times the
 placed block in its own session with placement parasitics, prints the four slacks of that block, and
 prints no route_violations, insertion delays or power, so that those rows fail. A block that closes goes on
-through global and detailed routing to the final report. The stop saves the routing's 60 to 70 CPU-minutes
-in the sign-off's layout fault, whose slack after the tree is about -350 ps.
+through global and detailed routing to the final report. The stop saves the routing's 50 CPU-minutes in
+the sign-off's layout fault, whose slack after the tree is about -350 ps.
 
 ## Results
 
-The figures of the bench, from the last clean run (RTL of 3abb0db, 2 cores):
+The figures of the bench, from the last clean run (flow settings and RTL of this revision, 2 threads):
 
 | figure | slow (0.63 V, 100 °C) | fast (0.77 V, 0 °C) |
 |---|---|---|
-| worst setup slack, ps | 27.7 | 166.2 |
-| worst hold slack, ps | 40.3 | 20.0 |
-| q_o insertion delay, earliest to latest, ps | 61.9 to 63.3 | 30.5 to 31.7 |
+| worst setup slack, ps | 19.5 | 152.1 |
+| worst hold slack, ps | 35.5 | 0.9 |
+| q_o insertion delay, earliest to latest, ps | 64.0 to 66.6 | 31.3 to 33.4 |
 
-Detailed routing left 0 violations (248 after its third pass). The flow's own final report gives a worst
-setup slack of 26.7 ps for both corners together. Synthesis makes 7,485 cells.
+Detailed routing left 0 violations (1,466, 141 and 50 after its first three passes). The flow's own final
+report gives a worst setup slack of 19.5 ps for both corners together. Synthesis makes 7,573 cells, 1,290
+of them flops.
 
-The run took 58 minutes of wall time and 86 CPU-minutes on cores shared with a second flow for half of it.
-Detailed routing took 44 minutes of that wall time, and pin access runs twice (in global and in detailed
-routing), about 7 CPU-minutes each. Up to the tree the flow takes about 5 minutes. The timing session and
-the power simulation take about 1 minute.
+The run took 34 minutes of wall time and 58 CPU-minutes (3,461 CPU-s) on 2 threads of its own:
+
+| step | CPU-minutes |
+|---|---|
+| synthesis, floorplan and placement | 4.5 |
+| clock tree and its repair | 3.0 |
+| global routing with pin access and repair | 3.8 |
+| detailed routing with pin access | 42.8 |
+| fill, final report, power simulation and timing session | 3.6 |
+
+The detailed router spends 15 to 16 CPU-minutes on its first pass and 17.5 to 19 on its second, whatever
+the number of violations, and 1 to 6 on each later pass. These settings were chosen from the runs below,
+each on 2 threads (the earlier revision's shared its cores with a second flow for half of its time):
+
+| run | settings against the table above | CPU-minutes | detailed routing, CPU-minutes |
+|---|---|---|---|
+| earlier revision | x4 flops, no padding, 45 %, 0.60, ltrim's arithmetic with reset | 86 | 58 |
+| 1 | x4 flops, no padding, ltrim's arithmetic with reset | stopped at detailed routing | |
+| 2 | ltrim's arithmetic with reset | 59.3 | 44.2 |
+| 3 | as 2, global routing adjustment 0.6 on M2 and 0.5 on M3 | 57.4 | 44.4 |
+| 4 | none (this revision) | 57.7 | 42.8 |
+| 5 | 40 %, 0.60, ltrim's arithmetic with reset | stopped after the first pass of detailed routing, which took 19.9 CPU-minutes and left 1,880 violations (16.1 and 1,543 in run 2) | |
+
+Runs 2 to 4 closed with 0 route violations and every slack positive.
 
 ## The layout fault
 
 The sign-off plants one slip in this flow (tests/faults/q_o_window_edge.patch): the q_o output delays
 written with the arithmetic of a rising-edge launch (-max 500 - 115.7, -min 171.2). The setup bound then
 lies before the falling edge that launches the lines, which no layout meets. On a patched copy the repair
-after the clock tree leaves -360.4 ps, so the flow stops there. The placed block then reads -351.3 ps of
-setup slack at the slow corner and -238.6 ps at the fast one, and the row slack_setup_slow fails. The run
-takes about 6.5 CPU-minutes and 5.5 minutes of wall time on 2 cores.
+after the clock tree leaves -352.9 ps, so the flow stops there. The placed block then reads -346.9 ps of
+setup slack at the slow corner and -237.0 ps at the fast one, and the row slack_setup_slow fails. The run
+takes about 7.5 CPU-minutes, and 9.5 minutes of wall time on 2 cores shared with a second flow.
 
 ## Power
 
@@ -127,9 +158,9 @@ periods) after the checker locks, and the script fails if any pin is left withou
 
 | Liberty corner | power, mW |
 |---|---|
-| typical (0.70 V, 25 °C) | 3.806 |
-| slow (0.63 V, 100 °C) | 3.041 |
-| fast (0.77 V, 0 °C) | 4.876 |
+| typical (0.70 V, 25 °C) | 3.723 |
+| slow (0.63 V, 100 °C) | 2.965 |
+| fast (0.77 V, 0 °C) | 4.763 |
 
 The typical figure is the one for the datasheet (logic_power_mw). The trim states draw less, because the
 data path is idle.
