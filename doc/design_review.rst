@@ -139,8 +139,8 @@ while the design misses a row, and *low* for CI time.
      - drvin carries 7 × 0.15 fF, and rt2, rtb and R_REF's switch nodes none
      - medium
      - 5 fF on each drvin route, 0.15 fF on every other net
-     - 5 fF on each drvin route and 0.15 fF on every other net, R_REF's switch nodes included (spice/);
-       return loss at ss_hot with the loads: pending ``brafi:spec:return_loss``; wire-load study: pending
+     - 5 fF on each drvin route and 0.15 fF on every other net, R_REF's switch nodes and rt2's and rtb's
+       stack nodes included (spice/); return loss at ss_hot with the loads: pending ``brafi:spec:return_loss``; wire-load study: pending
        ``wire-load-study``
    * - DR-20
      - Every lane starts from a solved operating point, and the one start from nothing ended elsewhere
@@ -252,7 +252,7 @@ while the design misses a row, and *low* for CI time.
      - high
      - Pipelined arithmetic, ser32 fed from its own CK1 register, q_o launched on CK2's falling edge inside
        the window at each corner
-     - The flow bench (flow/run_flow.py) on the pipelined RTL with q_o launched on CK2's falling edge: setup 30.3 and 168.4 ps, hold 37.4 and 8.2 ps at the slow and fast Liberty corners with the 5 % derate, 0 route violations (make flow at da36540); met
+     - The flow bench (flow/run_flow.py) on the pipelined RTL with q_o launched on CK2's falling edge: setup 19.5 and 152.1 ps, hold 35.5 and 0.9 ps at the slow and fast Liberty corners with the 5 % derate, 0 route violations (flow bench of the CI run of 8317afe, equal to the flow's own run at 07c2fdf); met
    * - DR-33
      - The copy cell as first drafted: a single steering pair puts 1.9 mA of common mode into each pad, a
        bridge's sink at 0.16 V gives 0.4-0.7 kΩ, and the pad node's 30 fF is mostly taken

@@ -139,6 +139,10 @@ each on 2 threads (the earlier revision's shared its cores with a second flow fo
 
 Runs 2 to 4 closed with 0 route violations and every slack positive.
 
+The flow bench of the clean-clone CI run of 8317afe, which holds run 4's settings and RTL, ran on 4 threads
+of 8 cores: 3,577 CPU-s and 24.5 minutes of wall time, with the same four slacks, 0 route violations, the
+same insertion delays (it checks them against flow/q_o_insertion.txt) and the same power.
+
 ## The layout fault
 
 The sign-off plants one slip in this flow (tests/faults/q_o_window_edge.patch): the q_o output delays

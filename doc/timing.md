@@ -101,7 +101,9 @@ less rt2 db's least hold margin), so three steps give 3.2 ps, where tt's six ste
 each symbol of one CK2 cycle is checked alone by ser_check, and the line whose own symbol went wrong (mmain's
 window no longer holds the middle of its UI) is named below. The pattern `alt` moves m<j> and l<j> alike, so
 a line is named as the pair. These corners ran on the present cells (mux4q with its holders), and tt's
-window was measured before the holders.
+window was measured before the holders. Every window was measured before rt2's and rtb's stack nodes got their 0.15 fF
+(doc/failures.md, "The lane bench" 13) and has not been measured again since; the lane bench, which
+launches at the routed insertion delays, runs error-free at every corner on the loaded cells.
 
 | corner | early edge (right / first wrong), ps | late edge (right / first wrong), ps | width, ps | early edge set by | late edge set by |
 |---|---|---|---|---|---|
