@@ -100,7 +100,10 @@ Yosys, OpenROAD and the ASAP7 kit under $PDK_ROOT are on it):
 
 `make lane` runs `python3 bench/lane.py lane --model --corner tt --dir build/lane/tt --energy-by-level`: the
 model's extraction and training at tt, then the transistor lane on the codes that the logic found. It takes
-about 24 CPU-minutes, because the tt lane now runs at 2 ps steps (doc/failures.md, "The lane bench" 13).
+about 21 CPU-minutes (1280 CPU-s and 20 minutes of wall time on 2 cores at 8317afe: 0 errors in 256 bits,
+39.67 mV, 0.370 UI, 0.189 pJ/bit). With the levels' ammeters in, KLU stops within the first 0.36 ns at every
+step, so the lane runs on ngspice's own sparse solver, about 40 % slower (doc/failures.md, "The lane bench"
+12); the sign-off's lane bench, without the ammeters, runs on KLU.
 `.ci/run` installs the packages it uses (apt-get, including python3-matplotlib for the plot generators),
 then calls `make check`, and prints signoff/pending before and after.
 

@@ -237,16 +237,17 @@ codes at every corner.
 
 The lane bench splits energy_pj by level with `--energy-by-level`: each level of tx_lane takes vdd through
 its own 0 V ammeter in a bench copy of tx_lane, and each current is integrated over the compared window.
-The runs are `make lane` (tt), `make plot-lane-ss_hot` and `make plot-lane-ss_cold` at commit b47b0de, on
-the same codes and cells as the results table. The levels' sum equals energy_pj to 0.01 %.
+The runs are `make lane` at commit 8317afe (tt), and `make plot-lane-ss_hot` and `make plot-lane-ss_cold` at
+commit b47b0de, each on the codes of the results table; the slow corners' runs predate rt2's and rtb's
+stack-node loads. The levels' sum equals energy_pj to 0.01 %.
 
 | Level | tt | ss_hot | ss_cold |
 |---|---|---|---|
-| tx_ser (serialiser and clock buffers) | 0.0080 pJ/bit (4.2 %) | 0.0071 pJ/bit (4.0 %) | 0.0066 pJ/bit (4.0 %) |
+| tx_ser (serialiser and clock buffers) | 0.0082 pJ/bit (4.3 %) | 0.0071 pJ/bit (4.0 %) | 0.0066 pJ/bit (4.0 %) |
 | tx_drv (ptap and pbias; the afb runs from VDRV) | 0.0929 pJ/bit (49.1 %) | 0.0880 pJ/bit (50.1 %) | 0.0811 pJ/bit (49.4 %) |
-| tx_cal (cgm, vreg with VDRV's load, dload) | 0.0864 pJ/bit (45.7 %) | 0.0792 pJ/bit (45.1 %) | 0.0749 pJ/bit (45.6 %) |
+| tx_cal (cgm, vreg with VDRV's load, dload) | 0.0864 pJ/bit (45.6 %) | 0.0792 pJ/bit (45.1 %) | 0.0749 pJ/bit (45.6 %) |
 | tx_trim (idle in DATA) | 0.0018 pJ/bit (0.9 %) | 0.0014 pJ/bit (0.8 %) | 0.0017 pJ/bit (1.0 %) |
-| Whole IP (energy_pj) | 0.1891 pJ/bit | 0.1757 pJ/bit | 0.1642 pJ/bit |
+| Whole IP (energy_pj) | 0.1893 pJ/bit | 0.1757 pJ/bit | 0.1642 pJ/bit |
 
 Each share is what the level draws from vdd. The afb pair runs from VDRV, which vreg makes from vdd inside
 tx_cal, so the driver's output current and the dummy load's are in tx_cal's share, and tx_drv's share is
