@@ -277,35 +277,45 @@ the lane on the model's codes at that corner as the lane bench runs under signof
 
 CI runs `blocks` and `lane` at four corners each, `mismatch` at tt, `channel`, `logic` and `flow` once, then
 the five faults, after the project's tests. CI prints its CPU in all at the end (`CI CPU: ... CPU-minutes`).
-The tables give each bench run's CPU and wall time as the benches print them (bench_cpu_s, bench_wall_s),
-from two clean-clone runs made side by side on one 8-core machine: commit 5134762 on cores 2 to 7 (6 cores),
-and commit da36540 on cores 0 and 1 (`taskset -c 0,1 bash .ci/run`). The two commits differ only in a make
-target that CI does not run.
+The table gives each bench run's CPU and wall time as the benches print them (bench_cpu_s, bench_wall_s),
+from the clean-clone run of commit 8317afe on 8 cores (`.ci/run` with an empty HOME), and from the clean-clone
+run of the same commit on 2 cores (`taskset -c 0,1 bash .ci/run`), which ran after it on the same machine.
 
-| Bench, CPU | tt | ss_hot | ss_cold | ff_cold | Sum |
+| Bench, CPU (wall) | tt | ss_hot | ss_cold | ff_cold | Sum of CPU |
 |---|---|---|---|---|---|
-| blocks, 6 cores | 479 s | 855 s | 963 s | 575 s | 48.2 CPU-min |
-| lane, 6 cores | 1448 s | 994 s | 1052 s | 1312 s | 80.1 CPU-min |
-| blocks, 2 cores | 516 s | 752 s | 945 s | | |
-| lane, 2 cores | 1275 s | 832 s | 963 s | 1240 s | 71.8 CPU-min |
+| blocks, 8 cores | 458 s (560 s) | 761 s (517 s) | 838 s (564 s) | 490 s (573 s) | 42.5 CPU-min |
+| lane, 8 cores | 981 s (1168 s) | 937 s (1147 s) | 982 s (1175 s) | 1098 s (1270 s) | 66.6 CPU-min |
+| blocks, 2 cores | 525 s (650 s) | 938 s (780 s) | 1049 s (929 s) | 576 s (832 s) | 51.5 CPU-min |
+| lane, 2 cores | 1030 s (1053 s) | 1008 s (1011 s) | 1010 s (1026 s) | 1095 s (1101 s) | 69.0 CPU-min |
 
-In the 6-core run the mismatch bench took 1403 CPU-s (503 s of wall time) and the tests 18.4 CPU-minutes. The benches ran six at a time, each with up to four ngspice runs of its own, so the cores were oversubscribed and the CPU times are higher than on an idle machine (the tt lane 1448 CPU-s there against 1275 on 2 cores).
+In the 8-core run the mismatch bench took 1444 CPU-s (520 s of wall time), the flow 3577 CPU-s (1472 s on
+4 threads), the tests 21.3 CPU-minutes, and the faults 356 s of wall time. The run passed (rc 0, SIGNOFF
+OPEN, spec 20 of 26 with every miss on pending, goals 6 of 6, faults 5 of 5) in 2749 s, 45.8 minutes, and
+printed 236.2 CPU-minutes. No lane reran at a smaller step.
 
-The 2-core run does not pass within CI's 120 minutes. After 75 minutes it had run the tests (20.5
-CPU-minutes, 14 minutes of wall time), the four lanes and three blocks runs, 129 CPU-minutes in all, with
-the fourth blocks run, the mismatch bench, the flow (about 60 to 80 CPU-minutes) and the faults still to
-come; at the rate it kept (both cores about 90 % busy) it would end near 125 minutes. It was stopped with
-the session. The 6-core run passed (rc 0, SIGNOFF OPEN, spec 20 of 26 with every miss on pending, goals 6 of 6,
-faults 5 of 5 in 401 s) in 4190 s, 69.8 minutes, and printed 282.1 CPU-minutes; its flow took 89 CPU-minutes
-and 37 minutes of wall time on 3 threads. CI's CPU in all, 282 CPU-minutes, is over the budget of 150. The flow's detailed
-routing (about 58 CPU-minutes) is what must come down now (signoff/pending, ci-cpu). The lanes at tt and
-ff_cold, which ran again at 2 ps in these runs, run at 3 ps since rt2's and rtb's stack nodes carry their
-wire loads, and take about 820 CPU-s (13.6 CPU-minutes) less of ngspice ("Lane cost" above).
+The 2-core run passed too (rc 0, SIGNOFF OPEN, spec 20 of 26, goals 6 of 6, faults 5 of 5 in 605 s), but in
+7517 s, 125.3 minutes, over CI's 120, and printed 239.6 CPU-minutes. Install, build and the tests took
+842 s (the tests 23.3 CPU-minutes), the sign-off 6675 s. The mismatch bench took 1229 CPU-s (817 s) and the
+flow 3231 CPU-s and 2157 s on 2 threads; the flow, whose rows come last, started about 80 minutes into the
+run and ran beside the mismatch bench and then alone. Both cores were busy for most of the run, so the
+wall time follows the CPU in all: CI on 2 cores needs about 200 CPU-minutes or less to end well inside
+120 minutes. During this run helpers' jobs ran on cores 2 to 7, which share the machine's memory and
+caches with cores 0 and 1.
+
+CI's CPU in all is over the budget of 150 CPU-minutes (signoff/pending, ci-cpu; doc/attempts/ci_cpu.1 and
+ci_cpu.2). Each bench makes its own model extraction, about 330 CPU-s at every corner in both the blocks and
+the lane bench (44 CPU-minutes in all), the flow's detailed routing takes about 43 CPU-minutes whatever its
+settings (doc/failures.md, "The logic's flow" 5), and the tests take about 21.
+
+One model extraction a corner for both benches, kept in build/ under a SHA-256 of everything that it reads,
+was built and measured on a branch: the blocks bench at ss_hot took 347 CPU-s after the lane's extraction
+against 904 on its own, about 24 CPU-minutes a CI run by estimate. It is not used, because benches share
+no results and write no cache.
 
 The sign-off starts the benches in the order of the limits file's rows, so the flow, whose rows come last,
 starts after the lanes, the blocks and the mismatch bench, and its routing sets the end of the bench phase.
-The script gives the flow half the machine's cores (3 threads on 6 cores, 2 on 2) so that it does not set
-CI's wall time alone.
+The script gives the flow half the machine's cores (4 threads on 8 cores, 2 on 2) so that it does not set
+CI's wall time alone. The flow's figures do not depend on its thread count.
 
 Note that CPU times move with the machine's speed and its load. The mismatch bench took 717 CPU-s alone on
 one host against 936 s beside the other benches, and the blocks bench's settling decks at ss_hot and
@@ -327,6 +337,8 @@ mismatch bench's cost, without moving a figure beyond the stated amount:
 | ngspice runs side by side within a bench (the blocks bench then ran at nice 10, which it no longer does) | none in CPU | the bench phase 13-15 minutes in place of about 20, the faults 4-6 minutes in place of 10 |
 | the trim path's comparator and ldac alone in both benches, itrim from the unit deck, settling left to the trim path's benches | about 75 CPU-s a run | the same codes in both benches; lt 42 in place of 43 at tt against the blocks bench's full extraction of the check run before |
 | mismatch bench: Zout without the held levels' operating points, the FFE-off map alone | about 25 CPU-s a seed | the same codes and figures on every seed |
+| rt2's and rtb's stack nodes loaded, so the tt and ff_cold lanes no longer rerun at 2 ps | about 820 CPU-s of ngspice a CI run | every eye within 0.2 mV and 0.003 UI |
+| the flow on x1 flops with a site of cell padding at 35 % and density 0.45, ltrim's arithmetic without reset | the flow from about 86 to 58 CPU-minutes on 2 threads | the four slacks and route_violations still met (doc/flow.md) |
 
 The rest is set by the extraction that every run repeats, since benches share no results, and by the
 operating points of the blocks decks, each of which takes dynamic gmin stepping (1-3 CPU-s) even from a
